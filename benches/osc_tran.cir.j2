@@ -1,0 +1,38 @@
+* osc_tran: the oscillator in transient.  Kit {{ kit.name }}, corner {{ corner }}, {{ temp }} C,
+* VDD {{ vdd }} V, code {{ code }}, {{ 'split supplies' if split else 'one supply' }}.
+* en rises at {{ t_en * 1e6 }} us (the core starts from its powered-down state); out into 50 fF.
+{% for line in models %}{{ line }}
+{% endfor %}
+.include {{ netlist }}
+{% if split %}.include {{ netlist_split }}
+{% endif %}
+.option temp={{ temp }}
+* Integration: gear, and a charge tolerance below the default 1e-14 C.  Our nodes hold
+* fF x V ~ 1e-15 C, so the default tolerance disables the truncation-error check on them:
+* flip-flops then mis-capture (seen on sky130) and the PSP models lose the step (sg13g2).
+* trtol=1 (default 7): with the default the crossing instants scattered by +-0.5 % from
+* cycle to cycle; with 1 they repeat within 20 ppm (measured on this design).
+.option method=gear chgtol=1e-18 trtol=1
+{% for line in extra_lines %}{{ line }}
+{% endfor %}
+* ---- supplies (ideal sources belong to the bench)
+{% for s in supplies -%}
+V{{ s }} {{ s }} 0 {{ vdd_src }}
+{% endfor -%}
+Vss vss 0 0
+* ---- enable and trim word
+Ven en 0 {{ en_src }}
+{% for b in range(8) -%}
+Vcode{{ b }} code{{ b }} 0 {{ vdd if bits[b] else 0 }}
+{% endfor -%}
+Xosc {{ supplies|join(' ') }} vss en {% for b in range(8) %}code{{ b }} {% endfor %}out {{ 'osc_split' if split else 'osc' }}
+Cload out 0 50f
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=9
+tran {{ tstep }} {{ tstop }} 0 {{ tmax }}
+wrdata wave.txt v(xosc.vcap) v(xosc.vref) v(xosc.cmp) v(xosc.cross) v(xosc.dis) v(out) v(en){% for s in supplies %} i(V{{ s }}){% endfor %}
+
+.endc
+.end

@@ -1,0 +1,96 @@
+"""The netlister: jinja2 templates (one per block, in templates/) -> SPICE subcircuits.
+
+Blocks: ladder_unit, rref (fixed string + 8-bit ladder), ptat (bias with start-up and
+power-down), ota (two-stage comparator), osc (the whole oscillator).  Every size
+comes from the `Design` of cotile.analysis.design; every device line from the kit.
+"""
+from __future__ import annotations
+
+from pathlib import Path
+
+import jinja2
+
+TEMPLATES = Path(__file__).parent / "templates"
+BLOCK_ORDER = ("ladder_unit", "rref", "ptat", "ota")
+
+# supplies of the bench variant that splits the current per block
+SPLIT_SUPPLIES = ("ptat", "iref", "icap", "ota", "logic", "out")
+
+
+def _env() -> jinja2.Environment:
+    return jinja2.Environment(loader=jinja2.FileSystemLoader(str(TEMPLATES)),
+                              undefined=jinja2.StrictUndefined, trim_blocks=False,
+                              keep_trailing_newline=True)
+
+
+def _ladder_helpers(kit, d):
+    """Node names and instance lines of the binary ladder (see rref.sp.j2)."""
+    def seg_top(b):
+        return "n%d" % (7 - b)
+
+    def seg_bot(b):
+        return "vss" if b == 0 else "n%d" % (8 - b)
+
+    def segment(b):
+        top, end = seg_top(b), "s%d_end" % b
+        if b <= 2:
+            n_par = 2 ** (2 - b)
+            return [f"Xb{b}u{u} {top} {end} vss ladder_unit" for u in range(n_par)]
+        n_ser = 2 ** (b - 2)
+        nodes = [top] + [f"b{b}m{u}" for u in range(1, n_ser)] + [end]
+        return [f"Xb{b}u{u} {nodes[u]} {nodes[u + 1]} vss ladder_unit" for u in range(n_ser)]
+
+    def switch(name, a, g, b):
+        stack = d.sw_stack
+        nodes = [a] + [f"{name}_{k}" for k in range(1, stack)] + [b]
+        return "\n".join(kit.nfet(f"{name}_{k}", nodes[k], g, nodes[k + 1], "vss", d.sw_ladder.w, d.sw_ladder.l)
+                         for k in range(stack))
+
+    return dict(seg_top=seg_top, seg_bot=seg_bot, segment=segment, switch=switch)
+
+
+def render_block(kit, d, block: str, **extra) -> str:
+    ctx = dict(kit=kit, d=d, **_ladder_helpers(kit, d), **extra)
+    return _env().get_template(f"{block}.sp.j2").render(**ctx)
+
+
+def render_osc(kit, d, split: bool = False) -> str:
+    """The oscillator subcircuit; split=True is the bench variant with one supply per block."""
+    if split:
+        supplies = [f"vdd_{s}" for s in SPLIT_SUPPLIES]
+
+        def sup(s):
+            return f"vdd_{s}"
+        name = "osc_split"
+    else:
+        supplies = ["vdd"]
+
+        def sup(s):
+            return "vdd"
+        name = "osc"
+    return render_block(kit, d, "osc", split=split, supplies=supplies, sup=sup, name=name)
+
+
+def render_all(kit, d) -> str:
+    """Every block of the oscillator, the signed-off top `osc` last."""
+    parts = [f"* cotile oscillator netlist for {kit.name}, generated from the hand design; do not edit\n"]
+    parts += [render_block(kit, d, b) for b in BLOCK_ORDER]
+    parts.append(render_osc(kit, d))
+    return "\n".join(parts)
+
+
+def write_netlists(kit, d, out_dir: Path) -> dict:
+    """Write osc.sp (signed-off view) and osc_split.sp (bench variant)."""
+    out_dir.mkdir(parents=True, exist_ok=True)
+    main = render_all(kit, d)
+    split = render_osc(kit, d, split=True)
+    paths = {"osc": out_dir / "osc.sp", "osc_split": out_dir / "osc_split.sp"}
+    _atomic_write(paths["osc"], main)
+    _atomic_write(paths["osc_split"], split)
+    return paths
+
+
+def _atomic_write(path: Path, text: str) -> None:
+    tmp = path.with_suffix(path.suffix + ".tmp")
+    tmp.write_text(text)
+    tmp.replace(path)

@@ -1,0 +1,79 @@
+"""The compile step: resistor-unit sweep -> hand design -> netlists, per kit."""
+from __future__ import annotations
+
+import json
+import sys
+from pathlib import Path
+
+from .analysis import design as hand
+from .blocks import netlist
+from .kits import get_kit
+from .sim import benches
+from .sim.ngspice import SimError
+
+ROOT = Path(__file__).resolve().parents[1]
+
+
+def build_dir(kit_name: str) -> Path:
+    return ROOT / "build" / kit_name
+
+
+def say(msg: str) -> None:
+    print(msg, file=sys.stderr, flush=True)
+
+
+def resistor_unit(kit, build: Path) -> dict:
+    """The TC sweep of the 80 kOhm unit (issue: ratio chosen by simulation), per tc_mode."""
+    cases, meta = [], {}
+    for mode in kit.tc_modes:
+        name, folder, deck, resistors = benches.res_unit_cases(kit, build, mode)
+        cases.append((name, folder, deck))
+        meta[name] = (mode, resistors)
+    runs = benches.run(cases, kit, "resistor flavours")
+    out = {}
+    for name, (mode, resistors) in meta.items():
+        r = runs[name]
+        if not r.ok or not r.results:
+            raise SimError(f"{kit.name}: resistor sweep {name} failed, see {r.folder}/ngspice.log")
+        out[mode] = benches.fit_flavours(r, resistors, kit)
+    return out
+
+
+def compile_kit(kit_name: str) -> dict:
+    """Size and netlist the oscillator; returns the context the benches use."""
+    kit = get_kit(kit_name)
+    build = build_dir(kit_name)
+    build.mkdir(parents=True, exist_ok=True)
+    say(f"[{kit.name}] compile: resistor unit sweep, hand design, netlists")
+    flavours = resistor_unit(kit, build)
+    mode = kit.tc_modes[0]
+    fl = flavours[mode]
+    # provisional sizing for the TC target: -(t_delay / T') TC(t_delay), fraction-independent
+    provisional = hand.size(kit, dict(neg_fraction=0.5, r_neg_sq=fl["neg"][27][0], r_pos_sq=fl["pos"][27][0],
+                                      tc_unit_ppm=0.0))
+    target = provisional.predictions["tc_r_target_ppm"]
+    f_min = kit.res_neg_min_squares * fl["neg"][27][0] / hand.period.R_UNIT
+    fraction, sweep = benches.choose_fraction(fl, target, f_min)
+    tc_unit = benches.tc_ppm(benches.unit_curve(fl, fraction))
+    unit = dict(neg_fraction=fraction, r_neg_sq=fl["neg"][27][0], r_pos_sq=fl["pos"][27][0], tc_unit_ppm=tc_unit)
+    d = hand.size(kit, unit)
+    paths = netlist.write_netlists(kit, d, build / "netlist")
+    # verify the unit as drawn, in every tc_mode
+    ladder_unit = netlist.render_block(kit, d, "ladder_unit")
+    cases = []
+    for m in kit.tc_modes:
+        name, folder, deck, _ = benches.res_unit_cases(kit, build, m, unit_netlist=ladder_unit, tag="unit")
+        cases.append((name, folder, deck))
+    runs = benches.run(cases, kit, "ladder_unit as drawn")
+    unit_check = {}
+    for m in kit.tc_modes:
+        r = runs[f"res_unit_{m}"]
+        rt = {t: r.results[f"unit@{t}"] for t in benches.TEMPS_TC}
+        unit_check[m] = dict(r_of_t=rt, tc_ppm=benches.tc_ppm(rt), r27=rt[27])
+    info = dict(kit=kit.name, tc_mode=mode, tc_target_ppm=target, neg_fraction=fraction, sweep=sweep,
+                flavours={m: {k: {str(t): v for t, v in fl_.items()} for k, fl_ in f.items()}
+                          for m, f in flavours.items()},
+                unit_check=unit_check, design=d.to_dict())
+    (build / "design.json").write_text(json.dumps(info, indent=1, default=str))
+    ctx = benches.Ctx(kit=kit, build=build, netlist=paths["osc"], netlist_split=paths["osc_split"], tc_mode=mode)
+    return dict(ctx=ctx, design=d, info=info)

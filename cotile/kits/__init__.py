@@ -1,0 +1,16 @@
+"""Process kits: one module per kit, every kit fact lives there."""
+from __future__ import annotations
+
+from .base import Kit, KitError
+
+KITS = ("sky130", "sg13g2")
+
+
+def get_kit(name: str) -> Kit:
+    if name == "sky130":
+        from .sky130 import KIT
+    elif name == "sg13g2":
+        from .sg13g2 import KIT
+    else:
+        raise KitError(f"unknown kit '{name}': use KIT=sky130 or KIT=sg13g2")
+    return KIT

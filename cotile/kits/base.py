@@ -1,0 +1,153 @@
+"""What every kit module provides.
+
+A kit module holds every process fact the compiler uses: device names, how an
+instance line is written, model files and sections, corners, supply, the
+standard cells instantiated by reference, and the model facts that the hand
+analysis needs (slope factor, specific current, sheet resistances, capacitance
+density), each with where it was measured.  Blocks never name a model, a
+section or a layer: they ask the kit.
+"""
+from __future__ import annotations
+
+import os
+import re
+from dataclasses import dataclass, field
+from functools import lru_cache
+from pathlib import Path
+
+
+class KitError(RuntimeError):
+    """A kit fact is missing or a kit file cannot be found."""
+
+
+def pdk_root() -> Path:
+    root = os.environ.get("PDK_ROOT", "/opt/pdk")
+    p = Path(root)
+    if not p.is_dir():
+        raise KitError(f"PDK_ROOT={root} is not a folder: export PDK_ROOT to the folder holding sky130A and ihp-sg13g2")
+    return p
+
+
+@dataclass(frozen=True)
+class MosFacts:
+    """Hand-analysis facts of one MOS flavour (EKV/ACM view), at 27 C, tt."""
+    n: float            # weak-inversion slope factor
+    i_sq: float         # specific current per square, I_S = 2 n mu Cox U_T^2 (A)
+    vth: float          # threshold, |V| (constant-current, long channel)
+    cox: float          # gate capacitance per area (F/um^2), for parasitic estimates
+
+
+@dataclass(frozen=True)
+class ResFacts:
+    """A resistor flavour: effective ohms per drawn square and its TC (simulated)."""
+    device: str
+    width: float        # drawn width used (um)
+    r_sq: float         # effective ohm per drawn square at 27 C, heads included
+    tc1_ppm: float      # first-order TC around 27 C as the kit's simulation gives it
+    pitch: float        # layout pitch per strip (um) for the area estimate
+
+
+@dataclass
+class Kit:
+    """Base class: one instance per kit module (see sky130.py, sg13g2.py)."""
+    name: str
+    vdd_nom: float
+    vdd_tol: float = 0.10
+    corners: tuple = ("tt", "ss", "ff", "sf", "fs")
+    # which corner is an 'extreme' for the spec check, in designers' words
+    corner_meaning: dict = field(default_factory=dict)
+    nfet_facts: MosFacts | None = None
+    pfet_facts: MosFacts | None = None
+    res_neg: ResFacts | None = None   # negative-TC (high sheet) resistor
+    res_pos: ResFacts | None = None   # positive-TC resistor
+    cap_density: float = 0.0          # fF/um^2 of the MIM capacitor
+    lmin: float = 0.15
+    wmin: float = 0.42
+
+    # ---- supply ---------------------------------------------------------
+    @property
+    def vdd_min(self) -> float:
+        return round(self.vdd_nom * (1 - self.vdd_tol), 4)
+
+    @property
+    def vdd_max(self) -> float:
+        return round(self.vdd_nom * (1 + self.vdd_tol), 4)
+
+    # ---- things each kit must define -----------------------------------
+    def fmt_len(self, um: float) -> str:
+        raise NotImplementedError
+
+    def nfet(self, name, d, g, s, b, w, l, m=1) -> str:
+        raise NotImplementedError
+
+    def pfet(self, name, d, g, s, b, w, l, m=1) -> str:
+        raise NotImplementedError
+
+    def resistor(self, name, kind, a, b, body, l) -> str:
+        """kind: 'neg' or 'pos' (the two flavours of the ladder unit)."""
+        raise NotImplementedError
+
+    def mimcap(self, name, top, bot, w, l) -> str:
+        raise NotImplementedError
+
+    def model_lines(self, corner: str, mc: bool = False) -> list[str]:
+        raise NotImplementedError
+
+    def sim_env(self) -> dict:
+        return {}
+
+    def deck_files(self) -> dict:
+        """Files to place beside a deck (name -> text)."""
+        return {}
+
+    def tc_override_lines(self, temp_c: float, mode: str) -> list[str]:
+        """Bench lines that change how resistor TC is simulated (see kit docs)."""
+        return []
+
+    tc_modes: tuple = ("model",)
+
+    # ---- standard cells by reference ------------------------------------
+    stdcell_spice: str = ""
+    # role -> (cell name, {logical pin: cell pin})
+    cells: dict = field(default_factory=dict)
+    supply_pins: dict = field(default_factory=dict)  # cell pin -> 'vdd' | 'vss'
+
+    def cell_ports(self, cell: str) -> list[str]:
+        return _subckt_ports(self.stdcell_path(), cell)
+
+    def stdcell_path(self) -> Path:
+        p = pdk_root() / self.stdcell_spice
+        if not p.is_file():
+            raise KitError(f"standard-cell netlist {p} is missing: check PDK_ROOT")
+        return p
+
+    def cell(self, role: str, inst: str, vdd: str, vss: str, **pins) -> str:
+        """An X line for a standard cell, pins by logical name (kit pin order from the kit's own netlist)."""
+        cellname, pinmap = self.cells[role]
+        order = self.cell_ports(cellname)
+        nets = []
+        for port in order:
+            if port in self.supply_pins:
+                nets.append(vdd if self.supply_pins[port] == "vdd" else vss)
+                continue
+            logical = next((k for k, v in pinmap.items() if v == port), None)
+            if logical is None or logical not in pins:
+                raise KitError(f"{self.name}: cell {cellname} pin {port} not connected in {inst}")
+            nets.append(pins[logical])
+        return f"X{inst} {' '.join(nets)} {cellname}"
+
+
+@lru_cache(maxsize=None)
+def _cell_table(path: Path) -> dict:
+    table = {}
+    text = path.read_text(errors="replace")
+    for m in re.finditer(r"^\.subckt\s+(\S+)\s+([^\n]*)$", text, re.M | re.I):
+        table[m.group(1)] = [t for t in m.group(2).split() if "=" not in t]
+    return table
+
+
+def _subckt_ports(path: Path, cell: str) -> list[str]:
+    table = _cell_table(path)
+    if cell not in table:
+        raise KitError(f"cell {cell} not found in {path}")
+    return table[cell]

@@ -1,0 +1,116 @@
+"""IHP SG13G2 (ihp-sg13g2 0.3.0 under $PDK_ROOT): every fact the compiler uses.
+
+Facts verified on this machine with ngspice 45 (re-checked by tests/test_kit_facts.py):
+- Models are OSDI (PSP 103, r3_cmc); ngspice needs the kit's .spiceinit beside the
+  deck and PDK=ihp-sg13g2 in the environment (the .spiceinit builds its paths from
+  $PDK_ROOT/$PDK, and this machine exports PDK=sky130A).
+- Sizes are written in metres (w=1u l=0.5u); no .option scale.
+- mos_sf is slow n / fast p, mos_fs is fast n / slow p (Id at |Vgs|=|Vds|=1.2 V,
+  W/L=1/0.5: n 216 vs 235.6 uA tt, p 61.1 vs 57.2 uA tt in sf), as the header says.
+- rhigh: width shrinks twice in the model (subckt weff=w-0.04u and model xw=-0.04u);
+  simulated 1627 ohm per drawn square at w=0.5u (sheet figure 1360), TC -2300 ppm/C.
+- rppd: 257 ohm per drawn square at w=0.5u, TC about +155 ppm/C (body +170, heads
+  -950 ppm/C: keep rppd segments long).
+- cap_cmim: 1.5 fF/um^2 + 0.04 fF/um perimeter (10x10 um simulated 151.6 fF).
+- Monte Carlo: `mos_tt_mismatch` (agauss per instance, mm_ok=1 default), process
+  statistics in `mos_tt_stat`; `setseed 0` is refused, seeds start at 1, and
+  `mc_source` must follow `setseed` to redraw.
+"""
+from __future__ import annotations
+
+from .base import Kit, KitError, MosFacts, ResFacts, pdk_root
+
+
+class SG13G2(Kit):
+    def __init__(self):
+        super().__init__(
+            name="sg13g2",
+            vdd_nom=1.2,
+            corners=("tt", "ss", "ff", "snfp", "fnsp"),
+            corner_meaning={"tt": "typical", "ss": "slow n, slow p", "ff": "fast n, fast p",
+                            "snfp": "slow n, fast p (mos_sf)", "fnsp": "fast n, slow p (mos_fs)"},
+            # PSP, 27 C, tt; n from peak gm/Id, I_S at gm.n.UT/Id = 0.618 (IC = 1)
+            nfet_facts=MosFacts(n=1.20, i_sq=0.75e-6, vth=0.29, cox=13e-15),
+            pfet_facts=MosFacts(n=1.21, i_sq=0.23e-6, vth=0.36, cox=13e-15),
+            res_neg=ResFacts(device="rhigh", width=0.5, r_sq=1627.0, tc1_ppm=-2300.0, pitch=0.5 + 0.6),
+            res_pos=ResFacts(device="rppd", width=0.5, r_sq=257.0, tc1_ppm=155.0, pitch=0.5 + 0.6),
+            cap_density=1.5,
+            lmin=0.13,
+            wmin=0.15,
+        )
+        self.stdcell_spice = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+        self.supply_pins = {"VDD": "vdd", "VSS": "vss"}
+        self.cells = {
+            "inv": ("sg13g2_inv_1", {"a": "A", "y": "Y"}),
+            "buf_out": ("sg13g2_buf_2", {"a": "A", "y": "X"}),
+            "and2": ("sg13g2_and2_1", {"a": "A", "b": "B", "y": "X"}),
+            "or2": ("sg13g2_or2_1", {"a": "A", "b": "B", "y": "X"}),
+            "nor2": ("sg13g2_nor2_1", {"a": "A", "b": "B", "y": "Y"}),
+            # toggle flip-flop: D from Q_N, asynchronous reset low
+            "dffr": ("sg13g2_dfrbp_1", {"d": "D", "clk": "CLK", "rst_n": "RESET_B", "q": "Q", "qn": "Q_N"}),
+            # latch transparent while gate_n is low (clock-gating latch)
+            "latch_n": ("sg13g2_dllrq_1", {"d": "D", "gate_n": "GATE_N", "rst_n": "RESET_B", "q": "Q"}),
+        }
+        self.tc_modes = ("model",)
+        self.cell_area = 0.48 * 3.78 * 6       # sg13g2_stdcell site x row height x ~6 sites per cell, um^2
+        # lv nMOS off-current is 0.2 nA per um at 27 C (weak L dependence, halo): across a
+        # ladder segment at 77 mV that is 0.7 % of I_REF, growing with T; two in series cut it
+        self.switch_stack = 2
+        self.ladder_sw_w, self.ladder_sw_l = 1.0, 0.5
+        # discharge switch: its leakage steals I_CAP (15 nA), so narrow, long and stacked
+        self.dis_sw_w, self.dis_sw_l, self.dis_stack = 0.3, 1.0, 2
+        # shortest negative-TC strip in a unit (squares): keeps both flavours in every unit
+        self.res_neg_min_squares = 2
+        self.nfet_name = "sg13_lv_nmos"
+
+    # sizes in metres
+    def fmt_len(self, um: float) -> str:
+        return f"{um:.4g}u"
+
+    def nfet(self, name, d, g, s, b, w, l, m=1):
+        return f"X{name} {d} {g} {s} {b} sg13_lv_nmos w={self.fmt_len(w)} l={self.fmt_len(l)} ng=1 m={m}"
+
+    def pfet(self, name, d, g, s, b, w, l, m=1):
+        return f"X{name} {d} {g} {s} {b} sg13_lv_pmos w={self.fmt_len(w)} l={self.fmt_len(l)} ng=1 m={m}"
+
+    def resistor(self, name, kind, a, b, body, l):
+        f = self.res_neg if kind == "neg" else self.res_pos
+        return f"X{name} {a} {b} {body} {f.device} w={self.fmt_len(f.width)} l={self.fmt_len(l)} m=1"
+
+    def mimcap(self, name, top, bot, w, l):
+        return f"X{name} {top} {bot} cap_cmim w={self.fmt_len(w)} l={self.fmt_len(l)}"
+
+    _mos_section = {"tt": "mos_tt", "ss": "mos_ss", "ff": "mos_ff", "snfp": "mos_sf", "fnsp": "mos_fs"}
+    # resistor and capacitor corners are kept typical in the MOS corners: the
+    # two-point trim absorbs R and C spread; their spread is covered by Monte Carlo.
+
+    def cap_value(self, w, l):
+        """C of cap_cmim (fF): 1.5 fF/um^2 area + 0.04 fF/um perimeter."""
+        return 1.5 * w * l + 0.04 * 2 * (w + l)
+
+    def cap_side_for(self, c_farad):
+        c = c_farad * 1e15   # solve 1.5 s^2 + 0.16 s = c
+        return (-0.16 + (0.16 ** 2 + 6.0 * c) ** 0.5) / 3.0
+
+    def model_lines(self, corner: str, mc: bool = False, tc_mode: str = "model", build=None):
+        if corner not in self._mos_section:
+            raise KitError(f"unknown sg13g2 corner {corner}: use one of {', '.join(self._mos_section)}")
+        if tc_mode != "model":
+            raise KitError(f"sg13g2 has one tc_mode, model (its resistor TCs simulate): got {tc_mode}")
+        sec = self._mos_section[corner] + ("_mismatch" if mc else "")
+        return [
+            f".lib cornerMOSlv.lib {sec}",
+            f".lib cornerRES.lib res_typ{'_mismatch' if mc else ''}",
+            f".lib cornerCAP.lib cap_typ{'_mismatch' if mc else ''}",
+            f".include {self.stdcell_path()}",
+        ]
+
+    def sim_env(self):
+        return {"PDK_ROOT": str(pdk_root()), "PDK": "ihp-sg13g2"}
+
+    def deck_files(self):
+        spiceinit = pdk_root() / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
+        return {".spiceinit": spiceinit.read_text()}
+
+
+KIT = SG13G2()

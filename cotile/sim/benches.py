@@ -1,0 +1,110 @@
+"""Bench decks: rendered from the ngspice control scripts in benches/ and run by sim.ngspice."""
+from __future__ import annotations
+
+from dataclasses import dataclass
+from pathlib import Path
+
+import jinja2
+import numpy as np
+
+from . import ngspice
+
+BENCHES = Path(__file__).resolve().parents[2] / "benches"
+
+
+def _env():
+    return jinja2.Environment(loader=jinja2.FileSystemLoader(str(BENCHES)), undefined=jinja2.StrictUndefined,
+                              keep_trailing_newline=True)
+
+
+def render(name: str, **ctx) -> str:
+    return _env().get_template(f"{name}.cir.j2").render(**ctx)
+
+
+@dataclass
+class Ctx:
+    """What a bench needs to know about the compiled oscillator."""
+    kit: object
+    build: Path          # build/<kit>
+    netlist: Path        # osc.sp
+    netlist_split: Path  # osc_split.sp
+    tc_mode: str
+
+    def models(self, corner: str, mc: bool = False, tc_mode: str | None = None):
+        return self.kit.model_lines(corner, mc=mc, tc_mode=tc_mode or self.tc_mode, build=self.build)
+
+
+# ---------------------------------------------------------------- resistor unit
+TEMPS_TC = (-15, 0, 20, 27, 37, 42, 55)
+
+
+def res_unit_cases(kit, build: Path, tc_mode: str, unit_netlist: str = "", tag: str = "flavours"):
+    """Two lengths of each flavour (R = R_heads + r_len L) and, if given, the unit as drawn."""
+    resistors = [
+        dict(name="neg_a", kind="neg", l=10.0), dict(name="neg_b", kind="neg", l=40.0),
+        dict(name="pos_a", kind="pos", l=20.0), dict(name="pos_b", kind="pos", l=80.0),
+    ]
+    models = kit.model_lines("tt", tc_mode=tc_mode, build=build)
+    deck = render("res_unit", kit=kit, tc_mode=tc_mode, models=models, resistors=resistors,
+                  unit_netlist=unit_netlist, temps=TEMPS_TC)
+    name = f"res_{tag}_{tc_mode}"
+    return name, build / "sim" / "res_unit" / name, deck, resistors
+
+
+def fit_flavours(run, resistors, kit) -> dict:
+    """Ohms per drawn square (length slope x width, heads apart) and R(T) of an 80k strip."""
+    out = {}
+    for kind in ("neg", "pos"):
+        a, b = [r for r in resistors if r["kind"] == kind]
+        width = (kit.res_neg if kind == "neg" else kit.res_pos).width
+        rt = {}
+        for t in TEMPS_TC:
+            ra, rb = run.results[f"{a['name']}@{t}"], run.results[f"{b['name']}@{t}"]
+            slope = (rb - ra) / (b["l"] - a["l"])
+            rt[t] = (slope * width, ra - slope * a["l"])     # (ohm per square, heads)
+        out[kind] = rt
+    return out
+
+
+def tc_ppm(r_of_t: dict, t_lo: float = 20, t_hi: float = 42, t_ref: float = 37) -> float:
+    """TC = 1e6/R(T0) (R(Tmax) - R(Tmin)) / (Tmax - Tmin)  (thesis eq. 2.16 / 1.2 form)."""
+    return 1e6 / r_of_t[t_ref] * (r_of_t[t_hi] - r_of_t[t_lo]) / (t_hi - t_lo)
+
+
+def unit_curve(fl: dict, fraction: float, r_unit: float = 80e3) -> dict:
+    """R(T) of an 80 kOhm unit with a neg-TC share `fraction` at 27 C, from the fitted flavours."""
+    rn27, rp27 = fl["neg"][27][0], fl["pos"][27][0]
+    return {t: r_unit * (fraction * fl["neg"][t][0] / rn27 + (1 - fraction) * fl["pos"][t][0] / rp27)
+            for t in TEMPS_TC}
+
+
+def choose_fraction(fl: dict, tc_target: float, f_min: float) -> tuple[float, list]:
+    """Sweep the neg-TC share 0..1, return the share in [f_min, 1] whose unit TC is nearest
+    the target (what the two flavours can reach bounds it) and the sweep itself.  f_min keeps
+    a real negative-TC strip in every unit (the brief: each unit combines both)."""
+    fr = np.linspace(0.0, 1.0, 401)
+    sweep = [(float(f), tc_ppm(unit_curve(fl, f))) for f in fr]
+    best = min((p for p in sweep if p[0] >= f_min), key=lambda p: abs(p[1] - tc_target))
+    return best[0], sweep
+
+
+# ---------------------------------------------------------------- oscillator transient
+def osc_case(ctx: Ctx, name: str, corner: str, temp: float, vdd: float, code: int, tstop: float,
+             split: bool = False, en_src: str | None = None, vdd_src: str | None = None,
+             t_en: float = 1e-6, tmax: float = 200e-9, sub: str = "osc_tran",
+             extra_lines: tuple = (), tc_mode: str | None = None):
+    kit = ctx.kit
+    from ..blocks.netlist import SPLIT_SUPPLIES
+    supplies = [f"vdd_{s}" for s in SPLIT_SUPPLIES] if split else ["vdd"]
+    en_src = en_src or f"PWL(0 0 {t_en:.9g} 0 {t_en + 10e-9:.9g} {vdd})"
+    vdd_src = vdd_src or f"{vdd}"
+    deck = render("osc_tran", kit=kit, corner=corner, temp=temp, vdd=vdd, code=code, split=split,
+                  bits=[(code >> b) & 1 for b in range(8)],
+                  models=ctx.models(corner, tc_mode=tc_mode), netlist=ctx.netlist, netlist_split=ctx.netlist_split,
+                  supplies=supplies, vdd_src=vdd_src, en_src=en_src, t_en=t_en, tstop=f"{tstop:.6g}",
+                  tstep="10n", tmax=f"{tmax:.3g}", extra_lines=list(extra_lines))
+    return name, ctx.build / "sim" / sub / name, deck
+
+
+def run(cases, kit, label):
+    return ngspice.run_many(cases, kit, label)

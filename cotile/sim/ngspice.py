@@ -1,0 +1,107 @@
+"""Run ngspice decks in batch, in parallel, and read back what they wrote.
+
+A bench writes its vectors with `wrdata` (one time column, names in the header) and
+its scalars with `echo RESULT name value`.  Each run lives in its own folder under
+build/<kit>/sim/<bench>/<case>/ with the deck, the kit's side files and the log.
+"""
+from __future__ import annotations
+
+import os
+import shutil
+import subprocess
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor, as_completed
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+
+class SimError(RuntimeError):
+    pass
+
+
+def require_tool(tool: str, fix: str = "") -> str:
+    path = shutil.which(tool)
+    if path is None:
+        raise SimError(f"{tool} not found on PATH: install {tool}{' (' + fix + ')' if fix else ''} and re-run")
+    return path
+
+
+@dataclass
+class Run:
+    name: str
+    folder: Path
+    ok: bool
+    seconds: float
+    results: dict = field(default_factory=dict)
+    log: str = ""
+
+    def table(self, fname: str = "wave.txt") -> dict:
+        """Columns of a wrdata file (wr_singlescale, wr_vecnames) as numpy arrays."""
+        path = self.folder / fname
+        if not path.is_file():
+            raise SimError(f"{self.name}: {fname} was not written; see {self.folder / 'ngspice.log'}")
+        with path.open() as fh:
+            header = fh.readline().split()
+        data = np.loadtxt(path, skiprows=1, ndmin=2)
+        return {h: data[:, k] for k, h in enumerate(header)}
+
+
+def jobs() -> int:
+    env = os.environ.get("COTILE_JOBS")
+    if env:
+        return max(1, int(env))
+    return max(1, os.cpu_count() or 1)
+
+
+def run_deck(name: str, folder: Path, deck: str, kit, timeout: float = 900.0) -> Run:
+    folder.mkdir(parents=True, exist_ok=True)
+    for fname, text in kit.deck_files().items():
+        (folder / fname).write_text(text)
+    (folder / "deck.cir").write_text(deck)
+    env = dict(os.environ)
+    env.update(kit.sim_env())
+    t0 = time.time()
+    try:
+        p = subprocess.run([require_tool("ngspice"), "-b", "deck.cir"], cwd=folder, env=env,
+                           capture_output=True, text=True, timeout=timeout)
+        log = p.stdout + p.stderr
+        ok = p.returncode == 0
+    except subprocess.TimeoutExpired as e:
+        log = f"timeout after {timeout} s\n" + (e.stdout or "" if isinstance(e.stdout, str) else "")
+        ok = False
+    (folder / "ngspice.log").write_text(log)
+    results = {}
+    for line in log.splitlines():
+        if line.startswith("RESULT "):
+            parts = line.split()
+            if len(parts) >= 3:
+                try:
+                    results[parts[1]] = float(parts[2])
+                except ValueError:
+                    results[parts[1]] = parts[2]
+    if "fatal" in log.lower() or "simulation(s) aborted" in log.lower() or "timestep too small" in log.lower():
+        ok = False
+    return Run(name=name, folder=folder, ok=ok, seconds=time.time() - t0, results=results, log=log)
+
+
+def run_many(cases: list[tuple[str, Path, str]], kit, label: str = "", timeout: float = 900.0) -> dict:
+    """Run (name, folder, deck) cases in parallel; print progress; return name -> Run."""
+    out = {}
+    n = len(cases)
+    if n == 0:
+        return out
+    t0 = time.time()
+    with ThreadPoolExecutor(max_workers=jobs()) as pool:
+        futs = [pool.submit(run_deck, name, folder, deck, kit, timeout) for name, folder, deck in cases]
+        for k, fut in enumerate(as_completed(futs), 1):
+            r = fut.result()
+            out[r.name] = r
+            print(f"  [{kit.name}] {label} {k}/{n} {r.name} {r.seconds:.0f} s{'' if r.ok else ' FAILED'}",
+                  file=sys.stderr, flush=True)
+    bad = [r.name for r in out.values() if not r.ok]
+    print(f"  [{kit.name}] {label}: {n} runs in {time.time() - t0:.0f} s"
+          + (f", FAILED: {', '.join(bad[:5])}" if bad else ""), file=sys.stderr, flush=True)
+    return out
