@@ -32,30 +32,28 @@ def pulses(t: np.ndarray, v: np.ndarray, vdd: float) -> list[tuple[float, float,
     return out
 
 
-def oscillation(w: dict, vdd: float, skip: int = 2) -> dict:
-    """Period, duty, period split and currents from an osc_tran wave table."""
+def oscillation(w: dict, vdd: float, settle: int = 2) -> dict:
+    """Half periods, period split and currents from an osc_tran wave table.
+
+    The comparator rate is read from the rising edges of dis (one per crossing); the output
+    period is exactly two half periods (toggle flip-flop).  The first `settle` half periods
+    after enable are left out (start-up)."""
     t = w["time"]
-    out = w["v(out)"]
-    rise = crossings(t, out, vdd / 2, True)
-    fall = crossings(t, out, vdd / 2, False)
-    res = {"n_edges": int(len(rise))}
-    if len(rise) < skip + 2:
+    dis = w["v(xosc.dis)"]
+    rises = crossings(t, dis, vdd / 2, True)
+    rises = rises[rises > 2e-6]                  # the enable edge itself is not a crossing
+    res = {"n_crossings": int(len(rises))}
+    if len(rises) < settle + 3:
         res["ok"] = False
         return res
-    r = rise[skip:]
-    periods = np.diff(r)
+    r = rises[settle:]
+    halves = np.diff(r)
     t_a, t_b = r[0], r[-1]
-    period = (t_b - t_a) / (len(r) - 1)
-    highs = []
-    for ta in r[:-1]:
-        nxt = fall[fall > ta]
-        if len(nxt):
-            highs.append(nxt[0] - ta)
-    res.update(ok=True, period=period, f=1.0 / period, duty=float(np.mean(highs)) / period,
-               period_spread=float(np.ptp(periods)) if len(periods) > 1 else 0.0,
-               t_first_edge=float(rise[0]), window=(t_a, t_b))
+    t_half = float(np.mean(halves))
+    res.update(ok=True, t_half=t_half, period=2 * t_half, f=0.5 / t_half,
+               half_spread=float(np.ptp(halves)), t_first=float(rises[0]), window=(float(t_a), float(t_b)))
     # period split (thesis 3.2.1): start of charge = falling edge of dis; T' to the mean V_REF
-    vcap, vref, dis = w["v(xosc.vcap)"], w["v(xosc.vref)"], w["v(xosc.dis)"]
+    vcap, vref = w["v(xosc.vcap)"], w["v(xosc.vref)"]
     vref_mean = average(t, vref, t_a, t_b)
     starts = crossings(t, dis, vdd / 2, False)
     starts = starts[(starts >= t_a) & (starts <= t_b)]
@@ -67,13 +65,42 @@ def oscillation(w: dict, vdd: float, skip: int = 2) -> dict:
             tp.append(h[0] - s0)
             td.append(s1 - h[0])
     if tp:
-        res.update(t_ramp=float(np.mean(tp)), t_delay=float(np.mean(td)), t_half=float(np.mean(tp) + np.mean(td)))
+        res.update(t_ramp=float(np.mean(tp)), t_delay=float(np.mean(td)))
     res["vref"] = vref_mean
     res["vref_ripple"] = float(np.ptp(vref[(t >= t_a) & (t <= t_b)]))
-    # supply currents: mean of -i(V...) over whole periods
+    # supply currents: mean of -i(V...) over whole half periods
     res["currents"] = {}
     for k, v in w.items():
         if k.lower().startswith("i(v") and k.lower() != "i(vss)":
-            res["currents"][k[3:-1]] = -average(t, v, t_a, t_b)
+            res["currents"][k[3:-1].lower()] = -average(t, v, t_a, t_b)
     res["i_total"] = sum(res["currents"].values())
+    # output: duty over whole output periods when the run is long enough
+    out = w["v(out)"]
+    orise = crossings(t, out, vdd / 2, True)
+    ofall = crossings(t, out, vdd / 2, False)
+    orise = orise[orise >= t_a - 1e-9]
+    if len(orise) >= 2:
+        highs = [ofall[ofall > x][0] - x for x in orise[:-1] if np.any(ofall > x)]
+        per = np.diff(orise)
+        res["duty"] = float(np.mean(highs) / np.mean(per))
+        res["f_out"] = float(1.0 / np.mean(per))
+    # output edge rate into the 50 fF load (10-90 %)
+    e = edge_time(t, out, vdd)
+    if e is not None:
+        res["t_edge"] = e
     return res
+
+
+def edge_time(t, v, vdd):
+    """Slowest 10-90 % rise or fall time of a logic waveform (s)."""
+    worst = None
+    for rising in (True, False):
+        a = crossings(t, v, 0.1 * vdd if rising else 0.9 * vdd, rising)
+        b = crossings(t, v, 0.9 * vdd if rising else 0.1 * vdd, rising)
+        for x in a:
+            y = b[b >= x]
+            if len(y):
+                dt = y[0] - x
+                if dt < 1e-6:
+                    worst = dt if worst is None else max(worst, dt)
+    return worst

@@ -1,0 +1,53 @@
+# Cotile: the always-on timing corner.  Every target takes KIT=sky130|sg13g2.
+#   make                 main job for both kits: compile, simulate, check, datasheet
+#   make test            the test suite (what CI runs)
+#   make check KIT=...   schematic benches + spec check for one kit (short form: tt, ss, ff)
+#   make check-full KIT=...  every corner and the full PVT grid
+KIT ?= sky130
+KITS := sky130 sg13g2
+PY := .venv/bin/python
+RUN := PYTHONPATH=$(CURDIR) $(PY) -m cotile
+
+.PHONY: all setup compile hand sim check check-full datasheet test clean \
+        drc lvs pex mc mc-long faults store store-long
+
+all: setup
+	@rc=0; for k in $(KITS); do $(RUN) all --kit $$k || rc=1; done; exit $$rc
+
+setup: .venv/.done
+
+.venv/.done: requirements.txt
+	@command -v ngspice >/dev/null || { echo "ngspice not found: install ngspice (apt-get install ngspice)"; exit 1; }
+	python3 -m venv .venv
+	$(PY) -m pip install -q -r requirements.txt
+	touch $@
+
+compile: setup
+	$(RUN) compile --kit $(KIT)
+
+hand: setup
+	$(RUN) hand --kit $(KIT)
+
+sim: setup
+	$(RUN) sim --kit $(KIT)
+
+check: setup
+	$(RUN) sim --kit $(KIT)
+	$(RUN) check --kit $(KIT)
+
+check-full: setup
+	$(RUN) sim --kit $(KIT) --full
+	$(RUN) check --kit $(KIT)
+
+datasheet: setup
+	$(RUN) datasheet --kit $(KIT)
+
+test: setup
+	PYTHONPATH=$(CURDIR) $(PY) -m pytest -q tests
+
+# Later issues: layout sign-off (issue 4), Monte Carlo and faults (issue 3), the store (issue 5).
+drc lvs pex mc mc-long faults store store-long:
+	@echo "make $@: not built yet (see the open issues: 'issues')"; exit 2
+
+clean:
+	rm -rf build

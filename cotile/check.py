@@ -1,0 +1,151 @@
+"""The spec check: every measured figure against the frozen table, the brief's figure beside.
+
+Reads spec/oscillator.toml and build/<kit>/results.json, prints a table, writes
+build/<kit>/check.md, and returns the number of rows that miss (0 = all PASS).  A row
+with no measurement is a miss: nothing passes by being absent.
+"""
+from __future__ import annotations
+
+import json
+import math
+import sys
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+SPEC = ROOT / "spec" / "oscillator.toml"
+
+
+def load_spec(path: Path = SPEC) -> list[dict]:
+    return tomllib.loads(path.read_text())["row"]
+
+
+def _fmt(x, nd=3):
+    if x is None or (isinstance(x, float) and math.isnan(x)):
+        return "-"
+    if isinstance(x, float):
+        return f"{x:.{nd}g}"
+    return str(x)
+
+
+def measured(res: dict, kit) -> dict:
+    """Row id -> (value, where) from a results.json: the worst case over what ran."""
+    m = {}
+    vd = res["vdd"]
+    pvt_ok = res["derived"].get("pvt_complete")
+    vdds = sorted({r["vdd"] for rows in res["pvt"].values() for r in rows if r["ok"]})
+    m["supply"] = ((min(vdds), max(vdds)) if (vdds and pvt_ok) else None,
+                   f"every PVT run oscillates at {vd['min']}..{vd['max']} V" if pvt_ok else "PVT runs failed")
+    trim = []
+    for c, rows in res["pvt"].items():
+        for r in rows:
+            if r["temp"] == 37.0 and r["vdd"] == vd["nom"] and r["err_pct"] is not None:
+                trim.append((abs(r["err_pct"]), r["err_pct"], c))
+    if len(trim) == len(res["corners"]):
+        w = max(trim)
+        m["f_trim"] = (w[1], f"worst corner {w[2]}")
+    else:
+        m["f_trim"] = (None, "a corner did not trim")
+    rows = [(abs(r["err_pct"]), r) for rs in res["pvt"].values() for r in rs if r["err_pct"] is not None]
+    if rows and pvt_ok:
+        w = max(rows, key=lambda p: p[0])[1]
+        m["f_pvt"] = (w["err_pct"], f"{w['corner']} {w['temp']:g} C {w['vdd']:g} V")
+    else:
+        m["f_pvt"] = (None, "PVT runs incomplete")
+    d = res["derived"]
+    m["i_total"] = (d.get("i_total_max_nA"), "worst corner, 37 C, nominal VDD")
+    ir = d.get("i_ratio") or {}
+    m["i_ratio"] = (d.get("i_ratio_max"), ", ".join(f"{c} {v:.2f}" for c, v in ir.items()))
+    nom = res["nominal"]
+    m["t_edge"] = (nom["t_edge"] * 1e9 if nom.get("t_edge") else None, "tt 37 C nominal VDD")
+    m["duty"] = (nom["duty"] * 100 if nom.get("duty") else None, "tt 37 C nominal VDD, code 128")
+    en = res.get("enable")
+    if en and en.get("ok") and en["n_high"] >= 4:
+        m["enable"] = (len(en["runts"]) + len(en["late_edges"]),
+                       f"{en['n_high']} high pulses, shortest {en['min_high'] * 1e6:.2f} us")
+    else:
+        m["enable"] = (None, "enable bench did not run")
+    j = res.get("jitter")
+    m["jitter"] = ((j["rms_pct"], f"{j['n_periods']} periods, tt 37 C") if j and j.get("ok") else (None, "not run"))
+    m["area"] = (res["design"]["predictions"]["area_mm2"], "hand estimate")
+    su = res["startup"]
+    if all(v.get("ok") for v in su.values()):
+        w = max(su.items(), key=lambda kv: kv[1]["t_first"])
+        m["startup"] = (w[1]["t_first"] * 1e6, f"worst: {w[0]}")
+    else:
+        m["startup"] = (None, "no oscillation in: " + ", ".join(k for k, v in su.items() if not v.get("ok")))
+    m["calibrable"] = (d.get("calib_margin_min"), "smaller side over corners")
+    return m
+
+
+def judge(limit: dict, value) -> bool:
+    if value is None:
+        return False
+    if isinstance(value, tuple):
+        lo, hi = value
+        return lo <= limit["min"] + 1e-9 and hi >= limit["max"] - 1e-9
+    if isinstance(value, float) and math.isnan(value):
+        return False
+    ok = True
+    if "abs_max" in limit:
+        ok &= abs(value) <= limit["abs_max"]
+    if "max" in limit:
+        ok &= value <= limit["max"]
+    if "min" in limit:
+        ok &= value >= limit["min"]
+    return bool(ok)
+
+
+def _limit_text(limit: dict, unit: str) -> str:
+    if "abs_max" in limit:
+        return f"+-{limit['abs_max']:g} {unit}"
+    parts = []
+    if "min" in limit and "max" in limit:
+        return f"{limit['min']:g}..{limit['max']:g} {unit}"
+    if "min" in limit:
+        parts.append(f">= {limit['min']:g} {unit}")
+    if "max" in limit:
+        parts.append(f"<= {limit['max']:g} {unit}")
+    return " ".join(parts)
+
+
+def check(kit_name: str, results: Path | None = None) -> tuple[int, str]:
+    from .kits import get_kit
+    kit = get_kit(kit_name)
+    results = results or ROOT / "build" / kit_name / "results.json"
+    if not results.is_file():
+        raise FileNotFoundError(f"{results} is missing: run `make sim KIT={kit_name}` first")
+    res = json.loads(results.read_text())
+    meas = measured(res, kit)
+    lines = [f"# Spec check, {kit_name} (schematic, corners {', '.join(res['corners'])})", "",
+             "| item | brief | limit | measured | where | result |", "|---|---|---|---|---|---|"]
+    misses = 0
+    for row in load_spec():
+        lim = row[kit_name]
+        val, where = meas.get(row["id"], (None, "no bench"))
+        ok = judge(lim, val)
+        misses += 0 if ok else 1
+        vtxt = f"{val[0]:g}..{val[1]:g}" if isinstance(val, tuple) else _fmt(val, 4)
+        lines.append(f"| {row['item']} | {row['brief']} | {_limit_text(lim, row['unit'])} | {vtxt} {row['unit']} "
+                     f"| {where} | {'PASS' if ok else 'FAIL'} |")
+    lines.append("")
+    lines.append(f"{len(load_spec()) - misses} passed, {misses} failed")
+    text = "\n".join(lines) + "\n"
+    (results.parent / "check.md").write_text(text)
+    return misses, text
+
+
+def main(argv=None) -> int:
+    argv = argv or sys.argv[1:]
+    kit = argv[0] if argv else "sky130"
+    try:
+        misses, text = check(kit)
+    except (FileNotFoundError, RuntimeError) as e:
+        print(f"check: {e}", file=sys.stderr)
+        return 2
+    print(text)
+    return 1 if misses else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

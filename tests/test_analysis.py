@@ -1,0 +1,70 @@
+"""Hand analysis: the thesis equations as pure functions."""
+import math
+
+import pytest
+
+from cotile.analysis import design, ota, period, ptat
+from cotile.analysis.physics import gm_over_id, u_t
+from cotile.kits import get_kit
+
+
+def test_ptat_weak_inversion_matches_eq_2_15():
+    # deep weak inversion: the ACM relation (eq. 2.10) reduces to U_T ln N (eq. 2.14)
+    i, is1, n = 1e-12, 1e-6, 8
+    assert ptat.v_s2_acm(i, is1, n, 37) == pytest.approx(ptat.v_s2(n, 37), rel=1e-3)
+
+
+def test_ptat_moderate_inversion_needs_more_voltage():
+    # thesis 2.2.1: the real current exceeds eq. 2.15 when M1 is not in deep weak inversion
+    assert ptat.v_s2_acm(15e-9, 30e-9, 8, 37) > ptat.v_s2(8, 37) * 1.1
+
+
+def test_current_acm_inverts_r_ptat_acm():
+    r = ptat.r_ptat_acm(15e-9, 40e-9, 8, 37)
+    assert ptat.current_acm(r, 40e-9, 8, 37) == pytest.approx(15e-9, rel=1e-6)
+
+
+def test_gm_over_id_weak_inversion_limit():
+    assert gm_over_id(1e-6, 1.3, 27) == pytest.approx(1 / (1.3 * u_t(27)), rel=1e-5)
+
+
+def test_cube_root_law():
+    t1 = ota.t_small_signal(0.9, 10e-15, 10e-15, 1e-7, 1e-6, 1e4)
+    t8 = ota.t_small_signal(0.9, 10e-15, 10e-15, 1e-7, 1e-6, 8e4)
+    assert t1 / t8 == pytest.approx(2.0, rel=1e-9)
+
+
+def test_ladder_span_and_step():
+    assert period.r_total(0) == 2480e3
+    assert period.r_total(255) == 7580e3
+    assert period.r_total(128) == 5040e3
+    with pytest.raises(ValueError, match="out of range"):
+        period.r_total(256)
+
+
+def test_two_point_interpolation_is_exact_on_a_line():
+    t = lambda n: 20e-6 + n * 0.05e-6
+    assert period.two_point_code(64, t(64), 192, t(192), t(137.3)) == pytest.approx(137.3)
+
+
+def test_calibrability_margins_eq_5_3():
+    th = period.half_period(32768)
+    up, lo = period.calibrable(0.8 * th, 0.2 * th, 32768)
+    assert up == pytest.approx(0.4) and lo == pytest.approx(0.4)
+    up, lo = period.calibrable(0.3 * th, 0.5 * th, 32768)     # too much delay: not calibrable
+    assert up < 0
+
+
+@pytest.mark.parametrize("kit", ["sky130", "sg13g2"])
+def test_design_meets_its_own_targets(kit):
+    k = get_kit(kit)
+    unit = dict(neg_fraction=0.1, r_neg_sq=k.res_neg.r_sq, r_pos_sq=k.res_pos.r_sq, tc_unit_ppm=0.0)
+    d = design.size(k, unit)
+    p = d.predictions
+    assert p["f_kHz"] == pytest.approx(32.768, rel=1e-6)
+    assert 80 < p["i_total_nA"] < 130
+    assert min(p["calib_margins"]) > 0
+    assert p["area_mm2"] < 0.06
+    # every device within the kit's model range
+    for m in (d.m1, d.m2, d.p_unit, d.pair, d.load, d.m6, d.sw_ladder, d.sw_dis):
+        assert m.w >= k.wmin - 1e-9 and k.lmin - 1e-9 <= m.l <= 10.0

@@ -1,0 +1,60 @@
+"""The spec check must fail on a wrong circuit's figures and on a missing measurement."""
+import copy
+import json
+
+import pytest
+
+from cotile import check
+
+
+def _results(kit="sg13g2"):
+    vd = {"min": 1.08, "nom": 1.2, "max": 1.32}
+    rows = []
+    for c in ("tt", "ss", "ff"):
+        for t in (20.0, 37.0, 42.0):
+            for v in (1.08, 1.2, 1.32):
+                rows.append(dict(corner=c, temp=t, vdd=v, f=32768 * 1.002, err_pct=0.2, i_total=100e-9,
+                                 t_ramp=13e-6, t_delay=2e-6, ok=True))
+    pvt = {c: [r for r in rows if r["corner"] == c] for c in ("tt", "ss", "ff")}
+    return dict(kit=kit, corners=["tt", "ss", "ff"], vdd=vd, pvt=pvt,
+                derived=dict(pvt_complete=True, i_total_max_nA=100.0, i_ratio={"tt": 1.3}, i_ratio_max=1.3,
+                             calib_margin_min=0.3),
+                nominal=dict(t_edge=2e-9, duty=0.5),
+                enable=dict(ok=True, n_high=6, runts=[], late_edges=[], min_high=15e-6),
+                jitter=dict(ok=True, rms_pct=0.05, n_periods=8),
+                design=dict(predictions=dict(area_mm2=0.03)),
+                startup={"min": dict(ok=True, t_first=20e-6), "max": dict(ok=True, t_first=18e-6)})
+
+
+def _run(tmp_path, res):
+    p = tmp_path / "results.json"
+    p.write_text(json.dumps(res))
+    return check.check("sg13g2", p)
+
+
+def test_good_figures_pass(tmp_path):
+    misses, text = _run(tmp_path, _results())
+    assert misses == 0, text
+
+
+@pytest.mark.parametrize("mutate, row", [
+    (lambda r: r["pvt"]["ss"][0].update(err_pct=1.4), "f_pvt"),
+    (lambda r: r["derived"].update(i_total_max_nA=180.0), "i_total"),
+    (lambda r: r["derived"].update(i_ratio_max=2.3), "i_ratio"),
+    (lambda r: r["enable"]["runts"].append((1e-6, 2e-7)), "enable"),
+    (lambda r: r.pop("jitter"), "jitter"),
+    (lambda r: r["startup"]["min"].update(ok=False), "startup"),
+    (lambda r: r["nominal"].update(duty=0.53), "duty"),
+    (lambda r: r["derived"].update(pvt_complete=False), "supply"),
+])
+def test_a_wrong_figure_fails(tmp_path, mutate, row):
+    res = copy.deepcopy(_results())
+    mutate(res)
+    misses, text = _run(tmp_path, res)
+    assert misses >= 1
+    line = next(l for l in text.splitlines() if l.startswith("| ") and row_item(row) in l)
+    assert line.rstrip().endswith("FAIL |")
+
+
+def row_item(rid):
+    return next(r["item"] for r in check.load_spec() if r["id"] == rid)
