@@ -5,6 +5,10 @@
 {% endfor %}
 .include {{ netlist }}
 {% if split %}.include {{ netlist_split }}
+{% endif %}{% if noise %}.include {{ netlist_noise }}
+* comparator input noise: white, {{ '%.3g' % noise.density }} V/rtHz from the .noise bench (osc_noise),
+* rms {{ '%.3g' % noise.rms }} V at a {{ noise.nt }} s step (bandwidth 1/(2 NT))
+Vnoise vin vcap dc 0 trnoise({{ '%.4g' % noise.rms }} {{ noise.nt }} 0 0)
 {% endif %}
 .option temp={{ temp }}
 * Integration: gear, and a charge tolerance below the default 1e-14 C.  Our nodes hold
@@ -25,14 +29,14 @@ Ven en 0 {{ en_src }}
 {% for b in range(8) -%}
 Vcode{{ b }} code{{ b }} 0 {{ vdd if bits[b] else 0 }}
 {% endfor -%}
-Xosc {{ supplies|join(' ') }} vss en {% for b in range(8) %}code{{ b }} {% endfor %}out {{ 'osc_split' if split else 'osc' }}
+Xosc {{ supplies|join(' ') }} vss en {% for b in range(8) %}code{{ b }} {% endfor %}out {% if noise %}vcap vin osc_noise{% else %}{{ 'osc_split' if split else 'osc' }}{% endif %}
 Cload out 0 50f
 .control
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
 tran {{ tstep }} {{ tstop }} 0 {{ tmax }}
-wrdata wave.txt v(xosc.vcap) v(xosc.vref) v(xosc.cmp) v(xosc.cross) v(xosc.dis) v(out) v(en){% for s in supplies %} i(V{{ s }}){% endfor %}
+wrdata wave.txt {{ 'v(vcap)' if noise else 'v(xosc.vcap)' }} v(xosc.vref) v(xosc.cmp) v(xosc.cross) v(xosc.dis) v(out) v(en){% for s in supplies %} i(V{{ s }}){% endfor %}
 
 .endc
 .end

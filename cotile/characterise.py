@@ -25,8 +25,16 @@ CAL_CODES = (64, 192)
 T_TRIM = 37.0
 TEMPS_PVT = (20.0, 37.0, 42.0)
 TEMPS_CURRENT = (-15.0, 55.0)
-T_SHORT = 66e-6       # enable at 1 us, first crossing ~16 us, then three settled half periods
 T_LONG = 130e-6       # long enough for whole output periods (duty, output edges)
+T_JITTER = 330e-6     # ~9 output periods with transient noise (short form; issue 3 runs longer)
+JITTER_NT = 20e-9     # trnoise step: white to 25 MHz, well past the comparator's bandwidth
+
+
+def t_stop(code: int, settle: int = 2) -> float:
+    """Transient length for `settle` + 3 half periods at this code (R scales T', with 20 % margin
+    for slow corners), after the enable at 1 us and the first ramp."""
+    th = 0.5 / 32768.0 * period.r_total(code) / period.r_total(period.CODE_NOMINAL) * 1.2
+    return 2e-6 + (settle + 4.2) * th
 
 
 def corner_set(kit, full: bool):
@@ -59,14 +67,15 @@ def run(kit_name: str, full: bool = False) -> dict:
     cases = [benches.osc_case(ctx, "nominal", "tt", T_TRIM, vn, period.CODE_NOMINAL, T_LONG, split=True)]
     for c in corners:
         for code in CAL_CODES:
-            cases.append(benches.osc_case(ctx, _key("cal", c, code), c, T_TRIM, vn, code, T_SHORT))
+            cases.append(benches.osc_case(ctx, _key("cal", c, code), c, T_TRIM, vn, code, t_stop(code)))
     ramp = 10e-6
     for label, v, temp, c in (("min", kit.vdd_min, T_TRIM, "tt"), ("max", kit.vdd_max, T_TRIM, "tt"),
                               ("min_cold", kit.vdd_min, -15.0, "ss")):
         src = f"PWL(0 0 {ramp} {v})"
-        cases.append(benches.osc_case(ctx, _key("startup", label), c, temp, v, period.CODE_NOMINAL, 90e-6,
+        cases.append(benches.osc_case(ctx, _key("startup", label), c, temp, v, period.CODE_NOMINAL, 110e-6,
                                       vdd_src=src, en_src=src, sub="startup"))
-    a = benches.run(cases, kit, "stage A (nominal, two-point calibration, start-up)")
+    cases.append(benches.noise_case(ctx, "tt", T_TRIM, vn, period.CODE_NOMINAL))
+    a = benches.run(cases, kit, "stage A (nominal, two-point calibration, start-up, .noise)")
 
     res = dict(kit=kit.name, full=full, corners=corners, vdd=dict(min=kit.vdd_min, nom=vn, max=kit.vdd_max),
                design=d.to_dict(), unit=comp["info"], tc_mode=ctx.tc_mode)
@@ -97,19 +106,33 @@ def run(kit_name: str, full: bool = False) -> dict:
         r = a[_key("startup", label)]
         res["startup"][label] = _startup(r, v, ramp)
 
+    # comparator input noise at the switching point (static bias case)
+    noise = None
+    try:
+        nrun = a["noise_tt"]
+        dens = benches.input_noise_density(nrun)
+        noise = dict(density=dens, nt=JITTER_NT, rms=dens / math.sqrt(2 * JITTER_NT),
+                     vsw=nrun.results.get("vsw"), vref=nrun.results.get("vref"))
+    except Exception as e:   # reported as a missing jitter figure, never hidden
+        res["jitter"] = dict(ok=False, error=str(e))
+    res["noise"] = noise
+
     # ---------------- stage B
     cases, meta = [], {}
+    if noise:
+        cases.append(benches.osc_case(ctx, "jitter", "tt", T_TRIM, vn, period.CODE_NOMINAL, T_JITTER,
+                                      noise=noise, sub="jitter"))
     for c in corners:
         code = cal[c].get("code")
         if code is None:
             continue
         for temp, v in _pvt_points(c, kit, full):
             k = _key("pvt", c, temp, v)
-            cases.append(benches.osc_case(ctx, k, c, temp, v, code, T_SHORT))
+            cases.append(benches.osc_case(ctx, k, c, temp, v, code, t_stop(code)))
             meta[k] = ("pvt", c, temp, v)
         for temp in TEMPS_CURRENT:
             k = _key("itemp", c, temp)
-            cases.append(benches.osc_case(ctx, k, c, temp, vn, code, T_SHORT))
+            cases.append(benches.osc_case(ctx, k, c, temp, vn, code, t_stop(code)))
             meta[k] = ("itemp", c, temp, vn)
     if "code" in cal.get("tt", {}):
         code = cal["tt"]["code"]
@@ -118,7 +141,7 @@ def run(kit_name: str, full: bool = False) -> dict:
         for mode in kit.tc_modes[1:]:
             for temp in TEMPS_PVT:
                 k = _key("tcmode", mode, temp)
-                cases.append(benches.osc_case(ctx, k, "tt", temp, vn, code, T_SHORT, tc_mode=mode))
+                cases.append(benches.osc_case(ctx, k, "tt", temp, vn, code, t_stop(code), tc_mode=mode))
                 meta[k] = ("tcmode", mode, temp, vn)
     b = benches.run(cases, kit, "stage B (PVT at the trimmed code, current vs T, enable)")
 
@@ -135,6 +158,10 @@ def run(kit_name: str, full: bool = False) -> dict:
         else:
             tcmode.setdefault(c, []).append(row)      # c holds the tc_mode here
     res["pvt"], res["itemp"], res["tcmode"] = pvt, itemp, tcmode
+    if "jitter" in b:
+        jr = b["jitter"]
+        res["jitter"] = (measure.period_jitter(jr.table(), vn) if jr.ok
+                         else dict(ok=False, error=f"simulation failed: {jr.folder / 'ngspice.log'}"))
     if "enable" in b:
         res["enable"] = _enable(b["enable"], vn, cal["tt"])
         res["enable_wave"] = str(b["enable"].folder / "wave.txt")
@@ -179,6 +206,7 @@ def _startup(run, vdd, ramp) -> dict:
         k = next((i for i, h in enumerate(halves) if abs(h / settled - 1) < 0.01), None)
         out.update(t_first=float(rises[0] - ramp),
                    t_settled=float(rises[k + 1] - ramp) if k is not None else None, f=m["f"])
+        out["ok"] = out["t_settled"] is not None
     return out
 
 

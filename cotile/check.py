@@ -70,8 +70,8 @@ def measured(res: dict, kit) -> dict:
     m["area"] = (res["design"]["predictions"]["area_mm2"], "hand estimate")
     su = res["startup"]
     if all(v.get("ok") for v in su.values()):
-        w = max(su.items(), key=lambda kv: kv[1]["t_first"])
-        m["startup"] = (w[1]["t_first"] * 1e6, f"worst: {w[0]}")
+        w = max(su.items(), key=lambda kv: kv[1]["t_settled"])
+        m["startup"] = (w[1]["t_settled"] * 1e6, f"worst: {w[0]}")
     else:
         m["startup"] = (None, "no oscillation in: " + ", ".join(k for k, v in su.items() if not v.get("ok")))
     m["calibrable"] = (d.get("calib_margin_min"), "smaller side over corners")

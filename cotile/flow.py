@@ -58,6 +58,17 @@ def compile_kit(kit_name: str) -> dict:
     unit = dict(neg_fraction=fraction, r_neg_sq=fl["neg"][27][0], r_pos_sq=fl["pos"][27][0], tc_unit_ppm=tc_unit)
     d = hand.size(kit, unit)
     paths = netlist.write_netlists(kit, d, build / "netlist")
+    # one correction of R_PTAT by simulation: the ACM hand value misses by tens of % in moderate
+    # inversion (the thesis saw 17.5 nA for 15.4 nA); the hand figure stays in the report
+    ptat_hand_units, ptat_sim = d.r_ptat_units, []
+    for _ in range(2):
+        i_sim = _ptat_current(kit, build, d)
+        ptat_sim.append(dict(units=d.r_ptat_units, i_unit=i_sim))
+        new_units = max(1, round(d.r_ptat_units * i_sim / hand.I_UNIT))
+        if new_units == d.r_ptat_units:
+            break
+        d = hand.size(kit, unit, r_ptat_units=new_units)
+        paths = netlist.write_netlists(kit, d, build / "netlist")
     # verify the unit as drawn, in every tc_mode
     ladder_unit = netlist.render_block(kit, d, "ladder_unit")
     cases = []
@@ -70,10 +81,21 @@ def compile_kit(kit_name: str) -> dict:
         r = runs[f"res_unit_{m}"]
         rt = {t: r.results[f"unit@{t}"] for t in benches.TEMPS_TC}
         unit_check[m] = dict(r_of_t=rt, tc_ppm=benches.tc_ppm(rt), r27=rt[27])
-    info = dict(kit=kit.name, tc_mode=mode, tc_target_ppm=target, neg_fraction=fraction, sweep=sweep,
+    info = dict(kit=kit.name, tc_mode=mode, ptat_hand_units=ptat_hand_units, ptat_sim=ptat_sim, tc_target_ppm=target, neg_fraction=fraction, sweep=sweep,
                 flavours={m: {k: {str(t): v for t, v in fl_.items()} for k, fl_ in f.items()}
                           for m, f in flavours.items()},
                 unit_check=unit_check, design=d.to_dict())
     (build / "design.json").write_text(json.dumps(info, indent=1, default=str))
     ctx = benches.Ctx(kit=kit, build=build, netlist=paths["osc"], netlist_split=paths["osc_split"], tc_mode=mode)
     return dict(ctx=ctx, design=d, info=info)
+
+
+def _ptat_current(kit, build: Path, d) -> float:
+    from .sim import ngspice
+    deck = benches.render("ptat_op", kit=kit, d=d, temp=hand.T_NOM, corner="tt", vdd=kit.vdd_nom,
+                          models=kit.model_lines("tt", build=build) if kit.name == "sky130" else kit.model_lines("tt"),
+                          netlist=build / "netlist" / "osc.sp")
+    r = ngspice.run_deck("ptat_op", build / "sim" / "ptat_op", deck, kit)
+    if not r.ok or "iunit" not in r.results:
+        raise SimError(f"{kit.name}: PTAT operating point failed, see {r.folder}/ngspice.log")
+    return abs(r.results["iunit"])

@@ -23,7 +23,7 @@ def _results(kit="sg13g2"):
                 enable=dict(ok=True, n_high=6, runts=[], late_edges=[], min_high=15e-6),
                 jitter=dict(ok=True, rms_pct=0.05, n_periods=8),
                 design=dict(predictions=dict(area_mm2=0.03)),
-                startup={"min": dict(ok=True, t_first=20e-6), "max": dict(ok=True, t_first=18e-6)})
+                startup={"min": dict(ok=True, t_first=20e-6, t_settled=40e-6), "max": dict(ok=True, t_first=18e-6, t_settled=38e-6)})
 
 
 def _run(tmp_path, res):

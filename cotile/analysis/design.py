@@ -20,8 +20,9 @@ K_REF = 2                   # I_REF = 2 I_UNIT -> V_REF = 30 nA x 5.04 MOhm = 0.
 K_CAP = 1                   # I_CAP = I_UNIT; k = I_REF / I_CAP = 2 (eq. 2.4)
 K_TAIL = 1                  # OTA tail current, units
 K_M7 = 2                    # second-stage load: recovers the output fast, costs current only while low
-STARVE_UNITS = (2, 12, 72)  # current limits (units) of the starved inverters after the OTA: each stage
-                            # crowbars at most its own limit while its input edge is slow (odd count)
+STARVE_UNITS = (2, 12, 72, 432)  # current limits (units) of the starved inverters after the OTA: each
+                            # stage crowbars at most its own limit while its input edge is slow; a
+                            # ratio of 6 per stage costs ~r.C.dV per edge (even count: cross_n out)
 IC_PMIRROR = 2.0            # pMOS mirrors in moderate inversion: low gm/Id -> good copy matching
 IC_NCORE = 0.5              # M1 of the PTAT core (M2 then at IF/N, weak inversion as eq. 2.12 needs)
 IC_PAIR = 0.1               # OTA input pair in weak inversion: largest gm for the delay (eq. 2.24)
@@ -122,7 +123,7 @@ def unit_lengths(kit, neg_fraction: float, r_neg_sq: float, r_pos_sq: float) -> 
     return round(l_neg, 3), round(l_pos, 3)
 
 
-def size(kit, unit: dict) -> Design:
+def size(kit, unit: dict, r_ptat_units: int | None = None) -> Design:
     """Size the oscillator for `kit`; `unit` is the resistor-unit result of the TC sweep
     (keys neg_fraction, r_neg_sq, r_pos_sq, tc_unit_ppm)."""
     nf, pf = kit.nfet_facts, kit.pfet_facts
@@ -133,7 +134,7 @@ def size(kit, unit: dict) -> Design:
     m1 = _mos(i, IC_NCORE, nf.i_sq, L_NCORE, kit.wmin)
     is1 = i_spec(nf.i_sq, m1.w, m1.l, T_NOM)
     r_ptat = ptat.r_ptat_acm(i, is1, N_PTAT, T_NOM)          # eq. 2.10 (eq. 2.15 in weak inversion)
-    n_units = max(1, round(r_ptat / period.R_UNIT))
+    n_units = r_ptat_units or max(1, round(r_ptat / period.R_UNIT))
     m2 = Mos(m1.w, m1.l, N_PTAT)
     p_unit = _mos(i, IC_PMIRROR, pf.i_sq, L_MIRROR, kit.wmin)
 

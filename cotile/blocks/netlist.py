@@ -54,9 +54,16 @@ def render_block(kit, d, block: str, **extra) -> str:
     return _env().get_template(f"{block}.sp.j2").render(**ctx)
 
 
-def render_osc(kit, d, split: bool = False) -> str:
-    """The oscillator subcircuit; split=True is the bench variant with one supply per block."""
-    if split:
+def render_osc(kit, d, split: bool = False, noise: bool = False) -> str:
+    """The oscillator subcircuit; split=True is the bench variant with one supply per block,
+    noise=True the variant with the comparator's V_CAP input on a pin."""
+    if noise:
+        supplies = ["vdd"]
+
+        def sup(s):
+            return "vdd"
+        name = "osc_noise"
+    elif split:
         supplies = [f"vdd_{s}" for s in SPLIT_SUPPLIES]
 
         def sup(s):
@@ -68,7 +75,7 @@ def render_osc(kit, d, split: bool = False) -> str:
         def sup(s):
             return "vdd"
         name = "osc"
-    return render_block(kit, d, "osc", split=split, supplies=supplies, sup=sup, name=name)
+    return render_block(kit, d, "osc", split=split, noise=noise, supplies=supplies, sup=sup, name=name)
 
 
 def render_all(kit, d) -> str:
@@ -80,13 +87,14 @@ def render_all(kit, d) -> str:
 
 
 def write_netlists(kit, d, out_dir: Path) -> dict:
-    """Write osc.sp (signed-off view) and osc_split.sp (bench variant)."""
+    """Write osc.sp (signed-off view) and the bench variants osc_split.sp, osc_noise.sp."""
     out_dir.mkdir(parents=True, exist_ok=True)
-    main = render_all(kit, d)
-    split = render_osc(kit, d, split=True)
-    paths = {"osc": out_dir / "osc.sp", "osc_split": out_dir / "osc_split.sp"}
-    _atomic_write(paths["osc"], main)
-    _atomic_write(paths["osc_split"], split)
+    paths = {"osc": out_dir / "osc.sp", "osc_split": out_dir / "osc_split.sp", "osc_noise": out_dir / "osc_noise.sp",
+             "front": out_dir / "front.sp"}
+    _atomic_write(paths["front"], render_block(kit, d, "front", sup=lambda s: "vdd"))
+    _atomic_write(paths["osc"], render_all(kit, d))
+    _atomic_write(paths["osc_split"], render_osc(kit, d, split=True))
+    _atomic_write(paths["osc_noise"], render_osc(kit, d, noise=True))
     return paths
 
 

@@ -46,6 +46,7 @@ class SG13G2(Kit):
             "and2": ("sg13g2_and2_1", {"a": "A", "b": "B", "y": "X"}),
             "or2": ("sg13g2_or2_1", {"a": "A", "b": "B", "y": "X"}),
             "nor2": ("sg13g2_nor2_1", {"a": "A", "b": "B", "y": "Y"}),
+            "nand2": ("sg13g2_nand2_1", {"a": "A", "b": "B", "y": "Y"}),
             # toggle flip-flop: D from Q_N, asynchronous reset low
             "dffr": ("sg13g2_dfrbp_1", {"d": "D", "clk": "CLK", "rst_n": "RESET_B", "q": "Q", "qn": "Q_N"}),
             # latch transparent while gate_n is low (clock-gating latch)

@@ -68,6 +68,7 @@ class SKY130(Kit):
             "and2": ("sky130_fd_sc_hd__and2_1", {"a": "A", "b": "B", "y": "X"}),
             "or2": ("sky130_fd_sc_hd__or2_1", {"a": "A", "b": "B", "y": "X"}),
             "nor2": ("sky130_fd_sc_hd__nor2_1", {"a": "A", "b": "B", "y": "Y"}),
+            "nand2": ("sky130_fd_sc_hd__nand2_1", {"a": "A", "b": "B", "y": "Y"}),
             "dffr": ("sky130_fd_sc_hd__dfrbp_1", {"d": "D", "clk": "CLK", "rst_n": "RESET_B", "q": "Q", "qn": "Q_N"}),
             "latch_n": ("sky130_fd_sc_hd__dlxtn_1", {"d": "D", "gate_n": "GATE_N", "q": "Q"}),
         }

@@ -92,7 +92,7 @@ def choose_fraction(fl: dict, tc_target: float, f_min: float) -> tuple[float, li
 def osc_case(ctx: Ctx, name: str, corner: str, temp: float, vdd: float, code: int, tstop: float,
              split: bool = False, en_src: str | None = None, vdd_src: str | None = None,
              t_en: float = 1e-6, tmax: float = 200e-9, sub: str = "osc_tran",
-             extra_lines: tuple = (), tc_mode: str | None = None):
+             extra_lines: tuple = (), tc_mode: str | None = None, noise: dict | None = None):
     kit = ctx.kit
     from ..blocks.netlist import SPLIT_SUPPLIES
     supplies = [f"vdd_{s}" for s in SPLIT_SUPPLIES] if split else ["vdd"]
@@ -101,10 +101,33 @@ def osc_case(ctx: Ctx, name: str, corner: str, temp: float, vdd: float, code: in
     deck = render("osc_tran", kit=kit, corner=corner, temp=temp, vdd=vdd, code=code, split=split,
                   bits=[(code >> b) & 1 for b in range(8)],
                   models=ctx.models(corner, tc_mode=tc_mode), netlist=ctx.netlist, netlist_split=ctx.netlist_split,
+                  netlist_noise=ctx.netlist.parent / "osc_noise.sp", noise=noise,
                   supplies=supplies, vdd_src=vdd_src, en_src=en_src, t_en=t_en, tstop=f"{tstop:.6g}",
-                  tstep="10n", tmax=f"{tmax:.3g}", extra_lines=list(extra_lines))
+                  tstep="10n", tmax=f"{(min(tmax, noise['nt']) if noise else tmax):.3g}", extra_lines=list(extra_lines))
     return name, ctx.build / "sim" / sub / name, deck
 
 
 def run(cases, kit, label):
     return ngspice.run_many(cases, kit, label)
+
+
+def noise_case(ctx: Ctx, corner: str, temp: float, vdd: float, code: int):
+    """The static-bias .noise bench (osc_noise.cir.j2)."""
+    deck = render("osc_noise", kit=ctx.kit, corner=corner, temp=temp, vdd=vdd, code=code,
+                  bits=[(code >> b) & 1 for b in range(8)], models=ctx.models(corner),
+                  netlist=ctx.netlist, netlist_front=ctx.netlist.parent / "front.sp", vlo=0.0, vhi=0.6, n_iter=36)
+    name = f"noise_{corner}"
+    return name, ctx.build / "sim" / "noise" / name, deck
+
+
+def input_noise_density(run, f_lo: float = 1e3, f_hi: float = 1e6) -> float:
+    """White-equivalent input-referred density over f_lo..f_hi (V/rtHz): the level whose power
+    in that band equals the simulated spectrum's (flicker included), which the transient-noise
+    source then reproduces."""
+    w = run.table("noise.txt") if (run.folder / "noise.txt").is_file() else None
+    if w is None:
+        raise ngspice.SimError(f"{run.name}: no noise spectrum, see {run.folder / 'ngspice.log'}")
+    f = w["frequency"]
+    v = w[[k for k in w if k != "frequency"][0]]
+    m = (f >= f_lo) & (f <= f_hi)
+    return float(np.sqrt(np.trapezoid(v[m] ** 2, f[m]) / (f[m][-1] - f[m][0])))

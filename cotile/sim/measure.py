@@ -53,7 +53,8 @@ def oscillation(w: dict, vdd: float, settle: int = 2) -> dict:
     res.update(ok=True, t_half=t_half, period=2 * t_half, f=0.5 / t_half,
                half_spread=float(np.ptp(halves)), t_first=float(rises[0]), window=(float(t_a), float(t_b)))
     # period split (thesis 3.2.1): start of charge = falling edge of dis; T' to the mean V_REF
-    vcap, vref = w["v(xosc.vcap)"], w["v(xosc.vref)"]
+    vcap = w["v(xosc.vcap)"] if "v(xosc.vcap)" in w else w["v(vcap)"]
+    vref = w["v(xosc.vref)"]
     vref_mean = average(t, vref, t_a, t_b)
     starts = crossings(t, dis, vdd / 2, False)
     starts = starts[(starts >= t_a) & (starts <= t_b)]
@@ -104,3 +105,14 @@ def edge_time(t, v, vdd):
                 if dt < 1e-6:
                     worst = dt if worst is None else max(worst, dt)
     return worst
+
+
+def period_jitter(w: dict, vdd: float, settle_periods: int = 1) -> dict:
+    """rms period jitter of the output (thesis eq. 1.4: p_k = T_k - T0), from its rising edges."""
+    r = crossings(w["time"], w["v(out)"], vdd / 2, True)
+    r = r[settle_periods:]
+    if len(r) < 4:
+        return dict(ok=False, n_periods=max(0, len(r) - 1))
+    per = np.diff(r)
+    return dict(ok=True, n_periods=int(len(per)), mean=float(np.mean(per)), rms=float(np.std(per, ddof=1)),
+                rms_pct=float(100 * np.std(per, ddof=1) / np.mean(per)), pp=float(np.ptp(per)))

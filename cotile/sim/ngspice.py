@@ -63,6 +63,7 @@ def run_deck(name: str, folder: Path, deck: str, kit, timeout: float = 900.0) ->
     (folder / "deck.cir").write_text(deck)
     env = dict(os.environ)
     env.update(kit.sim_env())
+    env["OMP_NUM_THREADS"] = "1"     # parallelism comes from running decks side by side
     t0 = time.time()
     try:
         p = subprocess.run([require_tool("ngspice"), "-b", "deck.cir"], cwd=folder, env=env,
