@@ -30,11 +30,11 @@ T_JITTER = 330e-6     # ~9 output periods with transient noise (short form; issu
 JITTER_NT = 20e-9     # trnoise step: white to 25 MHz, well past the comparator's bandwidth
 
 
-def t_stop(code: int, settle: int = 2) -> float:
+def t_stop(code: int, settle: int = 1) -> float:
     """Transient length for `settle` + 3 half periods at this code (R scales T', with 20 % margin
     for slow corners), after the enable at 1 us and the first ramp."""
     th = 0.5 / 32768.0 * period.r_total(code) / period.r_total(period.CODE_NOMINAL) * 1.2
-    return 2e-6 + (settle + 4.2) * th
+    return 2e-6 + (settle + 4.1) * th
 
 
 def corner_set(kit, full: bool):

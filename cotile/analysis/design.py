@@ -32,6 +32,7 @@ L_NCORE = 8.0
 L_PAIR = 1.0
 L_M6 = 0.5
 L_LOAD = 4.0                # first-stage nMOS mirror load
+R_PTAT_STRIPS = 4           # strip pairs of R_PTAT
 L_STARVE = 0.5              # current limits need no matching: short L keeps the gate load off the bias lines
 T_LOGIC = 0.4e-6            # starved inverter + OR + discharge of C (estimate, set by K_STARVE)
 C_WIRE = 2e-15              # wiring estimate per internal node at schematic level
@@ -88,6 +89,9 @@ class Design:
     k_m7: int = K_M7
     starve_units: tuple = STARVE_UNITS
     decap: Mos = field(default_factory=lambda: Mos(4.0, 4.0))
+    r_ptat_strips: int = 0
+    r_ptat_neg_l: float = 0.0
+    r_ptat_pos_l: float = 0.0
     starve_p: list = field(default_factory=list)   # current-limit devices per stage (pMOS, nMOS)
     starve_n: list = field(default_factory=list)
     predictions: dict = field(default_factory=dict)
@@ -189,6 +193,11 @@ def size(kit, unit: dict, r_ptat_units: int | None = None) -> Design:
                inv_n=inv_n, inv_p=inv_p, su_p=su_p, su_cap=su_cap, en_n=en_n, en_p=en_p,
                unit_neg_l=neg_l, unit_pos_l=pos_l, unit_neg_fraction=unit["neg_fraction"],
                sw_ladder=sw_ladder, sw_stack=stack, starve_p=starve_p, starve_n=starve_n)
+    # R_PTAT: the same neg/pos share as a unit, in a few long strip pairs (fewer devices to
+    # simulate and to draw than n_units separate units; the layout folds each strip)
+    d.r_ptat_strips = R_PTAT_STRIPS
+    per = n_units / R_PTAT_STRIPS
+    d.r_ptat_neg_l, d.r_ptat_pos_l = round(neg_l * per, 3), round(pos_l * per, 3)
     i_ptat = ptat.current_acm(n_units * period.R_UNIT, is1, N_PTAT, T_NOM)
     d.predictions = predictions(kit, d, i_ptat, parts, unit)
     return d

@@ -32,12 +32,12 @@ def pulses(t: np.ndarray, v: np.ndarray, vdd: float) -> list[tuple[float, float,
     return out
 
 
-def oscillation(w: dict, vdd: float, settle: int = 2) -> dict:
+def oscillation(w: dict, vdd: float, settle: int = 1) -> dict:
     """Half periods, period split and currents from an osc_tran wave table.
 
     The comparator rate is read from the rising edges of dis (one per crossing); the output
     period is exactly two half periods (toggle flip-flop).  The first `settle` half periods
-    after enable are left out (start-up)."""
+    after enable are left out (start-up: the next one is within 0.05 % of the settled value)."""
     t = w["time"]
     dis = w["v(xosc.dis)"]
     rises = crossings(t, dis, vdd / 2, True)

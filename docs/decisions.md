@@ -1,0 +1,55 @@
+# Engineering decisions
+
+## 1. Resistor TC in SKY130 (tc_mode)
+
+`res_xhigh_po`'s body is written in the kit as a resistor whose value is an expression of
+the terminal voltages (its voltage coefficient).  ngspice turns such a resistor into a
+behavioural element and drops the model card's `tc1 = -1.47e-3 - 5e-7 rs = -2.47e-3`,
+`tc2 = 2.7e-6` (tnom 25).  Simulated as shipped, xhigh_po has a TC of 0 ppm/C (measured:
+368583 ohm at -15 C and 368578 ohm at 55 C for L = 50 um).  All high-resistivity polysilicon
+has a strongly negative TC; the card carries the foundry's figure, and its loss is a
+simulator artefact.
+
+Decision: the benches simulate SKY130 with `tc_mode=card` by default.  The compile step copies
+`libs.tech/combined` into `build/pdk/sky130A/` (the kit is never written) and multiplies the
+xhigh_po body expression by the card's own `1 + tc1 (T - 25) + tc2 (T - 25)^2` through
+`temper`.  `tests/test_kit_facts.py` checks both: TC about 0 in the shipped model, about
+-2470 ppm/C in the copy.  The datasheet also reports the oscillator's TC with the model as
+shipped (`tc_mode=model`), and the resistor-unit TC in both modes.
+
+## 2. The negative-/positive-TC share of the 80 kOhm unit
+
+The oscillator's period is T/2 = k R C + t_delay.  The PTAT currents cancel in k R C, so the
+resistor's TC and the drift of t_delay are what move the frequency.  t_delay is mostly slew
+time, which scales as 1/I with I PTAT: TC(t_delay) = -1/T_abs = -3225 ppm/C at 37 C.  The
+hand analysis therefore asks the resistor for TC_R = -(t_delay/T') TC(t_delay), and the TC
+sweep of the two simulated flavours picks the share that gives it.  The share is bounded below
+by a real negative-TC strip in every unit (2 squares; the brief asks each unit to combine both).
+On SG13G2 the positive flavour (rppd, +155 ppm/C) cannot reach the target; the unit is then
+the 2-square rhigh strip plus rppd, and the datasheet shows what is left.
+
+## 3. Corners named by what they do
+
+SKY130's sections `sf` and `fs` are the reverse of the library's header comment (simulated
+Id: section `sf` has a fast nfet and a slow pfet).  Corners are named `snfp` (slow n, fast p)
+and `fnsp` in both kits; each kit module maps them to its sections.  A test re-checks the
+orientation with ngspice.
+
+## 4. Transient settings
+
+Our nodes hold about 1 fC.  With ngspice's default charge tolerance (1e-14 C) the truncation
+error check is blind on them: the sky130 flip-flops mis-captured and the SG13G2 PSP runs
+stopped with "timestep too small".  With the default trtol (7) the crossing instants
+scattered by +-0.5 % from cycle to cycle.  The benches use `method=gear chgtol=1e-18
+trtol=1`: the half period then repeats within 20 ppm.  `OMP_NUM_THREADS=1` per ngspice;
+decks run side by side instead.
+
+## 5. Comparator output chain
+
+The OTA output moves at a few V/us.  A standard cell on such an edge draws tens of uA of
+crowbar current for hundreds of ns.  The chain after the OTA is four current-starved
+inverters with limits 2, 12, 72, 432 PTAT units (ratio 6: each stage costs about 6 C dV per
+edge) and the last is a Schmitt trigger, so 'cross_n' snaps in a few ns and every standard
+cell input sees a fast edge.  A first version with three stages and the discharge driven
+from a slow node let the discharge loop settle half-on (the switch partly on, V_CAP held at
+V_REF): a relaxation oscillator needs its discharge decision to be regenerative.
