@@ -9,7 +9,7 @@ from .kits import KITS, KitError
 
 def main(argv=None) -> int:
     p = argparse.ArgumentParser(prog="cotile", description=__doc__)
-    p.add_argument("step", choices=["compile", "sim", "check", "datasheet", "all", "hand"])
+    p.add_argument("step", choices=["compile", "sim", "check", "datasheet", "all", "hand", "jitter"])
     p.add_argument("--kit", default="sky130")
     p.add_argument("--full", action="store_true", help="every corner and the full PVT grid")
     a = p.parse_args(argv)
@@ -23,6 +23,10 @@ def main(argv=None) -> int:
         if a.step == "hand":
             from .views import report
             print(report.hand_table(a.kit))
+            return 0
+        if a.step == "jitter":
+            from . import characterise
+            print(characterise.rerun_jitter(a.kit))
             return 0
         if a.step == "compile":
             from . import flow

@@ -121,7 +121,8 @@ def run(kit_name: str, full: bool = False) -> dict:
     cases, meta = [], {}
     if noise:
         cases.append(benches.osc_case(ctx, "jitter", "tt", T_TRIM, vn, period.CODE_NOMINAL, T_JITTER,
-                                      noise=noise, sub="jitter"))
+                                      noise=noise, sub="jitter", t_en=1.013e-6))
+        # (en off the trnoise breakpoint grid: a PWL corner on a breakpoint lost the step)
     for c in corners:
         code = cal[c].get("code")
         if code is None:
@@ -287,3 +288,28 @@ def derived(res: dict, kit) -> dict:
     margins = [min(v["calib_margin"]) for v in res["calibration"].values() if "calib_margin" in v]
     out["calib_margin_min"] = min(margins) if margins else None
     return out
+
+
+def rerun_jitter(kit_name: str) -> dict:
+    """Re-run only the transient-noise bench and update results.json (its noise density is
+    measured again too: nothing is taken from an earlier run)."""
+    comp = flow.compile_kit(kit_name)
+    ctx = comp["ctx"]
+    kit, vn = ctx.kit, ctx.kit.vdd_nom
+    path = ctx.build / "results.json"
+    res = json.loads(path.read_text())
+    a = benches.run([benches.noise_case(ctx, "tt", T_TRIM, vn, period.CODE_NOMINAL)], kit, ".noise")
+    nrun = a["noise_tt"]
+    dens = benches.input_noise_density(nrun)
+    noise = dict(density=dens, nt=JITTER_NT, rms=dens / math.sqrt(2 * JITTER_NT),
+                 vsw=nrun.results.get("vsw"), vref=nrun.results.get("vref"))
+    b = benches.run([benches.osc_case(ctx, "jitter", "tt", T_TRIM, vn, period.CODE_NOMINAL, T_JITTER,
+                                      noise=noise, sub="jitter", t_en=1.013e-6)], kit, "transient noise")
+    jr = b["jitter"]
+    res["noise"] = noise
+    res["jitter"] = (measure.period_jitter(jr.table(), vn) if jr.ok
+                     else dict(ok=False, error=f"simulation failed: {jr.folder / 'ngspice.log'}"))
+    tmp = path.with_suffix(".tmp")
+    tmp.write_text(json.dumps(res, indent=1, default=_json))
+    tmp.replace(path)
+    return res["jitter"]

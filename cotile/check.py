@@ -135,6 +135,17 @@ def check(kit_name: str, results: Path | None = None) -> tuple[int, str]:
     return misses, text
 
 
+def failed_rows(text: str) -> list[str]:
+    """Row ids that FAIL in a check table."""
+    items = {r["item"]: r["id"] for r in load_spec()}
+    out = []
+    for line in text.splitlines():
+        if line.startswith("| ") and line.rstrip().endswith("FAIL |"):
+            item = line.split("|")[1].strip()
+            out.append(items.get(item, item))
+    return out
+
+
 def main(argv=None) -> int:
     argv = argv or sys.argv[1:]
     kit = argv[0] if argv else "sky130"
