@@ -198,8 +198,12 @@ def size(kit, unit: dict, r_ptat_units: int | None = None) -> Design:
     d.r_ptat_strips = R_PTAT_STRIPS
     per = n_units / R_PTAT_STRIPS
     d.r_ptat_neg_l, d.r_ptat_pos_l = round(neg_l * per, 3), round(pos_l * per, 3)
-    i_ptat = ptat.current_acm(n_units * period.R_UNIT, is1, N_PTAT, T_NOM)
+    i_acm = ptat.current_acm(n_units * period.R_UNIT, is1, N_PTAT, T_NOM)
+    # after the simulation correction of R_PTAT the unit current is the design target; before it,
+    # the ACM value of the hand R_PTAT
+    i_ptat = I_UNIT if r_ptat_units else i_acm
     d.predictions = predictions(kit, d, i_ptat, parts, unit)
+    d.predictions["i_unit_acm_nA"] = i_acm * 1e9
     return d
 
 

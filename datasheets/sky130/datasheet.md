@@ -17,12 +17,12 @@ Not yet signed off: layout, DRC/LVS, extraction (issue 4), Monte Carlo (issue 3)
 | Output 10-90 % edge into the 50 fF load | 50 fF load | <= 50 ns | 0.3928 ns | tt 37 C nominal VDD | PASS |
 | Output duty cycle | 50 fF load (a clock for digital) | 49..51 % | 50 % | tt 37 C nominal VDD, code 128 | PASS |
 | Glitch-free enable: runt pulses and late edges in the enable bench | glitch-free enable | <= 0 count | 0 count | 4 high pulses, shortest 15.28 us | PASS |
-| rms period jitter (transient noise, tt, 37 C) | below 1 % of the period | <= 1 % of T | - % of T | not run | FAIL |
+| rms period jitter (transient noise, tt, 37 C) | below 1 % of the period | <= 1 % of T | 0.1553 % of T | 8 periods, tt 37 C | PASS |
 | Area (hand estimate at schematic level; the layout issue measures it) | <= 0.06 mm2 | <= 0.06 mm2 | 0.02808 mm2 | hand estimate | PASS |
 | Start-up: period within 1 % of its final value after the supply ramp, VDD min and max (and ss -15 C) | start-up device with a start-up bench at both supply edges | <= 100 us | 32.96 us | worst: min | PASS |
 | Calibrability margin, eq. 5.3 (smaller side, fraction of T_obj/2), every corner | 1.5 T_RC + t_delay >= T_obj/2 >= t_delay + 0.5 T_RC | >= 0 - | 0.3677 - | smaller side over corners | PASS |
 
-11 passed, 1 failed
+12 passed, 0 failed
 
 
 ## Hand analysis against simulation (tt, 37 C, nominal VDD, code 128)
@@ -32,12 +32,12 @@ Not yet signed off: layout, DRC/LVS, extraction (issue 4), Monte Carlo (issue 3)
 | f (kHz) | 32.77  | 30.39  | +7.8 % |
 | T' ramp (us) | 13.85  | 14.21  | -2.5 % |
 | t_delay (us) | 1.407  | 2.245  | -37.3 % |
-| V_REF (mV) | 113.6  | 156.5  | -27.4 % |
-| total current (nA) | 75.28  | 107.9  | -30.2 % |
-|   current ptat_core (nA) | 22.54  | 30.28  | -25.6 % |
-|   current iref (nA) | 22.54  | 30.56  | -26.2 % |
-|   current icap (nA) | 11.27  | 15.3  | -26.3 % |
-|   current ota (nA) | 11.27  | 16.41  | -31.3 % |
+| V_REF (mV) | 151.2  | 156.5  | -3.4 % |
+| total current (nA) | 97.67  | 107.9  | -9.4 % |
+|   current ptat_core (nA) | 30  | 30.28  | -0.9 % |
+|   current iref (nA) | 30  | 30.56  | -1.8 % |
+|   current icap (nA) | 15  | 15.3  | -1.9 % |
+|   current ota (nA) | 15  | 16.41  | -8.6 % |
 |   current logic (nA) | 7.668  | 11.63  | -34.0 % |
 | output stage (nA) | - | 3.68 | - |
 
