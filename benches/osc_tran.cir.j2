@@ -16,7 +16,7 @@ Vnoise vin vcap dc 0 trnoise({{ '%.4g' % noise.rms }} {{ noise.nt }} 0 0)
 * flip-flops then mis-capture (seen on sky130) and the PSP models lose the step (sg13g2).
 * trtol=1 (default 7): with the default the crossing instants scattered by +-0.5 % from
 * cycle to cycle; with 1 they repeat within 20 ppm (measured on this design).
-.option method=gear chgtol=1e-18 trtol=1
+.option method=gear chgtol={{ chgtol }} trtol=1
 {% for line in extra_lines %}{{ line }}
 {% endfor %}
 * ---- supplies (ideal sources belong to the bench)

@@ -121,7 +121,7 @@ def run(kit_name: str, full: bool = False) -> dict:
     cases, meta = [], {}
     if noise:
         cases.append(benches.osc_case(ctx, "jitter", "tt", T_TRIM, vn, period.CODE_NOMINAL, T_JITTER,
-                                      noise=noise, sub="jitter", t_en=1.013e-6))
+                                      noise=noise, sub="jitter", t_en=1.013e-6, chgtol=kit.trnoise_chgtol))
         # (en off the trnoise breakpoint grid: a PWL corner on a breakpoint lost the step)
     for c in corners:
         code = cal[c].get("code")
@@ -304,7 +304,8 @@ def rerun_jitter(kit_name: str) -> dict:
     noise = dict(density=dens, nt=JITTER_NT, rms=dens / math.sqrt(2 * JITTER_NT),
                  vsw=nrun.results.get("vsw"), vref=nrun.results.get("vref"))
     b = benches.run([benches.osc_case(ctx, "jitter", "tt", T_TRIM, vn, period.CODE_NOMINAL, T_JITTER,
-                                      noise=noise, sub="jitter", t_en=1.013e-6)], kit, "transient noise")
+                                      noise=noise, sub="jitter", t_en=1.013e-6, chgtol=kit.trnoise_chgtol)],
+                     kit, "transient noise")
     jr = b["jitter"]
     res["noise"] = noise
     res["jitter"] = (measure.period_jitter(jr.table(), vn) if jr.ok

@@ -62,6 +62,8 @@ class SG13G2(Kit):
         self.dis_sw_w, self.dis_sw_l, self.dis_stack = 0.3, 1.0, 2
         # shortest negative-TC strip in a unit (squares): keeps both flavours in every unit
         self.res_neg_min_squares = 2
+        # charge tolerance for transient-noise runs: with 1e-18 the r3_cmc resistors lost the step under trnoise (62 us and 31 us into the run)
+        self.trnoise_chgtol = 1e-16
         self.nfet_name = "sg13_lv_nmos"
 
     # sizes in metres

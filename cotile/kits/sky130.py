@@ -79,6 +79,8 @@ class SKY130(Kit):
         self.dis_sw_w, self.dis_sw_l, self.dis_stack = 0.42, 0.5, 1
         # shortest negative-TC strip in a unit (squares): keeps both flavours in every unit
         self.res_neg_min_squares = 2
+        # charge tolerance for transient-noise runs: the default bench tolerance works with trnoise
+        self.trnoise_chgtol = 1e-18
         self.nfet_name = "sky130_fd_pr__nfet_01v8"
         self._lib_copy = None
 

@@ -92,7 +92,8 @@ def choose_fraction(fl: dict, tc_target: float, f_min: float) -> tuple[float, li
 def osc_case(ctx: Ctx, name: str, corner: str, temp: float, vdd: float, code: int, tstop: float,
              split: bool = False, en_src: str | None = None, vdd_src: str | None = None,
              t_en: float = 1e-6, tmax: float = 200e-9, sub: str = "osc_tran",
-             extra_lines: tuple = (), tc_mode: str | None = None, noise: dict | None = None):
+             extra_lines: tuple = (), tc_mode: str | None = None, noise: dict | None = None,
+             chgtol: float = 1e-18):
     kit = ctx.kit
     from ..blocks.netlist import SPLIT_SUPPLIES
     supplies = [f"vdd_{s}" for s in SPLIT_SUPPLIES] if split else ["vdd"]
@@ -101,7 +102,7 @@ def osc_case(ctx: Ctx, name: str, corner: str, temp: float, vdd: float, code: in
     deck = render("osc_tran", kit=kit, corner=corner, temp=temp, vdd=vdd, code=code, split=split,
                   bits=[(code >> b) & 1 for b in range(8)],
                   models=ctx.models(corner, tc_mode=tc_mode), netlist=ctx.netlist, netlist_split=ctx.netlist_split,
-                  netlist_noise=ctx.netlist.parent / "osc_noise.sp", noise=noise,
+                  netlist_noise=ctx.netlist.parent / "osc_noise.sp", noise=noise, chgtol=f"{chgtol:g}",
                   supplies=supplies, vdd_src=vdd_src, en_src=en_src, t_en=t_en, tstop=f"{tstop:.6g}",
                   tstep="10n", tmax=f"{(min(tmax, noise['nt']) if noise else tmax):.3g}", extra_lines=list(extra_lines))
     return name, ctx.build / "sim" / sub / name, deck

@@ -25,6 +25,12 @@ Not yet signed off: layout, DRC/LVS, extraction (issue 4), Monte Carlo (issue 3)
 8 passed, 4 failed
 
 
+## Known misses (the limit stays; the reason and the next step)
+
+- **f_trim**: The two-point trim misses at 37 C, nominal VDD: -0.89 % (tt), -2.2 % (ff) against +-0.3 %. The period is not a straight line in N on SG13G2: the interpolation between codes 64 and 192 lands off. Suspects, to measure next: leakage of the off bypass switches (lv nMOS leaks ~0.2 nA/um at 27 C, more at ff), which grows with the segment voltage, and the I_REF copy's output conductance as V_REF moves from 0.11 to 0.19 V. Next: sweep T(N) at 8 codes, then cascode I_REF/I_CAP or stack the switches deeper.
+- **f_pvt**: Line sensitivity -14.7 %/V at 37 C (tt): the static front end shows V_REF +3.2 % from 1.08 to 1.32 V with the comparator offset constant (0.27 mV), and T' follows V_REF by +2.6 %, so the I_REF/I_CAP copy ratio moves with VDD. ff at 42 C, 1.32 V reaches -6.2 %. Next: cascoded PTAT core and copies (headroom: the copies drive 0.15 V nodes), and the leakage above.
+- **i_total**: 164 nA at ff, 37 C, nominal VDD (tt 119 nA, ss 107 nA) against 150 nA: the SG13G2 standard cells and lv nMOS leak at ff (7 nA of logic leakage already at tt while off). Next: high-Vt/longer devices where the leakage sits, fewer standard cells on the always-on path.
+
 ## Hand analysis against simulation (tt, 37 C, nominal VDD, code 128)
 
 | figure | hand | simulated | error |
@@ -32,12 +38,12 @@ Not yet signed off: layout, DRC/LVS, extraction (issue 4), Monte Carlo (issue 3)
 | f (kHz) | 32.77  | 32.41  | +1.1 % |
 | T' ramp (us) | 14.37  | 14.64  | -1.9 % |
 | t_delay (us) | 0.8917  | 0.7879  | +13.2 % |
-| V_REF (mV) | 129.8  | 153.6  | -15.5 % |
-| total current (nA) | 82.39  | 121.1  | -32.0 % |
-|   current ptat_core (nA) | 25.76  | 32.06  | -19.6 % |
-|   current iref (nA) | 25.76  | 30.17  | -14.6 % |
-|   current icap (nA) | 12.88  | 15.09  | -14.6 % |
-|   current ota (nA) | 12.88  | 16.28  | -20.9 % |
+| V_REF (mV) | 151.2  | 153.6  | -1.6 % |
+| total current (nA) | 95.11  | 121.1  | -21.5 % |
+|   current ptat_core (nA) | 30  | 32.06  | -6.4 % |
+|   current iref (nA) | 30  | 30.17  | -0.5 % |
+|   current icap (nA) | 15  | 15.09  | -0.6 % |
+|   current ota (nA) | 15  | 16.28  | -7.9 % |
 |   current logic (nA) | 5.112  | 24.86  | -79.4 % |
 | output stage (nA) | - | 2.67 | - |
 
