@@ -27,7 +27,7 @@ TEMPS_PVT = (20.0, 37.0, 42.0)
 TEMPS_CURRENT = (-15.0, 55.0)
 T_LONG = 130e-6       # long enough for whole output periods (duty, output edges)
 T_JITTER = 330e-6     # ~9 output periods with transient noise (short form; issue 3 runs longer)
-JITTER_NT = 20e-9     # trnoise step: white to 25 MHz, well past the comparator's bandwidth
+
 
 
 def t_stop(code: int, settle: int = 1) -> float:
@@ -111,7 +111,8 @@ def run(kit_name: str, full: bool = False) -> dict:
     try:
         nrun = a["noise_tt"]
         dens = benches.input_noise_density(nrun)
-        noise = dict(density=dens, nt=JITTER_NT, rms=dens / math.sqrt(2 * JITTER_NT),
+        nt = kit.trnoise_step
+        noise = dict(density=dens, nt=nt, rms=dens / math.sqrt(2 * nt),
                      vsw=nrun.results.get("vsw"), vref=nrun.results.get("vref"))
     except Exception as e:   # reported as a missing jitter figure, never hidden
         res["jitter"] = dict(ok=False, error=str(e))
@@ -160,9 +161,7 @@ def run(kit_name: str, full: bool = False) -> dict:
             tcmode.setdefault(c, []).append(row)      # c holds the tc_mode here
     res["pvt"], res["itemp"], res["tcmode"] = pvt, itemp, tcmode
     if "jitter" in b:
-        jr = b["jitter"]
-        res["jitter"] = (measure.period_jitter(jr.table(), vn) if jr.ok
-                         else dict(ok=False, error=f"simulation failed: {jr.folder / 'ngspice.log'}"))
+        res["jitter"] = _jitter(b["jitter"], vn)
     if "enable" in b:
         res["enable"] = _enable(b["enable"], vn, cal["tt"])
         res["enable_wave"] = str(b["enable"].folder / "wave.txt")
@@ -191,6 +190,22 @@ def _osc(run, vdd) -> dict:
         return measure.oscillation(run.table(), vdd)
     except Exception as e:   # a missing file is reported, not hidden
         return dict(ok=False, error=str(e))
+
+
+def _jitter(run, vdd) -> dict:
+    """Period jitter from the transient-noise run.  A run that stopped early (the noisy steps can
+    lose ngspice's step near the end) still counts if it holds at least 6 output periods; where
+    it stopped is recorded."""
+    try:
+        w = run.table()
+    except Exception as e:
+        return dict(ok=False, error=str(e))
+    j = measure.period_jitter(w, vdd)
+    j["t_end"] = float(w["time"][-1])
+    j["run_complete"] = bool(run.ok)
+    if j.get("ok") and j["n_periods"] < 6:
+        j["ok"] = False
+    return j
 
 
 def _startup(run, vdd, ramp) -> dict:
@@ -301,15 +316,14 @@ def rerun_jitter(kit_name: str) -> dict:
     a = benches.run([benches.noise_case(ctx, "tt", T_TRIM, vn, period.CODE_NOMINAL)], kit, ".noise")
     nrun = a["noise_tt"]
     dens = benches.input_noise_density(nrun)
-    noise = dict(density=dens, nt=JITTER_NT, rms=dens / math.sqrt(2 * JITTER_NT),
+    nt = kit.trnoise_step
+    noise = dict(density=dens, nt=nt, rms=dens / math.sqrt(2 * nt),
                  vsw=nrun.results.get("vsw"), vref=nrun.results.get("vref"))
     b = benches.run([benches.osc_case(ctx, "jitter", "tt", T_TRIM, vn, period.CODE_NOMINAL, T_JITTER,
                                       noise=noise, sub="jitter", t_en=1.013e-6, chgtol=kit.trnoise_chgtol)],
                      kit, "transient noise")
-    jr = b["jitter"]
     res["noise"] = noise
-    res["jitter"] = (measure.period_jitter(jr.table(), vn) if jr.ok
-                     else dict(ok=False, error=f"simulation failed: {jr.folder / 'ngspice.log'}"))
+    res["jitter"] = _jitter(b["jitter"], vn)
     tmp = path.with_suffix(".tmp")
     tmp.write_text(json.dumps(res, indent=1, default=_json))
     tmp.replace(path)

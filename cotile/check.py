@@ -66,7 +66,11 @@ def measured(res: dict, kit) -> dict:
     else:
         m["enable"] = (None, "enable bench did not run")
     j = res.get("jitter")
-    m["jitter"] = ((j["rms_pct"], f"{j['n_periods']} periods, tt 37 C") if j and j.get("ok") else (None, "not run"))
+    if j and j.get("ok"):
+        stop = "" if j.get("run_complete", True) else f" (run stopped at {j['t_end'] * 1e6:.0f} us)"
+        m["jitter"] = (j["rms_pct"], f"{j['n_periods']} periods, tt 37 C{stop}")
+    else:
+        m["jitter"] = (None, (j or {}).get("error", "not run"))
     m["area"] = (res["design"]["predictions"]["area_mm2"], "hand estimate")
     su = res["startup"]
     if all(v.get("ok") for v in su.values()):

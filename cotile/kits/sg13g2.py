@@ -64,6 +64,8 @@ class SG13G2(Kit):
         self.res_neg_min_squares = 2
         # charge tolerance for transient-noise runs: with 1e-18 the r3_cmc resistors lost the step under trnoise (62 us and 31 us into the run)
         self.trnoise_chgtol = 1e-16
+        # trnoise step of the jitter bench: white to 5 MHz (at 20 ns the r3_cmc resistors lost the step), well past the comparator bandwidth
+        self.trnoise_step = 100e-9
         self.nfet_name = "sg13_lv_nmos"
 
     # sizes in metres

@@ -81,6 +81,8 @@ class SKY130(Kit):
         self.res_neg_min_squares = 2
         # charge tolerance for transient-noise runs: the default bench tolerance works with trnoise
         self.trnoise_chgtol = 1e-18
+        # trnoise step of the jitter bench: white to 25 MHz, well past the comparator bandwidth
+        self.trnoise_step = 20e-9
         self.nfet_name = "sky130_fd_pr__nfet_01v8"
         self._lib_copy = None
 

@@ -174,6 +174,13 @@ def write(kit_name: str) -> Path:
                      f"ngspice): {d[f'tc_ppm_{mode}']:+.0f} ppm/C")
     if d.get("line_pct_per_v") is not None:
         L.append(f"- Line sensitivity (eq. 1.1, 37 C, tt): {d['line_pct_per_v']:+.2f} %/V (thesis -0.7 %/V)")
+    nz, jt = res.get("noise") or {}, res.get("jitter") or {}
+    if nz and jt.get("ok"):
+        L.append(f"- Jitter: comparator front end at its switching point (.noise, static bias) refers "
+                 f"{nz['density'] * 1e9:.0f} nV/rtHz (white-equivalent, 1 kHz-1 MHz) to its input; a trnoise source "
+                 f"of that density (step {nz['nt'] * 1e9:.0f} ns) in series with the comparator input gives "
+                 f"{jt['rms'] * 1e9:.1f} ns rms period jitter = {jt['rms_pct']:.3f} % of T over {jt['n_periods']} "
+                 f"periods (thesis: 0.064 % simulated, 0.39 % measured).")
     L.append("- Allan deviation from N-period jitter (eq. 1.12): not yet computed (issue 3); thesis 49 ppm at 1 s.")
     L += ["", "## Current", "", "![current](current.png)", "",
           "Current ratio over -15..55 C per corner: " + ", ".join(f"{c} {v:.2f}x" for c, v in d["i_ratio"].items()), ""]
