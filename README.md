@@ -29,8 +29,9 @@ layout issues), and the kits in `$PDK_ROOT` (`/opt/pdk`: `sky130A`, `ihp-sg13g2`
 tool or an unknown kit stops with a one-line error naming the fix.  All Python packages the
 brief names are served by PyPI; `matplotlib` (plots) and `pytest` (tests) are added.
 
-Simulation uses every core (`COTILE_JOBS=N` to limit).  On 2 cores the test suite takes about
-40 minutes, nearly all of it ngspice.
+Simulation uses every core (`COTILE_JOBS=N` to limit).  On an 8-core machine the test suite
+takes about 40 minutes, nearly all of it ngspice (about 40 transients per kit).  On 2 cores it
+would take well over an hour: cutting bench time is the first item of the next milestone.
 
 ## Layout of the code
 

@@ -82,6 +82,7 @@ Datasheet-only figures (thesis definitions, compared, not pass marks):
 - TC (eq. 1.2, 20-42 C, nominal VDD, tt, tc_mode=card): -70 ppm/C (thesis measured 240 ppm/C)
 - TC with the kit's resistor model as shipped (tc_mode=model, xhigh_po TC lost in ngspice): -217 ppm/C
 - Line sensitivity (eq. 1.1, 37 C, tt): -1.54 %/V (thesis -0.7 %/V)
+- Jitter: comparator front end at its switching point (.noise, static bias) refers 1042 nV/rtHz (white-equivalent, 1 kHz-1 MHz) to its input; a trnoise source of that density (step 20 ns) in series with the comparator input gives 51.1 ns rms period jitter = 0.155 % of T over 8 periods (thesis: 0.064 % simulated, 0.39 % measured).
 - Allan deviation from N-period jitter (eq. 1.12): not yet computed (issue 3); thesis 49 ppm at 1 s.
 
 ## Current
