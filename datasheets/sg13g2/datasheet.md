@@ -17,12 +17,12 @@ Not yet signed off: layout, DRC/LVS, extraction (issue 4), Monte Carlo (issue 3)
 | Output 10-90 % edge into the 50 fF load | 50 fF load | <= 50 ns | 0.1612 ns | tt 37 C nominal VDD | PASS |
 | Output duty cycle | 50 fF load (a clock for digital) | 49..51 % | 50 % | tt 37 C nominal VDD, code 128 | PASS |
 | Glitch-free enable: runt pulses and late edges in the enable bench | glitch-free enable | <= 0 count | 0 count | 6 high pulses, shortest 15.39 us | PASS |
-| rms period jitter (transient noise, tt, 37 C) | below 1 % of the period | <= 1 % of T | - % of T | not run | FAIL |
+| rms period jitter (transient noise, tt, 37 C) | below 1 % of the period | <= 1 % of T | 0.5168 % of T | 9 periods, tt 37 C (run stopped at 330 us) | PASS |
 | Area (hand estimate at schematic level; the layout issue measures it) | <= 0.06 mm2 | <= 0.06 mm2 | 0.03736 mm2 | hand estimate | PASS |
 | Start-up: period within 1 % of its final value after the supply ramp, VDD min and max (and ss -15 C) | start-up device with a start-up bench at both supply edges | <= 100 us | 30.09 us | worst: min_cold | PASS |
 | Calibrability margin, eq. 5.3 (smaller side, fraction of T_obj/2), every corner | 1.5 T_RC + t_delay >= T_obj/2 >= t_delay + 0.5 T_RC | >= 0 - | 0.4333 - | smaller side over corners | PASS |
 
-8 passed, 4 failed
+9 passed, 3 failed
 
 
 ## Known misses (the limit stays; the reason and the next step)
@@ -87,6 +87,7 @@ Datasheet-only figures (thesis definitions, compared, not pass marks):
 
 - TC (eq. 1.2, 20-42 C, nominal VDD, tt, tc_mode=model): +230 ppm/C (thesis measured 240 ppm/C)
 - Line sensitivity (eq. 1.1, 37 C, tt): -14.66 %/V (thesis -0.7 %/V)
+- Jitter: comparator front end at its switching point (.noise, static bias) refers 741 nV/rtHz (white-equivalent, 1 kHz-1 MHz) to its input; a trnoise source of that density (step 100 ns) in series with the comparator input gives 159.7 ns rms period jitter = 0.517 % of T over 9 periods (thesis: 0.064 % simulated, 0.39 % measured).
 - Allan deviation from N-period jitter (eq. 1.12): not yet computed (issue 3); thesis 49 ppm at 1 s.
 
 ## Current
