@@ -93,7 +93,7 @@ def compile_kit(kit_name: str) -> dict:
 def _ptat_current(kit, build: Path, d) -> float:
     from .sim import ngspice
     deck = benches.render("ptat_op", kit=kit, d=d, temp=hand.T_NOM, corner="tt", vdd=kit.vdd_nom,
-                          models=kit.model_lines("tt", build=build) if kit.name == "sky130" else kit.model_lines("tt"),
+                          models=kit.model_lines("tt", build=build),
                           netlist=build / "netlist" / "osc.sp")
     r = ngspice.run_deck("ptat_op", build / "sim" / "ptat_op", deck, kit)
     if not r.ok or "iunit" not in r.results:
