@@ -161,3 +161,145 @@ def card_tc_library(build: Path) -> Path:
 
 
 KIT = SKY130()
+
+
+# =====================================================================================
+# Layout facts (issue 4): GDS layers and the design rules the drawers use.
+# Sources: $PDK_ROOT/sky130A/libs.tech/magic/sky130A.tech (cifinput style sky130 and
+# drc style drc(full)) and libs.tech/klayout/drc/sky130A_mr.drc; rule names in comments.
+# All lengths in um on the 5 nm manufacturing grid (x.1b).  Blocks never name a layer
+# number: they ask `KIT.layout.layers[name]` through the drawers in cotile/layout.
+# =====================================================================================
+from dataclasses import dataclass as _dataclass, field as _field
+
+
+@_dataclass(frozen=True)
+class Layout:
+    grid: float = 0.005                       # x.1b: manufacturing grid
+    # name -> (GDS layer, datatype) for drawing; label/pin datatypes beside
+    layers: dict = _field(default_factory=lambda: {
+        "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20),
+        "licon": (66, 44), "li": (67, 20), "mcon": (67, 44), "met1": (68, 20),
+        "via": (68, 44), "met2": (69, 20), "via2": (69, 44), "met3": (70, 20),
+        "via3": (70, 44), "met4": (71, 20), "capm": (89, 44), "npc": (95, 20),
+        "nsdm": (93, 44), "psdm": (94, 20), "hvtp": (78, 44), "rpm": (86, 20),
+        "urpm": (79, 20), "polyres": (66, 13), "boundary": (235, 4),
+    })
+    label_datatype: int = 5                   # "<layer>/5": text label (li 67/5, met1 68/5, ...)
+    pin_datatype: int = 16                    # "<layer>/16": pin shape
+    # ---- contacts and vias: (cut size, cut spacing, lower enclosure, lower enclosure one
+    #      direction, upper enclosure, upper enclosure one direction)
+    # licon on diff/tap: licon.1 0.17, licon.2 0.17, licon.5a 0.04, licon.5c 0.06; li.5 0 / 0.08
+    licon: float = 0.17
+    licon_space: float = 0.17
+    diff_enc_licon: float = 0.04              # licon.5a
+    diff_enc_licon_1d: float = 0.06           # licon.5c
+    tap_enc_licon_1d: float = 0.12            # licon.7 (tap overlap of tap contact, one direction)
+    poly_enc_licon: float = 0.05              # licon.8
+    poly_enc_licon_1d: float = 0.08           # licon.8a
+    npc_enc_licon: float = 0.1                # licon.15 (npc enclosure of poly licon)
+    li_enc_licon_1d: float = 0.08             # li.5
+    licon_to_gate: float = 0.055              # licon.11
+    poly_licon_to_diff: float = 0.235         # licon.14 (0.19 to diff), licon.9 + psdm.5a (0.235 to p-diff)
+    # mcon: ct.1 0.17, ct.2 0.19, ct.4 li enclosure 0, m1.4 0.03, m1.5 0.06
+    mcon: float = 0.17
+    mcon_space: float = 0.19
+    m1_enc_mcon: float = 0.03
+    m1_enc_mcon_1d: float = 0.06
+    # via: via.1a 0.15, via.2 0.17, via.4a m1 0.055, via.5a 0.085, m2.4 0.055, m2.5 0.085
+    via: float = 0.15
+    via_space: float = 0.17
+    m1_enc_via: float = 0.055
+    m1_enc_via_1d: float = 0.085
+    m2_enc_via: float = 0.055
+    m2_enc_via_1d: float = 0.085
+    # via2: via2.1a 0.2, via2.2 0.2, via2.4 m2 0.04, via2.4a 0.085, m3.4 0.065
+    via2: float = 0.2
+    via2_space: float = 0.2
+    m2_enc_via2: float = 0.04
+    m2_enc_via2_1d: float = 0.085
+    m3_enc_via2: float = 0.065
+    # via3: via3.1 0.2, via3.2 0.2, via3.4 m3 0.06, via3.5 0.09, m4.3 0.065
+    via3: float = 0.2
+    via3_space: float = 0.2
+    m3_enc_via3: float = 0.06
+    m3_enc_via3_1d: float = 0.09
+    m4_enc_via3: float = 0.065
+    # ---- widths and spacings of wires
+    li_width: float = 0.17                    # li.1
+    li_space: float = 0.17                    # li.3
+    m1_width: float = 0.14                    # m1.1
+    m1_space: float = 0.14                    # m1.2
+    m2_width: float = 0.14                    # m2.1
+    m2_space: float = 0.14                    # m2.2
+    m3_width: float = 0.3                     # m3.1
+    m3_space: float = 0.3                     # m3.2
+    m4_width: float = 0.3                     # m4.1
+    m4_space: float = 0.3                     # m4.2
+    li_area: float = 0.0561                   # li.6 minimum area (um^2)
+    m1_area: float = 0.083                    # m1.6
+    m2_area: float = 0.0676                   # m2.6
+    m3_area: float = 0.24                     # m3.6
+    m4_area: float = 0.24                     # m4.4a
+    # ---- front end
+    poly_width: float = 0.15                  # poly.1a
+    poly_space: float = 0.21                  # poly.2
+    poly_ext_gate: float = 0.13               # poly.8: poly extension past diff
+    diff_ext_gate: float = 0.25               # poly.7: diff extension past poly
+    poly_to_diff: float = 0.075               # poly.4
+    diff_width: float = 0.15                  # difftap.1
+    diff_space: float = 0.27                  # difftap.3
+    tap_to_diff: float = 0.34                 # the kit's own device generators: tap ring 0.34 from diff
+    implant_enc_diff: float = 0.125           # nsd.5a / psd.5a: select enclosure of diff
+    nwell_enc_pdiff: float = 0.18             # nwell.5 (difftap.8)
+    nwell_enc_ntap: float = 0.18              # difftap.8
+    nwell_width: float = 0.84                 # nwell.1
+    nwell_space: float = 1.27                 # nwell.2a
+    # ---- precision poly resistors (xhigh_po: URPM, high_po: RPM)
+    res_widths: tuple = (0.35, 0.69, 1.41, 2.85, 5.73)   # only these widths extract (sky130A.tech
+                                              # `device rsubcircuit ... w>0.34 w<0.36` etc.)
+    res_head: float = 2.08                    # poly beyond POLYRES: licon.1c 2.0 long + 0.08 (li.5)
+    res_licon_w: float = 0.19                 # licon.1b: resistor contact 0.19 x 2.0
+    res_licon_l: float = 2.0                  # licon.1c
+    res_implant_enc_x: float = 0.46           # rpm/urpm around poly across the strip (makes 1.27 wide)
+    res_implant_enc_y: float = 0.2            # rpm.3 / urpm: implant beyond poly ends
+    res_implant_width: float = 1.27           # rpm.1a / urpm.1a
+    res_implant_space: float = 0.84           # rpm.2 / urpm.2
+    res_psdm_enc: float = 0.11                # psd enclosure of resistor poly (kit generator)
+    res_npc_enc: float = 0.095                # npc enclosure of resistor poly (sky130A.tech NPC gen)
+    res_space: float = 0.21                   # poly.2 between precision resistors (xhrpoly,xpc 210)
+    res_to_poly: float = 0.48                 # poly.9: precision resistor to other poly / diff
+    # ---- MIM capacitor cap_mim_m3_1
+    capm_width: float = 1.0                   # capm.1
+    capm_space: float = 0.84                  # capm.2a
+    m3_enc_capm: float = 0.14                 # capm.3
+    capm_enc_via3: float = 0.14               # capm.4 (= 0.2 pad ring around via3)
+    capm_to_via2: float = 0.1                 # capm.8
+    capm_to_m3: float = 0.5                   # capm.11: capm to unrelated met3
+    # ---- standard cells by reference (outline height, tap cell)
+    stdcell_gds: str = "sky130A/libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds"
+    stdcell_height: float = 2.72
+    stdcell_tap: str = "sky130_fd_sc_hd__tapvpwrvgnd_1"
+    # ---- sign-off files of the kit
+    magicrc: str = "sky130A/libs.tech/magic/sky130A.magicrc"
+    magic_tech: str = "sky130A/libs.tech/magic/sky130A.tech"
+    netgen_setup: str = "sky130A/libs.tech/netgen/sky130A_setup.tcl"
+    klayout_drc: str = "sky130A/libs.tech/klayout/drc/sky130A_mr.drc"
+    # KLayout deck switches: FEOL and BEOL groups on; density/fill only on a finished tile
+    klayout_drc_vars: tuple = (("feol", "true"), ("beol", "true"), ("offgrid", "true"),
+                               ("floating_met", "false"), ("seal", "false"))
+    magic_drc_style: str = "drc(full)"
+
+    def layer(self, name: str) -> tuple:
+        if name not in self.layers:
+            raise KeyError(f"sky130 layout: no layer named {name}: use one of {', '.join(self.layers)}")
+        return self.layers[name]
+
+    def label_layer(self, name: str) -> tuple:
+        return (self.layers[name][0], self.label_datatype)
+
+    def pin_layer(self, name: str) -> tuple:
+        return (self.layers[name][0], self.pin_datatype)
+
+
+KIT.layout = Layout()

@@ -1,0 +1,51 @@
+"""KLayout: the kit's own sky130 DRC deck (libs.tech/klayout/drc/sky130A_mr.drc) as the
+second opinion, run in batch on our GDS.  Front-end, back-end and grid groups on; density
+and fill are for a finished tile only (brief), and that deck has no density group anyway.
+The run line is written to build/.../klayout_drc.sh so a designer can re-run it."""
+from __future__ import annotations
+
+import shlex
+import xml.etree.ElementTree as ET
+from collections import Counter
+from dataclasses import dataclass
+from pathlib import Path
+
+from .tools import kit_file, require, run
+
+
+@dataclass
+class KlayoutDrc:
+    count: int
+    by_rule: dict
+    report: Path
+
+    @property
+    def clean(self) -> bool:
+        return self.count == 0
+
+
+def drc(kit, gds: Path, top: str, out: Path, threads: int = 2) -> KlayoutDrc:
+    require("klayout", "install KLayout (apt-get install klayout, or klayout.de)")
+    out.mkdir(parents=True, exist_ok=True)
+    lay = kit.layout
+    deck = kit_file(lay.klayout_drc)
+    report = out / "klayout_drc.lyrdb"
+    args = ["klayout", "-b", "-r", str(deck), "-rd", f"input={gds.resolve()}", "-rd", f"top_cell={top}",
+            "-rd", f"report={report.resolve()}", "-rd", f"thr={threads}"]
+    for k, v in lay.klayout_drc_vars:
+        args += ["-rd", f"{k}={v}"]
+    (out / "klayout_drc.sh").write_text(
+        "#!/bin/sh\n# Cotile: the kit's KLayout DRC deck on our GDS (cotile/signoff/klayout.py)\n"
+        + " \\\n  ".join(shlex.quote(a) for a in args) + "\n")
+    if report.exists():
+        report.unlink()
+    log = out / "klayout_drc.log"
+    run(args, out, log)
+    if not report.exists():
+        raise RuntimeError(f"KLayout DRC wrote no report: see {log}")
+    counts = Counter()
+    root = ET.parse(report).getroot()
+    for item in root.iter("item"):
+        cat = item.findtext("category") or "?"
+        counts[cat.strip("'")] += 1
+    return KlayoutDrc(sum(counts.values()), dict(counts), report)

@@ -1,0 +1,47 @@
+"""Running the sign-off tools: one subprocess each, log kept beside the script."""
+from __future__ import annotations
+
+import os
+import shutil
+import subprocess
+import time
+from pathlib import Path
+
+from ..kits.base import KitError, pdk_root
+
+
+class SignoffError(RuntimeError):
+    """A tool is missing or failed to run (not a DRC/LVS verdict)."""
+
+
+def require(tool: str, fix: str) -> str:
+    path = shutil.which(tool)
+    if path is None:
+        raise SignoffError(f"{tool} not found on PATH: {fix}")
+    return path
+
+
+def kit_file(rel: str) -> Path:
+    p = pdk_root() / rel
+    if not p.exists():
+        raise KitError(f"kit file {p} is missing: check PDK_ROOT (expected sky130A under it)")
+    return p
+
+
+def run(cmd: list[str], cwd: Path, log: Path, timeout: float = 1800, env: dict | None = None) -> str:
+    """Run cmd in cwd, write stdout+stderr to log, return the text.  A timeout or a
+    missing binary is a SignoffError; the tool's own exit code is left to the caller."""
+    e = dict(os.environ)
+    e.setdefault("PDK_ROOT", str(pdk_root()))
+    if env:
+        e.update(env)
+    t0 = time.time()
+    try:
+        p = subprocess.run(cmd, cwd=cwd, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
+                           text=True, timeout=timeout, env=e, stdin=subprocess.DEVNULL)
+    except subprocess.TimeoutExpired:
+        raise SignoffError(f"{cmd[0]} timed out after {timeout:.0f} s: see {log}")
+    log.write_text(p.stdout)
+    with open(log, "a") as f:
+        f.write(f"\n# exit {p.returncode} after {time.time() - t0:.1f} s\n")
+    return p.stdout
