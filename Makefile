@@ -9,7 +9,7 @@ PY := .venv/bin/python
 RUN := PYTHONPATH=$(CURDIR) $(PY) -m cotile
 
 .PHONY: all setup compile hand sim check check-full datasheet test clean \
-        drc lvs pex mc mc-long faults store store-long
+        drc lvs pex layout-faults mc mc-long faults store store-long
 
 all: setup
 	@rc=0; for k in $(KITS); do $(RUN) all --kit $$k || rc=1; done; exit $$rc
@@ -45,8 +45,22 @@ datasheet: setup
 test: setup
 	PYTHONPATH=$(CURDIR) $(PY) -m pytest -q tests
 
-# Later issues: layout sign-off (issue 4), Monte Carlo and faults (issue 3), the store (issue 5).
-drc lvs pex mc mc-long faults store store-long:
+# Layout sign-off (issue 4): each exits non-zero on any DRC error, LVS mismatch or property error.
+SIGNOFF := PYTHONPATH=$(CURDIR) $(PY) -m cotile.signoff
+drc: setup
+	$(SIGNOFF) drc --kit $(KIT)
+
+lvs: setup
+	$(SIGNOFF) lvs --kit $(KIT)
+
+pex: setup
+	$(SIGNOFF) pex --kit $(KIT)
+
+layout-faults: setup
+	$(SIGNOFF) faults --kit $(KIT)
+
+# Later issues: Monte Carlo and faults (issue 3), the store (issue 5).
+mc mc-long faults store store-long:
 	@echo "make $@: not built yet (see the open issues: 'issues')"; exit 2
 
 clean:

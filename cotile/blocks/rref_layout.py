@@ -41,10 +41,11 @@ UNIT = "ladder_unit"
 class RrefNetlist:
     pins: list
     unit_res: list                       # [(flavour 'xhigh'|'high', device, L)] in a -> b order
-    units: list                          # [(inst, a, b, sub)]
+    units: list                          # [(inst, a, b, sub, unit subckt)]
     switches: list                       # [(inst, d, g, s, b, w, l)]
     cells: list                          # [(inst, cellname, {port: net})]
     text: str = ""
+    unit_types: dict = field(default_factory=dict)   # subckt name -> its unit_res list
 
 
 def _subckt(text: str, name: str) -> tuple[list, list]:
@@ -57,18 +58,23 @@ def _subckt(text: str, name: str) -> tuple[list, list]:
 
 def read_rref(kit, text: str) -> RrefNetlist:
     """The ladder unit and rref block from netlist text (the generated osc.sp)."""
-    _, ubody = _subckt(text, UNIT)
-    unit_res = []
-    for t in ubody:
-        dev = t[4]
-        L = float(next(p for p in t[5:] if p.upper().startswith("L=")).split("=")[1])
-        flavour = "xhigh" if "xhigh" in dev else "high"
-        unit_res.append((flavour, dev, L))
+    unit_types = {}
+    for name in re.findall(rf"^\.subckt\s+({UNIT}\w*)", text, re.M | re.I):
+        _, ubody = _subckt(text, name)
+        res = []
+        for t in ubody:
+            dev = t[4]
+            L = float(next(p for p in t[5:] if p.upper().startswith("L=")).split("=")[1])
+            res.append(("xhigh" if "xhigh" in dev else "high", dev, L))
+        unit_types[name] = res
+    if UNIT not in unit_types:
+        raise KitError(f"no .subckt {UNIT} in the netlist: run `make compile KIT=sky130` first")
+    unit_res = unit_types[UNIT]
     pins, body = _subckt(text, "rref")
     units, switches, cells = [], [], []
     for t in body:
-        if t[-1] == UNIT:
-            units.append((t[0], t[1], t[2], t[3]))
+        if t[-1] in unit_types:
+            units.append((t[0], t[1], t[2], t[3], t[-1]))
         elif t[5] == kit.nfet_name:
             kv = {p.split("=")[0].upper(): float(p.split("=")[1]) for p in t[6:] if "=" in p}
             switches.append((t[0], t[1], t[2], t[3], t[4], kv["W"], kv["L"]))
@@ -77,7 +83,7 @@ def read_rref(kit, text: str) -> RrefNetlist:
             cells.append((t[0], t[-1], dict(zip(ports, t[1:-1]))))
         else:
             raise KitError(f"rref layout: no drawer for instance {t[0]} ({t[-1]})")
-    return RrefNetlist(pins, unit_res, units, switches, cells, text)
+    return RrefNetlist(pins, unit_res, units, switches, cells, text, unit_types)
 
 
 def signed_off_netlist(kit, build: Path) -> Path:
@@ -168,8 +174,13 @@ def draw_rref(kit, net: RrefNetlist, out_gds: Path, geo: Geometry | None = None,
             u = slots.get((r, c))
             rows[r].append(("unit", u[0], x_of(c)) if u else ("dummy", f"dummy_r{r}c{c}", x_of(c)))
 
-    # connections (local y relative to the row origin)
-    a_y = y_x0 + lx + h / 2 + 0.0                              # middle of xhigh top head
+    # connections (local y relative to the row origin); a unit of another subckt (a planted
+    # half-length unit) keeps the strips' bottom edges, so only its a head moves
+    def lengths(u):
+        (_, _, ux), (_, _, uh) = net.unit_types[u[4]]
+        return snap(ux), snap(uh)
+
+    a_y = y_x0 + lx + h / 2                                    # middle of xhigh top head
     b_y = -h / 2                                               # middle of high_po bottom head
     for r in (0, 1):
         for c in range(cols):
@@ -179,7 +190,7 @@ def draw_rref(kit, net: RrefNetlist, out_gds: Path, geo: Geometry | None = None,
             x = x_of(c)
             la = geo.lanes[0] if r == 0 else geo.lanes[2]
             lb = geo.lanes[1] if r == 0 else geo.lanes[3]
-            stubs.append((u[1], x + la, x, r, a_y))
+            stubs.append((u[1], x + la, x, r, y_x0 + lengths(u)[0] + h / 2))
             stubs.append((u[2], x + lb, x, r, b_y))
             pins_x.setdefault(u[1], []).append(x + la)
             pins_x.setdefault(u[2], []).append(x + lb)
@@ -237,9 +248,10 @@ def draw_rref(kit, net: RrefNetlist, out_gds: Path, geo: Geometry | None = None,
     # ---- draw the units and dummies (flat: implants must share the cell with the poly)
     for r in (0, 1):
         oy = row_y[r]
-        for kind, inst, x in rows[r]:
-            px = dv.res_poly(cv, "high", w, lh, x=x, y=oy, implant=False)
-            xx = dv.res_poly(cv, "xhigh", w, lx, x=x, y=oy + y_x0, implant=False)
+        for c, (kind, inst, x) in enumerate(rows[r]):
+            ux, uh = lengths(slots[(r, c)]) if kind == "unit" else (lx, lh)
+            px = dv.res_poly(cv, "high", w, uh, x=x, y=oy, implant=False)
+            xx = dv.res_poly(cv, "xhigh", w, ux, x=x, y=oy + y_x0, implant=False)
             # the unit's mid node: high_po top head to xhigh bottom head
             t, bt = px["top"][1], xx["bot"][1]
             cv.rect("met1", min(t[0], bt[0]), t[1], max(t[2], bt[2]), bt[3])

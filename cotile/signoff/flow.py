@@ -65,7 +65,8 @@ def lvs_schematic(netlist_text: str, drawn) -> str:
     """The LVS reference: ladder_unit and rref exactly as in the signed-off netlist, plus one
     line per drawn dummy unit (every terminal on vss), since dummies are real strips that
     the extraction sees."""
-    unit = re.search(r"^\.subckt ladder_unit\b.*?^\.ends ladder_unit", netlist_text, re.S | re.M).group(0)
+    units = [m.group(0) for m in re.finditer(r"^\.subckt (ladder_unit\w*)\b.*?^\.ends \1\b", netlist_text, re.S | re.M)]
+    unit = units[0]
     rref = re.search(r"^\.subckt rref\b.*?^\.ends rref", netlist_text, re.S | re.M).group(0)
     dummies = [inst for r in drawn.rows for kind, inst, _x in r if kind == "dummy"]
     # a dummy is the unit's strips with every node (a, mid, b, body) on vss, as drawn
@@ -74,7 +75,7 @@ def lvs_schematic(netlist_text: str, drawn) -> str:
         f"X{d}_{t[0][1:]} vss vss vss {' '.join(t[4:])}\n" for d in dummies for t in strips)
     rref = rref.replace(".ends rref", extra + ".ends rref")
     return ("* LVS reference of rref: ladder_unit and rref from osc.sp (signed-off view), "
-            "dummy units added\n" + unit + "\n\n" + rref + "\n")
+            "dummy units added\n" + "\n\n".join(units) + "\n\n" + rref + "\n")
 
 
 def _gds(build: Path) -> Path:
@@ -126,7 +127,13 @@ def pex(kit_name: str, build: Path | None = None) -> bool:
     vref = sum(_value(c[2]) for c in caps if "vref" in (c[0], c[1]))
     say(f"[{kit.name}] PEX {BLOCK}: {len(caps)} parasitic capacitors, {total * 1e15:.1f} fF in all, "
         f"{vref * 1e15:.2f} fF on vref ({time.time() - t0:.0f} s) -> {sp}")
-    return len(caps) > 0
+    if not caps:
+        say(f"[{kit.name}] PEX {BLOCK}: no parasitic capacitor extracted")
+        return False
+    from . import postlayout
+    ok, table = postlayout.run(kit, build, sp, rref_layout.signed_off_netlist(kit, build), out)
+    say(f"[{kit.name}] post-layout R_REF(N), tt 27 C:\n{table}")
+    return ok
 
 
 def _value(s: str) -> float:

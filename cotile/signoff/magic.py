@@ -68,7 +68,9 @@ quit -noprompt
 
 def extract(kit, gds: Path, top: str, out: Path, parasitics: bool = False) -> Path:
     """Extract `top` to out/<top>.spice (LVS view: devices only) or, parasitics=True, to
-    out/<top>_pex.spice with every node's capacitance to substrate and coupling (C only)."""
+    out/<top>_pex.spice with every node's capacitance to substrate and coupling (C only;
+    wire resistance is not extracted: the longest met3 track is tens of ohms beside 80 kOhm
+    units).  The PEX view is flat (standard cells' devices inlined) in one .subckt <top>."""
     require("magic", "install Magic VLSI (apt-get install magic)")
     out.mkdir(parents=True, exist_ok=True)
     lay = kit.layout
@@ -83,9 +85,9 @@ extract do coupling
 extract do adjust
 extract all
 ext2spice cthresh 0.01
-ext2spice rthresh infinite
 ext2spice format ngspice
-ext2spice scale off
+ext2spice hierarchy off
+ext2spice subcircuit top on
 ext2spice -o {name}.spice
 quit -noprompt
 """

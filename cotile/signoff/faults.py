@@ -1,0 +1,163 @@
+"""Planted layout faults.  Each one edits a scratch copy of the signed-off layout under
+build/<kit>/faults/<fault>/ (never the product) and runs the check that must catch it;
+a fault that passes its check makes the run fail.
+
+    short_segment   met4 bar + via3s shorting the two ends of ladder bit 3  -> LVS
+    no_guard_ring   the resistor array's P+ tap ring (tap, licon, psdm) removed -> rule script
+    poly_spacing    a poly bar 0.10 um from a switch's gate head (poly.2: 0.21) -> DRC (both decks)
+    msb_unit_half   HOOK: the netlister's fault draws unit 0 of bit 7 at half length; the
+                    layout follows it (drawn, extracted, LVS against the faulty netlist).
+                    Catching it needs the post-layout benches (monotonicity, calibrated
+                    error > 1 %), not written yet: reported as NOT RUN, never as caught.
+"""
+from __future__ import annotations
+
+import json
+import shutil
+import time
+from pathlib import Path
+
+import gdstk
+
+from ..kits.base import KitError
+from . import flow, klayout, magic, netgen, rules
+
+SEGMENT_BIT = 3          # short across this ladder bit's segment: seg_top(3) = n4 to s3_end
+
+
+def _scratch(kit_name: str, name: str, build: Path) -> Path:
+    src = build / "layout"
+    dst = build / "faults" / name
+    if dst.exists():
+        shutil.rmtree(dst)
+    (dst / "layout").mkdir(parents=True)
+    for f in ("rref.gds", "rref.json", "rref_schematic.spice"):
+        shutil.copy(src / f, dst / "layout" / f)
+    return dst
+
+
+def _edit(gds: Path, top: str, fn):
+    lib = gdstk.read_gds(str(gds))
+    cell = next(c for c in lib.top_level() if c.name == top)
+    fn(cell)
+    lib.write_gds(str(gds))
+
+
+def plant_short(kit, scratch: Path):
+    lay = kit.layout
+    meta = json.loads((scratch / "layout" / "rref.json").read_text())
+    tr = meta["tracks_at"]
+    a, b = f"n{7 - SEGMENT_BIT}", f"s{SEGMENT_BIT}_end"
+    (ya, a0, a1), (yb, b0, b1) = tr[a], tr[b]
+    x = round((max(a0, b0) + min(a1, b1)) / 2 / 0.005) * 0.005
+    l3, d3 = lay.layer("via3")
+    l4, d4 = lay.layer("met4")
+    lm3, dm3 = lay.layer("met3")
+
+    def fn(cell):
+        for y in (ya, yb):
+            cell.add(gdstk.rectangle((x - 0.1, y - 0.1), (x + 0.1, y + 0.1), layer=l3, datatype=d3))
+            cell.add(gdstk.rectangle((x - 0.16, y - 0.19), (x + 0.16, y + 0.19), layer=lm3, datatype=dm3))
+        cell.add(gdstk.rectangle((x - 0.2, min(ya, yb) - 0.2), (x + 0.2, max(ya, yb) + 0.2), layer=l4, datatype=d4))
+    _edit(scratch / "layout" / "rref.gds", "rref", fn)
+    return f"met4 short between {a} and {b} (ladder bit {SEGMENT_BIT}) at x={x:.2f}"
+
+
+def plant_no_ring(kit, scratch: Path):
+    lay = kit.layout
+    meta = json.loads((scratch / "layout" / "rref.json").read_text())
+    X0, Y0, X1, Y1 = meta["ring"]["outer"]
+    x0, y0, x1, y1 = meta["ring"]["inner"]
+    kill = {lay.layer(n) for n in ("tap", "licon", "psdm")}
+    removed = []
+
+    def fn(cell):
+        for p in list(cell.polygons):
+            if (p.layer, p.datatype) not in kill:
+                continue
+            (px0, py0), (px1, py1) = p.bounding_box()
+            in_outer = px0 >= X0 - 0.2 and py0 >= Y0 - 0.2 and px1 <= X1 + 0.2 and py1 <= Y1 + 0.2
+            in_inner = px0 >= x0 + 0.2 and py0 >= y0 + 0.2 and px1 <= x1 - 0.2 and py1 <= y1 - 0.2
+            if in_outer and not in_inner:
+                cell.remove(p)
+                removed.append(p)
+    _edit(scratch / "layout" / "rref.gds", "rref", fn)
+    return f"guard ring removed ({len(removed)} tap/licon/psdm shapes)"
+
+
+def plant_poly_spacing(kit, scratch: Path):
+    lay = kit.layout
+    lp, dp = lay.layer("poly")
+    lc, dc = lay.layer("licon")
+    info = {}
+
+    def fn(cell):
+        # the right-most gate head of the switches: the poly box that holds a poly licon
+        licons = [p.bounding_box() for p in cell.polygons if (p.layer, p.datatype) == (lc, dc)]
+        heads = []
+        for p in cell.polygons:
+            if (p.layer, p.datatype) != (lp, dp):
+                continue
+            (a0, b0), (a1, b1) = p.bounding_box()
+            if b1 - b0 < 1.0 and any(l0[0] >= a0 and l1[0] <= a1 and l0[1] >= b0 and l1[1] <= b1
+                                     for l0, l1 in licons):
+                heads.append(((a0, b0), (a1, b1)))
+        (a0, b0), (a1, b1) = max(heads, key=lambda h: h[1][0])
+        gap = lay.poly_space - 0.11                           # 0.10 um: cut below poly.2 (0.21)
+        cell.add(gdstk.rectangle((a1 + gap, b0), (a1 + gap + lay.poly_width, b1), layer=lp, datatype=dp))
+        info["at"] = (a1 + gap, b0)
+    _edit(scratch / "layout" / "rref.gds", "rref", fn)
+    return f"poly bar {kit.layout.poly_space - 0.11:.2f} um from a switch gate head at {info['at'][0]:.2f}, {info['at'][1]:.2f}"
+
+
+def run_all(kit_name: str, build: Path | None = None, only: tuple = ()) -> bool:
+    """Plant every layout fault in its scratch copy and run its check; True only when every
+    fault that has a check was caught."""
+    kit = flow.require_kit(kit_name)
+    build = build or flow.build_dir(kit_name)
+    if not (build / "layout" / "rref.gds").exists():
+        flow.layout(kit_name, build)
+    results = {}
+    t0 = time.time()
+    if not only or "short_segment" in only:
+        s = _scratch(kit_name, "short_segment", build)
+        what = plant_short(kit, s)
+        sp = magic.extract(kit, s / "layout" / "rref.gds", "rref", s / "lvs")
+        r = netgen.lvs(kit, sp, "rref", s / "layout" / "rref_schematic.spice", "rref", s / "lvs")
+        results["short_segment"] = (not r.clean, f"{what}; LVS: {r.summary}")
+    if not only or "no_guard_ring" in only:
+        s = _scratch(kit_name, "no_guard_ring", build)
+        what = plant_no_ring(kit, s)
+        probs = rules.check(kit, s / "layout" / "rref.gds", "rref")
+        results["no_guard_ring"] = (bool(probs), f"{what}; rule script: {len(probs)} violations"
+                                    + (f" ({probs[0]})" if probs else ""))
+    if not only or "poly_spacing" in only:
+        s = _scratch(kit_name, "poly_spacing", build)
+        what = plant_poly_spacing(kit, s)
+        m = magic.drc(kit, s / "layout" / "rref.gds", "rref", s / "drc")
+        k = klayout.drc(kit, s / "layout" / "rref.gds", "rref", s / "drc")
+        # caught only if both decks name the poly spacing rule (poly.2), not just any error
+        results["poly_spacing"] = (any("poly.2" in r for r in m.by_rule) and any("poly.2" in r for r in k.by_rule),
+                                   f"{what}; DRC magic {m.count} ({', '.join(m.by_rule)}), "
+                                   f"klayout {k.count} ({', '.join(k.by_rule)})")
+    ok = True
+    for name, (caught, text) in results.items():
+        ok &= caught
+        flow.say(f"[{kit.name}] fault {name}: {'CAUGHT' if caught else 'MISSED'} -- {text}")
+    flow.say(f"[{kit.name}] fault msb_unit_half: NOT RUN -- hook only: draw with "
+             f"`make_half_unit_layout`, the post-layout benches that must catch it are not written")
+    flow.say(f"[{kit.name}] layout faults: {sum(c for c, _ in results.values())}/{len(results)} caught "
+             f"({time.time() - t0:.0f} s)")
+    return ok
+
+
+def make_half_unit_layout(kit_name: str, faulty_netlist_text: str, build: Path) -> Path:
+    """Hook for the fourth fault: draw rref from a netlist rendered with the netlister's
+    'msb_unit_half' fault (unit 0 of bit 7 as ladder_unit_half), under build/.../faults/,
+    extract it with parasitics, and return the extracted netlist for a post-layout bench."""
+    scratch = build / "faults" / "msb_unit_half"
+    drawn = flow.layout(kit_name, scratch, netlist_text=faulty_netlist_text)
+    if not any("half" in u for u in faulty_netlist_text.split()):
+        raise KitError("msb_unit_half: the netlist carries no half-length unit (render it with faults=('msb_unit_half',))")
+    kit = flow.require_kit(kit_name)
+    return magic.extract(kit, drawn.gds, "rref", scratch / "pex", parasitics=True)
