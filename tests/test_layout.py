@@ -1,0 +1,169 @@
+"""Layout (issue 4), sky130: drawers, the rref block through Magic/KLayout DRC, netgen LVS and
+the layout rule script, and the planted layout faults.  Everything is generated under
+build/test_layout/ (never the product's build/sky130/layout).  About a minute on 2 cores."""
+import re
+import shutil
+from pathlib import Path
+
+import gdstk
+import pytest
+
+from cotile.analysis import design
+from cotile.blocks import netlist, rref_layout
+from cotile.kits import get_kit
+from cotile.layout import Canvas, route
+from cotile.layout import devices as dv
+from cotile.signoff import faults, flow, klayout, magic, netgen, rules
+
+ROOT = Path(__file__).resolve().parents[1]
+BUILD = ROOT / "build" / "test_layout"
+KIT = get_kit("sky130")
+LAY = KIT.layout
+
+
+def _area(cv, layer):
+    l, d = LAY.layer(layer)
+    return [p.bounding_box() for p in cv.cell.polygons if (p.layer, p.datatype) == (l, d)]
+
+
+# ------------------------------------------------------------------ fast drawer tests
+def test_resistor_only_at_the_kit_widths():
+    cv = Canvas(LAY, "r")
+    with pytest.raises(ValueError, match="does not extract"):
+        dv.res_poly(cv, "xhigh", 0.5, 2.0)
+    with pytest.raises(ValueError, match="flavour"):
+        dv.res_poly(cv, "medium", 0.35, 2.0)
+
+
+@pytest.mark.parametrize("w", [0.35, 0.69, 1.41])
+def test_resistor_body_is_polyres_length_and_heads_are_contacted(w):
+    cv = Canvas(LAY, "r")
+    ports = dv.res_poly(cv, "xhigh", w, 3.0)
+    (pr,) = _area(cv, "polyres")
+    assert pr[1][1] - pr[0][1] == pytest.approx(3.0) and pr[1][0] - pr[0][0] == pytest.approx(w)
+    licons = _area(cv, "licon")
+    assert licons and all(abs((b[1][1] - b[0][1]) - LAY.res_licon_l) < 1e-6 for b in licons)
+    assert set(ports) >= {"top", "bot"}
+
+
+def test_via_stack_pads_meet_minimum_area():
+    cv = Canvas(LAY, "v")
+    pads = dv.via_stack(cv, 0, 0, "li", "met3")
+    for m, (x0, y0, x1, y1) in pads.items():
+        assert (x1 - x0) * (y1 - y0) >= dv._min_area(LAY, m) - 1e-9, m
+
+
+def test_no_layer_number_outside_the_kit_module():
+    for path in list((ROOT / "cotile" / "layout").glob("*.py")) + [ROOT / "cotile" / "blocks" / "rref_layout.py"]:
+        text = path.read_text()
+        assert not re.search(r"layer\s*=\s*\d", text), path
+        assert not re.search(r"\(\s*(6[4-9]|7\d|8\d|9\d|235)\s*,\s*\d+\s*\)", text), path
+
+
+def test_left_edge_never_puts_overlapping_nets_on_one_track():
+    spans = {"a": (0, 5), "b": (6, 9), "c": (1, 7), "d": (8, 12), "e": (4.5, 4.6)}
+    t = route.left_edge(spans)
+    for n in spans:
+        for m in spans:
+            if n < m and t[n] == t[m]:
+                assert spans[n][1] < spans[m][0] or spans[m][1] < spans[n][0]
+
+
+def _rref_netlist():
+    unit = dict(neg_fraction=0.065, r_neg_sq=KIT.res_neg.r_sq, r_pos_sq=KIT.res_pos.r_sq, tc_unit_ppm=0.0)
+    d = design.size(KIT, unit)
+    return netlist.render_block(KIT, d, "ladder_unit") + "\n" + netlist.render_block(KIT, d, "rref")
+
+
+def test_interdigitation_spreads_every_segment_over_the_array():
+    net = rref_layout.read_rref(KIT, _rref_netlist())
+    order = rref_layout.interdigitate(net.units)
+    assert sorted(u[0] for u in order) == sorted(u[0] for u in net.units)
+    n = len(order)
+    groups = {}
+    for i, u in enumerate(order):
+        groups.setdefault(re.match(r"X(fix|b\d+)", u[0]).group(1), []).append(i)
+    for g, idx in groups.items():
+        if len(idx) >= 2:
+            centroid = sum(idx) / len(idx)
+            assert abs(centroid - (n - 1) / 2) < 0.1 * n, (g, centroid)
+            assert max(idx) - min(idx) > 0.4 * n, g
+
+
+# ------------------------------------------------------------------ drawn devices, extracted
+def test_drawn_devices_extract_with_their_sizes_and_pass_both_decks():
+    out = BUILD / "devices"
+    shutil.rmtree(out, ignore_errors=True)
+    out.mkdir(parents=True)
+    lib = gdstk.Library(unit=1e-6, precision=1e-9)
+    top = Canvas(LAY, "devices")
+    parts = [("mn", lambda c: dv.mos(c, "n", 1.0, 0.5, nf=2)), ("mp", lambda c: dv.mos(c, "p", 2.0, 1.0)),
+             ("rx", lambda c: dv.res_poly(c, "xhigh", 0.35, 0.71)), ("rh", lambda c: dv.res_poly(c, "high", 0.69, 5.0)),
+             ("cm", lambda c: dv.mim(c, 4.0, 5.0))]
+    for k, (name, draw) in enumerate(parts):
+        c = Canvas(LAY, name)
+        draw(c)
+        lib.add(c.cell)
+        top.place(c, 12.0 * k, 0.0)
+    lib.add(top.cell)
+    gds = out / "devices.gds"
+    lib.write_gds(str(gds))
+    sp = magic.extract(KIT, gds, "devices", out / "ext").read_text()
+    assert re.search(r"sky130_fd_pr__nfet_01v8 .*w=1 l=0.5", sp)
+    assert len(re.findall(r"sky130_fd_pr__nfet_01v8 ", sp)) == 2          # two fingers
+    assert re.search(r"sky130_fd_pr__pfet_01v8 .*w=2 l=1\b", sp)
+    assert re.search(r"sky130_fd_pr__res_xhigh_po_0p35 l=0.71\b", sp)
+    assert re.search(r"sky130_fd_pr__res_high_po_0p69 l=5\b", sp)
+    assert re.search(r"sky130_fd_pr__cap_mim_m3_1 l=5 w=4|sky130_fd_pr__cap_mim_m3_1 l=4 w=5", sp)
+    m = magic.drc(KIT, gds, "devices", out / "drc")
+    assert m.clean, m.by_rule
+    k = klayout.drc(KIT, gds, "devices", out / "drc")
+    assert k.clean, k.by_rule
+
+
+# ------------------------------------------------------------------ the rref block
+@pytest.fixture(scope="module")
+def rref_build():
+    b = BUILD / "rref"
+    shutil.rmtree(b, ignore_errors=True)
+    flow.layout("sky130", b, netlist_text=_rref_netlist())
+    return b
+
+
+def test_rref_drc_clean_on_both_decks(rref_build):
+    assert flow.drc("sky130", rref_build)
+
+
+def test_rref_layout_rules_clean(rref_build):
+    assert rules.check(KIT, rref_build / "layout" / "rref.gds", "rref") == []
+
+
+def test_rref_lvs_clean(rref_build):
+    assert flow.lvs("sky130", rref_build)
+
+
+def test_lvs_fails_on_a_device_size_mismatch(rref_build):
+    """netgen says 'match uniquely' with property errors: our verdict must still fail."""
+    sp = rref_build / "signoff" / "lvs" / "rref.spice"
+    if not sp.exists():
+        flow.lvs("sky130", rref_build)
+    sch = (rref_build / "layout" / "rref_schematic.spice").read_text()
+    bad = re.sub(r"(nfet_01v8 W=)([0-9.]+)", lambda m: m.group(1) + str(2 * float(m.group(2))), sch)
+    assert bad != sch
+    p = rref_build / "prop" / "s.spice"
+    p.parent.mkdir(parents=True, exist_ok=True)
+    p.write_text(bad)
+    r = netgen.lvs(KIT, sp, "rref", p, "rref", rref_build / "prop")
+    assert r.property_errors and not r.clean
+
+
+def test_planted_layout_faults_are_caught(rref_build, capsys):
+    ok = faults.run_all("sky130", rref_build)
+    out = capsys.readouterr().out
+    assert ok, out
+    for f in ("short_segment", "no_guard_ring", "poly_spacing"):
+        assert f"fault {f}: CAUGHT" in out
+
+
+def test_sg13g2_is_refused_with_one_line():
+    assert flow.main(["drc", "--kit", "sg13g2"]) == 2
