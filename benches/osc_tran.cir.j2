@@ -1,5 +1,7 @@
 * osc_tran: the oscillator in transient.  Kit {{ kit.name }}, corner {{ corner }}, {{ temp }} C,
 * VDD {{ vdd }} V, code {{ code }}, {{ 'split supplies' if split else 'one supply' }}.
+{% if segments %}* Segments (start, VDD, code): {% for s in segments %}({{ '%.4g' % (s[0] * 1e6) }} us, {{ s[1] }} V, {{ s[2] }}){{ '; ' if not loop.last }}{% endfor %}
+{% endif %}
 * en rises at {{ t_en * 1e6 }} us (the core starts from its powered-down state); out into 50 fF.
 {% for line in models %}{{ line }}
 {% endfor %}
@@ -28,7 +30,7 @@ Vss vss 0 0
 * ---- enable and trim word
 Ven en 0 {{ en_src }}
 {% for b in range(8) -%}
-Vcode{{ b }} code{{ b }} 0 {{ vdd if bits[b] else 0 }}
+Vcode{{ b }} code{{ b }} 0 {{ code_src[b] }}
 {% endfor -%}
 Xosc {{ supplies|join(' ') }} vss en {% for b in range(8) %}code{{ b }} {% endfor %}out {% if noise %}vcap vin osc_noise{% else %}{{ 'osc_split' if split else 'osc' }}{% endif %}
 Cload out 0 50f

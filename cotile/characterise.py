@@ -26,7 +26,8 @@ T_TRIM = 37.0
 TEMPS_PVT = (20.0, 37.0, 42.0)
 TEMPS_CURRENT = (-15.0, 55.0)
 T_LONG = 130e-6       # long enough for whole output periods (duty, output edges)
-T_JITTER = 330e-6     # ~9 output periods with transient noise (short form; issue 3 runs longer)
+T_JITTER = 270e-6     # ~7 output periods after start-up with transient noise (short form)
+T_STARTUP = 100e-6    # supply ramp (10 us), first ramp, and enough half periods to see them settle
 
 
 
@@ -43,15 +44,98 @@ def corner_set(kit, full: bool):
 
 
 def _pvt_points(corner: str, kit, full: bool):
-    vdds = (kit.vdd_min, kit.vdd_nom, kit.vdd_max)
+    """(temperature, [VDD steps of one transient]) at the trimmed code."""
+    vdds = [kit.vdd_nom, kit.vdd_min, kit.vdd_max]
     if corner == "tt" or full:
-        return [(t, v) for t in TEMPS_PVT for v in vdds]
+        return [(t, vdds) for t in TEMPS_PVT]
     # the box corners of 20-42 C x VDD min..max, and the trim point
-    return [(t, v) for t in (20.0, 42.0) for v in (kit.vdd_min, kit.vdd_max)] + [(T_TRIM, kit.vdd_nom)]
+    return [(20.0, vdds[1:]), (42.0, vdds[1:]), (T_TRIM, vdds[:1])]
 
 
 def _key(*parts) -> str:
     return "_".join(str(p).replace(".", "p").replace("-", "m") for p in parts)
+
+
+def _cal_case(ctx, name, corner, seed=None, sub="cal"):
+    """Codes 64 then 192 in one transient at 37 C, nominal VDD (segments)."""
+    vn = ctx.kit.vdd_nom
+    segs, tstop = benches.plan_segments([(vn, c) for c in CAL_CODES])
+    return benches.osc_case(ctx, name, corner, T_TRIM, vn, CAL_CODES[0], tstop, segments=segs,
+                            mc_seed=seed, sub=sub), (segs, tstop)
+
+
+def _cal_result(run, plan) -> dict:
+    """Two-point calibration from a _cal_case run (chapter 5): the period is linear in N,
+    interpolate to T_obj; calibrability (eq. 5.3) from the split at the nominal code."""
+    segs, tstop = plan
+    m = _segments(run, plan)
+    m1, m2 = m if len(m) == 2 else (dict(ok=False), dict(ok=False))
+    entry = dict(t1=m1.get("period"), t2=m2.get("period"), split1=m1, split2=m2, ok=False)
+    if m1.get("ok") and m2.get("ok") and m1.get("t_ramp") and m2.get("t_ramp"):
+        n = period.two_point_code(CAL_CODES[0], m1["period"], CAL_CODES[1], m2["period"], 1.0 / 32768.0)
+        entry.update(ok=True, n_exact=n, code=int(min(255, max(0, round(n)))), in_range=bool(0 <= n <= 255))
+        tr = float(np.interp(period.CODE_NOMINAL, CAL_CODES, [m1["t_ramp"], m2["t_ramp"]]))
+        td = float(np.interp(period.CODE_NOMINAL, CAL_CODES, [m1["t_delay"], m2["t_delay"]]))
+        entry.update(t_rc=tr, t_delay=td, calib_margin=period.calibrable(tr, td, 32768.0))
+    return entry
+
+
+def _segments(run, plan) -> list[dict]:
+    segs, tstop = plan
+    if not run.ok:
+        return [dict(ok=False, error=f"simulation failed: {run.folder / 'ngspice.log'}", vdd=v, code=c)
+                for _, v, c in segs]
+    try:
+        return measure.segments(run.table(), segs, tstop)
+    except Exception as e:   # a missing file is reported, not hidden
+        return [dict(ok=False, error=str(e), vdd=v, code=c) for _, v, c in segs]
+
+
+def _row(m: dict, corner, temp) -> dict:
+    f = m.get("f")
+    return dict(corner=corner, temp=temp, vdd=m["vdd"], f=f, err_pct=(f / 32768.0 - 1) * 100 if f else None,
+                i_total=m.get("i_total"), t_ramp=m.get("t_ramp"), t_delay=m.get("t_delay"), ok=bool(m.get("ok")))
+
+
+def _pvt_case(ctx, name, corner, temp, vdds, code, seed=None, sub="pvt", tc_mode=None):
+    """VDD stepped through `vdds` inside one transient at the trimmed code."""
+    segs, tstop = benches.plan_segments([(v, code) for v in vdds])
+    return benches.osc_case(ctx, name, corner, temp, vdds[0], code, tstop, segments=segs, mc_seed=seed,
+                            sub=sub, tc_mode=tc_mode), (segs, tstop)
+
+
+def calibrate_samples(ctx, seeds, corner: str = "tt", temps=(20.0, 42.0), vdds=None, label: str = "Monte Carlo",
+                      sub: str = "mc") -> dict:
+    """The two-point flow on Monte Carlo samples (one kit draw per seed, bench view):
+    stage 1, codes 64 and 192 at 37 C (calibrability from the split, eq. 5.3); stage 2, the
+    trimmed code at each of `temps` with VDD stepped through `vdds` (default min, max).
+    Returns seed -> dict(cal=..., rows=[...], err_max_pct=...)."""
+    kit = ctx.kit
+    vdds = vdds or (kit.vdd_min, kit.vdd_max)
+    cases, plans = [], {}
+    for s in seeds:
+        case, plan = _cal_case(ctx, _key("cal", corner, "s", s), corner, seed=s, sub=sub)
+        cases.append(case)
+        plans[s] = plan
+    a = benches.run(cases, kit, f"{label}: calibration (codes {CAL_CODES[0]}, {CAL_CODES[1]})")
+    out = {s: dict(cal=_cal_result(a[_key("cal", corner, "s", s)], plans[s]), rows=[]) for s in seeds}
+    cases, plans = [], {}
+    for s in seeds:
+        if not out[s]["cal"].get("ok"):
+            continue
+        for t in temps:
+            k = _key("pvt", corner, "s", s, t)
+            case, plan = _pvt_case(ctx, k, corner, t, list(vdds), out[s]["cal"]["code"], seed=s, sub=sub)
+            cases.append(case)
+            plans[k] = (s, t, plan)
+    b = benches.run(cases, kit, f"{label}: trimmed code over {', '.join(f'{t:g}' for t in temps)} C x VDD")
+    for k, (s, t, plan) in plans.items():
+        out[s]["rows"] += [_row(m, corner, t) for m in _segments(b[k], plan)]
+    for s in seeds:
+        errs = [r["err_pct"] for r in out[s]["rows"] if r["err_pct"] is not None]
+        complete = bool(out[s]["rows"]) and all(r["ok"] for r in out[s]["rows"])
+        out[s]["err_max_pct"] = max(errs, key=abs) if (errs and complete) else None
+    return out
 
 
 def run(kit_name: str, full: bool = False) -> dict:
@@ -65,14 +149,15 @@ def run(kit_name: str, full: bool = False) -> dict:
 
     # ---------------- stage A
     cases = [benches.osc_case(ctx, "nominal", "tt", T_TRIM, vn, period.CODE_NOMINAL, T_LONG, split=True)]
+    cal_plans = {}
     for c in corners:
-        for code in CAL_CODES:
-            cases.append(benches.osc_case(ctx, _key("cal", c, code), c, T_TRIM, vn, code, t_stop(code)))
+        case, cal_plans[c] = _cal_case(ctx, _key("cal", c), c)
+        cases.append(case)
     ramp = 10e-6
     for label, v, temp, c in (("min", kit.vdd_min, T_TRIM, "tt"), ("max", kit.vdd_max, T_TRIM, "tt"),
                               ("min_cold", kit.vdd_min, -15.0, "ss")):
         src = f"PWL(0 0 {ramp} {v})"
-        cases.append(benches.osc_case(ctx, _key("startup", label), c, temp, v, period.CODE_NOMINAL, 110e-6,
+        cases.append(benches.osc_case(ctx, _key("startup", label), c, temp, v, period.CODE_NOMINAL, T_STARTUP,
                                       vdd_src=src, en_src=src, sub="startup"))
     cases.append(benches.noise_case(ctx, "tt", T_TRIM, vn, period.CODE_NOMINAL))
     a = benches.run(cases, kit, "stage A (nominal, two-point calibration, start-up, .noise)")
@@ -82,23 +167,7 @@ def run(kit_name: str, full: bool = False) -> dict:
     nom = _osc(a["nominal"], vn)
     res["nominal"] = nom
     res["nominal_wave"] = str(a["nominal"].folder / "wave.txt")
-
-    # two-point calibration (chapter 5): period is linear in N, interpolate to T_obj
-    t_obj = 1.0 / 32768.0
-    cal = {}
-    for c in corners:
-        m1, m2 = (_osc(a[_key("cal", c, code)], vn) for code in CAL_CODES)
-        entry = dict(t1=m1.get("period"), t2=m2.get("period"), split1=m1, split2=m2)
-        if m1.get("ok") and m2.get("ok"):
-            n = period.two_point_code(CAL_CODES[0], m1["period"], CAL_CODES[1], m2["period"], t_obj)
-            entry["n_exact"] = n
-            entry["code"] = int(min(255, max(0, round(n))))
-            entry["in_range"] = 0 <= n <= 255
-            # calibrability (eq. 5.3) from the measured split at the nominal code, interpolated
-            tr = np.interp(period.CODE_NOMINAL, CAL_CODES, [m1["t_ramp"], m2["t_ramp"]])
-            td = np.interp(period.CODE_NOMINAL, CAL_CODES, [m1["t_delay"], m2["t_delay"]])
-            entry["calib_margin"] = period.calibrable(tr, td, 32768.0)
-        cal[c] = entry
+    cal = {c: _cal_result(a[_key("cal", c)], cal_plans[c]) for c in corners}
     res["calibration"] = cal
 
     res["startup"] = {}
@@ -119,23 +188,23 @@ def run(kit_name: str, full: bool = False) -> dict:
     res["noise"] = noise
 
     # ---------------- stage B
-    cases, meta = [], {}
+    cases, plans = [], {}
     if noise:
-        cases.append(benches.osc_case(ctx, "jitter", "tt", T_TRIM, vn, period.CODE_NOMINAL, T_JITTER,
-                                      noise=noise, sub="jitter", t_en=1.013e-6, chgtol=kit.trnoise_chgtol))
-        # (en off the trnoise breakpoint grid: a PWL corner on a breakpoint lost the step)
+        cases.append(_jitter_case(ctx, noise))
     for c in corners:
         code = cal[c].get("code")
         if code is None:
             continue
-        for temp, v in _pvt_points(c, kit, full):
-            k = _key("pvt", c, temp, v)
-            cases.append(benches.osc_case(ctx, k, c, temp, v, code, t_stop(code)))
-            meta[k] = ("pvt", c, temp, v)
+        for temp, vdds in _pvt_points(c, kit, full):
+            k = _key("pvt", c, temp)
+            case, plan = _pvt_case(ctx, k, c, temp, vdds, code)
+            cases.append(case)
+            plans[k] = ("pvt", c, temp, plan)
         for temp in TEMPS_CURRENT:
             k = _key("itemp", c, temp)
-            cases.append(benches.osc_case(ctx, k, c, temp, vn, code, t_stop(code)))
-            meta[k] = ("itemp", c, temp, vn)
+            case, plan = _pvt_case(ctx, k, c, temp, [vn], code, sub="itemp")
+            cases.append(case)
+            plans[k] = ("itemp", c, temp, plan)
     if "code" in cal.get("tt", {}):
         code = cal["tt"]["code"]
         cases.append(benches.osc_case(ctx, "enable", "tt", T_TRIM, vn, code, 240e-6,
@@ -143,22 +212,15 @@ def run(kit_name: str, full: bool = False) -> dict:
         for mode in kit.tc_modes[1:]:
             for temp in TEMPS_PVT:
                 k = _key("tcmode", mode, temp)
-                cases.append(benches.osc_case(ctx, k, "tt", temp, vn, code, t_stop(code), tc_mode=mode))
-                meta[k] = ("tcmode", mode, temp, vn)
-    b = benches.run(cases, kit, "stage B (PVT at the trimmed code, current vs T, enable)")
+                case, plan = _pvt_case(ctx, k, "tt", temp, [vn], code, sub="tcmode", tc_mode=mode)
+                cases.append(case)
+                plans[k] = ("tcmode", mode, temp, plan)
+    b = benches.run(cases, kit, "stage B (PVT at the trimmed code, current vs T, enable, jitter)")
 
     pvt, itemp, tcmode = {}, {}, {}
-    for k, (kind, c, temp, v) in meta.items():
-        m = _osc(b[k], v)
-        f = m.get("f")
-        row = dict(corner=c, temp=temp, vdd=v, f=f, err_pct=(f / 32768.0 - 1) * 100 if f else None,
-                   i_total=m.get("i_total"), t_ramp=m.get("t_ramp"), t_delay=m.get("t_delay"), ok=m.get("ok", False))
-        if kind == "pvt":
-            pvt.setdefault(c, []).append(row)
-        elif kind == "itemp":
-            itemp.setdefault(c, []).append(row)
-        else:
-            tcmode.setdefault(c, []).append(row)      # c holds the tc_mode here
+    for k, (kind, c, temp, plan) in plans.items():
+        rows = [_row(m, c, temp) for m in _segments(b[k], plan)]
+        {"pvt": pvt, "itemp": itemp, "tcmode": tcmode}[kind].setdefault(c, []).extend(rows)
     res["pvt"], res["itemp"], res["tcmode"] = pvt, itemp, tcmode
     if "jitter" in b:
         res["jitter"] = _jitter(b["jitter"], vn)
@@ -173,6 +235,14 @@ def run(kit_name: str, full: bool = False) -> dict:
     tmp.replace(out)
     flow.say(f"[{kit.name}] benches done in {res['seconds']:.0f} s -> {out}")
     return res
+
+
+def _jitter_case(ctx, noise):
+    """Transient noise at the nominal code: ~8 output periods after start-up (short form)."""
+    kit = ctx.kit
+    return benches.osc_case(ctx, "jitter", "tt", T_TRIM, kit.vdd_nom, period.CODE_NOMINAL, T_JITTER,
+                            noise=noise, sub="jitter", t_en=1.013e-6, chgtol=kit.trnoise_chgtol)
+    # (en off the trnoise breakpoint grid: a PWL corner on a breakpoint lost the step)
 
 
 def _json(o):
@@ -312,6 +382,8 @@ def rerun_jitter(kit_name: str) -> dict:
     ctx = comp["ctx"]
     kit, vn = ctx.kit, ctx.kit.vdd_nom
     path = ctx.build / "results.json"
+    if not path.is_file():
+        raise FileNotFoundError(f"{path} is missing: run `make check KIT={kit_name}` first")
     res = json.loads(path.read_text())
     a = benches.run([benches.noise_case(ctx, "tt", T_TRIM, vn, period.CODE_NOMINAL)], kit, ".noise")
     nrun = a["noise_tt"]
@@ -319,9 +391,7 @@ def rerun_jitter(kit_name: str) -> dict:
     nt = kit.trnoise_step
     noise = dict(density=dens, nt=nt, rms=dens / math.sqrt(2 * nt),
                  vsw=nrun.results.get("vsw"), vref=nrun.results.get("vref"))
-    b = benches.run([benches.osc_case(ctx, "jitter", "tt", T_TRIM, vn, period.CODE_NOMINAL, T_JITTER,
-                                      noise=noise, sub="jitter", t_en=1.013e-6, chgtol=kit.trnoise_chgtol)],
-                     kit, "transient noise")
+    b = benches.run([_jitter_case(ctx, noise)], kit, "transient noise")
     res["noise"] = noise
     res["jitter"] = _jitter(b["jitter"], vn)
     tmp = path.with_suffix(".tmp")

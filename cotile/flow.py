@@ -12,6 +12,8 @@ from .sim import benches
 from .sim.ngspice import SimError
 
 ROOT = Path(__file__).resolve().parents[1]
+VIEW_CODES = (0, 64, 128, 192, 255)     # bench view vs signed-off view of R_REF
+VIEW_TEMPS = (-15.0, 20.0, 37.0, 42.0, 55.0)
 
 
 def build_dir(kit_name: str) -> Path:
@@ -39,10 +41,11 @@ def resistor_unit(kit, build: Path) -> dict:
     return out
 
 
-def compile_kit(kit_name: str) -> dict:
-    """Size and netlist the oscillator; returns the context the benches use."""
+def compile_kit(kit_name: str, build: Path | None = None, faults: tuple = ()) -> dict:
+    """Size and netlist the oscillator; returns the context the benches use.  `build` and
+    `faults` serve the planted-fault runs (a scratch folder, never the product's)."""
     kit = get_kit(kit_name)
-    build = build_dir(kit_name)
+    build = build or build_dir(kit_name)
     build.mkdir(parents=True, exist_ok=True)
     say(f"[{kit.name}] compile: resistor unit sweep, hand design, netlists")
     flavours = resistor_unit(kit, build)
@@ -57,7 +60,9 @@ def compile_kit(kit_name: str) -> dict:
     tc_unit = benches.tc_ppm(benches.unit_curve(fl, fraction))
     unit = dict(neg_fraction=fraction, r_neg_sq=fl["neg"][27][0], r_pos_sq=fl["pos"][27][0], tc_unit_ppm=tc_unit)
     d = hand.size(kit, unit)
-    paths = netlist.write_netlists(kit, d, build / "netlist")
+    # bench view: series ladder units merged, heads kept (netlist._ladder_helpers)
+    merge = {k: tuple(fl[k][27]) for k in ("neg", "pos")}
+    paths = netlist.write_netlists(kit, d, build / "netlist", merge=merge, faults=faults)
     # one correction of R_PTAT by simulation: the ACM hand value misses by tens of % in moderate
     # inversion (the thesis saw 17.5 nA for 15.4 nA); the hand figure stays in the report
     ptat_hand_units, ptat_sim = d.r_ptat_units, []
@@ -68,14 +73,25 @@ def compile_kit(kit_name: str) -> dict:
         if new_units == d.r_ptat_units:
             break
         d = hand.size(kit, unit, r_ptat_units=new_units)
-        paths = netlist.write_netlists(kit, d, build / "netlist")
+        paths = netlist.write_netlists(kit, d, build / "netlist", merge=merge, faults=faults)
     # verify the unit as drawn, in every tc_mode
     ladder_unit = netlist.render_block(kit, d, "ladder_unit")
     cases = []
     for m in kit.tc_modes:
         name, folder, deck, _ = benches.res_unit_cases(kit, build, m, unit_netlist=ladder_unit, tag="unit")
         cases.append((name, folder, deck))
-    runs = benches.run(cases, kit, "ladder_unit as drawn")
+    # the bench view against the signed-off view: R_REF(N) at both, DC
+    ctx = benches.Ctx(kit=kit, build=build, netlist=paths["osc_bench"], netlist_split=paths["osc_split"],
+                      tc_mode=mode, netlist_signoff=paths["osc"])
+    for view in ("osc", "osc_bench"):
+        cases.append(benches.rref_dc_case(ctx, f"rref_{view}", paths[view], VIEW_CODES, VIEW_TEMPS, view=view))
+    runs = benches.run(cases, kit, "ladder_unit as drawn, ladder views")
+    tab = {v: benches.rref_table(runs[f"rref_{v}"], VIEW_CODES, VIEW_TEMPS) for v in ("osc", "osc_bench")}
+    err = {t: (tab["osc_bench"][t] / tab["osc"][t] - 1) * 1e6 for t in VIEW_TEMPS}
+    ladder_views = dict(codes=list(VIEW_CODES), temps=list(VIEW_TEMPS),
+                        r_signoff={str(t): tab["osc"][t].tolist() for t in VIEW_TEMPS},
+                        err_ppm={str(t): err[t].tolist() for t in VIEW_TEMPS},
+                        err_max_ppm=float(max(abs(e).max() for e in err.values())))
     unit_check = {}
     for m in kit.tc_modes:
         r = runs[f"res_unit_{m}"]
@@ -84,9 +100,8 @@ def compile_kit(kit_name: str) -> dict:
     info = dict(kit=kit.name, tc_mode=mode, ptat_hand_units=ptat_hand_units, ptat_sim=ptat_sim, tc_target_ppm=target, neg_fraction=fraction, sweep=sweep,
                 flavours={m: {k: {str(t): v for t, v in fl_.items()} for k, fl_ in f.items()}
                           for m, f in flavours.items()},
-                unit_check=unit_check, design=d.to_dict())
+                unit_check=unit_check, ladder_views=ladder_views, design=d.to_dict())
     (build / "design.json").write_text(json.dumps(info, indent=1, default=str))
-    ctx = benches.Ctx(kit=kit, build=build, netlist=paths["osc"], netlist_split=paths["osc_split"], tc_mode=mode)
     return dict(ctx=ctx, design=d, info=info)
 
 

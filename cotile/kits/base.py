@@ -93,6 +93,12 @@ class Kit:
     def model_lines(self, corner: str, mc: bool = False) -> list[str]:
         raise NotImplementedError
 
+    def mc_seed_lines(self, seed: int | None) -> list[str]:
+        """Deck lines that fix the Monte Carlo draw (seeds start at 1: sg13g2 refuses 0)."""
+        if seed is None or seed < 1:
+            raise KitError(f"Monte Carlo seed must be >= 1, got {seed}")
+        return [f".option seed={seed}"]
+
     def sim_env(self) -> dict:
         return {}
 

@@ -8,6 +8,7 @@ import jinja2
 import numpy as np
 
 from . import ngspice
+from ..analysis import period
 
 BENCHES = Path(__file__).resolve().parents[2] / "benches"
 
@@ -26,9 +27,10 @@ class Ctx:
     """What a bench needs to know about the compiled oscillator."""
     kit: object
     build: Path          # build/<kit>
-    netlist: Path        # osc.sp
+    netlist: Path        # osc_bench.sp: the bench view (series ladder units merged)
     netlist_split: Path  # osc_split.sp
     tc_mode: str
+    netlist_signoff: Path | None = None   # osc.sp: every unit as drawn (LVS, ladder statistics)
 
     def models(self, corner: str, mc: bool = False, tc_mode: str | None = None):
         return self.kit.model_lines(corner, mc=mc, tc_mode=tc_mode or self.tc_mode, build=self.build)
@@ -88,20 +90,101 @@ def choose_fraction(fl: dict, tc_target: float, f_min: float) -> tuple[float, li
     return best[0], sweep
 
 
+# ---------------------------------------------------------------- reference resistor, DC
+def rref_dc_case(ctx: Ctx, name: str, netlist: Path, codes, temps=(37.0,), corner: str = "tt",
+                 mc: bool = False, seed: int | None = None, view: str = "signed-off view", sub: str = "rref_dc"):
+    """R_REF(N) of `netlist`'s rref at `codes` and `temps` (rref_dc.cir.j2); with mc=True the
+    kit's mismatch sections and `seed` (one Monte Carlo sample per run)."""
+    kit = ctx.kit
+    models = ctx.models(corner, mc=mc)
+    if mc:
+        models = models + kit.mc_seed_lines(seed)
+    deck = render("rref_dc", kit=kit, view=view, temps=list(temps), corner=corner, models=models,
+                  netlist=netlist, v_ref=0.15, vdd=kit.vdd_nom,
+                  codes=[(n, [(n >> b) & 1 for b in range(8)]) for n in codes])
+    return name, ctx.build / "sim" / sub / name, deck
+
+
+def rref_table(run, codes, temps) -> dict:
+    """{temp: numpy array of R(N) over codes} from an rref_dc run."""
+    if not run.ok:
+        raise ngspice.SimError(f"{run.name}: rref_dc failed, see {run.folder / 'ngspice.log'}")
+    return {t: np.array([run.results[f"r_{n}@{t}"] for n in codes]) for t in temps}
+
+
 # ---------------------------------------------------------------- oscillator transient
+T_EN = 1e-6          # enable edge of every transient (the core starts from power-down)
+T_VDD_STEP = 1e-6    # supply and logic-level ramps between segments
+
+
+def half_period_estimate(code: int, margin: float = 1.2) -> float:
+    """T/2 at this code from R scaling alone (T' ~ R), with a margin for slow corners."""
+    return 0.5 / 32768.0 * period.r_total(code) / period.r_total(period.CODE_NOMINAL) * margin
+
+
+def plan_segments(conditions, n_halves: int = 2, settle: int = 1):
+    """Segments (t_start, vdd, code) of one transient for a list of (vdd, code) conditions.
+
+    The first segment holds the start-up (first ramp from the enable edge) and `settle`
+    dropped half periods; each later one begins with a supply/code change, drops `settle`
+    half periods (the one the change fell in is never measured: measurement starts at the
+    first crossing after the change), then measures `n_halves`.  Returns (segments, t_stop)."""
+    segs, t = [], 0.0
+    for k, (vdd, code) in enumerate(conditions):
+        th = half_period_estimate(code)
+        segs.append((t, vdd, code))
+        if k == 0:
+            t = T_EN + (1 + settle + n_halves + 0.4) * th
+        else:
+            t += T_VDD_STEP + (1 + settle + n_halves + 0.3) * th
+    return segs, t
+
+
+def _pwl(points) -> str:
+    return "PWL(" + " ".join(f"{t:.9g} {v:.4g}" for t, v in points) + ")"
+
+
+def segment_sources(segments, t_en: float = T_EN):
+    """Bench sources of a segmented transient: VDD, en and the code bits as PWL, every logic
+    level following VDD (a change ramps over T_VDD_STEP)."""
+    def levels(value_of):
+        pts = [(0.0, value_of(segments[0]))]
+        for seg in segments[1:]:
+            pts.append((seg[0], pts[-1][1]))
+            pts.append((seg[0] + T_VDD_STEP, value_of(seg)))
+        return pts
+    vdd_pts = levels(lambda s: s[1])
+    en_pts = [(0.0, 0.0), (t_en, 0.0), (t_en + 10e-9, segments[0][1])] + \
+             [p for p in vdd_pts[1:] if p[0] > t_en]
+    codes = [_pwl(levels(lambda s, b=b: s[1] if (s[2] >> b) & 1 else 0.0)) for b in range(8)]
+    return _pwl(vdd_pts), _pwl(en_pts), codes
+
+
 def osc_case(ctx: Ctx, name: str, corner: str, temp: float, vdd: float, code: int, tstop: float,
              split: bool = False, en_src: str | None = None, vdd_src: str | None = None,
-             t_en: float = 1e-6, tmax: float = 200e-9, sub: str = "osc_tran",
+             t_en: float = T_EN, tmax: float = 200e-9, sub: str = "osc_tran",
              extra_lines: tuple = (), tc_mode: str | None = None, noise: dict | None = None,
-             chgtol: float = 1e-18):
+             chgtol: float = 1e-18, segments=None, mc_seed: int | None = None):
+    """One oscillator transient (osc_tran.cir.j2).  With `segments` (from plan_segments) the
+    supply and the code change inside the run; vdd/code/tstop are then taken from them.
+    mc_seed: one Monte Carlo draw (kit's statistical sections) instead of the corner."""
     kit = ctx.kit
     from ..blocks.netlist import SPLIT_SUPPLIES
     supplies = [f"vdd_{s}" for s in SPLIT_SUPPLIES] if split else ["vdd"]
-    en_src = en_src or f"PWL(0 0 {t_en:.9g} 0 {t_en + 10e-9:.9g} {vdd})"
-    vdd_src = vdd_src or f"{vdd}"
-    deck = render("osc_tran", kit=kit, corner=corner, temp=temp, vdd=vdd, code=code, split=split,
-                  bits=[(code >> b) & 1 for b in range(8)],
-                  models=ctx.models(corner, tc_mode=tc_mode), netlist=ctx.netlist, netlist_split=ctx.netlist_split,
+    if segments:
+        vdd_src, en_src, code_src = segment_sources(segments, t_en)
+        vdd = max(s[1] for s in segments)
+    else:
+        en_src = en_src or f"PWL(0 0 {t_en:.9g} 0 {t_en + 10e-9:.9g} {vdd})"
+        vdd_src = vdd_src or f"{vdd}"
+        code_src = [f"{vdd if (code >> b) & 1 else 0}" for b in range(8)]
+    models = ctx.models(corner, mc=mc_seed is not None, tc_mode=tc_mode)
+    if mc_seed is not None:
+        models = models + kit.mc_seed_lines(mc_seed)
+    deck = render("osc_tran", kit=kit, corner=corner if mc_seed is None else f"{corner}, Monte Carlo seed {mc_seed}",
+                  temp=temp, vdd=vdd, code=code if not segments else "/".join(str(s[2]) for s in segments),
+                  split=split, code_src=code_src, segments=segments or [],
+                  models=models, netlist=ctx.netlist, netlist_split=ctx.netlist_split,
                   netlist_noise=ctx.netlist.parent / "osc_noise.sp", noise=noise, chgtol=f"{chgtol:g}",
                   supplies=supplies, vdd_src=vdd_src, en_src=en_src, t_en=t_en, tstop=f"{tstop:.6g}",
                   tstep="10n", tmax=f"{(min(tmax, noise['nt']) if noise else tmax):.3g}", extra_lines=list(extra_lines))

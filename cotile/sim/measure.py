@@ -32,16 +32,20 @@ def pulses(t: np.ndarray, v: np.ndarray, vdd: float) -> list[tuple[float, float,
     return out
 
 
-def oscillation(w: dict, vdd: float, settle: int = 1) -> dict:
+def oscillation(w: dict, vdd: float, settle: int = 1, t_from: float = 2e-6, t_to: float | None = None) -> dict:
     """Half periods, period split and currents from an osc_tran wave table.
 
     The comparator rate is read from the rising edges of dis (one per crossing); the output
     period is exactly two half periods (toggle flip-flop).  The first `settle` half periods
-    after enable are left out (start-up: the next one is within 0.05 % of the settled value)."""
+    after enable are left out (start-up: the next one is within 0.05 % of the settled value).
+    t_from / t_to: the window of one segment of a segmented run (crossings after t_from,
+    the enable edge or the end of a supply/code change, and before t_to)."""
     t = w["time"]
     dis = w["v(xosc.dis)"]
     rises = crossings(t, dis, vdd / 2, True)
-    rises = rises[rises > 2e-6]                  # the enable edge itself is not a crossing
+    rises = rises[rises > t_from]                # the enable edge itself is not a crossing
+    if t_to is not None:
+        rises = rises[rises < t_to]
     res = {"n_crossings": int(len(rises))}
     if len(rises) < settle + 3:
         res["ok"] = False
@@ -79,7 +83,7 @@ def oscillation(w: dict, vdd: float, settle: int = 1) -> dict:
     out = w["v(out)"]
     orise = crossings(t, out, vdd / 2, True)
     ofall = crossings(t, out, vdd / 2, False)
-    orise = orise[orise >= t_a - 1e-9]
+    orise = orise[(orise >= t_a - 1e-9) & (orise <= t_b + 1e-9)]
     if len(orise) >= 2:
         highs = [ofall[ofall > x][0] - x for x in orise[:-1] if np.any(ofall > x)]
         per = np.diff(orise)
@@ -90,6 +94,19 @@ def oscillation(w: dict, vdd: float, settle: int = 1) -> dict:
     if e is not None:
         res["t_edge"] = e
     return res
+
+
+def segments(w: dict, segs, t_stop: float, settle: int = 1) -> list[dict]:
+    """oscillation() per segment of a segmented run: segs = [(t_start, vdd, code), ...];
+    a later segment's window opens when its supply/code ramp has ended (1 us)."""
+    out = []
+    for k, (t0, vdd, code) in enumerate(segs):
+        t_from = 2e-6 if k == 0 else t0 + 1e-6
+        t_to = segs[k + 1][0] if k + 1 < len(segs) else t_stop
+        m = oscillation(w, vdd, settle=settle, t_from=t_from, t_to=t_to)
+        m.update(vdd=vdd, code=code)
+        out.append(m)
+    return out
 
 
 def edge_time(t, v, vdd):

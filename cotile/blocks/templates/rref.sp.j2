@@ -5,10 +5,14 @@
 * switch (on when the bit is 0), equal devices, so every code sees the same switch
 * resistance and R_total(N) stays a straight line in N.
 * Switches: {{ kit.nfet_name }} W={{ d.sw_ladder.w }} L={{ d.sw_ladder.l }}, {{ d.sw_stack }} in series.
+{% if merged -%}
+* BENCH VIEW: each run of units in series between two taps is one strip per flavour
+* (same squares, the missing heads added as length); LVS uses the unit-by-unit view.
+{% endif -%}
 .subckt rref vref vss vdd {% for b in range(8) %}code{{ b }} {% endfor %}
 * fixed string, vref down to n0
-{% for u in range(31) -%}
-Xfix{{ u }} {{ 'vref' if u == 0 else 'f%d' % u }} {{ 'n0' if u == 30 else 'f%d' % (u + 1) }} vss ladder_unit
+{% for item in fixed_string() -%}
+{{ item }}
 {% endfor -%}
 {% for b in range(7, -1, -1) %}
 * bit {{ b }}: {{ 2 ** b * 20 }} kOhm between s{{ b }}_top = {{ seg_top(b) }} and {{ seg_bot(b) }}
