@@ -69,14 +69,15 @@ def test_left_edge_never_puts_overlapping_nets_on_one_track():
                 assert spans[n][1] < spans[m][0] or spans[m][1] < spans[n][0]
 
 
-def _rref_netlist():
+def _netlist():
+    """The signed-off netlist from the hand design (no simulation needed)."""
     unit = dict(neg_fraction=0.065, r_neg_sq=KIT.res_neg.r_sq, r_pos_sq=KIT.res_pos.r_sq, tc_unit_ppm=0.0)
     d = design.size(KIT, unit)
-    return netlist.render_block(KIT, d, "ladder_unit") + "\n" + netlist.render_block(KIT, d, "rref")
+    return netlist.render_all(KIT, d)
 
 
 def test_interdigitation_spreads_every_segment_over_the_array():
-    net = rref_layout.read_rref(KIT, _rref_netlist())
+    net = rref_layout.read_rref(KIT, _netlist())
     order = rref_layout.interdigitate(net.units)
     assert sorted(u[0] for u in order) == sorted(u[0] for u in net.units)
     n = len(order)
@@ -121,32 +122,35 @@ def test_drawn_devices_extract_with_their_sizes_and_pass_both_decks():
     assert k.clean, k.by_rule
 
 
-# ------------------------------------------------------------------ the rref block
+# ------------------------------------------------------------------ rref and the whole oscillator
 @pytest.fixture(scope="module")
-def rref_build():
-    b = BUILD / "rref"
+def signoff_build():
+    b = BUILD / "blocks"
     shutil.rmtree(b, ignore_errors=True)
-    flow.layout("sky130", b, netlist_text=_rref_netlist())
+    drawn = flow.layout("sky130", b, netlist_text=_netlist())
+    assert drawn["osc"].area_um2 <= 0.06e6, "the brief's area limit"
     return b
 
 
-def test_rref_drc_clean_on_both_decks(rref_build):
-    assert flow.drc("sky130", rref_build)
+def test_drc_clean_on_both_decks(signoff_build):
+    assert flow.drc("sky130", signoff_build)
 
 
-def test_rref_layout_rules_clean(rref_build):
-    assert rules.check(KIT, rref_build / "layout" / "rref.gds", "rref") == []
+def test_layout_rules_clean(signoff_build):
+    for block in flow.BLOCKS:
+        assert rules.check(KIT, signoff_build / "layout" / f"{block}.gds", block) == []
 
 
-def test_rref_lvs_clean(rref_build):
-    assert flow.lvs("sky130", rref_build)
+def test_lvs_clean(signoff_build):
+    assert flow.lvs("sky130", signoff_build)
 
 
-def test_lvs_fails_on_a_device_size_mismatch(rref_build):
+def test_lvs_fails_on_a_device_size_mismatch(signoff_build):
     """netgen says 'match uniquely' with property errors: our verdict must still fail."""
-    sp = rref_build / "signoff" / "lvs" / "rref.spice"
+    rref_build = signoff_build
+    sp = rref_build / "signoff" / "lvs" / "rref" / "rref.spice"
     if not sp.exists():
-        flow.lvs("sky130", rref_build)
+        flow.lvs("sky130", rref_build, blocks=("rref",))
     sch = (rref_build / "layout" / "rref_schematic.spice").read_text()
     bad = re.sub(r"(nfet_01v8 W=)([0-9.]+)", lambda m: m.group(1) + str(2 * float(m.group(2))), sch)
     assert bad != sch
@@ -157,8 +161,8 @@ def test_lvs_fails_on_a_device_size_mismatch(rref_build):
     assert r.property_errors and not r.clean
 
 
-def test_planted_layout_faults_are_caught(rref_build, capsys):
-    ok = faults.run_all("sky130", rref_build)
+def test_planted_layout_faults_are_caught(signoff_build, capsys):
+    ok = faults.run_all("sky130", signoff_build)
     out = capsys.readouterr().out
     assert ok, out
     for f in ("short_segment", "no_guard_ring", "poly_spacing"):

@@ -158,7 +158,7 @@ def draw_rref(kit, net: RrefNetlist, out_gds: Path | None, geo: Geometry | None 
     Without the side, every net of the array that leaves it is a met3 pin at the right edge."""
     lay = kit.layout
     geo = geo or Geometry()
-    lib = lib or gdstk.Library(unit=1e-6, precision=1e-9)
+    lib = gdstk.Library(unit=1e-6, precision=1e-9) if lib is None else lib
     cv = Canvas(lay, top, lib)
 
     (fx, _, lx), (fh, _, lh) = net.unit_res[0], net.unit_res[1]
@@ -172,6 +172,8 @@ def draw_rref(kit, net: RrefNetlist, out_gds: Path | None, geo: Geometry | None 
     unit_top = y_x0 + lx + h + ey                              # top of URPM
     unit_bot = -h - ey                                         # bottom of RPM
     for g in groups:
+        if g.n % 2 == 0:
+            raise KitError(f"group {g.name}: an odd number of columns is needed (the serpentine ends at the far head)")
         if snap(g.l_x / g.n) > lx + 1e-9 or snap(g.l_h / g.n) > lh + 1e-9:
             raise KitError(f"group {g.name}: strips longer than the unit's; use more columns")
 
@@ -320,7 +322,7 @@ def draw_rref(kit, net: RrefNetlist, out_gds: Path | None, geo: Geometry | None 
             continue
         g, k = s[1], s[2]
         (xx0, px0), (xx1, px1) = heads[(r, c)], heads[(r, c + 1)]
-        for p0, p1, at_bottom in ((xx0, xx1, k % 2 == 0), (px0, px1, (g.n - 2 - k) % 2 == 1)):
+        for p0, p1, at_bottom in ((xx0, xx1, k % 2 == 0), (px0, px1, (g.n - 2 - k) % 2 == 0)):
             b0 = p0["bot" if at_bottom else "top"][1]
             b1 = p1["bot" if at_bottom else "top"][1]
             ym = (b0[1] + b0[3]) / 2 if at_bottom else (b0[1] + b0[3]) / 2
@@ -419,7 +421,8 @@ def draw_rref(kit, net: RrefNetlist, out_gds: Path | None, geo: Geometry | None 
 
     # ---- tracks (met3) and pins at the right edge
     for n, (a, b) in spans.items():
-        route.hwire(cv, "met3", a, b, track_y[n], w=lay.m3_width)
+        # as wide as the via2 pads (they never stick out), at least 0.75 long (m3.6 area)
+        route.hwire(cv, "met3", a, max(b, a + 0.45), track_y[n], w=lay.via2 + 2 * lay.m3_enc_via2)
     pin_at = {}
     for p in pins:
         y = track_y[p]

@@ -51,10 +51,12 @@ def cut_array(cv: Canvas, cut: str, size: float, space: float, x0, y0, x1, y1, m
     return (sx, sy, sx + (nx - 1) * pitch + size, sy + (ny - 1) * pitch + size)
 
 
-def via_stack(cv: Canvas, x: float, y: float, bottom: str, top: str, vertical: bool = True):
+def via_stack(cv: Canvas, x: float, y: float, bottom: str, top: str, vertical: bool = True,
+              skip: tuple = ()):
     """One cut per level from metal `bottom` to metal `top`, centred on (x, y).  Pads take the
     larger enclosure of the cut below and above, the one-direction enclosure along y
-    (vertical=True) or x, and grow to the metal's minimum area.  Returns {metal: box}."""
+    (vertical=True) or x, and grow to the metal's minimum area.  Metals in `skip` get no pad
+    (landing on a shape already there, e.g. a standard cell's li pin).  Returns {metal: box}."""
     i0, i1 = METALS.index(bottom), METALS.index(top)
     if i1 <= i0:
         raise ValueError(f"via_stack: {top} is not above {bottom}")
@@ -70,6 +72,8 @@ def via_stack(cv: Canvas, x: float, y: float, bottom: str, top: str, vertical: b
             need[m][1] = max(need[m][1], h + b)
     pads = {}
     for m, (hw, hh) in need.items():
+        if m in skip:
+            continue
         area = _min_area(cv.lay, m)
         if 4 * hw * hh < area:
             if vertical:
@@ -82,7 +86,8 @@ def via_stack(cv: Canvas, x: float, y: float, bottom: str, top: str, vertical: b
 
 
 # ---------------------------------------------------------------- guard ring
-def guard_ring(cv: Canvas, x0, y0, x1, y1, kind: str = "p", metal: bool = True, name: str = "ring"):
+def guard_ring(cv: Canvas, x0, y0, x1, y1, kind: str = "p", metal: bool = True, name: str = "ring",
+               nwell: bool = True):
     """A closed substrate (kind 'p': P+ tap) or n-well (kind 'n': N+ tap) ring whose INNER
     edge is the box (x0, y0, x1, y1): tap, licons, li, and (metal=True) mcons + met1.
     Returns {'inner': box, 'outer': box, 'met1': [side boxes]}."""
@@ -120,7 +125,7 @@ def guard_ring(cv: Canvas, x0, y0, x1, y1, kind: str = "p", metal: bool = True, 
         cut_array(cv, "mcon", lay.mcon, lay.mcon_space, X0 + g, y1, X1 - g, Y1)
         cut_array(cv, "mcon", lay.mcon, lay.mcon_space, X0, y0 + lay.mcon_space, x0, y1 - lay.mcon_space)
         cut_array(cv, "mcon", lay.mcon, lay.mcon_space, x1, y0 + lay.mcon_space, X1, y1 - lay.mcon_space)
-    if kind == "n":
+    if kind == "n" and nwell:
         n = lay.nwell_enc_ntap
         cv.rect("nwell", X0 - n, Y0 - n, X1 + n, Y1 + n)
     return {"inner": (x0, y0, x1, y1), "outer": (X0, Y0, X1, Y1), "met1": m1, "width": w}
@@ -128,7 +133,8 @@ def guard_ring(cv: Canvas, x0, y0, x1, y1, kind: str = "p", metal: bool = True, 
 
 # ---------------------------------------------------------------- MOS
 def mos(cv: Canvas, kind: str, w: float, l: float, nf: int = 1, dummies: int = 0,
-        ring: bool = True, x: float = 0.0, y: float = 0.0, ring_gap: float | None = None):
+        ring: bool = True, x: float = 0.0, y: float = 0.0, ring_gap: float | None = None,
+        nwell: bool = True):
     """nfet_01v8 (kind 'n') or pfet_01v8 (kind 'p'): nf gate fingers of W x L on one diffusion
     from (x, y), source/drain columns alternating (sd0 = left), gate heads on top joined by li,
     `dummies` extra gate fingers at each end tied to the outer source column (they do not
@@ -200,11 +206,11 @@ def mos(cv: Canvas, kind: str, w: float, l: float, nf: int = 1, dummies: int = 0
         gx1 = x_end + rg
         gy0 = min(y - lay.tap_to_diff, p_bot - 0.26)
         gy1 = max(g1[3], p_top) + 0.26
-        r = guard_ring(cv, gx0, gy0, gx1, gy1, kind="p" if kind == "n" else "n")
+        r = guard_ring(cv, gx0, gy0, gx1, gy1, kind="p" if kind == "n" else "n", nwell=nwell)
         ports["b"] = ("met1", r["met1"][0])
         ports["ring"] = r
         bbox = r["outer"]
-    if kind == "p":
+    if kind == "p" and nwell:
         n = lay.nwell_enc_pdiff
         b = bbox if ring else (x, y, x_end, y + w)
         cv.rect("nwell", b[0] - n, b[1] - n, b[2] + n, b[3] + n)

@@ -116,7 +116,7 @@ def run_all(kit_name: str, build: Path | None = None, only: tuple = ()) -> bool:
     kit = flow.require_kit(kit_name)
     build = build or flow.build_dir(kit_name)
     if not (build / "layout" / "rref.gds").exists():
-        flow.layout(kit_name, build)
+        flow.layout(kit_name, build, blocks=("rref",))
     results = {}
     t0 = time.time()
     if not only or "short_segment" in only:
@@ -156,7 +156,7 @@ def make_half_unit_layout(kit_name: str, faulty_netlist_text: str, build: Path) 
     'msb_unit_half' fault (unit 0 of bit 7 as ladder_unit_half), under build/.../faults/,
     extract it with parasitics, and return the extracted netlist for a post-layout bench."""
     scratch = build / "faults" / "msb_unit_half"
-    drawn = flow.layout(kit_name, scratch, netlist_text=faulty_netlist_text)
+    drawn = flow.layout(kit_name, scratch, netlist_text=faulty_netlist_text, blocks=("rref",))["rref"]
     if not any("half" in u for u in faulty_netlist_text.split()):
         raise KitError("msb_unit_half: the netlist carries no half-length unit (render it with faults=('msb_unit_half',))")
     kit = flow.require_kit(kit_name)

@@ -1,6 +1,7 @@
-"""Sign-off steps of the laid-out blocks (today: the reference resistor `rref`).
+"""Sign-off steps of the laid-out blocks: the reference resistor `rref` on its own, and the
+whole oscillator `osc` (its resistor array holds R_REF and R_PTAT).
 
-    layout(kit)  -> build/<kit>/layout/rref.gds   (drawn from build/<kit>/netlist/osc.sp)
+    layout(kit)  -> build/<kit>/layout/{rref,osc}.gds   (drawn from build/<kit>/netlist/osc.sp)
     drc(kit)     -> Magic drc(full) + the kit's KLayout deck, both must report 0
     lvs(kit)     -> Magic extraction + netgen against the unit-by-unit netlist
     pex(kit)     -> extracted netlist with parasitic C, for the benches
@@ -15,14 +16,14 @@ import sys
 import time
 from pathlib import Path
 
-from ..blocks import rref_layout
+from ..blocks import osc_layout, rref_layout
 from ..kits import get_kit
 from ..kits.base import KitError
 from . import klayout, magic, netgen, rules
 
 ROOT = Path(__file__).resolve().parents[2]
 LAID_OUT = ("sky130",)
-BLOCK = "rref"
+BLOCKS = ("rref", "osc")
 
 
 def say(msg: str) -> None:
@@ -39,100 +40,132 @@ def build_dir(kit_name: str) -> Path:
     return ROOT / "build" / kit_name
 
 
-def layout(kit_name: str, build: Path | None = None, netlist_text: str | None = None):
-    """Draw rref into <build>/layout/rref.gds; returns the Drawn record (also as JSON)."""
+def layout(kit_name: str, build: Path | None = None, netlist_text: str | None = None,
+           blocks: tuple = BLOCKS) -> dict:
+    """Draw each block into <build>/layout/<block>.gds (+ .json, + its LVS reference)."""
     kit = require_kit(kit_name)
     build = build or build_dir(kit_name)
     if netlist_text is None:
         netlist_text = rref_layout.signed_off_netlist(kit, build).read_text()
-    net = rref_layout.read_rref(kit, netlist_text)
-    gds = build / "layout" / f"{BLOCK}.gds"
-    t0 = time.time()
-    drawn = rref_layout.draw_rref(kit, net, gds)
-    (build / "layout" / f"{BLOCK}.json").write_text(json.dumps(dict(
-        gds=str(gds), top=drawn.top, area_um2=drawn.area_um2, bbox=drawn.bbox, tracks=drawn.tracks,
-        ring=drawn.ring, rows=drawn.rows, tracks_at=drawn.track_info), indent=1))
-    (build / "layout" / f"{BLOCK}_schematic.spice").write_text(lvs_schematic(netlist_text, drawn))
-    x0, y0, x1, y1 = drawn.bbox
-    say(f"[{kit.name}] layout {BLOCK}: {x1 - x0:.1f} x {y1 - y0:.1f} um = {drawn.area_um2:.0f} um^2 "
-        f"({drawn.area_um2 / 1e6:.4f} mm^2), {len(net.units)} units + "
-        f"{sum(k == 'dummy' for r in drawn.rows for k, *_ in r)} dummies, {drawn.tracks} tracks "
-        f"({time.time() - t0:.1f} s) -> {gds.relative_to(ROOT) if gds.is_relative_to(ROOT) else gds}")
-    return drawn
+    out = {}
+    for block in blocks:
+        gds = build / "layout" / f"{block}.gds"
+        t0 = time.time()
+        if block == "rref":
+            net = rref_layout.read_rref(kit, netlist_text)
+            drawn = rref_layout.draw_rref(kit, net, gds)
+            array = drawn
+            what = (f"{len(net.units)} units + {sum(k == 'dummy' for r in drawn.rows for k, *_ in r)} dummies, "
+                    f"{drawn.tracks} tracks")
+        else:
+            drawn = osc_layout.draw_osc(kit, netlist_text, gds)
+            array = drawn.array
+            what = f"resistor array {_dims(array.bbox)} + {drawn.tiers} device tiers"
+        (build / "layout" / f"{block}.json").write_text(json.dumps(dict(
+            gds=str(gds), top=drawn.top, area_um2=drawn.area_um2, bbox=drawn.bbox, tracks=array.tracks,
+            ring=array.ring, rows=array.rows, tracks_at=array.track_info), indent=1))
+        (build / "layout" / f"{block}_schematic.spice").write_text(lvs_schematic(netlist_text, array, block))
+        say(f"[{kit.name}] layout {block}: {_dims(drawn.bbox)} = {drawn.area_um2:.0f} um^2 "
+            f"({drawn.area_um2 / 1e6:.4f} mm^2), {what} ({time.time() - t0:.1f} s) -> "
+            f"{gds.relative_to(ROOT) if gds.is_relative_to(ROOT) else gds}")
+        out[block] = drawn
+    return out
 
 
-def lvs_schematic(netlist_text: str, drawn) -> str:
-    """The LVS reference: ladder_unit and rref exactly as in the signed-off netlist, plus one
-    line per drawn dummy unit (every terminal on vss), since dummies are real strips that
-    the extraction sees."""
+def _dims(bbox) -> str:
+    x0, y0, x1, y1 = bbox
+    return f"{x1 - x0:.1f} x {y1 - y0:.1f} um"
+
+
+def lvs_schematic(netlist_text: str, array, block: str = "rref") -> str:
+    """The LVS reference: the signed-off netlist's subcircuits unchanged (rref: ladder_unit and
+    rref; osc: the whole file), plus, inside rref, one line per strip of each drawn dummy
+    unit with every node on vss: dummies are real strips that the extraction sees."""
     units = [m.group(0) for m in re.finditer(r"^\.subckt (ladder_unit\w*)\b.*?^\.ends \1\b", netlist_text, re.S | re.M)]
-    unit = units[0]
     rref = re.search(r"^\.subckt rref\b.*?^\.ends rref", netlist_text, re.S | re.M).group(0)
-    dummies = [inst for r in drawn.rows for kind, inst, _x in r if kind == "dummy"]
-    # a dummy is the unit's strips with every node (a, mid, b, body) on vss, as drawn
-    strips = [l.split() for l in unit.splitlines()[1:-1] if l.strip() and not l.startswith("*")]
+    dummies = [inst for r in array.rows for kind, inst, _x in r if kind == "dummy"]
+    strips = [l.split() for l in units[0].splitlines()[1:-1] if l.strip() and not l.startswith("*")]
     extra = "* dummy units drawn at both ends of every row (every node on vss)\n" + "".join(
         f"X{d}_{t[0][1:]} vss vss vss {' '.join(t[4:])}\n" for d in dummies for t in strips)
-    rref = rref.replace(".ends rref", extra + ".ends rref")
-    return ("* LVS reference of rref: ladder_unit and rref from osc.sp (signed-off view), "
-            "dummy units added\n" + "\n\n".join(units) + "\n\n" + rref + "\n")
+    rref_d = rref.replace(".ends rref", extra + ".ends rref")
+    if block == "rref":
+        return ("* LVS reference of rref: ladder_unit and rref from osc.sp (signed-off view), "
+                "dummy units added\n" + "\n\n".join(units) + "\n\n" + rref_d + "\n")
+    return ("* LVS reference of osc: osc.sp (signed-off view), dummy units added to rref\n"
+            + netlist_text.replace(rref, rref_d))
 
 
-def _gds(build: Path) -> Path:
-    g = build / "layout" / f"{BLOCK}.gds"
+def _gds(build: Path, block: str) -> Path:
+    g = build / "layout" / f"{block}.gds"
     if not g.exists():
         raise KitError(f"{g} missing: run `make drc KIT=sky130` (it draws the layout first)")
     return g
 
 
-def drc(kit_name: str, build: Path | None = None) -> bool:
+def drc(kit_name: str, build: Path | None = None, blocks: tuple = BLOCKS) -> bool:
     kit = require_kit(kit_name)
     build = build or build_dir(kit_name)
-    gds = _gds(build)
-    out = build / "signoff" / "drc"
-    t0 = time.time()
-    m = magic.drc(kit, gds, BLOCK, out)
-    say(f"[{kit.name}] DRC magic {kit.layout.magic_drc_style}: {m.count} errors ({time.time() - t0:.0f} s)"
-        + "".join(f"\n    {n:5d}  {why}" for why, n in sorted(m.by_rule.items())))
-    t0 = time.time()
-    k = klayout.drc(kit, gds, BLOCK, out)
-    say(f"[{kit.name}] DRC klayout sky130A_mr.drc (feol, beol, offgrid): {k.count} errors ({time.time() - t0:.0f} s)"
-        + "".join(f"\n    {n:5d}  {why}" for why, n in sorted(k.by_rule.items())))
-    return m.clean and k.clean
+    ok = True
+    for block in blocks:
+        gds = _gds(build, block)
+        out = build / "signoff" / "drc" / block
+        t0 = time.time()
+        m = magic.drc(kit, gds, block, out)
+        say(f"[{kit.name}] DRC {block} magic {kit.layout.magic_drc_style}: {m.count} errors ({time.time() - t0:.0f} s)"
+            + "".join(f"\n    {n:5d}  {why}" for why, n in sorted(m.by_rule.items())))
+        t0 = time.time()
+        k = klayout.drc(kit, gds, block, out)
+        say(f"[{kit.name}] DRC {block} klayout sky130A_mr.drc (feol, beol, offgrid): {k.count} errors "
+            f"({time.time() - t0:.0f} s)" + "".join(f"\n    {n:5d}  {why}" for why, n in sorted(k.by_rule.items())))
+        ok &= m.clean and k.clean
+    return ok
 
 
-def lvs(kit_name: str, build: Path | None = None) -> bool:
+def lvs(kit_name: str, build: Path | None = None, blocks: tuple = BLOCKS) -> bool:
     kit = require_kit(kit_name)
     build = build or build_dir(kit_name)
-    gds = _gds(build)
-    out = build / "signoff" / "lvs"
-    t0 = time.time()
-    sp = magic.extract(kit, gds, BLOCK, out)
-    sch = build / "layout" / f"{BLOCK}_schematic.spice"
-    r = netgen.lvs(kit, sp, BLOCK, sch, BLOCK, out)
-    say(f"[{kit.name}] LVS {BLOCK} (netgen, kit setup): {r.summary} ({time.time() - t0:.0f} s), report {r.report}")
-    return r.clean
+    ok = True
+    for block in blocks:
+        gds = _gds(build, block)
+        out = build / "signoff" / "lvs" / block
+        t0 = time.time()
+        sp = magic.extract(kit, gds, block, out)
+        sch = build / "layout" / f"{block}_schematic.spice"
+        r = netgen.lvs(kit, sp, block, sch, block, out)
+        say(f"[{kit.name}] LVS {block} (netgen, kit setup): {r.summary} ({time.time() - t0:.0f} s), report {r.report}")
+        ok &= r.clean
+    return ok
 
 
-def pex(kit_name: str, build: Path | None = None) -> bool:
+def pex(kit_name: str, build: Path | None = None, blocks: tuple = BLOCKS) -> bool:
     kit = require_kit(kit_name)
     build = build or build_dir(kit_name)
-    gds = _gds(build)
-    out = build / "signoff" / "pex"
-    t0 = time.time()
-    sp = magic.extract(kit, gds, BLOCK, out, parasitics=True)
-    text = sp.read_text()
-    caps = re.findall(r"^C\S*\s+(\S+)\s+(\S+)\s+(\S+)", text, re.M)
-    total = sum(_value(c[2]) for c in caps)
-    vref = sum(_value(c[2]) for c in caps if "vref" in (c[0], c[1]))
-    say(f"[{kit.name}] PEX {BLOCK}: {len(caps)} parasitic capacitors, {total * 1e15:.1f} fF in all, "
-        f"{vref * 1e15:.2f} fF on vref ({time.time() - t0:.0f} s) -> {sp}")
-    if not caps:
-        say(f"[{kit.name}] PEX {BLOCK}: no parasitic capacitor extracted")
-        return False
-    from . import postlayout
-    ok, table = postlayout.run(kit, build, sp, rref_layout.signed_off_netlist(kit, build), out)
-    say(f"[{kit.name}] post-layout R_REF(N), tt 27 C:\n{table}")
+    ok = True
+    for block in blocks:
+        gds = _gds(build, block)
+        out = build / "signoff" / "pex" / block
+        t0 = time.time()
+        sp = magic.extract(kit, gds, block, out, parasitics=True)
+        text = sp.read_text()
+        caps = re.findall(r"^C\S*\s+(\S+)\s+(\S+)\s+(\S+)", text, re.M)
+        total = sum(_value(c[2]) for c in caps)
+        on = {n: sum(_value(c[2]) for c in caps if n in (c[0], c[1])) for n in ("vref", "vcap")}
+        say(f"[{kit.name}] PEX {block}: {len(caps)} parasitic capacitors, {total * 1e15:.1f} fF in all, "
+            + ", ".join(f"{v * 1e15:.2f} fF on {n}" for n, v in on.items() if v)
+            + f" ({time.time() - t0:.0f} s) -> {sp}")
+        if not caps:
+            ok = False
+            continue
+        ports = re.search(rf"^\.subckt {block} ([^\n]*)", text, re.M)
+        want = re.search(rf"^\.subckt {block} ([^\n]*)", (build / "layout" / f"{block}_schematic.spice").read_text(), re.M)
+        if not ports or not want or ports.group(1).split() != want.group(1).split():
+            say(f"[{kit.name}] PEX {block}: port order differs from the netlist's; benches cannot use it as is")
+            ok = False
+        if block == "rref":
+            from . import postlayout
+            good, table = postlayout.run(kit, build, sp, rref_layout.signed_off_netlist(kit, build), out)
+            say(f"[{kit.name}] post-layout R_REF(N), tt 27 C:\n{table}")
+            ok &= good
     return ok
 
 
@@ -143,15 +176,17 @@ def _value(s: str) -> float:
     return v * scale.get(m.group(2)[:1], 1)
 
 
-def check_rules(kit_name: str, build: Path | None = None) -> bool:
+def check_rules(kit_name: str, build: Path | None = None, blocks: tuple = BLOCKS) -> bool:
     kit = require_kit(kit_name)
     build = build or build_dir(kit_name)
-    gds = _gds(build)
-    problems = rules.check(kit, gds, BLOCK)
-    for p in problems:
-        say(f"[{kit.name}] RULE {p}")
-    say(f"[{kit.name}] layout rules {BLOCK}: {'clean' if not problems else f'{len(problems)} violations'}")
-    return not problems
+    ok = True
+    for block in blocks:
+        problems = rules.check(kit, _gds(build, block), block)
+        for p in problems:
+            say(f"[{kit.name}] RULE {block}: {p}")
+        say(f"[{kit.name}] layout rules {block}: {'clean' if not problems else f'{len(problems)} violations'}")
+        ok &= not problems
+    return ok
 
 
 def main(argv=None) -> int:
@@ -171,8 +206,9 @@ def main(argv=None) -> int:
             ok &= check_rules(a.kit)
         if a.step in ("lvs", "all"):
             ok &= lvs(a.kit)
-        if a.step in ("pex", "all"):
+        if a.step == "pex":
             ok &= lvs(a.kit)
+        if a.step in ("pex", "all"):
             ok &= pex(a.kit)
         if a.step == "faults":
             from . import faults
