@@ -59,8 +59,22 @@ pex: setup
 layout-faults: setup
 	$(SIGNOFF) faults --kit $(KIT)
 
-# Later issues: Monte Carlo and faults (issue 3), the store (issue 5).
-mc mc-long faults store store-long:
+# Monte Carlo (issue 3): 30 fixed-seed samples (offset, ladder monotonicity, calibrability,
+# calibrated error); non-zero exit if any sample fails.  mc-long: 500 samples (DC parts), the
+# calibration transients on the first 100.  Report: datasheets/$(KIT)/mc.md, mc_long.md.
+mc: setup
+	PYTHONPATH=$(CURDIR) $(PY) -m cotile.mc --kit $(KIT)
+
+mc-long: setup
+	PYTHONPATH=$(CURDIR) $(PY) -m cotile.mc --kit $(KIT) --long
+
+# Planted circuit faults (cotile/faults.py registry), each in a scratch build; non-zero exit
+# unless every one is caught.
+faults: setup
+	PYTHONPATH=$(CURDIR) $(PY) -m cotile.faults --kit $(KIT)
+
+# Later issues: the store (issue 5).
+store store-long:
 	@echo "make $@: not built yet (see the open issues: 'issues')"; exit 2
 
 clean:

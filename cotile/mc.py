@@ -1,0 +1,487 @@
+"""Monte Carlo of the oscillator (issue 3): process + mismatch, the kit's own statistical
+sections (cotile/kits/<kit>.py, model_lines(mc=True)), one draw per ngspice run, fixed seeds.
+
+Per sample (seed k = SEED0 + i):
+  DC bench (benches/mc_dc.cir.j2), one ngspice run:
+    (a) comparator input offset: the front end (PTAT bias, I_REF into R_REF, the OTA) with the
+        V_CAP input on a bench source, bisected to the input where the OTA output crosses
+        VDD/2; offset = V_sw - V_REF, at 20, 37 and 42 C;
+    (b) ladder monotonicity: R_total(N) for N = 0..255 on the signed-off view (every 80 kOhm
+        unit its own instance, its own draw): every step R(N+1) - R(N) must be > 0.
+  Transient (characterise.calibrate_sample, bench view, same seed):
+    (c) calibrability, thesis eq. 5.3, 1.5 T_RC + t_delay >= T_obj/2 >= t_delay + 0.5 T_RC,
+        both margins; the two-point calibrated error over 20-42 C x VDD min/max (+-1 %).
+
+Limits of the offset (engineering reason; `offset_limits`):
+  A static offset V_os moves V_REF's crossing: T' = C (V_REF + V_os) / I_CAP, a period change
+  of (V_os / V_REF) T'/T_half.  The two-point trim absorbs it but spends trim range: of the
+  +-50 % range (R(0) and R(255) against R(128)) the comparator gets 10 %, the rest is left to
+  the R and C process spread and t_delay.  Static limit: |V_os| <= 0.10 V_REF.
+  What the trim cannot absorb is the offset's change with temperature, relative to V_REF
+  (V_REF is PTAT x R): d = (V_os/V_REF)(42 C) - (V_os/V_REF)(20 C) moves the trimmed period by
+  d T'/T_half.  Budget: the +-1 % window minus the design's systematic drift over 20-42 C
+  (hand tc_f x 22 C) minus 0.25 % kept for the supply:  |d| T'/T_half <= that.
+
+Results: build/<kit>/mc/results.json (or build/<kit>/mc_long/), datasheets/<kit>/mc.md and
+PNG histograms with the limit lines.  `python -m cotile.mc --kit sky130 [--long]` exits 1 if any
+sample fails a check, 2 on a bad input or a failed run.
+"""
+from __future__ import annotations
+
+import argparse
+import json
+import math
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+from . import flow
+from .analysis import period
+from .kits import KITS, KitError
+from .sim import benches, ngspice
+
+ROOT = Path(__file__).resolve().parents[1]
+SEED0 = 1                      # seeds start at 1 (sg13g2 refuses 0); sample i uses SEED0 + i
+N_SHORT = 30                   # make mc / CI
+N_LONG = 500                   # make mc-long (DC parts)
+N_LONG_TRAN = 100              # make mc-long: samples that also get the calibration transients
+OFFSET_TEMPS = (20.0, 37.0, 42.0)
+LADDER_TEMPS = (37.0,)
+CODES = tuple(range(256))
+LADDER_SUBSTEPS = 4            # DC sweep points per code step unless the kit says (mc_ladder.cir.j2)
+V_REF_BENCH = 0.15             # V, the ladder's operating level (hand V_REF 151 mV)
+BISECT = dict(vlo=0.0, vhi=0.6, n_iter=28)    # 0.6 V / 2^28 = 2 nV resolution
+TRIM_SHARE_OFFSET = 0.10       # share of the trim range given to the static offset
+SUPPLY_SHARE_PCT = 0.25        # % of the +-1 % window kept for the supply (VDD min..max)
+CAL_ERR_PCT = 1.0              # brief: +-1 % over 20-42 C after the two-point trim
+
+
+# ------------------------------------------------------------------------ pure functions
+def ladder_steps(r) -> np.ndarray:
+    """Steps R(N+1) - R(N), N = 0..len(r)-2."""
+    r = np.asarray(r, dtype=float)
+    if r.ndim != 1 or len(r) < 2:
+        raise ValueError("ladder_steps needs R(N) over at least two codes")
+    return np.diff(r)
+
+
+def monotonicity(r) -> dict:
+    """Monotonicity of R_total(N) (brief: R(N+1) > R(N) for every step) and the smallest step,
+    in ohm and in LSB, where 1 LSB is the measured average step (R(255) - R(0)) / 255."""
+    r = np.asarray(r, dtype=float)
+    if len(r) != 256:
+        raise ValueError(f"monotonicity needs R at all 256 codes, got {len(r)}")
+    s = ladder_steps(r)
+    lsb = (r[-1] - r[0]) / (len(r) - 1)
+    k = int(np.argmin(s))
+    return dict(ok=bool(np.all(s > 0)), min_step_ohm=float(s[k]), min_step_lsb=float(s[k] / lsb),
+                at_code=k, lsb_ohm=float(lsb), n_bad=int(np.sum(s <= 0)))
+
+
+def offset_limits(pred: dict) -> dict:
+    """The offset limits from the hand predictions (design.predictions): see module docstring."""
+    v_ref = pred["v_ref_mV"] * 1e-3
+    t_half = 0.5 / 32768.0
+    ramp_share = pred["t_ramp_us"] * 1e-6 / t_half
+    systematic_pct = abs(pred["tc_f_ppm"]) * 22.0 * 1e-4
+    drift_budget_pct = CAL_ERR_PCT - systematic_pct - SUPPLY_SHARE_PCT
+    if drift_budget_pct <= 0:
+        raise ValueError(f"no error budget left for the offset drift (systematic {systematic_pct:.2f} %)")
+    return dict(static_max_V=TRIM_SHARE_OFFSET * v_ref, v_ref_V=v_ref, ramp_share=ramp_share,
+                drift_max_pct=drift_budget_pct, systematic_pct=systematic_pct,
+                reason=(f"static: {TRIM_SHARE_OFFSET:.0%} of V_REF = {TRIM_SHARE_OFFSET * v_ref * 1e3:.1f} mV "
+                        f"(share of the +-50 % trim range); drift: (V_os/V_REF)(42 C) - (V_os/V_REF)(20 C) "
+                        f"x T'/T_half <= {drift_budget_pct:.2f} % (1 % - systematic {systematic_pct:.2f} % "
+                        f"- supply {SUPPLY_SHARE_PCT} %)"))
+
+
+def offset_figures(vref: dict, vsw: dict, ramp_share: float) -> dict:
+    """Offset at each temperature and its drift over 20-42 C as a period error (%)."""
+    off = {t: vsw[t] - vref[t] for t in vref}
+    rel = {t: off[t] / vref[t] for t in vref}
+    drift_pct = (rel[42.0] - rel[20.0]) * ramp_share * 100.0
+    return dict(offset_V={str(t): v for t, v in off.items()}, offset_37_V=off[37.0], drift_pct=drift_pct)
+
+
+def offset_check(fig: dict, lim: dict) -> dict:
+    static_ok = abs(fig["offset_37_V"]) <= lim["static_max_V"] and all(
+        abs(v) <= lim["static_max_V"] for v in fig["offset_V"].values())
+    drift_ok = abs(fig["drift_pct"]) <= lim["drift_max_pct"]
+    return dict(ok=bool(static_ok and drift_ok), static_ok=bool(static_ok), drift_ok=bool(drift_ok))
+
+
+def statistics(values, lo: float | None = None, hi: float | None = None) -> dict:
+    """Mean, sigma (n-1), min, max, yield against [lo, hi] and each limit's distance from the
+    mean in sigma (positive: the mean is inside)."""
+    v = np.asarray([x for x in values if x is not None and math.isfinite(x)], dtype=float)
+    if len(v) < 2:
+        raise ValueError(f"statistics need at least two finite values, got {len(v)}")
+    mu, sd = float(v.mean()), float(v.std(ddof=1))
+    inside = np.ones(len(v), bool)
+    out = dict(n=int(len(v)), mean=mu, sigma=sd, min=float(v.min()), max=float(v.max()))
+    if lo is not None:
+        inside &= v >= lo
+        out["lo"] = lo
+        out["lo_sigma"] = (mu - lo) / sd if sd > 0 else math.inf
+    if hi is not None:
+        inside &= v <= hi
+        out["hi"] = hi
+        out["hi_sigma"] = (hi - mu) / sd if sd > 0 else math.inf
+    out["yield"] = float(inside.mean())
+    return out
+
+
+def calibrability_check(margins) -> bool:
+    """Both margins of eq. 5.3 (fractions of T_obj/2) must be >= 0."""
+    if margins is None or len(margins) != 2:
+        return False
+    return all(m is not None and m >= 0 for m in margins)
+
+
+# ------------------------------------------------------------------------ the DC benches
+# Samples come in decks of CHUNK instances: deck c (seed SEED0 + c) holds samples
+# c*CHUNK .. c*CHUNK + CHUNK - 1, each instance its own mismatch draw.  One library load serves
+# CHUNK samples, and the chunk size is fixed so that sample i is the same in mc and mc-long.
+CHUNK = 10
+LADDER_CHUNK = 5               # the ladder decks are the slow ones: smaller decks run side by side
+
+
+def _draw(kit, seed: int | None):
+    if seed is None:
+        return [], "no draw: typical"
+    return kit.mc_seed_lines(seed), f"seed {seed}"
+
+
+def ladder_case(ctx, seed: int | None, n_inst: int, sub: str = "mc", temp: float = 37.0):
+    kit = ctx.kit
+    seed_lines, draw = _draw(kit, seed)
+    deck = benches.render("mc_ladder", kit=kit, draw=draw, temp=temp, n_inst=n_inst, v_ref=V_REF_BENCH, sub=getattr(kit, 'mc_ladder_substeps', LADDER_SUBSTEPS),
+                          vdd=kit.vdd_nom, models=ctx.models("tt", mc=seed is not None) + seed_lines,
+                          netlist=ctx.netlist_signoff)
+    name = f"ladder_{seed:04d}" if seed is not None else "ladder_typ"
+    return name, ctx.build / "sim" / sub / name, deck
+
+
+def offset_case(ctx, seed: int | None, n_inst: int, sub: str = "mc"):
+    kit = ctx.kit
+    seed_lines, draw = _draw(kit, seed)
+    code = period.CODE_NOMINAL
+    deck = benches.render("mc_offset", kit=kit, draw=draw, temps=list(OFFSET_TEMPS), n_inst=n_inst,
+                          vdd=kit.vdd_nom, code=code, bits=[(code >> b) & 1 for b in range(8)],
+                          models=ctx.models("tt", mc=seed is not None) + seed_lines,
+                          netlist=ctx.netlist, netlist_front=ctx.netlist.parent / "front.sp")
+    name = f"offset_{seed:04d}" if seed is not None else "offset_typ"
+    return name, ctx.build / "sim" / sub / name, deck
+
+
+def parse_ladder(run, n_inst: int) -> list[np.ndarray]:
+    if not run.ok:
+        raise ngspice.SimError(f"{run.name}: mc_ladder failed, see {run.folder / 'ngspice.log'}")
+    w = run.table("ladder.txt")
+    n = w["v(ncode)"] if "v(ncode)" in w else w[next(iter(w))]
+    at = np.isclose(n, np.round(n), atol=1e-6)
+    w = {k: v[at] for k, v in w.items()}
+    out = []
+    for k in range(n_inst):
+        r = w.get(f"r{k}")
+        if r is None or len(r) != 256:
+            raise ngspice.SimError(f"{run.name}: R(N) of instance {k} incomplete, see {run.folder / 'ngspice.log'}")
+        out.append(r)
+    return out
+
+
+def parse_offset(run, n_inst: int, lim: dict) -> list[dict]:
+    if not run.ok:
+        raise ngspice.SimError(f"{run.name}: mc_offset failed, see {run.folder / 'ngspice.log'}")
+    out = []
+    for k in range(n_inst):
+        try:
+            vref = {t: run.results[f"vref{k}@{t}"] for t in OFFSET_TEMPS}
+            off = {t: run.results[f"off{k}@{t}"] for t in OFFSET_TEMPS}
+            resid = max(abs(run.results[f"res{k}@{t}"] - off[t]) for t in OFFSET_TEMPS)
+        except KeyError as e:
+            raise ngspice.SimError(f"{run.name}: result {e} missing, see {run.folder / 'ngspice.log'}")
+        fig = offset_figures(vref, {t: vref[t] + off[t] for t in OFFSET_TEMPS}, lim["ramp_share"])
+        fig["vref_V"] = {str(t): v for t, v in vref.items()}
+        # the bench source forces V_out - VDD/2 = offset; a difference means the solution is not
+        # the feedback point (the OTA at a rail): the measurement is then void
+        fig["feedback_error_V"] = resid
+        if resid > 1e-6:
+            raise ngspice.SimError(f"{run.name}: instance {k} off its feedback point by {resid:.3g} V")
+        fig["offset"] = offset_check(fig, lim)
+        out.append(fig)
+    return out
+
+
+def dc_samples(ctx, n: int, seed0: int, lim: dict, sub: str = "mc", n_ladder: int | None = None) -> tuple[list[dict], dict]:
+    """Offset of n samples (decks of CHUNK), ladder of the first n_ladder (decks of LADDER_CHUNK,
+    default all n) and both of the typical circuit (no draw).  Ladder deck c has seed
+    seed0 + 1000 + c, offset deck c seed seed0 + c: fixed chunking, so sample i is the same
+    sample in mc and mc-long."""
+    n_ladder = n if n_ladder is None else min(n, n_ladder)
+    chunks = [(seed0 + c, min(CHUNK, n - c * CHUNK)) for c in range((n + CHUNK - 1) // CHUNK)]
+    lchunks = [(seed0 + 1000 + c, min(LADDER_CHUNK, n_ladder - c * LADDER_CHUNK))
+               for c in range((n_ladder + LADDER_CHUNK - 1) // LADDER_CHUNK)]
+    cases = [ladder_case(ctx, seed, k, sub) for seed, k in lchunks]
+    cases += [offset_case(ctx, seed, k, sub) for seed, k in chunks]
+    cases += [ladder_case(ctx, None, 1, sub), offset_case(ctx, None, 1, sub)]
+    runs = benches.run(cases, ctx.kit, "Monte Carlo DC (ladder, offset)")
+    ladders = []
+    for seed, k in lchunks:
+        try:
+            ladders += [(seed, j, r, None) for j, r in enumerate(parse_ladder(runs[f"ladder_{seed:04d}"], k))]
+        except ngspice.SimError as e:
+            ladders += [(seed, j, None, str(e)) for j in range(k)]
+    samples = []
+    for seed, k in chunks:
+        try:
+            offs, off_err = parse_offset(runs[f"offset_{seed:04d}"], k, lim), None
+        except ngspice.SimError as e:
+            offs, off_err = [None] * k, str(e)
+        for j in range(k):
+            i = len(samples)
+            e = dict(sample=i, offset_seed=seed, offset_instance=j)
+            if offs[j] is not None:
+                e.update(offs[j])
+            else:
+                e.update(offset=dict(ok=False), error=off_err)
+            if i < n_ladder:
+                lseed, lj, r, err = ladders[i]
+                e.update(ladder_seed=lseed, ladder_instance=lj)
+                if r is not None:
+                    m = monotonicity(r)
+                    e.update(ladder=m, ladder_ok=m["ok"], r0=float(r[0]), r255=float(r[-1]))
+                else:
+                    e.update(ladder_ok=False, error=err)
+            samples.append(e)
+    typ = dict(ladder=monotonicity(parse_ladder(runs["ladder_typ"], 1)[0]), **parse_offset(runs["offset_typ"], 1, lim)[0])
+    return samples, typ
+
+
+# ------------------------------------------------------------------------ the flow
+def run_mc(kit_name: str, n: int = N_SHORT, seed0: int = SEED0, n_tran: int | None = None,
+           comp: dict | None = None, out_dir: Path | None = None, write_views: bool = True,
+           n_ladder: int | None = None) -> dict:
+    """n samples: the DC part on all, the calibration transients on the first n_tran (default
+    all).  `comp` is a compile_kit result (a planted-fault scratch build passes its own)."""
+    if n < 2:
+        raise ValueError(f"Monte Carlo needs at least 2 samples, got {n}")
+    if seed0 < 1:
+        raise ValueError(f"seed0 must be >= 1, got {seed0}")
+    t0 = time.time()
+    comp = comp or flow.compile_kit(kit_name)
+    ctx, d = comp["ctx"], comp["design"]
+    kit = ctx.kit
+    lim = offset_limits(d.predictions)
+    n_tran = n if n_tran is None else min(n_tran, n)
+    out_dir = out_dir or ctx.build / "mc"
+    out_dir.mkdir(parents=True, exist_ok=True)
+    flow.say(f"[{kit.name}] Monte Carlo: {n} samples, DC decks of {CHUNK} (seeds {seed0}..), ladder + offset")
+    samples, typ = dc_samples(ctx, n, seed0, lim, sub=out_dir.name, n_ladder=n_ladder)
+    seeds = [seed0 + i for i in range(n)]     # transient samples: one seed each
+
+    # (c) calibration per sample: characterise.calibrate_samples (bench view, one seed each)
+    cal_note = None
+    if n_tran > 0:
+        from . import characterise
+        flow.say(f"[{kit.name}] Monte Carlo: calibration transients on {n_tran} samples")
+        cal = characterise.calibrate_samples(ctx, seeds[:n_tran], sub=out_dir.name)
+        for i, e in enumerate(samples[:n_tran]):
+            e["cal_seed"] = seeds[i]
+            e["cal"] = _cal_summary(cal.get(seeds[i]) or {})
+    for e in samples:
+        e["ok"] = bool(e.get("ladder_ok", "ladder_seed" not in e) and e["offset"].get("ok")
+                       and (e.get("cal") or {}).get("ok", "cal" not in e))
+
+    res = dict(kit=kit.name, n=n, seed0=seed0, seeds=seeds, n_tran=n_tran,
+               n_ladder=sum("ladder_seed" in e for e in samples), models=ctx.models("tt", mc=True),
+               offset_limits=lim, cal_err_limit_pct=CAL_ERR_PCT, typical=typ, samples=samples,
+               cal_note=cal_note, faults=list(comp.get("faults", ())))
+    res["summary"] = summarise(res)
+    res["seconds"] = time.time() - t0
+    path = out_dir / "results.json"
+    tmp = path.with_suffix(".tmp")
+    tmp.write_text(json.dumps(res, indent=1, default=_json))
+    tmp.replace(path)
+    if write_views:
+        write_report(res, ROOT / "datasheets" / kit.name, long=(sub != "mc"))
+    flow.say(f"[{kit.name}] Monte Carlo done in {res['seconds']:.0f} s -> {path}")
+    return res
+
+
+def _cal_summary(c: dict) -> dict:
+    """One sample's calibrate_samples result reduced to what the MC checks: both margins of
+    eq. 5.3 >= 0, and the worst calibrated error over 20-42 C x VDD min/max within +-1 %
+    (None when a PVT point did not oscillate: that fails)."""
+    cal = c.get("cal") or {}
+    if not cal.get("ok"):
+        return dict(ok=False, calib_ok=False, err_ok=False, margins=None, err_max_pct=None,
+                    error=cal.get("error") or "two-point calibration failed (no oscillation at code 64 or 192)")
+    margins = [float(m) for m in cal["calib_margin"]]
+    err = c.get("err_max_pct")
+    calib_ok = calibrability_check(margins) and bool(cal.get("in_range"))
+    err_ok = err is not None and abs(err) <= CAL_ERR_PCT
+    return dict(ok=bool(calib_ok and err_ok), calib_ok=bool(calib_ok), err_ok=bool(err_ok), margins=margins,
+                err_max_pct=err, code=cal.get("code"), n_exact=cal.get("n_exact"), t_rc=cal.get("t_rc"),
+                t_delay=cal.get("t_delay"), t1=cal.get("t1"), t2=cal.get("t2"),
+                errs=[r["err_pct"] for r in c.get("rows", [])])
+
+
+def summarise(res: dict) -> dict:
+    lim = res["offset_limits"]
+    ok = [e for e in res["samples"] if "error" not in e]
+    out = dict(n_failed_runs=len(res["samples"]) - len(ok))
+    if len(ok) >= 2:
+        t0 = str(LADDER_TEMPS[0])
+        out["offset_mV"] = statistics([e["offset_37_V"] * 1e3 for e in ok],
+                                      -lim["static_max_V"] * 1e3, lim["static_max_V"] * 1e3)
+        out["offset_drift_pct"] = statistics([e["drift_pct"] for e in ok], -lim["drift_max_pct"], lim["drift_max_pct"])
+        out["min_step_lsb"] = statistics([e["ladder"]["min_step_lsb"] for e in ok if "ladder" in e], 0.0, None)
+        out["min_step_ohm"] = statistics([e["ladder"]["min_step_ohm"] for e in ok if "ladder" in e], 0.0, None)
+        cals = [e["cal"] for e in ok if "cal" in e and e["cal"].get("margins")]
+        if len(cals) >= 2:
+            out["margin_upper"] = statistics([c["margins"][0] for c in cals], 0.0, None)
+            out["margin_lower"] = statistics([c["margins"][1] for c in cals], 0.0, None)
+        errs = [e["cal"]["err_max_pct"] for e in ok if "cal" in e and e["cal"].get("err_max_pct") is not None]
+        if len(errs) >= 2:
+            out["cal_err_pct"] = statistics(errs, -CAL_ERR_PCT, CAL_ERR_PCT)
+    fails = {"ladder": [e["sample"] for e in res["samples"] if "ladder_seed" in e and not e.get("ladder_ok")],
+             "offset": [e["sample"] for e in res["samples"] if not e["offset"].get("ok")],
+             "calibrability": [e["sample"] for e in res["samples"] if "cal" in e and not e["cal"].get("calib_ok")],
+             "cal_error": [e["sample"] for e in res["samples"] if "cal" in e and not e["cal"].get("err_ok")]}
+    out["fails"] = fails
+    out["yield"] = float(np.mean([e["ok"] for e in res["samples"]]))
+    out["pass"] = all(not v for v in fails.values()) and out["n_failed_runs"] == 0 and not res.get("cal_note")
+    return out
+
+
+def _json(o):
+    if isinstance(o, (np.floating, np.integer)):
+        return o.item()
+    if isinstance(o, np.ndarray):
+        return o.tolist()
+    return str(o)
+
+
+# ------------------------------------------------------------------------ report
+def _fmt(st: dict | None, unit: str = "", scale: float = 1.0, nd: int = 3) -> str:
+    if not st:
+        return "not measured"
+    return (f"{st['mean'] * scale:.{nd}g} +- {st['sigma'] * scale:.{nd}g}{unit} "
+            f"(min {st['min'] * scale:.{nd}g}, max {st['max'] * scale:.{nd}g})")
+
+
+def _sig(st: dict | None) -> str:
+    if not st:
+        return "-"
+    parts = []
+    if "lo_sigma" in st:
+        parts.append(f"low limit {st['lo_sigma']:.1f} sigma")
+    if "hi_sigma" in st:
+        parts.append(f"high limit {st['hi_sigma']:.1f} sigma")
+    return ", ".join(parts)
+
+
+def report_lines(res: dict) -> list[str]:
+    s, lim = res["summary"], res["offset_limits"]
+    kit, n = res["kit"], res["n"]
+    title = "Monte Carlo" + (" (long)" if n > N_SHORT else "")
+    lines = [f"# {title}: {kit}", "",
+             f"{n} samples (DC: decks of {CHUNK} instances, deck seeds {res['seed0']}..{res['seed0'] + (n - 1) // CHUNK}; "
+             f"transients: seeds {res['seeds'][0]}..{res['seeds'][min(res['n_tran'], n) - 1] if res['n_tran'] else '-'}), process + mismatch "
+             f"(model lines: `{'`, `'.join(l for l in res['models'] if not l.startswith('.param') and 'stdcell' not in l and 'sc_hd' not in l)}`).  "
+             f"Ladder on {res['n_ladder']} of them, calibration transients on {res['n_tran']}.  Generated by `make mc{'-long' if n > N_SHORT else ''} KIT={kit}`; "
+             "every figure measured in that run.", "",
+             "| check | measured (mean +- sigma, min, max) | limit | distance of the limit from the mean | yield | failing samples |",
+             "|---|---|---|---|---|---|"]
+    f = s["fails"]
+
+    def row(name, st, limit, fails, unit="", scale=1.0):
+        y = f"{st['yield'] * 100:.1f} %" if st else "-"
+        lines.append(f"| {name} | {_fmt(st, unit, scale)} | {limit} | {_sig(st)} | {y} | "
+                     f"{', '.join(map(str, fails[:10])) + (' ...' if len(fails) > 10 else '') if fails else 'none'} |")
+    row("comparator offset at 37 C (mV)", s.get("offset_mV"), f"+-{lim['static_max_V'] * 1e3:.1f} mV", f["offset"])
+    row("offset drift 20-42 C as period error (%)", s.get("offset_drift_pct"), f"+-{lim['drift_max_pct']:.2f} %", f["offset"])
+    row("smallest ladder step (LSB)", s.get("min_step_lsb"), "> 0 (monotonic)", f["ladder"])
+    row("smallest ladder step (ohm)", s.get("min_step_ohm"), "> 0", f["ladder"])
+    row("calibrability margin, 1.5 T_RC + t_delay - T_obj/2 (of T_obj/2)", s.get("margin_upper"), ">= 0", f["calibrability"])
+    row("calibrability margin, T_obj/2 - t_delay - 0.5 T_RC (of T_obj/2)", s.get("margin_lower"), ">= 0", f["calibrability"])
+    row("calibrated error, worst of 20-42 C x VDD min/max (%)", s.get("cal_err_pct"), f"+-{CAL_ERR_PCT} %", f["cal_error"])
+    lines += ["", f"Yield (every check on a sample): {s['yield'] * 100:.1f} %.  "
+              + ("All samples pass." if s["pass"] else "**Not all samples pass (see failing samples).**"), ""]
+    if res.get("cal_note"):
+        lines += [f"**{res['cal_note']}**", ""]
+    typ = res["typical"]
+    lines += [f"Typical (no draw): offset {typ['offset_37_V'] * 1e3:.2f} mV at 37 C (systematic), drift "
+              f"{typ['drift_pct']:.3f} %, smallest ladder step {typ['ladder']['min_step_lsb']:.3f} LSB.", "",
+              "Offset limits: " + lim["reason"] + ".", "",
+              "Ladder: R_total(N) at all 256 codes, signed-off view (each unit its own mismatch draw), "
+              f"{', '.join(str(t) for t in LADDER_TEMPS)} C; 1 LSB = (R(255) - R(0)) / 255 of the sample.", ""]
+    return lines
+
+
+def write_report(res: dict, out: Path, long: bool = False) -> Path:
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    out.mkdir(parents=True, exist_ok=True)
+    stem = "mc_long" if long else "mc"
+    lim = res["offset_limits"]
+    ok = [e for e in res["samples"] if "error" not in e]
+    t0 = str(LADDER_TEMPS[0])
+    panels = [("offset at 37 C (mV)", [e["offset_37_V"] * 1e3 for e in ok],
+               [-lim["static_max_V"] * 1e3, lim["static_max_V"] * 1e3]),
+              ("offset drift 20-42 C, period error (%)", [e["drift_pct"] for e in ok],
+               [-lim["drift_max_pct"], lim["drift_max_pct"]]),
+              ("smallest ladder step (LSB)", [e["ladder"]["min_step_lsb"] for e in ok if "ladder" in e], [0.0])]
+    cals = [e["cal"] for e in ok if "cal" in e and e["cal"].get("margins")]
+    if cals:
+        panels.append(("calibrability margins (of T_obj/2)", [c["margins"][0] for c in cals] + [c["margins"][1] for c in cals], [0.0]))
+        errs = [c["err_max_pct"] for c in cals if c.get("err_max_pct") is not None]
+        if errs:
+            panels.append(("calibrated error, worst PVT point (%)", errs, [-CAL_ERR_PCT, CAL_ERR_PCT]))
+    fig, axes = plt.subplots(1, len(panels), figsize=(4 * len(panels), 3.2))
+    for ax, (title, vals, limits) in zip(np.atleast_1d(axes), panels):
+        ax.hist(vals, bins=max(8, min(40, len(vals) // 5)), color="tab:blue", alpha=0.8)
+        for x in limits:
+            ax.axvline(x, color="tab:red", ls="--")
+        ax.set_title(title, fontsize=9)
+    fig.suptitle(f"{res['kit']}: Monte Carlo, {res['n']} samples (red: limits)", fontsize=10)
+    fig.tight_layout()
+    png = out / f"{stem}.png"
+    fig.savefig(png, dpi=80)
+    plt.close(fig)
+    md = out / f"{stem}.md"
+    md.write_text("\n".join(report_lines(res) + [f"![histograms]({png.name})", ""]))
+    return md
+
+
+def main(argv=None) -> int:
+    p = argparse.ArgumentParser(prog="cotile.mc", description="Monte Carlo: offset, ladder monotonicity, calibration")
+    p.add_argument("--kit", default="sky130")
+    p.add_argument("--long", action="store_true", help=f"{N_LONG} samples (calibration on {N_LONG_TRAN})")
+    p.add_argument("-n", type=int, default=None, help="number of samples")
+    p.add_argument("--seed", type=int, default=SEED0, help="first seed (>= 1)")
+    p.add_argument("--tran", type=int, default=None, help="samples that get the calibration transients")
+    a = p.parse_args(argv)
+    if a.kit not in KITS:
+        print(f"cotile.mc: unknown kit '{a.kit}': use KIT=sky130 or KIT=sg13g2", file=sys.stderr)
+        return 2
+    try:
+        ngspice.require_tool("ngspice", "apt-get install ngspice")
+        n = a.n or (N_LONG if a.long else N_SHORT)
+        n_tran = a.tran if a.tran is not None else (N_LONG_TRAN if a.long else n)
+        comp = flow.compile_kit(a.kit)
+        res = run_mc(a.kit, n=n, seed0=a.seed, n_tran=n_tran, comp=comp,
+                     out_dir=comp["ctx"].build / ("mc_long" if a.long else "mc"))
+    except (KitError, ValueError, RuntimeError) as e:
+        print(f"cotile.mc: {e}", file=sys.stderr)
+        return 2
+    print("\n".join(report_lines(res)))
+    return 0 if res["summary"]["pass"] else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,199 @@
+"""Monte Carlo and planted circuit faults (issue 3).
+
+Fast unit tests: the monotonicity, offset and statistics functions, each also fed a wrong input
+that must fail; the kits' Monte Carlo lines.  Simulation tests (short form, fixed seeds): the
+Monte Carlo of both kits and both planted faults, which must be caught.
+
+Short form in CI (budget: 12 minutes on 2 cores for this file): offset on all 30 samples,
+ladder monotonicity on the first LADDER_CI, the calibration transients on the first TRAN_CI.
+`make mc` runs all three checks on all 30."""
+import shutil
+
+import numpy as np
+import pytest
+
+from cotile import faults, mc
+from cotile.kits import KitError, get_kit
+
+NGSPICE = shutil.which("ngspice") is not None
+LADDER_CI = 5
+TRAN_CI = 1
+
+
+# ------------------------------------------------------------------ pure functions
+def ideal_ladder(lsb=20e3, r0=2.48e6):
+    return r0 + lsb * np.arange(256)
+
+
+def test_monotonicity_of_a_straight_ladder():
+    m = mc.monotonicity(ideal_ladder())
+    assert m["ok"] and m["n_bad"] == 0
+    assert m["min_step_lsb"] == pytest.approx(1.0)
+    assert m["min_step_ohm"] == pytest.approx(20e3)
+
+
+def test_monotonicity_catches_a_short_msb():
+    r = ideal_ladder()
+    r[128:] -= 40e3                     # MSB unit at half length: 128 -> R drops by 2 LSB - 1 LSB
+    m = mc.monotonicity(r)
+    assert not m["ok"]
+    assert m["at_code"] == 127 and m["n_bad"] == 1
+    assert m["min_step_ohm"] == pytest.approx(-20e3, rel=1e-9)
+    assert m["min_step_lsb"] < 0
+
+
+def test_monotonicity_flat_step_fails():
+    r = ideal_ladder()
+    r[64] = r[63]                       # a zero step is not an increase
+    assert not mc.monotonicity(r)["ok"]
+
+
+def test_monotonicity_needs_all_codes():
+    with pytest.raises(ValueError):
+        mc.monotonicity(ideal_ladder()[:255])
+
+
+PRED = dict(v_ref_mV=151.2, t_ramp_us=13.85, tc_f_ppm=3.7)
+
+
+def test_offset_limits_from_the_hand_figures():
+    lim = mc.offset_limits(PRED)
+    assert lim["static_max_V"] == pytest.approx(0.1 * 0.1512)
+    assert lim["ramp_share"] == pytest.approx(13.85e-6 * 2 * 32768)
+    assert lim["drift_max_pct"] == pytest.approx(1.0 - 3.7 * 22e-4 - mc.SUPPLY_SHARE_PCT)
+
+
+def test_offset_limits_refuse_a_design_without_budget():
+    with pytest.raises(ValueError):
+        mc.offset_limits(dict(PRED, tc_f_ppm=400.0))      # 0.88 % systematic + 0.25 % supply
+
+
+def _fig(off20, off37, off42, vref=(0.149, 0.1566, 0.1587)):
+    v = dict(zip(mc.OFFSET_TEMPS, vref))
+    o = dict(zip(mc.OFFSET_TEMPS, (off20, off37, off42)))
+    return mc.offset_figures(v, {t: v[t] + o[t] for t in v}, 0.9)
+
+
+def test_offset_check_passes_a_small_offset_and_fails_a_doubled_input():
+    lim = mc.offset_limits(PRED)
+    assert mc.offset_check(_fig(1e-3, 1e-3, 1e-3), lim)["ok"]
+    # doubled W of one input device in weak inversion: n U_T ln 2 ~ 28 mV
+    bad = mc.offset_check(_fig(27e-3, 28e-3, 28.5e-3), lim)
+    assert not bad["ok"] and not bad["static_ok"]
+
+
+def test_offset_check_fails_a_drifting_offset():
+    lim = mc.offset_limits(PRED)
+    # 10 mV at 20 C, 2 mV at 42 C: inside the static limit, the drift moves the period by ~5 %
+    chk = mc.offset_check(_fig(10e-3, 5e-3, 2e-3), lim)
+    assert chk["static_ok"] and not chk["drift_ok"] and not chk["ok"]
+
+
+def test_statistics_values_and_sigma_distance():
+    st = mc.statistics([1.0, 2.0, 3.0, 4.0], lo=0.0, hi=3.5)
+    assert st["mean"] == pytest.approx(2.5)
+    assert st["sigma"] == pytest.approx(np.std([1, 2, 3, 4], ddof=1))
+    assert st["yield"] == pytest.approx(0.75)
+    assert st["lo_sigma"] == pytest.approx(2.5 / st["sigma"])
+    assert st["hi_sigma"] == pytest.approx(1.0 / st["sigma"])
+
+
+def test_statistics_refuse_too_few_values():
+    with pytest.raises(ValueError):
+        mc.statistics([1.0, None, float("nan")])
+
+
+def test_calibrability_check():
+    assert mc.calibrability_check((0.45, 0.45))
+    assert not mc.calibrability_check((0.45, -0.01))
+    assert not mc.calibrability_check(None)
+    assert not mc.calibrability_check((0.1,))
+
+
+def test_summary_fails_on_one_bad_sample():
+    lim = mc.offset_limits(PRED)
+    good = dict(sample=0, ladder_seed=1, ladder_ok=True, ladder=mc.monotonicity(ideal_ladder()),
+                offset=dict(ok=True), offset_37_V=1e-3, drift_pct=0.01, ok=True)
+    r = ideal_ladder()
+    r[128:] -= 40e3
+    bad = dict(good, sample=1, ladder_ok=False, ladder=mc.monotonicity(r), ok=False)
+    res = dict(offset_limits=lim, samples=[good, dict(good, sample=2)], cal_note=None)
+    assert mc.summarise(res)["pass"]
+    res["samples"].append(bad)
+    s = mc.summarise(res)
+    assert not s["pass"] and s["fails"]["ladder"] == [1]
+
+
+# ------------------------------------------------------------------ kit Monte Carlo lines
+def test_kit_mc_lines(tmp_path):
+    sky = get_kit("sky130").model_lines("tt", mc=True, tc_mode="model")
+    assert sky[0].endswith(" mc") and ".param MC_MM_SWITCH=1" in sky
+    sg = get_kit("sg13g2").model_lines("tt", mc=True)
+    assert ".lib cornerMOSlv.lib mos_tt_mismatch" in sg
+    assert ".include sg13g2_moslv_stat.lib" in sg and ".include resistors_stat.lib" in sg
+    assert not any(l.endswith("_mod.lib") for l in sg)     # the plain model would replace the mismatch one
+    for k in ("sky130", "sg13g2"):
+        assert get_kit(k).mc_seed_lines(7) == [".option seed=7"]
+        with pytest.raises(KitError):
+            get_kit(k).mc_seed_lines(0)
+
+
+def test_fault_registry():
+    assert set(faults.FAULTS) >= {"ota_input_double_w", "msb_unit_half"}
+    assert set(faults.FAULTS["ota_input_double_w"].checks) == {"offset", "period"}
+    assert set(faults.FAULTS["msb_unit_half"].checks) == {"monotonicity", "calibrated error"}
+    with pytest.raises(KitError):
+        faults.run_faults("sky130", ["no_such_fault"])
+
+
+# ------------------------------------------------------------------ simulations (short form)
+sim = pytest.mark.skipif(not NGSPICE, reason="ngspice not installed")
+
+
+@sim
+@pytest.mark.parametrize("kit", ["sky130", "sg13g2"])
+def test_monte_carlo_short_form(kit, tmp_path):
+    res = mc.run_mc(kit, n=mc.N_SHORT, n_ladder=LADDER_CI, n_tran=TRAN_CI, out_dir=tmp_path / "mc",
+                    write_views=False)
+    print("\n".join(mc.report_lines(res)))
+    s = res["summary"]
+    assert s["n_failed_runs"] == 0
+    assert len(res["samples"]) == mc.N_SHORT and res["n_ladder"] == LADDER_CI
+    # every sample measured: offsets differ from sample to sample (a draw happened) ...
+    offs = [e["offset_37_V"] for e in res["samples"]]
+    assert len(set(offs)) == len(offs)
+    # ... and the typical circuit is not one of them
+    assert res["typical"]["offset_37_V"] not in offs
+    assert all(e["offset"]["ok"] for e in res["samples"]), s["fails"]
+    assert not s["fails"]["ladder"], f"non-monotonic ladder on samples {s['fails']['ladder']}"
+    assert not s["fails"]["calibrability"] and not s["fails"]["cal_error"], s["fails"]
+    assert s["pass"]
+
+
+@sim
+def test_same_seed_same_numbers(tmp_path):
+    """Reproducible: the same offset deck twice gives identical numbers; another seed does not."""
+    from cotile import flow
+    from cotile.sim import benches
+    comp = flow.compile_kit("sg13g2")
+    ctx = comp["ctx"]
+    lim = mc.offset_limits(comp["design"].predictions)
+    cases = []
+    for tag, seed in (("a", 5), ("b", 5), ("c", 6)):
+        name, folder, deck = mc.offset_case(ctx, seed, 2, sub="repro")
+        cases.append((f"{tag}_{name}", folder.parent / f"{tag}_{name}", deck))
+    runs = benches.run(cases, ctx.kit, "reproducibility")
+    a, b, c = (mc.parse_offset(runs[n], 2, lim) for n, _, _ in cases)
+    assert [x["offset_V"] for x in a] == [x["offset_V"] for x in b]
+    assert [x["offset_V"] for x in a] != [x["offset_V"] for x in c]
+
+
+@sim
+@pytest.mark.parametrize("kit", ["sky130", "sg13g2"])
+def test_planted_faults_are_caught(kit):
+    res = faults.run_faults(kit, ["ota_input_double_w", "msb_unit_half"])
+    for name, caught, how in res:
+        print(kit, name, caught, how)
+    assert len(res) == 2
+    missed = [(n, h) for n, c, h in res if not c]
+    assert not missed, missed
