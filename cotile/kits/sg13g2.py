@@ -18,6 +18,8 @@ Facts verified on this machine with ngspice 45 (re-checked by tests/test_kit_fac
 """
 from __future__ import annotations
 
+import re
+
 from .base import Kit, KitError, MosFacts, ResFacts, pdk_root
 
 
@@ -102,7 +104,9 @@ class SG13G2(Kit):
             raise KitError(f"unknown sg13g2 corner {corner}: use one of {', '.join(self._mos_section)}")
         if tc_mode != "model":
             raise KitError(f"sg13g2 has one tc_mode, model (its resistor TCs simulate): got {tc_mode}")
-        sec = self._mos_section[corner] + ("_mismatch" if mc else "")
+        if mc and corner == "tt":
+            return self.mc_model_lines() + [f".include {self.stdcell_path()}"]
+        sec = self._mos_section[corner] + ("_mismatch" if mc else "")   # other corners: mismatch only
         return [
             f".lib cornerMOSlv.lib {sec}",
             f".lib cornerRES.lib res_typ{'_mismatch' if mc else ''}",
@@ -110,12 +114,60 @@ class SG13G2(Kit):
             f".include {self.stdcell_path()}",
         ]
 
+    # Monte Carlo (issue 3), process + mismatch.  The kit keeps them in separate sections
+    # that each load a model file: <sec>_mismatch loads the *_mod_mismatch model (agauss per
+    # instance), <sec>_stat draws the process (gauss per run on *_norm parameters) and loads
+    # the plain model.  Process + mismatch = the mismatch section, then the stat section's own
+    # lines without its model include: its *_norm parameters and its *_stat.lib, whose
+    # `.param X = mc_X` replace the typical values (the later .param wins; verified: rhigh R
+    # moves by the process draw and two instances still differ).
+    # DC sweep points per code step of the ladder Monte Carlo (benches/mc_ladder.cir.j2):
+    # r3_cmc went into gmin stepping (and once failed) when all bits jumped at once, 127 -> 128
+    mc_ladder_substeps = 4
+    mc_sections = (("cornerMOSlv.lib", "mos_tt"), ("cornerRES.lib", "res_typ"), ("cornerCAP.lib", "cap_typ"))
+
+    def mc_model_lines(self) -> list[str]:
+        lines = []
+        for fname, sec in self.mc_sections:
+            lines.append(f".lib {fname} {sec}_mismatch")
+            lines += _stat_overlay(self.model_dir() / fname, f"{sec}_stat")
+        return lines
+
+    def model_dir(self):
+        return pdk_root() / "ihp-sg13g2/libs.tech/ngspice/models"
+
+    def mc_seed_lines(self, seed):
+        """`.option seed=N` fixes the draw of one run (verified: same seed, same R and V;
+        seeds 1, 2 differ).  Seeds start at 1 (`setseed 0` is refused).  One draw per run:
+        gauss/agauss are evaluated at parse time, `alter` and `option temp` keep the draw
+        (`mc_source` after `setseed` would be needed only to redraw inside one run)."""
+        return super().mc_seed_lines(seed)
+
     def sim_env(self):
         return {"PDK_ROOT": str(pdk_root()), "PDK": "ihp-sg13g2"}
 
     def deck_files(self):
         spiceinit = pdk_root() / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
         return {".spiceinit": spiceinit.read_text()}
+
+
+def _stat_overlay(path, section: str) -> list[str]:
+    """The .param and .include lines of a kit section, except the include of a plain model
+    file (*_mod.lib): the process draw of a *_stat section, to lay over a mismatch section."""
+    text = path.read_text(errors="replace")
+    m = re.search(rf"^\s*\.lib\s+{section}\s*$(.*?)^\s*\.endl", text, re.M | re.I | re.S)
+    if not m:
+        raise KitError(f"sg13g2: section {section} not found in {path}: the kit changed")
+    out = []
+    for line in m.group(1).splitlines():
+        t = line.strip()
+        if t.lower().startswith(".param"):
+            out.append(t)
+        elif t.lower().startswith(".include") and not t.lower().rstrip().endswith("_mod.lib"):
+            out.append(t)
+    if not any(l.lower().startswith(".include") for l in out):
+        raise KitError(f"sg13g2: section {section} of {path} has no statistics include: the kit changed")
+    return out
 
 
 KIT = SG13G2()

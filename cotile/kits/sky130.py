@@ -18,7 +18,10 @@ Facts verified on this machine with ngspice 45 (re-checked by tests/test_kit_fac
 - nfet_01v8: n 1.51, I_S 1.15 uA per square, Vth 0.52 V (L=4); pfet_01v8: n 1.59,
   I_S 0.28 uA per square, |Vth| 0.95 V (L=4) (tt, 27 C).
 - Mismatch: sections *_mm (MC_MM_SWITCH=1, AGAUSS per instance); process: section mc.
-  `setseed N` then `mc_source` (or `.options seed=N`) is reproducible.
+  `.option seed=N` is reproducible (same seed, same draw; verified).  Monte Carlo here is
+  process + mismatch: section mc with `.param MC_MM_SWITCH=1` after it (model_lines mc=True).
+  The process spread section mc gives xhigh_po is nil (GAUSS(0, 0.04, 1) around 0 ohm):
+  R and C spread come from mismatch only in this kit.
 
 Engineering decision on the resistor TC (written in docs/decisions.md): the physical
 xhigh_po has the card's negative TC; its loss in ngspice is a simulator artefact of the
@@ -114,9 +117,28 @@ class SKY130(Kit):
     def model_lines(self, corner: str, mc: bool = False, tc_mode: str = "card", build=None):
         if corner not in self._section:
             raise KitError(f"unknown sky130 corner {corner}: use one of {', '.join(self._section)}")
-        sec = self._section[corner] + ("_mm" if mc else "")
         lib = self.library(tc_mode, build)
+        if mc and corner == "tt":
+            # Monte Carlo, process + mismatch: the kit's section `mc` draws the process
+            # (MC_PR_SWITCH=1, GAUSS per run) with mismatch off; MC_MM_SWITCH=1 after it turns
+            # the per-instance AGAUSS mismatch on as in the *_mm sections (verified: the later
+            # .param wins; with mismatch_factor=0 the draw equals section mc alone)
+            return [f".lib {lib} {self.mc_section}", ".param MC_MM_SWITCH=1", f".include {self.stdcell_path()}"]
+        sec = self._section[corner] + ("_mm" if mc else "")   # other corners: mismatch only
         return [f".lib {lib} {sec}", f".include {self.stdcell_path()}"]
+
+    # Monte Carlo (issue 3): section names and seeding, verified with ngspice 45
+    # DC sweep points per code step of the ladder Monte Carlo (benches/mc_ladder.cir.j2):
+    # the DC sweep walks code to code directly (no convergence trouble)
+    mc_ladder_substeps = 1
+    mc_section = "mc"                 # process statistics (MC_PR_SWITCH=1); mismatch switched on above
+
+    def mc_seed_lines(self, seed):
+        """`.option seed=N` fixes the draw of one run: the same seed gave identical R and V
+        (to the last printed digit), seeds 1 and 2 different ones.  One draw per ngspice run:
+        AGAUSS/GAUSS are evaluated when the netlist is parsed, so `alter` and `option temp`
+        inside .control keep the draw."""
+        return super().mc_seed_lines(seed)
 
     def library(self, tc_mode: str, build=None) -> Path:
         """The combined library: the kit's own (tc_mode='model') or the build copy with the

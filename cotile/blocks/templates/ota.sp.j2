@@ -3,7 +3,12 @@
 * tail = {{ d.k_tail }} unit(s), second-stage load M7 = {{ d.k_m7 }} units of the pMOS bias.
 .subckt ota vdd vss inm inp out pbias run run_n
 {{ kit.pfet('m5', 'tail', 'pbias', 'vdd', 'vdd', d.p_unit.w, d.p_unit.l, d.k_tail) }}
+{% if 'ota_input_double_w' in faults -%}
+* PLANTED FAULT: input device M1 (the V_CAP side) drawn at twice its width
+{{ kit.pfet('m1', 'x1', 'inm', 'tail', 'vdd', 2 * d.pair.w, d.pair.l, d.pair.m) }}
+{% else -%}
 {{ kit.pfet('m1', 'x1', 'inm', 'tail', 'vdd', d.pair.w, d.pair.l, d.pair.m) }}
+{% endif -%}
 {{ kit.pfet('m2', 'x2', 'inp', 'tail', 'vdd', d.pair.w, d.pair.l, d.pair.m) }}
 {{ kit.nfet('m3', 'x1', 'x1', 'vss', 'vss', d.load.w, d.load.l) }}
 {{ kit.nfet('m4', 'x2', 'x1', 'vss', 'vss', d.load.w, d.load.l) }}
