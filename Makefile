@@ -9,7 +9,7 @@ PY := .venv/bin/python
 RUN := PYTHONPATH=$(CURDIR) $(PY) -m cotile
 
 .PHONY: all setup compile hand sim check check-full datasheet test clean \
-        drc lvs pex layout-faults mc mc-long faults store store-long
+        drc lvs pex layout-faults views mc mc-long faults store store-long
 
 all: setup
 	@rc=0; for k in $(KITS); do $(RUN) all --kit $$k || rc=1; done; exit $$rc
@@ -58,6 +58,9 @@ pex: setup
 
 layout-faults: setup
 	$(SIGNOFF) faults --kit $(KIT)
+
+views: setup
+	$(SIGNOFF) views --kit $(KIT)
 
 # Monte Carlo (issue 3): 30 fixed-seed samples (offset, ladder monotonicity, calibrability,
 # calibrated error); non-zero exit if any sample fails.  mc-long: 500 samples (DC parts), the

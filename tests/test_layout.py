@@ -171,3 +171,35 @@ def test_planted_layout_faults_are_caught(signoff_build, capsys):
 
 def test_sg13g2_is_refused_with_one_line():
     assert flow.main(["drc", "--kit", "sg13g2"]) == 2
+
+
+# ------------------------------------------------------------------ hand-over views
+def test_lef_has_the_block_size_and_every_pin(signoff_build):
+    from cotile.blocks import osc_views
+    lef = osc_views.write_lef(KIT, signoff_build / "layout" / "osc.gds", "osc", signoff_build / "views" / "osc.lef")
+    text = lef.read_text()
+    w, h = map(float, re.search(r"SIZE ([0-9.]+) BY ([0-9.]+)", text).groups())
+    assert w * h <= 0.06e6
+    for pin in ["vdd", "vss", "en", "out"] + [f"code{b}" for b in range(8)]:
+        m = re.search(rf"PIN {pin}\n.*?RECT ([0-9.]+) ([0-9.]+) ([0-9.]+) ([0-9.]+)", text, re.S)
+        assert m, pin
+        x0, y0, x1, y1 = map(float, m.groups())
+        assert 0 <= x0 < x1 <= w and 0 <= y0 < y1 <= h, pin
+
+
+@pytest.mark.parametrize("code", [64, 192])
+def test_verilog_model_runs_at_the_calibrated_period_with_a_glitch_free_enable(code, tmp_path):
+    import subprocess
+    from cotile.blocks import osc_views
+    ds = ROOT / "datasheets" / "sky130" / "datasheet.md"
+    cal = osc_views.calibration(ds)
+    v = osc_views.write_verilog(KIT, ds, tmp_path / "osc.v")
+    sim = tmp_path / "sim"
+    subprocess.run(["iverilog", "-g2012", f"-DCODE=8'd{code}", "-o", str(sim), str(v),
+                    str(ROOT / "tests" / "cases" / "osc_tb.v")], check=True)
+    out = subprocess.run(["vvp", "-n", str(sim)], capture_output=True, text=True, timeout=60).stdout
+    res = dict(re.findall(r"RESULT (\S+) (\S+)", out))
+    t_us = cal["t_lo_us"] if code == cal["n_lo"] else cal["t_hi_us"]
+    assert float(res["f_hz"]) == pytest.approx(1e6 / t_us, rel=1e-4)
+    assert int(res["out_after_disable"]) == 0
+    assert float(res["shortest_half_ns"]) == pytest.approx(t_us * 1e3 / 2, rel=1e-4)

@@ -169,6 +169,22 @@ def pex(kit_name: str, build: Path | None = None, blocks: tuple = BLOCKS) -> boo
     return ok
 
 
+def views(kit_name: str, build: Path | None = None) -> bool:
+    """LEF and behavioural Verilog of osc into <build>/views/; the Verilog must compile in iverilog."""
+    import subprocess
+    from ..blocks import osc_views
+    from .tools import require
+    kit = require_kit(kit_name)
+    build = build or build_dir(kit_name)
+    out = build / "views"
+    lef = osc_views.write_lef(kit, _gds(build, "osc"), "osc", out / "osc.lef")
+    v = osc_views.write_verilog(kit, ROOT / "datasheets" / kit.name / "datasheet.md", out / "osc.v")
+    require("iverilog", "install Icarus Verilog (apt-get install iverilog)")
+    p = subprocess.run(["iverilog", "-g2012", "-o", str(out / "osc.vvp"), str(v)], capture_output=True, text=True)
+    say(f"[{kit.name}] views: {lef} , {v} (iverilog: {'compiles' if p.returncode == 0 else 'FAILED ' + p.stderr.strip()})")
+    return p.returncode == 0
+
+
 def _value(s: str) -> float:
     m = re.match(r"([0-9.eE+-]+)([a-zA-Z]*)", s)
     v = float(m.group(1))
@@ -192,13 +208,13 @@ def check_rules(kit_name: str, build: Path | None = None, blocks: tuple = BLOCKS
 def main(argv=None) -> int:
     import argparse
     p = argparse.ArgumentParser(prog="python -m cotile.signoff", description=__doc__)
-    p.add_argument("step", choices=["layout", "drc", "lvs", "pex", "rules", "all", "faults"])
+    p.add_argument("step", choices=["layout", "drc", "lvs", "pex", "rules", "all", "faults", "views"])
     p.add_argument("--kit", default="sky130")
     a = p.parse_args(argv)
     try:
         kit = require_kit(a.kit)
         ok = True
-        if a.step in ("layout", "drc", "lvs", "pex", "rules", "all"):
+        if a.step in ("layout", "drc", "lvs", "pex", "rules", "all", "views"):
             layout(a.kit)
         if a.step in ("drc", "all"):
             ok &= drc(a.kit)
@@ -210,6 +226,8 @@ def main(argv=None) -> int:
             ok &= lvs(a.kit)
         if a.step in ("pex", "all"):
             ok &= pex(a.kit)
+        if a.step in ("views", "all"):
+            ok &= views(a.kit)
         if a.step == "faults":
             from . import faults
             ok &= faults.run_all(a.kit)
