@@ -76,9 +76,15 @@ mc-long: setup
 faults: setup
 	PYTHONPATH=$(CURDIR) $(PY) -m cotile.faults --kit $(KIT)
 
-# Later issues: the store (issue 5).
-store store-long:
-	@echo "make $@: not built yet (see the open issues: 'issues')"; exit 2
+# The 8T trim store (issue 5): short-form benches + spec check (trimmed 4 x 8 pattern array),
+# and the long form (full 16 x 16 pattern array at tt and the worst-DRV corner, all leakage
+# corners and temperatures, 30 Monte Carlo samples, cell sizing sweep).  Non-zero exit on any miss.
+store: setup
+	$(RUN).store --kit $(KIT)
+
+store-long: setup
+	$(RUN).store --kit $(KIT) --size
+	$(RUN).store --kit $(KIT) --long
 
 clean:
 	rm -rf build

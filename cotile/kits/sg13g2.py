@@ -70,6 +70,16 @@ class SG13G2(Kit):
         self.trnoise_step = 100e-9
         self.nfet_name = "sg13_lv_nmos"
 
+        # ---- store (issue 5): standard cells of the 8T store's periphery, by reference.
+        # Pin names read from sg13g2_stdcell.spice (.subckt lines); each role simulated in
+        # the store's loader/pattern benches (benches/store_array.cir.j2).
+        self.cells.update({
+            "and3": ("sg13g2_and3_1", {"a": "A", "b": "B", "c": "C", "y": "X"}),
+            "and4": ("sg13g2_and4_1", {"a": "A", "b": "B", "c": "C", "d": "D", "y": "X"}),
+            # output latch, transparent while gate is high
+            "latch_p": ("sg13g2_dlhq_1", {"d": "D", "gate": "GATE", "q": "Q"}),
+        })
+
     # sizes in metres
     def fmt_len(self, um: float) -> str:
         return f"{um:.4g}u"

@@ -87,6 +87,16 @@ class SKY130(Kit):
         # trnoise step of the jitter bench: white to 25 MHz, well past the comparator bandwidth
         self.trnoise_step = 20e-9
         self.nfet_name = "sky130_fd_pr__nfet_01v8"
+
+        # ---- store (issue 5): standard cells of the 8T store's periphery, by reference.
+        # Pin names read from sky130_fd_sc_hd.spice (.subckt lines); each role simulated in
+        # the store's loader/pattern benches (benches/store_array.cir.j2).
+        self.cells.update({
+            "and3": ("sky130_fd_sc_hd__and3_1", {"a": "A", "b": "B", "c": "C", "y": "X"}),
+            "and4": ("sky130_fd_sc_hd__and4_1", {"a": "A", "b": "B", "c": "C", "d": "D", "y": "X"}),
+            # output latch, transparent while gate is high
+            "latch_p": ("sky130_fd_sc_hd__dlxtp_1", {"d": "D", "gate": "GATE", "q": "Q"}),
+        })
         self._lib_copy = None
 
     def fmt_len(self, um: float) -> str:

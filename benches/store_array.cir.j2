@@ -1,0 +1,27 @@
+* store_array: {{ title }}
+* {{ store }} at {{ temp }} C, corner {{ corner }}, nominal supply {{ vdd }} V{% if v_ret is not none %}, retention supply {{ v_ret }} V{% endif %}.
+* The stimulus (stim.sp) drives the serial loader, write, retention and read pins; its
+* header lists the schedule.  Python samples {{ 'the output latches dout' if probe == 'dout' else 'the loader stages' }} at the times it recorded.
+{% for line in models %}{{ line }}
+{% endfor %}
+.include {{ netlist }}
+.include stim.sp
+.temp {{ temp }}
+Vdd vdd 0 {{ vdd }}
+Xstore vdd vdd_p vdd_cell 0 sclk sdin sdout rst_n we re pre_n le {% for k in range(abits) %}a{{ k }} {% endfor %}
++ {% for b in range(bits) %}dout{{ b }} {% endfor %}{{ store }}
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=5
+* max step 1 ns: the flip-flops capture correctly (a looser step did not at ff/55 C)
+{{ options }}
+tran 0.2n {{ '%.6g' % t_stop }} 0 {{ t_max }}
+{% if probe == 'dout' -%}
+wrdata wave.txt {% for b in range(bits) %}v(dout{{ b }}) {% endfor %}v(vdd_cell)
+{%- else -%}
+wrdata wave.txt {% for b in range(bits) %}v(xstore.xperiph.sq{{ b }}) {% endfor %}v(sdout)
+{%- endif %}
+echo RESULT points $&length(time)
+.endc
+.end

@@ -1,0 +1,184 @@
+"""Sizing rules of the 8T trim store as small pure functions (no simulator here).
+
+The benches (benches/store_*.cir.j2) give curves and currents; these functions turn them
+into the figures the store's specification holds:
+
+- hold SNM: Seevinck's butterfly, the side of the largest square that fits in the smaller
+  lobe between one half-cell's VTC and the mirror of the other's;
+- DRV (data-retention voltage): the lowest array supply at which the butterfly still has
+  two lobes, i.e. hold SNM > 0, interpolated between swept supplies;
+- the minimum retention supply: the worst DRV (corners, temperatures, Monte Carlo) plus a
+  stated margin, rounded up to the supply grid;
+- leakage of the array: cells x the worse of the two stored states per cell;
+- the choice of cell sizes: the smallest candidate whose leakage fits its share of the
+  budget and whose DRV leaves the retention supply below the kit's nominal supply.
+"""
+from __future__ import annotations
+
+import math
+from dataclasses import dataclass, asdict
+
+import numpy as np
+
+
+class StoreError(ValueError):
+    """Impossible store parameters (one-line message naming the fix)."""
+
+
+# ----------------------------------------------------------------------------- cell sizes
+@dataclass(frozen=True)
+class CellSize:
+    """Device sizes of the 8T cell (um): pull-up, pull-down, write access, read port."""
+    name: str
+    pu_w: float
+    pu_l: float
+    pd_w: float
+    pd_l: float
+    pg_w: float
+    pg_l: float
+    rd_w: float
+    rd_l: float
+
+    def area_proxy(self) -> float:
+        """Sum of gate areas W.L over the 8 devices (um^2): a first-order area/cap measure."""
+        return 2 * (self.pu_w * self.pu_l + self.pd_w * self.pd_l + self.pg_w * self.pg_l + self.rd_w * self.rd_l)
+
+    def as_dict(self) -> dict:
+        return asdict(self)
+
+
+def cell_candidates(lmin: float, wmin: float) -> list[CellSize]:
+    """The sizing sweep: every device at minimum width; latch length L_min, 0.3 um, 0.5 um.
+
+    Minimum width everywhere: the store is written and read once per wake-up, so speed is
+    irrelevant and leakage scales with W.  Length is the lever: sub-threshold leakage falls
+    with L (less DIBL, less short-channel roll-off) at the cost of area.  Write margin
+    needs the access nMOS to overpower the pull-up pMOS: both at the same W/L, the nMOS is
+    2-4x stronger (mobility), so equal sizes write.  The read port follows the latch length
+    (its off stack leaks from the precharged read bitline)."""
+    out = []
+    for tag, l in (("Lmin", lmin), ("L0p3", max(lmin, 0.3)), ("L0p5", 0.5)):
+        out.append(CellSize(tag, wmin, l, wmin, l, wmin, l, wmin, l))
+    # unique by length (lmin may already be 0.3 on some kit)
+    seen, uniq = set(), []
+    for c in out:
+        if c.pu_l not in seen:
+            seen.add(c.pu_l)
+            uniq.append(c)
+    return uniq
+
+
+def candidate(name: str, lmin: float, wmin: float) -> CellSize:
+    for c in cell_candidates(lmin, wmin):
+        if c.name == name:
+            return c
+    raise StoreError(f"unknown cell candidate '{name}': use one of "
+                     f"{', '.join(c.name for c in cell_candidates(lmin, wmin))}")
+
+
+# ----------------------------------------------------------------------------- butterfly
+def _x_along_diagonals(x: np.ndarray, y: np.ndarray, c_grid: np.ndarray) -> np.ndarray:
+    """For a monotonic-decreasing curve y(x), the x where it crosses the line x - y = c."""
+    c = x - y
+    order = np.argsort(c)
+    return np.interp(c_grid, c[order], x[order], left=np.nan, right=np.nan)
+
+
+def butterfly_snm(vin: np.ndarray, out_a: np.ndarray, out_b: np.ndarray) -> tuple[float, float]:
+    """Hold SNM lobes (V) of two half-cells swept on the same input.
+
+    Curve A is (vin, out_a); curve B is half-cell B mirrored, (out_b, vin).  A square with
+    its corners on the two curves has its diagonal on a line x - y = c, so its side is the
+    x-distance of the two curves along that line (Seevinck 1987).  Returns the largest side
+    in each lobe (one where A lies right of B, one where it lies left); hold SNM is the
+    smaller.  A lobe that does not exist returns 0."""
+    vin, out_a, out_b = map(np.asarray, (vin, out_a, out_b))
+    if vin.ndim != 1 or len(vin) < 3:
+        raise StoreError("butterfly needs a swept input with at least 3 points")
+    lo = max((vin - out_a).min(), (out_b - vin).min())
+    hi = min((vin - out_a).max(), (out_b - vin).max())
+    if hi <= lo:
+        return 0.0, 0.0
+    c = np.linspace(lo, hi, 2001)
+    xa = _x_along_diagonals(vin, out_a, c)
+    xb = _x_along_diagonals(out_b, vin, c)
+    s = xa - xb
+    keep = np.isfinite(s)
+    c, s = c[keep], s[keep]
+    if s.size < 3:
+        return 0.0, 0.0
+    # The metastable crossing is where s goes from + to - with rising c (a loop gain above
+    # 1 there: for a linear VTC of gain g, s = c (1 - g)/(1 + g)).  A monostable pair (gain
+    # below 1 at the crossing) has s going from - to +: no lobes, SNM 0.
+    down = np.nonzero((s[:-1] > 0) & (s[1:] <= 0))[0]
+    if down.size == 0:
+        return 0.0, 0.0
+    best = (0.0, 0.0)
+    for i in down:
+        lobes = (float(max(s[:i + 1].max(), 0.0)), float(max((-s[i + 1:]).max(), 0.0)))
+        if min(lobes) > min(best):
+            best = lobes
+    return best
+
+
+def hold_snm(vin, out_a, out_b) -> float:
+    return min(butterfly_snm(vin, out_a, out_b))
+
+
+def drv(supplies: list[float], snm: list[float], floor: float = 0.0) -> float:
+    """Data-retention voltage: the lowest supply with hold SNM > floor, linearly
+    interpolated between the last failing and the first passing supply of the sweep.
+    Requires SNM to pass at the top of the sweep; returns the lowest supply if all pass."""
+    pts = sorted(zip(supplies, snm))
+    if not pts or pts[-1][1] <= floor:
+        raise StoreError("hold SNM fails even at the top of the supply sweep: the cell does not hold; "
+                         "widen the sweep or resize the cell")
+    # walk down from the top until the first failure
+    for k in range(len(pts) - 1, 0, -1):
+        (v0, s0), (v1, s1) = pts[k - 1], pts[k]
+        if s0 <= floor:
+            return v0 + (v1 - v0) * (floor - s0) / (s1 - s0)
+    return pts[0][0]
+
+
+def retention_supply(drv_worst: float, margin: float, grid: float = 0.05) -> float:
+    """Minimum retention supply = worst DRV + margin, rounded up to the supply grid."""
+    return round(math.ceil((drv_worst + margin) / grid - 1e-9) * grid, 4)
+
+
+# ----------------------------------------------------------------------------- leakage
+def array_leakage(words: int, bits: int, leak_q0: float, leak_q1: float) -> float:
+    """Leakage of a words x bits array if every cell holds its worse state (A)."""
+    return words * bits * max(leak_q0, leak_q1)
+
+
+def leakage_budget(i_osc: float, fraction: float) -> float:
+    """The store's leakage budget (A): a fraction of the oscillator's current."""
+    if not 0 < fraction < 1:
+        raise StoreError(f"leakage fraction {fraction} must lie in (0, 1): fix spec/store.toml")
+    return i_osc * fraction
+
+
+def choose_cell(cands: list[CellSize], worst_leak: dict, worst_drv: dict, cell_budget: float,
+                v_nom: float, margin: float) -> CellSize:
+    """The smallest-area candidate whose worst per-cell leakage fits the per-cell budget and
+    whose retention supply (worst DRV + margin) is at most half the nominal supply (so
+    retention actually saves leakage).  worst_leak/worst_drv: candidate name -> figure."""
+    ok = [c for c in cands
+          if worst_leak[c.name] <= cell_budget and retention_supply(worst_drv[c.name], margin) <= v_nom / 2]
+    if not ok:
+        raise StoreError("no cell candidate meets the per-cell leakage budget and the retention "
+                         "supply: add longer candidates in cell_candidates()")
+    return min(ok, key=lambda c: c.area_proxy())
+
+
+# ----------------------------------------------------------------------------- organisation
+def check_organisation(words: int, bits: int, code_bits: int = 8) -> int:
+    """Validate the array size; return the number of address bits."""
+    if not isinstance(words, int) or not isinstance(bits, int):
+        raise StoreError("words and bits must be integers: e.g. --words 16 --bits 16")
+    if words < 2 or words > 16 or words & (words - 1):
+        raise StoreError(f"words={words}: use a power of two from 2 to 16 (the store is at most 16 x 16)")
+    if bits < code_bits or bits > 16:
+        raise StoreError(f"bits={bits}: use {code_bits}..16 bits (the low {code_bits} drive the ladder code)")
+    return int(math.log2(words))

@@ -1,0 +1,45 @@
+* sram8t: the project's own 8T cell ({{ kit.name }}): a 6T latch written through two
+* access nMOS (wwl, wbl/wblb) and a decoupled 2-transistor read port (rwl, rbl).
+* The read port's gate sits on q: reading q=1 discharges the precharged rbl, and the
+* latch never sees the read bitline (read SNM = hold SNM).
+* Sizes (um, W/L) chosen by the sizing sweep (docs/store.md, cotile/analysis/sram.py):
+*   pull-up   {{ c.pu_w }}/{{ c.pu_l }}   pull-down {{ c.pd_w }}/{{ c.pd_l }}
+*   write access {{ c.pg_w }}/{{ c.pg_l }}   read port {{ c.rd_w }}/{{ c.rd_l }}
+* n-well on vdd_cell (the array supply that drops to the retention supply), p-well on vss.
+.subckt sram8t wwl wbl wblb rwl rbl vdd_cell vss
+{{ kit.pfet('pu_q', 'q', 'qb', 'vdd_cell', 'vdd_cell', c.pu_w, c.pu_l) }}
+{{ kit.nfet('pd_q', 'q', 'qb', 'vss', 'vss', c.pd_w, c.pd_l) }}
+{{ kit.pfet('pu_qb', 'qb', 'q', 'vdd_cell', 'vdd_cell', c.pu_w, c.pu_l) }}
+{{ kit.nfet('pd_qb', 'qb', 'q', 'vss', 'vss', c.pd_w, c.pd_l) }}
+{{ kit.nfet('pg_q', 'wbl', 'wwl', 'q', 'vss', c.pg_w, c.pg_l) }}
+{{ kit.nfet('pg_qb', 'wblb', 'wwl', 'qb', 'vss', c.pg_w, c.pg_l) }}
+* read port: rbl - (rwl) - rmid - (q) - vss
+{{ kit.nfet('rd_acc', 'rbl', 'rwl', 'rmid', 'vss', c.rd_w, c.rd_l) }}
+{{ kit.nfet('rd_drv', 'rmid', 'q', 'vss', 'vss', c.rd_w, c.rd_l) }}
+.ends sram8t
+{%- if fault_open_rwl %}
+
+* PLANTED FAULT (scratch netlist, never signed off): sram8t_open_rwl is the same cell with
+* its read-port wordline opened: the read access gate floats, held low by nothing but
+* its own leakage (a 1 Tohm to vss makes the open node defined for the simulator).
+.subckt sram8t_open_rwl wwl wbl wblb rwl rbl vdd_cell vss
+{{ kit.pfet('pu_q', 'q', 'qb', 'vdd_cell', 'vdd_cell', c.pu_w, c.pu_l) }}
+{{ kit.nfet('pd_q', 'q', 'qb', 'vss', 'vss', c.pd_w, c.pd_l) }}
+{{ kit.pfet('pu_qb', 'qb', 'q', 'vdd_cell', 'vdd_cell', c.pu_w, c.pu_l) }}
+{{ kit.nfet('pd_qb', 'qb', 'q', 'vss', 'vss', c.pd_w, c.pd_l) }}
+{{ kit.nfet('pg_q', 'wbl', 'wwl', 'q', 'vss', c.pg_w, c.pg_l) }}
+{{ kit.nfet('pg_qb', 'wblb', 'wwl', 'qb', 'vss', c.pg_w, c.pg_l) }}
+{{ kit.nfet('rd_acc', 'rbl', 'rwl_open', 'rmid', 'vss', c.rd_w, c.rd_l) }}
+{{ kit.nfet('rd_drv', 'rmid', 'q', 'vss', 'vss', c.rd_w, c.rd_l) }}
+Ropen rwl_open vss 1e12
+.ends sram8t_open_rwl
+{%- endif %}
+
+* sram8t_half: one half of the latch as the hold-SNM and DRV benches see it: the inverter
+* (pull-up, pull-down) with its write access device off (wwl low, write bitline low, as
+* the write drivers hold it in standby).  Same devices and sizes as sram8t.
+.subckt sram8t_half in out vdd_cell vss
+{{ kit.pfet('pu', 'out', 'in', 'vdd_cell', 'vdd_cell', c.pu_w, c.pu_l) }}
+{{ kit.nfet('pd', 'out', 'in', 'vss', 'vss', c.pd_w, c.pd_l) }}
+{{ kit.nfet('pg', 'vss', 'vss', 'out', 'vss', c.pg_w, c.pg_l) }}
+.ends sram8t_half

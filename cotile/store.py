@@ -1,0 +1,545 @@
+"""The 8T trim store flow: cell sizing sweep, cell benches, array benches, spec check.
+
+    python -m cotile.store --kit sky130 [--long] [--size]
+
+writes build/<kit>/store/results.json and datasheets/<kit>/store.md.  Short form (CI):
+the chosen cell over corners and -15/27/55 C, a fixed-seed Monte Carlo, a trimmed array
+(4 words x 16 bits) pattern test at the retention supply, leakage of the whole store, the
+serial loader.  --long: the full 16 x 16 array and more Monte Carlo samples.  --size:
+re-run the cell sizing sweep (every candidate, every corner and temperature).
+"""
+from __future__ import annotations
+
+import argparse
+import json
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+from .analysis import sram
+from .blocks.sram_cell import render_cell
+from .kits import get_kit, KitError
+from .sim import benches, ngspice
+
+ROOT = Path(__file__).resolve().parents[1]
+TEMPS = (-15.0, 27.0, 55.0)
+SUPPLY_STEP = 0.025          # V, grid of the DRV sweep
+
+
+def say(msg: str) -> None:
+    print(msg, file=sys.stderr, flush=True)
+
+
+def store_dir(kit_name: str) -> Path:
+    return ROOT / "build" / kit_name / "store"
+
+
+def drv_supplies(kit) -> list[float]:
+    """The DRV sweep: 0.1 V .. 0.8 V in 25 mV, then the nominal supply."""
+    n = int(round((0.8 - 0.1) / SUPPLY_STEP))
+    return [round(0.1 + k * SUPPLY_STEP, 4) for k in range(n + 1)] + [kit.vdd_nom]
+
+
+def models(kit, corner: str, mc: bool = False, cells: bool = True) -> list[str]:
+    """The kit's model lines (the store has no resistor: the library as shipped);
+    cells=False drops the standard-cell include (the cell benches need none; it saves the
+    seconds the kit's whole cell library takes to parse)."""
+    lines = kit.model_lines(corner, mc=mc, tc_mode="model")
+    if not cells:
+        lines = [ln for ln in lines if str(kit.stdcell_path()) not in ln]
+    return lines
+
+
+# ----------------------------------------------------------------------------- cell benches
+def cell_cases(kit, c: sram.CellSize, folder: Path, points, seeds=(0,), mc=False, rbl_follows=True):
+    """(name, folder, deck) of the cell bench at each (corner, temp) point and seed."""
+    folder.mkdir(parents=True, exist_ok=True)
+    net = folder / f"cell_{c.name}.sp"
+    net.write_text(render_cell(kit, c))
+    cases = []
+    for corner, temp in points:
+        for seed in seeds:
+            name = f"{c.name}_{corner}_{temp:g}C" + (f"_s{seed}" if mc else "")
+            lines = models(kit, corner, mc=mc, cells=False)
+            deck = benches.render("store_cell", kit=kit, temp=temp, corner=corner, seed=seed if mc else 0,
+                                  models=lines, cell_netlist=net, supplies=drv_supplies(kit),
+                                  rbl_follows=rbl_follows)
+            if mc:
+                deck = deck.replace(".control\n", f".control\nsetseed {seed}\nmc_source\n", 1)
+            cases.append((name, folder / name, deck))
+    return cases
+
+
+def read_cell(run, kit) -> dict:
+    """Hold SNM per supply, DRV, leakage per state at each supply, from one cell bench run."""
+    if not run.ok:
+        raise ngspice.SimError(f"{kit.name}: cell bench {run.name} failed, see {run.folder}/ngspice.log")
+    sup = drv_supplies(kit)
+    snm = []
+    for i, _ in enumerate(sup):
+        t = run.table(f"vtc_{i}.txt")
+        x = next(v for k, v in t.items() if not k.startswith("v("))
+        snm.append(sram.hold_snm(x, t["v(outa)"], t["v(outb)"]))
+    R = run.results
+    leak = {v: max(R[f"leak1@{i}"], R[f"leak0@{i}"]) for i, v in enumerate(sup)}
+    leak_ret = {v: max(R[f"leakr1@{i}"], R[f"leakr0@{i}"]) for i, v in enumerate(sup)}
+    # the leakage figures count only if both cells really held their states there
+    held = {v: R[f"q1@{i}"] > 0.5 * v > R[f"q0@{i}"] and R[f"qr1@{i}"] > 0.5 * v > R[f"qr0@{i}"]
+            for i, v in enumerate(sup)}
+    return dict(supplies=sup, snm=snm, drv=sram.drv(sup, snm), snm_nom=snm[-1], leak=leak,
+                leak_ret=leak_ret, held=held, leak_nom=leak[kit.vdd_nom], states_ok=held[kit.vdd_nom])
+
+
+def size_sweep(kit_name: str) -> dict:
+    """Every candidate at every corner and temperature: the data the cell choice rests on."""
+    kit = get_kit(kit_name)
+    folder = store_dir(kit_name) / "size"
+    points = [(c, t) for c in kit.corners for t in TEMPS]
+    cands = sram.cell_candidates(kit.lmin, kit.wmin)
+    cases = []
+    for c in cands:
+        cases += cell_cases(kit, c, folder, points)
+    runs = ngspice.run_many(cases, kit, "cell sizing sweep")
+    out = {}
+    for c in cands:
+        rows = {}
+        for corner, temp in points:
+            r = read_cell(runs[f"{c.name}_{corner}_{temp:g}C"], kit)
+            rows[f"{corner}@{temp:g}"] = dict(drv=r["drv"], snm_nom=r["snm_nom"], leak_nom=r["leak_nom"],
+                                              states_ok=r["states_ok"],
+                                              leak_ret={f"{v:g}": x for v, x in r["leak_ret"].items()})
+        out[c.name] = dict(size=c.as_dict(), area_proxy=c.area_proxy(), points=rows,
+                           worst_drv=max(v["drv"] for v in rows.values()),
+                           worst_leak=max(v["leak_nom"] for v in rows.values()),
+                           min_snm_nom=min(v["snm_nom"] for v in rows.values()))
+    return out
+
+
+# ----------------------------------------------------------------------------- spec
+SPEC = ROOT / "spec" / "store.toml"
+
+
+def load_spec(path: Path = SPEC) -> dict:
+    import tomllib
+    return tomllib.loads(path.read_text())
+
+
+def design_choice(kit_name: str, spec: dict) -> dict:
+    """The frozen design of the store for a kit: cell candidate and retention supply."""
+    d = spec["design"][kit_name]
+    return dict(cell=d["cell"], v_ret=float(d["v_ret"]))
+
+
+# ----------------------------------------------------------------------------- netlists
+def write_store(kit, c, folder: Path, words: int, bits: int, fault_cell=None, tag: str = "") -> Path:
+    from .blocks.sram_array import render_store
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / f"store_{words}x{bits}{tag}.sp"
+    path.write_text(render_store(kit, c, words, bits, fault_cell=fault_cell))
+    return path
+
+
+# ----------------------------------------------------------------------------- transients
+T_MAX = "2n"         # max step: 1-2 ns captures the flip-flops right (a loose step did not, ff/55 C)
+T_HOLD = 0.5e-6      # time at the retention supply (after a 0.3 us ramp): see docs/store.md
+
+
+def pattern_case(kit, name, folder, netlist, words, bits, corner, temp, rounds, v_hold):
+    """A write / retention / read deck over `rounds` (lists of words); returns (case, stim)."""
+    from .sim.store_stim import Stim
+    abits = sram.check_organisation(words, bits)
+    st = Stim(vdd=kit.vdd_nom, abits=abits, bits=bits)
+    for rnd in rounds:
+        for w, v in enumerate(rnd):
+            st.write(w, v)
+        st.retention(v_hold, T_HOLD)
+        for w, v in enumerate(rnd):
+            st.read(w, v)
+    folder = folder / name
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "stim.sp").write_text(st.spice())
+    deck = benches.render("store_array", title=f"write / retention at {v_hold:g} V / read, {len(rounds)} rounds",
+                          store=f"store_{words}x{bits}", temp=temp, corner=corner, vdd=kit.vdd_nom, v_ret=v_hold,
+                          probe="dout", models=models(kit, corner), netlist=netlist, abits=abits, bits=bits,
+                          t_stop=st.t + 5e-9, t_max=T_MAX, options="")
+    return (name, folder, deck), st
+
+
+def loader_case(kit, name, folder, netlist, words, bits, corner, temp, vdd, words_in):
+    """Shift words into the loader at supply vdd; Python reads the stages after each word."""
+    from .sim.store_stim import Stim
+    abits = sram.check_organisation(words, bits)
+    st = Stim(vdd=vdd, abits=abits, bits=bits)
+    for v in words_in:
+        st.shift_word(v)
+        st.t += 5e-9
+    folder = folder / name
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "stim.sp").write_text(st.spice())
+    deck = benches.render("store_array", title=f"serial loader at {vdd:g} V", store=f"store_{words}x{bits}",
+                          temp=temp, corner=corner, vdd=vdd, v_ret=None, probe="loader",
+                          models=models(kit, corner), netlist=netlist, abits=abits, bits=bits,
+                          t_stop=st.t + 5e-9, t_max=T_MAX, options="")
+    return (name, folder, deck), st
+
+
+def _sample(table: dict, col: str, t: float) -> float:
+    return float(np.interp(t, table["time"], table[col]))
+
+
+def read_pattern(run, st, bits: int, vdd: float) -> dict:
+    """Bit errors of every read against what was written."""
+    if not run.ok:
+        return dict(ok=False, errors=None, reads=[], note=f"simulation failed: {run.folder}/ngspice.log")
+    t = run.table()
+    reads, errors = [], 0
+    for ts, w, expect in st.reads:
+        got = sum(1 << b for b in range(bits) if _sample(t, f"v(dout{b})", ts) > vdd / 2)
+        bad = bin(got ^ expect).count("1")
+        errors += bad
+        reads.append(dict(word=w, expect=f"0x{expect:0{(bits + 3) // 4}x}", got=f"0x{got:0{(bits + 3) // 4}x}", errors=bad))
+    return dict(ok=True, errors=errors, reads=reads)
+
+
+def read_loader(run, st, bits: int, vdd: float) -> dict:
+    if not run.ok:
+        return dict(ok=False, errors=None, loads=[], note=f"simulation failed: {run.folder}/ngspice.log")
+    t = run.table()
+    loads, errors = [], 0
+    for ts, expect in st.loads:
+        got = sum(1 << b for b in range(bits) if _sample(t, f"v(xstore.xperiph.sq{b})", ts) > vdd / 2)
+        bad = bin(got ^ expect).count("1")
+        errors += bad
+        loads.append(dict(expect=f"0x{expect:04x}", got=f"0x{got:04x}", errors=bad))
+    return dict(ok=True, errors=errors, loads=loads)
+
+
+# ----------------------------------------------------------------------------- leakage
+def leak_case(kit, name, folder, netlist, words, bits, corner, points):
+    """points: [(temp, (modes...))] with modes 'awake' and/or 'ret'."""
+    abits = sram.check_organisation(words, bits)
+    deck = benches.render("store_leak", store=f"store_{words}x{bits}", corner=corner,
+                          temps=[t for t, _ in points], points=points, vdd=kit.vdd_nom,
+                          models=models(kit, corner), netlist=netlist, abits=abits, bits=bits, words=words)
+    return (name, folder / name, deck)
+
+
+def read_leak(run, points, cells: dict, corner: str, n_cells: int) -> dict:
+    """Periphery (this run) + array (cell bench x cell count) per temperature and mode."""
+    if not run.ok:
+        return dict(ok=False, note=f"simulation failed: {run.folder}/ngspice.log")
+    R, out = run.results, {}
+    for t, modes in points:
+        k = f"{t:g}"
+        cell = cells[f"{corner}@{k}"]
+        row = {}
+        for mode in modes:
+            per_cell = cell["leak_nom"] if mode == "awake" else cell["leak_ret"]
+            parts = dict(vdd=R[f"{mode}_vdd@{k}"], p=R[f"{mode}_p@{k}"], cell=n_cells * per_cell)
+            row[mode] = dict(total=sum(parts.values()), **parts, held=bool(cell["held"]))
+        out[k] = row
+    return dict(ok=True, temps=out)
+
+
+# ----------------------------------------------------------------------------- the flow
+def corner_points(kit):
+    return [(c, t) for c in kit.corners for t in TEMPS]
+
+
+def run_flow(kit_name: str, long: bool = False, build: Path | None = None) -> dict:
+    """Short (CI) or long form of every store bench for one kit; writes results.json."""
+    t0 = time.time()
+    kit = get_kit(kit_name)
+    spec = load_spec()
+    choice = design_choice(kit_name, spec)
+    c = sram.candidate(choice["cell"], kit.lmin, kit.wmin)
+    v_ret = choice["v_ret"]
+    folder = build or store_dir(kit_name)
+    folder.mkdir(parents=True, exist_ok=True)
+    words_p, bits_p = (16, 16) if long else (4, 8)          # pattern-test array
+    say(f"[{kit.name}] store: cell {c.name}, retention supply {v_ret} V, pattern array {words_p} x {bits_p}"
+        f" ({'long' if long else 'short'} form)")
+    net_full = write_store(kit, c, folder, 16, 16)
+    net_pat = net_full if (words_p, bits_p) == (16, 16) else write_store(kit, c, folder, words_p, bits_p)
+    net_fault = write_store(kit, c, folder, words_p, bits_p, fault_cell=(words_p - 1, 5), tag="_fault_open_rwl")
+
+    # 1. the cell over corners and temperatures
+    runs = ngspice.run_many(cell_cases(kit, c, folder / "cell", corner_points(kit)), kit, "cell corners")
+    cells = {}
+    for corner, temp in corner_points(kit):
+        r = read_cell(runs[f"{c.name}_{corner}_{temp:g}C"], kit)
+        cells[f"{corner}@{temp:g}"] = dict(drv=r["drv"], snm_nom=r["snm_nom"], leak_nom=r["leak_nom"],
+                                           leak_ret=r["leak_ret"].get(v_ret, _interp_leak(r["leak_ret"], v_ret)),
+                                           held=bool(r["states_ok"] and r["held"].get(v_ret, False)))
+    worst_key = max(cells, key=lambda k: cells[k]["drv"])
+    w_corner, w_temp = worst_key.split("@")[0], float(worst_key.split("@")[1])
+
+    # 2. fixed-seed Monte Carlo at the worst-DRV corner and temperature (mismatch sections)
+    n_mc = 30 if long else 10
+    mc_runs = ngspice.run_many(cell_cases(kit, c, folder / "mc", [(w_corner, w_temp)], seeds=range(1, n_mc + 1),
+                                          mc=True), kit, f"Monte Carlo {w_corner} {w_temp:g} C")
+    mc = []
+    for seed in range(1, n_mc + 1):
+        r = read_cell(mc_runs[f"{c.name}_{w_corner}_{w_temp:g}C_s{seed}"], kit)
+        mc.append(dict(seed=seed, drv=r["drv"], snm_nom=r["snm_nom"]))
+
+    # 3. leakage of the whole 16 x 16 store: periphery simulated here, array = 256 x the cell
+    #    bench's worst state at the same corner and temperature.  The op of the periphery is
+    #    slow (~40 s per point), so the short form runs the corners at 55 C (the spec point);
+    #    the long form every corner at -15/27/55 C.
+    if long:
+        lpoints = {cn: [(t, ("awake", "ret")) for t in TEMPS] for cn in kit.corners}
+    else:
+        lpoints = {cn: [(55.0, ("awake", "ret"))] for cn in ("tt", "ff", "fnsp", "snfp")}
+    net_periph = net_full
+    lruns = ngspice.run_many([leak_case(kit, f"leak_{cn}", folder / "leak", net_periph, 16, 16, cn, pts)
+                              for cn, pts in lpoints.items()], kit, "store leakage")
+    leak = {cn: read_leak(lruns[f"leak_{cn}"], pts, cells, cn, 256) for cn, pts in lpoints.items()}
+
+    # 4. serial loader at the supply edges and the extreme corners; 5. pattern test; fault
+    from .sim.store_stim import patterns
+    cases, stims = [], {}
+    loader_points = [("tt", 27.0, kit.vdd_nom), ("ss", -15.0, kit.vdd_min), ("ff", 55.0, kit.vdd_max),
+                     ("ff", 55.0, kit.vdd_min)]
+    lw = [0xA5C3, 0x5A3C]
+    for cn, t, v in loader_points:
+        name = f"loader_{cn}_{t:g}C_{v:g}V"
+        case, st = loader_case(kit, name, folder / "loader", net_full if long else write_store(kit, c, folder, 4, 16),
+                               4 if not long else 16, 16, cn, t, v, lw)
+        cases.append(case)
+        stims[name] = ("loader", st, 16, v)
+    pats = patterns(words_p, bits_p)
+    groups = {"solid_checker": [pats[p][0] for p in ("all0", "all1", "checker", "checker_inv")],
+              "walking1": pats["walking1"]}
+    pat_points = [("tt", 27.0)] + ([(w_corner, w_temp)] if long else [])
+    for cn, t in pat_points:
+        for g, rounds in groups.items():
+            name = f"pattern_{g}_{cn}_{t:g}C"
+            case, st = pattern_case(kit, name, folder / "pattern", net_pat, words_p, bits_p, cn, t, rounds, v_ret)
+            cases.append(case)
+            stims[name] = ("pattern", st, bits_p, kit.vdd_nom)
+    # planted fault: one cell's read wordline open; the all-1 round must see it
+    name = "fault_open_rwl"
+    case, st = pattern_case(kit, name, folder / "faults", net_fault, words_p, bits_p, "tt", 27.0,
+                            [pats["all1"][0]], v_ret)
+    cases.append(case)
+    stims[name] = ("pattern", st, bits_p, kit.vdd_nom)
+    truns = ngspice.run_many(cases, kit, "loader, pattern, fault", timeout=3600)
+    loader, pattern, faults = {}, {}, {}
+    for name, (kind, st, bits, v) in stims.items():
+        if kind == "loader":
+            loader[name] = read_loader(truns[name], st, bits, v)
+        elif name.startswith("fault"):
+            faults[name] = read_pattern(truns[name], st, bits, v)
+        else:
+            pattern[name] = read_pattern(truns[name], st, bits, v)
+
+    res = dict(kit=kit.name, form="long" if long else "short", cell=c.as_dict(), v_ret=v_ret,
+               vdd=kit.vdd_nom, vdd_min=kit.vdd_min, vdd_max=kit.vdd_max, i_osc=spec["oscillator"]["i_osc"],
+               pattern_array=[words_p, bits_p], store_array=[16, 16], cells=cells,
+               worst_drv_point=worst_key, mc=dict(corner=w_corner, temp=w_temp, samples=mc),
+               leak=leak, loader=loader, pattern=pattern, faults=faults, seconds=round(time.time() - t0, 1))
+    res["derived"] = derived(res)
+    out = store_dir(kit_name) / "results.json" if build is None else folder / "results.json"
+    out.write_text(json.dumps(res, indent=1))
+    say(f"[{kit.name}] store benches done in {res['seconds']:.0f} s: {out}")
+    return res
+
+
+def _interp_leak(leak: dict, v: float) -> float:
+    vs = sorted(leak)
+    return float(np.interp(v, vs, [leak[x] for x in vs]))
+
+
+def derived(res: dict) -> dict:
+    """The figures the spec rows hold, each with where its worst case came from."""
+    d = {}
+    cells = res["cells"]
+    drv_c = max(cells.values(), key=lambda r: r["drv"])["drv"]
+    drv_mc = max(s["drv"] for s in res["mc"]["samples"])
+    d["drv_corners"] = drv_c
+    d["drv_corners_at"] = res["worst_drv_point"]
+    d["drv_mc"] = drv_mc
+    d["drv_worst"] = max(drv_c, drv_mc)
+    d["drv_margin"] = res["v_ret"] - d["drv_worst"]
+    snm = [r["snm_nom"] for r in cells.values()] + [s["snm_nom"] for s in res["mc"]["samples"]]
+    d["snm_hold_min"] = min(snm)
+    # leakage: worst over corners and temperatures; only where the states held
+    worst = {"awake": (0.0, ""), "ret": (0.0, "")}
+    held = True
+    for cn, L in res["leak"].items():
+        if not L.get("ok"):
+            held = False
+            continue
+        for t, row in L["temps"].items():
+            for mode in ("awake", "ret"):
+                held &= row[mode]["held"]
+                if row[mode]["total"] > worst[mode][0]:
+                    worst[mode] = (row[mode]["total"], f"{cn} {t} C")
+    d["leak_awake"], d["leak_awake_at"] = worst["awake"]
+    d["leak_ret"], d["leak_ret_at"] = worst["ret"]
+    d["leak_complete"] = held and all(L.get("ok") for L in res["leak"].values())
+    pe = [p["errors"] for p in res["pattern"].values()]
+    d["pattern_errors"] = None if (not pe or any(e is None for e in pe)) else sum(pe)
+    le = [p["errors"] for p in res["loader"].values()]
+    d["loader_errors"] = None if (not le or any(e is None for e in le)) else sum(le)
+    f = res["faults"].get("fault_open_rwl", {})
+    d["fault_open_rwl_caught"] = bool(f.get("ok") and f.get("errors", 0) > 0)
+    return d
+
+
+# ----------------------------------------------------------------------------- check
+def check(res: dict, spec: dict | None = None) -> tuple[int, str]:
+    """Every row's limit beside the measured value, PASS/FAIL; returns (misses, text)."""
+    spec = spec or load_spec()
+    kit, d = res["kit"], res["derived"]
+    i_osc, vdd = spec["oscillator"]["i_osc"], res["vdd"]
+    rows, misses = [], 0
+    for row in spec["row"]:
+        lim = row[kit]
+        rid = row["id"]
+        if rid == "v_ret":
+            val, ok, txt = res["v_ret"], abs(res["v_ret"] - lim["value"]) < 1e-9, f"= {lim['value']} V (frozen)"
+            shown = f"{val:.3f} V"
+        elif rid == "drv_margin":
+            val = d["drv_margin"]
+            ok = val >= lim["min"]
+            txt = f">= {lim['min']:.3f} V"
+            shown = (f"{val:.3f} V (DRV corners {d['drv_corners']:.3f} V at {d['drv_corners_at']}, "
+                     f"Monte Carlo {d['drv_mc']:.3f} V)")
+        elif rid in ("pattern", "loader"):
+            val = d[f"{rid}_errors"]
+            ok = val is not None and val <= lim["max"]
+            txt = f"<= {lim['max']}"
+            shown = "no run" if val is None else f"{val} ({len(res[rid])} runs)"
+        elif rid in ("leak_ret", "leak_awake"):
+            val = d[rid]
+            cap = lim["max_fraction"] * i_osc
+            ok = d["leak_complete"] and val <= cap
+            txt = f"<= {cap * 1e9:.1f} nA ({lim['max_fraction']:g} x {i_osc * 1e9:.0f} nA)"
+            shown = f"{val * 1e9:.2f} nA at {d[rid + '_at']}" + ("" if d["leak_complete"] else " (a state did not hold)")
+        elif rid == "snm_hold":
+            val = d["snm_hold_min"]
+            cap = lim["min_fraction_vdd"] * vdd
+            ok = val >= cap
+            txt = f">= {cap * 1e3:.0f} mV ({lim['min_fraction_vdd']:g} x VDD)"
+            shown = f"{val * 1e3:.0f} mV"
+        else:
+            ok, txt, shown = False, "?", "unknown row"
+        misses += 0 if ok else 1
+        rows.append((rid, row["item"], txt, shown, "PASS" if ok else "FAIL"))
+    fault_ok = d["fault_open_rwl_caught"]
+    misses += 0 if fault_ok else 1
+    rows.append(("fault", "Planted fault: opened read wordline in one cell, caught by the pattern test",
+                 "caught", "caught" if fault_ok else "NOT caught", "PASS" if fault_ok else "FAIL"))
+    lines = [f"store check, {kit} ({res['form']} form, cell {res['cell']['name']}, v_ret {res['v_ret']} V)",
+             "| row | item | limit | measured | |", "|---|---|---|---|---|"]
+    lines += [f"| {a} | {b} | {c} | {e} | {f} |" for a, b, c, e, f in rows]
+    return misses, "\n".join(lines)
+
+
+def plant_faults(kit_name: str, build: Path | None = None) -> list[tuple[str, bool]]:
+    """The store's planted fault for `make faults`: an opened read wordline in one cell of the
+    trimmed array (scratch netlist in build/<kit>/faults/store).  Caught means the pattern
+    test (all-1 round at the retention supply) reads a wrong bit on the faulty array while
+    the same run on the fault-free array reads every bit right."""
+    from .sim.store_stim import patterns
+    kit = get_kit(kit_name)
+    choice = design_choice(kit_name, load_spec())
+    c = sram.candidate(choice["cell"], kit.lmin, kit.wmin)
+    folder = build or (ROOT / "build" / kit_name / "faults" / "store")
+    words, bits = 4, 8
+    good = write_store(kit, c, folder, words, bits)
+    bad = write_store(kit, c, folder, words, bits, fault_cell=(words - 1, 5), tag="_fault_open_rwl")
+    rnd = [patterns(words, bits)["all1"][0]]
+    cases, stims = [], {}
+    for name, net in (("good", good), ("open_rwl", bad)):
+        case, st = pattern_case(kit, name, folder, net, words, bits, "tt", 27.0, rnd, choice["v_ret"])
+        cases.append(case)
+        stims[name] = st
+    runs = ngspice.run_many(cases, kit, "store planted fault")
+    res = {n: read_pattern(runs[n], stims[n], bits, kit.vdd_nom) for n in stims}
+    caught = bool(res["good"]["ok"] and res["good"]["errors"] == 0 and res["open_rwl"]["ok"]
+                  and res["open_rwl"]["errors"] > 0)
+    return [("store: read wordline open in one cell (pattern test)", caught)]
+
+
+def write_datasheet(res: dict, check_text: str) -> Path:
+    """datasheets/<kit>/store.md: what ran, the check table, the per-corner figures."""
+    d, kit = res["derived"], res["kit"]
+    c = res["cell"]
+    L = [f"# 8T trim store, {kit} (schematic level)", "",
+         f"Generated by `python -m cotile.store --kit {kit}{' --long' if res['form'] == 'long' else ''}` "
+         f"({res['form']} form, {res['seconds']:.0f} s); every figure below was measured in that run.", "",
+         f"- Cell `{c['name']}` (W/L um): pull-up {c['pu_w']}/{c['pu_l']}, pull-down {c['pd_w']}/{c['pd_l']}, "
+         f"write access {c['pg_w']}/{c['pg_l']}, read port {c['rd_w']}/{c['rd_l']}",
+         f"- Organisation 16 words x 16 bits; pattern test on {res['pattern_array'][0]} x {res['pattern_array'][1]}"
+         f"{' (trimmed array, CI)' if res['pattern_array'] != [16, 16] else ''}",
+         f"- Nominal supply {res['vdd']} V, retention supply {res['v_ret']} V; bits 0..7 drive the ladder "
+         "code, bits 8..15 hold its complement (docs/store.md)", "", "## Check", "", check_text, "",
+         "## Cell over corners and temperature", "",
+         "| corner @ C | DRV (V) | hold SNM at VDD (mV) | leak/cell at VDD (pA) | leak/cell at v_ret, rbl 0 V (pA) |",
+         "|---|---|---|---|---|"]
+    for k, r in res["cells"].items():
+        L.append(f"| {k} | {r['drv']:.3f} | {r['snm_nom'] * 1e3:.0f} | {r['leak_nom'] * 1e12:.2f} | {r['leak_ret'] * 1e12:.2f} |")
+    mc = res["mc"]
+    drvs = [s["drv"] for s in mc["samples"]]
+    snms = [s["snm_nom"] for s in mc["samples"]]
+    L += ["", f"## Monte Carlo (mismatch, {len(drvs)} fixed seeds from 1, {mc['corner']} {mc['temp']:g} C)", "",
+          f"DRV mean {np.mean(drvs):.3f} V, sigma {np.std(drvs):.3f} V, max {max(drvs):.3f} V; "
+          f"hold SNM at VDD mean {np.mean(snms) * 1e3:.0f} mV, min {min(snms) * 1e3:.0f} mV.", "",
+          "## Leakage of the whole 16 x 16 store (nA)", "",
+          "| corner | C | awake: vdd / vdd_p / vdd_cell = total | retention: vdd / vdd_p / vdd_cell = total |",
+          "|---|---|---|---|"]
+    for cn, Lk in res["leak"].items():
+        if not Lk.get("ok"):
+            L.append(f"| {cn} | - | simulation failed | |")
+            continue
+        for t, row in Lk["temps"].items():
+            a, r = row["awake"], row["ret"]
+            L.append(f"| {cn} | {t} | {a['vdd'] * 1e9:.2f} / {a['p'] * 1e9:.2f} / {a['cell'] * 1e9:.2f} = "
+                     f"{a['total'] * 1e9:.2f} | {r['vdd'] * 1e9:.3f} / {r['p'] * 1e9:.3f} / {r['cell'] * 1e9:.3f} = "
+                     f"{r['total'] * 1e9:.3f} |")
+    L += ["", "## Serial loader and pattern test", "", "| run | bit errors | words |", "|---|---|---|"]
+    for name, p in list(res["loader"].items()) + list(res["pattern"].items()) + list(res["faults"].items()):
+        items = p.get("loads") or p.get("reads") or []
+        L.append(f"| {name} | {p['errors'] if p['errors'] is not None else 'failed'} | "
+                 + ", ".join(f"{i['got']}" for i in items[:8]) + (" ..." if len(items) > 8 else "") + " |")
+    path = ROOT / "datasheets" / kit / "store.md"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("\n".join(L) + "\n")
+    return path
+
+
+def main(argv=None) -> int:
+    p = argparse.ArgumentParser(prog="cotile.store", description=__doc__)
+    p.add_argument("--kit", default="sky130")
+    p.add_argument("--size", action="store_true", help="re-run the cell sizing sweep")
+    p.add_argument("--long", action="store_true", help="full 16 x 16 array, more Monte Carlo")
+    a = p.parse_args(argv)
+    try:
+        kit = get_kit(a.kit)
+        ngspice.require_tool("ngspice", "apt-get install ngspice")
+        if a.size:
+            res = size_sweep(a.kit)
+            path = store_dir(a.kit) / "size.json"
+            path.parent.mkdir(parents=True, exist_ok=True)
+            path.write_text(json.dumps(res, indent=1))
+            for name, r in res.items():
+                print(f"{kit.name} {name}: worst DRV {r['worst_drv']:.3f} V, worst leak {r['worst_leak']*1e12:.2f} pA/cell, "
+                      f"min hold SNM {r['min_snm_nom']*1e3:.0f} mV, area proxy {r['area_proxy']:.3f} um2")
+            return 0
+        res = run_flow(a.kit, long=a.long)
+        misses, text = check(res)
+        print(text)
+        write_datasheet(res, text)
+        return 1 if misses else 0
+    except (KitError, sram.StoreError, RuntimeError, FileNotFoundError) as e:
+        print(f"cotile.store: {e}", file=sys.stderr)
+        return 2
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,158 @@
+"""The 8T trim store: sizing rules (fast), netlists (fast), and the short-form benches of
+both kits with the planted fault (slow: ngspice; the flow runs once per kit)."""
+import shutil
+
+import numpy as np
+import pytest
+
+from cotile.analysis import sram
+from cotile.kits import get_kit
+
+HAVE_NGSPICE = shutil.which("ngspice") is not None
+
+
+# ----------------------------------------------------------------------------- sizing rules
+def _vtc(vin, vdd, gain, vm=None):
+    vm = vdd / 2 if vm is None else vm
+    return vdd / 2 * (1 - np.tanh(gain * (vin - vm) / vdd * 2))
+
+
+def test_butterfly_symmetric_square_is_positive_and_equal():
+    v = np.linspace(0, 1.0, 401)
+    out = _vtc(v, 1.0, 8)
+    a, b = sram.butterfly_snm(v, out, out)
+    assert a == pytest.approx(b, rel=1e-3)
+    assert 0.25 < a < 0.5
+
+
+def test_butterfly_ideal_inverter_gives_half_supply():
+    v = np.linspace(0, 1.0, 2001)
+    out = np.where(v < 0.5, 1.0, 0.0)
+    out = np.interp(v, [0, 0.4999, 0.5001, 1], [1, 1, 0, 0])
+    assert sram.hold_snm(v, out, out) == pytest.approx(0.5, abs=0.01)
+
+
+def test_butterfly_monostable_pair_has_no_snm():
+    v = np.linspace(0, 1.0, 401)
+    out = _vtc(v, 1.0, 0.6)          # loop gain below 1: one crossing only
+    assert sram.hold_snm(v, out, out) == 0.0
+
+
+def test_butterfly_skewed_half_cell_lowers_one_lobe():
+    v = np.linspace(0, 1.0, 801)
+    a, b = sram.butterfly_snm(v, _vtc(v, 1.0, 8), _vtc(v, 1.0, 8, vm=0.65))
+    assert min(a, b) < sram.hold_snm(v, _vtc(v, 1.0, 8), _vtc(v, 1.0, 8)) - 0.05
+    assert abs(a - b) > 0.05
+
+
+def test_drv_interpolates_first_failure_from_the_top():
+    sup = [0.1, 0.2, 0.3, 0.4, 0.5]
+    snm = [0.0, 0.0, 0.02, 0.05, 0.1]
+    assert sram.drv(sup, snm) == pytest.approx(0.2)
+    assert sram.drv(sup, snm, floor=0.035) == pytest.approx(0.35)
+    with pytest.raises(sram.StoreError):
+        sram.drv(sup, [0, 0, 0, 0, 0])
+
+
+def test_retention_supply_rounds_up_to_grid():
+    assert sram.retention_supply(0.43, 0.1) == pytest.approx(0.55)
+    assert sram.retention_supply(0.45, 0.1) == pytest.approx(0.55)
+    assert sram.retention_supply(0.451, 0.1) == pytest.approx(0.6)
+
+
+def test_leakage_budget_and_array():
+    assert sram.leakage_budget(110e-9, 0.1) == pytest.approx(11e-9)
+    with pytest.raises(sram.StoreError):
+        sram.leakage_budget(110e-9, 1.5)
+    assert sram.array_leakage(16, 16, 1e-12, 3e-12) == pytest.approx(768e-12)
+
+
+def test_choose_cell_prefers_smallest_that_fits():
+    cands = sram.cell_candidates(0.15, 0.42)
+    leak = {"Lmin": 400e-12, "L0p3": 29e-12, "L0p5": 14e-12}
+    drv = {"Lmin": 0.45, "L0p3": 0.30, "L0p5": 0.40}
+    assert sram.choose_cell(cands, leak, drv, 20e-12, 1.8, 0.1).name == "L0p5"
+    assert sram.choose_cell(cands, leak, drv, 40e-12, 1.8, 0.1).name == "L0p3"
+    with pytest.raises(sram.StoreError):
+        sram.choose_cell(cands, leak, drv, 1e-12, 1.8, 0.1)
+
+
+@pytest.mark.parametrize("words,bits", [(3, 16), (32, 16), (16, 4), (16, 17), (0, 8)])
+def test_impossible_organisation_is_a_one_line_error(words, bits):
+    with pytest.raises(sram.StoreError) as e:
+        sram.check_organisation(words, bits)
+    assert "\n" not in str(e.value) and "use" in str(e.value)
+
+
+def test_patterns_cover_every_column_with_a_lone_one():
+    from cotile.sim.store_stim import patterns
+    for words, bits in ((4, 8), (4, 16), (16, 16)):
+        p = patterns(words, bits)
+        ones = set()
+        for rnd in p["walking1"]:
+            for v in rnd:
+                assert bin(v).count("1") == 1
+                ones.add(v.bit_length() - 1)
+        assert ones == set(range(bits))
+        ch, inv = p["checker"][0], p["checker_inv"][0]
+        full = (1 << bits) - 1
+        assert all(a ^ b == full for a, b in zip(ch, inv))
+        assert ch[0] != ch[1]           # neighbouring rows differ
+
+
+# ----------------------------------------------------------------------------- netlists
+@pytest.mark.parametrize("kit_name", ["sky130", "sg13g2"])
+def test_store_netlist_uses_kit_devices_and_cells_by_reference(kit_name):
+    from cotile.blocks.sram_array import render_store
+    k = get_kit(kit_name)
+    c = sram.cell_candidates(k.lmin, k.wmin)[0]
+    text = render_store(k, c, 16, 16)
+    assert text.count("sram8t\n") >= 256 or text.count(" sram8t") >= 256
+    assert "open_rwl" not in text
+    assert k.cells["dffr"][0] in text and k.cells["latch_p"][0] in text and k.cells["and4"][0] in text
+    assert ".subckt " + k.cells["dffr"][0] not in text          # referenced, never copied
+    faulty = render_store(k, c, 4, 8, fault_cell=(3, 5))
+    assert faulty.count("sram8t_open_rwl vdd_cell") == 0 and "Xc3_5 " in faulty
+    assert [ln for ln in faulty.splitlines() if ln.startswith("Xc3_5 ")][0].endswith("sram8t_open_rwl")
+    with pytest.raises(ValueError):
+        render_store(k, c, 4, 8, fault_cell=(4, 0))
+
+
+# ----------------------------------------------------------------------------- benches
+_FLOW = {}
+
+
+def _flow(kit_name, tmp_path_factory):
+    if kit_name not in _FLOW:
+        from cotile import store
+        _FLOW[kit_name] = store.run_flow(kit_name)
+    return _FLOW[kit_name]
+
+
+@pytest.mark.skipif(not HAVE_NGSPICE, reason="ngspice not installed")
+@pytest.mark.parametrize("kit_name", ["sky130", "sg13g2"])
+def test_store_short_form_meets_its_spec_and_catches_the_fault(kit_name, tmp_path_factory):
+    from cotile import store
+    res = _flow(kit_name, tmp_path_factory)
+    misses, text = store.check(res)
+    print(text)
+    assert res["derived"]["fault_open_rwl_caught"], "the opened read wordline was not caught by the pattern test"
+    assert misses == 0, text
+
+
+# ----------------------------------------------------------------------------- Verilog view
+def _iverilog(tmp_path, *defines):
+    import subprocess
+    from pathlib import Path
+    root = Path(__file__).resolve().parents[1]
+    out = tmp_path / "tb"
+    subprocess.run(["iverilog", "-g2005", *[f"-D{d}" for d in defines], "-o", str(out),
+                    str(root / "views" / "store.v"), str(root / "tests" / "cases" / "store_tb.v")], check=True)
+    log = subprocess.run(["vvp", "-n", str(out)], capture_output=True, text=True, check=True).stdout
+    return int(next(ln.split()[2] for ln in log.splitlines() if ln.startswith("RESULT errors")))
+
+
+@pytest.mark.skipif(shutil.which("iverilog") is None, reason="iverilog not installed")
+def test_verilog_model_passes_the_pattern_and_the_planted_fault_fails(tmp_path):
+    assert _iverilog(tmp_path) == 0
+    assert _iverilog(tmp_path, "FAULT_OPEN_RWL") > 0
