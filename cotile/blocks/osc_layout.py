@@ -277,7 +277,7 @@ class OscDrawn:
     rref_name: str
 
 
-def draw_osc(kit, text: str, out_gds: Path, row_width: float = 70.0) -> OscDrawn:
+def draw_osc(kit, text: str, out_gds: Path, row_width: float = 90.0) -> OscDrawn:
     lay = kit.layout
     flat = flatten(kit, text)
     rnet = rl.read_rref(kit, text)
@@ -299,32 +299,56 @@ def draw_osc(kit, text: str, out_gds: Path, row_width: float = 70.0) -> OscDrawn
             lib.add(c)
     mos = list(flat.mos) + [(s[0], "n", s[1], s[2], s[3], s[4], s[5], s[6]) for s in rnet.switches]
     cells = list(flat.cells) + list(rnet.cells)
-    uppers = [mos_item(lay, lib, m[0], "p", *m[2:], upper=True) for m in mos if m[1] == "p"]
-    uppers += [cell_item(kit, kit_cells, c[0], c[1], c[2]) for c in cells]
-    lowers = [mos_item(lay, lib, m[0], "n", *m[2:], upper=False) for m in mos if m[1] == "n"]
-    lowers += [mim_item(lay, lib, *m) for m in flat.mim]
+    ladder = {s[0] for s in rnet.switches} | {c[0] for c in rnet.cells}
 
-    # ---- tiers: fill rows to row_width, upper and lower rows independently
-    def fill(items):
-        rows, cur, wcur, prev = [], [], 0.0, None
-        for it in items:
-            # same kind: 0.7 (psdm/nsdm.1 0.38 between rings); cells abut (their n-wells merge);
-            # a change of kind: 2 um (n-well spacing nwell.2a 1.27 with the enclosures)
-            gap = 0.0 if not prev else 2.0 if prev.kind != it.kind else 0.0 if it.kind == "cell" else 0.7
-            wi = it.box[2] - it.box[0]
-            if cur and wcur + gap + wi > row_width:
-                rows.append(cur)
-                cur, wcur, prev, gap = [], 0.0, None, 0.0
-            cur.append((it, wcur + (gap if cur else 0.0)))
-            wcur += (gap if len(cur) > 1 else 0.0) + wi
-            prev = it
-        if cur:
-            rows.append(cur)
-        return rows
-    up_rows, low_rows = fill(uppers), fill(lowers)
-    n_tiers = max(len(up_rows), len(low_rows))
-    up_rows += [[] for _ in range(n_tiers - len(up_rows))]
-    low_rows += [[] for _ in range(n_tiers - len(low_rows))]
+    def block_of(name):
+        """Items of one block share tiers: a flattened subcircuit (its instance prefix), the
+        ladder's switches and code inverters, and the oscillator's own devices."""
+        if name in ladder:
+            return "ladder"
+        m = re.match(r"(X[a-z]+)_", name)
+        return m.group(1) if m and any(x[0].startswith(m.group(0)) for x in mos) else "osc"
+
+    items = []                                  # (block, row, item) in netlist order
+    for m in mos:
+        items.append((block_of(m[0]), "up" if m[1] == "p" else "low",
+                      mos_item(lay, lib, m[0], m[1], *m[2:], upper=(m[1] == "p"))))
+    for m in flat.mim:
+        items.append(("osc", "low", mim_item(lay, lib, *m)))
+    for c in cells:
+        items.append((block_of(c[0]), "up", cell_item(kit, kit_cells, c[0], c[1], c[2])))
+    order = []
+    for it in items:
+        if it[0] not in order:
+            order.append(it[0])
+
+    # ---- tiers: each block's pMOS/cells fill upper rows and its nMOS/MIM lower rows of the
+    #      same tiers, a block starting in the tier where the previous one ended
+    def gap_of(prev, it):
+        # same kind: 0.7 (psdm/nsdm.1 0.38 between rings); cells abut (their n-wells merge);
+        # a change of kind: 2 um (n-well spacing nwell.2a 1.27 with the enclosures)
+        return 0.0 if not prev else 2.0 if prev.kind != it.kind else 0.0 if it.kind == "cell" else 0.7
+
+    up_rows, low_rows = [[]], [[]]
+    for blk in order:
+        for row in ("up", "low"):
+            rows = up_rows if row == "up" else low_rows
+            t = len(up_rows) - 1 if row == "low" else len(up_rows) - 1
+            for _b, r_, it in [x for x in items if x[0] == blk and x[1] == row]:
+                cur = rows[-1]
+                prev = cur[-1][0] if cur else None
+                x = (cur[-1][1] + cur[-1][0].box[2] - cur[-1][0].box[0] + gap_of(prev, it)) if cur else 0.0
+                if cur and x + it.box[2] - it.box[0] > row_width:
+                    up_rows.append([])
+                    low_rows.append([])
+                    cur, x = rows[-1], 0.0
+                cur.append((it, x))
+        # the two rows of the last tier stay aligned: both lists have the same length
+        while len(low_rows) < len(up_rows):
+            low_rows.append([])
+        while len(up_rows) < len(low_rows):
+            up_rows.append([])
+    n_tiers = len(up_rows)
 
     # ---- nets per bus (tier buses + the array's), risers for nets in more than one bus
     bus_nets = []
