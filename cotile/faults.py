@@ -4,16 +4,18 @@ exits non-zero.
 
 Registry: FAULTS maps a name to a Fault (what is planted, which checks must catch it).  A check
 is a function check(env) -> (caught: bool, how: str), where env holds the fault's compiled
-scratch build ('comp'), the fault-free build ('ref') and a cache for shared runs.  Other issues
+scratch build ('comp'), `reference(env)` the fault-free build (compiled on first use) and a
+cache for shared runs.  Other issues
 add their faults (store, layout) with `register(Fault(...))`; `run_faults(kit)` runs them all.
 
 The oscillator's faults (brief, acceptance list):
   ota_input_double_w  the comparator's V_CAP input device (OTA M1) drawn at twice its W:
-                      caught by the offset check (mc.offset_limits) and by the period check
-                      (the period at the nominal code against the fault-free circuit).
+                      caught by the offset check (mc.offset_limits: static offset or its
+                      drift over 20-42 C) and by the period check (the period after the
+                      two-point trim: spec rows f_trim and f_pvt).
   msb_unit_half       unit 0 of the MSB segment drawn at half length: caught by the ladder
-                      monotonicity check (signed-off view) and by the calibrated error (+-1 %)
-                      after the two-point trim.
+                      monotonicity check (signed-off view) and by the calibrated error after
+                      the two-point trim (spec rows f_trim and f_pvt).
 """
 from __future__ import annotations
 
@@ -56,11 +58,22 @@ def scratch_dir(kit_name: str, name: str) -> Path:
 
 
 # ------------------------------------------------------------------------ shared runs
+def reference(env) -> dict:
+    """The fault-free product build (compiled on first use, shared by every fault of the run)."""
+    if env["refs"].get("comp") is None:
+        env["refs"]["comp"] = flow.compile_kit(env["kit"])
+    return env["refs"]["comp"]
+
+
+def _build(env, which: str) -> dict:
+    return env["comp"] if which == "comp" else reference(env)
+
+
 def _offset_typ(env, which: str) -> dict:
     """Offset of the typical (no draw) front end of the fault ('comp') or reference ('ref')."""
     key = f"offset_{which}"
     if key not in env["cache"]:
-        comp = env[which]
+        comp = _build(env, which)
         ctx = comp["ctx"]
         lim = mc.offset_limits(comp["design"].predictions)
         case = mc.offset_case(ctx, None, 1, sub="faults")
@@ -72,7 +85,7 @@ def _offset_typ(env, which: str) -> dict:
 def _ladder_typ(env, which: str) -> dict:
     key = f"ladder_{which}"
     if key not in env["cache"]:
-        ctx = env[which]["ctx"]
+        ctx = _build(env, which)["ctx"]
         case = mc.ladder_case(ctx, None, 1, sub="faults")
         run = mc.benches.run([case], ctx.kit, f"ladder ({which})")[case[0]]
         env["cache"][key] = mc.monotonicity(mc.parse_ladder(run, 1)[0])
@@ -80,15 +93,24 @@ def _ladder_typ(env, which: str) -> dict:
 
 
 def _calibration_typ(env, which: str) -> dict:
-    """Two-point calibration + PVT of the typical circuit (characterise.calibrate_samples with
-    seed None: the kit's typical models)."""
+    """Two-point calibration (codes 64 and 192 at 37 C) of the typical circuit, then the trimmed
+    code at 20, 37 and 42 C with VDD stepped nominal, min, max (characterise.calibrate_samples
+    with seed None: the kit's typical models)."""
     key = f"cal_{which}"
     if key not in env["cache"]:
         from . import characterise
-        ctx = env[which]["ctx"]
-        env["cache"][key] = characterise.calibrate_samples(ctx, [None], label=f"calibration ({which})",
-                                                           sub="faults")[None]
+        ctx = _build(env, which)["ctx"]
+        k = ctx.kit
+        env["cache"][key] = characterise.calibrate_samples(
+            ctx, [None], temps=(20.0, 37.0, 42.0), vdds=(k.vdd_nom, k.vdd_min, k.vdd_max),
+            label=f"calibration ({which})", sub="faults")[None]
     return env["cache"][key]
+
+
+def _spec_limit(row_id: str, kit_name: str) -> float:
+    from . import check
+    row = next(r for r in check.load_spec() if r["id"] == row_id)
+    return float(row[kit_name]["abs_max"])
 
 
 # ------------------------------------------------------------------------ checks
@@ -100,23 +122,6 @@ def offset_check(env):
     return (not chk["ok"]), how
 
 
-def period_check(env):
-    """Period at the nominal code (interpolated from the calibration codes 64 and 192, typical,
-    37 C, nominal VDD) against the fault-free circuit in the same run.  Limit: the comparator's
-    share of the trim range as a period change, 0.10 x T'/T_half (mc.offset_limits): a fault
-    that moves the period more than the comparator may is a mis-sized device."""
-    f, r = _calibration_typ(env, "comp")["cal"], _calibration_typ(env, "ref")["cal"]
-    if not (f.get("t1") and f.get("t2")):
-        return True, "the faulted circuit does not oscillate at codes 64/192"
-    if not (r.get("t1") and r.get("t2")):
-        raise RuntimeError("the fault-free reference does not oscillate: the period check has no reference")
-    t_f, t_r = (f["t1"] + f["t2"]) / 2, (r["t1"] + r["t2"]) / 2
-    lim = mc.offset_limits(env["ref"]["design"].predictions)
-    limit = mc.TRIM_SHARE_OFFSET * lim["ramp_share"] * 100
-    dev = (t_f / t_r - 1) * 100
-    return abs(dev) > limit, f"period at code 128 {dev:+.2f} % from the fault-free circuit (limit +-{limit:.1f} %)"
-
-
 def monotonicity_check(env):
     m = _ladder_typ(env, "comp")
     return (not m["ok"]), (f"smallest step {m['min_step_ohm']:+.0f} ohm = {m['min_step_lsb']:+.3f} LSB at "
@@ -124,23 +129,33 @@ def monotonicity_check(env):
 
 
 def calibrated_error_check(env):
+    """The period after the two-point trim, typical models (the fault alone moves it), against
+    the frozen specification's two calibrated-error rows: f_trim (37 C, nominal VDD: the trim
+    point) and f_pvt (20-42 C x VDD min..max, the brief's +-1 %).  Caught if either is missed."""
     c = _calibration_typ(env, "comp")
-    err = c.get("err_max_pct")
-    if not c["cal"].get("ok") or err is None:
+    if not c["cal"].get("ok") or c.get("err_max_pct") is None:
         return True, "the two-point calibration or a PVT point failed (no oscillation)"
-    return abs(err) > mc.CAL_ERR_PCT, (f"calibrated error {err:+.3f} % worst over 20-42 C x VDD min/max "
-                                       f"(limit +-{mc.CAL_ERR_PCT} %), trimmed code {c['cal'].get('code')}")
+    lim_trim, lim_pvt = _spec_limit("f_trim", env["kit"]), _spec_limit("f_pvt", env["kit"])
+    vn = get_kit(env["kit"]).vdd_nom
+    trim = [r["err_pct"] for r in c["rows"] if r["temp"] == 37.0 and abs(r["vdd"] - vn) < 1e-9]
+    if not trim:
+        return False, "no measurement at the trim point (37 C, nominal VDD): check could not run"
+    e_trim, e_pvt = trim[0], c["err_max_pct"]
+    caught = abs(e_trim) > lim_trim or abs(e_pvt) > lim_pvt
+    return caught, (f"trimmed code {c['cal'].get('code')}: error at the trim point {e_trim:+.3f} % (f_trim limit "
+                    f"+-{lim_trim} %), worst over 20-42 C x VDD min..max {e_pvt:+.3f} % (f_pvt limit +-{lim_pvt} %)")
 
 
 register(Fault("ota_input_double_w", "comparator input device M1 (V_CAP side) at twice its W",
-               checks={"offset": offset_check, "period": period_check}, netlist_faults=("ota_input_double_w",)))
+               checks={"offset": offset_check, "period": calibrated_error_check},
+               netlist_faults=("ota_input_double_w",)))
 register(Fault("msb_unit_half", "MSB ladder unit 0 at half length",
                checks={"monotonicity": monotonicity_check, "calibrated error": calibrated_error_check},
                netlist_faults=("msb_unit_half",)))
 
 
 # ------------------------------------------------------------------------ the flow
-def run_faults(kit_name: str, names=None) -> list[tuple[str, bool, str]]:
+def run_faults(kit_name: str, names=None, ref: dict | None = None) -> list[tuple[str, bool, str]]:
     """Plant each fault in a scratch build, run its checks; (name, caught, how) per fault.
     A fault counts as caught only if every check named for it catches it."""
     kit = get_kit(kit_name)
@@ -149,7 +164,7 @@ def run_faults(kit_name: str, names=None) -> list[tuple[str, bool, str]]:
     if unknown:
         raise KitError(f"unknown fault(s) {', '.join(unknown)}: use {', '.join(FAULTS)}")
     t0 = time.time()
-    ref = flow.compile_kit(kit.name)
+    refs = {"comp": ref}
     out, report = [], {}
     cache = {}
     for n in names:
@@ -159,7 +174,7 @@ def run_faults(kit_name: str, names=None) -> list[tuple[str, bool, str]]:
         flow.say(f"[{kit.name}] fault {n}: {f.what} (scratch build {scratch_dir(kit.name, n)})")
         comp = flow.compile_kit(kit.name, build=scratch_dir(kit.name, n), faults=f.netlist_faults)
         _check_planted(comp, f)
-        env = dict(comp=comp, ref=ref, cache={k: v for k, v in cache.items() if k.endswith("_ref")})
+        env = dict(comp=comp, kit=kit.name, refs=refs, cache={k: v for k, v in cache.items() if k.endswith("_ref")})
         results = {}
         for cname, fn in f.checks.items():
             try:
