@@ -64,7 +64,7 @@ views: setup
 
 # Monte Carlo (issue 3): 30 fixed-seed samples (offset, ladder monotonicity, calibrability,
 # calibrated error); non-zero exit if any sample fails.  mc-long: 500 samples (DC parts), the
-# calibration transients on the first 100.  Report: datasheets/$(KIT)/mc.md, mc_long.md.
+# calibration transients on the first 50.  Report: datasheets/$(KIT)/mc.md, mc_long.md.
 mc: setup
 	PYTHONPATH=$(CURDIR) $(PY) -m cotile.mc --kit $(KIT)
 

@@ -148,13 +148,22 @@ def test_fault_registry():
 
 # ------------------------------------------------------------------ simulations (short form)
 sim = pytest.mark.skipif(not NGSPICE, reason="ngspice not installed")
+_COMPILED = {}
+
+
+def compiled(kit):
+    """One compile per kit for this file (the Monte Carlo and the reproducibility test share it)."""
+    if kit not in _COMPILED:
+        from cotile import flow
+        _COMPILED[kit] = flow.compile_kit(kit)
+    return _COMPILED[kit]
 
 
 @sim
 @pytest.mark.parametrize("kit", ["sky130", "sg13g2"])
 def test_monte_carlo_short_form(kit, tmp_path):
     res = mc.run_mc(kit, n=mc.N_SHORT, n_ladder=LADDER_CI, n_tran=TRAN_CI, out_dir=tmp_path / "mc",
-                    write_views=False)
+                    write_views=False, comp=compiled(kit))
     print("\n".join(mc.report_lines(res)))
     s = res["summary"]
     assert s["n_failed_runs"] == 0
@@ -173,9 +182,8 @@ def test_monte_carlo_short_form(kit, tmp_path):
 @sim
 def test_same_seed_same_numbers(tmp_path):
     """Reproducible: the same offset deck twice gives identical numbers; another seed does not."""
-    from cotile import flow
     from cotile.sim import benches
-    comp = flow.compile_kit("sg13g2")
+    comp = compiled("sg13g2")
     ctx = comp["ctx"]
     lim = mc.offset_limits(comp["design"].predictions)
     cases = []
@@ -191,7 +199,7 @@ def test_same_seed_same_numbers(tmp_path):
 @sim
 @pytest.mark.parametrize("kit", ["sky130", "sg13g2"])
 def test_planted_faults_are_caught(kit):
-    res = faults.run_faults(kit, ["ota_input_double_w", "msb_unit_half"])
+    res = faults.run_faults(kit, ["ota_input_double_w", "msb_unit_half"], ref=_COMPILED.get(kit))
     for name, caught, how in res:
         print(kit, name, caught, how)
     assert len(res) == 2
