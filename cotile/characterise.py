@@ -84,11 +84,11 @@ def _segments(run, plan) -> list[dict]:
     segs, tstop = plan
     if not run.ok:
         return [dict(ok=False, error=f"simulation failed: {run.folder / 'ngspice.log'}", vdd=v, code=c)
-                for _, v, c in segs]
+                for _, v, c, _ in segs]
     try:
         return measure.segments(run.table(), segs, tstop)
     except Exception as e:   # a missing file is reported, not hidden
-        return [dict(ok=False, error=str(e), vdd=v, code=c) for _, v, c in segs]
+        return [dict(ok=False, error=str(e), vdd=v, code=c) for _, v, c, _ in segs]
 
 
 def _row(m: dict, corner, temp) -> dict:

@@ -40,3 +40,31 @@ def test_oscillation_half_period_and_duty():
     assert m["duty"] == pytest.approx(0.5, abs=0.01)
     assert m["i_total"] == pytest.approx(100e-9, rel=1e-3)
     assert m["t_ramp"] + m["t_delay"] == pytest.approx(half, rel=1e-3)
+
+
+def test_allan_of_white_period_noise_is_the_period_spread():
+    """White, uncorrelated periods: sigma(T) = std(T)/T (eq. 1.12 with N = 1), and it falls
+    as 1/sqrt(N); a constant period gives zero; a linear drift makes it grow with N."""
+    rng = np.random.default_rng(1)
+    per = 30e-6 * (1 + 1e-3 * rng.standard_normal(4000))
+    a = measure.allan_from_periods(per[:64])
+    assert a[0]["n"] == 1 and a[0]["sigma"] == pytest.approx(1e-3, rel=0.3)
+    big = {x["n"]: x["sigma"] for x in measure.allan_from_periods(per)[:16]}
+    assert big[16] == pytest.approx(1e-3 / 4, rel=0.3)
+    assert max(x["sigma"] for x in measure.allan_from_periods(np.full(20, 30e-6))) == 0.0
+    drift = 30e-6 * (1 + 1e-4 * np.arange(40))
+    d = measure.allan_from_periods(drift)
+    assert d[-1]["sigma"] > d[0]["sigma"]
+
+
+def test_segment_windows_split_a_stepped_run():
+    """Two segments of different half periods in one waveform are measured apart."""
+    vdd = 1.8
+    t = np.arange(0, 400e-6, 10e-9)
+    dis = np.where(t < 200e-6, _square(t, 15e-6, 0.05, vdd), _square(t, 20e-6, 0.05, vdd, t0=200e-6))
+    w = {"time": t, "v(xosc.dis)": dis, "v(xosc.vcap)": dis, "v(xosc.vref)": np.full_like(t, 0.1),
+         "v(out)": dis, "i(vvdd)": np.full_like(t, -1e-7)}
+    m = measure.segments(w, [(0.0, vdd, 64, 1), (199e-6, vdd, 192, 1)], 400e-6)
+    assert m[0]["t_half"] == pytest.approx(15e-6, rel=1e-3)
+    assert m[1]["t_half"] == pytest.approx(20e-6, rel=1e-3)
+    assert m[1]["code"] == 192 and m[0]["i_total"] == pytest.approx(1e-7)

@@ -119,12 +119,17 @@ def _scaled(unit: Mos, k: float, l: float, wmin: float) -> Mos:
     return Mos(w=round(w, 2), l=round(l, 2))
 
 
+def on_grid(x: float, grid: float) -> float:
+    """A drawn length on the kit's manufacturing grid (what the layout can draw and LVS sees)."""
+    return round(round(x / grid) * grid, 6)
+
+
 def unit_lengths(kit, neg_fraction: float, r_neg_sq: float, r_pos_sq: float) -> tuple[float, float]:
     """Lengths of the two strips of an 80 kOhm ladder unit from the simulated ohms per square."""
     r = period.R_UNIT
     l_neg = neg_fraction * r / r_neg_sq * kit.res_neg.width
     l_pos = (1 - neg_fraction) * r / r_pos_sq * kit.res_pos.width
-    return round(l_neg, 3), round(l_pos, 3)
+    return on_grid(l_neg, kit.grid), on_grid(l_pos, kit.grid)
 
 
 def size(kit, unit: dict, r_ptat_units: int | None = None) -> Design:
@@ -197,7 +202,7 @@ def size(kit, unit: dict, r_ptat_units: int | None = None) -> Design:
     # simulate and to draw than n_units separate units; the layout folds each strip)
     d.r_ptat_strips = R_PTAT_STRIPS
     per = n_units / R_PTAT_STRIPS
-    d.r_ptat_neg_l, d.r_ptat_pos_l = round(neg_l * per, 3), round(pos_l * per, 3)
+    d.r_ptat_neg_l, d.r_ptat_pos_l = on_grid(neg_l * per, kit.grid), on_grid(pos_l * per, kit.grid)
     i_acm = ptat.current_acm(n_units * period.R_UNIT, is1, N_PTAT, T_NOM)
     # after the simulation correction of R_PTAT the unit current is the design target; before it,
     # the ACM value of the hand R_PTAT

@@ -63,6 +63,7 @@ class Kit:
     cap_density: float = 0.0          # fF/um^2 of the MIM capacitor
     lmin: float = 0.15
     wmin: float = 0.42
+    grid: float = 0.005               # manufacturing grid (um): every drawn length sits on it
 
     # ---- supply ---------------------------------------------------------
     @property

@@ -96,11 +96,12 @@ def oscillation(w: dict, vdd: float, settle: int = 1, t_from: float = 2e-6, t_to
     return res
 
 
-def segments(w: dict, segs, t_stop: float, settle: int = 1) -> list[dict]:
-    """oscillation() per segment of a segmented run: segs = [(t_start, vdd, code), ...];
-    a later segment's window opens when its supply/code ramp has ended (1 us)."""
+def segments(w: dict, segs, t_stop: float) -> list[dict]:
+    """oscillation() per segment of a segmented run: segs = [(t_start, vdd, code, settle), ...]
+    (benches.plan_segments); a later segment's window opens when its supply/code ramp has
+    ended (1 us), and its first `settle` half periods are dropped."""
     out = []
-    for k, (t0, vdd, code) in enumerate(segs):
+    for k, (t0, vdd, code, settle) in enumerate(segs):
         t_from = 2e-6 if k == 0 else t0 + 1e-6
         t_to = segs[k + 1][0] if k + 1 < len(segs) else t_stop
         m = oscillation(w, vdd, settle=settle, t_from=t_from, t_to=t_to)
@@ -132,4 +133,21 @@ def period_jitter(w: dict, vdd: float, settle_periods: int = 1) -> dict:
         return dict(ok=False, n_periods=max(0, len(r) - 1))
     per = np.diff(r)
     return dict(ok=True, n_periods=int(len(per)), mean=float(np.mean(per)), rms=float(np.std(per, ddof=1)),
-                rms_pct=float(100 * np.std(per, ddof=1) / np.mean(per)), pp=float(np.ptp(per)))
+                rms_pct=float(100 * np.std(per, ddof=1) / np.mean(per)), pp=float(np.ptp(per)),
+                allan=allan_from_periods(per))
+
+
+def allan_from_periods(per: np.ndarray) -> list[dict]:
+    """Allan deviation from N-period jitter (thesis eq. 1.12):
+    sigma(N T) = 1/(N T) sqrt(E[(p_k(N) - p_{k+N}(N))^2] / 2), p_k(N) the sum of N periods
+    from period k.  Every N with at least one pair of adjacent N-period windows."""
+    per = np.asarray(per, dtype=float)
+    t0 = float(np.mean(per))
+    out = []
+    for n in range(1, len(per) // 2 + 1):
+        sums = np.array([per[k:k + n].sum() for k in range(len(per) - n + 1)])
+        diffs = sums[:-n] - sums[n:]
+        if len(diffs) == 0:
+            break
+        out.append(dict(n=n, tau=n * t0, sigma=float(np.sqrt(np.mean(diffs ** 2) / 2) / (n * t0)), pairs=len(diffs)))
+    return out

@@ -37,6 +37,7 @@ class Run:
     seconds: float
     results: dict = field(default_factory=dict)
     log: str = ""
+    cpu: float | None = None     # ngspice's own "Total analysis time" where the deck asks for it
 
     def table(self, fname: str = "wave.txt") -> dict:
         """Columns of a wrdata file (wr_singlescale, wr_vecnames) as numpy arrays."""
@@ -56,7 +57,7 @@ def jobs() -> int:
     return max(1, os.cpu_count() or 1)
 
 
-def run_deck(name: str, folder: Path, deck: str, kit, timeout: float = 900.0) -> Run:
+def run_deck(name: str, folder: Path, deck: str, kit, timeout: float = 5400.0) -> Run:
     folder.mkdir(parents=True, exist_ok=True)
     for fname, text in kit.deck_files().items():
         (folder / fname).write_text(text)
@@ -83,12 +84,19 @@ def run_deck(name: str, folder: Path, deck: str, kit, timeout: float = 900.0) ->
                     results[parts[1]] = float(parts[2])
                 except ValueError:
                     results[parts[1]] = parts[2]
+    cpu = None
+    for line in log.splitlines():
+        if line.startswith("Total analysis time"):
+            try:
+                cpu = float(line.split("=")[1])
+            except (IndexError, ValueError):
+                pass
     if "fatal" in log.lower() or "simulation(s) aborted" in log.lower() or "timestep too small" in log.lower():
         ok = False
-    return Run(name=name, folder=folder, ok=ok, seconds=time.time() - t0, results=results, log=log)
+    return Run(name=name, folder=folder, ok=ok, seconds=time.time() - t0, results=results, log=log, cpu=cpu)
 
 
-def run_many(cases: list[tuple[str, Path, str]], kit, label: str = "", timeout: float = 900.0) -> dict:
+def run_many(cases: list[tuple[str, Path, str]], kit, label: str = "", timeout: float = 5400.0) -> dict:
     """Run (name, folder, deck) cases in parallel; print progress; return name -> Run."""
     out = {}
     n = len(cases)
@@ -100,7 +108,8 @@ def run_many(cases: list[tuple[str, Path, str]], kit, label: str = "", timeout: 
         for k, fut in enumerate(as_completed(futs), 1):
             r = fut.result()
             out[r.name] = r
-            print(f"  [{kit.name}] {label} {k}/{n} {r.name} {r.seconds:.0f} s{'' if r.ok else ' FAILED'}",
+            cpu = f", analysis {r.cpu:.0f} s" if r.cpu is not None else ""
+            print(f"  [{kit.name}] {label} {k}/{n} {r.name} {r.seconds:.0f} s{cpu}{'' if r.ok else ' FAILED'}",
                   file=sys.stderr, flush=True)
     bad = [r.name for r in out.values() if not r.ok]
     print(f"  [{kit.name}] {label}: {n} runs in {time.time() - t0:.0f} s"

@@ -1,6 +1,8 @@
 """Datasheet per kit: markdown + PNG plots in datasheets/<kit>/, from build/<kit>/results.json."""
 from __future__ import annotations
 
+import math
+
 import json
 from pathlib import Path
 
@@ -181,7 +183,18 @@ def write(kit_name: str) -> Path:
                  f"of that density (step {nz['nt'] * 1e9:.0f} ns) in series with the comparator input gives "
                  f"{jt['rms'] * 1e9:.1f} ns rms period jitter = {jt['rms_pct']:.3f} % of T over {jt['n_periods']} "
                  f"periods (thesis: 0.064 % simulated, 0.39 % measured).")
-    L.append("- Allan deviation from N-period jitter (eq. 1.12): not yet computed (issue 3); thesis 49 ppm at 1 s.")
+    al = jt.get("allan") or []
+    if jt.get("ok") and al:
+        pts = ", ".join(f"{a['sigma'] * 1e6:.0f} ppm at {a['tau'] * 1e6:.0f} us (N={a['n']}, {a['pairs']} pairs)"
+                        for a in al)
+        last = al[-1]
+        ext = last["sigma"] * math.sqrt(last["tau"] / 1.0)
+        L.append(f"- Allan deviation from N-period jitter (eq. 1.12, same transient-noise run): {pts}. "
+                 f"Extrapolated to 1 s as white FM noise (sigma ~ tau^-1/2; flicker and drift, which set the "
+                 f"thesis's floor, are not in a {jt['n_periods']}-period run): {ext * 1e6:.2f} ppm. "
+                 "Compared only: thesis 49 ppm measured at 1 s.")
+    else:
+        L.append("- Allan deviation from N-period jitter (eq. 1.12): no jitter run in this build; thesis 49 ppm at 1 s.")
     L += ["", "## Current", "", "![current](current.png)", "",
           "Current ratio over -15..55 C per corner: " + ", ".join(f"{c} {v:.2f}x" for c, v in d["i_ratio"].items()), ""]
     L += ["## Reference resistor unit (80 kOhm)", "", "![unit](resistor_unit_tc.png)", "",
