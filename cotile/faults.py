@@ -3,7 +3,9 @@ never the product folder) and must be CAUGHT by the checks named for it, or `mak
 exits non-zero.
 
 Registry: FAULTS maps a name to a Fault (what is planted, which checks must catch it).  A check
-is a function check(env) -> (caught: bool, how: str), where env holds the fault's compiled
+is a function check(env, which) -> (flagged: bool, how: str) on the fault's build (which='comp')
+or the fault-free one (which='ref'); a fault is caught by a check only if the check flags the
+fault's build and passes the fault-free one.  env holds the fault's compiled
 scratch build ('comp'), `reference(env)` the fault-free build (compiled on first use) and a
 cache for shared runs.  Other issues
 add their faults (store, layout) with `register(Fault(...))`; `run_faults(kit)` runs them all.
@@ -114,25 +116,25 @@ def _spec_limit(row_id: str, kit_name: str) -> float:
 
 
 # ------------------------------------------------------------------------ checks
-def offset_check(env):
-    fig, lim = _offset_typ(env, "comp")
+def offset_check(env, which="comp"):
+    fig, lim = _offset_typ(env, which)
     chk = mc.offset_check(fig, lim)
     how = (f"offset {fig['offset_37_V'] * 1e3:+.2f} mV at 37 C (limit +-{lim['static_max_V'] * 1e3:.1f} mV), "
            f"drift {fig['drift_pct']:+.3f} % (limit +-{lim['drift_max_pct']:.2f} %)")
     return (not chk["ok"]), how
 
 
-def monotonicity_check(env):
-    m = _ladder_typ(env, "comp")
+def monotonicity_check(env, which="comp"):
+    m = _ladder_typ(env, which)
     return (not m["ok"]), (f"smallest step {m['min_step_ohm']:+.0f} ohm = {m['min_step_lsb']:+.3f} LSB at "
                            f"{m['at_code']} -> {m['at_code'] + 1}, {m['n_bad']} non-increasing steps")
 
 
-def calibrated_error_check(env):
+def calibrated_error_check(env, which="comp"):
     """The period after the two-point trim, typical models (the fault alone moves it), against
     the frozen specification's two calibrated-error rows: f_trim (37 C, nominal VDD: the trim
     point) and f_pvt (20-42 C x VDD min..max, the brief's +-1 %).  Caught if either is missed."""
-    c = _calibration_typ(env, "comp")
+    c = _calibration_typ(env, which)
     if not c["cal"].get("ok") or c.get("err_max_pct") is None:
         return True, "the two-point calibration or a PVT point failed (no oscillation)"
     lim_trim, lim_pvt = _spec_limit("f_trim", env["kit"]), _spec_limit("f_pvt", env["kit"])
@@ -177,8 +179,15 @@ def run_faults(kit_name: str, names=None, ref: dict | None = None) -> list[tuple
         env = dict(comp=comp, kit=kit.name, refs=refs, cache={k: v for k, v in cache.items() if k.endswith("_ref")})
         results = {}
         for cname, fn in f.checks.items():
+            # a catch counts only if the same check passes on the fault-free circuit
             try:
-                caught, how = fn(env)
+                flagged, how = fn(env, "comp")
+                flagged_ref, how_ref = fn(env, "ref")
+                caught = flagged and not flagged_ref
+                if flagged_ref:
+                    how += f"; but the fault-free circuit fails it too ({how_ref}): not a catch"
+                else:
+                    how += f"; fault-free: {how_ref}"
             except Exception as e:      # a check that cannot run does not catch anything
                 caught, how = False, f"check could not run: {e}"
             results[cname] = (bool(caught), how)
