@@ -9,7 +9,7 @@ PY := .venv/bin/python
 RUN := PYTHONPATH=$(CURDIR) $(PY) -m cotile
 
 .PHONY: all setup compile hand sim check check-full datasheet test clean \
-        drc lvs pex layout-faults views mc mc-long faults store store-long
+        drc lvs pex layout-faults views postlayout mc mc-long faults store store-long
 
 all: setup
 	@rc=0; for k in $(KITS); do $(RUN) all --kit $$k || rc=1; done; exit $$rc
@@ -62,6 +62,11 @@ layout-faults: setup
 views: setup
 	$(SIGNOFF) views --kit $(KIT)
 
+# post-layout benches on the extracted oscillator (long: ~1 h on 2 cores): two-point
+# calibration rerun at tt, ss, ff, trimmed frequency and current against the frozen table
+postlayout: setup
+	$(SIGNOFF) postlayout --kit $(KIT)
+
 # Monte Carlo (issue 3): 30 fixed-seed samples (offset, ladder monotonicity, calibrability,
 # calibrated error); non-zero exit if any sample fails.  mc-long: 500 samples (DC parts), the
 # calibration transients on the first 50.  Report: datasheets/$(KIT)/mc.md, mc_long.md.
@@ -83,8 +88,7 @@ store: setup
 	$(RUN).store --kit $(KIT)
 
 store-long: setup
-	$(RUN).store --kit $(KIT) --size
-	$(RUN).store --kit $(KIT) --long
+	$(RUN).store --kit $(KIT) --size --long
 
 clean:
 	rm -rf build

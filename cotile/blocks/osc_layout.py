@@ -32,6 +32,10 @@ from ..layout import devices as dv
 from ..layout import route
 from . import rref_layout as rl
 
+# nets kept off neighbouring tracks (an empty track each side): the comparator's inputs and
+# its high-impedance chain (OTA internal nodes, its output, the starved inverters' outputs)
+QUIET_NETS = ("vcap", "vref", "cmp", "st0", "st1", "st2", "cross_n")
+QUIET_SUFFIXES = ("_x1", "_x2")
 MOS_MODELS = {"sky130_fd_pr__nfet_01v8": "n", "sky130_fd_pr__pfet_01v8": "p"}
 
 
@@ -277,7 +281,9 @@ class OscDrawn:
     rref_name: str
 
 
-def draw_osc(kit, text: str, out_gds: Path, row_width: float = 90.0) -> OscDrawn:
+def draw_osc(kit, text: str, out_gds: Path, row_width: float = 90.0, track_pitch: float = 1.0) -> OscDrawn:
+    """track_pitch: tier bus pitch; 1.0 um (0.67 um between tracks, the minimum pitch is 0.7)
+    because coupling between neighbouring tracks dominated the slow comparator nodes."""
     lay = kit.layout
     flat = flatten(kit, text)
     rnet = rl.read_rref(kit, text)
@@ -307,7 +313,9 @@ def draw_osc(kit, text: str, out_gds: Path, row_width: float = 90.0) -> OscDrawn
         if name in ladder:
             return "ladder"
         m = re.match(r"(X[a-z]+)_", name)
-        return m.group(1) if m and any(x[0].startswith(m.group(0)) for x in mos) else "osc"
+        blk = m.group(1) if m and any(x[0].startswith(m.group(0)) for x in mos) else "osc"
+        # the comparator and what it drives (starved inverters, logic) form one block, OTA first
+        return "osc" if blk == "Xota" else blk
 
     items = []                                  # (block, row, item) in netlist order
     for m in mos:
@@ -317,6 +325,7 @@ def draw_osc(kit, text: str, out_gds: Path, row_width: float = 90.0) -> OscDrawn
         items.append(("osc", "low", mim_item(lay, lib, *m)))
     for c in cells:
         items.append((block_of(c[0]), "up", cell_item(kit, kit_cells, c[0], c[1], c[2])))
+    items.sort(key=lambda it: 0 if it[2].name.startswith("Xota_") else 1)    # stable: OTA first
     order = []
     for it in items:
         if it[0] not in order:
@@ -398,15 +407,26 @@ def draw_osc(kit, text: str, out_gds: Path, row_width: float = 90.0) -> OscDrawn
                 xs[n].append(right_edge)
         spans = {n: (min(v) - 0.5, max(v) + 0.5) for n, v in xs.items()}
         track = route.left_edge(spans)
-        ntr = max(track.values()) + 1 if track else 0
-        bus_h = ntr * 0.7 + 2.0
+        # a track holding V_CAP, V_REF or a slow comparator node gets an empty track on each
+        # side: the coupling of neighbouring tracks, not their capacitance to ground, is what
+        # slowed the comparator chain in the extracted view
+        quiet = {track[n] for n in track if n in QUIET_NETS or n.endswith(QUIET_SUFFIXES)}
+        remap, k = {}, 0
+        for t_ in range(max(track.values()) + 1 if track else 0):
+            if t_ in quiet:
+                k += 1
+            remap[t_] = k
+            k += 2 if t_ in quiet else 1
+        track = {n: remap[t_] for n, t_ in track.items()}
+        ntr = k
+        bus_h = ntr * track_pitch + 2.0
         low_y0 = y
         bus_y0 = low_y0 + low_h + 1.0
         if bus_y0 < band[1] and bus_y0 + bus_h > band[0]:
             bus_y0 = band[1]
             low_y0 = bus_y0 - 1.0 - low_h
         up_y0 = bus_y0 + bus_h + 1.0
-        ty = {n: bus_y0 + 1.0 + (k + 0.5) * 0.7 for n, k in track.items()}
+        ty = {n: bus_y0 + 1.0 + (k + 0.5) * track_pitch for n, k in track.items()}
         for row, it, ox in placed:
             oy = (low_y0 + low_h - it.box[3]) if row == "low" else (up_y0 - it.box[1])
             _draw_item(top, kit, it, ox, oy, ty, upper=(row == "up"))

@@ -208,13 +208,13 @@ def check_rules(kit_name: str, build: Path | None = None, blocks: tuple = BLOCKS
 def main(argv=None) -> int:
     import argparse
     p = argparse.ArgumentParser(prog="python -m cotile.signoff", description=__doc__)
-    p.add_argument("step", choices=["layout", "drc", "lvs", "pex", "rules", "all", "faults", "views"])
+    p.add_argument("step", choices=["layout", "drc", "lvs", "pex", "rules", "all", "faults", "views", "postlayout"])
     p.add_argument("--kit", default="sky130")
     a = p.parse_args(argv)
     try:
         kit = require_kit(a.kit)
         ok = True
-        if a.step in ("layout", "drc", "lvs", "pex", "rules", "all", "views"):
+        if a.step in ("layout", "drc", "lvs", "pex", "rules", "all", "views", "postlayout"):
             layout(a.kit)
         if a.step in ("drc", "all"):
             ok &= drc(a.kit)
@@ -226,6 +226,12 @@ def main(argv=None) -> int:
             ok &= lvs(a.kit)
         if a.step in ("pex", "all"):
             ok &= pex(a.kit)
+        if a.step == "postlayout":
+            ok &= lvs(a.kit, blocks=("osc",))
+            ok &= pex(a.kit, blocks=("osc",))
+            from . import postlayout_osc
+            ok &= postlayout_osc.run(kit, build_dir(a.kit), build_dir(a.kit) / "signoff" / "pex" / "osc" / "osc_pex.spice",
+                                     ROOT, say=say)
         if a.step in ("views", "all"):
             ok &= views(a.kit)
         if a.step == "faults":

@@ -1,0 +1,95 @@
+"""Post-layout benches of the whole oscillator on the extracted view (PEX netlist, parasitic C):
+the two-point calibration rerun (codes 64 and 192, 37 C, nominal VDD) at tt and the two
+extreme corners, then the trimmed code, against the frozen table (f_trim, i_total,
+calibrability).  Long: about 10 minutes per transient on one core (make postlayout).
+
+The benches are the project's own (cotile/sim/benches.osc_case, benches/osc_tran.cir.j2),
+run with the extracted netlist in place of osc.sp; nothing here changes them."""
+from __future__ import annotations
+
+import tomllib
+from pathlib import Path
+
+import numpy as np
+
+from ..sim import benches, measure
+
+F_TARGET = 32768.0
+CODES = (64, 192)
+T_TRIM = 37.0
+
+
+def _limits(root: Path, kit_name: str) -> dict:
+    rows = tomllib.loads((root / "spec" / "oscillator.toml").read_text())["row"]
+    return {r["id"]: r.get(kit_name, {}) for r in rows}
+
+
+def _period_current(run, vdd) -> tuple[float, float, int]:
+    w = run.table()
+    pj = measure.period_jitter(w, vdd)
+    if not pj.get("ok"):
+        return float("nan"), float("nan"), pj.get("n_periods", 0)
+    r = measure.crossings(w["time"], w["v(out)"], vdd / 2, True)
+    t0, t1 = r[1], r[-1]
+    sel = (w["time"] >= t0) & (w["time"] <= t1)
+    integrate = getattr(np, "trapezoid", None) or np.trapz
+    cur = -integrate(w["i(Vvdd)"][sel], w["time"][sel]) / (t1 - t0)
+    return pj["mean"], float(cur), pj["n_periods"]
+
+
+def run(kit, build: Path, pex_netlist: Path, root: Path, corners=("tt", "ss", "ff"), say=print) -> bool:
+    lim = _limits(root, kit.name)
+    vdd = kit.vdd_nom
+    ctx = benches.Ctx(kit, build.resolve(), pex_netlist.resolve(),
+                      (build / "netlist" / "osc_split.sp").resolve(), kit.tc_modes[0])
+    # long enough for 5 periods at the slowest code even if the extracted view runs at half speed
+    tstop = benches.T_EN + 6 * 2.0 / F_TARGET * 1.3
+    cases = [benches.osc_case(ctx, f"pex_{c}_code{n}", c, T_TRIM, vdd, n, tstop, sub="postlayout")
+             for c in corners for n in CODES]
+    runs = benches.run(cases, kit, "post-layout calibration (extracted view)")
+    table, ok = [], True
+    trims = []
+    for c in corners:
+        (t_lo, _, n_lo), (t_hi, _, n_hi) = (_period_current(runs[f"pex_{c}_code{n}"], vdd) for n in CODES)
+        if not (n_lo >= 4 and n_hi >= 4) or not t_hi > t_lo:
+            table.append((c, t_lo, t_hi, None, None, None, None, "FAIL (no oscillation / no slope)"))
+            ok = False
+            continue
+        t_obj = 1.0 / F_TARGET
+        n_star = CODES[0] + (t_obj - t_lo) / (t_hi - t_lo) * (CODES[1] - CODES[0])
+        code = int(round(min(max(n_star, 0), 255)))
+        trims.append((c, t_lo, t_hi, n_star, code))
+    cases = [benches.osc_case(ctx, f"pex_{c}_trim", c, T_TRIM, vdd, code, tstop, sub="postlayout")
+             for c, _, _, _, code in trims]
+    runs2 = benches.run(cases, kit, "post-layout trimmed code (extracted view)") if cases else {}
+    f_lim = lim.get("f_trim", {}).get("abs_max")
+    i_lim = lim.get("i_total", {}).get("max")
+    for c, t_lo, t_hi, n_star, code in trims:
+        t, i, n = _period_current(runs2[f"pex_{c}_trim"], vdd)
+        f = 1.0 / t if n >= 4 else float("nan")
+        err = 100 * (f / F_TARGET - 1)
+        reach = 0 <= n_star <= 255
+        verdict = []
+        if not reach:
+            verdict.append("code out of range")
+        if f_lim is not None and not abs(err) <= f_lim:
+            verdict.append(f"f error > {f_lim} %")
+        if i_lim is not None and not i <= i_lim * 1e-9:
+            verdict.append(f"I > {i_lim} nA")
+        ok &= not verdict
+        table.append((c, t_lo, t_hi, n_star, code, f, i, "PASS" if not verdict else "FAIL: " + ", ".join(verdict)))
+    lines = [f"post-layout (extracted view, C only), {T_TRIM:g} C, VDD {vdd} V, two-point calibration at codes {CODES}:",
+             "| corner | T(64) us | T(192) us | N interpolated | code | f (kHz) | error (%) | I_DD (nA) | verdict |",
+             "|---|---|---|---|---|---|---|---|---|"]
+    for c, t_lo, t_hi, n_star, code, f, i, v in table:
+        if n_star is None:
+            lines.append(f"| {c} | {t_lo * 1e6:.3f} | {t_hi * 1e6:.3f} | - | - | - | - | - | {v} |")
+        else:
+            lines.append(f"| {c} | {t_lo * 1e6:.3f} | {t_hi * 1e6:.3f} | {n_star:.1f} | {code} | {f / 1e3:.3f} | "
+                         f"{100 * (f / F_TARGET - 1):+.2f} | {i * 1e9:.1f} | {v} |")
+    lines.append(f"limits (spec/oscillator.toml): f_trim |error| <= {f_lim} %, i_total <= {i_lim} nA; "
+                 f"the code must land in 0..255")
+    say("\n".join(lines))
+    out = build / "signoff" / "postlayout.md"
+    out.write_text("\n".join(lines) + "\n")
+    return ok
