@@ -88,7 +88,8 @@ store: setup
 	$(RUN).store --kit $(KIT)
 
 store-long: setup
-	$(RUN).store --kit $(KIT) --size --long
+	$(RUN).store --kit $(KIT) --size
+	$(RUN).store --kit $(KIT) --long
 
 clean:
 	rm -rf build
