@@ -1,97 +1,119 @@
 # Layout (issue 4): SKY130
 
-What is drawn, how it is signed off, and what is not done yet.  Generated files (GDS,
-extraction, reports) go to `build/sky130/` and are never committed.
+What is drawn, how it is signed off, what was measured, and what is not done.  Generated files
+(GDS, extraction, reports) go to `build/sky130/` and are never committed.
 
 ## Commands
 
 ```
-make drc KIT=sky130            # draw rref, Magic drc(full) + KLayout sky130A_mr.drc, layout rule script
-make lvs KIT=sky130            # draw, Magic extraction (extract do local), netgen with the kit setup
-make pex KIT=sky130            # LVS, then parasitic-C extraction and the post-layout R_REF(N) check
+make drc KIT=sky130            # draw rref and osc; Magic drc(full) + KLayout sky130A_mr.drc; layout rule script
+make lvs KIT=sky130            # draw; Magic extraction (extract do local); netgen with the kit setup
+make pex KIT=sky130            # draw, LVS, parasitic-C extraction; post-layout R_REF(N) DC check on rref
 make layout-faults KIT=sky130  # the planted layout faults, each in build/sky130/faults/<fault>/
-python -m cotile.signoff all --kit sky130   # everything above in one run (about 30 s)
+make views KIT=sky130          # LEF and behavioural Verilog of osc (the Verilog must compile in iverilog)
+make postlayout KIT=sky130     # LONG (about 1 h on 2 cores): calibration rerun on the extracted oscillator
+python -m cotile.signoff all --kit sky130   # drc + rules + lvs + pex + views in one run (about 1 min)
 ```
 
 Every target exits non-zero on a DRC error (either deck), an LVS mismatch, a property error,
-a pin error, a layout-rule violation, or a fault that is not caught.  `KIT=sg13g2` prints
-"not yet laid out for sg13g2" and exits 2.  All need `make compile KIT=sky130` first (the
-layout is drawn from `build/sky130/netlist/osc.sp`, the signed-off unit-by-unit view).
-The scripts each tool runs are written beside its output, readable and re-runnable:
-`build/sky130/signoff/{drc,lvs,pex}/magic_*.tcl`, `klayout_drc.sh`, `netgen_lvs.tcl`.
+a pin error, a layout-rule violation, a fault not caught, or (postlayout) a spec miss.
+`KIT=sg13g2` prints "not yet laid out for sg13g2" and exits 2.  All need
+`make compile KIT=sky130` first: the layout is drawn from `build/sky130/netlist/osc.sp`, the
+signed-off unit-by-unit view, so it can only follow the schematic.  The script each tool runs
+is written beside its output, readable and re-runnable (`magic_*.tcl`, `klayout_drc.sh`,
+`netgen_lvs.tcl` under `build/sky130/signoff/`).
 
 ## Code
 
 | where | what |
 |---|---|
-| `cotile/kits/sky130.py`, section `Layout` (`KIT.layout`) | every GDS layer/datatype and every rule value, rule names from `sky130A.tech` / `sky130A_mr.drc` as comments; the kit's sign-off files |
-| `cotile/layout/` | gdstk drawers: `geom` (canvas on the 5 nm grid), `devices` (cut arrays, via stacks that meet minimum area, guard ring, nfet/pfet with fingers, dummies and body ring, res_xhigh_po / res_high_po strips at the kit's fixed widths, cap_mim_m3_1), `route` (wires, left-edge track assignment), `tiler` |
-| `cotile/blocks/rref_layout.py` | the reference resistor, drawn from the netlist text itself |
-| `cotile/signoff/` | runners: `magic` (drc, extract, pex), `klayout` (kit deck), `netgen` (LVS verdict), `rules` (layout rule script), `faults`, `postlayout` (R_REF(N) on the PEX view), `flow` (CLI) |
-| `tests/test_layout.py` | drawer tests, extracted sizes of every drawn device, rref DRC/LVS/rules, LVS failing on a size mismatch, the planted faults (about 40 s) |
+| `cotile/kits/sky130.py`, section `Layout` (`KIT.layout`) | every GDS layer/datatype and rule value, rule names from `sky130A.tech` / `sky130A_mr.drc` as comments; the kit's sign-off files and KLayout deck switches |
+| `cotile/layout/` | gdstk drawers: `geom` (canvas on the 5 nm grid), `devices` (cut arrays, via stacks meeting minimum area, guard ring, nfet/pfet with fingers, dummies and body ring, res_xhigh_po / res_high_po strips at the kit's fixed widths, cap_mim_m3_1), `route` (wires, left-edge track assignment), `tiler` |
+| `cotile/blocks/rref_layout.py` | the resistor array: R_REF units interdigitated, optional serpentine resistors at the row ends, dummies, guard ring, bus; alone it is the signed-off `rref` with its switches and code inverters |
+| `cotile/blocks/osc_layout.py` | the whole oscillator: the array (R_REF + R_PTAT) and every other device in tiers |
+| `cotile/blocks/osc_views.py` | LEF from the GDS; behavioural Verilog |
+| `cotile/signoff/` | runners: `magic` (drc, extract, pex), `klayout` (kit deck), `netgen` (LVS verdict), `rules` (layout rule script), `faults`, `postlayout` (R_REF(N) DC), `postlayout_osc` (calibration on the extracted oscillator), `flow` (CLI) |
+| `tests/test_layout.py`, `tests/cases/osc_tb.v` | drawers, extracted sizes of every drawn device, DRC/LVS/rules of rref and osc, LVS failing on a size mismatch, the planted faults, LEF, the Verilog model simulated in iverilog (about 1 min) |
 
 ## Decisions
 
 - **Resistor strips.**  xhigh_po (URPM 79/20) and high_po (RPM 86/20): POLYRES 66/13 over
-  poly with PSDM and NPC, heads 2.08 um of poly with one 0.19 x 2.0 licon each (licon.1b/1c),
-  li, mcons, met1.  Only the kit's widths extract (0.35/0.69/1.41/2.85/5.73; the drawer
-  refuses others).  Extracted length = POLYRES length (checked by a test at 0.71 and 5 um).
-  URPM/RPM are one band per row (rpm.1a width 1.27, rpm.2 spacing 0.84 between strips at
-  1.68 um pitch would fail otherwise), and the array is drawn flat: Magic's GDS input
-  combines layers per cell, so an implant in a parent cell would not make a resistor.
-- **The unit**: one column, the xhigh_po strip above the high_po strip (URPM and RPM bands
-  0.84 um apart), met1 joins the unit's mid node; terminal a on the xhigh head, b on the
-  high_po head, as `ladder_unit`.
+  poly with PSDM and NPC, heads of 2.08 um poly with one 0.19 x 2.0 licon (licon.1b/1c), li,
+  mcons, met1.  Only the kit's widths extract (0.35/0.69/1.41/2.85/5.73; the drawer refuses
+  others).  Extracted length = POLYRES length (a test checks 0.71 and 5 um).  URPM/RPM are one
+  band per row (rpm.1a width 1.27; rpm.2 spacing 0.84 would fail between strips at 1.68 um
+  pitch), and the array is drawn flat: Magic's GDS input combines layers per cell, so an
+  implant in a parent cell would not make a resistor.
+- **The unit** is one column: the xhigh_po strip above the high_po strip (URPM and RPM bands
+  0.84 um apart), met1 joins the mid node; terminal a on the xhigh head, b on the high_po head.
 - **Interdigitation**: unit k of a segment with n units goes to the ideal position
   (k + 1/2)/n of the array; slots fill column by column over two rows.  Every segment's
-  centroid is within 10 % of the array centre (test).  Series units of one segment are
-  therefore spread, so each link is a routed net: one met3 track per net in a bus between
-  the rows, nets with disjoint spans share a track (left-edge: 20 tracks for 120 nets).
-- **Dummies**: one dummy unit at both ends of every row, every node (a, mid, b) on the
-  guard ring's met1 (vss).  The extraction sees them, so the LVS reference is `osc.sp`'s
-  `ladder_unit` and `rref` unchanged plus one line per dummy strip with all nodes on vss
-  (`build/sky130/layout/rref_schematic.spice`).  To move the dummies into the netlist
-  itself, the lead can add them to `rref.sp.j2`; the layout reads them from there.
+  centroid is within 10 % of the array centre (test).  Each link is a routed net: one met3
+  track per net in a bus between the rows; nets with disjoint spans share a track (left-edge).
+- **R_PTAT** (4 pairs of xhigh 11.86 um + high_po 1259 um) lives in the same array, one
+  serpentine of 17 columns per pair at the row ends (17 x 0.70 um and 17 x 74.06 um strips,
+  head to head on met1); netgen merges series strips (`l add`), within its 1 % tolerance.
+  Physically each strip brings its own heads: that is in the extracted view.
+- **Dummies**: one dummy unit at both ends of every row, every node (a, mid, b) on the guard
+  ring's met1 (vss).  The extraction sees them, so the LVS reference is `osc.sp` unchanged
+  plus one line per dummy strip, all nodes on vss, inside `rref`
+  (`build/sky130/layout/<block>_schematic.spice`).
 - **Guard ring**: closed P+ tap ring (tap, licons, li, mcons, met1) around both rows and the
-  bus; it is the vss of the block.  The bus leaves it on met3 over the ring.
-- **Switches and code inverters**: 16 nfet_01v8 (W 1, L 0.5) each in its own P+ ring, and 8
-  `sky130_fd_sc_hd__inv_1` with `tapvpwrvgnd_1` cells, instantiated by reference: the build
-  GDS carries the kit's cell geometry read from `$PDK_ROOT` at stream-out; the repository
-  holds no cell.  netgen compares them against the kit's standard-cell SPICE.
-- **LVS verdict**: pass only on "Circuits match uniquely" with no "Property errors", no pin
+  bus; it is the block's vss.  The bus leaves it on met3.
+- **Other devices** (osc): every MOS with its own body ring (P+ for nMOS; N+ for pMOS, one
+  n-well per run of pMOS), m > 1 drawn as m devices (netgen merges them).  Tiers of two rows
+  around a met3 bus: pMOS and standard cells above (pins drop on met2), nMOS and the MIM below
+  (pins rise on met4), so lanes of the two rows never meet; nets in more than one bus get one
+  met4 riser in a channel beside the array.  A block's pMOS and nMOS share tiers (PTAT; the
+  OTA with the starved inverters and the logic; the ladder switches).  Standard cells by
+  reference: pins from the kit LEF (li1 or met1), landing pads kept m1.2 from the cell's own
+  met1, lanes 0.42 apart, found by a small search; tap cells beside each cell.
+- **Standard cells by reference**: the build GDS carries the kit's cell geometry read from
+  `$PDK_ROOT` at stream-out; the repository holds none.  netgen compares them against the
+  kit's standard-cell SPICE (no black box of our own cells).
+- **LVS verdict**: pass only on "Circuits match uniquely" with no "Property errors" and no pin
   mismatch; a test doubles the switch W in the reference and checks the verdict fails.
-- **Magic order**: extraction runs in its own session before any DRC style (a `drc style
-  drc(full)` before `extract all` dropped the xhigh resistor on this machine); no
-  `gds flatglob`.  `gds readonly true` keeps the GDS as read.
+- **Magic order**: extraction in its own session before any DRC style (`drc style drc(full)`
+  before `extract all` dropped the xhigh resistor on this machine); no `gds flatglob`.
 - **KLayout deck**: `sky130A_mr.drc` with feol, beol and offgrid on (floating-metal and seal
-  ring off); it has no density group, density/fill belong to the finished tile.
+  off); it has no density group; density/fill belong to the finished tile.
 
 ## Measured (this machine, `python -m cotile.signoff all --kit sky130`)
 
-- rref: 169.4 x 190.3 um = 32230 um^2 (0.032 mm^2) bounding box; the resistor array with its
-  ring is 90 x 190 um (0.017 mm^2); the switch/inverter strip to its right uses 5 um of height,
-  so most of that box is free for the rest of the oscillator.
-- DRC: Magic drc(full) 0 errors, KLayout 0 errors.  LVS: match, no property errors.
-  Layout rules: clean.
-- PEX: 2318 parasitic capacitors, 1.29 pF in all, 38.6 fF on vref (C only: the longest met3
-  track is tens of ohms beside 80 kOhm units).
-- Post-layout R_REF(N), tt 27 C: extracted/schematic = +0.018 % at every code (the xhigh
+- **osc**: 266.4 x 191.7 um = 51065 um^2 = **0.051 mm^2** (limit 0.06 mm^2); the resistor array
+  with its ring is 148.6 x 191.7 um.  rref alone: 169.4 x 190.3 um (0.032 mm^2).
+- DRC: Magic drc(full) 0 errors and KLayout 0 errors, on rref and on osc.  LVS: match, no
+  property errors, on both.  Layout rules: clean on both.
+- PEX (C only): osc 3548 parasitic capacitors, 2.8 pF in all; 107 fF on vcap, 72 fF on vref;
+  35-45 fF on each slow comparator node (OTA output, starved-inverter outputs).
+- rref post-layout R_REF(N), tt 27 C: extracted/schematic = +0.018 % at every code (the xhigh
   strip is drawn 0.71 um: the design's 0.708 um is off the 5 nm grid); monotonic over the
   measured codes, smallest step 127 -> 128 = 19.96 kOhm.
+- **Extracted oscillator, tt, 37 C, 1.8 V, code 107** (the schematic's calibrated code):
+  f = 16.43 kHz on the extracted view (an earlier placement; measured once by hand with the
+  project's osc_tran bench) against 32.71 kHz on the schematic view.  The period doubles:
+  the ramp is only 8 % slower (C + 107 fF), but the comparator chain runs on 15-30 nA and its
+  nodes now carry 35-60 fF instead of the 2 fF the hand design allows (C_WIRE), so both
+  edges of t_delay grow by several us.  This is the thesis's lesson (22-36 % lost to
+  parasitics) in a stronger form.  `make postlayout` reruns the two-point calibration on the
+  extracted view at tt, ss, ff; see build/sky130/signoff/postlayout.md for the last result.
 - Planted faults: short across ladder bit 3 (LVS mismatch), guard ring removed (rule script),
-  poly bar 0.10 um from a gate head (poly.2 in both decks): 3/3 caught.
+  poly bar 0.10 um from a gate head (poly.2 in both decks): 3/3 caught, in CI.
+- Views: LEF (size, 12 pins on met3, obstructions); Verilog compiles and, simulated in
+  iverilog, runs at 1/T(64) and 1/T(192) of the datasheet's calibration and stops low.
 
 ## Not done yet
 
-- The rest of the oscillator (PTAT, OTA, MIM capacitor, discharge switch, starved
-  inverters, logic) is not laid out; the drawers for it exist (MOS, MIM, rings).
-- Post-layout benches of the oscillator (frequency, current, jitter at tt and the two
-  extreme corners, the schematic-vs-extracted table, the two-point calibration on the
-  extracted view) are not written; `make pex` checks R_REF(N) only.
-- The fourth fault (MSB unit at half length) has a hook only:
-  `cotile.signoff.faults.make_half_unit_layout` draws and extracts the faulty layout from a
-  netlist rendered with the netlister's `msb_unit_half` fault; the bench that must catch it
-  is part of the post-layout benches.
-- LEF and behavioural Verilog of the block are not written.
+- **Post-layout frequency**: the comparator chain is too slow with layout parasitics (above).
+  Remedies, in order: a compact comparator cell with local met1/li wiring instead of bus
+  tracks (the device-level stubs and tracks add tens of fF); shields on vss beside vcap and
+  vref (today only empty neighbouring tracks); a hand design that allows ~30 fF per node.
+- The schematic-vs-extracted table at three corners, the jitter on the extracted view and the
+  post-layout Monte Carlo are not run in CI (postlayout is the long form).
+- The fourth fault (MSB unit at half length): `cotile.signoff.faults.make_half_unit_layout`
+  draws and extracts the faulty layout from a netlist rendered with the netlister's
+  `msb_unit_half` fault (LVS matches that netlist; Magic flags the 0.355 um xhigh strip as
+  too short, uhrpoly width rule).  The bench that must catch it is part of the post-layout
+  benches.
 - MOS dummies (`dummies=` in the drawer) tie the dummy gate to the outer source column; they
   are not used in the product and their LVS treatment is not settled.
