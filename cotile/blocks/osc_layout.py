@@ -279,6 +279,7 @@ class OscDrawn:
     array: object
     tiers: int
     rref_name: str
+    wires: dict = field(default_factory=dict)    # net -> um of met3 track + met4 riser drawn
 
 
 def draw_osc(kit, text: str, out_gds: Path, row_width: float = 90.0, track_pitch: float = 1.0) -> OscDrawn:
@@ -331,32 +332,26 @@ def draw_osc(kit, text: str, out_gds: Path, row_width: float = 90.0, track_pitch
         if it[0] not in order:
             order.append(it[0])
 
-    # ---- tiers: each block's pMOS/cells fill upper rows and its nMOS/MIM lower rows of the
-    #      same tiers, a block starting in the tier where the previous one ended
+    # ---- tiers
     def gap_of(prev, it):
         # same kind: 0.7 (psdm/nsdm.1 0.38 between rings); cells abut (their n-wells merge);
         # a change of kind: 2 um (n-well spacing nwell.2a 1.27 with the enclosures)
         return 0.0 if not prev else 2.0 if prev.kind != it.kind else 0.0 if it.kind == "cell" else 0.7
 
+    # items in netlist order (the comparator block first), each into its row of the current
+    # tier; a tier closes when either row is full, so a stage's pMOS and nMOS share a bus
     up_rows, low_rows = [[]], [[]]
     for blk in order:
-        for row in ("up", "low"):
+        for _b, row, it in [x for x in items if x[0] == blk]:
             rows = up_rows if row == "up" else low_rows
-            t = len(up_rows) - 1 if row == "low" else len(up_rows) - 1
-            for _b, r_, it in [x for x in items if x[0] == blk and x[1] == row]:
-                cur = rows[-1]
-                prev = cur[-1][0] if cur else None
-                x = (cur[-1][1] + cur[-1][0].box[2] - cur[-1][0].box[0] + gap_of(prev, it)) if cur else 0.0
-                if cur and x + it.box[2] - it.box[0] > row_width:
-                    up_rows.append([])
-                    low_rows.append([])
-                    cur, x = rows[-1], 0.0
-                cur.append((it, x))
-        # the two rows of the last tier stay aligned: both lists have the same length
-        while len(low_rows) < len(up_rows):
-            low_rows.append([])
-        while len(up_rows) < len(low_rows):
-            up_rows.append([])
+            cur = rows[-1]
+            prev = cur[-1][0] if cur else None
+            x = (cur[-1][1] + cur[-1][0].box[2] - cur[-1][0].box[0] + gap_of(prev, it)) if cur else 0.0
+            if cur and x + it.box[2] - it.box[0] > row_width:
+                up_rows.append([])
+                low_rows.append([])
+                cur, x = rows[-1], 0.0
+            cur.append((it, x))
     n_tiers = len(up_rows)
 
     # ---- nets per bus (tier buses + the array's), risers for nets in more than one bus
@@ -375,41 +370,42 @@ def draw_osc(kit, text: str, out_gds: Path, row_width: float = 90.0, track_pitch
     riser_x = {n: chan_x0 + 0.7 * k for k, n in enumerate(risers)}
     tiers_x0 = chan_x0 + 0.7 * len(risers) + 1.5
 
-    # ---- place tiers bottom-up; keep tier buses clear of the array's bus band in y
+    # ---- place the tiers (below); the array's pins reach the risers on met3
     a_track_y = [v[0] for v in array.track_info.values()]
     band = (min(a_track_y) - 1.0, max(a_track_y) + 1.0)
-    y = ay0
     riser_pts = {n: [] for n in risers}
     for n in array_nets & set(risers):
         x_pin, y_pin = array.pin_at[n]
         route.hwire(top, "met3", x_pin - 0.3, riser_x[n], y_pin, w=lay.via2 + 2 * lay.m3_enc_via2)   # as wide as the via2 pads: pads never stick out
         riser_pts[n].append(y_pin)
     pin_label_done, named = {}, set()
+    wires = {}
     right_edge = tiers_x0 + row_width + 2.0
+    # pass 1: per tier, the items' x, the nets' spans and tracks, the heights
+    plan = []
     for t in range(n_tiers):
         lows, ups = low_rows[t], up_rows[t]
         low_h = max([it.box[3] - it.box[1] for it, _ in lows] or [0.0])
         up_h = max([it.box[3] - it.box[1] for it, _ in ups] or [0.0])
-        nets = sorted(bus_nets[t])
-        # spans per net: its pins, the riser, the right edge for osc pins
-        xs = {}
-        placed = []
-        for row, items in (("low", lows), ("up", ups)):
-            for it, xo in items:
+        xs, placed = {}, []
+        for row, its in (("low", lows), ("up", ups)):
+            for it, xo in its:
                 ox = tiers_x0 + xo - it.box[0]
                 placed.append((row, it, ox))
                 for net, px, py, layer in it.pins:
                     xs.setdefault(net, []).append(ox + px)
-        for n in nets:
+        pins_here = []
+        for n in sorted(bus_nets[t]):
             if n in riser_x:
                 xs[n].append(riser_x[n])
             if n in pin_nets and n not in pin_label_done:
                 xs[n].append(right_edge)
+                pin_label_done[n] = None
+                pins_here.append(n)
         spans = {n: (min(v) - 0.5, max(v) + 0.5) for n, v in xs.items()}
         track = route.left_edge(spans)
         # a track holding V_CAP, V_REF or a slow comparator node gets an empty track on each
-        # side: the coupling of neighbouring tracks, not their capacitance to ground, is what
-        # slowed the comparator chain in the extracted view
+        # side: coupling between neighbouring tracks slowed the comparator chain
         quiet = {track[n] for n in track if n in QUIET_NETS or n.endswith(QUIET_SUFFIXES)}
         remap, k = {}, 0
         for t_ in range(max(track.values()) + 1 if track else 0):
@@ -418,17 +414,36 @@ def draw_osc(kit, text: str, out_gds: Path, row_width: float = 90.0, track_pitch
             remap[t_] = k
             k += 2 if t_ in quiet else 1
         track = {n: remap[t_] for n, t_ in track.items()}
-        ntr = k
-        bus_h = ntr * track_pitch + 2.0
-        low_y0 = y
-        bus_y0 = low_y0 + low_h + 1.0
-        if bus_y0 < band[1] and bus_y0 + bus_h > band[0]:
-            bus_y0 = band[1]
-            low_y0 = bus_y0 - 1.0 - low_h
-        up_y0 = bus_y0 + bus_h + 1.0
-        ty = {n: bus_y0 + 1.0 + (k + 0.5) * track_pitch for n, k in track.items()}
+        bus_h = k * track_pitch + 2.0
+        plan.append(dict(placed=placed, spans=spans, track=track, low_h=low_h, up_h=up_h, bus_h=bus_h,
+                         h=low_h + 1.0 + bus_h + 1.0 + up_h + 2.0, pins=pins_here))
+    # pass 2: heights.  Tier 0 (the comparator) sits with its bus just above the array's bus
+    # band, so V_REF's riser is short; later tiers stack above it, then below it when the
+    # array's height is used up.  No tier bus may overlap the array's bus band in y.
+    low0 = {}
+    top_y = band[1] - 1.0 - plan[0]["low_h"]
+    low0[0] = top_y
+    up_y, down_y = top_y + plan[0]["h"], top_y
+    for t in range(1, n_tiers):
+        h = plan[t]["h"]
+        if up_y + h <= ay1 + 1e-6 or down_y - h < ay0:
+            low0[t], up_y = up_y, up_y + h
+        else:
+            y_ = down_y - h
+            bus_lo = y_ + plan[t]["low_h"] + 1.0
+            if bus_lo + plan[t]["bus_h"] > band[0]:
+                y_ -= bus_lo + plan[t]["bus_h"] - band[0]
+            low0[t], down_y = y_, y_
+    # pass 3: draw
+    for t in range(n_tiers):
+        P = plan[t]
+        low_y0 = low0[t]
+        bus_y0 = low_y0 + P["low_h"] + 1.0
+        up_y0 = bus_y0 + P["bus_h"] + 1.0
+        ty = {n: bus_y0 + 1.0 + (k + 0.5) * track_pitch for n, k in P["track"].items()}
+        placed = P["placed"]
         for row, it, ox in placed:
-            oy = (low_y0 + low_h - it.box[3]) if row == "low" else (up_y0 - it.box[1])
+            oy = (low_y0 + P["low_h"] - it.box[3]) if row == "low" else (up_y0 - it.box[1])
             _draw_item(top, kit, it, ox, oy, ty, upper=(row == "up"))
         # one n-well per run of pMOS in the upper row
         runs, cur = [], []
@@ -448,7 +463,8 @@ def draw_osc(kit, text: str, out_gds: Path, row_width: float = 90.0, track_pitch
             xb = run[-1][1] + run[-1][0].box[2] + e
             hmax = max(it.box[3] - it.box[1] for it, _ in run)
             top.rect("nwell", xa, up_y0 - e, xb, up_y0 + hmax + e)
-        for n, (a, b) in spans.items():
+        for n, (a, b) in P["spans"].items():
+            wires[n] = wires.get(n, 0.0) + (b - a - 1.0)
             # as wide as the via2 pads (they never stick out), at least 0.75 long (m3.6 area)
             route.hwire(top, "met3", a + 0.5, max(b - 0.5, a + 0.5 + 0.45), ty[n], w=lay.via2 + 2 * lay.m3_enc_via2)
             if n in riser_x:
@@ -457,9 +473,8 @@ def draw_osc(kit, text: str, out_gds: Path, row_width: float = 90.0, track_pitch
                 # a text label (no pin shape) names the net in the extracted views
                 top.label("met3", n, a + 0.5, ty[n])
                 named.add(n)
-            if n in pin_nets and n not in pin_label_done:
-                pin_label_done[n] = ty[n]
-        y = up_y0 + up_h + 2.0
+        for n in P["pins"]:
+            pin_label_done[n] = ty[n]
     missing = pin_nets - set(pin_label_done)
     if missing:
         raise KitError(f"osc layout: pins without a track: {', '.join(sorted(missing))}")
@@ -479,7 +494,9 @@ def draw_osc(kit, text: str, out_gds: Path, row_width: float = 90.0, track_pitch
     lib.add(top.cell)
     out_gds.parent.mkdir(parents=True, exist_ok=True)
     lib.write_gds(str(out_gds))
-    return OscDrawn(out_gds, "osc", (x1 - x0) * (y1 - y0), (x0, y0, x1, y1), array, n_tiers, rref_name)
+    for n, ys in riser_pts.items():
+        wires[n] = wires.get(n, 0.0) + max(ys) - min(ys)
+    return OscDrawn(out_gds, "osc", (x1 - x0) * (y1 - y0), (x0, y0, x1, y1), array, n_tiers, rref_name, wires)
 
 
 def _draw_item(top: Canvas, kit, it: Item, ox, oy, ty, upper: bool):
