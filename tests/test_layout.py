@@ -165,7 +165,7 @@ def test_planted_layout_faults_are_caught(signoff_build, capsys):
     ok = faults.run_all("sky130", signoff_build)
     out = capsys.readouterr().out
     assert ok, out
-    for f in ("short_segment", "no_guard_ring", "poly_spacing"):
+    for f in ("short_segment", "no_guard_ring", "poly_spacing", "msb_unit_half"):
         assert f"fault {f}: CAUGHT" in out
 
 

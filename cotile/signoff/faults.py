@@ -5,14 +5,15 @@ a fault that passes its check makes the run fail.
     short_segment   met4 bar + via3s shorting the two ends of ladder bit 3  -> LVS
     no_guard_ring   the resistor array's P+ tap ring (tap, licon, psdm) removed -> rule script
     poly_spacing    a poly bar 0.10 um from a switch's gate head (poly.2: 0.21) -> DRC (both decks)
-    msb_unit_half   HOOK: the netlister's fault draws unit 0 of bit 7 at half length; the
-                    layout follows it (drawn, extracted, LVS against the faulty netlist).
-                    Catching it needs the post-layout benches (monotonicity, calibrated
-                    error > 1 %), not written yet: reported as NOT RUN, never as caught.
+    msb_unit_half   unit 0 of bit 7 at half length (both strips), drawn from the netlist with
+                    that unit as ladder_unit_half, extracted with parasitic C -> R_REF(N) on
+                    the extracted view is not monotonic (127 -> 128).  The calibrated-error
+                    half of this fault needs the oscillator transients (make postlayout).
 """
 from __future__ import annotations
 
 import json
+import re
 import shutil
 import time
 from pathlib import Path
@@ -20,7 +21,7 @@ from pathlib import Path
 import gdstk
 
 from ..kits.base import KitError
-from . import flow, klayout, magic, netgen, rules
+from . import flow, klayout, magic, netgen, postlayout, rules
 
 SEGMENT_BIT = 3          # short across this ladder bit's segment: seg_top(3) = n4 to s3_end
 
@@ -140,15 +141,35 @@ def run_all(kit_name: str, build: Path | None = None, only: tuple = ()) -> bool:
         results["poly_spacing"] = (any("poly.2" in r for r in m.by_rule) and any("poly.2" in r for r in k.by_rule),
                                    f"{what}; DRC magic {m.count} ({', '.join(m.by_rule)}), "
                                    f"klayout {k.count} ({', '.join(k.by_rule)})")
+    if not only or "msb_unit_half" in only:
+        s = build / "faults" / "msb_unit_half"
+        text = plant_half_unit((build / "layout" / "source.sp").read_text())
+        sp = make_half_unit_layout(kit_name, text, build)
+        (s / "faulty.sp").write_text(text)
+        mono, table = postlayout.run(kit, flow.build_dir(kit_name), sp, s / "faulty.sp", s / "pex")
+        step = [l for l in table.splitlines() if "monotonic" in l]
+        results["msb_unit_half"] = (not mono, f"MSB unit (Xb7u0) drawn at half length; extracted R_REF(N): "
+                                    f"{step[0].strip() if step else table}; calibrated-error part not run")
     ok = True
     for name, (caught, text) in results.items():
         ok &= caught
         flow.say(f"[{kit.name}] fault {name}: {'CAUGHT' if caught else 'MISSED'} -- {text}")
-    flow.say(f"[{kit.name}] fault msb_unit_half: NOT RUN -- hook only: draw with "
-             f"`make_half_unit_layout`, the post-layout benches that must catch it are not written")
     flow.say(f"[{kit.name}] layout faults: {sum(c for c, _ in results.values())}/{len(results)} caught "
              f"({time.time() - t0:.0f} s)")
     return ok
+
+
+def plant_half_unit(netlist_text: str, inst: str = "Xb7u0") -> str:
+    """The netlist with one MSB unit as `ladder_unit_half` (both strips at half length), the
+    same change as the netlister's 'msb_unit_half' fault, for a layout drawn from it."""
+    unit = re.search(r"^\.subckt ladder_unit\b.*?^\.ends ladder_unit\b", netlist_text, re.S | re.M).group(0)
+    half = re.sub(r"\bL=([0-9.]+)", lambda m: f"L={float(m.group(1)) / 2:.4g}", unit).replace("ladder_unit", "ladder_unit_half")
+    text, n = re.subn(rf"^({inst} \S+ \S+ \S+) ladder_unit$", r"\1 ladder_unit_half", netlist_text, flags=re.M)
+    if n != 1:
+        raise KitError(f"msb_unit_half: instance {inst} not found once in the netlist")
+    if "ladder_unit_half" not in netlist_text:
+        text = text.replace(unit, unit + "\n\n" + half)
+    return text
 
 
 def make_half_unit_layout(kit_name: str, faulty_netlist_text: str, build: Path) -> Path:

@@ -48,6 +48,8 @@ def layout(kit_name: str, build: Path | None = None, netlist_text: str | None = 
     if netlist_text is None:
         netlist_text = rref_layout.signed_off_netlist(kit, build).read_text()
     out = {}
+    (build / "layout").mkdir(parents=True, exist_ok=True)
+    (build / "layout" / "source.sp").write_text(netlist_text)      # what the layout was drawn from
     for block in blocks:
         gds = build / "layout" / f"{block}.gds"
         t0 = time.time()

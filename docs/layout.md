@@ -98,7 +98,8 @@ is written beside its output, readable and re-runnable (`magic_*.tcl`, `klayout_
   parasitics) in a stronger form.  `make postlayout` reruns the two-point calibration on the
   extracted view at tt, ss, ff; see build/sky130/signoff/postlayout.md for the last result.
 - Planted faults: short across ladder bit 3 (LVS mismatch), guard ring removed (rule script),
-  poly bar 0.10 um from a gate head (poly.2 in both decks): 3/3 caught, in CI.
+  poly bar 0.10 um from a gate head (poly.2 in both decks), MSB unit at half length
+  (extracted R_REF(N) not monotonic): 4/4 caught, in CI.
 - Views: LEF (size, 12 pins on met3, obstructions); Verilog compiles and, simulated in
   iverilog, runs at 1/T(64) and 1/T(192) of the datasheet's calibration and stops low.
 
@@ -110,10 +111,10 @@ is written beside its output, readable and re-runnable (`magic_*.tcl`, `klayout_
   vref (today only empty neighbouring tracks); a hand design that allows ~30 fF per node.
 - The schematic-vs-extracted table at three corners, the jitter on the extracted view and the
   post-layout Monte Carlo are not run in CI (postlayout is the long form).
-- The fourth fault (MSB unit at half length): `cotile.signoff.faults.make_half_unit_layout`
-  draws and extracts the faulty layout from a netlist rendered with the netlister's
-  `msb_unit_half` fault (LVS matches that netlist; Magic flags the 0.355 um xhigh strip as
-  too short, uhrpoly width rule).  The bench that must catch it is part of the post-layout
-  benches.
+- The fourth fault (MSB unit at half length) is caught on its monotonicity half only: the
+  layout drawn from the netlist with `Xb7u0` as `ladder_unit_half`, extracted with parasitic C,
+  gives R(128) - R(127) = -20.0 kOhm (extracted view not monotonic).  Its calibrated-error
+  half needs the oscillator transients (make postlayout).  Magic also flags the faulty
+  0.355 um xhigh strip (uhrpoly width rule).
 - MOS dummies (`dummies=` in the drawer) tie the dummy gate to the outer source column; they
   are not used in the product and their LVS treatment is not settled.
