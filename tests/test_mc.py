@@ -162,7 +162,7 @@ def compiled(kit):
 @sim
 @pytest.mark.parametrize("kit", ["sky130", "sg13g2"])
 def test_monte_carlo_short_form(kit, tmp_path):
-    res = mc.run_mc(kit, n=mc.N_SHORT, n_ladder=LADDER_CI, n_tran=TRAN_CI, out_dir=tmp_path / "mc",
+    res = mc.run_mc(kit, n=mc.N_SHORT, n_ladder=LADDER_CI, n_tran=TRAN_CI, out_dir=tmp_path / "mc_ci",
                     write_views=False, comp=compiled(kit))
     print("\n".join(mc.report_lines(res)))
     s = res["summary"]
