@@ -133,7 +133,14 @@ class SKY130(Kit):
             # (MC_PR_SWITCH=1, GAUSS per run) with mismatch off; MC_MM_SWITCH=1 after it turns
             # the per-instance AGAUSS mismatch on as in the *_mm sections (verified: the later
             # .param wins; with mismatch_factor=0 the draw equals section mc alone)
-            return [f".lib {lib} {self.mc_section}", ".param MC_MM_SWITCH=1", f".include {self.stdcell_path()}"]
+            # Section mc lacks what corners/tt.spice adds to the corner sections: the models of
+            # the special fets inside the standard-cell flip-flops (special_nfet_01v8,
+            # special_pfet_01v8_hvt; "unknown subckt" without them).  They are included at tt
+            # from libs.ref, with the kit's mismatch files (the cells' own devices only).
+            ref = Path(lib).parents[2] / "libs.ref" / "sky130_fd_pr" / "spice"
+            special = [f".include {ref / f}" for f in self.mc_special_fets]
+            return ([f".lib {lib} {self.mc_section}", ".param MC_MM_SWITCH=1"] + special
+                    + [f".include {self.stdcell_path()}"])
         sec = self._section[corner] + ("_mm" if mc else "")   # other corners: mismatch only
         return [f".lib {lib} {sec}", f".include {self.stdcell_path()}"]
 
@@ -142,6 +149,10 @@ class SKY130(Kit):
     # the DC sweep walks code to code directly (no convergence trouble)
     mc_ladder_substeps = 1
     mc_section = "mc"                 # process statistics (MC_PR_SWITCH=1); mismatch switched on above
+    mc_special_fets = ("sky130_fd_pr__special_nfet_01v8__tt.pm3.spice",
+                       "sky130_fd_pr__special_nfet_01v8__mismatch.corner.spice",
+                       "sky130_fd_pr__special_pfet_01v8_hvt__tt.pm3.spice",
+                       "sky130_fd_pr__special_pfet_01v8_hvt__mismatch.corner.spice")
 
     def mc_seed_lines(self, seed):
         """`.option seed=N` fixes the draw of one run: the same seed gave identical R and V
