@@ -133,6 +133,15 @@ def statistics(values, lo: float | None = None, hi: float | None = None) -> dict
     return out
 
 
+def describe(values, lo: float | None = None, hi: float | None = None) -> dict:
+    """statistics() for two or more values; one value is reported as itself (no sigma)."""
+    v = [x for x in values if x is not None and math.isfinite(x)]
+    if len(v) == 1:
+        ok = (lo is None or v[0] >= lo) and (hi is None or v[0] <= hi)
+        return dict(n=1, mean=v[0], sigma=float("nan"), min=v[0], max=v[0], yield=float(ok))
+    return statistics(v, lo, hi)
+
+
 def calibrability_check(margins) -> bool:
     """Both margins of eq. 5.3 (fractions of T_obj/2) must be >= 0."""
     if margins is None or len(margins) != 2:
@@ -341,12 +350,12 @@ def summarise(res: dict) -> dict:
         out["min_step_lsb"] = statistics([e["ladder"]["min_step_lsb"] for e in ok if "ladder" in e], 0.0, None)
         out["min_step_ohm"] = statistics([e["ladder"]["min_step_ohm"] for e in ok if "ladder" in e], 0.0, None)
         cals = [e["cal"] for e in ok if "cal" in e and e["cal"].get("margins")]
-        if len(cals) >= 2:
-            out["margin_upper"] = statistics([c["margins"][0] for c in cals], 0.0, None)
-            out["margin_lower"] = statistics([c["margins"][1] for c in cals], 0.0, None)
+        if cals:
+            out["margin_upper"] = describe([c["margins"][0] for c in cals], 0.0, None)
+            out["margin_lower"] = describe([c["margins"][1] for c in cals], 0.0, None)
         errs = [e["cal"]["err_max_pct"] for e in ok if "cal" in e and e["cal"].get("err_max_pct") is not None]
-        if len(errs) >= 2:
-            out["cal_err_pct"] = statistics(errs, -CAL_ERR_PCT, CAL_ERR_PCT)
+        if errs:
+            out["cal_err_pct"] = describe(errs, -CAL_ERR_PCT, CAL_ERR_PCT)
     fails = {"ladder": [e["sample"] for e in res["samples"] if "ladder_seed" in e and not e.get("ladder_ok")],
              "offset": [e["sample"] for e in res["samples"] if not e["offset"].get("ok")],
              "calibrability": [e["sample"] for e in res["samples"] if "cal" in e and not e["cal"].get("calib_ok")],
@@ -374,7 +383,7 @@ def _fmt(st: dict | None, unit: str = "", scale: float = 1.0, nd: int = 3) -> st
 
 
 def _sig(st: dict | None) -> str:
-    if not st:
+    if not st or not math.isfinite(st.get("sigma", float("nan"))) or st["sigma"] == 0:
         return "-"
     parts = []
     if "lo_sigma" in st:
