@@ -138,7 +138,7 @@ def describe(values, lo: float | None = None, hi: float | None = None) -> dict:
     v = [x for x in values if x is not None and math.isfinite(x)]
     if len(v) == 1:
         ok = (lo is None or v[0] >= lo) and (hi is None or v[0] <= hi)
-        return dict(n=1, mean=v[0], sigma=float("nan"), min=v[0], max=v[0], yield=float(ok))
+        return {"n": 1, "mean": v[0], "sigma": float("nan"), "min": v[0], "max": v[0], "yield": float(ok)}
     return statistics(v, lo, hi)
 
 
