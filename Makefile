@@ -88,8 +88,7 @@ store: setup
 	$(RUN).store --kit $(KIT)
 
 store-long: setup
-	$(RUN).store --kit $(KIT) --size
-	$(RUN).store --kit $(KIT) --long
+	$(RUN).store --kit $(KIT) --size --long
 
 clean:
 	rm -rf build

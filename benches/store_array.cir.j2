@@ -8,8 +8,16 @@
 .include stim.sp
 .temp {{ temp }}
 Vdd vdd 0 {{ vdd }}
+{% if probe == 'dout' -%}
 Xstore vdd vdd_p vdd_cell 0 sclk sdin sdout rst_n we re pre_n le {% for k in range(abits) %}a{{ k }} {% endfor %}
 + {% for b in range(bits) %}dout{{ b }} {% endfor %}{{ store }}
+{%- else -%}
+* the loader bench needs no array: the periphery alone, its array-side pins left open
+Xstore vdd vdd_p 0 sclk sdin rst_n we re pre_n le {% for k in range(abits) %}a{{ k }} {% endfor %}
++ {% for r in range(words) %}wwl{{ r }} rwl{{ r }} {% endfor %}
++ {% for b in range(bits) %}wbl{{ b }} wblb{{ b }} rbl{{ b }} {% endfor %}
++ {% for b in range(bits) %}dout{{ b }} {% endfor %}sdout store_periphery_{{ words }}x{{ bits }}
+{%- endif %}
 .control
 set wr_singlescale
 set wr_vecnames
@@ -20,8 +28,7 @@ tran 0.2n {{ '%.6g' % t_stop }} 0 {{ t_max }}
 {% if probe == 'dout' -%}
 wrdata wave.txt {% for b in range(bits) %}v(dout{{ b }}) {% endfor %}v(vdd_cell)
 {%- else -%}
-wrdata wave.txt {% for b in range(bits) %}v(xstore.xperiph.sq{{ b }}) {% endfor %}v(sdout)
+wrdata wave.txt {% for b in range(bits) %}v(xstore.sq{{ b }}) {% endfor %}v(sdout)
 {%- endif %}
-echo RESULT points $&length(time)
 .endc
 .end

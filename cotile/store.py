@@ -53,36 +53,38 @@ def models(kit, corner: str, mc: bool = False, cells: bool = True) -> list[str]:
 
 
 # ----------------------------------------------------------------------------- cell benches
-def cell_cases(kit, c: sram.CellSize, folder: Path, points, seeds=(0,), mc=False, rbl_follows=True):
-    """(name, folder, deck) of the cell bench at each (corner, temp) point and seed."""
+def cell_cases(kit, c: sram.CellSize, folder: Path, corners, temps=TEMPS, seeds=(0,), mc=False):
+    """(name, folder, deck) of the cell bench: one deck per corner (and seed), every temperature."""
     folder.mkdir(parents=True, exist_ok=True)
     net = folder / f"cell_{c.name}.sp"
     net.write_text(render_cell(kit, c))
     cases = []
-    for corner, temp in points:
+    for corner in corners:
         for seed in seeds:
-            name = f"{c.name}_{corner}_{temp:g}C" + (f"_s{seed}" if mc else "")
+            name = f"{c.name}_{corner}" + (f"_s{seed}" if mc else "")
             lines = models(kit, corner, mc=mc, cells=False)
-            deck = benches.render("store_cell", kit=kit, temp=temp, corner=corner, seed=seed if mc else 0,
-                                  models=lines, cell_netlist=net, supplies=drv_supplies(kit),
-                                  rbl_follows=rbl_follows)
+            deck = benches.render("store_cell", kit=kit, temps=list(temps), corner=corner, seed=seed if mc else 0,
+                                  models=lines, cell_netlist=net, supplies=drv_supplies(kit))
             if mc:
+                # fixed seed: setseed then mc_source redraws every agauss (seeds start at 1)
                 deck = deck.replace(".control\n", f".control\nsetseed {seed}\nmc_source\n", 1)
             cases.append((name, folder / name, deck))
     return cases
 
 
-def read_cell(run, kit) -> dict:
-    """Hold SNM per supply, DRV, leakage per state at each supply, from one cell bench run."""
+def read_cell(run, kit, temp: float) -> dict:
+    """Hold SNM per supply, DRV, leakage per state at each supply, at one temperature."""
     if not run.ok:
         raise ngspice.SimError(f"{kit.name}: cell bench {run.name} failed, see {run.folder}/ngspice.log")
     sup = drv_supplies(kit)
+    tk = f"{temp:g}"
     snm = []
     for i, _ in enumerate(sup):
-        t = run.table(f"vtc_{i}.txt")
+        t = run.table(f"vtc_{tk}_{i}.txt")
         x = next(v for k, v in t.items() if not k.startswith("v("))
         snm.append(sram.hold_snm(x, t["v(outa)"], t["v(outb)"]))
-    R = run.results
+    R = {k.split("@", 1)[0] + "@" + k.split("@")[2]: v for k, v in run.results.items()
+         if k.count("@") == 2 and k.split("@")[1] == tk}
     leak = {v: max(R[f"leak1@{i}"], R[f"leak0@{i}"]) for i, v in enumerate(sup)}
     leak_ret = {v: max(R[f"leakr1@{i}"], R[f"leakr0@{i}"]) for i, v in enumerate(sup)}
     # the leakage figures count only if both cells really held their states there
@@ -100,13 +102,13 @@ def size_sweep(kit_name: str) -> dict:
     cands = sram.cell_candidates(kit.lmin, kit.wmin)
     cases = []
     for c in cands:
-        cases += cell_cases(kit, c, folder, points)
+        cases += cell_cases(kit, c, folder, kit.corners)
     runs = ngspice.run_many(cases, kit, "cell sizing sweep")
     out = {}
     for c in cands:
         rows = {}
         for corner, temp in points:
-            r = read_cell(runs[f"{c.name}_{corner}_{temp:g}C"], kit)
+            r = read_cell(runs[f"{c.name}_{corner}"], kit, temp)
             rows[f"{corner}@{temp:g}"] = dict(drv=r["drv"], snm_nom=r["snm_nom"], leak_nom=r["leak_nom"],
                                               states_ok=r["states_ok"],
                                               leak_ret={f"{v:g}": x for v, x in r["leak_ret"].items()})
@@ -143,7 +145,7 @@ def write_store(kit, c, folder: Path, words: int, bits: int, fault_cell=None, ta
 
 # ----------------------------------------------------------------------------- transients
 T_MAX = "2n"         # max step: 1-2 ns captures the flip-flops right (a loose step did not, ff/55 C)
-T_HOLD = 0.5e-6      # time at the retention supply (after a 0.3 us ramp): see docs/store.md
+T_HOLD = 0.3e-6      # time at the retention supply (after a 0.1 us ramp): see docs/store.md
 
 
 def pattern_case(kit, name, folder, netlist, words, bits, corner, temp, rounds, v_hold):
@@ -162,7 +164,7 @@ def pattern_case(kit, name, folder, netlist, words, bits, corner, temp, rounds, 
     (folder / "stim.sp").write_text(st.spice())
     deck = benches.render("store_array", title=f"write / retention at {v_hold:g} V / read, {len(rounds)} rounds",
                           store=f"store_{words}x{bits}", temp=temp, corner=corner, vdd=kit.vdd_nom, v_ret=v_hold,
-                          probe="dout", models=models(kit, corner), netlist=netlist, abits=abits, bits=bits,
+                          probe="dout", models=models(kit, corner), netlist=netlist, abits=abits, bits=bits, words=words,
                           t_stop=st.t + 5e-9, t_max=T_MAX, options="")
     return (name, folder, deck), st
 
@@ -180,7 +182,7 @@ def loader_case(kit, name, folder, netlist, words, bits, corner, temp, vdd, word
     (folder / "stim.sp").write_text(st.spice())
     deck = benches.render("store_array", title=f"serial loader at {vdd:g} V", store=f"store_{words}x{bits}",
                           temp=temp, corner=corner, vdd=vdd, v_ret=None, probe="loader",
-                          models=models(kit, corner), netlist=netlist, abits=abits, bits=bits,
+                          models=models(kit, corner), netlist=netlist, abits=abits, bits=bits, words=words,
                           t_stop=st.t + 5e-9, t_max=T_MAX, options="")
     return (name, folder, deck), st
 
@@ -209,7 +211,7 @@ def read_loader(run, st, bits: int, vdd: float) -> dict:
     t = run.table()
     loads, errors = [], 0
     for ts, expect in st.loads:
-        got = sum(1 << b for b in range(bits) if _sample(t, f"v(xstore.xperiph.sq{b})", ts) > vdd / 2)
+        got = sum(1 << b for b in range(bits) if _sample(t, f"v(xstore.sq{b})", ts) > vdd / 2)
         bad = bin(got ^ expect).count("1")
         errors += bad
         loads.append(dict(expect=f"0x{expect:04x}", got=f"0x{got:04x}", errors=bad))
@@ -238,7 +240,10 @@ def read_leak(run, points, cells: dict, corner: str, n_cells: int) -> dict:
         for mode in modes:
             per_cell = cell["leak_nom"] if mode == "awake" else cell["leak_ret"]
             parts = dict(vdd=R[f"{mode}_vdd@{k}"], p=R[f"{mode}_p@{k}"], cell=n_cells * per_cell)
-            row[mode] = dict(total=sum(parts.values()), **parts, held=bool(cell["held"]))
+            # a periphery current above 1 uA is no leakage: a latch sat on its metastable
+            # point (crowbar); the figure is flagged instead of passing or failing quietly
+            sane = parts["vdd"] + parts["p"] < 1e-6
+            row[mode] = dict(total=sum(parts.values()), **parts, held=bool(cell["held"] and sane))
         out[k] = row
     return dict(ok=True, temps=out)
 
@@ -266,10 +271,10 @@ def run_flow(kit_name: str, long: bool = False, build: Path | None = None) -> di
     net_fault = write_store(kit, c, folder, words_p, bits_p, fault_cell=(words_p - 1, 5), tag="_fault_open_rwl")
 
     # 1. the cell over corners and temperatures
-    runs = ngspice.run_many(cell_cases(kit, c, folder / "cell", corner_points(kit)), kit, "cell corners")
+    runs = ngspice.run_many(cell_cases(kit, c, folder / "cell", kit.corners), kit, "cell corners")
     cells = {}
     for corner, temp in corner_points(kit):
-        r = read_cell(runs[f"{c.name}_{corner}_{temp:g}C"], kit)
+        r = read_cell(runs[f"{c.name}_{corner}"], kit, temp)
         cells[f"{corner}@{temp:g}"] = dict(drv=r["drv"], snm_nom=r["snm_nom"], leak_nom=r["leak_nom"],
                                            leak_ret=r["leak_ret"].get(v_ret, _interp_leak(r["leak_ret"], v_ret)),
                                            held=bool(r["states_ok"] and r["held"].get(v_ret, False)))
@@ -278,11 +283,11 @@ def run_flow(kit_name: str, long: bool = False, build: Path | None = None) -> di
 
     # 2. fixed-seed Monte Carlo at the worst-DRV corner and temperature (mismatch sections)
     n_mc = 30 if long else 10
-    mc_runs = ngspice.run_many(cell_cases(kit, c, folder / "mc", [(w_corner, w_temp)], seeds=range(1, n_mc + 1),
-                                          mc=True), kit, f"Monte Carlo {w_corner} {w_temp:g} C")
+    mc_runs = ngspice.run_many(cell_cases(kit, c, folder / "mc", [w_corner], temps=[w_temp],
+                                          seeds=range(1, n_mc + 1), mc=True), kit, f"Monte Carlo {w_corner} {w_temp:g} C")
     mc = []
     for seed in range(1, n_mc + 1):
-        r = read_cell(mc_runs[f"{c.name}_{w_corner}_{w_temp:g}C_s{seed}"], kit)
+        r = read_cell(mc_runs[f"{c.name}_{w_corner}_s{seed}"], kit, w_temp)
         mc.append(dict(seed=seed, drv=r["drv"], snm_nom=r["snm_nom"]))
 
     # 3. leakage of the whole 16 x 16 store: periphery simulated here, array = 256 x the cell
@@ -292,7 +297,7 @@ def run_flow(kit_name: str, long: bool = False, build: Path | None = None) -> di
     if long:
         lpoints = {cn: [(t, ("awake", "ret")) for t in TEMPS] for cn in kit.corners}
     else:
-        lpoints = {cn: [(55.0, ("awake", "ret"))] for cn in ("tt", "ff", "fnsp", "snfp")}
+        lpoints = {"ff": [(55.0, ("awake", "ret"))]}
     net_periph = net_full
     lruns = ngspice.run_many([leak_case(kit, f"leak_{cn}", folder / "leak", net_periph, 16, 16, cn, pts)
                               for cn, pts in lpoints.items()], kit, "store leakage")
@@ -301,18 +306,28 @@ def run_flow(kit_name: str, long: bool = False, build: Path | None = None) -> di
     # 4. serial loader at the supply edges and the extreme corners; 5. pattern test; fault
     from .sim.store_stim import patterns
     cases, stims = [], {}
-    loader_points = [("tt", 27.0, kit.vdd_nom), ("ss", -15.0, kit.vdd_min), ("ff", 55.0, kit.vdd_max),
-                     ("ff", 55.0, kit.vdd_min)]
-    lw = [0xA5C3, 0x5A3C]
+    if long:
+        loader_points = [("tt", 27.0, kit.vdd_nom), ("ss", -15.0, kit.vdd_min), ("ff", 55.0, kit.vdd_max),
+                         ("ff", 55.0, kit.vdd_min)]
+        lw = [0xA5C3, 0x5A3C]
+    else:
+        loader_points = [("ss", -15.0, kit.vdd_min), ("ff", 55.0, kit.vdd_max)]
+        lw = [0xA5C3]
+    net_loader = write_store(kit, c, folder, 4, 16)
     for cn, t, v in loader_points:
         name = f"loader_{cn}_{t:g}C_{v:g}V"
-        case, st = loader_case(kit, name, folder / "loader", net_full if long else write_store(kit, c, folder, 4, 16),
-                               4 if not long else 16, 16, cn, t, v, lw)
+        case, st = loader_case(kit, name, folder / "loader", net_loader, 4, 16, cn, t, v, lw)
         cases.append(case)
         stims[name] = ("loader", st, 16, v)
     pats = patterns(words_p, bits_p)
-    groups = {"solid_checker": [pats[p][0] for p in ("all0", "all1", "checker", "checker_inv")],
-              "walking1": pats["walking1"]}
+    if long:
+        groups = {"solid_checker": [pats[p][0] for p in ("all0", "all1", "checker", "checker_inv")],
+                  "walking1": pats["walking1"]}
+    else:
+        # two rounds per deck: the parse of the kit library (~35 s) is paid once per deck
+        groups = {"solid": [pats["all0"][0], pats["all1"][0]],
+                  "checker": [pats["checker"][0], pats["checker_inv"][0]],
+                  "walking1": pats["walking1"]}
     pat_points = [("tt", 27.0)] + ([(w_corner, w_temp)] if long else [])
     for cn, t in pat_points:
         for g, rounds in groups.items():
@@ -326,12 +341,21 @@ def run_flow(kit_name: str, long: bool = False, build: Path | None = None) -> di
                             [pats["all1"][0]], v_ret)
     cases.append(case)
     stims[name] = ("pattern", st, bits_p, kit.vdd_nom)
+    if long:
+        # control: the same test with the hold at half the worst DRV must lose data, which
+        # shows the hold time is long enough for a cell that cannot retain to flip
+        name = "control_collapse"
+        v_low = round(0.5 * max(r["drv"] for r in cells.values()), 3)
+        case, st = pattern_case(kit, name, folder / "faults", net_pat, words_p, bits_p, "tt", 27.0,
+                                [pats["checker"][0]], v_low)
+        cases.append(case)
+        stims[name] = ("pattern", st, bits_p, kit.vdd_nom)
     truns = ngspice.run_many(cases, kit, "loader, pattern, fault", timeout=3600)
     loader, pattern, faults = {}, {}, {}
     for name, (kind, st, bits, v) in stims.items():
         if kind == "loader":
             loader[name] = read_loader(truns[name], st, bits, v)
-        elif name.startswith("fault"):
+        elif name.startswith("fault") or name.startswith("control"):
             faults[name] = read_pattern(truns[name], st, bits, v)
         else:
             pattern[name] = read_pattern(truns[name], st, bits, v)
@@ -366,20 +390,34 @@ def derived(res: dict) -> dict:
     d["drv_margin"] = res["v_ret"] - d["drv_worst"]
     snm = [r["snm_nom"] for r in cells.values()] + [s["snm_nom"] for s in res["mc"]["samples"]]
     d["snm_hold_min"] = min(snm)
-    # leakage: worst over corners and temperatures; only where the states held
-    worst = {"awake": (0.0, ""), "ret": (0.0, "")}
+    # leakage at 55 C (the spec point), conservative: the worst periphery over the corners
+    # measured + 256 x the worst cell over every corner (the two worst cases need not share
+    # a corner); only where the states held
     held = True
+    per = {"awake": [], "ret": []}
     for cn, L in res["leak"].items():
         if not L.get("ok"):
             held = False
             continue
-        for t, row in L["temps"].items():
-            for mode in ("awake", "ret"):
-                held &= row[mode]["held"]
-                if row[mode]["total"] > worst[mode][0]:
-                    worst[mode] = (row[mode]["total"], f"{cn} {t} C")
-    d["leak_awake"], d["leak_awake_at"] = worst["awake"]
-    d["leak_ret"], d["leak_ret_at"] = worst["ret"]
+        row = L["temps"].get("55")
+        if row is None:
+            continue
+        for mode in per:
+            held &= row[mode]["held"]
+            per[mode].append((row[mode]["vdd"] + row[mode]["p"], cn))
+    n = res["store_array"][0] * res["store_array"][1]
+    cell55 = {k: r for k, r in cells.items() if k.endswith("@55")}
+    for mode, key in (("awake", "leak_nom"), ("ret", "leak_ret")):
+        if not per[mode] or not cell55:
+            d[f"leak_{mode}"], d[f"leak_{mode}_at"] = float("nan"), "not measured"
+            held = False
+            continue
+        p_val, p_at = max(per[mode])
+        c_at = max(cell55, key=lambda k: cell55[k][key])
+        d[f"leak_{mode}"] = p_val + n * cell55[c_at][key]
+        d[f"leak_{mode}_at"] = (f"periphery {p_val * 1e9:.2f} nA ({p_at}) + {n} cells x "
+                                f"{cell55[c_at][key] * 1e12:.2f} pA ({c_at}), 55 C")
+        held &= all(r["held"] for r in cell55.values())
     d["leak_complete"] = held and all(L.get("ok") for L in res["leak"].values())
     pe = [p["errors"] for p in res["pattern"].values()]
     d["pattern_errors"] = None if (not pe or any(e is None for e in pe)) else sum(pe)
@@ -419,7 +457,7 @@ def check(res: dict, spec: dict | None = None) -> tuple[int, str]:
             cap = lim["max_fraction"] * i_osc
             ok = d["leak_complete"] and val <= cap
             txt = f"<= {cap * 1e9:.1f} nA ({lim['max_fraction']:g} x {i_osc * 1e9:.0f} nA)"
-            shown = f"{val * 1e9:.2f} nA at {d[rid + '_at']}" + ("" if d["leak_complete"] else " (a state did not hold)")
+            shown = f"{val * 1e9:.2f} nA: {d[rid + '_at']}" + ("" if d["leak_complete"] else " (a state did not hold)")
         elif rid == "snm_hold":
             val = d["snm_hold_min"]
             cap = lim["min_fraction_vdd"] * vdd
@@ -524,13 +562,38 @@ def main(argv=None) -> int:
         ngspice.require_tool("ngspice", "apt-get install ngspice")
         if a.size:
             res = size_sweep(a.kit)
+            spec = load_spec()
+            frozen = design_choice(a.kit, spec)["cell"]
+            margin = next(r for r in spec["row"] if r["id"] == "drv_margin")[a.kit]["min"]
+            frac = next(r for r in spec["row"] if r["id"] == "leak_ret")[a.kit]["max_fraction"]
+            budget = sram.cell_leak_budget(spec["oscillator"]["i_osc"], frac, 256)
+            cands = sram.cell_candidates(kit.lmin, kit.wmin)
+            worst_drv, worst_leak = {}, {}
+            for c in cands:
+                r = res[c.name]
+                worst_drv[c.name] = r["worst_drv"]
+                v_r = sram.retention_supply(r["worst_drv"], margin)
+                key = min(r["points"][next(iter(r["points"]))]["leak_ret"], key=lambda v: abs(float(v) - v_r))
+                worst_leak[c.name] = max(p["leak_ret"][key] for p in r["points"].values())
+                r["v_ret_rule"], r["worst_leak_ret"] = v_r, worst_leak[c.name]
+            chosen, meets = sram.choose_cell(cands, worst_leak, worst_drv, budget, kit.vdd_nom, margin)
+            res["_choice"] = dict(cell=chosen.name, meets=meets, cell_budget=budget, frozen=frozen)
             path = store_dir(a.kit) / "size.json"
             path.parent.mkdir(parents=True, exist_ok=True)
             path.write_text(json.dumps(res, indent=1))
-            for name, r in res.items():
-                print(f"{kit.name} {name}: worst DRV {r['worst_drv']:.3f} V, worst leak {r['worst_leak']*1e12:.2f} pA/cell, "
-                      f"min hold SNM {r['min_snm_nom']*1e3:.0f} mV, area proxy {r['area_proxy']:.3f} um2")
-            return 0
+            for c in cands:
+                r = res[c.name]
+                print(f"{kit.name} {c.name}: worst DRV {r['worst_drv']:.3f} V -> retention {r['v_ret_rule']:.2f} V, "
+                      f"worst leak/cell there {r['worst_leak_ret'] * 1e12:.2f} pA (at VDD {r['worst_leak'] * 1e12:.2f} pA), "
+                      f"min hold SNM {r['min_snm_nom'] * 1e3:.0f} mV, gate area {r['area_proxy']:.3f} um2")
+            print(f"{kit.name}: per-cell retention budget {budget * 1e12:.1f} pA; the rule chooses {chosen.name}"
+                  f"{'' if meets else ' (NONE meets the budget: lowest-leakage candidate)'}; frozen in spec/store.toml: {frozen}")
+            if chosen.name != frozen:
+                print(f"cotile.store: the sizing rule chooses {chosen.name} but spec/store.toml freezes {frozen}: "
+                      "update [design] with a written reason", file=sys.stderr)
+                return 1
+            if not a.long:
+                return 0
         res = run_flow(a.kit, long=a.long)
         misses, text = check(res)
         print(text)

@@ -71,10 +71,11 @@ def test_choose_cell_prefers_smallest_that_fits():
     cands = sram.cell_candidates(0.15, 0.42)
     leak = {"Lmin": 400e-12, "L0p3": 29e-12, "L0p5": 14e-12}
     drv = {"Lmin": 0.45, "L0p3": 0.30, "L0p5": 0.40}
-    assert sram.choose_cell(cands, leak, drv, 20e-12, 1.8, 0.1).name == "L0p5"
-    assert sram.choose_cell(cands, leak, drv, 40e-12, 1.8, 0.1).name == "L0p3"
-    with pytest.raises(sram.StoreError):
-        sram.choose_cell(cands, leak, drv, 1e-12, 1.8, 0.1)
+    assert sram.choose_cell(cands, leak, drv, 20e-12, 1.8, 0.1) == (cands[2], True)
+    assert sram.choose_cell(cands, leak, drv, 40e-12, 1.8, 0.1) == (cands[1], True)
+    # nothing fits: the lowest-leakage candidate, flagged as a miss
+    assert sram.choose_cell(cands, leak, drv, 1e-12, 1.8, 0.1) == (cands[2], False)
+    assert sram.cell_leak_budget(110e-9, 0.1, 256) == pytest.approx(21.5e-12, rel=1e-2)
 
 
 @pytest.mark.parametrize("words,bits", [(3, 16), (32, 16), (16, 4), (16, 17), (0, 8)])

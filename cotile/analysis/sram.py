@@ -159,17 +159,26 @@ def leakage_budget(i_osc: float, fraction: float) -> float:
     return i_osc * fraction
 
 
+def cell_leak_budget(i_osc: float, fraction: float, n_cells: int, array_share: float = 0.5) -> float:
+    """Per-cell leakage budget in retention (A): the array's share of the store's budget
+    (half: the other half is the periphery's always-on output latches and margin)."""
+    return leakage_budget(i_osc, fraction) * array_share / n_cells
+
+
 def choose_cell(cands: list[CellSize], worst_leak: dict, worst_drv: dict, cell_budget: float,
-                v_nom: float, margin: float) -> CellSize:
-    """The smallest-area candidate whose worst per-cell leakage fits the per-cell budget and
-    whose retention supply (worst DRV + margin) is at most half the nominal supply (so
-    retention actually saves leakage).  worst_leak/worst_drv: candidate name -> figure."""
+                v_nom: float, margin: float) -> tuple[CellSize, bool]:
+    """The smallest-area candidate whose worst per-cell retention leakage fits the per-cell
+    budget and whose retention supply (worst DRV + margin) is at most half the nominal supply
+    (so retention really saves leakage).  worst_leak/worst_drv: candidate name -> figure.
+    Returns (cell, True), or, if none fits, (the lowest-leakage candidate, False): the
+    caller reports the miss rather than pretending."""
+    if not cands:
+        raise StoreError("no cell candidates: check cell_candidates()")
     ok = [c for c in cands
           if worst_leak[c.name] <= cell_budget and retention_supply(worst_drv[c.name], margin) <= v_nom / 2]
-    if not ok:
-        raise StoreError("no cell candidate meets the per-cell leakage budget and the retention "
-                         "supply: add longer candidates in cell_candidates()")
-    return min(ok, key=lambda c: c.area_proxy())
+    if ok:
+        return min(ok, key=lambda c: c.area_proxy()), True
+    return min(cands, key=lambda c: (worst_leak[c.name], c.area_proxy())), False
 
 
 # ----------------------------------------------------------------------------- organisation

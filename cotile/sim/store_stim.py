@@ -22,7 +22,7 @@ T_SETUP = 3e-9
 T_PRE = 6e-9
 T_RE = 12e-9
 T_SAMPLE = 3e-9
-T_RAMP = 0.3e-6
+T_RAMP = 0.1e-6
 
 INPUTS = ("sclk", "sdin", "rst_n", "we", "re", "pre_n", "le")
 
