@@ -53,3 +53,33 @@ edge) and the last is a Schmitt trigger, so 'cross_n' snaps in a few ns and ever
 cell input sees a fast edge.  A first version with three stages and the discharge driven
 from a slow node let the discharge loop settle half-on (the switch partly on, V_CAP held at
 V_REF): a relaxation oscillator needs its discharge decision to be regenerative.
+
+## 6. The bench view of the ladder (series units merged)
+
+Profiling the oscillator transient on SKY130 showed 80 % of ngspice's time in the matrix load
+of the ~200 kit resistor instances (each xhigh_po / high_po body is an expression resistor with
+its voltage and substrate coefficients, evaluated at every iteration).  Transients therefore
+simulate a *bench view* of the reference resistor (`build/<kit>/netlist/osc_bench.sp`): each
+run of n units in series between two taps (the fixed string, bits 3..7) is one strip per
+flavour of length n L + (n - 1) H W / R_sq, which adds back as body the n - 1 head pairs
+it no longer has (H and R_sq fitted per flavour at 27 C by the resistor sweep).  Same devices,
+same squares, the body mismatch of the sum (sigma ~ 1/sqrt(W L)); the parallel units of bits
+0..2 stay as drawn.  The signed-off view (`osc.sp`, every unit its own `ladder_unit`) is what
+LVS compares and what the ladder statistics (monotonicity, Monte Carlo) simulate.
+
+The compile step measures the difference every run (bench `rref_dc`, codes 0/64/128/192/255,
+-15..55 C, `ladder_views` in design.json and the datasheet): on this machine +20..+290 ppm
+(SKY130) and +115..+377 ppm (SG13G2), moving by under 2 ppm/C between 20 and 42 C, i.e. a
+static offset that the two-point trim removes and a TC error below 2 ppm/C.  The 6-digit
+echo of ngspice limits the comparison to about 3 ppm.  Speed: 2x on SKY130's nominal run
+(62 s against 110 s on an idle 8-core machine), 2.5x on SG13G2 at 20 us.
+
+## 7. Segmented transients
+
+Supply and trim code are bench sources, so one transient can step through several
+conditions (PWL, 1 us ramps): the two calibration codes in one run, the three supplies of a
+temperature in one run.  Measurement starts at the first comparator crossing after the ramp;
+after a supply step alone the next half period is already settled (within 40 ppm of a
+separate run on both kits, measured), after a code change one more is dropped (the first was
+800 ppm off).  This halves the simulated time of the PVT grid and the per-sample Monte Carlo
+calibration and saves a model load (3-5 s) per condition.
