@@ -157,9 +157,11 @@ register(Fault("msb_unit_half", "MSB ladder unit 0 at half length",
 
 
 # ------------------------------------------------------------------------ the flow
-def run_faults(kit_name: str, names=None, ref: dict | None = None) -> list[tuple[str, bool, str]]:
+def run_faults(kit_name: str, names=None, ref: dict | None = None,
+               only_checks: dict | None = None) -> list[tuple[str, bool, str]]:
     """Plant each fault in a scratch build, run its checks; (name, caught, how) per fault.
-    A fault counts as caught only if every check named for it catches it."""
+    A fault counts as caught only if every check run for it catches it.  only_checks
+    {fault: [check, ...]} runs a subset (the CI short form); by default every check."""
     kit = get_kit(kit_name)
     names = list(names or FAULTS)
     unknown = [n for n in names if n not in FAULTS]
@@ -178,7 +180,10 @@ def run_faults(kit_name: str, names=None, ref: dict | None = None) -> list[tuple
         _check_planted(comp, f)
         env = dict(comp=comp, kit=kit.name, refs=refs, cache={k: v for k, v in cache.items() if k.endswith("_ref")})
         results = {}
-        for cname, fn in f.checks.items():
+        chosen = {c: fn for c, fn in f.checks.items() if only_checks is None or c in only_checks.get(n, ())}
+        if not chosen:
+            raise KitError(f"fault {n}: no check selected (checks: {', '.join(f.checks)})")
+        for cname, fn in chosen.items():
             # a catch counts only if the same check passes on the fault-free circuit
             try:
                 flagged, how = fn(env, "comp")

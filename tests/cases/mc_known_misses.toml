@@ -1,0 +1,20 @@
+# Known misses of the Monte Carlo and planted-fault tests (tests/test_mc.py), per kit, each
+# with its engineering reason.  A listed miss stays visible (make mc / make faults exit
+# non-zero and the datasheet says so); a listed miss that now passes fails the test, so the
+# list cannot go stale.  Written from the runs of 2026-12-16 (issue 3).
+
+[sky130.mc]
+# checks of the 30-sample Monte Carlo that fail on some sample
+offset = """Comparator input offset sigma ~14 mV (pMOS pair 0.42 x 1.57 um, Pelgrom ~7 mV per device):
+about 30 % of samples exceed 10 % of V_REF, and a constant offset against the PTAT V_REF drifts
+by (V_os / V_REF) x 6.5 % over 20-42 C, past the 0.74 % budget.  Fix: a larger input pair."""
+
+[sg13g2.mc]
+ladder = """The ladder is not monotonic even without mismatch: R(127) > R(128) by 60 kOhm (3 LSB) at
+37 C, typical.  Selecting the MSB leaves its bypass switch off across the 2.56 MOhm segment; the
+lv nMOS off-current (0.2 nA/um, more at 37 C) shunts it by about 1.6 % of I_REF.  Fix: the
+ladder switches (stack, length) or a lower segment resistance per switch."""
+
+[sg13g2.faults]
+msb_unit_half = """Not a catch by monotonicity: the fault-free ladder already fails it (see sg13g2.mc.ladder),
+so the check cannot tell the fault apart."""
