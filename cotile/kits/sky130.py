@@ -328,9 +328,10 @@ class Layout:
     magic_tech: str = "sky130A/libs.tech/magic/sky130A.tech"
     netgen_setup: str = "sky130A/libs.tech/netgen/sky130A_setup.tcl"
     klayout_drc: str = "sky130A/libs.tech/klayout/drc/sky130A_mr.drc"
-    # KLayout deck switches: FEOL and BEOL groups on; density/fill only on a finished tile
+    # KLayout deck switches: FEOL, BEOL, grid and floating-metal groups on (seal ring: none
+    # here); the deck has no density/fill group: those belong to the finished tile
     klayout_drc_vars: tuple = (("feol", "true"), ("beol", "true"), ("offgrid", "true"),
-                               ("floating_met", "false"), ("seal", "false"))
+                               ("floating_met", "true"), ("seal", "false"))
     magic_drc_style: str = "drc(full)"
 
     def layer(self, name: str) -> tuple:
