@@ -75,8 +75,8 @@ is written beside its output, readable and re-runnable (`magic_*.tcl`, `klayout_
   mismatch; a test doubles the switch W in the reference and checks the verdict fails.
 - **Magic order**: extraction in its own session before any DRC style (`drc style drc(full)`
   before `extract all` dropped the xhigh resistor on this machine); no `gds flatglob`.
-- **KLayout deck**: `sky130A_mr.drc` with feol, beol and offgrid on (floating-metal and seal
-  off); it has no density group; density/fill belong to the finished tile.
+- **KLayout deck**: `sky130A_mr.drc` with feol, beol, offgrid and floating-metal on (seal
+  ring off); it has no density group; density/fill belong to the finished tile.
 
 ## Measured (this machine, `python -m cotile.signoff all --kit sky130`)
 
