@@ -39,7 +39,6 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=9
 tran {{ tstep }} {{ tstop }} 0 {{ tmax }}
-rusage time
 wrdata wave.txt {{ 'v(vcap)' if noise else 'v(xosc.vcap)' }} v(xosc.vref) v(xosc.cmp) v(xosc.cross) v(xosc.dis) v(out) v(en){% for s in supplies %} i(V{{ s }}){% endfor %}
 
 .endc

@@ -37,7 +37,7 @@ class Run:
     seconds: float
     results: dict = field(default_factory=dict)
     log: str = ""
-    cpu: float | None = None     # ngspice's own "Total analysis time" where the deck asks for it
+    cpu: float | None = None     # CPU seconds of the ngspice process (user + system)
 
     def table(self, fname: str = "wave.txt") -> dict:
         """Columns of a wrdata file (wr_singlescale, wr_vecnames) as numpy arrays."""
@@ -66,15 +66,18 @@ def run_deck(name: str, folder: Path, deck: str, kit, timeout: float = 5400.0) -
     env.update(kit.sim_env())
     env["OMP_NUM_THREADS"] = "1"     # parallelism comes from running decks side by side
     t0 = time.time()
-    try:
-        p = subprocess.run([require_tool("ngspice"), "-b", "deck.cir"], cwd=folder, env=env,
-                           capture_output=True, text=True, timeout=timeout)
-        log = p.stdout + p.stderr
-        ok = p.returncode == 0
-    except subprocess.TimeoutExpired as e:
-        log = f"timeout after {timeout} s\n" + (e.stdout or "" if isinstance(e.stdout, str) else "")
-        ok = False
-    (folder / "ngspice.log").write_text(log)
+    log_path = folder / "ngspice.log"
+    with log_path.open("w") as fh:
+        p = subprocess.Popen([require_tool("ngspice"), "-b", "deck.cir"], cwd=folder, env=env,
+                             stdout=fh, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+        status, usage, timed_out = _wait(p, timeout)
+    log = log_path.read_text(errors="replace")
+    ok = (not timed_out) and os.WIFEXITED(status) and os.WEXITSTATUS(status) == 0
+    if timed_out:
+        log = f"timeout after {timeout} s\n" + log
+        log_path.write_text(log)
+    # CPU seconds of this ngspice alone (user + system): the cost of a bench whatever else runs
+    cpu = usage.ru_utime + usage.ru_stime if usage is not None else None
     results = {}
     for line in log.splitlines():
         if line.startswith("RESULT "):
@@ -84,16 +87,25 @@ def run_deck(name: str, folder: Path, deck: str, kit, timeout: float = 5400.0) -
                     results[parts[1]] = float(parts[2])
                 except ValueError:
                     results[parts[1]] = parts[2]
-    cpu = None
-    for line in log.splitlines():
-        if line.startswith("Total analysis time"):
-            try:
-                cpu = float(line.split("=")[1])
-            except (IndexError, ValueError):
-                pass
     if "fatal" in log.lower() or "simulation(s) aborted" in log.lower() or "timestep too small" in log.lower():
         ok = False
     return Run(name=name, folder=folder, ok=ok, seconds=time.time() - t0, results=results, log=log, cpu=cpu)
+
+
+def _wait(p: subprocess.Popen, timeout: float):
+    """Reap the child with its resource usage (os.wait4); kill it after `timeout` seconds."""
+    t_end = time.time() + timeout
+    while True:
+        pid, status, usage = os.wait4(p.pid, os.WNOHANG)
+        if pid:
+            p.returncode = status
+            return status, usage, False
+        if time.time() > t_end:
+            p.kill()
+            _, status, usage = os.wait4(p.pid, 0)
+            p.returncode = status
+            return status, usage, True
+        time.sleep(0.2)
 
 
 def run_many(cases: list[tuple[str, Path, str]], kit, label: str = "", timeout: float = 5400.0) -> dict:
@@ -108,7 +120,7 @@ def run_many(cases: list[tuple[str, Path, str]], kit, label: str = "", timeout: 
         for k, fut in enumerate(as_completed(futs), 1):
             r = fut.result()
             out[r.name] = r
-            cpu = f", analysis {r.cpu:.0f} s" if r.cpu is not None else ""
+            cpu = f" (cpu {r.cpu:.0f} s)" if r.cpu is not None else ""
             print(f"  [{kit.name}] {label} {k}/{n} {r.name} {r.seconds:.0f} s{cpu}{'' if r.ok else ' FAILED'}",
                   file=sys.stderr, flush=True)
     bad = [r.name for r in out.values() if not r.ok]
