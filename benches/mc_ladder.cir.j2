@@ -7,7 +7,8 @@
 * moves linearly to its next value over {{ sub }} sub-steps, so the sweep walks from one code to the
 * next instead of jumping (a jump of all bits, as at 127 -> 128, sent the solver into gmin
 * stepping); only the integer points are read.  Tight tolerances: R ~ 5 MOhm carries 30 nA,
-* so the default abstol (1 pA) and reltol (1e-3) would blur a 20 kOhm step by ~0.3 kOhm.
+* so the default abstol (1 pA) and reltol (1e-3) would blur a 20 kOhm step by ~0.3 kOhm
+* (solver settings per kit: cotile/kits/<kit>.py, mc_ladder_options).
 {% for line in models %}{{ line }}
 {% endfor %}
 .include {{ netlist }}
@@ -15,7 +16,7 @@
 {% for b in range(8) -%}
 .func bit{{ b }}(n) { floor(n / {{ 2 ** b }}) - 2 * floor(n / {{ 2 ** (b + 1) }}) }
 {% endfor -%}
-.option reltol=1e-7 abstol=1e-16 vntol=1e-10
+.option {{ tolerances }}
 Vdd vdd 0 {{ vdd }}
 Vcode ncode 0 0
 {% for b in range(8) -%}

@@ -134,6 +134,10 @@ class SG13G2(Kit):
     # DC sweep points per code step of the ladder Monte Carlo (benches/mc_ladder.cir.j2):
     # r3_cmc went into gmin stepping (and once failed) when all bits jumped at once, 127 -> 128
     mc_ladder_substeps = 4
+    # solver settings of that sweep: with reltol 1e-7 the r3_cmc sweep stopped twice ("timestep
+    # too small" at a unit mid node, singular matrix).  reltol 1e-6 is 5 ohm of 5 MOhm; rshunt
+    # 1e15 ohm per node leaks 0.15 fA (5e-9 of I_REF); itl2 gives each point more Newton steps
+    mc_ladder_options = "reltol=1e-6 abstol=1e-16 vntol=1e-10 itl2=200 rshunt=1e15"
     mc_sections = (("cornerMOSlv.lib", "mos_tt"), ("cornerRES.lib", "res_typ"), ("cornerCAP.lib", "cap_typ"))
 
     def mc_model_lines(self) -> list[str]:

@@ -148,6 +148,8 @@ class SKY130(Kit):
     # DC sweep points per code step of the ladder Monte Carlo (benches/mc_ladder.cir.j2):
     # the DC sweep walks code to code directly (no convergence trouble)
     mc_ladder_substeps = 1
+    # solver settings of that sweep: R to ~1 ohm of 5 MOhm; converges directly
+    mc_ladder_options = "reltol=1e-7 abstol=1e-16 vntol=1e-10"
     mc_section = "mc"                 # process statistics (MC_PR_SWITCH=1); mismatch switched on above
     mc_special_fets = ("sky130_fd_pr__special_nfet_01v8__tt.pm3.spice",
                        "sky130_fd_pr__special_nfet_01v8__mismatch.corner.spice",
