@@ -83,3 +83,33 @@ after a supply step alone the next half period is already settled (within 40 ppm
 separate run on both kits, measured), after a code change one more is dropped (the first was
 800 ppm off).  This halves the simulated time of the PVT grid and the per-sample Monte Carlo
 calibration and saves a model load (3-5 s) per condition.
+
+## 8. Monte Carlo: statistical sections, decks of samples, offset limits
+
+Process + mismatch from each kit's own statistical sections, chosen in the kit module:
+SKY130 section `mc` (process, MC_PR_SWITCH=1) with `.param MC_MM_SWITCH=1` after it (the
+later .param wins: with mismatch_factor=0 the draw equals section `mc` alone), plus the special
+fets of the standard-cell flip-flops that only the corner sections include.  Section `mc`
+gives the poly resistors and the MIM capacitor no process spread (GAUSS(0, rel, 1) around 0).
+SG13G2 keeps process (`*_stat`) and mismatch (`*_mismatch`) in sections that each load a model
+file; we load the mismatch section and lay the stat section's draws (its `*_norm` parameters
+and `*_stat.lib`) over it.  `.option seed=N` fixes a draw on both kits (verified: same seed,
+same numbers; another seed, other numbers); seeds start at 1.
+
+A draw is made when the netlist is parsed, one per instance.  A Monte Carlo deck therefore
+holds several samples as instances (10 comparator front ends, 5 reference ladders), so one
+library load serves several samples; the chunk size is fixed, so sample i is the same sample
+in `make mc` and `make mc-long`.
+
+Offset: a bench feedback source holds the OTA output at VDD/2 (V_in = V_REF + V_out - VDD/2),
+one operating point per temperature instead of a bisection (the typical offset agrees with a
+28-step bisection to 1 uV).  Limits (cotile/mc.py): a static offset moves V_REF's crossing by
+V_os/V_REF; the trim absorbs it but spends range, and the comparator gets 10 % of the +-50 %
+range.  The trim cannot absorb the change of V_os/V_REF over 20-42 C (V_REF is PTAT x R, a
+Vth-type offset is not), so its period effect gets what the +-1 % window leaves after the
+design's systematic drift and 0.25 % for the supply.
+
+Ladder: R_total(N) at all 256 codes in one DC sweep per deck, the code bits from bench
+B-sources of the sweep variable (moving linearly between codes on SG13G2, where a jump of all
+bits sent r3_cmc into gmin stepping), tight tolerances (the default reltol would blur a step by
+0.3 kOhm).
