@@ -1,7 +1,7 @@
 * store_array: {{ title }}
 * {{ store }} at {{ temp }} C, corner {{ corner }}, nominal supply {{ vdd }} V{% if v_ret is not none %}, retention supply {{ v_ret }} V{% endif %}.
 * The stimulus (stim.sp) drives the serial loader, write, retention and read pins; its
-* header lists the schedule.  Python samples {{ 'the output latches dout' if probe == 'dout' else 'the loader stages' }} at the times it recorded.
+* header lists the schedule.  Python samples {{ 'the output latches dout and the loader stages' if probe == 'dout' else 'the loader stages' }} at the times it recorded.
 {% for line in models %}{{ line }}
 {% endfor %}
 .include {{ netlist }}
@@ -26,7 +26,7 @@ option numdgt=5
 {{ options }}
 tran 0.2n {{ '%.6g' % t_stop }} 0 {{ t_max }}
 {% if probe == 'dout' -%}
-wrdata wave.txt {% for b in range(bits) %}v(dout{{ b }}) {% endfor %}v(vdd_cell)
+wrdata wave.txt {% for b in range(bits) %}v(dout{{ b }}) {% endfor %}v(vdd_cell) {% for b in range(bits) %}v(xstore.xperiph.sq{{ b }}) {% endfor %}
 {%- else -%}
 wrdata wave.txt {% for b in range(bits) %}v(xstore.sq{{ b }}) {% endfor %}v(sdout)
 {%- endif %}

@@ -36,6 +36,7 @@ echo RESULT awake_vdd@{{ '%g' % t }} $&i_vdd
 echo RESULT awake_p@{{ '%g' % t }} $&i_p
 destroy all
 {% endif %}{% if 'ret' in modes %}
+{{ options }}
 tran 0.5n 150n 0 1n
 let i_vdd = -i(Vdd)
 meas tran ret_vdd avg i_vdd from=120n to=150n

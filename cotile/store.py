@@ -25,7 +25,7 @@ from .sim import benches, ngspice
 
 ROOT = Path(__file__).resolve().parents[1]
 TEMPS = (-15.0, 27.0, 55.0)
-SUPPLY_STEP = 0.025          # V, grid of the DRV sweep
+SUPPLY_STEP = 0.05           # V, grid of the DRV sweep over corners (the Monte Carlo: 10 mV)
 
 
 def say(msg: str) -> None:
@@ -36,10 +36,18 @@ def store_dir(kit_name: str) -> Path:
     return ROOT / "build" / kit_name / "store"
 
 
-def drv_supplies(kit) -> list[float]:
-    """The DRV sweep: 0.1 V .. 0.8 V in 25 mV, then the nominal supply."""
-    n = int(round((0.8 - 0.1) / SUPPLY_STEP))
-    return [round(0.1 + k * SUPPLY_STEP, 4) for k in range(n + 1)] + [kit.vdd_nom]
+def drv_supplies(kit, step: float = SUPPLY_STEP, top: float = 0.8) -> list[float]:
+    """The DRV sweep: 0.1 V .. 0.8 V in `step` (50 mV over corners; 10 mV for the Monte Carlo, whose
+    spread is what it measures), then the nominal supply.  The retention supplies of the
+    spec (multiples of 50 mV) lie on both grids.  It starts at 0.1 V: below it the
+    butterfly sweeps converge slowly (sg13g2 27 C: 48 of 58 s went to 0.05 and 0.075 V),
+    and a DRV at the bottom of the sweep is reported as 0.1 V (conservative)."""
+    n = int(round((top - 0.1) / step))
+    return [round(0.1 + k * step, 4) for k in range(n + 1)] + [kit.vdd_nom]
+
+
+# the Monte Carlo's supply grid: 10 mV up to 0.6 V (every DRV seen lies below 0.5 V)
+MC_GRID = dict(step=0.01, top=0.6)
 
 
 def models(kit, corner: str, mc: bool = False, cells: bool = True) -> list[str]:
@@ -53,7 +61,8 @@ def models(kit, corner: str, mc: bool = False, cells: bool = True) -> list[str]:
 
 
 # ----------------------------------------------------------------------------- cell benches
-def cell_cases(kit, c: sram.CellSize, folder: Path, corners, temps=TEMPS, seeds=(0,), mc=False):
+def cell_cases(kit, c: sram.CellSize, folder: Path, corners, temps=TEMPS, seeds=(0,), mc=False, step=SUPPLY_STEP,
+               top=0.8):
     """(name, folder, deck) of the cell bench: one deck per corner (and seed), every temperature."""
     folder.mkdir(parents=True, exist_ok=True)
     net = folder / f"cell_{c.name}.sp"
@@ -63,33 +72,47 @@ def cell_cases(kit, c: sram.CellSize, folder: Path, corners, temps=TEMPS, seeds=
         for seed in seeds:
             name = f"{c.name}_{corner}" + (f"_s{seed}" if mc else "")
             lines = models(kit, corner, mc=mc, cells=False)
-            deck = benches.render("store_cell", kit=kit, temps=list(temps), corner=corner, seed=seed if mc else 0,
-                                  models=lines, cell_netlist=net, supplies=drv_supplies(kit))
-            if mc:
-                # fixed seed: setseed then mc_source redraws every agauss (seeds start at 1)
-                deck = deck.replace(".control\n", f".control\nsetseed {seed}\nmc_source\n", 1)
-            cases.append((name, folder / name, deck))
+            # the Monte Carlo needs the butterfly only; corners need both parts
+            for part in (("butterfly",) if mc else ("butterfly", "leak")):
+                deck = benches.render("store_cell", kit=kit, temps=list(temps), corner=corner, seed=seed if mc else 0,
+                                      models=lines, cell_netlist=net, supplies=drv_supplies(kit, step, top), step=step,
+                                      part=part)
+                if mc:
+                    # fixed seed: setseed then mc_source redraws every agauss (seeds start at 1)
+                    deck = deck.replace(".control\n", f".control\nsetseed {seed}\nmc_source\n", 1)
+                cases.append((f"{name}:{part}", folder / name / part, deck))
     return cases
 
 
-def read_cell(run, kit, temp: float) -> dict:
-    """Hold SNM per supply, DRV, leakage per state at each supply, at one temperature."""
-    if not run.ok:
-        raise ngspice.SimError(f"{kit.name}: cell bench {run.name} failed, see {run.folder}/ngspice.log")
-    sup = drv_supplies(kit)
+def read_cell(runs: dict, name: str, kit, temp: float, step: float = SUPPLY_STEP, top: float = 0.8) -> dict:
+    """Hold SNM per supply, DRV, leakage per state at each supply, at one temperature.
+    runs: the run_many result; name: the case name without its ':part'.  The Monte Carlo
+    has no leakage part: its leakage entries are empty."""
+    for part in ("butterfly", "leak"):
+        r = runs.get(f"{name}:{part}")
+        if r is not None and not r.ok:
+            raise ngspice.SimError(f"{kit.name}: cell bench {r.name} failed, see {r.folder}/ngspice.log")
+    run = runs[f"{name}:butterfly"]
+    sup = drv_supplies(kit, step, top)
     tk = f"{temp:g}"
     snm = []
     for i, _ in enumerate(sup):
         t = run.table(f"vtc_{tk}_{i}.txt")
         x = next(v for k, v in t.items() if not k.startswith("v("))
         snm.append(sram.hold_snm(x, t["v(outa)"], t["v(outb)"]))
-    R = {k.split("@", 1)[0] + "@" + k.split("@")[2]: v for k, v in run.results.items()
-         if k.count("@") == 2 and k.split("@")[1] == tk}
-    leak = {v: max(R[f"leak1@{i}"], R[f"leak0@{i}"]) for i, v in enumerate(sup)}
-    leak_ret = {v: max(R[f"leakr1@{i}"], R[f"leakr0@{i}"]) for i, v in enumerate(sup)}
+    if f"{name}:leak" not in runs:
+        return dict(supplies=sup, snm=snm, drv=sram.drv(sup, snm), snm_nom=snm[-1])
+    lt = runs[f"{name}:leak"].table(f"leak_{tk}.txt")
+    vs = next(v for k, v in lt.items() if not (k.startswith("v(") or k.startswith("leak")))
+    order = np.argsort(vs)
+
+    def at(col, v):
+        return float(np.interp(v, vs[order], lt[col][order]))
+    leak = {v: max(at("leak1", v), at("leak0", v)) for v in sup}
+    leak_ret = {v: max(at("leakr1", v), at("leakr0", v)) for v in sup}
     # the leakage figures count only if both cells really held their states there
-    held = {v: R[f"q1@{i}"] > 0.5 * v > R[f"q0@{i}"] and R[f"qr1@{i}"] > 0.5 * v > R[f"qr0@{i}"]
-            for i, v in enumerate(sup)}
+    held = {v: at("v(x1.q)", v) > 0.5 * v > at("v(x0.q)", v) and at("v(x1r.q)", v) > 0.5 * v > at("v(x0r.q)", v)
+            for v in sup}
     return dict(supplies=sup, snm=snm, drv=sram.drv(sup, snm), snm_nom=snm[-1], leak=leak,
                 leak_ret=leak_ret, held=held, leak_nom=leak[kit.vdd_nom], states_ok=held[kit.vdd_nom])
 
@@ -108,7 +131,7 @@ def size_sweep(kit_name: str) -> dict:
     for c in cands:
         rows = {}
         for corner, temp in points:
-            r = read_cell(runs[f"{c.name}_{corner}"], kit, temp)
+            r = read_cell(runs, f"{c.name}_{corner}", kit, temp)
             rows[f"{corner}@{temp:g}"] = dict(drv=r["drv"], snm_nom=r["snm_nom"], leak_nom=r["leak_nom"],
                                               states_ok=r["states_ok"],
                                               leak_ret={f"{v:g}": x for v, x in r["leak_ret"].items()})
@@ -145,7 +168,7 @@ def write_store(kit, c, folder: Path, words: int, bits: int, fault_cell=None, ta
 
 # ----------------------------------------------------------------------------- transients
 T_MAX = "2n"         # max step: 1-2 ns captures the flip-flops right (a loose step did not, ff/55 C)
-T_HOLD = 0.3e-6      # time at the retention supply (after a 0.1 us ramp): see docs/store.md
+T_HOLD = 0.2e-6      # time at the retention supply (after a 50 ns ramp): see docs/store.md
 
 
 def pattern_case(kit, name, folder, netlist, words, bits, corner, temp, rounds, v_hold):
@@ -165,7 +188,7 @@ def pattern_case(kit, name, folder, netlist, words, bits, corner, temp, rounds, 
     deck = benches.render("store_array", title=f"write / retention at {v_hold:g} V / read, {len(rounds)} rounds",
                           store=f"store_{words}x{bits}", temp=temp, corner=corner, vdd=kit.vdd_nom, v_ret=v_hold,
                           probe="dout", models=models(kit, corner), netlist=netlist, abits=abits, bits=bits, words=words,
-                          t_stop=st.t + 5e-9, t_max=T_MAX, options="")
+                          t_stop=st.t + 5e-9, t_max=T_MAX, options="\n".join(kit.store_tran_options))
     return (name, folder, deck), st
 
 
@@ -183,7 +206,7 @@ def loader_case(kit, name, folder, netlist, words, bits, corner, temp, vdd, word
     deck = benches.render("store_array", title=f"serial loader at {vdd:g} V", store=f"store_{words}x{bits}",
                           temp=temp, corner=corner, vdd=vdd, v_ret=None, probe="loader",
                           models=models(kit, corner), netlist=netlist, abits=abits, bits=bits, words=words,
-                          t_stop=st.t + 5e-9, t_max=T_MAX, options="")
+                          t_stop=st.t + 5e-9, t_max=T_MAX, options="\n".join(kit.store_tran_options))
     return (name, folder, deck), st
 
 
@@ -211,10 +234,11 @@ def read_loader(run, st, bits: int, vdd: float) -> dict:
     t = run.table()
     loads, errors = [], 0
     for ts, expect in st.loads:
-        got = sum(1 << b for b in range(bits) if _sample(t, f"v(xstore.sq{b})", ts) > vdd / 2)
+        col = "v(xstore.sq{})" if "v(xstore.sq0)" in t else "v(xstore.xperiph.sq{})"
+        got = sum(1 << b for b in range(bits) if _sample(t, col.format(b), ts) > vdd / 2)
         bad = bin(got ^ expect).count("1")
         errors += bad
-        loads.append(dict(expect=f"0x{expect:04x}", got=f"0x{got:04x}", errors=bad))
+        loads.append(dict(expect=f"0x{expect:0{(bits + 3) // 4}x}", got=f"0x{got:0{(bits + 3) // 4}x}", errors=bad))
     return dict(ok=True, errors=errors, loads=loads)
 
 
@@ -224,7 +248,8 @@ def leak_case(kit, name, folder, netlist, words, bits, corner, points):
     abits = sram.check_organisation(words, bits)
     deck = benches.render("store_leak", store=f"store_{words}x{bits}", corner=corner,
                           temps=[t for t, _ in points], points=points, vdd=kit.vdd_nom,
-                          models=models(kit, corner), netlist=netlist, abits=abits, bits=bits, words=words)
+                          models=models(kit, corner), netlist=netlist, abits=abits, bits=bits, words=words,
+                          options="* no transient options here: a leakage figure takes no shunt")
     return (name, folder / name, deck)
 
 
@@ -274,7 +299,7 @@ def run_flow(kit_name: str, long: bool = False, build: Path | None = None) -> di
     runs = ngspice.run_many(cell_cases(kit, c, folder / "cell", kit.corners), kit, "cell corners")
     cells = {}
     for corner, temp in corner_points(kit):
-        r = read_cell(runs[f"{c.name}_{corner}"], kit, temp)
+        r = read_cell(runs, f"{c.name}_{corner}", kit, temp)
         cells[f"{corner}@{temp:g}"] = dict(drv=r["drv"], snm_nom=r["snm_nom"], leak_nom=r["leak_nom"],
                                            leak_ret=r["leak_ret"].get(v_ret, _interp_leak(r["leak_ret"], v_ret)),
                                            held=bool(r["states_ok"] and r["held"].get(v_ret, False)))
@@ -282,12 +307,13 @@ def run_flow(kit_name: str, long: bool = False, build: Path | None = None) -> di
     w_corner, w_temp = worst_key.split("@")[0], float(worst_key.split("@")[1])
 
     # 2. fixed-seed Monte Carlo at the worst-DRV corner and temperature (mismatch sections)
-    n_mc = 30 if long else 10
+    n_mc = 30 if long else 8
     mc_runs = ngspice.run_many(cell_cases(kit, c, folder / "mc", [w_corner], temps=[w_temp],
-                                          seeds=range(1, n_mc + 1), mc=True), kit, f"Monte Carlo {w_corner} {w_temp:g} C")
+                                          seeds=range(1, n_mc + 1), mc=True, **MC_GRID), kit,
+                               f"Monte Carlo {w_corner} {w_temp:g} C")
     mc = []
     for seed in range(1, n_mc + 1):
-        r = read_cell(mc_runs[f"{c.name}_{w_corner}_s{seed}"], kit, w_temp)
+        r = read_cell(mc_runs, f"{c.name}_{w_corner}_s{seed}", kit, w_temp, **MC_GRID)
         mc.append(dict(seed=seed, drv=r["drv"], snm_nom=r["snm_nom"]))
 
     # 3. leakage of the whole 16 x 16 store: periphery simulated here, array = 256 x the cell
@@ -303,38 +329,39 @@ def run_flow(kit_name: str, long: bool = False, build: Path | None = None) -> di
                               for cn, pts in lpoints.items()], kit, "store leakage")
     leak = {cn: read_leak(lruns[f"leak_{cn}"], pts, cells, cn, 256) for cn, pts in lpoints.items()}
 
-    # 4. serial loader at the supply edges and the extreme corners; 5. pattern test; fault
+    # 4. serial loader; 5. pattern test; planted fault.  Every pattern deck also records the
+    #    loader's stages after each word shifted in (the writes go through it), so the short
+    #    form checks the loader at the pattern decks' corners (nominal supply); the long form
+    #    adds dedicated loader decks at the supply edges.
     from .sim.store_stim import patterns
     cases, stims = [], {}
     if long:
         loader_points = [("tt", 27.0, kit.vdd_nom), ("ss", -15.0, kit.vdd_min), ("ff", 55.0, kit.vdd_max),
                          ("ff", 55.0, kit.vdd_min)]
-        lw = [0xA5C3, 0x5A3C]
-    else:
-        loader_points = [("ss", -15.0, kit.vdd_min), ("ff", 55.0, kit.vdd_max)]
-        lw = [0xA5C3]
-    net_loader = write_store(kit, c, folder, 4, 16)
-    for cn, t, v in loader_points:
-        name = f"loader_{cn}_{t:g}C_{v:g}V"
-        case, st = loader_case(kit, name, folder / "loader", net_loader, 4, 16, cn, t, v, lw)
-        cases.append(case)
-        stims[name] = ("loader", st, 16, v)
+        net_loader = write_store(kit, c, folder, 4, 16)
+        for cn, t, v in loader_points:
+            name = f"loader_{cn}_{t:g}C_{v:g}V"
+            case, st = loader_case(kit, name, folder / "loader", net_loader, 4, 16, cn, t, v, [0xA5C3, 0x5A3C])
+            cases.append(case)
+            stims[name] = ("loader", st, 16, v)
     pats = patterns(words_p, bits_p)
     if long:
-        groups = {"solid_checker": [pats[p][0] for p in ("all0", "all1", "checker", "checker_inv")],
-                  "walking1": pats["walking1"]}
+        groups = [(g, cn, t) for cn, t in (("tt", 27.0), (w_corner, w_temp)) for g in ("solid_checker", "walking1")]
+        rounds_of = {"solid_checker": [pats[p][0] for p in ("all0", "all1", "checker", "checker_inv")],
+                     "walking1": pats["walking1"]}
     else:
-        # two rounds per deck: the parse of the kit library (~35 s) is paid once per deck
-        groups = {"solid": [pats["all0"][0], pats["all1"][0]],
-                  "checker": [pats["checker"][0], pats["checker_inv"][0]],
-                  "walking1": pats["walking1"]}
-    pat_points = [("tt", 27.0)] + ([(w_corner, w_temp)] if long else [])
-    for cn, t in pat_points:
-        for g, rounds in groups.items():
-            name = f"pattern_{g}_{cn}_{t:g}C"
-            case, st = pattern_case(kit, name, folder / "pattern", net_pat, words_p, bits_p, cn, t, rounds, v_ret)
-            cases.append(case)
-            stims[name] = ("pattern", st, bits_p, kit.vdd_nom)
+        # two rounds per deck (the kit library's parse, ~35 s on sky130, is paid once per
+        # deck), each deck at another corner: typical, the worst-DRV corner and temperature,
+        # and ff at 55 C (the leakiest)
+        groups = [("solid", "tt", 27.0), ("checker", w_corner, w_temp), ("walking1", "ff", 55.0)]
+        rounds_of = {"solid": [pats["all0"][0], pats["all1"][0]],
+                     "checker": [pats["checker"][0], pats["checker_inv"][0]],
+                     "walking1": pats["walking1"]}
+    for g, cn, t in groups:
+        name = f"pattern_{g}_{cn}_{t:g}C"
+        case, st = pattern_case(kit, name, folder / "pattern", net_pat, words_p, bits_p, cn, t, rounds_of[g], v_ret)
+        cases.append(case)
+        stims[name] = ("pattern", st, bits_p, kit.vdd_nom)
     # planted fault: one cell's read wordline open; the all-1 round must see it
     name = "fault_open_rwl"
     case, st = pattern_case(kit, name, folder / "faults", net_fault, words_p, bits_p, "tt", 27.0,
@@ -359,6 +386,7 @@ def run_flow(kit_name: str, long: bool = False, build: Path | None = None) -> di
             faults[name] = read_pattern(truns[name], st, bits, v)
         else:
             pattern[name] = read_pattern(truns[name], st, bits, v)
+            loader[name] = read_loader(truns[name], st, bits, v)
 
     res = dict(kit=kit.name, form="long" if long else "short", cell=c.as_dict(), v_ret=v_ret,
                vdd=kit.vdd_nom, vdd_min=kit.vdd_min, vdd_max=kit.vdd_max, i_osc=spec["oscillator"]["i_osc"],

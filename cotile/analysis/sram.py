@@ -126,8 +126,10 @@ def hold_snm(vin, out_a, out_b) -> float:
 
 
 def drv(supplies: list[float], snm: list[float], floor: float = 0.0) -> float:
-    """Data-retention voltage: the lowest supply with hold SNM > floor, linearly
-    interpolated between the last failing and the first passing supply of the sweep.
+    """Data-retention voltage from a supply sweep: walking down from the top, the point where
+    hold SNM first drops to `floor`, linearly interpolated in (SNM - floor) between the last
+    failing and the first passing supply.  With floor = 0 the failing SNM is clipped at 0,
+    so this is the highest failing supply of the sweep: conservative by at most one step.
     Requires SNM to pass at the top of the sweep; returns the lowest supply if all pass."""
     pts = sorted(zip(supplies, snm))
     if not pts or pts[-1][1] <= floor:

@@ -97,6 +97,9 @@ class SKY130(Kit):
             # output latch, transparent while gate is high
             "latch_p": ("sky130_fd_sc_hd__dlxtp_1", {"d": "D", "gate": "GATE", "q": "Q"}),
         })
+        # transient options of the store's benches: none needed (the flip-flops converge with
+        # the defaults at every corner, max step 2 ns)
+        self.store_tran_options = ()
         self._lib_copy = None
 
     def fmt_len(self, um: float) -> str:

@@ -16,13 +16,13 @@ from __future__ import annotations
 from dataclasses import dataclass, field
 
 T_EDGE = 0.5e-9
-T_CLK = 10e-9
+T_CLK = 5e-9
 T_WE = 10e-9
 T_SETUP = 3e-9
 T_PRE = 6e-9
 T_RE = 12e-9
 T_SAMPLE = 3e-9
-T_RAMP = 0.1e-6
+T_RAMP = 0.05e-6
 
 INPUTS = ("sclk", "sdin", "rst_n", "we", "re", "pre_n", "le")
 

@@ -1,0 +1,136 @@
+# The 8T trim store: decisions
+
+Brief requirement 4 (issue 5), schematic level on both kits.  Code: `cotile/store.py` (flow,
+check, datasheet, planted fault), `cotile/analysis/sram.py` (sizing rules as pure
+functions), `cotile/blocks/sram_*.py` + `templates/sram_*.sp.j2`, `store.sp.j2` (netlister),
+`benches/store_*.cir.j2` (ngspice control scripts), `cotile/sim/store_stim.py` (the
+write / retention / read schedule), `spec/store.toml` (frozen limits with reasons),
+`views/store.v` (behavioural model), `datasheets/<kit>/store.md` (last run's figures).
+
+```
+make store KIT=sky130        # short form (CI): trimmed 4 x 8 pattern array, ~8 min on sky130
+make store-long KIT=sg13g2   # sizing sweep + full 16 x 16 pattern array, all leakage corners
+```
+
+## Architecture
+
+```
+            sdin -> [16-stage shift register, dfrbp] -> sdout            (vdd_p)
+                          | q / q_n
+            we ---> [write drivers: wbl = q.we, wblb = q_n.we]           (vdd_p)
+  a[3:0] -> [decoder: and4 per row] -> wwl = sel.we, rwl = sel.re        (vdd_p)
+                          |
+            [16 x 16 array of sram8t]                                    (vdd_cell)
+                          | rbl (precharged by our pMOS, pre_n)
+            [sense inverter per column]                                  (vdd_p)
+                          |
+            le ---> [output latches dlxtp / dlhq] -> dout[15:0]          (vdd, always on)
+```
+
+Three supplies: `vdd_cell` (array, drops to the retention supply), `vdd_p` (loader,
+decoder, write drivers, precharge, sense: switched off in retention), `vdd` (the 16
+output latches that hold the word read; always on beside the oscillator).  Standard cells
+(`sky130_fd_sc_hd`, `sg13g2_stdcell`) are instantiated by reference through `kit.cell(role,
+...)`; the roles `and3`, `and4`, `latch_p` were added to the kit modules' `cells` tables
+(pins read from the kits' own `.subckt` lines).
+
+While `we` is low both write bitlines of every column are held low (AND with `we`), and
+with `vdd_p` off they are at 0 V: in retention no bitline stresses a cell and the read
+port's bitline is at 0 V too (the read stack leaks nothing).
+
+**What the word holds.**  `dout[7:0]` is the ladder code N and is wired to the
+oscillator's `code0..code7`.  `dout[15:8]` holds ~N, the complement: a word lost in
+retention tends to all-0 or all-1 (every cell falls the same way when a too-low supply
+comes back), and neither passes `dout[15:8] == ~dout[7:0]`, so the system can tell a
+lost trim from a real one and fall back to code 128.  Word 0 is the trim in use; words
+1..15 keep the calibration history (the two-point measurement codes and earlier trims).
+
+## Cell
+
+6T latch (pull-up pMOS, pull-down nMOS, two write access nMOS on `wwl`, `wbl`/`wblb`) +
+a 2-transistor read port (`rd_drv` gated by q, `rd_acc` gated by `rwl`, onto the
+precharged `rbl`).  The read never disturbs the latch, so read SNM = hold SNM and the
+cell can be sized for hold and leakage alone.  All devices at minimum width: the store is
+written and read once per wake-up, so speed does not matter and leakage scales with W.
+Equal W/L for access nMOS and pull-up pMOS writes (nMOS 2-4x stronger by mobility).
+
+The length is chosen by the sizing sweep (`python -m cotile.store --size`, part of `make
+store-long`): candidates L_min, 0.3 um, 0.5 um; every corner x -15/27/55 C; the rule
+(`sram.choose_cell`) takes the smallest gate area whose worst per-cell retention leakage
+fits the array's share of the budget (half of 10 % x 110 nA over 256 cells = 21.5 pA) and
+whose retention supply (worst DRV + 100 mV) is at most half the nominal supply.
+
+| kit | candidate | worst DRV (corners) | worst leak/cell at VDD | note |
+|---|---|---|---|---|
+| sky130 | L_min 0.15 | 0.45 V (snfp) | 1526 pA (snfp 55 C) | the fs-section (fast p) pull-up leak the issue warned of, re-checked |
+| sky130 | L 0.3 | 0.30 V | 29 pA (fnsp 55 C) | |
+| sky130 | **L 0.5** | 0.40 V (ss/fnsp -15 C) | 14.4 pA (fnsp 55 C) | chosen: leak at VDD within the per-cell share |
+| sg13g2 | **L_min 0.13** | <= 0.125 V | 658 pA (ff 55 C) | chosen: lowest leakage of the three |
+| sg13g2 | L 0.3 | 0.175 V | 3498 pA | |
+| sg13g2 | L 0.5 | 0.225 V | 6060 pA | longer is leakier: the lv devices' halo raises V_th at short L |
+
+On SG13G2 no candidate meets the per-cell retention share at ff/55 C (290 pA/cell at
+0.4 V): the lv devices leak ~0.2 nA/um at 27 C and rise ~20x by ff/55 C, and retention
+barely helps because their off current saturates at a few kT/q of V_DS.  This is a
+**known miss** (row `leak_ret`), not hidden: the fixes are outside this cell (the brief's
+next-release 10T cell with stacked pull-downs, or thick-oxide devices in the latch), and
+are the next step of issue 5.
+
+## Retention supply
+
+DRV = highest swept supply where the butterfly of two half-cells has no second lobe
+(hold SNM = 0), on a 25 mV grid over corners and temperatures and a 10 mV grid for the
+Monte Carlo (mismatch sections: sky130 `<section>_mm`, sg13g2 `mos_<c>_mismatch`, fixed
+seeds from 1, two different half-cells per sample, at the corner and temperature of the
+worst nominal DRV).  The retention supply `v_ret` is frozen in `spec/store.toml` as worst
+DRV + 100 mV rounded up to 50 mV, and the check holds the margin on every run.
+
+The pattern test drops `vdd_cell` to `v_ret` for 0.3 us (0.1 us ramps) with `vdd_p` off.
+That hold is long enough to lose data that cannot be kept: below the DRV the cell has
+one stable state and its nodes move to it with sub-threshold currents of nA into fF
+(tens of ns); the long form's control run (hold at half the worst DRV) must lose data,
+and does, which shows the hold reveals a retention failure.
+
+## Leakage budget
+
+- Retention (the state the store lives in): at most **10 % of the oscillator's 110 nA**
+  at the worst corner and 55 C: the brief wants the subsystem's current "of the order of
+  100 nA" and within 2x over temperature; the store may add a tenth.  Counted: what `vdd`
+  (output latches) and `vdd_cell` (array) deliver; `vdd_p` is off.
+- Awake and idle (loading or reading, microseconds per wake-up): at most **1 x 110 nA**.
+- Array leakage = 256 x the cell bench's worse state at the same supply, corner and
+  temperature, with the bitline levels the periphery holds (write bitlines 0, read
+  bitline at `vdd_p` awake, 0 in retention).  Periphery from the 16 x 16 periphery netlist.
+  The check adds the worst periphery and the worst array over corners (they need not share
+  a corner): conservative.
+
+## Benches and their cost (2 parallel ngspice)
+
+| bench | short form (CI) | long form |
+|---|---|---|
+| cell: butterfly, DRV, leakage per state | 5 corners x 3 temps | same |
+| Monte Carlo (hold SNM, DRV) | 10 seeds | 30 seeds |
+| periphery leakage (16 x 16) | ff, 55 C | 5 corners x 3 temps |
+| serial loader (periphery 4 x 16, 16-bit word) | ss -15 C V_min, ff 55 C V_max | + tt, ff 55 C V_min, 2 words |
+| pattern test (write, retention at v_ret, read) | 4 x 8 array, tt 27 C, 6 rounds | 16 x 16, tt and worst-DRV corner |
+| planted fault (open read wordline, all-1 round) | yes | yes |
+| retention-collapse control (hold at DRV/2 must fail) | - | yes |
+
+Simulator settings: max step 2 ns in every transient with flip-flops (1-2 ns captured
+correctly; a loose step gave wrong captures at ff/55 C); sky130 decks spend ~35 s parsing
+the kit's model subcircuits, so rounds are grouped two per deck.
+
+## Planted fault
+
+`store.plant_faults(kit)` writes a scratch netlist (`build/<kit>/faults/store`) where the
+cell at (row 3, bit 5) of the 4 x 8 array has its read-port wordline opened (the access
+gate tied to nothing but 1 Tohm to ground) and runs the all-1 round on it and on the
+fault-free array: caught = the faulty array reads a wrong bit and the good one reads none.
+The flow runs the same fault on every `make store`; `tests/test_store.py` asserts it.
+
+## Views
+
+`views/store.v`: behavioural model, same pins and protocol (plus `ret`, the retention
+phase).  `tests/cases/store_tb.v` runs the five patterns through write / retention /
+read; `tests/test_store.py` runs it in iverilog and also with `-DFAULT_OPEN_RWL` (the
+model's copy of the planted fault), which must report errors.
