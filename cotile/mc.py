@@ -420,6 +420,9 @@ def report_lines(res: dict) -> list[str]:
     row("calibrability margin, 1.5 T_RC + t_delay - T_obj/2 (of T_obj/2)", s.get("margin_upper"), ">= 0", f["calibrability"])
     row("calibrability margin, T_obj/2 - t_delay - 0.5 T_RC (of T_obj/2)", s.get("margin_lower"), ">= 0", f["calibrability"])
     row("calibrated error, worst of 20-42 C x VDD min/max (%)", s.get("cal_err_pct"), f"+-{CAL_ERR_PCT} %", f["cal_error"])
+    if res["n_ladder"] < n or res["n_tran"] < n:
+        lines += ["", f"**Short form: the ladder on {res['n_ladder']} and the calibration on {res['n_tran']} of the "
+                  f"{n} samples; the other samples were not checked for them.**"]
     lines += ["", f"Yield (every check on a sample): {s['yield'] * 100:.1f} %.  "
               + ("All samples pass." if s["pass"] else "**Not all samples pass (see failing samples).**"), ""]
     if res.get("cal_note"):
@@ -476,6 +479,7 @@ def main(argv=None) -> int:
     p.add_argument("-n", type=int, default=None, help="number of samples")
     p.add_argument("--seed", type=int, default=SEED0, help="first seed (>= 1)")
     p.add_argument("--tran", type=int, default=None, help="samples that get the calibration transients")
+    p.add_argument("--ladder", type=int, default=None, help="samples that get the ladder sweep (default all)")
     a = p.parse_args(argv)
     if a.kit not in KITS:
         print(f"cotile.mc: unknown kit '{a.kit}': use KIT=sky130 or KIT=sg13g2", file=sys.stderr)
@@ -485,7 +489,7 @@ def main(argv=None) -> int:
         n = a.n or (N_LONG if a.long else N_SHORT)
         n_tran = a.tran if a.tran is not None else (N_LONG_TRAN if a.long else n)
         comp = flow.compile_kit(a.kit)
-        res = run_mc(a.kit, n=n, seed0=a.seed, n_tran=n_tran, comp=comp,
+        res = run_mc(a.kit, n=n, seed0=a.seed, n_tran=n_tran, comp=comp, n_ladder=a.ladder,
                      out_dir=comp["ctx"].build / ("mc_long" if a.long else "mc"))
     except (KitError, ValueError, RuntimeError) as e:
         print(f"cotile.mc: {e}", file=sys.stderr)
