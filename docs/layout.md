@@ -80,23 +80,32 @@ is written beside its output, readable and re-runnable (`magic_*.tcl`, `klayout_
 
 ## Measured (this machine, `python -m cotile.signoff all --kit sky130`)
 
-- **osc**: 266.4 x 191.7 um = 51065 um^2 = **0.051 mm^2** (limit 0.06 mm^2); the resistor array
+- **osc**: 262.9 x 191.7 um = 50394 um^2 = **0.050 mm^2** (limit 0.06 mm^2); the resistor array
   with its ring is 148.6 x 191.7 um.  rref alone: 169.4 x 190.3 um (0.032 mm^2).
 - DRC: Magic drc(full) 0 errors and KLayout 0 errors, on rref and on osc.  LVS: match, no
   property errors, on both.  Layout rules: clean on both.
-- PEX (C only): osc 3548 parasitic capacitors, 2.8 pF in all; 107 fF on vcap, 72 fF on vref;
-  35-45 fF on each slow comparator node (OTA output, starved-inverter outputs).
+- PEX (C only): osc 3469 parasitic capacitors, 2.7 pF in all; 94 fF on vcap, 77 fF on vref.
 - rref post-layout R_REF(N), tt 27 C: extracted/schematic = +0.018 % at every code (the xhigh
   strip is drawn 0.71 um: the design's 0.708 um is off the 5 nm grid); monotonic over the
   measured codes, smallest step 127 -> 128 = 19.96 kOhm.
-- **Extracted oscillator, tt, 37 C, 1.8 V, code 107** (the schematic's calibrated code):
-  f = 16.43 kHz on the extracted view (an earlier placement; measured once by hand with the
-  project's osc_tran bench) against 32.71 kHz on the schematic view.  The period doubles:
-  the ramp is only 8 % slower (C + 107 fF), but the comparator chain runs on 15-30 nA and its
-  nodes now carry 35-60 fF instead of the 2 fF the hand design allows (C_WIRE), so both
-  edges of t_delay grow by several us.  This is the thesis's lesson (22-36 % lost to
-  parasitics) in a stronger form.  `make postlayout` reruns the two-point calibration on the
-  extracted view at tt, ss, ff; see build/sky130/signoff/postlayout.md for the last result.
+- **Extracted oscillator** (`make postlayout`, 37 C, 1.8 V, two-point calibration rerun on the
+  extracted view; schematic figures from the committed datasheet's calibration table):
+
+  | corner | T(64) us extracted | T(64) us schematic | T(192) us extracted | T(192) us schematic | t_delay us extracted (schematic tt 2.25) | N interpolated | verdict |
+  |---|---|---|---|---|---|---|---|
+  | tt | 41.156 | 25.795 | 56.105 | 40.011 | 8.7 | -27.1 | FAIL: code out of range |
+  | ss | 39.934 | 24.997 | 54.430 | 38.776 | 8.5 | -19.1 | FAIL: code out of range |
+  | ff | 42.336 | 26.625 | 57.784 | 41.307 | 8.9 | -33.9 | FAIL: code out of range |
+
+  The ramp (T') moves little (+8 % C on vcap); t_delay grows from 2.25 us to 8.5-8.9 us, so
+  32.768 kHz is out of the ladder's reach at every corner: the oscillator does not meet its
+  frequency after extraction.  Supply current 129-150 nA (schematic about 109 nA at tt),
+  within the 150 nA limit only just.  Cause: the comparator chain runs on 7.5-30 nA and its
+  nodes carry 13-31 fF of wiring (OTA internal 16-17 fF, OTA output 22 fF, starved-inverter
+  outputs 13-31 fF) against the 2 fF per node (C_WIRE) of the hand design.  An earlier
+  placement (tiers filled pMOS and nMOS independently, 35-60 fF per node) ran at half the
+  schematic frequency at code 107 (16.43 kHz against 32.71 kHz).  This is the thesis's
+  lesson (22-36 % of the frequency lost to parasitics) in a stronger form.
 - Planted faults: short across ladder bit 3 (LVS mismatch), guard ring removed (rule script),
   poly bar 0.10 um from a gate head (poly.2 in both decks), MSB unit at half length
   (extracted R_REF(N) not monotonic): 4/4 caught, in CI.
