@@ -569,7 +569,10 @@ def write_datasheet(res: dict, check_text: str) -> Path:
                      f"{a['total'] * 1e9:.2f} | {r['vdd'] * 1e9:.3f} / {r['p'] * 1e9:.3f} / {r['cell'] * 1e9:.3f} = "
                      f"{r['total'] * 1e9:.3f} |")
     L += ["", "## Serial loader and pattern test", "", "| run | bit errors | words |", "|---|---|---|"]
-    for name, p in list(res["loader"].items()) + list(res["pattern"].items()) + list(res["faults"].items()):
+    rows = ([(f"loader stages: {n}", p) for n, p in res["loader"].items()]
+            + [(f"dout read back: {n}", p) for n, p in res["pattern"].items()]
+            + [(f"planted: {n}", p) for n, p in res["faults"].items()])
+    for name, p in rows:
         items = p.get("loads") or p.get("reads") or []
         L.append(f"| {name} | {p['errors'] if p['errors'] is not None else 'failed'} | "
                  + ", ".join(f"{i['got']}" for i in items[:8]) + (" ..." if len(items) > 8 else "") + " |")
