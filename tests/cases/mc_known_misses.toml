@@ -10,6 +10,12 @@ about 30 % of samples exceed 10 % of V_REF, and a constant offset against the PT
 by (V_os / V_REF) x 6.5 % over 20-42 C, past the 0.74 % budget.  Fix: a larger input pair."""
 
 [sg13g2.mc]
+offset = """Comparator offset sigma 5.6 mV (30 fixed-seed samples); 4 of 30 exceed the drift budget
+(|d(V_os/V_REF)| x T'/T_half <= 0.48 % over 20-42 C: the design's systematic drift already takes
+0.27 %).  Fix: a larger input pair, or less systematic TC."""
+calibration = """Calibrated error -2.4 % on the sample of the CI run: the two-point trim misses on SG13G2
+even without mismatch (spec/known_misses.toml f_trim, f_pvt: the period is not a straight line in
+N, and the line sensitivity is -14.7 %/V)."""
 ladder = """The ladder is not monotonic even without mismatch: R(127) > R(128) by 60 kOhm (3 LSB) at
 37 C, typical.  Selecting the MSB leaves its bypass switch off across the 2.56 MOhm segment; the
 lv nMOS off-current (0.2 nA/um, more at 37 C) shunts it by about 1.6 % of I_REF.  Fix: the
