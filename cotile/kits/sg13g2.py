@@ -80,12 +80,13 @@ class SG13G2(Kit):
             "latch_p": ("sg13g2_dlhq_1", {"d": "D", "gate": "GATE", "q": "Q"}),
         })
         # transient options of the store's benches: with the defaults the sg13g2_dfrbp_1 loader
-        # lost the step at ff/55 C/1.32 V ("timestep too small", node xsr0.net12, 35 ns), and the
-        # pattern test at tt at 2.03 us.  Measured on the loader deck (ngspice 45): rshunt=1e12
-        # (1 Tohm from every node to ground) runs through in 63 s, chgtol=1e-16 in 82 s;
-        # method=gear, gmin=1e-10, itl4=100 still stop.  1 Tohm adds 1 pA per volt: far below
-        # the leakages measured (the leakage op runs without it).
-        self.store_tran_options = ("option rshunt=1e12",)
+        # lost the step at ff/55 C/1.32 V ("timestep too small", node xsr0.net12, 35 ns).
+        # Measured on this machine (ngspice 45): chgtol=1e-16 runs the loader and the pattern
+        # test, and every word reads back; rshunt=1e12 stopped at a read bitline; rshunt=1e12
+        # with method=gear runs but a cell of an unselected row jumped state in 0.15 ns with no
+        # stimulus (a numerical jump of a bistable node, not a circuit effect); method=gear,
+        # gmin=1e-10 or itl4=100 alone stop.  Hence chgtol, slower (~2x) but right.
+        self.store_tran_options = ("option chgtol=1e-16",)
 
     # sizes in metres
     def fmt_len(self, um: float) -> str:
