@@ -67,6 +67,22 @@ def reference(env) -> dict:
     return env["refs"]["comp"]
 
 
+def plant(ref: dict, build: Path, hooks: tuple) -> dict:
+    """The fault's scratch build: the reference design's netlists written again with the fault
+    hooks, into `build` (nothing else changes: same sizes, same bench-view merge).  Cheaper than
+    flow.compile_kit(build=..., faults=...), which would repeat the resistor sweeps and the R_PTAT
+    correction for a design the fault does not change."""
+    from .blocks import netlist
+    from .sim import benches
+    ctx, info = ref["ctx"], ref["info"]
+    fl = info["flavours"][ctx.tc_mode]
+    merge = {k: tuple(fl[k]["27"]) for k in ("neg", "pos")}
+    paths = netlist.write_netlists(ctx.kit, ref["design"], build / "netlist", merge=merge, faults=tuple(hooks))
+    fctx = benches.Ctx(kit=ctx.kit, build=build, netlist=paths["osc_bench"], netlist_split=paths["osc_split"],
+                       tc_mode=ctx.tc_mode, netlist_signoff=paths["osc"])
+    return dict(ctx=fctx, design=ref["design"], info=info, faults=tuple(hooks))
+
+
 def _build(env, which: str) -> dict:
     return env["comp"] if which == "comp" else reference(env)
 
@@ -176,7 +192,7 @@ def run_faults(kit_name: str, names=None, ref: dict | None = None,
         if kit.name not in f.kits:
             continue
         flow.say(f"[{kit.name}] fault {n}: {f.what} (scratch build {scratch_dir(kit.name, n)})")
-        comp = flow.compile_kit(kit.name, build=scratch_dir(kit.name, n), faults=f.netlist_faults)
+        comp = plant(reference(dict(kit=kit.name, refs=refs)), scratch_dir(kit.name, n), f.netlist_faults)
         _check_planted(comp, f)
         env = dict(comp=comp, kit=kit.name, refs=refs, cache={k: v for k, v in cache.items() if k.endswith("_ref")})
         results = {}

@@ -226,7 +226,8 @@ def parse_offset(run, n_inst: int, lim: dict) -> list[dict]:
     return out
 
 
-def dc_samples(ctx, n: int, seed0: int, lim: dict, sub: str = "mc", n_ladder: int | None = None) -> tuple[list[dict], dict]:
+def dc_samples(ctx, n: int, seed0: int, lim: dict, sub: str = "mc", n_ladder: int | None = None,
+               with_typical: bool = True) -> tuple[list[dict], dict | None]:
     """Offset of n samples (decks of CHUNK), ladder of the first n_ladder (decks of LADDER_CHUNK,
     default all n) and both of the typical circuit (no draw).  Ladder deck c has seed
     seed0 + 1000 + c, offset deck c seed seed0 + c: fixed chunking, so sample i is the same
@@ -237,7 +238,8 @@ def dc_samples(ctx, n: int, seed0: int, lim: dict, sub: str = "mc", n_ladder: in
                for c in range((n_ladder + LADDER_CHUNK - 1) // LADDER_CHUNK)]
     cases = [ladder_case(ctx, seed, k, sub) for seed, k in lchunks]
     cases += [offset_case(ctx, seed, k, sub) for seed, k in chunks]
-    cases += [ladder_case(ctx, None, 1, sub), offset_case(ctx, None, 1, sub)]
+    if with_typical:
+        cases += [ladder_case(ctx, None, 1, sub), offset_case(ctx, None, 1, sub)]
     runs = benches.run(cases, ctx.kit, "Monte Carlo DC (ladder, offset)")
     ladders = []
     for seed, k in lchunks:
@@ -267,14 +269,16 @@ def dc_samples(ctx, n: int, seed0: int, lim: dict, sub: str = "mc", n_ladder: in
                 else:
                     e.update(ladder_ok=False, error=err)
             samples.append(e)
-    typ = dict(ladder=monotonicity(parse_ladder(runs["ladder_typ"], 1)[0]), **parse_offset(runs["offset_typ"], 1, lim)[0])
+    typ = None
+    if with_typical:
+        typ = dict(ladder=monotonicity(parse_ladder(runs["ladder_typ"], 1)[0]), **parse_offset(runs["offset_typ"], 1, lim)[0])
     return samples, typ
 
 
 # ------------------------------------------------------------------------ the flow
 def run_mc(kit_name: str, n: int = N_SHORT, seed0: int = SEED0, n_tran: int | None = None,
            comp: dict | None = None, out_dir: Path | None = None, write_views: bool = True,
-           n_ladder: int | None = None) -> dict:
+           n_ladder: int | None = None, with_typical: bool = True, cal_temps=None) -> dict:
     """n samples: the DC part on all, the calibration transients on the first n_tran (default
     all).  `comp` is a compile_kit result (a planted-fault scratch build passes its own)."""
     if n < 2:
@@ -290,7 +294,7 @@ def run_mc(kit_name: str, n: int = N_SHORT, seed0: int = SEED0, n_tran: int | No
     out_dir = out_dir or ctx.build / "mc"
     out_dir.mkdir(parents=True, exist_ok=True)
     flow.say(f"[{kit.name}] Monte Carlo: {n} samples, DC decks of {CHUNK} (seeds {seed0}..), ladder + offset")
-    samples, typ = dc_samples(ctx, n, seed0, lim, sub=out_dir.name, n_ladder=n_ladder)
+    samples, typ = dc_samples(ctx, n, seed0, lim, sub=out_dir.name, n_ladder=n_ladder, with_typical=with_typical)
     seeds = [seed0 + i for i in range(n)]     # transient samples: one seed each
 
     # (c) calibration per sample: characterise.calibrate_samples (bench view, one seed each)
@@ -298,7 +302,8 @@ def run_mc(kit_name: str, n: int = N_SHORT, seed0: int = SEED0, n_tran: int | No
     if n_tran > 0:
         from . import characterise
         flow.say(f"[{kit.name}] Monte Carlo: calibration transients on {n_tran} samples")
-        cal = characterise.calibrate_samples(ctx, seeds[:n_tran], sub=out_dir.name)
+        kw = {} if cal_temps is None else dict(temps=tuple(cal_temps))
+        cal = characterise.calibrate_samples(ctx, seeds[:n_tran], sub=out_dir.name, **kw)
         for i, e in enumerate(samples[:n_tran]):
             e["cal_seed"] = seeds[i]
             e["cal"] = _cal_summary(cal.get(seeds[i]) or {})
@@ -427,10 +432,11 @@ def report_lines(res: dict) -> list[str]:
               + ("All samples pass." if s["pass"] else "**Not all samples pass (see failing samples).**"), ""]
     if res.get("cal_note"):
         lines += [f"**{res['cal_note']}**", ""]
-    typ = res["typical"]
-    lines += [f"Typical (no draw): offset {typ['offset_37_V'] * 1e3:.2f} mV at 37 C (systematic), drift "
-              f"{typ['drift_pct']:.3f} %, smallest ladder step {typ['ladder']['min_step_lsb']:.3f} LSB.", "",
-              "Offset limits: " + lim["reason"] + ".", "",
+    typ = res["typical"] or {}
+    if typ:
+        lines += [f"Typical (no draw): offset {typ['offset_37_V'] * 1e3:.2f} mV at 37 C (systematic), drift "
+                  f"{typ['drift_pct']:.3f} %, smallest ladder step {typ['ladder']['min_step_lsb']:.3f} LSB.", ""]
+    lines += ["Offset limits: " + lim["reason"] + ".", "",
               "Ladder: R_total(N) at all 256 codes, signed-off view (each unit its own mismatch draw), "
               f"{', '.join(str(t) for t in LADDER_TEMPS)} C; 1 LSB = (R(255) - R(0)) / 255 of the sample.", ""]
     return lines

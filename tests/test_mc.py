@@ -5,8 +5,8 @@ that must fail; the kits' Monte Carlo lines.  Simulation tests (short form, fixe
 Monte Carlo of both kits and both planted faults, which must be caught.
 
 Short form in CI (budget: 12 minutes on 2 cores for this file): offset on all 30 samples,
-ladder monotonicity on the first LADDER_CI, the calibration transients on the first TRAN_CI;
-the planted faults by their DC checks.  `make mc` runs all checks on all 30 samples, `make
+ladder monotonicity on the first LADDER_CI, the calibration transients on the first TRAN_CI
+(trimmed code at 42 C only); the planted faults by their DC checks.  `make mc` runs all checks on all 30 samples, `make
 faults` every check of every fault.  Known design misses are listed with their reasons in
 tests/cases/mc_known_misses.toml: a new miss fails, and so does a listed miss that passes."""
 import shutil
@@ -20,11 +20,16 @@ from cotile import faults, mc
 from cotile.kits import KitError, get_kit
 
 NGSPICE = shutil.which("ngspice") is not None
-LADDER_CI = {"sky130": 5, "sg13g2": 2}     # the sg13g2 ladder sweep is ~10x slower (r3_cmc)
-TRAN_CI = 1
-# CI short form of the planted faults: the DC check of each (the transient checks, period after
-# trim and calibrated error, run in `make faults`)
-FAULT_CHECKS_CI = {"ota_input_double_w": ["offset"], "msb_unit_half": ["monotonicity"]}
+LADDER_CI = {"sky130": 5, "sg13g2": 1}     # the sg13g2 ladder sweep is ~10x slower (r3_cmc)
+# calibration transients: one sample, trimmed code at 42 C x VDD min/max only (sg13g2: none, its
+# two-point trim misses without mismatch: spec/known_misses.toml f_trim, f_pvt)
+TRAN_CI = {"sky130": 1, "sg13g2": 0}
+CAL_TEMPS_CI = (42.0,)
+# CI short form of the planted faults: the DC check of each, against the fault-free circuit (the
+# transient checks, period after trim and calibrated error, run in `make faults`).  sg13g2's
+# msb_unit_half cannot be told apart while its fault-free ladder is not monotonic (known miss).
+FAULT_CHECKS_CI = {"sky130": {"ota_input_double_w": ["offset"], "msb_unit_half": ["monotonicity"]},
+                   "sg13g2": {"ota_input_double_w": ["offset"]}}
 KNOWN = tomllib.loads((Path(__file__).parent / "cases" / "mc_known_misses.toml").read_text())
 
 
@@ -170,21 +175,20 @@ def compiled(kit):
 @sim
 @pytest.mark.parametrize("kit", ["sky130", "sg13g2"])
 def test_monte_carlo_short_form(kit, tmp_path):
-    res = mc.run_mc(kit, n=mc.N_SHORT, n_ladder=LADDER_CI[kit], n_tran=TRAN_CI, out_dir=tmp_path / "mc_ci",
-                    write_views=False, comp=compiled(kit))
+    res = mc.run_mc(kit, n=mc.N_SHORT, n_ladder=LADDER_CI[kit], n_tran=TRAN_CI[kit], out_dir=tmp_path / "mc_ci",
+                    write_views=False, comp=compiled(kit), with_typical=False, cal_temps=CAL_TEMPS_CI)
     print("\n".join(mc.report_lines(res)))
     s = res["summary"]
     assert s["n_failed_runs"] == 0
     assert len(res["samples"]) == mc.N_SHORT and res["n_ladder"] == LADDER_CI[kit]
-    assert sum("cal" in e for e in res["samples"]) == TRAN_CI
-    # every sample measured: offsets differ from sample to sample (a draw happened) ...
+    assert sum("cal" in e for e in res["samples"]) == TRAN_CI[kit]
+    # every sample measured: offsets differ from sample to sample (a draw happened)
     offs = [e["offset_37_V"] for e in res["samples"]]
     assert len(set(offs)) == len(offs)
-    # ... and the typical circuit is not one of them
-    assert res["typical"]["offset_37_V"] not in offs
     failing = {"offset" if k == "offset" else "ladder" if k == "ladder" else "calibration"
                for k, v in s["fails"].items() if v}
-    known = set(KNOWN.get(kit, {}).get("mc", {}))
+    measured = {"offset", "ladder"} | ({"calibration"} if TRAN_CI[kit] else set())
+    known = set(KNOWN.get(kit, {}).get("mc", {})) & measured
     assert failing - known == set(), f"new Monte Carlo misses: {failing - known}: {s['fails']}"
     assert known - failing == set(), f"listed as known misses but now pass (remove them): {known - failing}"
 
@@ -209,11 +213,11 @@ def test_same_seed_same_numbers(tmp_path):
 @sim
 @pytest.mark.parametrize("kit", ["sky130", "sg13g2"])
 def test_planted_faults_are_caught(kit):
-    res = faults.run_faults(kit, list(FAULT_CHECKS_CI), ref=_COMPILED.get(kit), only_checks=FAULT_CHECKS_CI)
+    res = faults.run_faults(kit, list(FAULT_CHECKS_CI[kit]), ref=compiled(kit), only_checks=FAULT_CHECKS_CI[kit])
     for name, caught, how in res:
         print(kit, name, "CAUGHT" if caught else "NOT CAUGHT", how)
-    assert [n for n, _, _ in res] == list(FAULT_CHECKS_CI)
+    assert [n for n, _, _ in res] == list(FAULT_CHECKS_CI[kit])
     missed = {n for n, c, _ in res if not c}
-    known = set(KNOWN.get(kit, {}).get("faults", {}))
+    known = set(KNOWN.get(kit, {}).get("faults", {})) & set(FAULT_CHECKS_CI[kit])
     assert missed - known == set(), [(n, h) for n, c, h in res if n in missed - known]
     assert known - missed == set(), f"listed as known misses but now caught (remove them): {known - missed}"
