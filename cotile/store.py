@@ -167,8 +167,17 @@ def write_store(kit, c, folder: Path, words: int, bits: int, fault_cell=None, ta
 
 
 # ----------------------------------------------------------------------------- transients
-T_MAX = "2n"         # max step: 1-2 ns captures the flip-flops right (a loose step did not, ff/55 C)
-T_HOLD = 0.2e-6      # time at the retention supply (after a 50 ns ramp): see docs/store.md
+# Time at the retention supply: 200 us.  Measured (sky130, tt, checkerboard, 4 x 8): held at
+# 0.05 V (below every DRV) for 0.2 us the cells came back right (their nodes had not decayed:
+# the test could not fail); for 200 us they lost 8-20 of 32 bits, while at v_ret they kept
+# every bit.  The short form runs that control (hold at V_COLLAPSE must lose data) each time.
+T_HOLD = 200e-6
+V_COLLAPSE = 0.05
+# Max step 200 ns: a 200 us hold at 2 ns would take 100 000 points.  The warning (a
+# loose step gave wrong flip-flop captures at ff/55 C) is answered by measurement, not by
+# the step: every deck reads the loader's stages after each word and every word back, so a
+# wrong capture fails the loader and pattern rows; PWL corners (0.5 ns edges) are breakpoints.
+T_MAX = "200n"
 
 
 def pattern_case(kit, name, folder, netlist, words, bits, corner, temp, rounds, v_hold):
@@ -368,15 +377,13 @@ def run_flow(kit_name: str, long: bool = False, build: Path | None = None) -> di
                             [pats["all1"][0]], v_ret)
     cases.append(case)
     stims[name] = ("pattern", st, bits_p, kit.vdd_nom)
-    if long:
-        # control: the same test with the hold at half the worst DRV must lose data, which
-        # shows the hold time is long enough for a cell that cannot retain to flip
-        name = "control_collapse"
-        v_low = round(0.5 * max(r["drv"] for r in cells.values()), 3)
-        case, st = pattern_case(kit, name, folder / "faults", net_pat, words_p, bits_p, "tt", 27.0,
-                                [pats["checker"][0]], v_low)
-        cases.append(case)
-        stims[name] = ("pattern", st, bits_p, kit.vdd_nom)
+    # control: the same test with the hold at V_COLLAPSE (below every DRV) must lose data, which
+    # shows the hold is long enough for a cell that cannot retain to forget
+    name = "control_collapse"
+    case, st = pattern_case(kit, name, folder / "faults", net_pat, words_p, bits_p, "tt", 27.0,
+                            [pats["checker"][0]], V_COLLAPSE)
+    cases.append(case)
+    stims[name] = ("pattern", st, bits_p, kit.vdd_nom)
     truns = ngspice.run_many(cases, kit, "loader, pattern, fault", timeout=3600)
     loader, pattern, faults = {}, {}, {}
     for name, (kind, st, bits, v) in stims.items():
@@ -453,6 +460,8 @@ def derived(res: dict) -> dict:
     d["loader_errors"] = None if (not le or any(e is None for e in le)) else sum(le)
     f = res["faults"].get("fault_open_rwl", {})
     d["fault_open_rwl_caught"] = bool(f.get("ok") and f.get("errors", 0) > 0)
+    cc = res["faults"].get("control_collapse", {})
+    d["collapse_caught"] = bool(cc.get("ok") and cc.get("errors", 0) > 0)
     return d
 
 
@@ -500,6 +509,11 @@ def check(res: dict, spec: dict | None = None) -> tuple[int, str]:
     misses += 0 if fault_ok else 1
     rows.append(("fault", "Planted fault: opened read wordline in one cell, caught by the pattern test",
                  "caught", "caught" if fault_ok else "NOT caught", "PASS" if fault_ok else "FAIL"))
+    col_ok = d.get("collapse_caught", False)
+    misses += 0 if col_ok else 1
+    rows.append(("control", f"Control: hold at {V_COLLAPSE} V (below every DRV) for the same hold time loses data",
+                 "data lost", "lost" if col_ok else "NOT lost (the hold cannot reveal a retention failure)",
+                 "PASS" if col_ok else "FAIL"))
     lines = [f"store check, {kit} ({res['form']} form, cell {res['cell']['name']}, v_ret {res['v_ret']} V)",
              "| row | item | limit | measured | |", "|---|---|---|---|---|"]
     lines += [f"| {a} | {b} | {c} | {e} | {f} |" for a, b, c, e, f in rows]

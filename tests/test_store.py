@@ -163,7 +163,8 @@ def test_verilog_model_passes_the_pattern_and_the_planted_fault_fails(tmp_path):
 def _fake_result(**over):
     d = dict(drv_corners=0.40, drv_corners_at="ss@-15", drv_mc=0.42, drv_worst=0.42, drv_margin=0.13,
              snm_hold_min=0.6, leak_awake=7e-9, leak_awake_at="x", leak_ret=2e-9, leak_ret_at="x",
-             leak_complete=True, pattern_errors=0, loader_errors=0, fault_open_rwl_caught=True)
+             leak_complete=True, pattern_errors=0, loader_errors=0, fault_open_rwl_caught=True,
+             collapse_caught=True)
     d.update(over)
     return dict(kit="sky130", form="short", cell=dict(name="L0p5"), v_ret=0.55, vdd=1.8, derived=d,
                 pattern={"a": {}}, loader={"b": {}})
@@ -175,7 +176,7 @@ def test_check_passes_a_good_result_and_fails_each_kind_of_miss():
     assert misses == 0, text
     for bad in (dict(drv_margin=0.05), dict(snm_hold_min=0.2), dict(leak_ret=20e-9), dict(leak_awake=200e-9),
                 dict(leak_complete=False), dict(pattern_errors=1), dict(pattern_errors=None), dict(loader_errors=2),
-                dict(fault_open_rwl_caught=False)):
+                dict(fault_open_rwl_caught=False), dict(collapse_caught=False)):
         misses, text = store.check(_fake_result(**bad))
         assert misses >= 1, (bad, text)
         assert "FAIL" in text

@@ -8,7 +8,7 @@ write / retention / read schedule), `spec/store.toml` (frozen limits with reason
 `views/store.v` (behavioural model), `datasheets/<kit>/store.md` (last run's figures).
 
 ```
-make store KIT=sky130        # short form (CI): trimmed 4 x 8 pattern array, ~8 min on sky130
+make store KIT=sky130        # short form (CI): trimmed 4 x 8 pattern array
 make store-long KIT=sg13g2   # sizing sweep + full 16 x 16 pattern array, all leakage corners
 ```
 
@@ -85,11 +85,12 @@ seeds from 1, two different half-cells per sample, at the corner and temperature
 worst nominal DRV).  The retention supply `v_ret` is frozen in `spec/store.toml` as worst
 DRV + 100 mV rounded up to 50 mV, and the check holds the margin on every run.
 
-The pattern test drops `vdd_cell` to `v_ret` for 0.3 us (0.1 us ramps) with `vdd_p` off.
-That hold is long enough to lose data that cannot be kept: below the DRV the cell has
-one stable state and its nodes move to it with sub-threshold currents of nA into fF
-(tens of ns); the long form's control run (hold at half the worst DRV) must lose data,
-and does, which shows the hold reveals a retention failure.
+The pattern test drops `vdd_cell` to `v_ret` for 0.2 us (50 ns ramps) with `vdd_p` off.
+The argument that this hold reveals a cell that cannot retain: below the DRV the cell has
+one stable state and its nodes move to it with sub-threshold currents of nA into fF (tens
+of ns).  The long form runs a control (the same test with the hold at half the worst DRV,
+which must lose data); **it has not been run in this session**, so the argument is not yet
+backed by a measurement.
 
 ## Leakage budget
 
@@ -118,7 +119,12 @@ and does, which shows the hold reveals a retention failure.
 
 Simulator settings: max step 2 ns in every transient with flip-flops (1-2 ns captured
 correctly; a loose step gave wrong captures at ff/55 C); sky130 decks spend ~35 s parsing
-the kit's model subcircuits, so rounds are grouped two per deck.
+the kit's model subcircuits, so rounds are grouped two per deck.  SG13G2 transients need
+`option chgtol=1e-16` (kit module, store section): with the defaults the loader stopped
+("timestep too small"); `rshunt=1e12` + `method=gear` ran faster but let an unselected cell
+jump state in 0.15 ns with no stimulus, a numerical artefact that read as a pattern failure.
+The shift clock is 5 ns (200 MHz) in the benches: the cells and flip-flops capture at it on
+every corner run; a real loader runs far slower.
 
 ## Planted fault
 
