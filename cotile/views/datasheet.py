@@ -206,6 +206,14 @@ def write(kit_name: str) -> Path:
     for mode, v in res["unit"]["unit_check"].items():
         L.append(f"- unit as drawn, tc_mode={mode}: R(27 C) = {v['r27'] / 1e3:.2f} kOhm, TC 20-42 C = "
                  f"{v['tc_ppm']:+.0f} ppm/C")
+    lv = res["unit"].get("ladder_views")
+    if lv:
+        e = lv["err_ppm"]
+        drift = max(abs(a - b) for a, b in zip(e["42.0"], e["20.0"])) / 22.0
+        L += ["", f"Transients simulate the bench view of R_REF (series units merged, heads kept; "
+              f"docs/decisions.md 6). Against the signed-off unit-by-unit view (DC, codes "
+              f"{', '.join(str(c) for c in lv['codes'])}, -15..55 C): largest difference {lv['err_max_ppm']:.0f} ppm, "
+              f"its drift over 20-42 C {drift:.2f} ppm/C (a static part the trim removes)."]
     L += ["", "## Start-up and enable", "", "| case | VDD | first crossing after the ramp | settled within 1 % |",
           "|---|---|---|---|"]
     for k, v in res["startup"].items():

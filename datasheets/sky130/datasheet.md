@@ -10,17 +10,17 @@ Not yet signed off: layout, DRC/LVS, extraction (issue 4), Monte Carlo (issue 3)
 | item | brief | limit | measured | where | result |
 |---|---|---|---|---|---|
 | Supply range (all benches run at its edges) | 1.8 V +-10 % (SKY130), 1.2 V +-10 % (SG13G2) | 1.62..1.98 V | 1.62..1.98 V | every PVT run oscillates at 1.62..1.98 V | PASS |
-| Frequency error after two-point trim, 37 C, nominal VDD | f = 32.768 kHz | +-0.3 % | -0.1698 % | worst corner tt | PASS |
-| Frequency error after trim over 20-42 C x VDD min..max | within +-1 % over 20-42 C | +-1 % | 0.5042 % | ss 20 C 1.62 V | PASS |
+| Frequency error after two-point trim, 37 C, nominal VDD | f = 32.768 kHz | +-0.3 % | 0.1745 % | worst corner tt | PASS |
+| Frequency error after trim over 20-42 C x VDD min..max | within +-1 % over 20-42 C | +-1 % | 0.5794 % | tt 20 C 1.62 V | PASS |
 | Total supply current, 37 C, nominal VDD (trimmed, every corner) | of the order of 100 nA | <= 150 nA | 112 nA | worst corner, 37 C, nominal VDD | PASS |
-| Current variation over -15..55 C (max/min, nominal VDD) | less than 2x over -15 to 55 C | <= 2 x | 1.185 x | tt 1.18, ss 1.18, ff 1.18 | PASS |
-| Output 10-90 % edge into the 50 fF load | 50 fF load | <= 50 ns | 0.3928 ns | tt 37 C nominal VDD | PASS |
+| Current variation over -15..55 C (max/min, nominal VDD) | less than 2x over -15 to 55 C | <= 2 x | 1.187 x | tt 1.19, ss 1.18, ff 1.18 | PASS |
+| Output 10-90 % edge into the 50 fF load | 50 fF load | <= 50 ns | 0.3925 ns | tt 37 C nominal VDD | PASS |
 | Output duty cycle | 50 fF load (a clock for digital) | 49..51 % | 50 % | tt 37 C nominal VDD, code 128 | PASS |
-| Glitch-free enable: runt pulses and late edges in the enable bench | glitch-free enable | <= 0 count | 0 count | 4 high pulses, shortest 15.28 us | PASS |
-| rms period jitter (transient noise, tt, 37 C) | below 1 % of the period | <= 1 % of T | 0.1553 % of T | 8 periods, tt 37 C | PASS |
+| Glitch-free enable: runt pulses and late edges in the enable bench | glitch-free enable | <= 0 count | 0 count | 4 high pulses, shortest 15.23 us | PASS |
+| rms period jitter (transient noise, tt, 37 C) | below 1 % of the period | <= 1 % of T | 0.331 % of T | 6 periods, tt 37 C | PASS |
 | Area (hand estimate at schematic level; the layout issue measures it) | <= 0.06 mm2 | <= 0.06 mm2 | 0.02808 mm2 | hand estimate | PASS |
-| Start-up: period within 1 % of its final value after the supply ramp, VDD min and max (and ss -15 C) | start-up device with a start-up bench at both supply edges | <= 100 us | 32.96 us | worst: min | PASS |
-| Calibrability margin, eq. 5.3 (smaller side, fraction of T_obj/2), every corner | 1.5 T_RC + t_delay >= T_obj/2 >= t_delay + 0.5 T_RC | >= 0 - | 0.3677 - | smaller side over corners | PASS |
+| Start-up: period within 1 % of its final value after the supply ramp, VDD min and max (and ss -15 C) | start-up device with a start-up bench at both supply edges | <= 100 us | 32.98 us | worst: min | PASS |
+| Calibrability margin, eq. 5.3 (smaller side, fraction of T_obj/2), every corner | 1.5 T_RC + t_delay >= T_obj/2 >= t_delay + 0.5 T_RC | >= 0 - | 0.3676 - | smaller side over corners | PASS |
 
 12 passed, 0 failed
 
@@ -29,17 +29,17 @@ Not yet signed off: layout, DRC/LVS, extraction (issue 4), Monte Carlo (issue 3)
 
 | figure | hand | simulated | error |
 |---|---|---|---|
-| f (kHz) | 32.77  | 30.39  | +7.8 % |
+| f (kHz) | 32.77  | 30.38  | +7.8 % |
 | T' ramp (us) | 13.85  | 14.21  | -2.5 % |
-| t_delay (us) | 1.407  | 2.245  | -37.3 % |
-| V_REF (mV) | 151.2  | 156.5  | -3.4 % |
-| total current (nA) | 97.67  | 107.9  | -9.4 % |
+| t_delay (us) | 1.407  | 2.246  | -37.4 % |
+| V_REF (mV) | 151.2  | 156.6  | -3.4 % |
+| total current (nA) | 97.67  | 107.8  | -9.4 % |
 |   current ptat_core (nA) | 30  | 30.28  | -0.9 % |
 |   current iref (nA) | 30  | 30.56  | -1.8 % |
 |   current icap (nA) | 15  | 15.3  | -1.9 % |
 |   current ota (nA) | 15  | 16.41  | -8.6 % |
-|   current logic (nA) | 7.668  | 11.63  | -34.0 % |
-| output stage (nA) | - | 3.68 | - |
+|   current logic (nA) | 7.668  | 11.62  | -34.0 % |
+| output stage (nA) | - | 3.67 | - |
 
 The t_delay hand model (eqs. 2.24-2.26) and the logic current are the weakest estimates; the period split is measured as in thesis 3.2.1 (T' from the start of charge to the mean V_REF).
 
@@ -47,9 +47,9 @@ The t_delay hand model (eqs. 2.24-2.26) and the logic current are the weakest es
 
 | corner | T(64) us | T(192) us | N interpolated | code | calibrability margins (eq. 5.3) |
 |---|---|---|---|---|---|
-| tt | 25.795 | 40.011 | 106.5 | 107 | 0.54 / 0.39 |
-| ss | 24.997 | 38.776 | 115.3 | 115 | 0.50 / 0.41 |
-| ff | 26.625 | 41.307 | 97.9 | 98 | 0.59 / 0.37 |
+| tt | 25.799 | 40.019 | 106.5 | 106 | 0.54 / 0.39 |
+| ss | 25.000 | 38.782 | 115.2 | 115 | 0.50 / 0.41 |
+| ff | 26.631 | 41.317 | 97.9 | 98 | 0.59 / 0.37 |
 
 ## Frequency after trim over temperature and supply
 
@@ -57,58 +57,60 @@ The t_delay hand model (eqs. 2.24-2.26) and the logic current are the weakest es
 
 | corner | T (C) | VDD (V) | f (kHz) | error (%) | I_DD (nA) | T' (us) | t_delay (us) |
 |---|---|---|---|---|---|---|---|
-| tt | 20 | 1.62 | 32.843 | +0.23 | 100.0 | 12.96 | 2.26 |
-| tt | 20 | 1.8 | 32.746 | -0.07 | 105.2 | 12.97 | 2.30 |
-| tt | 20 | 1.98 | 32.648 | -0.37 | 113.1 | 12.98 | 2.33 |
-| tt | 37 | 1.62 | 32.800 | +0.10 | 104.2 | 13.03 | 2.21 |
-| tt | 37 | 1.8 | 32.712 | -0.17 | 109.5 | 13.04 | 2.24 |
-| tt | 37 | 1.98 | 32.618 | -0.46 | 117.3 | 13.05 | 2.28 |
-| tt | 42 | 1.62 | 32.784 | +0.05 | 105.4 | 13.05 | 2.20 |
-| tt | 42 | 1.8 | 32.696 | -0.22 | 110.8 | 13.06 | 2.23 |
-| tt | 42 | 1.98 | 32.604 | -0.50 | 118.5 | 13.07 | 2.26 |
-| ss | 20 | 1.62 | 32.933 | +0.50 | 103.6 | 13.00 | 2.19 |
-| ss | 20 | 1.98 | 32.718 | -0.15 | 112.3 | 13.01 | 2.27 |
-| ss | 37 | 1.8 | 32.801 | +0.10 | 112.0 | 13.07 | 2.17 |
-| ss | 42 | 1.62 | 32.873 | +0.32 | 109.0 | 13.09 | 2.12 |
-| ss | 42 | 1.98 | 32.696 | -0.22 | 118.0 | 13.10 | 2.19 |
-| ff | 20 | 1.62 | 32.899 | +0.40 | 98.2 | 12.87 | 2.33 |
-| ff | 20 | 1.98 | 32.706 | -0.19 | 118.4 | 12.89 | 2.40 |
-| ff | 37 | 1.8 | 32.760 | -0.02 | 110.6 | 12.95 | 2.31 |
-| ff | 42 | 1.62 | 32.838 | +0.21 | 103.7 | 12.96 | 2.26 |
-| ff | 42 | 1.98 | 32.648 | -0.37 | 123.3 | 12.98 | 2.33 |
+| tt | 20 | 1.62 | 32.958 | +0.58 | 99.2 | 12.91 | 2.26 |
+| tt | 20 | 1.8 | 32.860 | +0.28 | 104.3 | 12.92 | 2.30 |
+| tt | 20 | 1.98 | 32.761 | -0.02 | 110.9 | 12.93 | 2.33 |
+| tt | 37 | 1.62 | 32.913 | +0.44 | 103.3 | 12.98 | 2.21 |
+| tt | 37 | 1.8 | 32.825 | +0.17 | 108.6 | 12.99 | 2.25 |
+| tt | 37 | 1.98 | 32.731 | -0.11 | 115.2 | 13.00 | 2.28 |
+| tt | 42 | 1.62 | 32.878 | +0.34 | 103.6 | 13.00 | 2.20 |
+| tt | 42 | 1.8 | 32.810 | +0.13 | 109.9 | 13.01 | 2.23 |
+| tt | 42 | 1.98 | 32.716 | -0.16 | 116.4 | 13.02 | 2.26 |
+| ss | 20 | 1.62 | 32.929 | +0.49 | 103.6 | 13.00 | 2.19 |
+| ss | 20 | 1.98 | 32.713 | -0.17 | 112.3 | 13.02 | 2.27 |
+| ss | 37 | 1.8 | 32.798 | +0.09 | 112.0 | 13.07 | 2.17 |
+| ss | 42 | 1.62 | 32.870 | +0.31 | 109.0 | 13.09 | 2.12 |
+| ss | 42 | 1.98 | 32.693 | -0.23 | 118.0 | 13.10 | 2.19 |
+| ff | 20 | 1.62 | 32.892 | +0.38 | 97.3 | 12.87 | 2.33 |
+| ff | 20 | 1.98 | 32.700 | -0.21 | 116.2 | 12.89 | 2.40 |
+| ff | 37 | 1.8 | 32.753 | -0.05 | 109.6 | 12.95 | 2.31 |
+| ff | 42 | 1.62 | 32.830 | +0.19 | 102.8 | 12.97 | 2.26 |
+| ff | 42 | 1.98 | 32.642 | -0.38 | 121.2 | 12.99 | 2.33 |
 
 Datasheet-only figures (thesis definitions, compared, not pass marks):
 
 - TC (eq. 1.2, 20-42 C, nominal VDD, tt, tc_mode=card): -70 ppm/C (thesis measured 240 ppm/C)
-- TC with the kit's resistor model as shipped (tc_mode=model, xhigh_po TC lost in ngspice): -217 ppm/C
+- TC with the kit's resistor model as shipped (tc_mode=model, xhigh_po TC lost in ngspice): -220 ppm/C
 - Line sensitivity (eq. 1.1, 37 C, tt): -1.54 %/V (thesis -0.7 %/V)
-- Jitter: comparator front end at its switching point (.noise, static bias) refers 1042 nV/rtHz (white-equivalent, 1 kHz-1 MHz) to its input; a trnoise source of that density (step 20 ns) in series with the comparator input gives 51.1 ns rms period jitter = 0.155 % of T over 8 periods (thesis: 0.064 % simulated, 0.39 % measured).
-- Allan deviation from N-period jitter (eq. 1.12): not yet computed (issue 3); thesis 49 ppm at 1 s.
+- Jitter: comparator front end at its switching point (.noise, static bias) refers 1042 nV/rtHz (white-equivalent, 1 kHz-1 MHz) to its input; a trnoise source of that density (step 20 ns) in series with the comparator input gives 109.0 ns rms period jitter = 0.331 % of T over 6 periods (thesis: 0.064 % simulated, 0.39 % measured).
+- Allan deviation from N-period jitter (eq. 1.12, same transient-noise run): 3158 ppm at 33 us (N=1, 5 pairs), 3276 ppm at 66 us (N=2, 3 pairs), 1882 ppm at 99 us (N=3, 1 pairs). Extrapolated to 1 s as white FM noise (sigma ~ tau^-1/2; flicker and drift, which set the thesis's floor, are not in a 6-period run): 18.70 ppm. Compared only: thesis 49 ppm measured at 1 s.
 
 ## Current
 
 ![current](current.png)
 
-Current ratio over -15..55 C per corner: tt 1.18x, ss 1.18x, ff 1.18x
+Current ratio over -15..55 C per corner: tt 1.19x, ss 1.18x, ff 1.18x
 
 ## Reference resistor unit (80 kOhm)
 
 ![unit](resistor_unit_tc.png)
 
-Flavours: sky130_fd_pr__res_xhigh_po_0p35 (negative TC) and sky130_fd_pr__res_high_po_0p35 (positive TC). Negative-TC share 0.065 (strips 0.708 um and 75.18 um). Target TC 327 ppm/C = -(t_delay/T') x TC(t_delay), so that the resistor cancels the delay drift; clipped to what the flavours reach with a real negative-TC strip in every unit.
+Flavours: sky130_fd_pr__res_xhigh_po_0p35 (negative TC) and sky130_fd_pr__res_high_po_0p35 (positive TC). Negative-TC share 0.065 (strips 0.71 um and 75.18 um). Target TC 327 ppm/C = -(t_delay/T') x TC(t_delay), so that the resistor cancels the delay drift; clipped to what the flavours reach with a real negative-TC strip in every unit.
 
-- unit as drawn, tc_mode=card: R(27 C) = 80.75 kOhm, TC 20-42 C = +333 ppm/C
-- unit as drawn, tc_mode=model: R(27 C) = 80.77 kOhm, TC 20-42 C = +477 ppm/C
+- unit as drawn, tc_mode=card: R(27 C) = 80.76 kOhm, TC 20-42 C = +333 ppm/C
+- unit as drawn, tc_mode=model: R(27 C) = 80.79 kOhm, TC 20-42 C = +477 ppm/C
+
+Transients simulate the bench view of R_REF (series units merged, heads kept; docs/decisions.md 6). Against the signed-off unit-by-unit view (DC, codes 0, 64, 128, 192, 255, -15..55 C): largest difference 285 ppm, its drift over 20-42 C 0.59 ppm/C (a static part the trim removes).
 
 ## Start-up and enable
 
 | case | VDD | first crossing after the ramp | settled within 1 % |
 |---|---|---|---|
 | min | 1.62 V | 0.1 us | 33.0 us |
-| max | 1.98 V | 14.1 us | 30.5 us |
+| max | 1.98 V | 14.1 us | 30.6 us |
 | min_cold | 1.62 V | 1.9 us | 17.7 us |
 
-Enable bench (en toggled mid-pulse, a 0.7 us drop-out, a 2 us enable): 4 high pulses, shortest high 15.28 us, shortest low 15.28 us, runts 0, late edges 0.
+Enable bench (en toggled mid-pulse, a 0.7 us drop-out, a 2 us enable): 4 high pulses, shortest high 15.23 us, shortest low 15.23 us, runts 0, late edges 0.
 
 ## Waveforms
 
