@@ -173,10 +173,10 @@ def write_store(kit, c, folder: Path, words: int, bits: int, fault_cell=None, ta
 # every bit.  The short form runs that control (hold at V_COLLAPSE must lose data) each time.
 T_HOLD = 200e-6
 V_COLLAPSE = 0.05
-# Max step 200 ns: a 200 us hold at 2 ns would take 100 000 points.  The warning (a
-# loose step gave wrong flip-flop captures at ff/55 C) is answered by measurement, not by
-# the step: every deck reads the loader's stages after each word and every word back, so a
-# wrong capture fails the loader and pattern rows; PWL corners (0.5 ns edges) are breakpoints.
+# Max step 200 ns: a 200 us hold at 2 ns would take 100 000 points.  Where the loader, a write
+# or a read is active, the step guide of the stimulus (store_stim.T_GUIDE) keeps the step at
+# 1 ns: without it one flip-flop captured wrong at ss/-15 C (the warning).  Every deck
+# also reads the loader's stages after each word and every word back.
 T_MAX = "200n"
 
 

@@ -85,12 +85,27 @@ seeds from 1, two different half-cells per sample, at the corner and temperature
 worst nominal DRV).  The retention supply `v_ret` is frozen in `spec/store.toml` as worst
 DRV + 100 mV rounded up to 50 mV, and the check holds the margin on every run.
 
-The pattern test drops `vdd_cell` to `v_ret` for 0.2 us (50 ns ramps) with `vdd_p` off.
-The argument that this hold reveals a cell that cannot retain: below the DRV the cell has
-one stable state and its nodes move to it with sub-threshold currents of nA into fF (tens
-of ns).  The long form runs a control (the same test with the hold at half the worst DRV,
-which must lose data); **it has not been run in this session**, so the argument is not yet
-backed by a measurement.
+The pattern test drops `vdd_cell` to `v_ret` for **200 us** (50 ns ramps) with `vdd_p` off.
+The hold length is measured, not argued: on sky130 (tt, checkerboard, 4 x 8) a hold at
+0.05 V (below every DRV) for 0.2 us gave every bit back (the nodes had not decayed: the
+test could not fail), for 200 us it lost 8-20 of 32 bits, while at `v_ret` every bit came
+back.  Every run repeats that control (`control_collapse`: the same test at 0.05 V must lose
+data); the check fails if it does not.
+
+The 200 us hold cannot run at the 1-2 ns max step the issue recommends (100 000 points).
+The transients run at a 200 ns max step, and a *step guide* keeps the step at 1 ns where it
+matters: a dummy source (into 1 Gohm, touching no circuit node) has a PWL corner every 1 ns
+whenever the loader, a write or a read is active; every corner is a simulator breakpoint.
+Only the retention hold, with no corner, takes long steps.  Measured: without the guide
+(200 ns max step everywhere) one flip-flop captured wrong at ss/-15 C (0xa2 for 0xaa, the
+loader row failed), exactly the issue's warning.  Every deck also reads the loader's stages
+after each word and every word back, so a wrong capture fails the `loader` and `pattern` rows.
+
+Frozen values: sky130 `v_ret` = 0.55 V (worst DRV 0.42 V from the Monte Carlo + 0.1 V,
+rounded up).  sg13g2 `v_ret` = 0.40 V, above what the rule asks (worst DRV 0.15 V + 0.1 V
+= 0.25 V): it was frozen before the Monte Carlo ran, and lowering it buys < 10 % of the
+cell's retention leakage (290 vs 265 pA per cell at ff/55 C between 0.4 and 0.3 V: the lv
+off-current saturates a few kT/q into V_DS), so it stays.
 
 ## Leakage budget
 
@@ -115,10 +130,9 @@ backed by a measurement.
 | serial loader (periphery 4 x 16, 16-bit word) | ss -15 C V_min, ff 55 C V_max | + tt, ff 55 C V_min, 2 words |
 | pattern test (write, retention at v_ret, read) | 4 x 8 array, tt 27 C, 6 rounds | 16 x 16, tt and worst-DRV corner |
 | planted fault (open read wordline, all-1 round) | yes | yes |
-| retention-collapse control (hold at DRV/2 must fail) | - | yes |
+| retention-collapse control (hold at 0.05 V must lose data) | yes | yes |
 
-Simulator settings: max step 2 ns in every transient with flip-flops (1-2 ns captured
-correctly; a loose step gave wrong captures at ff/55 C); sky130 decks spend ~35 s parsing
+Simulator settings: max step 200 ns with the 1 ns step guide, 0.5 ns edges (see above); sky130 decks spend ~35 s parsing
 the kit's model subcircuits, so rounds are grouped two per deck.  SG13G2 transients need
 `option chgtol=1e-16` (kit module, store section): with the defaults the loader stopped
 ("timestep too small"); `rshunt=1e12` + `method=gear` ran faster but let an unselected cell
