@@ -322,7 +322,7 @@ def run_mc(kit_name: str, n: int = N_SHORT, seed0: int = SEED0, n_tran: int | No
     tmp.write_text(json.dumps(res, indent=1, default=_json))
     tmp.replace(path)
     if write_views:
-        write_report(res, ROOT / "datasheets" / kit.name, long=(sub != "mc"))
+        write_report(res, ROOT / "datasheets" / kit.name, long=(out_dir.name != "mc"))
     flow.say(f"[{kit.name}] Monte Carlo done in {res['seconds']:.0f} s -> {path}")
     return res
 
@@ -486,10 +486,21 @@ def main(argv=None) -> int:
     p.add_argument("--seed", type=int, default=SEED0, help="first seed (>= 1)")
     p.add_argument("--tran", type=int, default=None, help="samples that get the calibration transients")
     p.add_argument("--ladder", type=int, default=None, help="samples that get the ladder sweep (default all)")
+    p.add_argument("--report", action="store_true",
+                   help="rewrite datasheets/<kit>/mc.md and mc.png from the last run's results.json (no simulation)")
     a = p.parse_args(argv)
     if a.kit not in KITS:
         print(f"cotile.mc: unknown kit '{a.kit}': use KIT=sky130 or KIT=sg13g2", file=sys.stderr)
         return 2
+    if a.report:
+        path = flow.build_dir(a.kit) / ("mc_long" if a.long else "mc") / "results.json"
+        if not path.is_file():
+            print(f"cotile.mc: {path} not found: run make mc KIT={a.kit} first", file=sys.stderr)
+            return 2
+        res = json.loads(path.read_text())
+        write_report(res, ROOT / "datasheets" / a.kit, long=a.long)
+        print("\n".join(report_lines(res)))
+        return 0 if res["summary"]["pass"] else 1
     try:
         ngspice.require_tool("ngspice", "apt-get install ngspice")
         n = a.n or (N_LONG if a.long else N_SHORT)
