@@ -56,10 +56,17 @@ class SG13G2(Kit):
         }
         self.tc_modes = ("model",)
         self.cell_area = 0.48 * 3.78 * 6       # sg13g2_stdcell site x row height x ~6 sites per cell, um^2
-        # lv nMOS off-current is 0.2 nA per um at 27 C (weak L dependence, halo): across a
-        # ladder segment at 77 mV that is 0.7 % of I_REF, growing with T; two in series cut it
-        self.switch_stack = 2
-        self.ladder_sw_w, self.ladder_sw_l = 1.0, 0.5
+        # Ladder switches: the R_REF(N) nonlinearity that made the two-point trim miss is the
+        # lv nMOS *gate* leakage of the on switches (thin oxide, gate at VDD), injected into the
+        # ladder nodes: it grows with gate area, not with W as off-current would.  Measured with
+        # the rref_dc bench, INL at code 128 against the 64/192 line, tt / ff, 37 C:
+        #   W/L 1.0/0.5 x2 stacked -1.14 / -4.35 LSB; 1.0/0.5 x3 -1.60 / -5.99; 0.5/2.0 x2
+        #   -2.27 / -8.15; 0.3/0.5 x2 -0.43 / -1.66; 0.15/0.3 x1 -0.10 / -0.64;
+        #   0.15/0.15 x1 -0.02 / -0.09 (and +0.05 / +0.17 LSB at code 255).
+        # So one minimum-area switch: R_on ~ 4 kOhm, 8 in the path ~ 0.6 % of R_REF, the same
+        # for every code (2:1 selectors).
+        self.switch_stack = 1
+        self.ladder_sw_w, self.ladder_sw_l = 0.15, 0.15
         # discharge switch: its leakage steals I_CAP (15 nA), so narrow, long and stacked
         self.dis_sw_w, self.dis_sw_l, self.dis_stack = 0.3, 1.0, 2
         # shortest negative-TC strip in a unit (squares): keeps both flavours in every unit

@@ -57,8 +57,9 @@ Generated netlists, decks, waveforms and logs go to `build/` (git-ignored).
   pMOS that a unit copy turns off, power-down switches.
 - **Reference**: I_REF = 2 units into R_REF = 31 x 80 kOhm + N x 20 kOhm.  Each ladder bit is a
   2:1 selector (a series switch and a bypass switch of equal size), so every code sees the same
-  switch resistance and R(N) is a straight line for the two-point trim.  On SG13G2 the switches
-  are two in series: the lv nMOS leaks 0.2 nA per um.
+  switch resistance and R(N) is a straight line for the two-point trim.  On SG13G2 each switch
+  is one minimum-area lv nMOS (0.15/0.15 um): the on switches' gate leakage, injected into the
+  ladder nodes, bent R(N) by up to 18 LSB at ff with larger or stacked switches.
 - **Ramp**: I_CAP = 1 unit into a MIM capacitor, discharged by an nMOS switch.
 - **Comparator**: two-stage OTA (pMOS input), then current-starved inverters whose limits grow
   2, 12, 72, 432 units (each stage crowbars at most its own limit), the last a Schmitt trigger.
