@@ -354,8 +354,8 @@ def summarise(res: dict) -> dict:
         out["offset_mV"] = statistics([e["offset_37_V"] * 1e3 for e in ok],
                                       -lim["static_max_V"] * 1e3, lim["static_max_V"] * 1e3)
         out["offset_drift_pct"] = statistics([e["drift_pct"] for e in ok], -lim["drift_max_pct"], lim["drift_max_pct"])
-        out["min_step_lsb"] = statistics([e["ladder"]["min_step_lsb"] for e in ok if "ladder" in e], 0.0, None)
-        out["min_step_ohm"] = statistics([e["ladder"]["min_step_ohm"] for e in ok if "ladder" in e], 0.0, None)
+        out["min_step_lsb"] = describe([e["ladder"]["min_step_lsb"] for e in ok if "ladder" in e], 0.0, None)
+        out["min_step_ohm"] = describe([e["ladder"]["min_step_ohm"] for e in ok if "ladder" in e], 0.0, None)
         cals = [e["cal"] for e in ok if "cal" in e and e["cal"].get("margins")]
         if cals:
             out["margin_upper"] = describe([c["margins"][0] for c in cals], 0.0, None)
