@@ -154,3 +154,41 @@ The flow runs the same fault on every `make store`; `tests/test_store.py` assert
 phase).  `tests/cases/store_tb.v` runs the five patterns through write / retention /
 read; `tests/test_store.py` runs it in iverilog and also with `-DFAULT_OPEN_RWL` (the
 model's copy of the planted fault), which must report errors.
+
+## Status at the end of the first session (2026-12-16) - read this first
+
+Schematic level only (no layout: the drawers are another issue's).  What the last runs
+measured (short form, `pytest tests/test_store.py`, see `datasheets/<kit>/store.md`):
+
+- **Passes on sky130**: cell DRV/SNM over corners and -15/27/55 C (worst DRV 0.40 V at
+  ss/-15 C, 0.42 V with mismatch; hold SNM >= 633 mV), the retention supply margin
+  (0.13 V >= 0.10 V), leakage (retention 2.3 nA <= 11 nA; awake 6.7 nA <= 110 nA, at 55 C,
+  worst corners), the planted open read wordline (caught: 0xdf for 0xff at row 3, bit 5).
+- **Misses on sg13g2, by design of the kit's lv devices**: retention leakage (~155 nA at
+  ff/55 C: 256 cells x 290 pA + 80 nA of output latches) and awake leakage (~550 nA).  Fix:
+  the 10T stacked cell of the brief's next release, thick-oxide latches, or only the 8 code
+  bits always-on.  Not hidden, not loosened.
+- **Not yet trustworthy: the retention part of the pattern test.**  Three settings were
+  measured on sky130:
+  1. hold 0.2 us, max step 2 ns: every pattern passes, but the control (hold at 0.05 V)
+     also gives every bit back: the hold is too short to reveal a retention loss;
+  2. hold 200 us, max step 200 ns: the control loses 8 of 32 bits (good), but one loader
+     flip-flop captured wrong at ss/-15 C (the issue's warning about loose steps);
+  3. hold 200 us, 200 ns with the 1 ns step guide (the code as committed): two wrong
+     captures at ff/55 C in the walking-one deck, and the control no longer loses data.
+  So whether a cell held below its DRV comes back right depends on the integration steps:
+  the decay toward the metastable point is slow and the restored state is decided by what
+  is left of the differential.  Next step: hold long enough (or at 0 V) that the decay is
+  complete, check the restored state against the cell's intrinsic asymmetry (all cells fall
+  the same way), and run the loader/writes in a separate transient at 1 ns from the hold
+  (ngspice cannot change the max step inside one transient: save the node voltages at the
+  end of the write phase and start the hold transient from them).
+- sg13g2 transients need `chgtol=1e-16` (kit module); with `rshunt` + `gear` a cell jumped
+  state numerically (see above).
+- **CI time**: the short form takes ~9 min for sky130 alone on 2 parallel ngspice
+  (cell 48 s, Monte Carlo 41 s, leakage 71 s, five transients 507 s), plus sg13g2: over the
+  8-minute budget for tests/test_store.py.  The transients dominate (sky130 parses its model
+  subcircuits for ~35 s per deck; sg13g2's PSP with chgtol=1e-16 runs ~60 ms per time point).
+- Not done: the long form has not been run (`make store-long`); Liberty of the store (setup,
+  hold, clock-to-out from SPICE) not started; the top-level bench (word into the ladder)
+  waits for the oscillator's integration.
