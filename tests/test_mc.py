@@ -20,16 +20,15 @@ from cotile import faults, mc
 from cotile.kits import KitError, get_kit
 
 NGSPICE = shutil.which("ngspice") is not None
-LADDER_CI = {"sky130": 5, "sg13g2": 1}     # the sg13g2 ladder sweep is ~10x slower (r3_cmc)
+LADDER_CI = {"sky130": 5, "sg13g2": 5}
 # calibration transients: one sample, trimmed code at 42 C x VDD min/max only (sg13g2: none, its
 # two-point trim misses without mismatch: spec/known_misses.toml f_trim, f_pvt)
 TRAN_CI = {"sky130": 1, "sg13g2": 0}
 CAL_TEMPS_CI = (42.0,)
 # CI short form of the planted faults: the DC check of each, against the fault-free circuit (the
-# transient checks, period after trim and calibrated error, run in `make faults`).  sg13g2's
-# msb_unit_half cannot be told apart while its fault-free ladder is not monotonic (known miss).
-FAULT_CHECKS_CI = {"sky130": {"ota_input_double_w": ["offset"], "msb_unit_half": ["monotonicity"]},
-                   "sg13g2": {"ota_input_double_w": ["offset"]}}
+# transient checks, period after trim and calibrated error, run in `make faults`)
+FAULT_CHECKS_CI = {k: {"ota_input_double_w": ["offset"], "msb_unit_half": ["monotonicity"]}
+                   for k in ("sky130", "sg13g2")}
 KNOWN = tomllib.loads((Path(__file__).parent / "cases" / "mc_known_misses.toml").read_text())
 
 

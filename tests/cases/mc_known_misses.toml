@@ -16,11 +16,3 @@ offset = """Comparator offset sigma 5.6 mV (30 fixed-seed samples); 4 of 30 exce
 calibration = """Calibrated error -2.4 % on the sample of the CI run: the two-point trim misses on SG13G2
 even without mismatch (spec/known_misses.toml f_trim, f_pvt: the period is not a straight line in
 N, and the line sensitivity is -14.7 %/V)."""
-ladder = """The ladder is not monotonic even without mismatch: R(127) > R(128) by 60 kOhm (3 LSB) at
-37 C, typical.  Selecting the MSB leaves its bypass switch off across the 2.56 MOhm segment; the
-lv nMOS off-current (0.2 nA/um, more at 37 C) shunts it by about 1.6 % of I_REF.  Fix: the
-ladder switches (stack, length) or a lower segment resistance per switch."""
-
-[sg13g2.faults]
-msb_unit_half = """Not a catch by monotonicity: the fault-free ladder already fails it (see sg13g2.mc.ladder),
-so the check cannot tell the fault apart."""
