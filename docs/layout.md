@@ -97,8 +97,10 @@ is written beside its output, readable and re-runnable (`magic_*.tcl`, `klayout_
   | ss | 39.934 | 24.997 | 54.430 | 38.776 | 8.5 | -19.1 | FAIL: code out of range |
   | ff | 42.336 | 26.625 | 57.784 | 41.307 | 8.9 | -33.9 | FAIL: code out of range |
 
-  At the nearest code (0, the fastest) the extracted view runs at 29.34 kHz at tt (-10.5 %,
-  156 nA) and 30.23 kHz at ss (-7.7 %, 156 nA): also above the 150 nA limit.
+  At the nearest code (0, the fastest) the extracted view runs at 29.342 kHz at tt (-10.46 %,
+  155.7 nA), 30.230 kHz at ss (-7.74 %, 155.7 nA), 28.564 kHz at ff (-12.83 %, 164.3 nA):
+  the f_trim (0.3 %) and i_total (150 nA) rows both fail at all three corners
+  (`make postlayout` exits non-zero; the table is written to build/sky130/signoff/postlayout.md).
   The ramp (T') moves little (+8 % C on vcap); t_delay grows from 2.25 us to 8.5-8.9 us, so
   32.768 kHz is out of the ladder's reach at every corner: the oscillator does not meet its
   frequency after extraction.  Supply current 129-150 nA (schematic about 109 nA at tt),
