@@ -20,7 +20,7 @@ from cotile import faults, mc
 from cotile.kits import KitError, get_kit
 
 NGSPICE = shutil.which("ngspice") is not None
-LADDER_CI = {"sky130": 5, "sg13g2": 5}
+LADDER_CI = {"sky130": 5, "sg13g2": 2}     # a 5-ladder deck takes ~5 min on sg13g2 (r3_cmc)
 # calibration transients: one sample, trimmed code at 42 C x VDD min/max only (sg13g2: none, its
 # two-point trim misses without mismatch: spec/known_misses.toml f_trim, f_pvt)
 TRAN_CI = {"sky130": 1, "sg13g2": 0}
