@@ -185,9 +185,13 @@ measured (short form, `pytest tests/test_store.py`, see `datasheets/<kit>/store.
   end of the write phase and start the hold transient from them).
 - sg13g2 transients need `chgtol=1e-16` (kit module); with `rshunt` + `gear` a cell jumped
   state numerically (see above).
-- **CI time**: the short form takes ~9 min for sky130 alone on 2 parallel ngspice
-  (cell 48 s, Monte Carlo 41 s, leakage 71 s, five transients 507 s), plus sg13g2: over the
-  8-minute budget for tests/test_store.py.  The transients dominate (sky130 parses its model
+- **CI time**: `pytest tests/test_store.py` (both kits, COTILE_JOBS=2, on the shared 8-core
+  machine under load ~20) took **24 min 17 s** (sky130: cell 48 s, Monte Carlo 41 s, leakage
+  71 s, five transients 507 s; sg13g2: 4 + 5 + 15 s, five transients 763 s): three times the
+  8-minute budget, and 2 of its 20 tests fail (the short-form checks of both kits).
+- sg13g2 with the 200 us hold: two transients stopped ("timestep too small" at a cell node
+  as the array supply ramps back, tt/-15 C; and in the walking-one deck at ff/55 C), so its
+  pattern and loader rows have no run.  The transients dominate (sky130 parses its model
   subcircuits for ~35 s per deck; sg13g2's PSP with chgtol=1e-16 runs ~60 ms per time point).
 - Not done: the long form has not been run (`make store-long`); Liberty of the store (setup,
   hold, clock-to-out from SPICE) not started; the top-level bench (word into the ladder)
