@@ -7,12 +7,22 @@ KIT ?= sky130
 KITS := sky130 sg13g2
 PY := .venv/bin/python
 RUN := PYTHONPATH=$(CURDIR) $(PY) -m cotile
+PYM := PYTHONPATH=$(CURDIR) $(PY) -m
+SIGNOFF := PYTHONPATH=$(CURDIR) $(PY) -m cotile.signoff
 
 .PHONY: all setup compile hand sim check check-full datasheet test clean \
         drc lvs pex layout-faults views postlayout mc mc-long faults store store-long
 
+# The main job, both kits: compile, schematic benches + spec check + datasheet, the store, the
+# Monte Carlo, and (SKY130) layout sign-off.  Every step runs; the exit is non-zero if any missed.
 all: setup
-	@rc=0; for k in $(KITS); do $(RUN) all --kit $$k || rc=1; done; exit $$rc
+	@rc=0; for k in $(KITS); do \
+	  $(RUN) all --kit $$k || rc=1; \
+	  $(RUN).store --kit $$k || rc=1; \
+	  $(PYM) cotile.mc --kit $$k || rc=1; \
+	done; \
+	$(SIGNOFF) all --kit sky130 || rc=1; \
+	exit $$rc
 
 setup: .venv/.done
 
@@ -46,20 +56,19 @@ test: setup
 	PYTHONPATH=$(CURDIR) $(PY) -m pytest -q tests
 
 # Layout sign-off (issue 4): each exits non-zero on any DRC error, LVS mismatch or property error.
-SIGNOFF := PYTHONPATH=$(CURDIR) $(PY) -m cotile.signoff
-drc: setup
+drc: compile
 	$(SIGNOFF) drc --kit $(KIT)
 
-lvs: setup
+lvs: compile
 	$(SIGNOFF) lvs --kit $(KIT)
 
-pex: setup
+pex: compile
 	$(SIGNOFF) pex --kit $(KIT)
 
-layout-faults: setup
+layout-faults: compile
 	$(SIGNOFF) faults --kit $(KIT)
 
-views: setup
+views: compile
 	$(SIGNOFF) views --kit $(KIT)
 
 # post-layout benches on the extracted oscillator (long: ~1 h on 2 cores): two-point
@@ -79,7 +88,10 @@ mc-long: setup
 # Planted circuit faults (cotile/faults.py registry), each in a scratch build; non-zero exit
 # unless every one is caught.
 faults: setup
-	PYTHONPATH=$(CURDIR) $(PY) -m cotile.faults --kit $(KIT)
+	@rc=0; $(PYM) cotile.faults --kit $(KIT) || rc=1; \
+	$(RUN).store --kit $(KIT) --faults || rc=1; \
+	if [ "$(KIT)" = sky130 ]; then $(SIGNOFF) faults --kit $(KIT) || rc=1; \
+	else echo "layout faults: not yet laid out for $(KIT)"; fi; exit $$rc
 
 # The 8T trim store (issue 5): short-form benches + spec check (trimmed 4 x 8 pattern array),
 # and the long form (full 16 x 16 pattern array at tt and the worst-DRV corner, all leakage

@@ -601,10 +601,16 @@ def main(argv=None) -> int:
     p.add_argument("--kit", default="sky130")
     p.add_argument("--size", action="store_true", help="re-run the cell sizing sweep")
     p.add_argument("--long", action="store_true", help="full 16 x 16 array, more Monte Carlo")
+    p.add_argument("--faults", action="store_true", help="only the planted fault (make faults)")
     a = p.parse_args(argv)
     try:
         kit = get_kit(a.kit)
         ngspice.require_tool("ngspice", "apt-get install ngspice")
+        if a.faults:
+            res = plant_faults(a.kit)
+            for name, caught in res:
+                print(f"{kit.name} {name}: {'CAUGHT' if caught else 'NOT CAUGHT'}")
+            return 0 if all(c for _, c in res) else 1
         if a.size:
             res = size_sweep(a.kit)
             spec = load_spec()
