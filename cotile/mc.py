@@ -38,6 +38,7 @@ from pathlib import Path
 import numpy as np
 
 from . import flow
+from .characterise import _json
 from .analysis import period
 from .kits import KITS, KitError
 from .sim import benches, ngspice
@@ -371,14 +372,6 @@ def summarise(res: dict) -> dict:
     out["yield"] = float(np.mean([e["ok"] for e in res["samples"]]))
     out["pass"] = all(not v for v in fails.values()) and out["n_failed_runs"] == 0 and not res.get("cal_note")
     return out
-
-
-def _json(o):
-    if isinstance(o, (np.floating, np.integer)):
-        return o.item()
-    if isinstance(o, np.ndarray):
-        return o.tolist()
-    return str(o)
 
 
 # ------------------------------------------------------------------------ report

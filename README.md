@@ -3,50 +3,59 @@
 The always-on timing corner of an implantable or IoT chip, compiled from Python: a 32.768 kHz
 resistor-referenced relaxation oscillator (PTAT bias with start-up, two-stage OTA comparator,
 MIM capacitor, 31 x 80 kOhm fixed string + 8-bit N x 20 kOhm trim ladder,
-T = 2 (k R C + t_delay)) for SKY130 and SG13G2, with its hand analysis, benches, frozen
-specification and datasheets.  The 8T trim store, the layout sign-off and the Monte Carlo
-are the open issues (run `issues`).
+T = 2 (k R C + t_delay)) and a 16 x 16 8T SRAM trim store, for SKY130 and SG13G2, with the
+hand analysis, benches, frozen specifications, Monte Carlo, planted faults, SKY130 layout
+sign-off and datasheets.
 
 ## Two commands
 
 ```
-make          # main job, both kits: compile, simulate, spec check, datasheets
-make test     # the test suite (what CI runs: unit tests + every bench in short form + spec check)
+make          # main job, both kits: compile, benches + spec check + datasheet, store, Monte Carlo, SKY130 sign-off
+make test     # the test suite (what CI runs: unit tests, every bench in short form, spec checks, faults)
 ```
 
 Both install their Python packages into `.venv` on first use (`requirements.txt`: numpy,
-scipy, jinja2, gdstk, klayout, matplotlib, pytest).  One kit at a time:
+scipy, jinja2, gdstk, klayout, matplotlib, pytest; all served by PyPI, the last two added for
+plots and tests).  Expected on the machine: `ngspice` (45), `magic`, `netgen`, `klayout`,
+`iverilog` (the store's and oscillator's Verilog models), and the kits in `$PDK_ROOT`
+(`/opt/pdk`: `sky130A`, `ihp-sg13g2`).  A missing tool or an unknown kit stops with a one-line
+error naming the fix.  Every target takes `KIT=sky130|sg13g2`:
 
 ```
-make check KIT=sky130        # schematic benches (tt, ss, ff) + spec check; non-zero exit on any miss
+make check KIT=sky130        # oscillator schematic benches (tt, ss, ff) + spec check; non-zero exit on any miss
 make check-full KIT=sg13g2   # every corner (tt ss ff snfp fnsp) and the full PVT grid
 make hand KIT=sky130         # the hand analysis: sizes and predictions
 make datasheet KIT=sky130    # datasheets/sky130/datasheet.md from the last simulation
+make mc KIT=sky130           # 30 fixed-seed Monte Carlo samples: offset, ladder monotonicity, calibrability, calibrated error
+make mc-long KIT=sg13g2      # 500 samples (DC parts), calibration transients on the first 50
+make faults KIT=sky130       # every planted fault (circuit, store, layout) in a scratch build; non-zero unless all are caught
+make store KIT=sky130        # the 8T trim store: short-form benches + its spec check (spec/store.toml)
+make store-long KIT=sky130   # cell sizing sweep + the full 16 x 16 pattern test
+make drc lvs pex KIT=sky130  # layout: Magic drc(full) + the kit's KLayout deck, netgen LVS, parasitic extraction
+make layout-faults views postlayout KIT=sky130   # layout faults; LEF + Verilog; post-layout benches (long)
 ```
 
-Expected on the machine: `ngspice` (45), `magic`, `netgen`, `klayout` (the last three for the
-layout issues), and the kits in `$PDK_ROOT` (`/opt/pdk`: `sky130A`, `ihp-sg13g2`).  A missing
-tool or an unknown kit stops with a one-line error naming the fix.  All Python packages the
-brief names are served by PyPI; `matplotlib` (plots) and `pytest` (tests) are added.
-
-Simulation uses every core (`COTILE_JOBS=N` to limit).  On an 8-core machine the test suite
-takes about 40 minutes, nearly all of it ngspice (about 40 transients per kit).  On 2 cores it
-would take well over an hour: cutting bench time is the first item of the next milestone.
+Simulation runs decks side by side on every core (`COTILE_JOBS=N` to limit).  Time of
+`make test`: see "CI time" below.
 
 ## Layout of the code
 
 | folder | what |
 |---|---|
-| `cotile/kits/` | one module per kit: device names, instance syntax, model sections, corners, standard cells, the model facts the hand analysis uses (each verified; `tests/test_kit_facts.py` re-checks them) |
-| `cotile/analysis/` | hand analysis as pure functions, thesis equations named: PTAT (eqs. 2.10, 2.14, 2.15), OTA delay (2.24-2.26), period and trim (2.4-2.8, 5.2, 5.3), `design.py` sizes every device |
-| `cotile/blocks/` | the netlister: jinja2 templates per block (`ladder_unit`, `rref`, `ptat`, `ota`, `osc`) |
-| `benches/` | ngspice control scripts (jinja2): resistor TC sweep, PTAT operating point, oscillator transient, static-bias `.noise` |
-| `cotile/sim/` | ngspice runner (parallel, progress), waveform measurements |
-| `cotile/characterise.py` | the bench flow: nominal, two-point calibration per corner, PVT at the trimmed code, current vs T, start-up, enable, jitter |
-| `cotile/check.py`, `spec/oscillator.toml` | the frozen specification and the check (brief's figure beside ours) |
-| `cotile/views/` | datasheet (markdown + PNG) |
-| `datasheets/<kit>/` | generated datasheets, committed |
-| `docs/decisions.md` | engineering decisions (resistor TC in SKY130, corners, integration settings) |
+| `cotile/kits/` | one module per kit: device names, instance syntax, model and Monte Carlo sections, corners, standard cells, the model facts the hand analysis uses (each verified; `tests/test_kit_facts.py` re-checks them); sky130 also its `Layout` section (every layer and rule) |
+| `cotile/analysis/` | hand analysis as pure functions, thesis equations named: PTAT (eqs. 2.10, 2.14, 2.15), OTA delay (2.24-2.26), period and trim (2.4-2.8, 5.2, 5.3), `design.py` sizes every device; `sram.py` the store's sizing rules |
+| `cotile/blocks/` | the netlister: jinja2 templates per block (`ladder_unit`, `rref`, `ptat`, `ota`, `osc`, `sram_cell`, `sram_array`, `sram_periphery`, `store`) and the layouts (`rref_layout`, `osc_layout`, `osc_views`) |
+| `cotile/layout/` | gdstk drawers (contacts, vias, nfet/pfet, xhigh_po/high_po strips, MIM cap, guard rings), routing, tiler |
+| `cotile/signoff/` | Magic DRC/extraction, the kit's KLayout deck, netgen LVS, the layout rule script, layout faults, post-layout benches |
+| `benches/` | ngspice control scripts (jinja2): resistor TC sweep, PTAT operating point, R_REF(N) DC, oscillator transient (segments), static-bias `.noise`, Monte Carlo offset and ladder, store cell/leakage/array |
+| `cotile/sim/` | ngspice runner (parallel, progress, CPU time per run), waveform measurements, Allan deviation (eq. 1.12) |
+| `cotile/characterise.py` | the oscillator bench flow: nominal, two-point calibration per corner, PVT at the trimmed code, current vs T, start-up, enable, jitter; `calibrate_samples` for Monte Carlo |
+| `cotile/mc.py`, `cotile/faults.py` | Monte Carlo (30 / 500 samples) and the planted-fault registry |
+| `cotile/store.py` | the store's flow, spec check and datasheet |
+| `cotile/check.py`, `spec/` | the frozen specifications (`oscillator.toml`, `store.toml`), the checks (brief's figure beside ours), known misses with reasons |
+| `cotile/views/`, `views/` | datasheets (markdown + PNG), the store's Verilog model |
+| `datasheets/<kit>/` | generated datasheets (oscillator, store, Monte Carlo), committed |
+| `docs/` | `decisions.md` (engineering decisions), `layout.md`, `store.md` |
 
 Generated netlists, decks, waveforms and logs go to `build/` (git-ignored).
 
@@ -66,3 +75,32 @@ Generated netlists, decks, waveforms and logs go to `build/` (git-ignored).
 - **Logic**: kit standard cells by reference: NAND for the discharge, a toggle flip-flop for the
   50 % output, a ready flip-flop (the toggle starts at the second crossing), and a clock-gating
   latch plus AND for the glitch-free enable; a buffer drives the 50 fF load.
+
+## Monte Carlo and planted faults
+
+Monte Carlo is process + mismatch from each kit's own statistical sections (named in the kit
+module), `.option seed=N` from 1: the same seed gives the same numbers.  Per sample: the
+comparator input offset (20/37/42 C), R_total(N) at all 256 codes on the signed-off view (every
+80 kOhm unit its own draw) and the two-point calibration (calibrability margins of eq. 5.3,
+error over 20-42 C x VDD min/max).  Limits and reasons: `cotile/mc.py`, docs/decisions.md.
+Results: `build/<kit>/mc/results.json`, `datasheets/<kit>/mc.md` and `mc.png`.  Faults: registry
+in `cotile/faults.py`; a check catches a fault only if it passes the fault-free circuit.  CI
+runs a short form (`tests/test_mc.py`: offset on 30 samples, the ladder and the calibration
+transients on a few); known design misses are listed with reasons in
+`tests/cases/mc_known_misses.toml`.
+
+## The trim store
+
+`make store` runs the 8T store's short-form benches and its spec check (`spec/store.toml`,
+datasheet `datasheets/<kit>/store.md`); `make store-long` adds the cell sizing sweep and the
+full 16 x 16 pattern test.  Decisions and known misses: docs/store.md.  The store's transient
+bench tests (pattern, loader) run in `make test` only with `COTILE_STORE_BENCHES=1`: they take
+about 24 minutes and their retention result still depends on the simulator step
+(docs/store.md); the cell, sizing and Verilog tests always run.
+
+## Layout (SKY130)
+
+`make drc lvs pex KIT=sky130` draws `rref` and the whole `osc` from the signed-off netlist and
+checks them with Magic drc(full), the kit's KLayout deck and netgen (match and no property
+errors).  `make layout-faults`, `make views` (LEF and Verilog), `make postlayout` (long).  See
+docs/layout.md.  SG13G2 is not laid out yet.
