@@ -10,41 +10,40 @@ Not yet signed off: layout, DRC/LVS, extraction (issue 4), Monte Carlo (issue 3)
 | item | brief | limit | measured | where | result |
 |---|---|---|---|---|---|
 | Supply range (all benches run at its edges) | 1.8 V +-10 % (SKY130), 1.2 V +-10 % (SG13G2) | 1.08..1.32 V | 1.08..1.32 V | every PVT run oscillates at 1.08..1.32 V | PASS |
-| Frequency error after two-point trim, 37 C, nominal VDD | f = 32.768 kHz | +-0.3 % | -2.536 % | worst corner ff | FAIL |
-| Frequency error after trim over 20-42 C x VDD min..max | within +-1 % over 20-42 C | +-1 % | -6.573 % | ff 42 C 1.32 V | FAIL |
-| Total supply current, 37 C, nominal VDD (trimmed, every corner) | of the order of 100 nA | <= 150 nA | 162.9 nA | worst corner, 37 C, nominal VDD | FAIL |
+| Frequency error after two-point trim, 37 C, nominal VDD | f = 32.768 kHz | +-0.3 % | -0.1715 % | worst corner ss | PASS |
+| Frequency error after trim over 20-42 C x VDD min..max | within +-1 % over 20-42 C | +-1 % | 2.376 % | ff 20 C 1.08 V | FAIL |
+| Total supply current, 37 C, nominal VDD (trimmed, every corner) | of the order of 100 nA | <= 150 nA | 155.3 nA | worst corner, 37 C, nominal VDD | FAIL |
 | Current variation over -15..55 C (max/min, nominal VDD) | less than 2x over -15 to 55 C | <= 2 x | 1.611 x | tt 1.30, ss 1.24, ff 1.61 | PASS |
 | Output 10-90 % edge into the 50 fF load | 50 fF load | <= 50 ns | 0.1612 ns | tt 37 C nominal VDD | PASS |
 | Output duty cycle | 50 fF load (a clock for digital) | 49..51 % | 50 % | tt 37 C nominal VDD, code 128 | PASS |
-| Glitch-free enable: runt pulses and late edges in the enable bench | glitch-free enable | <= 0 count | 0 count | 6 high pulses, shortest 15.41 us | PASS |
-| rms period jitter (transient noise, tt, 37 C) | below 1 % of the period | <= 1 % of T | 0.3504 % of T | 7 periods, tt 37 C | PASS |
-| Area (hand estimate at schematic level; the layout issue measures it) | <= 0.06 mm2 | <= 0.06 mm2 | 0.03736 mm2 | hand estimate | PASS |
-| Start-up: period within 1 % of its final value after the supply ramp, VDD min and max (and ss -15 C) | start-up device with a start-up bench at both supply edges | <= 100 us | 30.08 us | worst: min_cold | PASS |
-| Calibrability margin, eq. 5.3 (smaller side, fraction of T_obj/2), every corner | 1.5 T_RC + t_delay >= T_obj/2 >= t_delay + 0.5 T_RC | >= 0 - | 0.436 - | smaller side over corners | PASS |
+| Glitch-free enable: runt pulses and late edges in the enable bench | glitch-free enable | <= 0 count | 0 count | 6 high pulses, shortest 15.27 us | PASS |
+| rms period jitter (transient noise, tt, 37 C) | below 1 % of the period | <= 1 % of T | 0.2589 % of T | 7 periods, tt 37 C | PASS |
+| Area (hand estimate at schematic level; the layout issue measures it) | <= 0.06 mm2 | <= 0.06 mm2 | 0.03724 mm2 | hand estimate | PASS |
+| Start-up: period within 1 % of its final value after the supply ramp, VDD min and max (and ss -15 C) | start-up device with a start-up bench at both supply edges | <= 100 us | 30.13 us | worst: min_cold | PASS |
+| Calibrability margin, eq. 5.3 (smaller side, fraction of T_obj/2), every corner | 1.5 T_RC + t_delay >= T_obj/2 >= t_delay + 0.5 T_RC | >= 0 - | 0.4424 - | smaller side over corners | PASS |
 
-9 passed, 3 failed
+10 passed, 2 failed
 
 
 ## Known misses (the limit stays; the reason and the next step)
 
-- **f_trim**: The two-point trim misses at 37 C, nominal VDD: -0.89 % (tt), -2.2 % (ff) against +-0.3 %. The period is not a straight line in N on SG13G2: the interpolation between codes 64 and 192 lands off. Suspects, to measure next: leakage of the off bypass switches (lv nMOS leaks ~0.2 nA/um at 27 C, more at ff), which grows with the segment voltage, and the I_REF copy's output conductance as V_REF moves from 0.11 to 0.19 V. Next: sweep T(N) at 8 codes, then cascode I_REF/I_CAP or stack the switches deeper.
-- **f_pvt**: Line sensitivity -14.7 %/V at 37 C (tt): the static front end shows V_REF +3.2 % from 1.08 to 1.32 V with the comparator offset constant (0.27 mV), and T' follows V_REF by +2.6 %, so the I_REF/I_CAP copy ratio moves with VDD. ff at 42 C, 1.32 V reaches -6.2 %. Next: cascoded PTAT core and copies (headroom: the copies drive 0.15 V nodes), and the leakage above.
-- **i_total**: 164 nA at ff, 37 C, nominal VDD (tt 119 nA, ss 107 nA) against 150 nA: the SG13G2 standard cells and lv nMOS leak at ff (7 nA of logic leakage already at tt while off). Next: high-Vt/longer devices where the leakage sits, fewer standard cells on the always-on path.
+- **f_pvt**: Line sensitivity -7.6 %/V at 37 C (tt): the PTAT unit current itself rises 2.9 % from 1.08 to 1.32 V (channel-length modulation of the uncascoded pMOS mirror, measured with the PTAT block alone; the bias decaps' gate leakage was ruled out), and T' follows the copies.  Worst point +2.4 % at ff 20 C 1.08 V (tt within -1.2..+1.3 %).  Next: cascoded PTAT core and copies (headroom: the copies drive 0.15 V nodes).  The trim-point row (f_trim) passes since the ladder switches became one minimum-area device (kits/sg13g2.py: gate leakage of the on switches bent R(N)).
+- **i_total**: 155 nA at ff, 37 C, nominal VDD (tt 117 nA, ss 107 nA) against 150 nA: the SG13G2 standard cells and lv nMOS leak at ff (7 nA of logic leakage already at tt while off), and the uncascoded PTAT current rises with VDD.  Next: longer devices where the leakage sits, fewer standard cells on the always-on path.
 
 ## Hand analysis against simulation (tt, 37 C, nominal VDD, code 128)
 
 | figure | hand | simulated | error |
 |---|---|---|---|
-| f (kHz) | 32.77  | 32.39  | +1.2 % |
-| T' ramp (us) | 14.37  | 14.67  | -2.0 % |
+| f (kHz) | 32.77  | 32.37  | +1.2 % |
+| T' ramp (us) | 14.37  | 14.68  | -2.1 % |
 | t_delay (us) | 0.8917  | 0.7707  | +15.7 % |
-| V_REF (mV) | 151.2  | 153.7  | -1.6 % |
-| total current (nA) | 95.11  | 121  | -21.4 % |
+| V_REF (mV) | 151.2  | 153.8  | -1.7 % |
+| total current (nA) | 95.11  | 117.1  | -18.8 % |
 |   current ptat_core (nA) | 30  | 32.06  | -6.4 % |
 |   current iref (nA) | 30  | 30.17  | -0.5 % |
 |   current icap (nA) | 15  | 15.09  | -0.6 % |
 |   current ota (nA) | 15  | 16.25  | -7.7 % |
-|   current logic (nA) | 5.112  | 24.82  | -79.4 % |
+|   current logic (nA) | 5.112  | 20.85  | -75.5 % |
 | output stage (nA) | - | 2.67 | - |
 
 The t_delay hand model (eqs. 2.24-2.26) and the logic current are the weakest estimates; the period split is measured as in thesis 3.2.1 (T' from the start of charge to the mean V_REF).
@@ -53,9 +52,9 @@ The t_delay hand model (eqs. 2.24-2.26) and the logic current are the weakest es
 
 | corner | T(64) us | T(192) us | N interpolated | code | calibrability margins (eq. 5.3) |
 |---|---|---|---|---|---|
-| tt | 23.740 | 38.258 | 123.8 | 124 | 0.50 / 0.47 |
-| ss | 23.869 | 38.446 | 122.4 | 122 | 0.50 / 0.46 |
-| ff | 24.922 | 39.647 | 112.6 | 113 | 0.55 / 0.44 |
+| tt | 23.627 | 38.152 | 124.7 | 125 | 0.49 / 0.47 |
+| ss | 23.844 | 38.422 | 122.6 | 123 | 0.50 / 0.46 |
+| ff | 24.514 | 39.273 | 116.1 | 116 | 0.53 / 0.44 |
 
 ## Frequency after trim over temperature and supply
 
@@ -63,32 +62,32 @@ The t_delay hand model (eqs. 2.24-2.26) and the logic current are the weakest es
 
 | corner | T (C) | VDD (V) | f (kHz) | error (%) | I_DD (nA) | T' (us) | t_delay (us) |
 |---|---|---|---|---|---|---|---|
-| tt | 20 | 1.08 | 32.734 | -0.10 | 102.1 | 14.50 | 0.78 |
-| tt | 20 | 1.2 | 32.303 | -1.42 | 110.7 | 14.68 | 0.80 |
-| tt | 20 | 1.32 | 31.845 | -2.82 | 121.9 | 14.88 | 0.82 |
-| tt | 37 | 1.08 | 33.005 | +0.72 | 109.2 | 14.40 | 0.75 |
-| tt | 37 | 1.2 | 32.448 | -0.98 | 118.1 | 14.64 | 0.77 |
-| tt | 37 | 1.32 | 31.914 | -2.61 | 129.6 | 14.87 | 0.79 |
-| tt | 42 | 1.08 | 33.094 | +0.99 | 111.6 | 14.37 | 0.74 |
-| tt | 42 | 1.2 | 32.492 | -0.84 | 120.6 | 14.62 | 0.76 |
-| tt | 42 | 1.32 | 31.931 | -2.56 | 132.3 | 14.87 | 0.79 |
-| ss | 20 | 1.08 | 32.723 | -0.14 | 95.9 | 14.36 | 0.92 |
-| ss | 20 | 1.32 | 32.328 | -1.34 | 109.6 | 14.52 | 0.95 |
-| ss | 37 | 1.2 | 32.739 | -0.09 | 107.0 | 14.41 | 0.86 |
-| ss | 42 | 1.08 | 33.110 | +1.04 | 102.6 | 14.27 | 0.83 |
-| ss | 42 | 1.32 | 32.547 | -0.68 | 115.9 | 14.50 | 0.86 |
-| ff | 20 | 1.08 | 33.278 | +1.56 | 125.8 | 14.16 | 0.87 |
-| ff | 20 | 1.32 | 31.443 | -4.04 | 166.9 | 14.97 | 0.93 |
-| ff | 37 | 1.2 | 31.937 | -2.54 | 162.9 | 14.59 | 1.07 |
-| ff | 42 | 1.08 | 32.658 | -0.34 | 150.3 | 14.18 | 1.13 |
-| ff | 42 | 1.32 | 30.614 | -6.57 | 195.5 | 15.16 | 1.17 |
+| tt | 20 | 1.08 | 32.807 | +0.12 | 101.5 | 14.46 | 0.78 |
+| tt | 20 | 1.2 | 32.560 | -0.64 | 109.5 | 14.56 | 0.80 |
+| tt | 20 | 1.32 | 32.385 | -1.17 | 119.9 | 14.62 | 0.82 |
+| tt | 37 | 1.08 | 33.090 | +0.98 | 108.5 | 14.36 | 0.75 |
+| tt | 37 | 1.2 | 32.726 | -0.13 | 116.8 | 14.51 | 0.77 |
+| tt | 37 | 1.32 | 32.491 | -0.85 | 127.5 | 14.60 | 0.79 |
+| tt | 42 | 1.08 | 33.181 | +1.26 | 110.8 | 14.33 | 0.74 |
+| tt | 42 | 1.2 | 32.776 | +0.02 | 119.2 | 14.49 | 0.76 |
+| tt | 42 | 1.32 | 32.517 | -0.77 | 130.0 | 14.59 | 0.79 |
+| ss | 20 | 1.08 | 32.620 | -0.45 | 95.7 | 14.41 | 0.92 |
+| ss | 20 | 1.32 | 32.379 | -1.19 | 108.3 | 14.49 | 0.95 |
+| ss | 37 | 1.2 | 32.712 | -0.17 | 106.6 | 14.42 | 0.86 |
+| ss | 42 | 1.08 | 33.019 | +0.77 | 102.4 | 14.31 | 0.83 |
+| ss | 42 | 1.32 | 32.614 | -0.47 | 115.2 | 14.47 | 0.86 |
+| ff | 20 | 1.08 | 33.547 | +2.38 | 122.3 | 14.03 | 0.87 |
+| ff | 20 | 1.32 | 33.024 | +0.78 | 156.3 | 14.21 | 0.93 |
+| ff | 37 | 1.2 | 32.768 | +0.00 | 155.3 | 14.19 | 1.07 |
+| ff | 42 | 1.08 | 32.960 | +0.59 | 146.3 | 14.04 | 1.13 |
+| ff | 42 | 1.32 | 32.279 | -1.49 | 184.0 | 14.32 | 1.17 |
 
 Datasheet-only figures (thesis definitions, compared, not pass marks):
 
-- TC (eq. 1.2, 20-42 C, nominal VDD, tt, tc_mode=model): +265 ppm/C (thesis measured 240 ppm/C)
-- Line sensitivity (eq. 1.1, 37 C, tt): -14.02 %/V (thesis -0.7 %/V)
-- Jitter: comparator front end at its switching point (.noise, static bias) refers 735 nV/rtHz (white-equivalent, 1 kHz-1 MHz) to its input; a trnoise source of that density (step 100 ns) in series with the comparator input gives 108.4 ns rms period jitter = 0.350 % of T over 7 periods (thesis: 0.064 % simulated, 0.39 % measured).
-- Allan deviation from N-period jitter (eq. 1.12, same transient-noise run): 2690 ppm at 31 us (N=1, 6 pairs), 2397 ppm at 62 us (N=2, 4 pairs), 1657 ppm at 93 us (N=3, 2 pairs). Extrapolated to 1 s as white FM noise (sigma ~ tau^-1/2; flicker and drift, which set the thesis's floor, are not in a 7-period run): 15.96 ppm. Compared only: thesis 49 ppm measured at 1 s.
+- TC (eq. 1.2, 20-42 C, nominal VDD, tt, tc_mode=model): +300 ppm/C (thesis measured 240 ppm/C)
+- Line sensitivity (eq. 1.1, 37 C, tt): -7.63 %/V (thesis -0.7 %/V)
+- Jitter: comparator front end at its switching point (.noise, static bias) refers 735 nV/rtHz (white-equivalent, 1 kHz-1 MHz) to its input; a trnoise source of that density (step 100 ns) in series with the comparator input gives 80.0 ns rms period jitter = 0.259 % of T over 7 periods (thesis: 0.064 % simulated, 0.39 % measured).
+- Allan deviation from N-period jitter (eq. 1.12, same transient-noise run): 3170 ppm at 31 us (N=1, 6 pairs), 965 ppm at 62 us (N=2, 4 pairs), 1219 ppm at 93 us (N=3, 2 pairs). Extrapolated to 1 s as white FM noise (sigma ~ tau^-1/2; flicker and drift, which set the thesis's floor, are not in a 7-period run): 11.74 ppm. Compared only: thesis 49 ppm measured at 1 s.
 
 ## Current
 
@@ -104,17 +103,17 @@ Flavours: rhigh (negative TC) and rppd (positive TC). Negative-TC share 0.043 (s
 
 - unit as drawn, tc_mode=model: R(27 C) = 80.44 kOhm, TC 20-42 C = +58 ppm/C
 
-Transients simulate the bench view of R_REF (series units merged, heads kept; docs/decisions.md 6). Against the signed-off unit-by-unit view (DC, codes 0, 64, 128, 192, 255, -15..55 C): largest difference 377 ppm, its drift over 20-42 C 1.96 ppm/C (a static part the trim removes).
+Transients simulate the bench view of R_REF (series units merged, heads kept; docs/decisions.md 6). Against the signed-off unit-by-unit view (DC, codes 0, 64, 128, 192, 255, -15..55 C): largest difference 370 ppm, its drift over 20-42 C 1.94 ppm/C (a static part the trim removes).
 
 ## Start-up and enable
 
 | case | VDD | first crossing after the ramp | settled within 1 % |
 |---|---|---|---|
-| min | 1.08 V | 12.3 us | 27.6 us |
+| min | 1.08 V | 12.6 us | 27.9 us |
 | max | 1.32 V | 11.3 us | 26.8 us |
 | min_cold | 1.08 V | 14.2 us | 30.1 us |
 
-Enable bench (en toggled mid-pulse, a 0.7 us drop-out, a 2 us enable): 6 high pulses, shortest high 15.41 us, shortest low 15.41 us, runts 0, late edges 0.
+Enable bench (en toggled mid-pulse, a 0.7 us drop-out, a 2 us enable): 6 high pulses, shortest high 15.27 us, shortest low 15.28 us, runts 0, late edges 0.
 
 ## Waveforms
 

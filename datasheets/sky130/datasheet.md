@@ -17,7 +17,7 @@ Not yet signed off: layout, DRC/LVS, extraction (issue 4), Monte Carlo (issue 3)
 | Output 10-90 % edge into the 50 fF load | 50 fF load | <= 50 ns | 0.3925 ns | tt 37 C nominal VDD | PASS |
 | Output duty cycle | 50 fF load (a clock for digital) | 49..51 % | 50 % | tt 37 C nominal VDD, code 128 | PASS |
 | Glitch-free enable: runt pulses and late edges in the enable bench | glitch-free enable | <= 0 count | 0 count | 4 high pulses, shortest 15.23 us | PASS |
-| rms period jitter (transient noise, tt, 37 C) | below 1 % of the period | <= 1 % of T | 0.331 % of T | 6 periods, tt 37 C | PASS |
+| rms period jitter (transient noise, tt, 37 C) | below 1 % of the period | <= 1 % of T | 0.1628 % of T | 6 periods, tt 37 C | PASS |
 | Area (hand estimate at schematic level; the layout issue measures it) | <= 0.06 mm2 | <= 0.06 mm2 | 0.02808 mm2 | hand estimate | PASS |
 | Start-up: period within 1 % of its final value after the supply ramp, VDD min and max (and ss -15 C) | start-up device with a start-up bench at both supply edges | <= 100 us | 32.98 us | worst: min | PASS |
 | Calibrability margin, eq. 5.3 (smaller side, fraction of T_obj/2), every corner | 1.5 T_RC + t_delay >= T_obj/2 >= t_delay + 0.5 T_RC | >= 0 - | 0.3676 - | smaller side over corners | PASS |
@@ -82,8 +82,8 @@ Datasheet-only figures (thesis definitions, compared, not pass marks):
 - TC (eq. 1.2, 20-42 C, nominal VDD, tt, tc_mode=card): -70 ppm/C (thesis measured 240 ppm/C)
 - TC with the kit's resistor model as shipped (tc_mode=model, xhigh_po TC lost in ngspice): -220 ppm/C
 - Line sensitivity (eq. 1.1, 37 C, tt): -1.54 %/V (thesis -0.7 %/V)
-- Jitter: comparator front end at its switching point (.noise, static bias) refers 1042 nV/rtHz (white-equivalent, 1 kHz-1 MHz) to its input; a trnoise source of that density (step 20 ns) in series with the comparator input gives 109.0 ns rms period jitter = 0.331 % of T over 6 periods (thesis: 0.064 % simulated, 0.39 % measured).
-- Allan deviation from N-period jitter (eq. 1.12, same transient-noise run): 3158 ppm at 33 us (N=1, 5 pairs), 3276 ppm at 66 us (N=2, 3 pairs), 1882 ppm at 99 us (N=3, 1 pairs). Extrapolated to 1 s as white FM noise (sigma ~ tau^-1/2; flicker and drift, which set the thesis's floor, are not in a 6-period run): 18.70 ppm. Compared only: thesis 49 ppm measured at 1 s.
+- Jitter: comparator front end at its switching point (.noise, static bias) refers 1042 nV/rtHz (white-equivalent, 1 kHz-1 MHz) to its input; a trnoise source of that density (step 20 ns) in series with the comparator input gives 53.6 ns rms period jitter = 0.163 % of T over 6 periods (thesis: 0.064 % simulated, 0.39 % measured).
+- Allan deviation from N-period jitter (eq. 1.12, same transient-noise run): 1768 ppm at 33 us (N=1, 5 pairs), 1247 ppm at 66 us (N=2, 3 pairs), 1606 ppm at 99 us (N=3, 1 pairs). Extrapolated to 1 s as white FM noise (sigma ~ tau^-1/2; flicker and drift, which set the thesis's floor, are not in a 6-period run): 15.96 ppm. Compared only: thesis 49 ppm measured at 1 s.
 
 ## Current
 
