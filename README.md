@@ -35,8 +35,13 @@ make drc lvs pex KIT=sky130  # layout: Magic drc(full) + the kit's KLayout deck,
 make layout-faults views postlayout KIT=sky130   # layout faults; LEF + Verilog; post-layout benches (long)
 ```
 
-Simulation runs decks side by side on every core (`COTILE_JOBS=N` to limit).  Time of
-`make test`: see "CI time" below.
+Simulation runs decks side by side on every core (`COTILE_JOBS=N` to limit).
+
+**CI time (measured 2026-12-16):** `make test` took 41 min 41 s on an idle 8-core machine
+(96 passed, 2 skipped), 238 CPU-minutes in all: the oscillator's short-form benches are about
+18 min (sky130) and 15 min (sg13g2) of it.  On a 2-core machine the suite would take about
+two hours: cutting the cost per transient (standard cells and tight tolerances now dominate,
+see docs/decisions.md 4, 6 and 7) is the next item.
 
 ## Layout of the code
 
