@@ -117,7 +117,9 @@ def drc(kit_name: str, build: Path | None = None, blocks: tuple = BLOCKS) -> boo
             + "".join(f"\n    {n:5d}  {why}" for why, n in sorted(m.by_rule.items())))
         t0 = time.time()
         k = klayout.drc(kit, gds, block, out)
-        say(f"[{kit.name}] DRC {block} klayout sky130A_mr.drc (feol, beol, offgrid, floating_met): {k.count} errors "
+        deck = Path(kit.layout.klayout_drc).name
+        groups = ", ".join(n for n, v in kit.layout.klayout_drc_vars if v == "true")
+        say(f"[{kit.name}] DRC {block} klayout {deck} ({groups}): {k.count} errors "
             f"({time.time() - t0:.0f} s)" + "".join(f"\n    {n:5d}  {why}" for why, n in sorted(k.by_rule.items())))
         ok &= m.clean and k.clean
     return ok
