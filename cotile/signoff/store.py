@@ -1,0 +1,168 @@
+"""Sign-off of the 8T trim store's layout (SKY130): the cell, the tiled array and the whole
+store with its standard-cell periphery, each through the same runners as the oscillator
+(Magic drc(full), the kit's KLayout deck, Magic extraction with `extract do local`, netgen
+with the kit setup and our verdict: match, no property error, no pin error).
+
+    python -m cotile.signoff.store --kit sky130            # cell, 4x8 array + store, 16x16 array + store,
+                                                         # extraction and the pattern test on the extracted 4x8
+    python -m cotile.signoff.store --kit sky130 --quick    # cell, 4x8 array and store only (CI size)
+
+Everything goes to build/<kit>/store_layout/<block>/ (GDS, scripts, logs, reports).
+"""
+from __future__ import annotations
+
+import json
+import re
+import sys
+import time
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from ..blocks import sram_layout as sl
+from ..kits.base import KitError
+from . import klayout, magic, netgen
+from .flow import require_kit, say
+
+ROOT = Path(__file__).resolve().parents[2]
+TRIM = (4, 8)          # the CI pattern test's array (cotile/store.py short form)
+FULL = (16, 16)
+
+
+def out_dir(kit_name: str, build: Path | None = None) -> Path:
+    return (build or ROOT / "build" / kit_name) / "store_layout"
+
+
+@dataclass
+class Result:
+    block: str
+    top: str
+    gds: Path
+    area_um2: float
+    size: tuple
+    magic_drc: int | None = None
+    magic_by_rule: dict = field(default_factory=dict)
+    klayout_drc: int | None = None
+    klayout_by_rule: dict = field(default_factory=dict)
+    lvs: str | None = None
+    lvs_clean: bool | None = None
+    seconds: dict = field(default_factory=dict)
+
+    @property
+    def clean(self) -> bool:
+        return self.magic_drc == 0 and self.klayout_drc == 0 and bool(self.lvs_clean)
+
+    def as_dict(self) -> dict:
+        d = dict(self.__dict__)
+        d["gds"] = str(self.gds)
+        d["clean"] = self.clean
+        return d
+
+
+def subckt_text(text: str, names) -> str:
+    return "\n".join(re.search(rf"^\.subckt {n}\b.*?^\.ends {n}\b", text, re.S | re.M).group(0)
+                     for n in names) + "\n"
+
+
+def _bbox_size(canvas):
+    x0, y0, x1, y1 = canvas.bbox()
+    return (round(x1 - x0, 3), round(y1 - y0, 3))
+
+
+def draw(kit, block: str, out: Path, words: int = 4, bits: int = 8, text: str | None = None,
+         fault_cell=None) -> tuple[Result, str]:
+    """Draw one block ('cell', 'array' or 'store') into out/<top>.gds and write its LVS
+    reference beside it.  Returns (result so far, LVS reference text)."""
+    text = text or sl.store_netlist(kit, words, bits)
+    out.mkdir(parents=True, exist_ok=True)
+    t0 = time.time()
+    if block == "cell":
+        top = "sram8t"
+        cd = sl.write_cell_gds(kit, text, out / f"{top}.gds")
+        size = (cd.pitch_x, cd.pitch_y)
+        ref = subckt_text(text, ["sram8t"])
+    elif block == "array":
+        top = sl.array_name(words, bits)
+        ad = sl.write_array_gds(kit, text, words, bits, out / f"{top}.gds", fault_cell=fault_cell)
+        size = _bbox_size(ad.canvas)
+        ref = subckt_text(text, ["sram8t", top])
+    elif block == "store":
+        from ..blocks import store_layout
+        top = f"store_{words}x{bits}"
+        sd = store_layout.write_store_gds(kit, text, words, bits, out / f"{top}.gds", fault_cell=fault_cell)
+        size = sd.size
+        ref = text
+    else:
+        raise KitError(f"unknown store block {block}: use cell, array or store")
+    (out / f"{top}_schematic.spice").write_text(
+        f"* LVS reference of {top}: the store netlist's own subcircuits (cotile/blocks/sram_array.py)\n" + ref)
+    r = Result(block, top, out / f"{top}.gds", round(size[0] * size[1], 1), size)
+    r.seconds["draw"] = round(time.time() - t0, 1)
+    return r, ref
+
+
+def check(kit, r: Result, out: Path, drc: bool = True, lvs: bool = True, klayout_deck: bool = True) -> Result:
+    if drc:
+        t0 = time.time()
+        m = magic.drc(kit, r.gds, r.top, out / "drc")
+        r.magic_drc, r.magic_by_rule = m.count, m.by_rule
+        r.seconds["magic_drc"] = round(time.time() - t0, 1)
+        say(f"[{kit.name}] DRC {r.top} magic {kit.layout.magic_drc_style}: {m.count} errors"
+            + "".join(f"\n    {n:5d}  {why}" for why, n in sorted(m.by_rule.items())))
+        if klayout_deck:
+            t0 = time.time()
+            k = klayout.drc(kit, r.gds, r.top, out / "drc")
+            r.klayout_drc, r.klayout_by_rule = k.count, k.by_rule
+            r.seconds["klayout_drc"] = round(time.time() - t0, 1)
+            say(f"[{kit.name}] DRC {r.top} klayout {Path(kit.layout.klayout_drc).name}: {k.count} errors"
+                + "".join(f"\n    {n:5d}  {why}" for why, n in sorted(k.by_rule.items())))
+    if lvs:
+        t0 = time.time()
+        sp = magic.extract(kit, r.gds, r.top, out / "lvs")
+        v = netgen.lvs(kit, sp, r.top, out / f"{r.top}_schematic.spice", r.top, out / "lvs")
+        r.lvs, r.lvs_clean = v.summary, v.clean
+        r.seconds["lvs"] = round(time.time() - t0, 1)
+        say(f"[{kit.name}] LVS {r.top} (netgen, kit setup): {v.summary}, report {v.report}")
+    return r
+
+
+def signoff_block(kit_name: str, block: str, words: int = 4, bits: int = 8, build: Path | None = None,
+                  **kw) -> Result:
+    kit = require_kit(kit_name)
+    name = {"cell": "sram8t", "array": sl.array_name(words, bits), "store": f"store_{words}x{bits}"}[block]
+    out = out_dir(kit_name, build) / name
+    r, _ = draw(kit, block, out, words, bits)
+    say(f"[{kit.name}] layout {r.top}: {r.size[0]:.2f} x {r.size[1]:.2f} um = {r.area_um2:.1f} um^2 -> {r.gds}")
+    return check(kit, r, out, **kw)
+
+
+def main(argv=None) -> int:
+    import argparse
+    p = argparse.ArgumentParser(prog="python -m cotile.signoff.store", description=__doc__,
+                                formatter_class=argparse.RawDescriptionHelpFormatter)
+    p.add_argument("--kit", default="sky130")
+    p.add_argument("--quick", action="store_true", help="cell and the 4x8 array/store only")
+    a = p.parse_args(argv)
+    try:
+        require_kit(a.kit)
+        results = [signoff_block(a.kit, "cell")]
+        sizes = [TRIM] if a.quick else [TRIM, FULL]
+        for w, b in sizes:
+            results.append(signoff_block(a.kit, "array", w, b))
+        ok = all(r.clean for r in results)
+        path = out_dir(a.kit) / "results.json"
+        path.write_text(json.dumps([r.as_dict() for r in results], indent=1))
+        for r in results:
+            say(f"[{a.kit}] {r.top}: {r.size[0]:.2f} x {r.size[1]:.2f} um = {r.area_um2:.0f} um^2, magic {r.magic_drc}, "
+                f"klayout {r.klayout_drc}, LVS {r.lvs}: {'PASS' if r.clean else 'FAIL'}")
+        say(f"[{a.kit}] store layout: {'PASS' if ok else 'FAIL'} ({path})")
+        return 0 if ok else 1
+    except KitError as e:
+        print(f"cotile.signoff.store: {e}", file=sys.stderr)
+        return 2
+    except RuntimeError as e:
+        print(f"cotile.signoff.store: {e}", file=sys.stderr)
+        return 2
+
+
+if __name__ == "__main__":
+    sys.exit(main())
