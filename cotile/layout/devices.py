@@ -166,7 +166,14 @@ def mos(cv: Canvas, kind: str, w: float, l: float, nf: int = 1, dummies: int = 0
     for i, gx in enumerate(xs):
         cv.rect("poly", gx, p_bot, gx + l, y + w)
         cx = gx + l / 2
-        cv.rect("poly", cx - head_w / 2, y + w, cx + head_w / 2, p_top)
+        if head_w > l + 1e-9:
+            # a head wider than the gate (L below the head width) starts poly.4 (poly to diff)
+            # above the diffusion, the gate running up to it at its own width
+            neck = y + w + lay.poly_to_diff
+            cv.rect("poly", gx, y + w, gx + l, neck)
+            cv.rect("poly", cx - head_w / 2, neck, cx + head_w / 2, p_top)
+        else:
+            cv.rect("poly", cx - head_w / 2, y + w, cx + head_w / 2, p_top)
         cv.rect_c("licon", cx, (lc_y0 + lc_y1) / 2, lay.licon, lay.licon)
         heads.append(cx)
     # npc over all heads (one box: npc.2 spacing)

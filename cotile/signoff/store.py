@@ -148,6 +148,7 @@ def main(argv=None) -> int:
         sizes = [TRIM] if a.quick else [TRIM, FULL]
         for w, b in sizes:
             results.append(signoff_block(a.kit, "array", w, b))
+            results.append(signoff_block(a.kit, "store", w, b))
         ok = all(r.clean for r in results)
         path = out_dir(a.kit) / "results.json"
         path.write_text(json.dumps([r.as_dict() for r in results], indent=1))
