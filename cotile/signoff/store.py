@@ -135,21 +135,134 @@ def signoff_block(kit_name: str, block: str, words: int = 4, bits: int = 8, buil
     return check(kit, r, out, **kw)
 
 
+# ------------------------------------------------------------------ planted layout fault
+FAULT_CELL = (3, 5)      # the schematic fault's cell (cotile/store.py: row words-1, bit 5 of the 4x8 array)
+
+
+def layout_fault(kit_name: str, build: Path | None = None) -> tuple[bool, str]:
+    """The store's layout fault (issue 5 item 7 at layout level): the 4x8 array drawn with the
+    cell at FAULT_CELL missing the via stack from its read access gate to rwl (the read
+    wordline open in one cell), compared by LVS with the fault-free netlist.  Caught = the
+    LVS verdict fails.  Scratch folder build/<kit>/faults/store_layout."""
+    kit = require_kit(kit_name)
+    out = (build or ROOT / "build" / kit_name) / "faults" / "store_layout"
+    words, bits = TRIM
+    r, _ = draw(kit, "array", out, words, bits, fault_cell=FAULT_CELL)
+    check(kit, r, out, drc=False)
+    caught = not r.lvs_clean
+    say(f"[{kit.name}] layout fault open_rwl (cell {FAULT_CELL} of {r.top}): LVS {r.lvs}: "
+        f"{'CAUGHT' if caught else 'NOT caught'}")
+    return caught, r.lvs
+
+
+# ------------------------------------------------------------------ extracted view + pattern test
+PATTERN_GROUPS = ("solid", "checker", "walking1")
+
+
+def extracted_store(kit, build: Path | None, words: int, bits: int) -> tuple[Path, dict]:
+    """Magic extraction with parasitic C (extract do local) of store_<w>x<b>, made a drop-in
+    for the schematic's subcircuit: the .subckt line rewritten to the netlist's port order
+    (the same names; Magic orders ports its own way).  Returns (netlist path, counts)."""
+    top = f"store_{words}x{bits}"
+    out = out_dir(kit.name, build) / top
+    gds = out / f"{top}.gds"
+    if not gds.exists():
+        raise KitError(f"{gds} missing: run the store layout sign-off first")
+    t0 = time.time()
+    sp = magic.extract(kit, gds, top, out / "pex", parasitics=True)
+    text = sp.read_text()
+    want = sl.subckts(sl.store_netlist(kit, words, bits))[top][0]
+    m = re.search(rf"^\.subckt {top} ([^\n]*(?:\n\+[^\n]*)*)", text, re.M)
+    if not m:
+        raise RuntimeError(f"no .subckt {top} in {sp}")
+    have = m.group(1).replace("\n+", " ").split()
+    if sorted(have) != sorted(want):
+        raise RuntimeError(f"extracted ports of {top} differ from the netlist's: {sorted(set(have) ^ set(want))}")
+    text = text[:m.start()] + f".subckt {top} " + " ".join(want) + text[m.end():]
+    view = out / "pex" / f"{top}_extracted.sp"
+    view.write_text(f"* {top}: Magic extraction with parasitic C (cotile/signoff/store.py), ports in the netlist's order\n"
+                    + text)
+    caps = re.findall(r"^C\S*\s+\S+\s+\S+\s+(\S+)", text, re.M)
+    from .flow import _value
+    info = dict(devices=len(re.findall(r"^X\S*\s.*sky130_fd_pr__", text, re.M)), caps=len(caps),
+                c_total_fF=round(sum(_value(c) for c in caps) * 1e15, 1), seconds=round(time.time() - t0, 1))
+    say(f"[{kit.name}] PEX {top}: {info['devices']} devices, {info['caps']} parasitic capacitors, "
+        f"{info['c_total_fF']} fF in all ({info['seconds']} s) -> {view}")
+    return view, info
+
+
+def pattern_on_extracted(kit_name: str, build: Path | None = None, words: int = 4, bits: int = 8,
+                         corner: str = "tt", temp: float = 27.0, schematic_too: bool = True) -> dict:
+    """The store's own pattern bench (cotile/store.pattern_case: write, 200 us at v_ret, read)
+    on the extracted view, every pattern (all-0, all-1, checkerboard, inverse, walking one) at
+    one corner; with schematic_too the same decks on the schematic netlist beside it."""
+    from .. import store as st
+    from ..analysis import sram
+    from ..sim import ngspice
+    from ..sim.store_stim import patterns
+    kit = require_kit(kit_name)
+    view, info = extracted_store(kit, build, words, bits)
+    choice = st.design_choice(kit.name, st.load_spec())
+    folder = out_dir(kit.name, build) / f"store_{words}x{bits}" / "pattern"
+    sch = folder / f"store_{words}x{bits}.sp"
+    folder.mkdir(parents=True, exist_ok=True)
+    sch.write_text(sl.store_netlist(kit, words, bits))
+    pats = patterns(words, bits)
+    rounds = {"solid": [pats["all0"][0], pats["all1"][0]],
+              "checker": [pats["checker"][0], pats["checker_inv"][0]],
+              "walking1": pats["walking1"]}
+    cases, stims = [], {}
+    views = [("extracted", view)] + ([("schematic", sch)] if schematic_too else [])
+    for tag, net in views:
+        for g in PATTERN_GROUPS:
+            name = f"{tag}_{g}_{corner}_{temp:g}C"
+            (n, f, deck), stim = st.pattern_case(kit, name, folder, net, words, bits, corner, temp, rounds[g],
+                                                 choice["v_ret"])
+            if tag == "extracted":
+                # the extracted view is flat: the loader stages are nodes sq<b> of the store itself
+                deck = deck.replace("xstore.xperiph.sq", "xstore.sq")
+            cases.append((n, f, deck))
+            stims[name] = (tag, g, stim)
+    runs = ngspice.run_many(cases, kit, f"store pattern test, extracted {words}x{bits}", timeout=7200)
+    res = {}
+    for name, (tag, g, stim) in stims.items():
+        r = st.read_pattern(runs[name], stim, bits, kit.vdd_nom)
+        r["cpu_s"] = runs[name].cpu
+        res.setdefault(tag, {})[g] = r
+    ok = all(r["ok"] and r["errors"] == 0 for r in res["extracted"].values())
+    for tag in res:
+        for g, r in res[tag].items():
+            words_got = ", ".join(x["got"] for x in r["reads"])
+            say(f"[{kit.name}] pattern {tag} {g} {corner} {temp:g} C: "
+                + (f"{r['errors']} bit errors ({words_got})" if r["ok"] else r.get("note", "failed")))
+    out = dict(view=str(view), extraction=info, corner=corner, temp=temp, v_ret=choice["v_ret"], results=res, ok=ok)
+    (folder / "results.json").write_text(json.dumps(out, indent=1))
+    say(f"[{kit.name}] pattern test on the extracted {words}x{bits} store: {'PASS' if ok else 'FAIL'}")
+    return out
+
+
 def main(argv=None) -> int:
     import argparse
     p = argparse.ArgumentParser(prog="python -m cotile.signoff.store", description=__doc__,
                                 formatter_class=argparse.RawDescriptionHelpFormatter)
     p.add_argument("--kit", default="sky130")
     p.add_argument("--quick", action="store_true", help="cell and the 4x8 array/store only")
+    p.add_argument("--faults", action="store_true", help="only the planted layout fault (make faults)")
     a = p.parse_args(argv)
     try:
         require_kit(a.kit)
+        if a.faults:
+            caught, _ = layout_fault(a.kit)
+            return 0 if caught else 1
         results = [signoff_block(a.kit, "cell")]
         sizes = [TRIM] if a.quick else [TRIM, FULL]
         for w, b in sizes:
             results.append(signoff_block(a.kit, "array", w, b))
             results.append(signoff_block(a.kit, "store", w, b))
         ok = all(r.clean for r in results)
+        if not a.quick:
+            pat = pattern_on_extracted(a.kit, words=TRIM[0], bits=TRIM[1])
+            ok &= pat["ok"]
         path = out_dir(a.kit) / "results.json"
         path.write_text(json.dumps([r.as_dict() for r in results], indent=1))
         for r in results:

@@ -1,0 +1,98 @@
+"""Layout of the 8T trim store (issue 5 item 4), sky130: the cell, the trimmed 4 x 8 array and
+the 4 x 8 store with its periphery through Magic drc(full), the kit's KLayout deck and netgen
+LVS; the verdict failing on a size mismatch and on the planted layout fault (read wordline
+open in one cell); sizes read from the netlist, not typed.  Everything under
+build/test_store_layout/.  The full 16 x 16 sign-off and the pattern test on the extracted
+view run in `make store-layout KIT=sky130` (not here: minutes of transients)."""
+import re
+import shutil
+from pathlib import Path
+
+import pytest
+
+from cotile.analysis import sram
+from cotile.blocks import sram_layout as sl
+from cotile.blocks.sram_array import render_store
+from cotile.kits import get_kit
+from cotile.signoff import magic, netgen
+from cotile.signoff import store as ss
+
+ROOT = Path(__file__).resolve().parents[1]
+BUILD = ROOT / "build" / "test_store_layout"
+KIT = get_kit("sky130")
+
+
+@pytest.fixture(scope="module")
+def build():
+    shutil.rmtree(BUILD, ignore_errors=True)
+    BUILD.mkdir(parents=True)
+    return BUILD
+
+
+@pytest.fixture(scope="module")
+def cell(build):
+    return ss.signoff_block("sky130", "cell", build=build)
+
+
+def test_cell_drc_and_lvs_clean(cell):
+    assert cell.magic_drc == 0, cell.magic_by_rule
+    assert cell.klayout_drc == 0, cell.klayout_by_rule
+    assert cell.lvs_clean, cell.lvs
+
+
+def test_cell_devices_extract_at_the_netlist_sizes(cell):
+    sp = (cell.gds.parent / "lvs" / "sram8t.spice").read_text()
+    sizes = re.findall(r"sky130_fd_pr__[np]fet_01v8 .*w=([0-9.]+) l=([0-9.]+)", sp)
+    want = sl.devices_of(sl.subckts(sl.store_netlist(KIT, 4, 8))["sram8t"])
+    assert len(sizes) == len(want) == 8
+    assert sorted((float(w), float(l)) for w, l in sizes) == sorted((d.w, d.l) for d in want.values())
+
+
+def test_cell_follows_the_sizing_code_not_typed_sizes(build):
+    """Drawn from a netlist with another candidate (L = 0.3 um): the extracted lengths follow."""
+    c = sram.candidate("L0p3", KIT.lmin, KIT.wmin)
+    text = render_store(KIT, c, 4, 8)
+    out = build / "cell_L0p3"
+    sl.write_cell_gds(KIT, text, out / "sram8t.gds")
+    sp = magic.extract(KIT, out / "sram8t.gds", "sram8t", out).read_text()
+    ls = re.findall(r"sky130_fd_pr__[np]fet_01v8 .* l=([0-9.]+)", sp)
+    assert len(ls) == 8 and all(float(l) == pytest.approx(0.3) for l in ls)
+
+
+def test_lvs_fails_on_a_size_mismatch(cell):
+    """netgen prints 'match uniquely' with property errors: the verdict must still fail."""
+    sch = (cell.gds.parent / "sram8t_schematic.spice").read_text()
+    bad = re.sub(r"(Xpu_q \S+ \S+ \S+ \S+ \S+ W=)([0-9.]+)", lambda m: m.group(1) + str(2 * float(m.group(2))), sch)
+    assert bad != sch
+    p = cell.gds.parent / "prop" / "bad.spice"
+    p.parent.mkdir(parents=True, exist_ok=True)
+    p.write_text(bad)
+    r = netgen.lvs(KIT, cell.gds.parent / "lvs" / "sram8t.spice", "sram8t", p, "sram8t", p.parent)
+    assert r.property_errors and not r.clean
+
+
+def test_trimmed_array_drc_and_lvs_clean(build):
+    r = ss.signoff_block("sky130", "array", *ss.TRIM, build=build)
+    assert r.clean, r.as_dict()
+
+
+def test_trimmed_store_with_periphery_drc_and_lvs_clean(build):
+    r = ss.signoff_block("sky130", "store", *ss.TRIM, build=build)
+    assert r.magic_drc == 0 and r.klayout_drc == 0, (r.magic_by_rule, r.klayout_by_rule)
+    assert r.lvs_clean, r.lvs
+    rep = (r.gds.parent / "lvs" / "lvs_report.txt").read_text()
+    # our own cells are compared as circuits (no black box), the kit cells against the kit netlist
+    for c in ("sram8t", "sram_array_4x8", "sky130_fd_sc_hd__dfrbp_1", "sky130_fd_sc_hd__dlxtp_1"):
+        assert re.search(rf"Circuit 1: {c}\s+\|Circuit 2: {c}", rep), c
+    assert "sram8t are black boxes" not in rep
+
+
+def test_planted_layout_fault_open_read_wordline_is_caught(build):
+    caught, verdict = ss.layout_fault("sky130", build)
+    assert caught, verdict
+
+
+def test_sg13g2_store_layout_is_refused_with_one_line(capsys):
+    assert ss.main(["--kit", "sg13g2", "--quick"]) == 2
+    err = capsys.readouterr().err.strip().splitlines()
+    assert len(err) == 1 and "sg13g2" in err[0]
