@@ -11,7 +11,7 @@ PYM := PYTHONPATH=$(CURDIR) $(PY) -m
 SIGNOFF := PYTHONPATH=$(CURDIR) $(PY) -m cotile.signoff
 
 .PHONY: all setup compile hand sim check check-full datasheet test clean \
-        drc lvs pex layout-faults views postlayout mc mc-long faults store store-long
+        drc lvs pex layout-faults views postlayout mc mc-long faults store store-long store-layout
 
 # The main job, both kits: compile, schematic benches + spec check + datasheet, the store, the
 # Monte Carlo, and (SKY130) layout sign-off.  Every step runs; the exit is non-zero if any missed.
@@ -91,6 +91,7 @@ faults: setup
 	@rc=0; $(PYM) cotile.faults --kit $(KIT) || rc=1; \
 	$(RUN).store --kit $(KIT) --faults || rc=1; \
 	if [ "$(KIT)" = sky130 ]; then $(SIGNOFF) faults --kit $(KIT) || rc=1; \
+	  $(SIGNOFF).store --kit $(KIT) --faults || rc=1; \
 	else echo "layout faults: not yet laid out for $(KIT)"; fi; exit $$rc
 
 # The 8T trim store (issue 5): short-form benches + spec check (trimmed 4 x 8 pattern array),
@@ -101,6 +102,13 @@ store: setup
 
 store-long: setup
 	$(RUN).store --kit $(KIT) --size --long
+
+# The store's layout sign-off (SKY130): cell, 4 x 8 and 16 x 16 array and store (with the
+# periphery) through Magic drc(full), the kit's KLayout deck and netgen LVS; extraction with
+# parasitic C and the pattern test rerun on the extracted 4 x 8 store.  Non-zero on any miss;
+# KIT=sg13g2 is refused with one line (not laid out).
+store-layout: setup
+	$(SIGNOFF).store --kit $(KIT)
 
 clean:
 	rm -rf build

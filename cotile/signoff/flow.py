@@ -212,9 +212,14 @@ def check_rules(kit_name: str, build: Path | None = None, blocks: tuple = BLOCKS
 def main(argv=None) -> int:
     import argparse
     p = argparse.ArgumentParser(prog="python -m cotile.signoff", description=__doc__)
-    p.add_argument("step", choices=["layout", "drc", "lvs", "pex", "rules", "all", "faults", "views", "postlayout"])
+    p.add_argument("step", choices=["layout", "drc", "lvs", "pex", "rules", "all", "faults", "views", "postlayout",
+                                    "store"])
     p.add_argument("--kit", default="sky130")
     a = p.parse_args(argv)
+    if a.step == "store":
+        # the 8T trim store's layout sign-off (cotile/signoff/store.py)
+        from . import store
+        return store.main(["--kit", a.kit])
     try:
         kit = require_kit(a.kit)
         ok = True
