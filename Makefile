@@ -94,11 +94,14 @@ faults: setup
 	  $(SIGNOFF).store --kit $(KIT) --faults || rc=1; \
 	else echo "layout faults: not yet laid out for $(KIT)"; fi; exit $$rc
 
-# The 8T trim store (issue 5): short-form benches + spec check (trimmed 4 x 8 pattern array),
+# The 8T trim store (issue 5): short-form benches + spec check (trimmed 4 x 8 pattern array)
+# and, on sky130, the layout sign-off without transients (about 2 min);
 # and the long form (full 16 x 16 pattern array at tt and the worst-DRV corner, all leakage
 # corners and temperatures, 30 Monte Carlo samples, cell sizing sweep).  Non-zero exit on any miss.
 store: setup
-	$(RUN).store --kit $(KIT)
+	@rc=0; $(RUN).store --kit $(KIT) || rc=1; \
+	if [ "$(KIT)" = sky130 ]; then $(SIGNOFF).store --kit $(KIT) --no-pattern || rc=1; \
+	else echo "store layout: not yet laid out for $(KIT)"; fi; exit $$rc
 
 store-long: setup
 	$(RUN).store --kit $(KIT) --size --long

@@ -590,6 +590,11 @@ def write_datasheet(res: dict, check_text: str) -> Path:
         items = p.get("loads") or p.get("reads") or []
         L.append(f"| {name} | {p['errors'] if p['errors'] is not None else 'failed'} | "
                  + ", ".join(f"{i['got']}" for i in items[:8]) + (" ..." if len(items) > 8 else "") + " |")
+    # the layout sign-off's section (sky130), from its last run, if there is one
+    from .signoff.store import layout_section
+    sec = layout_section(kit)
+    if sec:
+        L += ["", sec]
     path = ROOT / "datasheets" / kit / "store.md"
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text("\n".join(L) + "\n")

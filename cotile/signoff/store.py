@@ -6,6 +6,7 @@ with the kit setup and our verdict: match, no property error, no pin error).
     python -m cotile.signoff.store --kit sky130            # cell, 4x8 array + store, 16x16 array + store,
                                                          # extraction and the pattern test on the extracted 4x8
     python -m cotile.signoff.store --kit sky130 --quick    # cell, 4x8 array and store only (CI size)
+    python -m cotile.signoff.store --kit sky130 --no-pattern   # every block, no transient (make store)
 
 Everything goes to build/<kit>/store_layout/<block>/ (GDS, scripts, logs, reports).
 """
@@ -241,12 +242,65 @@ def pattern_on_extracted(kit_name: str, build: Path | None = None, words: int = 
     return out
 
 
+# ------------------------------------------------------------------ datasheet section
+SECTION = "## Layout (SKY130 sign-off)"
+
+
+def _stamp(path: Path) -> str:
+    return time.strftime("%Y-%m-%d %H:%M", time.localtime(path.stat().st_mtime))
+
+
+def layout_section(kit_name: str, build: Path | None = None) -> str:
+    """Markdown of the last layout sign-off (results.json) and pattern test on the extraction,
+    for datasheets/<kit>/store.md; '' when the kit has no layout run."""
+    res = out_dir(kit_name, build) / "results.json"
+    if not res.exists():
+        return ""
+    rows = json.loads(res.read_text())
+    L = [SECTION, "",
+         f"From `python -m cotile.signoff.store --kit {kit_name}` (make store-layout), run of {_stamp(res)}; "
+         "every figure measured in that run.", "",
+         "| block | size (um) | area (um^2) | Magic drc(full) | KLayout deck | LVS (netgen) | |",
+         "|---|---|---|---|---|---|---|"]
+    for r in rows:
+        L.append(f"| {r['top']} | {r['size'][0]:.2f} x {r['size'][1]:.2f} | {r['area_um2']:.0f} | {r['magic_drc']} errors | "
+                 f"{r['klayout_drc']} errors | {r['lvs']} | {'PASS' if r['clean'] else 'FAIL'} |")
+    pat = out_dir(kit_name, build) / f"store_{TRIM[0]}x{TRIM[1]}" / "pattern" / "results.json"
+    if pat.exists():
+        p = json.loads(pat.read_text())
+        L += ["", f"Pattern test on the extracted {TRIM[0]} x {TRIM[1]} store (run of {_stamp(pat)}; {p['extraction']['devices']} devices, "
+              f"{p['extraction']['caps']} parasitic capacitors, {p['extraction']['c_total_fF']} fF), "
+              f"{p['corner']} {p['temp']:g} C, hold at {p['v_ret']} V for 200 us:", "",
+              "| view | patterns | bit errors | words read |", "|---|---|---|---|"]
+        for tag, groups in p["results"].items():
+            for g, r in groups.items():
+                L.append(f"| {tag} | {g} | {r['errors'] if r['ok'] else 'run failed'} | "
+                         + ", ".join(x["got"] for x in r.get("reads", [])) + " |")
+        L += ["", f"Extracted view: {'PASS' if p['ok'] else 'FAIL'}."]
+    return "\n".join(L) + "\n"
+
+
+def update_datasheet(kit_name: str) -> Path | None:
+    """Replace (or append) the layout section of datasheets/<kit>/store.md."""
+    path = ROOT / "datasheets" / kit_name / "store.md"
+    sec = layout_section(kit_name)
+    if not sec or not path.exists():
+        return None
+    text = path.read_text()
+    i = text.find(SECTION)
+    text = (text[:i].rstrip("\n") if i >= 0 else text.rstrip("\n")) + "\n\n" + sec
+    path.write_text(text)
+    return path
+
+
 def main(argv=None) -> int:
     import argparse
     p = argparse.ArgumentParser(prog="python -m cotile.signoff.store", description=__doc__,
                                 formatter_class=argparse.RawDescriptionHelpFormatter)
     p.add_argument("--kit", default="sky130")
     p.add_argument("--quick", action="store_true", help="cell and the 4x8 array/store only")
+    p.add_argument("--no-pattern", action="store_true",
+                   help="sign-off of cell, 4x8 and 16x16 only, without the pattern test on the extraction (make store)")
     p.add_argument("--faults", action="store_true", help="only the planted layout fault (make faults)")
     a = p.parse_args(argv)
     try:
@@ -260,7 +314,7 @@ def main(argv=None) -> int:
             results.append(signoff_block(a.kit, "array", w, b))
             results.append(signoff_block(a.kit, "store", w, b))
         ok = all(r.clean for r in results)
-        if not a.quick:
+        if not a.quick and not a.no_pattern:
             pat = pattern_on_extracted(a.kit, words=TRIM[0], bits=TRIM[1])
             ok &= pat["ok"]
         path = out_dir(a.kit) / "results.json"
@@ -268,6 +322,10 @@ def main(argv=None) -> int:
         for r in results:
             say(f"[{a.kit}] {r.top}: {r.size[0]:.2f} x {r.size[1]:.2f} um = {r.area_um2:.0f} um^2, magic {r.magic_drc}, "
                 f"klayout {r.klayout_drc}, LVS {r.lvs}: {'PASS' if r.clean else 'FAIL'}")
+        if not a.quick:
+            ds = update_datasheet(a.kit)
+            if ds:
+                say(f"[{a.kit}] datasheet layout section -> {ds}")
         say(f"[{a.kit}] store layout: {'PASS' if ok else 'FAIL'} ({path})")
         return 0 if ok else 1
     except KitError as e:
