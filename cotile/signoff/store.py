@@ -160,12 +160,13 @@ def layout_fault(kit_name: str, build: Path | None = None) -> tuple[bool, str]:
 PATTERN_GROUPS = ("solid", "checker", "walking1")
 
 
-def extracted_store(kit, build: Path | None, words: int, bits: int) -> tuple[Path, dict]:
-    """Magic extraction with parasitic C (extract do local) of store_<w>x<b>, made a drop-in
-    for the schematic's subcircuit: the .subckt line rewritten to the netlist's port order
-    (the same names; Magic orders ports its own way).  Returns (netlist path, counts)."""
+def extracted_store(kit, build: Path | None, words: int, bits: int, out: Path | None = None) -> tuple[Path, dict]:
+    """Magic extraction with parasitic C (extract do local) of store_<w>x<b> (the GDS in
+    `out`, by default the sign-off's folder), made a drop-in for the schematic's subcircuit:
+    the .subckt line rewritten to the netlist's port order (the same names; Magic orders
+    ports its own way).  Returns (netlist path, counts)."""
     top = f"store_{words}x{bits}"
-    out = out_dir(kit.name, build) / top
+    out = out or out_dir(kit.name, build) / top
     gds = out / f"{top}.gds"
     if not gds.exists():
         raise KitError(f"{gds} missing: run the store layout sign-off first")
@@ -193,7 +194,8 @@ def extracted_store(kit, build: Path | None, words: int, bits: int) -> tuple[Pat
 
 
 def pattern_on_extracted(kit_name: str, build: Path | None = None, words: int = 4, bits: int = 8,
-                         corner: str = "tt", temp: float = 27.0, schematic_too: bool = True) -> dict:
+                         corner: str = "tt", temp: float = 27.0, schematic_too: bool = True,
+                         controls: bool = True) -> dict:
     """The store's own pattern bench (cotile/store.pattern_case: write, 200 us at v_ret, read)
     on the extracted view, every pattern (all-0, all-1, checkerboard, inverse, walking one) at
     one corner; with schematic_too the same decks on the schematic netlist beside it."""
@@ -224,6 +226,19 @@ def pattern_on_extracted(kit_name: str, build: Path | None = None, words: int = 
                 deck = deck.replace("xstore.xperiph.sq", "xstore.sq")
             cases.append((n, f, deck))
             stims[name] = (tag, g, stim)
+    if controls:
+        # the same bench must be able to fail on the extracted view: (1) the layout fault (read
+        # wordline open in cell FAULT_CELL, drawn and extracted) read back after the all-1 round;
+        # (2) the retention-collapse control of cotile/store.py (hold at V_COLLAPSE)
+        fout = (build or ROOT / "build" / kit.name) / "faults" / "store_layout" / f"store_{words}x{bits}"
+        draw(kit, "store", fout, words, bits, fault_cell=FAULT_CELL)
+        fview, _ = extracted_store(kit, build, words, bits, out=fout)
+        for name, net, rnd, v in (("fault_open_rwl", fview, [pats["all1"][0]], choice["v_ret"]),
+                                  ("control_collapse", view, [pats["checker"][0]], st.V_COLLAPSE)):
+            (n, f, deck), stim = st.pattern_case(kit, f"extracted_{name}", folder, net, words, bits, corner, temp,
+                                                 rnd, v)
+            cases.append((n, f, deck.replace("xstore.xperiph.sq", "xstore.sq")))
+            stims[n] = ("controls", name, stim)
     runs = ngspice.run_many(cases, kit, f"store pattern test, extracted {words}x{bits}", timeout=7200)
     res = {}
     for name, (tag, g, stim) in stims.items():
@@ -231,6 +246,18 @@ def pattern_on_extracted(kit_name: str, build: Path | None = None, words: int = 
         r["cpu_s"] = runs[name].cpu
         res.setdefault(tag, {})[g] = r
     ok = all(r["ok"] and r["errors"] == 0 for r in res["extracted"].values())
+    if controls:
+        f = res["controls"]["fault_open_rwl"]
+        caught = bool(f["ok"] and f["errors"] and f["errors"] > 0)
+        c = res["controls"]["control_collapse"]
+        lost = bool(c["ok"] and c["errors"] and c["errors"] > 0)
+        res["controls"]["fault_open_rwl"]["caught"] = caught
+        res["controls"]["control_collapse"]["data_lost"] = lost
+        say(f"[{kit.name}] extracted layout fault open_rwl (all-1 round): {'CAUGHT' if caught else 'NOT caught'}; "
+            f"retention-collapse control (hold at {st.V_COLLAPSE} V): {'data lost (the hold can reveal a loss)' if lost else 'NOT lost (the hold cannot reveal a retention loss)'}")
+        # the fault must be caught; the collapse control is reported (the schematic flow's
+        # own control does not lose data either: docs/store.md, retention numerics)
+        ok &= caught
     for tag in res:
         for g, r in res[tag].items():
             words_got = ", ".join(x["got"] for x in r["reads"])
@@ -276,7 +303,12 @@ def layout_section(kit_name: str, build: Path | None = None) -> str:
             for g, r in groups.items():
                 L.append(f"| {tag} | {g} | {r['errors'] if r['ok'] else 'run failed'} | "
                          + ", ".join(x["got"] for x in r.get("reads", [])) + " |")
-        L += ["", f"Extracted view: {'PASS' if p['ok'] else 'FAIL'}."]
+        L += ["", "Controls: `fault_open_rwl` is the layout fault (read wordline open in cell (3, 5)) drawn, "
+              "extracted and read back after an all-1 round: it must read errors (caught = the bench can fail on "
+              "the extracted view).  `control_collapse` holds at 0.05 V (below every DRV): it should lose data; "
+              "0 errors means this hold cannot reveal a retention loss (docs/store.md), so the retention part "
+              "of the pass above is not proven.", "",
+              f"Extracted view: {'PASS' if p['ok'] else 'FAIL'} (patterns without error, layout fault caught)."]
     return "\n".join(L) + "\n"
 
 

@@ -31,6 +31,7 @@ make mc-long KIT=sg13g2      # 500 samples (DC parts), calibration transients on
 make faults KIT=sky130       # every planted fault (circuit, store, layout) in a scratch build; non-zero unless all are caught
 make store KIT=sky130        # the 8T trim store: short-form benches + its spec check (spec/store.toml)
 make store-long KIT=sky130   # cell sizing sweep + the full 16 x 16 pattern test
+make store-layout KIT=sky130 # the store's layout: cell, 4x8 and 16x16 Magic + KLayout DRC, LVS; pattern test on the extracted 4x8
 make drc lvs pex KIT=sky130  # layout: Magic drc(full) + the kit's KLayout deck, netgen LVS, parasitic extraction
 make layout-faults views postlayout KIT=sky130   # layout faults; LEF + Verilog; post-layout benches (long)
 ```

@@ -155,9 +155,134 @@ phase).  `tests/cases/store_tb.v` runs the five patterns through write / retenti
 read; `tests/test_store.py` runs it in iverilog and also with `-DFAULT_OPEN_RWL` (the
 model's copy of the planted fault), which must report errors.
 
+## Layout (SKY130) - issue 5 item 4
+
+```
+make store-layout KIT=sky130   # cell, 4x8 and 16x16 array and store: Magic drc(full) + KLayout deck + netgen LVS,
+                               # extraction (C) and the pattern test on the extracted 4x8 store (about 15 min, 3 jobs)
+make store KIT=sky130          # the schematic benches, then the same sign-off without transients (about 2 min)
+make faults KIT=sky130         # includes the store's layout fault (read wordline open in one cell, LVS)
+```
+
+`KIT=sg13g2` is refused with one line ("not yet laid out for sg13g2").  Code:
+`cotile/blocks/sram_layout.py` (cell and array), `cotile/blocks/store_layout.py` (store with its
+periphery), `cotile/signoff/store.py` (sign-off, extraction, pattern test on the extraction,
+layout fault, datasheet section), `tests/test_store_layout.py`.  Output: `build/sky130/store_layout/`
+(GDS, the Tcl/shell scripts each tool ran, logs, reports, `results.json`).
+
+**Drawn from the netlist.**  Every block is drawn from the store netlist the benches simulate
+(`sram_array.render_store` with the frozen cell of `spec/store.toml`): device sizes, cell pins,
+periphery instances and nets are read from it; no size is typed in layout code (a test draws
+the cell from the L = 0.3 um candidate and checks that the extracted lengths follow).  The cell
+is built from `devices.mos` (no second drawer); the periphery reuses the oscillator's tier
+items (`osc_layout.cell_item`, `_draw_item`) and the kit cells by reference
+(`rref_layout._kit_cells`: read from `$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/gds` at build
+time, never in the repository).
+
+### Cell `sram8t` (4.875 x 4.425 um = 21.6 um^2)
+
+```
+   vdd_cell rail (met1) on an N+ tap strip            <- shared with the mirrored row above
+   pMOS line (heads down):  q | pu_q | vdd_cell | pu_qb | qb              (n-well, full width)
+   P band: qb cross link (met2) from pu_q's head to the qb column
+   N band: q cross link (met2) from pd_qb's head to the q column; wwl (met3) over pg_q/pg_qb heads
+   nMOS line (heads up):    wbl | pg_q | q | pd_q | vss | pd_qb | qb | pg_qb | wblb
+   read port (heads down):  rbl | rd_acc | rmid | rd_drv | vss     (rd_drv's gate under the q column)
+   rwl (met3) over the read heads
+   vss rail (met1) on a P+ tap strip                  <- shared with the mirrored row below
+```
+
+- Devices of one line share diffusion: each is one `devices.mos` call, the next placed so that
+  its first source/drain column falls on the previous one's last.  Each inverter's two gates are
+  one poly strip (nMOS head to pMOS head); the two head pads of a strip are one met1 shape.
+- Bitlines wbl, rbl, wblb run vertically on met2 (lanes clear of every via), wordlines wwl and
+  rwl horizontally on met3, q and qb on met2 between their nMOS and pMOS columns.
+- Taps in every cell, under the rails (n-well tie to vdd_cell and substrate tie to vss every
+  4.4 um: no latch-up spacing question, and the wells are connected for LVS cell by cell).
+- Array: odd rows mirrored about their edge, so neighbouring rows share the vss rail and P+ tap
+  (even-odd) or the vdd_cell rail, N+ tap and n-well (odd-even); cells abut in x (n-well and
+  rails continuous).  Wordlines leave left on met3, bitlines below on met2; one met2 strap per
+  supply at the right edge ties the rails.
+
+### Store (array + periphery)
+
+```
+   risers (met4,  | sram_array (mirrored rows)       | supply straps, vss drop (met4)
+   one per net:   | bitlines -> met4 drops below     |
+   wordlines and  +-- tier 0: kit cells / precharge pMOS --+
+   nets of more   |   bus: met3 tracks (left-edge)         |  pins on met3 at the right end
+   than one tier) +-- tier 1 ... ---------------------------+
+```
+
+- The periphery's instances (shift register, write drivers, decoder, precharge pMOS, sense
+  inverters, output latches) fill rows as wide as the array, column circuits of one bit
+  together, the decoder next, the output latches last; each row has a met3 bus below it
+  (osc_layout's scheme: pins on met2 lanes down to tracks, left-edge track sharing).  Nets of
+  several tiers and the wordlines get a met4 riser in a channel left of the array; bitlines
+  (and the array's vss) drop on met4 at their own x through the tiers.
+- Cells on another supply never abut (2 um gap): the output latches on the always-on `vdd`
+  would otherwise short to `vdd_p` through the merged rails and n-wells.
+- The precharge pMOS (0.84/0.15) is drawn with its own body ring; `store_layout.mos_item` is
+  the oscillator's item with the source/drain jogs kept outside the columns (at L = 0.15 the
+  columns are 0.21 apart).  `devices.mos` had a bug at L < 0.27 (the gate head, wider than the
+  gate, touched the diffusion: poly.4); fixed for those lengths only, unchanged at L >= 0.27
+  (test_layout.py green).
+- The floor plan is a generic channel router, not a pitch-matched memory periphery: at 16 x 16
+  the array is 5 811 um^2 of 39 721 um^2 (15 %); the rest is kit cells, the tier buses and the
+  riser channel.  A decoder beside the rows and column circuits under the columns at the
+  array's pitch would shrink it several times (next step).
+
+### Measured this run (`make store-layout KIT=sky130`, 2026-12-16)
+
+| block | size (um) | area (um^2) | Magic drc(full) | KLayout sky130A_mr.drc | netgen LVS |
+|---|---|---|---|---|---|
+| sram8t (cell) | 4.875 x 4.425 | 21.6 | 0 | 0 | match, no property or pin error |
+| sram_array_4x8 | 41.60 x 19.00 | 790 | 0 | 0 | match |
+| store_4x8 (array + periphery) | 83.36 x 129.83 | 10 822 | 0 | 0 | match (our sram8t and array compared as circuits, kit cells against the kit netlist) |
+| sram_array_16x16 | 80.60 x 72.09 | 5 811 | 0 | 0 | match |
+| **store_16x16** | 142.46 x 278.83 | **39 721 (0.040 mm^2)** | 0 | 0 | match, 150 instances, 180 nets |
+
+KLayout with feol, beol, offgrid and floating-metal groups (the oscillator's settings).
+Extraction of store_4x8 (C only): 858 devices, 2906 capacitors, 1.52 pF in all.  Pattern bench
+(`cotile/store.pattern_case`, write, 200 us at v_ret = 0.55 V, read) at tt 27 C, same decks on
+the extracted view and on the schematic in the same run:
+
+| view | all-0 / all-1 | checker / inverse | walking one (8 words) |
+|---|---|---|---|
+| extracted | 0 errors | 0 errors | 0 errors |
+| schematic | 0 errors | **1 error** (word 3 of the inverse round: 0x51 for 0x55) | 0 errors |
+
+Controls on the extracted view: the layout fault (read wordline open in cell (3, 5), drawn and
+extracted) reads 0xdf for 0xff in word 3: caught.  The retention-collapse control (hold at
+0.05 V) lost **no** data, on the extracted view as on the schematic: the 200 us hold in this
+bench cannot reveal a retention loss, so the extracted pass proves the write and read paths
+through the drawn layout, not retention at v_ret.  The schematic's single error at tt is the
+same retention numerics (the schematic short form reports it as a known FAIL; it is
+deterministic: two runs gave the same bit).  `make store-layout` took 10 min 23 s (33 CPU-minutes,
+3 ngspice jobs, each using ~1.4 cores); the sign-off part alone about 2 min.
+`tests/test_store_layout.py` adds 46 s wall, about 36 CPU-seconds to `make test`.
+
+### Planted layout fault
+
+The 4x8 array drawn with cell (row 3, bit 5) missing the via stack from its read access gate
+to rwl (the schematic fault's cell, now in the layout): LVS fails (131 nets against 130, the
+floating gate), in CI (`tests/test_store_layout.py`) and in `make faults`.  The same fault,
+drawn in the whole 4x8 store and extracted, is read back by the pattern bench (all-1 round):
+see the table above.
+
+### Not done / not clean
+
+- The pattern test on the extraction runs at tt, 27 C only (the schematic short form adds the
+  worst-DRV corner and ff 55 C); the retention part inherits the schematic bench's numerics
+  problem above (whether a cell held near or below DRV comes back right depends on the
+  integration steps): see the collapse control in the table.
+- Extraction is C only (no wire resistance; the longest wordline is ~100 um of met3).
+- No LEF/Liberty of the store yet (issue 5 item 6); sg13g2 not laid out.
+
 ## Status at the end of the first session (2026-12-16) - read this first
 
-Schematic level only (no layout: the drawers are another issue's).  What the last runs
+Schematic level only (no layout: the drawers are another issue's).  Second session: SKY130 layout
+signed off, see "Layout (SKY130)" above.  What the last runs
 measured (short form, `pytest tests/test_store.py`, see `datasheets/<kit>/store.md`):
 
 - **Passes on sky130**: cell DRV/SNM over corners and -15/27/55 C (worst DRV 0.40 V at

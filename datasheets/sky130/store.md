@@ -63,3 +63,32 @@ DRV mean 0.401 V, sigma 0.015 V, max 0.420 V; hold SNM at VDD mean 708 mV, min 6
 | dout read back: pattern_walking1_ff_55C | 2 | 0x01, 0x02, 0x04, 0x08, 0x10, 0x00, 0x40, 0x00 |
 | planted: fault_open_rwl | 1 | 0xff, 0xff, 0xff, 0xdf |
 | planted: control_collapse | 0 | 0x55, 0xaa, 0x55, 0xaa |
+
+## Layout (SKY130 sign-off)
+
+From `python -m cotile.signoff.store --kit sky130` (make store-layout), run of 2026-12-16 12:33; every figure measured in that run.
+
+| block | size (um) | area (um^2) | Magic drc(full) | KLayout deck | LVS (netgen) | |
+|---|---|---|---|---|---|---|
+| sram8t | 4.88 x 4.42 | 22 | 0 errors | 0 errors | match | PASS |
+| sram_array_4x8 | 41.60 x 19.00 | 790 | 0 errors | 0 errors | match | PASS |
+| store_4x8 | 83.36 x 129.83 | 10822 | 0 errors | 0 errors | match | PASS |
+| sram_array_16x16 | 80.60 x 72.09 | 5811 | 0 errors | 0 errors | match | PASS |
+| store_16x16 | 142.46 x 278.83 | 39721 | 0 errors | 0 errors | match | PASS |
+
+Pattern test on the extracted 4 x 8 store (run of 2026-12-16 12:33; 858 devices, 2906 parasitic capacitors, 1522.6 fF), tt 27 C, hold at 0.55 V for 200 us:
+
+| view | patterns | bit errors | words read |
+|---|---|---|---|
+| extracted | solid | 0 | 0x00, 0x00, 0x00, 0x00, 0xff, 0xff, 0xff, 0xff |
+| extracted | checker | 0 | 0x55, 0xaa, 0x55, 0xaa, 0xaa, 0x55, 0xaa, 0x55 |
+| extracted | walking1 | 0 | 0x01, 0x02, 0x04, 0x08, 0x10, 0x20, 0x40, 0x80 |
+| schematic | solid | 0 | 0x00, 0x00, 0x00, 0x00, 0xff, 0xff, 0xff, 0xff |
+| schematic | checker | 1 | 0x55, 0xaa, 0x55, 0xaa, 0xaa, 0x55, 0xaa, 0x51 |
+| schematic | walking1 | 0 | 0x01, 0x02, 0x04, 0x08, 0x10, 0x20, 0x40, 0x80 |
+| controls | fault_open_rwl | 1 | 0xff, 0xff, 0xff, 0xdf |
+| controls | control_collapse | 0 | 0x55, 0xaa, 0x55, 0xaa |
+
+Controls: `fault_open_rwl` is the layout fault (read wordline open in cell (3, 5)) drawn, extracted and read back after an all-1 round: it must read errors (caught = the bench can fail on the extracted view).  `control_collapse` holds at 0.05 V (below every DRV): it should lose data; 0 errors means this hold cannot reveal a retention loss (docs/store.md), so the retention part of the pass above is not proven.
+
+Extracted view: PASS (patterns without error, layout fault caught).
