@@ -22,7 +22,6 @@ on met3; q and qb go up/down on met2 at their columns and cross on met2 in two b
 """
 from __future__ import annotations
 
-import math
 import re
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -32,7 +31,6 @@ import gdstk
 from ..kits.base import KitError
 from ..layout import Canvas, snap
 from ..layout import devices as dv
-from ..layout import route
 
 MOS = {"sky130_fd_pr__nfet_01v8": "n", "sky130_fd_pr__pfet_01v8": "p"}
 
@@ -208,7 +206,6 @@ def draw_cell(kit, text: str, lib: gdstk.Library | None = None, name: str = "sra
     tap_h = lay.licon + 2 * 0.085
     y_vss = snap(r_pad[1] - 0.14 - 0.5)               # bottom rail centre
     y_vdd = snap(y_p + wp + 0.14 + 0.45)              # top rail centre
-    x_l = snap(min(x_r, 0.0) - 0.66)                  # cell left edge
     x_r_edge = snap(c[4] + 0.6)
     # cell width: wbl lane left of rbl, room for the neighbour's diffusion
     lane_wbl = snap(r_cols[0] - 0.42)
