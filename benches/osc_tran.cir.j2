@@ -17,9 +17,9 @@ Vnoise vin vcap dc 0 trnoise({{ '%.4g' % noise.rms }} {{ noise.nt }} 0 0)
 * Integration: gear, and a charge tolerance below the default 1e-14 C.  Our nodes hold
 * fF x V ~ 1e-15 C, so the default tolerance disables the truncation-error check on them:
 * flip-flops then mis-capture (seen on sky130) and the PSP models lose the step (sg13g2).
-* trtol=1 (default 7): with the default the crossing instants scattered by +-0.5 % from
-* cycle to cycle; with 1 they repeat within 20 ppm (measured on this design).
-.option method=gear chgtol={{ chgtol }} trtol=1
+* trtol={{ trtol }}: 7 (the default) lets half periods scatter +-80 ppm from cycle to cycle, 1 within
+* +-6 ppm at 2.4x the CPU time (measured on this design): 1 only where the scatter is measured.
+.option method=gear chgtol={{ chgtol }} trtol={{ trtol }}
 {% for line in extra_lines %}{{ line }}
 {% endfor %}
 * ---- supplies (ideal sources belong to the bench)

@@ -241,7 +241,7 @@ def _jitter_case(ctx, noise):
     """Transient noise at the nominal code: ~8 output periods after start-up (short form)."""
     kit = ctx.kit
     return benches.osc_case(ctx, "jitter", "tt", T_TRIM, kit.vdd_nom, period.CODE_NOMINAL, T_JITTER,
-                            noise=noise, sub="jitter", t_en=1.013e-6, chgtol=kit.trnoise_chgtol)
+                            noise=noise, sub="jitter", t_en=1.013e-6, chgtol=kit.trnoise_chgtol, trtol=1)
     # (en off the trnoise breakpoint grid: a PWL corner on a breakpoint lost the step)
 
 

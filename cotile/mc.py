@@ -39,7 +39,7 @@ import numpy as np
 
 from . import flow
 from .characterise import _json
-from .analysis import period
+from .analysis import ota, period
 from .kits import KITS, KitError
 from .sim import benches, ngspice
 
@@ -55,7 +55,7 @@ LADDER_SUBSTEPS = 4            # DC sweep points per code step unless the kit sa
 LADDER_OPTIONS = "reltol=1e-7 abstol=1e-16 vntol=1e-10"   # unless the kit says: R to ~1 ohm in 5 MOhm
 V_REF_BENCH = 0.15             # V, the ladder's operating level (hand V_REF 151 mV)
 BISECT = dict(vlo=0.0, vhi=0.6, n_iter=28)    # 0.6 V / 2^28 = 2 nV resolution
-TRIM_SHARE_OFFSET = 0.10       # share of the trim range given to the static offset
+TRIM_SHARE_OFFSET = ota.TRIM_SHARE_OFFSET   # share of the trim range given to the static offset (the sizing uses it too)
 SUPPLY_SHARE_PCT = 0.25        # % of the +-1 % window kept for the supply (VDD min..max)
 CAL_ERR_PCT = 1.0              # brief: +-1 % over 20-42 C after the two-point trim
 

@@ -68,3 +68,32 @@ def test_design_meets_its_own_targets(kit):
     # every device within the kit's model range
     for m in (d.m1, d.m2, d.p_unit, d.pair, d.load, d.m6, d.sw_ladder, d.sw_dis):
         assert m.w >= k.wmin - 1e-9 and k.lmin - 1e-9 <= m.l <= 10.0
+
+
+def test_offset_areas_give_the_target_sigma_and_pelgrom_scaling():
+    from cotile.analysis import ota
+    # one pair alone: sqrt(2) A / sqrt(WL); 4x area halves sigma
+    s1 = ota.offset_sigma(6.0, 1.0, 4.0, 1e12, 0.7)
+    assert abs(s1 - 2 ** 0.5 * 6.0) < 1e-9
+    assert abs(ota.offset_sigma(6.0, 4.0, 4.0, 1e12, 0.7) - s1 / 2) < 1e-9
+    for load_min in (0.1, 4.2, 100.0):
+        wl_p, wl_l = ota.offset_areas(3.8, 6.0, 4.2, 0.65, load_min)
+        assert wl_l >= load_min
+        assert abs(ota.offset_sigma(6.0, wl_p, 4.2, wl_l, 0.65) - 3.8) < 1e-9
+
+
+def test_sized_pair_meets_the_offset_budget():
+    """The design's pair and load give sigma_os <= static limit / OFFSET_SIGMAS (kit's A_VT)."""
+    from cotile.analysis import design, ota, period
+    from cotile.analysis.physics import gm_over_id, i_spec
+    for name in ("sky130", "sg13g2"):
+        kit = get_kit(name)
+        unit = dict(neg_fraction=0.1, r_neg_sq=kit.res_neg.r_sq, r_pos_sq=kit.res_pos.r_sq, tc_unit_ppm=0.0)
+        d = design.size(kit, unit, 60)
+        nf, pf = kit.nfet_facts, kit.pfet_facts
+        i_half = d.i_unit * d.k_tail / 2
+        ratio = (gm_over_id(i_half / i_spec(nf.i_sq, d.load.w, d.load.l, 37), nf.n, 37)
+                 / gm_over_id(i_half / i_spec(pf.i_sq, d.pair.w, d.pair.l, 37), pf.n, 37))
+        sigma = ota.offset_sigma(pf.avt, d.pair.area, nf.avt, d.load.area, ratio)
+        limit = ota.TRIM_SHARE_OFFSET * d.predictions["v_ref_mV"]
+        assert sigma <= limit / ota.OFFSET_SIGMAS * 1.02, (name, sigma, limit)

@@ -1,6 +1,8 @@
 """Re-check, with ngspice, the kit facts the compiler relies on (small decks, seconds each)."""
 import shutil
 
+import numpy as np
+
 import pytest
 
 from cotile.kits import get_kit
@@ -59,3 +61,37 @@ def test_sg13g2_rppd_positive_rhigh_negative(tmp_path):
     tcn = (r.results["n@20"] / r.results["n@42"] - 1) / 22 * 1e6
     tcp = (r.results["p@20"] / r.results["p@42"] - 1) / 22 * 1e6
     assert -2600 < tcn < -2000 and 100 < tcp < 220
+
+
+@pytest.mark.parametrize("kit", ["sky130", "sg13g2"])
+def test_pelgrom_avt_of_the_kit_module_matches_its_mismatch_section(kit, tmp_path):
+    """The offset sizing (analysis.ota.offset_sigma) reads MosFacts.avt.  Re-measure it: 100
+    diode-connected devices of each flavour at 7.5 nA (weak inversion, as the OTA pair), one
+    draw of the kit's Monte Carlo section (process + mismatch: the process part is common to
+    every instance of one run, so the spread between instances is mismatch alone).
+    sigma(V_GS) sqrt(W L) must agree with the kit module's avt within 25 % (100 samples give
+    the sigma to +-7 %, 1 sigma) at a small and a large gate area."""
+    k = get_kit(kit)
+    sizes = [(k.wmin * 2, 4.0), (2.0, 4.0), (4.0, 8.0)]
+    n = 100
+    lines = ["* A_VT probe"] + k.model_lines("tt", mc=True, build=tmp_path) + k.mc_seed_lines(3) + [f"Vdd vdd 0 {k.vdd_nom}"]
+    for si, (w, l) in enumerate(sizes):
+        for j in range(n):
+            lines += [f"Ign{si}_{j} vdd gn{si}_{j} 7.5n", k.nfet(f"mn{si}_{j}", f"gn{si}_{j}", f"gn{si}_{j}", "0", "0", w, l),
+                      f"Igp{si}_{j} gp{si}_{j} 0 7.5n", k.pfet(f"mp{si}_{j}", f"gp{si}_{j}", f"gp{si}_{j}", "vdd", "vdd", w, l)]
+    lines += [".control", "op"]
+    for si in range(len(sizes)):
+        for j in range(n):
+            lines += [f"echo RESULT n{si}_{j} $&v(gn{si}_{j})", f"echo RESULT p{si}_{j} $&v(gp{si}_{j})"]
+    lines += [".endc", ".end"]
+    r = ngspice.run_deck(f"avt_{kit}", tmp_path / "avt", "\n".join(lines), k)
+    assert r.ok, r.log[-2000:]
+    bad = []
+    for flavour, facts in (("n", k.nfet_facts), ("p", k.pfet_facts)):
+        for si, (w, l) in enumerate(sizes):
+            v = np.array([r.results[f"{flavour}{si}_{j}"] for j in range(n)])
+            avt = np.std(v, ddof=1) * 1e3 * (w * l) ** 0.5
+            print(f"{kit} {flavour}fet {w} x {l}: A_VT {avt:.2f} mV um (kit module {facts.avt})")
+            if abs(avt / facts.avt - 1) > 0.25:
+                bad.append(f"{flavour}fet {w} x {l}: A_VT {avt:.2f} mV um, kit module says {facts.avt}")
+    assert not bad, f"{kit}: " + "; ".join(bad)

@@ -110,6 +110,16 @@ def _mos(i_d: float, i_f: float, i_sq: float, l: float, wmin: float, lmax: float
     return Mos(w=round(w, 2), l=round(l, 2))
 
 
+def _grown(m: Mos, area: float, lmax: float = 10.0) -> Mos:
+    """The same W/L (inversion level) at gate area >= `area` (um^2), for matching; past the
+    models' L range, L stays at lmax and W takes the rest (deeper in weak inversion)."""
+    if m.w * m.l >= area:
+        return m
+    r = m.w / m.l
+    l = min(lmax, math.sqrt(area / r))
+    return Mos(w=round(area / l, 2), l=round(l, 2))
+
+
 def _scaled(unit: Mos, k: float, l: float, wmin: float) -> Mos:
     """A device with k times the W/L of `unit`, at length l (longer if W would fall below wmin)."""
     wl = k * unit.w / unit.l
@@ -151,6 +161,15 @@ def size(kit, unit: dict, r_ptat_units: int | None = None) -> Design:
     i_half = K_TAIL * i / 2
     pair = _mos(i_half, IC_PAIR, pf.i_sq, L_PAIR, kit.wmin)
     load = _mos(i_half, 1.0, nf.i_sq, L_LOAD, kit.wmin)
+    # offset: the static limit TRIM_SHARE_OFFSET x V_REF sits OFFSET_SIGMAS sigma out; pair and
+    # load grow in area at their inversion level (W/L kept) until Pelgrom gives that sigma
+    v_ref = K_REF * i * period.r_total(period.CODE_NOMINAL)
+    sigma_os = ota.TRIM_SHARE_OFFSET * v_ref * 1e3 / ota.OFFSET_SIGMAS
+    for _ in range(3):   # the gm ratio moves a little when L stops at the model limit
+        gm_ratio = (gm_over_id(i_half / i_spec(nf.i_sq, load.w, load.l, T_NOM), nf.n, T_NOM)
+                    / gm_over_id(i_half / i_spec(pf.i_sq, pair.w, pair.l, T_NOM), pf.n, T_NOM))
+        wl_pair, wl_load = ota.offset_areas(sigma_os, pf.avt, nf.avt, gm_ratio, load.area)
+        pair, load = _grown(pair, wl_pair), _grown(load, wl_load)
     m6 = _mos(K_M7 * i, IC_M6, nf.i_sq, L_M6, kit.wmin)
 
     # --- switches

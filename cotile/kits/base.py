@@ -35,6 +35,8 @@ class MosFacts:
     i_sq: float         # specific current per square, I_S = 2 n mu Cox U_T^2 (A)
     vth: float          # threshold, |V| (constant-current, long channel)
     cox: float          # gate capacitance per area (F/um^2), for parasitic estimates
+    avt: float = 0.0    # Pelgrom mismatch of V_GS in weak inversion, sigma = avt / sqrt(W L)
+                        # (mV um, one device), from the kit's mismatch section (kit_avt bench)
 
 
 @dataclass(frozen=True)

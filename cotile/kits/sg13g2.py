@@ -32,8 +32,8 @@ class SG13G2(Kit):
             corner_meaning={"tt": "typical", "ss": "slow n, slow p", "ff": "fast n, fast p",
                             "snfp": "slow n, fast p (mos_sf)", "fnsp": "fast n, slow p (mos_fs)"},
             # PSP, 27 C, tt; n from peak gm/Id, I_S at gm.n.UT/Id = 0.618 (IC = 1)
-            nfet_facts=MosFacts(n=1.20, i_sq=0.75e-6, vth=0.29, cox=13e-15),
-            pfet_facts=MosFacts(n=1.21, i_sq=0.23e-6, vth=0.36, cox=13e-15),
+            nfet_facts=MosFacts(n=1.20, i_sq=0.75e-6, vth=0.29, cox=13e-15, avt=3.8),
+            pfet_facts=MosFacts(n=1.21, i_sq=0.23e-6, vth=0.36, cox=13e-15, avt=2.4),
             res_neg=ResFacts(device="rhigh", width=0.5, r_sq=1627.0, tc1_ppm=-2300.0, pitch=0.5 + 0.6),
             res_pos=ResFacts(device="rppd", width=0.5, r_sq=257.0, tc1_ppm=155.0, pitch=0.5 + 0.6),
             cap_density=1.5,

@@ -51,8 +51,8 @@ class SKY130(Kit):
             corners=("tt", "ss", "ff", "snfp", "fnsp"),
             corner_meaning={"tt": "typical", "ss": "slow n, slow p", "ff": "fast n, fast p",
                             "snfp": "slow n, fast p (section fs)", "fnsp": "fast n, slow p (section sf)"},
-            nfet_facts=MosFacts(n=1.51, i_sq=1.15e-6, vth=0.52, cox=8.4e-15),
-            pfet_facts=MosFacts(n=1.59, i_sq=0.28e-6, vth=0.95, cox=8.4e-15),
+            nfet_facts=MosFacts(n=1.51, i_sq=1.15e-6, vth=0.52, cox=8.4e-15, avt=4.2),
+            pfet_facts=MosFacts(n=1.59, i_sq=0.28e-6, vth=0.95, cox=8.4e-15, avt=6.0),
             # card-TC figures for xhigh_po (see module docstring); pitch = width + 1.24 um
             # (p.poly spacing with the implant enclosures, to be confirmed by the layout issue)
             res_neg=ResFacts(device="sky130_fd_pr__res_xhigh_po_0p35", width=0.35, r_sq=2580.0,
@@ -84,8 +84,10 @@ class SKY130(Kit):
         self.res_neg_min_squares = 2
         # charge tolerance for transient-noise runs: the default bench tolerance works with trnoise
         self.trnoise_chgtol = 1e-18
-        # trnoise step of the jitter bench: white to 25 MHz, well past the comparator bandwidth
-        self.trnoise_step = 20e-9
+        # trnoise step of the jitter bench: white to 5 MHz.  The comparator decides over its
+        # small-signal fall (cube-root law, ~1 us): noise above ~1 MHz averages out.  20 ns
+        # (25 MHz, the earlier setting) made it the longest run of the short form (1000 CPU-s)
+        self.trnoise_step = 100e-9
         self.nfet_name = "sky130_fd_pr__nfet_01v8"
 
         # ---- store (issue 5): standard cells of the 8T store's periphery, by reference.
