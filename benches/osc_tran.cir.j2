@@ -17,8 +17,8 @@ Vnoise vin vcap dc 0 trnoise({{ '%.4g' % noise.rms }} {{ noise.nt }} 0 0)
 * Integration: gear, and a charge tolerance below the default 1e-14 C.  Our nodes hold
 * fF x V ~ 1e-15 C, so the default tolerance disables the truncation-error check on them:
 * flip-flops then mis-capture (seen on sky130) and the PSP models lose the step (sg13g2).
-* trtol={{ trtol }}: 7 (the default) lets half periods scatter +-80 ppm from cycle to cycle, 1 within
-* +-6 ppm at 2.4x the CPU time (measured on this design): 1 only where the scatter is measured.
+* trtol={{ trtol }}: half periods scatter +-35 ppm (3) or +-6 ppm (1, 1.5x the CPU time) from cycle to
+* cycle; from 5 up (default 7) the toggle flip-flop mis-captured.  1 where the scatter is measured.
 .option method=gear chgtol={{ chgtol }} trtol={{ trtol }}
 {% for line in extra_lines %}{{ line }}
 {% endfor %}

@@ -190,7 +190,7 @@ def run(kit_name: str, full: bool = False) -> dict:
     # ---------------- stage B
     cases, plans = [], {}
     if noise:
-        cases.append(_jitter_case(ctx, noise))
+        cases.append(_jitter_case(ctx, noise, cal.get("tt", {}).get("code")))
     for c in corners:
         code = cal[c].get("code")
         if code is None:
@@ -237,10 +237,12 @@ def run(kit_name: str, full: bool = False) -> dict:
     return res
 
 
-def _jitter_case(ctx, noise):
-    """Transient noise at the nominal code: ~8 output periods after start-up (short form)."""
+def _jitter_case(ctx, noise, code=None):
+    """Transient noise at the trimmed code (tt; the nominal code if the trim is missing):
+    ~8 output periods after start-up (short form)."""
     kit = ctx.kit
-    return benches.osc_case(ctx, "jitter", "tt", T_TRIM, kit.vdd_nom, period.CODE_NOMINAL, T_JITTER,
+    code = period.CODE_NOMINAL if code is None else code
+    return benches.osc_case(ctx, "jitter", "tt", T_TRIM, kit.vdd_nom, code, T_JITTER,
                             noise=noise, sub="jitter", t_en=1.013e-6, chgtol=kit.trnoise_chgtol, trtol=1)
     # (en off the trnoise breakpoint grid: a PWL corner on a breakpoint lost the step)
 
@@ -391,7 +393,7 @@ def rerun_jitter(kit_name: str) -> dict:
     nt = kit.trnoise_step
     noise = dict(density=dens, nt=nt, rms=dens / math.sqrt(2 * nt),
                  vsw=nrun.results.get("vsw"), vref=nrun.results.get("vref"))
-    b = benches.run([_jitter_case(ctx, noise)], kit, "transient noise")
+    b = benches.run([_jitter_case(ctx, noise, res.get("calibration", {}).get("tt", {}).get("code"))], kit, "transient noise")
     res["noise"] = noise
     res["jitter"] = _jitter(b["jitter"], vn)
     tmp = path.with_suffix(".tmp")

@@ -67,14 +67,21 @@ class SG13G2(Kit):
         # for every code (2:1 selectors).
         self.switch_stack = 1
         self.ladder_sw_w, self.ladder_sw_l = 0.15, 0.15
-        # discharge switch: its leakage steals I_CAP (15 nA), so narrow, long and stacked
-        self.dis_sw_w, self.dis_sw_l, self.dis_stack = 0.3, 1.0, 2
+        # discharge switch: its leakage steals I_CAP (15 nA), so narrow, long and stacked.
+        # Minimum area at the same W/L (same on-resistance): its channel charge, released onto
+        # C at turn-off, offset the ramp's start by an amount that grows with the gate swing
+        # (VDD): 0.3/1.0 moved the start by 0.25 us from 1.08 to 1.32 V, 0.15/0.5 by 0.17 us
+        self.dis_sw_w, self.dis_sw_l, self.dis_stack = 0.15, 0.5, 2
         # shortest negative-TC strip in a unit (squares): keeps both flavours in every unit
         self.res_neg_min_squares = 2
         # charge tolerance for transient-noise runs: with 1e-18 the r3_cmc resistors lost the step under trnoise (62 us and 31 us into the run)
         self.trnoise_chgtol = 1e-16
         # trnoise step of the jitter bench: white to 5 MHz (at 20 ns the r3_cmc resistors lost the step), well past the comparator bandwidth
         self.trnoise_step = 100e-9
+        # truncation-error factor of the oscillator transients: at 3 (sky130's setting, section 9
+        # of docs/decisions.md) the PSP start-up run at VDD min, -15 C stopped on 'timestep too
+        # small' at the bias node; 1 ran every bench
+        self.tran_trtol = 1
         self.nfet_name = "sg13_lv_nmos"
 
         # ---- store (issue 5): standard cells of the 8T store's periphery, by reference.

@@ -167,19 +167,19 @@ def segment_sources(segments, t_en: float = T_EN):
 
 
 # Truncation-error factor of the oscillator transients (ngspice default 7).  Measured on this
-# design (sky130 tt, code 192, ten half periods, docs/decisions.md section 9): trtol 1 / 3 / 7 gave
-# half periods scattering +-6 / +-35 / +-80 ppm from cycle to cycle, means within 150 ppm of
-# each other, at 200 / 111 / 84 CPU-s.  The frequency benches average several half periods and
-# their limits are 3000 ppm (trim point) and 10000 ppm (PVT): 7 is used; the jitter bench,
-# which measures the cycle-to-cycle scatter itself, keeps 1.
-TRTOL = 7
+# design (sky130 tt, docs/decisions.md section 9): trtol 1 / 3 / 7 gave half periods scattering
+# +-6 / +-35 / +-80 ppm from cycle to cycle, means within 150 ppm of each other, at 1 / 0.67 /
+# 0.45 of the CPU time; but from trtol 5 up the toggle flip-flop (kit standard cell) mis-captured
+# (output edges missing or doubled) on both kits.  3 is used unless the kit says otherwise
+# (kit.tran_trtol); the jitter bench, which measures the cycle-to-cycle scatter, keeps 1.
+TRTOL = 3
 
 
 def osc_case(ctx: Ctx, name: str, corner: str, temp: float, vdd: float, code: int, tstop: float,
              split: bool = False, en_src: str | None = None, vdd_src: str | None = None,
              t_en: float = T_EN, tmax: float = 200e-9, sub: str = "osc_tran",
              extra_lines: tuple = (), tc_mode: str | None = None, noise: dict | None = None,
-             chgtol: float = 1e-18, segments=None, mc_seed: int | None = None, trtol: int = TRTOL):
+             chgtol: float = 1e-18, segments=None, mc_seed: int | None = None, trtol: int | None = None):
     """One oscillator transient (osc_tran.cir.j2).  With `segments` (from plan_segments) the
     supply and the code change inside the run; vdd/code/tstop are then taken from them.
     mc_seed: one Monte Carlo draw (kit's statistical sections) instead of the corner."""
@@ -200,7 +200,7 @@ def osc_case(ctx: Ctx, name: str, corner: str, temp: float, vdd: float, code: in
                   temp=temp, vdd=vdd, code=code if not segments else "/".join(str(s[2]) for s in segments),
                   split=split, code_src=code_src, segments=segments or [],
                   models=models, netlist=ctx.netlist, netlist_split=ctx.netlist_split,
-                  netlist_noise=ctx.netlist.parent / "osc_noise.sp", noise=noise, chgtol=f"{chgtol:g}", trtol=trtol,
+                  netlist_noise=ctx.netlist.parent / "osc_noise.sp", noise=noise, chgtol=f"{chgtol:g}", trtol=trtol or getattr(kit, "tran_trtol", TRTOL),
                   supplies=supplies, vdd_src=vdd_src, en_src=en_src, t_en=t_en, tstop=f"{tstop:.6g}",
                   tstep="10n", tmax=f"{(min(tmax, noise['nt']) if noise else tmax):.3g}", extra_lines=list(extra_lines))
     return name, ctx.build / "sim" / sub / name, deck

@@ -113,3 +113,47 @@ Ladder: R_total(N) at all 256 codes in one DC sweep per deck, the code bits from
 B-sources of the sweep variable (moving linearly between codes on SG13G2, where a jump of all
 bits sent r3_cmc into gmin stepping), tight tolerances (the default reltol would blur a step by
 0.3 kOhm).
+
+## 9. trtol 3 for the frequency benches, 1 for jitter (revises section 4)
+
+Re-measured on the present design (sky130, tt, 37 C, nominal deck and a 260 us run at code
+192, ten half periods each; CPU seconds of one ngspice on an idle core):
+
+| trtol | half-period scatter, cycle to cycle | mean vs trtol 1 | CPU vs trtol 1 | toggle flip-flop |
+|---|---|---|---|---|
+| 1 | +-6 ppm | - | 1 (98 s for 130 us) | correct |
+| 3 | +-17..35 ppm | -100..+35 ppm | 0.67 | correct |
+| 5 | +-50 ppm | -150 ppm | 0.58 | mis-captured: an output edge missing |
+| 7 | +-80 ppm | +150 ppm | 0.42 | mis-captured (sky130 duty 74 %, sg13g2 doubled edges) |
+
+The +-0.5 % scatter of section 4 belonged to an earlier comparator chain; the flip-flop
+failure is new and decides.  The frequency limits are 3000 ppm (trim point) and 10000 ppm
+(PVT), and every figure averages several half periods: `TRTOL = 3` in
+`cotile/sim/benches.py`.  The jitter bench measures the cycle-to-cycle scatter itself and
+keeps trtol 1.  The maximum step (200 ns) was tried at 50/100/500 ns: 500 ns moved the period
+by -900 ppm, 50 ns by +300 ppm against 200 ns at no saving in CPU, so it stays.
+
+The sky130 trnoise step went from 20 ns to 100 ns (white to 5 MHz, as on sg13g2): the
+comparator decides over its ~1 us small-signal fall, so noise above ~1 MHz averages out, and
+at 20 ns the jitter run was the longest of the short form (1000 CPU-s of about 6400).
+
+## 10. Comparator pair and load sized for offset
+
+The Monte Carlo of the last session gave an offset sigma of 14 mV on sky130 (pair 0.42 x
+1.57 um): 30 % of the samples failed the static limit (10 % of V_REF = 15 mV).  The sizing now
+follows Pelgrom (`analysis/ota.py: offset_sigma, offset_areas`):
+
+    sigma_os^2 = 2 A_p^2 / (WL)_pair + (gm_load/gm_pair)^2 2 A_n^2 / (WL)_load
+
+with the target sigma = static limit / 4 (`OFFSET_SIGMAS`), a quarter of the variance left to
+the load (its gate area slows the mirror pole), both devices kept at their inversion level
+(W/L), L capped at the model range (10 um).  A_VT per flavour is a kit fact
+(`MosFacts.avt`), re-measured by `tests/test_kit_facts.py` (100 devices per size in the kit's
+Monte Carlo section, within 25 %): sky130 n 4.2 / p 6.0 mV um, sg13g2 n 3.8 / p 2.4 mV um.
+
+Measured, 30 samples (sky130): a deck of 30 instances with one seed gave 3.8 mV, the three
+decks of 10 of `make mc` 5.0 mV, against the hand target 3.8 mV; sg13g2 3.3 mV against 3.8.
+Splitting the variance by doubling one device at a time (same draws): pair 8.9 mV^2 (hand
+10.7), load 5.4 mV^2 (hand 3.6; the pair runs near IC 0.5, not the hand's 0.1, so gm_load /
+gm_pair is 1.23 measured, 1.03 by hand).  The larger devices cost t_delay (2.25 -> 3.15 us
+at tt, sky130), which the trim absorbs; the calibrability margin went from 0.37 to 0.30.

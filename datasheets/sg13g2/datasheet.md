@@ -10,17 +10,17 @@ Not yet signed off: layout, DRC/LVS, extraction (issue 4), Monte Carlo (issue 3)
 | item | brief | limit | measured | where | result |
 |---|---|---|---|---|---|
 | Supply range (all benches run at its edges) | 1.8 V +-10 % (SKY130), 1.2 V +-10 % (SG13G2) | 1.08..1.32 V | 1.08..1.32 V | every PVT run oscillates at 1.08..1.32 V | PASS |
-| Frequency error after two-point trim, 37 C, nominal VDD | f = 32.768 kHz | +-0.3 % | -0.1715 % | worst corner ss | PASS |
-| Frequency error after trim over 20-42 C x VDD min..max | within +-1 % over 20-42 C | +-1 % | 2.376 % | ff 20 C 1.08 V | FAIL |
+| Frequency error after two-point trim, 37 C, nominal VDD | f = 32.768 kHz | +-0.3 % | 0.1638 % | worst corner ff | PASS |
+| Frequency error after trim over 20-42 C x VDD min..max | within +-1 % over 20-42 C | +-1 % | 2.269 % | ff 20 C 1.08 V | FAIL |
 | Total supply current, 37 C, nominal VDD (trimmed, every corner) | of the order of 100 nA | <= 150 nA | 155.3 nA | worst corner, 37 C, nominal VDD | FAIL |
-| Current variation over -15..55 C (max/min, nominal VDD) | less than 2x over -15 to 55 C | <= 2 x | 1.611 x | tt 1.30, ss 1.24, ff 1.61 | PASS |
+| Current variation over -15..55 C (max/min, nominal VDD) | less than 2x over -15 to 55 C | <= 2 x | 1.602 x | tt 1.30, ss 1.23, ff 1.60 | PASS |
 | Output 10-90 % edge into the 50 fF load | 50 fF load | <= 50 ns | 0.1612 ns | tt 37 C nominal VDD | PASS |
 | Output duty cycle | 50 fF load (a clock for digital) | 49..51 % | 50 % | tt 37 C nominal VDD, code 128 | PASS |
-| Glitch-free enable: runt pulses and late edges in the enable bench | glitch-free enable | <= 0 count | 0 count | 6 high pulses, shortest 15.27 us | PASS |
-| rms period jitter (transient noise, tt, 37 C) | below 1 % of the period | <= 1 % of T | 0.2589 % of T | 7 periods, tt 37 C | PASS |
-| Area (hand estimate at schematic level; the layout issue measures it) | <= 0.06 mm2 | <= 0.06 mm2 | 0.03724 mm2 | hand estimate | PASS |
-| Start-up: period within 1 % of its final value after the supply ramp, VDD min and max (and ss -15 C) | start-up device with a start-up bench at both supply edges | <= 100 us | 30.13 us | worst: min_cold | PASS |
-| Calibrability margin, eq. 5.3 (smaller side, fraction of T_obj/2), every corner | 1.5 T_RC + t_delay >= T_obj/2 >= t_delay + 0.5 T_RC | >= 0 - | 0.4424 - | smaller side over corners | PASS |
+| Glitch-free enable: runt pulses and late edges in the enable bench | glitch-free enable | <= 0 count | 0 count | 6 high pulses, shortest 15.25 us | PASS |
+| rms period jitter (transient noise, tt, 37 C) | below 1 % of the period | <= 1 % of T | 0.1848 % of T | 7 periods, tt 37 C | PASS |
+| Area (hand estimate at schematic level; the layout issue measures it) | <= 0.06 mm2 | <= 0.06 mm2 | 0.03731 mm2 | hand estimate | PASS |
+| Start-up: period within 1 % of its final value after the supply ramp, VDD min and max (and ss -15 C) | start-up device with a start-up bench at both supply edges | <= 100 us | 30.47 us | worst: min_cold | PASS |
+| Calibrability margin, eq. 5.3 (smaller side, fraction of T_obj/2), every corner | 1.5 T_RC + t_delay >= T_obj/2 >= t_delay + 0.5 T_RC | >= 0 - | 0.4403 - | smaller side over corners | PASS |
 
 10 passed, 2 failed
 
@@ -34,17 +34,17 @@ Not yet signed off: layout, DRC/LVS, extraction (issue 4), Monte Carlo (issue 3)
 
 | figure | hand | simulated | error |
 |---|---|---|---|
-| f (kHz) | 32.77  | 32.37  | +1.2 % |
-| T' ramp (us) | 14.37  | 14.68  | -2.1 % |
-| t_delay (us) | 0.8917  | 0.7707  | +15.7 % |
+| f (kHz) | 32.77  | 32.18  | +1.8 % |
+| T' ramp (us) | 14.37  | 14.55  | -1.2 % |
+| t_delay (us) | 0.8916  | 0.9912  | -10.0 % |
 | V_REF (mV) | 151.2  | 153.8  | -1.7 % |
 | total current (nA) | 95.11  | 117.1  | -18.8 % |
 |   current ptat_core (nA) | 30  | 32.06  | -6.4 % |
 |   current iref (nA) | 30  | 30.17  | -0.5 % |
 |   current icap (nA) | 15  | 15.09  | -0.6 % |
-|   current ota (nA) | 15  | 16.25  | -7.7 % |
-|   current logic (nA) | 5.112  | 20.85  | -75.5 % |
-| output stage (nA) | - | 2.67 | - |
+|   current ota (nA) | 15  | 16.33  | -8.1 % |
+|   current logic (nA) | 5.112  | 20.77  | -75.4 % |
+| output stage (nA) | - | 2.65 | - |
 
 The t_delay hand model (eqs. 2.24-2.26) and the logic current are the weakest estimates; the period split is measured as in thesis 3.2.1 (T' from the start of charge to the mean V_REF).
 
@@ -52,9 +52,9 @@ The t_delay hand model (eqs. 2.24-2.26) and the logic current are the weakest es
 
 | corner | T(64) us | T(192) us | N interpolated | code | calibrability margins (eq. 5.3) |
 |---|---|---|---|---|---|
-| tt | 23.627 | 38.152 | 124.7 | 125 | 0.49 / 0.47 |
-| ss | 23.844 | 38.422 | 122.6 | 123 | 0.50 / 0.46 |
-| ff | 24.514 | 39.273 | 116.1 | 116 | 0.53 / 0.44 |
+| tt | 23.790 | 38.359 | 123.1 | 123 | 0.49 / 0.46 |
+| ss | 24.171 | 38.766 | 119.7 | 120 | 0.51 / 0.45 |
+| ff | 24.428 | 39.275 | 116.5 | 116 | 0.53 / 0.44 |
 
 ## Frequency after trim over temperature and supply
 
@@ -62,38 +62,38 @@ The t_delay hand model (eqs. 2.24-2.26) and the logic current are the weakest es
 
 | corner | T (C) | VDD (V) | f (kHz) | error (%) | I_DD (nA) | T' (us) | t_delay (us) |
 |---|---|---|---|---|---|---|---|
-| tt | 20 | 1.08 | 32.807 | +0.12 | 101.5 | 14.46 | 0.78 |
-| tt | 20 | 1.2 | 32.560 | -0.64 | 109.5 | 14.56 | 0.80 |
-| tt | 20 | 1.32 | 32.385 | -1.17 | 119.9 | 14.62 | 0.82 |
-| tt | 37 | 1.08 | 33.090 | +0.98 | 108.5 | 14.36 | 0.75 |
-| tt | 37 | 1.2 | 32.726 | -0.13 | 116.8 | 14.51 | 0.77 |
-| tt | 37 | 1.32 | 32.491 | -0.85 | 127.5 | 14.60 | 0.79 |
-| tt | 42 | 1.08 | 33.181 | +1.26 | 110.8 | 14.33 | 0.74 |
-| tt | 42 | 1.2 | 32.776 | +0.02 | 119.2 | 14.49 | 0.76 |
-| tt | 42 | 1.32 | 32.517 | -0.77 | 130.0 | 14.59 | 0.79 |
-| ss | 20 | 1.08 | 32.620 | -0.45 | 95.7 | 14.41 | 0.92 |
-| ss | 20 | 1.32 | 32.379 | -1.19 | 108.3 | 14.49 | 0.95 |
-| ss | 37 | 1.2 | 32.712 | -0.17 | 106.6 | 14.42 | 0.86 |
-| ss | 42 | 1.08 | 33.019 | +0.77 | 102.4 | 14.31 | 0.83 |
-| ss | 42 | 1.32 | 32.614 | -0.47 | 115.2 | 14.47 | 0.86 |
-| ff | 20 | 1.08 | 33.547 | +2.38 | 122.3 | 14.03 | 0.87 |
-| ff | 20 | 1.32 | 33.024 | +0.78 | 156.3 | 14.21 | 0.93 |
-| ff | 37 | 1.2 | 32.768 | +0.00 | 155.3 | 14.19 | 1.07 |
-| ff | 42 | 1.08 | 32.960 | +0.59 | 146.3 | 14.04 | 1.13 |
-| ff | 42 | 1.32 | 32.279 | -1.49 | 184.0 | 14.32 | 1.17 |
+| tt | 20 | 1.08 | 32.797 | +0.09 | 101.5 | 14.24 | 1.01 |
+| tt | 20 | 1.2 | 32.642 | -0.39 | 109.7 | 14.29 | 1.03 |
+| tt | 20 | 1.32 | 32.542 | -0.69 | 120.2 | 14.32 | 1.04 |
+| tt | 37 | 1.08 | 33.023 | +0.78 | 108.5 | 14.17 | 0.97 |
+| tt | 37 | 1.2 | 32.775 | +0.02 | 116.9 | 14.27 | 0.99 |
+| tt | 37 | 1.32 | 32.630 | -0.42 | 127.7 | 14.32 | 1.01 |
+| tt | 42 | 1.08 | 33.096 | +1.00 | 110.8 | 14.14 | 0.97 |
+| tt | 42 | 1.2 | 32.814 | +0.14 | 119.4 | 14.26 | 0.98 |
+| tt | 42 | 1.32 | 32.651 | -0.36 | 130.3 | 14.31 | 1.00 |
+| ss | 20 | 1.08 | 32.594 | -0.53 | 95.6 | 14.11 | 1.23 |
+| ss | 20 | 1.32 | 32.474 | -0.90 | 109.2 | 14.15 | 1.25 |
+| ss | 37 | 1.2 | 32.721 | -0.14 | 106.6 | 14.12 | 1.16 |
+| ss | 42 | 1.08 | 32.950 | +0.56 | 102.5 | 14.04 | 1.14 |
+| ss | 42 | 1.32 | 32.686 | -0.25 | 116.3 | 14.14 | 1.16 |
+| ff | 20 | 1.08 | 33.511 | +2.27 | 122.4 | 13.93 | 0.99 |
+| ff | 20 | 1.32 | 33.191 | +1.29 | 156.7 | 14.03 | 1.03 |
+| ff | 37 | 1.2 | 32.822 | +0.16 | 155.3 | 14.08 | 1.15 |
+| ff | 42 | 1.08 | 32.864 | +0.29 | 146.0 | 14.00 | 1.21 |
+| ff | 42 | 1.32 | 32.416 | -1.07 | 184.0 | 14.18 | 1.24 |
 
 Datasheet-only figures (thesis definitions, compared, not pass marks):
 
-- TC (eq. 1.2, 20-42 C, nominal VDD, tt, tc_mode=model): +300 ppm/C (thesis measured 240 ppm/C)
-- Line sensitivity (eq. 1.1, 37 C, tt): -7.63 %/V (thesis -0.7 %/V)
-- Jitter: comparator front end at its switching point (.noise, static bias) refers 735 nV/rtHz (white-equivalent, 1 kHz-1 MHz) to its input; a trnoise source of that density (step 100 ns) in series with the comparator input gives 80.0 ns rms period jitter = 0.259 % of T over 7 periods (thesis: 0.064 % simulated, 0.39 % measured).
-- Allan deviation from N-period jitter (eq. 1.12, same transient-noise run): 3170 ppm at 31 us (N=1, 6 pairs), 965 ppm at 62 us (N=2, 4 pairs), 1219 ppm at 93 us (N=3, 2 pairs). Extrapolated to 1 s as white FM noise (sigma ~ tau^-1/2; flicker and drift, which set the thesis's floor, are not in a 7-period run): 11.74 ppm. Compared only: thesis 49 ppm measured at 1 s.
+- TC (eq. 1.2, 20-42 C, nominal VDD, tt, tc_mode=model): +240 ppm/C (thesis measured 240 ppm/C)
+- Line sensitivity (eq. 1.1, 37 C, tt): -5.00 %/V (thesis -0.7 %/V)
+- Jitter: comparator front end at its switching point (.noise, static bias) refers 746 nV/rtHz (white-equivalent, 1 kHz-1 MHz) to its input; a trnoise source of that density (step 100 ns) in series with the comparator input gives 57.4 ns rms period jitter = 0.185 % of T over 7 periods (thesis: 0.064 % simulated, 0.39 % measured).
+- Allan deviation from N-period jitter (eq. 1.12, same transient-noise run): 1179 ppm at 31 us (N=1, 6 pairs), 1524 ppm at 62 us (N=2, 4 pairs), 2074 ppm at 93 us (N=3, 2 pairs). Extrapolated to 1 s as white FM noise (sigma ~ tau^-1/2; flicker and drift, which set the thesis's floor, are not in a 7-period run): 20.02 ppm. Compared only: thesis 49 ppm measured at 1 s.
 
 ## Current
 
 ![current](current.png)
 
-Current ratio over -15..55 C per corner: tt 1.30x, ss 1.24x, ff 1.61x
+Current ratio over -15..55 C per corner: tt 1.30x, ss 1.23x, ff 1.60x
 
 ## Reference resistor unit (80 kOhm)
 
@@ -109,11 +109,11 @@ Transients simulate the bench view of R_REF (series units merged, heads kept; do
 
 | case | VDD | first crossing after the ramp | settled within 1 % |
 |---|---|---|---|
-| min | 1.08 V | 12.6 us | 27.9 us |
-| max | 1.32 V | 11.3 us | 26.8 us |
-| min_cold | 1.08 V | 14.2 us | 30.1 us |
+| min | 1.08 V | 13.0 us | 28.4 us |
+| max | 1.32 V | 11.4 us | 27.0 us |
+| min_cold | 1.08 V | 14.4 us | 30.5 us |
 
-Enable bench (en toggled mid-pulse, a 0.7 us drop-out, a 2 us enable): 6 high pulses, shortest high 15.27 us, shortest low 15.28 us, runts 0, late edges 0.
+Enable bench (en toggled mid-pulse, a 0.7 us drop-out, a 2 us enable): 6 high pulses, shortest high 15.25 us, shortest low 15.26 us, runts 0, late edges 0.
 
 ## Waveforms
 

@@ -10,17 +10,17 @@ Not yet signed off: layout, DRC/LVS, extraction (issue 4), Monte Carlo (issue 3)
 | item | brief | limit | measured | where | result |
 |---|---|---|---|---|---|
 | Supply range (all benches run at its edges) | 1.8 V +-10 % (SKY130), 1.2 V +-10 % (SG13G2) | 1.62..1.98 V | 1.62..1.98 V | every PVT run oscillates at 1.62..1.98 V | PASS |
-| Frequency error after two-point trim, 37 C, nominal VDD | f = 32.768 kHz | +-0.3 % | 0.1745 % | worst corner tt | PASS |
-| Frequency error after trim over 20-42 C x VDD min..max | within +-1 % over 20-42 C | +-1 % | 0.5794 % | tt 20 C 1.62 V | PASS |
-| Total supply current, 37 C, nominal VDD (trimmed, every corner) | of the order of 100 nA | <= 150 nA | 112 nA | worst corner, 37 C, nominal VDD | PASS |
-| Current variation over -15..55 C (max/min, nominal VDD) | less than 2x over -15 to 55 C | <= 2 x | 1.187 x | tt 1.19, ss 1.18, ff 1.18 | PASS |
-| Output 10-90 % edge into the 50 fF load | 50 fF load | <= 50 ns | 0.3925 ns | tt 37 C nominal VDD | PASS |
+| Frequency error after two-point trim, 37 C, nominal VDD | f = 32.768 kHz | +-0.3 % | -0.1023 % | worst corner ss | PASS |
+| Frequency error after trim over 20-42 C x VDD min..max | within +-1 % over 20-42 C | +-1 % | -0.4031 % | ss 20 C 1.98 V | PASS |
+| Total supply current, 37 C, nominal VDD (trimmed, every corner) | of the order of 100 nA | <= 150 nA | 111.3 nA | worst corner, 37 C, nominal VDD | PASS |
+| Current variation over -15..55 C (max/min, nominal VDD) | less than 2x over -15 to 55 C | <= 2 x | 1.191 x | tt 1.19, ss 1.18, ff 1.18 | PASS |
+| Output 10-90 % edge into the 50 fF load | 50 fF load | <= 50 ns | 0.3938 ns | tt 37 C nominal VDD | PASS |
 | Output duty cycle | 50 fF load (a clock for digital) | 49..51 % | 50 % | tt 37 C nominal VDD, code 128 | PASS |
-| Glitch-free enable: runt pulses and late edges in the enable bench | glitch-free enable | <= 0 count | 0 count | 4 high pulses, shortest 15.23 us | PASS |
-| rms period jitter (transient noise, tt, 37 C) | below 1 % of the period | <= 1 % of T | 0.1628 % of T | 6 periods, tt 37 C | PASS |
-| Area (hand estimate at schematic level; the layout issue measures it) | <= 0.06 mm2 | <= 0.06 mm2 | 0.02808 mm2 | hand estimate | PASS |
-| Start-up: period within 1 % of its final value after the supply ramp, VDD min and max (and ss -15 C) | start-up device with a start-up bench at both supply edges | <= 100 us | 32.98 us | worst: min | PASS |
-| Calibrability margin, eq. 5.3 (smaller side, fraction of T_obj/2), every corner | 1.5 T_RC + t_delay >= T_obj/2 >= t_delay + 0.5 T_RC | >= 0 - | 0.3676 - | smaller side over corners | PASS |
+| Glitch-free enable: runt pulses and late edges in the enable bench | glitch-free enable | <= 0 count | 0 count | 4 high pulses, shortest 15.24 us | PASS |
+| rms period jitter (transient noise, tt, 37 C) | below 1 % of the period | <= 1 % of T | 0.1497 % of T | 6 periods, tt 37 C | PASS |
+| Area (hand estimate at schematic level; the layout issue measures it) | <= 0.06 mm2 | <= 0.06 mm2 | 0.02822 mm2 | hand estimate | PASS |
+| Start-up: period within 1 % of its final value after the supply ramp, VDD min and max (and ss -15 C) | start-up device with a start-up bench at both supply edges | <= 100 us | 37.26 us | worst: min_cold | PASS |
+| Calibrability margin, eq. 5.3 (smaller side, fraction of T_obj/2), every corner | 1.5 T_RC + t_delay >= T_obj/2 >= t_delay + 0.5 T_RC | >= 0 - | 0.3026 - | smaller side over corners | PASS |
 
 12 passed, 0 failed
 
@@ -29,17 +29,17 @@ Not yet signed off: layout, DRC/LVS, extraction (issue 4), Monte Carlo (issue 3)
 
 | figure | hand | simulated | error |
 |---|---|---|---|
-| f (kHz) | 32.77  | 30.38  | +7.8 % |
-| T' ramp (us) | 13.85  | 14.21  | -2.5 % |
-| t_delay (us) | 1.407  | 2.246  | -37.4 % |
+| f (kHz) | 32.77  | 28.6  | +14.6 % |
+| T' ramp (us) | 13.85  | 14.33  | -3.3 % |
+| t_delay (us) | 1.407  | 3.158  | -55.5 % |
 | V_REF (mV) | 151.2  | 156.6  | -3.4 % |
-| total current (nA) | 97.67  | 107.8  | -9.4 % |
+| total current (nA) | 97.67  | 107.1  | -8.8 % |
 |   current ptat_core (nA) | 30  | 30.28  | -0.9 % |
-|   current iref (nA) | 30  | 30.56  | -1.8 % |
-|   current icap (nA) | 15  | 15.3  | -1.9 % |
-|   current ota (nA) | 15  | 16.41  | -8.6 % |
-|   current logic (nA) | 7.668  | 11.62  | -34.0 % |
-| output stage (nA) | - | 3.67 | - |
+|   current iref (nA) | 30  | 30.55  | -1.8 % |
+|   current icap (nA) | 15  | 15.29  | -1.9 % |
+|   current ota (nA) | 15  | 16.61  | -9.7 % |
+|   current logic (nA) | 7.668  | 10.93  | -29.9 % |
+| output stage (nA) | - | 3.46 | - |
 
 The t_delay hand model (eqs. 2.24-2.26) and the logic current are the weakest estimates; the period split is measured as in thesis 3.2.1 (T' from the start of charge to the mean V_REF).
 
@@ -47,9 +47,9 @@ The t_delay hand model (eqs. 2.24-2.26) and the logic current are the weakest es
 
 | corner | T(64) us | T(192) us | N interpolated | code | calibrability margins (eq. 5.3) |
 |---|---|---|---|---|---|
-| tt | 25.799 | 40.019 | 106.5 | 106 | 0.54 / 0.39 |
-| ss | 25.000 | 38.782 | 115.2 | 115 | 0.50 / 0.41 |
-| ff | 26.631 | 41.317 | 97.9 | 98 | 0.59 / 0.37 |
+| tt | 27.811 | 42.121 | 88.2 | 88 | 0.62 / 0.32 |
+| ss | 26.976 | 40.852 | 96.7 | 97 | 0.57 / 0.34 |
+| ff | 28.682 | 43.468 | 79.9 | 80 | 0.67 / 0.30 |
 
 ## Frequency after trim over temperature and supply
 
@@ -57,33 +57,33 @@ The t_delay hand model (eqs. 2.24-2.26) and the logic current are the weakest es
 
 | corner | T (C) | VDD (V) | f (kHz) | error (%) | I_DD (nA) | T' (us) | t_delay (us) |
 |---|---|---|---|---|---|---|---|
-| tt | 20 | 1.62 | 32.958 | +0.58 | 99.2 | 12.91 | 2.26 |
-| tt | 20 | 1.8 | 32.860 | +0.28 | 104.3 | 12.92 | 2.30 |
-| tt | 20 | 1.98 | 32.761 | -0.02 | 110.9 | 12.93 | 2.33 |
-| tt | 37 | 1.62 | 32.913 | +0.44 | 103.3 | 12.98 | 2.21 |
-| tt | 37 | 1.8 | 32.825 | +0.17 | 108.6 | 12.99 | 2.25 |
-| tt | 37 | 1.98 | 32.731 | -0.11 | 115.2 | 13.00 | 2.28 |
-| tt | 42 | 1.62 | 32.878 | +0.34 | 103.6 | 13.00 | 2.20 |
-| tt | 42 | 1.8 | 32.810 | +0.13 | 109.9 | 13.01 | 2.23 |
-| tt | 42 | 1.98 | 32.716 | -0.16 | 116.4 | 13.02 | 2.26 |
-| ss | 20 | 1.62 | 32.929 | +0.49 | 103.6 | 13.00 | 2.19 |
-| ss | 20 | 1.98 | 32.713 | -0.17 | 112.3 | 13.02 | 2.27 |
-| ss | 37 | 1.8 | 32.798 | +0.09 | 112.0 | 13.07 | 2.17 |
-| ss | 42 | 1.62 | 32.870 | +0.31 | 109.0 | 13.09 | 2.12 |
-| ss | 42 | 1.98 | 32.693 | -0.23 | 118.0 | 13.10 | 2.19 |
-| ff | 20 | 1.62 | 32.892 | +0.38 | 97.3 | 12.87 | 2.33 |
-| ff | 20 | 1.98 | 32.700 | -0.21 | 116.2 | 12.89 | 2.40 |
-| ff | 37 | 1.8 | 32.753 | -0.05 | 109.6 | 12.95 | 2.31 |
-| ff | 42 | 1.62 | 32.830 | +0.19 | 102.8 | 12.97 | 2.26 |
-| ff | 42 | 1.98 | 32.642 | -0.38 | 121.2 | 12.99 | 2.33 |
+| tt | 20 | 1.62 | 32.887 | +0.36 | 99.4 | 12.02 | 3.18 |
+| tt | 20 | 1.8 | 32.807 | +0.12 | 104.5 | 12.02 | 3.21 |
+| tt | 20 | 1.98 | 32.723 | -0.14 | 112.3 | 12.03 | 3.25 |
+| tt | 37 | 1.62 | 32.867 | +0.30 | 109.6 | 12.08 | 3.13 |
+| tt | 37 | 1.8 | 32.799 | +0.09 | 108.9 | 12.09 | 3.16 |
+| tt | 37 | 1.98 | 32.718 | -0.15 | 116.5 | 12.10 | 3.19 |
+| tt | 42 | 1.62 | 32.855 | +0.26 | 110.9 | 12.10 | 3.12 |
+| tt | 42 | 1.8 | 32.790 | +0.07 | 110.2 | 12.11 | 3.14 |
+| tt | 42 | 1.98 | 32.711 | -0.17 | 117.8 | 12.12 | 3.17 |
+| ss | 20 | 1.62 | 32.815 | +0.14 | 107.5 | 12.14 | 3.10 |
+| ss | 20 | 1.98 | 32.636 | -0.40 | 114.4 | 12.15 | 3.17 |
+| ss | 37 | 1.8 | 32.734 | -0.10 | 111.3 | 12.20 | 3.07 |
+| ss | 42 | 1.62 | 32.803 | +0.11 | 108.4 | 12.22 | 3.02 |
+| ss | 42 | 1.98 | 32.655 | -0.35 | 117.0 | 12.23 | 3.08 |
+| ff | 20 | 1.62 | 32.862 | +0.29 | 97.6 | 11.95 | 3.26 |
+| ff | 20 | 1.98 | 32.704 | -0.20 | 117.6 | 11.97 | 3.32 |
+| ff | 37 | 1.8 | 32.762 | -0.02 | 109.9 | 12.02 | 3.24 |
+| ff | 42 | 1.62 | 32.825 | +0.17 | 106.0 | 12.04 | 3.20 |
+| ff | 42 | 1.98 | 32.666 | -0.31 | 122.6 | 12.05 | 3.26 |
 
 Datasheet-only figures (thesis definitions, compared, not pass marks):
 
-- TC (eq. 1.2, 20-42 C, nominal VDD, tt, tc_mode=card): -70 ppm/C (thesis measured 240 ppm/C)
-- TC with the kit's resistor model as shipped (tc_mode=model, xhigh_po TC lost in ngspice): -220 ppm/C
-- Line sensitivity (eq. 1.1, 37 C, tt): -1.54 %/V (thesis -0.7 %/V)
-- Jitter: comparator front end at its switching point (.noise, static bias) refers 1042 nV/rtHz (white-equivalent, 1 kHz-1 MHz) to its input; a trnoise source of that density (step 20 ns) in series with the comparator input gives 53.6 ns rms period jitter = 0.163 % of T over 6 periods (thesis: 0.064 % simulated, 0.39 % measured).
-- Allan deviation from N-period jitter (eq. 1.12, same transient-noise run): 1768 ppm at 33 us (N=1, 5 pairs), 1247 ppm at 66 us (N=2, 3 pairs), 1606 ppm at 99 us (N=3, 1 pairs). Extrapolated to 1 s as white FM noise (sigma ~ tau^-1/2; flicker and drift, which set the thesis's floor, are not in a 6-period run): 15.96 ppm. Compared only: thesis 49 ppm measured at 1 s.
+- TC (eq. 1.2, 20-42 C, nominal VDD, tt, tc_mode=card): -24 ppm/C (thesis measured 240 ppm/C)
+- TC with the kit's resistor model as shipped (tc_mode=model, xhigh_po TC lost in ngspice): -173 ppm/C
+- Line sensitivity (eq. 1.1, 37 C, tt): -1.26 %/V (thesis -0.7 %/V)
+- Jitter: comparator front end at its switching point (.noise, static bias) refers 1165 nV/rtHz (white-equivalent, 1 kHz-1 MHz) to its input; a trnoise source of that density (step 100 ns) in series with the comparator input gives 45.7 ns rms period jitter = 0.150 % of T over 6 periods (thesis: 0.064 % simulated, 0.39 % measured).
+- Allan deviation from N-period jitter (eq. 1.12, same transient-noise run): 1680 ppm at 30 us (N=1, 5 pairs), 785 ppm at 61 us (N=2, 3 pairs), 465 ppm at 91 us (N=3, 1 pairs). Extrapolated to 1 s as white FM noise (sigma ~ tau^-1/2; flicker and drift, which set the thesis's floor, are not in a 6-period run): 4.45 ppm. Compared only: thesis 49 ppm measured at 1 s.
 
 ## Current
 
@@ -106,11 +106,11 @@ Transients simulate the bench view of R_REF (series units merged, heads kept; do
 
 | case | VDD | first crossing after the ramp | settled within 1 % |
 |---|---|---|---|
-| min | 1.62 V | 0.1 us | 33.0 us |
-| max | 1.98 V | 14.1 us | 30.6 us |
-| min_cold | 1.62 V | 1.9 us | 17.7 us |
+| min | 1.62 V | 0.1 us | 18.9 us |
+| max | 1.98 V | 16.3 us | 33.8 us |
+| min_cold | 1.62 V | 2.6 us | 37.3 us |
 
-Enable bench (en toggled mid-pulse, a 0.7 us drop-out, a 2 us enable): 4 high pulses, shortest high 15.23 us, shortest low 15.23 us, runts 0, late edges 0.
+Enable bench (en toggled mid-pulse, a 0.7 us drop-out, a 2 us enable): 4 high pulses, shortest high 15.24 us, shortest low 15.24 us, runts 0, late edges 0.
 
 ## Waveforms
 
