@@ -27,7 +27,7 @@ Not yet signed off: layout, DRC/LVS, extraction (issue 4), Monte Carlo (issue 3)
 
 ## Known misses (the limit stays; the reason and the next step)
 
-- **f_pvt**: Line sensitivity -7.6 %/V at 37 C (tt): the PTAT unit current itself rises 2.9 % from 1.08 to 1.32 V (channel-length modulation of the uncascoded pMOS mirror, measured with the PTAT block alone; the bias decaps' gate leakage was ruled out), and T' follows the copies.  Worst point +2.4 % at ff 20 C 1.08 V (tt within -1.2..+1.3 %).  Next: cascoded PTAT core and copies (headroom: the copies drive 0.15 V nodes).  The trim-point row (f_trim) passes since the ladder switches became one minimum-area device (kits/sg13g2.py: gate leakage of the on switches bent R(N)).
+- **f_pvt**: Worst point +2.27 % at ff 20 C 1.08 V (tt within -0.69..+1.00 %, ss -0.90..+0.56 %).  Two causes, measured: (1) at ff the comparator fall grows with temperature (0.61 -> 0.84 us from 20 to 42 C; t_delay 0.99 -> 1.21 us), a drift of about -1000 ppm/C the resistor TC does not cancel, not yet explained; (2) line sensitivity -5.0 %/V at tt 37 C (was -7.6): the PTAT current and V_REF rise together (+3 % from 1.08 to 1.32 V) and cancel in T', but the discharge switch releases its channel charge onto C at turn-off, offsetting the ramp start by an amount that grows with the gate swing; the minimum-area switch (0.15/0.5 um, same on-resistance) cut that shift from 0.25 to 0.17 us.  Next: a half-size dummy switch on V_CAP clocked by cross_n (charge cancellation) and the ff comparator delay.
 - **i_total**: 155 nA at ff, 37 C, nominal VDD (tt 117 nA, ss 107 nA) against 150 nA: the SG13G2 standard cells and lv nMOS leak at ff (7 nA of logic leakage already at tt while off), and the uncascoded PTAT current rises with VDD.  Next: longer devices where the leakage sits, fewer standard cells on the always-on path.
 
 ## Hand analysis against simulation (tt, 37 C, nominal VDD, code 128)
