@@ -21,7 +21,7 @@ Xstore vdd vdd_p 0 sclk sdin rst_n we re pre_n le {% for k in range(abits) %}a{{
 .control
 set wr_singlescale
 set wr_vecnames
-option numdgt=5
+option numdgt=12
 * max step 1 ns: the flip-flops capture correctly (a looser step did not at ff/55 C)
 {{ options }}
 tran 0.2n {{ '%.6g' % t_stop }} 0 {{ t_max }}

@@ -167,17 +167,25 @@ def write_store(kit, c, folder: Path, words: int, bits: int, fault_cell=None, ta
 
 
 # ----------------------------------------------------------------------------- transients
-# Time at the retention supply: 200 us.  Measured (sky130, tt, checkerboard, 4 x 8): held at
-# 0.05 V (below every DRV) for 0.2 us the cells came back right (their nodes had not decayed:
-# the test could not fail); for 200 us they lost 8-20 of 32 bits, while at v_ret they kept
-# every bit.  The short form runs that control (hold at V_COLLAPSE must lose data) each time.
-T_HOLD = 200e-6
+# Time at the retention supply: 20 ms.  Measured (sky130, array with the kit's mismatch, tt
+# 27 C, checkerboard + inverse, 64 bits): held at 0.05 V (below every DRV) for 200 us a cell
+# keeps most of its differential (6 of 64 bits lost; the nominal cell none: its residual
+# regenerates the old state on wake), 2 ms decays it completely (32 of 64 lost: every cell
+# wakes in its preferred state), 20 ms also at ss/-15 C and on sg13g2.  The hold costs few
+# time points (nothing moves), so the long hold is nearly free.  docs/store.md, "Retention".
+T_HOLD = 20e-3
 V_COLLAPSE = 0.05
-# Max step 200 ns: a 200 us hold at 2 ns would take 100 000 points.  Where the loader, a write
+# Store transients at trtol=1 (default 7): measured, the schematic checker-inverse deck (tt,
+# 4 x 8) read 0x51 for 0x55 in word 3 because the loader's stage 2 captured wrong (sq read
+# 0x51 at the write); the same deck at trtol=1 captured 0x55 and read every word right.
+# The flip-flops' internal nodes are integrated too loosely at trtol 7 even at 1 ns steps.
+TRAN_OPTIONS = ("option trtol=1",)
+# Max step 20 us (the hold: ~1000 points); numdgt 12 in the deck (at 5 digits the time column
+# of a 40 ms run has a 1 us grain, coarser than a read).  Where the loader, a write
 # or a read is active, the step guide of the stimulus (store_stim.T_GUIDE) keeps the step at
 # 1 ns: without it one flip-flop captured wrong at ss/-15 C (the issue's warning).  Every deck
 # also reads the loader's stages after each word and every word back.
-T_MAX = "200n"
+T_MAX = "20u"
 
 
 def pattern_case(kit, name, folder, netlist, words, bits, corner, temp, rounds, v_hold):
@@ -197,7 +205,8 @@ def pattern_case(kit, name, folder, netlist, words, bits, corner, temp, rounds, 
     deck = benches.render("store_array", title=f"write / retention at {v_hold:g} V / read, {len(rounds)} rounds",
                           store=f"store_{words}x{bits}", temp=temp, corner=corner, vdd=kit.vdd_nom, v_ret=v_hold,
                           probe="dout", models=models(kit, corner), netlist=netlist, abits=abits, bits=bits, words=words,
-                          t_stop=st.t + 5e-9, t_max=T_MAX, options="\n".join(kit.store_tran_options))
+                          t_stop=st.t + 5e-9, t_max=T_MAX,
+                          options="\n".join(tuple(kit.store_tran_options) + TRAN_OPTIONS))
     return (name, folder, deck), st
 
 
@@ -215,7 +224,8 @@ def loader_case(kit, name, folder, netlist, words, bits, corner, temp, vdd, word
     deck = benches.render("store_array", title=f"serial loader at {vdd:g} V", store=f"store_{words}x{bits}",
                           temp=temp, corner=corner, vdd=vdd, v_ret=None, probe="loader",
                           models=models(kit, corner), netlist=netlist, abits=abits, bits=bits, words=words,
-                          t_stop=st.t + 5e-9, t_max=T_MAX, options="\n".join(kit.store_tran_options))
+                          t_stop=st.t + 5e-9, t_max=T_MAX,
+                          options="\n".join(tuple(kit.store_tran_options) + TRAN_OPTIONS))
     return (name, folder, deck), st
 
 
@@ -325,6 +335,11 @@ def run_flow(kit_name: str, long: bool = False, build: Path | None = None) -> di
         r = read_cell(mc_runs, f"{c.name}_{w_corner}_s{seed}", kit, w_temp, **MC_GRID)
         mc.append(dict(seed=seed, drv=r["drv"], snm_nom=r["snm_nom"]))
 
+    # 2b. retention bench (cotile/store_retention.py): the array alone with the kit's mismatch,
+    #     every cell written 0 and 1, held T_HOLD at v_ret and at V_COLLAPSE; fixed seeds at
+    #     the worst-DRV corner and temperature, and one at tt 27 C
+    ret = retention_flow(kit, c, folder / "retention", v_ret, (w_corner, w_temp), long)
+
     # 3. leakage of the whole 16 x 16 store: periphery simulated here, array = 256 x the cell
     #    bench's worst state at the same corner and temperature.  The op of the periphery is
     #    slow (~40 s per point), so the short form runs the corners at 55 C (the spec point);
@@ -377,8 +392,9 @@ def run_flow(kit_name: str, long: bool = False, build: Path | None = None) -> di
                             [pats["all1"][0]], v_ret)
     cases.append(case)
     stims[name] = ("pattern", st, bits_p, kit.vdd_nom)
-    # control: the same test with the hold at V_COLLAPSE (below every DRV) must lose data, which
-    # shows the hold is long enough for a cell that cannot retain to forget
+    # control: the same pattern deck with the hold at V_COLLAPSE (below every DRV) must lose
+    # data (the long hold lets the cells decay to their single equilibrium); the retention
+    # bench's control (with mismatch) is the other half, see retention_flow
     name = "control_collapse"
     case, st = pattern_case(kit, name, folder / "faults", net_pat, words_p, bits_p, "tt", 27.0,
                             [pats["checker"][0]], V_COLLAPSE)
@@ -399,7 +415,8 @@ def run_flow(kit_name: str, long: bool = False, build: Path | None = None) -> di
                vdd=kit.vdd_nom, vdd_min=kit.vdd_min, vdd_max=kit.vdd_max, i_osc=spec["oscillator"]["i_osc"],
                pattern_array=[words_p, bits_p], store_array=[16, 16], cells=cells,
                worst_drv_point=worst_key, mc=dict(corner=w_corner, temp=w_temp, samples=mc),
-               leak=leak, loader=loader, pattern=pattern, faults=faults, seconds=round(time.time() - t0, 1))
+               leak=leak, loader=loader, pattern=pattern, faults=faults, retention=ret,
+               seconds=round(time.time() - t0, 1))
     res["derived"] = derived(res)
     out = store_dir(kit_name) / "results.json" if build is None else folder / "results.json"
     out.write_text(json.dumps(res, indent=1))
@@ -461,8 +478,52 @@ def derived(res: dict) -> dict:
     f = res["faults"].get("fault_open_rwl", {})
     d["fault_open_rwl_caught"] = bool(f.get("ok") and f.get("errors", 0) > 0)
     cc = res["faults"].get("control_collapse", {})
-    d["collapse_caught"] = bool(cc.get("ok") and cc.get("errors", 0) > 0)
+    ret = res.get("retention", {})
+    d["retention_lost_vret"] = retention_lost(ret, res["v_ret"])
+    ctl = [retention_lost({k: v}, V_COLLAPSE) for k, v in ret.items()]
+    d["retention_lost_control"] = None if (not ctl or None in ctl) else ctl
+    # the controls: the pattern deck held at V_COLLAPSE loses data, and every retention deck
+    # (every seed) loses data at V_COLLAPSE
+    d["collapse_caught"] = bool(cc.get("ok") and cc.get("errors", 0) > 0 and d["retention_lost_control"]
+                                and all(n > 0 for n in d["retention_lost_control"]))
     return d
+
+
+# ----------------------------------------------------------------------------- retention bench
+def retention_flow(kit, c, folder: Path, v_ret: float, worst: tuple, long: bool = False) -> dict:
+    """Retention bench decks: seeds 1..3 (long: 1..10) at the worst-DRV corner and
+    temperature, seed 1 at tt 27 C; each holds the checkerboard and its inverse T_HOLD at
+    v_ret and at V_COLLAPSE.  Returns deck name -> read_retention result."""
+    from . import store_retention as R
+    w_corner, w_temp = worst
+    points = [(w_corner, w_temp, s) for s in range(1, (10 if long else 3) + 1)] + [("tt", 27.0, 1)]
+    words, bits = (16, 16) if long else (4, 8)
+    cases, stims = [], {}
+    for cn, t, seed in dict.fromkeys(points):
+        name = f"ret_{cn}_{t:g}C_s{seed}"
+        case, st = R.retention_case(kit, c, name, folder, cn, t, seed, [v_ret, V_COLLAPSE], T_HOLD, words, bits)
+        cases.append(case)
+        stims[name] = (st, cn, t, seed)
+    runs = ngspice.run_many(cases, kit, f"retention bench (mismatch, hold {T_HOLD * 1e3:g} ms)")
+    out = {}
+    for name, (st, cn, t, seed) in stims.items():
+        out[name] = dict(corner=cn, temp=t, seed=seed, **R.read_retention(runs[name], st))
+    return out
+
+
+def retention_lost(ret: dict, v: float):
+    """Bits lost at hold supply v over the retention decks given; None if a deck failed."""
+    if not ret:
+        return None
+    n = 0
+    for r in ret.values():
+        if not r.get("ok"):
+            return None
+        e = r["supplies"].get(f"{v:g}")
+        if e is None:
+            return None
+        n += e["lost"]
+    return n
 
 
 # ----------------------------------------------------------------------------- check
@@ -484,6 +545,12 @@ def check(res: dict, spec: dict | None = None) -> tuple[int, str]:
             txt = f">= {lim['min']:.3f} V"
             shown = (f"{val:.3f} V (DRV corners {d['drv_corners']:.3f} V at {d['drv_corners_at']}, "
                      f"Monte Carlo {d['drv_mc']:.3f} V)")
+        elif rid == "retention":
+            val = d.get("retention_lost_vret")
+            ok = val is not None and val <= lim["max"]
+            txt = f"<= {lim['max']}"
+            nd = len(res.get("retention", {}))
+            shown = "no run" if val is None else f"{val} ({nd} decks, mismatch seeds, hold {T_HOLD * 1e3:g} ms)"
         elif rid in ("pattern", "loader"):
             val = d[f"{rid}_errors"]
             ok = val is not None and val <= lim["max"]
@@ -511,9 +578,13 @@ def check(res: dict, spec: dict | None = None) -> tuple[int, str]:
                  "caught", "caught" if fault_ok else "NOT caught", "PASS" if fault_ok else "FAIL"))
     col_ok = d.get("collapse_caught", False)
     misses += 0 if col_ok else 1
-    rows.append(("control", f"Control: hold at {V_COLLAPSE} V (below every DRV) for the same hold time loses data",
-                 "data lost", "lost" if col_ok else "NOT lost (the hold cannot reveal a retention failure)",
-                 "PASS" if col_ok else "FAIL"))
+    ctl = d.get("retention_lost_control")
+    cc = res.get("faults", {}).get("control_collapse", {})
+    shown = (f"pattern deck {cc.get('errors')} bits; retention decks {ctl} bits" if ctl is not None
+             else "no run")
+    rows.append(("control", f"Control: hold at {V_COLLAPSE} V (below every DRV) for the same hold time loses data "
+                 "(pattern deck, and every retention deck)", "data lost in each",
+                 ("lost: " if col_ok else "NOT lost in each: ") + shown, "PASS" if col_ok else "FAIL"))
     lines = [f"store check, {kit} ({res['form']} form, cell {res['cell']['name']}, v_ret {res['v_ret']} V)",
              "| row | item | limit | measured | |", "|---|---|---|---|---|"]
     lines += [f"| {a} | {b} | {c} | {e} | {f} |" for a, b, c, e, f in rows]

@@ -151,6 +151,34 @@ def test_store_short_form_meets_its_spec_and_catches_the_fault(kit_name, tmp_pat
     assert misses == 0, text
 
 
+# ----------------------------------------------------------------------------- retention (default run)
+@pytest.mark.skipif(not HAVE_NGSPICE, reason="ngspice not installed")
+@pytest.mark.parametrize("kit_name", ["sky130", "sg13g2"])
+def test_retention_holds_at_v_ret_and_the_control_loses_data(kit_name, tmp_path):
+    """The trimmed retention bench (~35-45 CPU-s per kit): the 4 x 8 array with the kit's
+    mismatch (one seed, worst-DRV corner), checkerboard and inverse held 20 ms at v_ret (no bit
+    may be lost) and at the control supply V_COLLAPSE (data must be lost: if the control stops
+    losing data, the bench can no longer reveal a retention failure and this test fails)."""
+    from cotile import store, store_retention as R
+    from cotile.sim import ngspice
+    k = get_kit(kit_name)
+    choice = store.design_choice(kit_name, store.load_spec())
+    c = sram.candidate(choice["cell"], k.lmin, k.wmin)
+    corner, temp, seed = R.CI_POINT[kit_name]
+    case, st = R.retention_case(k, c, "ret", tmp_path, corner, temp, seed, [choice["v_ret"], store.V_COLLAPSE],
+                                store.T_HOLD)
+    run = ngspice.run_many([case], k, f"retention {kit_name}")["ret"]
+    r = R.read_retention(run, st)
+    assert r["ok"], r
+    at_ret = r["supplies"][f"{choice['v_ret']:g}"]
+    ctl = r["supplies"][f"{store.V_COLLAPSE:g}"]
+    print(kit_name, "lost at v_ret", at_ret["lost"], "of", at_ret["bits"], "; at control", ctl["lost"], "of", ctl["bits"])
+    assert at_ret["lost"] == 0, at_ret
+    # measured: 32 of 64 on both kits (every cell wakes in its preferred state); a quarter
+    # leaves room for another seed's preferences, zero would mean the control is blind
+    assert ctl["lost"] >= ctl["bits"] // 4, ctl
+
+
 # ----------------------------------------------------------------------------- Verilog view
 def _iverilog(tmp_path, *defines):
     import subprocess
@@ -174,7 +202,7 @@ def _fake_result(**over):
     d = dict(drv_corners=0.40, drv_corners_at="ss@-15", drv_mc=0.42, drv_worst=0.42, drv_margin=0.13,
              snm_hold_min=0.6, leak_awake=7e-9, leak_awake_at="x", leak_ret=2e-9, leak_ret_at="x",
              leak_complete=True, pattern_errors=0, loader_errors=0, fault_open_rwl_caught=True,
-             collapse_caught=True)
+             collapse_caught=True, retention_lost_vret=0, retention_lost_control=[32, 32])
     d.update(over)
     return dict(kit="sky130", form="short", cell=dict(name="L0p5"), v_ret=0.55, vdd=1.8, derived=d,
                 pattern={"a": {}}, loader={"b": {}})
@@ -186,7 +214,8 @@ def test_check_passes_a_good_result_and_fails_each_kind_of_miss():
     assert misses == 0, text
     for bad in (dict(drv_margin=0.05), dict(snm_hold_min=0.2), dict(leak_ret=20e-9), dict(leak_awake=200e-9),
                 dict(leak_complete=False), dict(pattern_errors=1), dict(pattern_errors=None), dict(loader_errors=2),
-                dict(fault_open_rwl_caught=False), dict(collapse_caught=False)):
+                dict(fault_open_rwl_caught=False), dict(collapse_caught=False), dict(retention_lost_vret=1),
+                dict(retention_lost_vret=None)):
         misses, text = store.check(_fake_result(**bad))
         assert misses >= 1, (bad, text)
         assert "FAIL" in text
