@@ -4,15 +4,14 @@
 # list cannot go stale.  Written from the runs of 2026-12-16 (issue 3).
 
 [sky130.mc]
-# checks of the 30-sample Monte Carlo that fail on some sample
-offset = """Comparator input offset sigma ~14 mV (pMOS pair 0.42 x 1.57 um, Pelgrom ~7 mV per device):
-about 30 % of samples exceed 10 % of V_REF, and a constant offset against the PTAT V_REF drifts
-by (V_os / V_REF) x 6.5 % over 20-42 C, past the 0.74 % budget.  Fix: a larger input pair."""
+# none: since the pair and load are sized for offset (docs/decisions.md section 10) all 30
+# samples pass the static and drift limits (worst drift 0.64 % against 0.74 %)
 
 [sg13g2.mc]
-offset = """Comparator offset sigma 5.6 mV (30 fixed-seed samples); 4 of 30 exceed the drift budget
-(|d(V_os/V_REF)| x T'/T_half <= 0.48 % over 20-42 C: the design's systematic drift already takes
-0.27 %).  Fix: a larger input pair, or less systematic TC."""
+offset = """Comparator offset sigma 3.3 mV since the offset sizing (was 5.6 mV); 1 of 30 fixed-seed
+samples (seed 1, instance 8) exceeds the drift budget: |d(V_os/V_REF)| x T'/T_half = 0.55 % over
+20-42 C against 0.48 % (the design's systematic drift already takes 0.27 %).  Its offset is only
+2.5 mV but changes with temperature.  Fix: less systematic TC (a wider drift budget)."""
 calibration = """Calibrated error -2.4 % on the sample of the CI run: the two-point trim misses on SG13G2
 even without mismatch (spec/known_misses.toml f_trim, f_pvt: the period is not a straight line in
 N, and the line sensitivity is -14.7 %/V)."""
