@@ -24,7 +24,7 @@ set wr_vecnames
 option numdgt=12
 * max step 1 ns: the flip-flops capture correctly (a looser step did not at ff/55 C)
 {{ options }}
-tran 0.2n {{ '%.6g' % t_stop }} 0 {{ t_max }}
+tran 0.2n {{ '%.12g' % t_stop }} 0 {{ t_max }}
 {% if probe == 'dout' -%}
 wrdata wave.txt {% for b in range(bits) %}v(dout{{ b }}) {% endfor %}v(vdd_cell) {% for b in range(bits) %}v(xstore.xperiph.sq{{ b }}) {% endfor %}
 {%- else -%}

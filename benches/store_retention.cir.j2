@@ -16,7 +16,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=12
 {{ options }}
-tran {{ '%.6g' % t_step }} {{ '%.6g' % t_stop }} 0 {{ '%.6g' % t_max }}
+tran {{ '%.6g' % t_step }} {{ '%.12g' % t_stop }} 0 {{ '%.6g' % t_max }}
 wrdata wave.txt v(vdd_cell) {% for r in range(words) %}{% for b in range(bits) %}v(xarr.xc{{ r }}_{{ b }}.q) {% endfor %}{% endfor %}
 .endc
 .end

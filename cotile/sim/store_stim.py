@@ -159,7 +159,7 @@ class Stim:
         lines.append("Rguide guide 0 1G")
         for name, pts in waves.items():
             src = f"V{name} {name} 0 PWL("
-            body = " ".join(f"{t:.6g} {v:.4g}" for t, v in pts)
+            body = " ".join(f"{t:.12g} {v:.4g}" for t, v in pts)
             # wrap long PWL lines for readability
             words = body.split(" ")
             chunks, cur = [], []
