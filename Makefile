@@ -11,7 +11,7 @@ PYM := PYTHONPATH=$(CURDIR) $(PY) -m
 SIGNOFF := PYTHONPATH=$(CURDIR) $(PY) -m cotile.signoff
 
 .PHONY: all setup compile hand sim check check-full datasheet test clean \
-        drc lvs pex layout-faults views postlayout mc mc-long faults store store-long store-layout
+        drc lvs pex layout-faults views postlayout mc mc-long faults store store-long store-layout store-lib
 
 # The main job, both kits: compile, schematic benches + spec check + datasheet, the store, the
 # Monte Carlo, and (SKY130) layout sign-off.  Every step runs; the exit is non-zero if any missed.
@@ -105,6 +105,12 @@ store: setup
 
 store-long: setup
 	$(RUN).store --kit $(KIT) --size --long
+
+# Liberty view of the store (issue 5 item 6): serial-interface timing, pin capacitance and
+# leakage from our own ngspice characterisation at tt 27 C, ss -15 C, ff 55 C;
+# writes views/store_<kit>_<corner>.lib (sky130 about 25 CPU-minutes)
+store-lib: setup
+	$(RUN).views.liberty --kit $(KIT)
 
 # The store's layout sign-off (SKY130): cell, 4 x 8 and 16 x 16 array and store (with the
 # periphery) through Magic drc(full), the kit's KLayout deck and netgen LVS; extraction with

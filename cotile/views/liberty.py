@@ -1,0 +1,402 @@
+"""Liberty view of the 8T trim store (issue 5 item 6), from our own SPICE characterisation.
+
+    python -m cotile.views.liberty --kit sky130 [--corners tt,ss,ff]
+
+writes views/store_<kit>_<corner>.lib (one small library per corner: Liberty holds one
+operating condition per library) and build/<kit>/store/liberty/<corner>.json (the measured
+numbers).  What is characterised (benches/store_lib.cir.j2, the store's own periphery netlist
+with the kit's standard cells by reference from $PDK_ROOT):
+
+- sdin setup and hold to the rising sclk edge (rise and fall constraints): the data edge
+  swept in 20 ps steps; the constraint is the smallest distance at which stage 0 captures
+  the right value with its clock-to-q at most 10 % above its value far from the edge
+  (the usual push-out criterion);
+- sclk -> sdout delay and sdout transition (20-80 %), rising and falling, into C_LOAD;
+- input capacitance of sclk, sdin and rst_n: the charge their source delivers over one
+  rising edge / VDD (effective capacitance, Miller included);
+- leakage of the whole 16 x 16 store awake and idle at the corner: the periphery from the
+  store's leakage bench plus 256 x the cell bench's worse state (cotile/store.py), per supply.
+
+Scalar tables (one input edge, one load): the serial interface is a slow configuration port
+(a few MHz at most); the figures are for a static timing check of that port, not for a
+characterised timing library across slews and loads.
+"""
+from __future__ import annotations
+
+import argparse
+import json
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from ..analysis import sram
+from ..kits import get_kit
+from ..sim import benches, ngspice
+
+ROOT = Path(__file__).resolve().parents[2]
+PERIOD = 6e-9
+EDGE = 100e-12            # input edges 0-100 % (20-80 %: 60 ps)
+C_LOAD = 10e-15
+STEP = 20e-12
+SWEEP = (0.3e-9, -0.2e-9)  # data-edge distance swept (each twice: rising and falling data), far to past capture
+N_WARM = 20
+PUSHOUT = 1.10
+# characterisation points: corner -> temperature (the kit's nominal supply at every corner,
+# so the leakage and the timing of one library share one operating condition)
+POINTS = {"tt": 27.0, "ss": -15.0, "ff": 55.0}
+
+
+def lib_path(kit_name: str, corner: str) -> Path:
+    return ROOT / "views" / f"store_{kit_name}_{corner}.lib"
+
+
+class Stim:
+    def __init__(self, vdd: float):
+        self.vdd = vdd
+        self.w = {"sclk": [(0.0, 0.0)], "sdin": [(0.0, 0.0)], "rst_n": [(0.0, 0.0)]}
+        self.edges = []          # (t_edge, kind, distance, value captured if right)
+        self.t0 = 20e-9
+
+    def move(self, name, t, v):
+        last_t, last_v = self.w[name][-1]
+        if abs(last_v - v) < 1e-12:
+            return
+        assert t >= last_t, (name, t, last_t)
+        self.w[name] += [(t, last_v), (t + EDGE, v)]
+
+    def build(self):
+        self.move("rst_n", 5e-9, self.vdd)
+        dists = np.round(np.arange(SWEEP[0], SWEEP[1] - 1e-15, -STEP), 15)
+        twice = [d for d in dists for _ in (0, 1)]
+        plan = ([("warm", PERIOD / 2)] * N_WARM + [("setup", d) for d in twice] + [("warm", PERIOD / 2)] * 4
+                + [("hold", h) for h in twice])
+        # sdin's transitions in time order: (time of the 50 % point, value)
+        moves = []
+        for k, (kind, d) in enumerate(plan):
+            te = self.t0 + k * PERIOD
+            v = k % 2                      # the value to capture at edge k (alternating)
+            if kind in ("warm", "setup"):
+                moves.append((te - d, v))
+                cap = v
+            else:
+                # hold: sdin already holds v (it moved at the previous edge + h_prev, or earlier),
+                # it moves away to 1 - v at te + d; the right capture is v
+                moves.append((te + d, 1 - v))
+                cap = v
+            self.edges.append((te, kind, float(d), cap))
+        # the first hold edge needs its own value in place: moved half a period before it (the
+        # hold cycles after it find theirs left by the previous cycle's move away)
+        first_hold = next(k for k, (kind, _) in enumerate(plan) if kind == "hold")
+        moves.append((self.t0 + first_hold * PERIOD - PERIOD / 2, first_hold % 2))
+        moves.sort()
+        cur = 0
+        for t, v in moves:
+            if v != cur:
+                self.move("sdin", t - EDGE / 2, self.vdd * v)
+                cur = v
+        for k in range(len(plan)):
+            te = self.t0 + k * PERIOD
+            self.move("sclk", te - EDGE / 2, self.vdd)
+            self.move("sclk", te + PERIOD / 2 - EDGE / 2, 0.0)
+        self.t_stop = self.t0 + len(plan) * PERIOD + PERIOD
+        # pin-charge windows: a rising sclk edge among the warm cycles, a rising sdin edge
+        te = self.t0 + 3 * PERIOD
+        self.cap_clk = (te - EDGE, te + PERIOD / 2 - EDGE)
+        t_up = next(t for t, v in sorted(moves) if v == 1 and t > self.t0 + 2 * PERIOD)
+        self.cap_d = (t_up - EDGE, t_up + PERIOD / 3)
+        return self
+
+    def spice(self) -> str:
+        lines = ["* store_lib stimulus, generated by cotile/views/liberty.py"]
+        for name, pts in self.w.items():
+            body = " ".join(f"{t:.12g} {v:.4g}" for t, v in pts)
+            lines.append(f"V{name} {name} 0 PWL({body})")
+        return "\n".join(lines) + "\n"
+
+
+def lib_case(kit, corner: str, temp: float, folder: Path, netlist: Path):
+    st = Stim(kit.vdd_nom).build()
+    f = folder / f"lib_{corner}"
+    f.mkdir(parents=True, exist_ok=True)
+    (f / "stim.sp").write_text(st.spice())
+    from .. import store
+    deck = benches.render("store_lib", kit=kit, corner=corner, temp=temp, vdd=kit.vdd_nom,
+                          models=store.models(kit, corner), netlist=netlist, abits=2, words=4, bits=16,
+                          period=PERIOD, edge=EDGE, c_load=C_LOAD,
+                          options="\n".join(tuple(kit.store_tran_options) + store.TRAN_OPTIONS),
+                          t_step=5e-12, t_stop=st.t_stop, t_max=50e-12,
+                          t_cap_clk=st.cap_clk, t_cap_d=st.cap_d)
+    return (f"lib_{corner}", f, deck), st
+
+
+def _crossings(t, y, level):
+    """Times where y crosses level (linear interpolation), with direction +1/-1."""
+    s = np.sign(y - level)
+    idx = np.nonzero(s[:-1] * s[1:] < 0)[0]
+    out = []
+    for i in idx:
+        tc = t[i] + (level - y[i]) * (t[i + 1] - t[i]) / (y[i + 1] - y[i])
+        out.append((tc, 1 if y[i + 1] > y[i] else -1))
+    return out
+
+
+def read_lib(run, st: Stim, vdd: float) -> dict:
+    if not run.ok:
+        raise ngspice.SimError(f"liberty bench {run.name} failed: see {run.folder}/ngspice.log")
+    w = run.table()
+    t, q, so = w["time"], w["v(xperiph.sq0)"], w["v(sdout)"]
+    clk = [tc for tc, d in _crossings(t, w["v(sclk)"], vdd / 2) if d > 0]
+    qx = _crossings(t, q, vdd / 2)
+    rows = []
+    for te, kind, d, cap in st.edges:
+        tc = min(clk, key=lambda x: abs(x - te))
+        nxt = tc + PERIOD * 0.9
+        got = int(float(np.interp(nxt, t, q)) > vdd / 2)
+        after = [x for x, _ in qx if tc < x < nxt]
+        rows.append(dict(kind=kind, d=d, value=cap, ok=got == cap, clk_q=(after[0] - tc) if after else None))
+
+    def constraint(kind, value):
+        sel = [r for r in rows if r["kind"] == kind and r["value"] == value]
+        # reference clock-to-q: the warm cycles' (data half a period from the edge)
+        ref = float(np.median([r["clk_q"] for r in rows if r["kind"] == "warm" and r["value"] == value
+                               and r["clk_q"] is not None]))
+        best = None
+        for r in sel:                 # far to near: the last passing point before the first failure
+            if r["ok"] and r["clk_q"] is not None and r["clk_q"] <= PUSHOUT * ref:
+                best = r["d"]
+            else:
+                break
+        return best, ref
+
+    out = {}
+    for kind in ("setup", "hold"):
+        for value, edge in ((1, "rise"), (0, "fall")):
+            c, ref = constraint(kind, value)
+            out[f"{kind}_{edge}"] = c
+            out[f"clk_q_{kind}_{edge}_ref"] = ref
+    # clock to out (sdout) and its transition, in the warm cycles where sdout moves
+    sx = _crossings(t, so, vdd / 2)
+    lo, hi = _crossings(t, so, 0.2 * vdd), _crossings(t, so, 0.8 * vdd)
+    delays = {1: [], -1: []}
+    trans = {1: [], -1: []}
+    for te, kind, d, cap in st.edges:
+        if kind != "warm":
+            continue
+        tc = min(clk, key=lambda x: abs(x - te))
+        for x, dr in sx:
+            if tc < x < tc + PERIOD * 0.9:
+                delays[dr].append(x - tc)
+                a = [y for y, dd in lo if dd == dr and abs(y - x) < 1e-9]
+                b = [y for y, dd in hi if dd == dr and abs(y - x) < 1e-9]
+                if a and b:
+                    trans[dr].append(abs(b[0] - a[0]))
+    for dr, name in ((1, "rise"), (-1, "fall")):
+        if not delays[dr]:
+            raise ngspice.SimError(f"{run.name}: sdout never {name}s in the warm cycles: see {run.folder}")
+        out[f"clk_out_{name}"] = float(np.mean(delays[dr]))
+        out[f"out_trans_{name}"] = float(np.mean(trans[dr])) if trans[dr] else None
+    out["cap_sclk"] = abs(run.results["q_sclk"]) / vdd
+    out["cap_sdin"] = abs(run.results["q_sdin"]) / vdd
+    out["captures"] = rows
+    out["wrong_far"] = [r for r in rows if abs(r["d"]) >= 0.5e-9 and r["d"] > 0 and not r["ok"]]
+    return out
+
+
+def leakage(kit, corner: str, temp: float, folder: Path, netlist: Path) -> dict:
+    """Whole 16 x 16 store, awake and idle and in retention, at one corner and temperature:
+    the periphery (store leakage bench) + 256 x the cell bench's worse state, per supply."""
+    from .. import store
+    spec = store.load_spec()
+    choice = store.design_choice(kit.name, spec)
+    c = sram.candidate(choice["cell"], kit.lmin, kit.wmin)
+    cases = store.cell_cases(kit, c, folder / "cell", [corner], temps=(temp,))
+    cases.append(store.leak_case(kit, f"leak_{corner}", folder / "leak", netlist, 16, 16, corner,
+                                 [(temp, ("awake", "ret"))]))
+    runs = ngspice.run_many(cases, kit, f"liberty leakage {corner}")
+    cell = store.read_cell(runs, f"{c.name}_{corner}", kit, temp)
+    v_ret = choice["v_ret"]
+    per_ret = cell["leak_ret"].get(v_ret, store._interp_leak(cell["leak_ret"], v_ret))
+    cells = {f"{corner}@{temp:g}": dict(leak_nom=cell["leak_nom"], leak_ret=per_ret, held=cell["held"].get(v_ret, False))}
+    L = store.read_leak(runs[f"leak_{corner}"], [(temp, ("awake", "ret"))], cells, corner, 256)
+    if not L.get("ok"):
+        raise ngspice.SimError(f"liberty leakage {corner}: {L.get('note')}")
+    row = L["temps"][f"{temp:g}"]
+    return dict(awake=row["awake"], ret=row["ret"], v_ret=v_ret)
+
+
+def characterise(kit_name: str, corners=("tt", "ss", "ff")) -> dict:
+    from .. import store
+    kit = get_kit(kit_name)
+    spec = store.load_spec()
+    c = sram.candidate(store.design_choice(kit_name, spec)["cell"], kit.lmin, kit.wmin)
+    folder = store.store_dir(kit_name) / "liberty"
+    folder.mkdir(parents=True, exist_ok=True)
+    net = store.write_store(kit, c, folder, 16, 16)
+    # timing on the 4 x 16 periphery: the same 16-stage loader and sdout buffer as 16 x 16
+    # (sclk and sdin reach nothing else), fewer decoder nodes to integrate
+    net_t = store.write_store(kit, c, folder, 4, 16)
+    cases, stims = [], {}
+    for cn in corners:
+        case, st = lib_case(kit, cn, POINTS[cn], folder, net_t)
+        cases.append(case)
+        stims[cn] = st
+    runs = ngspice.run_many(cases, kit, "liberty: serial interface", timeout=3600)
+    out = {}
+    for cn in corners:
+        r = read_lib(runs[f"lib_{cn}"], stims[cn], kit.vdd_nom)
+        r["leak"] = leakage(kit, cn, POINTS[cn], folder, net)
+        r.update(corner=cn, temp=POINTS[cn], vdd=kit.vdd_nom, cpu_s=runs[f"lib_{cn}"].cpu)
+        (folder / f"{cn}.json").write_text(json.dumps(r, indent=1))
+        out[cn] = r
+    return out
+
+
+def _area(kit_name: str):
+    """Area of the signed-off 16 x 16 store (the last `make store-layout` / `make store`), um^2."""
+    p = ROOT / "build" / kit_name / "store_layout" / "results.json"
+    try:
+        res = json.loads(p.read_text())
+        blk = next((b for b in res if b.get("top") == "store_16x16"), None)
+        return float(blk["area_um2"]) if blk and "area_um2" in blk else None
+    except (OSError, ValueError, KeyError, TypeError, AttributeError):
+        return None
+
+
+def _n(x, unit=1e-9, fmt="{:.4f}"):
+    return fmt.format(x / unit)
+
+
+def write_lib(kit, r: dict) -> str:
+    """One Liberty library for one corner (units: ns, pF, V, uA, nW)."""
+    cn = r["corner"]
+    name = f"cotile_store_{kit.name}_{cn}"
+    L = r["leak"]
+    aw, rt = L["awake"], L["ret"]
+    vdd = r["vdd"]
+    leak_nw = {"vdd": aw["vdd"] * vdd * 1e9, "vdd_p": aw["p"] * vdd * 1e9, "vdd_cell": aw["cell"] * vdd * 1e9}
+    area = _area(kit.name)
+    abits, bits = 4, 16
+
+    def scalar(tag, x):
+        return f"      {tag} (scalar) {{ values (\"{_n(x)}\"); }}"
+
+    lines = [
+        f"/* {name}: the Cotile 8T trim store (16 words x 16 bits), {kit.name}, corner {cn}, "
+        f"{r['temp']:g} C, {vdd} V.",
+        "   Generated by `python -m cotile.views.liberty` from our own ngspice characterisation",
+        "   (benches/store_lib.cir.j2 on the store's periphery netlist, kit standard cells by",
+        "   reference; leakage from the store's leakage and cell benches).  Every number below was",
+        "   measured in that run; see build/<kit>/store/liberty/<corner>.json.",
+        f"   Scalar tables: input edges {EDGE * 0.6e12:.0f} ps (20-80 %), sdout load {C_LOAD * 1e15:g} fF.",
+        "   Setup/hold: smallest data-to-clock distance with a right capture and clock-to-q push-out",
+        f"   <= {int(round((PUSHOUT - 1) * 100))} %.  Only the serial interface (sclk, sdin, sdout, rst_n) is",
+        "   characterised; the other pins are declared with their direction only.",
+        f"   Retention (vdd_p off, vdd_cell at {L['v_ret']} V): {rt['total'] * 1e9:.3f} nA in all",
+        f"   (vdd {rt['vdd'] * 1e9:.3f} nA, vdd_cell {rt['cell'] * 1e9:.3f} nA). */",
+        f"library ({name}) {{",
+        "  delay_model : table_lookup;",
+        "  time_unit : \"1ns\";",
+        "  voltage_unit : \"1V\";",
+        "  current_unit : \"1uA\";",
+        "  leakage_power_unit : \"1nW\";",
+        "  capacitive_load_unit (1, pf);",
+        "  pulling_resistance_unit : \"1kohm\";",
+        "  input_threshold_pct_rise : 50;", "  input_threshold_pct_fall : 50;",
+        "  output_threshold_pct_rise : 50;", "  output_threshold_pct_fall : 50;",
+        "  slew_lower_threshold_pct_rise : 20;", "  slew_lower_threshold_pct_fall : 20;",
+        "  slew_upper_threshold_pct_rise : 80;", "  slew_upper_threshold_pct_fall : 80;",
+        "  nom_process : 1;",
+        f"  nom_temperature : {r['temp']:g};",
+        f"  nom_voltage : {vdd};",
+        f"  operating_conditions ({cn}) {{ process : 1; temperature : {r['temp']:g}; voltage : {vdd}; }}",
+        f"  default_operating_conditions : {cn};",
+        f"  voltage_map (VDD, {vdd});",
+        "  voltage_map (VSS, 0);",
+        f"  cell (store_16x16) {{",
+        f"    area : {area if area is not None else 0:.1f};" + ("" if area is not None else
+                                                             "  /* not laid out on this kit */"),
+        "    dont_touch : true;",
+        "    dont_use : true;",
+        "    interface_timing : true;",
+        "    pg_pin (vdd) { voltage_name : VDD; pg_type : primary_power; }",
+        "    pg_pin (vdd_p) { voltage_name : VDD; pg_type : primary_power; }",
+        "    pg_pin (vdd_cell) { voltage_name : VDD; pg_type : primary_power; }",
+        "    pg_pin (vss) { voltage_name : VSS; pg_type : primary_ground; }",
+        f"    cell_leakage_power : {sum(leak_nw.values()):.4f};",
+    ]
+    for pg, x in leak_nw.items():
+        lines.append(f"    leakage_power () {{ related_pg_pin : {pg}; value : {x:.4f}; }}")
+    lines += [
+        "    pin (sclk) {", "      direction : input;", "      clock : true;",
+        f"      capacitance : {r['cap_sclk'] * 1e12:.6f};",
+        "      related_power_pin : vdd_p;", "      related_ground_pin : vss;", "    }",
+        "    pin (sdin) {", "      direction : input;",
+        f"      capacitance : {r['cap_sdin'] * 1e12:.6f};",
+        "      related_power_pin : vdd_p;", "      related_ground_pin : vss;",
+        "      timing () {", "        related_pin : \"sclk\";", "        timing_type : setup_rising;",
+        scalar("  rise_constraint", r["setup_rise"]), scalar("  fall_constraint", r["setup_fall"]), "      }",
+        "      timing () {", "        related_pin : \"sclk\";", "        timing_type : hold_rising;",
+        scalar("  rise_constraint", r["hold_rise"]), scalar("  fall_constraint", r["hold_fall"]), "      }",
+        "    }",
+        "    pin (sdout) {", "      direction : output;",
+        "      related_power_pin : vdd_p;", "      related_ground_pin : vss;",
+        "      timing () {", "        related_pin : \"sclk\";", "        timing_type : rising_edge;",
+        scalar("  cell_rise", r["clk_out_rise"]), scalar("  rise_transition", r["out_trans_rise"]),
+        scalar("  cell_fall", r["clk_out_fall"]), scalar("  fall_transition", r["out_trans_fall"]),
+        "      }", "    }",
+        "    pin (rst_n) { direction : input; related_power_pin : vdd_p; related_ground_pin : vss; }",
+    ]
+    for p in ["we", "re", "pre_n", "le"] + [f"a{k}" for k in range(abits)]:
+        lines.append(f"    pin ({p}) {{ direction : input; related_power_pin : vdd_p; related_ground_pin : vss; }}")
+    for b in range(bits):
+        lines.append(f"    pin (dout{b}) {{ direction : output; related_power_pin : vdd; related_ground_pin : vss; }}")
+    lines += ["  }", "}"]
+    return "\n".join(lines) + "\n"
+
+
+def parse_lib(text: str) -> dict:
+    """The numbers a test checks, read back from a written library: setup/hold/clock-to-out
+    (ns), pin capacitances (pF), leakage (nW)."""
+    out = {}
+    cell = text[text.index("cell (store_16x16)"):]
+    out["cell_leakage_power"] = float(re.search(r"cell_leakage_power : ([-\d.eE+]+);", cell).group(1))
+    for pin in ("sclk", "sdin"):
+        m = re.search(rf"pin \({pin}\) \{{.*?capacitance : ([-\d.eE+]+);", cell, re.S)
+        out[f"cap_{pin}"] = float(m.group(1))
+    for tt in ("setup_rising", "hold_rising", "rising_edge"):
+        m = re.search(rf"timing_type : {tt};(.*?)\n      \}}", cell, re.S)
+        for k, v in re.findall(r"(\w+) \(scalar\) \{ values \(\"([-\d.eE+]+)\"\)", m.group(1)):
+            out[f"{tt}.{k}"] = float(v)
+    return out
+
+
+def main(argv=None) -> int:
+    p = argparse.ArgumentParser(prog="cotile.views.liberty", description=__doc__)
+    p.add_argument("--kit", default="sky130")
+    p.add_argument("--corners", default="tt,ss,ff")
+    p.add_argument("--rewrite", action="store_true",
+                   help="rewrite the libraries from the last characterisation (build/<kit>/store/liberty/*.json)")
+    a = p.parse_args(argv)
+    kit = get_kit(a.kit)
+    if a.rewrite:
+        from .. import store
+        res = {cn: json.loads((store.store_dir(kit.name) / "liberty" / f"{cn}.json").read_text())
+               for cn in a.corners.split(",")}
+    else:
+        res = characterise(a.kit, tuple(a.corners.split(",")))
+    for cn, r in res.items():
+        path = lib_path(kit.name, cn)
+        path.write_text(write_lib(kit, r))
+        print(f"{kit.name} {cn}: setup r/f {r['setup_rise']} / {r['setup_fall']}, hold r/f {r['hold_rise']} / "
+              f"{r['hold_fall']}, clk->sdout r/f {r['clk_out_rise']} / {r['clk_out_fall']}, "
+              f"C sclk {r['cap_sclk'] * 1e15:.2f} fF, sdin {r['cap_sdin'] * 1e15:.2f} fF, "
+              f"leak awake {r['leak']['awake']['total'] * 1e9:.3f} nA -> {path}")
+        if r["wrong_far"]:
+            print(f"  WARNING: {len(r['wrong_far'])} wrong captures far from the edge", file=sys.stderr)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

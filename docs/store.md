@@ -85,21 +85,90 @@ seeds from 1, two different half-cells per sample, at the corner and temperature
 worst nominal DRV).  The retention supply `v_ret` is frozen in `spec/store.toml` as worst
 DRV + 100 mV rounded up to 50 mV, and the check holds the margin on every run.
 
-The pattern test drops `vdd_cell` to `v_ret` for **200 us** (50 ns ramps) with `vdd_p` off.
-The hold length is measured, not argued: on sky130 (tt, checkerboard, 4 x 8) a hold at
-0.05 V (below every DRV) for 0.2 us gave every bit back (the nodes had not decayed: the
-test could not fail), for 200 us it lost 8-20 of 32 bits, while at `v_ret` every bit came
-back.  Every run repeats that control (`control_collapse`: the same test at 0.05 V must lose
-data); the check fails if it does not.
+### Why the old control could not fail, and the retention bench that can
 
-The 200 us hold cannot run at the 1-2 ns max step the issue recommends (100 000 points).
-The transients run at a 200 ns max step, and a *step guide* keeps the step at 1 ns where it
-matters: a dummy source (into 1 Gohm, touching no circuit node) has a PWL corner every 1 ns
-whenever the loader, a write or a read is active; every corner is a simulator breakpoint.
-Only the retention hold, with no corner, takes long steps.  Measured: without the guide
-(200 ns max step everywhere) one flip-flop captured wrong at ss/-15 C (0xa2 for 0xaa, the
-loader row failed), exactly the issue's warning.  Every deck also reads the loader's stages
-after each word and every word back, so a wrong capture fails the `loader` and `pattern` rows.
+Below its DRV a cell has a single equilibrium.  With nominal devices (every schematic
+cell identical and perfectly symmetric) and a simulator without noise, that equilibrium is
+the symmetric point and the nodes decay *towards* it without ever crossing: whatever
+differential is left when the supply returns regenerates the *old* state.  So the old
+pattern-test control (hold at 0.05 V for 200 us) gave every bit back, on the schematic and
+on the extraction.  A real cell below its DRV forgets because mismatch (and noise) moves its
+single equilibrium to the side it prefers: held long enough, it wakes up in that state
+whatever was written.  Measured this run (sky130, 4 x 8 array alone, checkerboard and
+its inverse, so every cell holds a 0 and a 1 once: 64 bit-reads per supply):
+
+| kit | corner, temp | devices | hold | bits lost of 64, per hold supply |
+|---|---|---|---|---|
+| sky130 | tt 27 C | nominal | 200 us | 0.55 V: 0; **0.05 V: 0** (the old control: cannot fail) |
+| sky130 | tt 27 C | nominal | 20 ms | 0.55 V: 0; 0.05 V: 32 (every cell wakes with q = 0) |
+| sky130 | tt 27 C | mismatch seed 1 | 200 us / 2 ms / 20 ms | 0.05 V: 6 / 32 / 32 |
+| sky130 | ss -15 C (worst DRV) | nominal | 20 ms | 0.45 V: 0; 0.40 V: 32; 0.35 V: 32 (nominal DRV 0.40 V) |
+| sky130 | ss -15 C | mismatch seed 1 | 20 ms | 0.55 and 0.45 V: 0; **0.40 V: 21** (cells fail one by one); 0.35, 0.30, 0.20 V: 32 |
+| sky130 | ss -15 C | mismatch seeds 1, 2, 3 | 20 ms | v_ret 0.55 V: 0, 0, 0; control 0.05 V: 32, 32, 32 (`make store` this run) |
+| sky130 | tt 27 C | mismatch seed 1 | 20 ms | v_ret 0.55 V: 0; control 0.05 V: 32 (`make store` this run) |
+| sg13g2 | tt -15 C (worst DRV) | nominal | 200 us / 20 ms | 0.05 V: 0 / 32 |
+| sg13g2 | tt -15 C | mismatch seed 1 | 20 ms | 0.40, 0.30, 0.20 V: 0; 0.15 V: 3; 0.10 V: 30; 0.05 V: 32 |
+| sg13g2 | tt -15 C | mismatch seeds 2, 3 | 20 ms | v_ret 0.40 V: 0, 0; control 0.05 V: 33, 32 |
+| sg13g2 | tt 27 C | mismatch seed 1 | 20 ms | v_ret 0.40 V: 0; control 0.05 V: 32 |
+
+So the reason given for the blind control was half right.  The hold was the main fault: at
+0.05 V a cell needs ~2 ms to lose its differential, and 200 us left most of it (nominal and
+with mismatch alike).  The nominal cell is not perfectly symmetric (the read port hangs on q
+only) and does forget once the hold is long enough, but it forgets all in the same way and
+exactly at its nominal DRV; with mismatch each cell fails at its own supply near the DRV
+(sky130 ss -15 C, 0.40 V: 21 of 64; sg13g2 tt -15 C, 0.15 V: 3 of 64), as the butterfly
+Monte Carlo predicts (worst sampled DRV 0.42 V and 0.15 V), and far below it sg13g2's cells
+wake in mismatch-chosen states that differ from seed to seed.
+
+Two things make the bench able to fail: (1) the **hold length**: at 0.05 V the nodes need
+about 2 ms to reach the single equilibrium (200 us: most of the differential left); the
+hold costs few time points (nothing moves), so it is **20 ms** everywhere (retention bench
+and pattern decks); (2) the **kit's Monte Carlo mismatch** (`kit.model_lines(corner,
+mc=True)` + `kit.mc_seed_lines(seed)`: tt = process + mismatch, other corners = the
+corner's mismatch section; every transistor its own draw), so that near the DRV each cell
+fails at its own supply, as the butterfly Monte Carlo predicts.  Far below the DRV the
+wake-up state is not random: the read-port gate loads q (and not qb), so q charges slower
+on the supply ramp and most cells wake with q = 0 (sky130: all of them; sg13g2: all but
+a few whose mismatch wins).  That is the same direction for every cell, the case the
+word's complement half (`dout[15:8] = ~dout[7:0]`) is there to detect.
+
+The retention bench (`cotile/store_retention.py`, `benches/store_retention.cir.j2`): the
+array alone (no periphery: nothing else holds data in retention, and the kit's standard-cell
+library need not be parsed), written through its write ports at the nominal supply, write
+bitlines and wordlines then at 0 V, `vdd_cell` ramped (50 ns) to the hold supply, held
+20 ms, ramped back, and q of every cell read 100 ns later.  Each deck holds at `v_ret` and at
+the control supply `V_COLLAPSE` = 0.05 V (8x below sky130's worst DRV, 3x below sg13g2's).
+`make store`: seeds 1-3 at the worst-DRV corner and temperature and seed 1 at tt 27 C
+(4 x 8); `--long`: seeds 1-10 on the 16 x 16 array.  Spec row `retention`: no bit lost at
+`v_ret`; the `control` row fails unless *every* retention deck and the pattern deck held at
+0.05 V lose data.  `make test` runs a trimmed form (`test_retention_holds_at_v_ret_and_the_control_loses_data`:
+one deck per kit at its worst-DRV point, about 35-45 CPU-s each) that fails if the control
+stops losing data (fewer than a quarter of the bits).
+
+Numerical traps found on the way (each measured, each fixed):
+- with 5-20 ns steps over the 50 ns wake ramp the latches landed on their metastable point
+  (both nodes ~0.72 V) and stayed there: the trapezoidal rule does not grow an unstable mode
+  once the step is long against its time constant (32 of 32 "lost" at 0.3 V, tt, where the
+  cells hold).  A *step guide* (dummy PWL source into 1 Gohm with a corner every 1 ns over
+  the ramps and the settle) fixes it;
+- PWL times written with 6-7 digits and `numdgt=5` in the decks: at 20-40 ms the time grain
+  is 0.1-1 us, coarser than a clock edge or a read (the loader shifted garbage after the
+  first hold).  Times are written with 12 digits and the decks print 12.
+
+### The pattern test
+
+The pattern test (`store.pattern_case`) drops `vdd_cell` to `v_ret` for 20 ms (50 ns ramps)
+with `vdd_p` off; it proves the write, read and supply-sequencing paths of the whole store
+(periphery included) at `v_ret`, with nominal devices; the retention bench above proves the
+retention with mismatch.  Max step 20 us (the hold); a step guide keeps the step at 1 ns
+whenever the loader, a write or a read is active (without it one flip-flop captured wrong at
+ss/-15 C).  Every deck also reads the loader's stages after each word and every word back.
+
+**The checker-inverse miss (0x51 for 0x55, word 3, tt, schematic, in the layout run) was
+numerical.**  The loader's stages at that write already held 0x51: stage 2 had not captured
+its bit, so a wrong word was written (the retention was innocent).  The same deck rerun with
+`option trtol=1` (default 7) captured 0x55 and read every word right (343 CPU-s instead of
+208).  The store's transients now run at trtol=1 (`store.TRAN_OPTIONS`).
 
 Frozen values: sky130 `v_ret` = 0.55 V (worst DRV 0.42 V from the Monte Carlo + 0.1 V,
 rounded up).  sg13g2 `v_ret` = 0.40 V, above what the rule asks (worst DRV 0.15 V + 0.1 V
@@ -130,9 +199,10 @@ off-current saturates a few kT/q into V_DS), so it stays.
 | serial loader (periphery 4 x 16, 16-bit word) | ss -15 C V_min, ff 55 C V_max | + tt, ff 55 C V_min, 2 words |
 | pattern test (write, retention at v_ret, read) | 4 x 8 array, tt 27 C, 6 rounds | 16 x 16, tt and worst-DRV corner |
 | planted fault (open read wordline, all-1 round) | yes | yes |
-| retention-collapse control (hold at 0.05 V must lose data) | yes | yes |
+| retention bench (array alone, mismatch, 20 ms at v_ret and 0.05 V) | 4 x 8, seeds 1-3 at the worst-DRV point + tt seed 1 | 16 x 16, seeds 1-10 |
+| retention-collapse control: the pattern deck and every retention deck at 0.05 V must lose data | yes | yes |
 
-Simulator settings: max step 200 ns with the 1 ns step guide, 0.5 ns edges (see above); sky130 decks spend ~35 s parsing
+Simulator settings: max step 20 us with the 1 ns step guide, 0.5 ns edges, `trtol=1`, 12-digit times (see above); sky130 decks spend ~35 s parsing
 the kit's model subcircuits, so rounds are grouped two per deck.  SG13G2 transients need
 `option chgtol=1e-16` (kit module, store section): with the defaults the loader stopped
 ("timestep too small"); `rshunt=1e12` + `method=gear` ran faster but let an unselected cell
@@ -154,6 +224,47 @@ The flow runs the same fault on every `make store`; `tests/test_store.py` assert
 phase).  `tests/cases/store_tb.v` runs the five patterns through write / retention /
 read; `tests/test_store.py` runs it in iverilog and also with `-DFAULT_OPEN_RWL` (the
 model's copy of the planted fault), which must report errors.
+
+### Liberty view (issue 5 item 6; sky130 only so far)
+
+```
+make store-lib KIT=sky130      # python -m cotile.views.liberty: ~37 CPU-minutes (3 corners)
+```
+
+`cotile/views/liberty.py` characterises the serial interface in ngspice
+(`benches/store_lib.cir.j2`: the store's own 4 x 16 periphery netlist, which has the same
+16-stage `dfrbp` loader and `buf_2` sdout driver as 16 x 16, kit cells by reference from
+`$PDK_ROOT`) and writes one small library per corner, `views/store_sky130_<tt|ss|ff>.lib`
+(tt 27 C, ss -15 C, ff 55 C, all at 1.8 V; Liberty holds one operating condition per library):
+
+- sdin setup and hold to the rising sclk edge, rising and falling data: the data edge is
+  swept in 20 ps steps (each distance twice, once per data direction); the constraint is the
+  smallest distance at which stage 0 captures right with clock-to-q at most 10 % above its
+  value with data half a period away (push-out criterion), so it sits on the 20 ps grid;
+- sclk -> sdout delay (50 %) and sdout transition (20-80 %), rise and fall, into 10 fF;
+- sclk, sdin capacitance: the charge their source delivers over a rising edge / VDD;
+- leakage of the whole 16 x 16 store awake and idle, per supply pin (periphery from the
+  store's leakage bench + 256 x the cell bench's worse state, as the spec row does);
+  retention leakage in the header comment;
+- area: the signed-off 16 x 16 store (`cotile.signoff.store`, rerun this session).
+Scalar tables (one slew, 60 ps 20-80 %, one load): the port is a slow configuration port.
+Pins other than sclk, sdin, sdout, rst_n are declared with their direction only.
+
+Measured this run (sky130):
+
+| corner | setup r / f (ps) | hold r / f (ps) | sclk->sdout r / f (ps) | sdout trans r / f (ps) | C sclk / sdin (fF) | leakage awake: vdd / vdd_p / vdd_cell = total (nW) | retention (nA) | ngspice CPU (s) |
+|---|---|---|---|---|---|---|---|---|
+| tt 27 C | 80 / 100 | -20 / -20 | 321 / 356 | 62 / 39 | 20.89 / 1.07 | 0.60 / 2.15 / 3.68 = 6.42 | 1.04 | 761 |
+| ss -15 C | 120 / 120 | -40 / -40 | 397 / 459 | 77 / 43 | 20.04 / 1.02 | 0.51 / 2.17 / 3.54 = 6.22 | 0.70 | 764 |
+| ff 55 C | 80 / 80 | -20 / -20 | 274 / 290 | 60 / 34 | 22.00 / 1.12 | 1.16 / 4.23 / 4.99 = 10.38 | 1.86 | 721 |
+
+Tests (`tests/test_store_liberty.py`): OpenSTA (`sta`) reads every committed library and finds
+the cell; each library is self-consistent (leakage sum, setup + hold >= 0, clock-to-out
+positive, C(sdin) < C(sclk)); with `COTILE_STORE_BENCHES=1` the tt corner is re-characterised
+and every number of the committed library must equal the fresh measurement (ngspice is
+deterministic; constraints to the grid, leakage to 1 %).  The re-characterisation (~13
+CPU-minutes) is not in the default run.  Not done: sg13g2 libraries (same code: `make
+store-lib KIT=sg13g2`, not run for lack of time), slew/load tables, the other pins' timing.
 
 ## Layout (SKY130) - issue 5 item 4
 
@@ -256,9 +367,10 @@ Controls on the extracted view: the layout fault (read wordline open in cell (3,
 extracted) reads 0xdf for 0xff in word 3: caught.  The retention-collapse control (hold at
 0.05 V) lost **no** data, on the extracted view as on the schematic: the 200 us hold in this
 bench cannot reveal a retention loss, so the extracted pass proves the write and read paths
-through the drawn layout, not retention at v_ret.  The schematic's single error at tt is the
-same retention numerics (the schematic short form reports it as a known FAIL; it is
-deterministic: two runs gave the same bit).  `make store-layout` took 10 min 23 s (33 CPU-minutes,
+through the drawn layout, not retention at v_ret.  *Superseded (third session, see "Why the old
+control could not fail"): the hold is now 20 ms, with which the schematic pattern deck's
+control loses 16 of 32 bits; the extracted decks have not been rerun with it.  The
+schematic's 0x51 was a loader capture at trtol 7, not retention (see "The pattern test").*  `make store-layout` took 10 min 23 s (33 CPU-minutes,
 3 ngspice jobs, each using ~1.4 cores); the sign-off part alone about 2 min.
 `tests/test_store_layout.py` adds 46 s wall, about 36 CPU-seconds to `make test`.
 
@@ -273,11 +385,10 @@ see the table above.
 ### Not done / not clean
 
 - The pattern test on the extraction runs at tt, 27 C only (the schematic short form adds the
-  worst-DRV corner and ff 55 C); the retention part inherits the schematic bench's numerics
-  problem above (whether a cell held near or below DRV comes back right depends on the
-  integration steps): see the collapse control in the table.
+  worst-DRV corner and ff 55 C), and was last run with the old 200 us hold and trtol 7: rerun
+  `make store-layout` to get the extracted decks with the 20 ms hold and its control.
 - Extraction is C only (no wire resistance; the longest wordline is ~100 um of met3).
-- No LEF/Liberty of the store yet (issue 5 item 6); sg13g2 not laid out.
+- No LEF of the store yet; Liberty for sky130 only (see "Liberty view"); sg13g2 not laid out.
 
 ## Status at the end of the first session (2026-12-16) - read this first
 
@@ -293,7 +404,8 @@ measured (short form, `pytest tests/test_store.py`, see `datasheets/<kit>/store.
   ff/55 C: 256 cells x 290 pA + 80 nA of output latches) and awake leakage (~550 nA).  Fix:
   the 10T stacked cell of the brief's next release, thick-oxide latches, or only the 8 code
   bits always-on.  Not hidden, not loosened.
-- **Not yet trustworthy: the retention part of the pattern test.**  Three settings were
+- *(Resolved in the third session: "Why the old control could not fail" above; the text
+  below is the first session's record.)*  **Not yet trustworthy: the retention part of the pattern test.**  Three settings were
   measured on sky130:
   1. hold 0.2 us, max step 2 ns: every pattern passes, but the control (hold at 0.05 V)
      also gives every bit back: the hold is too short to reveal a retention loss;
@@ -321,6 +433,5 @@ measured (short form, `pytest tests/test_store.py`, see `datasheets/<kit>/store.
   as the array supply ramps back, tt/-15 C; and in the walking-one deck at ff/55 C), so its
   pattern and loader rows have no run.  The transients dominate (sky130 parses its model
   subcircuits for ~35 s per deck; sg13g2's PSP with chgtol=1e-16 runs ~60 ms per time point).
-- Not done: the long form has not been run (`make store-long`); Liberty of the store (setup,
-  hold, clock-to-out from SPICE) not started; the top-level bench (word into the ladder)
-  waits for the oscillator's integration.
+- Not done: the long form has not been run (`make store-long`); the top-level bench (word
+  into the ladder) waits for the oscillator's integration.  (Liberty: third session, sky130.)

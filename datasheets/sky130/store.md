@@ -67,7 +67,7 @@ DRV mean 0.401 V, sigma 0.015 V, max 0.420 V; hold SNM at VDD mean 708 mV, min 6
 
 ## Layout (SKY130 sign-off)
 
-From `python -m cotile.signoff.store --kit sky130` (make store-layout), run of 2026-12-16 12:33; every figure measured in that run.
+From `python -m cotile.signoff.store --kit sky130` (make store-layout), run of 2026-12-16 14:24; every figure measured in that run.
 
 | block | size (um) | area (um^2) | Magic drc(full) | KLayout deck | LVS (netgen) | |
 |---|---|---|---|---|---|---|
@@ -93,4 +93,3 @@ Pattern test on the extracted 4 x 8 store (run of 2026-12-16 12:33; 858 devices,
 Controls: `fault_open_rwl` is the layout fault (read wordline open in cell (3, 5)) drawn, extracted and read back after an all-1 round: it must read errors (caught = the bench can fail on the extracted view).  `control_collapse` holds at 0.05 V (below every DRV): it should lose data; 0 errors means this hold cannot reveal a retention loss (docs/store.md), so the retention part of the pass above is not proven.
 
 Extracted view: PASS (patterns without error, layout fault caught).
-
