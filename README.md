@@ -31,6 +31,7 @@ make mc-long KIT=sg13g2      # 500 samples (DC parts), calibration transients on
 make faults KIT=sky130       # every planted fault (circuit, store, layout) in a scratch build; non-zero unless all are caught
 make store KIT=sky130        # the 8T trim store: short-form benches + its spec check (spec/store.toml)
 make store-long KIT=sky130   # cell sizing sweep + the full 16 x 16 pattern test
+make store-lib KIT=sky130    # the store's Liberty views (serial-interface timing, pin C, leakage) from ngspice
 make store-layout KIT=sky130 # the store's layout: cell, 4x8 and 16x16 Magic + KLayout DRC, LVS; pattern test on the extracted 4x8
 make drc lvs pex KIT=sky130  # layout: Magic drc(full) + the kit's KLayout deck, netgen LVS, parasitic extraction
 make layout-faults views postlayout KIT=sky130   # layout faults; LEF + Verilog; post-layout benches (long)
@@ -99,10 +100,14 @@ transients on a few); known design misses are listed with reasons in
 
 `make store` runs the 8T store's short-form benches and its spec check (`spec/store.toml`,
 datasheet `datasheets/<kit>/store.md`); `make store-long` adds the cell sizing sweep and the
-full 16 x 16 pattern test.  Decisions and known misses: docs/store.md.  The store's transient
-bench tests (pattern, loader) run in `make test` only with `COTILE_STORE_BENCHES=1`: they take
-about 24 minutes and their retention result still depends on the simulator step
-(docs/store.md); the cell, sizing and Verilog tests always run.
+full 16 x 16 pattern test.  Decisions and known misses: docs/store.md.  Retention is proven
+by its own bench (the array with the kit's Monte Carlo mismatch, 20 ms at the retention
+supply, and a control at 0.05 V that must lose data); a trimmed form of it (one deck per
+kit, about 1.5 CPU-minutes in all) runs in `make test`.  The full short-form flow (pattern,
+loader, leakage, Monte Carlo: sky130 about 21 CPU-minutes) runs in `make test` only with
+`COTILE_STORE_BENCHES=1`.  `make store-lib KIT=sky130` writes the Liberty views
+`views/store_sky130_<tt|ss|ff>.lib` from our own characterisation (OpenSTA reads them in
+`make test`).
 
 ## Layout (SKY130)
 
