@@ -369,8 +369,11 @@ extracted) reads 0xdf for 0xff in word 3: caught.  The retention-collapse contro
 bench cannot reveal a retention loss, so the extracted pass proves the write and read paths
 through the drawn layout, not retention at v_ret.  *Superseded (third session, see "Why the old
 control could not fail"): the hold is now 20 ms, with which the schematic pattern deck's
-control loses 16 of 32 bits; the extracted decks have not been rerun with it.  The
-schematic's 0x51 was a loader capture at trtol 7, not retention (see "The pattern test").*  `make store-layout` took 10 min 23 s (33 CPU-minutes,
+control loses 16 of 32 bits.  Rerun on the extracted 4 x 8 store (tt 27 C, 20 ms hold, trtol=1,
+same extraction): hold at 0.05 V: **16 of 32 bits lost** (every word read 0x00: the 1s are
+gone), so the extracted bench can now fail; checkerboard and inverse at v_ret: 0 errors,
+loader 0 errors (233 and 443 CPU-s).  The schematic's 0x51 was a loader capture at trtol 7,
+not retention (see "The pattern test").*  `make store-layout` took 10 min 23 s (33 CPU-minutes,
 3 ngspice jobs, each using ~1.4 cores); the sign-off part alone about 2 min.
 `tests/test_store_layout.py` adds 46 s wall, about 36 CPU-seconds to `make test`.
 
@@ -385,8 +388,9 @@ see the table above.
 ### Not done / not clean
 
 - The pattern test on the extraction runs at tt, 27 C only (the schematic short form adds the
-  worst-DRV corner and ff 55 C), and was last run with the old 200 us hold and trtol 7: rerun
-  `make store-layout` to get the extracted decks with the 20 ms hold and its control.
+  worst-DRV corner and ff 55 C).  With the 20 ms hold and trtol=1 only the control and the
+  checkerboard decks were rerun on the extraction this session (above); the all-0/all-1,
+  walking-one and layout-fault decks last ran with the 200 us hold: rerun `make store-layout`.
 - Extraction is C only (no wire resistance; the longest wordline is ~100 um of met3).
 - No LEF of the store yet; Liberty for sky130 only (see "Liberty view"); sg13g2 not laid out.
 
