@@ -196,7 +196,7 @@ def extracted_store(kit, build: Path | None, words: int, bits: int, out: Path | 
 def pattern_on_extracted(kit_name: str, build: Path | None = None, words: int = 4, bits: int = 8,
                          corner: str = "tt", temp: float = 27.0, schematic_too: bool = True,
                          controls: bool = True) -> dict:
-    """The store's own pattern bench (cotile/store.pattern_case: write, 200 us at v_ret, read)
+    """The store's own pattern bench (cotile/store.pattern_case: write, st.T_HOLD (20 ms) at v_ret, read)
     on the extracted view, every pattern (all-0, all-1, checkerboard, inverse, walking one) at
     one corner; with schematic_too the same decks on the schematic netlist beside it."""
     from .. import store as st
@@ -255,15 +255,16 @@ def pattern_on_extracted(kit_name: str, build: Path | None = None, words: int = 
         res["controls"]["control_collapse"]["data_lost"] = lost
         say(f"[{kit.name}] extracted layout fault open_rwl (all-1 round): {'CAUGHT' if caught else 'NOT caught'}; "
             f"retention-collapse control (hold at {st.V_COLLAPSE} V): {'data lost (the hold can reveal a loss)' if lost else 'NOT lost (the hold cannot reveal a retention loss)'}")
-        # the fault must be caught; the collapse control is reported (the schematic flow's
-        # own control does not lose data either: docs/store.md, retention numerics)
-        ok &= caught
+        # both controls must fire: the fault caught, and the hold at V_COLLAPSE (20 ms since
+        # the third session) losing data; measured on the extraction: 16 of 32 bits lost
+        ok &= caught and lost
     for tag in res:
         for g, r in res[tag].items():
             words_got = ", ".join(x["got"] for x in r["reads"])
             say(f"[{kit.name}] pattern {tag} {g} {corner} {temp:g} C: "
                 + (f"{r['errors']} bit errors ({words_got})" if r["ok"] else r.get("note", "failed")))
-    out = dict(view=str(view), extraction=info, corner=corner, temp=temp, v_ret=choice["v_ret"], results=res, ok=ok)
+    out = dict(view=str(view), extraction=info, corner=corner, temp=temp, v_ret=choice["v_ret"], t_hold=st.T_HOLD,
+               results=res, ok=ok)
     (folder / "results.json").write_text(json.dumps(out, indent=1))
     say(f"[{kit.name}] pattern test on the extracted {words}x{bits} store: {'PASS' if ok else 'FAIL'}")
     return out
@@ -297,18 +298,22 @@ def layout_section(kit_name: str, build: Path | None = None) -> str:
         p = json.loads(pat.read_text())
         L += ["", f"Pattern test on the extracted {TRIM[0]} x {TRIM[1]} store (run of {_stamp(pat)}; {p['extraction']['devices']} devices, "
               f"{p['extraction']['caps']} parasitic capacitors, {p['extraction']['c_total_fF']} fF), "
-              f"{p['corner']} {p['temp']:g} C, hold at {p['v_ret']} V for 200 us:", "",
+              f"{p['corner']} {p['temp']:g} C, hold at {p['v_ret']} V for "
+              + (f"{p['t_hold'] * 1e3:g} ms:" if "t_hold" in p else "200 us (a run before the 20 ms hold, docs/store.md):"),
+              "",
               "| view | patterns | bit errors | words read |", "|---|---|---|---|"]
         for tag, groups in p["results"].items():
             for g, r in groups.items():
                 L.append(f"| {tag} | {g} | {r['errors'] if r['ok'] else 'run failed'} | "
                          + ", ".join(x["got"] for x in r.get("reads", [])) + " |")
+        cc = p["results"].get("controls", {}).get("control_collapse", {})
+        lost = bool(cc.get("ok") and cc.get("errors"))
         L += ["", "Controls: `fault_open_rwl` is the layout fault (read wordline open in cell (3, 5)) drawn, "
               "extracted and read back after an all-1 round: it must read errors (caught = the bench can fail on "
-              "the extracted view).  `control_collapse` holds at 0.05 V (below every DRV): it should lose data; "
-              "0 errors means this hold cannot reveal a retention loss (docs/store.md), so the retention part "
-              "of the pass above is not proven.", "",
-              f"Extracted view: {'PASS' if p['ok'] else 'FAIL'} (patterns without error, layout fault caught)."]
+              "the extracted view).  `control_collapse` holds at 0.05 V (below every DRV): it must lose data; "
+              "0 errors means the hold cannot reveal a retention loss (docs/store.md).", "",
+              f"Extracted view: {'PASS' if p['ok'] and lost else 'FAIL'} (patterns without error, both controls fired)"
+              + ("" if lost else ": the collapse control lost no data")]
     return "\n".join(L) + "\n"
 
 

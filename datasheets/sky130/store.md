@@ -77,7 +77,7 @@ From `python -m cotile.signoff.store --kit sky130` (make store-layout), run of 2
 | sram_array_16x16 | 80.60 x 72.09 | 5811 | 0 errors | 0 errors | match | PASS |
 | store_16x16 | 142.46 x 278.83 | 39721 | 0 errors | 0 errors | match | PASS |
 
-Pattern test on the extracted 4 x 8 store (run of 2026-12-16 12:33; 858 devices, 2906 parasitic capacitors, 1522.6 fF), tt 27 C, hold at 0.55 V for 200 us:
+Pattern test on the extracted 4 x 8 store (run of 2026-12-16 12:33; 858 devices, 2906 parasitic capacitors, 1522.6 fF), tt 27 C, hold at 0.55 V for 200 us (a run before the 20 ms hold, docs/store.md):
 
 | view | patterns | bit errors | words read |
 |---|---|---|---|
@@ -90,6 +90,6 @@ Pattern test on the extracted 4 x 8 store (run of 2026-12-16 12:33; 858 devices,
 | controls | fault_open_rwl | 1 | 0xff, 0xff, 0xff, 0xdf |
 | controls | control_collapse | 0 | 0x55, 0xaa, 0x55, 0xaa |
 
-Controls: `fault_open_rwl` is the layout fault (read wordline open in cell (3, 5)) drawn, extracted and read back after an all-1 round: it must read errors (caught = the bench can fail on the extracted view).  `control_collapse` holds at 0.05 V (below every DRV): it should lose data; 0 errors means this hold cannot reveal a retention loss (docs/store.md), so the retention part of the pass above is not proven.
+Controls: `fault_open_rwl` is the layout fault (read wordline open in cell (3, 5)) drawn, extracted and read back after an all-1 round: it must read errors (caught = the bench can fail on the extracted view).  `control_collapse` holds at 0.05 V (below every DRV): it must lose data; 0 errors means the hold cannot reveal a retention loss (docs/store.md).
 
-Extracted view: PASS (patterns without error, layout fault caught).
+Extracted view: FAIL (patterns without error, both controls fired): the collapse control lost no data
