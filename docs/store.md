@@ -394,6 +394,26 @@ see the table above.
 - Extraction is C only (no wire resistance; the longest wordline is ~100 um of met3).
 - No LEF of the store yet; Liberty for sky130 only (see "Liberty view"); sg13g2 not laid out.
 
+## Status after the third session (2026-12-16) - read this first
+
+- Retention is now proven by a bench that can fail (section "Why the old control could not
+  fail"): sky130 and sg13g2, 0 of 64 bits lost at v_ret per deck (mismatch seeds 1-3 at the
+  worst-DRV point, seed 1 at tt 27 C), 32-33 of 64 lost at 0.05 V in every deck.  The
+  control is part of the check (`control` row) and of `make test`
+  (`test_retention_holds_at_v_ret_and_the_control_loses_data`, both kits, ~1.5 CPU-minutes).
+- The checker-inverse 0x51 was a loader capture error at trtol 7 (numerical); the store's
+  transients run at trtol=1.
+- sky130 short form (`python -m cotile.store --kit sky130`, 1 ngspice job, 1274 s): every row
+  PASS, the first time (pattern 0, loader 0, retention 0, fault caught, controls lost data).
+- sg13g2 short form (1 job, 2242 s; the five pattern decks 381-1060 CPU-s each): pattern 0
+  (3 decks; the transients that stopped with "timestep too small" in the first session ran
+  through), loader 0, retention 0, fault caught, controls lost data (pattern deck 16 of 32,
+  retention decks 32, 33, 32, 32 of 64); still the two known leakage misses (retention
+  154.7 nA, awake 548.0 nA at ff 55 C), unchanged.
+- Liberty: sky130 tt/ss/ff (section "Liberty view"); sg13g2 not characterised yet.
+- `make test` still skips the full store flow unless COTILE_STORE_BENCHES=1 (sky130 about 21
+  CPU-minutes: the five pattern/loader decks at trtol=1 are 150-350 CPU-s each).
+
 ## Status at the end of the first session (2026-12-16) - read this first
 
 Schematic level only (no layout: the drawers are another issue's).  Second session: SKY130 layout
