@@ -79,8 +79,8 @@ class SG13G2(Kit):
         # trnoise step of the jitter bench: white to 5 MHz (at 20 ns the r3_cmc resistors lost the step), well past the comparator bandwidth
         self.trnoise_step = 100e-9
         # truncation-error factor of the oscillator transients: at 3 (sky130's setting, section 9
-        # of docs/decisions.md) the PSP start-up run at VDD min, -15 C stopped on 'timestep too
-        # small' at the bias node; 1 ran every bench
+        # of docs/decisions.md) the PSP runs stopped on 'timestep too small' (start-up at VDD min,
+        # -15 C, at the bias node; with 1 there, ff 42 C); 1 ran every bench
         self.tran_trtol = 1
         self.nfet_name = "sg13_lv_nmos"
 
