@@ -12,9 +12,12 @@ add their faults (store, layout) with `register(Fault(...))`; `run_faults(kit)` 
 
 The oscillator's faults (brief, acceptance list):
   ota_input_double_w  the comparator's V_CAP input device (OTA M1) drawn at twice its W:
-                      caught by the offset check (mc.offset_limits: static offset or its
-                      drift over 20-42 C) and by the period check (the period after the
-                      two-point trim: spec rows f_trim and f_pvt).
+                      caught by the offset check on the typical circuit (mc.offset_limits:
+                      systematic offset past static limit - 3 sigma of the sized random offset,
+                      static offset, or its drift over 20-42 C).  The period check (the period
+                      after the two-point trim: spec rows f_trim and f_pvt) no longer catches it
+                      on sky130 since the pair is sized for offset: the fault gives +6 mV, which
+                      the trim absorbs (measured 2026-12-16).
   msb_unit_half       unit 0 of the MSB segment drawn at half length: caught by the ladder
                       monotonicity check (signed-off view) and by the calibrated error after
                       the two-point trim (spec rows f_trim and f_pvt).
@@ -135,9 +138,11 @@ def _spec_limit(row_id: str, kit_name: str) -> float:
 def offset_check(env, which="comp"):
     fig, lim = _offset_typ(env, which)
     chk = mc.offset_check(fig, lim)
-    how = (f"offset {fig['offset_37_V'] * 1e3:+.2f} mV at 37 C (limit +-{lim['static_max_V'] * 1e3:.1f} mV), "
+    systematic_ok = mc.systematic_offset_check(fig, lim)
+    how = (f"offset {fig['offset_37_V'] * 1e3:+.2f} mV at 37 C (typical circuit: systematic limit "
+           f"+-{lim['systematic_max_V'] * 1e3:.1f} mV, static +-{lim['static_max_V'] * 1e3:.1f} mV), "
            f"drift {fig['drift_pct']:+.3f} % (limit +-{lim['drift_max_pct']:.2f} %)")
-    return (not chk["ok"]), how
+    return (not (chk["ok"] and systematic_ok)), how
 
 
 def monotonicity_check(env, which="comp"):

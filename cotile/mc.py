@@ -55,6 +55,7 @@ LADDER_SUBSTEPS = 4            # DC sweep points per code step unless the kit sa
 LADDER_OPTIONS = "reltol=1e-7 abstol=1e-16 vntol=1e-10"   # unless the kit says: R to ~1 ohm in 5 MOhm
 V_REF_BENCH = 0.15             # V, the ladder's operating level (hand V_REF 151 mV)
 BISECT = dict(vlo=0.0, vhi=0.6, n_iter=28)    # 0.6 V / 2^28 = 2 nV resolution
+SYSTEMATIC_SIGMAS = 3.0        # the typical circuit keeps 3 sigma of random offset inside the static limit
 TRIM_SHARE_OFFSET = ota.TRIM_SHARE_OFFSET   # share of the trim range given to the static offset (the sizing uses it too)
 SUPPLY_SHARE_PCT = 0.25        # % of the +-1 % window kept for the supply (VDD min..max)
 CAL_ERR_PCT = 1.0              # brief: +-1 % over 20-42 C after the two-point trim
@@ -91,10 +92,15 @@ def offset_limits(pred: dict) -> dict:
     drift_budget_pct = CAL_ERR_PCT - systematic_pct - SUPPLY_SHARE_PCT
     if drift_budget_pct <= 0:
         raise ValueError(f"no error budget left for the offset drift (systematic {systematic_pct:.2f} %)")
-    return dict(static_max_V=TRIM_SHARE_OFFSET * v_ref, v_ref_V=v_ref, ramp_share=ramp_share,
+    static = TRIM_SHARE_OFFSET * v_ref
+    # the typical (mismatch-free) circuit: its systematic offset must leave SYSTEMATIC_SIGMAS of
+    # the random offset the sizing aims at (static / ota.OFFSET_SIGMAS) inside the static limit
+    systematic = static * (1 - SYSTEMATIC_SIGMAS / ota.OFFSET_SIGMAS)
+    return dict(static_max_V=static, v_ref_V=v_ref, ramp_share=ramp_share, systematic_max_V=systematic,
                 drift_max_pct=drift_budget_pct, systematic_pct=systematic_pct,
                 reason=(f"static: {TRIM_SHARE_OFFSET:.0%} of V_REF = {TRIM_SHARE_OFFSET * v_ref * 1e3:.1f} mV "
-                        f"(share of the +-50 % trim range); drift: (V_os/V_REF)(42 C) - (V_os/V_REF)(20 C) "
+                        f"(share of the +-50 % trim range); systematic (typical circuit): static - "
+                        f"{SYSTEMATIC_SIGMAS:g} x static/{ota.OFFSET_SIGMAS:g} = {systematic * 1e3:.1f} mV; drift: (V_os/V_REF)(42 C) - (V_os/V_REF)(20 C) "
                         f"x T'/T_half <= {drift_budget_pct:.2f} % (1 % - systematic {systematic_pct:.2f} % "
                         f"- supply {SUPPLY_SHARE_PCT} %)"))
 
@@ -105,6 +111,11 @@ def offset_figures(vref: dict, vsw: dict, ramp_share: float) -> dict:
     rel = {t: off[t] / vref[t] for t in vref}
     drift_pct = (rel[42.0] - rel[20.0]) * ramp_share * 100.0
     return dict(offset_V={str(t): v for t, v in off.items()}, offset_37_V=off[37.0], drift_pct=drift_pct)
+
+
+def systematic_offset_check(fig: dict, lim: dict) -> bool:
+    """The mismatch-free circuit's offset at every temperature within lim['systematic_max_V']."""
+    return all(abs(v) <= lim["systematic_max_V"] for v in fig["offset_V"].values())
 
 
 def offset_check(fig: dict, lim: dict) -> dict:

@@ -220,3 +220,12 @@ def test_planted_faults_are_caught(kit):
     known = set(KNOWN.get(kit, {}).get("faults", {})) & set(FAULT_CHECKS_CI[kit])
     assert missed - known == set(), [(n, h) for n, c, h in res if n in missed - known]
     assert known - missed == set(), f"listed as known misses but now caught (remove them): {known - missed}"
+
+
+def test_systematic_offset_limit_keeps_three_sigma_inside_the_static_limit():
+    lim = mc.offset_limits(dict(v_ref_mV=150.0, t_ramp_us=14.0, tc_f_ppm=0.0))
+    assert abs(lim["systematic_max_V"] - 0.015 * (1 - 3 / 4)) < 1e-12
+    fig = dict(offset_V={"20.0": 0.0030, "37.0": 0.0035, "42.0": 0.0036})
+    assert mc.systematic_offset_check(fig, lim)
+    fig["offset_V"]["42.0"] = 0.0040
+    assert not mc.systematic_offset_check(fig, lim)
