@@ -39,11 +39,13 @@ make layout-faults views postlayout KIT=sky130   # layout faults; LEF + Verilog;
 
 Simulation runs decks side by side on every core (`COTILE_JOBS=N` to limit).
 
-**CI time (measured 2026-12-16):** `make test` took 41 min 41 s on an idle 8-core machine
-(96 passed, 2 skipped), 238 CPU-minutes in all: the oscillator's short-form benches are about
-18 min (sky130) and 15 min (sg13g2) of it.  On a 2-core machine the suite would take about
-two hours: cutting the cost per transient (standard cells and tight tolerances now dominate,
-see docs/decisions.md 4, 6 and 7) is the next item.
+**CI time (measured 2026-12-16, third session):** `bash .ci/run` on a clean clone took 39 min
+31 s on this 8-core machine (118 passed, 3 skipped; the first 15 minutes shared the machine
+with a Monte Carlo run), 225 CPU-minutes in all.  The oscillator transients are cheaper than
+last session (sky130 at trtol 3, the jitter run at a 5 MHz noise band: docs/decisions.md 9),
+but the suite grew (store layout sign-off, the store's retention bench and Liberty check, the
+A_VT re-measurement), so the total is about the same.  On a 2-core machine the suite would
+take well over 60 minutes: that target is not met.
 
 ## Layout of the code
 
@@ -90,6 +92,9 @@ module), `.option seed=N` from 1: the same seed gives the same numbers.  Per sam
 comparator input offset (20/37/42 C), R_total(N) at all 256 codes on the signed-off view (every
 80 kOhm unit its own draw) and the two-point calibration (calibrability margins of eq. 5.3,
 error over 20-42 C x VDD min/max).  Limits and reasons: `cotile/mc.py`, docs/decisions.md.
+The comparator's input pair and load are sized for offset by Pelgrom (docs/decisions.md 10:
+static limit 10 % of V_REF at 4 sigma, A_VT per kit re-measured by `tests/test_kit_facts.py`);
+the mismatch-free circuit must keep 3 sigma inside that limit (systematic offset <= 3.8 mV).
 Results: `build/<kit>/mc/results.json`, `datasheets/<kit>/mc.md` and `mc.png`.  Faults: registry
 in `cotile/faults.py`; a check catches a fault only if it passes the fault-free circuit.  CI
 runs a short form (`tests/test_mc.py`: offset on 30 samples, the ladder and the calibration
