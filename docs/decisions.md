@@ -158,3 +158,11 @@ Splitting the variance by doubling one device at a time (same draws): pair 8.9 m
 10.7), load 5.4 mV^2 (hand 3.6; the pair runs near IC 0.5, not the hand's 0.1, so gm_load /
 gm_pair is 1.23 measured, 1.03 by hand).  The larger devices cost t_delay (2.25 -> 3.15 us
 at tt, sky130), which the trim absorbs; the calibrability margin went from 0.37 to 0.30.
+
+`make mc KIT=sky130` after the change (30 samples, calibration transients on 6): offset and
+drift pass on all 30 (worst drift 0.64 % of 0.74 %); the mismatch-free circuit's offset is
+0.25 mV.  A systematic-offset limit on the typical circuit was added (`mc.offset_limits`:
+static limit minus 3 sigma of the sized random offset = 3.8 mV): with the wider pair the planted
+doubled-W input device gives only +6.0 mV on sky130 (sky130's pMOS at this bias is far from
+weak inversion), inside the static limit and absorbed by the trim; it is caught by this limit,
+no longer by the period check.  On sg13g2 the same fault gives +19.7 mV.
