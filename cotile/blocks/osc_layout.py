@@ -446,23 +446,7 @@ def draw_osc(kit, text: str, out_gds: Path, row_width: float = 90.0, track_pitch
             oy = (low_y0 + P["low_h"] - it.box[3]) if row == "low" else (up_y0 - it.box[1])
             _draw_item(top, kit, it, ox, oy, ty, upper=(row == "up"))
         # one n-well per run of pMOS in the upper row
-        runs, cur = [], []
-        for row, it, ox in placed:
-            if row != "up":
-                continue
-            if it.kind == "p":
-                cur.append((it, ox))
-            elif cur:
-                runs.append(cur)
-                cur = []
-        if cur:
-            runs.append(cur)
-        for run in runs:
-            e = lay.nwell_enc_ntap
-            xa = run[0][1] + run[0][0].box[0] - e
-            xb = run[-1][1] + run[-1][0].box[2] + e
-            hmax = max(it.box[3] - it.box[1] for it, _ in run)
-            top.rect("nwell", xa, up_y0 - e, xb, up_y0 + hmax + e)
+        nwell_over_pmos_runs(top, [(it, ox) for row, it, ox in placed if row == "up"], up_y0, lay)
         for n, (a, b) in P["spans"].items():
             wires[n] = wires.get(n, 0.0) + (b - a - 1.0)
             # as wide as the via2 pads (they never stick out), at least 0.75 long (m3.6 area)
@@ -497,6 +481,26 @@ def draw_osc(kit, text: str, out_gds: Path, row_width: float = 90.0, track_pitch
     for n, ys in riser_pts.items():
         wires[n] = wires.get(n, 0.0) + max(ys) - min(ys)
     return OscDrawn(out_gds, "osc", (x1 - x0) * (y1 - y0), (x0, y0, x1, y1), array, n_tiers, rref_name, wires)
+
+
+def nwell_over_pmos_runs(top, items, y0: float, lay) -> None:
+    """One n-well over each run of consecutive pMOS items [(item, x)] in a row whose device
+    bottoms sit at y0 (the item drawers draw their rings without it)."""
+    runs, cur = [], []
+    for it, ox in items:
+        if it.kind == "p":
+            cur.append((it, ox))
+        elif cur:
+            runs.append(cur)
+            cur = []
+    if cur:
+        runs.append(cur)
+    e = lay.nwell_enc_ntap
+    for run in runs:
+        xa = run[0][1] + run[0][0].box[0] - e
+        xb = run[-1][1] + run[-1][0].box[2] + e
+        h = max(it.box[3] - it.box[1] for it, _ in run)
+        top.rect("nwell", xa, y0 - e, xb, y0 + h + e)
 
 
 def _draw_item(top: Canvas, kit, it: Item, ox, oy, ty, upper: bool):

@@ -239,21 +239,7 @@ def draw_store(kit, text: str, words: int, bits: int, out_gds: Path, fault_cell=
             oy = P["row_bot"] - it.box[1]
             ol._draw_item(top, kit, it, ox, oy, ty, upper=True)
         # one n-well over each run of pMOS (mos_item draws rings without it)
-        runs, run = [], []
-        for sup, it, ox in P["placed"]:
-            if it.kind == "p":
-                run.append((it, ox))
-            elif run:
-                runs.append(run)
-                run = []
-        if run:
-            runs.append(run)
-        e = lay.nwell_enc_ntap
-        for run in runs:
-            xa = run[0][1] + run[0][0].box[0] - e
-            xb = run[-1][1] + run[-1][0].box[2] + e
-            h = max(it.box[3] - it.box[1] for it, _ in run)
-            top.rect("nwell", xa, P["row_bot"] - e, xb, P["row_bot"] + h + e)
+        ol.nwell_over_pmos_runs(top, [(it, ox) for sup, it, ox in P["placed"]], P["row_bot"], lay)
         for n, (a, b) in P["spans"].items():
             route.hwire(top, "met3", a + 0.5, max(b - 0.5, a + 0.5 + 0.45), ty[n], w=lay.via2 + 2 * lay.m3_enc_via2)
             if n not in pins:

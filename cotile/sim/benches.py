@@ -166,13 +166,8 @@ def segment_sources(segments, t_en: float = T_EN):
     return _pwl(vdd_pts), _pwl(en_pts), codes
 
 
-# Truncation-error factor of the oscillator transients (ngspice default 7).  Measured on this
-# design (sky130 tt, docs/decisions.md section 9): trtol 1 / 3 / 7 gave half periods scattering
-# +-6 / +-35 / +-80 ppm from cycle to cycle, means within 150 ppm of each other, at 1 / 0.67 /
-# 0.45 of the CPU time; but from trtol 5 up the toggle flip-flop (kit standard cell) mis-captured
-# (output edges missing or doubled) on both kits.  3 is used unless the kit says otherwise
-# (kit.tran_trtol); the jitter bench, which measures the cycle-to-cycle scatter, keeps 1.
-TRTOL = 3
+# The truncation-error factor of the oscillator transients is a kit fact (kit.tran_trtol,
+# docs/decisions.md 9); the jitter bench passes trtol=1.
 
 
 def osc_case(ctx: Ctx, name: str, corner: str, temp: float, vdd: float, code: int, tstop: float,
@@ -200,7 +195,7 @@ def osc_case(ctx: Ctx, name: str, corner: str, temp: float, vdd: float, code: in
                   temp=temp, vdd=vdd, code=code if not segments else "/".join(str(s[2]) for s in segments),
                   split=split, code_src=code_src, segments=segments or [],
                   models=models, netlist=ctx.netlist, netlist_split=ctx.netlist_split,
-                  netlist_noise=ctx.netlist.parent / "osc_noise.sp", noise=noise, chgtol=f"{chgtol:g}", trtol=trtol or getattr(kit, "tran_trtol", TRTOL),
+                  netlist_noise=ctx.netlist.parent / "osc_noise.sp", noise=noise, chgtol=f"{chgtol:g}", trtol=trtol or kit.tran_trtol,
                   supplies=supplies, vdd_src=vdd_src, en_src=en_src, t_en=t_en, tstop=f"{tstop:.6g}",
                   tstep="10n", tmax=f"{(min(tmax, noise['nt']) if noise else tmax):.3g}", extra_lines=list(extra_lines))
     return name, ctx.build / "sim" / sub / name, deck

@@ -128,8 +128,8 @@ Re-measured on the present design (sky130, tt, 37 C, nominal deck and a 260 us r
 
 The +-0.5 % scatter of section 4 belonged to an earlier comparator chain; the flip-flop
 failure is new and decides.  The frequency limits are 3000 ppm (trim point) and 10000 ppm
-(PVT), and every figure averages several half periods: `TRTOL = 3` in
-`cotile/sim/benches.py`.  The jitter bench measures the cycle-to-cycle scatter itself and
+(PVT), and every figure averages several half periods: `Kit.tran_trtol = 3` in
+`cotile/kits/base.py`.  The jitter bench measures the cycle-to-cycle scatter itself and
 keeps trtol 1.  SG13G2 keeps trtol 1 everywhere (`kit.tran_trtol`): at 3 its PSP runs stopped
 on 'timestep too small' (start-up at VDD min, -15 C; ff 42 C).  The maximum step (200 ns) was tried at 50/100/500 ns: 500 ns moved the period
 by -900 ppm, 50 ns by +300 ppm against 200 ns at no saving in CPU, so it stays.
