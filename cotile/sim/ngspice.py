@@ -62,14 +62,29 @@ def jobs() -> int:
         return max(1, os.cpu_count() or 1)
 
 
+# One thread per ngspice run: parallelism comes from running decks side by side.  ngspice
+# (built with OpenMP) evaluates its devices on `num_threads` threads, 2 unless set, and ignores
+# OMP_NUM_THREADS.  Two decks per core then spin against each other at every barrier: measured
+# on this 8-core machine, an SG13G2 calibration deck took 37 CPU-s alone and 350 CPU-s (341 s
+# wall) with seven copies beside it, 33 CPU-s each with num_threads=1 (docs/decisions.md 16).
+# The variable must be set before the circuit is read, hence .spiceinit, ahead of the kit's own.
+ONE_THREAD = "set num_threads=1\n"
+
+
+def spiceinit(kit) -> str:
+    """The .spiceinit written beside every deck: one thread, then the kit's own lines."""
+    return ONE_THREAD + kit.deck_files().get(".spiceinit", "")
+
+
 def run_deck(name: str, folder: Path, deck: str, kit, timeout: float = 5400.0) -> Run:
     folder.mkdir(parents=True, exist_ok=True)
     for fname, text in kit.deck_files().items():
         (folder / fname).write_text(text)
+    (folder / ".spiceinit").write_text(spiceinit(kit))
     (folder / "deck.cir").write_text(deck)
     env = dict(os.environ)
     env.update(kit.sim_env())
-    env["OMP_NUM_THREADS"] = "1"     # parallelism comes from running decks side by side
+    env["OMP_NUM_THREADS"] = "1"
     t0 = time.time()
     log_path = folder / "ngspice.log"
     with log_path.open("w") as fh:
