@@ -27,16 +27,24 @@ def pytest_runtest_protocol(item, nextitem):
     _LEDGER.append((_cpu() - c0, time.time() - t0, item.nodeid))
 
 
+BUDGET_CPU_MIN = 80     # README, "CI budget": 2 cores finish in about 45 minutes
+
+
 def pytest_terminal_summary(terminalreporter):
     if not _LEDGER:
         return
     total = sum(c for c, _, _ in _LEDGER)
+    wall = sum(w for _, w, _ in _LEDGER)
     tr = terminalreporter
-    tr.write_sep("-", f"CPU ledger: {total / 60:.1f} CPU-min in all (a 2-core machine needs about half that in minutes)")
-    for cpu, wall, node in sorted(_LEDGER, reverse=True)[:25]:
-        if cpu < 5:
-            break
-        tr.write_line(f"{cpu / 60:7.1f} CPU-min {wall / 60:6.1f} min  {node}")
+    tr.write_sep("-", f"CPU ledger: {total / 60:.1f} CPU-min in all, {wall / 60:.1f} min of tests "
+                      f"(budget {BUDGET_CPU_MIN} CPU-min; a 2-core machine needs about half the CPU in minutes)")
+    small = 0.0
+    for cpu, wall, node in sorted(_LEDGER, reverse=True):
+        if cpu < 1:
+            small += cpu
+            continue
+        tr.write_line(f"{cpu / 60:7.2f} CPU-min {wall / 60:6.2f} min  {node}")
+    tr.write_line(f"{small / 60:7.2f} CPU-min in the {sum(1 for c, _, _ in _LEDGER if c < 1)} tests under 1 CPU-s each")
     out = os.environ.get("COTILE_CPU_LEDGER")
     if out:
         Path(out).write_text("".join(f"{c:.1f}\t{w:.1f}\t{n}\n" for c, w, n in _LEDGER))

@@ -5,7 +5,6 @@ table.  Every row must carry a measured value.  A row that misses its limit fail
 unless spec/known_misses.toml lists it for that kit with its engineering reason (the miss
 stays visible in the check, the datasheet and `make check`, which exits non-zero); a listed
 row that now passes fails the test too, so the list cannot go stale."""
-import shutil
 import tomllib
 from pathlib import Path
 
@@ -13,7 +12,6 @@ import pytest
 
 from cotile import characterise, check
 
-pytestmark = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice not installed")
 KNOWN = tomllib.loads((Path(__file__).resolve().parents[1] / "spec" / "known_misses.toml").read_text())
 
 

@@ -1,5 +1,4 @@
 """Re-check, with ngspice, the kit facts the compiler relies on (small decks, seconds each)."""
-import shutil
 
 import numpy as np
 
@@ -8,7 +7,6 @@ import pytest
 from cotile.kits import get_kit
 from cotile.sim import ngspice
 
-pytestmark = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice not installed")
 
 
 def _id(kit, corner, build):

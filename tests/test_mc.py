@@ -9,7 +9,6 @@ ladder monotonicity on the first LADDER_CI, the calibration transients on the fi
 (trimmed code at 42 C only); the planted faults by their DC checks.  `make mc` runs all checks on all 30 samples, `make
 faults` every check of every fault.  Known design misses are listed with their reasons in
 tests/cases/mc_known_misses.toml: a new miss fails, and so does a listed miss that passes."""
-import shutil
 import tomllib
 from pathlib import Path
 
@@ -19,7 +18,6 @@ import pytest
 from cotile import faults, mc
 from cotile.kits import KitError, get_kit
 
-NGSPICE = shutil.which("ngspice") is not None
 LADDER_CI = {"sky130": 5, "sg13g2": 2}     # a 5-ladder deck takes ~5 min on sg13g2 (r3_cmc)
 # calibration transients: one sample, trimmed code at 42 C x VDD min/max only (sg13g2: none, its
 # two-point trim misses without mismatch: spec/known_misses.toml f_trim, f_pvt)
@@ -159,7 +157,6 @@ def test_fault_registry():
 
 
 # ------------------------------------------------------------------ simulations (short form)
-sim = pytest.mark.skipif(not NGSPICE, reason="ngspice not installed")
 _COMPILED = {}
 
 
@@ -171,7 +168,6 @@ def compiled(kit):
     return _COMPILED[kit]
 
 
-@sim
 @pytest.mark.parametrize("kit", ["sky130", "sg13g2"])
 def test_monte_carlo_short_form(kit, tmp_path):
     res = mc.run_mc(kit, n=mc.N_SHORT, n_ladder=LADDER_CI[kit], n_tran=TRAN_CI[kit], out_dir=tmp_path / "mc_ci",
@@ -192,7 +188,6 @@ def test_monte_carlo_short_form(kit, tmp_path):
     assert known - failing == set(), f"listed as known misses but now pass (remove them): {known - failing}"
 
 
-@sim
 def test_same_seed_same_numbers(tmp_path):
     """Reproducible: the same offset deck twice gives identical numbers; another seed does not."""
     from cotile.sim import benches
@@ -209,7 +204,6 @@ def test_same_seed_same_numbers(tmp_path):
     assert [x["offset_V"] for x in a] != [x["offset_V"] for x in c]
 
 
-@sim
 @pytest.mark.parametrize("kit", ["sky130", "sg13g2"])
 def test_planted_faults_are_caught(kit):
     res = faults.run_faults(kit, list(FAULT_CHECKS_CI[kit]), ref=compiled(kit), only_checks=FAULT_CHECKS_CI[kit])

@@ -1,7 +1,5 @@
 """The 8T trim store: sizing rules (fast), netlists (fast), and the short-form benches of
 both kits with the planted fault (slow: ngspice; the flow runs once per kit)."""
-import os
-import shutil
 
 import numpy as np
 import pytest
@@ -9,7 +7,6 @@ import pytest
 from cotile.analysis import sram
 from cotile.kits import get_kit
 
-HAVE_NGSPICE = shutil.which("ngspice") is not None
 
 
 # ----------------------------------------------------------------------------- sizing rules
@@ -188,7 +185,6 @@ def _misses_are_the_known_ones(kit_name, text):
 # one retention deck with mismatch (v_ret and the control supply), one pattern deck at the
 # retention supply at the worst-DRV corner, and the planted fault.  Measured cost: see
 # docs/store.md, "Benches and their cost".
-@pytest.mark.skipif(not HAVE_NGSPICE, reason="ngspice not installed")
 @pytest.mark.parametrize("kit_name", ["sky130", "sg13g2"])
 def test_store_ci_form_meets_its_spec_and_catches_the_fault(kit_name):
     from cotile import store
@@ -208,22 +204,10 @@ def test_store_ci_form_meets_its_spec_and_catches_the_fault(kit_name):
     _misses_are_the_known_ones(kit_name, text)
 
 
-# The short form (make store: three pattern decks, four retention decks, the pattern deck's own
-# control; sky130 ~21, sg13g2 ~64 CPU-minutes measured) runs only when asked: COTILE_STORE_BENCHES=1.
-RUN_BENCHES = os.environ.get("COTILE_STORE_BENCHES") == "1"
-
-
-@pytest.mark.skipif(not HAVE_NGSPICE, reason="ngspice not installed")
-@pytest.mark.skipif(not RUN_BENCHES, reason="the store's short form takes 21-64 CPU-minutes per kit (the ci "
-                    "form runs by default): set COTILE_STORE_BENCHES=1 or run make store KIT=...")
-@pytest.mark.parametrize("kit_name", ["sky130", "sg13g2"])
-def test_store_short_form_meets_its_spec_and_catches_the_fault(kit_name):
-    from cotile import store
-    res = _flow(kit_name, "short")
-    misses, text = store.check(res)
-    print(text)
-    assert res["derived"]["fault_open_rwl_caught"], "the opened read wordline was not caught by the pattern test"
-    _misses_are_the_known_ones(kit_name, text)
+# The store's short form (`make store`: three pattern decks, four retention decks, the pattern
+# deck's own control) is not a test: measured 2026-12-17 with one thread per deck it costs 9.1
+# (sky130) and 20.6 (sg13g2) CPU-min, a third of the CI budget, for the same benches the ci form
+# above already runs once each where they can fail (README, "CI budget").
 
 
 # ----------------------------------------------------------------------------- Verilog view
@@ -238,7 +222,6 @@ def _iverilog(tmp_path, *defines):
     return int(next(ln.split()[2] for ln in log.splitlines() if ln.startswith("RESULT errors")))
 
 
-@pytest.mark.skipif(shutil.which("iverilog") is None, reason="iverilog not installed")
 def test_verilog_model_passes_the_pattern_and_the_planted_fault_fails(tmp_path):
     assert _iverilog(tmp_path) == 0
     assert _iverilog(tmp_path, "FAULT_OPEN_RWL") > 0

@@ -1,9 +1,7 @@
 """Liberty view of the store (views/store_<kit>_<corner>.lib, cotile/views/liberty.py): every
-committed library is read by OpenSTA and is self-consistent; with COTILE_STORE_BENCHES=1 the
+committed library is read by OpenSTA and is self-consistent; the sky130
 tt corner is re-characterised in ngspice and every number of the committed library must be
 the measured one (the libraries are written from measurements, never typed)."""
-import os
-import shutil
 import subprocess
 from pathlib import Path
 
@@ -20,7 +18,6 @@ def test_liberty_views_exist_for_sky130():
     assert {"store_sky130_tt.lib", "store_sky130_ss.lib", "store_sky130_ff.lib"} <= names, names
 
 
-@pytest.mark.skipif(shutil.which("sta") is None, reason="OpenSTA (sta) not installed")
 @pytest.mark.parametrize("lib", LIBS, ids=lambda p: p.name)
 def test_opensta_reads_the_library(lib, tmp_path):
     script = tmp_path / "read.tcl"
@@ -48,9 +45,9 @@ def test_library_numbers_are_consistent(lib):
     assert 0 < v["cap_sdin"] < v["cap_sclk"]          # sclk reaches 16 flip-flops, sdin one
 
 
-@pytest.mark.skipif(os.environ.get("COTILE_STORE_BENCHES") != "1",
-                    reason="re-characterisation takes ~10 CPU-min (sky130 tt): set COTILE_STORE_BENCHES=1")
 def test_committed_tt_library_holds_the_measured_numbers():
+    """Re-characterised on every CI run: 5.3 CPU-min (sky130 tt, one serial-interface deck of
+    285 CPU-s and the leakage decks; measured 2026-12-17)."""
     from cotile.kits import get_kit
     kit = get_kit("sky130")
     r = liberty.characterise("sky130", ("tt",))["tt"]

@@ -19,7 +19,6 @@ ROOT = Path(__file__).resolve().parents[1]
 LEF = ROOT / "views" / "store_sky130.lef"
 LIB = ROOT / "views" / "store_sky130_tt.lib"
 KIT = get_kit("sky130")
-HAVE_OPENROAD = shutil.which("openroad") is not None
 
 
 def netlist_ports() -> list[str]:
@@ -65,7 +64,6 @@ def pin_problems(pins: dict) -> list[str]:
     return probs
 
 
-@pytest.mark.skipif(not HAVE_OPENROAD, reason="openroad not installed")
 def test_openroad_reads_the_store_lef_with_tech_lef_and_liberty(tmp_path):
     rc, out, pins = openroad_read(LEF, tmp_path)
     assert rc == 0, out
@@ -78,7 +76,6 @@ def test_openroad_reads_the_store_lef_with_tech_lef_and_liberty(tmp_path):
     assert pin_problems(pins) == []
 
 
-@pytest.mark.skipif(not HAVE_OPENROAD, reason="openroad not installed")
 def test_a_lef_with_a_pin_missing_fails(tmp_path):
     text = LEF.read_text()
     bad = re.sub(r"  PIN dout7\n.*?  END dout7\n", "", text, flags=re.S)

@@ -5,16 +5,13 @@ planted fault crosses exactly two wires).  Slow (ngspice): the short form of the
 each kit, schematic view, tt only (calibration + one subsystem transient + the planted
 fault); `make top` runs tt, ss, ff and, on sky130, the extracted views.  CPU cost measured
 in the docstring of test_top_bench_short_form."""
-import os
 import re
-import shutil
 
 import pytest
 
 from cotile.blocks.top import osc_code_nets, render_top
 from cotile.kits import get_kit
 
-HAVE_NGSPICE = shutil.which("ngspice") is not None
 
 
 def _instances(text):
@@ -52,14 +49,14 @@ def test_top_fault_crosses_the_two_msb_wires_only():
         render_top(kit, faults=("no_such_fault",))
 
 
-@pytest.mark.skipif(not HAVE_NGSPICE, reason="ngspice not installed")
-@pytest.mark.skipif(not os.environ.get("COTILE_TOP_BENCH"), reason="long: set COTILE_TOP_BENCH=1 (docs/top.md, cost)")
 @pytest.mark.parametrize("kit_name", ["sky130", "sg13g2"])
 def test_top_bench_short_form(kit_name):
     """tt, schematic, the trimmed 4 x 16 store (the store's CI form trims its array too; make top
     runs 16 x 16): the word goes through loader, array and latches to the ladder, the oscillator
     runs within the f_trim limit on it, and the crossed MSB wires are caught by both the bit
-    check and the frequency.  CPU cost (ngspice): docs/top.md."""
+    check and the frequency.  In CI on every run.  Measured 2026-12-17 (ngspice CPU-s, one thread
+    per deck): sky130 calibration 24, phase 1 135 + 124 (fault), phase 2 24 + 21: 6 CPU-min;
+    sg13g2 43, 233 + 235, 31 + 30: 10 CPU-min (docs/top.md)."""
     from cotile import top
     res = top.run_flow(kit_name, corners=("tt",), views=["schematic"], fault=True, words=4)
     e = res["top"]["schematic"]["tt"]

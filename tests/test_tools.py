@@ -1,0 +1,27 @@
+"""Every tool the project runs is on PATH: a missing one fails here with one line naming it
+and its fix, and the tests that need it fail too (no test skips for a missing tool)."""
+import os
+
+from cotile import tools
+
+
+def test_every_tool_is_on_path():
+    assert tools.missing() == [], "\n".join(tools.missing())
+
+
+def test_a_missing_tool_is_named_with_its_fix(monkeypatch, tmp_path):
+    monkeypatch.setenv("PATH", str(tmp_path))          # an empty PATH: every tool is missing
+    lines = tools.missing()
+    assert len(lines) == len(tools.TOOLS)
+    assert lines[0].startswith("ngspice not found on PATH: install apt-get install ngspice")
+    assert all("\n" not in l for l in lines)
+
+
+def test_no_test_skips_for_a_missing_tool():
+    """No skip, skipif or environment gate in the test suite (issue 10: a gate hides work)."""
+    here = os.path.dirname(__file__)
+    for name in sorted(os.listdir(here)):
+        if name.startswith("test_") and name.endswith(".py") and name != "test_tools.py":
+            text = open(os.path.join(here, name)).read()
+            for word in ("skipif", "pytest.skip", "mark.skip", "importorskip", "os.environ.get(\"COTILE_"):
+                assert word not in text, f"{name} holds {word}"
