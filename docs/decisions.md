@@ -407,3 +407,50 @@ level digital struggle alike.  So the bit path is not the cause; the solver sett
 fA).  The path change was reverted.  Next step, not run: abstol 1e-14 (with reltol 1e-6 on the
 30 nA string current the step resolution stays ~7 ohm of a 20 kOhm LSB), with this deck as the
 test.  `make mc KIT=sg13g2` was not rerun; datasheets/sg13g2/mc.md stays marked out of date.
+
+## 16. One thread per ngspice run (the CI budget, revises the cost figures of 9, 11, 12)
+
+ngspice here is built with OpenMP and evaluates its devices on `num_threads` threads: 2 when
+the variable is not set (a deck that echoes it finds it unset; OMP_NUM_THREADS, which the runner
+set, is not read).  The runner starts one deck per CPU, so every core carried two threads that
+spin-wait for each other at each device-load barrier.  Measured on this 8-core machine
+(2026-12-17), the SG13G2 calibration deck (`cal_tt`, 8825 time points), eight copies side by
+side, unpinned:
+
+| ngspice threads | wall per deck | CPU per deck |
+|---|---|---|
+| 2 (the default) | 334-344 s | 289-355 s |
+| 1 (`set num_threads=1` in .spiceinit) | 32.5-34.3 s | 32.4-34.2 s |
+| 2, one deck alone on a pinned core | 61 s | 40 s (37.6 user + 2.2 system) |
+
+So every CPU figure taken with several decks running was inflated 3-10x, the more the busier
+the machine: this is the "CPU seconds grow with load" of sections 11 and 12 and of the README
+(60 CPU-s idle, 240 at load 18).  The runner now writes `set num_threads=1` at the head of the
+`.spiceinit` beside every deck, ahead of the kit's own lines (`cotile/sim/ngspice.py`,
+`ONE_THREAD`; `tests/test_runner.py` asks ngspice for the value it runs with, on both kits).
+
+The same suite on a clean clone, 6 cores (taskset 0-5), before and after (CPU ledger of
+`make test`; "before" on 8 cores, 2026-12-17):
+
+| test | before | after |
+|---|---|---|
+| oscillator benches, sg13g2 | 88.5 CPU-min | 11.0 |
+| oscillator benches, sky130 | 23.9 | 10.1 |
+| store ci form, sg13g2 / sky130 | 5.9 / 3.8 | 5.1 / 3.3 |
+| Monte Carlo short form, sky130 / sg13g2 | 3.7 / 0.9 | 2.9 / 0.6 |
+| top-level short form, sg13g2 / sky130 | not run | 9.6 / 6.0 |
+| Liberty re-characterisation, sky130 tt | not run | 5.3 |
+| store short form (`make store`), sg13g2 / sky130 | not run | 20.6 / 9.1 |
+| everything else | ~3 | ~3 |
+| **all** | **129.8 CPU-min, 23.4 min wall** | **86.6 with the store short form, 56.9 without** |
+
+The per-deck figures are now the same alone and side by side (the sky130 calibration deck: 21
+CPU-s in the suite, 20 s alone), so the ledger is a cost, not a measure of the machine's load.
+What is left in one sky130 deck: ~4.6 s of 20 is reading the models (sky130.lib.spice, 42 k
+lines; the standard-cell file is not the cost: a deck with only the seven cells it uses read in
+the same 4.6 s); saving only the measured nodes (`.save`) gained 2 %.  Neither was changed.
+
+The store's short form stays in `make store` (not in `make test`): its benches are the ci
+form's with more seeds, corners and patterns, and at 30 CPU-min it would take a third of the
+budget.  The top-level bench's short form (tt, schematic, 4 x 16 store, with its fault) and the
+Liberty re-characterisation now run in every CI run.

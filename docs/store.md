@@ -252,7 +252,8 @@ leakage either.
 
 Three forms (`store.run_flow(kit, form=...)`): **ci** (`make test`:
 `test_store_ci_form_meets_its_spec_and_catches_the_fault`, both kits; `python -m cotile.store
---ci`), **short** (`make store`, writes the datasheet; `COTILE_STORE_BENCHES=1` in the tests),
+--ci`), **short** (`make store`, writes the datasheet; not in `make test`: 9.1 and 20.6 CPU-min
+on sky130 and sg13g2, measured 2026-12-17, docs/decisions.md 16),
 **long** (`make store-long`).
 
 | bench | ci form (`make test`) | short form (`make store`) | long form |
@@ -386,10 +387,10 @@ Measured this run (sky130):
 
 Tests (`tests/test_store_liberty.py`): OpenSTA (`sta`) reads every committed library and finds
 the cell; each library is self-consistent (leakage sum, setup + hold >= 0, clock-to-out
-positive, C(sdin) < C(sclk)); with `COTILE_STORE_BENCHES=1` the tt corner is re-characterised
+positive, C(sdin) < C(sclk)); on every `make test` the sky130 tt corner is re-characterised
 and every number of the committed library must equal the fresh measurement (ngspice is
-deterministic; constraints to the grid, leakage to 1 %).  The re-characterisation (~13
-CPU-minutes) is not in the default run.  Not done: slew/load tables, the other pins' timing.
+deterministic; constraints to the grid, leakage to 1 %): 5.3 CPU-min (2026-12-17; the ~13
+CPU-minutes noted before were taken with ngspice on two threads, docs/decisions.md 16).  Not done: slew/load tables, the other pins' timing.
 
 Measured (sg13g2, fourth session, thick-oxide cell and output latch; `make store-lib
 KIT=sg13g2`: tt alone, then ss and ff side by side; 70 CPU-min in all on the loaded machine):

@@ -124,6 +124,11 @@ Cost, sky130 tt schematic with the fault (two subsystems): calibration 59 CPU-s,
 431-432 CPU-s per run (16 x 16 store, 0.8 us simulated), phase 2 121-122 CPU-s per run;
 1165 CPU-s in all.  SG13G2 phase 1 is several times slower (PSP, chgtol=1e-16: 91 ns of the
 0.8 us in 10 CPU-minutes).  So the full `make top` is long (sky130 schematic three corners
-with the fault: about 40 CPU-minutes; the extracted views more) and is not in `make test`;
-`tests/test_top.py`'s short form (tt, 4 x 16 store, with the fault) runs with
-`COTILE_TOP_BENCH=1` only.  The netlist tests (no ngspice) run by default (under 1 s).
+with the fault: about 40 CPU-minutes; the extracted views more) and is not in `make test`.
+(These figures were taken with ngspice on its default two threads beside other decks, which
+inflated CPU time 3-10x: docs/decisions.md 16.)
+
+`tests/test_top.py`'s short form (tt, schematic, 4 x 16 store, with the fault) runs in every
+`make test`.  Measured 2026-12-17 with one thread per deck (ngspice CPU-s): sky130 calibration
+24, phase 1 135 and 124 (fault), phase 2 24 and 21, 6.0 CPU-min for the test; sg13g2 43, 233
+and 235, 31 and 30, 9.6 CPU-min.  The netlist tests (no ngspice) take under 1 s.
