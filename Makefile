@@ -5,6 +5,10 @@
 #   make check-full KIT=...  every corner and the full PVT grid
 KIT ?= sky130
 KITS := sky130 sg13g2
+# an unknown kit stops every target before anything runs (one line, nothing built is touched)
+ifeq ($(filter $(KIT),$(KITS)),)
+$(error unknown kit '$(KIT)': use KIT=sky130 or KIT=sg13g2)
+endif
 PY := .venv/bin/python
 RUN := PYTHONPATH=$(CURDIR) $(PY) -m cotile
 PYM := PYTHONPATH=$(CURDIR) $(PY) -m

@@ -4,7 +4,7 @@ from __future__ import annotations
 import argparse
 import sys
 
-from .kits import KITS, KitError
+from .kits import KitError, unknown_kit
 
 
 def main(argv=None) -> int:
@@ -13,8 +13,7 @@ def main(argv=None) -> int:
     p.add_argument("--kit", default="sky130")
     p.add_argument("--full", action="store_true", help="every corner and the full PVT grid")
     a = p.parse_args(argv)
-    if a.kit not in KITS:
-        print(f"cotile: unknown kit '{a.kit}': use KIT=sky130 or KIT=sg13g2", file=sys.stderr)
+    if unknown_kit("cotile", a.kit):
         return 2
     try:
         from .sim.ngspice import require_tool

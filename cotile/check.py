@@ -153,6 +153,9 @@ def failed_rows(text: str) -> list[str]:
 def main(argv=None) -> int:
     argv = argv or sys.argv[1:]
     kit = argv[0] if argv else "sky130"
+    from .kits import unknown_kit
+    if unknown_kit("cotile.check", kit):
+        return 2
     try:
         misses, text = check(kit)
     except (FileNotFoundError, RuntimeError) as e:

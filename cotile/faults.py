@@ -34,7 +34,7 @@ from typing import Callable
 
 from . import flow, mc
 from .analysis import period
-from .kits import KITS, KitError, get_kit
+from .kits import KITS, KitError, get_kit, unknown_kit
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -242,8 +242,7 @@ def main(argv=None) -> int:
     p.add_argument("--kit", default="sky130")
     p.add_argument("--only", nargs="*", default=None, help="fault names (default: all)")
     a = p.parse_args(argv)
-    if a.kit not in KITS:
-        print(f"cotile.faults: unknown kit '{a.kit}': use KIT=sky130 or KIT=sg13g2", file=sys.stderr)
+    if unknown_kit("cotile.faults", a.kit):
         return 2
     try:
         res = run_faults(a.kit, a.only)

@@ -40,7 +40,7 @@ import numpy as np
 from . import flow
 from .characterise import _json
 from .analysis import ota, period
-from .kits import KITS, KitError
+from .kits import KitError, unknown_kit
 from .sim import benches, ngspice
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -493,8 +493,7 @@ def main(argv=None) -> int:
     p.add_argument("--report", action="store_true",
                    help="rewrite datasheets/<kit>/mc.md and mc.png from the last run's results.json (no simulation)")
     a = p.parse_args(argv)
-    if a.kit not in KITS:
-        print(f"cotile.mc: unknown kit '{a.kit}': use KIT=sky130 or KIT=sg13g2", file=sys.stderr)
+    if unknown_kit("cotile.mc", a.kit):
         return 2
     if a.report:
         path = flow.build_dir(a.kit) / ("mc_long" if a.long else "mc") / "results.json"

@@ -20,7 +20,7 @@ import numpy as np
 
 from .analysis import sram
 from .blocks.sram_cell import render_cell
-from .kits import get_kit, KitError
+from .kits import get_kit, KitError, unknown_kit
 from .sim import benches, ngspice
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -755,6 +755,8 @@ def main(argv=None) -> int:
     p.add_argument("--faults", action="store_true", help="only the planted fault (make faults)")
     p.add_argument("--ci", action="store_true", help="the CI form (make test): one deck per bench, no datasheet")
     a = p.parse_args(argv)
+    if unknown_kit("cotile.store", a.kit):
+        return 2
     try:
         kit = get_kit(a.kit)
         ngspice.require_tool("ngspice", "apt-get install ngspice")

@@ -63,7 +63,7 @@ from . import characterise, flow
 from . import store as store_flow
 from .analysis import period, sram
 from .blocks.top import BITS, osc_code_nets, render_top
-from .kits import KITS, KitError, get_kit
+from .kits import KitError, get_kit, unknown_kit
 from .sim import benches, measure, ngspice
 from .sim.store_stim import INPUTS, T_RAMP, Stim
 
@@ -610,8 +610,7 @@ def main(argv=None) -> int:
     p.add_argument("--report", action="store_true", help="only rewrite datasheets/<kit>/top.md from the last results.json")
     p.add_argument("--words", type=int, default=WORDS, help="store words (16; 4 is the trimmed CI form)")
     a = p.parse_args(argv)
-    if a.kit not in KITS:
-        print(f"cotile.top: unknown kit '{a.kit}': use KIT=sky130 or KIT=sg13g2", file=sys.stderr)
+    if unknown_kit("cotile.top", a.kit):
         return 2
     try:
         if a.report:

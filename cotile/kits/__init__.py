@@ -14,3 +14,13 @@ def get_kit(name: str) -> Kit:
     else:
         raise KitError(f"unknown kit '{name}': use KIT=sky130 or KIT=sg13g2")
     return KIT
+
+
+def unknown_kit(prog: str, name: str) -> int | None:
+    """For a command line: one line naming the fix and exit status 2 if `name` is no kit of ours,
+    else None.  Called before anything is built, so nothing in build/ is touched."""
+    if name in KITS:
+        return None
+    import sys
+    print(f"{prog}: unknown kit '{name}': use KIT=sky130 or KIT=sg13g2", file=sys.stderr)
+    return 2

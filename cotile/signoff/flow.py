@@ -17,7 +17,7 @@ import time
 from pathlib import Path
 
 from ..blocks import osc_layout, rref_layout
-from ..kits import get_kit
+from ..kits import get_kit, unknown_kit
 from ..kits.base import KitError
 from . import klayout, magic, netgen, rules
 
@@ -255,6 +255,8 @@ def main(argv=None) -> int:
                                     "store"])
     p.add_argument("--kit", default="sky130")
     a = p.parse_args(argv)
+    if unknown_kit("cotile.signoff", a.kit):
+        return 2
     if a.step == "store":
         # the 8T trim store's layout sign-off (cotile/signoff/store.py)
         from . import store

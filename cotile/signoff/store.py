@@ -20,6 +20,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from ..blocks import sram_layout as sl
+from ..kits import unknown_kit
 from ..kits.base import KitError
 from . import klayout, magic, netgen
 from .flow import require_kit, say
@@ -368,6 +369,8 @@ def main(argv=None) -> int:
     p.add_argument("--faults", action="store_true", help="only the planted layout fault (make faults)")
     p.add_argument("--lef", action="store_true", help="only the LEF view of the 16x16 store (views/store_<kit>.lef)")
     a = p.parse_args(argv)
+    if unknown_kit("cotile.signoff.store", a.kit):
+        return 2
     try:
         require_kit(a.kit)
         if a.lef:

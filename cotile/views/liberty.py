@@ -32,7 +32,7 @@ from pathlib import Path
 import numpy as np
 
 from ..analysis import sram
-from ..kits import get_kit
+from ..kits import get_kit, unknown_kit
 from ..sim import benches, ngspice
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -379,6 +379,8 @@ def main(argv=None) -> int:
     p.add_argument("--rewrite", action="store_true",
                    help="rewrite the libraries from the last characterisation (build/<kit>/store/liberty/*.json)")
     a = p.parse_args(argv)
+    if unknown_kit("cotile.views.liberty", a.kit):
+        return 2
     kit = get_kit(a.kit)
     if a.rewrite:
         from .. import store
