@@ -25,3 +25,26 @@ def test_no_test_skips_for_a_missing_tool():
             text = open(os.path.join(here, name)).read()
             for word in ("skipif", "pytest.skip", "mark.skip", "importorskip", "os.environ.get(\"COTILE_"):
                 assert word not in text, f"{name} holds {word}"
+
+
+def test_every_fixture_is_committed():
+    """tests/cases (what the project writes) and tests/fixtures (files from elsewhere): every file
+    there is tracked, so a clean clone has what the tests read (.gitignore hides .spef, .def and
+    .log: such a fixture is added with git add -f)."""
+    import subprocess
+    root = os.path.dirname(here := os.path.dirname(__file__))
+    for folder in ("cases", "fixtures"):
+        path = os.path.join(here, folder)
+        if not os.path.isdir(path):
+            continue
+        p = subprocess.run(["git", "ls-files", "--others", "--", path], cwd=root, capture_output=True, text=True)
+        if p.returncode != 0:
+            continue                    # not a git checkout (an exported tree): nothing to compare
+        assert p.stdout.strip() == "", f"untracked fixtures:\n{p.stdout}"
+
+
+def test_gitignore_hides_extraction_and_logs():
+    root = os.path.dirname(os.path.dirname(__file__))
+    ignored = open(os.path.join(root, ".gitignore")).read().split()
+    for pattern in ("*.spef", "*.def", "*.log", "*.gds", "build/"):
+        assert pattern in ignored, pattern
