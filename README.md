@@ -122,13 +122,13 @@ full 16 x 16 pattern test.  Decisions and known misses: docs/store.md (the store
 kit's Monte Carlo mismatch, 200 ms at the retention supply, and a control at 0.05 V that must
 lose data).  `make test` runs the store's ci form (`test_store_ci_form_...`, both kits: every
 bench once where it can fail, one retention deck, one pattern deck on the trimmed 4 x 8 store at
-the retention supply, the planted fault; measured sky130 293 CPU-s, sg13g2 669 CPU-s,
-docs/store.md "Benches and their cost"); the short form of `make store` (sky130 about 21,
-sg13g2 64 CPU-minutes measured this session) runs in `make test` only with `COTILE_STORE_BENCHES=1`.
+the retention supply, the planted fault; 3.3 and 5.1 CPU-min on sky130 and sg13g2, measured
+2026-12-17); the short form of `make store` (9.1 and 20.6 CPU-min) is not in `make test`: its
+benches are the ci form's with more seeds, corners and patterns (docs/decisions.md 16).
 `make store-lef KIT=sky130` writes `views/store_sky130.lef` (OpenROAD reads it in `make test`).
 `make store-lib KIT=sky130` (or `KIT=sg13g2`) writes the Liberty views
 `views/store_<kit>_<tt|ss|ff>.lib` from our own characterisation (OpenSTA reads them in
-`make test`).
+`make test`, which also re-characterises sky130 tt and compares every number: 5.3 CPU-min).
 
 ## The top-level bench
 
@@ -139,9 +139,9 @@ the output latches and held with the periphery off (loader, dout, complement and
 switch gates checked), then the oscillator on the held levels against f_trim; on sky130 also
 with the extracted oscillator and the extracted store.  Two runs per corner (the store's and
 the oscillator's simulator settings cannot share one run: measured, docs/top.md).  Planted
-fault: two trim-bus wires crossed (caught by the bit check and the frequency).  Long (sky130
-schematic: about 20 CPU-minutes per corner with the fault); the short form
-(`tests/test_top.py`, tt, 4 x 16 store) runs only with `COTILE_TOP_BENCH=1`.
+fault: two trim-bus wires crossed (caught by the bit check and the frequency).  The short form
+(`tests/test_top.py`: tt, schematic, 4 x 16 store, with the fault) runs in every `make test`
+(sky130 6.0, sg13g2 9.6 CPU-min, 2026-12-17); `make top` runs tt, ss, ff and the extracted views.
 
 ## Layout (SKY130)
 
