@@ -10,7 +10,7 @@
 {% endif %}{% if noise %}.include {{ netlist_noise }}
 * comparator input noise: white, {{ '%.3g' % noise.density }} V/rtHz from the .noise bench (osc_noise),
 * rms {{ '%.3g' % noise.rms }} V at a {{ noise.nt }} s step (bandwidth 1/(2 NT))
-.option seed=1
+.option seed={{ noise_seed }}
 Vnoise vin vcap dc 0 trnoise({{ '%.4g' % noise.rms }} {{ noise.nt }} 0 0)
 {% endif %}
 .option temp={{ temp }}

@@ -7,6 +7,8 @@ Flow (thesis 3.1-3.2 and chapter 5):
   B. per corner, the code N interpolated from A, then f over 20/37/42 C x VDD min/nom/max
      at N; current over -15..55 C; the enable bench; (sky130) the same temperatures with
      the kit's resistor model as shipped (tc_mode=model).
+Corners, temperatures, supplies and codes: spec/conditions.toml [oscillator] (the figures
+above are its present values), one form per run: ci (make test), short (make check), full.
 Results go to build/<kit>/results.json; the spec check and the datasheet read that file.
 """
 from __future__ import annotations
@@ -17,14 +19,10 @@ import time
 
 import numpy as np
 
-from . import flow
+from . import conditions, flow
 from .analysis import period
 from .sim import benches, measure
 
-CAL_CODES = (64, 192)
-T_TRIM = 37.0
-TEMPS_PVT = (20.0, 37.0, 42.0)
-TEMPS_CURRENT = (-15.0, 55.0)
 T_LONG = 130e-6       # long enough for whole output periods (duty, output edges)
 T_JITTER = 270e-6     # ~7 output periods after start-up with transient noise (short form)
 T_STARTUP = 100e-6    # supply ramp (10 us), first ramp, and enough half periods to see them settle
@@ -38,20 +36,48 @@ def t_stop(code: int, settle: int = 1) -> float:
     return 2e-6 + (settle + 4.1) * th
 
 
-def corner_set(kit, full: bool):
-    """Typical and the two extremes in CI; every corner of the kit with full=True."""
-    return list(kit.corners) if full else ["tt", "ss", "ff"]
+def osc_conditions() -> dict:
+    """spec/conditions.toml [oscillator]: trim point, codes, PVT grid, start-up points."""
+    return conditions.section("oscillator")
 
 
-def _pvt_points(corner: str, kit, full: bool, extras: bool = True):
+def cal_codes() -> tuple:
+    """The two calibration codes (spec/conditions.toml [oscillator] cal_codes)."""
+    return tuple(osc_conditions()["cal_codes"])
+
+
+def trim_temp() -> float:
+    """The trim point's temperature (the f_trim row's point; spec/conditions.toml)."""
+    return osc_conditions()["trim_temp"]
+
+
+def form_name(full: bool = False, extras: bool = True) -> str:
+    """The form of run(): ci (extras=False, tests/test_benches.py), short (make check), full."""
+    if full and not extras:
+        raise ValueError("the full form includes the datasheet-only runs (extras)")
+    return "full" if full else ("short" if extras else "ci")
+
+
+def corner_set(kit, full: bool = False, form: str | None = None):
+    """The corners of a form (spec/conditions.toml [oscillator.forms.*]): typical and the two
+    extremes in CI and the short form, every corner of the kits' models in the full form."""
+    corners = list(conditions.form("oscillator", form or ("full" if full else "short"))["corners"])
+    unknown = [c for c in corners if c not in kit.corners]
+    if unknown:
+        raise conditions.ConditionsError(f"spec/conditions.toml names corners {unknown} that {kit.name}'s models lack")
+    return corners
+
+
+def _pvt_points(corner: str, kit, form: str):
     """(temperature, [VDD steps of one transient]) at the trimmed code.  The spec rows need
-    the box corners of 20-42 C x VDD min..max and the trim point; the typical corner's full
-    3 x 3 grid feeds the datasheet-only TC (eq. 1.2) and line sensitivity (eq. 1.1)."""
-    vdds = [kit.vdd_nom, kit.vdd_min, kit.vdd_max]
-    if (corner == "tt" and extras) or full:
-        return [(t, vdds) for t in TEMPS_PVT]
-    # the box corners of 20-42 C x VDD min..max, and the trim point
-    return [(20.0, vdds[1:]), (42.0, vdds[1:]), (T_TRIM, vdds[:1])]
+    the box corners of 20-42 C x VDD min..max and the trim point (pvt_box); a corner in the
+    form's grid_corners runs the full 3 x 3 grid, which feeds the datasheet-only TC (eq. 1.2)
+    and line sensitivity (eq. 1.1) at the typical corner."""
+    osc = osc_conditions()
+    if corner in conditions.form("oscillator", form)["grid_corners"]:
+        vdds = [conditions.volts(kit.name, n) for n in osc["pvt_supplies"]]
+        return [(t, vdds) for t in osc["pvt_temps"]]
+    return [(p["temp"], [conditions.volts(kit.name, n) for n in p["supplies"]]) for p in osc["pvt_box"]]
 
 
 def _key(*parts) -> str:
@@ -61,9 +87,10 @@ def _key(*parts) -> str:
 def _cal_case(ctx, name, corner, seed=None, sub="cal", n_halves=2):
     """Codes 64 then 192 in one transient at 37 C, nominal VDD (segments)."""
     vn = ctx.kit.vdd_nom
-    segs, tstop = benches.plan_segments([(vn, c) for c in CAL_CODES], n_halves=n_halves,
+    codes = cal_codes()
+    segs, tstop = benches.plan_segments([(vn, c) for c in codes], n_halves=n_halves,
                                         settle_start=ctx.kit.tran_settle_start)
-    return benches.osc_case(ctx, name, corner, T_TRIM, vn, CAL_CODES[0], tstop, segments=segs,
+    return benches.osc_case(ctx, name, corner, trim_temp(), vn, codes[0], tstop, segments=segs,
                             mc_seed=seed, sub=sub), (segs, tstop)
 
 
@@ -75,10 +102,11 @@ def _cal_result(run, plan) -> dict:
     m1, m2 = m if len(m) == 2 else (dict(ok=False), dict(ok=False))
     entry = dict(t1=m1.get("period"), t2=m2.get("period"), split1=m1, split2=m2, ok=False)
     if m1.get("ok") and m2.get("ok") and m1.get("t_ramp") and m2.get("t_ramp"):
-        n = period.two_point_code(CAL_CODES[0], m1["period"], CAL_CODES[1], m2["period"], 1.0 / 32768.0)
+        codes = [c for _, _, c, _ in segs]
+        n = period.two_point_code(codes[0], m1["period"], codes[1], m2["period"], 1.0 / 32768.0)
         entry.update(ok=True, n_exact=n, code=int(min(255, max(0, round(n)))), in_range=bool(0 <= n <= 255))
-        tr = float(np.interp(period.CODE_NOMINAL, CAL_CODES, [m1["t_ramp"], m2["t_ramp"]]))
-        td = float(np.interp(period.CODE_NOMINAL, CAL_CODES, [m1["t_delay"], m2["t_delay"]]))
+        tr = float(np.interp(period.CODE_NOMINAL, codes, [m1["t_ramp"], m2["t_ramp"]]))
+        td = float(np.interp(period.CODE_NOMINAL, codes, [m1["t_delay"], m2["t_delay"]]))
         entry.update(t_rc=tr, t_delay=td, calib_margin=period.calibrable(tr, td, 32768.0))
     return entry
 
@@ -109,20 +137,24 @@ def _pvt_case(ctx, name, corner, temp, vdds, code, seed=None, sub="pvt", tc_mode
                             sub=sub, tc_mode=tc_mode), (segs, tstop)
 
 
-def calibrate_samples(ctx, seeds, corner: str = "tt", temps=(20.0, 42.0), vdds=None, label: str = "Monte Carlo",
+def calibrate_samples(ctx, seeds, corner: str | None = None, temps=None, vdds=None, label: str = "Monte Carlo",
                       sub: str = "mc") -> dict:
     """The two-point flow on Monte Carlo samples (one kit draw per seed, bench view):
     stage 1, codes 64 and 192 at 37 C (calibrability from the split, eq. 5.3); stage 2, the
-    trimmed code at each of `temps` with VDD stepped through `vdds` (default min, max).
-    Returns seed -> dict(cal=..., rows=[...], err_max_pct=...)."""
+    trimmed code at each of `temps` with VDD stepped through `vdds`.  Defaults: the Monte
+    Carlo's corner, cal_temps and cal_supplies (spec/conditions.toml [mc]: tt, 20 and 42 C,
+    VDD min and max).  Returns seed -> dict(cal=..., rows=[...], err_max_pct=...)."""
     kit = ctx.kit
-    vdds = vdds or (kit.vdd_min, kit.vdd_max)
+    mcc = conditions.section("mc")
+    corner = corner or mcc["corner"]
+    temps = mcc["cal_temps"] if temps is None else temps
+    vdds = vdds or tuple(conditions.volts(kit.name, n) for n in mcc["cal_supplies"])
     cases, plans = [], {}
     for s in seeds:
         case, plan = _cal_case(ctx, _key("cal", corner, "s", s), corner, seed=s, sub=sub)
         cases.append(case)
         plans[s] = plan
-    a = benches.run(cases, kit, f"{label}: calibration (codes {CAL_CODES[0]}, {CAL_CODES[1]})")
+    a = benches.run(cases, kit, f"{label}: calibration (codes {', '.join(map(str, cal_codes()))})")
     out = {s: dict(cal=_cal_result(a[_key("cal", corner, "s", s)], plans[s]), rows=[]) for s in seeds}
     cases, plans = [], {}
     for s in seeds:
@@ -143,36 +175,102 @@ def calibrate_samples(ctx, seeds, corner: str = "tt", temps=(20.0, 42.0), vdds=N
     return out
 
 
-def run(kit_name: str, full: bool = False, extras: bool = True) -> dict:
-    """The oscillator benches of one kit.  full: every corner and the full PVT grid.
-    extras=False (the CI form, tests/test_benches.py) leaves out the runs that feed only
-    datasheet figures (TC with the model as shipped, the typical corner's line sensitivity
-    and TC grid) and measures one half period instead of two where only the frequency is read
-    (calibration, PVT box corners; the current rows keep whole output periods: docs/decisions.md
-    12): every spec row is still measured at tt, ss and ff."""
-    t0 = time.time()
+def startup_points(kit) -> list[tuple]:
+    """(label, VDD, temperature, corner) of the start-up benches (spec/conditions.toml
+    [[oscillator.startup]]: both supply edges, and the slow cold start)."""
+    return [(p["label"], conditions.volts(kit.name, p["supply"]), p["temp"], p["corner"])
+            for p in osc_conditions()["startup"]]
+
+
+STARTUP_RAMP = 10e-6     # supply ramp of the start-up benches (0 -> VDD)
+
+
+def stage_a_cases(ctx, form: str):
+    """Stage A of a form: the nominal transient, the two-point calibration of each corner,
+    the start-up benches and the .noise bench.  Returns (cases, calibration plans)."""
+    kit = ctx.kit
+    osc = osc_conditions()
+    typ, t_trim, vn = osc["typical_corner"], osc["trim_temp"], kit.vdd_nom
+    nh = 2 if conditions.form("oscillator", form)["extras"] else 1
+    cases = [benches.osc_case(ctx, "nominal", typ, t_trim, vn, period.CODE_NOMINAL, T_LONG, split=True,
+                              trtol=kit.output_trtol)]
+    cal_plans = {}
+    for c in corner_set(kit, form=form):
+        case, cal_plans[c] = _cal_case(ctx, _key("cal", c), c, n_halves=nh)
+        cases.append(case)
+    for label, v, temp, c in startup_points(kit):
+        src = f"PWL(0 0 {STARTUP_RAMP} {v})"
+        cases.append(benches.osc_case(ctx, _key("startup", label), c, temp, v, period.CODE_NOMINAL, T_STARTUP,
+                                      vdd_src=src, en_src=src, sub="startup"))
+    cases.append(benches.noise_case(ctx, typ, t_trim, vn, period.CODE_NOMINAL))
+    return cases, cal_plans
+
+
+def stage_b_cases(ctx, form: str, codes: dict, noise: dict | None):
+    """Stage B of a form at the trimmed codes (`codes`: corner -> code, None where the trim
+    failed): transient noise, the PVT points, the current over temperature, the enable bench
+    and (extras) the other tc_modes.  Returns (cases, plans: name -> (kind, corner or mode,
+    temperature, segment plan))."""
+    kit = ctx.kit
+    osc = osc_conditions()
+    typ, t_trim, vn = osc["typical_corner"], osc["trim_temp"], kit.vdd_nom
+    extras = conditions.form("oscillator", form)["extras"]
     nh = 2 if extras else 1
+    cases, plans = [], {}
+    if noise:
+        cases.append(_jitter_case(ctx, noise, codes.get(typ)))
+    for c in corner_set(kit, form=form):
+        code = codes.get(c)
+        if code is None:
+            continue
+        for temp, vdds in _pvt_points(c, kit, form):
+            k = _key("pvt", c, temp)
+            # the current rows read the nominal-VDD segments: whole output periods there (the
+            # output's C V is drawn in every second half period)
+            case, plan = _pvt_case(ctx, k, c, temp, vdds, code, n_halves=nh if kit.vdd_nom not in vdds else 2)
+            cases.append(case)
+            plans[k] = ("pvt", c, temp, plan)
+        for temp in osc["current_temps"]:
+            # whole output periods, and the first half period after the enable dropped (with one
+            # half period and none dropped the ff ratio read 1.26x against 1.18x)
+            k = _key("itemp", c, temp)
+            case, plan = _pvt_case(ctx, k, c, temp, [vn], code, sub="itemp")
+            cases.append(case)
+            plans[k] = ("itemp", c, temp, plan)
+    if codes.get(typ) is not None:
+        code = codes[typ]
+        cases.append(benches.osc_case(ctx, "enable", typ, t_trim, vn, code, 240e-6,
+                                      en_src=_enable_pwl(vn), sub="enable", trtol=kit.output_trtol))
+        for mode in (kit.tc_modes[1:] if extras else ()):
+            for temp in osc["pvt_temps"]:
+                k = _key("tcmode", mode, temp)
+                case, plan = _pvt_case(ctx, k, typ, temp, [vn], code, sub="tcmode", tc_mode=mode)
+                cases.append(case)
+                plans[k] = ("tcmode", mode, temp, plan)
+    return cases, plans
+
+
+def run(kit_name: str, full: bool = False, extras: bool = True, form: str | None = None) -> dict:
+    """The oscillator benches of one kit in one form of spec/conditions.toml [oscillator.forms]
+    (default from the flags: full -> full; extras=False -> ci; else short).  The ci form
+    (tests/test_benches.py) leaves out the runs that feed only datasheet figures (TC with the
+    model as shipped, the typical corner's line sensitivity and TC grid) and measures one half
+    period instead of two where only the frequency is read (calibration, PVT box corners; the
+    current rows keep whole output periods: docs/decisions.md 12): every spec row is still
+    measured at tt, ss and ff."""
+    t0 = time.time()
+    form = form or form_name(full, extras)
+    full = form == "full"
     comp = flow.compile_kit(kit_name)
     ctx, d = comp["ctx"], comp["design"]
     kit = ctx.kit
-    corners = corner_set(kit, full)
+    corners = corner_set(kit, form=form)
+    typ = osc_conditions()["typical_corner"]
     vn = kit.vdd_nom
     flow.say(f"[{kit.name}] benches: corners {', '.join(corners)} ({'full' if full else 'short'} form)")
 
     # ---------------- stage A
-    cases = [benches.osc_case(ctx, "nominal", "tt", T_TRIM, vn, period.CODE_NOMINAL, T_LONG, split=True,
-                              trtol=kit.output_trtol)]
-    cal_plans = {}
-    for c in corners:
-        case, cal_plans[c] = _cal_case(ctx, _key("cal", c), c, n_halves=nh)
-        cases.append(case)
-    ramp = 10e-6
-    for label, v, temp, c in (("min", kit.vdd_min, T_TRIM, "tt"), ("max", kit.vdd_max, T_TRIM, "tt"),
-                              ("min_cold", kit.vdd_min, -15.0, "ss")):
-        src = f"PWL(0 0 {ramp} {v})"
-        cases.append(benches.osc_case(ctx, _key("startup", label), c, temp, v, period.CODE_NOMINAL, T_STARTUP,
-                                      vdd_src=src, en_src=src, sub="startup"))
-    cases.append(benches.noise_case(ctx, "tt", T_TRIM, vn, period.CODE_NOMINAL))
+    cases, cal_plans = stage_a_cases(ctx, form)
     a = benches.run(cases, kit, "stage A (nominal, two-point calibration, start-up, .noise)")
 
     res = dict(kit=kit.name, full=full, corners=corners, vdd=dict(min=kit.vdd_min, nom=vn, max=kit.vdd_max),
@@ -184,14 +282,14 @@ def run(kit_name: str, full: bool = False, extras: bool = True) -> dict:
     res["calibration"] = cal
 
     res["startup"] = {}
-    for label, v in (("min", kit.vdd_min), ("max", kit.vdd_max), ("min_cold", kit.vdd_min)):
+    for label, v, _, _ in startup_points(kit):
         r = a[_key("startup", label)]
-        res["startup"][label] = _startup(r, v, ramp)
+        res["startup"][label] = _startup(r, v, STARTUP_RAMP)
 
     # comparator input noise at the switching point (static bias case)
     noise = None
     try:
-        nrun = a["noise_tt"]
+        nrun = a[f"noise_{typ}"]
         dens = benches.input_noise_density(nrun)
         nt = kit.trnoise_step
         noise = dict(density=dens, nt=nt, rms=dens / math.sqrt(2 * nt),
@@ -201,37 +299,7 @@ def run(kit_name: str, full: bool = False, extras: bool = True) -> dict:
     res["noise"] = noise
 
     # ---------------- stage B
-    cases, plans = [], {}
-    if noise:
-        cases.append(_jitter_case(ctx, noise, cal.get("tt", {}).get("code")))
-    for c in corners:
-        code = cal[c].get("code")
-        if code is None:
-            continue
-        for temp, vdds in _pvt_points(c, kit, full, extras):
-            k = _key("pvt", c, temp)
-            # the current rows read the nominal-VDD segments: whole output periods there (the
-            # output's C V is drawn in every second half period)
-            case, plan = _pvt_case(ctx, k, c, temp, vdds, code, n_halves=nh if kit.vdd_nom not in vdds else 2)
-            cases.append(case)
-            plans[k] = ("pvt", c, temp, plan)
-        for temp in TEMPS_CURRENT:
-            # whole output periods, and the first half period after the enable dropped (with one
-            # half period and none dropped the ff ratio read 1.26x against 1.18x)
-            k = _key("itemp", c, temp)
-            case, plan = _pvt_case(ctx, k, c, temp, [vn], code, sub="itemp")
-            cases.append(case)
-            plans[k] = ("itemp", c, temp, plan)
-    if "code" in cal.get("tt", {}):
-        code = cal["tt"]["code"]
-        cases.append(benches.osc_case(ctx, "enable", "tt", T_TRIM, vn, code, 240e-6,
-                                      en_src=_enable_pwl(vn), sub="enable", trtol=kit.output_trtol))
-        for mode in (kit.tc_modes[1:] if extras else ()):
-            for temp in TEMPS_PVT:
-                k = _key("tcmode", mode, temp)
-                case, plan = _pvt_case(ctx, k, "tt", temp, [vn], code, sub="tcmode", tc_mode=mode)
-                cases.append(case)
-                plans[k] = ("tcmode", mode, temp, plan)
+    cases, plans = stage_b_cases(ctx, form, {c: cal[c].get("code") for c in corners}, noise)
     b = benches.run(cases, kit, "stage B (PVT at the trimmed code, current vs T, enable, jitter)")
 
     pvt, itemp, tcmode = {}, {}, {}
@@ -242,7 +310,7 @@ def run(kit_name: str, full: bool = False, extras: bool = True) -> dict:
     if "jitter" in b:
         res["jitter"] = _jitter(b["jitter"], vn)
     if "enable" in b:
-        res["enable"] = _enable(b["enable"], vn, cal["tt"])
+        res["enable"] = _enable(b["enable"], vn, cal[typ])
         res["enable_wave"] = str(b["enable"].folder / "wave.txt")
     res["derived"] = derived(res, kit)
     res["seconds"] = time.time() - t0
@@ -262,7 +330,8 @@ def _jitter_case(ctx, noise, code=None):
     # at the kit's trtol: its numerical scatter (trtol 3: +-35 ppm of the half period,
     # docs/decisions.md 9) adds in quadrature to a jitter of ~1500 ppm rms, i.e. under 0.1 %;
     # the periods are read from the discharge edges (measure.period_jitter)
-    return benches.osc_case(ctx, "jitter", "tt", T_TRIM, kit.vdd_nom, code, T_JITTER,
+    osc = osc_conditions()
+    return benches.osc_case(ctx, "jitter", osc["typical_corner"], osc["trim_temp"], kit.vdd_nom, code, T_JITTER,
                             noise=noise, sub="jitter", t_en=1.013e-6, chgtol=kit.trnoise_chgtol)
     # (en off the trnoise breakpoint grid: a PWL corner on a breakpoint lost the step)
 
@@ -365,19 +434,22 @@ def derived(res: dict, kit) -> dict:
     errs = [r["err_pct"] for rows in res["pvt"].values() for r in rows if r["err_pct"] is not None]
     out["err_max_pct"] = max(errs, key=abs) if errs else None
     out["pvt_complete"] = all(r["ok"] for rows in res["pvt"].values() for r in rows) and bool(errs)
-    nom_rows = {(r["temp"], r["vdd"]): r for r in res["pvt"].get("tt", [])}
+    osc = osc_conditions()
+    nom_rows = {(r["temp"], r["vdd"]): r for r in res["pvt"].get(osc["typical_corner"], [])}
     vn = kit.vdd_nom
+    # TC (eq. 1.2) over the PVT window (20-42 C) around the trim point (37 C)
+    t_lo, t_ref, t_hi = min(osc["pvt_temps"]), osc["trim_temp"], max(osc["pvt_temps"])
     try:
-        f20, f37, f42 = (nom_rows[(t, vn)]["f"] for t in TEMPS_PVT)
-        out["tc_ppm"] = 1e6 / f37 * (f42 - f20) / (42 - 20)                          # eq. 1.2
-        fmin, fmax = nom_rows[(37.0, kit.vdd_min)]["f"], nom_rows[(37.0, kit.vdd_max)]["f"]
-        out["line_pct_per_v"] = 100 / f37 * (fmax - fmin) / (kit.vdd_max - kit.vdd_min)  # eq. 1.1
+        f_lo, f_ref, f_hi = (nom_rows[(t, vn)]["f"] for t in (t_lo, t_ref, t_hi))
+        out["tc_ppm"] = 1e6 / f_ref * (f_hi - f_lo) / (t_hi - t_lo)                    # eq. 1.2
+        fmin, fmax = nom_rows[(t_ref, kit.vdd_min)]["f"], nom_rows[(t_ref, kit.vdd_max)]["f"]
+        out["line_pct_per_v"] = 100 / f_ref * (fmax - fmin) / (kit.vdd_max - kit.vdd_min)  # eq. 1.1
     except (KeyError, TypeError):
         pass
     for mode, rows in res.get("tcmode", {}).items():
         fr = {r["temp"]: r["f"] for r in rows}
-        if all(fr.get(t) for t in TEMPS_PVT):
-            out[f"tc_ppm_{mode}"] = 1e6 / fr[37.0] * (fr[42.0] - fr[20.0]) / 22
+        if all(fr.get(t) for t in osc["pvt_temps"]):
+            out[f"tc_ppm_{mode}"] = 1e6 / fr[t_ref] * (fr[t_hi] - fr[t_lo]) / (t_hi - t_lo)
     # current over -15..55 C at nominal VDD, per corner
     ratios = {}
     for c, rows in res["itemp"].items():
@@ -388,7 +460,7 @@ def derived(res: dict, kit) -> dict:
     out["i_ratio"] = ratios
     out["i_ratio_max"] = max(ratios.values()) if ratios else None
     i37 = [r["i_total"] for rows in res["pvt"].values() for r in rows
-           if r["temp"] == T_TRIM and r["vdd"] == vn and r["i_total"]]
+           if r["temp"] == t_ref and r["vdd"] == vn and r["i_total"]]
     out["i_total_max_nA"] = max(i37) * 1e9 if i37 else None
     out["i_total_all_max_nA"] = max((r["i_total"] for rows in res["pvt"].values() for r in rows if r["i_total"]),
                                     default=float("nan")) * 1e9
@@ -403,17 +475,19 @@ def rerun_jitter(kit_name: str) -> dict:
     comp = flow.compile_kit(kit_name)
     ctx = comp["ctx"]
     kit, vn = ctx.kit, ctx.kit.vdd_nom
+    osc = osc_conditions()
+    typ = osc["typical_corner"]
     path = ctx.build / "results.json"
     if not path.is_file():
         raise FileNotFoundError(f"{path} is missing: run `make check KIT={kit_name}` first")
     res = json.loads(path.read_text())
-    a = benches.run([benches.noise_case(ctx, "tt", T_TRIM, vn, period.CODE_NOMINAL)], kit, ".noise")
-    nrun = a["noise_tt"]
+    a = benches.run([benches.noise_case(ctx, typ, osc["trim_temp"], vn, period.CODE_NOMINAL)], kit, ".noise")
+    nrun = a[f"noise_{typ}"]
     dens = benches.input_noise_density(nrun)
     nt = kit.trnoise_step
     noise = dict(density=dens, nt=nt, rms=dens / math.sqrt(2 * nt),
                  vsw=nrun.results.get("vsw"), vref=nrun.results.get("vref"))
-    b = benches.run([_jitter_case(ctx, noise, res.get("calibration", {}).get("tt", {}).get("code"))], kit, "transient noise")
+    b = benches.run([_jitter_case(ctx, noise, res.get("calibration", {}).get(typ, {}).get("code"))], kit, "transient noise")
     res["noise"] = noise
     res["jitter"] = _jitter(b["jitter"], vn)
     tmp = path.with_suffix(".tmp")

@@ -32,7 +32,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 from typing import Callable
 
-from . import flow, mc
+from . import conditions, flow, mc
 from .analysis import period
 from .kits import KITS, KitError, get_kit
 
@@ -121,9 +121,10 @@ def _calibration_typ(env, which: str) -> dict:
     if key not in env["cache"]:
         from . import characterise
         ctx = _build(env, which)["ctx"]
-        k = ctx.kit
+        osc = characterise.osc_conditions()      # the oscillator's PVT grid (spec/conditions.toml)
         env["cache"][key] = characterise.calibrate_samples(
-            ctx, [None], temps=(20.0, 37.0, 42.0), vdds=(k.vdd_nom, k.vdd_min, k.vdd_max),
+            ctx, [None], corner=osc["typical_corner"], temps=tuple(osc["pvt_temps"]),
+            vdds=tuple(conditions.volts(ctx.kit.name, n) for n in osc["pvt_supplies"]),
             label=f"calibration ({which})", sub="faults")[None]
     return env["cache"][key]
 
@@ -160,7 +161,8 @@ def calibrated_error_check(env, which="comp"):
         return True, "the two-point calibration or a PVT point failed (no oscillation)"
     lim_trim, lim_pvt = _spec_limit("f_trim", env["kit"]), _spec_limit("f_pvt", env["kit"])
     vn = get_kit(env["kit"]).vdd_nom
-    trim = [r["err_pct"] for r in c["rows"] if r["temp"] == 37.0 and abs(r["vdd"] - vn) < 1e-9]
+    t_trim = conditions.section("oscillator")["trim_temp"]
+    trim = [r["err_pct"] for r in c["rows"] if r["temp"] == t_trim and abs(r["vdd"] - vn) < 1e-9]
     if not trim:
         return False, "no measurement at the trim point (37 C, nominal VDD): check could not run"
     e_trim, e_pvt = trim[0], c["err_max_pct"]

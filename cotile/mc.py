@@ -1,7 +1,8 @@
 """Monte Carlo of the oscillator (issue 3): process + mismatch, the kit's own statistical
 sections (cotile/kits/<kit>.py, model_lines(mc=True)), one draw per ngspice run, fixed seeds.
 
-Per sample (seed k = SEED0 + i):
+Per sample (seed k = seed0 + i; seeds, sample counts, corner and temperatures of each form:
+spec/conditions.toml [mc], the figures below are its present values):
   DC bench (benches/mc_dc.cir.j2), one ngspice run:
     (a) comparator input offset: the front end (PTAT bias, I_REF into R_REF, the OTA) with the
         V_CAP input on a bench source, bisected to the input where the OTA output crosses
@@ -37,19 +38,13 @@ from pathlib import Path
 
 import numpy as np
 
-from . import flow
+from . import conditions, flow
 from .characterise import _json
 from .analysis import ota, period
 from .kits import KITS, KitError
 from .sim import benches, ngspice
 
 ROOT = Path(__file__).resolve().parents[1]
-SEED0 = 1                      # seeds start at 1 (sg13g2 refuses 0); sample i uses SEED0 + i
-N_SHORT = 30                   # make mc / CI
-N_LONG = 500                   # make mc-long (DC parts)
-N_LONG_TRAN = 50               # make mc-long: samples that also get the calibration transients (time)
-OFFSET_TEMPS = (20.0, 37.0, 42.0)
-LADDER_TEMPS = (37.0,)
 CODES = tuple(range(256))
 LADDER_SUBSTEPS = 4            # DC sweep points per code step unless the kit says (mc_ladder.cir.j2)
 LADDER_OPTIONS = "reltol=1e-7 abstol=1e-16 vntol=1e-10"   # unless the kit says: R to ~1 ohm in 5 MOhm
@@ -59,6 +54,28 @@ SYSTEMATIC_SIGMAS = 3.0        # the typical circuit keeps 3 sigma of random off
 TRIM_SHARE_OFFSET = ota.TRIM_SHARE_OFFSET   # share of the trim range given to the static offset (the sizing uses it too)
 SUPPLY_SHARE_PCT = 0.25        # % of the +-1 % window kept for the supply (VDD min..max)
 CAL_ERR_PCT = 1.0              # brief: +-1 % over 20-42 C after the two-point trim
+
+
+# ------------------------------------------------------------------------ conditions
+def mc_conditions() -> dict:
+    """spec/conditions.toml [mc]: corner, seeds, deck sizes, temperatures."""
+    return conditions.section("mc")
+
+
+def form_args(kit_name: str, form: str) -> dict:
+    """run_mc's sample counts for a form of spec/conditions.toml [mc.forms] (ci: make test,
+    short: make mc, long: make mc-long); a count the form leaves out is every sample."""
+    f = conditions.form("mc", form)
+    n = f["samples"]
+    args = dict(n=n, n_ladder=conditions.per_kit(f.get("ladder", n), kit_name),
+                n_tran=conditions.per_kit(f.get("transients", n), kit_name), with_typical=f["typical"])
+    if "cal_temps" in f:
+        args["cal_temps"] = tuple(f["cal_temps"])
+    return args
+
+
+def offset_temps() -> list[float]:
+    return list(mc_conditions()["offset_temps"])
 
 
 # ------------------------------------------------------------------------ pure functions
@@ -106,11 +123,13 @@ def offset_limits(pred: dict) -> dict:
 
 
 def offset_figures(vref: dict, vsw: dict, ramp_share: float) -> dict:
-    """Offset at each temperature and its drift over 20-42 C as a period error (%)."""
+    """Offset at each temperature and its drift over 20-42 C (the coldest to the hottest
+    temperature given) as a period error (%); the static offset at the trim point (37 C)."""
     off = {t: vsw[t] - vref[t] for t in vref}
     rel = {t: off[t] / vref[t] for t in vref}
-    drift_pct = (rel[42.0] - rel[20.0]) * ramp_share * 100.0
-    return dict(offset_V={str(t): v for t, v in off.items()}, offset_37_V=off[37.0], drift_pct=drift_pct)
+    drift_pct = (rel[max(vref)] - rel[min(vref)]) * ramp_share * 100.0
+    t_ref = conditions.section("oscillator")["trim_temp"]
+    return dict(offset_V={str(t): v for t, v in off.items()}, offset_37_V=off[t_ref], drift_pct=drift_pct)
 
 
 def systematic_offset_check(fig: dict, lim: dict) -> bool:
@@ -163,11 +182,10 @@ def calibrability_check(margins) -> bool:
 
 
 # ------------------------------------------------------------------------ the DC benches
-# Samples come in decks of CHUNK instances: deck c (seed SEED0 + c) holds samples
-# c*CHUNK .. c*CHUNK + CHUNK - 1, each instance its own mismatch draw.  One library load serves
-# CHUNK samples, and the chunk size is fixed so that sample i is the same in mc and mc-long.
-CHUNK = 10
-LADDER_CHUNK = 5               # the ladder decks are the slow ones: smaller decks run side by side
+# Samples come in decks of `chunk` instances (spec/conditions.toml [mc]): deck c (seed seed0 + c)
+# holds samples c*chunk .. c*chunk + chunk - 1, each instance its own mismatch draw.  One library
+# load serves `chunk` samples, and the chunk size is fixed so that sample i is the same in mc and
+# mc-long; the ladder decks (the slow ones) hold `ladder_chunk`, so smaller decks run side by side.
 
 
 def _draw(kit, seed: int | None):
@@ -176,12 +194,13 @@ def _draw(kit, seed: int | None):
     return kit.mc_seed_lines(seed), f"seed {seed}"
 
 
-def ladder_case(ctx, seed: int | None, n_inst: int, sub: str = "mc", temp: float = 37.0):
+def ladder_case(ctx, seed: int | None, n_inst: int, sub: str = "mc", temp: float | None = None):
     kit = ctx.kit
+    temp = mc_conditions()["ladder_temp"] if temp is None else temp
     seed_lines, draw = _draw(kit, seed)
     deck = benches.render("mc_ladder", kit=kit, draw=draw, temp=temp, n_inst=n_inst, v_ref=V_REF_BENCH, sub=getattr(kit, 'mc_ladder_substeps', LADDER_SUBSTEPS),
                           tolerances=getattr(kit, 'mc_ladder_options', LADDER_OPTIONS),
-                          vdd=kit.vdd_nom, models=ctx.models("tt", mc=seed is not None) + seed_lines,
+                          vdd=kit.vdd_nom, models=ctx.models(mc_conditions()["corner"], mc=seed is not None) + seed_lines,
                           netlist=ctx.netlist_signoff)
     name = f"ladder_{seed:04d}" if seed is not None else "ladder_typ"
     return name, ctx.build / "sim" / sub / name, deck
@@ -191,9 +210,9 @@ def offset_case(ctx, seed: int | None, n_inst: int, sub: str = "mc"):
     kit = ctx.kit
     seed_lines, draw = _draw(kit, seed)
     code = period.CODE_NOMINAL
-    deck = benches.render("mc_offset", kit=kit, draw=draw, temps=list(OFFSET_TEMPS), n_inst=n_inst,
+    deck = benches.render("mc_offset", kit=kit, draw=draw, temps=offset_temps(), n_inst=n_inst,
                           vdd=kit.vdd_nom, code=code, bits=[(code >> b) & 1 for b in range(8)],
-                          models=ctx.models("tt", mc=seed is not None) + seed_lines,
+                          models=ctx.models(mc_conditions()["corner"], mc=seed is not None) + seed_lines,
                           netlist=ctx.netlist, netlist_front=ctx.netlist.parent / "front.sp")
     name = f"offset_{seed:04d}" if seed is not None else "offset_typ"
     return name, ctx.build / "sim" / sub / name, deck
@@ -219,14 +238,15 @@ def parse_offset(run, n_inst: int, lim: dict) -> list[dict]:
     if not run.ok:
         raise ngspice.SimError(f"{run.name}: mc_offset failed, see {run.folder / 'ngspice.log'}")
     out = []
+    temps = offset_temps()
     for k in range(n_inst):
         try:
-            vref = {t: run.results[f"vref{k}@{t}"] for t in OFFSET_TEMPS}
-            off = {t: run.results[f"off{k}@{t}"] for t in OFFSET_TEMPS}
-            resid = max(abs(run.results[f"res{k}@{t}"] - off[t]) for t in OFFSET_TEMPS)
+            vref = {t: run.results[f"vref{k}@{t}"] for t in temps}
+            off = {t: run.results[f"off{k}@{t}"] for t in temps}
+            resid = max(abs(run.results[f"res{k}@{t}"] - off[t]) for t in temps)
         except KeyError as e:
             raise ngspice.SimError(f"{run.name}: result {e} missing, see {run.folder / 'ngspice.log'}")
-        fig = offset_figures(vref, {t: vref[t] + off[t] for t in OFFSET_TEMPS}, lim["ramp_share"])
+        fig = offset_figures(vref, {t: vref[t] + off[t] for t in temps}, lim["ramp_share"])
         fig["vref_V"] = {str(t): v for t, v in vref.items()}
         # the bench source forces V_out - VDD/2 = offset; a difference means the solution is not
         # the feedback point (the OTA at a rail): the measurement is then void
@@ -238,16 +258,26 @@ def parse_offset(run, n_inst: int, lim: dict) -> list[dict]:
     return out
 
 
+def dc_decks(n: int, seed0: int, n_ladder: int | None = None) -> tuple[list, list]:
+    """The DC decks of n samples: [(seed, instances)] of the offset decks (chunk samples each)
+    and of the ladder decks (ladder_chunk each, the first n_ladder samples, default all n).
+    Ladder deck c has seed seed0 + ladder_seed_offset + c, offset deck c seed seed0 + c: fixed
+    chunking, so sample i is the same sample in mc and mc-long."""
+    m = mc_conditions()
+    chunk, lchunk, loff = m["chunk"], m["ladder_chunk"], m["ladder_seed_offset"]
+    n_ladder = n if n_ladder is None else min(n, n_ladder)
+    chunks = [(seed0 + c, min(chunk, n - c * chunk)) for c in range((n + chunk - 1) // chunk)]
+    lchunks = [(seed0 + loff + c, min(lchunk, n_ladder - c * lchunk))
+               for c in range((n_ladder + lchunk - 1) // lchunk)]
+    return chunks, lchunks
+
+
 def dc_samples(ctx, n: int, seed0: int, lim: dict, sub: str = "mc", n_ladder: int | None = None,
                with_typical: bool = True) -> tuple[list[dict], dict | None]:
-    """Offset of n samples (decks of CHUNK), ladder of the first n_ladder (decks of LADDER_CHUNK,
-    default all n) and both of the typical circuit (no draw).  Ladder deck c has seed
-    seed0 + 1000 + c, offset deck c seed seed0 + c: fixed chunking, so sample i is the same
-    sample in mc and mc-long."""
+    """Offset of n samples, ladder of the first n_ladder (dc_decks) and both of the typical
+    circuit (no draw)."""
     n_ladder = n if n_ladder is None else min(n, n_ladder)
-    chunks = [(seed0 + c, min(CHUNK, n - c * CHUNK)) for c in range((n + CHUNK - 1) // CHUNK)]
-    lchunks = [(seed0 + 1000 + c, min(LADDER_CHUNK, n_ladder - c * LADDER_CHUNK))
-               for c in range((n_ladder + LADDER_CHUNK - 1) // LADDER_CHUNK)]
+    chunks, lchunks = dc_decks(n, seed0, n_ladder)
     cases = [ladder_case(ctx, seed, k, sub) for seed, k in lchunks]
     cases += [offset_case(ctx, seed, k, sub) for seed, k in chunks]
     if with_typical:
@@ -288,11 +318,14 @@ def dc_samples(ctx, n: int, seed0: int, lim: dict, sub: str = "mc", n_ladder: in
 
 
 # ------------------------------------------------------------------------ the flow
-def run_mc(kit_name: str, n: int = N_SHORT, seed0: int = SEED0, n_tran: int | None = None,
+def run_mc(kit_name: str, n: int | None = None, seed0: int | None = None, n_tran: int | None = None,
            comp: dict | None = None, out_dir: Path | None = None, write_views: bool = True,
            n_ladder: int | None = None, with_typical: bool = True, cal_temps=None) -> dict:
-    """n samples: the DC part on all, the calibration transients on the first n_tran (default
-    all).  `comp` is a compile_kit result (a planted-fault scratch build passes its own)."""
+    """n samples (default: the short form's count): the DC part on all, the calibration
+    transients on the first n_tran (default all), seeds from seed0 (default: spec/conditions.toml
+    [mc] seed0).  `comp` is a compile_kit result (a planted-fault scratch build passes its own)."""
+    n = conditions.form("mc", "short")["samples"] if n is None else n
+    seed0 = mc_conditions()["seed0"] if seed0 is None else seed0
     if n < 2:
         raise ValueError(f"Monte Carlo needs at least 2 samples, got {n}")
     if seed0 < 1:
@@ -305,7 +338,7 @@ def run_mc(kit_name: str, n: int = N_SHORT, seed0: int = SEED0, n_tran: int | No
     n_tran = n if n_tran is None else min(n_tran, n)
     out_dir = out_dir or ctx.build / "mc"
     out_dir.mkdir(parents=True, exist_ok=True)
-    flow.say(f"[{kit.name}] Monte Carlo: {n} samples, DC decks of {CHUNK} (seeds {seed0}..), ladder + offset")
+    flow.say(f"[{kit.name}] Monte Carlo: {n} samples, DC decks of {mc_conditions()['chunk']} (seeds {seed0}..), ladder + offset")
     samples, typ = dc_samples(ctx, n, seed0, lim, sub=out_dir.name, n_ladder=n_ladder, with_typical=with_typical)
     seeds = [seed0 + i for i in range(n)]     # transient samples: one seed each
 
@@ -324,7 +357,7 @@ def run_mc(kit_name: str, n: int = N_SHORT, seed0: int = SEED0, n_tran: int | No
                        and (e.get("cal") or {}).get("ok", "cal" not in e))
 
     res = dict(kit=kit.name, n=n, seed0=seed0, seeds=seeds, n_tran=n_tran,
-               n_ladder=sum("ladder_seed" in e for e in samples), models=ctx.models("tt", mc=True),
+               n_ladder=sum("ladder_seed" in e for e in samples), models=ctx.models(mc_conditions()["corner"], mc=True),
                offset_limits=lim, cal_err_limit_pct=CAL_ERR_PCT, typical=typ, samples=samples,
                cal_note=cal_note, faults=list(comp.get("faults", ())))
     res["summary"] = summarise(res)
@@ -362,7 +395,6 @@ def summarise(res: dict) -> dict:
     ok = [e for e in res["samples"] if "error" not in e]
     out = dict(n_failed_runs=len(res["samples"]) - len(ok))
     if len(ok) >= 2:
-        t0 = str(LADDER_TEMPS[0])
         out["offset_mV"] = statistics([e["offset_37_V"] * 1e3 for e in ok],
                                       -lim["static_max_V"] * 1e3, lim["static_max_V"] * 1e3)
         out["offset_drift_pct"] = statistics([e["drift_pct"] for e in ok], -lim["drift_max_pct"], lim["drift_max_pct"])
@@ -407,12 +439,13 @@ def _sig(st: dict | None) -> str:
 def report_lines(res: dict) -> list[str]:
     s, lim = res["summary"], res["offset_limits"]
     kit, n = res["kit"], res["n"]
-    title = "Monte Carlo" + (" (long)" if n > N_SHORT else "")
+    n_short, chunk = conditions.form("mc", "short")["samples"], mc_conditions()["chunk"]
+    title = "Monte Carlo" + (" (long)" if n > n_short else "")
     lines = [f"# {title}: {kit}", "",
-             f"{n} samples (DC: decks of {CHUNK} instances, deck seeds {res['seed0']}..{res['seed0'] + (n - 1) // CHUNK}; "
+             f"{n} samples (DC: decks of {chunk} instances, deck seeds {res['seed0']}..{res['seed0'] + (n - 1) // chunk}; "
              f"transients: seeds {res['seeds'][0]}..{res['seeds'][min(res['n_tran'], n) - 1] if res['n_tran'] else '-'}), process + mismatch "
              f"(model lines: `{'`, `'.join(l for l in res['models'] if not l.startswith('.param') and 'stdcell' not in l and 'sc_hd' not in l)}`).  "
-             f"Ladder on {res['n_ladder']} of them, calibration transients on {res['n_tran']}.  Generated by `make mc{'-long' if n > N_SHORT else ''} KIT={kit}`; "
+             f"Ladder on {res['n_ladder']} of them, calibration transients on {res['n_tran']}.  Generated by `make mc{'-long' if n > n_short else ''} KIT={kit}`; "
              "every figure measured in that run.", "",
              "| check | measured (mean +- sigma, min, max) | limit | distance of the limit from the mean | yield | failing samples |",
              "|---|---|---|---|---|---|"]
@@ -442,7 +475,7 @@ def report_lines(res: dict) -> list[str]:
                   f"{typ['drift_pct']:.3f} %, smallest ladder step {typ['ladder']['min_step_lsb']:.3f} LSB.", ""]
     lines += ["Offset limits: " + lim["reason"] + ".", "",
               "Ladder: R_total(N) at all 256 codes, signed-off view (each unit its own mismatch draw), "
-              f"{', '.join(str(t) for t in LADDER_TEMPS)} C; 1 LSB = (R(255) - R(0)) / 255 of the sample.", ""]
+              f"{mc_conditions()['ladder_temp']} C; 1 LSB = (R(255) - R(0)) / 255 of the sample.", ""]
     return lines
 
 
@@ -454,7 +487,6 @@ def write_report(res: dict, out: Path, long: bool = False) -> Path:
     stem = "mc_long" if long else "mc"
     lim = res["offset_limits"]
     ok = [e for e in res["samples"] if "error" not in e]
-    t0 = str(LADDER_TEMPS[0])
     panels = [("offset at 37 C (mV)", [e["offset_37_V"] * 1e3 for e in ok],
                [-lim["static_max_V"] * 1e3, lim["static_max_V"] * 1e3]),
               ("offset drift 20-42 C, period error (%)", [e["drift_pct"] for e in ok],
@@ -485,9 +517,10 @@ def write_report(res: dict, out: Path, long: bool = False) -> Path:
 def main(argv=None) -> int:
     p = argparse.ArgumentParser(prog="cotile.mc", description="Monte Carlo: offset, ladder monotonicity, calibration")
     p.add_argument("--kit", default="sky130")
-    p.add_argument("--long", action="store_true", help=f"{N_LONG} samples (calibration on {N_LONG_TRAN})")
+    long = conditions.form("mc", "long")
+    p.add_argument("--long", action="store_true", help=f"{long['samples']} samples (calibration on {long['transients']})")
     p.add_argument("-n", type=int, default=None, help="number of samples")
-    p.add_argument("--seed", type=int, default=SEED0, help="first seed (>= 1)")
+    p.add_argument("--seed", type=int, default=None, help="first seed (>= 1; default spec/conditions.toml [mc] seed0)")
     p.add_argument("--tran", type=int, default=None, help="samples that get the calibration transients")
     p.add_argument("--ladder", type=int, default=None, help="samples that get the ladder sweep (default all)")
     p.add_argument("--report", action="store_true",
@@ -507,8 +540,9 @@ def main(argv=None) -> int:
         return 0 if res["summary"]["pass"] else 1
     try:
         ngspice.require_tool("ngspice", "apt-get install ngspice")
-        n = a.n or (N_LONG if a.long else N_SHORT)
-        n_tran = a.tran if a.tran is not None else (N_LONG_TRAN if a.long else n)
+        fa = form_args(a.kit, "long" if a.long else "short")
+        n = a.n or fa["n"]
+        n_tran = a.tran if a.tran is not None else (fa["n_tran"] if a.long else n)
         comp = flow.compile_kit(a.kit)
         res = run_mc(a.kit, n=n, seed0=a.seed, n_tran=n_tran, comp=comp, n_ladder=a.ladder,
                      out_dir=comp["ctx"].build / ("mc_long" if a.long else "mc"))

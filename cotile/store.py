@@ -6,7 +6,8 @@ writes build/<kit>/store/results.json and datasheets/<kit>/store.md.  Short form
 the chosen cell over corners and -15/27/55 C, a fixed-seed Monte Carlo, a trimmed array
 (4 words x 16 bits) pattern test at the retention supply, leakage of the whole store, the
 serial loader.  --long: the full 16 x 16 array and more Monte Carlo samples.  --size:
-re-run the cell sizing sweep (every candidate, every corner and temperature).
+re-run the cell sizing sweep (every candidate, every corner and temperature).  Corners,
+temperatures, seeds, sample counts and supplies of each form: spec/conditions.toml [store].
 """
 from __future__ import annotations
 
@@ -18,14 +19,13 @@ from pathlib import Path
 
 import numpy as np
 
+from . import conditions
 from .analysis import sram
 from .blocks.sram_cell import render_cell
 from .kits import get_kit, KitError
 from .sim import benches, ngspice
 
 ROOT = Path(__file__).resolve().parents[1]
-TEMPS = (-15.0, 27.0, 55.0)
-SUPPLY_STEP = 0.05           # V, grid of the DRV sweep over corners (the Monte Carlo: 10 mV)
 
 
 def say(msg: str) -> None:
@@ -36,18 +36,51 @@ def store_dir(kit_name: str) -> Path:
     return ROOT / "build" / kit_name / "store"
 
 
-def drv_supplies(kit, step: float = SUPPLY_STEP, top: float = 0.8) -> list[float]:
-    """The DRV sweep: 0.1 V .. 0.8 V in `step` (50 mV over corners; 10 mV for the Monte Carlo, whose
-    spread is what it measures), then the nominal supply.  The retention supplies of the
-    spec (multiples of 50 mV) lie on both grids.  It starts at 0.1 V: below it the
-    butterfly sweeps converge slowly (sg13g2 27 C: 48 of 58 s went to 0.05 and 0.075 V),
+def store_conditions() -> dict:
+    """spec/conditions.toml [store]: corners, temperatures, sweeps, seeds, fault and control points."""
+    return conditions.section("store")
+
+
+def corners(kit) -> list[str]:
+    """The corners of the cell bench and the sizing sweep (spec/conditions.toml [store] corners)."""
+    cs = list(store_conditions()["corners"])
+    unknown = [c for c in cs if c not in kit.corners]
+    if unknown:
+        raise conditions.ConditionsError(f"spec/conditions.toml [store] names corners {unknown} that {kit.name}'s models lack")
+    return cs
+
+
+def temps() -> tuple:
+    """The cell bench's temperatures (spec/conditions.toml [store] temps: -15, 27, 55 C)."""
+    return tuple(store_conditions()["temps"])
+
+
+def control_supply() -> float:
+    """The control hold supply (V), below every DRV: a hold there must lose data."""
+    return store_conditions()["control_supply"]
+
+
+def drv_grid() -> dict:
+    """The DRV sweep over corners (spec/conditions.toml [store] drv_sweep: 50 mV steps)."""
+    return dict(store_conditions()["drv_sweep"])
+
+
+def mc_grid() -> dict:
+    """The Monte Carlo's supply grid (spec/conditions.toml [store] mc_sweep: 10 mV up to 0.6 V;
+    every DRV seen lies below 0.5 V)."""
+    return dict(store_conditions()["mc_sweep"])
+
+
+def drv_supplies(kit, sweep: dict | None = None) -> list[float]:
+    """The DRV sweep: start .. stop in step (0.1 .. 0.8 V in 50 mV over corners; 10 mV for the
+    Monte Carlo, whose spread is what it measures), then the nominal supply.  The retention
+    supplies of the spec (multiples of 50 mV) lie on both grids.  It starts at 0.1 V: below it
+    the butterfly sweeps converge slowly (sg13g2 27 C: 48 of 58 s went to 0.05 and 0.075 V),
     and a DRV at the bottom of the sweep is reported as 0.1 V (conservative)."""
-    n = int(round((top - 0.1) / step))
-    return [round(0.1 + k * step, 4) for k in range(n + 1)] + [kit.vdd_nom]
-
-
-# the Monte Carlo's supply grid: 10 mV up to 0.6 V (every DRV seen lies below 0.5 V)
-MC_GRID = dict(step=0.01, top=0.6)
+    g = sweep or drv_grid()
+    start, stop, step = g["start"], g["stop"], g["step"]
+    n = int(round((stop - start) / step))
+    return [round(start + k * step, 4) for k in range(n + 1)] + [kit.vdd_nom]
 
 
 def models(kit, corner: str, mc: bool = False, cells: bool = True) -> list[str]:
@@ -61,9 +94,11 @@ def models(kit, corner: str, mc: bool = False, cells: bool = True) -> list[str]:
 
 
 # ----------------------------------------------------------------------------- cell benches
-def cell_cases(kit, c: sram.CellSize, folder: Path, corners, temps=TEMPS, seeds=(0,), mc=False, step=SUPPLY_STEP,
-               top=0.8):
-    """(name, folder, deck) of the cell bench: one deck per corner (and seed), every temperature."""
+def cell_cases(kit, c: sram.CellSize, folder: Path, corners, temps=None, seeds=(0,), mc=False, sweep=None):
+    """(name, folder, deck) of the cell bench: one deck per corner (and seed), every temperature
+    (default: the store's temperatures), supplies on `sweep` (default: the DRV sweep)."""
+    temps = globals()["temps"]() if temps is None else temps
+    sweep = sweep or drv_grid()
     folder.mkdir(parents=True, exist_ok=True)
     net = folder / f"cell_{c.name}.sp"
     net.write_text(render_cell(kit, c))
@@ -75,8 +110,8 @@ def cell_cases(kit, c: sram.CellSize, folder: Path, corners, temps=TEMPS, seeds=
             # the Monte Carlo needs the butterfly only; corners need both parts
             for part in (("butterfly",) if mc else ("butterfly", "leak")):
                 deck = benches.render("store_cell", kit=kit, temps=list(temps), corner=corner, seed=seed if mc else 0,
-                                      models=lines, cell_netlist=net, supplies=drv_supplies(kit, step, top), step=step,
-                                      part=part)
+                                      models=lines, cell_netlist=net, supplies=drv_supplies(kit, sweep),
+                                      step=sweep["step"], part=part)
                 if mc:
                     # fixed seed: setseed then mc_source redraws every agauss (seeds start at 1)
                     deck = deck.replace(".control\n", f".control\nsetseed {seed}\nmc_source\n", 1)
@@ -84,7 +119,7 @@ def cell_cases(kit, c: sram.CellSize, folder: Path, corners, temps=TEMPS, seeds=
     return cases
 
 
-def read_cell(runs: dict, name: str, kit, temp: float, step: float = SUPPLY_STEP, top: float = 0.8) -> dict:
+def read_cell(runs: dict, name: str, kit, temp: float, sweep: dict | None = None) -> dict:
     """Hold SNM per supply, DRV, leakage per state at each supply, at one temperature.
     runs: the run_many result; name: the case name without its ':part'.  The Monte Carlo
     has no leakage part: its leakage entries are empty."""
@@ -93,7 +128,7 @@ def read_cell(runs: dict, name: str, kit, temp: float, step: float = SUPPLY_STEP
         if r is not None and not r.ok:
             raise ngspice.SimError(f"{kit.name}: cell bench {r.name} failed, see {r.folder}/ngspice.log")
     run = runs[f"{name}:butterfly"]
-    sup = drv_supplies(kit, step, top)
+    sup = drv_supplies(kit, sweep)
     tk = f"{temp:g}"
     snm = []
     for i, _ in enumerate(sup):
@@ -121,11 +156,11 @@ def size_sweep(kit_name: str) -> dict:
     """Every candidate at every corner and temperature: the data the cell choice rests on."""
     kit = get_kit(kit_name)
     folder = store_dir(kit_name) / "size"
-    points = [(c, t) for c in kit.corners for t in TEMPS]
+    points = corner_points(kit)
     cands = sram.cell_candidates(kit.lmin, kit.wmin, kit.thick)
     cases = []
     for c in cands:
-        cases += cell_cases(kit, c, folder, kit.corners)
+        cases += cell_cases(kit, c, folder, corners(kit))
     runs = ngspice.run_many(cases, kit, "cell sizing sweep")
     out = {}
     for c in cands:
@@ -183,7 +218,6 @@ T_HOLD = 20e-3
 # in 200 ms; at tt 27 and 55 C 32 in 20 ms (2026-12-16).  The retention deck's step follows
 # the hold (max step hold / 50), so 200 ms costs about as many points as 20 ms (+10-20 %).
 T_HOLD_RET = 0.2
-V_COLLAPSE = 0.05
 # Store transients at trtol=1 (default 7): measured, the schematic checker-inverse deck (tt,
 # 4 x 8) read 0x51 for 0x55 in word 3 because the loader's stage 2 captured wrong (sq read
 # 0x51 at the write); the same deck at trtol=1 captured 0x55 and read every word right.
@@ -315,7 +349,53 @@ def read_leak(run, points, cells: dict, corner: str, n_cells: int) -> dict:
 
 # ----------------------------------------------------------------------------- the flow
 def corner_points(kit):
-    return [(c, t) for c in kit.corners for t in TEMPS]
+    return [(c, t) for c in corners(kit) for t in temps()]
+
+
+def _point(p: dict, worst: tuple | None) -> tuple:
+    """(corner, temperature) of a point of spec/conditions.toml; "worst": the worst-DRV point."""
+    corner = worst[0] if p["corner"] == "worst" else p["corner"]
+    temp = worst[1] if p["temp"] == "worst" else p["temp"]
+    return corner, temp
+
+
+def mc_seeds(form: str) -> list[int]:
+    """Fixed mismatch seeds of the cell Monte Carlo: mc_seed0 onwards, mc_samples of them."""
+    s0 = store_conditions()["mc_seed0"]
+    return list(range(s0, s0 + conditions.form("store", form)["mc_samples"]))
+
+
+def retention_points(form: str, worst: tuple) -> list[tuple]:
+    """(corner, temperature, seed) of the retention decks (duplicates dropped, first kept)."""
+    pts = [(*_point(p, worst), s) for p in conditions.form("store", form)["retention"] for s in p["seeds"]]
+    return list(dict.fromkeys(pts))
+
+
+def leak_points(form: str) -> dict:
+    """corner -> [(temperature, modes)] of the whole-store leakage decks."""
+    f = conditions.form("store", form)
+    return {cn: [(t, ("awake", "ret")) for t in f["leak_temps"]] for cn in f["leak_corners"]}
+
+
+def loader_points(kit, form: str) -> list[tuple]:
+    """(corner, temperature, VDD) of the dedicated loader decks (long form: the supply edges)."""
+    return [(p["corner"], p["temp"], conditions.volts(kit.name, p["supply"]))
+            for p in conditions.form("store", form)["loader"]]
+
+
+def pattern_points(form: str, worst: tuple) -> list[tuple]:
+    """(pattern group, corner, temperature) of the pattern decks."""
+    return [(p["group"], *_point(p, worst)) for p in conditions.form("store", form)["patterns"]]
+
+
+def fault_point() -> tuple:
+    """(corner, temperature) of the planted fault (an opened read wordline)."""
+    return _point(store_conditions()["fault"], None)
+
+
+def control_point() -> tuple:
+    """(corner, temperature) of the pattern deck held at the control supply."""
+    return _point(store_conditions()["control"], None)
 
 
 FORMS = ("ci", "short", "long")
@@ -354,7 +434,7 @@ def run_flow(kit_name: str, long: bool = False, build: Path | None = None, form:
     net_fault = write_store(kit, c, folder, words_p, bits_p, fault_cell=(words_p - 1, 5), tag="_fault_open_rwl")
 
     # 1. the cell over corners and temperatures
-    runs = ngspice.run_many(cell_cases(kit, c, folder / "cell", kit.corners), kit, "cell corners")
+    runs = ngspice.run_many(cell_cases(kit, c, folder / "cell", corners(kit)), kit, "cell corners")
     cells = {}
     for corner, temp in corner_points(kit):
         r = read_cell(runs, f"{c.name}_{corner}", kit, temp)
@@ -365,28 +445,25 @@ def run_flow(kit_name: str, long: bool = False, build: Path | None = None, form:
     w_corner, w_temp = worst_key.split("@")[0], float(worst_key.split("@")[1])
 
     # 2. fixed-seed Monte Carlo at the worst-DRV corner and temperature (mismatch sections)
-    n_mc = 30 if long else 8
+    seeds = mc_seeds(form)
     mc_runs = ngspice.run_many(cell_cases(kit, c, folder / "mc", [w_corner], temps=[w_temp],
-                                          seeds=range(1, n_mc + 1), mc=True, **MC_GRID), kit,
+                                          seeds=seeds, mc=True, sweep=mc_grid()), kit,
                                f"Monte Carlo {w_corner} {w_temp:g} C")
     mc = []
-    for seed in range(1, n_mc + 1):
-        r = read_cell(mc_runs, f"{c.name}_{w_corner}_s{seed}", kit, w_temp, **MC_GRID)
+    for seed in seeds:
+        r = read_cell(mc_runs, f"{c.name}_{w_corner}_s{seed}", kit, w_temp, sweep=mc_grid())
         mc.append(dict(seed=seed, drv=r["drv"], snm_nom=r["snm_nom"]))
 
     # 2b. retention bench (cotile/store_retention.py): the array alone with the kit's mismatch,
-    #     every cell written 0 and 1, held T_HOLD_RET at v_ret and at V_COLLAPSE; fixed seeds at
+    #     every cell written 0 and 1, held T_HOLD_RET at v_ret and at the control supply; fixed seeds at
     #     the worst-DRV corner and temperature, and one at tt 27 C
-    ret = retention_flow(kit, c, folder / "retention", v_ret, (w_corner, w_temp), long, ci=form == "ci")
+    ret = retention_flow(kit, c, folder / "retention", v_ret, (w_corner, w_temp), form=form)
 
     # 3. leakage of the whole 16 x 16 store: periphery simulated here, array = 256 x the cell
     #    bench's worst state at the same corner and temperature.  The op of the periphery is
     #    slow (~40 s per point), so the short form runs the corners at 55 C (the spec point);
     #    the long form every corner at -15/27/55 C.
-    if long:
-        lpoints = {cn: [(t, ("awake", "ret")) for t in TEMPS] for cn in kit.corners}
-    else:
-        lpoints = {"ff": [(55.0, ("awake", "ret"))]}
+    lpoints = leak_points(form)
     net_periph = net_full
     lruns = ngspice.run_many([leak_case(kit, f"leak_{cn}", folder / "leak", net_periph, 16, 16, cn, pts)
                               for cn, pts in lpoints.items()], kit, "store leakage")
@@ -398,33 +475,27 @@ def run_flow(kit_name: str, long: bool = False, build: Path | None = None, form:
     #    adds dedicated loader decks at the supply edges.
     from .sim.store_stim import patterns
     cases, stims = [], {}
-    if long:
-        loader_points = [("tt", 27.0, kit.vdd_nom), ("ss", -15.0, kit.vdd_min), ("ff", 55.0, kit.vdd_max),
-                         ("ff", 55.0, kit.vdd_min)]
+    lpts = loader_points(kit, form)
+    if lpts:
         net_loader = write_store(kit, c, folder, 4, 16)
-        for cn, t, v in loader_points:
+        for cn, t, v in lpts:
             name = f"loader_{cn}_{t:g}C_{v:g}V"
             case, st = loader_case(kit, name, folder / "loader", net_loader, 4, 16, cn, t, v, [0xA5C3, 0x5A3C])
             cases.append(case)
             stims[name] = ("loader", st, 16, v)
     pats = patterns(words_p, bits_p)
-    if form == "ci":
-        # one deck: the loader, writes, the retention at v_ret and the reads at the corner and
-        # temperature where the retention margin is thinnest
-        groups = [("shift", w_corner, w_temp)]
-        rounds_of = {"shift": [pats["shift"][0], pats["shift_inv"][0]]}
-    elif long:
-        groups = [(g, cn, t) for cn, t in (("tt", 27.0), (w_corner, w_temp)) for g in ("solid_checker", "walking1")]
-        rounds_of = {"solid_checker": [pats[p][0] for p in ("all0", "all1", "checker", "checker_inv")],
-                     "walking1": pats["walking1"]}
-    else:
-        # two rounds per deck (the kit library's parse, ~35 s on sky130, is paid once per
-        # deck), each deck at another corner: typical, the worst-DRV corner and temperature,
-        # and ff at 55 C (the leakiest)
-        groups = [("solid", "tt", 27.0), ("checker", w_corner, w_temp), ("walking1", "ff", 55.0)]
-        rounds_of = {"solid": [pats["all0"][0], pats["all1"][0]],
-                     "checker": [pats["checker"][0], pats["checker_inv"][0]],
-                     "walking1": pats["walking1"]}
+    # the pattern decks' groups (each deck's rounds) and where each runs (pattern_points):
+    # ci, one deck: the loader, writes, the retention at v_ret and the reads at the corner and
+    # temperature where the retention margin is thinnest; short, two rounds per deck (the kit
+    # library's parse, ~35 s on sky130, is paid once per deck), each deck at another corner:
+    # typical, the worst-DRV corner and temperature, and ff at 55 C (the leakiest); long, every
+    # pattern at typical and at the worst-DRV point
+    rounds_of = {"shift": [pats["shift"][0], pats["shift_inv"][0]],
+                 "solid_checker": [pats[p][0] for p in ("all0", "all1", "checker", "checker_inv")],
+                 "solid": [pats["all0"][0], pats["all1"][0]],
+                 "checker": [pats["checker"][0], pats["checker_inv"][0]],
+                 "walking1": pats["walking1"]}
+    groups = pattern_points(form, (w_corner, w_temp))
     for g, cn, t in groups:
         name = f"pattern_{g}_{cn}_{t:g}C"
         case, st = pattern_case(kit, name, folder / "pattern", net_pat, words_p, bits_p, cn, t, rounds_of[g], v_ret,
@@ -436,18 +507,18 @@ def run_flow(kit_name: str, long: bool = False, build: Path | None = None, form:
     name = "fault_open_rwl"
     full = (1 << bits_p) - 1
     fault_round = {words_p - 1: full} if form == "ci" else pats["all1"][0]
-    case, st = pattern_case(kit, name, folder / "faults", net_fault, words_p, bits_p, "tt", 27.0,
+    case, st = pattern_case(kit, name, folder / "faults", net_fault, words_p, bits_p, *fault_point(),
                             [fault_round], v_ret, t_max=T_MAX_CI if form == "ci" else None)
     cases.append(case)
     stims[name] = ("pattern", st, bits_p, kit.vdd_nom)
-    # control: the same pattern deck with the hold at V_COLLAPSE (below every DRV) must lose
+    # control: the same pattern deck with the hold at the control supply (below every DRV) must lose
     # data (the long hold lets the cells decay to their single equilibrium); the retention
     # bench's control (with mismatch) is the other half, see retention_flow.  Not in the ci
     # form: there the retention deck's control (same hold supply, mismatch) stands for it.
-    if form != "ci":
+    if conditions.form("store", form)["pattern_control"]:
         name = "control_collapse"
-        case, st = pattern_case(kit, name, folder / "faults", net_pat, words_p, bits_p, "tt", 27.0,
-                                [pats["checker"][0]], V_COLLAPSE)
+        case, st = pattern_case(kit, name, folder / "faults", net_pat, words_p, bits_p, *control_point(),
+                                [pats["checker"][0]], control_supply())
         cases.append(case)
         stims[name] = ("pattern", st, bits_p, kit.vdd_nom)
     truns = ngspice.run_many(cases, kit, "loader, pattern, fault", timeout=3600)
@@ -533,10 +604,10 @@ def derived(res: dict) -> dict:
     cc = res["faults"].get("control_collapse", {})
     ret = res.get("retention", {})
     d["retention_lost_vret"] = retention_lost(ret, res["v_ret"])
-    ctl = [retention_lost({k: v}, V_COLLAPSE) for k, v in ret.items()]
+    ctl = [retention_lost({k: v}, control_supply()) for k, v in ret.items()]
     d["retention_lost_control"] = None if (not ctl or None in ctl) else ctl
-    # the controls: the pattern deck held at V_COLLAPSE loses data, and every retention deck
-    # (every seed) loses data at V_COLLAPSE
+    # the controls: the pattern deck held at the control supply loses data, and every retention
+    # deck (every seed) loses data there
     ret_ok = bool(d["retention_lost_control"] and all(n > 0 for n in d["retention_lost_control"]))
     if res.get("form") == "ci":
         d["collapse_caught"] = ret_ok          # the ci form has no pattern-deck control
@@ -546,20 +617,17 @@ def derived(res: dict) -> dict:
 
 
 # ----------------------------------------------------------------------------- retention bench
-def retention_flow(kit, c, folder: Path, v_ret: float, worst: tuple, long: bool = False, ci: bool = False) -> dict:
-    """Retention bench decks: seeds 1..3 (long: 1..10) at the worst-DRV corner and
-    temperature, seed 1 at tt 27 C; each holds the checkerboard and its inverse T_HOLD_RET at
-    v_ret and at V_COLLAPSE.  Returns deck name -> read_retention result."""
+def retention_flow(kit, c, folder: Path, v_ret: float, worst: tuple, form: str = "short") -> dict:
+    """Retention bench decks (retention_points: short form, seeds 1..3 at the worst-DRV corner
+    and temperature and seed 1 at tt 27 C; long, seeds 1..10 there; ci, seed 1 there); each
+    holds the checkerboard and its inverse T_HOLD_RET at v_ret and at the control supply.
+    Returns deck name -> read_retention result."""
     from . import store_retention as R
-    w_corner, w_temp = worst
-    points = [(w_corner, w_temp, s) for s in range(1, (10 if long else 3) + 1)] + [("tt", 27.0, 1)]
-    if ci:
-        points = [(w_corner, w_temp, 1)]
-    words, bits = (16, 16) if long else (4, 8)
+    words, bits = (16, 16) if form == "long" else (4, 8)
     cases, stims = [], {}
-    for cn, t, seed in dict.fromkeys(points):
+    for cn, t, seed in retention_points(form, worst):
         name = f"ret_{cn}_{t:g}C_s{seed}"
-        case, st = R.retention_case(kit, c, name, folder, cn, t, seed, [v_ret, V_COLLAPSE], T_HOLD_RET, words, bits)
+        case, st = R.retention_case(kit, c, name, folder, cn, t, seed, [v_ret, control_supply()], T_HOLD_RET, words, bits)
         cases.append(case)
         stims[name] = (st, cn, t, seed)
     runs = ngspice.run_many(cases, kit, f"retention bench (mismatch, hold {T_HOLD_RET * 1e3:g} ms)")
@@ -640,7 +708,7 @@ def check(res: dict, spec: dict | None = None) -> tuple[int, str]:
     cc = res.get("faults", {}).get("control_collapse", {})
     shown = ((f"pattern deck {cc.get('errors')} bits" if cc else "pattern deck: not in the ci form")
              + f"; retention decks {ctl} bits" if ctl is not None else "no run")
-    rows.append(("control", f"Control: hold at {V_COLLAPSE} V (below every DRV) for the same hold time loses data "
+    rows.append(("control", f"Control: hold at {control_supply()} V (below every DRV) for the same hold time loses data "
                  "(pattern deck, and every retention deck)", "data lost in each",
                  ("lost: " if col_ok else "NOT lost in each: ") + shown, "PASS" if col_ok else "FAIL"))
     lines = [f"store check, {kit} ({res['form']} form, cell {res['cell']['name']}, v_ret {res['v_ret']} V)",
@@ -681,7 +749,7 @@ def plant_faults(kit_name: str, build: Path | None = None) -> list[tuple[str, bo
     rnd = [patterns(words, bits)["all1"][0]]
     cases, stims = [], {}
     for name, net in (("good", good), ("open_rwl", bad)):
-        case, st = pattern_case(kit, name, folder, net, words, bits, "tt", 27.0, rnd, choice["v_ret"])
+        case, st = pattern_case(kit, name, folder, net, words, bits, *fault_point(), rnd, choice["v_ret"])
         cases.append(case)
         stims[name] = st
     runs = ngspice.run_many(cases, kit, "store planted fault")
@@ -713,7 +781,8 @@ def write_datasheet(res: dict, check_text: str) -> Path:
     mc = res["mc"]
     drvs = [s["drv"] for s in mc["samples"]]
     snms = [s["snm_nom"] for s in mc["samples"]]
-    L += ["", f"## Monte Carlo (mismatch, {len(drvs)} fixed seeds from 1, {mc['corner']} {mc['temp']:g} C)", "",
+    L += ["", f"## Monte Carlo (mismatch, {len(drvs)} fixed seeds from {mc['samples'][0]['seed'] if mc['samples'] else '-'}, "
+          f"{mc['corner']} {mc['temp']:g} C)", "",
           f"DRV mean {np.mean(drvs):.3f} V, sigma {np.std(drvs):.3f} V, max {max(drvs):.3f} V; "
           f"hold SNM at VDD mean {np.mean(snms) * 1e3:.0f} mV, min {min(snms) * 1e3:.0f} mV.", "",
           "## Leakage of the whole 16 x 16 store (nA)", "",

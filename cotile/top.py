@@ -1,6 +1,6 @@
 """The top-level bench (brief, first acceptance item; issue 5 item 5).
 
-    python -m cotile.top --kit sky130 [--corners tt,ss,ff] [--views schematic,extracted] [--no-fault]
+    python -m cotile.top --kit sky130 [--form ci] [--corners tt,ss,ff] [--views schematic,extracted] [--no-fault]
     python -m cotile.top --kit sky130 --faults          # only the planted fault (make faults)
 
 Two transients per view and corner, both on the subsystem netlist's terms (`top`,
@@ -40,6 +40,9 @@ Views: `schematic` (both kits): the store's netlist and the oscillator's bench v
 oscillator's PEX netlist (`make pex`) and the extracted 16 x 16 store (`make store-layout`);
 missing extractions are made here (layout, Magic extraction with parasitic C).
 
+Views, corners, words of each form: spec/conditions.toml [top.forms] (full: make top; ci:
+tests/test_top.py); temperature and supply: the oscillator's trim point ([oscillator]).
+
 Planted fault (--faults, and in every full run): `code_swap_msb`, the two most significant
 trim-bus wires crossed between store and ladder.  Caught only if the ladder check AND the
 frequency check both flag it while the fault-free run passes both.
@@ -59,7 +62,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import characterise, flow
+from . import characterise, conditions, flow
 from . import store as store_flow
 from .analysis import period, sram
 from .blocks.top import BITS, osc_code_nets, render_top
@@ -69,7 +72,6 @@ from .sim.store_stim import INPUTS, T_RAMP, Stim
 
 ROOT = Path(__file__).resolve().parents[1]
 F_TARGET = 32768.0
-T_TRIM = characterise.T_TRIM          # the calibration's temperature: the f_trim row's point
 WORDS = 16                            # the product store, 16 x 16
 N_HALVES = 4                          # half periods measured after the first (start-up) one
 T_POWER_UP = 20e-9                    # vdd_cell ramp at the start (see stimulus)
@@ -91,6 +93,19 @@ def top_dir(kit_name: str) -> Path:
 def f_trim_limit(kit_name: str) -> float:
     rows = tomllib.loads((ROOT / "spec" / "oscillator.toml").read_text())["row"]
     return float(next(r for r in rows if r["id"] == "f_trim")[kit_name]["abs_max"])
+
+
+def view_corners(kit_name: str, form: str = "full") -> dict:
+    """view -> device corners a form runs on this kit (spec/conditions.toml [top.forms]): the
+    schematic on both kits, the extracted views (one extraction, nominal parasitic C) where the
+    kit is laid out."""
+    return {v["view"]: list(v["corners"]) for v in conditions.form("top", form)["views"] if kit_name in v["kits"]}
+
+
+def fault_point(form: str = "full") -> tuple:
+    """(view, corner) of the planted fault and its fault-free reference."""
+    f = conditions.form("top", form)["fault"]
+    return f["view"], f["corner"]
 
 
 def word_of(code: int) -> int:
@@ -186,12 +201,13 @@ def cal_case(view: View, name: str, corner: str, margin: float):
     if margin == 1.2:
         return characterise._cal_case(view.ctx, name, corner, sub=f"top/{view.name}")
     vn = view.ctx.kit.vdd_nom
+    codes = characterise.cal_codes()
     segs, t = [], 0.0
-    for k, code in enumerate(characterise.CAL_CODES):
+    for k, code in enumerate(codes):
         th = benches.half_period_estimate(code, margin)
         segs.append((t, vn, code, 1))
         t = (benches.T_EN + (1 + 1 + 2 + 0.4) * th) if k == 0 else t + benches.T_VDD_STEP + (1 + 1 + 2 + 0.3) * th
-    case = benches.osc_case(view.ctx, name, corner, T_TRIM, vn, characterise.CAL_CODES[0], t, segments=segs,
+    case = benches.osc_case(view.ctx, name, corner, characterise.trim_temp(), vn, codes[0], t, segments=segs,
                             sub=f"top/{view.name}")
     return case, (segs, t)
 
@@ -200,7 +216,7 @@ def half_period(cal: dict, code: int) -> float:
     """T/2 at `code` from this view's own calibration periods (linear in N), else from R alone."""
     t1, t2 = cal.get("t1"), cal.get("t2")
     if t1 and t2:
-        lo, hi = characterise.CAL_CODES
+        lo, hi = characterise.cal_codes()
         return 0.5 * (t1 + (t2 - t1) * (code - lo) / (hi - lo))
     return benches.half_period_estimate(code, margin=1.0)
 
@@ -214,7 +230,7 @@ def store_case(kit, view: View, name: str, folder: Path, top_netlist: Path, corn
     folder = folder / name
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "stim.sp").write_text(st.spice())
-    deck = benches.render("top_store", kit=kit, corner=corner, temp=T_TRIM, vdd=kit.vdd_nom, word=word_of(code),
+    deck = benches.render("top_store", kit=kit, corner=corner, temp=characterise.trim_temp(), vdd=kit.vdd_nom, word=word_of(code),
                           code=code, v_ret=v_ret, store_view=view.store_label, osc_view=view.osc_label,
                           t_hold=T_HOLD, t_stop=t_stop, faults=list(faults), models=view.ctx.models(corner) + kit.thick_model_lines(corner),
                           osc_netlist=view.osc, store_netlist=view.store(words), top_netlist=top_netlist,
@@ -279,7 +295,7 @@ def osc_case(kit, view: View, name: str, folder: str, corner: str, code: int, le
     """Phase 2: the oscillator of the same view on the levels phase 1 left on its code pins,
     the oscillator benches' own deck and settings (osc_tran.cir.j2, benches.osc_case)."""
     t_stop = benches.T_EN + (1 + 1 + N_HALVES + 0.5) * th * 1.1
-    return benches.osc_case(view.ctx, name, corner, T_TRIM, kit.vdd_nom, code, t_stop, sub=folder,
+    return benches.osc_case(view.ctx, name, corner, characterise.trim_temp(), kit.vdd_nom, code, t_stop, sub=folder,
                             code_levels=levels)
 
 
@@ -320,12 +336,18 @@ def combine(s: dict, o: dict | None) -> dict:
 
 
 # --------------------------------------------------------------------------- flow
-def run_flow(kit_name: str, corners=("tt", "ss", "ff"), views=None, fault: bool = True,
-             fault_only: bool = False, words: int = WORDS, extracted_corners=None, merge: bool = False) -> dict:
-    """extracted_corners: the corners of the extracted view (default: `corners`).  merge: keep the
+def run_flow(kit_name: str, corners=None, views=None, fault: bool = True,
+             fault_only: bool = False, words: int | None = None, extracted_corners=None, merge: bool = False,
+             form: str = "full") -> dict:
+    """One form of spec/conditions.toml [top.forms] (full: make top; ci: tests/test_top.py):
+    its views, the device corners of each and its words, unless given here.  corners: the
+    corners of every view; extracted_corners: those of the extracted view.  merge: keep the
     rows of the last results.json that this run does not repeat (each row carries the time it
     was measured; the datasheet prints it)."""
     t0 = time.time()
+    plan = {v["view"]: list(v["corners"]) for v in conditions.form("top", form)["views"]}
+    words = conditions.form("top", form)["words"] if words is None else words
+    f_view, f_corner = fault_point(form)
     kit = get_kit(kit_name)
     comp = flow.compile_kit(kit_name)
     folder = top_dir(kit_name)
@@ -334,11 +356,11 @@ def run_flow(kit_name: str, corners=("tt", "ss", "ff"), views=None, fault: bool 
     v_ret = store_flow.design_choice(kit_name, spec)["v_ret"]
     limit = f_trim_limit(kit_name)
     if views is None:
-        views = ["schematic"] + (["extracted"] if kit_name == "sky130" else [])
+        views = list(view_corners(kit_name, form))
     if fault_only:
-        views, corners = ["schematic"], ["tt"]
-    corners = list(corners)
-    vc = {v: (list(extracted_corners) if (v == "extracted" and extracted_corners) else corners) for v in views}
+        views, corners = [f_view], [f_corner]
+    vc = {v: list(extracted_corners) if (v == "extracted" and extracted_corners)
+          else list(corners) if corners is not None else plan.get(v, []) for v in views}
     vs = {}
     for v in views:
         if v == "schematic":
@@ -383,8 +405,8 @@ def run_flow(kit_name: str, corners=("tt", "ss", "ff"), views=None, fault: bool 
         for c in vc[vn]:
             if cal[vn][c].get("ok"):
                 jobs[f"top_{vn}_{c}"] = (vn, c, (), cal[vn][c])
-    if do_fault and cal.get("schematic", {}).get("tt", {}).get("ok"):
-        jobs[f"fault_{FAULT}"] = ("schematic", "tt", (FAULT,), cal["schematic"]["tt"])
+    if do_fault and cal.get(f_view, {}).get(f_corner, {}).get("ok"):
+        jobs[f"fault_{FAULT}"] = (f_view, f_corner, (FAULT,), cal[f_view][f_corner])
     cases, metas = [], {}
     for name, (vn, c, fl, cr) in jobs.items():
         sim = folder / ("sim" if words == WORDS else f"sim_{words}x{BITS}")
@@ -409,7 +431,7 @@ def run_flow(kit_name: str, corners=("tt", "ss", "ff"), views=None, fault: bool 
     runs2 = benches.run(cases, kit, "top phase 2: the oscillator on the handed-over code") if cases else {}
     res = dict(kit=kit.name, corners={v: vc[v] for v in vs}, words=words,
                views={vn: dict(osc=v.osc_label, store=v.store_label) for vn, v in vs.items()},
-               temp=T_TRIM, vdd=kit.vdd_nom, v_ret=v_ret, f_target=F_TARGET, f_trim_limit_pct=limit,
+               temp=characterise.trim_temp(), vdd=kit.vdd_nom, v_ret=v_ret, f_target=F_TARGET, f_trim_limit_pct=limit,
                calibration=cal, top={}, fault=None)
     for name, (vn, c, fl, cr) in jobs.items():
         o = evaluate_osc(runs2[f"{name}_osc"], kit.vdd_nom, limit) if f"{name}_osc" in runs2 else None
@@ -440,7 +462,7 @@ def run_flow(kit_name: str, corners=("tt", "ss", "ff"), views=None, fault: bool 
         _merge(res, json.loads(out.read_text()))
     if res["fault"]:
         fr = res["fault"]["run"]
-        ref = res["top"].get("schematic", {}).get("tt", {})
+        ref = res["top"].get(f_view, {}).get(f_corner, {})
         by_bits = bool(fr.get("samples")) and not fr.get("bits_ok")
         by_f = fr.get("f") is not None and not fr.get("f_ok")
         res["fault"].update(caught_by_bits=by_bits, caught_by_f=bool(by_f),
@@ -601,14 +623,15 @@ def main(argv=None) -> int:
     p = argparse.ArgumentParser(prog="python -m cotile.top", description=__doc__,
                                 formatter_class=argparse.RawDescriptionHelpFormatter)
     p.add_argument("--kit", default="sky130")
-    p.add_argument("--corners", default="tt,ss,ff")
+    p.add_argument("--form", default="full", help="a form of spec/conditions.toml [top.forms] (full, ci)")
+    p.add_argument("--corners", default=None, help="corners of every view (default: the form's, tt,ss,ff)")
     p.add_argument("--extracted-corners", default=None, help="corners of the extracted view (default: --corners)")
     p.add_argument("--views", default=None, help="schematic,extracted (default: every view the kit has)")
     p.add_argument("--no-fault", action="store_true")
     p.add_argument("--faults", action="store_true", help="only the planted fault (and its fault-free reference)")
     p.add_argument("--merge", action="store_true", help="keep the last run's rows that this run does not repeat")
     p.add_argument("--report", action="store_true", help="only rewrite datasheets/<kit>/top.md from the last results.json")
-    p.add_argument("--words", type=int, default=WORDS, help="store words (16; 4 is the trimmed CI form)")
+    p.add_argument("--words", type=int, default=None, help="store words (default: the form's, 16; 4 is the trimmed CI form)")
     a = p.parse_args(argv)
     if a.kit not in KITS:
         print(f"cotile.top: unknown kit '{a.kit}': use KIT=sky130 or KIT=sg13g2", file=sys.stderr)
@@ -619,13 +642,14 @@ def main(argv=None) -> int:
             say(summary(res))
             say(f"[{a.kit}] top datasheet -> {write_datasheet(res)}")
             return 0 if res["ok"] else 1
-        res = run_flow(a.kit, corners=a.corners.split(","), views=a.views.split(",") if a.views else None,
+        res = run_flow(a.kit, corners=a.corners.split(",") if a.corners else None,
+                       views=a.views.split(",") if a.views else None,
                        fault=not a.no_fault, fault_only=a.faults, words=a.words,
                        extracted_corners=a.extracted_corners.split(",") if a.extracted_corners else None,
-                       merge=a.merge)
+                       merge=a.merge, form=a.form)
         if a.faults:
             return 0 if res["fault"] and res["fault"]["caught"] else 1
-        if a.words == WORDS:
+        if res["words"] == WORDS:
             say(f"[{a.kit}] top datasheet -> {write_datasheet(res)}")
         return 0 if res["ok"] else 1
     except (KitError, RuntimeError, FileNotFoundError) as e:

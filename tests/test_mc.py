@@ -18,11 +18,13 @@ import pytest
 from cotile import faults, mc
 from cotile.kits import KitError, get_kit
 
-LADDER_CI = {"sky130": 5, "sg13g2": 2}     # a 5-ladder deck takes ~5 min on sg13g2 (r3_cmc)
-# calibration transients: one sample, trimmed code at 42 C x VDD min/max only (sg13g2: none, its
-# two-point trim misses without mismatch: spec/known_misses.toml f_trim, f_pvt)
-TRAN_CI = {"sky130": 1, "sg13g2": 0}
-CAL_TEMPS_CI = (42.0,)
+# The CI form's sample counts and temperatures: spec/conditions.toml [mc.forms.ci] (ladder: a
+# 5-ladder deck takes ~5 min on sg13g2 (r3_cmc); calibration transients: one sample, trimmed code
+# at 42 C x VDD min/max only; sg13g2: none, its two-point trim misses without mismatch:
+# spec/known_misses.toml f_trim, f_pvt)
+CI = {k: mc.form_args(k, "ci") for k in ("sky130", "sg13g2")}
+LADDER_CI = {k: a["n_ladder"] for k, a in CI.items()}
+TRAN_CI = {k: a["n_tran"] for k, a in CI.items()}
 # CI short form of the planted faults: the DC check of each, against the fault-free circuit (the
 # transient checks, period after trim and calibrated error, run in `make faults`)
 FAULT_CHECKS_CI = {k: {"ota_input_double_w": ["offset"], "msb_unit_half": ["monotonicity"]}
@@ -79,8 +81,8 @@ def test_offset_limits_refuse_a_design_without_budget():
 
 
 def _fig(off20, off37, off42, vref=(0.149, 0.1566, 0.1587)):
-    v = dict(zip(mc.OFFSET_TEMPS, vref))
-    o = dict(zip(mc.OFFSET_TEMPS, (off20, off37, off42)))
+    v = dict(zip(mc.offset_temps(), vref))
+    o = dict(zip(mc.offset_temps(), (off20, off37, off42)))
     return mc.offset_figures(v, {t: v[t] + o[t] for t in v}, 0.9)
 
 
@@ -170,12 +172,11 @@ def compiled(kit):
 
 @pytest.mark.parametrize("kit", ["sky130", "sg13g2"])
 def test_monte_carlo_short_form(kit, tmp_path):
-    res = mc.run_mc(kit, n=mc.N_SHORT, n_ladder=LADDER_CI[kit], n_tran=TRAN_CI[kit], out_dir=tmp_path / "mc_ci",
-                    write_views=False, comp=compiled(kit), with_typical=False, cal_temps=CAL_TEMPS_CI)
+    res = mc.run_mc(kit, **CI[kit], out_dir=tmp_path / "mc_ci", write_views=False, comp=compiled(kit))
     print("\n".join(mc.report_lines(res)))
     s = res["summary"]
     assert s["n_failed_runs"] == 0
-    assert len(res["samples"]) == mc.N_SHORT and res["n_ladder"] == LADDER_CI[kit]
+    assert len(res["samples"]) == CI[kit]["n"] and res["n_ladder"] == LADDER_CI[kit]
     assert sum("cal" in e for e in res["samples"]) == TRAN_CI[kit]
     # every sample measured: offsets differ from sample to sample (a draw happened)
     offs = [e["offset_37_V"] for e in res["samples"]]

@@ -198,7 +198,7 @@ def test_store_ci_form_meets_its_spec_and_catches_the_fault(kit_name):
     # bits (measured: half, every cell written against its preference); zero would mean the
     # bench can no longer reveal a retention failure
     (r,) = res["retention"].values()
-    at_ret, ctl = r["supplies"][f"{res['v_ret']:g}"], r["supplies"][f"{store.V_COLLAPSE:g}"]
+    at_ret, ctl = r["supplies"][f"{res['v_ret']:g}"], r["supplies"][f"{store.control_supply():g}"]
     assert at_ret["lost"] == 0, at_ret
     assert ctl["lost"] >= ctl["bits"] // 4, ctl
     _misses_are_the_known_ones(kit_name, text)

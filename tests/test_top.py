@@ -58,7 +58,7 @@ def test_top_bench_short_form(kit_name):
     per deck): sky130 calibration 24, phase 1 135 + 124 (fault), phase 2 24 + 21: 6 CPU-min;
     sg13g2 43, 233 + 235, 31 + 30: 10 CPU-min (docs/top.md)."""
     from cotile import top
-    res = top.run_flow(kit_name, corners=("tt",), views=["schematic"], fault=True, words=4)
+    res = top.run_flow(kit_name, form="ci")     # spec/conditions.toml [top.forms.ci]
     e = res["top"]["schematic"]["tt"]
     assert e.get("samples"), e.get("error")
     assert e["loader_errors"] == 0

@@ -1,7 +1,7 @@
 """What every kit module provides.
 
 A kit module holds every process fact the compiler uses: device names, how an
-instance line is written, model files and sections, corners, supply, the
+instance line is written, model files and sections, the corners its models have, the
 standard cells instantiated by reference, and the model facts that the hand
 analysis needs (slope factor, specific current, sheet resistances, capacitance
 density), each with where it was measured.  Blocks never name a model, a
@@ -14,6 +14,8 @@ import re
 from dataclasses import dataclass, field
 from functools import lru_cache
 from pathlib import Path
+
+from .. import conditions
 
 
 class KitError(RuntimeError):
@@ -65,8 +67,6 @@ class ThickOxFacts:
 class Kit:
     """Base class: one instance per kit module (see sky130.py, sg13g2.py)."""
     name: str
-    vdd_nom: float
-    vdd_tol: float = 0.10
     corners: tuple = ("tt", "ss", "ff", "sf", "fs")
     # which corner is an 'extreme' for the spec check, in designers' words
     corner_meaning: dict = field(default_factory=dict)
@@ -91,13 +91,19 @@ class Kit:
                                       # edges, where 3 scatters +-35 ppm
 
     # ---- supply ---------------------------------------------------------
+    # The brief's supply (1.8 V / 1.2 V +-10 %) is a condition the benches run, not a device
+    # fact: spec/conditions.toml [supply], read at each use.
+    @property
+    def vdd_nom(self) -> float:
+        return conditions.supply(self.name)["nom"]
+
     @property
     def vdd_min(self) -> float:
-        return round(self.vdd_nom * (1 - self.vdd_tol), 4)
+        return conditions.supply(self.name)["min"]
 
     @property
     def vdd_max(self) -> float:
-        return round(self.vdd_nom * (1 + self.vdd_tol), 4)
+        return conditions.supply(self.name)["max"]
 
     # ---- things each kit must define -----------------------------------
     def fmt_len(self, um: float) -> str:

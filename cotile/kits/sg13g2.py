@@ -27,7 +27,6 @@ class SG13G2(Kit):
     def __init__(self):
         super().__init__(
             name="sg13g2",
-            vdd_nom=1.2,
             corners=("tt", "ss", "ff", "snfp", "fnsp"),
             corner_meaning={"tt": "typical", "ss": "slow n, slow p", "ff": "fast n, fast p",
                             "snfp": "slow n, fast p (mos_sf)", "fnsp": "fast n, slow p (mos_fs)"},

@@ -58,7 +58,6 @@ class SKY130(Kit):
     def __init__(self):
         super().__init__(
             name="sky130",
-            vdd_nom=1.8,
             corners=("tt", "ss", "ff", "snfp", "fnsp"),
             corner_meaning={"tt": "typical", "ss": "slow n, slow p", "ff": "fast n, fast p",
                             "snfp": "slow n, fast p (section fs)", "fnsp": "fast n, slow p (section sf)"},

@@ -3,28 +3,34 @@ the extracted view (PEX netlist), tt, 27 C, V_REF held at its operating level.  
 around every carry of the MSB half (127 -> 128 is the largest switch-over) plus both ends.
 The extracted R must rise with N at every measured step (a layout that breaks the ladder's
 order fails); the view-to-view difference is printed, not limited (calibration absorbs a
-common offset).  The oscillator's post-layout benches (frequency, current, jitter) are not
-written yet."""
+common offset).  Corner, temperature and codes: spec/conditions.toml [postlayout] rref.  The
+oscillator's post-layout benches (frequency, current, jitter): postlayout_osc.py."""
 from __future__ import annotations
 
 from pathlib import Path
 
+from .. import conditions
 from ..sim import ngspice
 
-CODES = (0, 1, 63, 64, 127, 128, 191, 192, 254, 255)
 V_REF = 0.15          # the operating V_REF (design: 30 nA x 5 MOhm), as the schematic benches hold it
-TEMP = 27.0
+
+
+def rref_conditions() -> dict:
+    """corner, temp, codes of the R_REF(N) check (spec/conditions.toml [postlayout] rref)."""
+    return conditions.section("postlayout")["rref"]
 
 
 def deck(kit, netlist: Path, models: list, view: str) -> str:
-    lines = [f"* Cotile post-layout check: R_REF(N) of rref, {view} view, tt {TEMP:g} C, kit {kit.name}",
+    at = rref_conditions()
+    temp, codes = at["temp"], at["codes"]
+    lines = [f"* Cotile post-layout check: R_REF(N) of rref, {view} view, {at['corner']} {temp:g} C, kit {kit.name}",
              "* R = V_REF / I(Vref) with V_REF held; code bits switched with alter between operating points"]
     lines += models
     lines += [f".include {netlist}", f"Vref vref 0 {V_REF}", f"Vdd vdd 0 {kit.vdd_nom}"]
     lines += [f"Vcode{b} code{b} 0 0" for b in range(8)]
     lines += ["Xr vref 0 vdd " + " ".join(f"code{b}" for b in range(8)) + " rref", ".control",
-              f"option temp={TEMP}"]
-    for n in CODES:
+              f"option temp={temp}"]
+    for n in codes:
         for b in range(8):
             lines.append(f"alter Vcode{b} dc={kit.vdd_nom if (n >> b) & 1 else 0}")
         lines += ["op", f"let r = -{V_REF}/i(Vref)", f"echo RESULT r_{n} $&r"]
@@ -33,19 +39,21 @@ def deck(kit, netlist: Path, models: list, view: str) -> str:
 
 
 def run(kit, build: Path, pex_netlist: Path, schematic: Path, out: Path) -> tuple[bool, str]:
-    models = kit.model_lines("tt", tc_mode=kit.tc_modes[0], build=build)
+    at = rref_conditions()
+    codes = at["codes"]
+    models = kit.model_lines(at["corner"], tc_mode=kit.tc_modes[0], build=build)
     cases = [(view, out / f"rref_dc_{view}", deck(kit, nl.resolve(), models, view))
              for view, nl in (("schematic", schematic), ("extracted", pex_netlist))]
     runs = ngspice.run_many(cases, kit, "post-layout R_REF(N)")
-    bad = [n for n, r in runs.items() if not r.ok or len(r.results) < len(CODES)]
+    bad = [n for n, r in runs.items() if not r.ok or len(r.results) < len(codes)]
     if bad:
         return False, f"post-layout R_REF bench failed ({', '.join(bad)}): see {out}"
     rs, rx = runs["schematic"].results, runs["extracted"].results
     rows = ["  code   R schematic (kOhm)   R extracted (kOhm)   extracted/schematic - 1"]
-    for n in CODES:
+    for n in codes:
         a, b = rs[f"r_{n}"], rx[f"r_{n}"]
         rows.append(f"  {n:4d}   {a / 1e3:18.2f}   {b / 1e3:18.2f}   {100 * (b / a - 1):+8.3f} %")
-    steps = [(CODES[i], CODES[i + 1], rx[f"r_{CODES[i + 1]}"] - rx[f"r_{CODES[i]}"]) for i in range(len(CODES) - 1)]
+    steps = [(codes[i], codes[i + 1], rx[f"r_{codes[i + 1]}"] - rx[f"r_{codes[i]}"]) for i in range(len(codes) - 1)]
     mono = all(d > 0 for _, _, d in steps)
     worst = min(steps, key=lambda s: s[2])
     rows.append(f"  extracted view monotonic over the measured codes: {'yes' if mono else 'NO'} "

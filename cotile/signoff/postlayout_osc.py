@@ -6,7 +6,9 @@ for the schematic-against-extracted table (f, T', t_delay, current; thesis table
 Long: 15 transients, about 10 minutes each on one core (make postlayout).
 
 The benches are the project's own (cotile/sim/benches.osc_case, benches/osc_tran.cir.j2),
-run with the extracted netlist in place of osc.sp; nothing here changes them."""
+run with the extracted netlist in place of osc.sp; nothing here changes them.  The device
+corners of each view: spec/conditions.toml [postlayout] views; temperature and codes: the
+oscillator's trim point and calibration codes ([oscillator])."""
 from __future__ import annotations
 
 import tomllib
@@ -14,11 +16,10 @@ from pathlib import Path
 
 import numpy as np
 
+from .. import conditions
 from ..sim import benches, measure
 
 F_TARGET = 32768.0
-CODES = (64, 192)
-T_TRIM = 37.0
 T_DELAY_ALLOW = 6e-6     # t_delay allowance for the run length (the first floor plan measured 8.5-8.9 us)
 
 
@@ -51,7 +52,28 @@ def _split(run, vdd) -> dict:
     return {k: m.get(k, float("nan")) for k in ("t_ramp", "t_delay")}
 
 
-def run(kit, build: Path, pex_netlist: Path, root: Path, corners=("tt", "ss", "ff"), say=print) -> bool:
+def view_corners() -> dict:
+    """view -> device corners (spec/conditions.toml [postlayout] views): the one extraction
+    (parasitic C, nominal) with typical and the two extremes, the schematic at the same ones."""
+    return {v["view"]: list(v["corners"]) for v in conditions.section("postlayout")["views"]}
+
+
+def calibration_cases(views: dict, view: str, corners) -> list:
+    """The two calibration codes at the trim point, each its own transient, on one view."""
+    osc = conditions.section("oscillator")
+    t_trim, codes = osc["trim_temp"], osc["cal_codes"]
+    ctx = views[view]
+    return [benches.osc_case(ctx, f"{view}_{c}_code{n}", c, t_trim, ctx.kit.vdd_nom, n, _tstop(n), sub="postlayout")
+            for c in corners for n in codes]
+
+
+def run(kit, build: Path, pex_netlist: Path, root: Path, corners=None, say=print) -> bool:
+    """corners: the device corners of both views (default: spec/conditions.toml [postlayout])."""
+    vc = view_corners()
+    if corners is not None:
+        vc = {v: list(corners) for v in vc}
+    osc = conditions.section("oscillator")
+    t_trim, codes = osc["trim_temp"], tuple(osc["cal_codes"])
     lim = _limits(root, kit.name)
     vdd = kit.vdd_nom
     split_nl = (build / "netlist" / "osc_split.sp").resolve()
@@ -60,8 +82,7 @@ def run(kit, build: Path, pex_netlist: Path, root: Path, corners=("tt", "ss", "f
              "schematic": benches.Ctx(kit, build.resolve(), (build / "netlist" / "osc.sp").resolve(), split_nl,
                                       kit.tc_modes[0])}
     # the extracted view first (the verdict), then the schematic view (the comparison)
-    cases = [benches.osc_case(views["extracted"], f"extracted_{c}_code{n}", c, T_TRIM, vdd, n, _tstop(n), sub="postlayout")
-             for c in corners for n in CODES]
+    cases = calibration_cases(views, "extracted", vc["extracted"])
     runs = benches.run(cases, kit, "post-layout calibration (extracted view)")
     meas = {}
 
@@ -72,11 +93,11 @@ def run(kit, build: Path, pex_netlist: Path, root: Path, corners=("tt", "ss", "f
     measure_runs(runs)
     table, ok = [], True
     trims, n_sch = [], {}
-    for c in corners:
+    for c in vc["extracted"]:
         for v in ("extracted",):
-            lo, hi = meas[f"{v}_{c}_code{CODES[0]}"], meas[f"{v}_{c}_code{CODES[1]}"]
+            lo, hi = meas[f"{v}_{c}_code{codes[0]}"], meas[f"{v}_{c}_code{codes[1]}"]
             good = lo["n"] >= 8 and hi["n"] >= 8 and hi["t"] > lo["t"]
-            n_star = CODES[0] + (1.0 / F_TARGET - lo["t"]) / (hi["t"] - lo["t"]) * (CODES[1] - CODES[0]) if good else None
+            n_star = codes[0] + (1.0 / F_TARGET - lo["t"]) / (hi["t"] - lo["t"]) * (codes[1] - codes[0]) if good else None
             if v == "schematic":
                 n_sch[c] = n_star
                 continue
@@ -86,7 +107,7 @@ def run(kit, build: Path, pex_netlist: Path, root: Path, corners=("tt", "ss", "f
                 continue
             trims.append((c, lo["t"], hi["t"], n_star, int(round(min(max(n_star, 0), 255)))))
     ctx = views["extracted"]
-    cases = [benches.osc_case(ctx, f"pex_{c}_trim", c, T_TRIM, vdd, code, _tstop(code), sub="postlayout")
+    cases = [benches.osc_case(ctx, f"pex_{c}_trim", c, t_trim, vdd, code, _tstop(code), sub="postlayout")
              for c, _, _, _, code in trims]
     runs2 = benches.run(cases, kit, "post-layout trimmed code (extracted view)") if cases else {}
     f_lim = lim.get("f_trim", {}).get("abs_max")
@@ -108,7 +129,7 @@ def run(kit, build: Path, pex_netlist: Path, root: Path, corners=("tt", "ss", "f
             verdict.append(f"I > {i_lim} nA")
         ok &= not verdict
         table.append((c, t_lo, t_hi, n_star, code, f, i, "PASS" if not verdict else "FAIL: " + ", ".join(verdict)))
-    lines = [f"post-layout (extracted view, C only), {T_TRIM:g} C, VDD {vdd} V, two-point calibration at codes {CODES}:",
+    lines = [f"post-layout (extracted view, C only), {t_trim:g} C, VDD {vdd} V, two-point calibration at codes {codes}:",
              "| corner | T(64) us | T(192) us | N interpolated | code | f (kHz) | error (%) | I_DD (nA) | verdict |",
              "|---|---|---|---|---|---|---|---|---|"]
     for c, t_lo, t_hi, n_star, code, f, i, v in table:
@@ -122,18 +143,18 @@ def run(kit, build: Path, pex_netlist: Path, root: Path, corners=("tt", "ss", "f
     out = build / "signoff" / "postlayout.md"
     out.write_text("\n".join(lines) + "\n")
     say("\n".join(lines))
-    cases = [benches.osc_case(views["schematic"], f"schematic_{c}_code{n}", c, T_TRIM, vdd, n, _tstop(n), sub="postlayout")
-             for c in corners for n in CODES]
+    cases = calibration_cases(views, "schematic", vc["schematic"])
     measure_runs(benches.run(cases, kit, "post-layout comparison (schematic view, same bench)"))
-    for c in corners:
-        lo, hi = meas[f"schematic_{c}_code{CODES[0]}"], meas[f"schematic_{c}_code{CODES[1]}"]
+    for c in vc["schematic"]:
+        lo, hi = meas[f"schematic_{c}_code{codes[0]}"], meas[f"schematic_{c}_code{codes[1]}"]
         if lo["n"] >= 8 and hi["n"] >= 8 and hi["t"] > lo["t"]:
-            n_sch[c] = CODES[0] + (1.0 / F_TARGET - lo["t"]) / (hi["t"] - lo["t"]) * (CODES[1] - CODES[0])
+            n_sch[c] = codes[0] + (1.0 / F_TARGET - lo["t"]) / (hi["t"] - lo["t"]) * (codes[1] - codes[0])
     # schematic against extracted (thesis table 3.2): the same codes, the same bench
-    lines += ["", f"schematic (osc.sp, every unit as drawn) against extracted, {T_TRIM:g} C, VDD {vdd} V, same bench:",
+    lines += ["", f"schematic (osc.sp, every unit as drawn) against extracted, {t_trim:g} C, VDD {vdd} V, same bench:",
               "| corner | code | view | f (kHz) | T' (us) | t_delay (us) | I_DD (nA) |", "|---|---|---|---|---|---|---|"]
-    for c in corners:
-        for n in CODES:
+    both = [c for c in vc["extracted"] if c in vc["schematic"]]
+    for c in both:
+        for n in codes:
             for v in ("schematic", "extracted"):
                 m = meas[f"{v}_{c}_code{n}"]
                 lines.append(f"| {c} | {n} | {v} | {1e-3 / m['t']:.3f} | {m['t_ramp'] * 1e6:.2f} | "
@@ -143,7 +164,7 @@ def run(kit, build: Path, pex_netlist: Path, root: Path, corners=("tt", "ss", "f
             lines.append(f"| {c} | {m['code']} (trim) | extracted | {m['f'] * 1e-3:.3f} | {m.get('t_ramp', float('nan')) * 1e6:.2f} | "
                          f"{m.get('t_delay', float('nan')) * 1e6:.2f} | {m['i'] * 1e9:.1f} |")
     lines.append("calibrated code from the same two codes: " + ", ".join(
-        f"{c} schematic {n_sch[c]:.1f}" if n_sch.get(c) is not None else f"{c} schematic -" for c in corners))
+        f"{c} schematic {n_sch[c]:.1f}" if n_sch.get(c) is not None else f"{c} schematic -" for c in both))
     say("\n".join(lines[lines.index("") :]))
     out.write_text("\n".join(lines) + "\n")
     write_datasheet(kit, build, root)

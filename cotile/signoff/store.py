@@ -194,16 +194,21 @@ def extracted_store(kit, build: Path | None, words: int, bits: int, out: Path | 
 
 
 def pattern_on_extracted(kit_name: str, build: Path | None = None, words: int = 4, bits: int = 8,
-                         corner: str = "tt", temp: float = 27.0, schematic_too: bool = True,
+                         corner: str | None = None, temp: float | None = None, schematic_too: bool = True,
                          controls: bool = True) -> dict:
     """The store's own pattern bench (cotile/store.pattern_case: write, st.T_HOLD (20 ms) at v_ret, read)
     on the extracted view, every pattern (all-0, all-1, checkerboard, inverse, walking one) at
-    one corner; with schematic_too the same decks on the schematic netlist beside it."""
+    one corner (default: spec/conditions.toml [postlayout] store, tt 27 C); with schematic_too the
+    same decks on the schematic netlist beside it."""
+    from .. import conditions
     from .. import store as st
     from ..analysis import sram
     from ..sim import ngspice
     from ..sim.store_stim import patterns
     kit = require_kit(kit_name)
+    point = conditions.section("postlayout")["store"]
+    corner = point["corner"] if corner is None else corner
+    temp = point["temp"] if temp is None else temp
     view, info = extracted_store(kit, build, words, bits)
     choice = st.design_choice(kit.name, st.load_spec())
     folder = out_dir(kit.name, build) / f"store_{words}x{bits}" / "pattern"
@@ -229,12 +234,12 @@ def pattern_on_extracted(kit_name: str, build: Path | None = None, words: int = 
     if controls:
         # the same bench must be able to fail on the extracted view: (1) the layout fault (read
         # wordline open in cell FAULT_CELL, drawn and extracted) read back after the all-1 round;
-        # (2) the retention-collapse control of cotile/store.py (hold at V_COLLAPSE)
+        # (2) the retention-collapse control of cotile/store.py (hold at the control supply)
         fout = (build or ROOT / "build" / kit.name) / "faults" / "store_layout" / f"store_{words}x{bits}"
         draw(kit, "store", fout, words, bits, fault_cell=FAULT_CELL)
         fview, _ = extracted_store(kit, build, words, bits, out=fout)
         for name, net, rnd, v in (("fault_open_rwl", fview, [pats["all1"][0]], choice["v_ret"]),
-                                  ("control_collapse", view, [pats["checker"][0]], st.V_COLLAPSE)):
+                                  ("control_collapse", view, [pats["checker"][0]], st.control_supply())):
             (n, f, deck), stim = st.pattern_case(kit, f"extracted_{name}", folder, net, words, bits, corner, temp,
                                                  rnd, v)
             cases.append((n, f, deck.replace("xstore.xperiph.sq", "xstore.sq")))
@@ -254,8 +259,8 @@ def pattern_on_extracted(kit_name: str, build: Path | None = None, words: int = 
         res["controls"]["fault_open_rwl"]["caught"] = caught
         res["controls"]["control_collapse"]["data_lost"] = lost
         say(f"[{kit.name}] extracted layout fault open_rwl (all-1 round): {'CAUGHT' if caught else 'NOT caught'}; "
-            f"retention-collapse control (hold at {st.V_COLLAPSE} V): {'data lost (the hold can reveal a loss)' if lost else 'NOT lost (the hold cannot reveal a retention loss)'}")
-        # both controls must fire: the fault caught, and the hold at V_COLLAPSE (20 ms since
+            f"retention-collapse control (hold at {st.control_supply()} V): {'data lost (the hold can reveal a loss)' if lost else 'NOT lost (the hold cannot reveal a retention loss)'}")
+        # both controls must fire: the fault caught, and the hold at the control supply (20 ms since
         # the third session) losing data; measured on the extraction: 16 of 32 bits lost
         ok &= caught and lost
     for tag in res:

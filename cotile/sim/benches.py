@@ -8,6 +8,7 @@ import jinja2
 import numpy as np
 
 from . import ngspice
+from .. import conditions
 from ..analysis import period
 
 BENCHES = Path(__file__).resolve().parents[2] / "benches"
@@ -202,7 +203,9 @@ def osc_case(ctx: Ctx, name: str, corner: str, temp: float, vdd: float, code: in
                   temp=temp, vdd=vdd, code=code if not segments else "/".join(str(s[2]) for s in segments),
                   split=split, code_src=code_src, segments=segments or [],
                   models=models, netlist=ctx.netlist, netlist_split=ctx.netlist_split,
-                  netlist_noise=ctx.netlist.parent / "osc_noise.sp", noise=noise, chgtol=f"{chgtol:g}", trtol=trtol or kit.tran_trtol,
+                  netlist_noise=ctx.netlist.parent / "osc_noise.sp", noise=noise,
+                  noise_seed=conditions.section("oscillator")["noise_seed"] if noise else None,
+                  chgtol=f"{chgtol:g}", trtol=trtol or kit.tran_trtol,
                   supplies=supplies, vdd_src=vdd_src, en_src=en_src, t_en=t_en, tstop=f"{tstop:.6g}",
                   tstep="10n", tmax=f"{(min(tmax, noise['nt']) if noise else tmax):.3g}", extra_lines=list(extra_lines))
     return name, ctx.build / "sim" / sub / name, deck

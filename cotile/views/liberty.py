@@ -31,6 +31,7 @@ from pathlib import Path
 
 import numpy as np
 
+from .. import conditions
 from ..analysis import sram
 from ..kits import get_kit
 from ..sim import benches, ngspice
@@ -43,9 +44,13 @@ STEP = 20e-12
 SWEEP = (0.3e-9, -0.2e-9)  # data-edge distance swept (each twice: rising and falling data), far to past capture
 N_WARM = 20
 PUSHOUT = 1.10
-# characterisation points: corner -> temperature (the kit's nominal supply at every corner,
-# so the leakage and the timing of one library share one operating condition)
-POINTS = {"tt": 27.0, "ss": -15.0, "ff": 55.0}
+
+
+def points() -> dict:
+    """Characterisation points, corner -> temperature (spec/conditions.toml [liberty]; the kit's
+    nominal supply at every corner, so the leakage and the timing of one library share one
+    operating condition)."""
+    return {p["corner"]: p["temp"] for p in conditions.section("liberty")["points"]}
 
 
 def lib_path(kit_name: str, corner: str) -> Path:
@@ -226,9 +231,12 @@ def leakage(kit, corner: str, temp: float, folder: Path, netlist: Path) -> dict:
     return dict(awake=row["awake"], ret=row["ret"], v_ret=v_ret)
 
 
-def characterise(kit_name: str, corners=("tt", "ss", "ff")) -> dict:
+def characterise(kit_name: str, corners=None) -> dict:
+    """One library per corner (default: every point of spec/conditions.toml [liberty])."""
     from .. import store
     kit = get_kit(kit_name)
+    at = points()
+    corners = tuple(at) if corners is None else corners
     spec = store.load_spec()
     c = sram.candidate(store.design_choice(kit_name, spec)["cell"], kit.lmin, kit.wmin, kit.thick)
     folder = store.store_dir(kit_name) / "liberty"
@@ -239,15 +247,15 @@ def characterise(kit_name: str, corners=("tt", "ss", "ff")) -> dict:
     net_t = store.write_store(kit, c, folder, 4, 16)
     cases, stims = [], {}
     for cn in corners:
-        case, st = lib_case(kit, cn, POINTS[cn], folder, net_t)
+        case, st = lib_case(kit, cn, at[cn], folder, net_t)
         cases.append(case)
         stims[cn] = st
     runs = ngspice.run_many(cases, kit, "liberty: serial interface", timeout=3600)
     out = {}
     for cn in corners:
         r = read_lib(runs[f"lib_{cn}"], stims[cn], kit.vdd_nom)
-        r["leak"] = leakage(kit, cn, POINTS[cn], folder, net)
-        r.update(corner=cn, temp=POINTS[cn], vdd=kit.vdd_nom, cpu_s=runs[f"lib_{cn}"].cpu)
+        r["leak"] = leakage(kit, cn, at[cn], folder, net)
+        r.update(corner=cn, temp=at[cn], vdd=kit.vdd_nom, cpu_s=runs[f"lib_{cn}"].cpu)
         (folder / f"{cn}.json").write_text(json.dumps(r, indent=1))
         out[cn] = r
     return out
@@ -375,17 +383,18 @@ def parse_lib(text: str) -> dict:
 def main(argv=None) -> int:
     p = argparse.ArgumentParser(prog="cotile.views.liberty", description=__doc__)
     p.add_argument("--kit", default="sky130")
-    p.add_argument("--corners", default="tt,ss,ff")
+    p.add_argument("--corners", default=None, help="default: every point of spec/conditions.toml [liberty]")
     p.add_argument("--rewrite", action="store_true",
                    help="rewrite the libraries from the last characterisation (build/<kit>/store/liberty/*.json)")
     a = p.parse_args(argv)
     kit = get_kit(a.kit)
+    corners = tuple(a.corners.split(",")) if a.corners else tuple(points())
     if a.rewrite:
         from .. import store
         res = {cn: json.loads((store.store_dir(kit.name) / "liberty" / f"{cn}.json").read_text())
-               for cn in a.corners.split(",")}
+               for cn in corners}
     else:
-        res = characterise(a.kit, tuple(a.corners.split(",")))
+        res = characterise(a.kit, corners)
     for cn, r in res.items():
         path = lib_path(kit.name, cn)
         path.write_text(write_lib(kit, r))
