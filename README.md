@@ -54,7 +54,7 @@ cores (a first 2-core attempt shared the machine with other runs and was stopped
 
 | folder | what |
 |---|---|
-| `cotile/kits/` | one module per kit: device names, instance syntax, model and Monte Carlo sections, corners, standard cells, the model facts the hand analysis uses (each verified; `tests/test_kit_facts.py` re-checks them); sky130 also its `Layout` section (every layer and rule) |
+| `cotile/kits/` | one module per kit: device names, instance syntax, model and Monte Carlo sections, the corners its models have, standard cells, the model facts the hand analysis uses (each verified; `tests/test_kit_facts.py` re-checks them); sky130 also its `Layout` section (every layer and rule) |
 | `cotile/analysis/` | hand analysis as pure functions, thesis equations named: PTAT (eqs. 2.10, 2.14, 2.15), OTA delay (2.24-2.26), period and trim (2.4-2.8, 5.2, 5.3), `design.py` sizes every device; `sram.py` the store's sizing rules |
 | `cotile/blocks/` | the netlister: jinja2 templates per block (`ladder_unit`, `rref`, `ptat`, `ota`, `osc`, `sram_cell`, `sram_array`, `sram_periphery`, `store`) and the layouts (`rref_layout`, `osc_layout`, `osc_views`) |
 | `cotile/layout/` | gdstk drawers (contacts, vias, nfet/pfet, xhigh_po/high_po strips, MIM cap, guard rings), routing, tiler |
@@ -66,6 +66,7 @@ cores (a first 2-core attempt shared the machine with other runs and was stopped
 | `cotile/store.py` | the store's flow, spec check and datasheet |
 | `cotile/top.py` | the top-level bench (store -> trim bus -> ladder -> frequency), its checks, planted fault and datasheet |
 | `cotile/check.py`, `spec/` | the frozen specifications (`oscillator.toml`, `store.toml`), the checks (brief's figure beside ours), known misses with reasons |
+| `spec/conditions.toml`, `cotile/conditions.py` | what every bench runs, each with its reason: corners, temperatures, supplies (the brief's 1.8 V / 1.2 V +-10 %), seeds, sample counts, codes, the device corners of each view; the only place they are written (`tests/test_conditions.py` renders every bench's decks without ngspice and holds them against it) |
 | `cotile/views/`, `views/` | datasheets (markdown + PNG), the store's Verilog model |
 | `datasheets/<kit>/` | generated datasheets (oscillator, store, Monte Carlo), committed |
 | `docs/` | `decisions.md` (engineering decisions), `layout.md`, `store.md`, `top.md` |

@@ -193,7 +193,8 @@ array alone (no periphery: nothing else holds data in retention, and the kit's s
 library need not be parsed), written through its write ports at the nominal supply, write
 bitlines and wordlines then at 0 V, `vdd_cell` ramped (50 ns) to the hold supply, held
 20 ms, ramped back, and q of every cell read 100 ns later.  Each deck holds at `v_ret` and at
-the control supply `V_COLLAPSE` = 0.05 V (8x below sky130's worst DRV, 3x below sg13g2's).
+the control supply (`control_supply` in spec/conditions.toml [store]) = 0.05 V (8x below sky130's
+worst DRV, 3x below sg13g2's).
 `make store`: seeds 1-3 at the worst-DRV corner and temperature and seed 1 at tt 27 C
 (4 x 8); `--long`: seeds 1-10 on the 16 x 16 array.  Spec row `retention`: no bit lost at
 `v_ret`; the `control` row fails unless *every* retention deck and the pattern deck held at
