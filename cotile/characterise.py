@@ -104,7 +104,7 @@ def _cal_result(run, plan) -> dict:
     if m1.get("ok") and m2.get("ok") and m1.get("t_ramp") and m2.get("t_ramp"):
         codes = [c for _, _, c, _ in segs]
         n = period.two_point_code(codes[0], m1["period"], codes[1], m2["period"], 1.0 / 32768.0)
-        entry.update(ok=True, n_exact=n, code=int(min(255, max(0, round(n)))), in_range=bool(0 <= n <= 255))
+        entry.update(ok=True, n_exact=n, code=int(min(255, max(0, round(n)))), in_range=period.code_in_range(n))
         tr = float(np.interp(period.CODE_NOMINAL, codes, [m1["t_ramp"], m2["t_ramp"]]))
         td = float(np.interp(period.CODE_NOMINAL, codes, [m1["t_delay"], m2["t_delay"]]))
         entry.update(t_rc=tr, t_delay=td, calib_margin=period.calibrable(tr, td, 32768.0))

@@ -32,7 +32,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 from typing import Callable
 
-from . import conditions, flow, mc
+from . import conditions, flow, mc, spec
 from .analysis import period
 from .kits import KITS, KitError, get_kit, unknown_kit
 
@@ -96,7 +96,7 @@ def _offset_typ(env, which: str) -> dict:
     if key not in env["cache"]:
         comp = _build(env, which)
         ctx = comp["ctx"]
-        lim = mc.offset_limits(comp["design"].predictions)
+        lim = mc.offset_limits(comp["design"].predictions, env["kit"])
         case = mc.offset_case(ctx, None, 1, sub="faults")
         run = mc.benches.run([case], ctx.kit, f"offset ({which})")[case[0]]
         env["cache"][key] = (mc.parse_offset(run, 1, lim)[0], lim)
@@ -130,9 +130,13 @@ def _calibration_typ(env, which: str) -> dict:
 
 
 def _spec_limit(row_id: str, kit_name: str) -> float:
-    from . import check
-    row = next(r for r in check.load_spec() if r["id"] == row_id)
-    return float(row[kit_name]["abs_max"])
+    return float(spec.value("oscillator", row_id, "abs_max", kit_name))
+
+
+def calibrated_error_caught(e_trim: float, e_pvt: float, kit_name: str) -> bool:
+    """The calibrated-error check's verdict: flagged if the error at the trim point misses row
+    f_trim or the worst over 20-42 C x VDD min..max misses row f_pvt (spec/oscillator.toml)."""
+    return abs(e_trim) > _spec_limit("f_trim", kit_name) or abs(e_pvt) > _spec_limit("f_pvt", kit_name)
 
 
 # ------------------------------------------------------------------------ checks
@@ -166,7 +170,7 @@ def calibrated_error_check(env, which="comp"):
     if not trim:
         return False, "no measurement at the trim point (37 C, nominal VDD): check could not run"
     e_trim, e_pvt = trim[0], c["err_max_pct"]
-    caught = abs(e_trim) > lim_trim or abs(e_pvt) > lim_pvt
+    caught = calibrated_error_caught(e_trim, e_pvt, env["kit"])
     return caught, (f"trimmed code {c['cal'].get('code')}: error at the trim point {e_trim:+.3f} % (f_trim limit "
                     f"+-{lim_trim} %), worst over 20-42 C x VDD min..max {e_pvt:+.3f} % (f_pvt limit +-{lim_pvt} %)")
 

@@ -13,15 +13,16 @@ spec/conditions.toml [mc], the figures below are its present values):
     (c) calibrability, thesis eq. 5.3, 1.5 T_RC + t_delay >= T_obj/2 >= t_delay + 0.5 T_RC,
         both margins; the two-point calibrated error over 20-42 C x VDD min/max (+-1 %).
 
-Limits of the offset (engineering reason; `offset_limits`):
+Limits (spec/mc.toml, each with its reason; the calibrated error and calibrability hold rows f_pvt
+and calibrable of spec/oscillator.toml).  The offset limits (`offset_limits`):
   A static offset V_os moves V_REF's crossing: T' = C (V_REF + V_os) / I_CAP, a period change
   of (V_os / V_REF) T'/T_half.  The two-point trim absorbs it but spends trim range: of the
-  +-50 % range (R(0) and R(255) against R(128)) the comparator gets 10 %, the rest is left to
-  the R and C process spread and t_delay.  Static limit: |V_os| <= 0.10 V_REF.
+  +-50 % range (R(0) and R(255) against R(128)) the comparator gets trim_share (10 %), the rest
+  is left to the R and C process spread and t_delay.  Static limit: |V_os| <= trim_share V_REF.
   What the trim cannot absorb is the offset's change with temperature, relative to V_REF
   (V_REF is PTAT x R): d = (V_os/V_REF)(42 C) - (V_os/V_REF)(20 C) moves the trimmed period by
-  d T'/T_half.  Budget: the +-1 % window minus the design's systematic drift over 20-42 C
-  (hand tc_f x 22 C) minus 0.25 % kept for the supply:  |d| T'/T_half <= that.
+  d T'/T_half.  Budget: the +-1 % window (f_pvt) minus the design's systematic drift over 20-42 C
+  (hand tc_f x 22 C) minus supply_share_pct (0.25 %) kept for the supply:  |d| T'/T_half <= that.
 
 Results: build/<kit>/mc/results.json (or build/<kit>/mc_long/), datasheets/<kit>/mc.md and
 PNG histograms with the limit lines.  `python -m cotile.mc --kit sky130 [--long]` exits 1 if any
@@ -41,6 +42,7 @@ import numpy as np
 from . import conditions, flow
 from .characterise import _json
 from .analysis import ota, period
+from . import spec
 from .kits import KitError, unknown_kit
 from .sim import benches, ngspice
 
@@ -50,10 +52,18 @@ LADDER_SUBSTEPS = 4            # DC sweep points per code step unless the kit sa
 LADDER_OPTIONS = "reltol=1e-7 abstol=1e-16 vntol=1e-10"   # unless the kit says: R to ~1 ohm in 5 MOhm
 V_REF_BENCH = 0.15             # V, the ladder's operating level (hand V_REF 151 mV)
 BISECT = dict(vlo=0.0, vhi=0.6, n_iter=28)    # 0.6 V / 2^28 = 2 nV resolution
-SYSTEMATIC_SIGMAS = 3.0        # the typical circuit keeps 3 sigma of random offset inside the static limit
+# the limits' constants, spec/mc.toml (each row has its reason)
+SYSTEMATIC_SIGMAS = spec.row("mc", "offset_systematic")["sigmas_kept"]   # the typical circuit keeps this many
+                               # sigma of random offset inside the static limit
 TRIM_SHARE_OFFSET = ota.TRIM_SHARE_OFFSET   # share of the trim range given to the static offset (the sizing uses it too)
-SUPPLY_SHARE_PCT = 0.25        # % of the +-1 % window kept for the supply (VDD min..max)
-CAL_ERR_PCT = 1.0              # brief: +-1 % over 20-42 C after the two-point trim
+SUPPLY_SHARE_PCT = spec.row("mc", "offset_drift")["supply_share_pct"]   # % of the +-1 % window kept for the supply
+LADDER_NONINCREASING_MAX = spec.value("mc", "ladder_monotonic", "max")  # steps R(N+1) <= R(N) allowed (0)
+
+
+def cal_err_limit(kit_name: str) -> float:
+    """The calibrated error's limit (%): row f_pvt of spec/oscillator.toml (brief: +-1 % over 20-42 C
+    after the two-point trim), held on every sample."""
+    return float(spec.value("oscillator", "f_pvt", "abs_max", kit_name))
 
 
 # ------------------------------------------------------------------------ conditions
@@ -96,17 +106,19 @@ def monotonicity(r) -> dict:
     s = ladder_steps(r)
     lsb = (r[-1] - r[0]) / (len(r) - 1)
     k = int(np.argmin(s))
-    return dict(ok=bool(np.all(s > 0)), min_step_ohm=float(s[k]), min_step_lsb=float(s[k] / lsb),
-                at_code=k, lsb_ohm=float(lsb), n_bad=int(np.sum(s <= 0)))
+    n_bad = int(np.sum(s <= 0))
+    return dict(ok=n_bad <= LADDER_NONINCREASING_MAX, min_step_ohm=float(s[k]), min_step_lsb=float(s[k] / lsb),
+                at_code=k, lsb_ohm=float(lsb), n_bad=n_bad)
 
 
-def offset_limits(pred: dict) -> dict:
-    """The offset limits from the hand predictions (design.predictions): see module docstring."""
+def offset_limits(pred: dict, kit_name: str) -> dict:
+    """The offset limits from the hand predictions (design.predictions) and the constants of
+    spec/mc.toml (rows offset_static, offset_systematic, offset_drift): see module docstring."""
     v_ref = pred["v_ref_mV"] * 1e-3
     t_half = 0.5 / 32768.0
     ramp_share = pred["t_ramp_us"] * 1e-6 / t_half
     systematic_pct = abs(pred["tc_f_ppm"]) * 22.0 * 1e-4
-    drift_budget_pct = CAL_ERR_PCT - systematic_pct - SUPPLY_SHARE_PCT
+    drift_budget_pct = cal_err_limit(kit_name) - systematic_pct - SUPPLY_SHARE_PCT
     if drift_budget_pct <= 0:
         raise ValueError(f"no error budget left for the offset drift (systematic {systematic_pct:.2f} %)")
     static = TRIM_SHARE_OFFSET * v_ref
@@ -174,11 +186,13 @@ def describe(values, lo: float | None = None, hi: float | None = None) -> dict:
     return statistics(v, lo, hi)
 
 
-def calibrability_check(margins) -> bool:
-    """Both margins of eq. 5.3 (fractions of T_obj/2) must be >= 0."""
+def calibrability_check(margins, kit_name: str) -> bool:
+    """Both margins of eq. 5.3 (fractions of T_obj/2) must be >= the calibrable row's min (0) of
+    spec/oscillator.toml."""
     if margins is None or len(margins) != 2:
         return False
-    return all(m is not None and m >= 0 for m in margins)
+    floor = spec.value("oscillator", "calibrable", "min", kit_name)
+    return all(m is not None and m >= floor for m in margins)
 
 
 # ------------------------------------------------------------------------ the DC benches
@@ -334,7 +348,7 @@ def run_mc(kit_name: str, n: int | None = None, seed0: int | None = None, n_tran
     comp = comp or flow.compile_kit(kit_name)
     ctx, d = comp["ctx"], comp["design"]
     kit = ctx.kit
-    lim = offset_limits(d.predictions)
+    lim = offset_limits(d.predictions, kit.name)
     n_tran = n if n_tran is None else min(n_tran, n)
     out_dir = out_dir or ctx.build / "mc"
     out_dir.mkdir(parents=True, exist_ok=True)
@@ -351,14 +365,14 @@ def run_mc(kit_name: str, n: int | None = None, seed0: int | None = None, n_tran
         cal = characterise.calibrate_samples(ctx, seeds[:n_tran], sub=out_dir.name, **kw)
         for i, e in enumerate(samples[:n_tran]):
             e["cal_seed"] = seeds[i]
-            e["cal"] = _cal_summary(cal.get(seeds[i]) or {})
+            e["cal"] = _cal_summary(cal.get(seeds[i]) or {}, kit.name)
     for e in samples:
         e["ok"] = bool(e.get("ladder_ok", "ladder_seed" not in e) and e["offset"].get("ok")
                        and (e.get("cal") or {}).get("ok", "cal" not in e))
 
     res = dict(kit=kit.name, n=n, seed0=seed0, seeds=seeds, n_tran=n_tran,
                n_ladder=sum("ladder_seed" in e for e in samples), models=ctx.models(mc_conditions()["corner"], mc=True),
-               offset_limits=lim, cal_err_limit_pct=CAL_ERR_PCT, typical=typ, samples=samples,
+               offset_limits=lim, cal_err_limit_pct=cal_err_limit(kit.name), typical=typ, samples=samples,
                cal_note=cal_note, faults=list(comp.get("faults", ())))
     res["summary"] = summarise(res)
     res["seconds"] = time.time() - t0
@@ -372,18 +386,19 @@ def run_mc(kit_name: str, n: int | None = None, seed0: int | None = None, n_tran
     return res
 
 
-def _cal_summary(c: dict) -> dict:
-    """One sample's calibrate_samples result reduced to what the MC checks: both margins of
-    eq. 5.3 >= 0, and the worst calibrated error over 20-42 C x VDD min/max within +-1 %
-    (None when a PVT point did not oscillate: that fails)."""
+def _cal_summary(c: dict, kit_name: str) -> dict:
+    """One sample's calibrate_samples result reduced to what the MC checks: the code inside
+    0..255 (spec/mc.toml trim_code) and both margins of eq. 5.3 >= 0 (calibrable), and the worst
+    calibrated error over 20-42 C x VDD min/max within +-1 % (f_pvt; None when a PVT point did
+    not oscillate: that fails)."""
     cal = c.get("cal") or {}
     if not cal.get("ok"):
         return dict(ok=False, calib_ok=False, err_ok=False, margins=None, err_max_pct=None,
                     error=cal.get("error") or "two-point calibration failed (no oscillation at code 64 or 192)")
     margins = [float(m) for m in cal["calib_margin"]]
     err = c.get("err_max_pct")
-    calib_ok = calibrability_check(margins) and bool(cal.get("in_range"))
-    err_ok = err is not None and abs(err) <= CAL_ERR_PCT
+    calib_ok = calibrability_check(margins, kit_name) and bool(cal.get("in_range"))
+    err_ok = err is not None and abs(err) <= cal_err_limit(kit_name)
     return dict(ok=bool(calib_ok and err_ok), calib_ok=bool(calib_ok), err_ok=bool(err_ok), margins=margins,
                 err_max_pct=err, code=cal.get("code"), n_exact=cal.get("n_exact"), t_rc=cal.get("t_rc"),
                 t_delay=cal.get("t_delay"), t1=cal.get("t1"), t2=cal.get("t2"),
@@ -391,7 +406,7 @@ def _cal_summary(c: dict) -> dict:
 
 
 def summarise(res: dict) -> dict:
-    lim = res["offset_limits"]
+    lim, cal_lim = res["offset_limits"], res["cal_err_limit_pct"]
     ok = [e for e in res["samples"] if "error" not in e]
     out = dict(n_failed_runs=len(res["samples"]) - len(ok))
     if len(ok) >= 2:
@@ -406,7 +421,7 @@ def summarise(res: dict) -> dict:
             out["margin_lower"] = describe([c["margins"][1] for c in cals], 0.0, None)
         errs = [e["cal"]["err_max_pct"] for e in ok if "cal" in e and e["cal"].get("err_max_pct") is not None]
         if errs:
-            out["cal_err_pct"] = describe(errs, -CAL_ERR_PCT, CAL_ERR_PCT)
+            out["cal_err_pct"] = describe(errs, -cal_lim, cal_lim)
     fails = {"ladder": [e["sample"] for e in res["samples"] if "ladder_seed" in e and not e.get("ladder_ok")],
              "offset": [e["sample"] for e in res["samples"] if not e["offset"].get("ok")],
              "calibrability": [e["sample"] for e in res["samples"] if "cal" in e and not e["cal"].get("calib_ok")],
@@ -461,7 +476,7 @@ def report_lines(res: dict) -> list[str]:
     row("smallest ladder step (ohm)", s.get("min_step_ohm"), "> 0", f["ladder"])
     row("calibrability margin, 1.5 T_RC + t_delay - T_obj/2 (of T_obj/2)", s.get("margin_upper"), ">= 0", f["calibrability"])
     row("calibrability margin, T_obj/2 - t_delay - 0.5 T_RC (of T_obj/2)", s.get("margin_lower"), ">= 0", f["calibrability"])
-    row("calibrated error, worst of 20-42 C x VDD min/max (%)", s.get("cal_err_pct"), f"+-{CAL_ERR_PCT} %", f["cal_error"])
+    row("calibrated error, worst of 20-42 C x VDD min/max (%)", s.get("cal_err_pct"), f"+-{res['cal_err_limit_pct']} %", f["cal_error"])
     if res["n_ladder"] < n or res["n_tran"] < n:
         lines += ["", f"**Short form: the ladder on {res['n_ladder']} and the calibration on {res['n_tran']} of the "
                   f"{n} samples; the other samples were not checked for them.**"]
@@ -497,7 +512,7 @@ def write_report(res: dict, out: Path, long: bool = False) -> Path:
         panels.append(("calibrability margins (of T_obj/2)", [c["margins"][0] for c in cals] + [c["margins"][1] for c in cals], [0.0]))
         errs = [c["err_max_pct"] for c in cals if c.get("err_max_pct") is not None]
         if errs:
-            panels.append(("calibrated error, worst PVT point (%)", errs, [-CAL_ERR_PCT, CAL_ERR_PCT]))
+            panels.append(("calibrated error, worst PVT point (%)", errs, [-res["cal_err_limit_pct"], res["cal_err_limit_pct"]]))
     fig, axes = plt.subplots(1, len(panels), figsize=(4 * len(panels), 3.2))
     for ax, (title, vals, limits) in zip(np.atleast_1d(axes), panels):
         ax.hist(vals, bins=max(8, min(40, len(vals) // 5)), color="tab:blue", alpha=0.8)

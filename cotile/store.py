@@ -653,6 +653,18 @@ def retention_lost(ret: dict, v: float):
 
 
 # ----------------------------------------------------------------------------- check
+def limit_of(lim: dict, i_osc: float, vdd: float) -> dict:
+    """A row's limit on a kit in plain kinds: max_fraction is a fraction of the oscillator's
+    current i_osc (A), min_fraction_vdd a fraction of the supply vdd (V); min, max and value
+    stay as they are."""
+    out = {k: v for k, v in lim.items() if k in ("min", "max", "value")}
+    if "max_fraction" in lim:
+        out["max"] = lim["max_fraction"] * i_osc
+    if "min_fraction_vdd" in lim:
+        out["min"] = lim["min_fraction_vdd"] * vdd
+    return out
+
+
 def check(res: dict, spec: dict | None = None) -> tuple[int, str]:
     """Every row's limit beside the measured value, PASS/FAIL; returns (misses, text)."""
     spec = spec or load_spec()
@@ -684,13 +696,13 @@ def check(res: dict, spec: dict | None = None) -> tuple[int, str]:
             shown = "no run" if val is None else f"{val} ({len(res[rid])} runs)"
         elif rid in ("leak_ret", "leak_awake"):
             val = d[rid]
-            cap = lim["max_fraction"] * i_osc
+            cap = limit_of(lim, i_osc, vdd)["max"]
             ok = d["leak_complete"] and val <= cap
             txt = f"<= {cap * 1e9:.1f} nA ({lim['max_fraction']:g} x {i_osc * 1e9:.0f} nA)"
             shown = f"{val * 1e9:.2f} nA: {d[rid + '_at']}" + ("" if d["leak_complete"] else " (a state did not hold)")
         elif rid == "snm_hold":
             val = d["snm_hold_min"]
-            cap = lim["min_fraction_vdd"] * vdd
+            cap = limit_of(lim, i_osc, vdd)["min"]
             ok = val >= cap
             txt = f">= {cap * 1e3:.0f} mV ({lim['min_fraction_vdd']:g} x VDD)"
             shown = f"{val * 1e3:.0f} mV"

@@ -22,7 +22,7 @@ mis-captured; and ngspice fixes the options when an analysis starts (a stop / op
 resume in one run keeps the first options: tested).  The hand-over is checked: each level
 within 5 % of VDD of a rail and still (under 10 mV over the hold with the periphery off),
 and the same levels are the oscillator's sources.
-Checks, each able to fail:
+Checks, each able to fail (limits: spec/top.toml, each row with its reason; f: spec/oscillator.toml):
   loader  the 16 loader stages hold the word after the shift;
   dout    every bit of dout[15:0] equals the word after the read and at the end of the hold
           (the latches hold it with the periphery off), and dout[15:8] == ~dout[7:0];
@@ -64,6 +64,7 @@ import numpy as np
 
 from . import characterise, conditions, flow
 from . import store as store_flow
+from . import spec
 from .analysis import period, sram
 from .blocks.top import BITS, osc_code_nets, render_top
 from .kits import KitError, get_kit, unknown_kit
@@ -76,8 +77,10 @@ WORDS = 16                            # the product store, 16 x 16
 N_HALVES = 4                          # half periods measured after the first (start-up) one
 T_POWER_UP = 20e-9                    # vdd_cell ramp at the start (see stimulus)
 T_HOLD = 0.5e-6                       # phase 1 ends this long after the periphery went off
-HANDOVER_MARGIN = 0.05                # a handed-over code level lies within 5 % of VDD of a rail
-HANDOVER_DRIFT = 0.010                # ... and moved less than 10 mV over the last 80 % of the hold
+HANDOVER_MARGIN = spec.value("top", "handover_margin", "max")   # a handed-over code level lies within this
+                                      # fraction of VDD of a rail (5 %) ...
+HANDOVER_DRIFT = spec.value("top", "handover_drift", "max")     # ... and moved less than this (V, 10 mV) over
+                                      # the last 80 % of the hold
 FAULT = "code_swap_msb"
 KNOWN = ROOT / "tests" / "cases" / "top_known_misses.toml"
 
@@ -91,8 +94,12 @@ def top_dir(kit_name: str) -> Path:
 
 
 def f_trim_limit(kit_name: str) -> float:
-    rows = tomllib.loads((ROOT / "spec" / "oscillator.toml").read_text())["row"]
-    return float(next(r for r in rows if r["id"] == "f_trim")[kit_name]["abs_max"])
+    return float(spec.value("oscillator", "f_trim", "abs_max", kit_name))
+
+
+def frequency_ok(err_pct, limit: float) -> bool:
+    """Phase 2's verdict: the frequency error on the handed-over code within +-limit (%)."""
+    return bool(err_pct is not None and abs(err_pct) <= limit)
 
 
 def view_corners(kit_name: str, form: str = "full") -> dict:
@@ -281,14 +288,25 @@ def evaluate_store(run, meta: dict, view: View, vdd: float) -> dict:
     t_a = meta["t_park"] + 0.2 * T_HOLD
     levels = [_at(w, f"v({n})", t_end) for n in nets]
     drift = [abs(_at(w, f"v({n})", t_end) - _at(w, f"v({n})", t_a)) for n in nets]
-    valid = all(min(v, vdd - v) <= HANDOVER_MARGIN * vdd for v in levels)
     out.update(loader=hx(loader), loader_errors=bin(loader ^ word).count("1"), samples=samples,
-               levels=[round(v, 6) for v in levels], level_drift_mV=round(max(drift) * 1e3, 3),
-               levels_valid=bool(valid and max(drift) < HANDOVER_DRIFT))
-    out["bits_ok"] = bool(out["loader_errors"] == 0 and all(s["dout_errors"] == 0 and s["complement_ok"]
-                                                            and s["ladder_errors"] == 0 for s in samples.values()))
+               levels=[round(v, 6) for v in levels], level_drift_mV=round(max(drift) * 1e3, 3))
+    out["bits_ok"], out["levels_valid"] = phase1_verdict(out["loader_errors"], samples, levels, drift, vdd)
     out["ok"] = out["bits_ok"] and out["levels_valid"]
     return out
+
+
+def phase1_verdict(loader_errors: int, samples: dict, levels: list, drift: list, vdd: float) -> tuple[bool, bool]:
+    """Phase 1's checks on its figures (spec/top.toml): (bits_ok, levels_valid).
+    bits_ok: the loader's wrong bits, and at each sample (after the read, at the end) dout's and
+    the ladder gates' wrong bits, within their rows, and dout[15:8] == ~dout[7:0].
+    levels_valid: each handed-over level (V) within handover_margin x VDD of its nearer rail, and
+    the largest move over the hold (drift, V) less than handover_drift."""
+    lim = {r: spec.value("top", r, "max") for r in ("loader_errors", "dout_errors", "ladder_errors")}
+    bits_ok = loader_errors <= lim["loader_errors"] and all(
+        s["dout_errors"] <= lim["dout_errors"] and s["complement_ok"] and s["ladder_errors"] <= lim["ladder_errors"]
+        for s in samples.values())
+    valid = all(min(v, vdd - v) <= HANDOVER_MARGIN * vdd for v in levels)
+    return bool(bits_ok), bool(valid and max(drift) < HANDOVER_DRIFT)
 
 
 def osc_case(kit, view: View, name: str, folder: str, corner: str, code: int, levels: list, th: float):
@@ -312,7 +330,7 @@ def evaluate_osc(run, vdd: float, limit: float) -> dict:
     f = m.get("f") if m.get("ok") else None
     out.update(f=f, err_pct=(f / F_TARGET - 1) * 100 if f else None, n_halves=max(0, m.get("n_crossings", 0) - 2),
                f_out=m.get("f_out"), t_ramp=m.get("t_ramp"), t_delay=m.get("t_delay"), i_osc=m.get("i_total"))
-    out["ok"] = out["f_ok"] = bool(f is not None and abs(out["err_pct"]) <= limit)
+    out["ok"] = out["f_ok"] = frequency_ok(out["err_pct"], limit) if f is not None else False
     return out
 
 

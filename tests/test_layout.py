@@ -152,14 +152,14 @@ def test_lvs_clean(signoff_build):
 
 def test_comparator_chain_wiring_within_the_hand_budget(signoff_build):
     """Each slow node of the comparator chain (OTA x1/x2, its output, the starved-inverter
-    outputs) carries at most design.C_WIRE_LAYOUT of extracted wiring (the first tier floor
-    plan, 13-31 fF on them, failed this).  PEX of osc: about 20 s."""
+    outputs) carries at most the wiring budget of spec/signoff.toml row chain_wiring (13 fF, the
+    hand analysis's design.C_WIRE_LAYOUT; the first tier floor plan, 13-31 fF on them, failed
+    this).  PEX of osc: about 20 s."""
     assert flow.pex("sky130", signoff_build, blocks=("osc",))
     per = flow.net_caps(flow.read_caps(signoff_build / "signoff" / "pex" / "osc" / "osc_pex.spice"))
-    slow = ("Xota_x1", "Xota_x2", "cmp", "st0", "st1", "st2")
-    c = {n: sum(per[n].values()) for n in slow}
+    ok, c = flow.chain_wiring_check(per)
     assert all(v > 1.0 for v in c.values()), c                      # the nets are there, extracted
-    assert max(c.values()) <= design.C_WIRE_LAYOUT * 1e15, c
+    assert ok, c
 
 
 def test_lvs_fails_on_a_device_size_mismatch(signoff_build):

@@ -69,7 +69,7 @@ PRED = dict(v_ref_mV=151.2, t_ramp_us=13.85, tc_f_ppm=3.7)
 
 
 def test_offset_limits_from_the_hand_figures():
-    lim = mc.offset_limits(PRED)
+    lim = mc.offset_limits(PRED, "sky130")
     assert lim["static_max_V"] == pytest.approx(0.1 * 0.1512)
     assert lim["ramp_share"] == pytest.approx(13.85e-6 * 2 * 32768)
     assert lim["drift_max_pct"] == pytest.approx(1.0 - 3.7 * 22e-4 - mc.SUPPLY_SHARE_PCT)
@@ -77,7 +77,7 @@ def test_offset_limits_from_the_hand_figures():
 
 def test_offset_limits_refuse_a_design_without_budget():
     with pytest.raises(ValueError):
-        mc.offset_limits(dict(PRED, tc_f_ppm=400.0))      # 0.88 % systematic + 0.25 % supply
+        mc.offset_limits(dict(PRED, tc_f_ppm=400.0), "sky130")      # 0.88 % systematic + 0.25 % supply
 
 
 def _fig(off20, off37, off42, vref=(0.149, 0.1566, 0.1587)):
@@ -87,7 +87,7 @@ def _fig(off20, off37, off42, vref=(0.149, 0.1566, 0.1587)):
 
 
 def test_offset_check_passes_a_small_offset_and_fails_a_doubled_input():
-    lim = mc.offset_limits(PRED)
+    lim = mc.offset_limits(PRED, "sky130")
     assert mc.offset_check(_fig(1e-3, 1e-3, 1e-3), lim)["ok"]
     # doubled W of one input device in weak inversion: n U_T ln 2 ~ 28 mV
     bad = mc.offset_check(_fig(27e-3, 28e-3, 28.5e-3), lim)
@@ -95,7 +95,7 @@ def test_offset_check_passes_a_small_offset_and_fails_a_doubled_input():
 
 
 def test_offset_check_fails_a_drifting_offset():
-    lim = mc.offset_limits(PRED)
+    lim = mc.offset_limits(PRED, "sky130")
     # 10 mV at 20 C, 2 mV at 42 C: inside the static limit, the drift moves the period by ~5 %
     chk = mc.offset_check(_fig(10e-3, 5e-3, 2e-3), lim)
     assert chk["static_ok"] and not chk["drift_ok"] and not chk["ok"]
@@ -116,20 +116,21 @@ def test_statistics_refuse_too_few_values():
 
 
 def test_calibrability_check():
-    assert mc.calibrability_check((0.45, 0.45))
-    assert not mc.calibrability_check((0.45, -0.01))
-    assert not mc.calibrability_check(None)
-    assert not mc.calibrability_check((0.1,))
+    assert mc.calibrability_check((0.45, 0.45), "sky130")
+    assert not mc.calibrability_check((0.45, -0.01), "sky130")
+    assert not mc.calibrability_check(None, "sky130")
+    assert not mc.calibrability_check((0.1,), "sky130")
 
 
 def test_summary_fails_on_one_bad_sample():
-    lim = mc.offset_limits(PRED)
+    lim = mc.offset_limits(PRED, "sky130")
     good = dict(sample=0, ladder_seed=1, ladder_ok=True, ladder=mc.monotonicity(ideal_ladder()),
                 offset=dict(ok=True), offset_37_V=1e-3, drift_pct=0.01, ok=True)
     r = ideal_ladder()
     r[128:] -= 40e3
     bad = dict(good, sample=1, ladder_ok=False, ladder=mc.monotonicity(r), ok=False)
-    res = dict(offset_limits=lim, samples=[good, dict(good, sample=2)], cal_note=None)
+    res = dict(offset_limits=lim, cal_err_limit_pct=mc.cal_err_limit("sky130"), samples=[good, dict(good, sample=2)],
+               cal_note=None)
     assert mc.summarise(res)["pass"]
     res["samples"].append(bad)
     s = mc.summarise(res)
@@ -194,7 +195,7 @@ def test_same_seed_same_numbers(tmp_path):
     from cotile.sim import benches
     comp = compiled("sg13g2")
     ctx = comp["ctx"]
-    lim = mc.offset_limits(comp["design"].predictions)
+    lim = mc.offset_limits(comp["design"].predictions, "sg13g2")
     cases = []
     for tag, seed in (("a", 5), ("b", 5), ("c", 6)):
         name, folder, deck = mc.offset_case(ctx, seed, 2, sub="repro")
@@ -218,7 +219,7 @@ def test_planted_faults_are_caught(kit):
 
 
 def test_systematic_offset_limit_keeps_three_sigma_inside_the_static_limit():
-    lim = mc.offset_limits(dict(v_ref_mV=150.0, t_ramp_us=14.0, tc_f_ppm=0.0))
+    lim = mc.offset_limits(dict(v_ref_mV=150.0, t_ramp_us=14.0, tc_f_ppm=0.0), "sky130")
     assert abs(lim["systematic_max_V"] - 0.015 * (1 - 3 / 4)) < 1e-12
     fig = dict(offset_V={"20.0": 0.0030, "37.0": 0.0035, "42.0": 0.0036})
     assert mc.systematic_offset_check(fig, lim)

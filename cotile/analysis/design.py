@@ -9,6 +9,7 @@ from __future__ import annotations
 import math
 from dataclasses import asdict, dataclass, field
 
+from .. import spec
 from . import ota, period, ptat
 from .physics import gm_over_id, i_spec, u_t, wl_for
 
@@ -40,11 +41,12 @@ W_FINGER_MAX = 10.0         # a wider scaled device is drawn as m parallel copie
 T_LOGIC = 0.4e-6            # starved inverter + OR + discharge of C (estimate, set by K_STARVE)
 C_WIRE = 2e-15              # wiring estimate per internal node at schematic level
 # ---- post-layout budget (issue 4; not used for sizing, the schematic keeps C_WIRE above)
-C_WIRE_LAYOUT = 13e-15      # wiring per slow comparator-chain node as laid out (OTA x1/x2, its output,
-                            # the starved-inverter outputs): the compact comparator tier extracts
-                            # 5.5-11.5 fF on them (Magic PEX, sky130; the first tier floor plan had
-                            # 13-31 fF and t_delay 8.5-8.9 us).  tests/test_layout.py holds the layout
-                            # to it; predictions() gives t_delay with it (t_delay_layout_us)
+C_WIRE_LAYOUT = spec.value("signoff", "chain_wiring", "max") / 1e15   # F: wiring per slow comparator-chain
+                            # node as laid out (OTA x1/x2, its output, the starved-inverter outputs),
+                            # the sign-off limit (spec/signoff.toml row chain_wiring, with its reason:
+                            # the compact tier extracts 5.5-11.5 fF).  The sign-off holds the layout to
+                            # it (cotile/signoff/flow.py chain_wiring_check); predictions() gives
+                            # t_delay with it (t_delay_layout_us)
 
 
 @dataclass

@@ -18,6 +18,8 @@ from __future__ import annotations
 import math
 from dataclasses import dataclass
 
+from .. import spec
+
 
 def t_small_signal(dv: float, c_l: float, c_p1: float, gm1: float, gm6: float, s_in: float) -> float:
     """Cube-root delay of a two-integrator comparator to a ramp (thesis eq. 2.24)."""
@@ -56,9 +58,12 @@ def comparator_delay(*, vdd: float, c_l: float, c_p1: float, gm1: float, gm6: fl
 
 
 # ------------------------------------------------------------------ input offset (Pelgrom)
-TRIM_SHARE_OFFSET = 0.10   # share of the +-50 % trim range given to the static offset: |V_os| <= 0.10 V_REF
-OFFSET_SIGMAS = 4.0        # the static limit sits 4 sigma out: 500 Monte Carlo samples (mc-long)
-                           # then expect 0.03 misses, 30 (CI) expect none
+# the Monte Carlo's static offset limit (spec/mc.toml row offset_static, with its reason):
+TRIM_SHARE_OFFSET = spec.row("mc", "offset_static")["trim_share"]   # share of the +-50 % trim range given
+                           # to the static offset: |V_os| <= TRIM_SHARE_OFFSET x V_REF
+OFFSET_SIGMAS = spec.row("mc", "offset_static")["offset_sigmas"]     # the sizing puts the static limit this
+                           # many sigma out: 500 Monte Carlo samples (mc-long) then expect 0.03 misses at
+                           # 4 sigma, 30 (CI) expect none
 
 
 def offset_sigma(avt_pair: float, wl_pair: float, avt_load: float, wl_load: float, gm_ratio: float) -> float:

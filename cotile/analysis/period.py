@@ -7,6 +7,8 @@ R_total(N) = R_fixed + N R0 (eq. 5.2), calibrable when
 """
 from __future__ import annotations
 
+from .. import spec
+
 # The brief's trim: 31 x 80 kOhm fixed + N x 20 kOhm, N = 0..255, code 128 nominal.
 R_UNIT = 80e3
 N_FIXED_UNITS = 31
@@ -51,3 +53,10 @@ def calibrable(t_rc: float, t_delay: float, f_out: float) -> tuple[float, float]
 def two_point_code(n1: int, t1: float, n2: int, t2: float, t_target: float) -> float:
     """Linear interpolation of the period between two codes to the target (chapter 5)."""
     return n1 + (t_target - t1) * (n2 - n1) / (t2 - t1)
+
+
+def code_in_range(n: float) -> bool:
+    """The interpolated code lies where the ladder can be set: spec/mc.toml row trim_code
+    (0..255, the brief's 8-bit N); a sample or corner outside cannot be calibrated."""
+    lim = spec.limit("mc", "trim_code")
+    return bool(lim["min"] <= n <= lim["max"])

@@ -4,7 +4,8 @@ whole oscillator `osc` (its resistor array holds R_REF and R_PTAT).
     layout(kit)  -> build/<kit>/layout/{rref,osc}.gds   (drawn from build/<kit>/netlist/osc.sp)
     drc(kit)     -> Magic drc(full) + the kit's KLayout deck, both must report 0
     lvs(kit)     -> Magic extraction + netgen against the unit-by-unit netlist
-    pex(kit)     -> extracted netlist with parasitic C, for the benches
+    pex(kit)     -> extracted netlist with parasitic C, for the benches; osc: the comparator
+                    chain's wiring C against its budget (spec/signoff.toml chain_wiring)
     rules(kit)   -> the layout rule script (guard ring closed, dummies at row ends)
 
 Every step prints one line per result and returns True only when clean."""
@@ -17,6 +18,7 @@ import time
 from pathlib import Path
 
 from ..blocks import osc_layout, rref_layout
+from .. import spec
 from ..kits import get_kit, unknown_kit
 from ..kits.base import KitError
 from . import klayout, magic, netgen, rules
@@ -170,6 +172,11 @@ def pex(kit_name: str, build: Path | None = None, blocks: tuple = BLOCKS) -> boo
             (out / "chain_caps.md").write_text(table + "\n")
             say(f"[{kit.name}] PEX osc, the comparator chain (wiring C from the extraction; device "
                 f"junctions are in the devices' AD/AS, gates in the models):\n{table}")
+            wired, c = chain_wiring_check(net_caps(caps))
+            say(f"[{kit.name}] PEX osc, wiring on the chain's slow nodes: largest {max(c.values()):.1f} fF "
+                f"(limit {spec.value('signoff', 'chain_wiring', 'max'):g} fF, spec/signoff.toml chain_wiring): "
+                f"{'PASS' if wired else 'FAIL'}")
+            ok &= wired
         if block == "rref":
             from . import postlayout
             good, table = postlayout.run(kit, build, sp, rref_layout.signed_off_netlist(kit, build), out)
@@ -211,6 +218,18 @@ def net_caps(caps: list) -> dict:
     return per
 
 
+# the chain's slow nodes the wiring budget holds (spec/signoff.toml row chain_wiring)
+CHAIN_SLOW_NETS = ("Xota_x1", "Xota_x2", "cmp", "st0", "st1", "st2")
+
+
+def chain_wiring_check(per: dict, nets: tuple = CHAIN_SLOW_NETS) -> tuple[bool, dict]:
+    """Extracted C (fF, net_caps) on each slow node of the comparator chain against spec/signoff.toml
+    row chain_wiring; (ok, {net: fF}).  A net missing from the extraction fails."""
+    c = {n: sum(per.get(n, {}).values()) for n in nets}
+    limit = spec.value("signoff", "chain_wiring", "max")
+    return bool(all(n in per for n in nets) and max(c.values()) <= limit), c
+
+
 def read_caps(spice: Path) -> list:
     return re.findall(r"^C\S*\s+(\S+)\s+(\S+)\s+(\S+)", spice.read_text(), re.M)
 
@@ -243,8 +262,9 @@ def check_rules(kit_name: str, build: Path | None = None, blocks: tuple = BLOCKS
         problems = rules.check(kit, _gds(build, block), block)
         for p in problems:
             say(f"[{kit.name}] RULE {block}: {p}")
-        say(f"[{kit.name}] layout rules {block}: {'clean' if not problems else f'{len(problems)} violations'}")
-        ok &= not problems
+        good = rules.clean(problems)
+        say(f"[{kit.name}] layout rules {block}: {'clean' if good else f'{len(problems)} violations'}")
+        ok &= good
     return ok
 
 

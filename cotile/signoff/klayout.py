@@ -10,6 +10,7 @@ from collections import Counter
 from dataclasses import dataclass
 from pathlib import Path
 
+from .. import spec
 from .tools import kit_file, require, run
 
 
@@ -21,7 +22,8 @@ class KlayoutDrc:
 
     @property
     def clean(self) -> bool:
-        return self.count == 0
+        """Errors within spec/signoff.toml row drc_klayout (0)."""
+        return self.count <= spec.value("signoff", "drc_klayout", "max")
 
 
 def drc(kit, gds: Path, top: str, out: Path, threads: int = 2) -> KlayoutDrc:

@@ -10,6 +10,7 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
+from .. import spec
 from .tools import kit_file, require, run
 
 
@@ -23,7 +24,11 @@ class LvsResult:
 
     @property
     def clean(self) -> bool:
-        return self.match and not self.property_errors and not self.pin_errors
+        """Each report (0 or 1: netgen says whether any was found) within its row of
+        spec/signoff.toml: lvs_mismatch, lvs_property_errors, lvs_pin_errors (0 each)."""
+        got = dict(lvs_mismatch=int(not self.match), lvs_property_errors=int(bool(self.property_errors)),
+                   lvs_pin_errors=int(bool(self.pin_errors)))
+        return all(n <= spec.value("signoff", rid, "max") for rid, n in got.items())
 
 
 def lvs(kit, layout_spice: Path, layout_cell: str, schematic_spice: Path, schematic_cell: str,

@@ -9,7 +9,7 @@ from __future__ import annotations
 
 from pathlib import Path
 
-from .. import conditions
+from .. import conditions, spec
 from ..sim import ngspice
 
 V_REF = 0.15          # the operating V_REF (design: 30 nA x 5 MOhm), as the schematic benches hold it
@@ -18,6 +18,12 @@ V_REF = 0.15          # the operating V_REF (design: 30 nA x 5 MOhm), as the sch
 def rref_conditions() -> dict:
     """corner, temp, codes of the R_REF(N) check (spec/conditions.toml [postlayout] rref)."""
     return conditions.section("postlayout")["rref"]
+
+
+def monotonic(steps) -> bool:
+    """R rises at every measured step: non-increasing steps within spec/mc.toml row
+    ladder_monotonic (0), the Monte Carlo's limit."""
+    return sum(1 for d in steps if d <= 0) <= spec.value("mc", "ladder_monotonic", "max")
 
 
 def deck(kit, netlist: Path, models: list, view: str) -> str:
@@ -54,7 +60,7 @@ def run(kit, build: Path, pex_netlist: Path, schematic: Path, out: Path) -> tupl
         a, b = rs[f"r_{n}"], rx[f"r_{n}"]
         rows.append(f"  {n:4d}   {a / 1e3:18.2f}   {b / 1e3:18.2f}   {100 * (b / a - 1):+8.3f} %")
     steps = [(codes[i], codes[i + 1], rx[f"r_{codes[i + 1]}"] - rx[f"r_{codes[i]}"]) for i in range(len(codes) - 1)]
-    mono = all(d > 0 for _, _, d in steps)
+    mono = monotonic([d for _, _, d in steps])
     worst = min(steps, key=lambda s: s[2])
     rows.append(f"  extracted view monotonic over the measured codes: {'yes' if mono else 'NO'} "
                 f"(smallest step {worst[0]}->{worst[1]}: {worst[2] / 1e3:.2f} kOhm)")

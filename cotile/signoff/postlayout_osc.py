@@ -11,12 +11,12 @@ corners of each view: spec/conditions.toml [postlayout] views; temperature and c
 oscillator's trim point and calibration codes ([oscillator])."""
 from __future__ import annotations
 
-import tomllib
 from pathlib import Path
 
 import numpy as np
 
-from .. import conditions
+from .. import conditions, spec
+from ..analysis import period
 from ..sim import benches, measure
 
 F_TARGET = 32768.0
@@ -29,9 +29,20 @@ def _tstop(code: int) -> float:
     return benches.T_EN + 7.5 * 2 * (benches.half_period_estimate(code, 1.0) + T_DELAY_ALLOW)
 
 
-def _limits(root: Path, kit_name: str) -> dict:
-    rows = tomllib.loads((root / "spec" / "oscillator.toml").read_text())["row"]
-    return {r["id"]: r.get(kit_name, {}) for r in rows}
+def verdict(n_star: float, err_pct: float, i_a: float, kit_name: str) -> list[str]:
+    """The trimmed extracted oscillator at one corner against its limits: the interpolated code
+    (spec/mc.toml trim_code), the frequency error (%) and the supply current (A) (spec/oscillator.toml
+    f_trim and i_total).  The misses, in words; empty = PASS."""
+    f_lim = spec.value("oscillator", "f_trim", "abs_max", kit_name)
+    i_lim = spec.value("oscillator", "i_total", "max", kit_name)
+    out = []
+    if not period.code_in_range(n_star):
+        out.append("code out of range")
+    if not abs(err_pct) <= f_lim:
+        out.append(f"f error > {f_lim} %")
+    if not i_a <= i_lim * 1e-9:
+        out.append(f"I > {i_lim} nA")
+    return out
 
 
 def _period_current(run, vdd) -> tuple[float, float, int]:
@@ -74,7 +85,6 @@ def run(kit, build: Path, pex_netlist: Path, root: Path, corners=None, say=print
         vc = {v: list(corners) for v in vc}
     osc = conditions.section("oscillator")
     t_trim, codes = osc["trim_temp"], tuple(osc["cal_codes"])
-    lim = _limits(root, kit.name)
     vdd = kit.vdd_nom
     split_nl = (build / "netlist" / "osc_split.sp").resolve()
     views = {"extracted": benches.Ctx(kit, build.resolve(), pex_netlist.resolve(), split_nl, kit.tc_modes[0]),
@@ -110,8 +120,8 @@ def run(kit, build: Path, pex_netlist: Path, root: Path, corners=None, say=print
     cases = [benches.osc_case(ctx, f"pex_{c}_trim", c, t_trim, vdd, code, _tstop(code), sub="postlayout")
              for c, _, _, _, code in trims]
     runs2 = benches.run(cases, kit, "post-layout trimmed code (extracted view)") if cases else {}
-    f_lim = lim.get("f_trim", {}).get("abs_max")
-    i_lim = lim.get("i_total", {}).get("max")
+    f_lim = spec.value("oscillator", "f_trim", "abs_max", kit.name)
+    i_lim = spec.value("oscillator", "i_total", "max", kit.name)
     trimmed = {}
     for c, t_lo, t_hi, n_star, code in trims:
         r = runs2[f"pex_{c}_trim"]
@@ -119,16 +129,9 @@ def run(kit, build: Path, pex_netlist: Path, root: Path, corners=None, say=print
         f = 1.0 / t if n >= 8 else float("nan")
         trimmed[c] = dict(code=code, f=f, i=i, **(_split(r, vdd) if n >= 8 else {}))
         err = 100 * (f / F_TARGET - 1)
-        reach = 0 <= n_star <= 255
-        verdict = []
-        if not reach:
-            verdict.append("code out of range")
-        if f_lim is not None and not abs(err) <= f_lim:
-            verdict.append(f"f error > {f_lim} %")
-        if i_lim is not None and not i <= i_lim * 1e-9:
-            verdict.append(f"I > {i_lim} nA")
-        ok &= not verdict
-        table.append((c, t_lo, t_hi, n_star, code, f, i, "PASS" if not verdict else "FAIL: " + ", ".join(verdict)))
+        misses = verdict(n_star, err, i, kit.name)
+        ok &= not misses
+        table.append((c, t_lo, t_hi, n_star, code, f, i, "PASS" if not misses else "FAIL: " + ", ".join(misses)))
     lines = [f"post-layout (extracted view, C only), {t_trim:g} C, VDD {vdd} V, two-point calibration at codes {codes}:",
              "| corner | T(64) us | T(192) us | N interpolated | code | f (kHz) | error (%) | I_DD (nA) | verdict |",
              "|---|---|---|---|---|---|---|---|---|"]

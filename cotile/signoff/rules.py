@@ -14,6 +14,13 @@ from statistics import median
 
 import klayout.db as kdb
 
+from .. import spec
+
+
+def clean(problems: list) -> bool:
+    """The rule script's verdict: violations within spec/signoff.toml row layout_rules (0)."""
+    return len(problems) <= spec.value("signoff", "layout_rules", "max")
+
 
 def _region(layout, top, lay, name):
     l, d = lay.layer(name)

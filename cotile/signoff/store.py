@@ -19,6 +19,7 @@ import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from .. import spec
 from ..blocks import sram_layout as sl
 from ..kits import unknown_kit
 from ..kits.base import KitError
@@ -51,7 +52,11 @@ class Result:
 
     @property
     def clean(self) -> bool:
-        return self.magic_drc == 0 and self.klayout_drc == 0 and bool(self.lvs_clean)
+        """DRC counts within spec/signoff.toml rows drc_magic and drc_klayout (0; a count not
+        measured fails), and the LVS verdict clean (netgen.LvsResult.clean)."""
+        return (self.magic_drc is not None and self.magic_drc <= spec.value("signoff", "drc_magic", "max")
+                and self.klayout_drc is not None and self.klayout_drc <= spec.value("signoff", "drc_klayout", "max")
+                and bool(self.lvs_clean))
 
     def as_dict(self) -> dict:
         d = dict(self.__dict__)
@@ -161,6 +166,15 @@ def layout_fault(kit_name: str, build: Path | None = None) -> tuple[bool, str]:
 PATTERN_GROUPS = ("solid", "checker", "walking1")
 
 
+def patterns_pass(results: dict, kit_name: str) -> bool:
+    """Every pattern run on the extracted view completed with its bit errors within the store's
+    pattern row (spec/store.toml, 0)."""
+    from .. import store as st
+    limit = next(r for r in st.load_spec()["row"] if r["id"] == "pattern")[kit_name]["max"]
+    return bool(results) and all(r["ok"] and r["errors"] is not None and r["errors"] <= limit
+                                 for r in results.values())
+
+
 def extracted_store(kit, build: Path | None, words: int, bits: int, out: Path | None = None) -> tuple[Path, dict]:
     """Magic extraction with parasitic C (extract do local) of store_<w>x<b> (the GDS in
     `out`, by default the sign-off's folder), made a drop-in for the schematic's subcircuit:
@@ -251,7 +265,7 @@ def pattern_on_extracted(kit_name: str, build: Path | None = None, words: int = 
         r = st.read_pattern(runs[name], stim, bits, kit.vdd_nom)
         r["cpu_s"] = runs[name].cpu
         res.setdefault(tag, {})[g] = r
-    ok = all(r["ok"] and r["errors"] == 0 for r in res["extracted"].values())
+    ok = patterns_pass(res["extracted"], kit.name)
     if controls:
         f = res["controls"]["fault_open_rwl"]
         caught = bool(f["ok"] and f["errors"] and f["errors"] > 0)
