@@ -122,7 +122,7 @@ def osc_results(kit: str) -> dict:
     k = get_kit(kit)
     vd = {"min": k.vdd_min, "nom": k.vdd_nom, "max": k.vdd_max}
     corners = ("tt", "ss", "ff")
-    pvt = {c: [dict(corner=c, temp=t, vdd=v, f=32768 * 1.001, err_pct=0.1, i_total=100e-9, t_ramp=13e-6,
+    pvt = {c: [dict(corner=c, temp=t, vdd=v, f=32768 * 1.001, err_pct=0.1, i_total=90e-9, t_ramp=13e-6,
                     t_delay=2e-6, ok=True) for t in (20.0, 37.0, 42.0) for v in vd.values()] for c in corners}
     return dict(kit=kit, corners=list(corners), vdd=vd, pvt=pvt,
                 derived=dict(pvt_complete=True, i_total_max_nA=100.0, i_ratio={"tt": 1.3}, i_ratio_max=1.3,

@@ -65,7 +65,7 @@ cores (a first 2-core attempt shared the machine with other runs and was stopped
 | `cotile/mc.py`, `cotile/faults.py` | Monte Carlo (30 / 500 samples) and the planted-fault registry |
 | `cotile/store.py` | the store's flow, spec check and datasheet |
 | `cotile/top.py` | the top-level bench (store -> trim bus -> ladder -> frequency), its checks, planted fault and datasheet |
-| `cotile/check.py`, `spec/` | the frozen specifications (`oscillator.toml`, `store.toml`), the checks (brief's figure beside ours), known misses with reasons |
+| `cotile/check.py`, `spec/` | the frozen specifications (`oscillator.toml`, `store.toml`) and the limits of the Monte Carlo, the top-level bench and the layout sign-off (`mc.toml`, `top.toml`, `signoff.toml`; read by `cotile/spec.py`), the checks (brief's figure beside ours), known misses with reasons; `tests/test_gates.py` feeds every row's limit, just inside and just past, through the check that holds it |
 | `spec/conditions.toml`, `cotile/conditions.py` | what every bench runs, each with its reason: corners, temperatures, supplies (the brief's 1.8 V / 1.2 V +-10 %), seeds, sample counts, codes, the device corners of each view; the only place they are written (`tests/test_conditions.py` renders every bench's decks without ngspice and holds them against it) |
 | `cotile/views/`, `views/` | datasheets (markdown + PNG), the store's Verilog model |
 | `datasheets/<kit>/` | generated datasheets (oscillator, store, Monte Carlo), committed |
@@ -99,7 +99,7 @@ Monte Carlo is process + mismatch from each kit's own statistical sections (name
 module), `.option seed=N` from 1: the same seed gives the same numbers.  Per sample: the
 comparator input offset (20/37/42 C), R_total(N) at all 256 codes on the signed-off view (every
 80 kOhm unit its own draw) and the two-point calibration (calibrability margins of eq. 5.3,
-error over 20-42 C x VDD min/max).  Limits and reasons: `cotile/mc.py`, docs/decisions.md.
+error over 20-42 C x VDD min/max).  Limits and reasons: `spec/mc.toml` (the calibrated error and calibrability hold rows f_pvt and calibrable of `spec/oscillator.toml`), `cotile/mc.py`, docs/decisions.md.
 The comparator's input pair and load are sized for offset by Pelgrom (docs/decisions.md 10:
 static limit 10 % of V_REF at 4 sigma, A_VT per kit re-measured by `tests/test_kit_facts.py`);
 the mismatch-free circuit must keep 3 sigma inside that limit (systematic offset <= 3.8 mV).

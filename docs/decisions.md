@@ -146,7 +146,7 @@ follows Pelgrom (`analysis/ota.py: offset_sigma, offset_areas`):
 
     sigma_os^2 = 2 A_p^2 / (WL)_pair + (gm_load/gm_pair)^2 2 A_n^2 / (WL)_load
 
-with the target sigma = static limit / 4 (`OFFSET_SIGMAS`), a quarter of the variance left to
+with the target sigma = static limit / 4 (`OFFSET_SIGMAS`, spec/mc.toml row offset_static since issue 11), a quarter of the variance left to
 the load (its gate area slows the mirror pole), both devices kept at their inversion level
 (W/L), L capped at the model range (10 um).  A_VT per flavour is a kit fact
 (`MosFacts.avt`), re-measured by `tests/test_kit_facts.py` (100 devices per size in the kit's

@@ -118,7 +118,8 @@ is written beside its output, readable and re-runnable (`magic_*.tcl`, `klayout_
   node with pins in both rows crosses it once, 1-2.5 fF), the via stacks of lower-row pins,
   the 0.6-0.8 fF couplings between neighbouring chain tracks, and the device-level poly and
   contacts.  The hand design now budgets 13 fF per slow node (design.C_WIRE_LAYOUT, not used
-  for sizing); tests/test_layout.py holds the layout to it.
+  for sizing; the limit is row chain_wiring of spec/signoff.toml since issue 11); `make pex`
+  (flow.chain_wiring_check) and tests/test_layout.py hold the layout to it.
 - rref post-layout R_REF(N), tt 27 C: extracted/schematic = +0.000 % at every measured code
   (the xhigh strip is drawn 0.71 um); monotonic over the measured codes, smallest step
   127 -> 128 = 19.96 kOhm.
