@@ -130,7 +130,7 @@ def run_all(kit_name: str, build: Path | None = None, only: tuple = ()) -> bool:
         s = _scratch(kit_name, "no_guard_ring", build)
         what = plant_no_ring(kit, s)
         probs = rules.check(kit, s / "layout" / "rref.gds", "rref")
-        results["no_guard_ring"] = (bool(probs), f"{what}; rule script: {len(probs)} violations"
+        results["no_guard_ring"] = (not rules.clean(probs), f"{what}; rule script: {len(probs)} violations"
                                     + (f" ({probs[0]})" if probs else ""))
     if not only or "poly_spacing" in only:
         s = _scratch(kit_name, "poly_spacing", build)
