@@ -1,7 +1,7 @@
 """Every gate has cases just past its limit, on each side and of each kind (issue 11, item 4).
 
-The cases are generated from the spec files: for every `[[row]]` of spec/*.toml (but the lists of
-misses, NOT_LIMITS), on each kit, and for every limit kind of that row:
+The cases are generated from the spec files: for every `[[row]]` of spec/*.toml (but the list of
+what is not met, is_limits_file), on each kit, and for every limit kind of that row:
   max      a figure just inside (passes) and one just past (fails);
   min      the same on the low side;
   abs_max  both, on both signs;
@@ -43,12 +43,16 @@ SPEC_DIR = ROOT / "spec"
 KITS = ("sky130", "sg13g2")
 STEP_REL = 1e-3          # 0.1 % of the limit
 STEP_ZERO = 1e-6         # a measured figure against a zero limit: this fixed step (row's unit)
-NOT_LIMITS = {           # spec files that hold lists of misses, not limits
-    "known_misses": "oscillator rows that miss, per kit, with reasons",
-    "store_known_misses": "store rows that miss, per kit, with reasons",
+NOT_LIMITS = {           # spec files that hold a list of what is not met, not limits
     "unmet": "the one list of unmet figures (issue 11)",
     "conditions": "the conditions the benches run (issue 11 item 5); their limits are the other files'",
 }
+
+
+def is_limits_file(path: Path) -> bool:
+    """spec/<name>.toml holds limits unless it is the unmet list or an older list of misses
+    (a name ending in "misses", being replaced by the unmet list in issue 11)."""
+    return path.stem not in NOT_LIMITS and not path.stem.endswith("misses")
 REACH = {("oscillator", "supply")}
 PRED = dict(v_ref_mV=151.2, t_ramp_us=13.85, tc_f_ppm=3.7)
 
@@ -58,7 +62,7 @@ def limit_rows():
     """(file stem, row) for every row of every spec file that holds limits."""
     out = []
     for path in sorted(SPEC_DIR.glob("*.toml")):
-        if path.stem in NOT_LIMITS:
+        if not is_limits_file(path):
             continue
         for row in tomllib.loads(path.read_text()).get("row", []):
             out.append((path.stem, row))
@@ -467,7 +471,7 @@ def test_no_gate_for_a_row_that_is_gone():
 
 def test_every_spec_file_is_limits_or_a_named_list():
     for path in SPEC_DIR.glob("*.toml"):
-        if path.stem not in NOT_LIMITS:
+        if is_limits_file(path):
             assert tomllib.loads(path.read_text()).get("row"), f"{path.name}: no [[row]] of limits"
 
 
