@@ -43,7 +43,7 @@ SPEC_DIR = ROOT / "spec"
 KITS = ("sky130", "sg13g2")
 STEP_REL = 1e-3          # 0.1 % of the limit
 STEP_ZERO = 1e-6         # a measured figure against a zero limit: this fixed step (row's unit)
-NOT_LIMITS = {           # spec files that hold a list of what is not met, not limits
+NOT_LIMITS = {           # spec files that hold no limits
     "unmet": "the one list of unmet figures (issue 11)",
     "conditions": "the conditions the benches run (issue 11 item 5); their limits are the other files'",
 }
