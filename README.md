@@ -40,15 +40,34 @@ make top KIT=sky130          # the top-level bench: calibrated code -> store -> 
 
 Simulation runs decks side by side on every core (`COTILE_JOBS=N` to limit).
 
-**CI time (measured 2026-12-16, fourth session):** `bash .ci/run` on a clean clone took 31 min
-on this 8-core machine (130.5 CPU-min in all; `make test` prints a CPU ledger per test at the end:
-the oscillator benches are the bulk, sg13g2 72 and sky130 32 CPU-min, then the store's CI form 17,
-the Monte Carlo 7, the rest under 5).  That run had two failures, both mended and re-run after it:
-SG13G2 at trtol 3 read a false current ratio (back to trtol 1: docs/decisions.md 12; the sg13g2
-benches then passed in 41 CPU-min, 8 min on 5 cores) and a known-miss list entry that now passes.
-CPU seconds on this machine grow with its load (the same deck: 60 CPU-s idle, 240 at load 18), so
-a 2-core runner should need about 100 CPU-min / 2 = 50-60 minutes; this was not measured on 2
-cores (a first 2-core attempt shared the machine with other runs and was stopped).
+## CI budget
+
+`make test` must fit **80 CPU-minutes**, so that a 2-core runner finishes `.ci/run` in about 45
+minutes (the brief asks for 60; past 120 a landing is lost).  Every ngspice run has one thread
+(`set num_threads=1`, written beside every deck: ngspice's default of two threads cost 3-10x the
+CPU when decks ran side by side, docs/decisions.md 16), decks run side by side on the CPUs the
+process may use, and `make test` prints a CPU ledger at the end: every test over 1 CPU-s, its
+CPU-minutes and wall minutes.  Limits in tests are counts (samples, periods, steps), never
+seconds.  No test is skipped: a missing tool fails (`python -m cotile.tools` names it first).
+
+**Measured 2026-12-17** on a clean clone, `HOME=$(mktemp -d)`, `taskset -c 0,1 bash .ci/run` on
+an otherwise idle machine: **34.1 minutes wall** (2044 s, `pip install` included), **51.8
+CPU-min** in the ledger, 147 passed, none skipped:
+
+| test (both kits where two figures) | CPU-min | wall min (2 cores) |
+|---|---|---|
+| oscillator short-form benches + spec check, sg13g2 / sky130 | 11.6 / 9.0 | 6.4 / 5.0 |
+| top-level bench short form (tt, 4 x 16 store, fault), sg13g2 / sky130 | 7.9 / 5.1 | 4.4 / 2.9 |
+| store ci form, sg13g2 / sky130 | 4.3 / 3.7 | 3.4 / 2.6 |
+| Liberty re-characterisation, sky130 tt | 4.3 | 4.2 |
+| Monte Carlo short form, sky130 / sg13g2 | 2.8 / 0.6 | 1.8 / 0.4 |
+| everything else (146 tests: faults, layout sign-off, kit facts, views, unit tests) | 2.5 | 2.6 |
+
+The same suite before the one-thread runner (8 cores, 2026-12-17): 129.8 CPU-min without the
+top-level bench and the Liberty check, the sg13g2 benches alone 88.5.  Not in `make test`: the
+store's short form (`make store`: 9.1 / 20.6 CPU-min, the ci form's benches with more seeds,
+corners and patterns), `make check-full`, `make mc`, `make top` (three corners, extracted
+views) and `make postlayout`.
 
 ## Layout of the code
 
