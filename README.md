@@ -61,7 +61,7 @@ CPU-min** in the ledger, 147 passed, none skipped:
 | store ci form, sg13g2 / sky130 | 4.3 / 3.7 | 3.4 / 2.6 |
 | Liberty re-characterisation, sky130 tt | 4.3 | 4.2 |
 | Monte Carlo short form, sky130 / sg13g2 | 2.8 / 0.6 | 1.8 / 0.4 |
-| everything else (146 tests: faults, layout sign-off, kit facts, views, unit tests) | 2.5 | 2.6 |
+| everything else (139 tests: faults, layout sign-off, kit facts, views, unit tests) | 2.7 | 2.7 |
 
 The same suite before the one-thread runner (8 cores, 2026-12-17): 129.8 CPU-min without the
 top-level bench and the Liberty check, the sg13g2 benches alone 88.5.  Not in `make test`: the
