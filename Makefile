@@ -3,14 +3,17 @@
 #   make test            the test suite (what CI runs)
 #   make check KIT=...   schematic benches + spec check for one kit (short form: tt, ss, ff)
 #   make check-full KIT=...  every corner and the full PVT grid
+#   make unmet           the one list of what is not met or not built (spec/unmet.toml)
+#   make release         refuses (exit 1, one line per row) while that list blocks a release
 KIT ?= sky130
 KITS := sky130 sg13g2
 PY := .venv/bin/python
+PY_ANY := $(if $(wildcard $(PY)),$(PY),python3)
 RUN := PYTHONPATH=$(CURDIR) $(PY) -m cotile
 PYM := PYTHONPATH=$(CURDIR) $(PY) -m
 SIGNOFF := PYTHONPATH=$(CURDIR) $(PY) -m cotile.signoff
 
-.PHONY: all setup compile hand sim check check-full datasheet test clean \
+.PHONY: all setup compile hand sim check check-full datasheet test clean unmet release \
         drc lvs pex layout-faults views postlayout mc mc-long faults store store-long store-layout store-lib store-lef top
 
 # The main job, both kits: compile, schematic benches + spec check + datasheet, the store, the
@@ -56,6 +59,17 @@ datasheet: setup
 
 test: setup
 	PYTHONPATH=$(CURDIR) $(PY) -m pytest -q tests
+
+# The one list of unmet figures and unbuilt parts (issue 11): every figure that misses its limit
+# and every part of the brief not yet built, with its best figure, date, command and attempts.
+# make unmet prints it (exit 0); make release exits 1 with one line per row that blocks, and 0
+# only when every row left is marked out of reach with its analysis and three recorded attempts.
+# Standard library only (tomllib): no setup needed.
+unmet:
+	@PYTHONPATH=$(CURDIR) $(PY_ANY) -m cotile.unmet table
+
+release:
+	@PYTHONPATH=$(CURDIR) $(PY_ANY) -m cotile.unmet release
 
 # Layout sign-off (issue 4): each exits non-zero on any DRC error, LVS mismatch or property error.
 drc: compile
@@ -127,7 +141,7 @@ store-layout: setup
 # at dout and at the ladder's switch gates, then the oscillator on the latched code against
 # f_trim, at tt, ss, ff; sky130 also on the extracted views (PEX oscillator + extracted store).
 # Planted fault: two trim-bus wires crossed.  Results: datasheets/$(KIT)/top.md.  Long:
-# see docs/top.md for the CPU cost.  Non-zero exit on any miss (known misses included).
+# see docs/top.md for the CPU cost.  Non-zero exit on any miss (rows of spec/unmet.toml included).
 top: setup
 	$(RUN).top --kit $(KIT)
 

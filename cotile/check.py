@@ -54,6 +54,9 @@ def measured(res: dict, kit) -> dict:
         m["f_pvt"] = (None, "PVT runs incomplete")
     d = res["derived"]
     m["i_total"] = (d.get("i_total_max_nA"), "worst corner, 37 C, nominal VDD")
+    typ = [r["i_total"] for r in res["pvt"].get("tt", [])
+           if r["temp"] == 37.0 and r["vdd"] == vd["nom"] and r["i_total"]]
+    m["i_typ"] = (typ[0] * 1e9 if typ else None, "tt, 37 C, nominal VDD" if typ else "tt did not run at 37 C, nominal VDD")
     ir = d.get("i_ratio") or {}
     m["i_ratio"] = (d.get("i_ratio_max"), ", ".join(f"{c} {v:.2f}" for c, v in ir.items()))
     nom = res["nominal"]

@@ -223,10 +223,26 @@ def run_faults(kit_name: str, names=None, ref: dict | None = None,
         how = "; ".join(f"{c}: {'caught' if ok else 'MISSED'}, {h}" for c, (ok, h) in results.items())
         out.append((n, caught, how))
         report[n] = dict(what=f.what, caught=caught, checks={c: dict(caught=ok, how=h) for c, (ok, h) in results.items()})
-    path = flow.build_dir(kit.name) / "faults" / "results.json"
+    path = results_path(kit.name)
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(json.dumps(dict(kit=kit.name, faults=report, seconds=time.time() - t0), indent=1))
     return out
+
+
+def results_path(kit_name: str) -> Path:
+    return flow.build_dir(kit_name) / "faults" / "results.json"
+
+
+def unmet_row(fault: str, check: str) -> str:
+    """The row name of one fault's check in spec/unmet.toml: fault:<fault>:<check>."""
+    return f"fault:{fault}:{check.replace(' ', '_')}"
+
+
+def check_verdicts(kit_name: str) -> dict:
+    """{(unmet row, None): caught} for every check of the last run_faults on the kit (its
+    results.json), for cotile/unmet.reconcile."""
+    report = json.loads(results_path(kit_name).read_text())["faults"]
+    return {(unmet_row(n, c), None): bool(r["caught"]) for n, f in report.items() for c, r in f["checks"].items()}
 
 
 def _check_planted(comp, f: Fault) -> None:

@@ -37,7 +37,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import flow
+from . import flow, unmet
 from .characterise import _json
 from .analysis import ota, period
 from .kits import KITS, KitError
@@ -385,6 +385,25 @@ def summarise(res: dict) -> dict:
     return out
 
 
+# the unmet list's row name of each check of the summary (spec/unmet.toml, block osc)
+UNMET_ROWS = {"offset": "mc_offset", "ladder": "mc_ladder", "calibrability": "mc_calibrability",
+              "cal_error": "mc_cal_error"}
+
+
+def sample_verdicts(res: dict) -> dict:
+    """{(unmet row, sample): passed} for every check each sample ran (cotile/unmet.reconcile):
+    the offset on every sample, the ladder where it ran, the calibration where it ran."""
+    fails = res["summary"]["fails"]
+    out = {}
+    for e in res["samples"]:
+        if "error" in e:
+            continue
+        i = e["sample"]
+        ran = ["offset"] + (["ladder"] if "ladder_seed" in e else []) + (["calibrability", "cal_error"] if "cal" in e else [])
+        out.update({(UNMET_ROWS[k], i): i not in fails[k] for k in ran})
+    return out
+
+
 # ------------------------------------------------------------------------ report
 def _fmt(st: dict | None, unit: str = "", scale: float = 1.0, nd: int = 3) -> str:
     if not st:
@@ -443,6 +462,10 @@ def report_lines(res: dict) -> list[str]:
     lines += ["Offset limits: " + lim["reason"] + ".", "",
               "Ladder: R_total(N) at all 256 codes, signed-off view (each unit its own mismatch draw), "
               f"{', '.join(str(t) for t in LADDER_TEMPS)} C; 1 LSB = (R(255) - R(0)) / 255 of the sample.", ""]
+    listed = [r for r in unmet.find(kit, "osc", "schematic") if r.get("row", "").startswith("mc_")]
+    if listed:
+        lines += ["Not met, listed in spec/unmet.toml (the checks above still fail where they fail):", ""]
+        lines += unmet.markdown(listed) + [""]
     return lines
 
 

@@ -18,6 +18,7 @@ from pathlib import Path
 
 import numpy as np
 
+from . import unmet
 from .analysis import sram
 from .blocks.sram_cell import render_cell
 from .kits import get_kit, KitError
@@ -655,14 +656,10 @@ def failed_rows(check_text: str) -> list[str]:
             if ln.startswith("| ") and ln.rstrip().endswith("| FAIL |")]
 
 
-KNOWN_MISSES = ROOT / "spec" / "store_known_misses.toml"
-
-
-def known_misses(kit_name: str) -> dict:
-    """Rows of the store's check that miss their limit on a kit, with the reason
-    (spec/store_known_misses.toml); the limit stays and the check still says FAIL."""
-    import tomllib
-    return tomllib.loads(KNOWN_MISSES.read_text()).get(kit_name, {}) if KNOWN_MISSES.exists() else {}
+def row_ids(check_text: str) -> list[str]:
+    """Every row id of a check table (check()'s text), PASS or FAIL."""
+    return [ln.split("|")[1].strip() for ln in check_text.splitlines()
+            if ln.startswith("| ") and ln.rstrip().endswith(("| PASS |", "| FAIL |"))]
 
 
 def plant_faults(kit_name: str, build: Path | None = None) -> list[tuple[str, bool]]:
@@ -741,6 +738,10 @@ def write_datasheet(res: dict, check_text: str) -> Path:
     sec = layout_section(kit)
     if sec:
         L += ["", sec]
+    listed = unmet.find(kit, "store")
+    if listed:
+        L += ["", "## Not met or not built (spec/unmet.toml: the limit stays; the reason and the next step)", ""]
+        L += unmet.markdown(listed)
     path = ROOT / "datasheets" / kit / "store.md"
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text("\n".join(L) + "\n")

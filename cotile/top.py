@@ -45,7 +45,7 @@ trim-bus wires crossed between store and ladder.  Caught only if the ladder chec
 frequency check both flag it while the fault-free run passes both.
 
 Results: build/<kit>/top/results.json, datasheets/<kit>/top.md.  Exit 0 only if every row of
-every view passes (a known miss, tests/cases/top_known_misses.toml, is still a FAIL).
+every view passes (a row listed in spec/unmet.toml is still a FAIL; the page names its row).
 """
 from __future__ import annotations
 
@@ -59,7 +59,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import characterise, flow
+from . import characterise, flow, unmet
 from . import store as store_flow
 from .analysis import period, sram
 from .blocks.top import BITS, osc_code_nets, render_top
@@ -77,7 +77,6 @@ T_HOLD = 0.5e-6                       # phase 1 ends this long after the periphe
 HANDOVER_MARGIN = 0.05                # a handed-over code level lies within 5 % of VDD of a rail
 HANDOVER_DRIFT = 0.010                # ... and moved less than 10 mV over the last 80 % of the hold
 FAULT = "code_swap_msb"
-KNOWN = ROOT / "tests" / "cases" / "top_known_misses.toml"
 
 
 def say(msg: str) -> None:
@@ -446,7 +445,6 @@ def run_flow(kit_name: str, corners=("tt", "ss", "ff"), views=None, fault: bool 
         res["fault"].update(caught_by_bits=by_bits, caught_by_f=bool(by_f),
                             reference_passes=bool(ref.get("ok")),
                             caught=bool(by_bits and by_f and ref.get("ok")))
-    res["known_misses"] = known_misses(kit_name)
     res["ok"] = all(e.get("ok") for rows in res["top"].values() for e in rows.values()) and \
         (res["fault"] is None or res["fault"]["caught"])
     out.write_text(json.dumps(res, indent=1, default=characterise._json))
@@ -476,12 +474,6 @@ def _merge(res: dict, old: dict) -> None:
         res["cpu_by_phase_s"][k] = round(res["cpu_by_phase_s"].get(k, 0) + v, 1)
 
 
-def known_misses(kit_name: str) -> dict:
-    if not KNOWN.exists():
-        return {}
-    return tomllib.loads(KNOWN.read_text()).get(kit_name, {})
-
-
 # --------------------------------------------------------------------------- report
 def _f(x, fmt):
     return "-" if x is None else format(x, fmt)
@@ -491,7 +483,6 @@ def table(res: dict) -> list[str]:
     L = ["| view | corner | code (N interpolated) | word | loader | dout after read / at end | ladder gets (read / end) | "
          "hand-over to the oscillator | f (kHz) | error (%) | limit (%) | oscillator I (nA) | run of | result |",
          "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
-    km = res.get("known_misses", {})
     for vn, rows in res["top"].items():
         for c, e in rows.items():
             cr = res["calibration"][vn][c]
@@ -500,15 +491,15 @@ def table(res: dict) -> list[str]:
                 L.append(f"| {vn} | {c} | {n} | - | - | - | - | - | - | - | +-{res['f_trim_limit_pct']} | - | - | "
                          f"FAIL: {e.get('error', 'no run')} |")
                 continue
-            L.append(_row(res, vn, c, n, e, known=(f"{vn}_{c}" in km or vn in km)))
+            L.append(_row(res, vn, c, n, e, listed=[r["id"] for r in unmet.find(res["kit"], "top", vn, corner=c)]))
     return L
 
 
-def _row(res, vn, c, n, e, known=False) -> str:
+def _row(res, vn, c, n, e, listed=()) -> str:
     s_r, s_e = e["samples"]["read"], e["samples"]["end"]
     why = [] if e["ok"] else ((["bits"] if not e["bits_ok"] else []) + (["hand-over"] if not e["levels_valid"] else [])
                               + (["f"] if not e["f_ok"] else []))
-    verdict = "PASS" if e["ok"] else "FAIL" + (" (known miss)" if known else "")
+    verdict = "PASS" if e["ok"] else "FAIL" + (f" (spec/unmet.toml: {', '.join(listed)})" if listed else "")
     err = (e.get("osc") or {}).get("error")
     return (f"| {vn} | {c} | {n} | {e['word']} | {e['loader']} ({e['loader_errors']} err) | "
             f"{s_r['dout']} / {s_e['dout']} ({s_r['dout_errors'] + s_e['dout_errors']} err) | "
@@ -580,10 +571,10 @@ def write_datasheet(res: dict) -> Path:
               f"{'yes' if f['reference_passes'] else 'NO'}.  **{'CAUGHT' if f['caught'] else 'NOT CAUGHT'}**."]
     if res.get("fault_note"):
         L += ["", f"Planted fault: {res['fault_note']}"]
-    km = {k: v for k, v in res.get("known_misses", {}).items() if k.split("_")[0] in res["views"]}
-    if km:
-        L += ["", "Known misses (tests/cases/top_known_misses.toml; the rows still FAIL):", ""]
-        L += [f"- `{k}`: {v}" for k, v in km.items()]
+    listed = unmet.find(kit, "top")
+    if listed:
+        L += ["", "Not met or not built, listed in spec/unmet.toml (a listed row still FAILs):", ""]
+        L += unmet.markdown(listed)
     if "extracted" not in res["views"]:
         L += ["", "**Not in this run: the extracted views** (the brief asks for them at tt and the two extreme "
               "corners).  " + ("SKY130 has them (`make top KIT=sky130`, long: the extracted 16 x 16 store's phase 1 "

@@ -111,25 +111,41 @@ def test_mirror_rule_area_meets_its_budget_and_scales_as_pelgrom():
         mirror.min_area(20.0, 6.0, 37.0, 0.9, budget_pct=0.0)
 
 
-@pytest.mark.xfail(strict=True, reason="known miss: sky130's pMOS unit (0.42/10) does not meet the k-drift "
-                   "rule; the W = 3.0 um unit was held back (docs/decisions.md 13).  strict: passing fails")
-def test_sized_pmos_unit_meets_the_k_drift_budget():
-    """The design's pMOS unit keeps 3 sigma of the k = I_REF/I_CAP drift at 20 C within
-    MIRROR_DRIFT_PCT (kit's A_VT, hand gm/I_D) and sits at W >= the kit's wmatch; the unit of
-    the last session (sky130 W=0.42 L=10) fails the same rule."""
+def _k_drift(name, unit=None):
+    """3 sigma of the k = I_REF/I_CAP drift at 20 C as period error (%) of the design's pMOS unit
+    (or `unit`), by the hand rule (kit's A_VT, hand gm/I_D), and the unit itself."""
     from cotile.analysis import design, mirror
     from cotile.analysis.physics import gm_over_id, i_spec
-    for name in ("sky130", "sg13g2"):
-        kit = get_kit(name)
-        unit = dict(neg_fraction=0.1, r_neg_sq=kit.res_neg.r_sq, r_pos_sq=kit.res_pos.r_sq, tc_unit_ppm=0.0)
-        d = design.size(kit, unit, 60)
-        pf = kit.pfet_facts
-        share = d.predictions["t_ramp_us"] * 1e-6 / (0.5 / 32768)
+    kit = get_kit(name)
+    res_unit = dict(neg_fraction=0.1, r_neg_sq=kit.res_neg.r_sq, r_pos_sq=kit.res_pos.r_sq, tc_unit_ppm=0.0)
+    d = design.size(kit, res_unit, 60)
+    pf = kit.pfet_facts
+    share = d.predictions["t_ramp_us"] * 1e-6 / (0.5 / 32768)
+    m = unit or d.p_unit
+    g = gm_over_id(d.i_unit / i_spec(pf.i_sq, m.w, m.l, design.T_NOM), pf.n, design.T_NOM)
+    return mirror.period_drift_pct(g, pf.avt, m.area, design.T_NOM, share), m
 
-        def drift(m):
-            g = gm_over_id(d.i_unit / i_spec(pf.i_sq, m.w, m.l, design.T_NOM), pf.n, design.T_NOM)
-            return mirror.period_drift_pct(g, pf.avt, m.area, design.T_NOM, share)
-        assert drift(d.p_unit) <= mirror.MIRROR_DRIFT_PCT * 1.02, (name, d.p_unit, drift(d.p_unit))
-        assert d.p_unit.w >= max(kit.wmin, pf.wmatch) - 1e-9
-        if name == "sky130":
-            assert drift(design.Mos(0.42, 10.0)) > mirror.MIRROR_DRIFT_PCT
+
+def test_k_drift_rule_fails_the_minimum_width_unit():
+    """The rule can fail: sky130's W = 0.42 um, L = 10 um unit misses it."""
+    from cotile.analysis import design, mirror
+    drift, _ = _k_drift("sky130", design.Mos(0.42, 10.0))
+    assert drift > mirror.MIRROR_DRIFT_PCT
+
+
+@pytest.mark.parametrize("name", ["sky130", "sg13g2"])
+def test_sized_pmos_unit_meets_the_k_drift_budget(name):
+    """The design's pMOS unit keeps 3 sigma of the k = I_REF/I_CAP drift at 20 C within
+    MIRROR_DRIFT_PCT and sits at W >= the kit's wmatch (docs/decisions.md 13).  A kit whose unit
+    misses the rule must have its figure row in spec/unmet.toml (row k_drift, with the figure this
+    test computes), and a listed kit that meets it fails too (sky130 today: the sized unit was held
+    back, issue 12)."""
+    from cotile import unmet
+    from cotile.analysis import mirror
+    kit = get_kit(name)
+    drift, m = _k_drift(name)
+    meets = drift <= mirror.MIRROR_DRIFT_PCT * 1.02 and m.w >= max(kit.wmin, kit.pfet_facts.wmatch) - 1e-9
+    problems = unmet.reconcile(name, "osc", "schematic", {("k_drift", None): meets})
+    assert not problems, "\n".join(problems) + f"\n{name}: unit {m}, drift {drift:.3f} % (limit {mirror.MIRROR_DRIFT_PCT} %)"
+    for r in unmet.find(name, "osc", "schematic", row="k_drift", kinds=("figure",)):
+        assert r["best"]["value"] == pytest.approx(drift, abs=0.005), (r["id"], drift)

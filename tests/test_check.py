@@ -40,6 +40,8 @@ def test_good_figures_pass(tmp_path):
 @pytest.mark.parametrize("mutate, row", [
     (lambda r: r["pvt"]["ss"][0].update(err_pct=1.4), "f_pvt"),
     (lambda r: r["derived"].update(i_total_max_nA=180.0), "i_total"),
+    (lambda r: _typ(r).update(i_total=100.1e-9), "i_typ"),       # just past the brief's 100 nA at tt
+    (lambda r: r["pvt"]["tt"].remove(_typ(r)), "i_typ"),            # no tt run at the trim point: no figure
     (lambda r: r["derived"].update(i_ratio_max=2.3), "i_ratio"),
     (lambda r: r["enable"]["runts"].append((1e-6, 2e-7)), "enable"),
     (lambda r: r.pop("jitter"), "jitter"),
@@ -54,6 +56,19 @@ def test_a_wrong_figure_fails(tmp_path, mutate, row):
     assert misses >= 1
     line = next(l for l in text.splitlines() if l.startswith("| ") and row_item(row) in l)
     assert line.rstrip().endswith("FAIL |")
+
+
+def _typ(res):
+    """The tt row at 37 C, nominal VDD: the i_typ row's point."""
+    return next(r for r in res["pvt"]["tt"] if r["temp"] == 37.0 and r["vdd"] == res["vdd"]["nom"])
+
+
+def test_typical_current_just_inside_the_brief_figure_passes(tmp_path):
+    res = copy.deepcopy(_results())
+    _typ(res).update(i_total=99.9e-9)
+    misses, text = _run(tmp_path, res)
+    assert misses == 0, text
+    assert "| 99.9 nA |" in text
 
 
 def row_item(rid):

@@ -7,27 +7,25 @@ Monte Carlo of both kits and both planted faults, which must be caught.
 Short form in CI (budget: 12 minutes on 2 cores for this file): offset on all 30 samples,
 ladder monotonicity on the first LADDER_CI, the calibration transients on the first TRAN_CI
 (trimmed code at 42 C only); the planted faults by their DC checks.  `make mc` runs all checks on all 30 samples, `make
-faults` every check of every fault.  Known design misses are listed with their reasons in
-tests/cases/mc_known_misses.toml: a new miss fails, and so does a listed miss that passes."""
-import tomllib
-from pathlib import Path
-
+faults` every check of every fault.  Design misses are listed with their reasons in
+spec/unmet.toml (rows mc_* and fault:* of block osc): a miss without its row fails, and so does a
+listed row whose samples (or fault check) this run measured and found met (cotile/unmet.reconcile)."""
 import numpy as np
 import pytest
 
-from cotile import faults, mc
+from cotile import faults, mc, unmet
 from cotile.kits import KitError, get_kit
 
 LADDER_CI = {"sky130": 5, "sg13g2": 2}     # a 5-ladder deck takes ~5 min on sg13g2 (r3_cmc)
-# calibration transients: one sample, trimmed code at 42 C x VDD min/max only (sg13g2: none, its
-# two-point trim misses without mismatch: spec/known_misses.toml f_trim, f_pvt)
+# calibration transients: one sample, trimmed code at 42 C x VDD min/max only (sg13g2: none, for the
+# CI budget since 29e122e; its calibrated error is unmeasured on the present design: spec/unmet.toml
+# sg13g2_osc_mc_page)
 TRAN_CI = {"sky130": 1, "sg13g2": 0}
 CAL_TEMPS_CI = (42.0,)
 # CI short form of the planted faults: the DC check of each, against the fault-free circuit (the
 # transient checks, period after trim and calibrated error, run in `make faults`)
 FAULT_CHECKS_CI = {k: {"ota_input_double_w": ["offset"], "msb_unit_half": ["monotonicity"]}
                    for k in ("sky130", "sg13g2")}
-KNOWN = tomllib.loads((Path(__file__).parent / "cases" / "mc_known_misses.toml").read_text())
 
 
 # ------------------------------------------------------------------ pure functions
@@ -180,12 +178,10 @@ def test_monte_carlo_short_form(kit, tmp_path):
     # every sample measured: offsets differ from sample to sample (a draw happened)
     offs = [e["offset_37_V"] for e in res["samples"]]
     assert len(set(offs)) == len(offs)
-    failing = {"offset" if k == "offset" else "ladder" if k == "ladder" else "calibration"
-               for k, v in s["fails"].items() if v}
-    measured = {"offset", "ladder"} | ({"calibration"} if TRAN_CI[kit] else set())
-    known = set(KNOWN.get(kit, {}).get("mc", {})) & measured
-    assert failing - known == set(), f"new Monte Carlo misses: {failing - known}: {s['fails']}"
-    assert known - failing == set(), f"listed as known misses but now pass (remove them): {known - failing}"
+    verdicts = mc.sample_verdicts(res)
+    assert len(verdicts) == mc.N_SHORT + LADDER_CI[kit] + 2 * TRAN_CI[kit]      # every check that ran
+    problems = unmet.reconcile(kit, "osc", "schematic", verdicts)
+    assert not problems, "\n".join(problems) + f"\n{s['fails']}"
 
 
 def test_same_seed_same_numbers(tmp_path):
@@ -210,10 +206,10 @@ def test_planted_faults_are_caught(kit):
     for name, caught, how in res:
         print(kit, name, "CAUGHT" if caught else "NOT CAUGHT", how)
     assert [n for n, _, _ in res] == list(FAULT_CHECKS_CI[kit])
-    missed = {n for n, c, _ in res if not c}
-    known = set(KNOWN.get(kit, {}).get("faults", {})) & set(FAULT_CHECKS_CI[kit])
-    assert missed - known == set(), [(n, h) for n, c, h in res if n in missed - known]
-    assert known - missed == set(), f"listed as known misses but now caught (remove them): {known - missed}"
+    verdicts = faults.check_verdicts(kit)
+    assert set(verdicts) == {(faults.unmet_row(n, c), None) for n, cs in FAULT_CHECKS_CI[kit].items() for c in cs}
+    problems = unmet.reconcile(kit, "osc", "schematic", verdicts)
+    assert not problems, "\n".join(problems) + "\n" + "\n".join(f"{n}: {h}" for n, _, h in res)
 
 
 def test_systematic_offset_limit_keeps_three_sigma_inside_the_static_limit():

@@ -7,6 +7,7 @@ FROZEN = {
     "f_trim": {"sky130": {"abs_max": 0.3}, "sg13g2": {"abs_max": 0.3}},
     "f_pvt": {"sky130": {"abs_max": 1.0}, "sg13g2": {"abs_max": 1.0}},
     "i_total": {"sky130": {"max": 150.0}, "sg13g2": {"max": 150.0}},
+    "i_typ": {"sky130": {"max": 100.0}, "sg13g2": {"max": 100.0}},      # the brief's own figure (issue 11)
     "i_ratio": {"sky130": {"max": 2.0}, "sg13g2": {"max": 2.0}},
     "t_edge": {"sky130": {"max": 50.0}, "sg13g2": {"max": 50.0}},
     "duty": {"sky130": {"min": 49.0, "max": 51.0}, "sg13g2": {"min": 49.0, "max": 51.0}},
@@ -17,7 +18,7 @@ FROZEN = {
     "calibrable": {"sky130": {"min": 0.0}, "sg13g2": {"min": 0.0}},
 }
 
-BRIEF_ROWS = ["supply", "f_trim", "f_pvt", "i_total", "i_ratio", "t_edge", "enable", "jitter", "area"]
+BRIEF_ROWS = ["supply", "f_trim", "f_pvt", "i_total", "i_typ", "i_ratio", "t_edge", "enable", "jitter", "area"]
 
 
 def test_limits_are_the_frozen_ones():

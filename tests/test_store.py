@@ -173,11 +173,15 @@ def _flow(kit_name, form):
     return _FLOW[kit_name, form]
 
 
-def _misses_are_the_known_ones(kit_name, text):
-    from cotile import store
-    failed, known = set(store.failed_rows(text)), set(store.known_misses(kit_name))
-    assert failed - known == set(), f"new misses: {failed - known}\n{text}"
-    assert known - failed == set(), f"listed in spec/store_known_misses.toml but now pass (remove them): {known - failed}"
+def _misses_are_the_listed_ones(kit_name, text):
+    """Every miss has its figure row in spec/unmet.toml, and no listed row of the store's
+    schematic check passes (cotile/unmet.reconcile)."""
+    from cotile import store, unmet
+    failed = set(store.failed_rows(text))
+    verdicts = {(rid, None): rid not in failed for rid in store.row_ids(text)}
+    assert len(verdicts) >= 10, text            # every row of the check was read
+    problems = unmet.reconcile(kit_name, "store", "schematic", verdicts)
+    assert not problems, "\n".join(problems) + "\n" + text
 
 
 # The CI form (default run): every bench once, at the point where it can fail (cotile/store.py
@@ -201,7 +205,7 @@ def test_store_ci_form_meets_its_spec_and_catches_the_fault(kit_name):
     at_ret, ctl = r["supplies"][f"{res['v_ret']:g}"], r["supplies"][f"{store.V_COLLAPSE:g}"]
     assert at_ret["lost"] == 0, at_ret
     assert ctl["lost"] >= ctl["bits"] // 4, ctl
-    _misses_are_the_known_ones(kit_name, text)
+    _misses_are_the_listed_ones(kit_name, text)
 
 
 # The store's short form (`make store`: three pattern decks, four retention decks, the pattern
@@ -249,3 +253,12 @@ def test_check_passes_a_good_result_and_fails_each_kind_of_miss():
         misses, text = store.check(_fake_result(**bad))
         assert misses >= 1, (bad, text)
         assert "FAIL" in text
+
+
+def test_row_ids_read_every_row_of_the_check():
+    """The unmet reconciliation reads every row of the check, PASS and FAIL."""
+    from cotile import store
+    misses, text = store.check(_fake_result(leak_awake=200e-9))
+    ids = store.row_ids(text)
+    assert ids[:2] == ["v_ret", "drv_margin"] and ids[-2:] == ["fault", "control"] and len(ids) == 10, ids
+    assert store.failed_rows(text) == ["leak_awake"]

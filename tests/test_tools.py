@@ -18,10 +18,11 @@ def test_a_missing_tool_is_named_with_its_fix(monkeypatch, tmp_path):
 
 
 def test_no_test_skips_for_a_missing_tool():
-    """No skip, skipif or environment gate in the test suite (issue 10: a gate hides work)."""
+    """No skip, skipif, expected failure or environment gate in the test suite (issue 10: a gate
+    hides work; issue 11: spec/unmet.toml is the one list of what is forgiven)."""
     here = os.path.dirname(__file__)
     for name in sorted(os.listdir(here)):
         if name.startswith("test_") and name.endswith(".py") and name != "test_tools.py":
             text = open(os.path.join(here, name)).read()
-            for word in ("skipif", "pytest.skip", "mark.skip", "importorskip", "os.environ.get(\"COTILE_"):
+            for word in ("skipif", "pytest.skip", "mark.skip", "importorskip", "xfail", "os.environ.get(\"COTILE_"):
                 assert word not in text, f"{name} holds {word}"

@@ -57,13 +57,19 @@ def test_top_bench_short_form(kit_name):
     check and the frequency.  In CI on every run.  Measured 2026-12-17 (ngspice CPU-s, one thread
     per deck): sky130 calibration 24, phase 1 135 + 124 (fault), phase 2 24 + 21: 6 CPU-min;
     sg13g2 43, 233 + 235, 31 + 30: 10 CPU-min (docs/top.md)."""
-    from cotile import top
+    from cotile import top, unmet
     res = top.run_flow(kit_name, corners=("tt",), views=["schematic"], fault=True, words=4)
     e = res["top"]["schematic"]["tt"]
     assert e.get("samples"), e.get("error")
-    assert e["loader_errors"] == 0
-    for s in e["samples"].values():
-        assert s["dout_errors"] == 0 and s["complement_ok"] and s["ladder_errors"] == 0
-    assert e["f_ok"], f"f error {e['err_pct']} % past +-{res['f_trim_limit_pct']} %"
+    print(top.summary(res))
     f = res["fault"]
-    assert f["caught_by_bits"] and f["caught_by_f"] and f["caught"], f
+    # the rows of this bench (docs/top.md, Checks): the bits through loader, dout and the ladder's
+    # switch gates; the hand-over levels; the frequency; and the planted fault, which the bit check
+    # and the frequency must each catch while the fault-free run passes
+    ref_ok = bool(f["reference_passes"])
+    verdicts = {("bits", "tt"): bool(e["bits_ok"]), ("handover", "tt"): bool(e["levels_valid"]),
+                ("f_trim", "tt"): bool(e["f_ok"]),
+                ("fault:code_swap_msb:bits", None): bool(f["caught_by_bits"]) and ref_ok,
+                ("fault:code_swap_msb:frequency", None): bool(f["caught_by_f"]) and ref_ok}
+    problems = unmet.reconcile(kit_name, "top", "schematic", verdicts)
+    assert not problems, "\n".join(problems) + f"\nf error {e['err_pct']} % (limit +-{res['f_trim_limit_pct']} %); fault {f}"

@@ -12,7 +12,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
-from .. import check  # noqa: E402
+from .. import check, unmet  # noqa: E402
 from ..kits import get_kit  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -95,12 +95,6 @@ def _plot_unit(res, out: Path):
     fig.tight_layout(); fig.savefig(out, dpi=90); plt.close(fig)
 
 
-def _known_misses() -> dict:
-    import tomllib
-    p = ROOT / "spec" / "known_misses.toml"
-    return tomllib.loads(p.read_text()) if p.is_file() else {}
-
-
 def write(kit_name: str) -> Path:
     kit = get_kit(kit_name)
     res = json.loads((ROOT / "build" / kit_name / "results.json").read_text())
@@ -121,10 +115,10 @@ def write(kit_name: str) -> Path:
          f"({'full' if res['full'] else 'short form'}); resistor TC simulated with tc_mode={res['tc_mode']}.", "",
          "Not yet signed off: layout, DRC/LVS, extraction (issue 4), Monte Carlo (issue 3), the trim store (issue 5).",
          "", table.replace("# Spec check", "## Specification"), ""]
-    known = _known_misses().get(kit_name, {})
-    if known:
-        L += ["## Known misses (the limit stays; the reason and the next step)", ""]
-        L += [f"- **{rid}**: {why}" for rid, why in known.items()]
+    listed = unmet.find(kit_name, "osc")
+    if listed:
+        L += ["## Not met or not built (spec/unmet.toml: the limit stays; the reason and the next step)", ""]
+        L += unmet.markdown(listed)
         L += [""]
     L += ["## Hand analysis against simulation (tt, 37 C, nominal VDD, code 128)", "",
           "| figure | hand | simulated | error |", "|---|---|---|---|"]
