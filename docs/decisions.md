@@ -454,3 +454,32 @@ The store's short form stays in `make store` (not in `make test`): its benches a
 form's with more seeds, corners and patterns, and at 30 CPU-min it would take a third of the
 budget.  The top-level bench's short form (tt, schematic, 4 x 16 store, with its fault) and the
 Liberty re-characterisation now run in every CI run.
+
+## 17. One list of what is not met: spec/unmet.toml (issue 11)
+
+Four lists decided what CI forgave (spec/known_misses.toml, spec/store_known_misses.toml,
+tests/cases/mc_known_misses.toml, tests/cases/top_known_misses.toml) and a strict expected
+failure a fifth (the sky130 k-drift rule).  Each had its own keys and its own staleness rule, and
+none held what was not built at all.  They are replaced by `spec/unmet.toml` and
+`cotile/unmet.py`:
+
+- A **figure** row: kit, block (osc, store, top), view (schematic, extracted), row (a spec row id
+  or a named check: `mc_ladder`, `mc_cal_error`, `k_drift`, `fault:<fault>:<check>`, ...), the
+  corner or the Monte Carlo samples where it applies, the limit (a spec row's must equal the
+  spec's: a limit never moves), the figure of the design as it stands with its date and the
+  command that measured it, the reason and next step, and every attempt (date, tried, result).
+- A **not_built** row: what, the brief's words it answers, the command that will build or run it.
+  The SG13G2 layouts, the figures after extraction, the top-level bench on extracted views, the
+  hand-over views not written, and the brief's next releases are rows until they exist.
+- The tests hold their verdicts against the list with `unmet.reconcile(kit, block, view,
+  {(row, corner | sample | None): passed})`: a miss no figure row covers fails, and so does a
+  figure row whose scope the test measured and found met.  A row's scope keeps a CI short form
+  honest: sky130's ladder row names sample 16, which the CI ladder (samples 0-4) does not run,
+  so the CI neither forgives a new failing sample nor calls the row stale.
+- `make release` refuses while a row is left, unless it is marked out of reach with its analysis
+  and three recorded attempts.  `make unmet` prints the table.
+
+The brief's current figure is a row again (issue 11 item 9): `i_typ`, at most 100 nA at tt, 37 C,
+nominal VDD ("of the order of 100 nA"), beside the milestone's worst-corner `i_total` 150 nA,
+which stays.  Both kits miss it on the schematic (108.9 / 110.9 nA) and sky130 after extraction
+(142.9 nA); those are rows of the list until the design meets it.

@@ -115,8 +115,8 @@ In retention it holds its word at 1.2 V with **0.12 nA for all 16** at ff/55 C (
 SKY130 keeps its thin L = 0.5 um cell and `sky130_fd_sc_hd__dlxtp_1` (retention 2.3 nA).
 
 Result (ci form, this session): SG13G2 retention leakage **2.28 nA** (0.12 nA output latches +
-256 x 8.43 pA) against 11 nA: PASS.  Awake-and-idle stays a known miss (338 nA against 110 nA:
-the lv standard-cell periphery on `vdd_p`, 296 nA, `spec/store_known_misses.toml`).
+256 x 8.43 pA) against 11 nA: PASS.  Awake-and-idle stays a miss (338 nA against 110 nA:
+the lv standard-cell periphery on `vdd_p`, 296 nA; row `sg13g2_store_leak_awake` of `spec/unmet.toml`).
 
 Cost: the thick-oxide cell is larger (gate area 0.43 against 0.16 um^2 per cell; in layout the
 thick-oxide layer and its 0.34-0.86 um rules) - SG13G2 is not laid out yet.  A side effect the
@@ -551,8 +551,8 @@ see the table above.
   cell).  Pattern (ci form, shift pattern, snfp -15 C, v_ret): 0 errors, loader 0, fault caught.
 - SKY130 unchanged in design; ci form this session: every row PASS, retention leakage 2.32 nA
   (fnsp 55 C cells + ff periphery), awake 6.69 nA, DRV margin 0.13 V.
-- Still a known miss on SG13G2: awake-and-idle leakage 338 nA (the lv standard-cell periphery),
-  listed in spec/store_known_misses.toml with the next step.
+- Still a miss on SG13G2: awake-and-idle leakage 338 nA (the lv standard-cell periphery),
+  listed in spec/unmet.toml (`sg13g2_store_leak_awake`) with the next step.
 - `make test` now runs the store's ci form (both kits) instead of skipping the store: sky130
   293 CPU-s (4.9 min, within 3-5), sg13g2 669 CPU-s (11 min, over: its PSP standard cells need
   `chgtol=1e-16` and take ~1200 time points per shifted word against sky130's ~380).  The

@@ -16,7 +16,8 @@ python -m cotile.top --kit sky130 --report                          # rewrite th
 Code: `cotile/blocks/top.py` + `templates/top.sp.j2` (the subsystem netlist), `cotile/top.py`
 (the flow, checks, datasheet), `benches/top_store.cir.j2` (phase 1), `benches/osc_tran.cir.j2`
 (phase 2, the oscillator's own bench; `benches.osc_case(code_levels=...)`),
-`tests/test_top.py`, `tests/cases/top_known_misses.toml`, `datasheets/<kit>/top.md`.
+`tests/test_top.py`, `datasheets/<kit>/top.md`; what is not met or not run is in `spec/unmet.toml`
+(block `top`: rows `sky130_top_extracted`, `sg13g2_top_extracted`).
 
 ## The subsystem netlist `top`
 
@@ -107,12 +108,12 @@ bit 7 = 0 (N in 64..127), so the fault always changes the code by +64.
 |---|---|---|---|---|---|---|---|---|---|
 | sky130 | schematic | tt | 88 (88.2) | 0xa758 | 0 / 0 / 0 bit errors, hand-over levels at the rails, 0 mV drift | 32.799 | +0.094 % | +-0.3 % | PASS |
 | sg13g2 | schematic | tt | 123 (123.1) | 0x847b | 0 / 0 / 0 bit errors, hand-over levels at the rails, 0 mV drift | 32.775 | +0.022 % | +-0.3 % | PASS |
-| sky130 | extracted | tt | 0 (-52.6: T(64) 44.13 us, T(192) 59.08 us) | 0xff00 | phase 1 not run to the end (stopped for time) | - | - | +-0.3 % | FAIL (known miss: the code is out of the ladder's range) |
+| sky130 | extracted | tt | 0 (-52.6: T(64) 44.13 us, T(192) 59.08 us) | 0xff00 | phase 1 not run to the end (stopped for time) | - | - | +-0.3 % | FAIL (the code is out of the ladder's range; spec/unmet.toml sky130_top_extracted) |
 
 Not run yet (this session's machine time went to the above): ss and ff on both kits, ss/ff
 and phases 1-2 of the extracted view, the planted fault on sg13g2 (its phase-1 deck was
 stopped by hand).  `make top KIT=sky130` and `make top KIT=sg13g2` run them.  The extracted
-calibration alone already shows the known miss: the extracted oscillator's period at code 64
+calibration alone already showed the miss: the extracted oscillator's period at code 64
 (44.1 us) is longer than the 30.5 us target, so the ladder cannot reach 32.768 kHz and f_trim
 fails on the extracted view whatever the store hands over.
 
