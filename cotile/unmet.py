@@ -11,9 +11,10 @@ Two kinds of row, each an `[[unmet]]` table:
 figure     a measured figure that misses its limit.
            id, kind = "figure", kit, block, view, row (a spec row id of the block's spec file, or a
            named check: "mc_offset", "mc_ladder", "mc_calibrability", "mc_cal_error", "k_drift",
-           "fault:<fault>:<check>", "bits"), corner (optional: where it applies; absent = the row
-           as a whole), samples (optional, Monte Carlo: the failing sample numbers), limit (a spec
-           row's: exactly the spec's table for the kit; a named check's: a table or a phrase),
+           "fault:<fault>:<check>", "bits", "handover"), corner (optional: where it applies;
+           absent = the row as a whole), samples (optional, Monte Carlo: the failing sample
+           numbers), limit (a spec row's: exactly the spec's table for the kit; a named check's:
+           a table or a phrase),
            best = { value, unit, at (optional) } (the figure of the design as it stands, as last
            measured; figures of attempts not adopted go in [[unmet.attempt]]), measured (date),
            command (what measured it), why (reason and next step), source (optional: the
