@@ -326,17 +326,21 @@ def table(rows: list[dict]) -> str:
     return "\n".join(L)
 
 
+def _flat(text: str) -> str:
+    return " ".join(text.split())
+
+
 def markdown(rows: list[dict]) -> list[str]:
-    """Bullets for a datasheet: each row, its figure or what is missing, and why."""
+    """Bullets for a datasheet, one line each: the row, its figure or what is missing, and why."""
     L = []
     for r in rows:
         if r["kind"] == "figure":
             L.append(f"- **{r['id']}** ({_scope(r)}, {_subject(r)}): {best_text(r)} against "
                      f"{limit_text(r['limit'], r['best']['unit'])} ({r['measured'].isoformat()}, `{r['command']}`).  "
-                     f"{r['why'].strip()}")
+                     f"{_flat(r['why'])}")
         else:
-            L.append(f"- **{r['id']}** ({_scope(r)}, not built): {r['what'].strip()} (`{r['command']}`)"
-                     + (f".  {r['why'].strip()}" if r.get("why") else ""))
+            L.append(f"- **{r['id']}** ({_scope(r)}, not built): {_flat(r['what'])} (`{r['command']}`)"
+                     + (f".  {_flat(r['why'])}" if r.get("why") else ""))
     return L
 
 

@@ -13,17 +13,34 @@ Not yet signed off: layout, DRC/LVS, extraction (issue 4), Monte Carlo (issue 3)
 | Frequency error after two-point trim, 37 C, nominal VDD | f = 32.768 kHz | +-0.3 % | -0.1059 % | worst corner ss | PASS |
 | Frequency error after trim over 20-42 C x VDD min..max | within +-1 % over 20-42 C | +-1 % | -0.4141 % | ss 20 C 1.98 V | PASS |
 | Total supply current, 37 C, nominal VDD (trimmed, every corner) | of the order of 100 nA | <= 150 nA | 111.3 nA | worst corner, 37 C, nominal VDD | PASS |
+| Total supply current, tt, 37 C, nominal VDD (trimmed) | of the order of 100 nA | <= 100 nA | 108.9 nA | tt, 37 C, nominal VDD | FAIL |
 | Current variation over -15..55 C (max/min, nominal VDD) | less than 2x over -15 to 55 C | <= 2 x | 1.187 x | tt 1.19, ss 1.18, ff 1.18 | PASS |
 | Output 10-90 % edge into the 50 fF load | 50 fF load | <= 50 ns | 0.3926 ns | tt 37 C nominal VDD | PASS |
 | Output duty cycle | 50 fF load (a clock for digital) | 49..51 % | 50 % | tt 37 C nominal VDD, code 128 | PASS |
 | Glitch-free enable: runt pulses and late edges in the enable bench | glitch-free enable | <= 0 count | 0 count | 4 high pulses, shortest 15.25 us | PASS |
-| rms period jitter (transient noise, tt, 37 C) | below 1 % of the period | <= 1 % of T | 0.1265 % of T | 6 periods, tt 37 C | PASS |
+| rms period jitter (transient noise, tt, 37 C) | below 1 % of the period | <= 1 % of T | 0.2332 % of T | 6 periods, tt 37 C | PASS |
 | Area (hand estimate at schematic level; the layout issue measures it) | <= 0.06 mm2 | <= 0.06 mm2 | 0.02822 mm2 | hand estimate | PASS |
 | Start-up: period within 1 % of its final value after the supply ramp, VDD min and max (and ss -15 C) | start-up device with a start-up bench at both supply edges | <= 100 us | 37.27 us | worst: min_cold | PASS |
 | Calibrability margin, eq. 5.3 (smaller side, fraction of T_obj/2), every corner | 1.5 T_RC + t_delay >= T_obj/2 >= t_delay + 0.5 T_RC | >= 0 - | 0.3026 - | smaller side over corners | PASS |
 
-12 passed, 0 failed
+12 passed, 1 failed
 
+
+## Not met or not built (spec/unmet.toml: the limit stays; the reason and the next step)
+
+- **sky130_osc_i_typ** (sky130 osc schematic tt, i_typ): 108.9 nA (tt, 37 C, 1.8 V, trimmed code 88) against <= 100 nA (2026-12-16, `make check KIT=sky130`).  The brief's own figure, "of the order of 100 nA", at the typical point (issue 11 item 9; the i_total row's worst-corner 150 nA stays beside it and passes at 111.3 nA). Hand budget 97.7 nA at code 128 (7 PTAT units of 15 nA + logic C V f); simulated 107.1 nA there: PTAT core 30.3, I_REF 30.6, I_CAP 15.3, OTA 16.6, logic 10.9 (hand 7.7), output stage 3.5. Next: a smaller PTAT unit current with R and C rescaled for the same k R C, and less crowbar in the logic.
+- **sky130_osc_k_drift** (sky130 osc schematic, k_drift): 0.89 % (pMOS unit W = 0.42 um, L = 10 um (hand analysis)) against 3 sigma k drift 37 -> 20 C <= 0.5 % of the period (analysis/mirror.py); pMOS unit W >= wmatch 0.84 um (2026-12-17, `PYTHONPATH=. .venv/bin/python -m pytest -q tests/test_analysis.py -k k_drift`).  The hand rule for the mirror ratio's drift (docs/decisions.md 13): at W = 0.42 um the kit's per-device active-CD draw and Pelgrom mismatch move k with temperature sample to sample; this is the cause of sky130_osc_mc_cal_error. The sized unit (W = 3.0 um) meets it but was held back. Issue 12.
+- **sky130_osc_mc_cal_error** (sky130 osc schematic, mc_cal_error samples 1, 2, 4): 2.97 % (worst of 20-42 C x VDD min/max over the 6 samples with transients; samples 1, 2, 4 fail (their errors +2.97, -1.59, +1.53 %)) against +-1 % (2026-12-16, `make mc KIT=sky130`).  The ramp time T' = k R C carries the spread through the mirror ratio k: sky130's section mc draws sw_activecd per device in ngspice, which at the minimum pMOS width (0.42 um) acts as a temperature-dependent width mismatch (docs/decisions.md 13; rule: sky130_osc_k_drift). Not in the CI short form (calibration of sample 0 at 42 C, which passes). Issue 12: draw the process parameters once per sample, or adopt the sized pMOS unit with a starve bias that is not a copy of it.
+- **sky130_osc_mc_ladder** (sky130 osc schematic, mc_ladder samples 16): -0.218 LSB (sample 16, MSB step 127 -> 128; 29 of 30 ladders monotonic) against smallest step of R_total(N) > 0 at every code on every sample (monotonic) (2026-12-16, `make mc KIT=sky130`).  The MSB step compares bit 7 (32 units in series) with bits 0-6 (31.75 units): sigma about sqrt(63) x 1.1 % of a unit = 0.35 LSB against a mean step of 0.99 LSB, a negative step at 2.8 sigma, consistent with 1 in 30 (docs/decisions.md 14). Not in the CI short form (ladder on samples 0-4). Next: a matching scheme that fits the 0.06 mm^2 area (segmented MSB, or wider strips in a denser array).
+- **sky130_osc_fault_ota_period** (sky130 osc schematic, fault:ota_input_double_w:period): 0.361 % (worst f_pvt error with the fault (trimmed code 77, trim point +0.012 %); fault-free +0.353 % (code 88)) against caught: the period after the two-point trim misses f_trim (+-0.3 %) or f_pvt (+-1 %) on the fault and meets both on the fault-free circuit (2026-12-17, `make faults KIT=sky130`).  The brief: "a comparator input device with doubled W, caught by the offset and period checks". The offset check catches it (+5.96 mV against the 3.8 mV systematic limit); the period check does not: since the pair is sized for offset (docs/decisions.md 10) the doubled device gives only +6 mV, which the two-point trim absorbs (code 77 against 88) like any static offset, and its drift over 20-42 C (+0.128 %) is far inside f_pvt. Next: settle with the brief's owner whether a period-side check must see a fault the trim absorbs (for example the trimmed code held against its Monte Carlo spread); no limit moves for it.
+- **sky130_osc_fault_msb_cal_error** (sky130 osc schematic, fault:msb_unit_half:calibrated_error): -0.536 % (worst over 20-42 C x VDD with the fault (trimmed code 89, trim point -0.278 %); fault-free +0.353 % (code 88)) against caught: the calibrated error after the two-point trim misses f_trim (+-0.3 %) or f_pvt (+-1 %) on the fault and meets both on the fault-free circuit (2026-12-17, `make faults KIT=sky130`).  The brief: "an MSB ladder unit drawn at half length, which breaks monotonicity and pushes calibrated error past 1%". Monotonicity catches it (-1.00 LSB at 127 -> 128); the calibrated error does not pass 1 %: the half unit takes 2 LSB off every code >= 128, so the line through codes 64 and 192 is 1.6 % too flat and the trimmed code (88.x, below 128) lands one code off, -0.278 % at the trim point, just inside f_trim's 0.3 %, and -0.536 % over 20-42 C. Next: settle with the brief's owner how the calibrated error should see it (for example a third code held against the two-point line); no limit moves for it.
+- **sky130_osc_ext_f_trim_ff** (sky130 osc extracted ff, f_trim): -0.38 % (ff, 37 C, 1.8 V, code 23 (N 22.6)) against +-0.3 % (2026-12-16, `make postlayout KIT=sky130`).  After extraction t_delay grows from 3.2 to 5.7 us, so the ff code lands at 22.6, 41 codes below the lower calibration code (64): the two-point line is extrapolated (-0.22 %) and the code rounded (-0.16 %). tt and ss pass (-0.09, -0.03 %). Next (docs/layout.md, Not done yet): size C_ramp with the post-layout t_delay (design.C_WIRE_LAYOUT in the sizing) so the code lands inside 64..192; then cut the starved inverters' output C.
+- **sky130_osc_ext_i_total_ff** (sky130 osc extracted ff, i_total): 152.7 nA (ff, 37 C, 1.8 V, code 23) against <= 150 nA (2026-12-16, `make postlayout KIT=sky130`).  The extracted view draws 30-34 nA more than the schematic; by estimate (no split-supply run on the extracted view yet) mostly the starved chain's crowbar: stage k+1 conducts up to six times stage k's limit while stage k charges its output, so every fF on st0..st2 lengthens a crowbar at six times the current that charges it; C V f of the added wiring is about 7 nA. Next: less output C on the starved inverters (standard-cell-like stages), a smaller ratio between stages (docs/layout.md).
+- **sky130_osc_ext_i_typ** (sky130 osc extracted tt, i_typ): 142.9 nA (tt, 37 C, 1.8 V, code 29) against <= 100 nA (2026-12-16, `make postlayout KIT=sky130`).  The brief's "of the order of 100 nA" at the typical point after extraction (issue 11 item 9): the schematic already misses it (sky130_osc_i_typ, 108.9 nA) and extraction adds about 34 nA (see sky130_osc_ext_i_total_ff). Next: both of theirs.
+- **sky130_osc_ext_fault_msb_cal_error** (sky130 osc extracted, not built): the calibrated-error half of the drawn MSB half unit: the oscillator transients on the faulty extracted layout (`make layout-faults KIT=sky130`).  The drawn fault is caught by the extracted R_REF(N) monotonicity (docs/layout.md); its calibrated-error half needs make postlayout's transients on the faulty view, which no target runs yet (the schematic's calibrated-error half is not caught either: sky130_osc_fault_msb_cal_error).
+- **sky130_osc_ext_rows** (sky130 osc extracted, not built): every spec row of the oscillator on the extracted view at tt, ss, ff (`make postlayout KIT=sky130`).  make postlayout runs the two-point calibration, f_trim and the trimmed current only: no f_pvt, i_ratio, i_typ beyond tt, start-up, enable, jitter, duty, edge or Monte Carlo on the extraction.
+- **next_cap_trim** (all osc, not built): a capacitor-trim variant of the oscillator, compared against the resistor trim (`make check`)
+- **next_second_frequency** (all osc, not built): a second frequency option (`make check`)
 
 ## Hand analysis against simulation (tt, 37 C, nominal VDD, code 128)
 
@@ -82,8 +99,8 @@ Datasheet-only figures (thesis definitions, compared, not pass marks):
 - TC (eq. 1.2, 20-42 C, nominal VDD, tt, tc_mode=card): -27 ppm/C (thesis measured 240 ppm/C)
 - TC with the kit's resistor model as shipped (tc_mode=model, xhigh_po TC lost in ngspice): -177 ppm/C
 - Line sensitivity (eq. 1.1, 37 C, tt): -1.27 %/V (thesis -0.7 %/V)
-- Jitter: comparator front end at its switching point (.noise, static bias) refers 1165 nV/rtHz (white-equivalent, 1 kHz-1 MHz) to its input; a trnoise source of that density (step 100 ns) in series with the comparator input gives 38.7 ns rms period jitter = 0.127 % of T over 6 periods (thesis: 0.064 % simulated, 0.39 % measured).
-- Allan deviation from N-period jitter (eq. 1.12, same transient-noise run): 1377 ppm at 31 us (N=1, 5 pairs), 839 ppm at 61 us (N=2, 3 pairs), 518 ppm at 92 us (N=3, 1 pairs). Extrapolated to 1 s as white FM noise (sigma ~ tau^-1/2; flicker and drift, which set the thesis's floor, are not in a 6-period run): 4.96 ppm. Compared only: thesis 49 ppm measured at 1 s.
+- Jitter: comparator front end at its switching point (.noise, static bias) refers 1165 nV/rtHz (white-equivalent, 1 kHz-1 MHz) to its input; a trnoise source of that density (step 100 ns) in series with the comparator input gives 71.2 ns rms period jitter = 0.233 % of T over 6 periods (thesis: 0.064 % simulated, 0.39 % measured).
+- Allan deviation from N-period jitter (eq. 1.12, same transient-noise run): 2039 ppm at 31 us (N=1, 5 pairs), 2277 ppm at 61 us (N=2, 3 pairs), 2480 ppm at 92 us (N=3, 1 pairs). Extrapolated to 1 s as white FM noise (sigma ~ tau^-1/2; flicker and drift, which set the thesis's floor, are not in a 6-period run): 23.73 ppm. Compared only: thesis 49 ppm measured at 1 s.
 
 ## Current
 
