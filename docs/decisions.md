@@ -483,3 +483,13 @@ The brief's current figure is a row again (issue 11 item 9): `i_typ`, at most 10
 nominal VDD ("of the order of 100 nA"), beside the milestone's worst-corner `i_total` 150 nA,
 which stays.  Both kits miss it on the schematic (108.9 / 110.9 nA) and sky130 after extraction
 (142.9 nA); those are rows of the list until the design meets it.
+
+Writing the list meant running what had no recorded run.  `make faults` on both kits (2026-12-17,
+`python -m cotile.faults`: sky130 7.0 CPU-min, sg13g2 8.9) catches the doubled OTA input by its
+offset and the MSB half unit by monotonicity, as the CI short form does, but not by the period
+halves the brief names: the doubled input's offset (+5.96 mV sky130, +19.55 mV sg13g2) is absorbed
+by the two-point trim (codes 77 and 94 against 88 and 124; f_pvt +0.361 % / -0.482 %), and the half
+unit moves the trimmed code by one (89 / 125), -0.278 % / -0.225 % at the trim point and
+-0.536 % / -0.411 % over 20-42 C, inside f_trim and f_pvt.  They are rows of the list
+(`*_osc_fault_ota_period`, `*_osc_fault_msb_cal_error`); what the brief's period check should see
+is a question for the brief's owner, and no limit moves for it.
