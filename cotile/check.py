@@ -12,6 +12,8 @@ import sys
 import tomllib
 from pathlib import Path
 
+from . import conditions
+
 ROOT = Path(__file__).resolve().parents[1]
 SPEC = ROOT / "spec" / "oscillator.toml"
 
@@ -32,6 +34,7 @@ def measured(res: dict, kit) -> dict:
     """Row id -> (value, where) from a results.json: the worst case over what ran."""
     m = {}
     vd = res["vdd"]
+    osc = conditions.section("oscillator")      # the trim point and the typical corner (spec/conditions.toml)
     pvt_ok = res["derived"].get("pvt_complete")
     vdds = sorted({r["vdd"] for rows in res["pvt"].values() for r in rows if r["ok"]})
     m["supply"] = ((min(vdds), max(vdds)) if (vdds and pvt_ok) else None,
@@ -39,7 +42,7 @@ def measured(res: dict, kit) -> dict:
     trim = []
     for c, rows in res["pvt"].items():
         for r in rows:
-            if r["temp"] == 37.0 and r["vdd"] == vd["nom"] and r["err_pct"] is not None:
+            if r["temp"] == osc["trim_temp"] and r["vdd"] == vd["nom"] and r["err_pct"] is not None:
                 trim.append((abs(r["err_pct"]), r["err_pct"], c))
     if len(trim) == len(res["corners"]):
         w = max(trim)
@@ -54,8 +57,8 @@ def measured(res: dict, kit) -> dict:
         m["f_pvt"] = (None, "PVT runs incomplete")
     d = res["derived"]
     m["i_total"] = (d.get("i_total_max_nA"), "worst corner, 37 C, nominal VDD")
-    typ = [r["i_total"] for r in res["pvt"].get("tt", [])
-           if r["temp"] == 37.0 and r["vdd"] == vd["nom"] and r["i_total"]]
+    typ = [r["i_total"] for r in res["pvt"].get(osc["typical_corner"], [])
+           if r["temp"] == osc["trim_temp"] and r["vdd"] == vd["nom"] and r["i_total"]]
     m["i_typ"] = (typ[0] * 1e9 if typ else None, "tt, 37 C, nominal VDD" if typ else "tt did not run at 37 C, nominal VDD")
     ir = d.get("i_ratio") or {}
     m["i_ratio"] = (d.get("i_ratio_max"), ", ".join(f"{c} {v:.2f}" for c, v in ir.items()))

@@ -158,6 +158,7 @@ OSC_PLACE = {   # row id -> place(results, limit kind, figure x): where cotile.c
     "f_trim": lambda r, k, x: _pvt_row(r, "ss", 37.0, "nom").update(err_pct=x),
     "f_pvt": lambda r, k, x: _pvt_row(r, "ff", 20.0, "min").update(err_pct=x),
     "i_total": lambda r, k, x: r["derived"].update(i_total_max_nA=x),
+    "i_typ": lambda r, k, x: _pvt_row(r, "tt", 37.0, "nom").update(i_total=x * 1e-9),
     "i_ratio": lambda r, k, x: r["derived"].update(i_ratio_max=x),
     "t_edge": lambda r, k, x: r["nominal"].update(t_edge=x * 1e-9),
     "duty": lambda r, k, x: r["nominal"].update(duty=x / 100),

@@ -14,6 +14,11 @@ make          # main job, both kits: compile, benches + spec check + datasheet, 
 make test     # the test suite (what CI runs: unit tests, every bench in short form, spec checks, faults)
 ```
 
+CI runs `bash .ci/run`: it installs what is missing (ngspice, iverilog, python3-venv), names any
+other missing tool in one line, runs `make test`, and prints `make unmet` at the end, pass or fail.
+The current-consumption figure of the brief (of the order of 100 nA) is the row `i_typ`
+(<= 100 nA at tt, 37 C, nominal VDD) beside the worst-corner `i_total` (<= 150 nA).
+
 Both install their Python packages into `.venv` on first use (`requirements.txt`: numpy,
 scipy, jinja2, gdstk, klayout, matplotlib, pytest; all served by PyPI, the last two added for
 plots and tests).  Expected on the machine: `ngspice` (45), `magic`, `netgen`, `klayout`,
@@ -29,6 +34,8 @@ make datasheet KIT=sky130    # datasheets/sky130/datasheet.md from the last simu
 make mc KIT=sky130           # 30 fixed-seed Monte Carlo samples: offset, ladder monotonicity, calibrability, calibrated error
 make mc-long KIT=sg13g2      # 500 samples (DC parts), calibration transients on the first 50
 make faults KIT=sky130       # every planted fault (circuit, store, layout) in a scratch build; non-zero unless all are caught
+make unmet                   # the one list of what is not met or not built (spec/unmet.toml), as a table
+make release                 # refused while spec/unmet.toml holds a row not out of reach (analysis + three attempts)
 make store KIT=sky130        # the 8T trim store: short-form benches + its spec check (spec/store.toml)
 make store-long KIT=sky130   # cell sizing sweep + the full 16 x 16 pattern test
 make store-lib KIT=sky130    # the store's Liberty views (serial-interface timing, pin C, leakage) from ngspice
@@ -84,7 +91,7 @@ views) and `make postlayout`.
 | `cotile/mc.py`, `cotile/faults.py` | Monte Carlo (30 / 500 samples) and the planted-fault registry |
 | `cotile/store.py` | the store's flow, spec check and datasheet |
 | `cotile/top.py` | the top-level bench (store -> trim bus -> ladder -> frequency), its checks, planted fault and datasheet |
-| `cotile/check.py`, `spec/` | the frozen specifications (`oscillator.toml`, `store.toml`) and the limits of the Monte Carlo, the top-level bench and the layout sign-off (`mc.toml`, `top.toml`, `signoff.toml`; read by `cotile/spec.py`), the checks (brief's figure beside ours), known misses with reasons; `tests/test_gates.py` feeds every row's limit, just inside and just past, through the check that holds it |
+| `cotile/check.py`, `spec/` | the frozen specifications (`oscillator.toml`, `store.toml`) and the limits of the Monte Carlo, the top-level bench and the layout sign-off (`mc.toml`, `top.toml`, `signoff.toml`; read by `cotile/spec.py`), the checks (brief's figure beside ours); `unmet.toml` and `cotile/unmet.py`: the one list of unmet figures and unbuilt parts (a miss not listed fails its test, and so does a listed row that passes); `tests/test_gates.py` feeds every row's limit, just inside and just past, through the check that holds it |
 | `spec/conditions.toml`, `cotile/conditions.py` | what every bench runs, each with its reason: corners, temperatures, supplies (the brief's 1.8 V / 1.2 V +-10 %), seeds, sample counts, codes, the device corners of each view; the only place they are written (`tests/test_conditions.py` renders every bench's decks without ngspice and holds them against it) |
 | `cotile/views/`, `views/` | datasheets (markdown + PNG), the store's Verilog model |
 | `datasheets/<kit>/` | generated datasheets (oscillator, store, Monte Carlo), committed |
@@ -130,15 +137,13 @@ removes it, but was not adopted in this landing (its costs are listed there).
 Results: `build/<kit>/mc/results.json`, `datasheets/<kit>/mc.md` and `mc.png`.  Faults: registry
 in `cotile/faults.py`; a check catches a fault only if it passes the fault-free circuit.  CI
 runs a short form (`tests/test_mc.py`: offset on 30 samples, the ladder and the calibration
-transients on a few); known design misses are listed with reasons in
-`tests/cases/mc_known_misses.toml`.
+transients on a few); misses are rows of `spec/unmet.toml`.
 
 ## The trim store
 
 `make store` runs the 8T store's short-form benches and its spec check (`spec/store.toml`,
 datasheet `datasheets/<kit>/store.md`); `make store-long` adds the cell sizing sweep and the
-full 16 x 16 pattern test.  Decisions and known misses: docs/store.md (the store's own list:
-`spec/store_known_misses.toml`).  Retention is proven by its own bench (the array with the
+full 16 x 16 pattern test.  Decisions: docs/store.md; misses: rows of `spec/unmet.toml`.  Retention is proven by its own bench (the array with the
 kit's Monte Carlo mismatch, 200 ms at the retention supply, and a control at 0.05 V that must
 lose data).  `make test` runs the store's ci form (`test_store_ci_form_...`, both kits: every
 bench once where it can fail, one retention deck, one pattern deck on the trimmed 4 x 8 store at
