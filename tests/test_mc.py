@@ -181,7 +181,7 @@ def test_monte_carlo_short_form(kit, tmp_path):
     offs = [e["offset_37_V"] for e in res["samples"]]
     assert len(set(offs)) == len(offs)
     verdicts = mc.sample_verdicts(res)
-    assert len(verdicts) == mc.N_SHORT + LADDER_CI[kit] + 2 * TRAN_CI[kit]      # every check that ran
+    assert len(verdicts) == CI[kit]["n"] + LADDER_CI[kit] + 2 * TRAN_CI[kit]      # every check that ran
     problems = unmet.reconcile(kit, "osc", "schematic", verdicts)
     assert not problems, "\n".join(problems) + f"\n{s['fails']}"
 
