@@ -84,14 +84,15 @@ def _key(*parts) -> str:
     return "_".join(str(p).replace(".", "p").replace("-", "m") for p in parts)
 
 
-def _cal_case(ctx, name, corner, seed=None, sub="cal", n_halves=2):
-    """Codes 64 then 192 in one transient at 37 C, nominal VDD (segments)."""
+def _cal_case(ctx, name, corner, seed=None, sub="cal", n_halves=2, draw="device"):
+    """Codes 64 then 192 in one transient at 37 C, nominal VDD (segments); seed: a Monte Carlo
+    draw (its process drawn per `draw`)."""
     vn = ctx.kit.vdd_nom
     codes = cal_codes()
     segs, tstop = benches.plan_segments([(vn, c) for c in codes], n_halves=n_halves,
                                         settle_start=ctx.kit.tran_settle_start)
     return benches.osc_case(ctx, name, corner, trim_temp(), vn, codes[0], tstop, segments=segs,
-                            mc_seed=seed, sub=sub), (segs, tstop)
+                            mc_seed=seed, sub=sub, mc_draw=draw), (segs, tstop)
 
 
 def _cal_result(run, plan) -> dict:
@@ -129,21 +130,22 @@ def _row(m: dict, corner, temp) -> dict:
 
 
 def _pvt_case(ctx, name, corner, temp, vdds, code, seed=None, sub="pvt", tc_mode=None,
-              n_halves=2):
+              n_halves=2, draw="device"):
     """VDD stepped through `vdds` inside one transient at the trimmed code."""
     segs, tstop = benches.plan_segments([(v, code) for v in vdds], n_halves=n_halves,
                                         settle_start=ctx.kit.tran_settle_start)
     return benches.osc_case(ctx, name, corner, temp, vdds[0], code, tstop, segments=segs, mc_seed=seed,
-                            sub=sub, tc_mode=tc_mode), (segs, tstop)
+                            sub=sub, tc_mode=tc_mode, mc_draw=draw), (segs, tstop)
 
 
 def calibrate_samples(ctx, seeds, corner: str | None = None, temps=None, vdds=None, label: str = "Monte Carlo",
-                      sub: str = "mc") -> dict:
+                      sub: str = "mc", draw: str = "device") -> dict:
     """The two-point flow on Monte Carlo samples (one kit draw per seed, bench view):
     stage 1, codes 64 and 192 at 37 C (calibrability from the split, eq. 5.3); stage 2, the
     trimmed code at each of `temps` with VDD stepped through `vdds`.  Defaults: the Monte
     Carlo's corner, cal_temps and cal_supplies (spec/conditions.toml [mc]: tt, 20 and 42 C,
-    VDD min and max).  Returns seed -> dict(cal=..., rows=[...], err_max_pct=...)."""
+    VDD min and max).  draw: how each seed's process is drawn (benches.Ctx.mc_models).
+    Returns seed -> dict(cal=..., rows=[...], err_max_pct=...)."""
     kit = ctx.kit
     mcc = conditions.section("mc")
     corner = corner or mcc["corner"]
@@ -151,7 +153,7 @@ def calibrate_samples(ctx, seeds, corner: str | None = None, temps=None, vdds=No
     vdds = vdds or tuple(conditions.volts(kit.name, n) for n in mcc["cal_supplies"])
     cases, plans = [], {}
     for s in seeds:
-        case, plan = _cal_case(ctx, _key("cal", corner, "s", s), corner, seed=s, sub=sub)
+        case, plan = _cal_case(ctx, _key("cal", corner, "s", s), corner, seed=s, sub=sub, draw=draw)
         cases.append(case)
         plans[s] = plan
     a = benches.run(cases, kit, f"{label}: calibration (codes {', '.join(map(str, cal_codes()))})")
@@ -162,7 +164,7 @@ def calibrate_samples(ctx, seeds, corner: str | None = None, temps=None, vdds=No
             continue
         for t in temps:
             k = _key("pvt", corner, "s", s, t)
-            case, plan = _pvt_case(ctx, k, corner, t, list(vdds), out[s]["cal"]["code"], seed=s, sub=sub)
+            case, plan = _pvt_case(ctx, k, corner, t, list(vdds), out[s]["cal"]["code"], seed=s, sub=sub, draw=draw)
             cases.append(case)
             plans[k] = (s, t, plan)
     b = benches.run(cases, kit, f"{label}: trimmed code over {', '.join(f'{t:g}' for t in temps)} C x VDD")

@@ -10,7 +10,7 @@ scratch build ('comp'), `reference(env)` the fault-free build (compiled on first
 cache for shared runs.  Other issues
 add their faults (store, layout) with `register(Fault(...))`; `run_faults(kit)` runs them all.
 
-The oscillator's faults (brief, acceptance list):
+The oscillator's faults (brief, acceptance list, and issue 12):
   ota_input_double_w  the comparator's V_CAP input device (OTA M1) drawn at twice its W:
                       caught by the offset check on the typical circuit (mc.offset_limits:
                       systematic offset past static limit - 3 sigma of the sized random offset,
@@ -21,6 +21,9 @@ The oscillator's faults (brief, acceptance list):
   msb_unit_half       unit 0 of the MSB segment drawn at half length: caught by the ladder
                       monotonicity check (signed-off view) and by the calibrated error after
                       the two-point trim (spec rows f_trim and f_pvt).
+  ota_output_stuck    the OTA's output shorted to the supply (a broken comparator, stuck at a
+                      rail): caught by the OTA gain check of the offset bench (spec/mc.toml row
+                      ota_gain), which replaced a feedback residual that was zero by construction.
 """
 from __future__ import annotations
 
@@ -175,12 +178,25 @@ def calibrated_error_check(env, which="comp"):
                     f"+-{lim_trim} %), worst over 20-42 C x VDD min..max {e_pvt:+.3f} % (f_pvt limit +-{lim_pvt} %)")
 
 
+def ota_gain_check(env, which="comp"):
+    """The OTA's DC gain at its switching point on the typical circuit (the offset bench's second
+    operating point), at every offset temperature, against spec/mc.toml row ota_gain."""
+    fig, lim = _offset_typ(env, which)
+    low = min(fig["gain"].values())
+    return (not mc.gain_check(fig, lim)), (f"OTA gain {low:.0f} at its lowest of "
+                                           f"{', '.join(fig['gain'])} C (limit >= {lim['gain_min']:.0f})")
+
+
 register(Fault("ota_input_double_w", "comparator input device M1 (V_CAP side) at twice its W",
                checks={"offset": offset_check, "period": calibrated_error_check},
                netlist_faults=("ota_input_double_w",)))
 register(Fault("msb_unit_half", "MSB ladder unit 0 at half length",
                checks={"monotonicity": monotonicity_check, "calibrated error": calibrated_error_check},
                netlist_faults=("msb_unit_half",)))
+register(Fault("ota_output_stuck", "comparator OTA output shorted to the supply (stuck at a rail)",
+               checks={"ota gain": ota_gain_check}, netlist_faults=("ota_output_stuck",)))
+register(Fault("ota_output_leak", "comparator OTA output leaking to ground (low gain)",
+               checks={"ota gain": ota_gain_check}, netlist_faults=("ota_output_leak",)))
 
 
 # ------------------------------------------------------------------------ the flow

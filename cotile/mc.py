@@ -43,7 +43,7 @@ from . import conditions, flow, unmet
 from .characterise import _json
 from .analysis import ota, period
 from . import spec
-from .kits import KitError, unknown_kit
+from .kits import KitError, get_kit, unknown_kit
 from .sim import benches, ngspice
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -51,13 +51,19 @@ CODES = tuple(range(256))
 LADDER_SUBSTEPS = 4            # DC sweep points per code step unless the kit says (mc_ladder.cir.j2)
 LADDER_OPTIONS = "reltol=1e-7 abstol=1e-16 vntol=1e-10"   # unless the kit says: R to ~1 ohm in 5 MOhm
 V_REF_BENCH = 0.15             # V, the ladder's operating level (hand V_REF 151 mV)
-BISECT = dict(vlo=0.0, vhi=0.6, n_iter=28)    # 0.6 V / 2^28 = 2 nV resolution
+GAIN_STEP = 0.1               # V: the offset bench's second operating point raises the OTA output's set
+                               # point by this much; the DC gain is read from how far the output follows
+                               # (mc_offset.cir.j2).  The input moves by GAIN_STEP / (1 + A): 0.17 mV at
+                               # the limit A = 600, ~10 uV at A ~ 1e4 (the op's offset agrees with a
+                               # bisection to ~1 uV)
 # the limits' constants, spec/mc.toml (each row has its reason)
 SYSTEMATIC_SIGMAS = spec.row("mc", "offset_systematic")["sigmas_kept"]   # the typical circuit keeps this many
                                # sigma of random offset inside the static limit
 TRIM_SHARE_OFFSET = ota.TRIM_SHARE_OFFSET   # share of the trim range given to the static offset (the sizing uses it too)
 SUPPLY_SHARE_PCT = spec.row("mc", "offset_drift")["supply_share_pct"]   # % of the +-1 % window kept for the supply
 LADDER_NONINCREASING_MAX = spec.value("mc", "ladder_monotonic", "max")  # steps R(N+1) <= R(N) allowed (0)
+GAIN_OFFSET_SHARE = spec.row("mc", "ota_gain")["offset_share"]   # the input that swings the OTA output over
+                               # half the supply, (VDD/2)/A, may take this share of the static offset limit
 
 
 def cal_err_limit(kit_name: str) -> float:
@@ -82,6 +88,17 @@ def form_args(kit_name: str, form: str) -> dict:
     if "cal_temps" in f:
         args["cal_temps"] = tuple(f["cal_temps"])
     return args
+
+
+def form_draws(kit_name: str, form: str) -> list[str]:
+    """How the process is drawn in a form (spec/conditions.toml [mc] draws, or the form's own):
+    'die' and/or 'device' (docs/decisions.md 18); the first is the datasheet's."""
+    f = conditions.form("mc", form)
+    draws = list(conditions.per_kit(f.get("draws", mc_conditions()["draws"]), kit_name))
+    kit = get_kit(kit_name)
+    for d in draws:
+        kit.check_draw(d)
+    return draws
 
 
 def offset_temps() -> list[float]:
@@ -125,13 +142,18 @@ def offset_limits(pred: dict, kit_name: str) -> dict:
     # the typical (mismatch-free) circuit: its systematic offset must leave SYSTEMATIC_SIGMAS of
     # the random offset the sizing aims at (static / ota.OFFSET_SIGMAS) inside the static limit
     systematic = static * (1 - SYSTEMATIC_SIGMAS / ota.OFFSET_SIGMAS)
+    # the OTA's DC gain at its switching point: the input that moves its output over half the
+    # supply stays within GAIN_OFFSET_SHARE of the static limit (spec/mc.toml row ota_gain)
+    vdd = get_kit(kit_name).vdd_nom
+    gain_min = (vdd / 2) / (GAIN_OFFSET_SHARE * static)
     return dict(static_max_V=static, v_ref_V=v_ref, ramp_share=ramp_share, systematic_max_V=systematic,
-                drift_max_pct=drift_budget_pct, systematic_pct=systematic_pct,
+                drift_max_pct=drift_budget_pct, systematic_pct=systematic_pct, gain_min=gain_min,
                 reason=(f"static: {TRIM_SHARE_OFFSET:.0%} of V_REF = {TRIM_SHARE_OFFSET * v_ref * 1e3:.1f} mV "
                         f"(share of the +-50 % trim range); systematic (typical circuit): static - "
                         f"{SYSTEMATIC_SIGMAS:g} x static/{ota.OFFSET_SIGMAS:g} = {systematic * 1e3:.1f} mV; drift: (V_os/V_REF)(42 C) - (V_os/V_REF)(20 C) "
                         f"x T'/T_half <= {drift_budget_pct:.2f} % (1 % - systematic {systematic_pct:.2f} % "
-                        f"- supply {SUPPLY_SHARE_PCT} %)"))
+                        f"- supply {SUPPLY_SHARE_PCT} %); OTA gain at the switching point >= (VDD/2) / "
+                        f"({GAIN_OFFSET_SHARE:g} x static) = {gain_min:.0f}"))
 
 
 def offset_figures(vref: dict, vsw: dict, ramp_share: float) -> dict:
@@ -149,11 +171,31 @@ def systematic_offset_check(fig: dict, lim: dict) -> bool:
     return all(abs(v) <= lim["systematic_max_V"] for v in fig["offset_V"].values())
 
 
+def ota_gain(out: float, out_step: float, step: float = GAIN_STEP) -> float:
+    """The OTA's DC gain from the offset bench's two operating points: the output follows the
+    set point raised by `step` to within step / (1 + A), so A = dV_out / (step - dV_out)
+    (mc_offset.cir.j2).  An output that does not follow (stuck at a rail) gives 0."""
+    d = out_step - out
+    if d >= step:
+        return math.inf
+    return max(0.0, d / (step - d))
+
+
+def gain_check(fig: dict, lim: dict) -> bool:
+    """The OTA's gain at every temperature >= lim['gain_min'] (spec/mc.toml row ota_gain): an
+    OTA stuck at a rail or with low gain makes the offset reading void (the bench's feedback
+    then settles off the switching point)."""
+    g = fig.get("gain")
+    return bool(g) and all(x >= lim["gain_min"] for x in g.values())
+
+
 def offset_check(fig: dict, lim: dict) -> dict:
     static_ok = abs(fig["offset_37_V"]) <= lim["static_max_V"] and all(
         abs(v) <= lim["static_max_V"] for v in fig["offset_V"].values())
     drift_ok = abs(fig["drift_pct"]) <= lim["drift_max_pct"]
-    return dict(ok=bool(static_ok and drift_ok), static_ok=bool(static_ok), drift_ok=bool(drift_ok))
+    gain_ok = gain_check(fig, lim) if "gain" in fig else True
+    return dict(ok=bool(static_ok and drift_ok and gain_ok), static_ok=bool(static_ok), drift_ok=bool(drift_ok),
+                gain_ok=bool(gain_ok))
 
 
 def statistics(values, lo: float | None = None, hi: float | None = None) -> dict:
@@ -178,8 +220,10 @@ def statistics(values, lo: float | None = None, hi: float | None = None) -> dict
 
 
 def describe(values, lo: float | None = None, hi: float | None = None) -> dict:
-    """statistics() for two or more values; one value is reported as itself (no sigma)."""
+    """statistics() for two or more values; one value is reported as itself (no sigma); none: None."""
     v = [x for x in values if x is not None and math.isfinite(x)]
+    if not v:
+        return None
     if len(v) == 1:
         ok = (lo is None or v[0] >= lo) and (hi is None or v[0] <= hi)
         return {"n": 1, "mean": v[0], "sigma": float("nan"), "min": v[0], "max": v[0], "yield": float(ok)}
@@ -202,32 +246,36 @@ def calibrability_check(margins, kit_name: str) -> bool:
 # mc-long; the ladder decks (the slow ones) hold `ladder_chunk`, so smaller decks run side by side.
 
 
-def _draw(kit, seed: int | None):
+def _models(ctx, seed: int | None, draw: str):
+    """Model lines and the deck header's words for one deck: the typical models (seed None) or
+    one Monte Carlo draw (benches.Ctx.mc_models; 'die': the deck's instances share one die)."""
+    corner = mc_conditions()["corner"]
     if seed is None:
-        return [], "no draw: typical"
-    return kit.mc_seed_lines(seed), f"seed {seed}"
+        return ctx.models(corner), "no draw: typical"
+    what = "process drawn once for the deck (one die), mismatch per instance" if draw == "die" else \
+        "process and mismatch drawn per device instance"
+    return ctx.mc_models(corner, seed, draw), f"seed {seed}, {what}"
 
 
-def ladder_case(ctx, seed: int | None, n_inst: int, sub: str = "mc", temp: float | None = None):
+def ladder_case(ctx, seed: int | None, n_inst: int, sub: str = "mc", temp: float | None = None,
+                draw: str = "device"):
     kit = ctx.kit
     temp = mc_conditions()["ladder_temp"] if temp is None else temp
-    seed_lines, draw = _draw(kit, seed)
-    deck = benches.render("mc_ladder", kit=kit, draw=draw, temp=temp, n_inst=n_inst, v_ref=V_REF_BENCH, sub=getattr(kit, 'mc_ladder_substeps', LADDER_SUBSTEPS),
+    models, words = _models(ctx, seed, draw)
+    deck = benches.render("mc_ladder", kit=kit, draw=words, temp=temp, n_inst=n_inst, v_ref=V_REF_BENCH, sub=getattr(kit, 'mc_ladder_substeps', LADDER_SUBSTEPS),
                           tolerances=getattr(kit, 'mc_ladder_options', LADDER_OPTIONS),
-                          vdd=kit.vdd_nom, models=ctx.models(mc_conditions()["corner"], mc=seed is not None) + seed_lines,
-                          netlist=ctx.netlist_signoff)
+                          vdd=kit.vdd_nom, models=models, netlist=ctx.netlist_signoff)
     name = f"ladder_{seed:04d}" if seed is not None else "ladder_typ"
     return name, ctx.build / "sim" / sub / name, deck
 
 
-def offset_case(ctx, seed: int | None, n_inst: int, sub: str = "mc"):
+def offset_case(ctx, seed: int | None, n_inst: int, sub: str = "mc", draw: str = "device"):
     kit = ctx.kit
-    seed_lines, draw = _draw(kit, seed)
+    models, words = _models(ctx, seed, draw)
     code = period.CODE_NOMINAL
-    deck = benches.render("mc_offset", kit=kit, draw=draw, temps=offset_temps(), n_inst=n_inst,
-                          vdd=kit.vdd_nom, code=code, bits=[(code >> b) & 1 for b in range(8)],
-                          models=ctx.models(mc_conditions()["corner"], mc=seed is not None) + seed_lines,
-                          netlist=ctx.netlist, netlist_front=ctx.netlist.parent / "front.sp")
+    deck = benches.render("mc_offset", kit=kit, draw=words, temps=offset_temps(), n_inst=n_inst,
+                          vdd=kit.vdd_nom, code=code, bits=[(code >> b) & 1 for b in range(8)], models=models,
+                          gain_step=GAIN_STEP, netlist=ctx.netlist, netlist_front=ctx.netlist.parent / "front.sp")
     name = f"offset_{seed:04d}" if seed is not None else "offset_typ"
     return name, ctx.build / "sim" / sub / name, deck
 
@@ -257,16 +305,14 @@ def parse_offset(run, n_inst: int, lim: dict) -> list[dict]:
         try:
             vref = {t: run.results[f"vref{k}@{t}"] for t in temps}
             off = {t: run.results[f"off{k}@{t}"] for t in temps}
-            resid = max(abs(run.results[f"res{k}@{t}"] - off[t]) for t in temps)
+            gain = {t: ota_gain(run.results[f"out{k}@{t}"], run.results[f"outg{k}@{t}"]) for t in temps}
         except KeyError as e:
             raise ngspice.SimError(f"{run.name}: result {e} missing, see {run.folder / 'ngspice.log'}")
         fig = offset_figures(vref, {t: vref[t] + off[t] for t in temps}, lim["ramp_share"])
         fig["vref_V"] = {str(t): v for t, v in vref.items()}
-        # the bench source forces V_out - VDD/2 = offset; a difference means the solution is not
-        # the feedback point (the OTA at a rail): the measurement is then void
-        fig["feedback_error_V"] = resid
-        if resid > 1e-6:
-            raise ngspice.SimError(f"{run.name}: instance {k} off its feedback point by {resid:.3g} V")
+        # the OTA's gain at its switching point: the offset reading holds only where the OTA
+        # works (an OTA stuck at a rail or with low gain fails this, spec/mc.toml row ota_gain)
+        fig["gain"] = {str(t): v for t, v in gain.items()}
         fig["offset"] = offset_check(fig, lim)
         out.append(fig)
     return out
@@ -287,13 +333,13 @@ def dc_decks(n: int, seed0: int, n_ladder: int | None = None) -> tuple[list, lis
 
 
 def dc_samples(ctx, n: int, seed0: int, lim: dict, sub: str = "mc", n_ladder: int | None = None,
-               with_typical: bool = True) -> tuple[list[dict], dict | None]:
+               with_typical: bool = True, draw: str = "device") -> tuple[list[dict], dict | None]:
     """Offset of n samples, ladder of the first n_ladder (dc_decks) and both of the typical
     circuit (no draw)."""
     n_ladder = n if n_ladder is None else min(n, n_ladder)
     chunks, lchunks = dc_decks(n, seed0, n_ladder)
-    cases = [ladder_case(ctx, seed, k, sub) for seed, k in lchunks]
-    cases += [offset_case(ctx, seed, k, sub) for seed, k in chunks]
+    cases = [ladder_case(ctx, seed, k, sub, draw=draw) for seed, k in lchunks]
+    cases += [offset_case(ctx, seed, k, sub, draw=draw) for seed, k in chunks]
     if with_typical:
         cases += [ladder_case(ctx, None, 1, sub), offset_case(ctx, None, 1, sub)]
     runs = benches.run(cases, ctx.kit, "Monte Carlo DC (ladder, offset)")
@@ -333,11 +379,13 @@ def dc_samples(ctx, n: int, seed0: int, lim: dict, sub: str = "mc", n_ladder: in
 
 # ------------------------------------------------------------------------ the flow
 def run_mc(kit_name: str, n: int | None = None, seed0: int | None = None, n_tran: int | None = None,
-           comp: dict | None = None, out_dir: Path | None = None, write_views: bool = True,
-           n_ladder: int | None = None, with_typical: bool = True, cal_temps=None) -> dict:
+           comp: dict | None = None, out_dir: Path | None = None, write_views: bool = False,
+           n_ladder: int | None = None, with_typical: bool = True, cal_temps=None, draw: str | None = None) -> dict:
     """n samples (default: the short form's count): the DC part on all, the calibration
     transients on the first n_tran (default all), seeds from seed0 (default: spec/conditions.toml
-    [mc] seed0).  `comp` is a compile_kit result (a planted-fault scratch build passes its own)."""
+    [mc] seed0), the process drawn per `draw` (default: the kit's first draw of [mc] draws).
+    `comp` is a compile_kit result (a planted-fault scratch build passes its own).  write_views:
+    the datasheet page of this draw alone (main() writes every draw's on one page)."""
     n = conditions.form("mc", "short")["samples"] if n is None else n
     seed0 = mc_conditions()["seed0"] if seed0 is None else seed0
     if n < 2:
@@ -348,21 +396,25 @@ def run_mc(kit_name: str, n: int | None = None, seed0: int | None = None, n_tran
     comp = comp or flow.compile_kit(kit_name)
     ctx, d = comp["ctx"], comp["design"]
     kit = ctx.kit
+    draw = draw or form_draws(kit.name, "short")[0]
+    kit.check_draw(draw)
     lim = offset_limits(d.predictions, kit.name)
     n_tran = n if n_tran is None else min(n_tran, n)
-    out_dir = out_dir or ctx.build / "mc"
+    out_dir = out_dir or ctx.build / "mc" / draw
     out_dir.mkdir(parents=True, exist_ok=True)
-    flow.say(f"[{kit.name}] Monte Carlo: {n} samples, DC decks of {mc_conditions()['chunk']} (seeds {seed0}..), ladder + offset")
-    samples, typ = dc_samples(ctx, n, seed0, lim, sub=out_dir.name, n_ladder=n_ladder, with_typical=with_typical)
+    sub = "_".join(out_dir.parts[-2:])           # the runs' folder under build/<kit>/sim
+    flow.say(f"[{kit.name}] Monte Carlo ({draw} draw): {n} samples, DC decks of {mc_conditions()['chunk']} "
+             f"(seeds {seed0}..), ladder + offset")
+    samples, typ = dc_samples(ctx, n, seed0, lim, sub=sub, n_ladder=n_ladder, with_typical=with_typical, draw=draw)
     seeds = [seed0 + i for i in range(n)]     # transient samples: one seed each
 
     # (c) calibration per sample: characterise.calibrate_samples (bench view, one seed each)
     cal_note = None
+    cal_temps = tuple(mc_conditions()["cal_temps"]) if cal_temps is None else tuple(cal_temps)
     if n_tran > 0:
         from . import characterise
         flow.say(f"[{kit.name}] Monte Carlo: calibration transients on {n_tran} samples")
-        kw = {} if cal_temps is None else dict(temps=tuple(cal_temps))
-        cal = characterise.calibrate_samples(ctx, seeds[:n_tran], sub=out_dir.name, **kw)
+        cal = characterise.calibrate_samples(ctx, seeds[:n_tran], sub=sub, temps=cal_temps, draw=draw)
         for i, e in enumerate(samples[:n_tran]):
             e["cal_seed"] = seeds[i]
             e["cal"] = _cal_summary(cal.get(seeds[i]) or {}, kit.name)
@@ -370,10 +422,12 @@ def run_mc(kit_name: str, n: int | None = None, seed0: int | None = None, n_tran
         e["ok"] = bool(e.get("ladder_ok", "ladder_seed" not in e) and e["offset"].get("ok")
                        and (e.get("cal") or {}).get("ok", "cal" not in e))
 
-    res = dict(kit=kit.name, n=n, seed0=seed0, seeds=seeds, n_tran=n_tran,
-               n_ladder=sum("ladder_seed" in e for e in samples), models=ctx.models(mc_conditions()["corner"], mc=True),
+    res = dict(kit=kit.name, draw=draw, n=n, seed0=seed0, seeds=seeds, n_tran=n_tran, cal_temps=list(cal_temps),
+               n_ladder=sum("ladder_seed" in e for e in samples),
+               models=ctx.mc_models(mc_conditions()["corner"], seed0, draw),
                offset_limits=lim, cal_err_limit_pct=cal_err_limit(kit.name), typical=typ, samples=samples,
-               cal_note=cal_note, faults=list(comp.get("faults", ())))
+               cal_note=cal_note, faults=list(comp.get("faults", ())),
+               rule=d.predictions.get("mirror_rule"), unit=dict(w=d.p_unit.w, l=d.p_unit.l, k_ref=d.k_ref, k_cap=d.k_cap))
     res["summary"] = summarise(res)
     res["seconds"] = time.time() - t0
     path = out_dir / "results.json"
@@ -381,8 +435,8 @@ def run_mc(kit_name: str, n: int | None = None, seed0: int | None = None, n_tran
     tmp.write_text(json.dumps(res, indent=1, default=_json))
     tmp.replace(path)
     if write_views:
-        write_report(res, ROOT / "datasheets" / kit.name, long=(out_dir.name != "mc"))
-    flow.say(f"[{kit.name}] Monte Carlo done in {res['seconds']:.0f} s -> {path}")
+        write_report([res], ROOT / "datasheets" / kit.name, long=n > conditions.form("mc", "short")["samples"])
+    flow.say(f"[{kit.name}] Monte Carlo ({draw} draw) done in {res['seconds']:.0f} s -> {path}")
     return res
 
 
@@ -390,19 +444,28 @@ def _cal_summary(c: dict, kit_name: str) -> dict:
     """One sample's calibrate_samples result reduced to what the MC checks: the code inside
     0..255 (spec/mc.toml trim_code) and both margins of eq. 5.3 >= 0 (calibrable), and the worst
     calibrated error over 20-42 C x VDD min/max within +-1 % (f_pvt; None when a PVT point did
-    not oscillate: that fails)."""
+    not oscillate: that fails).  margin_pct: what the worst error leaves of the limit."""
     cal = c.get("cal") or {}
     if not cal.get("ok"):
-        return dict(ok=False, calib_ok=False, err_ok=False, margins=None, err_max_pct=None,
+        return dict(ok=False, calib_ok=False, err_ok=False, margins=None, err_max_pct=None, margin_pct=None,
                     error=cal.get("error") or "two-point calibration failed (no oscillation at code 64 or 192)")
     margins = [float(m) for m in cal["calib_margin"]]
     err = c.get("err_max_pct")
     calib_ok = calibrability_check(margins, kit_name) and bool(cal.get("in_range"))
     err_ok = err is not None and abs(err) <= cal_err_limit(kit_name)
     return dict(ok=bool(calib_ok and err_ok), calib_ok=bool(calib_ok), err_ok=bool(err_ok), margins=margins,
-                err_max_pct=err, code=cal.get("code"), n_exact=cal.get("n_exact"), t_rc=cal.get("t_rc"),
+                err_max_pct=err, margin_pct=(cal_err_limit(kit_name) - abs(err)) if err is not None else None,
+                code=cal.get("code"), n_exact=cal.get("n_exact"), t_rc=cal.get("t_rc"),
                 t_delay=cal.get("t_delay"), t1=cal.get("t1"), t2=cal.get("t2"),
-                errs=[r["err_pct"] for r in c.get("rows", [])])
+                errs=[r["err_pct"] for r in c.get("rows", [])],
+                rows=[dict(temp=r["temp"], vdd=r["vdd"], err_pct=r["err_pct"]) for r in c.get("rows", [])])
+
+
+def _err_at(cal: dict, temp: float) -> float | None:
+    """A sample's error at `temp`, the mean over the supplies measured there (mid-supply: the
+    supply's own share of the window is kept apart, analysis/mirror.py)."""
+    v = [r["err_pct"] for r in cal.get("rows", []) if r["temp"] == temp and r["err_pct"] is not None]
+    return float(np.mean(v)) if v else None
 
 
 def summarise(res: dict) -> dict:
@@ -413,17 +476,24 @@ def summarise(res: dict) -> dict:
         out["offset_mV"] = statistics([e["offset_37_V"] * 1e3 for e in ok],
                                       -lim["static_max_V"] * 1e3, lim["static_max_V"] * 1e3)
         out["offset_drift_pct"] = statistics([e["drift_pct"] for e in ok], -lim["drift_max_pct"], lim["drift_max_pct"])
+        out["ota_gain"] = statistics([min(e["gain"].values()) for e in ok], lim["gain_min"], None)
         out["min_step_lsb"] = describe([e["ladder"]["min_step_lsb"] for e in ok if "ladder" in e], 0.0, None)
         out["min_step_ohm"] = describe([e["ladder"]["min_step_ohm"] for e in ok if "ladder" in e], 0.0, None)
         cals = [e["cal"] for e in ok if "cal" in e and e["cal"].get("margins")]
         if cals:
             out["margin_upper"] = describe([c["margins"][0] for c in cals], 0.0, None)
             out["margin_lower"] = describe([c["margins"][1] for c in cals], 0.0, None)
+            for t in res.get("cal_temps", ()):
+                v = [_err_at(c, t) for c in cals]
+                if any(x is not None for x in v):
+                    out[f"err_{t:g}C_pct"] = describe(v)
         errs = [e["cal"]["err_max_pct"] for e in ok if "cal" in e and e["cal"].get("err_max_pct") is not None]
         if errs:
             out["cal_err_pct"] = describe(errs, -cal_lim, cal_lim)
+            out["cal_margin_min_pct"] = float(cal_lim - max(abs(x) for x in errs))
     fails = {"ladder": [e["sample"] for e in res["samples"] if "ladder_seed" in e and not e.get("ladder_ok")],
              "offset": [e["sample"] for e in res["samples"] if not e["offset"].get("ok")],
+             "ota_gain": [e["sample"] for e in res["samples"] if not e["offset"].get("gain_ok", True)],
              "calibrability": [e["sample"] for e in res["samples"] if "cal" in e and not e["cal"].get("calib_ok")],
              "cal_error": [e["sample"] for e in res["samples"] if "cal" in e and not e["cal"].get("err_ok")]}
     out["fails"] = fails
@@ -451,6 +521,29 @@ def sample_verdicts(res: dict) -> dict:
     return out
 
 
+def rule_beside(res: dict) -> dict | None:
+    """The hand rule (analysis/mirror.py) beside what this run measured: the predicted sigma of
+    the post-trim error at the far edge, as sized and with this run's comparator offset sigma."""
+    from .analysis import mirror
+    r = res.get("rule")
+    s = res["summary"]
+    if not r:
+        return None
+    out = dict(r)
+    st = s.get("offset_mV")
+    if st and res["offset_limits"].get("v_ref_V"):
+        os_rel = st["sigma"] * 1e-3 / res["offset_limits"]["v_ref_V"]
+        sig = mirror.error_sigma_pct(r["k_sigma_pct"] / 100, os_rel, conditions.section("oscillator")["trim_temp"],
+                                     r["ramp_share"])
+        out.update(offset_sigma_rel_measured_pct=os_rel * 100, error_sigma_measured_offset_pct=sig,
+                   three_sigma_measured_offset_pct=mirror.SIGMAS * sig)
+    m = s.get(f"err_{r['t_lo']:g}C_pct")
+    if m and math.isfinite(m.get("sigma", float("nan"))):
+        out["measured_sigma_pct"] = m["sigma"]
+        out["measured_mean_pct"] = m["mean"]
+    return out
+
+
 # ------------------------------------------------------------------------ report
 def _fmt(st: dict | None, unit: str = "", scale: float = 1.0, nd: int = 3) -> str:
     if not st:
@@ -470,31 +563,43 @@ def _sig(st: dict | None) -> str:
     return ", ".join(parts)
 
 
-def report_lines(res: dict) -> list[str]:
+DRAW_WORDS = {"die": "process drawn once per sample (per die, the kit's process statistics), mismatch per device",
+              "device": "process and mismatch drawn per device (the kit's sections as ngspice evaluates them)"}
+
+
+def report_lines(res: dict, level: str = "#") -> list[str]:
     s, lim = res["summary"], res["offset_limits"]
     kit, n = res["kit"], res["n"]
+    draw = res.get("draw", "device")
     n_short, chunk = conditions.form("mc", "short")["samples"], mc_conditions()["chunk"]
     title = "Monte Carlo" + (" (long)" if n > n_short else "")
-    lines = [f"# {title}: {kit}", "",
-             f"{n} samples (DC: decks of {chunk} instances, deck seeds {res['seed0']}..{res['seed0'] + (n - 1) // chunk}; "
-             f"transients: seeds {res['seeds'][0]}..{res['seeds'][min(res['n_tran'], n) - 1] if res['n_tran'] else '-'}), process + mismatch "
-             f"(model lines: `{'`, `'.join(l for l in res['models'] if not l.startswith('.param') and 'stdcell' not in l and 'sc_hd' not in l)}`).  "
-             f"Ladder on {res['n_ladder']} of them, calibration transients on {res['n_tran']}.  Generated by `make mc{'-long' if n > n_short else ''} KIT={kit}`; "
-             "every figure measured in that run.", "",
+    models = [l for l in res["models"] if not l.startswith(".param") and "stdcell" not in l and "sc_hd" not in l]
+    lines = [f"{level} {title}: {kit}, {draw} draw", "",
+             f"{n} samples ({DRAW_WORDS.get(draw, draw)}; DC: decks of {chunk} instances, deck seeds "
+             f"{res['seed0']}..{res['seed0'] + (n - 1) // chunk}"
+             f"{', one die per deck' if draw == 'die' else ''}; transients: seeds "
+             f"{res['seeds'][0]}..{res['seeds'][min(res['n_tran'], n) - 1] if res['n_tran'] else '-'}, one die or draw each), "
+             f"model lines of seed {res['seed0']}: `{'`, `'.join(models)}`.  Ladder on {res['n_ladder']} of them, calibration "
+             f"transients on {res['n_tran']} (trimmed at 37 C, read at {', '.join(f'{t:g}' for t in res.get('cal_temps', []))} C "
+             f"x VDD min and max).  Generated by `make mc{'-long' if n > n_short else ''} KIT={kit}`; every figure measured in that run.", "",
              "| check | measured (mean +- sigma, min, max) | limit | distance of the limit from the mean | yield | failing samples |",
              "|---|---|---|---|---|---|"]
     f = s["fails"]
 
     def row(name, st, limit, fails, unit="", scale=1.0):
-        y = f"{st['yield'] * 100:.1f} %" if st else "-"
+        y = f"{st['yield'] * 100:.1f} %" if st and "yield" in st else "-"
         lines.append(f"| {name} | {_fmt(st, unit, scale)} | {limit} | {_sig(st)} | {y} | "
                      f"{', '.join(map(str, fails[:10])) + (' ...' if len(fails) > 10 else '') if fails else 'none'} |")
     row("comparator offset at 37 C (mV)", s.get("offset_mV"), f"+-{lim['static_max_V'] * 1e3:.1f} mV", f["offset"])
     row("offset drift 20-42 C as period error (%)", s.get("offset_drift_pct"), f"+-{lim['drift_max_pct']:.2f} %", f["offset"])
+    row("OTA DC gain at its switching point, lowest of 20/37/42 C", s.get("ota_gain"), f">= {lim['gain_min']:.0f}",
+        f.get("ota_gain", []))
     row("smallest ladder step (LSB)", s.get("min_step_lsb"), "> 0 (monotonic)", f["ladder"])
     row("smallest ladder step (ohm)", s.get("min_step_ohm"), "> 0", f["ladder"])
     row("calibrability margin, 1.5 T_RC + t_delay - T_obj/2 (of T_obj/2)", s.get("margin_upper"), ">= 0", f["calibrability"])
     row("calibrability margin, T_obj/2 - t_delay - 0.5 T_RC (of T_obj/2)", s.get("margin_lower"), ">= 0", f["calibrability"])
+    for t in res.get("cal_temps", []):
+        row(f"calibrated error at {t:g} C, mean of VDD min and max (%)", s.get(f"err_{t:g}C_pct"), "-", [])
     row("calibrated error, worst of 20-42 C x VDD min/max (%)", s.get("cal_err_pct"), f"+-{res['cal_err_limit_pct']} %", f["cal_error"])
     if res["n_ladder"] < n or res["n_tran"] < n:
         lines += ["", f"**Short form: the ladder on {res['n_ladder']} and the calibration on {res['n_tran']} of the "
@@ -503,10 +608,50 @@ def report_lines(res: dict) -> list[str]:
               + ("All samples pass." if s["pass"] else "**Not all samples pass (see failing samples).**"), ""]
     if res.get("cal_note"):
         lines += [f"**{res['cal_note']}**", ""]
+    rb = rule_beside(res)
+    if rb:
+        u = res.get("unit") or {}
+        lines += [f"Post-trim error at {rb['t_lo']:g} C, the far edge from the trim point (hand rule, "
+                  f"`cotile/analysis/mirror.py`, pMOS unit {u.get('w')} x {u.get('l')} um, M_REF {u.get('k_ref')} / M_CAP "
+                  f"{u.get('k_cap')} copies): predicted sigma {rb['error_sigma_pct']:.3f} % = mirror ratio "
+                  f"{rb['k_error_sigma_pct']:.3f} % (sigma_k {rb['k_sigma_pct']:.2f} %) + comparator offset "
+                  f"{rb['offset_error_sigma_pct']:.3f} % (at the sized {rb['offset_sigma_rel_pct']:.1f} % of V_REF) + trim "
+                  f"rounding {rb['rounding_sigma_pct']:.3f} % in quadrature; 3 sigma {rb['three_sigma_pct']:.2f} % against "
+                  f"{rb['budget_pct']:.2f} % (the {rb['window_pct']:g} % window less the supply's {rb['supply_share_pct']:g} % and "
+                  f"{rb['reserve_pct']:g} % for the typical design's own drift)."
+                  + (f"  With this run's offset sigma ({rb['offset_sigma_rel_measured_pct']:.2f} % of V_REF) the prediction is "
+                     f"{rb['error_sigma_measured_offset_pct']:.3f} % (3 sigma {rb['three_sigma_measured_offset_pct']:.2f} %)."
+                     if "error_sigma_measured_offset_pct" in rb else "")
+                  + (f"  **Measured** (mean of VDD min and max at {rb['t_lo']:g} C over the {res['n_tran']} samples): "
+                     f"sigma {rb['measured_sigma_pct']:.3f} %, mean {rb['measured_mean_pct']:+.3f} %."
+                     if "measured_sigma_pct" in rb else ""), ""]
+    cal_rows = [e for e in res["samples"] if "cal" in e]
+    if cal_rows:
+        temps = res.get("cal_temps", [])
+        pts = sorted({(r["temp"], r["vdd"]) for e in cal_rows for r in e["cal"].get("rows", [])})
+        lines += [f"Every calibrated sample (error after the two-point trim, %; margin: what the worst error leaves of "
+                  f"+-{res['cal_err_limit_pct']} %):", "",
+                  "| sample | seed | code (interpolated) | eq. 5.3 margins | " + " | ".join(f"{t:g} C, {v:g} V" for t, v in pts)
+                  + " | worst | margin | |",
+                  "|---|---|---|---|" + "---|" * len(pts) + "---|---|---|"]
+        for e in cal_rows:
+            c = e["cal"]
+            by = {(r["temp"], r["vdd"]): r["err_pct"] for r in c.get("rows", [])}
+            cells = " | ".join(f"{by[p]:+.3f}" if by.get(p) is not None else "-" for p in pts)
+            mg = c.get("margins")
+            lines.append(f"| {e['sample']} | {e['cal_seed']} | {c.get('code', '-')} ({c['n_exact']:.2f}) | "
+                         f"{mg[0]:.2f} / {mg[1]:.2f} | {cells} | {c['err_max_pct']:+.3f} | {c['margin_pct']:.3f} | "
+                         f"{'pass' if c.get('ok') else '**FAIL**'} |"
+                         if c.get("margins") and c.get("err_max_pct") is not None else
+                         f"| {e['sample']} | {e['cal_seed']} | - | - | {cells} | - | - | **FAIL** ({c.get('error', 'no error figure')}) |")
+        if "cal_margin_min_pct" in s:
+            lines += ["", f"Worst margin: {s['cal_margin_min_pct']:.3f} % (worst error "
+                      f"{res['cal_err_limit_pct'] - s['cal_margin_min_pct']:.3f} % of +-{res['cal_err_limit_pct']} %).", ""]
     typ = res["typical"] or {}
     if typ:
         lines += [f"Typical (no draw): offset {typ['offset_37_V'] * 1e3:.2f} mV at 37 C (systematic), drift "
-                  f"{typ['drift_pct']:.3f} %, smallest ladder step {typ['ladder']['min_step_lsb']:.3f} LSB.", ""]
+                  f"{typ['drift_pct']:.3f} %, OTA gain {min(typ['gain'].values()):.0f}, smallest ladder step "
+                  f"{typ['ladder']['min_step_lsb']:.3f} LSB.", ""]
     lines += ["Offset limits: " + lim["reason"] + ".", "",
               "Ladder: R_total(N) at all 256 codes, signed-off view (each unit its own mismatch draw), "
               f"{mc_conditions()['ladder_temp']} C; 1 LSB = (R(255) - R(0)) / 255 of the sample.", ""]
@@ -517,38 +662,55 @@ def report_lines(res: dict) -> list[str]:
     return lines
 
 
-def write_report(res: dict, out: Path, long: bool = False) -> Path:
+def _png_name(stem: str, draw: str, first: bool) -> str:
+    return f"{stem}.png" if first else f"{stem}_{draw}.png"
+
+
+def write_report(results: list, out: Path, long: bool = False) -> Path:
+    """datasheets/<kit>/mc.md (or mc_long.md): one section per draw, each with its histograms
+    (mc.png for the first draw, mc_<draw>.png for the others)."""
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
     out.mkdir(parents=True, exist_ok=True)
     stem = "mc_long" if long else "mc"
-    lim = res["offset_limits"]
-    ok = [e for e in res["samples"] if "error" not in e]
-    panels = [("offset at 37 C (mV)", [e["offset_37_V"] * 1e3 for e in ok],
-               [-lim["static_max_V"] * 1e3, lim["static_max_V"] * 1e3]),
-              ("offset drift 20-42 C, period error (%)", [e["drift_pct"] for e in ok],
-               [-lim["drift_max_pct"], lim["drift_max_pct"]]),
-              ("smallest ladder step (LSB)", [e["ladder"]["min_step_lsb"] for e in ok if "ladder" in e], [0.0])]
-    cals = [e["cal"] for e in ok if "cal" in e and e["cal"].get("margins")]
-    if cals:
-        panels.append(("calibrability margins (of T_obj/2)", [c["margins"][0] for c in cals] + [c["margins"][1] for c in cals], [0.0]))
-        errs = [c["err_max_pct"] for c in cals if c.get("err_max_pct") is not None]
-        if errs:
-            panels.append(("calibrated error, worst PVT point (%)", errs, [-res["cal_err_limit_pct"], res["cal_err_limit_pct"]]))
-    fig, axes = plt.subplots(1, len(panels), figsize=(4 * len(panels), 3.2))
-    for ax, (title, vals, limits) in zip(np.atleast_1d(axes), panels):
-        ax.hist(vals, bins=max(8, min(40, len(vals) // 5)), color="tab:blue", alpha=0.8)
-        for x in limits:
-            ax.axvline(x, color="tab:red", ls="--")
-        ax.set_title(title, fontsize=9)
-    fig.suptitle(f"{res['kit']}: Monte Carlo, {res['n']} samples (red: limits)", fontsize=10)
-    fig.tight_layout()
-    png = out / f"{stem}.png"
-    fig.savefig(png, dpi=80)
-    plt.close(fig)
+    kit = results[0]["kit"]
+    page = [f"# Monte Carlo{' (long)' if long else ''}: {kit}", "",
+            f"Draws: {', '.join(r.get('draw', 'device') for r in results)} (docs/decisions.md 18).  "
+            + ("Every draw passes." if all(r["summary"]["pass"] for r in results)
+               else "**Not every draw passes.**"), ""]
+    for k, res in enumerate(results):
+        draw = res.get("draw", "device")
+        lim = res["offset_limits"]
+        ok = [e for e in res["samples"] if "error" not in e]
+        panels = [("offset at 37 C (mV)", [e["offset_37_V"] * 1e3 for e in ok],
+                   [-lim["static_max_V"] * 1e3, lim["static_max_V"] * 1e3]),
+                  ("offset drift 20-42 C, period error (%)", [e["drift_pct"] for e in ok],
+                   [-lim["drift_max_pct"], lim["drift_max_pct"]]),
+                  ("smallest ladder step (LSB)", [e["ladder"]["min_step_lsb"] for e in ok if "ladder" in e], [0.0])]
+        cals = [e["cal"] for e in ok if "cal" in e and e["cal"].get("margins")]
+        if cals:
+            panels.append(("calibrability margins (of T_obj/2)", [c["margins"][0] for c in cals] + [c["margins"][1] for c in cals], [0.0]))
+            errs = [c["err_max_pct"] for c in cals if c.get("err_max_pct") is not None]
+            if errs:
+                panels.append(("calibrated error, worst PVT point (%)", errs, [-res["cal_err_limit_pct"], res["cal_err_limit_pct"]]))
+                allp = [r["err_pct"] for c in cals for r in c.get("rows", []) if r["err_pct"] is not None]
+                panels.append(("calibrated error, every point 20/42 C x VDD (%)", allp,
+                               [-res["cal_err_limit_pct"], res["cal_err_limit_pct"]]))
+        fig, axes = plt.subplots(1, len(panels), figsize=(4 * len(panels), 3.2))
+        for ax, (title, vals, limits) in zip(np.atleast_1d(axes), panels):
+            ax.hist(vals, bins=max(8, min(40, len(vals) // 5)), color="tab:blue", alpha=0.8)
+            for x in limits:
+                ax.axvline(x, color="tab:red", ls="--")
+            ax.set_title(title, fontsize=9)
+        fig.suptitle(f"{res['kit']}: Monte Carlo, {res['n']} samples, {draw} draw (red: limits)", fontsize=10)
+        fig.tight_layout()
+        png = out / _png_name(stem, draw, k == 0)
+        fig.savefig(png, dpi=80)
+        plt.close(fig)
+        page += report_lines(res, level="##") + [f"![histograms, {draw} draw]({png.name})", ""]
     md = out / f"{stem}.md"
-    md.write_text("\n".join(report_lines(res) + [f"![histograms]({png.name})", ""]))
+    md.write_text("\n".join(page))
     return md
 
 
@@ -561,33 +723,48 @@ def main(argv=None) -> int:
     p.add_argument("--seed", type=int, default=None, help="first seed (>= 1; default spec/conditions.toml [mc] seed0)")
     p.add_argument("--tran", type=int, default=None, help="samples that get the calibration transients")
     p.add_argument("--ladder", type=int, default=None, help="samples that get the ladder sweep (default all)")
+    p.add_argument("--draw", default=None, help="one draw only: die or device (default: the form's draws)")
     p.add_argument("--report", action="store_true",
-                   help="rewrite datasheets/<kit>/mc.md and mc.png from the last run's results.json (no simulation)")
+                   help="rewrite datasheets/<kit>/mc.md and its PNGs from the last run's results (no simulation)")
     a = p.parse_args(argv)
     if unknown_kit("cotile.mc", a.kit):
         return 2
+    form = "long" if a.long else "short"
+    base = flow.build_dir(a.kit) / ("mc_long" if a.long else "mc")
+    try:
+        draws = [a.draw] if a.draw else form_draws(a.kit, form)
+        for d in draws:
+            get_kit(a.kit).check_draw(d)
+    except (KitError, conditions.ConditionsError) as e:
+        print(f"cotile.mc: {e}", file=sys.stderr)
+        return 2
     if a.report:
-        path = flow.build_dir(a.kit) / ("mc_long" if a.long else "mc") / "results.json"
-        if not path.is_file():
-            print(f"cotile.mc: {path} not found: run make mc KIT={a.kit} first", file=sys.stderr)
-            return 2
-        res = json.loads(path.read_text())
-        write_report(res, ROOT / "datasheets" / a.kit, long=a.long)
-        print("\n".join(report_lines(res)))
-        return 0 if res["summary"]["pass"] else 1
+        results = []
+        for d in draws:
+            path = base / d / "results.json"
+            if not path.is_file():
+                print(f"cotile.mc: {path} not found: run make mc KIT={a.kit} first", file=sys.stderr)
+                return 2
+            results.append(json.loads(path.read_text()))
+        write_report(results, ROOT / "datasheets" / a.kit, long=a.long)
+        for res in results:
+            print("\n".join(report_lines(res)))
+        return 0 if all(r["summary"]["pass"] for r in results) else 1
     try:
         ngspice.require_tool("ngspice", "apt-get install ngspice")
-        fa = form_args(a.kit, "long" if a.long else "short")
+        fa = form_args(a.kit, form)
         n = a.n or fa["n"]
         n_tran = a.tran if a.tran is not None else (fa["n_tran"] if a.long else n)
         comp = flow.compile_kit(a.kit)
-        res = run_mc(a.kit, n=n, seed0=a.seed, n_tran=n_tran, comp=comp, n_ladder=a.ladder,
-                     out_dir=comp["ctx"].build / ("mc_long" if a.long else "mc"))
+        results = [run_mc(a.kit, n=n, seed0=a.seed, n_tran=n_tran, comp=comp, n_ladder=a.ladder,
+                          out_dir=base / d, draw=d) for d in draws]
     except (KitError, ValueError, RuntimeError) as e:
         print(f"cotile.mc: {e}", file=sys.stderr)
         return 2
-    print("\n".join(report_lines(res)))
-    return 0 if res["summary"]["pass"] else 1
+    write_report(results, ROOT / "datasheets" / a.kit, long=a.long)
+    for res in results:
+        print("\n".join(report_lines(res)))
+    return 0 if all(r["summary"]["pass"] for r in results) else 1
 
 
 if __name__ == "__main__":

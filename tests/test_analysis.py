@@ -65,9 +65,10 @@ def test_design_meets_its_own_targets(kit):
     assert 80 < p["i_total_nA"] < 130
     assert min(p["calib_margins"]) > 0
     assert p["area_mm2"] < 0.06
-    # every device within the kit's model range
-    for m in (d.m1, d.m2, d.p_unit, d.pair, d.load, d.m6, d.sw_ladder, d.sw_dis):
-        assert m.w >= k.wmin - 1e-9 and k.lmin - 1e-9 <= m.l <= 10.0
+    # every device within the kit's model range (the pMOS mirror unit may go to the pfet's lmax)
+    for m, facts in ((d.m1, k.nfet_facts), (d.m2, k.nfet_facts), (d.p_unit, k.pfet_facts), (d.pair, k.pfet_facts),
+                     (d.load, k.nfet_facts), (d.m6, k.nfet_facts), (d.sw_ladder, k.nfet_facts), (d.sw_dis, k.nfet_facts)):
+        assert m.w >= k.wmin - 1e-9 and k.lmin - 1e-9 <= m.l <= facts.lmax
 
 
 def test_offset_areas_give_the_target_sigma_and_pelgrom_scaling():
@@ -101,19 +102,30 @@ def test_sized_pair_meets_the_offset_budget():
 
 def test_mirror_rule_area_meets_its_budget_and_scales_as_pelgrom():
     from cotile.analysis import mirror
-    a = mirror.min_area(20.0, 6.0, 37.0, 0.9)
-    assert mirror.period_drift_pct(20.0, 6.0, a, 37.0, 0.9) == pytest.approx(mirror.MIRROR_DRIFT_PCT)
-    assert mirror.period_drift_pct(20.0, 6.0, 4 * a, 37.0, 0.9) == pytest.approx(mirror.MIRROR_DRIFT_PCT / 2)
+    share = 0.9
+    a = mirror.min_area("sky130", 14.0, 6.0, 2, 1, 37.0, share)
+    p = mirror.prediction("sky130", 14.0, 6.0, a, 2, 1, 37.0, share)
+    assert p["three_sigma_pct"] == pytest.approx(mirror.budget_pct("sky130"))
+    assert p["meets"]
+    assert not mirror.prediction("sky130", 14.0, 6.0, a * 0.98, 2, 1, 37.0, share)["meets"]
+    # Pelgrom: 4x the area halves sigma_k; independent copies: k 2/1 gives sqrt(1/2 + 1), 1/1 sqrt(2)
+    assert mirror.k_sigma(14.0, 6.0, 4 * a, 2, 1) == pytest.approx(mirror.k_sigma(14.0, 6.0, a, 2, 1) / 2)
+    assert mirror.k_sigma(14.0, 6.0, a, 1, 1) / mirror.k_sigma(14.0, 6.0, a, 2, 1) == pytest.approx((2 / 1.5) ** 0.5)
+    # the budget: the f_pvt window less the supply's share and the systematic reserve
+    assert mirror.budget_pct("sky130") == pytest.approx(1.0 - 0.25 - mirror.SYSTEMATIC_RESERVE_PCT)
+    # the trim's rounding: half of a 0.40 % step of R, times the ramp share, uniform
+    assert mirror.rounding_sigma_pct(share) == pytest.approx(20e3 / 5.04e6 * share / 2 / 3 ** 0.5 * 100)
     # the drift goes with the distance from the trim point: none at the trim temperature
     assert mirror.drift_factor(20.0, 20.0) == 0.0
     assert mirror.drift_factor(37.0) == pytest.approx(17.0 / 293.15)
+    # no budget left when the comparator's offset alone takes it
     with pytest.raises(ValueError):
-        mirror.min_area(20.0, 6.0, 37.0, 0.9, budget_pct=0.0)
+        mirror.min_area("sky130", 14.0, 6.0, 2, 1, 37.0, share, sigma_os=0.05)
 
 
-def _k_drift(name, unit=None):
-    """3 sigma of the k = I_REF/I_CAP drift at 20 C as period error (%) of the design's pMOS unit
-    (or `unit`), by the hand rule (kit's A_VT, hand gm/I_D), and the unit itself."""
+def _k_rule(name, unit=None):
+    """The post-trim error rule (analysis/mirror.py) for the design's pMOS unit (or `unit`): its
+    prediction (3 sigma at 20 C against the budget) and the unit itself."""
     from cotile.analysis import design, mirror
     from cotile.analysis.physics import gm_over_id, i_spec
     kit = get_kit(name)
@@ -123,29 +135,34 @@ def _k_drift(name, unit=None):
     share = d.predictions["t_ramp_us"] * 1e-6 / (0.5 / 32768)
     m = unit or d.p_unit
     g = gm_over_id(d.i_unit / i_spec(pf.i_sq, m.w, m.l, design.T_NOM), pf.n, design.T_NOM)
-    return mirror.period_drift_pct(g, pf.avt, m.area, design.T_NOM, share), m
+    return mirror.prediction(name, g, pf.avt, m.area, d.k_ref, d.k_cap, design.T_NOM, share), m, d
 
 
-def test_k_drift_rule_fails_the_minimum_width_unit():
-    """The rule can fail: sky130's W = 0.42 um, L = 10 um unit misses it."""
-    from cotile.analysis import design, mirror
-    drift, _ = _k_drift("sky130", design.Mos(0.42, 10.0))
-    assert drift > mirror.MIRROR_DRIFT_PCT
+def test_k_rule_fails_the_minimum_width_unit():
+    """The rule can fail: sky130's W = 0.42 um, L = 10 um unit of the earlier design misses it."""
+    from cotile.analysis import design
+    p, _, _ = _k_rule("sky130", design.Mos(0.42, 10.0))
+    assert not p["meets"] and p["three_sigma_pct"] > p["budget_pct"]
 
 
 @pytest.mark.parametrize("name", ["sky130", "sg13g2"])
-def test_sized_pmos_unit_meets_the_k_drift_budget(name):
-    """The design's pMOS unit keeps 3 sigma of the k = I_REF/I_CAP drift at 20 C within
-    MIRROR_DRIFT_PCT and sits at W >= the kit's wmatch (docs/decisions.md 13).  A kit whose unit
-    misses the rule must have its figure row in spec/unmet.toml (row k_drift, with the figure this
-    test computes), and a listed kit that meets it fails too (sky130 today: the sized unit was held
-    back, issue 12)."""
+def test_sized_pmos_unit_meets_the_post_trim_budget(name):
+    """The design's pMOS unit keeps 3 sigma of the post-trim error at 20 C (mirror ratio k, the
+    comparator's sized offset, the trim's rounding) within the budget (kit's A_VT, hand gm/I_D),
+    sits at W >= the kit's wmatch and L <= its lmax (docs/decisions.md 18).  A kit whose unit
+    misses the rule must have its figure row in spec/unmet.toml (row k_drift, with the 3 sigma this
+    test computes), and a listed kit that meets it fails too."""
     from cotile import unmet
-    from cotile.analysis import mirror
     kit = get_kit(name)
-    drift, m = _k_drift(name)
-    meets = drift <= mirror.MIRROR_DRIFT_PCT * 1.02 and m.w >= max(kit.wmin, kit.pfet_facts.wmatch) - 1e-9
+    p, m, d = _k_rule(name)
+    pf = kit.pfet_facts
+    meets = p["meets"] and m.w >= max(kit.wmin, pf.wmatch) - 1e-9 and m.l <= pf.lmax + 1e-9
+    assert d.predictions["mirror_rule"]["meets"] == p["meets"]
     problems = unmet.reconcile(name, "osc", "schematic", {("k_drift", None): meets})
-    assert not problems, "\n".join(problems) + f"\n{name}: unit {m}, drift {drift:.3f} % (limit {mirror.MIRROR_DRIFT_PCT} %)"
+    assert not problems, "\n".join(problems) + f"\n{name}: unit {m}, 3 sigma {p['three_sigma_pct']:.3f} % (budget {p['budget_pct']} %)"
     for r in unmet.find(name, "osc", "schematic", row="k_drift", kinds=("figure",)):
-        assert r["best"]["value"] == pytest.approx(drift, abs=0.005), (r["id"], drift)
+        assert r["best"]["value"] == pytest.approx(p["three_sigma_pct"], abs=0.005), (r["id"], p)
+    if name == "sky130":
+        # the unit keeps the W/L of the minimum-width unit: every pbias copy, the starved
+        # inverters' current limits included, keeps its size
+        assert m.w / m.l == pytest.approx(0.42 / 10.0)

@@ -77,6 +77,7 @@ DERIVED = {   # derived rows: the limit the code computes
     ("mc", "offset_static"): lambda kit: {"abs_max": _offset_lim(kit)["static_max_V"]},
     ("mc", "offset_systematic"): lambda kit: {"abs_max": _offset_lim(kit)["systematic_max_V"]},
     ("mc", "offset_drift"): lambda kit: {"abs_max": _offset_lim(kit)["drift_max_pct"]},
+    ("mc", "ota_gain"): lambda kit: {"min": _offset_lim(kit)["gain_min"]},
 }
 
 
@@ -281,6 +282,19 @@ def offset_drift(kit, kind, x, tmp):
     return {"mc.offset_check": mc.offset_check(fig, _offset_lim(kit))["ok"]}
 
 
+def ota_gain(kit, kind, x, tmp):
+    """The gain at one temperature (the others high), through the bench's own figures: the two
+    operating points' outputs, mc.ota_gain, then the checks the Monte Carlo and the fault use."""
+    lim = _offset_lim(kit)
+    out = {}
+    for t in mc.offset_temps():
+        g = {str(u): (mc.ota_gain(0.9, 0.9 + mc.GAIN_STEP * x / (1 + x)) if u == t else 1e4) for u in mc.offset_temps()}
+        fig = dict(offset_V=_offsets(37.0, 0.0), offset_37_V=0.0, drift_pct=0.0, gain=g)
+        out[f"mc.gain_check at {t:g} C"] = mc.gain_check(fig, lim)
+        out[f"mc.offset_check at {t:g} C"] = mc.offset_check(fig, lim)["ok"]
+    return out
+
+
 def ladder(n_flat: int, lsb=20e3, r0=2.48e6):
     """An ideal R(N) with n_flat steps made flat (R(N+1) = R(N)): the edge of monotonic."""
     r = r0 + lsb * np.arange(256)
@@ -397,6 +411,7 @@ GATES = {
     ("mc", "offset_static"): [offset_static],
     ("mc", "offset_systematic"): [offset_systematic],
     ("mc", "offset_drift"): [offset_drift],
+    ("mc", "ota_gain"): [ota_gain],
     ("mc", "ladder_monotonic"): [ladder_monotonic],
     ("mc", "trim_code"): [trim_code],
     ("top", "loader_errors"): [top_loader],

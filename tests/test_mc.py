@@ -4,29 +4,34 @@ Fast unit tests: the monotonicity, offset and statistics functions, each also fe
 that must fail; the kits' Monte Carlo lines.  Simulation tests (short form, fixed seeds): the
 Monte Carlo of both kits and both planted faults, which must be caught.
 
-Short form in CI (budget: 12 minutes on 2 cores for this file): offset on all 30 samples,
-ladder monotonicity on the first LADDER_CI, the calibration transients on the first TRAN_CI
-(trimmed code at 42 C only); the planted faults by their DC checks.  `make mc` runs all checks on all 30 samples, `make
-faults` every check of every fault.  Design misses are listed with their reasons in
-spec/unmet.toml (rows mc_* and fault:* of block osc): a miss without its row fails, and so does a
-listed row whose samples (or fault check) this run measured and found met (cotile/unmet.reconcile)."""
+Short form in CI (budget: 12 minutes on 2 cores for this file): offset and OTA gain on all 30
+samples, ladder monotonicity on the first LADDER_CI, the calibration transients on the first
+TRAN_CI, each trimmed at 37 C and read at 20 and 42 C x VDD min and max (20 C is the side that
+failed before issue 12); the planted faults by their DC checks.  `make mc` runs all checks on
+all 30 samples in every draw, `make faults` every check of every fault.  Design misses are
+listed with their reasons in spec/unmet.toml (rows mc_* and fault:* of block osc): a miss
+without its row fails, and so does a listed row whose samples (or fault check) this run measured
+and found met (cotile/unmet.reconcile)."""
+from pathlib import Path
+
 import numpy as np
 import pytest
 
 from cotile import faults, mc, unmet
 from cotile.kits import KitError, get_kit
 
-# The CI form's sample counts and temperatures: spec/conditions.toml [mc.forms.ci] (ladder: a
-# 5-ladder deck takes ~5 min on sg13g2 (r3_cmc); calibration transients: one sample, trimmed code
-# at 42 C x VDD min/max only; sg13g2: none, its two-point trim misses without mismatch:
-# its calibrated error is unmeasured on the present design:
-# spec/unmet.toml sg13g2_osc_mc_page)
+# The CI form's sample counts, temperatures and draws: spec/conditions.toml [mc.forms.ci] (ladder:
+# a 5-ladder deck takes ~5 min on sg13g2 (r3_cmc); calibration transients: three samples on
+# sky130, each read at 20 and 42 C x VDD min/max; sg13g2: none, its calibrated error is
+# unmeasured on the present design: spec/unmet.toml sg13g2_osc_mc_page)
 CI = {k: mc.form_args(k, "ci") for k in ("sky130", "sg13g2")}
+CI_DRAW = {k: mc.form_draws(k, "ci")[0] for k in ("sky130", "sg13g2")}
 LADDER_CI = {k: a["n_ladder"] for k, a in CI.items()}
 TRAN_CI = {k: a["n_tran"] for k, a in CI.items()}
 # CI short form of the planted faults: the DC check of each, against the fault-free circuit (the
 # transient checks, period after trim and calibrated error, run in `make faults`)
-FAULT_CHECKS_CI = {k: {"ota_input_double_w": ["offset"], "msb_unit_half": ["monotonicity"]}
+FAULT_CHECKS_CI = {k: {"ota_input_double_w": ["offset"], "msb_unit_half": ["monotonicity"],
+                       "ota_output_stuck": ["ota gain"], "ota_output_leak": ["ota gain"]}
                    for k in ("sky130", "sg13g2")}
 
 
@@ -71,6 +76,30 @@ def test_offset_limits_from_the_hand_figures():
     assert lim["static_max_V"] == pytest.approx(0.1 * 0.1512)
     assert lim["ramp_share"] == pytest.approx(13.85e-6 * 2 * 32768)
     assert lim["drift_max_pct"] == pytest.approx(1.0 - 3.7 * 22e-4 - mc.SUPPLY_SHARE_PCT)
+    assert lim["gain_min"] == pytest.approx(0.9 / (mc.GAIN_OFFSET_SHARE * 0.1 * 0.1512))
+
+
+def test_ota_gain_from_the_two_operating_points():
+    """The offset bench raises the output's set point by GAIN_STEP: a working OTA follows it to
+    within GAIN_STEP / (1 + A); one stuck at a rail does not move (gain 0), one with low gain
+    follows by A / (1 + A) only."""
+    step = mc.GAIN_STEP
+    for a in (50.0, 600.0, 1e4):
+        assert mc.ota_gain(0.9, 0.9 + step * a / (1 + a)) == pytest.approx(a, rel=1e-6)
+    assert mc.ota_gain(1.8, 1.8) == 0.0                     # stuck at the upper rail
+    assert mc.ota_gain(0.0, 0.0) == 0.0                     # stuck at the lower rail
+    assert mc.ota_gain(0.3, 0.29) == 0.0                    # moves the wrong way: no gain
+    lim = mc.offset_limits(PRED, "sky130")
+    fig = _fig(1e-3, 1e-3, 1e-3)
+    fig["gain"] = {str(t): 1e4 for t in mc.offset_temps()}
+    assert mc.gain_check(fig, lim) and mc.offset_check(fig, lim)["ok"]
+    fig["gain"]["20.0"] = 0.0                               # stuck at one temperature
+    chk = mc.offset_check(fig, lim)
+    assert not mc.gain_check(fig, lim) and not chk["ok"] and not chk["gain_ok"] and chk["static_ok"]
+    fig["gain"]["20.0"] = lim["gain_min"] * 0.99            # low gain, just past the limit
+    assert not mc.gain_check(fig, lim)
+    fig["gain"]["20.0"] = lim["gain_min"] * 1.01
+    assert mc.gain_check(fig, lim)
 
 
 def test_offset_limits_refuse_a_design_without_budget():
@@ -123,7 +152,8 @@ def test_calibrability_check():
 def test_summary_fails_on_one_bad_sample():
     lim = mc.offset_limits(PRED, "sky130")
     good = dict(sample=0, ladder_seed=1, ladder_ok=True, ladder=mc.monotonicity(ideal_ladder()),
-                offset=dict(ok=True), offset_37_V=1e-3, drift_pct=0.01, ok=True)
+                offset=dict(ok=True, gain_ok=True), offset_37_V=1e-3, drift_pct=0.01, ok=True,
+                gain={str(t): 1e4 for t in mc.offset_temps()})
     r = ideal_ladder()
     r[128:] -= 40e3
     bad = dict(good, sample=1, ladder_ok=False, ladder=mc.monotonicity(r), ok=False)
@@ -133,6 +163,39 @@ def test_summary_fails_on_one_bad_sample():
     res["samples"].append(bad)
     s = mc.summarise(res)
     assert not s["pass"] and s["fails"]["ladder"] == [1]
+    res["samples"][-1] = dict(good, sample=3, offset=dict(ok=False, gain_ok=False), gain={"20.0": 0.0}, ok=False)
+    s = mc.summarise(res)
+    assert not s["pass"] and s["fails"]["ota_gain"] == [3] and s["fails"]["offset"] == [3]
+
+
+def _cal(sample, errs, limit=1.0):
+    """A calibrated sample as _cal_summary leaves it: errors at (20 C, 42 C) x (VDD min, max)."""
+    rows = [dict(temp=t, vdd=v, err_pct=e) for (t, v), e in zip(((20.0, 1.62), (20.0, 1.98), (42.0, 1.62), (42.0, 1.98)), errs)]
+    worst = max(errs, key=abs)
+    return dict(sample=sample, cal_seed=sample + 1, offset=dict(ok=True, gain_ok=True), offset_37_V=1e-3, drift_pct=0.0,
+                gain={"20.0": 1e4}, ok=abs(worst) <= limit,
+                cal=dict(ok=abs(worst) <= limit, calib_ok=True, err_ok=abs(worst) <= limit, margins=[0.4, 0.3],
+                         err_max_pct=worst, margin_pct=limit - abs(worst), code=100, n_exact=100.2, rows=rows))
+
+
+def test_calibrated_error_on_every_sample_with_its_margin():
+    """The calibrated error is held on every sample at each point of 20/42 C x VDD min/max; the
+    summary gives the worst margin and the 20 C spread, the report prints a row per sample."""
+    lim = mc.offset_limits(PRED, "sky130")
+    samples = [_cal(0, [0.2, -0.1, 0.1, -0.2]), _cal(1, [0.6, 0.3, 0.2, 0.0]), _cal(2, [-0.4, -0.7, -0.1, -0.3])]
+    res = dict(kit="sky130", draw="die", n=3, seed0=1, seeds=[1, 2, 3], n_tran=3, n_ladder=0, cal_temps=[20.0, 42.0],
+               models=[".include die"], offset_limits=lim, cal_err_limit_pct=mc.cal_err_limit("sky130"), typical=None,
+               samples=samples, cal_note=None, rule=None, unit={})
+    s = mc.summarise(res)
+    assert s["pass"] and s["cal_margin_min_pct"] == pytest.approx(0.3)
+    assert s["err_20C_pct"]["mean"] == pytest.approx(np.mean([0.05, 0.45, -0.55]))
+    text = "\n".join(mc.report_lines(dict(res, summary=s)))
+    for e in samples:
+        assert f"| {e['sample']} | {e['cal_seed']} |" in text
+    assert "Worst margin: 0.300 %" in text
+    res["samples"][2] = _cal(2, [-0.4, -1.01, -0.1, -0.3])      # one point just past the limit
+    s = mc.summarise(res)
+    assert not s["pass"] and s["fails"]["cal_error"] == [2]
 
 
 # ------------------------------------------------------------------ kit Monte Carlo lines
@@ -147,10 +210,31 @@ def test_kit_mc_lines(tmp_path):
         assert get_kit(k).mc_seed_lines(7) == [".option seed=7"]
         with pytest.raises(KitError):
             get_kit(k).mc_seed_lines(0)
+    # per die (sky130): section tt_mm with the die's process parameters in a library file of its own
+    die = get_kit("sky130").model_lines("tt", mc=True, tc_mode="model", build=tmp_path, draw="die", die=7)
+    assert die[0].startswith(".include ") and die[0].endswith("tt_die7_model.spice")
+    text = Path(die[0].split()[1]).read_text()
+    assert ".param MC_MM_SWITCH=1" in text and ".param MC_PR_SWITCH=0" in text
+    d7 = get_kit("sky130").process_die(7)
+    assert f".param sw_activecd = {d7['sw_activecd']:.9g}" in text
+    assert f".param sw_sky130_fd_pr__res_xhigh_po_rs = {d7['sw_sky130_fd_pr__res_xhigh_po_rs']:.9g}" in text
+    assert get_kit("sky130").process_die(7) == d7 != get_kit("sky130").process_die(8)
+    with pytest.raises(KitError):
+        get_kit("sg13g2").model_lines("tt", mc=True, draw="die")
+    with pytest.raises(KitError):
+        get_kit("sky130").model_lines("tt", mc=True, tc_mode="model", build=tmp_path, draw="wafer", die=7)
+
+
+def test_the_forms_draws():
+    assert mc.form_draws("sky130", "short") == ["die", "device"]
+    assert mc.form_draws("sky130", "ci") == ["die"]
+    assert mc.form_draws("sg13g2", "short") == ["device"]
 
 
 def test_fault_registry():
-    assert set(faults.FAULTS) >= {"ota_input_double_w", "msb_unit_half"}
+    assert set(faults.FAULTS) >= {"ota_input_double_w", "msb_unit_half", "ota_output_stuck", "ota_output_leak"}
+    assert set(faults.FAULTS["ota_output_stuck"].checks) == {"ota gain"}
+    assert set(faults.FAULTS["ota_output_leak"].checks) == {"ota gain"}
     assert set(faults.FAULTS["ota_input_double_w"].checks) == {"offset", "period"}
     assert set(faults.FAULTS["msb_unit_half"].checks) == {"monotonicity", "calibrated error"}
     with pytest.raises(KitError):
@@ -171,12 +255,21 @@ def compiled(kit):
 
 @pytest.mark.parametrize("kit", ["sky130", "sg13g2"])
 def test_monte_carlo_short_form(kit, tmp_path):
-    res = mc.run_mc(kit, **CI[kit], out_dir=tmp_path / "mc_ci", write_views=False, comp=compiled(kit))
+    res = mc.run_mc(kit, **CI[kit], out_dir=tmp_path / "mc_ci" / CI_DRAW[kit], write_views=False, comp=compiled(kit),
+                    draw=CI_DRAW[kit])
     print("\n".join(mc.report_lines(res)))
     s = res["summary"]
     assert s["n_failed_runs"] == 0
     assert len(res["samples"]) == CI[kit]["n"] and res["n_ladder"] == LADDER_CI[kit]
     assert sum("cal" in e for e in res["samples"]) == TRAN_CI[kit]
+    # every calibrated sample read at both edges of 20-42 C, both supplies: the cold side is seen
+    for e in res["samples"]:
+        if "cal" in e:
+            assert {(r["temp"], r["vdd"]) for r in e["cal"].get("rows", [])} == {
+                (t, v) for t in (20.0, 42.0) for v in (get_kit(kit).vdd_min, get_kit(kit).vdd_max)}, e["cal"]
+    # the OTA gain is read on every sample, and it is a real figure (not a constant)
+    gains = [g for e in res["samples"] for g in e["gain"].values()]
+    assert len(gains) == 3 * CI[kit]["n"] and len(set(gains)) > 1
     # every sample measured: offsets differ from sample to sample (a draw happened)
     offs = [e["offset_37_V"] for e in res["samples"]]
     assert len(set(offs)) == len(offs)

@@ -10,7 +10,7 @@ import math
 from dataclasses import asdict, dataclass, field
 
 from .. import spec
-from . import ota, period, ptat
+from . import mirror, ota, period, ptat
 from .physics import gm_over_id, i_spec, u_t, wl_for
 
 F_TARGET = 32768.0          # brief
@@ -24,13 +24,14 @@ K_M7 = 2                    # second-stage load: recovers the output fast, costs
 STARVE_UNITS = (2, 12, 72, 432)  # current limits (units) of the starved inverters after the OTA: each
                             # stage crowbars at most its own limit while its input edge is slow; a
                             # ratio of 6 per stage costs ~r.C.dV per edge (even count: cross_n out)
-IC_PMIRROR = 2.0            # pMOS mirrors in moderate inversion: low gm/Id -> good copy matching; the
-                            # unit then grows in area for the k-ratio drift (analysis/mirror.py), at
-                            # L_MIRROR by W, so it ends deeper in weak inversion
+IC_PMIRROR = 2.0            # pMOS mirrors in moderate inversion: low gm/Id -> good copy matching.  At
+                            # the minimum width this needs L > 10 um; the unit keeps its W/L (inversion
+                            # level) while it grows in area for the post-trim error (analysis/mirror.py)
 IC_NCORE = 0.5              # M1 of the PTAT core (M2 then at IF/N, weak inversion as eq. 2.12 needs)
 IC_PAIR = 0.1               # OTA input pair in weak inversion: largest gm for the delay (eq. 2.24)
 IC_M6 = 0.1
-L_MIRROR = 10.0             # long mirrors: output resistance and matching (thesis table 2.1 used L = 10)
+L_MIRROR = 10.0             # long mirrors: output resistance and matching (thesis table 2.1 used L = 10);
+                            # the pMOS unit goes longer, up to the kit's pfet lmax, at the same W/L
 L_NCORE = 8.0
 L_PAIR = 1.0
 L_M6 = 0.5
@@ -112,7 +113,7 @@ class Design:
         return asdict(self)
 
 
-def _mos(i_d: float, i_f: float, i_sq: float, l: float, wmin: float, lmax: float = 10.0) -> Mos:
+def _mos(i_d: float, i_f: float, i_sq: float, l: float, wmin: float, lmax: float = L_MIRROR) -> Mos:
     """Size a device for i_d at inversion i_f with length l; lengthen if W would fall below wmin."""
     wl = wl_for(i_d, i_f, i_sq)
     w = wl * l
@@ -122,14 +123,16 @@ def _mos(i_d: float, i_f: float, i_sq: float, l: float, wmin: float, lmax: float
     return Mos(w=round(w, 2), l=round(l, 2))
 
 
-def _grown(m: Mos, area: float, lmax: float = 10.0) -> Mos:
+def _grown(m: Mos, area: float, lmax: float = L_MIRROR, at_least: bool = False) -> Mos:
     """The same W/L (inversion level) at gate area >= `area` (um^2), for matching; past the
-    models' L range, L stays at lmax and W takes the rest (deeper in weak inversion)."""
+    models' L range, L stays at lmax and W takes the rest (deeper in weak inversion).
+    at_least: W rounded up to 0.01 um, so the drawn area is never below `area`."""
     if m.w * m.l >= area:
         return m
     r = m.w / m.l
-    l = min(lmax, math.sqrt(area / r))
-    return Mos(w=round(area / l, 2), l=round(l, 2))
+    l = round(min(lmax, math.sqrt(area / r)), 2)
+    w = math.ceil(area / l * 100 - 1e-6) / 100 if at_least else round(area / l, 2)
+    return Mos(w=w, l=l)
 
 
 def _scaled(unit: Mos, k: float, l: float, wmin: float) -> Mos:
@@ -170,8 +173,11 @@ def size(kit, unit: dict, r_ptat_units: int | None = None) -> Design:
     n_units = r_ptat_units or max(1, round(r_ptat / period.R_UNIT))
     m2 = Mos(m1.w, m1.l, N_PTAT)
     # pMOS unit: every pbias copy (PTAT mirror, M_REF, M_CAP, OTA tail and M7, start-up) is this
-    # device, so the copies' ratios hold in any inversion; its area is set below (k drift)
-    p_unit = _mos(i, IC_PMIRROR, pf.i_sq, L_MIRROR, kit.wmin)
+    # device, so the copies' ratios hold in any inversion.  Matched: W >= the kit's wmatch (below it
+    # sky130's per-device width draw acts on the current with a strong temperature dependence),
+    # reached at the same W/L by a longer L, up to the pMOS models' lmax; its area is checked
+    # below against the post-trim error budget (analysis/mirror.py)
+    p_unit = _mos(i, IC_PMIRROR, pf.i_sq, L_MIRROR, max(kit.wmin, pf.wmatch), lmax=pf.lmax)
 
     # --- OTA: pMOS pair (input common mode at V_REF ~ 0.15 V), nMOS mirror load, nMOS M6
     i_half = K_TAIL * i / 2
@@ -222,8 +228,22 @@ def size(kit, unit: dict, r_ptat_units: int | None = None) -> Design:
     c_ramp = period.c_for(F_TARGET, t_d, k, r_nom)
     side = kit.cap_side_for(c_ramp)
 
-    # (the pMOS-unit growth for the k drift, analysis/mirror.py, is not applied in this
-    # landing: docs/decisions.md 13 says why and what it would cost)
+    # pMOS unit area for the post-trim error (analysis/mirror.py): the mirror ratio k's Pelgrom
+    # mismatch comes back as k (T_trim - T)/T; with the comparator's sized offset and the trim's
+    # rounding, 3 sigma at 20 C must leave the supply's share of the +-1 % window.  Grown at the
+    # same W/L (L first, to the pMOS lmax); gm/I_D rises as W/L grows past that: iterate
+    ramp_share = period.t_ramp(k, r_nom, c_ramp) / period.half_period(F_TARGET)
+    for _ in range(30):
+        gm_id_p = gm_over_id(i / i_spec(pf.i_sq, p_unit.w, p_unit.l, T_NOM), pf.n, T_NOM)
+        need = mirror.min_area(kit.name, gm_id_p, pf.avt, K_REF, K_CAP, T_NOM, ramp_share)
+        grown = _grown(p_unit, need, lmax=pf.lmax, at_least=True)
+        if grown == p_unit:
+            break
+        p_unit = grown
+    gm_id_p = gm_over_id(i / i_spec(pf.i_sq, p_unit.w, p_unit.l, T_NOM), pf.n, T_NOM)
+    k_rule = mirror.prediction(kit.name, gm_id_p, pf.avt, p_unit.area, K_REF, K_CAP, T_NOM, ramp_share)
+    k_rule.update(gm_id=gm_id_p, min_area_um2=mirror.min_area(kit.name, gm_id_p, pf.avt, K_REF, K_CAP, T_NOM,
+                                                              ramp_share))
 
     # starved-inverter limits: same W/L ratio as k units, short L (gate area ~ L^2)
     starve_p = [_scaled(p_unit, k, L_STARVE, kit.wmin) for k in STARVE_UNITS]
@@ -249,6 +269,7 @@ def size(kit, unit: dict, r_ptat_units: int | None = None) -> Design:
     # the ACM value of the hand R_PTAT
     i_ptat = I_UNIT if r_ptat_units else i_acm
     d.predictions = predictions(kit, d, i_ptat, parts, unit)
+    d.predictions["mirror_rule"] = k_rule
     # post-layout t_delay: the same model with C_WIRE_LAYOUT on the OTA nodes, plus the starved
     # inverters' outputs charged by their own limits (C dV / I per edge, two edges per half
     # period: the crossing and the recovery); the chain's schematic delay stays in T_LOGIC

@@ -39,6 +39,7 @@ class MosFacts:
     cox: float          # gate capacitance per area (F/um^2), for parasitic estimates
     avt: float = 0.0    # Pelgrom mismatch of V_GS in weak inversion, sigma = avt / sqrt(W L)
                         # (mV um, one device), from the kit's mismatch section (kit_avt bench)
+    lmax: float = 10.0  # longest L (um) a matched device may take: within the models' bins
     wmatch: float = 0.0 # narrowest W (um) of a matched device (mirror ratio): below it the kit's
                         # statistics act on the current other than as a V_T mismatch; 0: wmin
 
@@ -138,13 +139,23 @@ class Kit:
     def mimcap(self, name, top, bot, w, l) -> str:
         raise NotImplementedError
 
-    def model_lines(self, corner: str, mc: bool = False) -> list[str]:
+    def model_lines(self, corner: str, mc: bool = False, draw: str = "device") -> list[str]:
         raise NotImplementedError
 
-    def mc_seed_lines(self, seed: int | None) -> list[str]:
+    # how a Monte Carlo draws the process (docs/decisions.md 18): 'device', as the kit's
+    # statistical sections evaluate in ngspice (process parameters anew per device instance);
+    # 'die', once per sample from the kit's process statistics (a kit module that can)
+    mc_draws = ("device",)          # a class attribute (not a dataclass field): kit modules override it
+
+    def check_draw(self, draw: str) -> None:
+        if draw not in self.mc_draws:
+            raise KitError(f"{self.name}: Monte Carlo draw '{draw}' not available: use {', '.join(self.mc_draws)}")
+
+    def mc_seed_lines(self, seed: int | None, draw: str = "device") -> list[str]:
         """Deck lines that fix the Monte Carlo draw (seeds start at 1: sg13g2 refuses 0)."""
         if seed is None or seed < 1:
             raise KitError(f"Monte Carlo seed must be >= 1, got {seed}")
+        self.check_draw(draw)
         return [f".option seed={seed}"]
 
     def sim_env(self) -> dict:

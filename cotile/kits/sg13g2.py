@@ -186,7 +186,9 @@ class SG13G2(Kit):
         c = c_farad * 1e15   # solve 1.5 s^2 + 0.16 s = c
         return (-0.16 + (0.16 ** 2 + 6.0 * c) ** 0.5) / 3.0
 
-    def model_lines(self, corner: str, mc: bool = False, tc_mode: str = "model", build=None):
+    def model_lines(self, corner: str, mc: bool = False, tc_mode: str = "model", build=None, draw: str = "device",
+                    die: int | None = None):
+        self.check_draw(draw)
         if corner not in self._mos_section:
             raise KitError(f"unknown sg13g2 corner {corner}: use one of {', '.join(self._mos_section)}")
         if tc_mode != "model":
@@ -227,12 +229,12 @@ class SG13G2(Kit):
     def model_dir(self):
         return pdk_root() / "ihp-sg13g2/libs.tech/ngspice/models"
 
-    def mc_seed_lines(self, seed):
+    def mc_seed_lines(self, seed, draw: str = "device"):
         """`.option seed=N` fixes the draw of one run (verified: same seed, same R and V;
         seeds 1, 2 differ).  Seeds start at 1 (`setseed 0` is refused).  One draw per run:
         gauss/agauss are evaluated at parse time, `alter` and `option temp` keep the draw
         (`mc_source` after `setseed` would be needed only to redraw inside one run)."""
-        return super().mc_seed_lines(seed)
+        return super().mc_seed_lines(seed, draw)
 
     def sim_env(self):
         return {"PDK_ROOT": str(pdk_root()), "PDK": "ihp-sg13g2"}

@@ -6,6 +6,12 @@ Facts verified on this machine with ngspice 45 (re-checked by tests/test_kit_fac
   Bins: L 0.15..20.2 um, W >= 0.42 um.
 - `m=` parallels a device only on a direct instance of a kit subcircuit; `mult=` only
   scales the mismatch sigma.  We never put m= on our own subcircuits.
+- An m-fold instance takes ONE mismatch draw at the sigma of one copy: the kit's AGAUSS terms
+  divide by sqrt(l w mult), not by m.  Measured (tt_mm, 100 pfet W=0.42 L=10 at 15 nA, issue 12):
+  sigma of I/m 3.64 % at m=1, 4.26 % at m=2, 2.72 % at m=2 mult=2 (independent copies:
+  3.64 / sqrt(2) = 2.57 %).  nfet() and pfet() therefore write mult=m beside m=m, so an m-fold
+  device matches as m copies do on silicon (netgen deletes mult before LVS; the layout draws m
+  devices).  Section mc's per-device process draw stays one per instance.
 - Corners: the sections `sf` and `fs` are the reverse of the library header.  Id at
   |Vgs|=|Vds|=1.8 V, W/L=1/0.5: section `sf` gives nfet +6.5 %, pfet -13.4 % (fast n,
   slow p); section `fs` gives nfet -6.4 %, pfet +14.4 % (slow n, fast p).  The corner
@@ -45,6 +51,7 @@ from __future__ import annotations
 
 import re
 import shutil
+from functools import lru_cache
 from pathlib import Path
 
 from .base import Kit, KitError, MosFacts, ResFacts, pdk_root
@@ -63,8 +70,9 @@ class SKY130(Kit):
                             "snfp": "slow n, fast p (section fs)", "fnsp": "fast n, slow p (section sf)"},
             nfet_facts=MosFacts(n=1.51, i_sq=1.15e-6, vth=0.52, cox=8.4e-15, avt=4.2),
             # wmatch: the minimum-width pfet takes section mc's per-instance width draw with a strong
-            # temperature dependence (module docstring); matched pMOS start at the next bin, 0.84 um
-            pfet_facts=MosFacts(n=1.59, i_sq=0.28e-6, vth=0.95, cox=8.4e-15, avt=6.0, wmatch=0.84),
+            # temperature dependence (module docstring); matched pMOS start at the next bin, 0.84 um.
+            # lmax: pfet_01v8's bins reach L = 20.2 um at every width (models_fet.spice, pshort_model.1-48)
+            pfet_facts=MosFacts(n=1.59, i_sq=0.28e-6, vth=0.95, cox=8.4e-15, avt=6.0, lmax=20.0, wmatch=0.84),
             # card-TC figures for xhigh_po (see module docstring); pitch = width + 1.24 um
             # (p.poly spacing with the implant enclosures, to be confirmed by the layout issue)
             res_neg=ResFacts(device="sky130_fd_pr__res_xhigh_po_0p35", width=0.35, r_sq=2580.0,
@@ -103,6 +111,14 @@ class SKY130(Kit):
         # edges; at 3 the toggle flip-flop's output of the pMOS unit W=3.0 design moved with no
         # clock edge (nominal deck: out rose 0.3 us before a crossing, duty 26 %), so the benches
         # that measure the output run at output_trtol = 1 (docs/decisions.md 12)
+        # half periods dropped after the enable before a segmented transient measures: the pMOS unit
+        # (0.84/20 um, every pbias copy; docs/decisions.md 18) puts ~150 um^2 of gate on pbias and the
+        # PTAT loop settles with tau ~7 us.  Measured, code 64 at 37 C (the calibration's first
+        # segment; the enable leaves one short start-up crossing, which counts): the half periods
+        # after it miss their settled value by -5..-6 %, -0.7..-0.9 %, -0.10 %, then -0.02 % (tt,
+        # ss, ff, VDD min and max); code 128 at -15..55 C one half period sooner.  Dropping 4 leaves
+        # <= 160 ppm, below the +-300 ppm scatter of trtol 3 (the 0.42/10 um unit needed 1)
+        self.tran_settle_start = 4
         self.switch_stack = 1                 # nfet_01v8 off-current is pA: one switch is enough
         self.ladder_sw_w, self.ladder_sw_l = 1.0, 0.5
         self.dis_sw_w, self.dis_sw_l, self.dis_stack = 0.42, 0.5, 1
@@ -137,11 +153,16 @@ class SKY130(Kit):
     def fmt_len(self, um: float) -> str:
         return f"{um:.4g}"
 
+    @staticmethod
+    def _copies(m: int) -> str:
+        """m copies in parallel with the mismatch of m copies: the kit scales sigma by 1/sqrt(mult)."""
+        return f"m={m}" if m == 1 else f"m={m} mult={m}"
+
     def nfet(self, name, d, g, s, b, w, l, m=1):
-        return f"X{name} {d} {g} {s} {b} sky130_fd_pr__nfet_01v8 W={self.fmt_len(w)} L={self.fmt_len(l)} nf=1 m={m}"
+        return f"X{name} {d} {g} {s} {b} sky130_fd_pr__nfet_01v8 W={self.fmt_len(w)} L={self.fmt_len(l)} nf=1 {self._copies(m)}"
 
     def pfet(self, name, d, g, s, b, w, l, m=1):
-        return f"X{name} {d} {g} {s} {b} sky130_fd_pr__pfet_01v8 W={self.fmt_len(w)} L={self.fmt_len(l)} nf=1 m={m}"
+        return f"X{name} {d} {g} {s} {b} sky130_fd_pr__pfet_01v8 W={self.fmt_len(w)} L={self.fmt_len(l)} nf=1 {self._copies(m)}"
 
     def resistor(self, name, kind, a, b, body, l):
         f = self.res_neg if kind == "neg" else self.res_pos
@@ -159,10 +180,20 @@ class SKY130(Kit):
 
     _section = {"tt": "tt", "ss": "ss", "ff": "ff", "snfp": "fs", "fnsp": "sf"}
 
-    def model_lines(self, corner: str, mc: bool = False, tc_mode: str = "card", build=None):
+    def model_lines(self, corner: str, mc: bool = False, tc_mode: str = "card", build=None, draw: str = "device",
+                    die: int | None = None):
+        """The model lines of a corner; mc=True: the Monte Carlo at tt, its process drawn per
+        device (draw='device': the kit's section `mc` as ngspice evaluates it) or per die
+        (draw='die': the kit's section tt_mm, mismatch per device, with die `die`'s process
+        parameters in place of its nominal ones: die_library; docs/decisions.md 18)."""
         if corner not in self._section:
             raise KitError(f"unknown sky130 corner {corner}: use one of {', '.join(self._section)}")
+        self.check_draw(draw)
         lib = self.library(tc_mode, build)
+        if mc and corner == "tt" and draw == "die":
+            if build is None:
+                raise KitError("a Monte Carlo die needs the build folder for its library file")
+            return [f".include {self.die_library(Path(build), tc_mode, die)}", f".include {self.stdcell_path()}"]
         if mc and corner == "tt":
             # Monte Carlo, process + mismatch: the kit's section `mc` draws the process
             # (MC_PR_SWITCH=1; ngspice draws its AGAUSS parameters anew per device instance,
@@ -192,12 +223,101 @@ class SKY130(Kit):
                        "sky130_fd_pr__special_pfet_01v8_hvt__tt.pm3.spice",
                        "sky130_fd_pr__special_pfet_01v8_hvt__mismatch.corner.spice")
 
-    def mc_seed_lines(self, seed):
+    mc_draws = ("die", "device")
+
+    def mc_seed_lines(self, seed, draw: str = "device"):
         """`.option seed=N` fixes the draw of one run: the same seed gave identical R and V
         (to the last printed digit), seeds 1 and 2 different ones.  One draw per ngspice run:
         AGAUSS/GAUSS are evaluated when the netlist is parsed, so `alter` and `option temp`
-        inside .control keep the draw."""
-        return super().mc_seed_lines(seed)
+        inside .control keep the draw.  (draw='die': the die's process is in model_lines.)"""
+        return super().mc_seed_lines(seed, draw)
+
+    # The kit's process statistics: models_global.spice carries them as a commented block
+    #   statistics{ process{ vary <param> dist=gauss|lnorm std=<sigma>*process_mc_factor [percent=yes] } }
+    # (the Spectre form; the ngspice section `mc` writes some of them as AGAUSS terms, which ngspice
+    # draws anew per device, and gives the resistor and MIM sheet values GAUSS(0, rel, 1) around 0,
+    # i.e. no spread).  Nominal values: parameters_{fet_tt,res_nom,cap_nom}.spice ({x+corner_factor*0.0})
+    # and models_global.spice (the *_mc parameters, 0; sw_pw_rs_mc 1).
+    process_stat_file = "sky130A/libs.tech/combined/continuous/models_global.spice"
+    process_nominal_files = ("sky130A/libs.tech/combined/continuous/parameters_fet_tt.spice",
+                             "sky130A/libs.tech/combined/continuous/parameters_res_nom.spice",
+                             "sky130A/libs.tech/combined/continuous/parameters_cap_nom.spice")
+    # z of die `seed` comes from numpy's PCG64 at seed + this offset: its own stream, apart from
+    # ngspice's own .option seed (the mismatch); the same seed gives the same die
+    process_seed_offset = 700000
+
+    def process_statistics(self) -> list[tuple]:
+        """[(param, dist, sigma, percent, nominal)] of the kit's process block, in its order."""
+        return _process_statistics(str(pdk_root() / self.process_stat_file),
+                                   tuple(str(pdk_root() / f) for f in self.process_nominal_files))
+
+    def process_die(self, seed: int) -> dict:
+        """One die: every process parameter of the kit's block drawn once (gauss: nominal + sigma z,
+        percent: nominal (1 + sigma/100 z), lnorm: nominal exp(sigma z)), z from numpy at the seed."""
+        if seed is None or seed < 1:
+            raise KitError(f"Monte Carlo seed must be >= 1, got {seed}")
+        import numpy as np
+        rng = np.random.Generator(np.random.PCG64(seed + self.process_seed_offset))
+        out = {}
+        for name, dist, sigma, percent, nominal in self.process_statistics():
+            z = float(rng.standard_normal())
+            if dist == "lnorm":
+                out[name] = nominal * float(np.exp(sigma * z))
+            elif percent:
+                out[name] = nominal * (1.0 + sigma / 100.0 * z)
+            else:
+                out[name] = nominal + sigma * z
+        return out
+
+    def die_library(self, build: Path, tc_mode: str, seed: int) -> Path:
+        """A library file for die `seed`: the kit's section tt_mm (of library(tc_mode); MC_MM_SWITCH=1: Pelgrom
+        mismatch per device; MC_PR_SWITCH=0), its three parameter files inlined with every process
+        parameter of the kit's statistics at this die's value.  Written once per die and library
+        (build/pdk/die/).  Why a copy: a later `.param` does not replace a parameter that the kit
+        wrote with a random function (ngspice keeps such an expression per use: measured, an
+        override of sw_activecd or of the xhigh_po sheet value after the section changed nothing);
+        the *_mc parameters of models_global.spice are plain numbers and are set after it."""
+        die = self.process_die(seed)
+        lib = Path(self.library(tc_mode, build))
+        text = lib.read_text()
+        m = re.search(r"^\.lib tt_mm\s*\n(.*?)^\.endl tt_mm", text, re.S | re.M)
+        if not m:
+            raise KitError(f"sky130: no section tt_mm in {lib}")
+        out = [f"* sky130 Monte Carlo die {seed}: section tt_mm of {lib}, process parameters drawn once",
+               "* (cotile/kits/sky130.py process_die; docs/decisions.md 18); generated, do not edit"]
+        used = set()
+        for line in m.group(1).splitlines():
+            inc = re.match(r"^\.include\s+\"?([^\s\"]+)\"?", line)
+            if not inc:
+                out.append(line)
+                continue
+            path = lib.parent / inc.group(1)
+            if path.name.startswith("parameters_"):
+                out.append(f"* {path.name}, this die")
+                for pl in path.read_text().splitlines():
+                    pm = re.match(r"^\.param\s+(\w+)\s*=", pl)
+                    if pm and pm.group(1) in die:
+                        used.add(pm.group(1))
+                        out.append(f".param {pm.group(1)} = {die[pm.group(1)]:.9g}")
+                    else:
+                        out.append(pl)
+                continue
+            out.append(f".include {path}")
+            if path.name == "models_global.spice":
+                rest = [k for k in die if k not in used]
+                out.append("* the process parameters models_global.spice sets (plain numbers): this die")
+                out += [f".param {k} = {die[k]:.9g}" for k in rest]
+                used.update(rest)
+        if used != set(die):
+            raise KitError(f"sky130: die {seed}: parameters not placed: {sorted(set(die) - used)}")
+        path = build / "pdk" / "die" / f"tt_die{seed}_{tc_mode}.spice"
+        text_out = "\n".join(out) + "\n"
+        if not path.is_file() or path.read_text() != text_out:
+            path.parent.mkdir(parents=True, exist_ok=True)
+            tmp = path.with_suffix(".tmp")
+            tmp.write_text(text_out)
+            tmp.replace(path)
+        return path
 
     def library(self, tc_mode: str, build=None) -> Path:
         """The combined library: the kit's own (tc_mode='model') or the build copy with the
@@ -210,6 +330,30 @@ class SKY130(Kit):
         if build is None:
             raise KitError("tc_mode=card needs the build folder for the library copy")
         return card_tc_library(Path(build))
+
+
+@lru_cache(maxsize=None)
+def _process_statistics(stat_file: str, nominal_files: tuple) -> list[tuple]:
+    text = Path(stat_file).read_text()
+    block = re.search(r"statistics\{\s*\n\*\s*process\{(.*?)\n\*\s*\}", text, re.S)
+    if not block:
+        raise KitError(f"sky130: no process statistics block in {stat_file}")
+    nominal = {}
+    for f in nominal_files:
+        for m in re.finditer(r"^\.param\s+(\w+)\s*=\s*\{([-+0-9.eE]+)\+corner_factor\*0\.0\}", Path(f).read_text(), re.M):
+            nominal[m.group(1)] = float(m.group(2))
+    for m in re.finditer(r"^\+\s*(sw_\w+_mc)\s*=\s*([-+0-9.eE]+)\s*$", text, re.M):
+        nominal[m.group(1)] = float(m.group(2))
+    out = []
+    for m in re.finditer(r"vary\s+(\w+)\s+dist=(gauss|lnorm)\s+std=([-+0-9.eE]+)\*process_mc_factor(\s+percent=yes)?",
+                         block.group(1)):
+        name = m.group(1)
+        if name not in nominal:
+            raise KitError(f"sky130: no nominal value for process parameter {name}")
+        out.append((name, m.group(2), float(m.group(3)), bool(m.group(4)), nominal[name]))
+    if len(out) < 20:
+        raise KitError(f"sky130: only {len(out)} process parameters read from {stat_file}")
+    return out
 
 
 def card_tc_library(build: Path) -> Path:

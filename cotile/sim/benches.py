@@ -36,6 +36,14 @@ class Ctx:
     def models(self, corner: str, mc: bool = False, tc_mode: str | None = None):
         return self.kit.model_lines(corner, mc=mc, tc_mode=tc_mode or self.tc_mode, build=self.build)
 
+    def mc_models(self, corner: str, seed: int, draw: str = "device", tc_mode: str | None = None):
+        """Model lines of one Monte Carlo draw at `corner`: the kit's statistical sections and the
+        seed; draw 'die' (a kit that can): the process of die `seed` drawn once, the mismatch per
+        device; 'device': the kit's sections as ngspice evaluates them (docs/decisions.md 18)."""
+        return (self.kit.model_lines(corner, mc=True, tc_mode=tc_mode or self.tc_mode, build=self.build,
+                                     draw=draw, die=seed)
+                + self.kit.mc_seed_lines(seed, draw))
+
 
 # ---------------------------------------------------------------- resistor unit
 TEMPS_TC = (-15, 0, 20, 27, 37, 42, 55)
@@ -97,9 +105,7 @@ def rref_dc_case(ctx: Ctx, name: str, netlist: Path, codes, temps=(37.0,), corne
     """R_REF(N) of `netlist`'s rref at `codes` and `temps` (rref_dc.cir.j2); with mc=True the
     kit's mismatch sections and `seed` (one Monte Carlo sample per run)."""
     kit = ctx.kit
-    models = ctx.models(corner, mc=mc)
-    if mc:
-        models = models + kit.mc_seed_lines(seed)
+    models = ctx.mc_models(corner, seed) if mc else ctx.models(corner)
     deck = render("rref_dc", kit=kit, view=view, temps=list(temps), corner=corner, models=models,
                   netlist=netlist, v_ref=0.15, vdd=kit.vdd_nom,
                   codes=[(n, [(n >> b) & 1 for b in range(8)]) for n in codes])
@@ -178,10 +184,11 @@ def osc_case(ctx: Ctx, name: str, corner: str, temp: float, vdd: float, code: in
              t_en: float = T_EN, tmax: float = 200e-9, sub: str = "osc_tran",
              extra_lines: tuple = (), tc_mode: str | None = None, noise: dict | None = None,
              chgtol: float = 1e-18, segments=None, mc_seed: int | None = None, trtol: int | None = None,
-             code_levels=None):
+             code_levels=None, mc_draw: str = "device"):
     """One oscillator transient (osc_tran.cir.j2).  With `segments` (from plan_segments) the
     supply and the code change inside the run; vdd/code/tstop are then taken from them.
-    mc_seed: one Monte Carlo draw (kit's statistical sections) instead of the corner.
+    mc_seed: one Monte Carlo draw (kit's statistical sections) instead of the corner; mc_draw how
+    its process is drawn ('die' or 'device', Ctx.mc_models).
     code_levels: the eight code pins held at these voltages (V) instead of 0/VDD (the top-level
     bench hands the store's latched levels over to the oscillator run, cotile/top.py)."""
     kit = ctx.kit
@@ -196,10 +203,10 @@ def osc_case(ctx: Ctx, name: str, corner: str, temp: float, vdd: float, code: in
         code_src = [f"{vdd if (code >> b) & 1 else 0}" for b in range(8)]
     if code_levels is not None:
         code_src = [f"{v:.6g}" for v in code_levels]
-    models = ctx.models(corner, mc=mc_seed is not None, tc_mode=tc_mode)
-    if mc_seed is not None:
-        models = models + kit.mc_seed_lines(mc_seed)
-    deck = render("osc_tran", kit=kit, corner=corner if mc_seed is None else f"{corner}, Monte Carlo seed {mc_seed}",
+    models = (ctx.mc_models(corner, mc_seed, mc_draw, tc_mode) if mc_seed is not None
+              else ctx.models(corner, tc_mode=tc_mode))
+    deck = render("osc_tran", kit=kit, corner=corner if mc_seed is None
+                  else f"{corner}, Monte Carlo seed {mc_seed} (process per {mc_draw})",
                   temp=temp, vdd=vdd, code=code if not segments else "/".join(str(s[2]) for s in segments),
                   split=split, code_src=code_src, segments=segments or [],
                   models=models, netlist=ctx.netlist, netlist_split=ctx.netlist_split,
