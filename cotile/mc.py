@@ -427,7 +427,8 @@ def run_mc(kit_name: str, n: int | None = None, seed0: int | None = None, n_tran
                models=ctx.mc_models(mc_conditions()["corner"], seed0, draw),
                offset_limits=lim, cal_err_limit_pct=cal_err_limit(kit.name), typical=typ, samples=samples,
                cal_note=cal_note, faults=list(comp.get("faults", ())),
-               rule=d.predictions.get("mirror_rule"), unit=dict(w=d.p_unit.w, l=d.p_unit.l, k_ref=d.k_ref, k_cap=d.k_cap))
+               rule=d.predictions.get("mirror_rule"),
+               unit={k: v for k, v in (d.to_dict().get("p_unit") or {}).items() if k in ("w", "l")})
     res["summary"] = summarise(res)
     res["seconds"] = time.time() - t0
     path = out_dir / "results.json"
@@ -612,8 +613,8 @@ def report_lines(res: dict, level: str = "#") -> list[str]:
     if rb:
         u = res.get("unit") or {}
         lines += [f"Post-trim error at {rb['t_lo']:g} C, the far edge from the trim point (hand rule, "
-                  f"`cotile/analysis/mirror.py`, pMOS unit {u.get('w')} x {u.get('l')} um, M_REF {u.get('k_ref')} / M_CAP "
-                  f"{u.get('k_cap')} copies): predicted sigma {rb['error_sigma_pct']:.3f} % = mirror ratio "
+                  f"`cotile/analysis/mirror.py`, pMOS unit W {u.get('w')} x L {u.get('l')} um, M_REF 2 / M_CAP 1 "
+                  f"copies): predicted sigma {rb['error_sigma_pct']:.3f} % = mirror ratio "
                   f"{rb['k_error_sigma_pct']:.3f} % (sigma_k {rb['k_sigma_pct']:.2f} %) + comparator offset "
                   f"{rb['offset_error_sigma_pct']:.3f} % (at the sized {rb['offset_sigma_rel_pct']:.1f} % of V_REF) + trim "
                   f"rounding {rb['rounding_sigma_pct']:.3f} % in quadrature; 3 sigma {rb['three_sigma_pct']:.2f} % against "
@@ -756,8 +757,10 @@ def main(argv=None) -> int:
         n = a.n or fa["n"]
         n_tran = a.tran if a.tran is not None else (fa["n_tran"] if a.long else n)
         comp = flow.compile_kit(a.kit)
+        # the typical (no draw) circuit once, with the first draw
         results = [run_mc(a.kit, n=n, seed0=a.seed, n_tran=n_tran, comp=comp, n_ladder=a.ladder,
-                          out_dir=base / d, draw=d) for d in draws]
+                          out_dir=base / d, draw=d, with_typical=fa["with_typical"] and i == 0)
+                   for i, d in enumerate(draws)]
     except (KitError, ValueError, RuntimeError) as e:
         print(f"cotile.mc: {e}", file=sys.stderr)
         return 2

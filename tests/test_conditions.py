@@ -64,8 +64,19 @@ def _libs(lines):
     return frozenset((Path(ln.split()[1]).name, ln.split()[2]) for ln in lines if ln.startswith(".lib "))
 
 
+def draw_of(text: str):
+    """How a Monte Carlo deck draws its process: 'die' (an include of a die library whose seed is
+    the deck's .option seed), 'device' (the kit's statistical sections), None (no draw)."""
+    dies = re.findall(r"^\.include \S*/pdk/die/tt_die(\d+)_\w+\.spice$", text, re.M)
+    if dies:
+        return "die" if [int(x) for x in dies] == list(seeds_of(text)) else f"die {dies} against seeds {seeds_of(text)}"
+    return "device" if seeds_of(text) else None
+
+
 def corner_of(text: str, kit) -> tuple:
     """(corner, Monte Carlo?) whose model lines the deck holds; (None, None) if none matches."""
+    if draw_of(text) not in (None, "device"):
+        return ("tt", True) if draw_of(text) == "die" else (None, None)   # a die library is section tt_mm
     have = _libs(text.splitlines())
     for mcs in (False, True):
         for c in kit.corners:
@@ -132,8 +143,9 @@ class Recorder:
     def run_many(self, cases, kit, label="", timeout=0.0):
         out = {}
         for name, folder, deck in cases:
-            assert name not in self.decks, f"two decks named {name}"
-            self.decks[name] = deck
+            key = name if name not in self.decks else f"{name}@{folder}"   # one name in two folders (the draws)
+            assert key not in self.decks, f"two decks named {name} in {folder}"
+            self.decks[key] = deck
             out[name] = FakeRun(name, folder, self.ok)
         return out
 
@@ -176,7 +188,7 @@ def rec(monkeypatch, tmp_path):
     def offsets(run, n, lim):
         t = mc.offset_temps()
         return [dict(mc.offset_figures({x: 0.15 for x in t}, {x: 0.151 for x in t}, lim["ramp_share"]),
-                     offset=dict(ok=True)) for _ in range(n)]
+                     offset=dict(ok=True, gain_ok=True), gain={str(x): 1e4 for x in t}) for _ in range(n)]
     monkeypatch.setattr(mc, "parse_offset", offsets)
 
     # store: the worst-DRV point at WORST, every read passing
@@ -270,8 +282,10 @@ def faults_check(spec, kit_name, form, decks):
 
 
 def mc_flow(rec, kit_name, form):
-    mc.run_mc(kit_name, comp=flow.compile_kit(kit_name), out_dir=rec.build / kit_name / f"mc_{form}",
-              write_views=False, **mc.form_args(kit_name, form))
+    args = mc.form_args(kit_name, form)
+    for i, d in enumerate(mc.form_draws(kit_name, form)):
+        mc.run_mc(kit_name, comp=flow.compile_kit(kit_name), out_dir=rec.build / kit_name / f"mc_{form}" / d,
+                  write_views=False, draw=d, **dict(args, with_typical=args["with_typical"] and i == 0))
     return rec.take()
 
 
@@ -285,26 +299,28 @@ def mc_check(spec, kit_name, form, decks):
     n_tran = per_kit(F.get("transients", n), kit_name)
     s0 = m["seed0"]
     e = []
-    for c in range(math.ceil(n / m["chunk"])):
-        e.append(("offset", m["corner"], True, tuple(m["offset_temps"]), (nom,), (s0 + c,), min(m["chunk"], n - c * m["chunk"])))
-    lc = m["ladder_chunk"]
-    for c in range(math.ceil(n_ladder / lc)):
-        e.append(("ladder", m["corner"], True, (m["ladder_temp"],), (nom,), (s0 + m["ladder_seed_offset"] + c,),
-                  min(lc, n_ladder - c * lc)))
-    if F["typical"]:
-        e += [("offset", m["corner"], False, tuple(m["offset_temps"]), (nom,), (), 1),
-              ("ladder", m["corner"], False, (m["ladder_temp"],), (nom,), (), 1)]
-    for s in range(s0, s0 + n_tran):
-        e.append(("cal", m["corner"], True, (osc["trim_temp"],), (nom, nom), (s,), tuple(osc["cal_codes"])))
-        e += [("pvt", m["corner"], True, (t,), tuple(V(x) for x in m["cal_supplies"]), (s,), ())
-              for t in F.get("cal_temps", m["cal_temps"])]
+    for i, draw in enumerate(per_kit(F.get("draws", m["draws"]), kit_name)):
+        for c in range(math.ceil(n / m["chunk"])):
+            e.append(("offset", m["corner"], True, draw, tuple(m["offset_temps"]), (nom,), (s0 + c,),
+                      min(m["chunk"], n - c * m["chunk"])))
+        lc = m["ladder_chunk"]
+        for c in range(math.ceil(n_ladder / lc)):
+            e.append(("ladder", m["corner"], True, draw, (m["ladder_temp"],), (nom,), (s0 + m["ladder_seed_offset"] + c,),
+                      min(lc, n_ladder - c * lc)))
+        if F["typical"] and i == 0:        # the typical circuit once, with the first draw
+            e += [("offset", m["corner"], False, None, tuple(m["offset_temps"]), (nom,), (), 1),
+                  ("ladder", m["corner"], False, None, (m["ladder_temp"],), (nom,), (), 1)]
+        for s in range(s0, s0 + n_tran):
+            e.append(("cal", m["corner"], True, draw, (osc["trim_temp"],), (nom, nom), (s,), tuple(osc["cal_codes"])))
+            e += [("pvt", m["corner"], True, draw, (t,), tuple(V(x) for x in m["cal_supplies"]), (s,), ())
+                  for t in F.get("cal_temps", m["cal_temps"])]
     o = []
     for name, text in decks.items():
         kind = name.split("_")[0]
         corner, mcs = corner_of(text, kit)
         extra = (codes_of(text) if kind == "cal" else () if kind == "pvt"
                  else len(re.findall(r"^X[fr]\d+ ", text, re.M)))
-        o.append((kind, corner, mcs, temps_of(text), supply_of(text), seeds_of(text), extra))
+        o.append((kind, corner, mcs, draw_of(text), temps_of(text), supply_of(text), seeds_of(text), extra))
     return diff(e, o)
 
 
@@ -496,6 +512,8 @@ ALTERED = [
     ("faults", "typical", ("oscillator", "pvt_supplies"), ["nom", "max", "min"]),
     ("mc", "ci", ("mc", "seed0"), 2),
     ("mc", "ci", ("mc", "forms", "ci", "ladder", "sky130"), 4),
+    ("mc", "ci", ("mc", "forms", "ci", "draws", "sky130"), ["device"]),
+    ("mc", "short", ("mc", "draws", "sky130"), ["die"]),
     ("mc", "short", ("mc", "cal_temps"), [20.0, 41.0]),
     ("mc", "long", ("mc", "forms", "long", "transients"), 49),
     ("store", "ci", ("store", "temps"), [-15.0, 27.0, 50.0]),

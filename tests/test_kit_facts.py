@@ -173,3 +173,67 @@ def test_sky130_narrow_pfet_drift_and_wmatch(tmp_path):
         print(f"sky130 pfet W={w} L={l}: sigma of the error at 37 C {np.std(d37) * 100:.2f} %, of its change to 20 C {drift[w]:.3f} %")
     assert drift[k.wmin] > 0.6, drift
     assert drift[k.pfet_facts.wmatch] < 0.3, drift
+
+
+def _spread(values):
+    v = np.asarray(values, dtype=float)
+    return float(np.std(v / v.mean(), ddof=1))
+
+
+def test_sky130_m_fold_device_matches_as_its_copies(tmp_path):
+    """A deck of copies (issue 12): the kit scales its Pelgrom sigma by 1/sqrt(mult), not by m, so
+    an m-fold instance written with m alone takes one draw at the sigma of ONE copy.  kit.pfet /
+    kit.nfet write mult=m beside m: sigma(I/m) must fall as 1/sqrt(m), as m copies on silicon.
+    200 diodes' copies per kind, mismatch per device (section tt_mm in a die library), 15 nA per copy."""
+    k = get_kit("sky130")
+    n = 200
+    lines = ["* m-fold copies"] + k.model_lines("tt", mc=True, build=tmp_path, draw="die", die=11) + k.mc_seed_lines(11, "die")
+    lines += [f"Vdd vdd 0 {k.vdd_nom}", "Ibp gp 0 15n", k.pfet("mdp", "gp", "gp", "vdd", "vdd", 0.84, 20.0),
+              "Ibn vdd gn 15n", k.nfet("mdn", "gn", "gn", "0", "0", 0.42, 10.0)]
+    bare = k.pfet("X", "a", "b", "c", "d", 0.84, 20.0, 2).replace(" mult=2", "")   # m=2 as written before
+    assert " mult=2" in k.pfet("X", "a", "b", "c", "d", 0.84, 20.0, 2) and "mult" not in bare
+    for j in range(n):
+        lines += [f"Vp1_{j} p1_{j} 0 0.15", k.pfet(f"p1_{j}", f"p1_{j}", "gp", "vdd", "vdd", 0.84, 20.0),
+                  f"Vp2_{j} p2_{j} 0 0.15", k.pfet(f"p2_{j}", f"p2_{j}", "gp", "vdd", "vdd", 0.84, 20.0, 2),
+                  f"Vb2_{j} b2_{j} 0 0.15", bare.replace("XX ", f"Xb2_{j} ").replace(" a b c d ", f" b2_{j} gp vdd vdd "),
+                  f"Vn1_{j} vdd n1_{j} 0.3", k.nfet(f"n1_{j}", f"n1_{j}", "gn", "0", "0", 0.42, 10.0),
+                  f"Vn8_{j} vdd n8_{j} 0.3", k.nfet(f"n8_{j}", f"n8_{j}", "gn", "0", "0", 0.42, 10.0, 8)]
+    lines += [".control", "op"] + [f"echo RESULT {x}_{j} $&i(V{x}_{j})" for j in range(n) for x in ("p1", "p2", "b2", "n1", "n8")]
+    lines += [".endc", ".end"]
+    r = ngspice.run_deck("mfold", tmp_path / "mfold", "\n".join(lines), k)
+    assert r.ok, r.log[-2000:]
+    s = {x: _spread([r.results[f"{x}_{j}"] for j in range(n)]) for x in ("p1", "p2", "b2", "n1", "n8")}
+    print("sky130 sigma of I/m: " + ", ".join(f"{x} {v * 100:.2f} %" for x, v in s.items()))
+    assert 0.55 < s["p2"] / s["p1"] < 0.86, s            # 1/sqrt(2) = 0.71 (200 copies: +-0.05)
+    assert s["b2"] / s["p1"] > 0.86, s                   # m alone: one draw, the sigma of one copy
+    assert 0.25 < s["n8"] / s["n1"] < 0.46, s            # 1/sqrt(8) = 0.35 (the PTAT core's M2)
+
+
+def test_sky130_process_per_die_and_per_device(tmp_path):
+    """docs/decisions.md 18.  Per die (draw 'die'): the kit's process statistics drawn once per
+    sample: two identical devices in one deck stay identical (mismatch off), the xhigh_po sheet value
+    spreads from die to die by the kit's 4 %.  Per device (the kit's section mc as ngspice runs it):
+    the xhigh_po sheet value does not spread at all (GAUSS(0, rel, 1) around 0), and identical pfets
+    in one deck differ (their active CD is drawn per device)."""
+    k = get_kit("sky130")
+
+    def deck(draw, seed):
+        lines = ["* process draw"] + k.model_lines("tt", mc=True, build=tmp_path, draw=draw, die=seed) + \
+            k.mc_seed_lines(seed, draw) + [".param mismatch_factor=0", f"Vs s 0 {k.vdd_nom}", "Vg g 0 1.0"]
+        for j in range(2):
+            lines += [f"Vr{j} a{j} 0 1", k.resistor(f"r{j}", "neg", f"a{j}", "0", "0", 50.0),
+                      f"Vd{j} d{j} 0 0.15", k.pfet(f"p{j}", f"d{j}", "g", "s", "s", 0.42, 10.0)]
+        lines += [".control", "op"] + [f"echo RESULT {x}{j} $&i(V{x}{j})" for j in range(2) for x in ("r", "d")]
+        r = ngspice.run_deck(f"{draw}{seed}", tmp_path / f"{draw}{seed}", "\n".join(lines + [".endc", ".end"]), k)
+        assert r.ok, r.log[-2000:]
+        return r.results
+    dies = [deck("die", s) for s in range(1, 13)]
+    for d in dies:
+        assert d["r0"] == d["r1"] and d["d0"] == d["d1"], d
+    r_spread = _spread([d["r0"] for d in dies])
+    assert 0.02 < r_spread < 0.07, r_spread               # the kit's sheet sigma 4 % (12 dies)
+    assert deck("die", 3) == dies[2]                      # the same die from the same seed
+    devs = [deck("device", s) for s in (1, 2, 3)]
+    assert len({d["r0"] for d in devs}) == 1              # no sheet spread in section mc
+    assert all(d["d0"] != d["d1"] for d in devs)          # per-device process draw
+    print(f"xhigh_po sheet spread per die {r_spread * 100:.2f} %; per device: none")

@@ -32,8 +32,9 @@ mirror:  sigma_k <= sqrt(((budget/3)^2 - sigma_q^2) / (d s)^2 - sigma_os^2)  and
 
     W L >= [(gm/I_D) A_VT sqrt(1/k_ref + 1/k_cap) / sigma_k,max]^2
 
-sky130 (s = 0.908, gm/I_D 13.7 /V at the unit's inversion, A_VT 6.0 mV um, k 2/1): sigma_k <= 2.60 %,
-W L >= 14.9 um^2; the old unit 0.42 x 10 um (4.2 um^2) gives sigma_k 4.9 % and 3 sigma_20 0.93 %.
+sky130 (s = 0.908, gm/I_D 13.6 /V at the unit's inversion, A_VT 6.0 mV um, k 2/1): sigma_k <= 2.61 %,
+W L >= 14.8 um^2; the unit as drawn, 0.84 x 20 um (16.8 um^2), gives sigma_k 2.44 % and 3 sigma_20
+0.63 %; the earlier 0.42 x 10 um (4.2 um^2) gave sigma_k 4.89 % and 3 sigma_20 0.92 %.
 Measured (100 M_REF/M_CAP pairs, kit's mismatch section, build diag of issue 12): sigma_k 4.70 %
 (0.42/10) and 2.37 % (0.84/20) against 4.9 and 2.45 % here; the change 37 -> 20 C was 0.050 and
 0.060 of the static error against d = 0.058.
