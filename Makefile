@@ -99,11 +99,13 @@ postlayout: setup
 # Monte Carlo (issue 3): 30 fixed-seed samples (offset, ladder monotonicity, calibrability,
 # calibrated error); non-zero exit if any sample fails.  mc-long: 500 samples (DC parts), the
 # calibration transients on the first 50.  Report: datasheets/$(KIT)/mc.md, mc_long.md.
+# DRAW=device: the process drawn per device (the kit's sections as ngspice runs them), the stress
+# form beside the per-die draw of spec/conditions.toml [mc] draws (docs/decisions.md 18)
 mc: setup
-	PYTHONPATH=$(CURDIR) $(PY) -m cotile.mc --kit $(KIT)
+	PYTHONPATH=$(CURDIR) $(PY) -m cotile.mc --kit $(KIT) $(if $(DRAW),--draw $(DRAW))
 
 mc-long: setup
-	PYTHONPATH=$(CURDIR) $(PY) -m cotile.mc --kit $(KIT) --long
+	PYTHONPATH=$(CURDIR) $(PY) -m cotile.mc --kit $(KIT) --long $(if $(DRAW),--draw $(DRAW))
 
 # Planted circuit faults (cotile/faults.py registry), each in a scratch build; non-zero exit
 # unless every one is caught.

@@ -513,7 +513,7 @@ ALTERED = [
     ("mc", "ci", ("mc", "seed0"), 2),
     ("mc", "ci", ("mc", "forms", "ci", "ladder", "sky130"), 4),
     ("mc", "ci", ("mc", "forms", "ci", "draws", "sky130"), ["device"]),
-    ("mc", "short", ("mc", "draws", "sky130"), ["die"]),
+    ("mc", "short", ("mc", "draws", "sky130"), ["device"]),
     ("mc", "short", ("mc", "cal_temps"), [20.0, 41.0]),
     ("mc", "long", ("mc", "forms", "long", "transients"), 49),
     ("store", "ci", ("store", "temps"), [-15.0, 27.0, 50.0]),

@@ -226,9 +226,11 @@ def test_kit_mc_lines(tmp_path):
 
 
 def test_the_forms_draws():
-    assert mc.form_draws("sky130", "short") == ["die", "device"]
-    assert mc.form_draws("sky130", "ci") == ["die"]
-    assert mc.form_draws("sg13g2", "short") == ["device"]
+    for form in ("ci", "short", "long"):
+        assert mc.form_draws("sky130", form) == ["die"]
+        assert mc.form_draws("sg13g2", form) == ["device"]
+    assert mc.page_stem("sky130", "short", ["die"]) == "mc" and mc.page_stem("sky130", "short", ["device"]) == "mc_device"
+    assert mc.page_stem("sky130", "long", ["die"]) == "mc_long"
 
 
 def test_fault_registry():
