@@ -493,3 +493,129 @@ unit moves the trimmed code by one (89 / 125), -0.278 % / -0.225 % at the trim p
 -0.536 % / -0.411 % over 20-42 C, inside f_trim and f_pvt.  They are rows of the list
 (`*_osc_fault_ota_period`, `*_osc_fault_msb_cal_error`); what the brief's period check should see
 is a question for the brief's owner, and no limit moves for it.
+
+## 18. Process per die, mismatch per device; the pMOS unit at 0.84 x 20 um (issue 12)
+
+**Decision.**  The Monte Carlo draws the kit's *process* parameters once per sample (per die)
+and its *mismatch* per device; `make mc` and the datasheet use that draw.  The kit's section `mc`
+as ngspice evaluates it (every process parameter drawn anew for every device instance) is kept as
+a stress form, `make mc DRAW=device`, with its own page.  The design passes the calibrated error
+(+-1 % over 20-42 C x VDD min and max after the two-point trim) on 30 of 30 samples both ways.
+The pMOS unit (every pbias copy) is 0.84 x 20 um, sized by the post-trim error rule of
+`cotile/analysis/mirror.py`; sky130's m-fold devices are written `m=k mult=k` so that their
+mismatch is that of k copies.
+
+**How the kit draws, measured.**  sky130's models carry two kinds of statistics.  Mismatch:
+every device's AGAUSS terms divided by sqrt(W L mult) (sections `*_mm`, MC_MM_SWITCH).  Process:
+`models_global.spice` lists 49 parameters in a (commented, Spectre-form) `statistics{ process{
+vary ... } }` block: oxide thickness, poly and active CD, global V_T shifts of each device type,
+junction capacitances, the sheet values of every resistor and of the MIM capacitor.  The ngspice
+section `mc` writes some of them as `.param x = {nominal} + ...AGAUSS(...)`, which ngspice draws
+anew wherever the parameter is used, i.e. per device instance (three identical pfets:
+|V_T| 0.9001 / 0.8967 / 0.8924 V, section 13), and gives the resistor and MIM sheet values
+`GAUSS(0, rel, 1)` around 0, i.e. no spread at all; the global V_T shifts it does not vary.
+A process parameter drawn per device double-counts local variation: the kit's own poly-resistor
+mismatch (xhigh_po 4.64 %/sqrt(W L), high_po 2.06 %, "based on data") is its local variation,
+and the per-device poly CD adds 0.9 % to every 80 kOhm unit on top of it (section 14); the
+per-device active CD turns the minimum-width pMOS into a temperature-dependent current source
+(section 13).  Silicon has one oxide, one CD and one sheet value per die.
+
+**Per die, how.**  `cotile/kits/sky130.py` reads the kit's statistics block (`process_statistics`:
+name, gauss or lnorm, sigma, percent) and the nominal values from the section's parameter files,
+draws one die per seed with numpy (`process_die`, PCG64 at seed + 700000: its own stream beside
+ngspice's `.option seed`), and writes a library file per die (`die_library`, build/pdk/die/):
+the kit's section tt_mm (MC_MM_SWITCH=1) with its three parameter files inlined at the die's
+values.  A copy, because a later `.param` does not replace a parameter the kit wrote with a random
+function (measured: an override of sw_activecd or of the xhigh_po sheet after the section changed
+nothing); the plain *_mc parameters of models_global.spice are set after it.  Tested
+(`tests/test_kit_facts.py`): within a die two identical resistors and pfets are identical
+(mismatch off), the xhigh_po sheet spreads from die to die by the kit's 4 % (12 dies), the same
+seed gives the same die; in the per-device form the sheet does not spread and identical pfets
+differ.  A DC deck of the Monte Carlo holds 10 samples (offset) or 5 (ladder) of one die; the
+figures it checks are differences between matched devices.  SG13G2 keeps its per-device draw
+(`mc_draws`: the kit module offers only what it can).
+
+**m-fold devices.**  sky130's AGAUSS divides by sqrt(l w mult), not by m: an `m=2` instance took
+one draw at the sigma of one copy (100 pfet 0.42 x 10 at 15 nA, tt_mm: sigma of I/m 3.64 % at
+m = 1, 4.26 % at m = 2, 2.72 % at m = 2 mult = 2; independent copies 2.57 %).  kit.pfet / kit.nfet
+now write `mult=m` beside `m=m` (netgen deletes mult before LVS; the layout draws m devices); the
+PTAT core's M2 (m = 8), M_REF (2) and M7 (2) match as their copies do.  Test: a deck of 200 copies
+each (`test_sky130_m_fold_device_matches_as_its_copies`).
+
+**The rule** (`analysis/mirror.py`).  The two-point trim at 37 C removes every static error;
+the part of a V_T-type error that comes back at T is e (T_trim - T)/T (gm/I_D ~ 1/T; V_REF = PTAT x R
+while V_os is a V_T mismatch).  At 20 C, the far edge, (37 - 20)/293 = 0.058.  Three
+sample-to-sample terms, in quadrature:
+
+    sigma_20 = sqrt((sigma_k^2 + sigma_os^2) (d s)^2 + sigma_q^2),   3 sigma_20 <= 1 - 0.25 - 0.10 %
+
+sigma_k = (gm/I_D) A_VT sqrt(1/k_ref + 1/k_cap) / sqrt(W L) (the mirror ratio I_REF/I_CAP, each copy
+its own draw), sigma_os / V_REF = 2.5 % (the comparator as sized, section 10), s = T'/T_half = 0.908,
+sigma_q the trim's rounding (half a 0.40 % code step, uniform: 0.104 %), 0.25 % the supply's share
+(spec/mc.toml), 0.10 % kept for the typical design's own drift (its TC, -27 ppm/C card: 0.05 %).
+Result: sigma_k <= 2.61 %, W L >= 14.8 um^2.  The unit keeps W >= wmatch (0.84 um) and its W/L
+(0.042, the inversion level of the 0.42 x 10 unit), so it goes to L = 20 um (the pfet bins reach
+20.2 um; kit fact `lmax`): 0.84 x 20 um, 16.8 um^2, sigma_k 2.44 %, 3 sigma_20 0.63 % of 0.65 %.
+The 0.42 x 10 unit gives 0.92 %.  Keeping W/L keeps every pbias copy's ratio and the starved
+inverters' current limits at their size (no 7x wider limits as with the 3.0 x 10 unit of
+section 13).  SG13G2's unit grows by the same rule from 0.33 x 10 to 0.50 x 10 um (its L stays at
+10 um; 3 sigma_20 0.65 %).
+
+Checked against the kit (100 M_REF / M_CAP pairs, k = 2/1, mult, one seed; build diag of this
+issue):
+
+| unit | draw | sigma_k at 37 C | sigma of the change 37 -> 20 C | ratio to the static error |
+|---|---|---|---|---|
+| 0.42 x 10, m=2 without mult | per die | 5.28 % | 0.265 % | 0.050 |
+| 0.42 x 10 | per die | 4.70 % | 0.237 % | 0.050 |
+| 0.42 x 10 | per device | 5.46 % | 1.803 % | 0.330 |
+| 0.84 x 20 | per die / per device | 2.37 / 2.39 % | 0.143 / 0.145 % | 0.060 |
+| 1.5 x 20 | per die / per device | 2.00 / 1.92 % | 0.111 / 0.107 % | 0.055 |
+| 3.0 x 10 | per device | 2.14 % | 0.098 % | 0.046 |
+
+The rule's sigma_k (4.89 % and 2.44 %) and its d = 0.058 agree with the kit; at 0.84 um the
+per-device active CD no longer matters.  The comparator offset, the other term, measured
+3.92 mV sigma on 100 samples (seeds 100-109; pair 9.6 mV^2, load 5.5 mV^2 by switching the other's
+mismatch off), 2.59 % of V_REF against the sized 2.5 %; the 30 samples of `make mc` (its deck seeds
+1-3, the same in every run since issue 3) read 4.9 mV, which is why section 10 saw 5.0.
+
+**What it costs.**  ~150 um^2 of gate on pbias (was 38): the PTAT loop settles with tau ~7 us.
+Half periods after the enable at code 64, 37 C: -5..-6 %, -0.7..-0.9 %, -0.10 %, -0.02 % of their
+settled value (tt, ss, ff; the enable leaves one short start-up crossing first); code 128 at
+-15..55 C one half period sooner.  `tran_settle_start` = 4 (was 1), which leaves <= 160 ppm.  A
+sky130 oscillator deck: calibration and PVT decks 25-30 CPU-s (were ~20).  Start-up 43.7 us
+(was 37.3).  The OTA tail and M7 are unit copies too, so the comparator cell's two L = 20 um
+devices make its tier wider (layout below).
+
+**Results** (`make mc KIT=sky130`, per die; `make mc KIT=sky130 DRAW=device`, 2026-12-17; each 30
+samples, every sample trimmed by the two-point flow at 37 C and read at 20 and 42 C x 1.62 and
+1.98 V; datasheets/sky130/mc.md, mc_device.md):
+
+| | per die | per device |
+|---|---|---|
+| calibrated error, worst of the 4 points, 30 samples | -0.71..+0.76 %, 30 of 30 | -0.60..+0.43 %, 30 of 30 |
+| worst margin to +-1 % | 0.240 % (sample 6, 20 C, 1.62 V) | 0.401 % (sample 16) |
+| error at 20 C, mean of the two supplies | +0.10 +- 0.256 % | +0.02 +- 0.207 % |
+| rule's sigma_20 (as sized / with the run's offset sigma) | 0.211 / 0.238 % | 0.211 / 0.239 % |
+| trimmed codes | 47-116 | 66-101 |
+| calibrability margins (lower side) | >= 0.199 | >= 0.254 |
+| offset sigma, drift sigma | 4.93 mV, 0.182 % | 4.96 mV, 0.193 % |
+| OTA gain at the switching point | >= 6670 (limit 595) | >= 6670 |
+| ladder | 30 of 30 monotonic, >= 0.518 LSB | sample 16 at -0.218 LSB (section 14, listed) |
+
+Per die the trimmed codes spread twice as wide (the resistor and MIM sheets now spread, 4 % and
+2.7 %), and the calibrability margins stay >= 0.2.  The 20 C error's spread per die, 0.256 %,
+agrees with the rule's 0.238 % (30 samples: +-13 %); it correlates with t_delay at the trim point
+(-0.76), which is the comparator's offset seen as a later crossing.  The sheet ratio of the two
+resistor flavours, now drawn per die, moves the unit's TC by 11.5 ppm/C sigma (40 dies), 0.02 %
+at 20 C.  Before this issue (0.42 x 10, per device): 15 of 20 samples missed, sigma 1.63 %.
+
+**The CI form** (`tests/test_mc.py`): offset and OTA gain on 30 samples, ladder on 5, and three
+samples trimmed and read at 20 and 42 C x VDD min and max, per die (CPU below).  The offset bench's
+feedback residual (zero by construction, 460 of 460 samples) is replaced by the OTA's DC gain at
+its switching point: a second operating point with the bench's set point raised by 0.1 V, A =
+dV_out / (0.1 V - dV_out), held against (VDD/2) / (0.1 x static offset limit) = 595 (spec/mc.toml
+row ota_gain).  Typical 7142, samples 6670-11110.  Planted: `ota_output_stuck` (the output shorted
+to VDD: gain 0) and `ota_output_leak` (36 MOhm from the output to ground, 5/6 of M7's current at
+the switching point: gain 262, and an offset reading of -0.35 mV that passes every offset limit),
+both caught by the gain check only where the fault-free circuit passes it.
