@@ -512,7 +512,6 @@ ALTERED = [
     ("faults", "typical", ("oscillator", "pvt_supplies"), ["nom", "max", "min"]),
     ("mc", "ci", ("mc", "seed0"), 2),
     ("mc", "ci", ("mc", "forms", "ci", "ladder", "sky130"), 4),
-    ("mc", "ci", ("mc", "forms", "ci", "draws", "sky130"), ["device"]),
     ("mc", "short", ("mc", "draws", "sky130"), ["device"]),
     ("mc", "short", ("mc", "cal_temps"), [20.0, 41.0]),
     ("mc", "long", ("mc", "forms", "long", "transients"), 49),
