@@ -184,9 +184,10 @@ def test_sky130_m_fold_device_matches_as_its_copies(tmp_path):
     """A deck of copies (issue 12): the kit scales its Pelgrom sigma by 1/sqrt(mult), not by m, so
     an m-fold instance written with m alone takes one draw at the sigma of ONE copy.  kit.pfet /
     kit.nfet write mult=m beside m: sigma(I/m) must fall as 1/sqrt(m), as m copies on silicon.
-    200 diodes' copies per kind, mismatch per device (section tt_mm in a die library), 15 nA per copy."""
+    500 copies per kind (sigma to +-3 %: 1/sqrt(2) and 1 are told apart at > 3 sigma of the
+    ratio), mismatch per device (section tt_mm in a die library), 15 nA per copy."""
     k = get_kit("sky130")
-    n = 200
+    n = 500
     lines = ["* m-fold copies"] + k.model_lines("tt", mc=True, build=tmp_path, draw="die", die=11) + k.mc_seed_lines(11, "die")
     lines += [f"Vdd vdd 0 {k.vdd_nom}", "Ibp gp 0 15n", k.pfet("mdp", "gp", "gp", "vdd", "vdd", 0.84, 20.0),
               "Ibn vdd gn 15n", k.nfet("mdn", "gn", "gn", "0", "0", 0.42, 10.0)]
@@ -204,9 +205,9 @@ def test_sky130_m_fold_device_matches_as_its_copies(tmp_path):
     assert r.ok, r.log[-2000:]
     s = {x: _spread([r.results[f"{x}_{j}"] for j in range(n)]) for x in ("p1", "p2", "b2", "n1", "n8")}
     print("sky130 sigma of I/m: " + ", ".join(f"{x} {v * 100:.2f} %" for x, v in s.items()))
-    assert 0.55 < s["p2"] / s["p1"] < 0.86, s            # 1/sqrt(2) = 0.71 (200 copies: +-0.05)
-    assert s["b2"] / s["p1"] > 0.86, s                   # m alone: one draw, the sigma of one copy
-    assert 0.25 < s["n8"] / s["n1"] < 0.46, s            # 1/sqrt(8) = 0.35 (the PTAT core's M2)
+    assert 0.6 < s["p2"] / s["p1"] < 0.85, s             # 1/sqrt(2) = 0.71 (500 copies: +-0.03)
+    assert s["b2"] / s["p1"] > 0.85, s                   # m alone: one draw, the sigma of one copy
+    assert 0.27 < s["n8"] / s["n1"] < 0.44, s            # 1/sqrt(8) = 0.35 (the PTAT core's M2)
 
 
 def test_sky130_process_per_die_and_per_device(tmp_path):

@@ -24,10 +24,13 @@ Facts verified on this machine with ngspice 45 (re-checked by tests/test_kit_fac
 - nfet_01v8: n 1.51, I_S 1.15 uA per square, Vth 0.52 V (L=4); pfet_01v8: n 1.59,
   I_S 0.28 uA per square, |Vth| 0.95 V (L=4) (tt, 27 C).
 - Mismatch: sections *_mm (MC_MM_SWITCH=1, AGAUSS per instance); process: section mc.
-  `.option seed=N` is reproducible (same seed, same draw; verified).  Monte Carlo here is
-  process + mismatch: section mc with `.param MC_MM_SWITCH=1` after it (model_lines mc=True).
-  The process spread section mc gives xhigh_po is nil (GAUSS(0, 0.04, 1) around 0 ohm):
-  R and C spread come from mismatch only in this kit.
+  `.option seed=N` is reproducible (same seed, same draw; verified).  The Monte Carlo draws the
+  process per die (model_lines mc=True draw='die', docs/decisions.md 18): the kit's section tt_mm
+  with one die's values of the 49 process parameters that models_global.spice lists in its
+  statistics block (die_library).  draw='device' is section mc with `.param MC_MM_SWITCH=1`
+  after it, the kit as ngspice runs it: its process spread of xhigh_po is nil (GAUSS(0, 0.04, 1)
+  around 0 ohm), so R and C spread from mismatch only there, and its other process parameters
+  are drawn per device (next paragraph).
 - Section mc's process parameters are written `.param x = {nominal} + AGAUSS(...)`, and ngspice
   draws them anew for every device instance (measured: MC_MM_SWITCH=0, three identical
   pfet_01v8 W=0.42 L=10 gave |Vth| 0.9001 / 0.8967 / 0.8924 V).  The one that matters is

@@ -31,7 +31,7 @@ make check KIT=sky130        # oscillator schematic benches (tt, ss, ff) + spec 
 make check-full KIT=sg13g2   # every corner (tt ss ff snfp fnsp) and the full PVT grid
 make hand KIT=sky130         # the hand analysis: sizes and predictions
 make datasheet KIT=sky130    # datasheets/sky130/datasheet.md from the last simulation
-make mc KIT=sky130           # 30 fixed-seed Monte Carlo samples: offset, ladder monotonicity, calibrability, calibrated error
+make mc KIT=sky130           # 30 fixed-seed Monte Carlo samples: offset, ladder monotonicity, calibrability, calibrated error (DRAW=device: the stress form)
 make mc-long KIT=sg13g2      # 500 samples (DC parts), calibration transients on the first 50
 make faults KIT=sky130       # every planted fault (circuit, store, layout) in a scratch build; non-zero unless all are caught
 make unmet                   # the one list of what is not met or not built (spec/unmet.toml), as a table
@@ -121,23 +121,31 @@ Generated netlists, decks, waveforms and logs go to `build/` (git-ignored).
 
 ## Monte Carlo and planted faults
 
-Monte Carlo is process + mismatch from each kit's own statistical sections (named in the kit
-module), `.option seed=N` from 1: the same seed gives the same numbers.  Per sample: the
-comparator input offset (20/37/42 C), R_total(N) at all 256 codes on the signed-off view (every
-80 kOhm unit its own draw) and the two-point calibration (calibrability margins of eq. 5.3,
-error over 20-42 C x VDD min/max).  Limits and reasons: `spec/mc.toml` (the calibrated error and calibrability hold rows f_pvt and calibrable of `spec/oscillator.toml`), `cotile/mc.py`, docs/decisions.md.
+Monte Carlo is process + mismatch from each kit's own statistics (named in the kit module),
+`.option seed=N` from 1: the same seed gives the same numbers.  On sky130 the process is drawn
+once per sample (per die, from the kit's process statistics) and the mismatch per device
+(docs/decisions.md 18); `make mc KIT=sky130 DRAW=device` runs the stress form, the kit's section
+mc as ngspice evaluates it (process drawn anew per device), on its own page `mc_device.md`.  Per
+sample: the comparator input offset (20/37/42 C) and the OTA's DC gain at its switching point,
+R_total(N) at all 256 codes on the signed-off view (every 80 kOhm unit its own draw) and the
+two-point calibration (calibrability margins of eq. 5.3, error at 20 and 42 C x VDD min/max,
+each sample's margin printed).  Limits and reasons: `spec/mc.toml` (the calibrated error and calibrability hold rows f_pvt and calibrable of `spec/oscillator.toml`), `cotile/mc.py`, docs/decisions.md.
 The comparator's input pair and load are sized for offset by Pelgrom (docs/decisions.md 10:
 static limit 10 % of V_REF at 4 sigma, A_VT per kit re-measured by `tests/test_kit_facts.py`);
 the mismatch-free circuit must keep 3 sigma inside that limit (systematic offset <= 3.8 mV).
-The calibrated-error misses of sky130's `make mc` (3 of 6 samples) are traced to the mirror
-ratio k = I_REF/I_CAP: sky130's section mc draws its active CD per device in ngspice, and at the
-minimum pMOS width that makes k drift by up to +-2000 ppm/C from sample to sample
-(docs/decisions.md 13).  A pMOS unit sized for the drift (`analysis/mirror.py`: W = 3.0 um)
-removes it, but was not adopted in this landing (its costs are listed there).
-Results: `build/<kit>/mc/results.json`, `datasheets/<kit>/mc.md` and `mc.png`.  Faults: registry
-in `cotile/faults.py`; a check catches a fault only if it passes the fault-free circuit.  CI
-runs a short form (`tests/test_mc.py`: offset on 30 samples, the ladder and the calibration
-transients on a few); misses are rows of `spec/unmet.toml`.
+The mismatch that the two-point trim cannot remove (the mirror ratio k = I_REF/I_CAP, the
+comparator offset, both coming back as (T_trim - T)/T, and the trim's rounding) is budgeted by
+`analysis/mirror.py`: 3 sigma at 20 C within the +-1 % window less the supply's 0.25 %; it sizes
+the pMOS unit (every pbias copy) at 0.84 x 20 um on sky130 (0.50 x 10 um on sg13g2), and `make mc`
+prints its prediction beside the measured spread.  sky130, 30 samples: calibrated error
+-0.71..+0.76 % per die, -0.60..+0.43 % per device, 30 of 30 both ways (docs/decisions.md 18;
+before: 0.42 x 10 um, section 13).  sky130's m-fold devices are written `m=k mult=k`: the kit
+scales its mismatch by mult, not m.
+Results: `build/<kit>/mc/<draw>/results.json`, `datasheets/<kit>/mc.md` and `mc.png`.  Faults:
+registry in `cotile/faults.py`; a check catches a fault only if it passes the fault-free
+circuit (a broken OTA, stuck at a rail or leaking to low gain, is caught by the gain check).  CI
+runs a short form (`tests/test_mc.py`: offset and gain on 30 samples, the ladder on 5, three
+samples trimmed and read at 20 and 42 C); misses are rows of `spec/unmet.toml`.
 
 ## The trim store
 

@@ -282,7 +282,8 @@ are rerun by the runner at trtol 1, and the rerun is printed.
 
 ## 13. The calibrated-error spread on sky130: the kit's active-CD draw per device, and the pMOS unit
 
-**Status: the cause is measured; the sizing below was not adopted in this landing.**  Merged
+**Status: superseded by section 18 (issue 12): the unit is 0.84 x 20 um, the process is drawn
+per die.  What follows is the measured cause and the first sizing, as they stood.**  Merged
 with the compact comparator tier of the layout issue, the W = 3.0 um unit makes the starved
 inverters' current limits 7x wider (same W/L as 2..432 units, drawn as up to 7 parallel copies):
 DRC and LVS stay clean, but the extracted wiring of st1, st2 and cross_n came out 30, 25 and
