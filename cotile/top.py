@@ -74,7 +74,8 @@ from .sim.store_stim import INPUTS, T_RAMP, Stim
 ROOT = Path(__file__).resolve().parents[1]
 F_TARGET = 32768.0
 WORDS = 16                            # the product store, 16 x 16
-N_HALVES = 4                          # half periods measured after the first (start-up) one
+N_HALVES = 4                          # half periods measured after the start-up ones (the kit's
+                                      # tran_settle_start: how long its bias takes)
 T_POWER_UP = 20e-9                    # vdd_cell ramp at the start (see stimulus)
 T_HOLD = 0.5e-6                       # phase 1 ends this long after the periphery went off
 HANDOVER_MARGIN = spec.value("top", "handover_margin", "max")   # a handed-over code level lies within this
@@ -211,8 +212,9 @@ def cal_case(view: View, name: str, corner: str, margin: float):
     segs, t = [], 0.0
     for k, code in enumerate(codes):
         th = benches.half_period_estimate(code, margin)
-        segs.append((t, vn, code, 1))
-        t = (benches.T_EN + (1 + 1 + 2 + 0.4) * th) if k == 0 else t + benches.T_VDD_STEP + (1 + 1 + 2 + 0.3) * th
+        settle = view.ctx.kit.tran_settle_start if k == 0 else 1     # as benches.plan_segments
+        segs.append((t, vn, code, settle))
+        t = (benches.T_EN + (1 + settle + 2 + 0.4) * th) if k == 0 else t + benches.T_VDD_STEP + (1 + settle + 2 + 0.3) * th
     case = benches.osc_case(view.ctx, name, corner, characterise.trim_temp(), vn, codes[0], t, segments=segs,
                             sub=f"top/{view.name}")
     return case, (segs, t)
@@ -311,23 +313,25 @@ def phase1_verdict(loader_errors: int, samples: dict, levels: list, drift: list,
 def osc_case(kit, view: View, name: str, folder: str, corner: str, code: int, levels: list, th: float):
     """Phase 2: the oscillator of the same view on the levels phase 1 left on its code pins,
     the oscillator benches' own deck and settings (osc_tran.cir.j2, benches.osc_case)."""
-    t_stop = benches.T_EN + (1 + 1 + N_HALVES + 0.5) * th * 1.1
+    t_stop = benches.T_EN + (1 + kit.tran_settle_start + N_HALVES + 0.5) * th * 1.1
     return benches.osc_case(view.ctx, name, corner, characterise.trim_temp(), kit.vdd_nom, code, t_stop, sub=folder,
                             code_levels=levels)
 
 
-def evaluate_osc(run, vdd: float, limit: float) -> dict:
+def evaluate_osc(run, vdd: float, limit: float, settle: int = 1) -> dict:
+    """Phase 2's frequency: whole half periods after the first `settle` (the kit's
+    tran_settle_start), against `limit` (%)."""
     out = dict(ok=False, cpu_s=run.cpu, wall_s=round(run.seconds, 1))
     if not run.ok:
         out["error"] = f"simulation failed: {run.folder / 'ngspice.log'}"
         return out
     try:
-        m = measure.oscillation(run.table(), vdd)
+        m = measure.oscillation(run.table(), vdd, settle=settle)
     except ngspice.SimError as e:
         out["error"] = str(e)
         return out
     f = m.get("f") if m.get("ok") else None
-    out.update(f=f, err_pct=(f / F_TARGET - 1) * 100 if f else None, n_halves=max(0, m.get("n_crossings", 0) - 2),
+    out.update(f=f, err_pct=(f / F_TARGET - 1) * 100 if f else None, n_halves=max(0, m.get("n_crossings", 0) - 1 - settle),
                f_out=m.get("f_out"), t_ramp=m.get("t_ramp"), t_delay=m.get("t_delay"), i_osc=m.get("i_total"))
     out["ok"] = out["f_ok"] = frequency_ok(out["err_pct"], limit) if f is not None else False
     return out
@@ -451,7 +455,8 @@ def run_flow(kit_name: str, corners=None, views=None, fault: bool = True,
                temp=characterise.trim_temp(), vdd=kit.vdd_nom, v_ret=v_ret, f_target=F_TARGET, f_trim_limit_pct=limit,
                calibration=cal, top={}, fault=None)
     for name, (vn, c, fl, cr) in jobs.items():
-        o = evaluate_osc(runs2[f"{name}_osc"], kit.vdd_nom, limit) if f"{name}_osc" in runs2 else None
+        o = (evaluate_osc(runs2[f"{name}_osc"], kit.vdd_nom, limit, settle=kit.tran_settle_start)
+             if f"{name}_osc" in runs2 else None)
         e = combine(ph1[name], o)
         if fl:
             bad = sum(((cr["code"] >> int(osc_code_nets(fl)[b][4:])) & 1) << b for b in range(8))

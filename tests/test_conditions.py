@@ -214,12 +214,12 @@ def rec(monkeypatch, tmp_path):
     monkeypatch.setattr(top, "extracted_view", extracted_view)
     monkeypatch.setattr(top, "evaluate_store", lambda run, meta, view, vdd: dict(
         ok=True, bits_ok=True, samples={}, levels=[vdd * ((meta["code"] >> b) & 1) for b in range(8)]))
-    monkeypatch.setattr(top, "evaluate_osc", lambda run, vdd, limit: dict(ok=True, f=32768.0, f_ok=True))
+    monkeypatch.setattr(top, "evaluate_osc", lambda run, vdd, limit, settle=1: dict(ok=True, f=32768.0, f_ok=True))
     monkeypatch.setattr(top, "summary", lambda res: "")
     # post-layout: the two codes bracket the target period
     monkeypatch.setattr(postlayout_osc, "_period_current",
-                        lambda run, vdd: (25e-6 if "code64" in run.name else 35e-6 if "code192" in run.name else 30.5e-6, 1e-7, 10))
-    monkeypatch.setattr(postlayout_osc, "_split", lambda run, vdd: dict(t_ramp=1e-5, t_delay=3e-6))
+                        lambda run, vdd, settle=1: (25e-6 if "code64" in run.name else 35e-6 if "code192" in run.name else 30.5e-6, 1e-7, 10))
+    monkeypatch.setattr(postlayout_osc, "_split", lambda run, vdd, settle=1: dict(t_ramp=1e-5, t_delay=3e-6))
     monkeypatch.setattr(postlayout_osc, "write_datasheet", lambda kit, build, root: None)
     r.build = build
     return r

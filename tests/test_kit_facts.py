@@ -47,6 +47,25 @@ def test_sky130_xhigh_po_tc_lost_in_model_and_restored_in_card_mode(tmp_path):
     assert -2800 < res["card"] < -2000       # the card's own tc1 = -2.47e-3
 
 
+def test_sky130_xhigh_po_voltage_factor_bounded_in_the_card_copy(tmp_path):
+    """The xhigh_po body's voltage factor turns negative past |V| Efac = 6.97 V (the kit as shipped:
+    a 10 um strip at 150 V conducts backwards); the card copy bounds it at 0.5 (kit module), and
+    at the circuit's own voltages both agree (at 25 C, where the card's TC factor is 1)."""
+    k = get_kit("sky130")
+    res = {}
+    for mode in ("model", "card"):
+        deck = "\n".join(["* xhigh voltage factor"] + k.model_lines("tt", tc_mode=mode, build=tmp_path) + [
+            "V1 a 0 150", k.resistor("r1", "neg", "a", "0", "0", 10.0),
+            "V2 b 0 0.5", k.resistor("r2", "neg", "b", "0", "0", 10.0), ".option temp=25",
+            ".control", "op", "echo RESULT hi $&i(V1)", "echo RESULT lo $&i(V2)", ".endc", ".end"])
+        r = ngspice.run_deck(f"vf_{mode}", tmp_path / f"vf_{mode}", deck, k)
+        assert r.ok, r.log[-2000:]
+        res[mode] = r.results
+    assert res["model"]["hi"] > 0                       # current into the source: R < 0
+    assert res["card"]["hi"] < 0                        # bounded: still a resistor
+    assert res["card"]["lo"] == pytest.approx(res["model"]["lo"], rel=1e-9)
+
+
 def test_sg13g2_rppd_positive_rhigh_negative(tmp_path):
     k = get_kit("sg13g2")
     deck = "\n".join(["* res tc"] + k.model_lines("tt") + [

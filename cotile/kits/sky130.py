@@ -47,7 +47,12 @@ Engineering decision on the resistor TC (written in docs/decisions.md): the phys
 xhigh_po has the card's negative TC; its loss in ngspice is a simulator artefact of the
 voltage-coefficient expression.  Benches therefore run with tc_mode='card' by default:
 a copy of the combined library in the build folder whose xhigh_po body carries the
-card's own tc1/tc2 through `temper`.  tc_mode='model' runs the kit as shipped; the
+card's own tc1/tc2 through `temper`.  The copy also bounds the body's voltage factor at 0.5:
+the expression turns negative past |V| Efac = 6.97 V, a branch the solver found once at the
+operating point (docs/decisions.md 13, hence noopiter) and once in a transient (the top-level
+bench's planted fault code_swap_msb with the 0.84 x 20 um pMOS unit: the disabled oscillator's
+ladder at -3.6 .. +6.1 kV when the latches switched, "timestep too small"; bounded, it runs);
+no strip of the circuit sees more than 2 V, so no figure changes.  tc_mode='model' runs the kit as shipped; the
 datasheet shows both.
 """
 from __future__ import annotations
@@ -62,6 +67,13 @@ from .base import Kit, KitError, MosFacts, ResFacts, pdk_root
 XHIGH_BODY = "rbody t1 t2 resbody r = {rbody*"
 XHIGH_BODY_CARD_TC = ("rbody t1 t2 resbody r = {rbody*(1+(-1.47e-3-5e-7*sw_sky130_fd_pr__res_xhigh_po_rs)"
                       "*(temper-25)+2.7e-6*(temper-25)**2)*")
+# the body's voltage factor (1 - bp2 + bp2 sqrt(1 + (bq2 |V| Efac)^2)), bp2 = -0.1228, falls to 0 at
+# |V| Efac = 6.97 V and is negative beyond: a second, unphysical branch.  The card copy bounds it at
+# 0.5 (reached at |V| Efac = 5.9 V; no strip of ours sees 2 V), so no solver step can land there
+XHIGH_VOLTCO = "(1-bp2+bp2*sqrt(1+(bq2*abs(v(t1,t2))*Efac)**2))*"
+XHIGH_VOLTCO_BOUNDED = "max(0.5,1-bp2+bp2*sqrt(1+(bq2*abs(v(t1,t2))*Efac)**2))*"
+CARD_COPY_MARK = ("xhigh_po body TC from the model card, applied through temper; its voltage factor "
+                  "bounded at 0.5 (v2)\n")
 
 
 class SKY130(Kit):
@@ -366,7 +378,7 @@ def card_tc_library(build: Path) -> Path:
     root = build / "pdk" / "sky130A"
     dst = root / "libs.tech" / "combined"
     marker = dst / ".cotile_card_tc"
-    if marker.exists():
+    if marker.exists() and marker.read_text() == CARD_COPY_MARK:
         return dst / "sky130.lib.spice"
     tmp = root / "libs.tech" / "combined.tmp"
     if tmp.exists():
@@ -375,16 +387,16 @@ def card_tc_library(build: Path) -> Path:
     shutil.copytree(src, tmp)
     res = tmp / "continuous" / "models_resistors.spice"
     text = res.read_text()
-    if text.count(XHIGH_BODY) != 1:
+    if text.count(XHIGH_BODY) != 1 or text.count(XHIGH_VOLTCO) != 1:
         raise KitError("sky130 models_resistors.spice changed: the xhigh_po body line was not found once")
-    res.write_text(text.replace(XHIGH_BODY, XHIGH_BODY_CARD_TC))
+    res.write_text(text.replace(XHIGH_BODY, XHIGH_BODY_CARD_TC).replace(XHIGH_VOLTCO, XHIGH_VOLTCO_BOUNDED))
     ref = root / "libs.ref"
     if not ref.exists():
         ref.symlink_to(pdk_root() / "sky130A/libs.ref")
     if dst.exists():
         shutil.rmtree(dst)
     tmp.replace(dst)
-    marker.write_text("xhigh_po body TC from the model card, applied through temper\n")
+    marker.write_text(CARD_COPY_MARK)
     return dst / "sky130.lib.spice"
 
 

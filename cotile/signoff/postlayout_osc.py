@@ -45,21 +45,21 @@ def verdict(n_star: float, err_pct: float, i_a: float, kit_name: str) -> list[st
     return out
 
 
-def _period_current(run, vdd) -> tuple[float, float, int]:
+def _period_current(run, vdd, settle: int = 1) -> tuple[float, float, int]:
     """Period, mean supply current and number of half periods, from the discharge edges (as
     the schematic benches: measure.oscillation, whole half periods after the first).  The
     output's edges are not used: a double toggle of the output during start-up (seen on the
     schematic view at ss, code 64) would bias their mean."""
-    m = measure.oscillation(run.table(), vdd)
+    m = measure.oscillation(run.table(), vdd, settle=settle)
     if not m.get("ok"):
         return float("nan"), float("nan"), 0
-    return m["period"], m["currents"].get("vdd", float("nan")), m["n_crossings"] - 2
+    return m["period"], m["currents"].get("vdd", float("nan")), m["n_crossings"] - 1 - settle
 
 
-def _split(run, vdd) -> dict:
+def _split(run, vdd, settle: int = 1) -> dict:
     """T' and t_delay (thesis 3.2.1: start of charge to the mean V_REF, then to the next
     discharge) from the same waveform."""
-    m = measure.oscillation(run.table(), vdd)
+    m = measure.oscillation(run.table(), vdd, settle=settle)
     return {k: m.get(k, float("nan")) for k in ("t_ramp", "t_delay")}
 
 
@@ -86,6 +86,7 @@ def run(kit, build: Path, pex_netlist: Path, root: Path, corners=None, say=print
     osc = conditions.section("oscillator")
     t_trim, codes = osc["trim_temp"], tuple(osc["cal_codes"])
     vdd = kit.vdd_nom
+    settle = kit.tran_settle_start       # half periods dropped after the enable (the bias settling)
     split_nl = (build / "netlist" / "osc_split.sp").resolve()
     views = {"extracted": benches.Ctx(kit, build.resolve(), pex_netlist.resolve(), split_nl, kit.tc_modes[0]),
              # the signed-off view (every unit as drawn, what LVS compares): the fair reference
@@ -98,8 +99,8 @@ def run(kit, build: Path, pex_netlist: Path, root: Path, corners=None, say=print
 
     def measure_runs(runs):
         for name, r in runs.items():
-            t, i, n = _period_current(r, vdd) if r.ok else (float("nan"), float("nan"), 0)
-            meas[name] = dict(t=t, i=i, n=n, **(_split(r, vdd) if n >= 8 else {"t_ramp": float("nan"), "t_delay": float("nan")}))
+            t, i, n = _period_current(r, vdd, settle) if r.ok else (float("nan"), float("nan"), 0)
+            meas[name] = dict(t=t, i=i, n=n, **(_split(r, vdd, settle) if n >= 8 else {"t_ramp": float("nan"), "t_delay": float("nan")}))
     measure_runs(runs)
     table, ok = [], True
     trims, n_sch = [], {}
@@ -125,9 +126,9 @@ def run(kit, build: Path, pex_netlist: Path, root: Path, corners=None, say=print
     trimmed = {}
     for c, t_lo, t_hi, n_star, code in trims:
         r = runs2[f"pex_{c}_trim"]
-        t, i, n = _period_current(r, vdd) if r.ok else (float("nan"), float("nan"), 0)
+        t, i, n = _period_current(r, vdd, settle) if r.ok else (float("nan"), float("nan"), 0)
         f = 1.0 / t if n >= 8 else float("nan")
-        trimmed[c] = dict(code=code, f=f, i=i, **(_split(r, vdd) if n >= 8 else {}))
+        trimmed[c] = dict(code=code, f=f, i=i, **(_split(r, vdd, settle) if n >= 8 else {}))
         err = 100 * (f / F_TARGET - 1)
         misses = verdict(n_star, err, i, kit.name)
         ok &= not misses
