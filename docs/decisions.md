@@ -583,10 +583,21 @@ mismatch off), 2.59 % of V_REF against the sized 2.5 %; the 30 samples of `make 
 **What it costs.**  ~150 um^2 of gate on pbias (was 38): the PTAT loop settles with tau ~7 us.
 Half periods after the enable at code 64, 37 C: -5..-6 %, -0.7..-0.9 %, -0.10 %, -0.02 % of their
 settled value (tt, ss, ff; the enable leaves one short start-up crossing first); code 128 at
--15..55 C one half period sooner.  `tran_settle_start` = 4 (was 1), which leaves <= 160 ppm.  A
-sky130 oscillator deck: calibration and PVT decks 25-30 CPU-s (were ~20).  Start-up 43.7 us
-(was 37.3).  The OTA tail and M7 are unit copies too, so the comparator cell's two L = 20 um
-devices make its tier wider (layout below).
+-15..55 C one half period sooner.  `tran_settle_start` = 4 (was 1), which leaves <= 160 ppm; the
+top-level bench's oscillator run and the post-layout benches drop as many (the top-level bench
+read +0.525 % at tt with one dropped, +0.179 % with four).  A sky130 oscillator deck:
+calibration and PVT decks 25-30 CPU-s (were ~20).  Start-up 43.7 us (was 37.3).  The OTA tail
+and M7 are unit copies too, so the comparator cell's tier is wider (layout below).
+
+With the new unit the top-level bench's planted fault (two trim-bus wires crossed) stopped with
+"timestep too small" in phase 1, the oscillator disabled: when the latches switched, the solver
+put the floating ladder at -3.6 .. +6.1 kV, on the negative-resistance branch of xhigh_po's
+voltage factor (1.1228 - 0.1228 sqrt(1 + (1.304 V Efac)^2), zero at V Efac = 6.97 V), the branch
+section 13 met at the operating point.  Tighter tolerances, gear, rshunt and gmin did not help.
+The card copy of the library now bounds that factor at 0.5 (kit module; reached only past
+V Efac = 5.9 V, where no strip of the circuit goes: every figure is unchanged, test
+`test_sky130_xhigh_po_voltage_factor_bounded_in_the_card_copy`); the fault deck runs and is caught
+(-18.95 %).
 
 **Results** (`make mc KIT=sky130`, per die; `make mc KIT=sky130 DRAW=device`, 2026-12-17; each 30
 samples, every sample trimmed by the two-point flow at 37 C and read at 20 and 42 C x 1.62 and
@@ -620,3 +631,22 @@ row ota_gain).  Typical 7142, samples 6670-11110.  Planted: `ota_output_stuck` (
 to VDD: gain 0) and `ota_output_leak` (36 MOhm from the output to ground, 5/6 of M7's current at
 the switching point: gain 262, and an offset reading of -0.35 mV that passes every offset limit),
 both caught by the gain check only where the fault-free circuit passes it.
+
+**Benches, layout, CI** (sky130 unless named; CI form `tests/test_benches.py`, 2026-12-17):
+every row passes but i_typ (listed).  f_trim +0.180 % (tt), f_pvt +0.409 % (tt 20 C 1.62 V),
+i_total 112.2 nA (worst corner), i_typ 111.2 nA (was 108.9), current ratio 1.22x, edge 0.39 ns,
+duty 49.9 %, jitter 0.132 % of T, start-up 43.7 us (ss -15 C), calibrability >= 0.304; sg13g2
+(unit 0.50 x 10): f_trim 0.135 %, f_pvt 0.388 %, i_total 143.3 nA, i_typ 111.5 nA, ratio 1.64x,
+jitter 0.282 %, start-up 27.9 us, calibrability 0.455.  Top-level bench (tt, schematic): +0.179 %,
+its fault caught.  Layout: DRC (Magic drc(full), KLayout) 0 errors, LVS match, layout rules clean
+on rref and osc; osc 297.8 x 191.7 um = 0.0571 mm^2 (was 0.0552; limit 0.06), five device tiers;
+extracted chain wiring (fF, total C): x1 11.4, x2 5.5, cmp 11.6 (was 9.2: the OTA's tail and
+second-stage load are 20 um long now), st0 8.9, st1 8.4, st2 11.5, cross_n 12.6; the chain check
+(limit 13 fF of wiring) reads 11.6 largest: pass.  The post-layout figures (make postlayout) were
+not rerun (issue 13).
+
+CPU of what changed in `make test` (4 cores, one thread per ngspice): Monte Carlo short form
+sky130 4.9 CPU-min (was 2.8: three samples, two temperatures each, and the gain's second
+operating point), sg13g2 0.9 (0.6); oscillator benches sky130 11.2 (9.0-10.1), sg13g2 10.6
+(11.0-11.6); top-level short form sky130 6.1 (5.1-6.0), sg13g2 8.4 (7.9-9.6); new kit-fact tests
+0.5; planted OTA faults 0.1 each.  About +5 CPU-min on the 51.8 of the last clean-clone run.
