@@ -641,8 +641,8 @@ jitter 0.282 %, start-up 27.9 us, calibrability 0.455.  Top-level bench (tt, sch
 its fault caught.  Layout: DRC (Magic drc(full), KLayout) 0 errors, LVS match, layout rules clean
 on rref and osc; osc 297.8 x 191.7 um = 0.0571 mm^2 (was 0.0552; limit 0.06), five device tiers;
 extracted chain wiring (fF, total C): x1 11.4, x2 5.5, cmp 11.6 (was 9.2: the OTA's tail and
-second-stage load are 20 um long now), st0 8.9, st1 8.4, st2 11.5, cross_n 12.6; the chain check
-(limit 13 fF of wiring) reads 11.6 largest: pass.  The post-layout figures (make postlayout) were
+second-stage load are 20 um long now), st0 8.9, st1 8.4, st2 11.5 (the chain check's nodes,
+limit 13 fF: cmp largest, pass), cross_n 12.6 (not a checked node; 12.6 before too).  The post-layout figures (make postlayout) were
 not rerun (issue 13).
 
 CPU of what changed in `make test` (4 cores, one thread per ngspice): Monte Carlo short form
