@@ -10,33 +10,31 @@ Not yet signed off: layout, DRC/LVS, extraction (issue 4), Monte Carlo (issue 3)
 | item | brief | limit | measured | where | result |
 |---|---|---|---|---|---|
 | Supply range (all benches run at its edges) | 1.8 V +-10 % (SKY130), 1.2 V +-10 % (SG13G2) | 1.62..1.98 V | 1.62..1.98 V | every PVT run oscillates at 1.62..1.98 V | PASS |
-| Frequency error after two-point trim, 37 C, nominal VDD | f = 32.768 kHz | +-0.3 % | -0.1059 % | worst corner ss | PASS |
-| Frequency error after trim over 20-42 C x VDD min..max | within +-1 % over 20-42 C | +-1 % | -0.4141 % | ss 20 C 1.98 V | PASS |
-| Total supply current, 37 C, nominal VDD (trimmed, every corner) | of the order of 100 nA | <= 150 nA | 111.3 nA | worst corner, 37 C, nominal VDD | PASS |
-| Total supply current, tt, 37 C, nominal VDD (trimmed) | of the order of 100 nA | <= 100 nA | 108.9 nA | tt, 37 C, nominal VDD | FAIL |
-| Current variation over -15..55 C (max/min, nominal VDD) | less than 2x over -15 to 55 C | <= 2 x | 1.187 x | tt 1.19, ss 1.18, ff 1.18 | PASS |
+| Frequency error after two-point trim, 37 C, nominal VDD | f = 32.768 kHz | +-0.3 % | 0.1804 % | worst corner tt | PASS |
+| Frequency error after trim over 20-42 C x VDD min..max | within +-1 % over 20-42 C | +-1 % | 0.4161 % | tt 20 C 1.62 V | PASS |
+| Total supply current, 37 C, nominal VDD (trimmed, every corner) | of the order of 100 nA | <= 150 nA | 112.2 nA | worst corner, 37 C, nominal VDD | PASS |
+| Total supply current, tt, 37 C, nominal VDD (trimmed) | of the order of 100 nA | <= 100 nA | 111.2 nA | tt, 37 C, nominal VDD | FAIL |
+| Current variation over -15..55 C (max/min, nominal VDD) | less than 2x over -15 to 55 C | <= 2 x | 1.22 x | tt 1.22, ss 1.17, ff 1.19 | PASS |
 | Output 10-90 % edge into the 50 fF load | 50 fF load | <= 50 ns | 0.3926 ns | tt 37 C nominal VDD | PASS |
-| Output duty cycle | 50 fF load (a clock for digital) | 49..51 % | 50 % | tt 37 C nominal VDD, code 128 | PASS |
-| Glitch-free enable: runt pulses and late edges in the enable bench | glitch-free enable | <= 0 count | 0 count | 4 high pulses, shortest 15.25 us | PASS |
-| rms period jitter (transient noise, tt, 37 C) | below 1 % of the period | <= 1 % of T | 0.2332 % of T | 6 periods, tt 37 C | PASS |
-| Area (hand estimate at schematic level; the layout issue measures it) | <= 0.06 mm2 | <= 0.06 mm2 | 0.02822 mm2 | hand estimate | PASS |
-| Start-up: period within 1 % of its final value after the supply ramp, VDD min and max (and ss -15 C) | start-up device with a start-up bench at both supply edges | <= 100 us | 37.27 us | worst: min_cold | PASS |
-| Calibrability margin, eq. 5.3 (smaller side, fraction of T_obj/2), every corner | 1.5 T_RC + t_delay >= T_obj/2 >= t_delay + 0.5 T_RC | >= 0 - | 0.3026 - | smaller side over corners | PASS |
+| Output duty cycle | 50 fF load (a clock for digital) | 49..51 % | 49.9 % | tt 37 C nominal VDD, code 128 | PASS |
+| Glitch-free enable: runt pulses and late edges in the enable bench | glitch-free enable | <= 0 count | 0 count | 5 high pulses, shortest 14.95 us | PASS |
+| rms period jitter (transient noise, tt, 37 C) | below 1 % of the period | <= 1 % of T | 0.2357 % of T | 7 periods, tt 37 C | PASS |
+| Area (hand estimate at schematic level; the layout issue measures it) | <= 0.06 mm2 | <= 0.06 mm2 | 0.02901 mm2 | hand estimate | PASS |
+| Start-up: period within 1 % of its final value after the supply ramp, VDD min and max (and ss -15 C) | start-up device with a start-up bench at both supply edges | <= 100 us | 43.69 us | worst: min_cold | PASS |
+| Calibrability margin, eq. 5.3 (smaller side, fraction of T_obj/2), every corner | 1.5 T_RC + t_delay >= T_obj/2 >= t_delay + 0.5 T_RC | >= 0 - | 0.3041 - | smaller side over corners | PASS |
 
 12 passed, 1 failed
 
 
 ## Not met or not built (spec/unmet.toml: the limit stays; the reason and the next step)
 
-- **sky130_osc_i_typ** (sky130 osc schematic tt, i_typ): 108.9 nA (tt, 37 C, 1.8 V, trimmed code 88) against <= 100 nA (2026-12-16, `make check KIT=sky130`).  The brief's own figure, "of the order of 100 nA", at the typical point (issue 11 item 9; the i_total row's worst-corner 150 nA stays beside it and passes at 111.3 nA). Hand budget 97.7 nA at code 128 (7 PTAT units of 15 nA + logic C V f); simulated 107.1 nA there: PTAT core 30.3, I_REF 30.6, I_CAP 15.3, OTA 16.6, logic 10.9 (hand 7.7), output stage 3.5. Next: a smaller PTAT unit current with R and C rescaled for the same k R C, and less crowbar in the logic.
-- **sky130_osc_k_drift** (sky130 osc schematic, k_drift): 0.89 % (pMOS unit W = 0.42 um, L = 10 um (hand analysis)) against 3 sigma k drift 37 -> 20 C <= 0.5 % of the period (analysis/mirror.py); pMOS unit W >= wmatch 0.84 um (2026-12-17, `PYTHONPATH=. .venv/bin/python -m pytest -q tests/test_analysis.py -k k_drift`).  The hand rule for the mirror ratio's drift (docs/decisions.md 13): at W = 0.42 um the kit's per-device active-CD draw and Pelgrom mismatch move k with temperature sample to sample; this is the cause of sky130_osc_mc_cal_error. The sized unit (W = 3.0 um) meets it but was held back. Issue 12.
-- **sky130_osc_mc_cal_error** (sky130 osc schematic, mc_cal_error samples 1, 2, 4): 2.97 % (worst of 20-42 C x VDD min/max over the 6 samples with transients; samples 1, 2, 4 fail (their errors +2.97, -1.59, +1.53 %)) against +-1 % (2026-12-16, `make mc KIT=sky130`).  The ramp time T' = k R C carries the spread through the mirror ratio k: sky130's section mc draws sw_activecd per device in ngspice, which at the minimum pMOS width (0.42 um) acts as a temperature-dependent width mismatch (docs/decisions.md 13; rule: sky130_osc_k_drift). Not in the CI short form (calibration of sample 0 at 42 C, which passes). Issue 12: draw the process parameters once per sample, or adopt the sized pMOS unit with a starve bias that is not a copy of it.
-- **sky130_osc_mc_ladder** (sky130 osc schematic, mc_ladder samples 16): -0.218 LSB (sample 16, MSB step 127 -> 128; 29 of 30 ladders monotonic) against smallest step of R_total(N) > 0 at every code on every sample (monotonic) (2026-12-16, `make mc KIT=sky130`).  The MSB step compares bit 7 (32 units in series) with bits 0-6 (31.75 units): sigma about sqrt(63) x 1.1 % of a unit = 0.35 LSB against a mean step of 0.99 LSB, a negative step at 2.8 sigma, consistent with 1 in 30 (docs/decisions.md 14). Not in the CI short form (ladder on samples 0-4). Next: a matching scheme that fits the 0.06 mm^2 area (segmented MSB, or wider strips in a denser array).
+- **sky130_osc_i_typ** (sky130 osc schematic tt, i_typ): 111.2 nA (tt, 37 C, 1.8 V, trimmed code 88) against <= 100 nA (2026-12-17, `make check KIT=sky130`).  The brief's own figure, "of the order of 100 nA", at the typical point (issue 11 item 9; the i_total row's worst-corner 150 nA stays beside it and passes at 112.2 nA). Hand budget 97.7 nA at code 128 (7 PTAT units of 15 nA + logic C V f); simulated 106.9 nA there: PTAT core 30.2, I_REF 30.4, I_CAP 15.2, OTA 17.0, logic 11.2 (hand 7.7), output stage 3.0 (pMOS unit 0.84 x 20 um, issue 12; 108.9 nA with the 0.42 x 10 unit, read one half period after the enable). Next: a smaller PTAT unit current with R and C rescaled for the same k R C, and less crowbar in the logic.
+- **sky130_osc_mc_ladder** (sky130 osc schematic, mc_ladder samples 16): -0.218 LSB (sample 16, MSB step 127 -> 128; 29 of 30 ladders monotonic (process drawn per device)) against smallest step of R_total(N) > 0 at every code on every sample (monotonic) (2026-12-17, `make mc KIT=sky130 DRAW=device`).  A miss of the stress form, the process drawn per device (the kit's section mc as ngspice runs it, docs/decisions.md 18). The MSB step compares bit 7 (32 units in series) with bits 0-6 (31.75 units): sigma about sqrt(63) x 1.1 % of a unit = 0.35 LSB against a mean step of 0.99 LSB, a negative step at 2.8 sigma, consistent with 1 in 30 (docs/decisions.md 14); 0.9 % of the 1.1 % is section mc's poly CD drawn anew for every unit. With the process drawn per die (make mc, the datasheet's draw) all 30 ladders are monotonic (smallest step 0.52 LSB). Not in the CI short form (ladder on samples 0-4). Next: a matching scheme that fits the 0.06 mm^2 area (segmented MSB, or wider strips in a denser array) if the per-device draw is to pass too.
 - **sky130_osc_fault_ota_period** (sky130 osc schematic, fault:ota_input_double_w:period): 0.361 % (worst f_pvt error with the fault (trimmed code 77, trim point +0.012 %); fault-free +0.353 % (code 88)) against caught: the period after the two-point trim misses f_trim (+-0.3 %) or f_pvt (+-1 %) on the fault and meets both on the fault-free circuit (2026-12-17, `make faults KIT=sky130`).  The brief: "a comparator input device with doubled W, caught by the offset and period checks". The offset check catches it (+5.96 mV against the 3.8 mV systematic limit); the period check does not: since the pair is sized for offset (docs/decisions.md 10) the doubled device gives only +6 mV, which the two-point trim absorbs (code 77 against 88) like any static offset, and its drift over 20-42 C (+0.128 %) is far inside f_pvt. Next: settle with the brief's owner whether a period-side check must see a fault the trim absorbs (for example the trimmed code held against its Monte Carlo spread); no limit moves for it.
 - **sky130_osc_fault_msb_cal_error** (sky130 osc schematic, fault:msb_unit_half:calibrated_error): -0.536 % (worst over 20-42 C x VDD with the fault (trimmed code 89, trim point -0.278 %); fault-free +0.353 % (code 88)) against caught: the calibrated error after the two-point trim misses f_trim (+-0.3 %) or f_pvt (+-1 %) on the fault and meets both on the fault-free circuit (2026-12-17, `make faults KIT=sky130`).  The brief: "an MSB ladder unit drawn at half length, which breaks monotonicity and pushes calibrated error past 1%". Monotonicity catches it (-1.00 LSB at 127 -> 128); the calibrated error does not pass 1 %: the half unit takes 2 LSB off every code >= 128, so the line through codes 64 and 192 is 1.6 % too flat and the trimmed code (88.x, below 128) lands one code off, -0.278 % at the trim point, just inside f_trim's 0.3 %, and -0.536 % over 20-42 C. Next: settle with the brief's owner how the calibrated error should see it (for example a third code held against the two-point line); no limit moves for it.
 - **sky130_osc_ext_f_trim_ff** (sky130 osc extracted ff, f_trim): -0.38 % (ff, 37 C, 1.8 V, code 23 (N 22.6)) against +-0.3 % (2026-12-16, `make postlayout KIT=sky130`).  After extraction t_delay grows from 3.2 to 5.7 us, so the ff code lands at 22.6, 41 codes below the lower calibration code (64): the two-point line is extrapolated (-0.22 %) and the code rounded (-0.16 %). tt and ss pass (-0.09, -0.03 %). Next (docs/layout.md, Not done yet): size C_ramp with the post-layout t_delay (design.C_WIRE_LAYOUT in the sizing) so the code lands inside 64..192; then cut the starved inverters' output C.
 - **sky130_osc_ext_i_total_ff** (sky130 osc extracted ff, i_total): 152.7 nA (ff, 37 C, 1.8 V, code 23) against <= 150 nA (2026-12-16, `make postlayout KIT=sky130`).  The extracted view draws 30-34 nA more than the schematic; by estimate (no split-supply run on the extracted view yet) mostly the starved chain's crowbar: stage k+1 conducts up to six times stage k's limit while stage k charges its output, so every fF on st0..st2 lengthens a crowbar at six times the current that charges it; C V f of the added wiring is about 7 nA. Next: less output C on the starved inverters (standard-cell-like stages), a smaller ratio between stages (docs/layout.md).
-- **sky130_osc_ext_i_typ** (sky130 osc extracted tt, i_typ): 142.9 nA (tt, 37 C, 1.8 V, code 29) against <= 100 nA (2026-12-16, `make postlayout KIT=sky130`).  The brief's "of the order of 100 nA" at the typical point after extraction (issue 11 item 9): the schematic already misses it (sky130_osc_i_typ, 108.9 nA) and extraction adds about 34 nA (see sky130_osc_ext_i_total_ff). Next: both of theirs.
+- **sky130_osc_ext_i_typ** (sky130 osc extracted tt, i_typ): 142.9 nA (tt, 37 C, 1.8 V, code 29) against <= 100 nA (2026-12-16, `make postlayout KIT=sky130`).  The brief's "of the order of 100 nA" at the typical point after extraction (issue 11 item 9): the schematic already misses it (sky130_osc_i_typ, 111.2 nA; 108.9 nA in the design extracted then, before issue 12's pMOS unit) and extraction added about 34 nA (see sky130_osc_ext_i_total_ff). Next: both of theirs.
 - **sky130_osc_ext_fault_msb_cal_error** (sky130 osc extracted, not built): the calibrated-error half of the drawn MSB half unit: the oscillator transients on the faulty extracted layout (`make layout-faults KIT=sky130`).  The drawn fault is caught by the extracted R_REF(N) monotonicity (docs/layout.md); its calibrated-error half needs make postlayout's transients on the faulty view, which no target runs yet (the schematic's calibrated-error half is not caught either: sky130_osc_fault_msb_cal_error).
 - **sky130_osc_ext_rows** (sky130 osc extracted, not built): every spec row of the oscillator on the extracted view at tt, ss, ff (`make postlayout KIT=sky130`).  make postlayout runs the two-point calibration, f_trim and the trimmed current only: no f_pvt, i_ratio, i_typ beyond tt, start-up, enable, jitter, duty, edge or Monte Carlo on the extraction.
 - **next_cap_trim** (all osc, not built): a capacitor-trim variant of the oscillator, compared against the resistor trim (`make check`)
@@ -46,17 +44,17 @@ Not yet signed off: layout, DRC/LVS, extraction (issue 4), Monte Carlo (issue 3)
 
 | figure | hand | simulated | error |
 |---|---|---|---|
-| f (kHz) | 32.77  | 28.6  | +14.6 % |
-| T' ramp (us) | 13.85  | 14.32  | -3.3 % |
-| t_delay (us) | 1.407  | 3.16  | -55.5 % |
-| V_REF (mV) | 151.2  | 156.6  | -3.4 % |
-| total current (nA) | 97.67  | 107.1  | -8.8 % |
-|   current ptat_core (nA) | 30  | 30.28  | -0.9 % |
-|   current iref (nA) | 30  | 30.55  | -1.8 % |
-|   current icap (nA) | 15  | 15.29  | -1.9 % |
-|   current ota (nA) | 15  | 16.6  | -9.6 % |
-|   current logic (nA) | 7.668  | 10.94  | -29.9 % |
-| output stage (nA) | - | 3.46 | - |
+| f (kHz) | 32.77  | 28.67  | +14.3 % |
+| T' ramp (us) | 13.85  | 14.37  | -3.6 % |
+| t_delay (us) | 1.407  | 3.074  | -54.2 % |
+| V_REF (mV) | 151.2  | 155.7  | -2.9 % |
+| total current (nA) | 97.67  | 106.9  | -8.7 % |
+|   current ptat_core (nA) | 30  | 30.22  | -0.7 % |
+|   current iref (nA) | 30  | 30.36  | -1.2 % |
+|   current icap (nA) | 15  | 15.19  | -1.3 % |
+|   current ota (nA) | 15  | 16.99  | -11.7 % |
+|   current logic (nA) | 7.668  | 11.18  | -31.4 % |
+| output stage (nA) | - | 2.97 | - |
 
 The t_delay hand model (eqs. 2.24-2.26) and the logic current are the weakest estimates; the period split is measured as in thesis 3.2.1 (T' from the start of charge to the mean V_REF).
 
@@ -64,9 +62,9 @@ The t_delay hand model (eqs. 2.24-2.26) and the logic current are the weakest es
 
 | corner | T(64) us | T(192) us | N interpolated | code | calibrability margins (eq. 5.3) |
 |---|---|---|---|---|---|
-| tt | 27.813 | 42.124 | 88.2 | 88 | 0.62 / 0.32 |
-| ss | 26.977 | 40.851 | 96.7 | 97 | 0.57 / 0.34 |
-| ff | 28.682 | 43.469 | 79.9 | 80 | 0.67 / 0.30 |
+| tt | 27.775 | 42.147 | 88.4 | 88 | 0.62 / 0.33 |
+| ss | 26.926 | 40.855 | 97.0 | 97 | 0.57 / 0.35 |
+| ff | 28.650 | 43.495 | 80.1 | 80 | 0.67 / 0.30 |
 
 ## Frequency after trim over temperature and supply
 
@@ -74,39 +72,39 @@ The t_delay hand model (eqs. 2.24-2.26) and the logic current are the weakest es
 
 | corner | T (C) | VDD (V) | f (kHz) | error (%) | I_DD (nA) | T' (us) | t_delay (us) |
 |---|---|---|---|---|---|---|---|
-| tt | 20 | 1.62 | 32.884 | +0.35 | 99.4 | 12.02 | 3.19 |
-| tt | 20 | 1.8 | 32.807 | +0.12 | 104.5 | 12.03 | 3.21 |
-| tt | 20 | 1.98 | 32.728 | -0.12 | 112.3 | 12.03 | 3.24 |
-| tt | 37 | 1.62 | 32.868 | +0.30 | 103.6 | 12.08 | 3.13 |
-| tt | 37 | 1.8 | 32.799 | +0.09 | 108.9 | 12.09 | 3.16 |
-| tt | 37 | 1.98 | 32.718 | -0.15 | 116.5 | 12.10 | 3.19 |
-| tt | 42 | 1.62 | 32.859 | +0.28 | 104.8 | 12.10 | 3.11 |
-| tt | 42 | 1.8 | 32.787 | +0.06 | 110.5 | 12.11 | 3.14 |
-| tt | 42 | 1.98 | 32.708 | -0.18 | 117.8 | 12.12 | 3.17 |
-| ss | 20 | 1.62 | 32.815 | +0.14 | 107.2 | 12.14 | 3.10 |
-| ss | 20 | 1.98 | 32.632 | -0.41 | 111.5 | 12.15 | 3.17 |
-| ss | 37 | 1.8 | 32.733 | -0.11 | 111.3 | 12.21 | 3.07 |
-| ss | 42 | 1.62 | 32.802 | +0.10 | 108.4 | 12.22 | 3.02 |
-| ss | 42 | 1.98 | 32.652 | -0.35 | 117.2 | 12.23 | 3.08 |
-| ff | 20 | 1.62 | 32.863 | +0.29 | 97.6 | 11.95 | 3.26 |
-| ff | 20 | 1.98 | 32.702 | -0.20 | 117.6 | 11.97 | 3.32 |
-| ff | 37 | 1.8 | 32.762 | -0.02 | 109.9 | 12.02 | 3.24 |
-| ff | 42 | 1.62 | 32.827 | +0.18 | 103.9 | 12.04 | 3.20 |
-| ff | 42 | 1.98 | 32.665 | -0.31 | 122.5 | 12.05 | 3.26 |
+| tt | 20 | 1.62 | 32.904 | +0.42 | 100.1 | 12.06 | 3.13 |
+| tt | 20 | 1.8 | 32.863 | +0.29 | 104.2 | 12.07 | 3.15 |
+| tt | 20 | 1.98 | 32.797 | +0.09 | 114.7 | 12.08 | 3.16 |
+| tt | 37 | 1.62 | 32.862 | +0.29 | 107.2 | 12.12 | 3.09 |
+| tt | 37 | 1.8 | 32.827 | +0.18 | 111.2 | 12.13 | 3.10 |
+| tt | 37 | 1.98 | 32.760 | -0.02 | 118.0 | 12.14 | 3.12 |
+| tt | 42 | 1.62 | 32.848 | +0.24 | 108.4 | 12.14 | 3.08 |
+| tt | 42 | 1.8 | 32.811 | +0.13 | 111.8 | 12.15 | 3.09 |
+| tt | 42 | 1.98 | 32.740 | -0.09 | 119.2 | 12.16 | 3.11 |
+| ss | 20 | 1.62 | 32.841 | +0.22 | 104.7 | 12.18 | 3.05 |
+| ss | 20 | 1.98 | 32.777 | +0.03 | 117.0 | 12.20 | 3.06 |
+| ss | 37 | 1.8 | 32.774 | +0.02 | 112.2 | 12.25 | 3.01 |
+| ss | 42 | 1.62 | 32.791 | +0.07 | 110.1 | 12.26 | 2.99 |
+| ss | 42 | 1.98 | 32.718 | -0.15 | 123.2 | 12.28 | 3.01 |
+| ff | 20 | 1.62 | 32.855 | +0.27 | 98.9 | 11.99 | 3.23 |
+| ff | 20 | 1.98 | 32.763 | -0.01 | 121.4 | 12.01 | 3.25 |
+| ff | 37 | 1.8 | 32.782 | +0.04 | 111.1 | 12.06 | 3.19 |
+| ff | 42 | 1.62 | 32.805 | +0.11 | 102.9 | 12.07 | 3.17 |
+| ff | 42 | 1.98 | 32.715 | -0.16 | 120.8 | 12.09 | 3.19 |
 
 Datasheet-only figures (thesis definitions, compared, not pass marks):
 
-- TC (eq. 1.2, 20-42 C, nominal VDD, tt, tc_mode=card): -27 ppm/C (thesis measured 240 ppm/C)
-- TC with the kit's resistor model as shipped (tc_mode=model, xhigh_po TC lost in ngspice): -177 ppm/C
-- Line sensitivity (eq. 1.1, 37 C, tt): -1.27 %/V (thesis -0.7 %/V)
-- Jitter: comparator front end at its switching point (.noise, static bias) refers 1165 nV/rtHz (white-equivalent, 1 kHz-1 MHz) to its input; a trnoise source of that density (step 100 ns) in series with the comparator input gives 71.2 ns rms period jitter = 0.233 % of T over 6 periods (thesis: 0.064 % simulated, 0.39 % measured).
-- Allan deviation from N-period jitter (eq. 1.12, same transient-noise run): 2039 ppm at 31 us (N=1, 5 pairs), 2277 ppm at 61 us (N=2, 3 pairs), 2480 ppm at 92 us (N=3, 1 pairs). Extrapolated to 1 s as white FM noise (sigma ~ tau^-1/2; flicker and drift, which set the thesis's floor, are not in a 6-period run): 23.73 ppm. Compared only: thesis 49 ppm measured at 1 s.
+- TC (eq. 1.2, 20-42 C, nominal VDD, tt, tc_mode=card): -72 ppm/C (thesis measured 240 ppm/C)
+- TC with the kit's resistor model as shipped (tc_mode=model, xhigh_po TC lost in ngspice): -228 ppm/C
+- Line sensitivity (eq. 1.1, 37 C, tt): -0.87 %/V (thesis -0.7 %/V)
+- Jitter: comparator front end at its switching point (.noise, static bias) refers 1115 nV/rtHz (white-equivalent, 1 kHz-1 MHz) to its input; a trnoise source of that density (step 100 ns) in series with the comparator input gives 71.9 ns rms period jitter = 0.236 % of T over 7 periods (thesis: 0.064 % simulated, 0.39 % measured).
+- Allan deviation from N-period jitter (eq. 1.12, same transient-noise run): 2098 ppm at 30 us (N=1, 6 pairs), 1947 ppm at 61 us (N=2, 4 pairs), 2124 ppm at 91 us (N=3, 2 pairs). Extrapolated to 1 s as white FM noise (sigma ~ tau^-1/2; flicker and drift, which set the thesis's floor, are not in a 7-period run): 20.32 ppm. Compared only: thesis 49 ppm measured at 1 s.
 
 ## Current
 
 ![current](current.png)
 
-Current ratio over -15..55 C per corner: tt 1.19x, ss 1.18x, ff 1.18x
+Current ratio over -15..55 C per corner: tt 1.22x, ss 1.17x, ff 1.19x
 
 ## Reference resistor unit (80 kOhm)
 
@@ -123,11 +121,11 @@ Transients simulate the bench view of R_REF (series units merged, heads kept; do
 
 | case | VDD | first crossing after the ramp | settled within 1 % |
 |---|---|---|---|
-| min | 1.62 V | 0.1 us | 18.9 us |
-| max | 1.98 V | 16.3 us | 33.8 us |
-| min_cold | 1.62 V | 2.6 us | 37.3 us |
+| min | 1.62 V | 2.6 us | 41.2 us |
+| max | 1.98 V | 0.4 us | 35.6 us |
+| min_cold | 1.62 V | 4.9 us | 43.7 us |
 
-Enable bench (en toggled mid-pulse, a 0.7 us drop-out, a 2 us enable): 4 high pulses, shortest high 15.25 us, shortest low 15.25 us, runts 0, late edges 0.
+Enable bench (en toggled mid-pulse, a 0.7 us drop-out, a 2 us enable): 5 high pulses, shortest high 14.95 us, shortest low 15.20 us, runts 0, late edges 0.
 
 ## Waveforms
 
