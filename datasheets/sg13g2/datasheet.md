@@ -10,25 +10,25 @@ Not yet signed off: layout, DRC/LVS, extraction (issue 4), Monte Carlo (issue 3)
 | item | brief | limit | measured | where | result |
 |---|---|---|---|---|---|
 | Supply range (all benches run at its edges) | 1.8 V +-10 % (SKY130), 1.2 V +-10 % (SG13G2) | 1.08..1.32 V | 1.08..1.32 V | every PVT run oscillates at 1.08..1.32 V | PASS |
-| Frequency error after two-point trim, 37 C, nominal VDD | f = 32.768 kHz | +-0.3 % | 0.1533 % | worst corner tt | PASS |
-| Frequency error after trim over 20-42 C x VDD min..max | within +-1 % over 20-42 C | +-1 % | -0.5106 % | ss 20 C 1.08 V | PASS |
+| Frequency error after two-point trim, 37 C, nominal VDD | f = 32.768 kHz | +-0.3 % | 0.1347 % | worst corner ss | PASS |
+| Frequency error after trim over 20-42 C x VDD min..max | within +-1 % over 20-42 C | +-1 % | 0.388 % | ff 20 C 1.08 V | PASS |
 | Total supply current, 37 C, nominal VDD (trimmed, every corner) | of the order of 100 nA | <= 150 nA | 143.3 nA | worst corner, 37 C, nominal VDD | PASS |
-| Total supply current, tt, 37 C, nominal VDD (trimmed) | of the order of 100 nA | <= 100 nA | 110.9 nA | tt, 37 C, nominal VDD | FAIL |
-| Current variation over -15..55 C (max/min, nominal VDD) | less than 2x over -15 to 55 C | <= 2 x | 1.64 x | tt 1.28, ss 1.23, ff 1.64 | PASS |
-| Output 10-90 % edge into the 50 fF load | 50 fF load | <= 50 ns | 0.1612 ns | tt 37 C nominal VDD | PASS |
+| Total supply current, tt, 37 C, nominal VDD (trimmed) | of the order of 100 nA | <= 100 nA | 111.5 nA | tt, 37 C, nominal VDD | FAIL |
+| Current variation over -15..55 C (max/min, nominal VDD) | less than 2x over -15 to 55 C | <= 2 x | 1.643 x | tt 1.28, ss 1.23, ff 1.64 | PASS |
+| Output 10-90 % edge into the 50 fF load | 50 fF load | <= 50 ns | 0.1611 ns | tt 37 C nominal VDD | PASS |
 | Output duty cycle | 50 fF load (a clock for digital) | 49..51 % | 50 % | tt 37 C nominal VDD, code 128 | PASS |
 | Glitch-free enable: runt pulses and late edges in the enable bench | glitch-free enable | <= 0 count | 0 count | 5 high pulses, shortest 15.24 us | PASS |
-| rms period jitter (transient noise, tt, 37 C) | below 1 % of the period | <= 1 % of T | 0.244 % of T | 7 periods, tt 37 C | PASS |
-| Area (hand estimate at schematic level; the layout issue measures it) | <= 0.06 mm2 | <= 0.06 mm2 | 0.03731 mm2 | hand estimate | PASS |
-| Start-up: period within 1 % of its final value after the supply ramp, VDD min and max (and ss -15 C) | start-up device with a start-up bench at both supply edges | <= 100 us | 27.43 us | worst: min_cold | PASS |
-| Calibrability margin, eq. 5.3 (smaller side, fraction of T_obj/2), every corner | 1.5 T_RC + t_delay >= T_obj/2 >= t_delay + 0.5 T_RC | >= 0 - | 0.4565 - | smaller side over corners | PASS |
+| rms period jitter (transient noise, tt, 37 C) | below 1 % of the period | <= 1 % of T | 0.1652 % of T | 7 periods, tt 37 C | PASS |
+| Area (hand estimate at schematic level; the layout issue measures it) | <= 0.06 mm2 | <= 0.06 mm2 | 0.03742 mm2 | hand estimate | PASS |
+| Start-up: period within 1 % of its final value after the supply ramp, VDD min and max (and ss -15 C) | start-up device with a start-up bench at both supply edges | <= 100 us | 27.85 us | worst: min_cold | PASS |
+| Calibrability margin, eq. 5.3 (smaller side, fraction of T_obj/2), every corner | 1.5 T_RC + t_delay >= T_obj/2 >= t_delay + 0.5 T_RC | >= 0 - | 0.4554 - | smaller side over corners | PASS |
 
 12 passed, 1 failed
 
 
 ## Not met or not built (spec/unmet.toml: the limit stays; the reason and the next step)
 
-- **sg13g2_osc_i_typ** (sg13g2 osc schematic tt, i_typ): 110.9 nA (tt, 37 C, 1.2 V, trimmed code 124) against <= 100 nA (2026-12-16, `make check KIT=sg13g2`).  The brief's own figure at the typical point (issue 11 item 9; i_total's 150 nA at every corner passes at 143.3 nA). Hand budget 95.1 nA at code 128; simulated 111.2 nA there: the PTAT units 91.4 nA as designed, the logic 17.2 nA against 5.1 by hand (standard-cell leakage and crowbar, docs/decisions.md 11). Next: the logic (own low-leakage cells or fewer kit cells on the always-on path) and a smaller PTAT unit current.
+- **sg13g2_osc_i_typ** (sg13g2 osc schematic tt, i_typ): 111.5 nA (tt, 37 C, 1.2 V, trimmed code 124) against <= 100 nA (2026-12-17, `make check KIT=sg13g2`).  The brief's own figure at the typical point (issue 11 item 9; i_total's 150 nA at every corner passes at 143.3 nA). Hand budget 95.1 nA at code 128; simulated 111.6 nA there: the PTAT units 91.8 nA as designed, the logic 17.1 nA against 5.1 by hand (standard-cell leakage and crowbar, docs/decisions.md 11); pMOS unit 0.50 x 10 um since issue 12 (110.9 nA with 0.33 x 10). Next: the logic (own low-leakage cells or fewer kit cells on the always-on path) and a smaller PTAT unit current.
 - **sg13g2_osc_fault_ota_period** (sg13g2 osc schematic, fault:ota_input_double_w:period): -0.482 % (worst f_pvt error with the fault (trimmed code 94, trim point -0.069 %); fault-free +0.272 % (code 124)) against caught: the period after the two-point trim misses f_trim (+-0.3 %) or f_pvt (+-1 %) on the fault and meets both on the fault-free circuit (2026-12-17, `make faults KIT=sg13g2`).  As sky130_osc_fault_ota_period: the offset check catches the doubled input device (+19.55 mV, past the 15.1 mV static limit); the two-point trim absorbs it as a static offset (code 94 against 124) and its drift over 20-42 C (+0.086 %) stays inside f_pvt, so the period check does not. Next: as for sky130 (settle with the brief's owner); no limit moves for it.
 - **sg13g2_osc_fault_msb_cal_error** (sg13g2 osc schematic, fault:msb_unit_half:calibrated_error): -0.411 % (worst over 20-42 C x VDD with the fault (trimmed code 125, trim point -0.225 %); fault-free +0.272 % (code 124)) against caught: the calibrated error after the two-point trim misses f_trim (+-0.3 %) or f_pvt (+-1 %) on the fault and meets both on the fault-free circuit (2026-12-17, `make faults KIT=sg13g2`).  As sky130_osc_fault_msb_cal_error: monotonicity catches it (-1.06 LSB at 127 -> 128); the two-point line through codes 64 and 192 absorbs most of the missing 2 LSB and the trimmed code lands one code off (125 against 124), -0.225 % at the trim point and -0.411 % over 20-42 C, inside both limits. Next: as for sky130; no limit moves for it.
 - **sg13g2_osc_layout** (sg13g2 osc extracted, not built): oscillator layout with DRC (the kit's KLayout deck), LVS and extraction (`make drc lvs pex KIT=sg13g2`).  The drawers and sign-off runners exist for SKY130 only (cotile/signoff/flow.py LAID_OUT); KIT=sg13g2 exits 2 with 'not yet laid out for sg13g2'.
@@ -46,16 +46,16 @@ Not yet signed off: layout, DRC/LVS, extraction (issue 4), Monte Carlo (issue 3)
 
 | figure | hand | simulated | error |
 |---|---|---|---|
-| f (kHz) | 32.77  | 32.33  | +1.3 % |
-| T' ramp (us) | 14.42  | 14.65  | -1.5 % |
-| t_delay (us) | 0.8383  | 0.8172  | +2.6 % |
-| V_REF (mV) | 151.2  | 153.9  | -1.7 % |
-| total current (nA) | 95.11  | 111.2  | -14.5 % |
-|   current ptat_core (nA) | 30  | 30.09  | -0.3 % |
-|   current iref (nA) | 30  | 30.18  | -0.6 % |
-|   current icap (nA) | 15  | 15.1  | -0.6 % |
-|   current ota (nA) | 15  | 16  | -6.2 % |
-|   current logic (nA) | 5.112  | 17.16  | -70.2 % |
+| f (kHz) | 32.77  | 32.31  | +1.4 % |
+| T' ramp (us) | 14.42  | 14.65  | -1.6 % |
+| t_delay (us) | 0.8383  | 0.8238  | +1.8 % |
+| V_REF (mV) | 151.2  | 154.5  | -2.2 % |
+| total current (nA) | 95.11  | 111.6  | -14.7 % |
+|   current ptat_core (nA) | 30  | 30.2  | -0.7 % |
+|   current iref (nA) | 30  | 30.31  | -1.0 % |
+|   current icap (nA) | 15  | 15.16  | -1.1 % |
+|   current ota (nA) | 15  | 16.1  | -6.8 % |
+|   current logic (nA) | 5.112  | 17.14  | -70.2 % |
 | output stage (nA) | - | 2.66 | - |
 
 The t_delay hand model (eqs. 2.24-2.26) and the logic current are the weakest estimates; the period split is measured as in thesis 3.2.1 (T' from the start of charge to the mean V_REF).
@@ -64,9 +64,9 @@ The t_delay hand model (eqs. 2.24-2.26) and the logic current are the weakest es
 
 | corner | T(64) us | T(192) us | N interpolated | code | calibrability margins (eq. 5.3) |
 |---|---|---|---|---|---|
-| tt | 23.552 | 38.302 | 124.4 | 124 | 0.49 / 0.47 |
-| ss | 23.864 | 38.613 | 121.7 | 122 | 0.50 / 0.46 |
-| ff | 23.443 | 38.216 | 125.3 | 125 | 0.49 / 0.47 |
+| tt | 23.574 | 38.326 | 124.2 | 124 | 0.49 / 0.47 |
+| ss | 23.905 | 38.653 | 121.4 | 121 | 0.51 / 0.46 |
+| ff | 23.451 | 38.228 | 125.2 | 125 | 0.49 / 0.47 |
 
 ## Frequency after trim over temperature and supply
 
@@ -74,32 +74,32 @@ The t_delay hand model (eqs. 2.24-2.26) and the logic current are the weakest es
 
 | corner | T (C) | VDD (V) | f (kHz) | error (%) | I_DD (nA) | T' (us) | t_delay (us) |
 |---|---|---|---|---|---|---|---|
-| tt | 20 | 1.08 | 32.781 | +0.04 | 98.1 | 14.41 | 0.85 |
-| tt | 20 | 1.2 | 32.772 | +0.01 | 104.3 | 14.40 | 0.85 |
-| tt | 20 | 1.32 | 32.756 | -0.04 | 112.2 | 14.40 | 0.86 |
-| tt | 37 | 1.08 | 32.840 | +0.22 | 104.6 | 14.42 | 0.81 |
-| tt | 37 | 1.2 | 32.818 | +0.15 | 110.9 | 14.42 | 0.82 |
-| tt | 37 | 1.32 | 32.800 | +0.10 | 118.8 | 14.42 | 0.82 |
-| tt | 42 | 1.08 | 32.857 | +0.27 | 107.0 | 14.42 | 0.80 |
-| tt | 42 | 1.2 | 32.829 | +0.19 | 113.4 | 14.42 | 0.81 |
-| tt | 42 | 1.32 | 32.809 | +0.13 | 121.4 | 14.42 | 0.81 |
-| ss | 20 | 1.08 | 32.601 | -0.51 | 94.1 | 14.31 | 1.03 |
-| ss | 20 | 1.32 | 32.666 | -0.31 | 104.4 | 14.29 | 1.02 |
-| ss | 37 | 1.2 | 32.731 | -0.11 | 103.8 | 14.31 | 0.97 |
-| ss | 42 | 1.08 | 32.717 | -0.15 | 100.5 | 14.32 | 0.96 |
-| ss | 42 | 1.32 | 32.767 | -0.00 | 110.7 | 14.31 | 0.95 |
-| ff | 20 | 1.08 | 32.908 | +0.43 | 114.9 | 14.47 | 0.72 |
-| ff | 20 | 1.32 | 32.818 | +0.15 | 139.6 | 14.48 | 0.76 |
-| ff | 37 | 1.2 | 32.797 | +0.09 | 143.3 | 14.50 | 0.75 |
-| ff | 42 | 1.08 | 32.817 | +0.15 | 138.2 | 14.49 | 0.74 |
-| ff | 42 | 1.32 | 32.702 | -0.20 | 165.6 | 14.51 | 0.78 |
+| tt | 20 | 1.08 | 32.757 | -0.03 | 98.5 | 14.41 | 0.85 |
+| tt | 20 | 1.2 | 32.749 | -0.06 | 104.6 | 14.41 | 0.86 |
+| tt | 20 | 1.32 | 32.731 | -0.11 | 112.5 | 14.41 | 0.87 |
+| tt | 37 | 1.08 | 32.815 | +0.14 | 105.2 | 14.42 | 0.81 |
+| tt | 37 | 1.2 | 32.797 | +0.09 | 111.5 | 14.42 | 0.82 |
+| tt | 37 | 1.32 | 32.778 | +0.03 | 119.4 | 14.42 | 0.83 |
+| tt | 42 | 1.08 | 32.827 | +0.18 | 107.4 | 14.43 | 0.80 |
+| tt | 42 | 1.2 | 32.805 | +0.11 | 113.8 | 14.43 | 0.81 |
+| tt | 42 | 1.32 | 32.785 | +0.05 | 121.7 | 14.43 | 0.82 |
+| ss | 20 | 1.08 | 32.690 | -0.24 | 94.6 | 14.26 | 1.04 |
+| ss | 20 | 1.32 | 32.740 | -0.09 | 104.9 | 14.24 | 1.04 |
+| ss | 37 | 1.2 | 32.812 | +0.13 | 104.1 | 14.26 | 0.98 |
+| ss | 42 | 1.08 | 32.806 | +0.12 | 101.0 | 14.27 | 0.97 |
+| ss | 42 | 1.32 | 32.844 | +0.23 | 111.3 | 14.26 | 0.97 |
+| ff | 20 | 1.08 | 32.895 | +0.39 | 115.1 | 14.47 | 0.73 |
+| ff | 20 | 1.32 | 32.810 | +0.13 | 139.2 | 14.48 | 0.76 |
+| ff | 37 | 1.2 | 32.785 | +0.05 | 143.3 | 14.50 | 0.75 |
+| ff | 42 | 1.08 | 32.789 | +0.06 | 138.4 | 14.50 | 0.75 |
+| ff | 42 | 1.32 | 32.679 | -0.27 | 165.3 | 14.51 | 0.79 |
 
 Datasheet-only figures (thesis definitions, compared, not pass marks):
 
-- TC (eq. 1.2, 20-42 C, nominal VDD, tt, tc_mode=model): +79 ppm/C (thesis measured 240 ppm/C)
-- Line sensitivity (eq. 1.1, 37 C, tt): -0.51 %/V (thesis -0.7 %/V)
-- Jitter: comparator front end at its switching point (.noise, static bias) refers 746 nV/rtHz (white-equivalent, 1 kHz-1 MHz) to its input; a trnoise source of that density (step 100 ns) in series with the comparator input gives 74.3 ns rms period jitter = 0.244 % of T over 7 periods (thesis: 0.064 % simulated, 0.39 % measured).
-- Allan deviation from N-period jitter (eq. 1.12, same transient-noise run): 2221 ppm at 30 us (N=1, 6 pairs), 2377 ppm at 61 us (N=2, 4 pairs), 1948 ppm at 91 us (N=3, 2 pairs). Extrapolated to 1 s as white FM noise (sigma ~ tau^-1/2; flicker and drift, which set the thesis's floor, are not in a 7-period run): 18.62 ppm. Compared only: thesis 49 ppm measured at 1 s.
+- TC (eq. 1.2, 20-42 C, nominal VDD, tt, tc_mode=model): +78 ppm/C (thesis measured 240 ppm/C)
+- Line sensitivity (eq. 1.1, 37 C, tt): -0.47 %/V (thesis -0.7 %/V)
+- Jitter: comparator front end at its switching point (.noise, static bias) refers 749 nV/rtHz (white-equivalent, 1 kHz-1 MHz) to its input; a trnoise source of that density (step 100 ns) in series with the comparator input gives 50.4 ns rms period jitter = 0.165 % of T over 7 periods (thesis: 0.064 % simulated, 0.39 % measured).
+- Allan deviation from N-period jitter (eq. 1.12, same transient-noise run): 1772 ppm at 30 us (N=1, 6 pairs), 1358 ppm at 61 us (N=2, 4 pairs), 279 ppm at 91 us (N=3, 2 pairs). Extrapolated to 1 s as white FM noise (sigma ~ tau^-1/2; flicker and drift, which set the thesis's floor, are not in a 7-period run): 2.66 ppm. Compared only: thesis 49 ppm measured at 1 s.
 
 ## Current
 
@@ -121,11 +121,11 @@ Transients simulate the bench view of R_REF (series units merged, heads kept; do
 
 | case | VDD | first crossing after the ramp | settled within 1 % |
 |---|---|---|---|
-| min | 1.08 V | 11.3 us | 26.8 us |
-| max | 1.32 V | 9.7 us | 25.2 us |
-| min_cold | 1.08 V | 11.6 us | 27.4 us |
+| min | 1.08 V | 11.7 us | 27.2 us |
+| max | 1.32 V | 10.5 us | 26.0 us |
+| min_cold | 1.08 V | 12.0 us | 27.8 us |
 
-Enable bench (en toggled mid-pulse, a 0.7 us drop-out, a 2 us enable): 5 high pulses, shortest high 15.24 us, shortest low 15.24 us, runts 0, late edges 0.
+Enable bench (en toggled mid-pulse, a 0.7 us drop-out, a 2 us enable): 5 high pulses, shortest high 15.24 us, shortest low 15.25 us, runts 0, late edges 0.
 
 ## Waveforms
 
