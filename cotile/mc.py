@@ -1,17 +1,24 @@
-"""Monte Carlo of the oscillator (issue 3): process + mismatch, the kit's own statistical
-sections (cotile/kits/<kit>.py, model_lines(mc=True)), one draw per ngspice run, fixed seeds.
+"""Monte Carlo of the oscillator (issue 3): process + mismatch, the kit's own statistics
+(cotile/kits/<kit>.py, model_lines(mc=True)), one draw per ngspice run, fixed seeds.  How the
+process is drawn (spec/conditions.toml [mc] draws, docs/decisions.md 18): 'die', once per sample
+from the kit's process statistics with the mismatch per device (sky130); 'device', the kit's
+sections as ngspice evaluates them (process parameters drawn anew per device instance; sg13g2,
+and sky130's stress form `make mc DRAW=device`, its own page).
 
 Per sample (seed k = seed0 + i; seeds, sample counts, corner and temperatures of each form:
 spec/conditions.toml [mc], the figures below are its present values):
-  DC bench (benches/mc_dc.cir.j2), one ngspice run:
+  DC benches (benches/mc_offset.cir.j2, mc_ladder.cir.j2), decks of several samples:
     (a) comparator input offset: the front end (PTAT bias, I_REF into R_REF, the OTA) with the
-        V_CAP input on a bench source, bisected to the input where the OTA output crosses
-        VDD/2; offset = V_sw - V_REF, at 20, 37 and 42 C;
+        V_CAP input on a bench feedback source that holds the OTA output at VDD/2; offset =
+        V_in - V_REF, at 20, 37 and 42 C; and the OTA's DC gain there, from a second operating
+        point with the set point raised by GAIN_STEP (an OTA stuck at a rail or with low gain
+        fails it: spec/mc.toml row ota_gain);
     (b) ladder monotonicity: R_total(N) for N = 0..255 on the signed-off view (every 80 kOhm
         unit its own instance, its own draw): every step R(N+1) - R(N) must be > 0.
-  Transient (characterise.calibrate_sample, bench view, same seed):
+  Transient (characterise.calibrate_samples, bench view, one seed per sample):
     (c) calibrability, thesis eq. 5.3, 1.5 T_RC + t_delay >= T_obj/2 >= t_delay + 0.5 T_RC,
-        both margins; the two-point calibrated error over 20-42 C x VDD min/max (+-1 %).
+        both margins; the two-point calibrated error at 20 and 42 C x VDD min/max (+-1 %), each
+        sample's margin; beside it the hand rule's predicted spread (analysis/mirror.py).
 
 Limits (spec/mc.toml, each with its reason; the calibrated error and calibrability hold rows f_pvt
 and calibrable of spec/oscillator.toml).  The offset limits (`offset_limits`):
@@ -24,8 +31,8 @@ and calibrable of spec/oscillator.toml).  The offset limits (`offset_limits`):
   d T'/T_half.  Budget: the +-1 % window (f_pvt) minus the design's systematic drift over 20-42 C
   (hand tc_f x 22 C) minus supply_share_pct (0.25 %) kept for the supply:  |d| T'/T_half <= that.
 
-Results: build/<kit>/mc/results.json (or build/<kit>/mc_long/), datasheets/<kit>/mc.md and
-PNG histograms with the limit lines.  `python -m cotile.mc --kit sky130 [--long]` exits 1 if any
+Results: build/<kit>/mc/<draw>/results.json (or build/<kit>/mc_long/<draw>/), datasheets/<kit>/mc.md
+(mc_long.md, mc_<draw>.md for another draw) and PNG histograms with the limit lines.  `python -m cotile.mc --kit sky130 [--long]` exits 1 if any
 sample fails a check, 2 on a bad input or a failed run.
 """
 from __future__ import annotations
