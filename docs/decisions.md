@@ -599,8 +599,9 @@ V Efac = 5.9 V, where no strip of the circuit goes: every figure is unchanged, t
 `test_sky130_xhigh_po_voltage_factor_bounded_in_the_card_copy`); the fault deck runs and is caught
 (-18.95 %).
 
-**Results** (`make mc KIT=sky130`, per die; `make mc KIT=sky130 DRAW=device`, 2026-12-17; each 30
-samples, every sample trimmed by the two-point flow at 37 C and read at 20 and 42 C x 1.62 and
+**Results** (`make mc KIT=sky130`, per die: exit 0, 722 s on 4 cores, 45 CPU-min of ngspice;
+`make mc KIT=sky130 DRAW=device`, exit 1 on the ladder's listed sample 16 only, 1055 s; 2026-12-17; each
+30 samples, every sample trimmed by the two-point flow at 37 C and read at 20 and 42 C x 1.62 and
 1.98 V; datasheets/sky130/mc.md, mc_device.md):
 
 | | per die | per device |
