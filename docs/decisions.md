@@ -647,7 +647,8 @@ limit 13 fF: cmp largest, pass), cross_n 12.6 (not a checked node; 12.6 before t
 not rerun (issue 13).
 
 CPU of what changed in `make test` (4 cores, one thread per ngspice): Monte Carlo short form
-sky130 4.9 CPU-min (was 2.8: three samples, two temperatures each, and the gain's second
-operating point), sg13g2 0.9 (0.6); oscillator benches sky130 11.2 (9.0-10.1), sg13g2 10.6
+sky130 4.9-5.9 CPU-min (was 2.8: three samples, two temperatures each, and the gain's second
+operating point), sg13g2 0.9-1.0 (0.6); oscillator benches sky130 11.2 (9.0-10.1), sg13g2 10.6
 (11.0-11.6); top-level short form sky130 6.1 (5.1-6.0), sg13g2 8.4 (7.9-9.6); new kit-fact tests
-0.5; planted OTA faults 0.1 each.  About +5 CPU-min on the 51.8 of the last clean-clone run.
+1.1 (the deck of 500 copies per kind 0.7); planted OTA faults 0.1 each.  About +7 CPU-min on the
+51.8 of the last clean-clone run: near 59 of the 80 budget.
