@@ -540,8 +540,9 @@ figures it checks are differences between matched devices.  SG13G2 keeps its per
 one draw at the sigma of one copy (100 pfet 0.42 x 10 at 15 nA, tt_mm: sigma of I/m 3.64 % at
 m = 1, 4.26 % at m = 2, 2.72 % at m = 2 mult = 2; independent copies 2.57 %).  kit.pfet / kit.nfet
 now write `mult=m` beside `m=m` (netgen deletes mult before LVS; the layout draws m devices); the
-PTAT core's M2 (m = 8), M_REF (2) and M7 (2) match as their copies do.  Test: a deck of 200 copies
-each (`test_sky130_m_fold_device_matches_as_its_copies`).
+PTAT core's M2 (m = 8), M_REF (2) and M7 (2) match as their copies do.  Test: a deck of 500 copies
+each (`test_sky130_m_fold_device_matches_as_its_copies`; pfet 0.84 x 20: sigma of I/m 1.92 % at
+m = 1, 1.33 % at m = 2 mult = 2, 1.97 % at m = 2 alone; nfet m = 8 / m = 1: 0.34).
 
 **The rule** (`analysis/mirror.py`).  The two-point trim at 37 C removes every static error;
 the part of a V_T-type error that comes back at T is e (T_trim - T)/T (gm/I_D ~ 1/T; V_REF = PTAT x R
