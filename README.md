@@ -74,7 +74,7 @@ Since that run (issue 12, measured test by test on 4 cores): the Monte Carlo sho
 sky130 samples at 20 and 42 C and the OTA's gain (sky130 4.9-5.9, sg13g2 0.9-1.0 CPU-min), the
 sky130 benches drop four half periods after the enable (11.2), the top-level short form 6.1 / 8.4
 (sky130 / sg13g2), new kit-fact tests 1.1 and OTA faults 0.2: about +7 CPU-min, near 59 in all
-(docs/decisions.md 18).  Whole suite after issue 12, clean clone on 4 cores beside other work: 461 passed; not re-timed on 2 cores.
+(docs/decisions.md 18).  Whole suite after issue 12, clean clone on 4 cores beside a make mc on the other 4: 461 passed, 74.4 CPU-min (load-inflated, but near the budget); not re-timed on 2 cores.
 
 The same suite before the one-thread runner (8 cores, 2026-12-17): 129.8 CPU-min without the
 top-level bench and the Liberty check, the sg13g2 benches alone 88.5.  Not in `make test`: the
