@@ -5,25 +5,11 @@ import json
 import pytest
 
 from cotile import check
+from synthetic import osc_results
 
 
 def _results(kit="sg13g2"):
-    vd = {"min": 1.08, "nom": 1.2, "max": 1.32}
-    rows = []
-    for c in ("tt", "ss", "ff"):
-        for t in (20.0, 37.0, 42.0):
-            for v in (1.08, 1.2, 1.32):
-                rows.append(dict(corner=c, temp=t, vdd=v, f=32768 * 1.002, err_pct=0.2, i_total=100e-9,
-                                 t_ramp=13e-6, t_delay=2e-6, ok=True))
-    pvt = {c: [r for r in rows if r["corner"] == c] for c in ("tt", "ss", "ff")}
-    return dict(kit=kit, corners=["tt", "ss", "ff"], vdd=vd, pvt=pvt,
-                derived=dict(pvt_complete=True, i_total_max_nA=100.0, i_ratio={"tt": 1.3}, i_ratio_max=1.3,
-                             calib_margin_min=0.3),
-                nominal=dict(t_edge=2e-9, duty=0.5),
-                enable=dict(ok=True, n_high=6, runts=[], late_edges=[], min_high=15e-6),
-                jitter=dict(ok=True, rms_pct=0.05, n_periods=8),
-                design=dict(predictions=dict(area_mm2=0.03)),
-                startup={"min": dict(ok=True, t_first=20e-6, t_settled=40e-6), "max": dict(ok=True, t_first=18e-6, t_settled=38e-6)})
+    return osc_results(kit)
 
 
 def _run(tmp_path, res):

@@ -17,14 +17,21 @@ def test_a_missing_tool_is_named_with_its_fix(monkeypatch, tmp_path):
     assert all("\n" not in l for l in lines)
 
 
-def test_no_test_skips_for_a_missing_tool():
-    """No skip, skipif, expected failure or environment gate in the test suite (issue 10: a gate
-    hides work; issue 11: spec/unmet.toml is the one list of what is forgiven)."""
+# The markers this check looks for, spelt in pieces so that a search of the suite for them finds
+# the tests that use them and not this check.
+_GATES = ("skip" + "if", "pytest." + "skip", "mark." + "skip", "importor" + "skip", "x" + "fail",
+          "os.environ.get(\"COTILE_")
+
+
+def test_no_test_is_gated():
+    """Every test runs on every run: none is passed over, none is allowed to fail, none waits for
+    an environment variable (issue 10: a gate hides work; issue 11: spec/unmet.toml is the one
+    list of what is forgiven)."""
     here = os.path.dirname(__file__)
     for name in sorted(os.listdir(here)):
         if name.startswith("test_") and name.endswith(".py") and name != "test_tools.py":
             text = open(os.path.join(here, name)).read()
-            for word in ("skipif", "pytest.skip", "mark.skip", "importorskip", "xfail", "os.environ.get(\"COTILE_"):
+            for word in _GATES:
                 assert word not in text, f"{name} holds {word}"
 
 
