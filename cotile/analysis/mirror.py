@@ -120,7 +120,8 @@ def min_area(kit_name: str, gm_id: float, avt_mv_um: float, k_ref: int, k_cap: i
     """Smallest unit gate area (um^2) that meets the budget (module docstring)."""
     sigma_os = offset_sigma_rel() if sigma_os is None else sigma_os
     s_max = k_sigma_max(kit_name, sigma_os, t_trim, ramp_share)
-    return (gm_id * avt_mv_um * 1e-3 * math.sqrt(1.0 / k_ref + 1.0 / k_cap) / s_max) ** 2
+    # Pelgrom: sigma_k goes as 1/sqrt(W L), so the area is (sigma_k at 1 um^2 / sigma_k,max)^2
+    return (k_sigma(gm_id, avt_mv_um, 1.0, k_ref, k_cap) / s_max) ** 2
 
 
 def prediction(kit_name: str, gm_id: float, avt_mv_um: float, wl_um2: float, k_ref: int, k_cap: int,
