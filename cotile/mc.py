@@ -48,7 +48,7 @@ import numpy as np
 
 from . import conditions, flow, unmet
 from .characterise import _json
-from .analysis import ota, period
+from .analysis import mirror, ota, period
 from . import spec
 from .kits import KitError, get_kit, unknown_kit
 from .sim import benches, ngspice
@@ -67,7 +67,7 @@ GAIN_STEP = 0.1               # V: the offset bench's second operating point rai
 SYSTEMATIC_SIGMAS = spec.row("mc", "offset_systematic")["sigmas_kept"]   # the typical circuit keeps this many
                                # sigma of random offset inside the static limit
 TRIM_SHARE_OFFSET = ota.TRIM_SHARE_OFFSET   # share of the trim range given to the static offset (the sizing uses it too)
-SUPPLY_SHARE_PCT = spec.row("mc", "offset_drift")["supply_share_pct"]   # % of the +-1 % window kept for the supply
+SUPPLY_SHARE_PCT = mirror.SUPPLY_SHARE_PCT   # % of the +-1 % window kept for the supply (the sizing uses it too)
 LADDER_NONINCREASING_MAX = spec.value("mc", "ladder_monotonic", "max")  # steps R(N+1) <= R(N) allowed (0)
 GAIN_OFFSET_SHARE = spec.row("mc", "ota_gain")["offset_share"]   # the input that swings the OTA output over
                                # half the supply, (VDD/2)/A, may take this share of the static offset limit
@@ -75,8 +75,8 @@ GAIN_OFFSET_SHARE = spec.row("mc", "ota_gain")["offset_share"]   # the input tha
 
 def cal_err_limit(kit_name: str) -> float:
     """The calibrated error's limit (%): row f_pvt of spec/oscillator.toml (brief: +-1 % over 20-42 C
-    after the two-point trim), held on every sample."""
-    return float(spec.value("oscillator", "f_pvt", "abs_max", kit_name))
+    after the two-point trim), held on every sample; the window the sizing budgets (mirror.py)."""
+    return mirror.window_pct(kit_name)
 
 
 # ------------------------------------------------------------------------ conditions
@@ -539,7 +539,6 @@ def sample_verdicts(res: dict) -> dict:
 def rule_beside(res: dict) -> dict | None:
     """The hand rule (analysis/mirror.py) beside what this run measured: the predicted sigma of
     the post-trim error at the far edge, as sized and with this run's comparator offset sigma."""
-    from .analysis import mirror
     r = res.get("rule")
     s = res["summary"]
     if not r:

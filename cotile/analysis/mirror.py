@@ -54,6 +54,8 @@ from .. import conditions, spec
 from . import ota, period
 from .physics import T0_K
 
+SUPPLY_SHARE_PCT = spec.row("mc", "offset_drift")["supply_share_pct"]   # % of the window kept for the supply
+                                # (VDD min..max); the Monte Carlo's offset-drift limit keeps the same
 SYSTEMATIC_RESERVE_PCT = 0.10   # % of the window kept for the typical design's own drift from the
                                 # trim point to 20 C, which the resistor unit's TC choice
                                 # (flow.compile_kit) leaves: sky130 measured TC -27 ppm/C x 17 C =
@@ -73,12 +75,16 @@ def drift_factor(t_trim: float, t: float | None = None) -> float:
     return (t_trim - t) / (t + T0_K)
 
 
+def window_pct(kit_name: str) -> float:
+    """The post-trim error window (%): row f_pvt of spec/oscillator.toml (brief: +-1 % over 20-42 C
+    after the two-point trim); the Monte Carlo holds every sample's calibrated error to it."""
+    return float(spec.value("oscillator", "f_pvt", "abs_max", kit_name))
+
+
 def budget_pct(kit_name: str) -> float:
     """What 3 sigma of the post-trim error may take: the f_pvt window minus the supply's share and
     the systematic reserve (%)."""
-    window = float(spec.value("oscillator", "f_pvt", "abs_max", kit_name))
-    supply = float(spec.row("mc", "offset_drift")["supply_share_pct"])
-    return window - supply - SYSTEMATIC_RESERVE_PCT
+    return window_pct(kit_name) - SUPPLY_SHARE_PCT - SYSTEMATIC_RESERVE_PCT
 
 
 def rounding_sigma_pct(ramp_share: float) -> float:
@@ -133,11 +139,10 @@ def prediction(kit_name: str, gm_id: float, avt_mv_um: float, wl_um2: float, k_r
     s_k = k_sigma(gm_id, avt_mv_um, wl_um2, k_ref, k_cap)
     ds = drift_factor(t_trim) * ramp_share
     sig = error_sigma_pct(s_k, sigma_os, t_trim, ramp_share)
-    window = float(spec.value("oscillator", "f_pvt", "abs_max", kit_name))
     return dict(t_lo=t_lo(), drift_factor=drift_factor(t_trim), ramp_share=ramp_share,
                 k_sigma_pct=s_k * 100, k_error_sigma_pct=s_k * ds * 100, offset_sigma_rel_pct=sigma_os * 100,
                 offset_error_sigma_pct=sigma_os * ds * 100, rounding_sigma_pct=rounding_sigma_pct(ramp_share),
                 error_sigma_pct=sig, three_sigma_pct=SIGMAS * sig, budget_pct=budget_pct(kit_name),
-                supply_share_pct=float(spec.row("mc", "offset_drift")["supply_share_pct"]),
-                reserve_pct=SYSTEMATIC_RESERVE_PCT, window_pct=window,
+                supply_share_pct=float(SUPPLY_SHARE_PCT),
+                reserve_pct=SYSTEMATIC_RESERVE_PCT, window_pct=window_pct(kit_name),
                 meets=bool(SIGMAS * sig <= budget_pct(kit_name) + 1e-12))
