@@ -240,6 +240,9 @@ def size(kit, unit: dict, r_ptat_units: int | None = None) -> Design:
         if grown == p_unit:
             break
         p_unit = grown
+    else:       # the rule's gm/I_D saturates at 1/(n U_T), so this converges (sg13g2: 7 steps)
+        raise ValueError(f"{kit.name}: the pMOS unit's area for the post-trim error did not settle "
+                         f"(last {p_unit}, needs {need:.2f} um^2)")
     gm_id_p = gm_over_id(i / i_spec(pf.i_sq, p_unit.w, p_unit.l, T_NOM), pf.n, T_NOM)
     k_rule = mirror.prediction(kit.name, gm_id_p, pf.avt, p_unit.area, K_REF, K_CAP, T_NOM, ramp_share)
     k_rule.update(gm_id=gm_id_p, min_area_um2=mirror.min_area(kit.name, gm_id_p, pf.avt, K_REF, K_CAP, T_NOM,
