@@ -630,8 +630,8 @@ def report_lines(res: dict, level: str = "#") -> list[str]:
     if rb:
         u = res.get("unit") or {}
         lines += [f"Post-trim error at {rb['t_lo']:g} C, the far edge from the trim point (hand rule, "
-                  f"`cotile/analysis/mirror.py`, pMOS unit W {u.get('w')} x L {u.get('l')} um, M_REF 2 / M_CAP 1 "
-                  f"copies): predicted sigma {rb['error_sigma_pct']:.3f} % = mirror ratio "
+                  f"`cotile/analysis/mirror.py`, pMOS unit W {u.get('w')} x L {u.get('l')} um, M_REF {rb['k_ref']} / "
+                  f"M_CAP {rb['k_cap']} copies): predicted sigma {rb['error_sigma_pct']:.3f} % = mirror ratio "
                   f"{rb['k_error_sigma_pct']:.3f} % (sigma_k {rb['k_sigma_pct']:.2f} %) + comparator offset "
                   f"{rb['offset_error_sigma_pct']:.3f} % (at the sized {rb['offset_sigma_rel_pct']:.1f} % of V_REF) + trim "
                   f"rounding {rb['rounding_sigma_pct']:.3f} % in quadrature; 3 sigma {rb['three_sigma_pct']:.2f} % against "

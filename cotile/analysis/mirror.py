@@ -139,7 +139,7 @@ def prediction(kit_name: str, gm_id: float, avt_mv_um: float, wl_um2: float, k_r
     s_k = k_sigma(gm_id, avt_mv_um, wl_um2, k_ref, k_cap)
     ds = drift_factor(t_trim) * ramp_share
     sig = error_sigma_pct(s_k, sigma_os, t_trim, ramp_share)
-    return dict(t_lo=t_lo(), drift_factor=drift_factor(t_trim), ramp_share=ramp_share,
+    return dict(t_lo=t_lo(), drift_factor=drift_factor(t_trim), ramp_share=ramp_share, k_ref=k_ref, k_cap=k_cap,
                 k_sigma_pct=s_k * 100, k_error_sigma_pct=s_k * ds * 100, offset_sigma_rel_pct=sigma_os * 100,
                 offset_error_sigma_pct=sigma_os * ds * 100, rounding_sigma_pct=rounding_sigma_pct(ramp_share),
                 error_sigma_pct=sig, three_sigma_pct=SIGMAS * sig, budget_pct=budget_pct(kit_name),
