@@ -165,7 +165,7 @@ def offset_limits(pred: dict, kit_name: str) -> dict:
                 reason=(f"static: {TRIM_SHARE_OFFSET:.0%} of V_REF = {TRIM_SHARE_OFFSET * v_ref * 1e3:.1f} mV "
                         f"(share of the +-50 % trim range); systematic (typical circuit): static - "
                         f"{SYSTEMATIC_SIGMAS:g} x static/{ota.OFFSET_SIGMAS:g} = {systematic * 1e3:.1f} mV; drift: (V_os/V_REF)(42 C) - (V_os/V_REF)(20 C) "
-                        f"x T'/T_half <= {drift_budget_pct:.2f} % (1 % - systematic {systematic_pct:.2f} % "
+                        f"x T'/T_half <= {drift_budget_pct:.2f} % ({cal_err_limit(kit_name):g} % - systematic {systematic_pct:.2f} % "
                         f"- supply {SUPPLY_SHARE_PCT} %); OTA gain at the switching point >= (VDD/2) / "
                         f"({GAIN_OFFSET_SHARE:g} x static) = {gain_min:.0f}"))
 
