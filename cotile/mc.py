@@ -574,7 +574,7 @@ def _sig(st: dict | None) -> str:
         parts.append(f"low limit {st['lo_sigma']:.1f} sigma")
     if "hi_sigma" in st:
         parts.append(f"high limit {st['hi_sigma']:.1f} sigma")
-    return ", ".join(parts)
+    return ", ".join(parts) or "-"
 
 
 DRAW_WORDS = {"die": "process drawn once per sample (per die, the kit's process statistics), mismatch per device",
@@ -605,7 +605,8 @@ def report_lines(res: dict, level: str = "#") -> list[str]:
     f = s["fails"]
 
     def row(name, st, limit, fails, unit="", scale=1.0):
-        y = f"{st['yield'] * 100:.1f} %" if st and "yield" in st else "-"
+        # a yield means something only against a limit: a row without one ('-') shows none
+        y = f"{st['yield'] * 100:.1f} %" if st and "yield" in st and limit != "-" else "-"
         lines.append(f"| {name} | {_fmt(st, unit, scale)} | {limit} | {_sig(st)} | {y} | "
                      f"{', '.join(map(str, fails[:10])) + (' ...' if len(fails) > 10 else '') if fails else 'none'} |")
     row("comparator offset at 37 C (mV)", s.get("offset_mV"), f"+-{lim['static_max_V'] * 1e3:.1f} mV", f["offset"])

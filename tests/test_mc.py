@@ -193,6 +193,9 @@ def test_calibrated_error_on_every_sample_with_its_margin():
     for e in samples:
         assert f"| {e['sample']} | {e['cal_seed']} |" in text
     assert "Worst margin: 0.300 %" in text
+    # the 20 and 42 C rows have no limit: no yield and no distance is shown for them
+    row20 = next(l for l in text.splitlines() if l.startswith("| calibrated error at 20 C"))
+    assert row20.endswith("| - | - | - | none |"), row20
     res["samples"][2] = _cal(2, [-0.4, -1.01, -0.1, -0.3])      # one point just past the limit
     s = mc.summarise(res)
     assert not s["pass"] and s["fails"]["cal_error"] == [2]
