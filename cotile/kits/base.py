@@ -139,7 +139,9 @@ class Kit:
     def mimcap(self, name, top, bot, w, l) -> str:
         raise NotImplementedError
 
-    def model_lines(self, corner: str, mc: bool = False, draw: str = "device") -> list[str]:
+    def model_lines(self, corner: str, mc: bool = False, draw: str = "device", die: int | None = None) -> list[str]:
+        """The deck's model lines at `corner`; mc=True: the Monte Carlo's, the process drawn as
+        `draw` says ('die': die number `die`, a seed >= 1; benches.Ctx.mc_models passes both)."""
         raise NotImplementedError
 
     # how a Monte Carlo draws the process (docs/decisions.md 18): 'device', as the kit's
