@@ -4,6 +4,7 @@ from __future__ import annotations
 from .base import Kit, KitError
 
 KITS = ("sky130", "sg13g2")
+USE_A_KIT = "use KIT=sky130 or KIT=sg13g2"     # the fix named for an unknown kit, wherever it is met
 
 
 def get_kit(name: str) -> Kit:
@@ -12,7 +13,7 @@ def get_kit(name: str) -> Kit:
     elif name == "sg13g2":
         from .sg13g2 import KIT
     else:
-        raise KitError(f"unknown kit '{name}': use KIT=sky130 or KIT=sg13g2")
+        raise KitError(f"unknown kit '{name}': {USE_A_KIT}")
     return KIT
 
 
@@ -22,5 +23,5 @@ def unknown_kit(prog: str, name: str) -> int | None:
     if name in KITS:
         return None
     import sys
-    print(f"{prog}: unknown kit '{name}': use KIT=sky130 or KIT=sg13g2", file=sys.stderr)
+    print(f"{prog}: unknown kit '{name}': {USE_A_KIT}", file=sys.stderr)
     return 2
