@@ -58,8 +58,12 @@ SUPPLY_SHARE_PCT = spec.row("mc", "offset_drift")["supply_share_pct"]   # % of t
                                 # (VDD min..max); the Monte Carlo's offset-drift limit keeps the same
 SYSTEMATIC_RESERVE_PCT = 0.10   # % of the window kept for the typical design's own drift from the
                                 # trim point to 20 C, which the resistor unit's TC choice
-                                # (flow.compile_kit) leaves: sky130 measured TC -27 ppm/C x 17 C =
-                                # 0.05 % (datasheets/sky130/datasheet.md); twice that is kept
+                                # (flow.compile_kit) leaves: set when sky130 measured TC -27 ppm/C x 17 C =
+                                # 0.05 % (its datasheet with the 0.42 x 10 um unit); twice that was kept.
+                                # With the 0.84 x 20 um unit the datasheets read -72 ppm/C (sky130, card)
+                                # and +78 ppm/C (sg13g2): 0.12 and 0.13 % at 20 C, above this reserve
+                                # (docs/decisions.md 18, review); the value is not changed here: it sets
+                                # the unit's size
 SIGMAS = 3.0                    # the budget holds 3 sigma of the sample-to-sample error
 
 
