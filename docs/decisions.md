@@ -653,3 +653,23 @@ operating point), sg13g2 0.9-1.0 (0.6); oscillator benches sky130 11.2 (9.0-10.1
 (11.0-11.6); top-level short form sky130 6.1 (5.1-6.0), sg13g2 8.4 (7.9-9.6); new kit-fact tests
 1.1 (the deck of 500 copies per kind 0.7); planted OTA faults 0.1 each.  About +7 CPU-min on the
 51.8 of the last clean-clone run: near 59 of the 80 budget.
+
+**Review of this section (issue 12).**  Two of its figures do not hold as written; neither was
+changed here (one is a sizing input, the other needs a deck change):
+
+- The rule's systematic reserve, 0.10 % "for the typical design's own drift (its TC, -27 ppm/C
+  card: 0.05 %)", was set from the datasheet of the 0.42 x 10 um unit.  This issue's datasheets
+  (0.84 x 20 um unit) read -72 ppm/C on sky130 (card) and +78 ppm/C on sg13g2: 0.12 and 0.13 % from
+  37 to 20 C, above the reserve; the per-die Monte Carlo's 20 C mean, +0.10 +- 0.05 %, agrees.  With
+  the measured drift the rule's sum is 0.63 + 0.25 + 0.12 = 1.01 % on sky130 (sg13g2 0.65 + 0.25 +
+  0.13 = 1.03 %); the reserve's own reason (twice the drift) would ask for 0.25 % and a larger unit
+  on both kits.
+- The OTA gain figures (typical 7142, samples 6670-11110, and the mc pages' gain rows) are the print
+  resolution, not the gain.  The bench echoes v(cmp) at both operating points with 6 significant
+  digits (`echo $&x` ignores `option numdgt`), i.e. to 10 uV where the output sits at or above 1 V,
+  and A = dV / (0.1 V - dV) divides by ~10 uV at A ~ 1e4.  The same deck with the difference taken
+  inside ngspice (sky130, die seed 1, 10 samples x 3 temperatures) gives 9870-10360 where the echoed
+  values read 6670-14280.  At the limit (595, a denominator of 168 uV) the reading is good to a few
+  %, so the check holds; but a gain above ~2e4 can read dV >= 0.1 V (`mc.ota_gain` returns
+  infinity, a pass), and an OTA in positive feedback (dV just above 0.1 V) reads the same.  Fix:
+  echo v(cmp) - v(vmid), a small number that keeps its digits, at both points.
