@@ -26,7 +26,7 @@ The oscillator's faults (brief, acceptance list, and issue 12):
                       ota_gain), which replaced a feedback residual that was zero by construction.
   ota_output_leak     a leak from the OTA's output to ground taking 5/6 of the second stage's
                       current at the switching point: the output still crosses VDD/2, at a gain
-                      of ~260 (sky130; the fault-free OTA ~7000), and the offset reads -0.35 mV,
+                      of ~260 (sky130; the fault-free OTA ~1e4, which the bench's 6-digit echo reads as 7142), and the offset reads -0.35 mV,
                       inside every offset limit; caught by the gain check alone.
 """
 from __future__ import annotations

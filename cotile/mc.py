@@ -62,7 +62,9 @@ GAIN_STEP = 0.1               # V: the offset bench's second operating point rai
                                # point by this much; the DC gain is read from how far the output follows
                                # (mc_offset.cir.j2).  The input moves by GAIN_STEP / (1 + A): 0.17 mV at
                                # the limit A = 600, ~10 uV at A ~ 1e4 (the op's offset agrees with a
-                               # bisection to ~1 uV)
+                               # bisection to ~1 uV).  The bench echoes both outputs with 6 significant
+                               # digits, 10 uV at or above 1 V: gains near 1e4 read to +-40 %, at the
+                               # limit to a few % (docs/decisions.md 18, review)
 # the limits' constants, spec/mc.toml (each row has its reason)
 SYSTEMATIC_SIGMAS = spec.row("mc", "offset_systematic")["sigmas_kept"]   # the typical circuit keeps this many
                                # sigma of random offset inside the static limit
