@@ -50,7 +50,12 @@ let leak1 = i(Vc1) + i(Vrbl1)
 let leak0 = i(Vc0) + i(Vrbl0)
 let leakr1 = i(Vcr1)
 let leakr0 = i(Vcr0)
-wrdata leak_{{ tk }}.txt leak1 leak0 leakr1 leakr0 v(x1.q) v(x0.q) v(x1r.q) v(x0r.q)
+* the same currents per source: the array supply (lc) and the read bitline (lb)
+let lc1 = i(Vc1)
+let lc0 = i(Vc0)
+let lb1 = i(Vrbl1)
+let lb0 = i(Vrbl0)
+wrdata leak_{{ tk }}.txt leak1 leak0 leakr1 leakr0 lc1 lc0 lb1 lb0 v(x1.q) v(x0.q) v(x1r.q) v(x0r.q)
 destroy all
 {%- endif %}
 {% endfor %}

@@ -71,16 +71,17 @@ def mc_grid() -> dict:
     return dict(store_conditions()["mc_sweep"])
 
 
-def drv_supplies(kit, sweep: dict | None = None) -> list[float]:
+def drv_supplies(kit, sweep: dict | None = None, vdd: float | None = None) -> list[float]:
     """The DRV sweep: start .. stop in step (0.1 .. 0.8 V in 50 mV over corners; 10 mV for the
     Monte Carlo, whose spread is what it measures), then the nominal supply.  The retention
     supplies of the spec (multiples of 50 mV) lie on both grids.  It starts at 0.1 V: below it
     the butterfly sweeps converge slowly (sg13g2 27 C: 48 of 58 s went to 0.05 and 0.075 V),
-    and a DRV at the bottom of the sweep is reported as 0.1 V (conservative)."""
+    and a DRV at the bottom of the sweep is reported as 0.1 V (conservative).  vdd: the top
+    supply in place of the nominal one (the Liberty views at the supply edges)."""
     g = sweep or drv_grid()
     start, stop, step = g["start"], g["stop"], g["step"]
     n = int(round((stop - start) / step))
-    return [round(start + k * step, 4) for k in range(n + 1)] + [kit.vdd_nom]
+    return [round(start + k * step, 4) for k in range(n + 1)] + [kit.vdd_nom if vdd is None else vdd]
 
 
 def models(kit, corner: str, mc: bool = False, cells: bool = True) -> list[str]:
@@ -94,9 +95,11 @@ def models(kit, corner: str, mc: bool = False, cells: bool = True) -> list[str]:
 
 
 # ----------------------------------------------------------------------------- cell benches
-def cell_cases(kit, c: sram.CellSize, folder: Path, corners, temps=None, seeds=(0,), mc=False, sweep=None):
+def cell_cases(kit, c: sram.CellSize, folder: Path, corners, temps=None, seeds=(0,), mc=False, sweep=None,
+               vdd: float | None = None):
     """(name, folder, deck) of the cell bench: one deck per corner (and seed), every temperature
-    (default: the store's temperatures), supplies on `sweep` (default: the DRV sweep)."""
+    (default: the store's temperatures), supplies on `sweep` (default: the DRV sweep) up to `vdd`
+    (default: the nominal supply)."""
     temps = globals()["temps"]() if temps is None else temps
     sweep = sweep or drv_grid()
     folder.mkdir(parents=True, exist_ok=True)
@@ -110,7 +113,7 @@ def cell_cases(kit, c: sram.CellSize, folder: Path, corners, temps=None, seeds=(
             # the Monte Carlo needs the butterfly only; corners need both parts
             for part in (("butterfly",) if mc else ("butterfly", "leak")):
                 deck = benches.render("store_cell", kit=kit, temps=list(temps), corner=corner, seed=seed if mc else 0,
-                                      models=lines, cell_netlist=net, supplies=drv_supplies(kit, sweep),
+                                      models=lines, cell_netlist=net, supplies=drv_supplies(kit, sweep, vdd),
                                       step=sweep["step"], part=part)
                 if mc:
                     # fixed seed: setseed then mc_source redraws every agauss (seeds start at 1)
@@ -119,16 +122,18 @@ def cell_cases(kit, c: sram.CellSize, folder: Path, corners, temps=None, seeds=(
     return cases
 
 
-def read_cell(runs: dict, name: str, kit, temp: float, sweep: dict | None = None) -> dict:
+def read_cell(runs: dict, name: str, kit, temp: float, sweep: dict | None = None, vdd: float | None = None) -> dict:
     """Hold SNM per supply, DRV, leakage per state at each supply, at one temperature.
-    runs: the run_many result; name: the case name without its ':part'.  The Monte Carlo
-    has no leakage part: its leakage entries are empty."""
+    runs: the run_many result; name: the case name without its ':part'; vdd: the top supply
+    the cases were planned with (cell_cases; default nominal), the one the *_nom entries read.
+    The Monte Carlo has no leakage part: its leakage entries are empty."""
     for part in ("butterfly", "leak"):
         r = runs.get(f"{name}:{part}")
         if r is not None and not r.ok:
             raise ngspice.SimError(f"{kit.name}: cell bench {r.name} failed, see {r.folder}/ngspice.log")
     run = runs[f"{name}:butterfly"]
-    sup = drv_supplies(kit, sweep)
+    sup = drv_supplies(kit, sweep, vdd)
+    top = sup[-1]
     tk = f"{temp:g}"
     snm = []
     for i, _ in enumerate(sup):
@@ -143,13 +148,18 @@ def read_cell(runs: dict, name: str, kit, temp: float, sweep: dict | None = None
 
     def at(col, v):
         return float(np.interp(v, vs[order], lt[col][order]))
+    # the worse of the two states (a cell holds either), per supply
     leak = {v: max(at("leak1", v), at("leak0", v)) for v in sup}
     leak_ret = {v: max(at("leakr1", v), at("leakr0", v)) for v in sup}
+    # per supply rail, awake: what the array supply delivers (latch, write port) and what the
+    # read bitline draws (from the precharge, i.e. vdd_p in the store), each the worse state's
+    rail = {v: dict(cell=max(at("lc1", v), at("lc0", v)), rbl=max(at("lb1", v), at("lb0", v)))
+            for v in sup} if "lc1" in lt else {}
     # the leakage figures count only if both cells really held their states there
     held = {v: at("v(x1.q)", v) > 0.5 * v > at("v(x0.q)", v) and at("v(x1r.q)", v) > 0.5 * v > at("v(x0r.q)", v)
             for v in sup}
     return dict(supplies=sup, snm=snm, drv=sram.drv(sup, snm), snm_nom=snm[-1], leak=leak,
-                leak_ret=leak_ret, held=held, leak_nom=leak[kit.vdd_nom], states_ok=held[kit.vdd_nom])
+                leak_ret=leak_ret, held=held, leak_nom=leak[top], states_ok=held[top], leak_rail=rail.get(top))
 
 
 def size_sweep(kit_name: str) -> dict:
@@ -317,11 +327,11 @@ def read_loader(run, st, bits: int, vdd: float) -> dict:
 
 
 # ----------------------------------------------------------------------------- leakage
-def leak_case(kit, name, folder, netlist, words, bits, corner, points):
-    """points: [(temp, (modes...))] with modes 'awake' and/or 'ret'."""
+def leak_case(kit, name, folder, netlist, words, bits, corner, points, vdd: float | None = None):
+    """points: [(temp, (modes...))] with modes 'awake' and/or 'ret'; vdd: default nominal."""
     abits = sram.check_organisation(words, bits)
     deck = benches.render("store_leak", store=f"store_{words}x{bits}", corner=corner,
-                          temps=[t for t, _ in points], points=points, vdd=kit.vdd_nom,
+                          temps=[t for t, _ in points], points=points, vdd=kit.vdd_nom if vdd is None else vdd,
                           models=models(kit, corner), netlist=netlist, abits=abits, bits=bits, words=words,
                           options="* no transient options here: a leakage figure takes no shunt")
     return (name, folder / name, deck)

@@ -192,10 +192,11 @@ def rec(monkeypatch, tmp_path):
     monkeypatch.setattr(mc, "parse_offset", offsets)
 
     # store: the worst-DRV point at WORST, every read passing
-    def read_cell(runs, name, kit, temp, sweep=None):
+    def read_cell(runs, name, kit, temp, sweep=None, vdd=None):
         drv = 0.45 if (name.split("_")[1], temp) == WORST else 0.3
         v_ret = STORE_SPEC["design"][kit.name]["v_ret"]
-        return dict(drv=drv, snm_nom=0.2, leak_nom=1e-12, leak_ret={v_ret: 1e-12}, held={v_ret: True}, states_ok=True)
+        return dict(drv=drv, snm_nom=0.2, leak_nom=1e-12, leak_ret={v_ret: 1e-12}, held={v_ret: True}, states_ok=True,
+                    leak_rail=dict(cell=1e-12, rbl=1e-12))
     monkeypatch.setattr(store, "read_cell", read_cell)
     monkeypatch.setattr(store, "read_leak", lambda run, points, cells, corner, n: dict(ok=True, temps={
         f"{t:g}": {m: dict(vdd=1e-9, p=1e-9, cell=1e-9, total=3e-9, held=True) for m in ("awake", "ret")}
@@ -203,7 +204,9 @@ def rec(monkeypatch, tmp_path):
     monkeypatch.setattr(store, "read_pattern", lambda run, st, bits, vdd: dict(ok=True, errors=0, reads=[]))
     monkeypatch.setattr(store, "read_loader", lambda run, st, bits, vdd: dict(ok=True, errors=0))
     monkeypatch.setattr(store_retention, "read_retention", lambda run, st: dict(ok=True, supplies={}, cpu_s=0.0))
-    monkeypatch.setattr(liberty, "read_lib", lambda run, st, vdd: {})
+    monkeypatch.setattr(liberty, "read_lib", lambda run, st, vdd: dict(
+        {name: 0.1e-9 for name in liberty.CONSTRAINTS.values()}, captures=[]))
+    monkeypatch.setattr(liberty, "read_periphery", lambda run, temp: (1e-10, 1e-9))
 
     # top level: the extracted views as netlists under build/<kit>/pex; phase 1 hands the code over
     def extracted_view(kit, comp):
@@ -461,11 +464,14 @@ def liberty_flow(rec, kit_name, form):
 
 
 def liberty_check(spec, kit_name, form, decks):
+    """Each point of [liberty]: the coarse and the fine serial-interface deck and the periphery
+    leakage deck at its corner, temperature and supply, the two cell-bench parts at its corner
+    and temperature (their supply sweep is the cell bench's)."""
     kit = get_kit(kit_name)
-    nom = volts(spec, kit_name, "nom")
     e = []
     for p in spec["liberty"]["points"]:
-        e += [("lib", p["corner"], (p["temp"],), nom), ("leak", p["corner"], (p["temp"],), nom)]
+        v = volts(spec, kit_name, p["supply"])
+        e += [("lib", p["corner"], (p["temp"],), v)] * 2 + [("leak", p["corner"], (p["temp"],), v)]
         e += [("cell", p["corner"], (p["temp"],), None)] * 2
     o = [("cell" if ":" in n else n.split("_")[0], corner_of(t, kit)[0], temps_of(t), None if ":" in n else supply_of(t)[0])
          for n, t in decks.items()]
@@ -525,6 +531,7 @@ ALTERED = [
     ("postlayout", "full", ("postlayout", "views", 0, "corners"), ["tt"]),
     ("postlayout", "full", ("postlayout", "rref", "temp"), 30.0),
     ("liberty", "full", ("liberty", "points", 1, "temp"), -10.0),
+    ("liberty", "full", ("liberty", "points", 2, "supply"), "nom"),
 ]
 
 

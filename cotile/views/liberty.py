@@ -4,22 +4,29 @@
 
 writes views/store_<kit>_<corner>.lib (one small library per corner: Liberty holds one
 operating condition per library) and build/<kit>/store/liberty/<corner>.json (the measured
-numbers).  What is characterised (benches/store_lib.cir.j2, the store's own periphery netlist
-with the kit's standard cells by reference from $PDK_ROOT):
+numbers).  Each library is characterised at its point of spec/conditions.toml [liberty]: the
+device corner, the temperature and the supply (tt at nominal, ss at the brief's low supply
+edge, ff at the high one).  What is characterised (benches/store_lib.cir.j2, the store's own
+periphery netlist with the kit's standard cells by reference from $PDK_ROOT):
 
-- sdin setup and hold to the rising sclk edge (rise and fall constraints): the data edge
-  swept in 20 ps steps; the constraint is the smallest distance at which stage 0 captures
-  the right value with its clock-to-q at most 10 % above its value far from the edge
-  (the usual push-out criterion);
+- sdin setup and hold to the rising sclk edge, for each data edge: the data edge swept in
+  20 ps steps, then again in 2 ps steps inside the step where it failed (a second deck); the
+  constraint is the smallest distance at which stage 0 captures the right value with its
+  clock-to-q at most 10 % above its value far from the edge (the usual push-out criterion).
+  Liberty names a constraint by the data pin's transition it limits: setup rise is the data
+  rising before the edge (a 1 captured), hold rise the data rising after the edge (a 0 held);
 - sclk -> sdout delay and sdout transition (20-80 %), rising and falling, into C_LOAD;
 - input capacitance of sclk, sdin and rst_n: the charge their source delivers over one
   rising edge / VDD (effective capacitance, Miller included);
-- leakage of the whole 16 x 16 store awake and idle at the corner: the periphery from the
-  store's leakage bench plus 256 x the cell bench's worse state (cotile/store.py), per supply.
+- leakage of the whole 16 x 16 store awake and idle at the corner, per rail: the periphery
+  from the store's leakage bench (vdd: the output latches; vdd_p: the rest) plus 256 x the cell
+  bench's worse state per rail: the array supply's part on vdd_cell, the read bitline's on
+  vdd_p (the precharge feeds it in the store).
 
 Scalar tables (one input edge, one load): the serial interface is a slow configuration port
 (a few MHz at most); the figures are for a static timing check of that port, not for a
-characterised timing library across slews and loads.
+characterised timing library across slews and loads.  cotile/views/liberty_check.py checks
+every committed library against a simulation of its own (tests/test_store_liberty.py).
 """
 from __future__ import annotations
 
@@ -40,26 +47,51 @@ ROOT = Path(__file__).resolve().parents[2]
 PERIOD = 6e-9
 EDGE = 100e-12            # input edges 0-100 % (20-80 %: 60 ps)
 C_LOAD = 10e-15
-STEP = 20e-12
+STEP = 20e-12             # coarse sweep of the data edge
+FINE = 2e-12              # fine sweep inside the coarse step where the capture failed
 SWEEP = (0.3e-9, -0.2e-9)  # data-edge distance swept (each twice: rising and falling data), far to past capture
 N_WARM = 20
 PUSHOUT = 1.10
+N_CELLS = 256
+# Liberty's name of each constraint, by (kind, value captured): the data pin's transition the
+# constraint limits (setup: the move to the value captured; hold: the move away after the edge)
+CONSTRAINTS = {("setup", 1): "setup_rise", ("setup", 0): "setup_fall",
+               ("hold", 0): "hold_rise", ("hold", 1): "hold_fall"}
 
 
 def points() -> dict:
-    """Characterisation points, corner -> temperature (spec/conditions.toml [liberty]; the kit's
-    nominal supply at every corner, so the leakage and the timing of one library share one
-    operating condition)."""
-    return {p["corner"]: p["temp"] for p in conditions.section("liberty")["points"]}
+    """Characterisation points of spec/conditions.toml [liberty]: corner -> (temperature,
+    supply name); the leakage and the timing of one library share its one operating condition."""
+    return {p["corner"]: (p["temp"], p["supply"]) for p in conditions.section("liberty")["points"]}
+
+
+def point(kit_name: str, corner: str) -> tuple:
+    """(temperature, supply name, VDD in volts) of one library."""
+    temp, supply = points()[corner]
+    return temp, supply, conditions.volts(kit_name, supply)
 
 
 def lib_path(kit_name: str, corner: str) -> Path:
     return ROOT / "views" / f"store_{kit_name}_{corner}.lib"
 
 
+def coarse_sweeps() -> dict:
+    """(kind, value) -> data-edge distances, far to near: every constraint on the coarse grid."""
+    dists = [float(d) for d in np.round(np.arange(SWEEP[0], SWEEP[1] - 1e-15, -STEP), 15)]
+    return {k: list(dists) for k in CONSTRAINTS}
+
+
+def fine_sweeps(coarse: dict) -> dict:
+    """(kind, value) -> the 2 ps points of the coarse step below each coarse constraint (from the
+    passing point itself down to one fine step above the failing one), far to near."""
+    n = int(round(STEP / FINE))
+    return {k: [float(np.round(coarse[k] - j * FINE, 15)) for j in range(n)] for k in CONSTRAINTS}
+
+
 class Stim:
-    def __init__(self, vdd: float):
+    def __init__(self, vdd: float, sweeps: dict | None = None):
         self.vdd = vdd
+        self.sweeps = coarse_sweeps() if sweeps is None else sweeps
         self.w = {"sclk": [(0.0, 0.0)], "sdin": [(0.0, 0.0)], "rst_n": [(0.0, 0.0)]}
         self.edges = []          # (t_edge, kind, distance, value captured if right)
         self.t0 = 20e-9
@@ -71,12 +103,19 @@ class Stim:
         assert t >= last_t, (name, t, last_t)
         self.w[name] += [(t, last_v), (t + EDGE, v)]
 
+    def _pairs(self, kind):
+        """Edge k captures k % 2: the sweep of value 0 on even edges, of value 1 on odd ones."""
+        d0, d1 = self.sweeps[(kind, 0)], self.sweeps[(kind, 1)]
+        assert len(d0) == len(d1), (kind, len(d0), len(d1))
+        return [(kind, d) for pair in zip(d0, d1) for d in pair]
+
     def build(self):
         self.move("rst_n", 5e-9, self.vdd)
-        dists = np.round(np.arange(SWEEP[0], SWEEP[1] - 1e-15, -STEP), 15)
-        twice = [d for d in dists for _ in (0, 1)]
-        plan = ([("warm", PERIOD / 2)] * N_WARM + [("setup", d) for d in twice] + [("warm", PERIOD / 2)] * 4
-                + [("hold", h) for h in twice])
+        plan = [("warm", PERIOD / 2)] * N_WARM
+        assert len(plan) % 2 == 0
+        plan += self._pairs("setup") + [("warm", PERIOD / 2)] * 4
+        assert len(plan) % 2 == 0
+        plan += self._pairs("hold")
         # sdin's transitions in time order: (time of the 50 % point, value)
         moves = []
         for k, (kind, d) in enumerate(plan):
@@ -121,19 +160,19 @@ class Stim:
         return "\n".join(lines) + "\n"
 
 
-def lib_case(kit, corner: str, temp: float, folder: Path, netlist: Path):
-    st = Stim(kit.vdd_nom).build()
-    f = folder / f"lib_{corner}"
+def lib_case(kit, corner: str, temp: float, vdd: float, folder: Path, netlist: Path, st: Stim, tag: str = ""):
+    name = f"lib_{corner}{tag}"
+    f = folder / name
     f.mkdir(parents=True, exist_ok=True)
     (f / "stim.sp").write_text(st.spice())
     from .. import store
-    deck = benches.render("store_lib", kit=kit, corner=corner, temp=temp, vdd=kit.vdd_nom,
+    deck = benches.render("store_lib", kit=kit, corner=corner, temp=temp, vdd=vdd,
                           models=store.models(kit, corner), netlist=netlist, abits=2, words=4, bits=16,
                           period=PERIOD, edge=EDGE, c_load=C_LOAD,
                           options="\n".join(tuple(kit.store_tran_options) + store.TRAN_OPTIONS),
                           t_step=5e-12, t_stop=st.t_stop, t_max=50e-12,
                           t_cap_clk=st.cap_clk, t_cap_d=st.cap_d)
-    return (f"lib_{corner}", f, deck), st
+    return (name, f, deck)
 
 
 def _crossings(t, y, level):
@@ -145,6 +184,19 @@ def _crossings(t, y, level):
         tc = t[i] + (level - y[i]) * (t[i + 1] - t[i]) / (y[i + 1] - y[i])
         out.append((tc, 1 if y[i + 1] > y[i] else -1))
     return out
+
+
+def least_passing(points) -> float | None:
+    """The constraint of one swept data edge: the smallest distance d such that every swept
+    distance >= d passes (points: (distance, passed) in any order).  A pass nearer than the
+    first failure (a capture that is right by chance past the edge) does not count; None if
+    the farthest point fails."""
+    best = None
+    for d, ok in sorted(points, key=lambda p: -p[0]):
+        if not ok:
+            break
+        best = d
+    return best
 
 
 def read_lib(run, st: Stim, vdd: float) -> dict:
@@ -162,25 +214,14 @@ def read_lib(run, st: Stim, vdd: float) -> dict:
         after = [x for x, _ in qx if tc < x < nxt]
         rows.append(dict(kind=kind, d=d, value=cap, ok=got == cap, clk_q=(after[0] - tc) if after else None))
 
-    def constraint(kind, value):
-        sel = [r for r in rows if r["kind"] == kind and r["value"] == value]
+    out = {}
+    for (kind, value), name in CONSTRAINTS.items():
         # reference clock-to-q: the warm cycles' (data half a period from the edge)
         ref = float(np.median([r["clk_q"] for r in rows if r["kind"] == "warm" and r["value"] == value
                                and r["clk_q"] is not None]))
-        best = None
-        for r in sel:                 # far to near: the last passing point before the first failure
-            if r["ok"] and r["clk_q"] is not None and r["clk_q"] <= PUSHOUT * ref:
-                best = r["d"]
-            else:
-                break
-        return best, ref
-
-    out = {}
-    for kind in ("setup", "hold"):
-        for value, edge in ((1, "rise"), (0, "fall")):
-            c, ref = constraint(kind, value)
-            out[f"{kind}_{edge}"] = c
-            out[f"clk_q_{kind}_{edge}_ref"] = ref
+        out[name] = least_passing([(r["d"], r["ok"] and r["clk_q"] is not None and r["clk_q"] <= PUSHOUT * ref)
+                                   for r in rows if r["kind"] == kind and r["value"] == value])
+        out[f"clk_q_{name}_ref"] = ref
     # clock to out (sdout) and its transition, in the warm cycles where sdout moves
     sx = _crossings(t, so, vdd / 2)
     lo, hi = _crossings(t, so, 0.2 * vdd), _crossings(t, so, 0.8 * vdd)
@@ -209,34 +250,45 @@ def read_lib(run, st: Stim, vdd: float) -> dict:
     return out
 
 
-def leakage(kit, corner: str, temp: float, folder: Path, netlist: Path) -> dict:
-    """Whole 16 x 16 store, awake and idle and in retention, at one corner and temperature:
-    the periphery (store leakage bench) + 256 x the cell bench's worse state, per supply."""
+def read_periphery(run, temp: float) -> tuple:
+    """(vdd, vdd_p) currents (A) of the store leakage bench's awake point at `temp`."""
+    if not run.ok:
+        raise ngspice.SimError(f"liberty leakage bench {run.name} failed: see {run.folder}/ngspice.log")
+    k = f"{temp:g}"
+    return run.results[f"awake_vdd@{k}"], run.results[f"awake_p@{k}"]
+
+
+def leakage(kit, corner: str, temp: float, vdd: float, folder: Path, netlist: Path) -> dict:
+    """Whole 16 x 16 store awake and idle at one corner, temperature and supply, per rail (A):
+    vdd the periphery's output latches; vdd_p the rest of the periphery (store leakage bench) and
+    256 x the read bitline's leakage of the cell bench's worse state; vdd_cell 256 x the array
+    supply's of the worse state."""
     from .. import store
     spec = store.load_spec()
     choice = store.design_choice(kit.name, spec)
     c = sram.candidate(choice["cell"], kit.lmin, kit.wmin, kit.thick)
-    cases = store.cell_cases(kit, c, folder / "cell", [corner], temps=(temp,))
+    cases = store.cell_cases(kit, c, folder / "cell", [corner], temps=(temp,), vdd=vdd)
     cases.append(store.leak_case(kit, f"leak_{corner}", folder / "leak", netlist, 16, 16, corner,
-                                 [(temp, ("awake", "ret"))]))
+                                 [(temp, ("awake",))], vdd=vdd))
     runs = ngspice.run_many(cases, kit, f"liberty leakage {corner}")
-    cell = store.read_cell(runs, f"{c.name}_{corner}", kit, temp)
-    v_ret = choice["v_ret"]
-    per_ret = cell["leak_ret"].get(v_ret, store._interp_leak(cell["leak_ret"], v_ret))
-    cells = {f"{corner}@{temp:g}": dict(leak_nom=cell["leak_nom"], leak_ret=per_ret, held=cell["held"].get(v_ret, False))}
-    L = store.read_leak(runs[f"leak_{corner}"], [(temp, ("awake", "ret"))], cells, corner, 256)
-    if not L.get("ok"):
-        raise ngspice.SimError(f"liberty leakage {corner}: {L.get('note')}")
-    row = L["temps"][f"{temp:g}"]
-    return dict(awake=row["awake"], ret=row["ret"], v_ret=v_ret)
+    cell = store.read_cell(runs, f"{c.name}_{corner}", kit, temp, vdd=vdd)
+    periph_vdd, periph_p = read_periphery(runs[f"leak_{corner}"], temp)
+    # a periphery current above 1 uA is no leakage: a latch sat on its metastable point
+    if periph_vdd + periph_p > 1e-6 or not cell["states_ok"] or cell["leak_rail"] is None:
+        raise ngspice.SimError(f"liberty leakage {corner}: periphery {periph_vdd + periph_p:.3g} A, "
+                               f"cell states held {cell['states_ok']}: see {folder}")
+    rail = cell["leak_rail"]
+    return dict(vdd=periph_vdd, p=periph_p + N_CELLS * rail["rbl"], cell=N_CELLS * rail["cell"],
+                periph_p=periph_p, cell_rbl=rail["rbl"], cell_supply=rail["cell"])
 
 
 def characterise(kit_name: str, corners=None) -> dict:
-    """One library per corner (default: every point of spec/conditions.toml [liberty])."""
+    """One library per corner (default: every point of spec/conditions.toml [liberty]): the coarse
+    sweep deck, then the fine one inside each constraint's step, then the leakage decks."""
     from .. import store
     kit = get_kit(kit_name)
-    at = points()
-    corners = tuple(at) if corners is None else corners
+    corners = tuple(points()) if corners is None else corners
+    at = {cn: point(kit_name, cn) for cn in corners}
     spec = store.load_spec()
     c = sram.candidate(store.design_choice(kit_name, spec)["cell"], kit.lmin, kit.wmin, kit.thick)
     folder = store.store_dir(kit_name) / "liberty"
@@ -245,24 +297,48 @@ def characterise(kit_name: str, corners=None) -> dict:
     # timing on the 4 x 16 periphery: the same 16-stage loader and sdout buffer as 16 x 16
     # (sclk and sdin reach nothing else), fewer decoder nodes to integrate
     net_t = store.write_store(kit, c, folder, 4, 16)
-    cases, stims = [], {}
-    for cn in corners:
-        case, st = lib_case(kit, cn, at[cn], folder, net_t)
-        cases.append(case)
-        stims[cn] = st
-    runs = ngspice.run_many(cases, kit, "liberty: serial interface", timeout=3600)
+    stims = {cn: Stim(at[cn][2]).build() for cn in corners}
+    runs = ngspice.run_many([lib_case(kit, cn, at[cn][0], at[cn][2], folder, net_t, stims[cn]) for cn in corners],
+                            kit, "liberty: serial interface", timeout=3600)
     out = {}
     for cn in corners:
-        r = read_lib(runs[f"lib_{cn}"], stims[cn], kit.vdd_nom)
-        r["leak"] = leakage(kit, cn, at[cn], folder, net)
-        r.update(corner=cn, temp=at[cn], vdd=kit.vdd_nom, cpu_s=runs[f"lib_{cn}"].cpu)
+        out[cn] = read_lib(runs[f"lib_{cn}"], stims[cn], at[cn][2])
+        out[cn]["cpu_s"] = runs[f"lib_{cn}"].cpu
+    fine = {}
+    for cn in corners:
+        coarse = {k: out[cn][name] for k, name in CONSTRAINTS.items()}
+        missing = [CONSTRAINTS[k] for k, v in coarse.items() if v is None]
+        if missing:
+            raise ngspice.SimError(f"liberty {kit_name} {cn}: no passing distance for {', '.join(missing)}: "
+                                   f"see {runs[f'lib_{cn}'].folder}")
+        fine[cn] = Stim(at[cn][2], fine_sweeps(coarse)).build()
+    runs = ngspice.run_many([lib_case(kit, cn, at[cn][0], at[cn][2], folder, net_t, fine[cn], "_fine") for cn in corners],
+                            kit, "liberty: serial interface, fine", timeout=3600)
+    for cn in corners:
+        r = out[cn]
+        rf = read_lib(runs[f"lib_{cn}_fine"], fine[cn], at[cn][2])
+        for name in CONSTRAINTS.values():
+            if rf[name] is None:
+                raise ngspice.SimError(f"liberty {kit_name} {cn}: the fine sweep of {name} fails at the coarse "
+                                       f"constraint {r[name]}: see {runs[f'lib_{cn}_fine'].folder}")
+            r[f"{name}_coarse"], r[name] = r[name], rf[name]
+        r["fine_captures"] = rf["captures"]
+        r["cpu_s"] += runs[f"lib_{cn}_fine"].cpu or 0
+        r["leak"] = leakage(kit, cn, at[cn][0], at[cn][2], folder, net)
+        r.update(corner=cn, temp=at[cn][0], supply=at[cn][1], vdd=at[cn][2])
         (folder / f"{cn}.json").write_text(json.dumps(r, indent=1))
-        out[cn] = r
     return out
 
 
 def _area(kit_name: str):
-    """Area of the signed-off 16 x 16 store (the last `make store-layout` / `make store`), um^2."""
+    """Area of the laid-out 16 x 16 store, um^2: the size of its committed LEF view
+    (views/store_<kit>.lef, `make store-lef`), else the last `make store-layout` results; None
+    where the store is not laid out."""
+    lef = ROOT / "views" / f"store_{kit_name}.lef"
+    if lef.is_file():
+        m = re.search(r"^\s*SIZE ([\d.]+) BY ([\d.]+) ;", lef.read_text(), re.M)
+        if m:
+            return float(m.group(1)) * float(m.group(2))
     p = ROOT / "build" / kit_name / "store_layout" / "results.json"
     try:
         res = json.loads(p.read_text())
@@ -281,9 +357,8 @@ def write_lib(kit, r: dict) -> str:
     cn = r["corner"]
     name = f"cotile_store_{kit.name}_{cn}"
     L = r["leak"]
-    aw, rt = L["awake"], L["ret"]
     vdd = r["vdd"]
-    leak_nw = {"vdd": aw["vdd"] * vdd * 1e9, "vdd_p": aw["p"] * vdd * 1e9, "vdd_cell": aw["cell"] * vdd * 1e9}
+    leak_nw = {"vdd": L["vdd"] * vdd * 1e9, "vdd_p": L["p"] * vdd * 1e9, "vdd_cell": L["cell"] * vdd * 1e9}
     area = _area(kit.name)
     abits, bits = 4, 16
 
@@ -293,16 +368,20 @@ def write_lib(kit, r: dict) -> str:
     lines = [
         f"/* {name}: the Cotile 8T trim store (16 words x 16 bits), {kit.name}, corner {cn}, "
         f"{r['temp']:g} C, {vdd} V.",
+        f"   Operating point of spec/conditions.toml [liberty]: device corner {cn}, {r['temp']:g} C, the {r['supply']}",
+        "   supply of [supply] (nominal, or the brief's -10 % / +10 % edge).",
         "   Generated by `python -m cotile.views.liberty` from our own ngspice characterisation",
         "   (benches/store_lib.cir.j2 on the store's periphery netlist, kit standard cells by",
         "   reference; leakage from the store's leakage and cell benches).  Every number below was",
         "   measured in that run; see build/<kit>/store/liberty/<corner>.json.",
         f"   Scalar tables: input edges {EDGE * 0.6e12:.0f} ps (20-80 %), sdout load {C_LOAD * 1e15:g} fF.",
         "   Setup/hold: smallest data-to-clock distance with a right capture and clock-to-q push-out",
-        f"   <= {int(round((PUSHOUT - 1) * 100))} %.  Only the serial interface (sclk, sdin, sdout, rst_n) is",
-        "   characterised; the other pins are declared with their direction only.",
-        f"   Retention (vdd_p off, vdd_cell at {L['v_ret']} V): {rt['total'] * 1e9:.3f} nA in all",
-        f"   (vdd {rt['vdd'] * 1e9:.3f} nA, vdd_cell {rt['cell'] * 1e9:.3f} nA). */",
+        f"   <= {int(round((PUSHOUT - 1) * 100))} % ({STEP * 1e12:g} ps sweep, then {FINE * 1e12:g} ps inside the step); rise/fall name the data",
+        "   pin's edge (hold rise: data rising after the clock edge, a 0 held).",
+        "   Leakage: awake and idle (inputs low, precharge on), per rail, each cell in the worse of",
+        "   its two states for that rail; vdd_p includes the read bitlines' leakage (fed by the",
+        "   precharge).  Only the serial interface (sclk, sdin, sdout, rst_n) is characterised;",
+        "   the other pins are declared with their direction only. */",
         f"library ({name}) {{",
         "  delay_model : table_lookup;",
         "  time_unit : \"1ns\";",
@@ -400,10 +479,11 @@ def main(argv=None) -> int:
     for cn, r in res.items():
         path = lib_path(kit.name, cn)
         path.write_text(write_lib(kit, r))
-        print(f"{kit.name} {cn}: setup r/f {r['setup_rise']} / {r['setup_fall']}, hold r/f {r['hold_rise']} / "
-              f"{r['hold_fall']}, clk->sdout r/f {r['clk_out_rise']} / {r['clk_out_fall']}, "
-              f"C sclk {r['cap_sclk'] * 1e15:.2f} fF, sdin {r['cap_sdin'] * 1e15:.2f} fF, "
-              f"leak awake {r['leak']['awake']['total'] * 1e9:.3f} nA -> {path}")
+        L = r["leak"]
+        print(f"{kit.name} {cn} ({r['temp']:g} C, {r['vdd']} V): setup r/f {r['setup_rise']} / {r['setup_fall']}, "
+              f"hold r/f {r['hold_rise']} / {r['hold_fall']}, clk->sdout r/f {r['clk_out_rise']} / {r['clk_out_fall']}, "
+              f"C sclk {r['cap_sclk'] * 1e15:.2f} fF, sdin {r['cap_sdin'] * 1e15:.2f} fF, leak vdd / vdd_p / vdd_cell "
+              f"{L['vdd'] * 1e9:.3f} / {L['p'] * 1e9:.3f} / {L['cell'] * 1e9:.3f} nA -> {path}")
         if r["wrong_far"]:
             print(f"  WARNING: {len(r['wrong_far'])} wrong captures far from the edge", file=sys.stderr)
     return 0
