@@ -122,6 +122,19 @@ def cell_cases(kit, c: sram.CellSize, folder: Path, corners, temps=None, seeds=(
     return cases
 
 
+def cell_leak_worse(at, supplies, rails: bool = True) -> dict:
+    """A cell holds either state, so each leakage figure is the worse (larger) of the two, per
+    supply: leak (awake: array supply + read bitline at the supply), leak_ret (retention: array
+    supply, read bitline at 0 V) and, per rail, rail[v] = dict(cell: the array supply's part,
+    rbl: the read bitline's, which the precharge (vdd_p) feeds in the store).  at(column, v):
+    the cell bench's reading (columns <name>1 / <name>0: the cell holding 1 / 0)."""
+    w = lambda name, v: max(at(f"{name}1", v), at(f"{name}0", v))
+    out = dict(leak={v: w("leak", v) for v in supplies}, leak_ret={v: w("leakr", v) for v in supplies})
+    if rails:
+        out["rail"] = {v: dict(cell=w("lc", v), rbl=w("lb", v)) for v in supplies}
+    return out
+
+
 def read_cell(runs: dict, name: str, kit, temp: float, sweep: dict | None = None, vdd: float | None = None) -> dict:
     """Hold SNM per supply, DRV, leakage per state at each supply, at one temperature.
     runs: the run_many result; name: the case name without its ':part'; vdd: the top supply
@@ -148,13 +161,8 @@ def read_cell(runs: dict, name: str, kit, temp: float, sweep: dict | None = None
 
     def at(col, v):
         return float(np.interp(v, vs[order], lt[col][order]))
-    # the worse of the two states (a cell holds either), per supply
-    leak = {v: max(at("leak1", v), at("leak0", v)) for v in sup}
-    leak_ret = {v: max(at("leakr1", v), at("leakr0", v)) for v in sup}
-    # per supply rail, awake: what the array supply delivers (latch, write port) and what the
-    # read bitline draws (from the precharge, i.e. vdd_p in the store), each the worse state's
-    rail = {v: dict(cell=max(at("lc1", v), at("lc0", v)), rbl=max(at("lb1", v), at("lb0", v)))
-            for v in sup} if "lc1" in lt else {}
+    worse = cell_leak_worse(at, sup, rails="lc1" in lt)
+    leak, leak_ret, rail = worse["leak"], worse["leak_ret"], worse.get("rail", {})
     # the leakage figures count only if both cells really held their states there
     held = {v: at("v(x1.q)", v) > 0.5 * v > at("v(x0.q)", v) and at("v(x1r.q)", v) > 0.5 * v > at("v(x0r.q)", v)
             for v in sup}

@@ -478,6 +478,25 @@ def liberty_check(spec, kit_name, form, decks):
     return diff(e, o)
 
 
+def liberty_check_flow(rec, kit_name, form):
+    """The independent check's decks of every committed library (planned, not run)."""
+    from cotile.views import liberty_check
+    decks = {}
+    for p in liberty_check.conditions.section("liberty")["points"]:
+        lib = liberty_check.entries(liberty.lib_path(kit_name, p["corner"]).read_text())
+        for name, folder, deck in liberty_check.check_cases(kit_name, p["corner"], lib, rec.build / "check"):
+            decks[name] = deck
+    return decks
+
+
+def liberty_check_check(spec, kit_name, form, decks):
+    kit = get_kit(kit_name)
+    e = [(part, p["corner"], (p["temp"],), volts(spec, kit_name, p["supply"]))
+         for p in spec["liberty"]["points"] for part in ("leak", "timing")]
+    o = [(n.rsplit("_", 1)[1], corner_of(t, kit)[0], temps_of(t), supply_of(t)[0]) for n, t in decks.items()]
+    return diff(e, o)
+
+
 BENCHES = {
     "oscillator": (osc_flow, osc_check, ("ci", "short", "full")),
     "faults": (faults_flow, faults_check, ("typical",)),
@@ -486,6 +505,7 @@ BENCHES = {
     "top": (top_flow, top_check, ("ci", "full")),
     "postlayout": (postlayout_flow, postlayout_check, ("full",)),
     "liberty": (liberty_flow, liberty_check, ("full",)),
+    "liberty_check": (liberty_check_flow, liberty_check_check, ("ci",)),
 }
 CASES = [(b, f, k) for b, (_, _, forms) in BENCHES.items() for f in forms for k in KITS]
 
@@ -532,6 +552,8 @@ ALTERED = [
     ("postlayout", "full", ("postlayout", "rref", "temp"), 30.0),
     ("liberty", "full", ("liberty", "points", 1, "temp"), -10.0),
     ("liberty", "full", ("liberty", "points", 2, "supply"), "nom"),
+    ("liberty_check", "ci", ("liberty", "points", 1, "supply"), "nom"),
+    ("liberty_check", "ci", ("liberty", "points", 0, "temp"), 25.0),
 ]
 
 

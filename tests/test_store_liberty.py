@@ -1,21 +1,49 @@
-"""Liberty view of the store (views/store_<kit>_<corner>.lib, cotile/views/liberty.py): every
-committed library is read by OpenSTA and is self-consistent; the sky130
-tt corner is re-characterised in ngspice and every number of the committed library must be
-the measured one (the libraries are written from measurements, never typed)."""
+"""Liberty views of the store (views/store_<kit>_<corner>.lib, written by cotile/views/liberty.py).
+
+- OpenSTA reads every committed library; its numbers are self-consistent;
+- every library's operating conditions and header are its point of spec/conditions.toml
+  ([liberty] corner, temperature and supply name, [supply] volts), read here with tomllib;
+- every entry of every library (delay and transition per edge, setup and hold per data edge,
+  pin capacitance, leakage per rail) agrees with an independent simulation
+  (cotile/views/liberty_check.py: its own decks, stimulus and .meas; two decks per library);
+- copies garbled on purpose (a swapped edge, a value x2, a missing group, the better leakage
+  state for the worse) fail that check: each copy's first line says it is a deliberate test bug;
+- the least and worst values the characteriser and the check choose (the least passing
+  distance of a constraint, the worse cell state per rail) on unequal inputs, both orders.
+Cost: the independent check is the one simulation here (see test_every_library_agrees...).
+"""
+import copy
+import re
 import subprocess
+import tomllib
 from pathlib import Path
 
 import pytest
 
-from cotile.views import liberty
+from cotile import store
+from cotile.kits import KITS
+from cotile.views import liberty, liberty_check as lc
 
 ROOT = Path(__file__).resolve().parents[1]
+SPEC = tomllib.loads((ROOT / "spec" / "conditions.toml").read_text())
+POINTS = {p["corner"]: p for p in SPEC["liberty"]["points"]}
 LIBS = sorted((ROOT / "views").glob("store_*_*.lib"))
+PAIRS = [(k, c) for k in KITS for c in POINTS]
 
 
-def test_liberty_views_exist_for_sky130():
+def lib_text(kit_name, corner):
+    return (ROOT / "views" / f"store_{kit_name}_{corner}.lib").read_text()
+
+
+def volts(kit_name, supply):
+    s = SPEC["supply"]
+    nom, tol = s["nominal"][kit_name], s["tolerance"]
+    return {"nom": nom, "min": round(nom * (1 - tol), 4), "max": round(nom * (1 + tol), 4)}[supply]
+
+
+def test_every_kit_and_point_has_its_library():
     names = {p.name for p in LIBS}
-    assert {"store_sky130_tt.lib", "store_sky130_ss.lib", "store_sky130_ff.lib"} <= names, names
+    assert {f"store_{k}_{c}.lib" for k, c in PAIRS} == names, names
 
 
 @pytest.mark.parametrize("lib", LIBS, ids=lambda p: p.name)
@@ -32,30 +60,306 @@ def test_opensta_reads_the_library(lib, tmp_path):
 def test_library_numbers_are_consistent(lib):
     text = lib.read_text()
     v = liberty.parse_lib(text)
-    import re
     parts = [float(x) for x in re.findall(r"related_pg_pin : \w+; value : ([-\d.eE+]+);", text)]
     assert v["cell_leakage_power"] == pytest.approx(sum(parts), abs=2e-4)
-    assert v["cell_leakage_power"] > 0
+    assert v["cell_leakage_power"] > 0 and min(parts) > 0
     # a flip-flop's setup and hold windows overlap at most up to the capture aperture:
     # setup + hold >= 0 for each data edge; clock-to-out positive and below a period
-    assert v["setup_rising.rise_constraint"] + v["hold_rising.rise_constraint"] >= 0
-    assert v["setup_rising.fall_constraint"] + v["hold_rising.fall_constraint"] >= 0
+    assert v["setup_rising.rise_constraint"] + v["hold_rising.fall_constraint"] >= 0
+    assert v["setup_rising.fall_constraint"] + v["hold_rising.rise_constraint"] >= 0
     for k in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
         assert 0 < v[f"rising_edge.{k}"] < liberty.PERIOD * 1e9, k
     assert 0 < v["cap_sdin"] < v["cap_sclk"]          # sclk reaches 16 flip-flops, sdin one
 
 
-def test_committed_tt_library_holds_the_measured_numbers():
-    """Re-characterised on every CI run: 5.3 CPU-min (sky130 tt, one serial-interface deck of
-    285 CPU-s and the leakage decks; measured 2026-12-17)."""
-    from cotile.kits import get_kit
-    kit = get_kit("sky130")
-    r = liberty.characterise("sky130", ("tt",))["tt"]
-    fresh = liberty.parse_lib(liberty.write_lib(kit, r))
-    committed = liberty.parse_lib((ROOT / "views" / "store_sky130_tt.lib").read_text())
-    assert fresh.keys() == committed.keys()
-    for k in fresh:
-        # ngspice is deterministic: the same deck gives the same numbers to the printed digit
-        # (a constraint is a point of the 20 ps grid); leakage to 1 %
-        tol = dict(abs=2e-3) if "constraint" in k or k.startswith("rising_edge") else dict(rel=0.01)
-        assert committed[k] == pytest.approx(fresh[k], **tol), (k, committed[k], fresh[k])
+# ------------------------------------------------------------------------------ conditions
+def header_problems(text: str, kit_name: str, corner: str) -> list[str]:
+    """A library's operating conditions and header against spec/conditions.toml."""
+    p = POINTS[corner]
+    v = volts(kit_name, p["supply"])
+    e = lc.read_library(text)
+    want = {"corner": corner, "op_process": 1.0, "op_temperature": p["temp"], "op_voltage": v, "nom_process": 1.0,
+            "nom_temperature": p["temp"], "nom_voltage": v, "default_operating_conditions": corner,
+            "voltage_map_VDD": v}
+    bad = [f"{k}: {e.get(k)!r}, spec {w!r}" for k, w in want.items() if e.get(k) != w]
+    first = text.splitlines()[0]
+    if f"{kit_name}, corner {corner}, {p['temp']:g} C, {v} V." not in first:
+        bad.append(f"first line: {first!r}")
+    if f"supply\n   \"{p['supply']}\" of [supply]: " not in text:
+        bad.append(f"the header does not name the {p['supply']} supply")
+    return bad
+
+
+@pytest.mark.parametrize("kit_name,corner", PAIRS)
+def test_library_conditions_are_its_spec_point(kit_name, corner):
+    assert header_problems(lib_text(kit_name, corner), kit_name, corner) == []
+
+
+@pytest.mark.parametrize("kit_name,corner,what", [("sky130", "ss", "voltage"), ("sg13g2", "ff", "temperature"),
+                                                  ("sky130", "tt", "name")])
+def test_a_library_off_its_spec_point_fails(kit_name, corner, what):
+    text = lib_text(kit_name, corner)
+    p = POINTS[corner]
+    v = volts(kit_name, p["supply"])
+    if what == "voltage":      # the slow library at the nominal supply (the state before issue 36)
+        bad = text.replace(f"voltage : {v}; }}", f"voltage : {SPEC['supply']['nominal'][kit_name]}; }}")
+    elif what == "temperature":
+        bad = text.replace(f"temperature : {p['temp']:g};", f"temperature : {p['temp'] + 1:g};")
+    else:
+        bad = text.replace(f"operating_conditions ({corner})", "operating_conditions (ff)")
+    assert bad != text
+    assert header_problems(bad, kit_name, corner) != []
+
+
+# ------------------------------------------------------------------------------ the check
+@pytest.fixture(scope="module")
+def checked(tmp_path_factory):
+    """The independent check of every committed library: 12 decks, run once for this module."""
+    libs = {(k, c): lib_text(k, c) for k, c in PAIRS}
+    return lc.run_checks(libs, tmp_path_factory.mktemp("liberty_check"))
+
+
+@pytest.mark.parametrize("kit_name,corner", PAIRS)
+def test_every_library_agrees_with_the_independent_check(checked, kit_name, corner):
+    """CPU cost of the check: see README, Liberty (measured 2026-12-17)."""
+    r = checked[(kit_name, corner)]
+    assert r["problems"] == [], "\n".join(r["problems"]) + "\n" + lc.table({(kit_name, corner): r})
+
+
+def deliberate(text: str, what: str) -> str:
+    """A garbled copy of a library, its first line saying so."""
+    return f"/* DELIBERATE TEST BUG (tests/test_store_liberty.py): {what}; not a library to use. */\n" + text
+
+
+def set_value(text: str, ttype: str, table: str, factor: float | None = None, value: str | None = None) -> str:
+    """The copy with one scalar table of one timing group scaled (or set)."""
+    def sub(m):
+        x = float(m.group(2))
+        return f'{m.group(1)}{value if value is not None else f"{x * factor:.4f}"}{m.group(3)}'
+    group = re.search(rf"timing_type : {ttype};.*?\n      \}}", text, re.S)
+    inner = re.sub(rf'({table} \(scalar\) {{ values \(")([-\d.]+)("\))', sub, group.group(0))
+    return text[:group.start()] + inner + text[group.end():]
+
+
+def swap(text: str, ttype: str, a: str, b: str) -> str:
+    group = re.search(rf"timing_type : {ttype};.*?\n      \}}", text, re.S)
+    va = re.search(rf'{a} \(scalar\) {{ values \("([-\d.]+)"\)', group.group(0)).group(1)
+    vb = re.search(rf'{b} \(scalar\) {{ values \("([-\d.]+)"\)', group.group(0)).group(1)
+    return set_value(set_value(text, ttype, a, value=vb), ttype, b, value=va)
+
+
+RISE_FALL = {"delay": ("rising_edge", "cell_rise", "cell_fall", lc.TOL_DELAY),
+             "transition": ("rising_edge", "rise_transition", "fall_transition", lc.TOL_TRANSITION)}
+
+
+@pytest.mark.parametrize("kit_name,corner", PAIRS)
+def test_a_swapped_edge_fails_the_check(checked, kit_name, corner):
+    """cell_rise <-> cell_fall and rise_transition <-> fall_transition of sdout, on a copy.  A
+    swap can be seen only where rise and fall differ by more than the two tolerances; every
+    pair that does must fail, and at least one pair of every library does (the separations are
+    in the README).  The constraints' swaps are not planted here: the check's stimulus is set
+    from them (test_a_constraint_x2_fails_the_check plants those)."""
+    text, rd = lib_text(kit_name, corner), checked[(kit_name, corner)]["readings"]
+    lib = lc.entries(text)
+    seen = 0
+    for what, (ttype, a, b, tol) in RISE_FALL.items():
+        va, vb = lib[f"{ttype}.{a}"], lib[f"{ttype}.{b}"]
+        bad = deliberate(swap(text, ttype, a, b), f"sdout {a} and {b} swapped")
+        problems = lc.check_text(bad, rd, kit_name, corner)
+        if abs(va - vb) > tol * (va + vb) * 1.05:
+            assert any(a in p or b in p for p in problems), (what, va, vb, problems)
+            seen += 1
+    assert seen >= 1, "no rise/fall pair of this library is far enough apart for a swap to show"
+
+
+ENTRIES_X2 = [("rising_edge", "cell_rise"), ("rising_edge", "cell_fall"), ("rising_edge", "rise_transition"),
+              ("rising_edge", "fall_transition")]
+
+
+@pytest.mark.parametrize("kit_name,corner", PAIRS)
+def test_a_value_x2_fails_the_check(checked, kit_name, corner):
+    """Each delay, transition, pin capacitance and rail leakage doubled, one at a time, on a
+    copy (a rail under the floor of ngspice's current resolution is held to the floor instead:
+    its x2 can pass, and the test says which)."""
+    text, rd = lib_text(kit_name, corner), checked[(kit_name, corner)]["readings"]
+    vdd = lc.check_point(kit_name, corner)[1]
+    for ttype, table in ENTRIES_X2:
+        bad = deliberate(set_value(text, ttype, table, factor=2.0), f"sdout {table} x 2")
+        assert any(table in p for p in lc.check_text(bad, rd, kit_name, corner)), table
+    for pin in ("sclk", "sdin"):
+        bad = re.sub(rf"(pin \({pin}\) {{\n(?:.*\n)*?      capacitance : )([\d.]+);",
+                     lambda m: f"{m.group(1)}{float(m.group(2)) * 2:.6f};", text, count=1)
+        assert bad != text
+        assert any(f"cap.{pin}" in p for p in lc.check_text(deliberate(bad, f"{pin} capacitance x 2"), rd, kit_name, corner))
+    for rail in ("vdd", "vdd_p", "vdd_cell"):
+        m = re.search(rf"related_pg_pin : {rail}; value : ([\d.]+);", text)
+        x = float(m.group(1))
+        bad = text.replace(m.group(0), f"related_pg_pin : {rail}; value : {2 * x:.4f};")
+        bad = re.sub(r"cell_leakage_power : ([\d.]+);", lambda n: f"cell_leakage_power : {float(n.group(1)) + x:.4f};", bad)
+        problems = lc.check_text(deliberate(bad, f"leakage of {rail} x 2"), rd, kit_name, corner)
+        if x * 1e-9 > 2 * lc.LEAK_FLOOR * vdd:
+            assert any(f"leakage.{rail}" in p for p in problems), (rail, x)
+
+
+@pytest.mark.parametrize("kit_name,corner", PAIRS)
+def test_a_missing_group_fails_the_check(checked, kit_name, corner):
+    text, rd = lib_text(kit_name, corner), checked[(kit_name, corner)]["readings"]
+    cuts = {"the hold_rising timing group": re.compile(r"      timing \(\) \{\n        related_pin : \"sclk\";\n"
+                                                       r"        timing_type : hold_rising;.*?\n      \}\n", re.S),
+            "the vdd_p leakage group": re.compile(r"    leakage_power \(\) \{ related_pg_pin : vdd_p; [^}]*\}\n"),
+            "sdout's fall_transition table": re.compile(r"        fall_transition \(scalar\) [^\n]*\n"),
+            "sclk's capacitance": re.compile(r"(?<=clock : true;\n)      capacitance : [\d.]+;\n")}
+    for what, rx in cuts.items():
+        bad, n = rx.subn("", text, count=1)
+        assert n == 1, what
+        problems = lc.check_text(deliberate(bad, f"{what} removed"), rd, kit_name, corner)
+        assert problems and "unreadable library" in problems[0], (what, problems)
+
+
+@pytest.mark.parametrize("kit_name,corner", PAIRS)
+def test_the_better_leakage_state_for_the_worse_fails_the_check(checked, kit_name, corner):
+    """Each rail written with the cells in their better state (the check's reading of that
+    state) in place of the worse: fails wherever the two states differ by more than the
+    tolerance (the README gives both states of every library)."""
+    text, rd = lib_text(kit_name, corner), checked[(kit_name, corner)]["readings"]
+    st = rd["leak_states"]
+    for rail in ("vdd_p", "vdd_cell"):
+        lo, hi = sorted((st[0][rail], st[1][rail]))
+        if hi - lo <= 2.2 * lc.TOL_LEAK * hi:
+            continue
+        m = re.search(rf"related_pg_pin : {rail}; value : ([\d.]+);", text)
+        bad = text.replace(m.group(0), f"related_pg_pin : {rail}; value : {lo * 1e9:.4f};")
+        bad = re.sub(r"cell_leakage_power : ([\d.]+);",
+                     lambda n: f"cell_leakage_power : {float(n.group(1)) - float(m.group(1)) + lo * 1e9:.4f};", bad)
+        problems = lc.check_text(deliberate(bad, f"leakage of {rail}: the better cell state"), rd, kit_name, corner)
+        assert any(f"leakage.{rail}" in p for p in problems), (rail, lo, hi)
+
+
+def test_a_constraint_x2_fails_the_check(tmp_path):
+    """Setup (data falling) and hold (data rising) doubled on a copy of the sky130 tt library:
+    the check's own decks rerun on it (the constraints set its stimulus), and both fail.
+    Cost: one timing and one leakage deck (sky130 tt)."""
+    text = lib_text("sky130", "tt")
+    bad = set_value(set_value(text, "setup_rising", "fall_constraint", factor=2.0), "hold_rising", "rise_constraint",
+                    factor=2.0)
+    bad = deliberate(bad, "setup fall_constraint and hold rise_constraint x 2")
+    res = lc.run_checks({("sky130", "tt"): bad}, tmp_path)[("sky130", "tt")]
+    assert any(p.startswith("setup_rising.fall_constraint") and "too large" in p for p in res["problems"]), res["problems"]
+    assert any(p.startswith("hold_rising.rise_constraint") and "too small" in p for p in res["problems"]), res["problems"]
+
+
+# ------------------------------------------------------------------------------ the check's own logic
+def planted(lib: dict, scale: dict | None = None) -> dict:
+    """Readings equal to a library's entries (every constraint test on its right side), with
+    some entries scaled."""
+    rd = {"problems": [], "leak_states": {s: {r: lib[f"leakage.{r}"] for r in ("vdd", "vdd_p", "vdd_cell")} for s in (0, 1)}}
+    for k in lc.tols_keys():
+        rd[k] = lib[k] * (scale or {}).get(k, 1.0)
+    for key in lc.CONSTRAINTS:
+        rd[f"{key}.pass"] = dict(right=True, pushout=0.05, passed=True)
+        rd[f"{key}.fail"] = dict(right=False, pushout=None, passed=False)
+    return rd
+
+
+@pytest.mark.parametrize("key", lc.tols_keys())
+def test_each_entry_just_past_its_tolerance_fails_alone(key):
+    """Through the real comparison: one entry measured just past its tolerance, above and
+    below, fails (and names it) while the rest pass; just inside, it passes."""
+    text = lib_text("sky130", "tt")
+    lib = lc.entries(text)
+    tol = lc.tolerance(key)
+    assert lc.compare(lib, planted(lib), "sky130", "tt") == []
+    for side in (+1, -1):
+        # the check holds |lib - got| <= tol x got: got = lib / (1 -+ tol) is the edge
+        past = 1 / (1 - side * tol * 1.02)
+        inside = 1 / (1 - side * tol * 0.98)
+        problems = lc.compare(lib, planted(lib, {key: past}), "sky130", "tt")
+        if abs(lib[key] - lib[key] * past) > lc.floor(key, 1.8):
+            assert len(problems) == 1 and problems[0].startswith(key), (side, problems)
+        assert lc.compare(lib, planted(lib, {key: inside}), "sky130", "tt") == [], side
+
+
+@pytest.mark.parametrize("key", list(lc.CONSTRAINTS))
+@pytest.mark.parametrize("side", ["pass", "fail"])
+def test_each_constraint_test_on_its_wrong_side_fails_alone(key, side):
+    lib = lc.entries(lib_text("sg13g2", "tt"))
+    rd = planted(lib)
+    rd[f"{key}.{side}"] = dict(right=side == "fail", pushout=0.2 if side == "pass" else 0.03, passed=side == "fail")
+    problems = lc.compare(lib, rd, "sg13g2", "tt")
+    assert len(problems) == 1 and problems[0].startswith(key), problems
+
+
+class _Run:
+    def __init__(self, name, results, ok=True):
+        self.name, self.results, self.ok, self.folder, self.cpu = name, results, ok, Path("."), 0.0
+
+
+def _leak_results(vdd, c0, c1, r0, r1):
+    res = {"src_vdd": -1e-10, "src_p": -(2e-9 + r0 + r1), "src_c0": -c0, "src_c1": -c1, "i_r0": r0, "i_r1": r1,
+           "q_sclk": -20e-15 * vdd, "q_sdin": -1e-15 * vdd, "q0": 0.0, "q1": vdd}
+    for b in range(16):
+        res.update({f"sq_{b}": 0.0, f"dout_{b}": 0.0})
+    return res
+
+
+@pytest.mark.parametrize("order", ["state 1 leaks more", "state 0 leaks more"])
+def test_the_check_reads_the_worse_cell_state_per_rail(order):
+    """Unequal states, both orders: the check's reading of each rail is the larger."""
+    big, small = 3e-10, 1e-10
+    c0, c1, r0, r1 = (small, big, small, big) if order == "state 1 leaks more" else (big, small, big, small)
+    rd = lc.readings(_Run("leak", _leak_results(1.8, c0, c1, r0, r1)), _Run("timing", {}), 1.8, 0.1)
+    assert rd["leakage.vdd_cell"] == pytest.approx(big * 1.8)
+    assert rd["leakage.vdd_p"] == pytest.approx((2e-9 + big) * 1.8)
+
+
+def test_the_check_refuses_an_operating_point_off_its_states():
+    res = _leak_results(1.8, 1e-10, 1e-10, 1e-10, 1e-10)
+    for node, v in (("q1", 0.9), ("q0", 1.8), ("sq_7", 1.8), ("dout_3", 1.8), ("q1", -999.0)):
+        bad = dict(res, **{node: v})      # a cell group, a loader stage or a latch off its state
+        rd = lc.readings(_Run("leak", bad), _Run("timing", {}), 1.8, 0.1)
+        assert any("does not hold the states" in p for p in rd["problems"]), node
+    assert lc.readings(_Run("leak", res), _Run("timing", {}), 1.8, 0.1)["problems"] == []
+
+
+# ------------------------------------------------------------------------------ the characteriser's choices
+@pytest.mark.parametrize("order", ["far to near", "near to far"])
+def test_the_constraint_is_the_least_distance_of_the_passing_run(order):
+    """A sweep that passes at 100 and 80 ps, fails at 60 ps and passes again (by chance) at
+    40 ps: the constraint is 80 ps, not the least pass (40) nor the greatest (100)."""
+    pts = [(100e-12, True), (80e-12, True), (60e-12, False), (40e-12, True)]
+    if order == "near to far":
+        pts = pts[::-1]
+    assert liberty.least_passing(pts) == 80e-12
+    assert liberty.least_passing([(d, True) for d, _ in pts]) == 40e-12
+    assert liberty.least_passing([(100e-12, False), (80e-12, True)]) is None
+
+
+def test_hold_and_setup_are_named_by_the_data_pins_edge():
+    """Liberty: setup rise = data rising before the edge (1 captured); hold rise = data rising
+    after the edge (0 held).  The characteriser and the check name them alike."""
+    assert liberty.CONSTRAINTS == {("setup", 1): "setup_rise", ("setup", 0): "setup_fall",
+                                   ("hold", 0): "hold_rise", ("hold", 1): "hold_fall"}
+    assert lc.CONSTRAINTS["hold_rising.rise_constraint"] == ("hold", 0)
+    assert lc.CONSTRAINTS["setup_rising.rise_constraint"] == ("setup", 1)
+
+
+@pytest.mark.parametrize("order", ["state 1 leaks more", "state 0 leaks more"])
+def test_the_characteriser_writes_the_worse_cell_state_per_rail(order):
+    """store.cell_leak_worse, what liberty.leakage reads through store.read_cell: each figure
+    the larger of the two states, per supply, whichever state it is."""
+    hi, lo = {"leak": 5.0, "leakr": 4.0, "lc": 3.0, "lb": 2.0}, {"leak": 1.0, "leakr": 0.5, "lc": 0.3, "lb": 0.2}
+    one, zero = (hi, lo) if order == "state 1 leaks more" else (lo, hi)
+    at = lambda col, v: (one if col.endswith("1") else zero)[col[:-1]] * v
+    w = store.cell_leak_worse(at, [1.0, 2.0])
+    assert w["leak"] == {1.0: 5.0, 2.0: 10.0} and w["leak_ret"] == {1.0: 4.0, 2.0: 8.0}
+    assert w["rail"] == {1.0: dict(cell=3.0, rbl=2.0), 2.0: dict(cell=6.0, rbl=4.0)}
+
+
+# ------------------------------------------------------------------------------ the reader
+def test_the_check_refuses_what_it_cannot_read():
+    text = lib_text("sky130", "tt")
+    for bad in (text.rsplit("}", 1)[0], text.replace("capacitance : 0.", "capacitance : x0."),
+                text.replace("time_unit : \"1ns\"", "time_unit : \"1us\""),
+                text.replace("input edges", "input slopes")):
+        with pytest.raises(lc.LibertyError):
+            lc.entries(bad)

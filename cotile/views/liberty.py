@@ -51,12 +51,24 @@ STEP = 20e-12             # coarse sweep of the data edge
 FINE = 2e-12              # fine sweep inside the coarse step where the capture failed
 SWEEP = (0.3e-9, -0.2e-9)  # data-edge distance swept (each twice: rising and falling data), far to past capture
 N_WARM = 20
+LOADER_BITS = 16          # stages of the loader: the bit captured at edge k leaves at sdout at edge k + 15
 PUSHOUT = 1.10
+# clock to sdout and its transition are read on the first warm block's edges 16..19 (the 1 of
+# edge 1 and the 0 of edge 2 ... at sdout), each with simulator points forced every ARC_STEP
+# for ARC_WINDOW after the edge: at the deck's 50 ps max step alone, sky130's sdout transitions
+# read 2-6 % long and clk->sdout rise 1 % long against the same circuit at 5 ps everywhere
+# (2026-12-17, tests/test_store_liberty.py's check reads the 5 ps values)
+ARC_STEP = 2.5e-12
+ARC_WINDOW = 1.2e-9
 N_CELLS = 256
 # Liberty's name of each constraint, by (kind, value captured): the data pin's transition the
 # constraint limits (setup: the move to the value captured; hold: the move away after the edge)
 CONSTRAINTS = {("setup", 1): "setup_rise", ("setup", 0): "setup_fall",
                ("hold", 0): "hold_rise", ("hold", 1): "hold_fall"}
+
+
+SUPPLY_WORDS = {"nom": "the nominal supply", "min": "the low supply edge, nominal x (1 - tolerance)",
+                "max": "the high supply edge, nominal x (1 + tolerance)"}
 
 
 def points() -> dict:
@@ -145,6 +157,7 @@ class Stim:
             self.move("sclk", te - EDGE / 2, self.vdd)
             self.move("sclk", te + PERIOD / 2 - EDGE / 2, 0.0)
         self.t_stop = self.t0 + len(plan) * PERIOD + PERIOD
+        self.arc_edges = [self.t0 + k * PERIOD for k in range(LOADER_BITS, N_WARM)]
         # pin-charge windows: a rising sclk edge among the warm cycles, a rising sdin edge
         te = self.t0 + 3 * PERIOD
         self.cap_clk = (te - EDGE, te + PERIOD / 2 - EDGE)
@@ -157,6 +170,14 @@ class Stim:
         for name, pts in self.w.items():
             body = " ".join(f"{t:.12g} {v:.4g}" for t, v in pts)
             lines.append(f"V{name} {name} 0 PWL({body})")
+        # a dummy source whose PWL corners force a simulator point every ARC_STEP around the
+        # edges where clock to sdout is read (1 uV steps into 1 kOhm: no circuit effect)
+        pts = [(0.0, 0.0)]
+        for te in self.arc_edges:
+            n = int(round((ARC_WINDOW + 20e-12) / ARC_STEP))
+            pts += [(te - 20e-12 + j * ARC_STEP, 1e-6 * (j % 2)) for j in range(n + 1)]
+        lines.append("Vfine fine 0 PWL(" + " ".join(f"{t:.12g} {v:.3g}" for t, v in pts) + ")")
+        lines.append("Rfine fine 0 1k")
         return "\n".join(lines) + "\n"
 
 
@@ -222,14 +243,12 @@ def read_lib(run, st: Stim, vdd: float) -> dict:
         out[name] = least_passing([(r["d"], r["ok"] and r["clk_q"] is not None and r["clk_q"] <= PUSHOUT * ref)
                                    for r in rows if r["kind"] == kind and r["value"] == value])
         out[f"clk_q_{name}_ref"] = ref
-    # clock to out (sdout) and its transition, in the warm cycles where sdout moves
+    # clock to out (sdout) and its transition, on the arc edges (first warm block, sdout moving)
     sx = _crossings(t, so, vdd / 2)
     lo, hi = _crossings(t, so, 0.2 * vdd), _crossings(t, so, 0.8 * vdd)
     delays = {1: [], -1: []}
     trans = {1: [], -1: []}
-    for te, kind, d, cap in st.edges:
-        if kind != "warm":
-            continue
+    for te in st.arc_edges:
         tc = min(clk, key=lambda x: abs(x - te))
         for x, dr in sx:
             if tc < x < tc + PERIOD * 0.9:
@@ -239,8 +258,9 @@ def read_lib(run, st: Stim, vdd: float) -> dict:
                 if a and b:
                     trans[dr].append(abs(b[0] - a[0]))
     for dr, name in ((1, "rise"), (-1, "fall")):
-        if not delays[dr]:
-            raise ngspice.SimError(f"{run.name}: sdout never {name}s in the warm cycles: see {run.folder}")
+        if len(delays[dr]) != len(st.arc_edges) // 2:
+            raise ngspice.SimError(f"{run.name}: sdout {name}s {len(delays[dr])} times on the {len(st.arc_edges)} arc "
+                                   f"edges, not every other one: see {run.folder}")
         out[f"clk_out_{name}"] = float(np.mean(delays[dr]))
         out[f"out_trans_{name}"] = float(np.mean(trans[dr])) if trans[dr] else None
     out["cap_sclk"] = abs(run.results["q_sclk"]) / vdd
@@ -322,6 +342,10 @@ def characterise(kit_name: str, corners=None) -> dict:
                 raise ngspice.SimError(f"liberty {kit_name} {cn}: the fine sweep of {name} fails at the coarse "
                                        f"constraint {r[name]}: see {runs[f'lib_{cn}_fine'].folder}")
             r[f"{name}_coarse"], r[name] = r[name], rf[name]
+        # clock to sdout from the fine deck too (its arc edges are the same; the two agree when
+        # both decks step alike: the coarse deck's are kept beside them)
+        for k in ("clk_out_rise", "clk_out_fall", "out_trans_rise", "out_trans_fall"):
+            r[f"{k}_coarse"], r[k] = r[k], rf[k]
         r["fine_captures"] = rf["captures"]
         r["cpu_s"] += runs[f"lib_{cn}_fine"].cpu or 0
         r["leak"] = leakage(kit, cn, at[cn][0], at[cn][2], folder, net)
@@ -368,8 +392,8 @@ def write_lib(kit, r: dict) -> str:
     lines = [
         f"/* {name}: the Cotile 8T trim store (16 words x 16 bits), {kit.name}, corner {cn}, "
         f"{r['temp']:g} C, {vdd} V.",
-        f"   Operating point of spec/conditions.toml [liberty]: device corner {cn}, {r['temp']:g} C, the {r['supply']}",
-        "   supply of [supply] (nominal, or the brief's -10 % / +10 % edge).",
+        f"   Operating point of spec/conditions.toml [liberty]: device corner {cn}, {r['temp']:g} C, supply",
+        f"   \"{r['supply']}\" of [supply]: {SUPPLY_WORDS[r['supply']]}.",
         "   Generated by `python -m cotile.views.liberty` from our own ngspice characterisation",
         "   (benches/store_lib.cir.j2 on the store's periphery netlist, kit standard cells by",
         "   reference; leakage from the store's leakage and cell benches).  Every number below was",
