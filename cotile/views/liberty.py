@@ -115,37 +115,33 @@ class Stim:
         assert t >= last_t, (name, t, last_t)
         self.w[name] += [(t, last_v), (t + EDGE, v)]
 
-    def _pairs(self, kind):
-        """Edge k captures k % 2: the sweep of value 0 on even edges, of value 1 on odd ones."""
-        d0, d1 = self.sweeps[(kind, 0)], self.sweeps[(kind, 1)]
-        assert len(d0) == len(d1), (kind, len(d0), len(d1))
-        return [(kind, d) for pair in zip(d0, d1) for d in pair]
-
     def build(self):
+        """The plan, one sclk edge each: N_WARM warm edges (data half a period away, the value
+        alternating: the clock-to-q references, and sdout moving on the last four), then for
+        each swept point a reload edge (the opposite value, data half a period away) and the
+        test edge.  The reload makes each test start from a known stage-0 value whatever the
+        test before it captured: without it, a failed capture of one data edge left the next
+        test (the other edge) with no transition to see, and the nearer points of both sweeps
+        failed together (sky130 tt: setup rise read 80 / 62 ps where its own edge passes to
+        ~50 ps; 2026-12-17)."""
         self.move("rst_n", 5e-9, self.vdd)
-        plan = [("warm", PERIOD / 2)] * N_WARM
-        assert len(plan) % 2 == 0
-        plan += self._pairs("setup") + [("warm", PERIOD / 2)] * 4
-        assert len(plan) % 2 == 0
-        plan += self._pairs("hold")
+        plan = [("warm", PERIOD / 2, k % 2) for k in range(N_WARM)]
+        for kind in ("setup", "hold"):
+            for d0, d1 in zip(self.sweeps[(kind, 0)], self.sweeps[(kind, 1)], strict=True):
+                for v, d in ((0, d0), (1, d1)):
+                    plan += [("reload", PERIOD / 2, 1 - v), (kind, d, v)]
         # sdin's transitions in time order: (time of the 50 % point, value)
         moves = []
-        for k, (kind, d) in enumerate(plan):
+        for k, (kind, d, v) in enumerate(plan):
             te = self.t0 + k * PERIOD
-            v = k % 2                      # the value to capture at edge k (alternating)
-            if kind in ("warm", "setup"):
-                moves.append((te - d, v))
-                cap = v
+            if kind == "setup":
+                moves.append((te - d, v))                 # to v, d before the edge
+            elif kind == "hold":
+                # v in place half a period before the edge, away to 1 - v at d after it
+                moves += [(te - PERIOD / 2, v), (te + d, 1 - v)]
             else:
-                # hold: sdin already holds v (it moved at the previous edge + h_prev, or earlier),
-                # it moves away to 1 - v at te + d; the right capture is v
-                moves.append((te + d, 1 - v))
-                cap = v
-            self.edges.append((te, kind, float(d), cap))
-        # the first hold edge needs its own value in place: moved half a period before it (the
-        # hold cycles after it find theirs left by the previous cycle's move away)
-        first_hold = next(k for k, (kind, _) in enumerate(plan) if kind == "hold")
-        moves.append((self.t0 + first_hold * PERIOD - PERIOD / 2, first_hold % 2))
+                moves.append((te - PERIOD / 2, v))
+            self.edges.append((te, kind, float(d), v))
         moves.sort()
         cur = 0
         for t, v in moves:
