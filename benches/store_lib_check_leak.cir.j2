@@ -45,13 +45,18 @@ option numdgt=12
 * both groups in one state)
 option itl1=1000
 dc Vrst 0 {{ vdd }} {{ '%.6g' % (vdd / 20) }}
+* the last point of the sweep (rst_n at VDD; the deck reports where it ended)
+let n_last = length(v(rst_n)) - 1
+let x = v(rst_n)
+let rst_end = x[n_last]
+echo RESULT rst_end $&rst_end
 * currents as ngspice signs them (into the + node of each source): delivered current is negative
-{% for name, expr in (("src_vdd", "i(Vdd)"), ("src_p", "i(Vp)"), ("src_c0", "i(Vc0)"), ("src_c1", "i(Vc1)"), ("i_r0", "i(Vr0)"), ("i_r1", "i(Vr1)"), ("q0", "v(xa0.q)"), ("q1", "v(xa1.q)")) %}let {{ name }} = -999
-meas dc {{ name }} find {{ expr }} at={{ vdd }}
+{% for name, expr in (("src_vdd", "i(Vdd)"), ("src_p", "i(Vp)"), ("src_c0", "i(Vc0)"), ("src_c1", "i(Vc1)"), ("i_r0", "i(Vr0)"), ("i_r1", "i(Vr1)"), ("q0", "v(xa0.q)"), ("q1", "v(xa1.q)")) %}let x = {{ expr }}
+let {{ name }} = x[n_last]
 echo RESULT {{ name }} $&{{ name }}
 {% endfor %}* the states held at the idle point: the loader stages and the output latches
-{% for b in range(bits) %}{% for name, node in (("sq", "xp.sq%d" % b), ("dout", "dout%d" % b)) %}let {{ name }}_{{ b }} = -999
-meas dc {{ name }}_{{ b }} find v({{ node }}) at={{ vdd }}
+{% for b in range(bits) %}{% for name, node in (("sq", "xp.sq%d" % b), ("dout", "dout%d" % b)) %}let x = v({{ node }})
+let {{ name }}_{{ b }} = x[n_last]
 echo RESULT {{ name }}_{{ b }} $&{{ name }}_{{ b }}
 {% endfor %}{% endfor %}destroy all
 {{ options }}

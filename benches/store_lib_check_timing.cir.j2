@@ -25,8 +25,8 @@ Xp vdd vdd_p 0 sclk sdin rst_n lo lo lo lo {% for k in range(abits) %}lo {% endf
 + {% for b in range(bits) %}wbl{{ b }} wblb{{ b }} rbl{{ b }} {% endfor %}
 + {% for b in range(bits) %}dout{{ b }} {% endfor %}sdout store_periphery_{{ words }}x{{ bits }}
 Cload sdout 0 {{ c_load }}
-* simulator points forced every {{ '%g' % (arc_step * 1e12) }} ps over {{ '%g' % (arc_window * 1e9) }} ns after the two sdout edges (1 uV steps
-* into 1 kOhm: no circuit effect), so the delays and transitions read there have converged
+* simulator points forced every {{ '%g' % (arc_step * 1e12) }} ps after every edge read (the references, the tests, the two
+* sdout edges; 1 uV steps into 1 kOhm: no circuit effect), so what is read there has converged
 Vfine fine 0 PWL({{ fine }})
 Rfine fine 0 1k
 .control

@@ -289,6 +289,36 @@ def test_each_constraint_test_on_its_wrong_side_fails_alone(key, side):
     assert len(problems) == 1 and problems[0].startswith(key), problems
 
 
+def test_each_term_of_the_verdict_fails_alone():
+    """The conditions, the header's push-out criterion, the leakage sum, a reading not taken and
+    a deck that failed: each alone fails the comparison, the rest passing."""
+    lib = lc.entries(lib_text("sg13g2", "tt"))
+    rd = planted(lib)
+    assert lc.compare(lib, rd, "sg13g2", "tt") == []
+    cases = [(dict(lib, op_voltage=lib["op_voltage"] * 1.1), rd, "operating conditions"),
+             (dict(lib, op_temperature=lib["op_temperature"] + 1), rd, "operating conditions"),
+             (dict(lib, corner="ss"), rd, "operating conditions"),
+             (dict(lib, pushout=0.2), rd, "push-out"),
+             (dict(lib, cell_leakage_power=lib["cell_leakage_power"] * 1.01), rd, "cell_leakage_power"),
+             (lib, dict(rd, **{"cap.sclk": None}), "cap.sclk: not measured"),
+             (lib, dict(rd, problems=["check_x_leak failed: see ..."]), "failed")]
+    for bad_lib, bad_rd, what in cases:
+        problems = lc.compare(bad_lib, bad_rd, "sg13g2", "tt")
+        assert len(problems) == 1 and what in problems[0], (what, problems)
+
+
+def test_a_failed_deck_or_an_unread_number_is_no_pass():
+    res = _leak_results(1.8, 1e-10, 1e-10, 1e-10, 1e-10)
+    rd = lc.readings(_Run("leak", res, ok=False), _Run("timing", {}, ok=False), 1.8, 0.1)
+    assert sum("failed" in p for p in rd["problems"]) == 2
+    rd = lc.readings(_Run("leak", dict(res, src_p=lc.NOT_MEASURED)), _Run("timing", {}), 1.8, 0.1)
+    assert rd.get("leakage.vdd_p") is None and any("not read" in p for p in rd["problems"])
+    rd = lc.readings(_Run("leak", res), _Run("timing", {"d_rise": lc.NOT_MEASURED, "cq_setup1_pass": 2e-10,
+                                                       "v_setup1_pass": lc.NOT_MEASURED, "ref_rise": 2e-10}), 1.8, 0.1)
+    assert rd["rising_edge.cell_rise"] is None
+    assert rd["setup_rising.rise_constraint.pass"]["passed"] is False
+
+
 class _Run:
     def __init__(self, name, results, ok=True):
         self.name, self.results, self.ok, self.folder, self.cpu = name, results, ok, Path("."), 0.0
@@ -296,7 +326,7 @@ class _Run:
 
 def _leak_results(vdd, c0, c1, r0, r1):
     res = {"src_vdd": -1e-10, "src_p": -(2e-9 + r0 + r1), "src_c0": -c0, "src_c1": -c1, "i_r0": r0, "i_r1": r1,
-           "q_sclk": -20e-15 * vdd, "q_sdin": -1e-15 * vdd, "q0": 0.0, "q1": vdd}
+           "q_sclk": -20e-15 * vdd, "q_sdin": -1e-15 * vdd, "q0": 0.0, "q1": vdd, "rst_end": vdd}
     for b in range(16):
         res.update({f"sq_{b}": 0.0, f"dout_{b}": 0.0})
     return res
@@ -314,10 +344,10 @@ def test_the_check_reads_the_worse_cell_state_per_rail(order):
 
 def test_the_check_refuses_an_operating_point_off_its_states():
     res = _leak_results(1.8, 1e-10, 1e-10, 1e-10, 1e-10)
-    for node, v in (("q1", 0.9), ("q0", 1.8), ("sq_7", 1.8), ("dout_3", 1.8), ("q1", -999.0)):
+    for node, v in (("q1", 0.9), ("q0", 1.8), ("sq_7", 1.8), ("dout_3", 1.8), ("q1", -999.0), ("rst_end", 1.7)):
         bad = dict(res, **{node: v})      # a cell group, a loader stage or a latch off its state
         rd = lc.readings(_Run("leak", bad), _Run("timing", {}), 1.8, 0.1)
-        assert any("does not hold the states" in p for p in rd["problems"]), node
+        assert any("does not hold the states" in p or "ended at" in p for p in rd["problems"]), node
     assert lc.readings(_Run("leak", res), _Run("timing", {}), 1.8, 0.1)["problems"] == []
 
 
@@ -325,12 +355,14 @@ def test_the_check_refuses_an_operating_point_off_its_states():
 @pytest.mark.parametrize("order", ["far to near", "near to far"])
 def test_the_constraint_is_the_least_distance_of_the_passing_run(order):
     """A sweep that passes at 100 and 80 ps, fails at 60 ps and passes again (by chance) at
-    40 ps: the constraint is 80 ps, not the least pass (40) nor the greatest (100)."""
+    40 ps: the constraint is 80 ps, not the least pass (40) nor the greatest (100), in
+    whichever order the points come."""
     pts = [(100e-12, True), (80e-12, True), (60e-12, False), (40e-12, True)]
     if order == "near to far":
         pts = pts[::-1]
     assert liberty.least_passing(pts) == 80e-12
-    assert liberty.least_passing([(d, True) for d, _ in pts]) == 40e-12
+    # no failure seen (the limit below the sweep) and a failure at the farthest point: no limit
+    assert liberty.least_passing([(d, True) for d, _ in pts]) is None
     assert liberty.least_passing([(100e-12, False), (80e-12, True)]) is None
 
 
@@ -360,6 +392,7 @@ def test_the_check_refuses_what_it_cannot_read():
     text = lib_text("sky130", "tt")
     for bad in (text.rsplit("}", 1)[0], text.replace("capacitance : 0.", "capacitance : x0."),
                 text.replace("time_unit : \"1ns\"", "time_unit : \"1us\""),
-                text.replace("input edges", "input slopes")):
+                text.replace("input edges", "input slopes"),
+                re.sub(r'cell_rise \(scalar\) \{ values \("[-\d.]+"\)', 'cell_rise (scalar) { values ("nan")', text)):
         with pytest.raises(lc.LibertyError):
             lc.entries(bad)

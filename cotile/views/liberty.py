@@ -10,9 +10,11 @@ edge, ff at the high one).  What is characterised (benches/store_lib.cir.j2, the
 periphery netlist with the kit's standard cells by reference from $PDK_ROOT):
 
 - sdin setup and hold to the rising sclk edge, for each data edge: the data edge swept in
-  20 ps steps, then again in 2 ps steps inside the step where it failed (a second deck); the
-  constraint is the smallest distance at which stage 0 captures the right value with its
-  clock-to-q at most 10 % above its value far from the edge (the usual push-out criterion).
+  20 ps steps, then again in 2 ps steps from 10 ps above the coarse limit down to the step
+  that failed (a second deck, its simulator points forced every 10 ps around each test edge);
+  every test edge follows a reload edge that captures the opposite value with the data half a
+  period away; the constraint is the smallest distance at which stage 0 captures the right
+  value with its clock-to-q at most 10 % above its value far from the edge (push-out).
   Liberty names a constraint by the data pin's transition it limits: setup rise is the data
   rising before the edge (a 1 captured), hold rise the data rising after the edge (a 0 held);
 - sclk -> sdout delay and sdout transition (20-80 %), rising and falling, into C_LOAD;
@@ -48,8 +50,14 @@ PERIOD = 6e-9
 EDGE = 100e-12            # input edges 0-100 % (20-80 %: 60 ps)
 C_LOAD = 10e-15
 STEP = 20e-12             # coarse sweep of the data edge
-FINE = 2e-12              # fine sweep inside the coarse step where the capture failed
-SWEEP = (0.3e-9, -0.2e-9)  # data-edge distance swept (each twice: rising and falling data), far to past capture
+FINE = 2e-12              # fine sweep around the coarse constraint
+FINE_ABOVE = 10e-12       # the fine sweep starts this far above the coarse constraint (the coarse
+                          # deck runs at the 50 ps max step: its push-out near the limit reads a
+                          # few ps off the converged one), and ends one fine step above the
+                          # coarse point that failed
+# data-edge distances swept, far to past capture, per kind (a setup limit lies in 0..0.3 ns, a
+# hold limit in -0.2..0.1 ns on both kits; a limit outside is refused, not clipped)
+SWEEP = {"setup": (0.3e-9, 0.0), "hold": (0.1e-9, -0.2e-9)}
 N_WARM = 20
 LOADER_BITS = 16          # stages of the loader: the bit captured at edge k leaves at sdout at edge k + 15
 PUSHOUT = 1.10
@@ -58,8 +66,11 @@ PUSHOUT = 1.10
 # for ARC_WINDOW after the edge: at the deck's 50 ps max step alone, sky130's sdout transitions
 # read 2-6 % long and clk->sdout rise 1 % long against the same circuit at 5 ps everywhere
 # (2026-12-17, tests/test_store_liberty.py's check reads the 5 ps values)
-ARC_STEP = 2.5e-12
+ARC_STEP = 10e-12
 ARC_WINDOW = 1.2e-9
+EDGE_WINDOW = 0.6e-9      # the fine deck's test edges: points forced every ARC_STEP from before the
+                          # data move to this far after the edge (the clock-to-q that decides a
+                          # constraint: near the limit, 3-11 % short at the 50 ps max step alone)
 N_CELLS = 256
 # Liberty's name of each constraint, by (kind, value captured): the data pin's transition the
 # constraint limits (setup: the move to the value captured; hold: the move away after the edge)
@@ -89,21 +100,27 @@ def lib_path(kit_name: str, corner: str) -> Path:
 
 def coarse_sweeps() -> dict:
     """(kind, value) -> data-edge distances, far to near: every constraint on the coarse grid."""
-    dists = [float(d) for d in np.round(np.arange(SWEEP[0], SWEEP[1] - 1e-15, -STEP), 15)]
-    return {k: list(dists) for k in CONSTRAINTS}
+    out = {}
+    for (kind, value) in CONSTRAINTS:
+        far, near = SWEEP[kind]
+        out[(kind, value)] = [float(d) for d in np.round(np.arange(far, near - 1e-15, -STEP), 15)]
+    return out
 
 
 def fine_sweeps(coarse: dict) -> dict:
-    """(kind, value) -> the 2 ps points of the coarse step below each coarse constraint (from the
-    passing point itself down to one fine step above the failing one), far to near."""
-    n = int(round(STEP / FINE))
-    return {k: [float(np.round(coarse[k] - j * FINE, 15)) for j in range(n)] for k in CONSTRAINTS}
+    """(kind, value) -> 2 ps points from FINE_ABOVE above each coarse constraint down to one fine
+    step above the coarse point that failed, far to near."""
+    n_above, n_below = int(round(FINE_ABOVE / FINE)), int(round(STEP / FINE))
+    return {k: [float(np.round(coarse[k] + j * FINE, 15)) for j in range(n_above, -n_below, -1)] for k in CONSTRAINTS}
 
 
 class Stim:
-    def __init__(self, vdd: float, sweeps: dict | None = None):
+    def __init__(self, vdd: float, sweeps: dict | None = None, forced: bool = False):
+        """sweeps: (kind, value) -> distances (default: the coarse grid); forced: points forced
+        every ARC_STEP around every test edge (the fine deck), else around the arc edges only."""
         self.vdd = vdd
         self.sweeps = coarse_sweeps() if sweeps is None else sweeps
+        self.forced = forced
         self.w = {"sclk": [(0.0, 0.0)], "sdin": [(0.0, 0.0)], "rst_n": [(0.0, 0.0)]}
         self.edges = []          # (t_edge, kind, distance, value captured if right)
         self.t0 = 20e-9
@@ -167,11 +184,14 @@ class Stim:
             body = " ".join(f"{t:.12g} {v:.4g}" for t, v in pts)
             lines.append(f"V{name} {name} 0 PWL({body})")
         # a dummy source whose PWL corners force a simulator point every ARC_STEP around the
-        # edges where clock to sdout is read (1 uV steps into 1 kOhm: no circuit effect)
-        pts = [(0.0, 0.0)]
-        for te in self.arc_edges:
-            n = int(round((ARC_WINDOW + 20e-12) / ARC_STEP))
-            pts += [(te - 20e-12 + j * ARC_STEP, 1e-6 * (j % 2)) for j in range(n + 1)]
+        # edges where clock to sdout is read and (fine deck) around every test edge, from
+        # before its data move (1 uV steps into 1 kOhm: no circuit effect)
+        windows = [(te - 30e-12, te + ARC_WINDOW) for te in self.arc_edges]
+        if self.forced:
+            windows += [(te - max(d if kind == "setup" else -d, 0.0) - EDGE / 2 - 60e-12, te + EDGE_WINDOW)
+                        for te, kind, d, _ in self.edges if kind in ("setup", "hold")]
+        times = sorted({round(a + j * ARC_STEP, 15) for a, b in windows for j in range(int(round((b - a) / ARC_STEP)) + 1)})
+        pts = [(0.0, 0.0)] + [(x, 1e-6 * (j % 2)) for j, x in enumerate(times) if x > 0]
         lines.append("Vfine fine 0 PWL(" + " ".join(f"{t:.12g} {v:.3g}" for t, v in pts) + ")")
         lines.append("Rfine fine 0 1k")
         return "\n".join(lines) + "\n"
@@ -206,14 +226,16 @@ def _crossings(t, y, level):
 def least_passing(points) -> float | None:
     """The constraint of one swept data edge: the smallest distance d such that every swept
     distance >= d passes (points: (distance, passed) in any order).  A pass nearer than the
-    first failure (a capture that is right by chance past the edge) does not count; None if
-    the farthest point fails."""
-    best = None
+    first failure (a capture that is right by chance past the edge) does not count.  None if
+    the farthest point fails or the nearest passes (no failure seen: the limit lies outside
+    the sweep, and the nearest point would pass as the limit)."""
+    best, failed = None, False
     for d, ok in sorted(points, key=lambda p: -p[0]):
         if not ok:
+            failed = True
             break
         best = d
-    return best
+    return best if failed else None
 
 
 def read_lib(run, st: Stim, vdd: float) -> dict:
@@ -325,9 +347,9 @@ def characterise(kit_name: str, corners=None) -> dict:
         coarse = {k: out[cn][name] for k, name in CONSTRAINTS.items()}
         missing = [CONSTRAINTS[k] for k, v in coarse.items() if v is None]
         if missing:
-            raise ngspice.SimError(f"liberty {kit_name} {cn}: no passing distance for {', '.join(missing)}: "
+            raise ngspice.SimError(f"liberty {kit_name} {cn}: no limit inside the sweep for {', '.join(missing)}: "
                                    f"see {runs[f'lib_{cn}'].folder}")
-        fine[cn] = Stim(at[cn][2], fine_sweeps(coarse)).build()
+        fine[cn] = Stim(at[cn][2], fine_sweeps(coarse), forced=True).build()
     runs = ngspice.run_many([lib_case(kit, cn, at[cn][0], at[cn][2], folder, net_t, fine[cn], "_fine") for cn in corners],
                             kit, "liberty: serial interface, fine", timeout=3600)
     for cn in corners:
@@ -335,8 +357,9 @@ def characterise(kit_name: str, corners=None) -> dict:
         rf = read_lib(runs[f"lib_{cn}_fine"], fine[cn], at[cn][2])
         for name in CONSTRAINTS.values():
             if rf[name] is None:
-                raise ngspice.SimError(f"liberty {kit_name} {cn}: the fine sweep of {name} fails at the coarse "
-                                       f"constraint {r[name]}: see {runs[f'lib_{cn}_fine'].folder}")
+                raise ngspice.SimError(f"liberty {kit_name} {cn}: the fine sweep of {name} around the coarse "
+                                       f"constraint {r[name]} fails at its farthest point or passes at its nearest: "
+                                       f"see {runs[f'lib_{cn}_fine'].folder}")
             r[f"{name}_coarse"], r[name] = r[name], rf[name]
         # clock to sdout from the fine deck too (its arc edges are the same; the two agree when
         # both decks step alike: the coarse deck's are kept beside them)
@@ -396,7 +419,7 @@ def write_lib(kit, r: dict) -> str:
         "   measured in that run; see build/<kit>/store/liberty/<corner>.json.",
         f"   Scalar tables: input edges {EDGE * 0.6e12:.0f} ps (20-80 %), sdout load {C_LOAD * 1e15:g} fF.",
         "   Setup/hold: smallest data-to-clock distance with a right capture and clock-to-q push-out",
-        f"   <= {int(round((PUSHOUT - 1) * 100))} % ({STEP * 1e12:g} ps sweep, then {FINE * 1e12:g} ps inside the step); rise/fall name the data",
+        f"   <= {int(round((PUSHOUT - 1) * 100))} % ({STEP * 1e12:g} ps sweep, then {FINE * 1e12:g} ps around it); rise/fall name the data",
         "   pin's edge (hold rise: data rising after the clock edge, a 0 held).",
         "   Leakage: awake and idle (inputs low, precharge on), per rail, each cell in the worse of",
         "   its two states for that rail; vdd_p includes the read bitlines' leakage (fed by the",

@@ -54,9 +54,12 @@ T_RST = 0.5e-9           # loader reset: low from here for 1 ns
 CAP_WINDOW = 0.8e-9      # charge window after an input edge
 T_MAX = 0.5e-9           # max step of the timing deck (edges set their own steps at trtol 1)
 T_MAX_CAP = 20e-12       # max step of the charge transient (trapezoidal currents ring at big steps)
-ARC_STEP = 2.5e-12       # simulator points forced this close over ARC_WINDOW after the two sdout
-ARC_WINDOW = 1.0e-9      # edges: the delays and transitions converge (sky130 tt: within 0.5 % of a
-                         # run at 5 ps max step everywhere; at 50 ps, 1-6 % off, 2026-12-17)
+ARC_STEP = 10e-12        # simulator points forced this close after every reference and test edge
+ARC_WINDOW = 1.0e-9      # (EDGE_WINDOW) and the two sdout edges (ARC_WINDOW): what is read there has
+EDGE_WINDOW = 0.6e-9     # converged.  At the 50 ps max step alone, against the same deck at 5 ps
+                         # everywhere (sky130 tt, 2026-12-17): sdout transitions 2-6 % long, and a
+                         # clock-to-q near the setup or hold limit 3-11 % short (the push-out that
+                         # decides a constraint: a hold read 0.7 % where it is 12 %)
 TIMING_ORG = (2, 8)      # words x bits of the timing deck's store
 
 
@@ -151,9 +154,12 @@ def parse_liberty(text: str) -> Group:
 
 def _num(text, what):
     try:
-        return float(text)
+        x = float(text)
     except (TypeError, ValueError):
         raise LibertyError(f"{what}: {text!r} is not a number") from None
+    if x != x or x in (float("inf"), float("-inf")):
+        raise LibertyError(f"{what}: {text!r} is not a finite number")
+    return x
 
 
 def read_library(text: str) -> dict:
@@ -279,20 +285,19 @@ def timing_stimulus(values: dict, edge: float, vdd: float, bits: int, period: fl
     """One transient: edges 1 and 2 capture 1 and 0 with the data half a period away (the
     clock-to-q references; they reach sdout at edges `bits` and bits + 1); then, for each
     constraint, a test at its value + TOL_CONSTRAINT (pass side) and one at its value - FINE_STEP
-    - TOL_CONSTRAINT (fail side), each from a known stage-0 value; a far-data reload edge after
-    each fail-side test restores one.  values: Liberty entry -> seconds."""
+    - TOL_CONSTRAINT (fail side), each after a reload edge.  values: Liberty entry -> seconds."""
     h = period / 2
     pas = {k: values[k] + TOL_CONSTRAINT for k in CONSTRAINTS}
     fail = {k: values[k] - FINE_STEP - TOL_CONSTRAINT for k in CONSTRAINTS}
     sr, sf = "setup_rising.rise_constraint", "setup_rising.fall_constraint"
     hf, hr = "hold_rising.fall_constraint", "hold_rising.rise_constraint"
-    # (what, constraint entry or None, side, distance): sdin per edge
-    seq = [("far", None, None, 1), ("far", None, None, 0),
-           ("test", sr, "pass", pas[sr]), ("test", sf, "pass", pas[sf]), ("test", hf, "pass", pas[hf]),
-           ("test", hr, "pass", pas[hr]),
-           ("test", sr, "fail", fail[sr]), ("far", None, None, 1), ("test", sf, "fail", fail[sf]),
-           ("far", None, None, 0), ("test", hf, "fail", fail[hf]), ("far", None, None, 1),
-           ("test", hr, "fail", fail[hr])]
+    # (what, constraint entry or None, side, distance or value): sdin per edge; every test edge
+    # follows a reload edge that captures the opposite value with the data half a period away,
+    # so each test starts from a known stage-0 value whatever the test before it captured
+    seq = [("far", None, None, 1), ("far", None, None, 0)]
+    for side, at in (("pass", pas), ("fail", fail)):
+        for key in (sr, sf, hf, hr):
+            seq += [("far", None, None, 1 - CONSTRAINTS[key][1]), ("test", key, side, at[key])]
     while len(seq) < bits + 1:          # a longer loader: far edges until its bits have left
         seq.append(("far", None, None, 1 - seq[-1][3] if seq[-1][0] == "far" else 1))
     e1 = T_RST + 1e-9 + period
@@ -356,10 +361,13 @@ def timing_stimulus(values: dict, edge: float, vdd: float, bits: int, period: fl
                                       f"td={td:.9g} {d}=1"))
     if bits + 1 > len(E):
         raise ValueError("the sdout bits leave after the last edge")
-    fine = [(0.0, 0.0)]
-    for k in (bits, bits + 1):
-        n = int(round((ARC_WINDOW + 20e-12) / ARC_STEP))
-        fine += [(E[k - 1] - 20e-12 + j * ARC_STEP, 1e-6 * (j % 2)) for j in range(n + 1)]
+    # forced simulator points: the edges read (references, tests, sdout), merged and sorted
+    # each from before its data move (setup: x before the edge; hold: x after it) to EDGE_WINDOW after
+    lead = {k: max(x if CONSTRAINTS[key][0] == "setup" else -x, 0.0) + edge / 2 for key, _, k, x in tests}
+    windows = [(E[k - 1] - lead.get(k, 0.0) - 60e-12, E[k - 1] + EDGE_WINDOW) for k in [1, 2] + sorted(lead)]
+    windows += [(E[k - 1] - 30e-12, E[k - 1] + ARC_WINDOW) for k in (bits, bits + 1)]
+    times = sorted({round(a + j * ARC_STEP, 15) for a, b in windows for j in range(int(round((b - a) / ARC_STEP)) + 1)})
+    fine = [(0.0, 0.0)] + [(x, 1e-6 * (j % 2)) for j, x in enumerate(times) if x > 0]
     return Timing(rst=_pwl(rst), sclk=_pwl(sclk), sdin=_pwl(sdin), fine=_pwl(fine), t_stop=t_stop, meas=meas, plan=plan,
                   tests=tests)
 
@@ -428,6 +436,8 @@ def readings(leak_run, timing_run, vdd: float, pushout: float) -> dict:
             out["problems"].append(f"{run.name} failed: see {run.folder}/ngspice.log")
     R = lambda k: _r(leak_run, k)
     bits = 16
+    if R("rst_end") is None or abs(R("rst_end") - vdd) > 1e-3 * vdd:
+        out["problems"].append(f"{leak_run.name}: the sweep to the idle point ended at rst_n = {R('rst_end')} V")
     low = lambda k: R(k) is not None and -0.1 * vdd < R(k) < 0.1 * vdd
     held = (low("q0") and R("q1") is not None and R("q1") > 0.9 * vdd
             and all(low(f"sq_{b}") and low(f"dout_{b}") for b in range(bits)))
