@@ -237,13 +237,13 @@ def test_the_better_leakage_state_for_the_worse_fails_the_check(checked, kit_nam
 
 def test_a_constraint_x2_fails_the_check(tmp_path):
     """Setup (data falling) and hold (data rising) doubled on a copy of the sky130 tt library:
-    the check's own decks rerun on it (the constraints set its stimulus), and both fail.
-    Cost: one timing and one leakage deck (sky130 tt)."""
+    the check's timing deck rerun on it (the constraints set its stimulus), and both fail.
+    Cost: one timing deck (sky130 tt)."""
     text = lib_text("sky130", "tt")
     bad = set_value(set_value(text, "setup_rising", "fall_constraint", factor=2.0), "hold_rising", "rise_constraint",
                     factor=2.0)
     bad = deliberate(bad, "setup fall_constraint and hold rise_constraint x 2")
-    res = lc.run_checks({("sky130", "tt"): bad}, tmp_path)[("sky130", "tt")]
+    res = lc.run_checks({("sky130", "tt"): bad}, tmp_path, leak=False)[("sky130", "tt")]
     assert any(p.startswith("setup_rising.fall_constraint") and "too large" in p for p in res["problems"]), res["problems"]
     assert any(p.startswith("hold_rising.rise_constraint") and "too small" in p for p in res["problems"]), res["problems"]
 

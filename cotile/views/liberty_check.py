@@ -432,8 +432,11 @@ def readings(leak_run, timing_run, vdd: float, pushout: float) -> dict:
     was not measured (a .meas that failed).  Leakage per rail: the worse of the two states."""
     out = {"problems": []}
     for run in (leak_run, timing_run):
-        if not run.ok:
+        if run is not None and not run.ok:
             out["problems"].append(f"{run.name} failed: see {run.folder}/ngspice.log")
+    if leak_run is None:
+        out["problems"].append("the leakage and capacitance deck was not run")
+        return _timing_readings(out, timing_run, vdd, pushout)
     R = lambda k: _r(leak_run, k)
     bits = 16
     if R("rst_end") is None or abs(R("rst_end") - vdd) > 1e-3 * vdd:
@@ -457,6 +460,10 @@ def readings(leak_run, timing_run, vdd: float, pushout: float) -> dict:
     for pin in ("sclk", "sdin"):
         q = R(f"q_{pin}")
         out[f"cap.{pin}"] = abs(q) / vdd if q else None
+    return _timing_readings(out, timing_run, vdd, pushout)
+
+
+def _timing_readings(out, timing_run, vdd, pushout):
     T = lambda k: _r(timing_run, k)
     for name in ("rise", "fall"):
         d, t = T(f"d_{name}"), T(f"t_{name}")
@@ -550,9 +557,11 @@ def check_text(text: str, rd: dict, kit_name: str, corner: str) -> list[str]:
     return compare(lib, rd, kit_name, corner)
 
 
-def run_checks(libs: dict, folder: Path) -> dict:
+def run_checks(libs: dict, folder: Path, leak: bool = True) -> dict:
     """libs: (kit, corner) -> library text.  Runs every library's two decks side by side and
-    returns (kit, corner) -> dict(lib=entries, readings=..., problems=[...], cpu_s=...)."""
+    returns (kit, corner) -> dict(lib=entries, readings=..., problems=[...], cpu_s=...);
+    leak=False runs the timing deck alone (its leakage and capacitance entries then fail as
+    not measured)."""
     cases, read, out = {}, {}, {}
     for (kit_name, corner), text in libs.items():
         try:
@@ -560,19 +569,20 @@ def run_checks(libs: dict, folder: Path) -> dict:
         except LibertyError as e:
             out[(kit_name, corner)] = dict(lib=None, readings=None, problems=[f"unreadable library: {e}"], cpu_s=0.0)
             continue
-        cases[(kit_name, corner)] = check_cases(kit_name, corner, read[(kit_name, corner)], folder)
+        cs = check_cases(kit_name, corner, read[(kit_name, corner)], folder)
+        cases[(kit_name, corner)] = cs if leak else [None, cs[1]]
     by_kit = {}
     for (kit_name, corner), cs in cases.items():
-        by_kit.setdefault(kit_name, []).extend(cs)
+        by_kit.setdefault(kit_name, []).extend(c for c in cs if c is not None)
     runs = {}
     for kit_name, cs in by_kit.items():
         runs.update(ngspice.run_many(cs, get_kit(kit_name), "liberty check"))
     for (kit_name, corner), cs in cases.items():
-        lr, tr = runs[cs[0][0]], runs[cs[1][0]]
+        lr, tr = (runs[cs[0][0]] if cs[0] else None), runs[cs[1][0]]
         lib = read[(kit_name, corner)]
         rd = readings(lr, tr, check_point(kit_name, corner)[1], lib["pushout"])
         out[(kit_name, corner)] = dict(lib=lib, readings=rd, problems=compare(lib, rd, kit_name, corner),
-                                       cpu_s=(lr.cpu or 0) + (tr.cpu or 0))
+                                       cpu_s=((lr.cpu or 0) if lr else 0) + (tr.cpu or 0))
     return out
 
 
