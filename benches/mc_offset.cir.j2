@@ -9,7 +9,9 @@
 * The OTA's DC gain at its switching point, from a second operating point with the set point
 * (Vmid) raised by {{ gain_step }} V: V_out = c - A (V_in - V_REF), V_in - V_REF = V_out - Vmid, so
 *   A = dV_out / (dVmid - dV_out)
-* (an OTA stuck at a rail does not move: A = 0; cotile/mc.py holds A against its limit).
+* read from V_out - Vmid (= V_in - V_REF) at both points, not from V_out itself: echo prints six
+* digits, 10 uV at 1 V, while dVmid - dV_out is ~ dVmid / A, tens of uV (an OTA stuck at a rail
+* does not move: A = 0; cotile/mc.py ota_gain, held against its limit).
 {% for line in models %}{{ line }}
 {% endfor %}
 .include {{ netlist }}
@@ -37,16 +39,14 @@ op
 {% for k in range(n_inst) -%}
 let off{{ k }} = v(vin{{ k }}) - v(vref{{ k }})
 let vr{{ k }} = v(vref{{ k }})
-let out{{ k }} = v(cmp{{ k }})
 echo RESULT off{{ k }}@{{ t }} $&off{{ k }}
 echo RESULT vref{{ k }}@{{ t }} $&vr{{ k }}
-echo RESULT out{{ k }}@{{ t }} $&out{{ k }}
 {% endfor -%}
 alter vmid dc = {{ vdd / 2 + gain_step }}
 op
 {% for k in range(n_inst) -%}
-let outg{{ k }} = v(cmp{{ k }})
-echo RESULT outg{{ k }}@{{ t }} $&outg{{ k }}
+let offg{{ k }} = v(vin{{ k }}) - v(vref{{ k }})
+echo RESULT offg{{ k }}@{{ t }} $&offg{{ k }}
 {% endfor -%}
 {% endfor %}
 .endc

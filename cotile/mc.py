@@ -187,14 +187,19 @@ def systematic_offset_check(fig: dict, lim: dict) -> bool:
     return all(abs(v) <= lim["systematic_max_V"] for v in fig["offset_V"].values())
 
 
-def ota_gain(out: float, out_step: float, step: float = GAIN_STEP) -> float:
-    """The OTA's DC gain from the offset bench's two operating points: the output follows the
-    set point raised by `step` to within step / (1 + A), so A = dV_out / (step - dV_out)
-    (mc_offset.cir.j2).  An output that does not follow (stuck at a rail) gives 0."""
-    d = out_step - out
-    if d >= step:
-        return math.inf
-    return max(0.0, d / (step - d))
+def ota_gain(miss: float, miss_step: float, step: float = GAIN_STEP) -> float:
+    """The OTA's DC gain from the offset bench's two operating points (mc_offset.cir.j2).  `miss`
+    is V_out - V_mid at the set point, `miss_step` the same with V_mid raised by `step`: the
+    output follows by dV_out = step + miss_step - miss, within step / (1 + A) of the step, so
+        A = dV_out / (step - dV_out) = (step + miss_step - miss) / (miss - miss_step).
+    The difference miss - miss_step (~ step / A, tens of uV) is read from the misses themselves
+    (mV, six digits: nV), not from the output levels, whose six printed digits resolve only
+    10 uV at 1 V.  An output that does not follow (stuck at a rail) gives 0; one that moves the
+    wrong way or by more than the step (no negative feedback) gives 0, never infinity."""
+    follow, lag = step + miss_step - miss, miss - miss_step
+    if lag <= 0.0 or follow <= 0.0:
+        return 0.0
+    return follow / lag
 
 
 def gain_check(fig: dict, lim: dict) -> bool:
@@ -321,7 +326,7 @@ def parse_offset(run, n_inst: int, lim: dict) -> list[dict]:
         try:
             vref = {t: run.results[f"vref{k}@{t}"] for t in temps}
             off = {t: run.results[f"off{k}@{t}"] for t in temps}
-            gain = {t: ota_gain(run.results[f"out{k}@{t}"], run.results[f"outg{k}@{t}"]) for t in temps}
+            gain = {t: ota_gain(off[t], run.results[f"offg{k}@{t}"]) for t in temps}
         except KeyError as e:
             raise ngspice.SimError(f"{run.name}: result {e} missing, see {run.folder / 'ngspice.log'}")
         fig = offset_figures(vref, {t: vref[t] + off[t] for t in temps}, lim["ramp_share"])

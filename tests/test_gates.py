@@ -271,7 +271,7 @@ def ota_gain(kit, kind, x, tmp):
     lim = _offset_lim(kit)
     out = {}
     for t in mc.offset_temps():
-        g = {str(u): (mc.ota_gain(0.9, 0.9 + mc.GAIN_STEP * x / (1 + x)) if u == t else 1e4) for u in mc.offset_temps()}
+        g = {str(u): (mc.ota_gain(2e-3, 2e-3 - mc.GAIN_STEP / (1 + x)) if u == t else 1e4) for u in mc.offset_temps()}
         fig = dict(offset_V=_offsets(37.0, 0.0), offset_37_V=0.0, drift_pct=0.0, gain=g)
         out[f"mc.gain_check at {t:g} C"] = mc.gain_check(fig, lim)
         out[f"mc.offset_check at {t:g} C"] = mc.offset_check(fig, lim)["ok"]

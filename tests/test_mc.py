@@ -84,11 +84,13 @@ def test_ota_gain_from_the_two_operating_points():
     within GAIN_STEP / (1 + A); one stuck at a rail does not move (gain 0), one with low gain
     follows by A / (1 + A) only."""
     step = mc.GAIN_STEP
-    for a in (50.0, 600.0, 1e4):
-        assert mc.ota_gain(0.9, 0.9 + step * a / (1 + a)) == pytest.approx(a, rel=1e-6)
-    assert mc.ota_gain(1.8, 1.8) == 0.0                     # stuck at the upper rail
-    assert mc.ota_gain(0.0, 0.0) == 0.0                     # stuck at the lower rail
-    assert mc.ota_gain(0.3, 0.29) == 0.0                    # moves the wrong way: no gain
+    for a in (50.0, 600.0, 1e4, 1e6):
+        for off in (0.0, 4e-3, -6e-3):                      # the first reading is the offset itself
+            assert mc.ota_gain(off, off - step / (1 + a)) == pytest.approx(a, rel=1e-6)
+    assert mc.ota_gain(0.9, 0.9 - step) == 0.0              # stuck at a rail: V_out does not move
+    assert mc.ota_gain(0.0, -1.5 * step) == 0.0             # moves the wrong way: no gain
+    assert mc.ota_gain(1e-3, 1e-3) == 0.0                   # follows exactly or past the step: no
+    assert mc.ota_gain(1e-3, 2e-3) == 0.0                   # negative feedback, never infinity
     lim = mc.offset_limits(PRED, "sky130")
     fig = _fig(1e-3, 1e-3, 1e-3)
     fig["gain"] = {str(t): 1e4 for t in mc.offset_temps()}
