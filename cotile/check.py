@@ -12,7 +12,7 @@ import sys
 import tomllib
 from pathlib import Path
 
-from . import conditions
+from . import conditions, spec
 
 ROOT = Path(__file__).resolve().parents[1]
 SPEC = ROOT / "spec" / "oscillator.toml"
@@ -60,8 +60,9 @@ def measured(res: dict, kit) -> dict:
     typ = [r["i_total"] for r in res["pvt"].get(osc["typical_corner"], [])
            if r["temp"] == osc["trim_temp"] and r["vdd"] == vd["nom"] and r["i_total"]]
     m["i_typ"] = (typ[0] * 1e9 if typ else None, "tt, 37 C, nominal VDD" if typ else "tt did not run at 37 C, nominal VDD")
-    ir = d.get("i_ratio") or {}
-    m["i_ratio"] = (d.get("i_ratio_max"), ", ".join(f"{c} {v:.2f}" for c, v in ir.items()))
+    ir, und = d.get("i_ratio") or {}, d.get("i_ratio_undecided") or {}
+    m["i_ratio"] = (d.get("i_ratio_max"), "; ".join([", ".join(f"{c} {v:.2f}" for c, v in ir.items())] +
+                                                    [f"{c} not decided ({why})" for c, why in und.items()]).strip("; "))
     nom = res["nominal"]
     m["t_edge"] = (nom["t_edge"] * 1e9 if nom.get("t_edge") else None, "tt 37 C nominal VDD")
     m["duty"] = (nom["duty"] * 100 if nom.get("duty") else None, "tt 37 C nominal VDD, code 128")
@@ -89,21 +90,15 @@ def measured(res: dict, kit) -> dict:
 
 
 def judge(limit: dict, value) -> bool:
-    if value is None:
-        return False
+    """True where the figure meets the limit.  A figure that is missing or not a finite number
+    fails (spec.meets): -inf read against a maximum (an empty window, a sign error) is no pass.
+    A (lo, hi) pair is a span that must cover [min, max] (the supply row)."""
     if isinstance(value, tuple):
+        if len(value) != 2 or not all(spec.finite(v) for v in value):
+            return False
         lo, hi = value
         return lo <= limit["min"] + 1e-9 and hi >= limit["max"] - 1e-9
-    if isinstance(value, float) and math.isnan(value):
-        return False
-    ok = True
-    if "abs_max" in limit:
-        ok &= abs(value) <= limit["abs_max"]
-    if "max" in limit:
-        ok &= value <= limit["max"]
-    if "min" in limit:
-        ok &= value >= limit["min"]
-    return bool(ok)
+    return spec.meets(value, limit.get("min"), limit.get("max"), limit.get("abs_max"))
 
 
 def _limit_text(limit: dict, unit: str) -> str:

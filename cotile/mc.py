@@ -138,10 +138,17 @@ def monotonicity(r) -> dict:
         raise ValueError(f"monotonicity needs R at all 256 codes, got {len(r)}")
     s = ladder_steps(r)
     lsb = (r[-1] - r[0]) / (len(r) - 1)
+    # a step that cannot be read (a code whose DC point did not converge: NaN, or +-inf) is not
+    # shown to rise: it counts as a bad step, and min_step_* are NaN unless every step is read
+    unread = ~np.isfinite(s)
+    n_bad = int(np.sum(s[~unread] <= 0)) + int(np.sum(unread))
+    if unread.any() or not np.isfinite(lsb):
+        k = int(np.argmax(unread)) if unread.any() else 0
+        return dict(ok=False, min_step_ohm=float("nan"), min_step_lsb=float("nan"), at_code=k,
+                    lsb_ohm=float(lsb), n_bad=n_bad, n_unread=int(np.sum(unread)))
     k = int(np.argmin(s))
-    n_bad = int(np.sum(s <= 0))
     return dict(ok=n_bad <= LADDER_NONINCREASING_MAX, min_step_ohm=float(s[k]), min_step_lsb=float(s[k] / lsb),
-                at_code=k, lsb_ohm=float(lsb), n_bad=n_bad)
+                at_code=k, lsb_ohm=float(lsb), n_bad=n_bad, n_unread=0)
 
 
 def offset_limits(pred: dict, kit_name: str) -> dict:
@@ -184,7 +191,7 @@ def offset_figures(vref: dict, vsw: dict, ramp_share: float) -> dict:
 
 def systematic_offset_check(fig: dict, lim: dict) -> bool:
     """The mismatch-free circuit's offset at every temperature within lim['systematic_max_V']."""
-    return all(abs(v) <= lim["systematic_max_V"] for v in fig["offset_V"].values())
+    return bool(fig["offset_V"]) and all(spec.meets(v, abs_max=lim["systematic_max_V"]) for v in fig["offset_V"].values())
 
 
 def ota_gain(miss: float, miss_step: float, step: float = GAIN_STEP) -> float:
@@ -207,13 +214,13 @@ def gain_check(fig: dict, lim: dict) -> bool:
     OTA stuck at a rail or with low gain makes the offset reading void (the bench's feedback
     then settles off the switching point)."""
     g = fig.get("gain")
-    return bool(g) and all(x >= lim["gain_min"] for x in g.values())
+    return bool(g) and all(spec.meets(x, lo=lim["gain_min"]) for x in g.values())
 
 
 def offset_check(fig: dict, lim: dict) -> dict:
-    static_ok = abs(fig["offset_37_V"]) <= lim["static_max_V"] and all(
-        abs(v) <= lim["static_max_V"] for v in fig["offset_V"].values())
-    drift_ok = abs(fig["drift_pct"]) <= lim["drift_max_pct"]
+    static_ok = spec.meets(fig["offset_37_V"], abs_max=lim["static_max_V"]) and bool(fig["offset_V"]) and all(
+        spec.meets(v, abs_max=lim["static_max_V"]) for v in fig["offset_V"].values())
+    drift_ok = spec.meets(fig["drift_pct"], abs_max=lim["drift_max_pct"])
     gain_ok = gain_check(fig, lim) if "gain" in fig else True
     return dict(ok=bool(static_ok and drift_ok and gain_ok), static_ok=bool(static_ok), drift_ok=bool(drift_ok),
                 gain_ok=bool(gain_ok))
@@ -257,7 +264,7 @@ def calibrability_check(margins, kit_name: str) -> bool:
     if margins is None or len(margins) != 2:
         return False
     floor = spec.value("oscillator", "calibrable", "min", kit_name)
-    return all(m is not None and m >= floor for m in margins)
+    return all(spec.meets(m, lo=floor) for m in margins)
 
 
 # ------------------------------------------------------------------------ the DC benches
@@ -474,7 +481,7 @@ def _cal_summary(c: dict, kit_name: str) -> dict:
     margins = [float(m) for m in cal["calib_margin"]]
     err = c.get("err_max_pct")
     calib_ok = calibrability_check(margins, kit_name) and bool(cal.get("in_range"))
-    err_ok = err is not None and abs(err) <= cal_err_limit(kit_name)
+    err_ok = spec.meets(err, abs_max=cal_err_limit(kit_name))
     return dict(ok=bool(calib_ok and err_ok), calib_ok=bool(calib_ok), err_ok=bool(err_ok), margins=margins,
                 err_max_pct=err, margin_pct=(cal_err_limit(kit_name) - abs(err)) if err is not None else None,
                 code=cal.get("code"), n_exact=cal.get("n_exact"), t_rc=cal.get("t_rc"),

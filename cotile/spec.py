@@ -19,6 +19,7 @@ No import from cotile here: the hand analysis reads its sizing targets through t
 """
 from __future__ import annotations
 
+import math
 import tomllib
 from functools import lru_cache
 from pathlib import Path
@@ -61,3 +62,18 @@ def value(name: str, rid: str, kind: str, kit: str | None = None):
     if kind not in lim:
         raise KeyError(f"spec/{name}.toml row {rid!r} has no {kind} limit" + (f" on {kit}" if kit else ""))
     return lim[kind]
+
+
+def finite(x) -> bool:
+    """A figure a bench measured: a finite int or float.  None, NaN, +-inf, a bool or a string
+    is a figure that was not measured (a run that said nothing, an empty window, a sign error)."""
+    return isinstance(x, (int, float)) and not isinstance(x, bool) and math.isfinite(x)
+
+
+def meets(x, lo=None, hi=None, abs_max=None) -> bool:
+    """x >= lo, x <= hi and |x| <= abs_max, for the bounds given; a figure that is not finite()
+    never meets a limit, whichever side the limit is on (-inf below a maximum is no pass)."""
+    if not finite(x):
+        return False
+    return ((lo is None or x >= lo) and (hi is None or x <= hi)
+            and (abs_max is None or abs(x) <= abs_max))

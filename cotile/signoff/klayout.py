@@ -11,7 +11,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from .. import spec
-from .tools import kit_file, require, run
+from .tools import drawn_top, kit_file, require, run
 
 
 @dataclass
@@ -28,6 +28,7 @@ class KlayoutDrc:
 
 def drc(kit, gds: Path, top: str, out: Path, threads: int = 2) -> KlayoutDrc:
     require("klayout", "install KLayout (apt-get install klayout, or klayout.de)")
+    drawn_top(gds, top)         # the file reads and holds the cell with geometry, or no verdict
     out.mkdir(parents=True, exist_ok=True)
     lay = kit.layout
     deck = kit_file(lay.klayout_drc)
@@ -47,6 +48,8 @@ def drc(kit, gds: Path, top: str, out: Path, threads: int = 2) -> KlayoutDrc:
         raise RuntimeError(f"KLayout DRC wrote no report: see {log}")
     counts = Counter()
     root = ET.parse(report).getroot()
+    if (root.findtext("top-cell") or "").strip() != top:
+        raise RuntimeError(f"KLayout DRC report names top cell {root.findtext('top-cell')!r}, not {top!r}: see {log}")
     for item in root.iter("item"):
         cat = item.findtext("category") or "?"
         counts[cat.strip("'")] += 1

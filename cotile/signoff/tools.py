@@ -45,3 +45,25 @@ def run(cmd: list[str], cwd: Path, log: Path, timeout: float = 1800, env: dict |
     with open(log, "a") as f:
         f.write(f"\n# exit {p.returncode} after {time.time() - t0:.1f} s\n")
     return p.stdout
+
+
+def drawn_top(gds: Path, top: str) -> tuple:
+    """The bounding box (um) of cell `top` as gdstk reads `gds`: the independent reading that a
+    sign-off step's own must agree with.  A file that does not read, a missing cell or an empty
+    one is a SignoffError: a step that checked no geometry has not shown anything clean."""
+    import gdstk
+    if not gds.is_file():
+        raise SignoffError(f"{gds} is missing: draw the layout first (make drc KIT=sky130)")
+    try:
+        lib = gdstk.read_gds(str(gds))
+    except Exception as e:              # gdstk raises OSError / RuntimeError on a garbled file
+        raise SignoffError(f"{gds} does not read as GDS ({e}): draw it again (make drc KIT=sky130)")
+    cell = next((c for c in lib.cells if c.name == top), None)
+    if cell is None:
+        raise SignoffError(f"{gds} has no cell {top!r} (its cells: "
+                           f"{', '.join(sorted(c.name for c in lib.cells)[:8])}): check the top cell's name")
+    bb = cell.bounding_box()
+    if bb is None:
+        raise SignoffError(f"cell {top!r} of {gds} holds no geometry: nothing to check")
+    (x0, y0), (x1, y1) = bb
+    return (x0, y0, x1, y1)

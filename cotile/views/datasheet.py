@@ -190,7 +190,9 @@ def write(kit_name: str) -> Path:
     else:
         L.append("- Allan deviation from N-period jitter (eq. 1.12): no jitter run in this build; thesis 49 ppm at 1 s.")
     L += ["", "## Current", "", "![current](current.png)", "",
-          "Current ratio over -15..55 C per corner: " + ", ".join(f"{c} {v:.2f}x" for c, v in d["i_ratio"].items()), ""]
+          "Current ratio over -15..55 C per corner: " + ", ".join(
+              [f"{c} {v:.2f}x" for c, v in d["i_ratio"].items()] +
+              [f"{c} not decided ({why})" for c, why in (d.get("i_ratio_undecided") or {}).items()]), ""]
     L += ["## Reference resistor unit (80 kOhm)", "", "![unit](resistor_unit_tc.png)", "",
           f"Flavours: {kit.res_neg.device} (negative TC) and {kit.res_pos.device} (positive TC). "
           f"Negative-TC share {res['unit']['neg_fraction']:.3f} (strips {res['design']['unit_neg_l']:.3g} um and "

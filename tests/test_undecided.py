@@ -1,0 +1,212 @@
+"""A check that cannot decide fails (issue 30): a run that said nothing, a figure that is not a
+finite number, a ladder point that did not converge, a layout that a DRC step did not read.
+
+Each input goes through the code the flow uses: characterise.derived -> check.measured ->
+check.judge and check.check for the oscillator's rows, mc.monotonicity for the ladder row,
+signoff.magic / signoff.klayout for the DRC steps (the garbled-layout cases stop before a tool
+runs: gdstk's reading of the file is the first guard, Magic's own log and bounding box the
+second, tested on Magic's words below).
+"""
+import copy
+import json
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from cotile import characterise, check, mc
+from cotile.kits import get_kit
+from cotile.signoff import klayout, magic
+from cotile.signoff.tools import SignoffError
+
+FIX = Path(__file__).parent / "fixtures" / "c-iratio-silent-runs"
+# case c-iratio-silent-runs (its README.md): file -> the i_ratio row's verdict, rows that fail
+CASES = {"a_control.json": (True, 0),
+         "b_ff_cold_run_did_not_oscillate.json": (False, None),
+         "c_tt_both_extremes_did_not_oscillate.json": (False, None),
+         "d_ss_ratio_just_past_2.json": (False, None),
+         "e_same_as_d_other_order.json": (False, None)}
+
+
+def _with_derived(name: str) -> dict:
+    res = json.loads((FIX / name).read_text())
+    assert "derived" not in res                       # every verdict comes from the per-run rows
+    res["derived"] = characterise.derived(res, get_kit(res["kit"]))
+    return res
+
+
+def _i_ratio_row():
+    return next(r for r in check.load_spec() if r["id"] == "i_ratio")
+
+
+@pytest.mark.parametrize("name", sorted(CASES))
+def test_current_ratio_row_on_the_case_files(name, tmp_path):
+    res = _with_derived(name)
+    kit = res["kit"]
+    val, where = check.measured(res, get_kit(kit))["i_ratio"]
+    ok, misses = CASES[name]
+    assert check.judge(_i_ratio_row()[kit], val) is ok, (val, where)
+    p = tmp_path / "results.json"
+    p.write_text(json.dumps(res))
+    n, text = check.check(kit, p)
+    if misses is None:
+        assert n >= 1 and "i_ratio" in check.failed_rows(text), text
+    else:
+        assert n == misses, text
+
+
+def test_a_silent_run_is_named_where_the_row_says_why():
+    res = _with_derived("b_ff_cold_run_did_not_oscillate.json")
+    assert res["derived"]["i_ratio_max"] is None
+    assert res["derived"]["i_ratio_undecided"] == {"ff": "-15 C did not oscillate"}
+    _, where = check.measured(res, get_kit("sky130"))["i_ratio"]
+    assert "ff not decided (-15 C did not oscillate)" in where
+
+
+def test_a_corner_without_its_current_runs_is_not_decided():
+    """A corner whose -15..55 C runs are absent (not merely silent) leaves the row undecided;
+    the old code kept a corner only with 3 currents and dropped it without a word."""
+    res = json.loads((FIX / "a_control.json").read_text())
+    del res["itemp"]["ss"]
+    d = characterise.derived(res, get_kit("sky130"))
+    assert d["i_ratio_max"] is None and "ss" in d["i_ratio_undecided"]
+    assert "not run" in d["i_ratio_undecided"]["ss"]
+
+
+@pytest.mark.parametrize("garble", [float("nan"), float("inf"), -1e-9, 0.0, None, "86e-9"])
+def test_a_garbled_current_decides_nothing(garble):
+    res = json.loads((FIX / "a_control.json").read_text())
+    res["itemp"]["tt"][0]["i_total"] = garble
+    d = characterise.derived(res, get_kit("sky130"))
+    assert d["i_ratio_max"] is None and "tt" in d["i_ratio_undecided"]
+
+
+def test_the_37C_current_and_the_margin_need_every_corner():
+    """The worst-corner current at 37 C and eq. 5.3's smaller side: a corner that did not run
+    (or did not calibrate) leaves the row undecided instead of dropping out of the worst case."""
+    base = json.loads((FIX / "a_control.json").read_text())
+    kit = get_kit("sky130")
+    d = characterise.derived(base, kit)
+    assert d["i_total_max_nA"] is not None and d["calib_margin_min"] is not None
+    res = copy.deepcopy(base)
+    for r in res["pvt"]["ff"]:
+        if r["temp"] == 37.0 and r["vdd"] == kit.vdd_nom:
+            r.update(ok=False, i_total=None, f=None, err_pct=None)
+    assert characterise.derived(res, kit)["i_total_max_nA"] is None
+    res = copy.deepcopy(base)
+    del res["calibration"]["ss"]
+    assert characterise.derived(res, kit)["calib_margin_min"] is None
+    res = copy.deepcopy(base)
+    res["calibration"]["tt"]["calib_margin"] = [0.5, float("nan")]
+    assert characterise.derived(res, kit)["calib_margin_min"] is None
+
+
+# ------------------------------------------------------------------ the limit check itself
+@pytest.mark.parametrize("limit", [{"max": 100.0}, {"min": 0.0}, {"abs_max": 1.0}, {"min": 0.0, "max": 1.0}])
+@pytest.mark.parametrize("value", [float("-inf"), float("inf"), float("nan"), None, True, "0.5"])
+def test_judge_fails_what_is_not_a_finite_number(limit, value):
+    assert check.judge(limit, value) is False
+
+
+def test_judge_still_passes_and_fails_finite_figures():
+    assert check.judge({"max": 100.0}, 99.9) and not check.judge({"max": 100.0}, 100.1)
+    assert check.judge({"min": 0.0}, 0.0) and not check.judge({"min": 0.0}, -1e-12)
+    assert check.judge({"abs_max": 1.0}, -1.0) and not check.judge({"abs_max": 1.0}, -1.01)
+    span = {"min": 1.62, "max": 1.98}
+    assert check.judge(span, (1.62, 1.98)) and not check.judge(span, (1.62, 1.97))
+    assert not check.judge(span, (float("-inf"), float("inf"))) and not check.judge(span, (1.62, float("nan")))
+
+
+# ------------------------------------------------------------------ the ladder's monotonicity
+def _ladder():
+    return 2480e3 + 20e3 * np.arange(256)
+
+
+def test_monotonicity_fails_a_ladder_it_could_not_read():
+    assert mc.monotonicity(_ladder())["ok"]
+    r = _ladder()
+    r[100] = np.nan                                   # one DC point that did not converge
+    m = mc.monotonicity(r)
+    assert not m["ok"] and m["n_unread"] == 2 and m["at_code"] == 99 and math.isnan(m["min_step_lsb"])
+    m = mc.monotonicity(np.full(256, np.nan))
+    assert not m["ok"] and m["n_unread"] == 255
+    r = _ladder()
+    r[255] = np.inf
+    assert not mc.monotonicity(r)["ok"]
+    r = _ladder()
+    r[101] = r[100] - 1.0                             # one step down: the check as before
+    m = mc.monotonicity(r)
+    assert not m["ok"] and m["n_bad"] == 1 and m["n_unread"] == 0
+
+
+@pytest.mark.parametrize("bad", [float("nan"), float("inf"), float("-inf")])
+def test_the_mc_checks_fail_a_figure_that_is_not_finite(bad):
+    lim = dict(systematic_max_V=4e-3, static_max_V=0.01, drift_max_pct=0.1, gain_min=600.0)
+    good = dict(offset_V={"20.0": 1e-3, "37.0": 1e-3, "42.0": 1e-3}, offset_37_V=1e-3, drift_pct=0.01,
+                gain={"20.0": 1e4, "37.0": 1e4, "42.0": 1e4})
+    assert mc.systematic_offset_check(good, lim) and mc.offset_check(good, lim)["ok"]
+    for key, sub in (("offset_V", "37.0"), ("gain", "42.0")):
+        f = copy.deepcopy(good)
+        f[key][sub] = bad
+        assert not mc.offset_check(f, lim)["ok"], (key, bad)
+    f = copy.deepcopy(good)
+    f["drift_pct"] = bad
+    assert not mc.offset_check(f, lim)["ok"]
+    assert not mc.systematic_offset_check(dict(offset_V={}), lim)
+    assert not mc.calibrability_check([0.3, bad], "sky130")
+
+
+# ------------------------------------------------------------------ DRC steps that read nothing
+@pytest.fixture(scope="module")
+def drawn_rref(tmp_path_factory):
+    """rref drawn from the signed-off netlist (1 s, no tool run)."""
+    from cotile.signoff import flow
+    from tests.test_layout import _netlist
+    b = tmp_path_factory.mktemp("garbled")
+    flow.layout("sky130", b, netlist_text=_netlist(), blocks=("rref",))
+    return b / "layout" / "rref.gds"
+
+
+@pytest.mark.parametrize("step", [magic.drc, klayout.drc])
+def test_a_drc_step_refuses_a_cell_the_file_does_not_hold(step, drawn_rref, tmp_path):
+    with pytest.raises(SignoffError, match="no cell 'nosuchcell'"):
+        step(get_kit("sky130"), drawn_rref, "nosuchcell", tmp_path)
+
+
+@pytest.mark.parametrize("step", [magic.drc, klayout.drc])
+def test_a_drc_step_refuses_a_cut_file(step, drawn_rref, tmp_path):
+    cut = tmp_path / "cut.gds"
+    cut.write_bytes(drawn_rref.read_bytes()[:100000])
+    with pytest.raises(SignoffError, match="does not read"):
+        step(get_kit("sky130"), cut, "rref", tmp_path)
+
+
+def _log(body: str) -> str:
+    return "Warning: Calma reading is not undoable!  I hope that's OK.\n" + body + "\nCOTILE_DRC_TOTAL 0\n"
+
+
+WANT = (-1.93, -3.575, 295.885, 188.115)
+
+
+@pytest.mark.parametrize("body", [
+    "Cell osc couldn't be read\nCreating new cell\nCOTILE_BBOX -386 -715 59177 37623 0.005",
+    'Error while reading cell "rref_array" (byte position 100000): Unexpected EOF.\nCOTILE_BBOX -386 -715 59177 37623 0.005',
+    "COTILE_NO_CELL osc",
+    "",                                                                       # no bounding box printed
+    "COTILE_BBOX 0 0 0 0 0.005",                                              # an empty cell
+    "COTILE_BBOX -386 -715 59177 37000 0.005",                                # part of the cell (3 um short)
+    "COTILE_BBOX -386 -715 59177 37500 0.005",                                # 0.6 um short: past the tolerance
+])
+def test_magic_read_check_refuses_what_magic_did_not_read(body, tmp_path):
+    with pytest.raises(SignoffError):
+        magic.verify_read(_log(body), tmp_path / "x.log", WANT, "osc")
+
+
+def test_magic_read_check_passes_the_cell_read_whole(tmp_path):
+    """Magic's box edge sits on its 5 nm grid, and implants it keeps no paint for lie up to
+    0.2 um outside it: within BBOX_TOL_UM of gdstk's reading (the osc as Magic read it, and the
+    devices cell of tests/test_layout.py, 0.2 um inside gdstk's box at its rpm implant)."""
+    magic.verify_read(_log("COTILE_BBOX -387 -716 59177 37624 0.004999999888241291"), tmp_path / "x.log", WANT, "osc")
+    magic.verify_read(_log("COTILE_BBOX -128 -416 14312 1416 0.005"), tmp_path / "x.log",
+                      (-0.635, -2.28, 71.56, 7.28), "devices")

@@ -18,6 +18,10 @@ CI runs `bash .ci/run`: it installs what is missing (ngspice, iverilog, python3-
 other missing tool in one line, runs `make test`, and prints `make unmet` at the end, pass or fail.
 The current-consumption figure of the brief (of the order of 100 nA) is the row `i_typ`
 (<= 100 nA at tt, 37 C, nominal VDD) beside the worst-corner `i_total` (<= 150 nA).
+A check that cannot decide fails: a figure that is missing or not a finite number (NaN, +-inf)
+meets no limit, and a worst case over corners is decided only where every corner ran (a corner
+whose -15 C or 55 C run did not oscillate leaves the current-ratio row undecided, and it fails;
+a ladder code whose DC point did not converge fails the monotonicity check).
 
 Both install their Python packages into `.venv` on first use (`requirements.txt`: numpy,
 scipy, jinja2, gdstk, klayout, matplotlib, pytest; all served by PyPI, the last two added for
@@ -186,7 +190,10 @@ fault: two trim-bus wires crossed (caught by the bit check and the frequency).  
 
 `make drc lvs pex KIT=sky130` draws `rref` and the whole `osc` from the signed-off netlist and
 checks them with Magic drc(full), the kit's KLayout deck and netgen (match and no property
-errors).  `make layout-faults`, `make views` (LEF and Verilog), `make postlayout` (long: the
+errors).  A step that did not read the layout gives no verdict but an error: gdstk must read the
+file and find the top cell with geometry before either deck runs, Magic's log must hold no read
+error and its bounding box of the cell must be gdstk's, and the KLayout report must name the cell
+(tests/test_undecided.py: a missing cell and a cut file fail both decks).  `make layout-faults`, `make views` (LEF and Verilog), `make postlayout` (long: the
 two-point calibration and the trimmed code on the extracted view at tt/ss/ff, then the
 schematic view at the same codes; report datasheets/sky130/postlayout.md).  The comparator and
 its starved inverters are one compact cell (cotile/blocks/cmp_layout.py): after extraction tt
