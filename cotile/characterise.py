@@ -19,7 +19,8 @@ import time
 
 import numpy as np
 
-from . import conditions, flow, spec
+from . import conditions, flow
+from .aggregate import derived
 from .analysis import period
 from .sim import benches, measure
 
@@ -428,88 +429,6 @@ def _enable(run, vdd, cal_tt) -> dict:
                 min_high=float(min((p[1] for p in highs), default=float("nan"))),
                 min_low=float(min((p[1] for p in lows), default=float("nan"))),
                 late_edges=[float(x) for x in late])
-
-
-def derived(res: dict, kit) -> dict:
-    """Figures computed from several runs: worst error, current ratio, TC, line sensitivity."""
-    out = {}
-    errs = [r["err_pct"] for rows in res["pvt"].values() for r in rows if r["err_pct"] is not None]
-    out["err_max_pct"] = max(errs, key=abs) if errs else None
-    out["pvt_complete"] = all(r["ok"] for rows in res["pvt"].values() for r in rows) and bool(errs)
-    osc = osc_conditions()
-    nom_rows = {(r["temp"], r["vdd"]): r for r in res["pvt"].get(osc["typical_corner"], [])}
-    vn = kit.vdd_nom
-    # TC (eq. 1.2) over the PVT window (20-42 C) around the trim point (37 C)
-    t_lo, t_ref, t_hi = min(osc["pvt_temps"]), osc["trim_temp"], max(osc["pvt_temps"])
-    try:
-        f_lo, f_ref, f_hi = (nom_rows[(t, vn)]["f"] for t in (t_lo, t_ref, t_hi))
-        out["tc_ppm"] = 1e6 / f_ref * (f_hi - f_lo) / (t_hi - t_lo)                    # eq. 1.2
-        fmin, fmax = nom_rows[(t_ref, kit.vdd_min)]["f"], nom_rows[(t_ref, kit.vdd_max)]["f"]
-        out["line_pct_per_v"] = 100 / f_ref * (fmax - fmin) / (kit.vdd_max - kit.vdd_min)  # eq. 1.1
-    except (KeyError, TypeError):
-        pass
-    for mode, rows in res.get("tcmode", {}).items():
-        fr = {r["temp"]: r["f"] for r in rows}
-        if all(fr.get(t) for t in osc["pvt_temps"]):
-            out[f"tc_ppm_{mode}"] = 1e6 / fr[t_ref] * (fr[t_hi] - fr[t_lo]) / (t_hi - t_lo)
-    # current over -15..55 C at nominal VDD, per corner: decided only where every corner ran
-    ratios, undecided = current_ratios(res, vn, osc)
-    out["i_ratio"], out["i_ratio_undecided"] = ratios, undecided
-    out["i_ratio_max"] = max(ratios.values()) if ratios and not undecided else None
-    # the worst corner's current at the trim point: every corner's run must have a current
-    i37 = [[_run_current(r) for r in res["pvt"].get(c, []) if r["temp"] == t_ref and r["vdd"] == vn]
-           for c in res["corners"]]
-    decided = bool(i37) and all(i37) and None not in sum(i37, [])
-    out["i_total_max_nA"] = max(sum(i37, [])) * 1e9 if decided else None
-    every = [_run_current(r) for rows in res["pvt"].values() for r in rows]
-    out["i_total_all_max_nA"] = max(every) * 1e9 if every and None not in every else float("nan")
-    # eq. 5.3's smaller side, over every corner's calibration (a corner that did not calibrate
-    # leaves the row undecided)
-    margins = [_finite_min(res["calibration"].get(c, {}).get("calib_margin")) for c in res["corners"]]
-    out["calib_margin_min"] = min(margins) if margins and None not in margins else None
-    return out
-
-
-def _run_current(r: dict):
-    """A run's total current, or None where the run did not oscillate or read no finite current
-    (the rows judge the current of an oscillating circuit: a silent run decides nothing)."""
-    i = r.get("i_total")
-    return i if r.get("ok") and spec.finite(i) and i > 0 else None
-
-
-def _finite_min(v):
-    """The smaller of a list of finite figures, None if the list is missing, empty or garbled."""
-    if not v or not all(spec.finite(x) for x in v):
-        return None
-    return min(v)
-
-
-def current_ratios(res: dict, vn: float, osc: dict) -> tuple[dict, dict]:
-    """Per corner, max/min of the total current at nominal VDD over the i_ratio row's window:
-    the current temperatures (-15, 55 C) and the trim point, plus any other nominal-VDD run of
-    that corner.  A corner is decided only where every one of its runs oscillated with a finite
-    current and every temperature of the window ran; otherwise it goes to `undecided` with the
-    reason (a window that lost its extremes is not the brief's -15..55 C)."""
-    need = set(osc["current_temps"]) | {osc["trim_temp"]}
-    ratios, undecided = {}, {}
-    for c in res["corners"]:
-        runs = list(res["itemp"].get(c, [])) + [r for r in res["pvt"].get(c, []) if r["vdd"] == vn]
-        cur = {}
-        silent = []
-        for r in runs:
-            i = _run_current(r)
-            if i is None:
-                silent.append(r["temp"])
-            else:
-                cur.setdefault(r["temp"], []).append(i)
-        missing = sorted(need - set(cur) - set(silent))
-        why = [f"{t:g} C did not oscillate" for t in sorted(set(silent))] + [f"{t:g} C not run" for t in missing]
-        if why:
-            undecided[c] = ", ".join(why)
-            continue
-        every = [i for v in cur.values() for i in v]
-        ratios[c] = max(every) / min(every)
-    return ratios, undecided
 
 
 def rerun_jitter(kit_name: str) -> dict:

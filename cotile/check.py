@@ -12,7 +12,7 @@ import sys
 import tomllib
 from pathlib import Path
 
-from . import conditions, spec
+from . import aggregate, conditions, spec
 
 ROOT = Path(__file__).resolve().parents[1]
 SPEC = ROOT / "spec" / "oscillator.toml"
@@ -35,34 +35,17 @@ def measured(res: dict, kit) -> dict:
     m = {}
     vd = res["vdd"]
     osc = conditions.section("oscillator")      # the trim point and the typical corner (spec/conditions.toml)
-    pvt_ok = res["derived"].get("pvt_complete")
+    pvt_ok = aggregate.pvt_error(res)[0] is not None
     vdds = sorted({r["vdd"] for rows in res["pvt"].values() for r in rows if r["ok"]})
     m["supply"] = ((min(vdds), max(vdds)) if (vdds and pvt_ok) else None,
                    f"every PVT run oscillates at {vd['min']}..{vd['max']} V" if pvt_ok else "PVT runs failed")
-    trim = []
-    for c, rows in res["pvt"].items():
-        for r in rows:
-            if r["temp"] == osc["trim_temp"] and r["vdd"] == vd["nom"] and r["err_pct"] is not None:
-                trim.append((abs(r["err_pct"]), r["err_pct"], c))
-    if len(trim) == len(res["corners"]):
-        w = max(trim)
-        m["f_trim"] = (w[1], f"worst corner {w[2]}")
-    else:
-        m["f_trim"] = (None, "a corner did not trim")
-    rows = [(abs(r["err_pct"]), r) for rs in res["pvt"].values() for r in rs if r["err_pct"] is not None]
-    if rows and pvt_ok:
-        w = max(rows, key=lambda p: p[0])[1]
-        m["f_pvt"] = (w["err_pct"], f"{w['corner']} {w['temp']:g} C {w['vdd']:g} V")
-    else:
-        m["f_pvt"] = (None, "PVT runs incomplete")
-    d = res["derived"]
-    m["i_total"] = (d.get("i_total_max_nA"), "worst corner, 37 C, nominal VDD")
+    m["f_trim"] = aggregate.trim_error(res, vd["nom"])
+    m["f_pvt"] = aggregate.pvt_error(res)
+    m["i_total"] = aggregate.trim_current(res, vd["nom"])
     typ = [r["i_total"] for r in res["pvt"].get(osc["typical_corner"], [])
            if r["temp"] == osc["trim_temp"] and r["vdd"] == vd["nom"] and r["i_total"]]
     m["i_typ"] = (typ[0] * 1e9 if typ else None, "tt, 37 C, nominal VDD" if typ else "tt did not run at 37 C, nominal VDD")
-    ir, und = d.get("i_ratio") or {}, d.get("i_ratio_undecided") or {}
-    m["i_ratio"] = (d.get("i_ratio_max"), "; ".join([", ".join(f"{c} {v:.2f}" for c, v in ir.items())] +
-                                                    [f"{c} not decided ({why})" for c, why in und.items()]).strip("; "))
+    m["i_ratio"] = aggregate.current_ratio(res, vd["nom"])
     nom = res["nominal"]
     m["t_edge"] = (nom["t_edge"] * 1e9 if nom.get("t_edge") else None, "tt 37 C nominal VDD")
     m["duty"] = (nom["duty"] * 100 if nom.get("duty") else None, "tt 37 C nominal VDD, code 128")
@@ -79,13 +62,8 @@ def measured(res: dict, kit) -> dict:
     else:
         m["jitter"] = (None, (j or {}).get("error", "not run"))
     m["area"] = (res["design"]["predictions"]["area_mm2"], "hand estimate")
-    su = res["startup"]
-    if all(v.get("ok") for v in su.values()):
-        w = max(su.items(), key=lambda kv: kv[1]["t_settled"])
-        m["startup"] = (w[1]["t_settled"] * 1e6, f"worst: {w[0]}")
-    else:
-        m["startup"] = (None, "no oscillation in: " + ", ".join(k for k, v in su.items() if not v.get("ok")))
-    m["calibrable"] = (d.get("calib_margin_min"), "smaller side over corners")
+    m["startup"] = aggregate.startup_time(res)
+    m["calibrable"] = aggregate.calib_margin(res)
     return m
 
 

@@ -5,7 +5,7 @@ import json
 import pytest
 
 from cotile import check
-from synthetic import osc_results
+from synthetic import osc_results, trim_run
 
 
 def _results(kit="sg13g2"):
@@ -25,15 +25,16 @@ def test_good_figures_pass(tmp_path):
 
 @pytest.mark.parametrize("mutate, row", [
     (lambda r: r["pvt"]["ss"][0].update(err_pct=1.4), "f_pvt"),
-    (lambda r: r["derived"].update(i_total_max_nA=180.0), "i_total"),
+    (lambda r: trim_run(r, "ff").update(i_total=180e-9), "i_total"),
     (lambda r: _typ(r).update(i_total=100.1e-9), "i_typ"),       # just past the brief's 100 nA at tt
     (lambda r: r["pvt"]["tt"].remove(_typ(r)), "i_typ"),            # no tt run at the trim point: no figure
-    (lambda r: r["derived"].update(i_ratio_max=2.3), "i_ratio"),
+    (lambda r: r["itemp"]["ss"][1].update(i_total=2.3 * 80e-9), "i_ratio"),
     (lambda r: r["enable"]["runts"].append((1e-6, 2e-7)), "enable"),
     (lambda r: r.pop("jitter"), "jitter"),
     (lambda r: r["startup"]["min"].update(ok=False), "startup"),
     (lambda r: r["nominal"].update(duty=0.53), "duty"),
-    (lambda r: r["derived"].update(pvt_complete=False), "supply"),
+    (lambda r: r["pvt"]["ff"][4].update(ok=False, err_pct=None, i_total=None), "supply"),
+    (lambda r: r["calibration"]["ff"].update(calib_margin=[0.4, -0.01]), "calibrable"),
 ])
 def test_a_wrong_figure_fails(tmp_path, mutate, row):
     res = copy.deepcopy(_results())

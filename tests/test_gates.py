@@ -31,7 +31,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from synthetic import osc_results
+from synthetic import osc_results, trim_run
 from cotile import check, faults, mc, spec, store, top
 from cotile.analysis import period
 from cotile.kits import get_kit
@@ -141,16 +141,16 @@ OSC_PLACE = {   # row id -> place(results, limit kind, figure x): where cotile.c
     "supply": _set_supply,
     "f_trim": lambda r, k, x: _pvt_row(r, "ss", 37.0, "nom").update(err_pct=x),
     "f_pvt": lambda r, k, x: _pvt_row(r, "ff", 20.0, "min").update(err_pct=x),
-    "i_total": lambda r, k, x: r["derived"].update(i_total_max_nA=x),
+    "i_total": lambda r, k, x: trim_run(r, "ss").update(i_total=x * 1e-9),
     "i_typ": lambda r, k, x: _pvt_row(r, "tt", 37.0, "nom").update(i_total=x * 1e-9),
-    "i_ratio": lambda r, k, x: r["derived"].update(i_ratio_max=x),
+    "i_ratio": lambda r, k, x: r["itemp"]["ff"][0].update(i_total=r["itemp"]["ff"][1]["i_total"] / x),
     "t_edge": lambda r, k, x: r["nominal"].update(t_edge=x * 1e-9),
     "duty": lambda r, k, x: r["nominal"].update(duty=x / 100),
     "enable": lambda r, k, x: r["enable"].update(runts=[(1e-6, 2e-7)] * x),
     "jitter": lambda r, k, x: r["jitter"].update(rms_pct=x),
     "area": lambda r, k, x: r["design"]["predictions"].update(area_mm2=x),
     "startup": lambda r, k, x: r["startup"]["min"].update(t_settled=x * 1e-6),
-    "calibrable": lambda r, k, x: r["derived"].update(calib_margin_min=x),
+    "calibrable": lambda r, k, x: r["calibration"]["ss"].update(calib_margin=[0.4, x]),
 }
 
 

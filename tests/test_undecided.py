@@ -1,7 +1,7 @@
 """A check that cannot decide fails (issue 30): a run that said nothing, a figure that is not a
 finite number, a ladder point that did not converge, a layout that a DRC step did not read.
 
-Each input goes through the code the flow uses: characterise.derived -> check.measured ->
+Each input goes through the code the flow uses: aggregate.derived and cotile.check.measured ->
 check.judge and check.check for the oscillator's rows, mc.monotonicity for the ladder row,
 signoff.magic / signoff.klayout for the DRC steps (the garbled-layout cases stop before a tool
 runs: gdstk's reading of the file is the first guard, Magic's own log and bounding box the
@@ -15,7 +15,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from cotile import characterise, check, mc
+from cotile import aggregate, check, mc
 from cotile.kits import get_kit
 from cotile.signoff import klayout, magic
 from cotile.signoff.tools import SignoffError
@@ -32,7 +32,7 @@ CASES = {"a_control.json": (True, 0),
 def _with_derived(name: str) -> dict:
     res = json.loads((FIX / name).read_text())
     assert "derived" not in res                       # every verdict comes from the per-run rows
-    res["derived"] = characterise.derived(res, get_kit(res["kit"]))
+    res["derived"] = aggregate.derived(res, get_kit(res["kit"]))
     return res
 
 
@@ -69,7 +69,7 @@ def test_a_corner_without_its_current_runs_is_not_decided():
     the old code kept a corner only with 3 currents and dropped it without a word."""
     res = json.loads((FIX / "a_control.json").read_text())
     del res["itemp"]["ss"]
-    d = characterise.derived(res, get_kit("sky130"))
+    d = aggregate.derived(res, get_kit("sky130"))
     assert d["i_ratio_max"] is None and "ss" in d["i_ratio_undecided"]
     assert "not run" in d["i_ratio_undecided"]["ss"]
 
@@ -78,7 +78,7 @@ def test_a_corner_without_its_current_runs_is_not_decided():
 def test_a_garbled_current_decides_nothing(garble):
     res = json.loads((FIX / "a_control.json").read_text())
     res["itemp"]["tt"][0]["i_total"] = garble
-    d = characterise.derived(res, get_kit("sky130"))
+    d = aggregate.derived(res, get_kit("sky130"))
     assert d["i_ratio_max"] is None and "tt" in d["i_ratio_undecided"]
 
 
@@ -87,19 +87,19 @@ def test_the_37C_current_and_the_margin_need_every_corner():
     (or did not calibrate) leaves the row undecided instead of dropping out of the worst case."""
     base = json.loads((FIX / "a_control.json").read_text())
     kit = get_kit("sky130")
-    d = characterise.derived(base, kit)
+    d = aggregate.derived(base, kit)
     assert d["i_total_max_nA"] is not None and d["calib_margin_min"] is not None
     res = copy.deepcopy(base)
     for r in res["pvt"]["ff"]:
         if r["temp"] == 37.0 and r["vdd"] == kit.vdd_nom:
             r.update(ok=False, i_total=None, f=None, err_pct=None)
-    assert characterise.derived(res, kit)["i_total_max_nA"] is None
+    assert aggregate.derived(res, kit)["i_total_max_nA"] is None
     res = copy.deepcopy(base)
     del res["calibration"]["ss"]
-    assert characterise.derived(res, kit)["calib_margin_min"] is None
+    assert aggregate.derived(res, kit)["calib_margin_min"] is None
     res = copy.deepcopy(base)
     res["calibration"]["tt"]["calib_margin"] = [0.5, float("nan")]
-    assert characterise.derived(res, kit)["calib_margin_min"] is None
+    assert aggregate.derived(res, kit)["calib_margin_min"] is None
 
 
 # ------------------------------------------------------------------ the limit check itself
