@@ -210,3 +210,59 @@ def test_magic_read_check_passes_the_cell_read_whole(tmp_path):
     magic.verify_read(_log("COTILE_BBOX -387 -716 59177 37624 0.004999999888241291"), tmp_path / "x.log", WANT, "osc")
     magic.verify_read(_log("COTILE_BBOX -128 -416 14312 1416 0.005"), tmp_path / "x.log",
                       (-0.635, -2.28, 71.56, 7.28), "devices")
+
+
+# ------------------------------------------------------------------ sign-off tools that stopped on an error
+def test_a_tool_that_exits_non_zero_decides_nothing(tmp_path):
+    """KLayout writes its report even when the deck raises half-way: the exit code is the only
+    sign, and tools.run must not hand the text back as if the tool had finished."""
+    from cotile.signoff import tools
+    with pytest.raises(SignoffError, match="exited with 3"):
+        tools.run(["sh", "-c", "echo report written; exit 3"], tmp_path, tmp_path / "x.log")
+    assert tools.run(["sh", "-c", "echo done"], tmp_path, tmp_path / "y.log") == "done\n"
+
+
+def _tiny_gds(path: Path, top: str = "tiny") -> Path:
+    import gdstk
+    lib = gdstk.Library()
+    c = lib.new_cell(top)
+    c.add(gdstk.rectangle((0, 0), (1, 1), layer=68, datatype=20))
+    lib.write_gds(str(path))
+    return path
+
+
+def test_klayout_drc_fails_a_deck_that_raised_half_way(tmp_path, monkeypatch):
+    """The real klayout.drc path with a deck (planted: a deliberate test bug) that runs one rule,
+    which finds nothing, and then raises: the report it leaves holds 0 items.  Old code: clean."""
+    deck = tmp_path / "crash.drc"
+    deck.write_text("# deliberate test bug: a deck that stops half-way\n"
+                    "source($input, $top_cell)\nreport(\"planted\", $report)\n"
+                    "input(68, 20).width(0.01).output(\"m1.1\", \"width\")\nraise \"deck stopped\"\n")
+    monkeypatch.setattr(klayout, "kit_file", lambda rel: deck)
+    gds = _tiny_gds(tmp_path / "tiny.gds")
+    with pytest.raises(SignoffError, match="exited with"):
+        klayout.drc(get_kit("sky130"), gds, "tiny", tmp_path / "out")
+    rep = tmp_path / "out" / "klayout_drc.lyrdb"
+    assert rep.exists() and klayout.read_report(rep, "tiny", tmp_path / "l").count == 0   # what the old code read
+
+
+_LYRDB = """<?xml version="1.0" encoding="utf-8"?>
+<report-database><top-cell>rref</top-cell><categories>{cats}</categories><cells><cell><name>rref</name></cell></cells>
+<items>{items}</items></report-database>"""
+
+
+def test_klayout_report_with_no_rule_decides_nothing(tmp_path):
+    cat = "<category><name>poly.2</name><description>poly spacing</description><categories/></category>"
+    item = "<item><category>'poly.2'</category><cell>rref</cell><values/></item>"
+    p = tmp_path / "r.lyrdb"
+    p.write_text(_LYRDB.format(cats=cat, items=""))
+    r = klayout.read_report(p, "rref", tmp_path / "l")
+    assert r.count == 0 and r.clean
+    p.write_text(_LYRDB.format(cats=cat, items=item))
+    assert klayout.read_report(p, "rref", tmp_path / "l").by_rule == {"poly.2": 1}
+    for text in (_LYRDB.format(cats="", items=""),                  # no rule ran: not clean, undecided
+                 _LYRDB.format(cats=cat, items="")[:120],              # cut short
+                 _LYRDB.format(cats=cat, items="").replace(">rref<", ">osc<", 1)):
+        p.write_text(text)
+        with pytest.raises(SignoffError):
+            klayout.read_report(p, "rref", tmp_path / "l")

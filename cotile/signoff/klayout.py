@@ -11,7 +11,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from .. import spec
-from .tools import drawn_top, kit_file, require, run
+from .tools import SignoffError, drawn_top, kit_file, require, run
 
 
 @dataclass
@@ -44,12 +44,24 @@ def drc(kit, gds: Path, top: str, out: Path, threads: int = 2) -> KlayoutDrc:
         report.unlink()
     log = out / "klayout_drc.log"
     run(args, out, log)
+    return read_report(report, top, log)
+
+
+def read_report(report: Path, top: str, log: Path) -> KlayoutDrc:
+    """Error counts per rule from the deck's report database.  It must exist, name `top` and
+    hold the deck's rule categories (every rule the deck ran has one, errors or not): a report
+    with no category is a deck that checked nothing, not a clean layout."""
     if not report.exists():
-        raise RuntimeError(f"KLayout DRC wrote no report: see {log}")
-    counts = Counter()
-    root = ET.parse(report).getroot()
+        raise SignoffError(f"KLayout DRC wrote no report: see {log}")
+    try:
+        root = ET.parse(report).getroot()
+    except ET.ParseError as e:
+        raise SignoffError(f"KLayout DRC report {report} does not parse ({e}): see {log}")
     if (root.findtext("top-cell") or "").strip() != top:
-        raise RuntimeError(f"KLayout DRC report names top cell {root.findtext('top-cell')!r}, not {top!r}: see {log}")
+        raise SignoffError(f"KLayout DRC report names top cell {root.findtext('top-cell')!r}, not {top!r}: see {log}")
+    if root.find("categories/category") is None:
+        raise SignoffError(f"KLayout DRC report {report} holds no rule: the deck ran none, see {log}")
+    counts = Counter()
     for item in root.iter("item"):
         cat = item.findtext("category") or "?"
         counts[cat.strip("'")] += 1

@@ -29,8 +29,10 @@ def kit_file(rel: str) -> Path:
 
 
 def run(cmd: list[str], cwd: Path, log: Path, timeout: float = 1800, env: dict | None = None) -> str:
-    """Run cmd in cwd, write stdout+stderr to log, return the text.  A timeout or a
-    missing binary is a SignoffError; the tool's own exit code is left to the caller."""
+    """Run cmd in cwd, write stdout+stderr to log, return the text.  A timeout, a missing
+    binary or a non-zero exit is a SignoffError: a tool that stopped on an error may still have
+    written a report (KLayout writes its rule database when the deck raises half-way), and a
+    count read from it decides nothing.  Magic and netgen exit 0 after `quit`."""
     e = dict(os.environ)
     e.setdefault("PDK_ROOT", str(pdk_root()))
     if env:
@@ -44,6 +46,8 @@ def run(cmd: list[str], cwd: Path, log: Path, timeout: float = 1800, env: dict |
     log.write_text(p.stdout)
     with open(log, "a") as f:
         f.write(f"\n# exit {p.returncode} after {time.time() - t0:.1f} s\n")
+    if p.returncode != 0:
+        raise SignoffError(f"{cmd[0]} exited with {p.returncode}: see {log}")
     return p.stdout
 
 
