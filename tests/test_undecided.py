@@ -266,3 +266,42 @@ def test_klayout_report_with_no_rule_decides_nothing(tmp_path):
         p.write_text(text)
         with pytest.raises(SignoffError):
             klayout.read_report(p, "rref", tmp_path / "l")
+
+
+def test_magic_drc_refuses_a_style_magic_does_not_know(tmp_path):
+    """Magic answers an unknown `drc style` with a line and counts with drc(fast): the count
+    (0 here) is on part of the deck.  The real magic.drc on a one-shape cell, the kit's style
+    name replaced by one Magic does not know."""
+    import dataclasses
+    kit = copy.copy(get_kit("sky130"))
+    kit.layout = dataclasses.replace(kit.layout, magic_drc_style="drc(nosuch)")
+    gds = _tiny_gds(tmp_path / "tiny.gds")
+    with pytest.raises(SignoffError, match="did not take DRC style 'drc\\(nosuch\\)'"):
+        magic.drc(kit, gds, "tiny", tmp_path / "out")
+    log = (tmp_path / "out" / "magic_drc.log").read_text()
+    assert "is not one of the DRC styles" in log and "COTILE_DRC_TOTAL 0" in log     # what the old code took
+
+
+@pytest.mark.parametrize("text, ok", [
+    ('Input style sky130(): scaleFactor=2, multiplier=2\nDRC style is now "drc(full)"\nLoading DRC CIF style.', True),
+    ('"drc(ful)" is not one of the DRC styles Magic knows.\nThe current style is "drc(fast)".', False),
+    ('DRC style is now "drc(full)"\nDRC style is now "drc(fast)"', False),
+    ("", False)])
+def test_magic_style_check_on_its_own_words(text, ok, tmp_path):
+    if ok:
+        magic.verify_style(text, "drc(full)", tmp_path / "x.log")
+    else:
+        with pytest.raises(SignoffError):
+            magic.verify_style(text, "drc(full)", tmp_path / "x.log")
+
+
+def test_magic_extraction_does_not_hand_back_an_earlier_netlist(tmp_path, monkeypatch):
+    """An extraction that wrote no netlist (Magic read the cell, then stopped) must not return
+    the file an earlier run left in the folder."""
+    gds = _tiny_gds(tmp_path / "tiny.gds")
+    out = tmp_path / "ext"
+    out.mkdir()
+    (out / "tiny.spice").write_text("* an earlier run's extraction\n.subckt tiny a\n.ends\n")
+    monkeypatch.setattr(magic, "run", lambda *a, **k: "COTILE_BBOX 0 0 200 200 0.005\n")   # read whole, wrote nothing
+    with pytest.raises(RuntimeError, match="wrote no tiny.spice"):
+        magic.extract(get_kit("sky130"), gds, "tiny", out)

@@ -57,6 +57,15 @@ def verify_read(text: str, log: Path, want: tuple, top: str) -> None:
         raise SignoffError(f"Magic read {top} as {got}, gdstk as {want} (um): see {log}")
 
 
+def verify_style(text: str, style: str, log: Path) -> None:
+    """Raise unless Magic's log says the DRC style is now `style`: Magic answers a style it does
+    not know with a line and goes on with the one it has (drc(fast) on sky130), a count on
+    part of the deck."""
+    said = re.findall(r'^DRC style is now "([^"]*)"', text, re.M)
+    if not said or said[-1] != style:
+        raise SignoffError(f"Magic did not take DRC style {style!r} (its log: {said[-1] if said else 'no style set'}): see {log}")
+
+
 @dataclass
 class DrcResult:
     count: int
@@ -95,6 +104,7 @@ quit -noprompt
     log = out / "magic_drc.log"
     text = run(["magic", "-dnull", "-noconsole", "-rcfile", str(kit_file(lay.magicrc)), script.name], out, log)
     verify_read(text, log, want, top)
+    verify_style(text, lay.magic_drc_style, log)
     m = re.search(r"^COTILE_DRC_TOTAL (\d+)", text, re.M)
     if not m:
         raise RuntimeError(f"Magic DRC did not finish: see {log}")
@@ -141,9 +151,11 @@ quit -noprompt
 """
     script.write_text(_HEAD.format(kit=kit.name, top=top, gds=gds.resolve()) + body)
     log = out / f"{script.stem}.log"
+    sp = out / f"{name}.spice"
+    if sp.exists():
+        sp.unlink()                 # an earlier run's netlist is not this run's extraction
     text = run(["magic", "-dnull", "-noconsole", "-rcfile", str(kit_file(lay.magicrc)), script.name], out, log)
     verify_read(text, log, want, top)
-    sp = out / f"{name}.spice"
     if not sp.exists():
         raise RuntimeError(f"Magic extraction wrote no {sp.name}: see {log}")
     return sp
