@@ -357,9 +357,9 @@ def drc_klayout(kit, kind, x, tmp):
 
 
 def _lvs(**kw):
-    a = dict(match=True, property_errors=False, pin_errors=False)
+    a = dict(match=True, property_errors=False, pin_errors=False, black_boxes=())
     a.update(kw)
-    return netgen.LvsResult(a["match"], a["property_errors"], a["pin_errors"], Path("report"), "")
+    return netgen.LvsResult(a["match"], a["property_errors"], a["pin_errors"], Path("report"), "", a["black_boxes"])
 
 
 def lvs_mismatch(kit, kind, x, tmp):
@@ -372,6 +372,10 @@ def lvs_property(kit, kind, x, tmp):
 
 def lvs_pins(kit, kind, x, tmp):
     return {"netgen.LvsResult.clean": _lvs(pin_errors=bool(x)).clean}
+
+
+def lvs_black_boxes(kit, kind, x, tmp):
+    return {"netgen.LvsResult.clean": _lvs(black_boxes=tuple(f"cell{k}" for k in range(x))).clean}
 
 
 def layout_rules(kit, kind, x, tmp):
@@ -407,6 +411,7 @@ GATES = {
     ("signoff", "lvs_mismatch"): [lvs_mismatch],
     ("signoff", "lvs_property_errors"): [lvs_property],
     ("signoff", "lvs_pin_errors"): [lvs_pins],
+    ("signoff", "lvs_black_boxes"): [lvs_black_boxes],
     ("signoff", "layout_rules"): [layout_rules],
     ("signoff", "chain_wiring"): [chain_wiring],
 }

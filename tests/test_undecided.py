@@ -305,3 +305,57 @@ def test_magic_extraction_does_not_hand_back_an_earlier_netlist(tmp_path, monkey
     monkeypatch.setattr(magic, "run", lambda *a, **k: "COTILE_BBOX 0 0 200 200 0.005\n")   # read whole, wrote nothing
     with pytest.raises(RuntimeError, match="wrote no tiny.spice"):
         magic.extract(get_kit("sky130"), gds, "tiny", out)
+
+
+# ------------------------------------------------------------------ LVS: a report without a verdict, a black box
+_NET_A = """* deliberate test input: cell inv holds no device on either side (a black box)
+.subckt inv a y
+.ends inv
+.subckt top a b c
+X1 a b inv
+XM2 c b a a sky130_fd_pr__nfet_01v8 w=1 l=0.15
+.ends top
+"""
+
+
+def test_lvs_fails_an_own_cell_compared_as_a_black_box(tmp_path):
+    """The real netgen.lvs (kit setup): our cell `inv` is empty in both netlists, netgen matches it
+    by its pins and says 'Circuits match uniquely'.  Old code: clean."""
+    from cotile.signoff import netgen
+    lay, sch = tmp_path / "lay.spice", tmp_path / "sch.spice"
+    lay.write_text(_NET_A)
+    sch.write_text(_NET_A)
+    r = netgen.lvs(get_kit("sky130"), lay, "top", sch, "top", tmp_path / "lvs")
+    assert r.match and r.black_boxes == ("inv",) and not r.clean, r.summary
+    sch.write_text(_NET_A.replace(".subckt inv a y\n", ".subckt inv a y\nXM1 y a 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15\n"))
+    lay.write_text(sch.read_text())
+    assert netgen.lvs(get_kit("sky130"), lay, "top", sch, "top", tmp_path / "lvs2").clean
+
+
+_REPORT = """Subcircuit summary:
+Circuit 1: rref                            |Circuit 2: rref
+Number of devices: 1040                    |Number of devices: 1040
+Resolving symmetries by pin name.
+Netlists match uniquely.
+Cell pin lists are equivalent.
+Device classes rref and rref are equivalent.
+
+Final result: Circuits match uniquely.
+"""
+
+
+def test_lvs_report_without_a_final_result_decides_nothing(tmp_path):
+    """A report cut before netgen's final result is no verdict: the old code called it a
+    mismatch, which the planted LVS faults (short_segment, the store's open_rwl) counted as caught."""
+    from cotile.signoff import netgen
+    sch = ".subckt rref a b\n.ends rref\n"
+    r = netgen.verdict(_REPORT, "", tmp_path / "r", sch, tmp_path / "l")
+    assert r.clean, r.summary
+    for cut in (_REPORT[:_REPORT.index("Final")], "", _REPORT.replace("Final result:", "Final")):
+        with pytest.raises(SignoffError, match="no final result"):
+            netgen.verdict(cut, "", tmp_path / "r", sch, tmp_path / "l")
+    bad = netgen.verdict(_REPORT.replace("Circuits match uniquely.", "Netlists do not match."), "", tmp_path / "r", sch,
+                         tmp_path / "l")
+    assert not bad.match and not bad.clean
+    prop = netgen.verdict(_REPORT + "Property errors were found.\n", "", tmp_path / "r", sch, tmp_path / "l")
+    assert prop.match and not prop.clean

@@ -3,7 +3,10 @@
 The schematic side is our signed-off netlist plus the kit's standard-cell netlists (cells
 by reference are compared against the kit's own SPICE, not black-boxed).  netgen prints
 "Circuits match uniquely" even when device sizes differ, so the verdict also fails on
-"Property errors", on pin mismatches, and on any cell-level mismatch."""
+"Property errors", on pin mismatches, on any cell-level mismatch, and on a cell of our own
+netlist that netgen compared as a black box (a cell with no devices on both sides matches by
+its pins alone).  A report without netgen's final result (cut short, or netgen stopped) is no
+verdict at all: SignoffError, never a mismatch that a planted fault could count as caught."""
 from __future__ import annotations
 
 import re
@@ -11,7 +14,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from .. import spec
-from .tools import kit_file, require, run
+from .tools import SignoffError, kit_file, require, run
 
 
 @dataclass
@@ -21,13 +24,15 @@ class LvsResult:
     pin_errors: bool
     report: Path
     summary: str
+    black_boxes: tuple = ()         # cells of our netlist that netgen compared by their pins alone
 
     @property
     def clean(self) -> bool:
         """Each report (0 or 1: netgen says whether any was found) within its row of
-        spec/signoff.toml: lvs_mismatch, lvs_property_errors, lvs_pin_errors (0 each)."""
+        spec/signoff.toml: lvs_mismatch, lvs_property_errors, lvs_pin_errors (0 each), and the
+        number of own cells compared as black boxes within lvs_black_boxes (0)."""
         got = dict(lvs_mismatch=int(not self.match), lvs_property_errors=int(bool(self.property_errors)),
-                   lvs_pin_errors=int(bool(self.pin_errors)))
+                   lvs_pin_errors=int(bool(self.pin_errors)), lvs_black_boxes=len(self.black_boxes))
         return all(n <= spec.value("signoff", rid, "max") for rid, n in got.items())
 
 
@@ -53,14 +58,25 @@ quit
     text = run(["netgen", "-batch", "source", script.name], out, log)
     if not report.exists():
         raise RuntimeError(f"netgen wrote no report: see {log}")
-    rep = report.read_text(errors="replace")
-    both = rep + "\n" + text
+    return verdict(report.read_text(errors="replace"), text, report, schematic_spice.read_text(errors="replace"), log)
+
+
+def verdict(rep: str, text: str, report: Path, schematic: str, log: Path) -> LvsResult:
+    """LvsResult from netgen's report `rep` and its console output `text`; `schematic` is our
+    reference netlist, whose .subckt cells are our own (the kit's devices and standard cells
+    are not in it)."""
     finals = re.findall(r"^Final result:\s*(.*)$", rep, re.M)
-    match = bool(finals) and all("match uniquely" in f and "not" not in f for f in finals[-1:]) \
-        and "Netlists do not match" not in rep
+    if not finals:
+        raise SignoffError(f"netgen's report {report} holds no final result (cut short, or netgen stopped): see {log}")
+    both = rep + "\n" + text
+    match = "match uniquely" in finals[-1] and "not" not in finals[-1] and "Netlists do not match" not in rep
     prop = "Property errors were found" in both or bool(re.search(r"property error", both, re.I))
     pins = bool(re.search(r"failed pin matching|Cell pin lists .* altered|pins do not match", both, re.I)) \
         or "Top level cell failed pin matching" in both
+    own = set(re.findall(r"^\s*\.subckt\s+(\S+)", schematic, re.M | re.I))
+    boxed = set(re.findall(r"^Circuit (\S+) contains no devices", both, re.M)) | \
+        set(re.findall(r"cell (\S+) is a placeholder, treated as a black box", both))
+    boxes = tuple(sorted(own & boxed))
     summary = f"{'match' if match else 'MISMATCH'}" + (", property errors" if prop else "") + \
-        (", pin errors" if pins else "")
-    return LvsResult(match, prop, pins, report, summary)
+        (", pin errors" if pins else "") + (f", black box of own cells {', '.join(boxes)}" if boxes else "")
+    return LvsResult(match, prop, pins, report, summary, boxes)
