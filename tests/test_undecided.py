@@ -359,3 +359,27 @@ def test_lvs_report_without_a_final_result_decides_nothing(tmp_path):
     assert not bad.match and not bad.clean
     prop = netgen.verdict(_REPORT + "Property errors were found.\n", "", tmp_path / "r", sch, tmp_path / "l")
     assert prop.match and not prop.clean
+
+
+# ------------------------------------------------------------------ the layout rule script
+def test_rule_script_decides_nothing_on_a_layout_it_cannot_hold_the_rules_against(tmp_path):
+    """A missing cell, a garbled file or a layout with no resistor band: the old rule script
+    returned these as violations (so the no_guard_ring fault counted as caught on them)."""
+    from cotile.signoff import rules
+    kit = get_kit("sky130")
+    gds = _tiny_gds(tmp_path / "tiny.gds")                       # geometry, but no URPM/RPM band
+    with pytest.raises(SignoffError, match="no URPM/RPM band"):
+        rules.check(kit, gds, "tiny")
+    with pytest.raises(SignoffError, match="no cell 'rref'"):
+        rules.check(kit, gds, "rref")
+    cut = tmp_path / "cut.gds"
+    cut.write_bytes(gds.read_bytes()[:60])
+    with pytest.raises(SignoffError):
+        rules.check(kit, cut, "tiny")
+
+
+def test_the_guard_ring_fault_is_caught_by_the_guard_ring_rule_only():
+    from cotile.signoff import faults as layout_faults
+    assert layout_faults.guard_ring_caught(["guard ring: no closed P+ tap ring around the resistor array (array 1 x 1 um)"])
+    assert not layout_faults.guard_ring_caught(["row at y=3.0: left end strip is 0.35 x 1.00 um, not a dummy"])
+    assert not layout_faults.guard_ring_caught([])

@@ -111,6 +111,12 @@ def plant_poly_spacing(kit, scratch: Path):
     return f"poly bar {kit.layout.poly_space - 0.11:.2f} um from a switch gate head at {info['at'][0]:.2f}, {info['at'][1]:.2f}"
 
 
+def guard_ring_caught(problems: list[str]) -> bool:
+    """The removed guard ring is caught by the rule script's guard-ring rule itself, not by any
+    other violation it happens to report."""
+    return any(p.startswith("guard ring:") for p in problems)
+
+
 def run_all(kit_name: str, build: Path | None = None, only: tuple = ()) -> bool:
     """Plant every layout fault in its scratch copy and run its check; True only when every
     fault that has a check was caught."""
@@ -130,8 +136,8 @@ def run_all(kit_name: str, build: Path | None = None, only: tuple = ()) -> bool:
         s = _scratch(kit_name, "no_guard_ring", build)
         what = plant_no_ring(kit, s)
         probs = rules.check(kit, s / "layout" / "rref.gds", "rref")
-        results["no_guard_ring"] = (not rules.clean(probs), f"{what}; rule script: {len(probs)} violations"
-                                    + (f" ({probs[0]})" if probs else ""))
+        results["no_guard_ring"] = (guard_ring_caught(probs),
+                                    f"{what}; rule script: {len(probs)} violations" + (f" ({probs[0]})" if probs else ""))
     if not only or "poly_spacing" in only:
         s = _scratch(kit_name, "poly_spacing", build)
         what = plant_poly_spacing(kit, s)

@@ -6,7 +6,9 @@
    outermost strips have the row's own width and length, and both their heads sit on the
    guard ring's met1 (tied to vss, no signal).
 
-`python -m cotile.signoff rules --kit sky130` exits non-zero on any violation."""
+`python -m cotile.signoff rules --kit sky130` exits non-zero on any violation.  A file that does
+not read, a missing top cell or a layout with no resistor band to hold the rules against is no
+verdict (SignoffError), never a violation that a planted fault could count as caught."""
 from __future__ import annotations
 
 from pathlib import Path
@@ -15,6 +17,7 @@ from statistics import median
 import klayout.db as kdb
 
 from .. import spec
+from .tools import SignoffError, drawn_top
 
 
 def clean(problems: list) -> bool:
@@ -32,15 +35,16 @@ def _region(layout, top, lay, name):
 
 def check(kit, gds: Path, top_name: str) -> list[str]:
     lay = kit.layout
+    drawn_top(gds, top_name)            # the file reads and holds the cell with geometry
     layout = kdb.Layout()
     layout.read(str(gds))
     top = layout.cell(top_name)
     if top is None:
-        return [f"top cell {top_name} not in {gds}"]
+        raise SignoffError(f"KLayout finds no cell {top_name} in {gds}")
     dbu = layout.dbu
     bands = (_region(layout, top, lay, "rpm") + _region(layout, top, lay, "urpm")).merged()
     if bands.is_empty():
-        return ["no URPM/RPM band: no resistor array found"]
+        raise SignoffError(f"no URPM/RPM band in {top_name} of {gds}: no resistor array to hold the rules against")
     problems = []
     array_box = bands.bbox()
 
