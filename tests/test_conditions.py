@@ -184,6 +184,7 @@ def rec(monkeypatch, tmp_path):
     monkeypatch.setattr(benches, "input_noise_density", lambda run, f_lo=1e3, f_hi=1e6: 2e-7)
     # Monte Carlo: a straight ladder, a small offset
     monkeypatch.setattr(mc, "parse_ladder", lambda run, n: [2.48e6 + 20e3 * np.arange(256) for _ in range(n)])
+    monkeypatch.setattr(postlayout, "read_r", lambda run, codes: {f"r_{n}": 2.48e6 + 20e3 * n for n in codes})
 
     def offsets(run, n, lim):
         t = mc.offset_temps()

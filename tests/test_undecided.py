@@ -383,3 +383,59 @@ def test_the_guard_ring_fault_is_caught_by_the_guard_ring_rule_only():
     assert layout_faults.guard_ring_caught(["guard ring: no closed P+ tap ring around the resistor array (array 1 x 1 um)"])
     assert not layout_faults.guard_ring_caught(["row at y=3.0: left end strip is 0.35 x 1.00 um, not a dummy"])
     assert not layout_faults.guard_ring_caught([])
+
+
+# ------------------------------------------------------------------ post-layout R_REF(N) and the layout faults
+def _run(results, ok=True, name="extracted"):
+    from cotile.sim import ngspice
+    return ngspice.Run(name=name, folder=Path("/nonexistent"), ok=ok, seconds=0.0, results=results)
+
+
+def test_post_layout_monotonic_fails_a_step_it_could_not_read():
+    from cotile.signoff import postlayout
+    assert postlayout.monotonic([1e3, 2e3]) and not postlayout.monotonic([1e3, -1.0])
+    for steps in ([float("nan"), 1e3], [1e3, float("nan")], [1e3, float("inf")], [float("-inf")], []):
+        assert not postlayout.monotonic(steps), steps
+
+
+def test_post_layout_bench_that_failed_or_read_nan_is_no_verdict():
+    """The old run() returned (False, 'bench failed'): not monotonic, which msb_unit_half counted as caught."""
+    from cotile.signoff import postlayout
+    from cotile.sim import ngspice
+    codes = [126, 127, 128]
+    good = {f"r_{n}": 2.48e6 + 2e4 * n for n in codes}
+    assert postlayout.read_r(_run(good), codes) == good
+    for run in (_run(good, ok=False), _run({**good, "r_127": float("nan")}), _run({**good, "r_128": "$&r"}),
+                _run({k: v for k, v in good.items() if k != "r_126"})):
+        with pytest.raises(ngspice.SimError):
+            postlayout.read_r(run, codes)
+
+
+def _fault_build(tmp_path):
+    b = tmp_path / "b"
+    (b / "layout").mkdir(parents=True)
+    for f in ("rref.gds", "rref.json", "rref_schematic.spice"):
+        (b / "layout" / f).write_text("stand-in")
+    return b
+
+
+@pytest.mark.parametrize("on_fault, on_ref, caught", [
+    (["guard ring: no closed P+ tap ring"], [], True),
+    (["guard ring: no closed P+ tap ring"], ["guard ring: no closed P+ tap ring"], False),   # fails everything
+    (SignoffError("no URPM/RPM band"), [], False),                                          # undecided on the fault
+    (["guard ring: no closed P+ tap ring"], SignoffError("file does not read"), False)])   # undecided on the reference
+def test_a_layout_fault_is_caught_only_where_the_fault_free_rref_passes(on_fault, on_ref, caught, tmp_path, monkeypatch):
+    """signoff.faults.run_all through its real verdict, the plant and the rule script stand-ins
+    (a deliberate test double: the rule script answers as each case says).  The old run_all had
+    no fault-free run: a rule script that fails every layout 'caught' the removed guard ring."""
+    from cotile.signoff import faults as layout_faults, rules
+    b = _fault_build(tmp_path)
+    monkeypatch.setattr(layout_faults, "plant_no_ring", lambda kit, s: "guard ring removed (stand-in)")
+
+    def check(kit, gds, top):
+        got = on_fault if "no_guard_ring" in str(gds) else on_ref
+        if isinstance(got, Exception):
+            raise got
+        return got
+    monkeypatch.setattr(rules, "check", check)
+    assert layout_faults.run_all("sky130", b, only=("no_guard_ring",)) is caught

@@ -1,6 +1,8 @@
 """Planted layout faults.  Each one edits a scratch copy of the signed-off layout under
 build/<kit>/faults/<fault>/ (never the product) and runs the check that must catch it;
-a fault that passes its check makes the run fail.
+a fault that passes its check makes the run fail.  A fault is caught only if its check flags
+the copy and passes the fault-free rref (run under build/<kit>/faults/reference/); a check
+that cannot decide on either catches nothing.
 
     short_segment   met4 bar + via3s shorting the two ends of ladder bit 3  -> LVS
     no_guard_ring   the resistor array's P+ tap ring (tap, licon, psdm) removed -> rule script
@@ -126,36 +128,69 @@ def run_all(kit_name: str, build: Path | None = None, only: tuple = ()) -> bool:
         flow.layout(kit_name, build, blocks=("rref",))
     results = {}
     t0 = time.time()
+    ref = build / "faults" / "reference"          # the fault-free rref, each check run on it too
+    gds = build / "layout" / "rref.gds"
+
+    def lvs_flags(s: Path, layout: Path):
+        r = netgen.lvs(kit, magic.extract(kit, layout, "rref", s / "lvs"), "rref",
+                       build / "layout" / "rref_schematic.spice", "rref", s / "lvs")
+        return not r.clean, f"LVS: {r.summary}"
+
+    def ring_flags(s: Path, layout: Path):
+        probs = rules.check(kit, layout, "rref")
+        return guard_ring_caught(probs), f"rule script: {len(probs)} violations" + (f" ({probs[0]})" if probs else "")
+
+    def drc_flags(s: Path, layout: Path):
+        m = magic.drc(kit, layout, "rref", s / "drc")
+        k = klayout.drc(kit, layout, "rref", s / "drc")
+        # flagged only if both decks name the poly spacing rule (poly.2), not just any error
+        return (any("poly.2" in r for r in m.by_rule) and any("poly.2" in r for r in k.by_rule),
+                f"DRC magic {m.count} ({', '.join(m.by_rule)}), klayout {k.count} ({', '.join(k.by_rule)})")
+
+    def mono_flags(s: Path, pex: Path, schematic: Path):
+        mono, table = postlayout.run(kit, flow.build_dir(kit_name), pex, schematic, s / "pex")
+        step = [l for l in table.splitlines() if "monotonic" in l]
+        return not mono, f"extracted R_REF(N): {step[0].strip() if step else table}"
+
+    def judged(name, what, fault, clean):
+        """Caught only if the check flags the fault's copy and passes the fault-free rref; a check
+        that cannot decide on either (a tool stopped, a report without a verdict) catches nothing."""
+        try:
+            plant = what()
+            flagged, how = fault()
+            flagged_ref, how_ref = clean()
+        except RuntimeError as e:
+            results[name] = (False, f"check could not decide: {e}")
+            return
+        results[name] = (flagged and not flagged_ref, f"{plant}; {how}; fault-free rref: {how_ref}"
+                         + ("" if not flagged_ref else " (the fault-free rref fails it too: not a catch)"))
+
     if not only or "short_segment" in only:
         s = _scratch(kit_name, "short_segment", build)
-        what = plant_short(kit, s)
-        sp = magic.extract(kit, s / "layout" / "rref.gds", "rref", s / "lvs")
-        r = netgen.lvs(kit, sp, "rref", s / "layout" / "rref_schematic.spice", "rref", s / "lvs")
-        results["short_segment"] = (not r.clean, f"{what}; LVS: {r.summary}")
+        judged("short_segment", lambda: plant_short(kit, s), lambda: lvs_flags(s, s / "layout" / "rref.gds"),
+               lambda: lvs_flags(ref, gds))
     if not only or "no_guard_ring" in only:
         s = _scratch(kit_name, "no_guard_ring", build)
-        what = plant_no_ring(kit, s)
-        probs = rules.check(kit, s / "layout" / "rref.gds", "rref")
-        results["no_guard_ring"] = (guard_ring_caught(probs),
-                                    f"{what}; rule script: {len(probs)} violations" + (f" ({probs[0]})" if probs else ""))
+        judged("no_guard_ring", lambda: plant_no_ring(kit, s), lambda: ring_flags(s, s / "layout" / "rref.gds"),
+               lambda: ring_flags(ref, gds))
     if not only or "poly_spacing" in only:
         s = _scratch(kit_name, "poly_spacing", build)
-        what = plant_poly_spacing(kit, s)
-        m = magic.drc(kit, s / "layout" / "rref.gds", "rref", s / "drc")
-        k = klayout.drc(kit, s / "layout" / "rref.gds", "rref", s / "drc")
-        # caught only if both decks name the poly spacing rule (poly.2), not just any error
-        results["poly_spacing"] = (any("poly.2" in r for r in m.by_rule) and any("poly.2" in r for r in k.by_rule),
-                                   f"{what}; DRC magic {m.count} ({', '.join(m.by_rule)}), "
-                                   f"klayout {k.count} ({', '.join(k.by_rule)})")
+        judged("poly_spacing", lambda: plant_poly_spacing(kit, s), lambda: drc_flags(s, s / "layout" / "rref.gds"),
+               lambda: drc_flags(ref, gds))
     if not only or "msb_unit_half" in only:
         s = build / "faults" / "msb_unit_half"
         text = plant_half_unit((build / "layout" / "source.sp").read_text())
-        sp = make_half_unit_layout(kit_name, text, build)
-        (s / "faulty.sp").write_text(text)
-        mono, table = postlayout.run(kit, flow.build_dir(kit_name), sp, s / "faulty.sp", s / "pex")
-        step = [l for l in table.splitlines() if "monotonic" in l]
-        results["msb_unit_half"] = (not mono, f"MSB unit (Xb7u0) drawn at half length; extracted R_REF(N): "
-                                    f"{step[0].strip() if step else table}; calibrated-error part not run")
+
+        def half():
+            faulty = make_half_unit_layout(kit_name, text, build)
+            (s / "faulty.sp").write_text(text)
+            return mono_flags(s, faulty, s / "faulty.sp")
+
+        def whole():
+            return mono_flags(ref, magic.extract(kit, gds, "rref", ref / "pex", parasitics=True),
+                              build / "layout" / "source.sp")
+        judged("msb_unit_half", lambda: "MSB unit (Xb7u0) drawn at half length (calibrated-error part not run)",
+               half, whole)
     ok = True
     for name, (caught, text) in results.items():
         ok &= caught

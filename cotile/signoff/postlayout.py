@@ -22,8 +22,11 @@ def rref_conditions() -> dict:
 
 def monotonic(steps) -> bool:
     """R rises at every measured step: non-increasing steps within spec/mc.toml row
-    ladder_monotonic (0), the Monte Carlo's limit."""
-    return sum(1 for d in steps if d <= 0) <= spec.value("mc", "ladder_monotonic", "max")
+    ladder_monotonic (0), the Monte Carlo's limit.  A step that is not a finite number (a DC
+    point that did not converge) is not shown to rise: it counts as a bad step."""
+    steps = list(steps)
+    bad = sum(1 for d in steps if not (spec.finite(d) and d > 0))
+    return bool(steps) and bad <= spec.value("mc", "ladder_monotonic", "max")
 
 
 def deck(kit, netlist: Path, models: list, view: str) -> str:
@@ -44,6 +47,17 @@ def deck(kit, netlist: Path, models: list, view: str) -> str:
     return "\n".join(lines)
 
 
+def read_r(run, codes) -> dict:
+    """{"r_<code>": R} of one view's run, every code a finite R, or SimError: a bench that
+    failed or read a code as nan decides nothing (never a 'not monotonic' that a planted fault,
+    msb_unit_half, would count as caught)."""
+    bad = [n for n in codes if not spec.finite(run.results.get(f"r_{n}"))]
+    if not run.ok or bad:
+        raise ngspice.SimError(f"post-layout R_REF bench {run.name} " + ("failed" if not run.ok else
+                               f"read no finite R at codes {bad}") + f": see {run.folder / 'ngspice.log'}")
+    return run.results
+
+
 def run(kit, build: Path, pex_netlist: Path, schematic: Path, out: Path) -> tuple[bool, str]:
     at = rref_conditions()
     codes = at["codes"]
@@ -51,10 +65,7 @@ def run(kit, build: Path, pex_netlist: Path, schematic: Path, out: Path) -> tupl
     cases = [(view, out / f"rref_dc_{view}", deck(kit, nl.resolve(), models, view))
              for view, nl in (("schematic", schematic), ("extracted", pex_netlist))]
     runs = ngspice.run_many(cases, kit, "post-layout R_REF(N)")
-    bad = [n for n, r in runs.items() if not r.ok or len(r.results) < len(codes)]
-    if bad:
-        return False, f"post-layout R_REF bench failed ({', '.join(bad)}): see {out}"
-    rs, rx = runs["schematic"].results, runs["extracted"].results
+    rs, rx = (read_r(runs[v], codes) for v in ("schematic", "extracted"))
     rows = ["  code   R schematic (kOhm)   R extracted (kOhm)   extracted/schematic - 1"]
     for n in codes:
         a, b = rs[f"r_{n}"], rx[f"r_{n}"]
