@@ -361,6 +361,21 @@ def test_lvs_report_without_a_final_result_decides_nothing(tmp_path):
     assert prop.match and not prop.clean
 
 
+@pytest.mark.parametrize("line", ["Circuit rref contains no devices.",
+                                  "Warning: Equate pins:  cell rref is a placeholder, treated as a black box.",
+                                  "Circuit 2 cell rref is a black box; will not flatten Circuit 1",
+                                  "Circuit 1 cell rref and Circuit 2 cell rref are black boxes."])
+def test_lvs_names_every_form_of_netgen_black_box(line, tmp_path):
+    """netgen's own words for a cell compared by its pins (its 1.5 source); a kit device named in
+    the same words (sky130_fd_pr__*, not a cell of our netlist) is not ours."""
+    from cotile.signoff import netgen
+    sch = ".subckt rref a b\n.ends rref\n"
+    r = netgen.verdict(_REPORT, line, tmp_path / "r", sch, tmp_path / "l")
+    assert r.black_boxes == ("rref",) and not r.clean
+    kit_dev = line.replace("rref", "sky130_fd_pr__nfet_01v8")
+    assert netgen.verdict(_REPORT, kit_dev, tmp_path / "r", sch, tmp_path / "l").clean
+
+
 # ------------------------------------------------------------------ the layout rule script
 def test_rule_script_decides_nothing_on_a_layout_it_cannot_hold_the_rules_against(tmp_path):
     """A missing cell, a garbled file or a layout with no resistor band: the old rule script
@@ -439,3 +454,10 @@ def test_a_layout_fault_is_caught_only_where_the_fault_free_rref_passes(on_fault
         return got
     monkeypatch.setattr(rules, "check", check)
     assert layout_faults.run_all("sky130", b, only=("no_guard_ring",)) is caught
+
+
+def test_the_store_layout_fault_needs_the_fault_free_array_to_pass():
+    from cotile.signoff import store as signoff_store
+    assert signoff_store.fault_caught(False, True)
+    assert not signoff_store.fault_caught(False, False)      # an LVS that fails every array
+    assert not signoff_store.fault_caught(None, True) and not signoff_store.fault_caught(True, True)

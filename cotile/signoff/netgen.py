@@ -74,8 +74,10 @@ def verdict(rep: str, text: str, report: Path, schematic: str, log: Path) -> Lvs
     pins = bool(re.search(r"failed pin matching|Cell pin lists .* altered|pins do not match", both, re.I)) \
         or "Top level cell failed pin matching" in both
     own = set(re.findall(r"^\s*\.subckt\s+(\S+)", schematic, re.M | re.I))
+    # netgen's words for a cell compared by its pins alone (netgen 1.5 source strings)
     boxed = set(re.findall(r"^Circuit (\S+) contains no devices", both, re.M)) | \
-        set(re.findall(r"cell (\S+) is a placeholder, treated as a black box", both))
+        set(re.findall(r"cell (\S+) is a (?:placeholder, treated as a )?black box", both)) | \
+        {c for pair in re.findall(r"Circuit 1 cell (\S+) and Circuit 2 cell (\S+) are black boxes", both) for c in pair}
     boxes = tuple(sorted(own & boxed))
     summary = f"{'match' if match else 'MISMATCH'}" + (", property errors" if prop else "") + \
         (", pin errors" if pins else "") + (f", black box of own cells {', '.join(boxes)}" if boxes else "")

@@ -150,16 +150,25 @@ def layout_fault(kit_name: str, build: Path | None = None) -> tuple[bool, str]:
     """The store's layout fault (issue 5 item 7 at layout level): the 4x8 array drawn with the
     cell at FAULT_CELL missing the via stack from its read access gate to rwl (the read
     wordline open in one cell), compared by LVS with the fault-free netlist.  Caught = the
-    LVS verdict fails.  Scratch folder build/<kit>/faults/store_layout."""
+    LVS verdict fails while the fault-free 4x8 array, drawn and compared the same way, passes
+    (an LVS that fails every array catches nothing; one without a verdict raises).  Scratch
+    folder build/<kit>/faults/store_layout (the fault-free array in its reference/)."""
     kit = require_kit(kit_name)
     out = (build or ROOT / "build" / kit_name) / "faults" / "store_layout"
     words, bits = TRIM
     r, _ = draw(kit, "array", out, words, bits, fault_cell=FAULT_CELL)
     check(kit, r, out, drc=False)
-    caught = not r.lvs_clean
-    say(f"[{kit.name}] layout fault open_rwl (cell {FAULT_CELL} of {r.top}): LVS {r.lvs}: "
-        f"{'CAUGHT' if caught else 'NOT caught'}")
+    ref, _ = draw(kit, "array", out / "reference", words, bits)
+    check(kit, ref, out / "reference", drc=False)
+    caught = fault_caught(r.lvs_clean, ref.lvs_clean)
+    say(f"[{kit.name}] layout fault open_rwl (cell {FAULT_CELL} of {r.top}): LVS {r.lvs}; fault-free array: "
+        f"LVS {ref.lvs}: {'CAUGHT' if caught else 'NOT caught'}")
     return caught, r.lvs
+
+
+def fault_caught(fault_clean, reference_clean) -> bool:
+    """A layout fault is caught when its copy fails the check and the fault-free block passes it."""
+    return fault_clean is False and reference_clean is True
 
 
 # ------------------------------------------------------------------ extracted view + pattern test
