@@ -461,3 +461,12 @@ def test_the_store_layout_fault_needs_the_fault_free_array_to_pass():
     assert signoff_store.fault_caught(False, True)
     assert not signoff_store.fault_caught(False, False)      # an LVS that fails every array
     assert not signoff_store.fault_caught(None, True) and not signoff_store.fault_caught(True, True)
+
+
+@pytest.mark.parametrize("err, i_a", [(0.0, float("-inf")), (0.0, -50e-9), (0.0, 0.0), (0.0, float("nan")),
+                                      (float("nan"), 100e-9), (float("-inf"), 100e-9), (None, 100e-9)])
+def test_post_layout_oscillator_verdict_fails_a_figure_not_measured(err, i_a):
+    """The trimmed extracted oscillator's row: -inf or a negative current passed `i_a <= limit`."""
+    from cotile.signoff import postlayout_osc
+    assert postlayout_osc.verdict(128.0, 0.0, 100e-9, "sky130") == []
+    assert postlayout_osc.verdict(128.0, err, i_a, "sky130") != []

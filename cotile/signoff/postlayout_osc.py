@@ -38,10 +38,12 @@ def verdict(n_star: float, err_pct: float, i_a: float, kit_name: str) -> list[st
     out = []
     if not period.code_in_range(n_star):
         out.append("code out of range")
-    if not abs(err_pct) <= f_lim:
+    if not spec.meets(err_pct, abs_max=f_lim):
         out.append(f"f error > {f_lim} %")
-    if not i_a <= i_lim * 1e-9:
-        out.append(f"I > {i_lim} nA")
+    # a supply current that is not a positive finite number was not measured (-inf <= limit,
+    # or a current read with the wrong sign, passed the old `i_a <= limit`)
+    if not (spec.meets(i_a, hi=i_lim * 1e-9) and i_a > 0):
+        out.append(f"I > {i_lim} nA or not measured")
     return out
 
 
