@@ -272,10 +272,19 @@ def evaluate_store(run, meta: dict, view: View, vdd: float) -> dict:
         out["error"] = str(e)
         return out
     hx = lambda v, n=4: f"0x{v:0{n}x}"
-    loader = _bits(w, [f"v({view.loader_stage.format(b)})" for b in range(BITS)], st.loads[0][0], vdd)
+    lcols = [f"v({view.loader_stage.format(b)})" for b in range(BITS)]
     dcols = [f"v(code{b})" for b in range(8)] + [f"v(chk{b})" for b in range(8)]
     gcols = [f"v({view.ladder_gate_n.format(b)})" for b in range(8)]
+    nets = osc_code_nets(meta["faults"])
     t_end = float(w["time"][-1])
+    # a wave that stops short of the planned end or holds a level that is not a number reads
+    # nothing: np.interp holds the last point past the end, and nan > VDD/2 reads as a 0 bit
+    bad = [c for c in lcols + dcols + gcols + [f"v({n})" for n in nets] if not np.all(np.isfinite(w[c]))]
+    if t_end < meta["t_stop"] * (1 - 1e-6) or bad:
+        out["error"] = (f"the wave ends at {t_end * 1e6:.4g} us, before {meta['t_stop'] * 1e6:.4g} us" if not bad
+                        else f"levels not finite in {', '.join(bad[:4])}") + f": see {run.folder / 'ngspice.log'}"
+        return out
+    loader = _bits(w, lcols, st.loads[0][0], vdd)
     samples = {}
     for label, ts in (("read", st.reads[0][0]), ("end", t_end)):
         dout = _bits(w, dcols, ts, vdd)
@@ -285,7 +294,6 @@ def evaluate_store(run, meta: dict, view: View, vdd: float) -> dict:
                               ladder=hx(ladder, 2), ladder_errors=bin(ladder ^ code).count("1"))
     # hand-over: the oscillator's code pin b sits on trim-bus net osc_code_nets[b] (the fault
     # crosses two); its level at the end, and how far it moved over the hold
-    nets = osc_code_nets(meta["faults"])
     t_a = meta["t_park"] + 0.2 * T_HOLD
     levels = [_at(w, f"v({n})", t_end) for n in nets]
     drift = [abs(_at(w, f"v({n})", t_end) - _at(w, f"v({n})", t_a)) for n in nets]
@@ -301,13 +309,17 @@ def phase1_verdict(loader_errors: int, samples: dict, levels: list, drift: list,
     bits_ok: the loader's wrong bits, and at each sample (after the read, at the end) dout's and
     the ladder gates' wrong bits, within their rows, and dout[15:8] == ~dout[7:0].
     levels_valid: each handed-over level (V) within handover_margin x VDD of its nearer rail, and
-    the largest move over the hold (drift, V) less than handover_drift."""
+    every level's move over the hold (drift, V) less than handover_drift.  No sample, no level or
+    a figure that is not a finite number fails."""
     lim = {r: spec.value("top", r, "max") for r in ("loader_errors", "dout_errors", "ladder_errors")}
-    bits_ok = loader_errors <= lim["loader_errors"] and all(
+    bits_ok = bool(samples) and loader_errors <= lim["loader_errors"] and all(
         s["dout_errors"] <= lim["dout_errors"] and s["complement_ok"] and s["ladder_errors"] <= lim["ladder_errors"]
         for s in samples.values())
-    valid = all(min(v, vdd - v) <= HANDOVER_MARGIN * vdd for v in levels)
-    return bool(bits_ok), bool(valid and max(drift) < HANDOVER_DRIFT)
+    # every level and every drift judged on its own: max() over a list holding nan keeps or drops
+    # the nan by its place in the list; a level or drift that is not a finite number fails
+    valid = bool(levels) and all(spec.finite(v) and min(v, vdd - v) <= HANDOVER_MARGIN * vdd for v in levels)
+    still = bool(drift) and all(spec.finite(d) and d < HANDOVER_DRIFT for d in drift)
+    return bool(bits_ok), bool(valid and still)
 
 
 def osc_case(kit, view: View, name: str, folder: str, corner: str, code: int, levels: list, th: float):
@@ -483,18 +495,23 @@ def run_flow(kit_name: str, corners=None, views=None, fault: bool = True,
     if merge and out.exists():
         _merge(res, json.loads(out.read_text()))
     if res["fault"]:
-        fr = res["fault"]["run"]
-        ref = res["top"].get(f_view, {}).get(f_corner, {})
-        by_bits = bool(fr.get("samples")) and not fr.get("bits_ok")
-        by_f = fr.get("f") is not None and not fr.get("f_ok")
-        res["fault"].update(caught_by_bits=by_bits, caught_by_f=bool(by_f),
-                            reference_passes=bool(ref.get("ok")),
-                            caught=bool(by_bits and by_f and ref.get("ok")))
-    res["ok"] = all(e.get("ok") for rows in res["top"].values() for e in rows.values()) and \
-        (res["fault"] is None or res["fault"]["caught"])
+        res["fault"].update(fault_verdict(res["fault"]["run"], res["top"].get(f_view, {}).get(f_corner, {})))
+    entries = [e for rows in res["top"].values() for e in rows.values()]      # none run: no verdict
+    res["ok"] = bool(entries) and all(e.get("ok") for e in entries) and (res["fault"] is None or res["fault"]["caught"])
     out.write_text(json.dumps(res, indent=1, default=characterise._json))
     say(summary(res))
     return res
+
+
+def fault_verdict(fr: dict, ref: dict) -> dict:
+    """The planted fault's row (fr) against the fault-free run at the same point (ref): caught by
+    the bits where phase 1 read its samples and a bit check failed, by the frequency where phase
+    2 measured a finite f off the f_trim limit; caught only by both, with the fault-free run
+    passing.  A run that read nothing (no samples, f missing or not finite) catches nothing."""
+    by_bits = bool(fr.get("samples")) and not fr.get("bits_ok")
+    by_f = spec.finite(fr.get("f")) and not fr.get("f_ok")
+    return dict(caught_by_bits=bool(by_bits), caught_by_f=bool(by_f), reference_passes=bool(ref.get("ok")),
+                caught=bool(by_bits and by_f and ref.get("ok")))
 
 
 def _merge(res: dict, old: dict) -> None:

@@ -536,7 +536,7 @@ def test_top_evaluate_store_reads_its_figures_from_the_waveforms():
             cols[f"v(gn{b})"] = np.full(4, vdd * (1 - ((code >> b) & 1)))
         return SimpleNamespace(ok=True, cpu=0.0, seconds=0.0, folder=Path("."), table=lambda: cols)
 
-    meta = dict(code=code, word=word, stim=st, faults=(), t_park=t_park)
+    meta = dict(code=code, word=word, stim=st, faults=(), t_park=t_park, t_stop=t_end)   # as top.store_case
     margin = spec.value("top", "handover_margin", "max")
     assert top.evaluate_store(run_with(), meta, view, vdd)["ok"]
     assert top.evaluate_store(run_with({0: vdd * margin * (1 - STEP_REL)}), meta, view, vdd)["ok"]

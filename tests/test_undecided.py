@@ -470,3 +470,75 @@ def test_post_layout_oscillator_verdict_fails_a_figure_not_measured(err, i_a):
     from cotile.signoff import postlayout_osc
     assert postlayout_osc.verdict(128.0, 0.0, 100e-9, "sky130") == []
     assert postlayout_osc.verdict(128.0, err, i_a, "sky130") != []
+
+
+# ------------------------------------------------------------------ the top-level bench
+def _phase1_inputs(vdd=1.8):
+    samples = {s: dict(dout_errors=0, complement_ok=True, ladder_errors=0) for s in ("read", "end")}
+    return samples, [0.0, vdd, 0.0, vdd, 0.0, 0.0, vdd, 0.0], [1e-4] * 8
+
+
+def test_top_phase1_fails_a_drift_or_level_that_is_not_a_number_in_either_order():
+    """max(drift) kept or dropped a nan by its place in the list: [nan, ...] failed, [..., nan]
+    passed.  No sample, no level, no drift: nothing was read."""
+    from cotile import top
+    samples, levels, drift = _phase1_inputs()
+    assert top.phase1_verdict(0, samples, levels, drift, 1.8) == (True, True)
+    for d in ([float("nan")] + drift[1:], drift[:-1] + [float("nan")], drift[:-1] + [float("inf")], []):
+        assert top.phase1_verdict(0, samples, levels, d, 1.8)[1] is False, d
+    for lv in (levels[:-1] + [float("nan")], [float("nan")] + levels[1:], []):
+        assert top.phase1_verdict(0, samples, lv, drift, 1.8)[1] is False, lv
+    assert top.phase1_verdict(0, {}, levels, drift, 1.8)[0] is False
+
+
+def test_top_fault_is_not_caught_by_a_frequency_that_is_not_a_number():
+    from cotile import top
+    ref = dict(ok=True)
+    fr = dict(samples={"read": {}}, bits_ok=False, f=float("nan"), f_ok=False)
+    assert top.fault_verdict(fr, ref)["caught"] is False and top.fault_verdict(fr, ref)["caught_by_f"] is False
+    assert top.fault_verdict({**fr, "f": 32000.0}, ref)["caught"] is True
+    assert top.fault_verdict({**fr, "f": 32000.0}, dict(ok=False))["caught"] is False
+    assert top.fault_verdict({**fr, "f": 32000.0, "samples": {}}, ref)["caught"] is False
+
+
+def _top_wave(code, t_stop, vdd=1.8, n=201):
+    from cotile import top
+    from cotile.blocks.top import osc_code_nets
+    word = top.word_of(code)
+    t = np.linspace(0.0, t_stop, n)
+    w = {"time": t}
+    lvl = lambda one: np.full(n, vdd if one else 0.0)
+    for b in range(16):
+        w[f"v(xs.sq{b})"] = lvl((word >> b) & 1)
+    for b in range(8):
+        w[f"v(code{b})"], w[f"v(chk{b})"] = lvl((word >> b) & 1), lvl((word >> (b + 8)) & 1)
+        w[f"v(xo.code{b}_n)"] = lvl(not (code >> b) & 1)
+    assert [f"v({x})" for x in osc_code_nets(())] == [f"v(code{b})" for b in range(8)]
+    return w
+
+
+@pytest.mark.parametrize("garble", ["cut", "nan"])
+def test_top_phase1_reads_nothing_from_a_wave_cut_short_or_holding_nan(garble):
+    """evaluate_store on a planted phase-1 wave (a deliberate test input: every level at its rail
+    for code 0x5a): passes whole; cut at 60 % (np.interp holds the last point, so the old code read
+    the hold it never simulated) or with a 0-bit level all nan (nan > VDD/2 read as 0), it reads
+    nothing."""
+    import types
+    from cotile import top
+    code, t_stop = 0x5A, 1e-6
+    st = types.SimpleNamespace(loads=[(0.2e-6, top.word_of(code))], reads=[(0.4e-6, 0, top.word_of(code))])
+    meta = dict(code=code, word=top.word_of(code), stim=st, t_park=0.5e-6, t_stop=t_stop, faults=())
+    view = types.SimpleNamespace(loader_stage="xs.sq{}", ladder_gate_n="xo.code{}_n")
+
+    def run_of(w):
+        return types.SimpleNamespace(ok=True, cpu=0.0, seconds=0.0, folder=Path("/nonexistent"), table=lambda: w)
+    w = _top_wave(code, t_stop)
+    assert top.evaluate_store(run_of(w), meta, view, 1.8)["ok"]
+    if garble == "cut":
+        keep = w["time"] <= 0.6 * t_stop
+        w = {k: v[keep] for k, v in w.items()}
+        meta["t_park"] = 0.3e-6
+    else:
+        w["v(chk1)"] = np.full(len(w["time"]), np.nan)        # dout9: bit 1 of ~0x5a = 0xa5 is 0
+    r = top.evaluate_store(run_of(w), meta, view, 1.8)
+    assert not r["ok"] and "error" in r, r
