@@ -125,8 +125,11 @@ def _segments(run, plan) -> list[dict]:
 
 def _row(m: dict, corner, temp) -> dict:
     f = m.get("f")
-    return dict(corner=corner, temp=temp, vdd=m["vdd"], f=f, err_pct=(f / 32768.0 - 1) * 100 if f else None,
-                i_total=m.get("i_total"), t_ramp=m.get("t_ramp"), t_delay=m.get("t_delay"), ok=bool(m.get("ok")))
+    row = dict(corner=corner, temp=temp, vdd=m["vdd"], f=f, err_pct=(f / 32768.0 - 1) * 100 if f else None,
+               i_total=m.get("i_total"), t_ramp=m.get("t_ramp"), t_delay=m.get("t_delay"), ok=bool(m.get("ok")))
+    if m.get("error"):          # the run failed or left no wave: not a circuit that did not oscillate
+        row["error"] = m["error"]
+    return row
 
 
 def _pvt_case(ctx, name, corner, temp, vdds, code, seed=None, sub="pvt", tc_mode=None,

@@ -5,7 +5,8 @@ exits non-zero.
 Registry: FAULTS maps a name to a Fault (what is planted, which checks must catch it).  A check
 is a function check(env, which) -> (flagged: bool, how: str) on the fault's build (which='comp')
 or the fault-free one (which='ref'); a fault is caught by a check only if the check flags the
-fault's build and passes the fault-free one.  env holds the fault's compiled
+fault's build and passes the fault-free one.  A check that read nothing it can judge on either
+build (a run that failed, a figure that is not a finite number) raises Undecided: no catch.  env holds the fault's compiled
 scratch build ('comp'), `reference(env)` the fault-free build (compiled on first use) and a
 cache for shared runs.  Other issues
 add their faults (store, layout) with `register(Fault(...))`; `run_faults(kit)` runs them all.
@@ -136,6 +137,18 @@ def _calibration_typ(env, which: str) -> dict:
     return env["cache"][key]
 
 
+class Undecided(RuntimeError):
+    """A check that read nothing it can judge (a run that failed, a figure that is not a finite
+    number): it neither flags the fault's build nor passes the fault-free one (run_faults counts
+    no catch)."""
+
+
+def _decided(what: str, figures) -> None:
+    figures = list(figures)
+    if not figures or not all(spec.finite(x) for x in figures):
+        raise Undecided(f"{what} not read as finite numbers: {figures}")
+
+
 def _spec_limit(row_id: str, kit_name: str) -> float:
     return float(spec.value("oscillator", row_id, "abs_max", kit_name))
 
@@ -149,6 +162,8 @@ def calibrated_error_caught(e_trim: float, e_pvt: float, kit_name: str) -> bool:
 # ------------------------------------------------------------------------ checks
 def offset_check(env, which="comp"):
     fig, lim = _offset_typ(env, which)
+    _decided("offset and drift", [fig["offset_37_V"], fig["drift_pct"], *fig["offset_V"].values(),
+                                  *fig.get("gain", {}).values()])
     chk = mc.offset_check(fig, lim)
     systematic_ok = mc.systematic_offset_check(fig, lim)
     how = (f"offset {fig['offset_37_V'] * 1e3:+.2f} mV at 37 C (typical circuit: systematic limit "
@@ -159,6 +174,8 @@ def offset_check(env, which="comp"):
 
 def monotonicity_check(env, which="comp"):
     m = _ladder_typ(env, which)
+    if m.get("n_unread", 0) or not spec.finite(m.get("min_step_ohm")):
+        raise Undecided(f"R(N) not read at {m.get('n_unread')} step(s) of the ladder (from code {m.get('at_code')})")
     return (not m["ok"]), (f"smallest step {m['min_step_ohm']:+.0f} ohm = {m['min_step_lsb']:+.3f} LSB at "
                            f"{m['at_code']} -> {m['at_code'] + 1}, {m['n_bad']} non-increasing steps")
 
@@ -168,14 +185,19 @@ def calibrated_error_check(env, which="comp"):
     the frozen specification's two calibrated-error rows: f_trim (37 C, nominal VDD: the trim
     point) and f_pvt (20-42 C x VDD min..max, the brief's +-1 %).  Caught if either is missed."""
     c = _calibration_typ(env, which)
+    failed = [x["error"] for x in [c["cal"].get("split1") or {}, c["cal"].get("split2") or {}, *c["rows"]]
+              if x.get("error")]
+    if failed:          # a run that failed or left no wave says nothing about the circuit
+        raise Undecided(f"calibration runs failed: {failed[0]}")
     if not c["cal"].get("ok") or c.get("err_max_pct") is None:
-        return True, "the two-point calibration or a PVT point failed (no oscillation)"
+        return True, "the two-point calibration or a PVT point did not oscillate (runs complete)"
     lim_trim, lim_pvt = _spec_limit("f_trim", env["kit"]), _spec_limit("f_pvt", env["kit"])
     vn = get_kit(env["kit"]).vdd_nom
     t_trim = conditions.section("oscillator")["trim_temp"]
     trim = [r["err_pct"] for r in c["rows"] if r["temp"] == t_trim and abs(r["vdd"] - vn) < 1e-9]
     if not trim:
-        return False, "no measurement at the trim point (37 C, nominal VDD): check could not run"
+        raise Undecided("no measurement at the trim point (37 C, nominal VDD)")
+    _decided("error at the trim point (37 C, nominal VDD) and worst PVT error", [trim[0], c["err_max_pct"]])
     e_trim, e_pvt = trim[0], c["err_max_pct"]
     caught = calibrated_error_caught(e_trim, e_pvt, env["kit"])
     return caught, (f"trimmed code {c['cal'].get('code')}: error at the trim point {e_trim:+.3f} % (f_trim limit "
@@ -186,6 +208,7 @@ def ota_gain_check(env, which="comp"):
     """The OTA's DC gain at its switching point on the typical circuit (the offset bench's second
     operating point), at every offset temperature, against spec/mc.toml row ota_gain."""
     fig, lim = _offset_typ(env, which)
+    _decided("OTA gain", fig.get("gain", {}).values())
     low = min(fig["gain"].values())
     return (not mc.gain_check(fig, lim)), (f"OTA gain {low:.0f} at its lowest of "
                                            f"{', '.join(fig['gain'])} C (limit >= {lim['gain_min']:.0f})")

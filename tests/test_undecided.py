@@ -542,3 +542,75 @@ def test_top_phase1_reads_nothing_from_a_wave_cut_short_or_holding_nan(garble):
         w["v(chk1)"] = np.full(len(w["time"]), np.nan)        # dout9: bit 1 of ~0x5a = 0xa5 is 0
     r = top.evaluate_store(run_of(w), meta, view, 1.8)
     assert not r["ok"] and "error" in r, r
+
+
+# ------------------------------------------------------------------ planted circuit faults: no catch on nothing
+def _env(**cache):
+    return dict(comp=None, kit="sky130", refs={}, cache=cache)
+
+
+_LIM = dict(systematic_max_V=4e-3, static_max_V=0.01, drift_max_pct=0.1, gain_min=600.0)
+_FIG = dict(offset_V={"20.0": 1e-3, "37.0": 1e-3, "42.0": 1e-3}, offset_37_V=1e-3, drift_pct=0.01,
+            gain={"20.0": 1e4, "37.0": 1e4, "42.0": 1e4})
+
+
+def test_a_fault_check_that_read_nan_neither_flags_nor_passes():
+    """mc's checks now fail a nan figure (issue 30), so the old fault checks flagged a nan as the
+    fault: 'caught' on the fault's build, 'failing' on the fault-free one.  Each raises instead
+    (run_faults: 'check could not run', no catch)."""
+    from cotile import faults
+    assert faults.offset_check(_env(offset_comp=(_FIG, _LIM)))[0] is False
+    assert faults.ota_gain_check(_env(offset_comp=(_FIG, _LIM)))[0] is False
+    for key, sub in (("offset_V", "42.0"), ("gain", "20.0")):
+        f = copy.deepcopy(_FIG)
+        f[key][sub] = float("nan")
+        with pytest.raises(faults.Undecided):
+            faults.offset_check(_env(offset_comp=(f, _LIM)))
+    f = copy.deepcopy(_FIG)
+    f["gain"]["37.0"] = float("nan")
+    with pytest.raises(faults.Undecided):
+        faults.ota_gain_check(_env(offset_comp=(f, _LIM)))
+    f["gain"]["37.0"] = 0.0                                   # an OTA stuck at a rail reads 0: decided
+    assert faults.ota_gain_check(_env(offset_comp=(f, _LIM)))[0] is True
+    r = _ladder()
+    assert faults.monotonicity_check(_env(ladder_comp=mc.monotonicity(r)))[0] is False
+    r[100] = np.nan
+    with pytest.raises(faults.Undecided):
+        faults.monotonicity_check(_env(ladder_comp=mc.monotonicity(r)))
+    r = _ladder()
+    r[101] = r[100] - 1.0
+    assert faults.monotonicity_check(_env(ladder_comp=mc.monotonicity(r)))[0] is True
+
+
+def _cal(ok=True, err=0.1, trim=0.05, error=None):
+    rows = [dict(temp=t, vdd=v, err_pct=trim if (t, v) == (37.0, 1.8) else err, ok=True)
+            for t in (20.0, 37.0, 42.0) for v in (1.62, 1.8, 1.98)]
+    split = dict(ok=ok, **({"error": error} if error else {}))
+    return dict(cal=dict(ok=ok, code=128, split1=split, split2=dict(ok=ok)), rows=rows if ok else [],
+                err_max_pct=err if ok else None)
+
+
+def test_the_calibrated_error_check_catches_no_fault_on_a_run_that_failed():
+    """The old check returned 'caught' whenever the calibration had no result, a crashed run
+    included, and 'passes' on a fault-free build with no trim-point reading."""
+    from cotile import faults
+    assert faults.calibrated_error_check(_env(cal_comp=_cal()))[0] is False
+    assert faults.calibrated_error_check(_env(cal_comp=_cal(err=1.5)))[0] is True
+    assert faults.calibrated_error_check(_env(cal_comp=_cal(ok=False)))[0] is True        # ran, did not oscillate
+    for c in (_cal(ok=False, error="simulation failed: build/x/ngspice.log"), _cal(trim=float("nan")),
+              _cal(err=float("inf"))):
+        with pytest.raises(faults.Undecided):
+            faults.calibrated_error_check(_env(cal_comp=c))
+    c = _cal()
+    c["rows"] = [r for r in c["rows"] if r["temp"] != 37.0]
+    with pytest.raises(faults.Undecided):
+        faults.calibrated_error_check(_env(cal_ref=c), "ref")
+    c = _cal()
+    c["rows"][0]["error"] = "simulation failed: build/y/ngspice.log"
+    with pytest.raises(faults.Undecided):
+        faults.calibrated_error_check(_env(cal_comp=c))
+
+
+def test_a_failed_run_keeps_its_error_in_the_row():
+    assert characterise._row(dict(ok=False, error="simulation failed: x", vdd=1.8), "tt", 37.0)["error"]
+    assert "error" not in characterise._row(dict(ok=False, n_crossings=1, vdd=1.8), "tt", 37.0)
