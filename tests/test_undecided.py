@@ -614,3 +614,43 @@ def test_the_calibrated_error_check_catches_no_fault_on_a_run_that_failed():
 def test_a_failed_run_keeps_its_error_in_the_row():
     assert characterise._row(dict(ok=False, error="simulation failed: x", vdd=1.8), "tt", 37.0)["error"]
     assert "error" not in characterise._row(dict(ok=False, n_crossings=1, vdd=1.8), "tt", 37.0)
+
+
+# ------------------------------------------------------------------ ngspice runs: an earlier run's output
+_DECK_DC = """* deliberate test deck: one resistor, writes wave.txt
+V1 a 0 1
+R1 a 0 1k
+.control
+set wr_vecnames
+set wr_singlescale
+op
+let i = -i(V1)
+echo RESULT i $&i
+wrdata wave.txt v(a)
+.endc
+.end
+"""
+
+
+def test_a_run_that_wrote_nothing_does_not_read_the_last_runs_wave(tmp_path):
+    """A deck run twice in its folder: the second run stops before wrdata (a deliberate error:
+    an unknown subcircuit).  The old run_deck left the first run's wave.txt, and Run.table()
+    read it as the second run's.  A trivial ngspice deck, ~0.1 CPU-s."""
+    from cotile.sim import ngspice
+    kit = get_kit("sky130")
+    r = ngspice.run_deck("t", tmp_path / "t", _DECK_DC, kit)
+    assert r.ok and r.results["i"] == pytest.approx(1e-3) and "v(a)" in r.table()
+    r2 = ngspice.run_deck("t", tmp_path / "t", _DECK_DC.replace("R1 a 0 1k", "X1 a 0 nosuchcell"), kit)
+    assert not r2.ok
+    with pytest.raises(ngspice.SimError, match="was not written"):
+        r2.table()
+
+
+def test_the_noise_density_needs_a_run_that_finished(tmp_path):
+    from cotile.sim import benches, ngspice
+    (tmp_path / "noise.txt").write_text("frequency inoise_spectrum\n1e3 1e-7\n1e6 1e-7\n")
+    run = ngspice.Run(name="noise_tt", folder=tmp_path, ok=True, seconds=0.0)
+    assert benches.input_noise_density(run) == pytest.approx(1e-7)
+    run.ok = False                      # the run failed: the file beside it is not its spectrum
+    with pytest.raises(ngspice.SimError):
+        benches.input_noise_density(run)

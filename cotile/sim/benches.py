@@ -235,9 +235,9 @@ def input_noise_density(run, f_lo: float = 1e3, f_hi: float = 1e6) -> float:
     """White-equivalent input-referred density over f_lo..f_hi (V/rtHz): the level whose power
     in that band equals the simulated spectrum's (flicker included), which the transient-noise
     source then reproduces."""
-    w = run.table("noise.txt") if (run.folder / "noise.txt").is_file() else None
-    if w is None:
+    if not run.ok or not (run.folder / "noise.txt").is_file():
         raise ngspice.SimError(f"{run.name}: no noise spectrum, see {run.folder / 'ngspice.log'}")
+    w = run.table("noise.txt")
     f = w["frequency"]
     v = w[[k for k in w if k != "frequency"][0]]
     m = (f >= f_lo) & (f <= f_hi)

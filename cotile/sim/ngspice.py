@@ -78,6 +78,8 @@ def spiceinit(kit) -> str:
 
 def run_deck(name: str, folder: Path, deck: str, kit, timeout: float = 5400.0) -> Run:
     folder.mkdir(parents=True, exist_ok=True)
+    for old in folder.glob("*.txt"):    # what wrdata wrote in an earlier run of this folder is not
+        old.unlink()                    # this run's: a run that stops before wrdata leaves nothing
     for fname, text in kit.deck_files().items():
         (folder / fname).write_text(text)
     (folder / ".spiceinit").write_text(spiceinit(kit))
