@@ -174,9 +174,11 @@ def calibrate_samples(ctx, seeds, corner: str | None = None, temps=None, vdds=No
     for k, (s, t, plan) in plans.items():
         out[s]["rows"] += [_row(m, corner, t) for m in _segments(b[k], plan)]
     for s in seeds:
-        errs = [r["err_pct"] for r in out[s]["rows"] if r["err_pct"] is not None]
-        complete = bool(out[s]["rows"]) and all(r["ok"] for r in out[s]["rows"])
-        out[s]["err_max_pct"] = max(errs, key=abs) if (errs and complete) else None
+        # every point ran with a finite error, or no worst error (max() keeps or drops a nan by
+        # its place in the list)
+        errs = [r["err_pct"] for r in out[s]["rows"]]
+        complete = bool(errs) and all(r["ok"] and spec.finite(r["err_pct"]) for r in out[s]["rows"])
+        out[s]["err_max_pct"] = max(errs, key=abs) if complete else None
     return out
 
 
@@ -436,9 +438,12 @@ def _enable(run, vdd, cal_tt) -> dict:
 def derived(res: dict, kit) -> dict:
     """Figures computed from several runs: worst error, current ratio, TC, line sensitivity."""
     out = {}
-    errs = [r["err_pct"] for rows in res["pvt"].values() for r in rows if r["err_pct"] is not None]
-    out["err_max_pct"] = max(errs, key=abs) if errs else None
-    out["pvt_complete"] = all(r["ok"] for rows in res["pvt"].values() for r in rows) and bool(errs)
+    # the f_pvt and supply rows are decided over every corner's whole PVT box, or not at all (a
+    # corner that did not trim ran no PVT point: its absence is no pass of the others)
+    out["pvt_missing"] = pvt_missing(res, kit)
+    out["pvt_complete"] = not out["pvt_missing"]
+    errs = [r["err_pct"] for rows in res["pvt"].values() for r in rows]
+    out["err_max_pct"] = max(errs, key=abs) if errs and out["pvt_complete"] else None
     osc = osc_conditions()
     nom_rows = {(r["temp"], r["vdd"]): r for r in res["pvt"].get(osc["typical_corner"], [])}
     vn = kit.vdd_nom
@@ -470,6 +475,22 @@ def derived(res: dict, kit) -> dict:
     # leaves the row undecided)
     margins = [_finite_min(res["calibration"].get(c, {}).get("calib_margin")) for c in res["corners"]]
     out["calib_margin_min"] = min(margins) if margins and None not in margins else None
+    return out
+
+
+def pvt_missing(res: dict, kit) -> list[str]:
+    """What the PVT rows lack, one line per corner of the run: every point of the PVT box
+    (spec/conditions.toml [[oscillator.pvt_box]]) must have run, oscillated and read a finite
+    error.  Empty: complete."""
+    osc = osc_conditions()
+    need = [(p["temp"], conditions.volts(kit.name, n)) for p in osc["pvt_box"] for n in p["supplies"]]
+    out = []
+    for c in res["corners"]:
+        rows = res["pvt"].get(c, [])
+        bad = sorted({(r["temp"], r["vdd"]) for r in rows if not (r.get("ok") and spec.finite(r.get("err_pct")))})
+        gone = [(t, v) for t, v in need if not any(r["temp"] == t and abs(r["vdd"] - v) < 1e-6 for r in rows)]
+        out += [f"{c} {t:g} C {v:g} V not run" for t, v in gone]
+        out += [f"{c} {t:g} C {v:g} V did not oscillate or read no error" for t, v in bad]
     return out
 
 

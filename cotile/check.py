@@ -36,25 +36,25 @@ def measured(res: dict, kit) -> dict:
     vd = res["vdd"]
     osc = conditions.section("oscillator")      # the trim point and the typical corner (spec/conditions.toml)
     pvt_ok = res["derived"].get("pvt_complete")
+    lack = "; ".join(res["derived"].get("pvt_missing") or [])
     vdds = sorted({r["vdd"] for rows in res["pvt"].values() for r in rows if r["ok"]})
     m["supply"] = ((min(vdds), max(vdds)) if (vdds and pvt_ok) else None,
-                   f"every PVT run oscillates at {vd['min']}..{vd['max']} V" if pvt_ok else "PVT runs failed")
-    trim = []
-    for c, rows in res["pvt"].items():
-        for r in rows:
-            if r["temp"] == osc["trim_temp"] and r["vdd"] == vd["nom"] and r["err_pct"] is not None:
-                trim.append((abs(r["err_pct"]), r["err_pct"], c))
-    if len(trim) == len(res["corners"]):
-        w = max(trim)
-        m["f_trim"] = (w[1], f"worst corner {w[2]}")
+                   f"every PVT run oscillates at {vd['min']}..{vd['max']} V" if pvt_ok else f"PVT runs incomplete: {lack}")
+    # the trim point's error of every corner of the run, each a finite figure, or no verdict
+    trim = {c: [r["err_pct"] for r in res["pvt"].get(c, []) if r["temp"] == osc["trim_temp"] and r["vdd"] == vd["nom"]]
+            for c in res["corners"]}
+    read = {c: bool(v) and all(spec.finite(e) for e in v) for c, v in trim.items()}
+    if read and all(read.values()):
+        e, c = max(((e, c) for c, v in trim.items() for e in v), key=lambda p: abs(p[0]))
+        m["f_trim"] = (e, f"worst corner {c}")
     else:
-        m["f_trim"] = (None, "a corner did not trim")
-    rows = [(abs(r["err_pct"]), r) for rs in res["pvt"].values() for r in rs if r["err_pct"] is not None]
+        m["f_trim"] = (None, "not read at every corner: " + ", ".join(c for c, ok in read.items() if not ok))
+    rows = [r for rs in res["pvt"].values() for r in rs]
     if rows and pvt_ok:
-        w = max(rows, key=lambda p: p[0])[1]
+        w = max(rows, key=lambda r: abs(r["err_pct"]))
         m["f_pvt"] = (w["err_pct"], f"{w['corner']} {w['temp']:g} C {w['vdd']:g} V")
     else:
-        m["f_pvt"] = (None, "PVT runs incomplete")
+        m["f_pvt"] = (None, f"PVT runs incomplete: {lack}")
     d = res["derived"]
     m["i_total"] = (d.get("i_total_max_nA"), "worst corner, 37 C, nominal VDD")
     typ = [r["i_total"] for r in res["pvt"].get(osc["typical_corner"], [])

@@ -654,3 +654,56 @@ def test_the_noise_density_needs_a_run_that_finished(tmp_path):
     run.ok = False                      # the run failed: the file beside it is not its spectrum
     with pytest.raises(ngspice.SimError):
         benches.input_noise_density(run)
+
+
+# ------------------------------------------------------------------ the oscillator's PVT rows over every corner
+def _rows_verdict(res, rid):
+    kit = get_kit(res["kit"])
+    res["derived"] = characterise.derived(res, kit)
+    val, where = check.measured(res, kit)[rid]
+    return check.judge(next(r for r in check.load_spec() if r["id"] == rid)[res["kit"]], val), where
+
+
+@pytest.mark.parametrize("rid", ["f_pvt", "supply", "f_trim"])
+def test_the_pvt_rows_need_every_corner_of_the_run(rid):
+    """A corner that did not trim runs no PVT point: the old pvt_complete looked only at the rows
+    that exist, so f_pvt and supply were judged over the other corners (the case of issue 30
+    item 1 on other rows)."""
+    base = json.loads((FIX / "a_control.json").read_text())
+    assert _rows_verdict(copy.deepcopy(base), rid)[0]
+    res = copy.deepcopy(base)
+    del res["pvt"]["ff"]
+    ok, where = _rows_verdict(res, rid)
+    assert not ok and "ff" in where, where
+    res = copy.deepcopy(base)
+    res["pvt"]["ss"] = [r for r in res["pvt"]["ss"] if r["temp"] != 20.0]       # the cold edge not run
+    assert not _rows_verdict(res, rid)[0] or rid == "f_trim"
+
+
+@pytest.mark.parametrize("where", [0, -1])
+@pytest.mark.parametrize("rid", ["f_pvt", "f_trim"])
+def test_an_error_that_is_not_a_number_fails_the_pvt_rows_wherever_it_sits(rid, where):
+    """max(..., key=abs) keeps or drops a nan by its place: the corner listed last was dropped."""
+    base = json.loads((FIX / "a_control.json").read_text())
+    res = copy.deepcopy(base)
+    corner = res["corners"][where]
+    for r in res["pvt"][corner]:
+        if r["temp"] == 37.0 and r["vdd"] == 1.8:
+            r["err_pct"] = float("nan")
+    assert not _rows_verdict(res, rid)[0]
+
+
+def test_a_monte_carlo_sample_with_a_nan_error_has_no_worst_error(monkeypatch):
+    """calibrate_samples: the same max(..., key=abs) over a sample's rows."""
+    from cotile.sim import benches
+    monkeypatch.setattr(characterise, "_cal_case", lambda ctx, name, *a, **k: ((name, Path("/x"), ""), None))
+    monkeypatch.setattr(characterise, "_pvt_case", lambda ctx, k, *a, **kw: ((k, Path("/x"), ""), None))
+    monkeypatch.setattr(benches, "run", lambda cases, kit, label: {c[0]: None for c in cases})
+    monkeypatch.setattr(characterise, "_cal_result", lambda run, plan: dict(ok=True, code=128))
+    segs = [dict(ok=True, f=32768.0 * (1 + e / 100), vdd=v) for e, v in ((0.2, 1.62), (float("nan"), 1.98))]
+    monkeypatch.setattr(characterise, "_segments", lambda run, plan: segs)
+    ctx = type("Ctx", (), {"kit": get_kit("sky130")})()
+    out = characterise.calibrate_samples(ctx, [1], temps=(20.0,), vdds=(1.62, 1.98))
+    assert out[1]["err_max_pct"] is None
+    segs.reverse()
+    assert characterise.calibrate_samples(ctx, [1], temps=(20.0,), vdds=(1.62, 1.98))[1]["err_max_pct"] is None
