@@ -57,9 +57,14 @@ def measured(res: dict, kit) -> dict:
         m["f_pvt"] = (None, f"PVT runs incomplete: {lack}")
     d = res["derived"]
     m["i_total"] = (d.get("i_total_max_nA"), "worst corner, 37 C, nominal VDD")
+    # the current of a run that oscillated, a positive finite figure (as characterise._run_current);
+    # a negative reading passed the max-only row
     typ = [r["i_total"] for r in res["pvt"].get(osc["typical_corner"], [])
-           if r["temp"] == osc["trim_temp"] and r["vdd"] == vd["nom"] and r["i_total"]]
-    m["i_typ"] = (typ[0] * 1e9 if typ else None, "tt, 37 C, nominal VDD" if typ else "tt did not run at 37 C, nominal VDD")
+           if r["temp"] == osc["trim_temp"] and r["vdd"] == vd["nom"]]
+    got = len(typ) == 1 and spec.finite(typ[0]) and typ[0] > 0 and all(
+        r["ok"] for r in res["pvt"].get(osc["typical_corner"], []) if r["temp"] == osc["trim_temp"] and r["vdd"] == vd["nom"])
+    m["i_typ"] = (typ[0] * 1e9 if got else None,
+                  "tt, 37 C, nominal VDD" if got else "tt at 37 C, nominal VDD: no run that oscillated with a current")
     ir, und = d.get("i_ratio") or {}, d.get("i_ratio_undecided") or {}
     m["i_ratio"] = (d.get("i_ratio_max"), "; ".join([", ".join(f"{c} {v:.2f}" for c, v in ir.items())] +
                                                     [f"{c} not decided ({why})" for c, why in und.items()]).strip("; "))

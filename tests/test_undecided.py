@@ -707,3 +707,16 @@ def test_a_monte_carlo_sample_with_a_nan_error_has_no_worst_error(monkeypatch):
     assert out[1]["err_max_pct"] is None
     segs.reverse()
     assert characterise.calibrate_samples(ctx, [1], temps=(20.0,), vdds=(1.62, 1.98))[1]["err_max_pct"] is None
+
+
+@pytest.mark.parametrize("garble", [dict(i_total=-86e-9), dict(ok=False), dict(i_total=float("nan")), dict(i_total=None)])
+def test_the_typical_current_row_needs_a_run_that_oscillated_with_a_current(garble):
+    """i_typ (max only) passed a current read with the wrong sign, and the current of a run that
+    did not oscillate."""
+    base = json.loads((FIX / "a_control.json").read_text())
+    assert _rows_verdict(copy.deepcopy(base), "i_typ")[0]
+    res = copy.deepcopy(base)
+    for r in res["pvt"]["tt"]:
+        if r["temp"] == 37.0 and r["vdd"] == 1.8:
+            r.update(garble)
+    assert not _rows_verdict(res, "i_typ")[0]
