@@ -526,8 +526,10 @@ def summarise(res: dict) -> dict:
              "calibrability": [e["sample"] for e in res["samples"] if "cal" in e and not e["cal"].get("calib_ok")],
              "cal_error": [e["sample"] for e in res["samples"] if "cal" in e and not e["cal"].get("err_ok")]}
     out["fails"] = fails
-    out["yield"] = float(np.mean([e["ok"] for e in res["samples"]]))
-    out["pass"] = all(not v for v in fails.values()) and out["n_failed_runs"] == 0 and not res.get("cal_note")
+    out["yield"] = float(np.mean([e["ok"] for e in res["samples"]])) if res["samples"] else 0.0
+    # no sample is no pass (every list of failing samples is empty then, and all() of them True)
+    out["pass"] = bool(res["samples"]) and all(not v for v in fails.values()) and out["n_failed_runs"] == 0 \
+        and not res.get("cal_note")
     return out
 
 

@@ -720,3 +720,9 @@ def test_the_typical_current_row_needs_a_run_that_oscillated_with_a_current(garb
         if r["temp"] == 37.0 and r["vdd"] == 1.8:
             r.update(garble)
     assert not _rows_verdict(res, "i_typ")[0]
+
+
+def test_a_monte_carlo_without_a_sample_does_not_pass():
+    res = dict(offset_limits=dict(_LIM), cal_err_limit_pct=1.0, samples=[])
+    s = mc.summarise(res)
+    assert s["pass"] is False and s["yield"] == 0.0
