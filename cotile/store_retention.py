@@ -164,6 +164,12 @@ def read_retention(run, st: RetStim) -> dict:
     if not run.ok:
         return dict(ok=False, note=f"simulation failed: {run.folder}/ngspice.log", cpu_s=run.cpu)
     t = run.table()
+    # np.interp holds the last point past a wave's end, and nan > VDD/2 reads as a 0 bit: a wave
+    # that stops before the last sample, or a q that is not a number, reads nothing
+    qs = [f"v(xarr.xc{r}_{b}.q)" for r in range(st.words) for b in range(st.bits)]
+    if not st.samples or t["time"][-1] < st.samples[-1][0] or not all(np.all(np.isfinite(t[q])) for q in qs):
+        return dict(ok=False, note=f"the wave does not hold every sample as a number: {run.folder}/ngspice.log",
+                    cpu_s=run.cpu)
     out = {}
     for ts, values, v_hold in st.samples:
         got = []

@@ -726,3 +726,29 @@ def test_a_monte_carlo_without_a_sample_does_not_pass():
     res = dict(offset_limits=dict(_LIM), cal_err_limit_pct=1.0, samples=[])
     s = mc.summarise(res)
     assert s["pass"] is False and s["yield"] == 0.0
+
+
+@pytest.mark.parametrize("garble", ["cut", "nan"])
+def test_the_retention_read_needs_every_sample_in_the_wave(garble):
+    """read_retention on a planted wave (a deliberate test input: every cell holds what was
+    written); cut before the last sample (np.interp held the last point) or with one cell's q
+    all nan (nan > VDD/2 read as a kept 0), it reads nothing."""
+    import types
+    from cotile import store_retention as R
+    st = R.RetStim(vdd=1.8, words=4, bits=8)
+    rnd = [0x55, 0xAA, 0x55, 0xAA]
+    st.round(rnd, 0.3, 1e-6)
+    t = np.linspace(0.0, st.t, 400)
+    w = {"time": t}
+    for r in range(4):
+        for b in range(8):
+            w[f"v(xarr.xc{r}_{b}.q)"] = np.full(len(t), 1.8 * ((rnd[r] >> b) & 1))
+    run = lambda w: types.SimpleNamespace(ok=True, cpu=0.0, folder=Path("/nonexistent"), table=lambda: w)
+    good = R.read_retention(run(w), st)
+    assert good["ok"] and good["supplies"]["0.3"]["lost"] == 0
+    if garble == "cut":
+        keep = t < 0.9 * st.samples[-1][0]
+        w = {k: v[keep] for k, v in w.items()}
+    else:
+        w["v(xarr.xc0_1.q)"] = np.full(len(t), np.nan)          # written 0 (0x55: bit 1 is 0)
+    assert not R.read_retention(run(w), st)["ok"]
