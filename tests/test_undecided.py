@@ -752,3 +752,19 @@ def test_the_retention_read_needs_every_sample_in_the_wave(garble):
     else:
         w["v(xarr.xc0_1.q)"] = np.full(len(t), np.nan)          # written 0 (0x55: bit 1 is 0)
     assert not R.read_retention(run(w), st)["ok"]
+
+
+@pytest.mark.parametrize("slow_first", [True, False])
+def test_the_output_edge_row_reads_a_slow_edge(slow_first):
+    """edge_time dropped every 10-90 % edge longer than 1 us: a clock with one 2 us rising edge
+    among 5 ns ones read 5 ns (t_edge, max 50 ns, passed)."""
+    from cotile.sim import measure
+    vdd, fast, slow = 1.8, 5e-9, 2e-6
+    edges = [slow, fast] if slow_first else [fast, slow]
+    t, v, now = [0.0], [0.0], 1e-6
+    for rise in edges:                                  # two pulses: a rise then a fast fall each
+        t += [now, now + rise, now + rise + 5e-6, now + rise + 5e-6 + fast]
+        v += [0.0, vdd, vdd, 0.0]
+        now += rise + 10e-6
+    t, v = np.array(t + [now]), np.array(v + [0.0])
+    assert measure.edge_time(t, v, vdd) == pytest.approx(0.8 * slow, rel=1e-6)

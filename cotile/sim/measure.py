@@ -116,16 +116,21 @@ def segments(w: dict, segs, t_stop: float) -> list[dict]:
 
 
 def edge_time(t, v, vdd):
-    """Slowest 10-90 % rise or fall time of a logic waveform (s)."""
+    """Slowest 10-90 % rise or fall time of a logic waveform (s).  Each 10 % crossing is paired
+    with the next 90 % crossing of the same sense.  Where the wave turned back across the 10 %
+    level in between, the pair spans a runt and the next edge: it counts only under 1 us (as
+    before).  A whole edge counts whatever its length: the old 1 us cut dropped a slow edge,
+    and the row then read the fast ones only."""
     worst = None
     for rising in (True, False):
-        a = crossings(t, v, 0.1 * vdd if rising else 0.9 * vdd, rising)
-        b = crossings(t, v, 0.9 * vdd if rising else 0.1 * vdd, rising)
+        lo, hi = (0.1 * vdd, 0.9 * vdd) if rising else (0.9 * vdd, 0.1 * vdd)
+        a, b, back = crossings(t, v, lo, rising), crossings(t, v, hi, rising), crossings(t, v, lo, not rising)
         for x in a:
             y = b[b >= x]
             if len(y):
                 dt = y[0] - x
-                if dt < 1e-6:
+                turned = back[(back > x) & (back < y[0])]
+                if dt < 1e-6 or not len(turned):
                     worst = dt if worst is None else max(worst, dt)
     return worst
 
