@@ -21,7 +21,9 @@ The current-consumption figure of the brief (of the order of 100 nA) is the row 
 A check that cannot decide fails: a figure that is missing or not a finite number (NaN, +-inf)
 meets no limit, and a worst case over corners is decided only where every corner ran (a corner
 whose -15 C or 55 C run did not oscillate leaves the current-ratio row undecided, and it fails;
-a ladder code whose DC point did not converge fails the monotonicity check).
+a ladder code whose DC point did not converge fails the monotonicity check).  A planted fault
+counts as caught only where its check decided on both builds and the fault-free one passes: a run
+that failed or read NaN catches nothing.
 
 Both install their Python packages into `.venv` on first use (`requirements.txt`: numpy,
 scipy, jinja2, gdstk, klayout, matplotlib, pytest; all served by PyPI, the last two added for
@@ -193,7 +195,10 @@ checks them with Magic drc(full), the kit's KLayout deck and netgen (match and n
 errors).  A step that did not read the layout gives no verdict but an error: gdstk must read the
 file and find the top cell with geometry before either deck runs, Magic's log must hold no read
 error and its bounding box of the cell must be gdstk's, and the KLayout report must name the cell
-(tests/test_undecided.py: a missing cell and a cut file fail both decks).  `make layout-faults`, `make views` (LEF and Verilog), `make postlayout` (long: the
+(tests/test_undecided.py: a missing cell and a cut file fail both decks).  So does a tool that
+exits non-zero, a KLayout report that holds no rule, a DRC style Magic did not take and a netgen
+report without its final result; an own cell that netgen compares as a black box fails LVS (row
+lvs_black_boxes of spec/signoff.toml).  `make layout-faults`, `make views` (LEF and Verilog), `make postlayout` (long: the
 two-point calibration and the trimmed code on the extracted view at tt/ss/ff, then the
 schematic view at the same codes; report datasheets/sky130/postlayout.md).  The comparator and
 its starved inverters are one compact cell (cotile/blocks/cmp_layout.py): after extraction tt
