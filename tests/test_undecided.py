@@ -6,6 +6,14 @@ check.judge and check.check for the oscillator's rows, mc.monotonicity for the l
 signoff.magic / signoff.klayout for the DRC steps (the garbled-layout cases stop before a tool
 runs: gdstk's reading of the file is the first guard, Magic's own log and bounding box the
 second, tested on Magic's words below).
+
+The rest (the same rule elsewhere): a sign-off tool that exited non-zero, a KLayout report with
+no rule, a Magic DRC style not taken, a netgen report without its final result or with an own
+cell compared as a black box, a rule script with nothing to hold its rules against; planted
+faults (layout and circuit) caught only where the check decided on both builds and the
+fault-free one passes; an ngspice run that reads an earlier run's wave; the PVT, typical
+current, edge, hand-over and retention readings that dropped a corner, a nan or a slow edge.
+Each test fails on the code before its fix (checked with the fix stashed).
 """
 import copy
 import json
