@@ -64,23 +64,39 @@ def trim_error(res: dict, vn: float) -> tuple:
     return worst[0], f"worst corner {worst[1]}"
 
 
-def pvt_error(res: dict) -> tuple:
-    """Row f_pvt: the largest |error| over every PVT run of every corner, signed; every run must
-    have oscillated with a finite error."""
-    worst, silent, n = None, [], 0
+def pvt_missing(res: dict, kit) -> list[str]:
+    """What the PVT rows lack, one line per point: every point of every corner's PVT box
+    (spec/conditions.toml [[oscillator.pvt_box]]) must have run, oscillated and read a finite
+    error (a corner that did not trim ran no PVT point: its absence is no pass of the others).
+    Empty: complete."""
+    need = [(p["temp"], n, conditions.volts(kit.name, n)) for p in osc_conditions()["pvt_box"] for n in p["supplies"]]
+
+    def reaches(r, t, n, v):
+        # a supply edge is reached at it or beyond it (the supply row's sense); nominal exactly
+        dv = r["vdd"] - v
+        return r["temp"] == t and (dv <= 1e-6 if n == "min" else dv >= -1e-6 if n == "max" else abs(dv) < 1e-6)
+    out = []
     for c in res["corners"]:
-        runs = _corner_runs(res, "pvt", c)
-        if not runs:
-            silent.append(f"{c} not run")
-        for r in runs:
+        rows = _corner_runs(res, "pvt", c)
+        gone = [(t, v) for t, n, v in need if not any(reaches(r, t, n, v) for r in rows)]
+        bad = sorted({(r["temp"], r["vdd"]) for r in rows if run_error(r) is None})
+        out += [f"{c} {t:g} C {v:g} V not run" for t, v in gone]
+        out += [f"{c} {t:g} C {v:g} V did not oscillate or read no error" for t, v in bad]
+    return out
+
+
+def pvt_error(res: dict, kit) -> tuple:
+    """Row f_pvt: the largest |error| over every PVT run of every corner, signed; every point of
+    every corner's PVT box must have oscillated with a finite error (pvt_missing)."""
+    lack = pvt_missing(res, kit)
+    if lack:
+        return None, "PVT runs incomplete: " + "; ".join(lack[:4]) + (" ..." if len(lack) > 4 else "")
+    worst = None
+    for c in res["corners"]:
+        for r in _corner_runs(res, "pvt", c):
             e = run_error(r)
-            n += 1
-            if e is None:
-                silent.append(f"{c} {r['temp']:g} C {r['vdd']:g} V")
-            elif worst is None or abs(e) > abs(worst[0]):
+            if worst is None or abs(e) > abs(worst[0]):
                 worst = (e, r)
-    if silent or worst is None:
-        return None, "PVT runs incomplete: " + (", ".join(silent[:4]) or "none ran")
     e, r = worst
     return e, f"{r['corner']} {r['temp']:g} C {r['vdd']:g} V"
 
@@ -171,8 +187,9 @@ def derived(res: dict, kit) -> dict:
     out = {}
     osc = osc_conditions()
     vn = kit.vdd_nom
-    out["err_max_pct"] = pvt_error(res)[0]
-    out["pvt_complete"] = out["err_max_pct"] is not None
+    out["pvt_missing"] = pvt_missing(res, kit)
+    out["pvt_complete"] = not out["pvt_missing"]
+    out["err_max_pct"] = pvt_error(res, kit)[0]
     nom_rows = {(r["temp"], r["vdd"]): r for r in res["pvt"].get(osc["typical_corner"], [])}
     t_lo, t_ref, t_hi = min(osc["pvt_temps"]), osc["trim_temp"], max(osc["pvt_temps"])
     try:

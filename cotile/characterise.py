@@ -19,7 +19,7 @@ import time
 
 import numpy as np
 
-from . import conditions, flow
+from . import conditions, flow, spec
 from .aggregate import derived
 from .analysis import period
 from .sim import benches, measure
@@ -126,8 +126,11 @@ def _segments(run, plan) -> list[dict]:
 
 def _row(m: dict, corner, temp) -> dict:
     f = m.get("f")
-    return dict(corner=corner, temp=temp, vdd=m["vdd"], f=f, err_pct=(f / 32768.0 - 1) * 100 if f else None,
-                i_total=m.get("i_total"), t_ramp=m.get("t_ramp"), t_delay=m.get("t_delay"), ok=bool(m.get("ok")))
+    row = dict(corner=corner, temp=temp, vdd=m["vdd"], f=f, err_pct=(f / 32768.0 - 1) * 100 if f else None,
+               i_total=m.get("i_total"), t_ramp=m.get("t_ramp"), t_delay=m.get("t_delay"), ok=bool(m.get("ok")))
+    if m.get("error"):          # the run failed or left no wave: not a circuit that did not oscillate
+        row["error"] = m["error"]
+    return row
 
 
 def _pvt_case(ctx, name, corner, temp, vdds, code, seed=None, sub="pvt", tc_mode=None,
@@ -172,9 +175,11 @@ def calibrate_samples(ctx, seeds, corner: str | None = None, temps=None, vdds=No
     for k, (s, t, plan) in plans.items():
         out[s]["rows"] += [_row(m, corner, t) for m in _segments(b[k], plan)]
     for s in seeds:
-        errs = [r["err_pct"] for r in out[s]["rows"] if r["err_pct"] is not None]
-        complete = bool(out[s]["rows"]) and all(r["ok"] for r in out[s]["rows"])
-        out[s]["err_max_pct"] = max(errs, key=abs) if (errs and complete) else None
+        # every point ran with a finite error, or no worst error (max() keeps or drops a nan by
+        # its place in the list)
+        errs = [r["err_pct"] for r in out[s]["rows"]]
+        complete = bool(errs) and all(r["ok"] and spec.finite(r["err_pct"]) for r in out[s]["rows"])
+        out[s]["err_max_pct"] = max(errs, key=abs) if complete else None
     return out
 
 

@@ -35,16 +35,21 @@ def measured(res: dict, kit) -> dict:
     m = {}
     vd = res["vdd"]
     osc = conditions.section("oscillator")      # the trim point and the typical corner (spec/conditions.toml)
-    pvt_ok = aggregate.pvt_error(res)[0] is not None
+    pvt_err = aggregate.pvt_error(res, kit)
+    pvt_ok = pvt_err[0] is not None
     vdds = sorted({r["vdd"] for rows in res["pvt"].values() for r in rows if r["ok"]})
     m["supply"] = ((min(vdds), max(vdds)) if (vdds and pvt_ok) else None,
-                   f"every PVT run oscillates at {vd['min']}..{vd['max']} V" if pvt_ok else "PVT runs failed")
+                   f"every PVT run oscillates at {vd['min']}..{vd['max']} V" if pvt_ok else pvt_err[1])
     m["f_trim"] = aggregate.trim_error(res, vd["nom"])
-    m["f_pvt"] = aggregate.pvt_error(res)
+    m["f_pvt"] = pvt_err
     m["i_total"] = aggregate.trim_current(res, vd["nom"])
-    typ = [r["i_total"] for r in res["pvt"].get(osc["typical_corner"], [])
-           if r["temp"] == osc["trim_temp"] and r["vdd"] == vd["nom"] and r["i_total"]]
-    m["i_typ"] = (typ[0] * 1e9 if typ else None, "tt, 37 C, nominal VDD" if typ else "tt did not run at 37 C, nominal VDD")
+    # the typical corner's current at the trim point: one run that oscillated with a positive,
+    # finite current (aggregate.run_current); a negative reading passed the max-only row
+    typ = [aggregate.run_current(r) for r in res["pvt"].get(osc["typical_corner"], [])
+           if r["temp"] == osc["trim_temp"] and r["vdd"] == vd["nom"]]
+    got = len(typ) == 1 and typ[0] is not None
+    m["i_typ"] = (typ[0] * 1e9 if got else None,
+                  "tt, 37 C, nominal VDD" if got else "tt at 37 C, nominal VDD: no run that oscillated with a current")
     m["i_ratio"] = aggregate.current_ratio(res, vd["nom"])
     nom = res["nominal"]
     m["t_edge"] = (nom["t_edge"] * 1e9 if nom.get("t_edge") else None, "tt 37 C nominal VDD")
