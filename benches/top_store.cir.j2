@@ -10,8 +10,8 @@
 * and stays disabled: phase 2 (osc_tran, cotile/top.py) runs it on the levels held here.
 * Python checks the loader stages, dout and the ladder's switch gates (code<b>_n inside the
 * oscillator) after the read and at the end.
-{%- if faults %}
-* PLANTED FAULT in top: {{ faults|join(', ') }}
+{%- if planted %}
+* DELIBERATE TEST BUG: `top` here is a copy patched with the planted fault {{ planted }} (cotile/fault_patches.py)
 {%- endif %}
 {% for line in models %}{{ line }}
 {% endfor %}

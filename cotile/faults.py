@@ -1,14 +1,20 @@
-"""Planted faults: each is drawn into a scratch copy of the design (build/<kit>/faults/<name>/,
-never the product folder) and must be CAUGHT by the checks named for it, or `make faults`
-exits non-zero.
+"""Planted faults of the oscillator: each is a patch (cotile/fault_patches.py: a deliberate test
+bug, its banner the first lines of the copy) applied to a COPY of the netlists the product
+generated for the fault-free design, in a scratch folder build/<kit>/faults/<name>/netlist/.
+The product's netlister has no fault switch: it renders the fault-free circuit only.  Each
+fault must be CAUGHT by the checks named for it, or `make faults` exits non-zero; a patch that
+no longer applies to the generated netlist raises (PatchError) and the run fails.
 
-Registry: FAULTS maps a name to a Fault (what is planted, which checks must catch it).  A check
+Registry: FAULTS maps a name to a Fault (what is planted, which checks must catch it, and the
+patch of each netlist file: fault_patches.OSC).  A check
 is a function check(env, which) -> (flagged: bool, how: str) on the fault's build (which='comp')
 or the fault-free one (which='ref'); a fault is caught by a check only if the check flags the
 fault's build and passes the fault-free one.  env holds the fault's compiled
 scratch build ('comp'), `reference(env)` the fault-free build (compiled on first use) and a
-cache for shared runs.  Other issues
-add their faults (store, layout) with `register(Fault(...))`; `run_faults(kit)` runs them all.
+cache for shared runs.  `run_faults(kit)` runs them all.  The store's fault (an open read
+wordline, cotile/store.py), the top bench's (two trim-bus wires crossed, cotile/top.py) and the
+layout faults (cotile/signoff/faults.py) are patches of copies too, run by their own flows
+(`make faults` runs every one).
 
 The oscillator's faults (brief, acceptance list, and issue 12):
   ota_input_double_w  the comparator's V_CAP input device (OTA M1) drawn at twice its W:
@@ -39,7 +45,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 from typing import Callable
 
-from . import conditions, flow, mc, spec
+from . import conditions, fault_patches, flow, mc, spec
 from .analysis import period
 from .kits import KITS, KitError, get_kit, unknown_kit
 
@@ -51,8 +57,12 @@ class Fault:
     name: str
     what: str
     checks: dict = field(default_factory=dict)      # check name -> check(env) -> (caught, how)
-    netlist_faults: tuple = ()                      # hooks of cotile.blocks.netlist
     kits: tuple = KITS
+
+    @property
+    def patches(self) -> dict:
+        """netlist file name -> the Patch applied to its copy (fault_patches.OSC)."""
+        return fault_patches.OSC[self.name]
 
 
 FAULTS: dict[str, Fault] = {}
@@ -77,20 +87,30 @@ def reference(env) -> dict:
     return env["refs"]["comp"]
 
 
-def plant(ref: dict, build: Path, hooks: tuple) -> dict:
-    """The fault's scratch build: the reference design's netlists written again with the fault
-    hooks, into `build` (nothing else changes: same sizes, same bench-view merge).  Cheaper than
-    flow.compile_kit(build=..., faults=...), which would repeat the resistor sweeps and the R_PTAT
-    correction for a design the fault does not change."""
-    from .blocks import netlist
+def plant(ref: dict, build: Path, f: "Fault") -> dict:
+    """The fault's scratch build: a copy of the reference build's netlist folder in
+    `build`/netlist, each file of f.patches replaced by its patched copy (same sizes, same
+    bench-view merge; nothing else changes).  The reference's own files are only read."""
+    import shutil
     from .sim import benches
-    ctx, info = ref["ctx"], ref["info"]
-    fl = info["flavours"][ctx.tc_mode]
-    merge = {k: tuple(fl[k]["27"]) for k in ("neg", "pos")}
-    paths = netlist.write_netlists(ctx.kit, ref["design"], build / "netlist", merge=merge, faults=tuple(hooks))
-    fctx = benches.Ctx(kit=ctx.kit, build=build, netlist=paths["osc_bench"], netlist_split=paths["osc_split"],
-                       tc_mode=ctx.tc_mode, netlist_signoff=paths["osc"])
-    return dict(ctx=fctx, design=ref["design"], info=info, faults=tuple(hooks))
+    ctx = ref["ctx"]
+    src, dst = Path(ctx.netlist_signoff).parent, build / "netlist"
+    if dst.exists():
+        shutil.rmtree(dst)
+    dst.mkdir(parents=True)
+    for p in sorted(src.glob("*.sp")):
+        patch = f.patches.get(p.name)
+        if patch is None:
+            shutil.copy(p, dst / p.name)
+        else:
+            patch.apply_file(p, dst / p.name, design=ref["design"])
+    missing = [n for n in f.patches if not (dst / n).exists()]
+    if missing:
+        raise fault_patches.PatchError(f"fault {f.name}: no {', '.join(missing)} in the reference build {src}")
+    fctx = benches.Ctx(kit=ctx.kit, build=build, netlist=dst / Path(ctx.netlist).name,
+                       netlist_split=dst / Path(ctx.netlist_split).name, tc_mode=ctx.tc_mode,
+                       netlist_signoff=dst / Path(ctx.netlist_signoff).name)
+    return dict(ctx=fctx, design=ref["design"], info=ref["info"], planted=f.name)
 
 
 def _build(env, which: str) -> dict:
@@ -192,15 +212,13 @@ def ota_gain_check(env, which="comp"):
 
 
 register(Fault("ota_input_double_w", "comparator input device M1 (V_CAP side) at twice its W",
-               checks={"offset": offset_check, "period": calibrated_error_check},
-               netlist_faults=("ota_input_double_w",)))
+               checks={"offset": offset_check, "period": calibrated_error_check}))
 register(Fault("msb_unit_half", "MSB ladder unit 0 at half length",
-               checks={"monotonicity": monotonicity_check, "calibrated error": calibrated_error_check},
-               netlist_faults=("msb_unit_half",)))
+               checks={"monotonicity": monotonicity_check, "calibrated error": calibrated_error_check}))
 register(Fault("ota_output_stuck", "comparator OTA output shorted to the supply (stuck at a rail)",
-               checks={"ota gain": ota_gain_check}, netlist_faults=("ota_output_stuck",)))
+               checks={"ota gain": ota_gain_check}))
 register(Fault("ota_output_leak", "comparator OTA output leaking to ground (low gain)",
-               checks={"ota gain": ota_gain_check}, netlist_faults=("ota_output_leak",)))
+               checks={"ota gain": ota_gain_check}))
 
 
 # ------------------------------------------------------------------------ the flow
@@ -223,7 +241,7 @@ def run_faults(kit_name: str, names=None, ref: dict | None = None,
         if kit.name not in f.kits:
             continue
         flow.say(f"[{kit.name}] fault {n}: {f.what} (scratch build {scratch_dir(kit.name, n)})")
-        comp = plant(reference(dict(kit=kit.name, refs=refs)), scratch_dir(kit.name, n), f.netlist_faults)
+        comp = plant(reference(dict(kit=kit.name, refs=refs)), scratch_dir(kit.name, n), f)
         _check_planted(comp, f)
         env = dict(comp=comp, kit=kit.name, refs=refs, cache={k: v for k, v in cache.items() if k.endswith("_ref")})
         results = {}
@@ -272,11 +290,17 @@ def check_verdicts(kit_name: str) -> dict:
 
 
 def _check_planted(comp, f: Fault) -> None:
-    """The scratch netlist must carry the fault: a fault that is not drawn cannot be caught."""
-    text = comp["ctx"].netlist_signoff.read_text()
-    for hook in f.netlist_faults:
-        if "PLANTED FAULT" not in text or hook not in text:
-            raise RuntimeError(f"fault {f.name}: hook {hook} left no mark in {comp['ctx'].netlist_signoff}")
+    """Every patched file of the scratch build carries the fault's banner, and the netlists the
+    benches read (signed-off and bench view) are those patched copies: a fault that is not in
+    the simulated netlist cannot be caught."""
+    ctx = comp["ctx"]
+    for name in f.patches:
+        path = ctx.netlist_signoff.parent / name
+        if not fault_patches.is_patched(path.read_text(), f.name):
+            raise RuntimeError(f"fault {f.name}: {path} is not the patched copy")
+    for path in (ctx.netlist_signoff, ctx.netlist):
+        if path.name not in f.patches:
+            raise RuntimeError(f"fault {f.name}: the benches read {path}, which the fault does not patch")
 
 
 def main(argv=None) -> int:

@@ -41,9 +41,9 @@ def resistor_unit(kit, build: Path) -> dict:
     return out
 
 
-def compile_kit(kit_name: str, build: Path | None = None, faults: tuple = ()) -> dict:
-    """Size and netlist the oscillator; returns the context the benches use.  `build` and
-    `faults` serve the planted-fault runs (a scratch folder, never the product's)."""
+def compile_kit(kit_name: str, build: Path | None = None) -> dict:
+    """Size and netlist the oscillator; returns the context the benches use.  `build`: another
+    folder than build/<kit> (tests)."""
     kit = get_kit(kit_name)
     build = build or build_dir(kit_name)
     build.mkdir(parents=True, exist_ok=True)
@@ -62,7 +62,7 @@ def compile_kit(kit_name: str, build: Path | None = None, faults: tuple = ()) ->
     d = hand.size(kit, unit)
     # bench view: series ladder units merged, heads kept (netlist._ladder_helpers)
     merge = {k: tuple(fl[k][27]) for k in ("neg", "pos")}
-    paths = netlist.write_netlists(kit, d, build / "netlist", merge=merge, faults=faults)
+    paths = netlist.write_netlists(kit, d, build / "netlist", merge=merge)
     # one correction of R_PTAT by simulation: the ACM hand value misses by tens of % in moderate
     # inversion (the thesis saw 17.5 nA for 15.4 nA); the hand figure stays in the report
     ptat_hand_units, ptat_sim = d.r_ptat_units, []
@@ -73,7 +73,7 @@ def compile_kit(kit_name: str, build: Path | None = None, faults: tuple = ()) ->
         if new_units == d.r_ptat_units:
             break
         d = hand.size(kit, unit, r_ptat_units=new_units)
-        paths = netlist.write_netlists(kit, d, build / "netlist", merge=merge, faults=faults)
+        paths = netlist.write_netlists(kit, d, build / "netlist", merge=merge)
     # verify the unit as drawn, in every tc_mode
     ladder_unit = netlist.render_block(kit, d, "ladder_unit")
     cases = []

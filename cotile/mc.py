@@ -400,7 +400,8 @@ def run_mc(kit_name: str, n: int | None = None, seed0: int | None = None, n_tran
     """n samples (default: the short form's count): the DC part on all, the calibration
     transients on the first n_tran (default all), seeds from seed0 (default: spec/conditions.toml
     [mc] seed0), the process drawn per `draw` (default: the kit's first draw of [mc] draws).
-    `comp` is a compile_kit result (a planted-fault scratch build passes its own).  write_views:
+    `comp` is a compile_kit result, or a planted fault's scratch build (cotile/faults.plant: the
+    result names the fault in `planted`).  write_views:
     the datasheet page of this draw alone (main() writes every draw's on one page)."""
     n = conditions.form("mc", "short")["samples"] if n is None else n
     seed0 = mc_conditions()["seed0"] if seed0 is None else seed0
@@ -442,7 +443,7 @@ def run_mc(kit_name: str, n: int | None = None, seed0: int | None = None, n_tran
                n_ladder=sum("ladder_seed" in e for e in samples),
                models=ctx.mc_models(mc_conditions()["corner"], seed0, draw),
                offset_limits=lim, cal_err_limit_pct=cal_err_limit(kit.name), typical=typ, samples=samples,
-               cal_note=cal_note, faults=list(comp.get("faults", ())),
+               cal_note=cal_note, planted=comp.get("planted"),
                rule=d.predictions.get("mirror_rule"),
                unit={k: v for k, v in (d.to_dict().get("p_unit") or {}).items() if k in ("w", "l")})
     res["summary"] = summarise(res)

@@ -193,12 +193,19 @@ def design_choice(kit_name: str, spec: dict) -> dict:
 
 
 # ----------------------------------------------------------------------------- netlists
-def write_store(kit, c, folder: Path, words: int, bits: int, fault_cell=None, tag: str = "") -> Path:
+def write_store(kit, c, folder: Path, words: int, bits: int) -> Path:
     from .blocks.sram_array import render_store
     folder.mkdir(parents=True, exist_ok=True)
-    path = folder / f"store_{words}x{bits}{tag}.sp"
-    path.write_text(render_store(kit, c, words, bits, fault_cell=fault_cell))
+    path = folder / f"store_{words}x{bits}.sp"
+    path.write_text(render_store(kit, c, words, bits))
     return path
+
+
+def plant_open_rwl(net: Path, folder: Path, words: int) -> Path:
+    """The planted fault's netlist: a copy of the store netlist `net` in `folder`, patched by
+    fault_patches.OPEN_RWL (the read wordline open in cell (words - 1, OPEN_RWL_BIT))."""
+    from .fault_patches import OPEN_RWL, OPEN_RWL_BIT
+    return OPEN_RWL.apply_file(net, folder / f"{net.stem}_{OPEN_RWL.name}.sp", row=words - 1, bit=OPEN_RWL_BIT)
 
 
 # ----------------------------------------------------------------------------- transients
@@ -431,7 +438,7 @@ def run_flow(kit_name: str, long: bool = False, build: Path | None = None, form:
         f" ({form} form)")
     net_full = write_store(kit, c, folder, 16, 16)
     net_pat = net_full if (words_p, bits_p) == (16, 16) else write_store(kit, c, folder, words_p, bits_p)
-    net_fault = write_store(kit, c, folder, words_p, bits_p, fault_cell=(words_p - 1, 5), tag="_fault_open_rwl")
+    net_planted = plant_open_rwl(net_pat, folder / "faults", words_p)
 
     # 1. the cell over corners and temperatures
     runs = ngspice.run_many(cell_cases(kit, c, folder / "cell", corners(kit)), kit, "cell corners")
@@ -502,13 +509,14 @@ def run_flow(kit_name: str, long: bool = False, build: Path | None = None, form:
                                 min_shift=form == "ci", t_max=T_MAX_CI if form == "ci" else None)
         cases.append(case)
         stims[name] = ("pattern", st, bits_p, kit.vdd_nom)
-    # planted fault: one cell's read wordline open; the all-1 round must see it (ci: only the
-    # faulty cell's word, all 1, written, held and read: the other words test nothing more)
-    name = "fault_open_rwl"
+    # planted fault (a patched copy of the pattern netlist): one cell's read wordline open; the
+    # all-1 round must see it (ci: only the faulty cell's word, all 1, written, held and read:
+    # the other words test nothing more)
+    name = "planted_open_rwl"
     full = (1 << bits_p) - 1
-    fault_round = {words_p - 1: full} if form == "ci" else pats["all1"][0]
-    case, st = pattern_case(kit, name, folder / "faults", net_fault, words_p, bits_p, *fault_point(),
-                            [fault_round], v_ret, t_max=T_MAX_CI if form == "ci" else None)
+    planted_round = {words_p - 1: full} if form == "ci" else pats["all1"][0]
+    case, st = pattern_case(kit, name, folder / "faults", net_planted, words_p, bits_p, *fault_point(),
+                            [planted_round], v_ret, t_max=T_MAX_CI if form == "ci" else None)
     cases.append(case)
     stims[name] = ("pattern", st, bits_p, kit.vdd_nom)
     # control: the same pattern deck with the hold at the control supply (below every DRV) must lose
@@ -522,12 +530,12 @@ def run_flow(kit_name: str, long: bool = False, build: Path | None = None, form:
         cases.append(case)
         stims[name] = ("pattern", st, bits_p, kit.vdd_nom)
     truns = ngspice.run_many(cases, kit, "loader, pattern, fault", timeout=3600)
-    loader, pattern, faults = {}, {}, {}
+    loader, pattern, controls = {}, {}, {}
     for name, (kind, st, bits, v) in stims.items():
         if kind == "loader":
             loader[name] = read_loader(truns[name], st, bits, v)
-        elif name.startswith("fault") or name.startswith("control"):
-            faults[name] = read_pattern(truns[name], st, bits, v)
+        elif name in ("planted_open_rwl", "control_collapse"):
+            controls[name] = read_pattern(truns[name], st, bits, v)
         else:
             pattern[name] = read_pattern(truns[name], st, bits, v)
             loader[name] = read_loader(truns[name], st, bits, v)
@@ -536,7 +544,7 @@ def run_flow(kit_name: str, long: bool = False, build: Path | None = None, form:
                vdd=kit.vdd_nom, vdd_min=kit.vdd_min, vdd_max=kit.vdd_max, i_osc=spec["oscillator"]["i_osc"],
                pattern_array=[words_p, bits_p], store_array=[16, 16], cells=cells,
                worst_drv_point=worst_key, mc=dict(corner=w_corner, temp=w_temp, samples=mc),
-               leak=leak, loader=loader, pattern=pattern, faults=faults, retention=ret,
+               leak=leak, loader=loader, pattern=pattern, controls=controls, retention=ret,
                seconds=round(time.time() - t0, 1))
     # CPU seconds of every ngspice run of this flow (the CI budget is counted in them)
     res["cpu_s"] = round(sum(r.cpu or 0.0 for rs in (runs, mc_runs, lruns, truns) for r in rs.values())
@@ -599,9 +607,9 @@ def derived(res: dict) -> dict:
     d["pattern_errors"] = None if (not pe or any(e is None for e in pe)) else sum(pe)
     le = [p["errors"] for p in res["loader"].values()]
     d["loader_errors"] = None if (not le or any(e is None for e in le)) else sum(le)
-    f = res["faults"].get("fault_open_rwl", {})
-    d["fault_open_rwl_caught"] = bool(f.get("ok") and f.get("errors", 0) > 0)
-    cc = res["faults"].get("control_collapse", {})
+    f = res["controls"].get("planted_open_rwl", {})
+    d["open_rwl_caught"] = bool(f.get("ok") and f.get("errors", 0) > 0)
+    cc = res["controls"].get("control_collapse", {})
     ret = res.get("retention", {})
     d["retention_lost_vret"] = retention_lost(ret, res["v_ret"])
     ctl = [retention_lost({k: v}, control_supply()) for k, v in ret.items()]
@@ -710,14 +718,14 @@ def check(res: dict, spec: dict | None = None) -> tuple[int, str]:
             ok, txt, shown = False, "?", "unknown row"
         misses += 0 if ok else 1
         rows.append((rid, row["item"], txt, shown, "PASS" if ok else "FAIL"))
-    fault_ok = d["fault_open_rwl_caught"]
+    fault_ok = d["open_rwl_caught"]
     misses += 0 if fault_ok else 1
     rows.append(("fault", "Planted fault: opened read wordline in one cell, caught by the pattern test",
                  "caught", "caught" if fault_ok else "NOT caught", "PASS" if fault_ok else "FAIL"))
     col_ok = d.get("collapse_caught", False)
     misses += 0 if col_ok else 1
     ctl = d.get("retention_lost_control")
-    cc = res.get("faults", {}).get("control_collapse", {})
+    cc = res.get("controls", {}).get("control_collapse", {})
     shown = ((f"pattern deck {cc.get('errors')} bits" if cc else "pattern deck: not in the ci form")
              + f"; retention decks {ctl} bits" if ctl is not None else "no run")
     rows.append(("control", f"Control: hold at {control_supply()} V (below every DRV) for the same hold time loses data "
@@ -743,9 +751,9 @@ def row_ids(check_text: str) -> list[str]:
 
 def plant_faults(kit_name: str, build: Path | None = None) -> list[tuple[str, bool]]:
     """The store's planted fault for `make faults`: an opened read wordline in one cell of the
-    trimmed array (scratch netlist in build/<kit>/faults/store).  Caught means the pattern
-    test (all-1 round at the retention supply) reads a wrong bit on the faulty array while
-    the same run on the fault-free array reads every bit right."""
+    trimmed array (a patched copy of the fault-free netlist, both in build/<kit>/faults/store).
+    Caught means the pattern test (all-1 round at the retention supply) reads a wrong bit on
+    the faulty array while the same run on the fault-free array reads every bit right."""
     from .sim.store_stim import patterns
     kit = get_kit(kit_name)
     choice = design_choice(kit_name, load_spec())
@@ -753,7 +761,7 @@ def plant_faults(kit_name: str, build: Path | None = None) -> list[tuple[str, bo
     folder = build or (ROOT / "build" / kit_name / "faults" / "store")
     words, bits = 4, 8
     good = write_store(kit, c, folder, words, bits)
-    bad = write_store(kit, c, folder, words, bits, fault_cell=(words - 1, 5), tag="_fault_open_rwl")
+    bad = plant_open_rwl(good, folder, words)
     rnd = [patterns(words, bits)["all1"][0]]
     cases, stims = [], {}
     for name, net in (("good", good), ("open_rwl", bad)):
@@ -808,7 +816,7 @@ def write_datasheet(res: dict, check_text: str) -> Path:
     L += ["", "## Serial loader and pattern test", "", "| run | bit errors | words |", "|---|---|---|"]
     rows = ([(f"loader stages: {n}", p) for n, p in res["loader"].items()]
             + [(f"dout read back: {n}", p) for n, p in res["pattern"].items()]
-            + [(f"planted: {n}", p) for n, p in res["faults"].items()])
+            + [(n, p) for n, p in res["controls"].items()])
     for name, p in rows:
         items = p.get("loads") or p.get("reads") or []
         L.append(f"| {name} | {p['errors'] if p['errors'] is not None else 'failed'} | "

@@ -49,7 +49,7 @@ T_GUIDE = 1e-9
 
 def render_array(kit, c, words: int, bits: int) -> str:
     """The cell and the array subcircuit only (the store's own templates, no periphery)."""
-    ctx = dict(kit=kit, words=words, bits=bits, fault_cell=None)
+    ctx = dict(kit=kit, words=words, bits=bits)
     return "\n".join([f"* cotile 8T array for {kit.name}, {words} x {bits}, generated; do not edit\n",
                       render_cell(kit, c), _env().get_template("sram_array.sp.j2").render(**ctx)])
 

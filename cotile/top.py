@@ -43,9 +43,11 @@ missing extractions are made here (layout, Magic extraction with parasitic C).
 Views, corners, words of each form: spec/conditions.toml [top.forms] (full: make top; ci:
 tests/test_top.py); temperature and supply: the oscillator's trim point ([oscillator]).
 
-Planted fault (--faults, and in every full run): `code_swap_msb`, the two most significant
-trim-bus wires crossed between store and ladder.  Caught only if the ladder check AND the
-frequency check both flag it while the fault-free run passes both.
+Planted fault (--faults, and in every full run): fault_patches.CODE_SWAP_MSB, a patch applied
+to a copy of the `top` netlist in build/<kit>/faults/top/ (the netlister renders the fault-free
+`top` only): the two most significant trim-bus wires crossed between store and ladder.  Caught
+only if the ladder check AND the frequency check both flag it while the fault-free run passes
+both.  Phase 1 reads which net sits on each oscillator code pin from the netlist it ran.
 
 Results: build/<kit>/top/results.json, datasheets/<kit>/top.md.  Exit 0 only if every row of
 every view passes (a row listed in spec/unmet.toml is still a FAIL; the page names its row).
@@ -62,7 +64,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import characterise, conditions, flow, unmet
+from . import characterise, conditions, fault_patches, flow, unmet
 from . import store as store_flow
 from . import spec
 from .analysis import period, sram
@@ -82,7 +84,7 @@ HANDOVER_MARGIN = spec.value("top", "handover_margin", "max")   # a handed-over 
                                       # fraction of VDD of a rail (5 %) ...
 HANDOVER_DRIFT = spec.value("top", "handover_drift", "max")     # ... and moved less than this (V, 10 mV) over
                                       # the last 80 % of the hold
-FAULT = "code_swap_msb"
+PLANTED = fault_patches.CODE_SWAP_MSB      # the top bench's planted fault (a patch of a copy)
 
 
 def say(msg: str) -> None:
@@ -230,8 +232,9 @@ def half_period(cal: dict, code: int) -> float:
 
 
 def store_case(kit, view: View, name: str, folder: Path, top_netlist: Path, corner: str, code: int,
-               v_ret: float, words: int = WORDS, faults: tuple = ()):
-    """Phase 1: the subsystem `top` with the store's simulator settings (benches/top_store.cir.j2)."""
+               v_ret: float, words: int = WORDS, planted: str | None = None):
+    """Phase 1: the subsystem `top` with the store's simulator settings (benches/top_store.cir.j2).
+    planted: the name of the fault patched into `top_netlist` (for the deck's header), if any."""
     st = stimulus(kit, code, v_ret, words)
     t_park = st.t
     t_stop = t_park + T_HOLD
@@ -240,13 +243,13 @@ def store_case(kit, view: View, name: str, folder: Path, top_netlist: Path, corn
     (folder / "stim.sp").write_text(st.spice())
     deck = benches.render("top_store", kit=kit, corner=corner, temp=characterise.trim_temp(), vdd=kit.vdd_nom, word=word_of(code),
                           code=code, v_ret=v_ret, store_view=view.store_label, osc_view=view.osc_label,
-                          t_hold=T_HOLD, t_stop=t_stop, faults=list(faults), models=view.ctx.models(corner) + kit.thick_model_lines(corner),
+                          t_hold=T_HOLD, t_stop=t_stop, planted=planted, models=view.ctx.models(corner) + kit.thick_model_lines(corner),
                           osc_netlist=view.osc, store_netlist=view.store(words), top_netlist=top_netlist,
                           options="\n".join(tuple(kit.store_tran_options) + store_flow.TRAN_OPTIONS),
                           t_max=store_flow.T_MAX, abits=st.abits, ladder_gate_n=view.ladder_gate_n,
                           loader_stage=view.loader_stage)
     return (name, folder, deck), dict(stim=st, t_park=t_park, t_stop=t_stop, code=code, word=word_of(code),
-                                      faults=tuple(faults))
+                                      osc_nets=osc_code_nets(Path(top_netlist).read_text()))
 
 
 def _bits(t: dict, cols: list[str], ts: float, vdd: float) -> int:
@@ -283,9 +286,9 @@ def evaluate_store(run, meta: dict, view: View, vdd: float) -> dict:
         samples[label] = dict(t_us=round(ts * 1e6, 4), dout=hx(dout), dout_errors=bin(dout ^ word).count("1"),
                               complement_ok=bool(((dout >> 8) & 0xFF) == (~dout & 0xFF)),
                               ladder=hx(ladder, 2), ladder_errors=bin(ladder ^ code).count("1"))
-    # hand-over: the oscillator's code pin b sits on trim-bus net osc_code_nets[b] (the fault
-    # crosses two); its level at the end, and how far it moved over the hold
-    nets = osc_code_nets(meta["faults"])
+    # hand-over: the oscillator's code pin b sits on trim-bus net osc_nets[b], as the netlist
+    # this run simulated wires it; its level at the end, and how far it moved over the hold
+    nets = meta["osc_nets"]
     t_a = meta["t_park"] + 0.2 * T_HOLD
     levels = [_at(w, f"v({n})", t_end) for n in nets]
     drift = [abs(_at(w, f"v({n})", t_end) - _at(w, f"v({n})", t_a)) for n in nets]
@@ -398,12 +401,10 @@ def run_flow(kit_name: str, corners=None, views=None, fault: bool = True,
     top_net.parent.mkdir(parents=True, exist_ok=True)
     top_net.write_text(render_top(kit, words))
     fault_dir = flow.build_dir(kit_name) / "faults" / "top"
-    fault_net = fault_dir / f"top_{words}x{BITS}_{FAULT}.sp"
-    fault_dir.mkdir(parents=True, exist_ok=True)
-    fault_net.write_text(render_top(kit, words, faults=(FAULT,)))
+    fault_net = PLANTED.apply_file(top_net, fault_dir / f"top_{words}x{BITS}_{PLANTED.name}.sp")
     do_fault = fault or fault_only
     say(f"[{kit.name}] top: store {words}x{BITS} + oscillator, " + "; ".join(f"{v} {', '.join(vc[v])}" for v in vs)
-        + (f", planted fault {FAULT}" if do_fault else ""))
+        + (f", planted fault {PLANTED.name}" if do_fault else ""))
 
     # 1. the two-point calibration of each view and corner (the oscillator's own bench)
     cases, plans = [], {}
@@ -421,18 +422,18 @@ def run_flow(kit_name: str, corners=None, views=None, fault: bool = True,
             cal.setdefault(vn, {})[c] = r
 
     # 2. phase 1 per view and corner: the subsystem with the store's settings
-    jobs = {}      # name -> (view name, corner, faults, calibration)
+    jobs = {}      # name -> (view name, corner, planted fault or None, calibration)
     for vn in vs:
         for c in vc[vn]:
             if cal[vn][c].get("ok"):
-                jobs[f"top_{vn}_{c}"] = (vn, c, (), cal[vn][c])
+                jobs[f"top_{vn}_{c}"] = (vn, c, None, cal[vn][c])
     if do_fault and cal.get(f_view, {}).get(f_corner, {}).get("ok"):
-        jobs[f"fault_{FAULT}"] = (f_view, f_corner, (FAULT,), cal[f_view][f_corner])
+        jobs[f"fault_{PLANTED.name}"] = (f_view, f_corner, PLANTED.name, cal[f_view][f_corner])
     cases, metas = [], {}
     for name, (vn, c, fl, cr) in jobs.items():
         sim = folder / ("sim" if words == WORDS else f"sim_{words}x{BITS}")
         case, metas[name] = store_case(kit, vs[vn], name, (fault_dir / sim.name if fl else sim),
-                                       fault_net if fl else top_net, c, cr["code"], v_ret, words, faults=fl)
+                                       fault_net if fl else top_net, c, cr["code"], v_ret, words, planted=fl)
         cases.append(case)
     runs1 = benches.run(cases, kit, "top phase 1: store power-up, load, write, read, hold (oscillator connected)")
     ph1 = {name: evaluate_store(runs1[name], metas[name], vs[jobs[name][0]], kit.vdd_nom) for name in jobs}
@@ -459,9 +460,10 @@ def run_flow(kit_name: str, corners=None, views=None, fault: bool = True,
              if f"{name}_osc" in runs2 else None)
         e = combine(ph1[name], o)
         if fl:
-            bad = sum(((cr["code"] >> int(osc_code_nets(fl)[b][4:])) & 1) << b for b in range(8))
-            res["fault"] = dict(name=FAULT, what="dout6 -> code7, dout7 -> code6 (trim-bus wires crossed)",
-                                ladder_code_expected=bad, run=e)
+            # the code the crossed wires hand the ladder: pin b gets bit k of the word, k the
+            # trim-bus net code<k> the patched netlist puts on pin b
+            bad = sum(((cr["code"] >> int(metas[name]["osc_nets"][b][4:])) & 1) << b for b in range(8))
+            res["fault"] = dict(name=PLANTED.name, what=PLANTED.what, ladder_code_expected=bad, run=e)
         else:
             res["top"].setdefault(vn, {})[c] = e
     for vn in vs:

@@ -359,7 +359,7 @@ def store_check(spec, kit_name, form, decks):
         e += [("leak", c, tuple(F["leak_temps"]), nom) for c in F["leak_corners"]]
         e += [("loader", p["corner"], p["temp"], V(p["supply"])) for p in F["loader"]]
         e += [("pattern", p["group"], *at(p), nom, v_ret) for p in F["patterns"]]
-        e += [("fault", *at(s["fault"]), nom, v_ret)]
+        e += [("planted", *at(s["fault"]), nom, v_ret)]
         if F["pattern_control"]:
             e += [("control", *at(s["control"]), nom, s["control_supply"])]
     groups = sorted({p["group"] for f in s["forms"].values() for p in f["patterns"]}, key=len, reverse=True)

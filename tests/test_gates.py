@@ -203,7 +203,7 @@ def store_result(kit: str, **over) -> dict:
     k = get_kit(kit)
     d = dict(drv_corners=0.30, drv_corners_at="ss@-15", drv_mc=0.31, drv_worst=0.31, drv_margin=0.13,
              snm_hold_min=0.6 * k.vdd_nom, leak_awake=7e-9, leak_awake_at="x", leak_ret=2e-9, leak_ret_at="x",
-             leak_complete=True, pattern_errors=0, loader_errors=0, fault_open_rwl_caught=True,
+             leak_complete=True, pattern_errors=0, loader_errors=0, open_rwl_caught=True,
              collapse_caught=True, retention_lost_vret=0, retention_lost_control=[32, 32])
     d.update(over)
     v_ret = store.design_choice(kit, _store_spec())["v_ret"]
@@ -531,7 +531,7 @@ def test_top_evaluate_store_reads_its_figures_from_the_waveforms():
             cols[f"v(gn{b})"] = np.full(4, vdd * (1 - ((code >> b) & 1)))
         return SimpleNamespace(ok=True, cpu=0.0, seconds=0.0, folder=Path("."), table=lambda: cols)
 
-    meta = dict(code=code, word=word, stim=st, faults=(), t_park=t_park)
+    meta = dict(code=code, word=word, stim=st, osc_nets=[f"code{b}" for b in range(8)], t_park=t_park)
     margin = spec.value("top", "handover_margin", "max")
     assert top.evaluate_store(run_with(), meta, view, vdd)["ok"]
     assert top.evaluate_store(run_with({0: vdd * margin * (1 - STEP_REL)}), meta, view, vdd)["ok"]

@@ -1,5 +1,6 @@
 """The 8T trim store: sizing rules (fast), netlists (fast), and the short-form benches of
 both kits with the planted fault (slow: ngspice; the flow runs once per kit)."""
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -154,11 +155,36 @@ def test_store_netlist_uses_kit_devices_and_cells_by_reference(kit_name):
     else:
         assert k.cells["latch_p"][0] in text and "store_olatch" not in text
     assert ".subckt " + k.cells["dffr"][0] not in text          # referenced, never copied
-    faulty = render_store(k, c, 4, 8, fault_cell=(3, 5))
-    assert faulty.count("sram8t_open_rwl vdd_cell") == 0 and "Xc3_5 " in faulty
-    assert [ln for ln in faulty.splitlines() if ln.startswith("Xc3_5 ")][0].endswith("sram8t_open_rwl")
-    with pytest.raises(ValueError):
-        render_store(k, c, 4, 8, fault_cell=(4, 0))
+
+
+@pytest.mark.parametrize("kit_name", ["sky130", "sg13g2"])
+def test_planted_open_read_wordline_is_a_patch_of_a_copy(kit_name):
+    """The store's planted fault (fault_patches.OPEN_RWL) on a copy of the generated netlist:
+    its banner first, one cell swapped for sram8t_open_rwl, whose read access gate leaves rwl;
+    every other line as generated.  A cell outside the array does not apply: PatchError."""
+    from cotile import fault_patches as fp
+    from cotile.blocks.sram_array import render_store
+    k = get_kit(kit_name)
+    c = sram.cell_candidates(k.lmin, k.wmin, k.thick)[-1]
+    text = render_store(k, c, 4, 8)
+    faulty = fp.OPEN_RWL.apply(text, row=3, bit=5)
+    assert faulty.startswith("* DELIBERATE TEST BUG (planted fault open_rwl)") and fp.is_patched(faulty, "open_rwl")
+    cells = {ln.split()[0]: ln.split()[-1] for ln in faulty.splitlines() if ln.startswith("Xc")}
+    assert len(cells) == 32 and [n for n, s in cells.items() if s != "sram8t"] == ["Xc3_5"]
+    assert cells["Xc3_5"] == "sram8t_open_rwl"
+    bad = fp.subckt(faulty, "sram8t_open_rwl").group(0)
+    acc = fp.instance_line(bad, "Xrd_acc").split()
+    assert acc[2] == "rwl_open" and "Ropen rwl_open vss 1e12" in bad
+    assert [ln for ln in bad.splitlines() if ln.startswith("X") and not ln.startswith("Xrd_acc")] == \
+        [ln for ln in fp.subckt(text, "sram8t").group(0).splitlines() if ln.startswith("X") and not ln.startswith("Xrd_acc")]
+    # the copy differs from the generated text only by what the patch adds or swaps
+    gone = set(text.splitlines()) - set(faulty.splitlines())
+    assert gone == {ln for ln in text.splitlines() if ln.startswith("Xc3_5 ")}, gone
+    for row, bit in ((4, 0), (0, 8)):
+        with pytest.raises(fp.PatchError):
+            fp.OPEN_RWL.apply(text, row=row, bit=bit)
+    with pytest.raises(fp.PatchError):
+        fp.OPEN_RWL.apply(faulty, row=3, bit=5)      # already there: sram8t_open_rwl would be defined twice
 
 
 # ----------------------------------------------------------------------------- benches
@@ -196,7 +222,7 @@ def test_store_ci_form_meets_its_spec_and_catches_the_fault(kit_name):
     misses, text = store.check(res)
     print(text, f"\n{kit_name} ci form: {res['cpu_s']} ngspice CPU-s")
     d = res["derived"]
-    assert d["fault_open_rwl_caught"], "the opened read wordline was not caught by the pattern test"
+    assert d["open_rwl_caught"], "the opened read wordline was not caught by the pattern test"
     assert d["pattern_errors"] == 0 and d["loader_errors"] == 0, text
     # the retention deck: no bit lost at v_ret; at the control supply at least a quarter of the
     # bits (measured: half, every cell written against its preference); zero would mean the
@@ -215,27 +241,32 @@ def test_store_ci_form_meets_its_spec_and_catches_the_fault(kit_name):
 
 
 # ----------------------------------------------------------------------------- Verilog view
-def _iverilog(tmp_path, *defines):
+def _iverilog(tmp_path, model):
     import subprocess
-    from pathlib import Path
     root = Path(__file__).resolve().parents[1]
     out = tmp_path / "tb"
-    subprocess.run(["iverilog", "-g2005", *[f"-D{d}" for d in defines], "-o", str(out),
-                    str(root / "views" / "store.v"), str(root / "tests" / "cases" / "store_tb.v")], check=True)
+    subprocess.run(["iverilog", "-g2005", "-o", str(out), str(model), str(root / "tests" / "cases" / "store_tb.v")],
+                   check=True)
     log = subprocess.run(["vvp", "-n", str(out)], capture_output=True, text=True, check=True).stdout
     return int(next(ln.split()[2] for ln in log.splitlines() if ln.startswith("RESULT errors")))
 
 
 def test_verilog_model_passes_the_pattern_and_the_planted_fault_fails(tmp_path):
-    assert _iverilog(tmp_path) == 0
-    assert _iverilog(tmp_path, "FAULT_OPEN_RWL") > 0
+    """The view as committed passes the pattern bench; a copy patched with the planted fault
+    (fault_patches.OPEN_RWL_VERILOG: word WORDS-1, bit 5 reads 0) must read errors."""
+    from cotile import fault_patches as fp
+    view = Path(__file__).resolve().parents[1] / "views" / "store.v"
+    assert _iverilog(tmp_path, view) == 0
+    bad = fp.OPEN_RWL_VERILOG.apply_file(view, tmp_path / "store_open_rwl.v")
+    assert bad.read_text().startswith("// DELIBERATE TEST BUG")
+    assert _iverilog(tmp_path, bad) > 0
 
 
 # ----------------------------------------------------------------------------- the check itself
 def _fake_result(**over):
     d = dict(drv_corners=0.40, drv_corners_at="ss@-15", drv_mc=0.42, drv_worst=0.42, drv_margin=0.13,
              snm_hold_min=0.6, leak_awake=7e-9, leak_awake_at="x", leak_ret=2e-9, leak_ret_at="x",
-             leak_complete=True, pattern_errors=0, loader_errors=0, fault_open_rwl_caught=True,
+             leak_complete=True, pattern_errors=0, loader_errors=0, open_rwl_caught=True,
              collapse_caught=True, retention_lost_vret=0, retention_lost_control=[32, 32])
     d.update(over)
     return dict(kit="sky130", form="short", cell=dict(name="L0p5"), v_ret=0.55, vdd=1.8, derived=d,
@@ -248,7 +279,7 @@ def test_check_passes_a_good_result_and_fails_each_kind_of_miss():
     assert misses == 0, text
     for bad in (dict(drv_margin=0.05), dict(snm_hold_min=0.2), dict(leak_ret=20e-9), dict(leak_awake=200e-9),
                 dict(leak_complete=False), dict(pattern_errors=1), dict(pattern_errors=None), dict(loader_errors=2),
-                dict(fault_open_rwl_caught=False), dict(collapse_caught=False), dict(retention_lost_vret=1),
+                dict(open_rwl_caught=False), dict(collapse_caught=False), dict(retention_lost_vret=1),
                 dict(retention_lost_vret=None)):
         misses, text = store.check(_fake_result(**bad))
         assert misses >= 1, (bad, text)

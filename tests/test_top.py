@@ -38,15 +38,24 @@ def test_top_netlist_wires_dout_low_byte_to_the_ladder_code(kit_name):
     assert osc[0] == st[0] == "vdd"       # the latches and the oscillator share the always-on supply
 
 
-def test_top_fault_crosses_the_two_msb_wires_only():
+def test_top_fault_is_a_patched_copy_that_crosses_the_two_msb_wires_only():
+    from cotile import fault_patches as fp
     kit = get_kit("sky130")
-    good = _instances(render_top(kit))["Xosc"]
-    bad = _instances(render_top(kit, faults=("code_swap_msb",)))["Xosc"]
+    text = render_top(kit)
+    patched = fp.CODE_SWAP_MSB.apply(text)
+    assert fp.is_patched(patched, "code_swap_msb") and not fp.is_patched(text, "code_swap_msb")
+    assert patched.startswith("* DELIBERATE TEST BUG")
+    good, bad = _instances(text)["Xosc"], _instances(patched)["Xosc"]
     diff = [k for k, (a, b) in enumerate(zip(good, bad)) if a != b]
     assert diff == [9, 10] and bad[9] == "code7" and bad[10] == "code6"
-    assert osc_code_nets(("code_swap_msb",))[6:] == ["code7", "code6"]
+    # the bench reads the wiring from the netlist it ran
+    assert osc_code_nets(text) == [f"code{b}" for b in range(8)]
+    assert osc_code_nets(patched)[6:] == ["code7", "code6"] and osc_code_nets(patched)[:6] == osc_code_nets(text)[:6]
     with pytest.raises(ValueError):
-        render_top(kit, faults=("no_such_fault",))
+        osc_code_nets(text.replace("Xosc ", "Xoscx "))
+    # a patch that no longer applies fails loudly: applying it twice finds no code6 code7 pair
+    with pytest.raises(fp.PatchError):
+        fp.CODE_SWAP_MSB.apply(patched)
 
 
 @pytest.mark.parametrize("kit_name", ["sky130", "sg13g2"])

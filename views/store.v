@@ -40,9 +40,4 @@ module store #(parameter WORDS = 16, parameter BITS = 16, parameter ABITS = 4) (
 
     always @(*)
         if (le) dout = sense;
-
-`ifdef FAULT_OPEN_RWL
-    // planted fault (test only): the read port of word WORDS-1, bit 5 never conducts
-    always @(*) if (le && re && a == WORDS-1) dout[5] = 1'b0;
-`endif
 endmodule

@@ -23,7 +23,7 @@ def _env() -> jinja2.Environment:
                               keep_trailing_newline=True)
 
 
-def _ladder_helpers(kit, d, merge: dict | None = None, faults: tuple = ()):
+def _ladder_helpers(kit, d, merge: dict | None = None):
     """Node names and instance lines of the binary ladder (see rref.sp.j2).
 
     merge: None for the signed-off view (every 80 kOhm unit its own ladder_unit, as drawn
@@ -32,28 +32,23 @@ def _ladder_helpers(kit, d, merge: dict | None = None, faults: tuple = ()):
     simulated as one strip per flavour of length n L + (n - 1) H W / R_sq, which keeps the
     n - 1 head pairs it no longer has (R = H + R_sq L / W, fitted per flavour).  Same
     devices, same squares, same mismatch statistics of the body (sigma ~ 1/sqrt(W L));
-    the error against the unit view is measured by the ladder_views bench.
-    faults: 'msb_unit_half' draws unit 0 of bit 7 at half length (planted fault);
-    'ota_input_double_w' draws the comparator's V_CAP input device at twice its W (ota.sp.j2)."""
-    def unit_scale(b, u):
-        return 0.5 if ("msb_unit_half" in faults and b == 7 and u == 0) else 1.0
+    the error against the unit view is measured by the ladder_views bench."""
+    def unit_line(name, a, z):
+        return f"{name} {a} {z} vss ladder_unit"
 
-    def unit_line(name, a, z, scale):
-        return f"{name} {a} {z} vss {'ladder_unit' if scale == 1.0 else 'ladder_unit_half'}"
-
-    def merged_pair(name, a, z, scales):
-        """One neg + one pos strip standing for len(scales) units in series."""
+    def merged_pair(name, a, z, n):
+        """One neg + one pos strip standing for n units in series."""
         lines, mid = [], f"{name}_mid"
         for kind, l_unit, node_a, node_z in (("neg", d.unit_neg_l, a, mid), ("pos", d.unit_pos_l, mid, z)):
             r_sq, heads = merge[kind]
             width = (kit.res_neg if kind == "neg" else kit.res_pos).width
-            length = sum(scales) * l_unit + (len(scales) - 1) * heads * width / r_sq
+            length = n * l_unit + (n - 1) * heads * width / r_sq
             lines.append(kit.resistor(f"{name}_{kind}", kind, node_a, node_z, "vss", round(length, 3)))
         return lines
 
     def fixed_string():
         if merge:
-            return merged_pair("fix", "vref", "n0", [1.0] * 31)
+            return merged_pair("fix", "vref", "n0", 31)
         return [f"Xfix{u} {'vref' if u == 0 else 'f%d' % u} {'n0' if u == 30 else 'f%d' % (u + 1)} vss ladder_unit"
                 for u in range(31)]
     def seg_top(b):
@@ -66,12 +61,12 @@ def _ladder_helpers(kit, d, merge: dict | None = None, faults: tuple = ()):
         top, end = seg_top(b), "s%d_end" % b
         if b <= 2:
             n_par = 2 ** (2 - b)
-            return [unit_line(f"Xb{b}u{u}", top, end, unit_scale(b, u)) for u in range(n_par)]
+            return [unit_line(f"Xb{b}u{u}", top, end) for u in range(n_par)]
         n_ser = 2 ** (b - 2)
         if merge:
-            return merged_pair(f"b{b}", top, end, [unit_scale(b, u) for u in range(n_ser)])
+            return merged_pair(f"b{b}", top, end, n_ser)
         nodes = [top] + [f"b{b}m{u}" for u in range(1, n_ser)] + [end]
-        return [unit_line(f"Xb{b}u{u}", nodes[u], nodes[u + 1], unit_scale(b, u)) for u in range(n_ser)]
+        return [unit_line(f"Xb{b}u{u}", nodes[u], nodes[u + 1]) for u in range(n_ser)]
 
     def switch(name, a, g, b):
         stack = d.sw_stack
@@ -80,11 +75,11 @@ def _ladder_helpers(kit, d, merge: dict | None = None, faults: tuple = ()):
                          for k in range(stack))
 
     return dict(seg_top=seg_top, seg_bot=seg_bot, segment=segment, switch=switch, fixed_string=fixed_string,
-                merged=bool(merge), faults=tuple(faults))
+                merged=bool(merge))
 
 
-def render_block(kit, d, block: str, merge: dict | None = None, faults: tuple = (), **extra) -> str:
-    ctx = dict(kit=kit, d=d, **_ladder_helpers(kit, d, merge, faults), **extra)
+def render_block(kit, d, block: str, merge: dict | None = None, **extra) -> str:
+    ctx = dict(kit=kit, d=d, **_ladder_helpers(kit, d, merge), **extra)
     return _env().get_template(f"{block}.sp.j2").render(**ctx)
 
 
@@ -112,28 +107,25 @@ def render_osc(kit, d, split: bool = False, noise: bool = False) -> str:
     return render_block(kit, d, "osc", split=split, noise=noise, supplies=supplies, sup=sup, name=name)
 
 
-def render_all(kit, d, merge: dict | None = None, faults: tuple = ()) -> str:
+def render_all(kit, d, merge: dict | None = None) -> str:
     """Every block of the oscillator, the top `osc` last.  merge=None is the signed-off view;
     with merge it is the bench view (series ladder units merged, see _ladder_helpers)."""
     view = "signed-off view" if merge is None else "bench view: series ladder units merged (not for LVS)"
     parts = [f"* cotile oscillator netlist for {kit.name} ({view}), generated from the hand design; do not edit\n"]
-    if faults:
-        parts.append(f"* PLANTED FAULTS: {', '.join(faults)}\n")
-    parts += [render_block(kit, d, b, merge=merge, faults=faults) for b in BLOCK_ORDER]
+    parts += [render_block(kit, d, b, merge=merge) for b in BLOCK_ORDER]
     parts.append(render_osc(kit, d))
     return "\n".join(parts)
 
 
-def write_netlists(kit, d, out_dir: Path, merge: dict | None = None, faults: tuple = ()) -> dict:
+def write_netlists(kit, d, out_dir: Path, merge: dict | None = None) -> dict:
     """Write osc.sp (signed-off view), osc_bench.sp (the bench view, when `merge` is given)
     and the bench variants osc_split.sp, osc_noise.sp (which include one of the two)."""
     out_dir.mkdir(parents=True, exist_ok=True)
     paths = {"osc": out_dir / "osc.sp", "osc_split": out_dir / "osc_split.sp", "osc_noise": out_dir / "osc_noise.sp",
              "front": out_dir / "front.sp", "osc_bench": out_dir / "osc_bench.sp"}
     _atomic_write(paths["front"], render_block(kit, d, "front", sup=lambda s: "vdd"))
-    _atomic_write(paths["osc"], render_all(kit, d, faults=faults))
-    _atomic_write(paths["osc_bench"], render_all(kit, d, merge=merge, faults=faults) if merge
-                  else render_all(kit, d, faults=faults))
+    _atomic_write(paths["osc"], render_all(kit, d))
+    _atomic_write(paths["osc_bench"], render_all(kit, d, merge=merge) if merge else render_all(kit, d))
     _atomic_write(paths["osc_split"], render_osc(kit, d, split=True))
     _atomic_write(paths["osc_noise"], render_osc(kit, d, noise=True))
     return paths

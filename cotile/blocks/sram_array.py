@@ -22,23 +22,18 @@ def store_name(words: int, bits: int) -> str:
     return f"store_{words}x{bits}"
 
 
-def render_store(kit, c, words: int = 16, bits: int = 16, fault_cell: tuple | None = None) -> str:
-    """The whole store netlist: cell, array, periphery, top.  fault_cell=(row, bit) plants the
-    opened read wordline in that cell (scratch netlists only)."""
+def render_store(kit, c, words: int = 16, bits: int = 16) -> str:
+    """The whole store netlist: cell, array, periphery, top."""
     abits = check_organisation(words, bits)
-    if fault_cell is not None:
-        r, b = fault_cell
-        if not (0 <= r < words and 0 <= b < bits):
-            raise ValueError(f"fault cell {fault_cell} lies outside the {words} x {bits} array: pick a cell inside it")
     env = _env()
     pre = Precharge(w=kit.wmin * 2, l=kit.lmin)
     # address literals of row r: a<k> where bit k of r is 1, its inverse an<k> where it is 0
     literals = [[(f"a{k}" if (r >> k) & 1 else f"an{k}") for k in range(abits)] for r in range(words)]
     olatch = output_latch(kit.thick) if kit.store_latch_thick else None
-    ctx = dict(kit=kit, olatch=olatch, words=words, bits=bits, abits=abits, fault_cell=fault_cell, pre=pre, literals=literals,
+    ctx = dict(kit=kit, olatch=olatch, words=words, bits=bits, abits=abits, pre=pre, literals=literals,
                decode_pins=[dict(zip("abcd", lits)) for lits in literals])
     parts = [f"* cotile 8T trim store for {kit.name}, {words} x {bits}, generated; do not edit\n",
-             render_cell(kit, c, fault_open_rwl=fault_cell is not None),
+             render_cell(kit, c),
              env.get_template("sram_array.sp.j2").render(**ctx),
              env.get_template("sram_periphery.sp.j2").render(**ctx),
              env.get_template("store.sp.j2").render(**ctx)]

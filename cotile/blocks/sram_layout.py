@@ -36,14 +36,14 @@ MOS = {"sky130_fd_pr__nfet_01v8": "n", "sky130_fd_pr__pfet_01v8": "p"}
 
 
 # ------------------------------------------------------------------ netlist
-def store_netlist(kit, words: int = 16, bits: int = 16, fault_cell=None) -> str:
+def store_netlist(kit, words: int = 16, bits: int = 16) -> str:
     """The store's netlist with the frozen cell (spec/store.toml), as the benches use it."""
     from .. import store
     from ..analysis import sram
     from .sram_array import render_store
     choice = store.design_choice(kit.name, store.load_spec())
     c = sram.candidate(choice["cell"], kit.lmin, kit.wmin, kit.thick)
-    return render_store(kit, c, words, bits, fault_cell=fault_cell)
+    return render_store(kit, c, words, bits)
 
 
 def subckts(text: str) -> dict:
@@ -127,10 +127,8 @@ class CellDrawn:
     devices: dict = field(default_factory=dict)
 
 
-def draw_cell(kit, text: str, lib: gdstk.Library | None = None, name: str = "sram8t",
-              open_rwl: bool = False) -> CellDrawn:
-    """The 8T cell from the netlist's sram8t.  open_rwl=True draws the planted layout fault:
-    the read access gate's via stack to its wordline left out (gate floating)."""
+def draw_cell(kit, text: str, lib: gdstk.Library | None = None, name: str = "sram8t") -> CellDrawn:
+    """The 8T cell from the netlist's sram8t."""
     lay = kit.layout
     subs = subckts(text)
     if "sram8t" not in subs:
@@ -259,8 +257,7 @@ def draw_cell(kit, text: str, lib: gdstk.Library | None = None, name: str = "sra
     y_rwl = y_rh
     for n in ("pg_q", "pg_qb"):
         dv.via_stack(cv, P[n]["gx"], y_wwl, "met1", "met3")
-    if not open_rwl:
-        dv.via_stack(cv, P["rd_acc"]["gx"], y_rwl, "met1", "met3")
+    dv.via_stack(cv, P["rd_acc"]["gx"], y_rwl, "met1", "met3")
     for y in (y_wwl, y_rwl):
         cv.rect("met3", x_l, y - 0.15, x_l + width, y + 0.15)
     # bitlines: met2 lanes over the full height; wbl and wblb from their columns
@@ -285,9 +282,9 @@ def draw_cell(kit, text: str, lib: gdstk.Library | None = None, name: str = "sra
                      {"vss": y_vss, "vdd_cell": y_vdd}, x_l, P)
 
 
-def write_cell_gds(kit, text: str, out_gds: Path, open_rwl: bool = False) -> CellDrawn:
+def write_cell_gds(kit, text: str, out_gds: Path) -> CellDrawn:
     lib = gdstk.Library(unit=1e-6, precision=1e-9)
-    cd = draw_cell(kit, text, lib, open_rwl=open_rwl)
+    cd = draw_cell(kit, text, lib)
     lib.add(cd.canvas.cell)
     out_gds.parent.mkdir(parents=True, exist_ok=True)
     lib.write_gds(str(out_gds))
@@ -310,21 +307,15 @@ def array_name(words: int, bits: int) -> str:
     return f"sram_array_{words}x{bits}"
 
 
-def draw_array(kit, text: str, words: int, bits: int, lib: gdstk.Library, cell: CellDrawn | None = None,
-               fault_cell: tuple | None = None) -> ArrayDrawn:
+def draw_array(kit, text: str, words: int, bits: int, lib: gdstk.Library, cell: CellDrawn | None = None) -> ArrayDrawn:
     """words rows x bits columns of sram8t; odd rows mirrored about their bottom edge, so two
     rows share one vss rail and tap strip (even-odd) or one vdd_cell rail, n-well and tap strip
     (odd-even).  Wordlines leave on met3 at the left edge, bitlines on met2 at the bottom; a met2
-    strap per supply at the right edge ties every rail.  fault_cell=(row, bit): that cell is the
-    planted layout fault (read wordline not connected)."""
+    strap per supply at the right edge ties every rail."""
     lay = kit.layout
     cell = cell or draw_cell(kit, text, lib)
     if cell.canvas.cell not in lib.cells:
         lib.add(cell.canvas.cell)
-    bad = None
-    if fault_cell is not None:
-        bad = draw_cell(kit, text, lib, name="sram8t_open_rwl", open_rwl=True)
-        lib.add(bad.canvas.cell)
     cv = Canvas(lay, array_name(words, bits), lib)
     px, py = cell.pitch_x, cell.pitch_y
     # cell boundary (x_l, y_vss) .. (x_l + px, y_vdd)
@@ -333,12 +324,11 @@ def draw_array(kit, text: str, words: int, bits: int, lib: gdstk.Library, cell: 
     for r in range(words):
         mirror = r % 2 == 1
         for k in range(bits):
-            c = bad if (fault_cell == (r, k) and bad) else cell
             x = k * px - xl
             if mirror:
-                cv.place(c.canvas, x, r * py + y_vdd, mirror_x=True)
+                cv.place(cell.canvas, x, r * py + y_vdd, mirror_x=True)
             else:
-                cv.place(c.canvas, x, r * py - y_vss)
+                cv.place(cell.canvas, x, r * py - y_vss)
     W, H = bits * px, words * py
 
     def ymap(r, y):
@@ -392,9 +382,9 @@ def label_array_pins(ad: ArrayDrawn):
             cv.label("met2", n, x, y0 + 0.3, pin_box=(x - 0.1, y0 + 0.15, x + 0.1, y0 + 0.45))
 
 
-def write_array_gds(kit, text: str, words: int, bits: int, out_gds: Path, fault_cell=None) -> ArrayDrawn:
+def write_array_gds(kit, text: str, words: int, bits: int, out_gds: Path) -> ArrayDrawn:
     lib = gdstk.Library(unit=1e-6, precision=1e-9)
-    ad = draw_array(kit, text, words, bits, lib, fault_cell=fault_cell)
+    ad = draw_array(kit, text, words, bits, lib)
     label_array_pins(ad)
     x0, y0, x1, y1 = ad.canvas.bbox()
     ad.canvas.rect("boundary", x0, y0, x1, y1)

@@ -120,13 +120,13 @@ def _order(items, bits: int):
     return sorted(items, key=key)
 
 
-def draw_store(kit, text: str, words: int, bits: int, out_gds: Path, fault_cell=None) -> StoreDrawn:
+def draw_store(kit, text: str, words: int, bits: int, out_gds: Path) -> StoreDrawn:
     lay = kit.layout
     lib = gdstk.Library(unit=1e-6, precision=1e-9)
     top_name = f"store_{words}x{bits}"
     subs = sl.subckts(text)
     pins = subs[top_name][0]
-    ad = sl.draw_array(kit, text, words, bits, lib, fault_cell=fault_cell)
+    ad = sl.draw_array(kit, text, words, bits, lib)
     sl.label_array_pins(ad)
     lib.add(ad.canvas.cell)
     ports, items = periphery_items(kit, text, words, bits, lib)
@@ -283,5 +283,5 @@ def draw_store(kit, text: str, words: int, bits: int, out_gds: Path, fault_cell=
                       (ax, 0.0, ax + AW, ad.bbox[3]))
 
 
-def write_store_gds(kit, text, words, bits, out_gds, fault_cell=None) -> StoreDrawn:
-    return draw_store(kit, text, words, bits, out_gds, fault_cell=fault_cell)
+def write_store_gds(kit, text, words, bits, out_gds) -> StoreDrawn:
+    return draw_store(kit, text, words, bits, out_gds)

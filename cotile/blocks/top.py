@@ -11,26 +11,18 @@ from .netlist import _env
 
 BITS = 16          # the word: code N in bits 0..7, ~N in bits 8..15 (docs/store.md)
 
-# planted faults of the subsystem (scratch netlists only; cotile/top.py runs them):
-#   code_swap_msb  the two most significant trim-bus wires crossed between store and ladder
-#                  (dout6 -> code7, dout7 -> code6): a routing error the store's own pattern
-#                  test cannot see, because the store reads right; the ladder gets another code.
-FAULTS = ("code_swap_msb",)
+
+def osc_code_nets(top_text: str) -> list[str]:
+    """The trim-bus net on each of the oscillator's code pins 0..7, read from the `Xosc` line of
+    a `top` netlist (the netlist a bench ran, so its wiring, whatever it is).  Raises if the line
+    is not there once or not in the oscillator's pin order (vdd vss en code0..7 out)."""
+    lines = [ln.split() for ln in top_text.splitlines() if ln.startswith("Xosc ")]
+    if len(lines) != 1 or len(lines[0]) != 14 or lines[0][1:4] != ["vdd", "vss", "en"] or lines[0][-1] != "osc":
+        raise ValueError(f"top netlist: expected one line 'Xosc vdd vss en <8 code nets> out osc', found {lines}")
+    return lines[0][4:12]
 
 
-def osc_code_nets(faults: tuple = ()) -> list[str]:
-    """The trim-bus net on each of the oscillator's code pins 0..7."""
-    nets = [f"code{b}" for b in range(8)]
-    if "code_swap_msb" in faults:
-        nets[6], nets[7] = nets[7], nets[6]
-    return nets
-
-
-def render_top(kit, words: int = 16, faults: tuple = ()) -> str:
-    unknown = [f for f in faults if f not in FAULTS]
-    if unknown:
-        raise ValueError(f"unknown top-level fault(s) {unknown}: known are {', '.join(FAULTS)}")
+def render_top(kit, words: int = 16) -> str:
     abits = check_organisation(words, BITS)
     head = f"* cotile subsystem netlist for {kit.name} (store {words} x {BITS} + oscillator), generated; do not edit\n"
-    return head + _env().get_template("top.sp.j2").render(
-        kit=kit, abits=abits, store=f"store_{words}x{BITS}", osc_code=osc_code_nets(faults), faults=tuple(faults))
+    return head + _env().get_template("top.sp.j2").render(kit=kit, abits=abits, store=f"store_{words}x{BITS}")

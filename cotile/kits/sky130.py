@@ -50,7 +50,7 @@ a copy of the combined library in the build folder whose xhigh_po body carries t
 card's own tc1/tc2 through `temper`.  The copy also bounds the body's voltage factor at 0.5:
 the expression turns negative past |V| Efac = 6.97 V, a branch the solver found once at the
 operating point (docs/decisions.md 13, hence noopiter) and once in a transient (the top-level
-bench's planted fault code_swap_msb with the 0.84 x 20 um pMOS unit: the disabled oscillator's
+bench's planted fault, two trim-bus wires crossed, with the 0.84 x 20 um pMOS unit: the disabled oscillator's
 ladder at -3.6 .. +6.1 kV when the latches switched, "timestep too small"; bounded, it runs);
 no strip of the circuit sees more than 2 V, so no figure changes.  tc_mode='model' runs the kit as shipped; the
 datasheet shows both.

@@ -1,26 +1,31 @@
-"""Planted layout faults.  Each one edits a scratch copy of the signed-off layout under
-build/<kit>/faults/<fault>/ (never the product) and runs the check that must catch it;
-a fault that passes its check makes the run fail.
+"""Planted layout faults: deliberate test bugs.  Each one edits a scratch copy of the drawn
+layout under build/<kit>/faults/<fault>/ (never the product's; the drawers have no fault
+switch) and runs the check that must catch it; a fault that passes its check makes the run
+fail, and an edit that finds nothing to edit raises PatchError (cotile/fault_patches.py).
 
     short_segment   met4 bar + via3s shorting the two ends of ladder bit 3  -> LVS
     no_guard_ring   the resistor array's P+ tap ring (tap, licon, psdm) removed -> rule script
     poly_spacing    a poly bar 0.10 um from a switch's gate head (poly.2: 0.21) -> DRC (both decks)
-    msb_unit_half   unit 0 of bit 7 at half length (both strips), drawn from the netlist with
-                    that unit as ladder_unit_half, extracted with parasitic C -> R_REF(N) on
-                    the extracted view is not monotonic (127 -> 128).  The calibrated-error
-                    half of this fault needs the oscillator transients (make postlayout).
+    msb_unit_half   unit 0 of bit 7 at half length (both strips): rref drawn from a copy of the
+                    netlist patched by fault_patches.MSB_UNIT_HALF, extracted with parasitic C
+                    -> R_REF(N) on the extracted view is not monotonic (127 -> 128).  The
+                    calibrated-error half of this fault needs the oscillator transients (make
+                    postlayout).
+    open_rwl        (the store, plant_open_rwl; run by cotile/signoff/store.py) one cell of a
+                    drawn array copy without the via stack from its read access gate to the
+                    rwl track -> LVS, and the pattern test on the extraction
 """
 from __future__ import annotations
 
 import json
-import re
 import shutil
 import time
 from pathlib import Path
 
 import gdstk
 
-from ..kits.base import KitError
+from .. import fault_patches
+from ..fault_patches import PatchError
 from . import flow, klayout, magic, netgen, postlayout, rules
 
 SEGMENT_BIT = 3          # short across this ladder bit's segment: seg_top(3) = n4 to s3_end
@@ -143,7 +148,7 @@ def run_all(kit_name: str, build: Path | None = None, only: tuple = ()) -> bool:
                                    f"klayout {k.count} ({', '.join(k.by_rule)})")
     if not only or "msb_unit_half" in only:
         s = build / "faults" / "msb_unit_half"
-        text = plant_half_unit((build / "layout" / "source.sp").read_text())
+        text = fault_patches.MSB_UNIT_HALF.apply((build / "layout" / "source.sp").read_text())
         sp = make_half_unit_layout(kit_name, text, build)
         (s / "faulty.sp").write_text(text)
         mono, table = postlayout.run(kit, flow.build_dir(kit_name), sp, s / "faulty.sp", s / "pex")
@@ -159,26 +164,55 @@ def run_all(kit_name: str, build: Path | None = None, only: tuple = ()) -> bool:
     return ok
 
 
-def plant_half_unit(netlist_text: str, inst: str = "Xb7u0") -> str:
-    """The netlist with one MSB unit as `ladder_unit_half` (both strips at half length), the
-    same change as the netlister's 'msb_unit_half' fault, for a layout drawn from it."""
-    unit = re.search(r"^\.subckt ladder_unit\b.*?^\.ends ladder_unit\b", netlist_text, re.S | re.M).group(0)
-    half = re.sub(r"\bL=([0-9.]+)", lambda m: f"L={float(m.group(1)) / 2:.4g}", unit).replace("ladder_unit", "ladder_unit_half")
-    text, n = re.subn(rf"^({inst} \S+ \S+ \S+) ladder_unit$", r"\1 ladder_unit_half", netlist_text, flags=re.M)
-    if n != 1:
-        raise KitError(f"msb_unit_half: instance {inst} not found once in the netlist")
-    if "ladder_unit_half" not in netlist_text:
-        text = text.replace(unit, unit + "\n\n" + half)
-    return text
-
-
 def make_half_unit_layout(kit_name: str, faulty_netlist_text: str, build: Path) -> Path:
-    """Hook for the fourth fault: draw rref from a netlist rendered with the netlister's
-    'msb_unit_half' fault (unit 0 of bit 7 as ladder_unit_half), under build/.../faults/,
-    extract it with parasitics, and return the extracted netlist for a post-layout bench."""
+    """The layout half of msb_unit_half: rref drawn from the patched netlist copy (unit 0 of
+    bit 7 as ladder_unit_half) under build/.../faults/, extracted with parasitics; returns
+    the extracted netlist for a post-layout bench."""
+    if not fault_patches.is_patched(faulty_netlist_text, "msb_unit_half"):
+        raise PatchError("msb_unit_half: draw from the netlist copy patched by fault_patches.MSB_UNIT_HALF")
     scratch = build / "faults" / "msb_unit_half"
     drawn = flow.layout(kit_name, scratch, netlist_text=faulty_netlist_text, blocks=("rref",))["rref"]
-    if not any("half" in u for u in faulty_netlist_text.split()):
-        raise KitError("msb_unit_half: the netlist carries no half-length unit (render it with faults=('msb_unit_half',))")
     kit = flow.require_kit(kit_name)
     return magic.extract(kit, drawn.gds, "rref", scratch / "pex", parasitics=True)
+
+
+def plant_open_rwl(kit, gds: Path, netlist_text: str, array: str, row: int, bit: int) -> str:
+    """DELIBERATE TEST BUG (layout): the read wordline open in one cell of a drawn copy of the
+    store.  In `gds` (a copy; it is rewritten), the reference to sram8t at (row, bit) of cell
+    `array` points to sram8t_open_rwl, a copy of sram8t without the via stack that joins its
+    read access gate's met1 head to the rwl track on met3: the shapes dv.via_stack draws there
+    (found by drawing that stack alone at the spot sram_layout.draw_cell puts it), each of which
+    must be in the cell once.  The gate floats; LVS and the pattern test on the extraction must
+    catch it.  Rows and columns are the references' distinct y and x, ascending."""
+    from ..blocks import sram_layout as sl
+    from ..layout import Canvas
+    from ..layout import devices as dv
+    drawn = sl.draw_cell(kit, netlist_text)
+    probe = Canvas(kit.layout, "_via_stack")
+    dv.via_stack(probe, drawn.devices["rd_acc"]["gx"], drawn.wordlines["rwl"], "met1", "met3")
+    lib = gdstk.read_gds(str(gds))
+    cells = {c.name: c for c in lib.cells}
+    if "sram8t" not in cells or array not in cells or "sram8t_open_rwl" in cells:
+        raise PatchError(f"open_rwl: {gds} must hold sram8t and {array}, and no sram8t_open_rwl yet")
+    bad = cells["sram8t"].copy("sram8t_open_rwl")
+
+    def same(p, q):
+        return (p.layer, p.datatype) == (q.layer, q.datatype) and \
+            all(abs(a - b) < 1e-6 for a, b in zip(p.bounding_box()[0] + p.bounding_box()[1],
+                                                   q.bounding_box()[0] + q.bounding_box()[1]))
+    for shape in probe.cell.polygons:
+        hits = [p for p in bad.polygons if same(p, shape)]
+        if len(hits) != 1:
+            raise PatchError(f"open_rwl: the via stack's shape on {shape.layer}/{shape.datatype} "
+                             f"found {len(hits)} times in sram8t (expected once)")
+        bad.remove(hits[0])
+    refs = [r for r in cells[array].references if getattr(r.cell, "name", r.cell) == "sram8t"]
+    ys = sorted({round(r.origin[1], 4) for r in refs})
+    xs = sorted({round(r.origin[0], 4) for r in refs})
+    if len(refs) != len(ys) * len(xs) or not (0 <= row < len(ys) and 0 <= bit < len(xs)):
+        raise PatchError(f"open_rwl: cell ({row}, {bit}) is not in the {len(ys)} x {len(xs)} grid of {array}")
+    (ref,) = [r for r in refs if round(r.origin[1], 4) == ys[row] and round(r.origin[0], 4) == xs[bit]]
+    ref.cell = bad
+    lib.add(bad)
+    lib.write_gds(str(gds))
+    return f"cell ({row}, {bit}) of {array}: sram8t_open_rwl, {len(probe.cell.polygons)} via-stack shapes removed"

@@ -21,9 +21,11 @@ from pathlib import Path
 
 from .. import spec
 from ..blocks import sram_layout as sl
+from ..fault_patches import OPEN_RWL_BIT
 from ..kits import unknown_kit
 from ..kits.base import KitError
 from . import klayout, magic, netgen
+from .faults import plant_open_rwl
 from .flow import require_kit, say
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -75,8 +77,7 @@ def _bbox_size(canvas):
     return (round(x1 - x0, 3), round(y1 - y0, 3))
 
 
-def draw(kit, block: str, out: Path, words: int = 4, bits: int = 8, text: str | None = None,
-         fault_cell=None) -> tuple[Result, str]:
+def draw(kit, block: str, out: Path, words: int = 4, bits: int = 8, text: str | None = None) -> tuple[Result, str]:
     """Draw one block ('cell', 'array' or 'store') into out/<top>.gds and write its LVS
     reference beside it.  Returns (result so far, LVS reference text)."""
     text = text or sl.store_netlist(kit, words, bits)
@@ -89,13 +90,13 @@ def draw(kit, block: str, out: Path, words: int = 4, bits: int = 8, text: str | 
         ref = subckt_text(text, ["sram8t"])
     elif block == "array":
         top = sl.array_name(words, bits)
-        ad = sl.write_array_gds(kit, text, words, bits, out / f"{top}.gds", fault_cell=fault_cell)
+        ad = sl.write_array_gds(kit, text, words, bits, out / f"{top}.gds")
         size = _bbox_size(ad.canvas)
         ref = subckt_text(text, ["sram8t", top])
     elif block == "store":
         from ..blocks import store_layout
         top = f"store_{words}x{bits}"
-        sd = store_layout.write_store_gds(kit, text, words, bits, out / f"{top}.gds", fault_cell=fault_cell)
+        sd = store_layout.write_store_gds(kit, text, words, bits, out / f"{top}.gds")
         size = sd.size
         ref = text
     else:
@@ -143,22 +144,23 @@ def signoff_block(kit_name: str, block: str, words: int = 4, bits: int = 8, buil
 
 
 # ------------------------------------------------------------------ planted layout fault
-FAULT_CELL = (3, 5)      # the schematic fault's cell (cotile/store.py: row words-1, bit 5 of the 4x8 array)
+PLANTED_CELL = (TRIM[0] - 1, OPEN_RWL_BIT)   # the schematic fault's cell (cotile/store.py: row words-1, bit 5)
 
 
 def layout_fault(kit_name: str, build: Path | None = None) -> tuple[bool, str]:
-    """The store's layout fault (issue 5 item 7 at layout level): the 4x8 array drawn with the
-    cell at FAULT_CELL missing the via stack from its read access gate to rwl (the read
-    wordline open in one cell), compared by LVS with the fault-free netlist.  Caught = the
-    LVS verdict fails.  Scratch folder build/<kit>/faults/store_layout."""
+    """The store's layout fault (issue 5 item 7 at layout level): the fault-free 4x8 array
+    drawn into build/<kit>/faults/store_layout, then that copy patched by
+    signoff/faults.plant_open_rwl (the cell at PLANTED_CELL without the via stack from its read
+    access gate to rwl: the read wordline open in one cell), compared by LVS with the
+    fault-free netlist.  Caught = the LVS verdict fails."""
     kit = require_kit(kit_name)
     out = (build or ROOT / "build" / kit_name) / "faults" / "store_layout"
     words, bits = TRIM
-    r, _ = draw(kit, "array", out, words, bits, fault_cell=FAULT_CELL)
+    r, ref = draw(kit, "array", out, words, bits)
+    what = plant_open_rwl(kit, r.gds, ref, r.top, *PLANTED_CELL)
     check(kit, r, out, drc=False)
     caught = not r.lvs_clean
-    say(f"[{kit.name}] layout fault open_rwl (cell {FAULT_CELL} of {r.top}): LVS {r.lvs}: "
-        f"{'CAUGHT' if caught else 'NOT caught'}")
+    say(f"[{kit.name}] layout fault open_rwl ({what}): LVS {r.lvs}: {'CAUGHT' if caught else 'NOT caught'}")
     return caught, r.lvs
 
 
@@ -248,12 +250,14 @@ def pattern_on_extracted(kit_name: str, build: Path | None = None, words: int = 
             stims[name] = (tag, g, stim)
     if controls:
         # the same bench must be able to fail on the extracted view: (1) the layout fault (read
-        # wordline open in cell FAULT_CELL, drawn and extracted) read back after the all-1 round;
-        # (2) the retention-collapse control of cotile/store.py (hold at the control supply)
+        # wordline open in cell (words - 1, OPEN_RWL_BIT): a drawn copy patched by
+        # plant_open_rwl, extracted) read back after the all-1 round; (2) the
+        # retention-collapse control of cotile/store.py (hold at the control supply)
         fout = (build or ROOT / "build" / kit.name) / "faults" / "store_layout" / f"store_{words}x{bits}"
-        draw(kit, "store", fout, words, bits, fault_cell=FAULT_CELL)
+        r, ref = draw(kit, "store", fout, words, bits)
+        plant_open_rwl(kit, r.gds, ref, sl.array_name(words, bits), words - 1, OPEN_RWL_BIT)
         fview, _ = extracted_store(kit, build, words, bits, out=fout)
-        for name, net, rnd, v in (("fault_open_rwl", fview, [pats["all1"][0]], choice["v_ret"]),
+        for name, net, rnd, v in (("planted_open_rwl", fview, [pats["all1"][0]], choice["v_ret"]),
                                   ("control_collapse", view, [pats["checker"][0]], st.control_supply())):
             (n, f, deck), stim = st.pattern_case(kit, f"extracted_{name}", folder, net, words, bits, corner, temp,
                                                  rnd, v)
@@ -267,11 +271,11 @@ def pattern_on_extracted(kit_name: str, build: Path | None = None, words: int = 
         res.setdefault(tag, {})[g] = r
     ok = patterns_pass(res["extracted"], kit.name)
     if controls:
-        f = res["controls"]["fault_open_rwl"]
+        f = res["controls"]["planted_open_rwl"]
         caught = bool(f["ok"] and f["errors"] and f["errors"] > 0)
         c = res["controls"]["control_collapse"]
         lost = bool(c["ok"] and c["errors"] and c["errors"] > 0)
-        res["controls"]["fault_open_rwl"]["caught"] = caught
+        res["controls"]["planted_open_rwl"]["caught"] = caught
         res["controls"]["control_collapse"]["data_lost"] = lost
         say(f"[{kit.name}] extracted layout fault open_rwl (all-1 round): {'CAUGHT' if caught else 'NOT caught'}; "
             f"retention-collapse control (hold at {st.control_supply()} V): {'data lost (the hold can reveal a loss)' if lost else 'NOT lost (the hold cannot reveal a retention loss)'}")
@@ -328,9 +332,9 @@ def layout_section(kit_name: str, build: Path | None = None) -> str:
                          + ", ".join(x["got"] for x in r.get("reads", [])) + " |")
         cc = p["results"].get("controls", {}).get("control_collapse", {})
         lost = bool(cc.get("ok") and cc.get("errors"))
-        L += ["", "Controls: `fault_open_rwl` is the layout fault (read wordline open in cell (3, 5)) drawn, "
-              "extracted and read back after an all-1 round: it must read errors (caught = the bench can fail on "
-              "the extracted view).  `control_collapse` holds at 0.05 V (below every DRV): it must lose data; "
+        L += ["", "Controls: `planted_open_rwl` is the layout fault (read wordline open in cell (3, 5): a drawn "
+              "copy of the store patched by cotile/signoff/faults.plant_open_rwl), extracted and read back after an "
+              "all-1 round: it must read errors (caught = the bench can fail on the extracted view).  `control_collapse` holds at 0.05 V (below every DRV): it must lose data; "
               "0 errors means the hold cannot reveal a retention loss (docs/store.md).", "",
               f"Extracted view: {'PASS' if p['ok'] and lost else 'FAIL'} (patterns without error, both controls fired)"
               + ("" if lost else ": the collapse control lost no data")]

@@ -5,10 +5,3 @@
 {{ kit.resistor('neg', 'neg', 'a', 'mid', 'sub', d.unit_neg_l) }}
 {{ kit.resistor('pos', 'pos', 'mid', 'b', 'sub', d.unit_pos_l) }}
 .ends ladder_unit
-{% if 'msb_unit_half' in faults %}
-* PLANTED FAULT: a unit drawn at half length (both strips)
-.subckt ladder_unit_half a b sub
-{{ kit.resistor('neg', 'neg', 'a', 'mid', 'sub', d.unit_neg_l / 2) }}
-{{ kit.resistor('pos', 'pos', 'mid', 'b', 'sub', d.unit_pos_l / 2) }}
-.ends ladder_unit_half
-{% endif %}

@@ -3,26 +3,12 @@
 * tail = {{ d.k_tail }} unit(s), second-stage load M7 = {{ d.k_m7 }} units of the pMOS bias.
 .subckt ota vdd vss inm inp out pbias run run_n
 {{ kit.pfet('m5', 'tail', 'pbias', 'vdd', 'vdd', d.p_unit.w, d.p_unit.l, d.k_tail) }}
-{% if 'ota_input_double_w' in faults -%}
-* PLANTED FAULT: input device M1 (the V_CAP side) drawn at twice its width
-{{ kit.pfet('m1', 'x1', 'inm', 'tail', 'vdd', 2 * d.pair.w, d.pair.l, d.pair.m) }}
-{% else -%}
 {{ kit.pfet('m1', 'x1', 'inm', 'tail', 'vdd', d.pair.w, d.pair.l, d.pair.m) }}
-{% endif -%}
 {{ kit.pfet('m2', 'x2', 'inp', 'tail', 'vdd', d.pair.w, d.pair.l, d.pair.m) }}
 {{ kit.nfet('m3', 'x1', 'x1', 'vss', 'vss', d.load.w, d.load.l) }}
 {{ kit.nfet('m4', 'x2', 'x1', 'vss', 'vss', d.load.w, d.load.l) }}
 {{ kit.nfet('m6', 'out', 'x2', 'vss', 'vss', d.m6.w, d.m6.l) }}
 {{ kit.pfet('m7', 'out', 'pbias', 'vdd', 'vdd', d.p_unit.w, d.p_unit.l, d.k_m7) }}
-{% if 'ota_output_stuck' in faults -%}
-* PLANTED FAULT (ota_output_stuck): the output shorted to the supply, stuck at a rail
-Rstuck out vdd 1
-{% endif -%}
-{% if 'ota_output_leak' in faults -%}
-* PLANTED FAULT (ota_output_leak): a leak from the output to ground that draws 5/6 of the second
-* stage's current (M7) at the switching point: the output still crosses VDD/2, at low gain
-Rleak out vss {{ '%.4g' % (1.2 * d.vdd / 2 / (d.k_m7 * d.i_unit)) }}
-{% endif -%}
 * power-down: out held high and the gate of M6 held low, so no node floats while off
 {{ kit.pfet('moffo', 'out', 'run', 'vdd', 'vdd', d.en_p.w, d.en_p.l) }}
 {{ kit.nfet('moffx', 'x2', 'run_n', 'vss', 'vss', d.en_n.w, d.en_n.l) }}

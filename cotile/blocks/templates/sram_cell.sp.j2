@@ -22,23 +22,6 @@
 {{ kit.nfet('rd_acc', 'rbl', 'rwl', 'rmid', 'vss', c.rd_w, c.rd_l) }}
 {{ kit.nfet('rd_drv', 'rmid', 'q', 'vss', 'vss', c.rd_w, c.rd_l) }}
 .ends sram8t
-{%- if fault_open_rwl %}
-
-* PLANTED FAULT (scratch netlist, never signed off): sram8t_open_rwl is the same cell with
-* its read-port wordline opened: the read access gate floats, held low by nothing but
-* its own leakage (a 1 Tohm to vss makes the open node defined for the simulator).
-.subckt sram8t_open_rwl wwl wbl wblb rwl rbl vdd_cell vss
-{{ pl('pu_q', 'q', 'qb', 'vdd_cell', 'vdd_cell', c.pu_w, c.pu_l) }}
-{{ nl('pd_q', 'q', 'qb', 'vss', 'vss', c.pd_w, c.pd_l) }}
-{{ pl('pu_qb', 'qb', 'q', 'vdd_cell', 'vdd_cell', c.pu_w, c.pu_l) }}
-{{ nl('pd_qb', 'qb', 'q', 'vss', 'vss', c.pd_w, c.pd_l) }}
-{{ nl('pg_q', 'wbl', 'wwl', 'q', 'vss', c.pg_w, c.pg_l) }}
-{{ nl('pg_qb', 'wblb', 'wwl', 'qb', 'vss', c.pg_w, c.pg_l) }}
-{{ kit.nfet('rd_acc', 'rbl', 'rwl_open', 'rmid', 'vss', c.rd_w, c.rd_l) }}
-{{ kit.nfet('rd_drv', 'rmid', 'q', 'vss', 'vss', c.rd_w, c.rd_l) }}
-Ropen rwl_open vss 1e12
-.ends sram8t_open_rwl
-{%- endif %}
 
 * sram8t_half: one half of the latch as the hold-SNM and DRV benches see it: the inverter
 * (pull-up, pull-down) with its write access device off (wwl low, write bitline low, as

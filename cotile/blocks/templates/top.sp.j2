@@ -8,14 +8,11 @@
 *       vdd_cell (array, drops to the retention supply), vss; store interface sclk sdin sdout
 *       rst_n we re pre_n le a0..a{{ abits - 1 }}; oscillator en, out (into 50 fF);
 *       trim bus code0..code7 (= dout[7:0]) and its complement chk0..chk7 (= dout[15:8]).
-{%- if faults %}
-* PLANTED FAULT (scratch netlist only): {{ faults|join(', ') }}
-{%- endif %}
 .subckt top vdd vdd_p vdd_cell vss sclk sdin sdout rst_n we re pre_n le {% for k in range(abits) %}a{{ k }} {% endfor %}en out
 + {% for b in range(8) %}code{{ b }} {% endfor %}{% for b in range(8) %}chk{{ b }} {% endfor %}
 * ---- the trim store: dout0..7 onto the trim bus, dout8..15 onto the complement pins
 Xstore vdd vdd_p vdd_cell vss sclk sdin sdout rst_n we re pre_n le {% for k in range(abits) %}a{{ k }} {% endfor %}
 + {% for b in range(8) %}code{{ b }} {% endfor %}{% for b in range(8) %}chk{{ b }} {% endfor %}{{ store }}
 * ---- the oscillator: its ladder code pins on the trim bus, bit b on code b
-Xosc vdd vss en {% for b in range(8) %}{{ osc_code[b] }} {% endfor %}out osc
+Xosc vdd vss en {% for b in range(8) %}code{{ b }} {% endfor %}out osc
 .ends top

@@ -173,7 +173,8 @@ is written beside its output, readable and re-runnable (`magic_*.tcl`, `klayout_
 - The jitter on the extracted view and the
   post-layout Monte Carlo are not run in CI (postlayout is the long form).
 - The fourth fault (MSB unit at half length) is caught on its monotonicity half only: the
-  layout drawn from the netlist with `Xb7u0` as `ladder_unit_half`, extracted with parasitic C,
+  layout drawn from a copy of the netlist patched by `fault_patches.MSB_UNIT_HALF` (`Xb7u0` as
+  `ladder_unit_half`, both strips at half the printed length), extracted with parasitic C,
   gives R(128) - R(127) = -20.0 kOhm (extracted view not monotonic).  Its calibrated-error
   half needs the oscillator transients (make postlayout).  Magic also flags the faulty
   0.355 um xhigh strip (uhrpoly width rule).

@@ -316,18 +316,22 @@ every corner run; a real loader runs far slower.
 
 ## Planted fault
 
-`store.plant_faults(kit)` writes a scratch netlist (`build/<kit>/faults/store`) where the
-cell at (row 3, bit 5) of the 4 x 8 array has its read-port wordline opened (the access
-gate tied to nothing but 1 Tohm to ground) and runs the all-1 round on it and on the
-fault-free array: caught = the faulty array reads a wrong bit and the good one reads none.
-The flow runs the same fault on every `make store`; `tests/test_store.py` asserts it.
+`store.plant_faults(kit)` writes the fault-free 4 x 8 store netlist into a scratch folder
+(`build/<kit>/faults/store`) and a copy of it patched by `cotile/fault_patches.py` (OPEN_RWL, a
+deliberate test bug whose banner heads the copy): the cell at (row 3, bit 5) becomes
+`sram8t_open_rwl`, whose read access gate sits on its own node with 1 Tohm to ground instead of
+rwl.  It runs the all-1 round on both: caught = the faulty array reads a wrong bit and the good
+one reads none.  The netlister itself has no fault switch.  The flow runs the same patch on
+every `make store` (deck `planted_open_rwl`); `tests/test_store.py` asserts it, and that the
+patch fails (PatchError) where its cell is not in the array.
 
 ## Views
 
 `views/store.v`: behavioural model, same pins and protocol (plus `ret`, the retention
 phase).  `tests/cases/store_tb.v` runs the five patterns through write / retention /
-read; `tests/test_store.py` runs it in iverilog and also with `-DFAULT_OPEN_RWL` (the
-model's copy of the planted fault), which must report errors.
+read; `tests/test_store.py` runs it in iverilog, and a copy of it patched with the planted
+fault (`fault_patches.OPEN_RWL_VERILOG`: word WORDS-1, bit 5 always reads 0), which must report
+errors.  The view itself holds no fault.
 
 ### LEF view (sky130, fourth session)
 
@@ -522,10 +526,12 @@ not retention (see "The pattern test").*  `make store-layout` took 10 min 23 s (
 
 ### Planted layout fault
 
-The 4x8 array drawn with cell (row 3, bit 5) missing the via stack from its read access gate
-to rwl (the schematic fault's cell, now in the layout): LVS fails (131 nets against 130, the
-floating gate), in CI (`tests/test_store_layout.py`) and in `make faults`.  The same fault,
-drawn in the whole 4x8 store and extracted, is read back by the pattern bench (all-1 round):
+The fault-free 4x8 array drawn into a scratch folder, then that GDS copy patched by
+`cotile/signoff/faults.plant_open_rwl` (cell (row 3, bit 5) points to `sram8t_open_rwl`, a copy
+of sram8t without the via stack from its read access gate to rwl: the schematic fault's cell,
+now in the layout; the drawers have no fault switch): LVS fails (131 nets against 130, the
+floating gate), in CI (`tests/test_store_layout.py`) and in `make faults`.  The same patch on a
+drawn copy of the whole 4x8 store, extracted, is read back by the pattern bench (all-1 round):
 see the table above.
 
 ### Not done / not clean

@@ -96,8 +96,11 @@ bench ramps vdd_cell from 0, and the read port's load on q makes every cell wake
 
 ## Planted fault
 
-`code_swap_msb`: dout6 -> code7 and dout7 -> code6 in `top` (a crossed pair of trim-bus
-wires, which the store's own pattern test cannot see: the store reads right).  Caught only if
+`code_swap_msb`: dout6 -> code7 and dout7 -> code6 in a copy of `top` patched by
+`cotile/fault_patches.py` (CODE_SWAP_MSB, a deliberate test bug; the netlister renders the
+fault-free `top` only) in `build/<kit>/faults/top/`: a crossed pair of trim-bus wires, which
+the store's own pattern test cannot see (the store reads right).  Phase 1 reads which trim-bus
+net sits on each oscillator code pin from the `Xosc` line of the netlist it ran.  Caught only if
 the ladder check flags it (the ladder gets another code) **and** the frequency misses f_trim,
 while the fault-free run passes both.  Every calibrated code of either kit has bit 6 = 1 and
 bit 7 = 0 (N in 64..127), so the fault always changes the code by +64.
