@@ -178,6 +178,73 @@ def test_lvs_fails_on_a_device_size_mismatch(signoff_build):
     assert r.property_errors and not r.clean
 
 
+# ------------------------------------------------------------------ LVS at the setup's tolerance
+# Case c-lvs-damage (tests/fixtures/c-lvs-damage/README.md): one damage at a time to a copy of the
+# osc LVS reference, against the unchanged drawn and extracted layout; the project's verdict
+# (netgen.LvsResult.clean) alone must fail each, and pass the control inside the tolerance.
+# The kit's netgen setup (sky130A_setup.tcl) holds MOSFET and poly-resistor W and L to
+# `tolerance {l 0.01} {w 0.01}`: PAST is 1.5 x that tolerance, INSIDE half of it.  Every size
+# is the one found in the reference the flow generated in this run, times the factor.
+SETUP_TOLERANCE = 0.01
+PAST, INSIDE = 1 + 1.5 * SETUP_TOLERANCE, 1 + 0.5 * SETUP_TOLERANCE
+
+
+def _xhigh_strip(text):
+    """The instance name of ladder_unit's negative-TC (xhigh_po) strip in the reference."""
+    from cotile import fault_patches as fp
+    unit = fp.subckt(text, "ladder_unit").group(0)
+    (name,) = [ln.split()[0] for ln in unit.splitlines() if KIT.res_neg.device in ln.split()]
+    return name
+
+
+# (id, edit of the reference text, how the verdict must fail: 'size', 'ports' or None = clean)
+OSC_LVS_DAMAGES = [
+    ("ota_m1_w_past", lambda t, fp: fp.scale_device(t, "ota", "Xm1", "w", PAST), "size"),
+    ("ota_m1_w_inside", lambda t, fp: fp.scale_device(t, "ota", "Xm1", "w", INSIDE), None),
+    ("sel0_l_past", lambda t, fp: fp.scale_device(t, "rref", "Xsel0_0", "l", PAST), "size"),
+    ("xhigh_strip_l_past", lambda t, fp: fp.scale_device(t, "ladder_unit", _xhigh_strip(t), "l", PAST), "size"),
+    ("rref_code0_code1_swapped", lambda t, fp: fp.swap_ports(t, "rref", "code0", "code1"), "ports"),
+    ("ota_inm_inp_swapped", lambda t, fp: fp.swap_ports(t, "ota", "inm", "inp"), "ports"),
+]
+
+
+@pytest.fixture(scope="module")
+def osc_extracted(signoff_build):
+    """The osc layout's extraction that test_lvs_clean made (made here if it is missing)."""
+    sp = signoff_build / "signoff" / "lvs" / "osc" / "osc.spice"
+    if not sp.exists():
+        flow.lvs("sky130", signoff_build, blocks=("osc",))
+    return sp
+
+
+@pytest.mark.parametrize("case", OSC_LVS_DAMAGES, ids=[c[0] for c in OSC_LVS_DAMAGES])
+def test_lvs_verdict_at_the_setup_tolerance_and_on_swapped_ports(signoff_build, osc_extracted, case):
+    from cotile import fault_patches as fp
+    name, edit, fails = case
+    ref = (signoff_build / "layout" / "osc_schematic.spice").read_text()
+    bad = edit(ref, fp)
+    changed = [(a, b) for a, b in zip(ref.splitlines(), bad.splitlines()) if a != b]
+    assert len(bad.splitlines()) == len(ref.splitlines()) and len(changed) == 1, changed
+    if fails == "size" or fails is None:        # the new size is the reference's times the factor
+        (old, new), = changed
+        key = "l" if name.endswith("l_past") else "w"
+        factor = PAST if name.endswith("past") else INSIDE
+        assert fp.param(new, key) == pytest.approx(fp.param(old, key) * factor, rel=1e-5)
+    out = signoff_build / "lvs_damage" / name
+    out.mkdir(parents=True, exist_ok=True)
+    sch = out / "osc_schematic.spice"
+    sch.write_text(f"* {fp.BANNER}: LVS damage {name} of case c-lvs-damage on a copy of the osc LVS reference\n" + bad)
+    r = netgen.lvs(KIT, osc_extracted, "osc", sch, "osc", out)
+    if fails is None:
+        assert r.clean, f"{name}: inside the setup's tolerance, yet {r.summary} ({r.report})"
+    else:
+        assert not r.clean, f"{name}: LVS passed a damaged reference ({r.summary}, {r.report})"
+        if fails == "size":
+            assert r.property_errors, r.summary
+        else:
+            assert not r.match or r.pin_errors, r.summary
+
+
 def test_planted_layout_faults_are_caught(signoff_build, capsys):
     ok = faults.run_all("sky130", signoff_build)
     out = capsys.readouterr().out

@@ -71,6 +71,36 @@ def test_lvs_fails_on_a_size_mismatch(cell):
     assert r.property_errors and not r.clean
 
 
+# LVS at the setup's tolerance and with swapped ports on the 8T cell (issue 35, the store's half
+# of case c-lvs-damage): the kit's netgen setup holds MOSFET W and L to 1 %; each size is the one
+# in the reference this run drew, times 1.015 (past) or 1.005 (inside, must stay clean).  A swap
+# in the sram8t line of the array's reference, where every cell is a positional instance, is
+# caught by netgen itself (test_array_lvs_fails_on_swapped_cell_ports).
+CELL_LVS_DAMAGES = [
+    ("pu_q_w_past", lambda t, fp: fp.scale_device(t, "sram8t", "Xpu_q", "w", 1.015), "size"),
+    ("rd_acc_l_past", lambda t, fp: fp.scale_device(t, "sram8t", "Xrd_acc", "l", 1.015), "size"),
+    ("pu_q_w_inside", lambda t, fp: fp.scale_device(t, "sram8t", "Xpu_q", "w", 1.005), None),
+]
+
+
+@pytest.mark.parametrize("case", CELL_LVS_DAMAGES, ids=[c[0] for c in CELL_LVS_DAMAGES])
+def test_cell_lvs_verdict_at_the_setup_tolerance_and_on_swapped_ports(cell, case):
+    from cotile import fault_patches as fp
+    name, edit, fails = case
+    ref = (cell.gds.parent / "sram8t_schematic.spice").read_text()
+    bad = edit(ref, fp)
+    assert sum(a != b for a, b in zip(ref.splitlines(), bad.splitlines())) == 1
+    p = cell.gds.parent / "damage" / name / "sram8t.spice"
+    p.parent.mkdir(parents=True, exist_ok=True)
+    p.write_text(bad)
+    r = netgen.lvs(KIT, cell.gds.parent / "lvs" / "sram8t.spice", "sram8t", p, "sram8t", p.parent)
+    if fails is None:
+        assert r.clean, r.summary
+    else:
+        assert not r.clean, f"{name}: LVS passed a damaged reference ({r.summary})"
+        assert r.property_errors if fails == "size" else r.pin_errors, r.summary
+
+
 def test_trimmed_array_drc_and_lvs_clean(build):
     r = ss.signoff_block("sky130", "array", *ss.TRIM, build=build)
     assert r.clean, r.as_dict()
@@ -85,6 +115,23 @@ def test_trimmed_store_with_periphery_drc_and_lvs_clean(build):
     for c in ("sram8t", "sram_array_4x8", "sky130_fd_sc_hd__dfrbp_1", "sky130_fd_sc_hd__dlxtp_1"):
         assert re.search(rf"Circuit 1: {c}\s+\|Circuit 2: {c}", rep), c
     assert "sram8t are black boxes" not in rep
+
+
+def test_array_lvs_fails_on_swapped_cell_ports(build):
+    """The sram8t line of the 4x8 array's reference with wwl and rwl swapped: every cell
+    instance then puts its write wordline on the read port; netgen must fail the array."""
+    from cotile import fault_patches as fp
+    top = sl.array_name(*ss.TRIM)
+    out = ss.out_dir("sky130", build) / top
+    sp = out / "lvs" / f"{top}.spice"
+    if not sp.exists():
+        ss.signoff_block("sky130", "array", *ss.TRIM, build=build, drc=False)
+    ref = (out / f"{top}_schematic.spice").read_text()
+    p = out / "damage" / "schematic.spice"
+    p.parent.mkdir(parents=True, exist_ok=True)
+    p.write_text(fp.swap_ports(ref, "sram8t", "wwl", "rwl"))
+    r = netgen.lvs(KIT, sp, top, p, top, p.parent)
+    assert not r.match and not r.clean, r.summary
 
 
 def test_planted_layout_fault_open_read_wordline_is_caught(build):
