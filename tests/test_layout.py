@@ -205,6 +205,9 @@ OSC_LVS_DAMAGES = [
     ("xhigh_strip_l_past", lambda t, fp: fp.scale_device(t, "ladder_unit", _xhigh_strip(t), "l", PAST), "size"),
     ("rref_code0_code1_swapped", lambda t, fp: fp.swap_ports(t, "rref", "code0", "code1"), "ports"),
     ("ota_inm_inp_swapped", lambda t, fp: fp.swap_ports(t, "ota", "inm", "inp"), "ports"),
+    # beyond the case: the top cell's own line (netgen matches top pins by name; the verdict
+    # compares the .subckt lines' order)
+    ("osc_en_out_swapped", lambda t, fp: fp.swap_ports(t, "osc", "en", "out"), "ports"),
 ]
 
 
@@ -243,6 +246,19 @@ def test_lvs_verdict_at_the_setup_tolerance_and_on_swapped_ports(signoff_build, 
             assert r.property_errors, r.summary
         else:
             assert not r.match or r.pin_errors, r.summary
+
+
+def test_lvs_port_order_check_on_planted_texts():
+    """The verdict's own top-level check (netgen.port_order_problem): same order passes, in any
+    case and across continuation lines; a swapped pair, a missing port, a missing or doubled
+    .subckt line fail."""
+    sch = ".subckt blk a b c\nX1 a b c dev\n.ends blk\n"
+    assert netgen.port_order_problem(".SUBCKT blk a\n+ b c\n.ends\n", "blk", sch, "blk") == ""
+    assert netgen.port_order_problem(".subckt blk A B C\n", "blk", sch, "blk") == ""
+    for lay in (".subckt blk b a c\n", ".subckt blk a c b\n", ".subckt blk a b\n", ".subckt blk a b c d\n",
+                ".subckt blkx a b c\n", ".subckt blk a b c\n.subckt blk a b c\n", ""):
+        assert netgen.port_order_problem(lay, "blk", sch, "blk"), lay
+        assert netgen.port_order_problem(sch, "blk", lay, "blk"), lay
 
 
 def test_planted_layout_faults_are_caught(signoff_build, capsys):

@@ -74,12 +74,14 @@ def test_lvs_fails_on_a_size_mismatch(cell):
 # LVS at the setup's tolerance and with swapped ports on the 8T cell (issue 35, the store's half
 # of case c-lvs-damage): the kit's netgen setup holds MOSFET W and L to 1 %; each size is the one
 # in the reference this run drew, times 1.015 (past) or 1.005 (inside, must stay clean).  A swap
-# in the sram8t line of the array's reference, where every cell is a positional instance, is
-# caught by netgen itself (test_array_lvs_fails_on_swapped_cell_ports).
+# in the cell's own .subckt line is caught by the verdict's top-level port order check (netgen
+# matches top-level pins by name); a swap in the sram8t line of the array's reference, where
+# every cell is a positional instance, by netgen itself.
 CELL_LVS_DAMAGES = [
     ("pu_q_w_past", lambda t, fp: fp.scale_device(t, "sram8t", "Xpu_q", "w", 1.015), "size"),
     ("rd_acc_l_past", lambda t, fp: fp.scale_device(t, "sram8t", "Xrd_acc", "l", 1.015), "size"),
     ("pu_q_w_inside", lambda t, fp: fp.scale_device(t, "sram8t", "Xpu_q", "w", 1.005), None),
+    ("wwl_rwl_swapped", lambda t, fp: fp.swap_ports(t, "sram8t", "wwl", "rwl"), "ports"),
 ]
 
 

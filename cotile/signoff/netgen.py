@@ -3,7 +3,10 @@
 The schematic side is our signed-off netlist plus the kit's standard-cell netlists (cells
 by reference are compared against the kit's own SPICE, not black-boxed).  netgen prints
 "Circuits match uniquely" even when device sizes differ, so the verdict also fails on
-"Property errors", on pin mismatches, and on any cell-level mismatch."""
+"Property errors", on pin mismatches, and on any cell-level mismatch.  netgen matches the top
+cell's pins by name and says nothing when their order differs; a swapped pair in the top
+cell's .subckt line (the order every positional instance and every view built from the
+extraction relies on) is a pin error of our own: the verdict compares the two .subckt lines."""
 from __future__ import annotations
 
 import re
@@ -61,6 +64,33 @@ quit
     prop = "Property errors were found" in both or bool(re.search(r"property error", both, re.I))
     pins = bool(re.search(r"failed pin matching|Cell pin lists .* altered|pins do not match", both, re.I)) \
         or "Top level cell failed pin matching" in both
+    order = port_order_problem(layout_spice.read_text(errors="replace"), layout_cell,
+                               schematic_spice.read_text(errors="replace"), schematic_cell)
     summary = f"{'match' if match else 'MISMATCH'}" + (", property errors" if prop else "") + \
-        (", pin errors" if pins else "")
-    return LvsResult(match, prop, pins, report, summary)
+        (", pin errors" if pins else "") + (f", top-level port order: {order}" if order else "")
+    return LvsResult(match, prop, pins or bool(order), report, summary)
+
+
+def subckt_ports(text: str, cell: str) -> list[str] | None:
+    """The ports of `.subckt cell` (continuation lines joined), or None if the line is not there
+    exactly once.  SPICE is case-insensitive: so is the match."""
+    found = re.findall(rf"^\.subckt\s+{re.escape(cell)}((?:[ \t][^\n]*)?(?:\n\+[^\n]*)*)$", text, re.M | re.I)
+    if len(found) != 1:
+        return None
+    return [p for p in found[0].replace("\n+", " ").split() if "=" not in p]
+
+
+def port_order_problem(layout_text: str, layout_cell: str, schematic_text: str, schematic_cell: str) -> str:
+    """'' when the top cell's .subckt line lists the same ports in the same order on both sides;
+    otherwise what differs (a missing or doubled .subckt line is a problem too, never a pass)."""
+    lay, sch = subckt_ports(layout_text, layout_cell), subckt_ports(schematic_text, schematic_cell)
+    if lay is None or sch is None:
+        return f"no single .subckt {layout_cell if lay is None else schematic_cell} line to compare"
+    if lay == sch:
+        return ""
+    if sorted(map(str.lower, lay)) != sorted(map(str.lower, sch)):
+        return f"ports differ: layout only {sorted(set(lay) - set(sch))}, schematic only {sorted(set(sch) - set(lay))}"
+    if [p.lower() for p in lay] == [p.lower() for p in sch]:
+        return ""
+    k = next(i for i, (a, b) in enumerate(zip(lay, sch)) if a.lower() != b.lower())
+    return f"layout {' '.join(lay)} vs schematic {' '.join(sch)} (first difference at port {k + 1}: {lay[k]} / {sch[k]})"
