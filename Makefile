@@ -107,8 +107,9 @@ mc: setup
 mc-long: setup
 	PYTHONPATH=$(CURDIR) $(PY) -m cotile.mc --kit $(KIT) --long $(if $(DRAW),--draw $(DRAW))
 
-# Planted circuit faults (cotile/faults.py registry), each in a scratch build; non-zero exit
-# unless every one is caught.
+# Planted faults (circuit: cotile/faults.py registry; store; top; layout), each a patch
+# (cotile/fault_patches.py, cotile/signoff/faults.py) applied to a copy in a scratch build;
+# non-zero exit unless every one is caught.
 faults: setup
 	@rc=0; $(PYM) cotile.faults --kit $(KIT) || rc=1; \
 	$(RUN).store --kit $(KIT) --faults || rc=1; \

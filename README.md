@@ -33,7 +33,7 @@ make hand KIT=sky130         # the hand analysis: sizes and predictions
 make datasheet KIT=sky130    # datasheets/sky130/datasheet.md from the last simulation
 make mc KIT=sky130           # 30 fixed-seed Monte Carlo samples: offset, ladder monotonicity, calibrability, calibrated error (DRAW=device: the stress form)
 make mc-long KIT=sg13g2      # 500 samples (DC parts), calibration transients on the first 50
-make faults KIT=sky130       # every planted fault (circuit, store, layout) in a scratch build; non-zero unless all are caught
+make faults KIT=sky130       # every planted fault (circuit, store, top, layout): a patch applied to a copy in a scratch build; non-zero unless all are caught
 make unmet                   # the one list of what is not met or not built (spec/unmet.toml), as a table
 make release                 # refused while spec/unmet.toml holds a row not out of reach (analysis + three attempts)
 make store KIT=sky130        # the 8T trim store: short-form benches + its spec check (spec/store.toml)
@@ -94,7 +94,7 @@ views) and `make postlayout`.
 | `benches/` | ngspice control scripts (jinja2): resistor TC sweep, PTAT operating point, R_REF(N) DC, oscillator transient (segments), static-bias `.noise`, Monte Carlo offset and ladder, store cell/leakage/array |
 | `cotile/sim/` | ngspice runner (parallel on the CPUs it may use, progress, CPU time per run, `COTILE_RUN_LEDGER`; a run that loses its step at trtol 3 is rerun at 1), waveform measurements, Allan deviation (eq. 1.12) |
 | `cotile/characterise.py` | the oscillator bench flow: nominal, two-point calibration per corner, PVT at the trimmed code, current vs T, start-up, enable, jitter; `calibrate_samples` for Monte Carlo |
-| `cotile/mc.py`, `cotile/faults.py` | Monte Carlo (30 / 500 samples) and the planted-fault registry |
+| `cotile/mc.py`, `cotile/faults.py`, `cotile/fault_patches.py` | Monte Carlo (30 / 500 samples), the oscillator's planted-fault registry, and every planted fault's patch (applied to copies only) |
 | `cotile/store.py` | the store's flow, spec check and datasheet |
 | `cotile/top.py` | the top-level bench (store -> trim bus -> ladder -> frequency), its checks, planted fault and datasheet |
 | `cotile/check.py`, `spec/` | the frozen specifications (`oscillator.toml`, `store.toml`) and the limits of the Monte Carlo, the top-level bench and the layout sign-off (`mc.toml`, `top.toml`, `signoff.toml`; read by `cotile/spec.py`), the checks (brief's figure beside ours); `unmet.toml` and `cotile/unmet.py`: the one list of unmet figures and unbuilt parts (a miss not listed fails its test, and so does a listed row that passes); `tests/test_gates.py` feeds every row's limit, just inside and just past, through the check that holds it |
@@ -147,11 +147,25 @@ prints its prediction beside the measured spread.  sky130, 30 samples: calibrate
 -0.71..+0.76 % per die, -0.60..+0.43 % per device, 30 of 30 both ways (docs/decisions.md 18;
 before: 0.42 x 10 um, section 13).  sky130's m-fold devices are written `m=k mult=k`: the kit
 scales its mismatch by mult, not m.
-Results: `build/<kit>/mc/<draw>/results.json`, `datasheets/<kit>/mc.md` and `mc.png`.  Faults:
-registry in `cotile/faults.py`; a check catches a fault only if it passes the fault-free
-circuit (a broken OTA, stuck at a rail or leaking to low gain, is caught by the gain check).  CI
-runs a short form (`tests/test_mc.py`: offset and gain on 30 samples, the ladder on 5, three
-samples trimmed and read at 20 and 42 C); misses are rows of `spec/unmet.toml`.
+Results: `build/<kit>/mc/<draw>/results.json`, `datasheets/<kit>/mc.md` and `mc.png`.
+
+Planted faults are deliberate test bugs, never switches in the product: the netlister, the
+layout drawers and the views render the fault-free design only.  Each fault is a patch
+(`cotile/fault_patches.py`: a small edit function whose docstring, and the banner it writes as
+the first lines of the copy, say it is a deliberate test bug) that the fault's runner applies to
+a copy of what the product generated, in a scratch folder `build/<kit>/faults/<fault>/`: the
+oscillator's netlists (`ota_input_double_w`, `msb_unit_half`, `ota_output_stuck`,
+`ota_output_leak`; registry and checks in `cotile/faults.py`), the store's netlist and its
+Verilog view (`open_rwl`, `cotile/store.py`, `tests/test_store.py`), the subsystem netlist `top`
+(`code_swap_msb`, `cotile/top.py`), and the drawn GDS (`short_segment`, `no_guard_ring`,
+`poly_spacing`, the store's `open_rwl`: `cotile/signoff/faults.py`; the layout of
+`msb_unit_half` is drawn from the patched netlist copy).  A patch names the text it edits and
+how often it must find it; when the generated text has moved on and the patch no longer applies,
+it raises and the run fails (`tests/test_fault_patches.py`, which also greps the product for the
+old switches).  A check catches a fault only if it passes the fault-free circuit (a broken OTA,
+stuck at a rail or leaking to low gain, is caught by the gain check).  CI runs a short form
+(`tests/test_mc.py`: offset and gain on 30 samples, the ladder on 5, three samples trimmed and
+read at 20 and 42 C; the faults' DC checks); misses are rows of `spec/unmet.toml`.
 
 ## The trim store
 
@@ -185,8 +199,14 @@ fault: two trim-bus wires crossed (caught by the bit check and the frequency).  
 ## Layout (SKY130)
 
 `make drc lvs pex KIT=sky130` draws `rref` and the whole `osc` from the signed-off netlist and
-checks them with Magic drc(full), the kit's KLayout deck and netgen (match and no property
-errors).  `make layout-faults`, `make views` (LEF and Verilog), `make postlayout` (long: the
+checks them with Magic drc(full), the kit's KLayout deck and netgen (match, no property error,
+no pin error, and the top cell's ports in the schematic's order: netgen matches top-level pins
+by name and would pass a swapped pair there).  `make test` shows the verdict failing at the kit
+setup's tolerance (W and L held to 1 %): on a copy of the osc LVS reference, one device's W or
+L read from the generated netlist times 1.015 fails (the OTA's input device, a ladder switch,
+the unit's xhigh_po strip), times 1.005 passes, and a port pair swapped in `.subckt rref`,
+`.subckt ota` or `.subckt osc` fails (case c-lvs-damage, `tests/test_layout.py`); the same on
+the 8T cell and the array (`tests/test_store_layout.py`), about 13 CPU-s in all.  `make layout-faults`, `make views` (LEF and Verilog), `make postlayout` (long: the
 two-point calibration and the trimmed code on the extracted view at tt/ss/ff, then the
 schematic view at the same codes; report datasheets/sky130/postlayout.md).  The comparator and
 its starved inverters are one compact cell (cotile/blocks/cmp_layout.py): after extraction tt

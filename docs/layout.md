@@ -33,7 +33,7 @@ is written beside its output, readable and re-runnable (`magic_*.tcl`, `klayout_
 | `cotile/blocks/osc_layout.py` | the whole oscillator: the array (R_REF + R_PTAT) and every other device in tiers |
 | `cotile/blocks/osc_views.py` | LEF from the GDS; behavioural Verilog |
 | `cotile/signoff/` | runners: `magic` (drc, extract, pex), `klayout` (kit deck), `netgen` (LVS verdict), `rules` (layout rule script), `faults`, `postlayout` (R_REF(N) DC), `postlayout_osc` (calibration on the extracted oscillator), `flow` (CLI) |
-| `tests/test_layout.py`, `tests/cases/osc_tb.v` | drawers, extracted sizes of every drawn device, DRC/LVS/rules of rref and osc, LVS failing on a size mismatch, the planted faults, LEF, the Verilog model simulated in iverilog (about 1 min) |
+| `tests/test_layout.py`, `tests/cases/osc_tb.v` | drawers, extracted sizes of every drawn device, DRC/LVS/rules of rref and osc, LVS failing on a size mismatch and on the damages of case c-lvs-damage (W or L x 1.015 fails, x 1.005 passes, swapped ports in `.subckt rref`, `ota`, `osc` fail), the planted faults, LEF, the Verilog model simulated in iverilog (about 1 min) |
 
 ## Decisions
 
