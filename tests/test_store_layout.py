@@ -136,6 +136,30 @@ def test_array_lvs_fails_on_swapped_cell_ports(build):
     assert not r.match and not r.clean, r.summary
 
 
+def test_layout_fault_is_a_patch_of_a_drawn_copy_and_fails_loudly(build):
+    """signoff/faults.plant_open_rwl edits a drawn copy: one of the 32 cell references moves to
+    sram8t_open_rwl, which is sram8t less the via stack's shapes; a cell outside the grid or a
+    second application raises PatchError."""
+    import gdstk
+    from cotile.fault_patches import PatchError
+    from cotile.signoff import faults
+    r, ref = ss.draw(KIT, "array", build / "patch_check", *ss.TRIM)
+    faults.plant_open_rwl(KIT, r.gds, ref, r.top, 3, 5)
+    cells = {c.name: c for c in gdstk.read_gds(str(r.gds)).cells}
+    good, bad = cells["sram8t"], cells["sram8t_open_rwl"]
+    key = lambda p: (p.layer, p.datatype, tuple(round(v, 4) for v in p.bounding_box()[0] + p.bounding_box()[1]))
+    gone = sorted(set(map(key, good.polygons)) - set(map(key, bad.polygons)))
+    assert len(gone) == len(good.polygons) - len(bad.polygons) >= 3, gone      # cuts and pads of one stack
+    assert not set(map(key, bad.polygons)) - set(map(key, good.polygons))
+    names = [x.cell.name for x in cells[r.top].references]
+    assert names.count("sram8t_open_rwl") == 1 and names.count("sram8t") == 31
+    with pytest.raises(PatchError):
+        faults.plant_open_rwl(KIT, r.gds, ref, r.top, 3, 5)          # already planted
+    r, ref = ss.draw(KIT, "array", build / "patch_check", *ss.TRIM)
+    with pytest.raises(PatchError):
+        faults.plant_open_rwl(KIT, r.gds, ref, r.top, 4, 0)          # no row 4 in a 4-row array
+
+
 def test_planted_layout_fault_open_read_wordline_is_caught(build):
     caught, verdict = ss.layout_fault("sky130", build)
     assert caught, verdict

@@ -334,7 +334,8 @@ def layout_section(kit_name: str, build: Path | None = None) -> str:
         lost = bool(cc.get("ok") and cc.get("errors"))
         L += ["", "Controls: `planted_open_rwl` is the layout fault (read wordline open in cell (3, 5): a drawn "
               "copy of the store patched by cotile/signoff/faults.plant_open_rwl), extracted and read back after an "
-              "all-1 round: it must read errors (caught = the bench can fail on the extracted view).  `control_collapse` holds at 0.05 V (below every DRV): it must lose data; "
+              "all-1 round: it must read errors (caught = the bench can fail on the extracted view).  "
+              "`control_collapse` holds at 0.05 V (below every DRV): it must lose data; "
               "0 errors means the hold cannot reveal a retention loss (docs/store.md).", "",
               f"Extracted view: {'PASS' if p['ok'] and lost else 'FAIL'} (patterns without error, both controls fired)"
               + ("" if lost else ": the collapse control lost no data")]
