@@ -401,8 +401,8 @@ def run_flow(kit_name: str, corners=None, views=None, fault: bool = True,
     top_net.parent.mkdir(parents=True, exist_ok=True)
     top_net.write_text(render_top(kit, words))
     fault_dir = flow.build_dir(kit_name) / "faults" / "top"
-    fault_net = PLANTED.apply_file(top_net, fault_dir / f"top_{words}x{BITS}_{PLANTED.name}.sp")
     do_fault = fault or fault_only
+    fault_net = PLANTED.apply_file(top_net, fault_dir / f"top_{words}x{BITS}_{PLANTED.name}.sp") if do_fault else None
     say(f"[{kit.name}] top: store {words}x{BITS} + oscillator, " + "; ".join(f"{v} {', '.join(vc[v])}" for v in vs)
         + (f", planted fault {PLANTED.name}" if do_fault else ""))
 
