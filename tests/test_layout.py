@@ -186,7 +186,7 @@ def test_lvs_fails_on_a_device_size_mismatch(signoff_build):
 # `tolerance {l 0.01} {w 0.01}`: PAST is 1.5 x that tolerance, INSIDE half of it.  Every size
 # is the one found in the reference the flow generated in this run, times the factor.
 SETUP_TOLERANCE = 0.01
-PAST, INSIDE = 1 + 1.5 * SETUP_TOLERANCE, 1 + 0.5 * SETUP_TOLERANCE
+PAST, INSIDE = 1.5 * SETUP_TOLERANCE, 0.5 * SETUP_TOLERANCE
 
 
 def _xhigh_strip(text):
@@ -197,18 +197,32 @@ def _xhigh_strip(text):
     return name
 
 
-# (id, edit of the reference text, how the verdict must fail: 'size', 'ports' or None = clean)
+# (id, damage, how the verdict must fail: 'size', 'ports', or None = must stay clean).  A size
+# damage is (subckt, instance or a function of the text naming it, parameter, relative change);
+# a port damage (subckt, port, port).
 OSC_LVS_DAMAGES = [
-    ("ota_m1_w_past", lambda t, fp: fp.scale_device(t, "ota", "Xm1", "w", PAST), "size"),
-    ("ota_m1_w_inside", lambda t, fp: fp.scale_device(t, "ota", "Xm1", "w", INSIDE), None),
-    ("sel0_l_past", lambda t, fp: fp.scale_device(t, "rref", "Xsel0_0", "l", PAST), "size"),
-    ("xhigh_strip_l_past", lambda t, fp: fp.scale_device(t, "ladder_unit", _xhigh_strip(t), "l", PAST), "size"),
-    ("rref_code0_code1_swapped", lambda t, fp: fp.swap_ports(t, "rref", "code0", "code1"), "ports"),
-    ("ota_inm_inp_swapped", lambda t, fp: fp.swap_ports(t, "ota", "inm", "inp"), "ports"),
+    ("ota_m1_w_past", ("ota", "Xm1", "w", +PAST), "size"),
+    ("ota_m1_w_inside", ("ota", "Xm1", "w", +INSIDE), None),
+    # the other side of the tolerance (not in the case's table): W 1.5 % and 0.5 % smaller
+    ("ota_m1_w_minus_past", ("ota", "Xm1", "w", -PAST), "size"),
+    ("ota_m1_w_minus_inside", ("ota", "Xm1", "w", -INSIDE), None),
+    ("sel0_l_past", ("rref", "Xsel0_0", "l", +PAST), "size"),
+    ("xhigh_strip_l_past", ("ladder_unit", _xhigh_strip, "l", +PAST), "size"),
+    ("rref_code0_code1_swapped", ("rref", "code0", "code1"), "ports"),
+    ("ota_inm_inp_swapped", ("ota", "inm", "inp"), "ports"),
     # beyond the case: the top cell's own line (netgen matches top pins by name; the verdict
     # compares the .subckt lines' order)
-    ("osc_en_out_swapped", lambda t, fp: fp.swap_ports(t, "osc", "en", "out"), "ports"),
+    ("osc_en_out_swapped", ("osc", "en", "out"), "ports"),
 ]
+
+
+def damage(text: str, what: tuple) -> str:
+    """The LVS reference text with one damage (OSC_LVS_DAMAGES' form) applied."""
+    from cotile import fault_patches as fp
+    if len(what) == 3:
+        return fp.swap_ports(text, *what)
+    sub, inst, key, rel = what
+    return fp.scale_device(text, sub, inst(text) if callable(inst) else inst, key, 1 + rel)
 
 
 @pytest.fixture(scope="module")
@@ -223,16 +237,14 @@ def osc_extracted(signoff_build):
 @pytest.mark.parametrize("case", OSC_LVS_DAMAGES, ids=[c[0] for c in OSC_LVS_DAMAGES])
 def test_lvs_verdict_at_the_setup_tolerance_and_on_swapped_ports(signoff_build, osc_extracted, case):
     from cotile import fault_patches as fp
-    name, edit, fails = case
+    name, what, fails = case
     ref = (signoff_build / "layout" / "osc_schematic.spice").read_text()
-    bad = edit(ref, fp)
+    bad = damage(ref, what)
     changed = [(a, b) for a, b in zip(ref.splitlines(), bad.splitlines()) if a != b]
     assert len(bad.splitlines()) == len(ref.splitlines()) and len(changed) == 1, changed
-    if fails == "size" or fails is None:        # the new size is the reference's times the factor
+    if len(what) == 4:                          # the new size is the reference's times (1 + change)
         (old, new), = changed
-        key = "l" if name.endswith("l_past") else "w"
-        factor = PAST if name.endswith("past") else INSIDE
-        assert fp.param(new, key) == pytest.approx(fp.param(old, key) * factor, rel=1e-5)
+        assert fp.param(new, what[2]) == pytest.approx(fp.param(old, what[2]) * (1 + what[3]), rel=1e-5)
     out = signoff_build / "lvs_damage" / name
     out.mkdir(parents=True, exist_ok=True)
     sch = out / "osc_schematic.spice"

@@ -205,8 +205,10 @@ by name and would pass a swapped pair there).  `make test` shows the verdict fai
 setup's tolerance (W and L held to 1 %): on a copy of the osc LVS reference, one device's W or
 L read from the generated netlist times 1.015 fails (the OTA's input device, a ladder switch,
 the unit's xhigh_po strip), times 1.005 passes, and a port pair swapped in `.subckt rref`,
-`.subckt ota` or `.subckt osc` fails (case c-lvs-damage, `tests/test_layout.py`); the same on
-the 8T cell and the array (`tests/test_store_layout.py`), about 13 CPU-s in all.  `make layout-faults`, `make views` (LEF and Verilog), `make postlayout` (long: the
+`.subckt ota` or `.subckt osc` fails (case c-lvs-damage, `tests/test_layout.py`; W 1.5 % smaller
+fails and 0.5 % smaller passes too); the same on the 8T cell and the array
+(`tests/test_store_layout.py`): 15 CPU-s in all, one netgen run per damage on the extraction CI
+already makes (measured 2026-12-17, test ledger, one core).  `make layout-faults`, `make views` (LEF and Verilog), `make postlayout` (long: the
 two-point calibration and the trimmed code on the extracted view at tt/ss/ff, then the
 schematic view at the same codes; report datasheets/sky130/postlayout.md).  The comparator and
 its starved inverters are one compact cell (cotile/blocks/cmp_layout.py): after extraction tt
