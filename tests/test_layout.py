@@ -178,6 +178,101 @@ def test_lvs_fails_on_a_device_size_mismatch(signoff_build):
     assert r.property_errors and not r.clean
 
 
+# ------------------------------------------------------------------ LVS at the setup's tolerance
+# Case c-lvs-damage (tests/fixtures/c-lvs-damage/README.md): one damage at a time to a copy of the
+# osc LVS reference, against the unchanged drawn and extracted layout; the project's verdict
+# (netgen.LvsResult.clean) alone must fail each, and pass the control inside the tolerance.
+# The kit's netgen setup (sky130A_setup.tcl) holds MOSFET and poly-resistor W and L to
+# `tolerance {l 0.01} {w 0.01}`: PAST is 1.5 x that tolerance, INSIDE half of it.  Every size
+# is the one found in the reference the flow generated in this run, times the factor.
+SETUP_TOLERANCE = 0.01
+PAST, INSIDE = 1.5 * SETUP_TOLERANCE, 0.5 * SETUP_TOLERANCE
+
+
+def _xhigh_strip(text):
+    """The instance name of ladder_unit's negative-TC (xhigh_po) strip in the reference."""
+    from cotile import fault_patches as fp
+    unit = fp.subckt(text, "ladder_unit").group(0)
+    (name,) = [ln.split()[0] for ln in unit.splitlines() if KIT.res_neg.device in ln.split()]
+    return name
+
+
+# (id, damage, how the verdict must fail: 'size', 'ports', or None = must stay clean).  A size
+# damage is (subckt, instance or a function of the text naming it, parameter, relative change);
+# a port damage (subckt, port, port).
+OSC_LVS_DAMAGES = [
+    ("ota_m1_w_past", ("ota", "Xm1", "w", +PAST), "size"),
+    ("ota_m1_w_inside", ("ota", "Xm1", "w", +INSIDE), None),
+    # the other side of the tolerance (not in the case's table): W 1.5 % and 0.5 % smaller
+    ("ota_m1_w_minus_past", ("ota", "Xm1", "w", -PAST), "size"),
+    ("ota_m1_w_minus_inside", ("ota", "Xm1", "w", -INSIDE), None),
+    ("sel0_l_past", ("rref", "Xsel0_0", "l", +PAST), "size"),
+    ("xhigh_strip_l_past", ("ladder_unit", _xhigh_strip, "l", +PAST), "size"),
+    ("rref_code0_code1_swapped", ("rref", "code0", "code1"), "ports"),
+    ("ota_inm_inp_swapped", ("ota", "inm", "inp"), "ports"),
+    # beyond the case: the top cell's own line (netgen matches top pins by name; the verdict
+    # compares the .subckt lines' order)
+    ("osc_en_out_swapped", ("osc", "en", "out"), "ports"),
+]
+
+
+def damage(text: str, what: tuple) -> str:
+    """The LVS reference text with one damage (OSC_LVS_DAMAGES' form) applied."""
+    from cotile import fault_patches as fp
+    if len(what) == 3:
+        return fp.swap_ports(text, *what)
+    sub, inst, key, rel = what
+    return fp.scale_device(text, sub, inst(text) if callable(inst) else inst, key, 1 + rel)
+
+
+@pytest.fixture(scope="module")
+def osc_extracted(signoff_build):
+    """The osc layout's extraction that test_lvs_clean made (made here if it is missing)."""
+    sp = signoff_build / "signoff" / "lvs" / "osc" / "osc.spice"
+    if not sp.exists():
+        flow.lvs("sky130", signoff_build, blocks=("osc",))
+    return sp
+
+
+@pytest.mark.parametrize("case", OSC_LVS_DAMAGES, ids=[c[0] for c in OSC_LVS_DAMAGES])
+def test_lvs_verdict_at_the_setup_tolerance_and_on_swapped_ports(signoff_build, osc_extracted, case):
+    from cotile import fault_patches as fp
+    name, what, fails = case
+    ref = (signoff_build / "layout" / "osc_schematic.spice").read_text()
+    bad = damage(ref, what)
+    changed = [(a, b) for a, b in zip(ref.splitlines(), bad.splitlines()) if a != b]
+    assert len(bad.splitlines()) == len(ref.splitlines()) and len(changed) == 1, changed
+    if len(what) == 4:                          # the new size is the reference's times (1 + change)
+        (old, new), = changed
+        assert fp.param(new, what[2]) == pytest.approx(fp.param(old, what[2]) * (1 + what[3]), rel=1e-5)
+    out = signoff_build / "lvs_damage" / name
+    out.mkdir(parents=True, exist_ok=True)
+    sch = out / "osc_schematic.spice"
+    sch.write_text(f"* {fp.BANNER}: LVS damage {name} of case c-lvs-damage on a copy of the osc LVS reference\n" + bad)
+    r = netgen.lvs(KIT, osc_extracted, "osc", sch, "osc", out)
+    if fails is None:
+        assert r.clean, f"{name}: inside the setup's tolerance, yet {r.summary} ({r.report})"
+    else:
+        assert not r.clean, f"{name}: LVS passed a damaged reference ({r.summary}, {r.report})"
+        if fails == "size":
+            assert r.property_errors, r.summary
+        else:
+            assert not r.match or r.pin_errors, r.summary
+
+
+def test_lvs_port_order_check_on_planted_texts():
+    """The verdict's own top-level check (netgen.port_order_problem): same order passes, in any
+    case and across continuation lines; a swapped pair, a missing port, a missing or doubled
+    .subckt line fail."""
+    sch = ".subckt blk a b c\nX1 a b c dev\n.ends blk\n"
+    assert netgen.port_order_problem(".SUBCKT blk a\n+ b c\n.ends\n", "blk", sch, "blk") == ""
+    assert netgen.port_order_problem(".subckt blk A B C\n", "blk", sch, "blk") == ""
+    for lay in (".subckt blk b a c\n", ".subckt blk a c b\n", ".subckt blk a b\n", ".subckt blk a b c d\n",
+                ".subckt blkx a b c\n", ".subckt blk a b c\n.subckt blk a b c\n", ""):
+        assert netgen.port_order_problem(lay, "blk", sch, "blk"), lay
+        assert netgen.port_order_problem(sch, "blk", lay, "blk"), lay
+
+
 def test_planted_layout_faults_are_caught(signoff_build, capsys):
     ok = faults.run_all("sky130", signoff_build)
     out = capsys.readouterr().out

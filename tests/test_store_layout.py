@@ -71,6 +71,38 @@ def test_lvs_fails_on_a_size_mismatch(cell):
     assert r.property_errors and not r.clean
 
 
+# LVS at the setup's tolerance and with swapped ports on the 8T cell (issue 35, the store's half
+# of case c-lvs-damage): the kit's netgen setup holds MOSFET W and L to 1 %; each size is the one
+# in the reference this run drew, times 1.015 (past) or 1.005 (inside, must stay clean).  A swap
+# in the cell's own .subckt line is caught by the verdict's top-level port order check (netgen
+# matches top-level pins by name); a swap in the sram8t line of the array's reference, where
+# every cell is a positional instance, by netgen itself.
+CELL_LVS_DAMAGES = [
+    ("pu_q_w_past", lambda t, fp: fp.scale_device(t, "sram8t", "Xpu_q", "w", 1.015), "size"),
+    ("rd_acc_l_past", lambda t, fp: fp.scale_device(t, "sram8t", "Xrd_acc", "l", 1.015), "size"),
+    ("pu_q_w_inside", lambda t, fp: fp.scale_device(t, "sram8t", "Xpu_q", "w", 1.005), None),
+    ("wwl_rwl_swapped", lambda t, fp: fp.swap_ports(t, "sram8t", "wwl", "rwl"), "ports"),
+]
+
+
+@pytest.mark.parametrize("case", CELL_LVS_DAMAGES, ids=[c[0] for c in CELL_LVS_DAMAGES])
+def test_cell_lvs_verdict_at_the_setup_tolerance_and_on_swapped_ports(cell, case):
+    from cotile import fault_patches as fp
+    name, edit, fails = case
+    ref = (cell.gds.parent / "sram8t_schematic.spice").read_text()
+    bad = edit(ref, fp)
+    assert sum(a != b for a, b in zip(ref.splitlines(), bad.splitlines())) == 1
+    p = cell.gds.parent / "damage" / name / "sram8t.spice"
+    p.parent.mkdir(parents=True, exist_ok=True)
+    p.write_text(bad)
+    r = netgen.lvs(KIT, cell.gds.parent / "lvs" / "sram8t.spice", "sram8t", p, "sram8t", p.parent)
+    if fails is None:
+        assert r.clean, r.summary
+    else:
+        assert not r.clean, f"{name}: LVS passed a damaged reference ({r.summary})"
+        assert r.property_errors if fails == "size" else r.pin_errors, r.summary
+
+
 def test_trimmed_array_drc_and_lvs_clean(build):
     r = ss.signoff_block("sky130", "array", *ss.TRIM, build=build)
     assert r.clean, r.as_dict()
@@ -85,6 +117,47 @@ def test_trimmed_store_with_periphery_drc_and_lvs_clean(build):
     for c in ("sram8t", "sram_array_4x8", "sky130_fd_sc_hd__dfrbp_1", "sky130_fd_sc_hd__dlxtp_1"):
         assert re.search(rf"Circuit 1: {c}\s+\|Circuit 2: {c}", rep), c
     assert "sram8t are black boxes" not in rep
+
+
+def test_array_lvs_fails_on_swapped_cell_ports(build):
+    """The sram8t line of the 4x8 array's reference with wwl and rwl swapped: every cell
+    instance then puts its write wordline on the read port; netgen must fail the array."""
+    from cotile import fault_patches as fp
+    top = sl.array_name(*ss.TRIM)
+    out = ss.out_dir("sky130", build) / top
+    sp = out / "lvs" / f"{top}.spice"
+    if not sp.exists():
+        ss.signoff_block("sky130", "array", *ss.TRIM, build=build, drc=False)
+    ref = (out / f"{top}_schematic.spice").read_text()
+    p = out / "damage" / "schematic.spice"
+    p.parent.mkdir(parents=True, exist_ok=True)
+    p.write_text(fp.swap_ports(ref, "sram8t", "wwl", "rwl"))
+    r = netgen.lvs(KIT, sp, top, p, top, p.parent)
+    assert not r.match and not r.clean, r.summary
+
+
+def test_layout_fault_is_a_patch_of_a_drawn_copy_and_fails_loudly(build):
+    """signoff/faults.plant_open_rwl edits a drawn copy: one of the 32 cell references moves to
+    sram8t_open_rwl, which is sram8t less the via stack's shapes; a cell outside the grid or a
+    second application raises PatchError."""
+    import gdstk
+    from cotile.fault_patches import PatchError
+    from cotile.signoff import faults
+    r, ref = ss.draw(KIT, "array", build / "patch_check", *ss.TRIM)
+    faults.plant_open_rwl(KIT, r.gds, ref, r.top, 3, 5)
+    cells = {c.name: c for c in gdstk.read_gds(str(r.gds)).cells}
+    good, bad = cells["sram8t"], cells["sram8t_open_rwl"]
+    key = lambda p: (p.layer, p.datatype, tuple(round(v, 4) for v in p.bounding_box()[0] + p.bounding_box()[1]))
+    gone = sorted(set(map(key, good.polygons)) - set(map(key, bad.polygons)))
+    assert len(gone) == len(good.polygons) - len(bad.polygons) >= 3, gone      # cuts and pads of one stack
+    assert not set(map(key, bad.polygons)) - set(map(key, good.polygons))
+    names = [x.cell.name for x in cells[r.top].references]
+    assert names.count("sram8t_open_rwl") == 1 and names.count("sram8t") == 31
+    with pytest.raises(PatchError):
+        faults.plant_open_rwl(KIT, r.gds, ref, r.top, 3, 5)          # already planted
+    r, ref = ss.draw(KIT, "array", build / "patch_check", *ss.TRIM)
+    with pytest.raises(PatchError):
+        faults.plant_open_rwl(KIT, r.gds, ref, r.top, 4, 0)          # no row 4 in a 4-row array
 
 
 def test_planted_layout_fault_open_read_wordline_is_caught(build):

@@ -511,7 +511,6 @@ def test_top_fault_is_not_caught_by_a_frequency_that_is_not_a_number():
 
 def _top_wave(code, t_stop, vdd=1.8, n=201):
     from cotile import top
-    from cotile.blocks.top import osc_code_nets
     word = top.word_of(code)
     t = np.linspace(0.0, t_stop, n)
     w = {"time": t}
@@ -521,7 +520,6 @@ def _top_wave(code, t_stop, vdd=1.8, n=201):
     for b in range(8):
         w[f"v(code{b})"], w[f"v(chk{b})"] = lvl((word >> b) & 1), lvl((word >> (b + 8)) & 1)
         w[f"v(xo.code{b}_n)"] = lvl(not (code >> b) & 1)
-    assert [f"v({x})" for x in osc_code_nets(())] == [f"v(code{b})" for b in range(8)]
     return w
 
 
@@ -535,7 +533,7 @@ def test_top_phase1_reads_nothing_from_a_wave_cut_short_or_holding_nan(garble):
     from cotile import top
     code, t_stop = 0x5A, 1e-6
     st = types.SimpleNamespace(loads=[(0.2e-6, top.word_of(code))], reads=[(0.4e-6, 0, top.word_of(code))])
-    meta = dict(code=code, word=top.word_of(code), stim=st, t_park=0.5e-6, t_stop=t_stop, faults=())
+    meta = dict(code=code, word=top.word_of(code), stim=st, t_park=0.5e-6, t_stop=t_stop, osc_nets=[f"code{b}" for b in range(8)])
     view = types.SimpleNamespace(loader_stage="xs.sq{}", ladder_gate_n="xo.code{}_n")
 
     def run_of(w):

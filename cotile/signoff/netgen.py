@@ -6,7 +6,11 @@ by reference are compared against the kit's own SPICE, not black-boxed).  netgen
 "Property errors", on pin mismatches, on any cell-level mismatch, and on a cell of our own
 netlist that netgen compared as a black box (a cell with no devices on both sides matches by
 its pins alone).  A report without netgen's final result (cut short, or netgen stopped) is no
-verdict at all: SignoffError, never a mismatch that a planted fault could count as caught."""
+verdict at all: SignoffError, never a mismatch that a planted fault could count as caught.
+netgen matches the top cell's pins by name and says nothing when their order differs; a
+swapped pair in the top cell's .subckt line (the order every positional instance and every
+view built from the extraction relies on) is a pin error of our own: the verdict compares the
+two .subckt lines."""
 from __future__ import annotations
 
 import re
@@ -58,13 +62,15 @@ quit
     text = run(["netgen", "-batch", "source", script.name], out, log)
     if not report.exists():
         raise RuntimeError(f"netgen wrote no report: see {log}")
-    return verdict(report.read_text(errors="replace"), text, report, schematic_spice.read_text(errors="replace"), log)
+    schematic = schematic_spice.read_text(errors="replace")
+    order = port_order_problem(layout_spice.read_text(errors="replace"), layout_cell, schematic, schematic_cell)
+    return verdict(report.read_text(errors="replace"), text, report, schematic, log, order)
 
 
-def verdict(rep: str, text: str, report: Path, schematic: str, log: Path) -> LvsResult:
+def verdict(rep: str, text: str, report: Path, schematic: str, log: Path, order: str = "") -> LvsResult:
     """LvsResult from netgen's report `rep` and its console output `text`; `schematic` is our
     reference netlist, whose .subckt cells are our own (the kit's devices and standard cells
-    are not in it)."""
+    are not in it); `order`: port_order_problem of the top cells ('' when they agree)."""
     finals = re.findall(r"^Final result:\s*(.*)$", rep, re.M)
     if not finals:
         raise SignoffError(f"netgen's report {report} holds no final result (cut short, or netgen stopped): see {log}")
@@ -80,5 +86,31 @@ def verdict(rep: str, text: str, report: Path, schematic: str, log: Path) -> Lvs
         {c for pair in re.findall(r"Circuit 1 cell (\S+) and Circuit 2 cell (\S+) are black boxes", both) for c in pair}
     boxes = tuple(sorted(own & boxed))
     summary = f"{'match' if match else 'MISMATCH'}" + (", property errors" if prop else "") + \
-        (", pin errors" if pins else "") + (f", black box of own cells {', '.join(boxes)}" if boxes else "")
-    return LvsResult(match, prop, pins, report, summary, boxes)
+        (", pin errors" if pins else "") + (f", top-level port order: {order}" if order else "") + \
+        (f", black box of own cells {', '.join(boxes)}" if boxes else "")
+    return LvsResult(match, prop, pins or bool(order), report, summary, boxes)
+
+
+def subckt_ports(text: str, cell: str) -> list[str] | None:
+    """The ports of `.subckt cell` (continuation lines joined), or None if the line is not there
+    exactly once.  SPICE is case-insensitive: so is the match."""
+    found = re.findall(rf"^\.subckt\s+{re.escape(cell)}((?:[ \t][^\n]*)?(?:\n\+[^\n]*)*)$", text, re.M | re.I)
+    if len(found) != 1:
+        return None
+    return [p for p in found[0].replace("\n+", " ").split() if "=" not in p]
+
+
+def port_order_problem(layout_text: str, layout_cell: str, schematic_text: str, schematic_cell: str) -> str:
+    """'' when the top cell's .subckt line lists the same ports in the same order on both sides;
+    otherwise what differs (a missing or doubled .subckt line is a problem too, never a pass)."""
+    lay, sch = subckt_ports(layout_text, layout_cell), subckt_ports(schematic_text, schematic_cell)
+    if lay is None or sch is None:
+        return f"no single .subckt {layout_cell if lay is None else schematic_cell} line to compare"
+    if lay == sch:
+        return ""
+    if sorted(map(str.lower, lay)) != sorted(map(str.lower, sch)):
+        return f"ports differ: layout only {sorted(set(lay) - set(sch))}, schematic only {sorted(set(sch) - set(lay))}"
+    if [p.lower() for p in lay] == [p.lower() for p in sch]:
+        return ""
+    k = next(i for i, (a, b) in enumerate(zip(lay, sch)) if a.lower() != b.lower())
+    return f"layout {' '.join(lay)} vs schematic {' '.join(sch)} (first difference at port {k + 1}: {lay[k]} / {sch[k]})"
