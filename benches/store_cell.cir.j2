@@ -38,7 +38,7 @@ option temp={{ t }}
 {% for v in supplies %}
 * -- array supply {{ v }} V, {{ tk }} C
 alter Vh dc = {{ v }}
-dc Vin 0 {{ v }} {{ '%.5g' % (v / 80) }}
+dc Vin 0 {{ v }} {{ '%.5g' % (v / butterfly_steps) }}
 wrdata vtc_{{ tk }}_{{ loop.index0 }}.txt v(outa) v(outb)
 destroy all
 {% endfor %}

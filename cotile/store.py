@@ -13,6 +13,7 @@ from __future__ import annotations
 
 import argparse
 import json
+import math
 import sys
 import time
 from pathlib import Path
@@ -94,6 +95,23 @@ def models(kit, corner: str, mc: bool = False, cells: bool = True) -> list[str]:
 
 
 # ----------------------------------------------------------------------------- cell benches
+# The butterfly's input is swept 0..v in v/BUTTERFLY_STEPS at each array supply v.  A hold SNM
+# below one such step is not resolved: the lobe lies between two samples and its size is the
+# linear interpolation's, not the cell's.  So a supply counts as holding only where the SNM
+# exceeds one step (snm_floor).  Measured against a transient hold (nominal devices, 1 x 2 array,
+# every cell holding 0 and 1 for 200 ms, 2026-12-17): every supply whose SNM exceeded one step
+# kept its bits (the least: sky130 ss 27 C, 0.275 V, 5.1 mV against a 3.4 mV step), and every
+# one below lost them (sky130 tt 27 C, 0.25 V, 0.04 mV; tt 55 C, 0.225 V, 0.8 mV; sg13g2 tt
+# 55 C, 0.2 V, 2.1 mV against 2.5 mV; snfp -15 C, 0.225 V, 0.1 mV): docs/store.md, "Retention
+# supply".
+BUTTERFLY_STEPS = 80
+
+
+def snm_floor(supplies) -> list[float]:
+    """The hold SNM each supply must exceed to count as holding: one input step of the butterfly."""
+    return [v / BUTTERFLY_STEPS for v in supplies]
+
+
 def cell_cases(kit, c: sram.CellSize, folder: Path, corners, temps=None, seeds=(0,), mc=False, sweep=None):
     """(name, folder, deck) of the cell bench: one deck per corner (and seed), every temperature
     (default: the store's temperatures), supplies on `sweep` (default: the DRV sweep)."""
@@ -111,7 +129,7 @@ def cell_cases(kit, c: sram.CellSize, folder: Path, corners, temps=None, seeds=(
             for part in (("butterfly",) if mc else ("butterfly", "leak")):
                 deck = benches.render("store_cell", kit=kit, temps=list(temps), corner=corner, seed=seed if mc else 0,
                                       models=lines, cell_netlist=net, supplies=drv_supplies(kit, sweep),
-                                      step=sweep["step"], part=part)
+                                      step=sweep["step"], part=part, butterfly_steps=BUTTERFLY_STEPS)
                 if mc:
                     # fixed seed: setseed then mc_source redraws every agauss (seeds start at 1)
                     deck = deck.replace(".control\n", f".control\nsetseed {seed}\nmc_source\n", 1)
@@ -135,8 +153,11 @@ def read_cell(runs: dict, name: str, kit, temp: float, sweep: dict | None = None
         t = run.table(f"vtc_{tk}_{i}.txt")
         x = next(v for k, v in t.items() if not k.startswith("v("))
         snm.append(sram.hold_snm(x, t["v(outa)"], t["v(outb)"]))
+    # the DRV: the lowest swept supply shown to hold (sram.drv); drv_fails_at the one below it
+    # (None: every swept supply held, the DRV is at most the bottom of the sweep)
+    d = sram.drv(sup, snm, floor=snm_floor(sup))
     if f"{name}:leak" not in runs:
-        return dict(supplies=sup, snm=snm, drv=sram.drv(sup, snm), snm_nom=snm[-1])
+        return dict(supplies=sup, snm=snm, drv=d.v, drv_fails_at=d.fails_at, snm_nom=snm[-1])
     lt = runs[f"{name}:leak"].table(f"leak_{tk}.txt")
     vs = next(v for k, v in lt.items() if not (k.startswith("v(") or k.startswith("leak")))
     order = np.argsort(vs)
@@ -148,7 +169,7 @@ def read_cell(runs: dict, name: str, kit, temp: float, sweep: dict | None = None
     # the leakage figures count only if both cells really held their states there
     held = {v: at("v(x1.q)", v) > 0.5 * v > at("v(x0.q)", v) and at("v(x1r.q)", v) > 0.5 * v > at("v(x0r.q)", v)
             for v in sup}
-    return dict(supplies=sup, snm=snm, drv=sram.drv(sup, snm), snm_nom=snm[-1], leak=leak,
+    return dict(supplies=sup, snm=snm, drv=d.v, drv_fails_at=d.fails_at, snm_nom=snm[-1], leak=leak,
                 leak_ret=leak_ret, held=held, leak_nom=leak[kit.vdd_nom], states_ok=held[kit.vdd_nom])
 
 
@@ -167,7 +188,8 @@ def size_sweep(kit_name: str) -> dict:
         rows = {}
         for corner, temp in points:
             r = read_cell(runs, f"{c.name}_{corner}", kit, temp)
-            rows[f"{corner}@{temp:g}"] = dict(drv=r["drv"], snm_nom=r["snm_nom"], leak_nom=r["leak_nom"],
+            rows[f"{corner}@{temp:g}"] = dict(drv=r["drv"], drv_fails_at=r["drv_fails_at"], snm_nom=r["snm_nom"],
+                                              leak_nom=r["leak_nom"],
                                               states_ok=r["states_ok"],
                                               leak_ret={f"{v:g}": x for v, x in r["leak_ret"].items()})
         out[c.name] = dict(size=c.as_dict(), area_proxy=c.area_proxy(), points=rows,
@@ -438,11 +460,16 @@ def run_flow(kit_name: str, long: bool = False, build: Path | None = None, form:
     cells = {}
     for corner, temp in corner_points(kit):
         r = read_cell(runs, f"{c.name}_{corner}", kit, temp)
-        cells[f"{corner}@{temp:g}"] = dict(drv=r["drv"], snm_nom=r["snm_nom"], leak_nom=r["leak_nom"],
+        cells[f"{corner}@{temp:g}"] = dict(drv=r["drv"], drv_fails_at=r["drv_fails_at"], snm_nom=r["snm_nom"],
+                                           leak_nom=r["leak_nom"],
                                            leak_ret=r["leak_ret"].get(v_ret, _interp_leak(r["leak_ret"], v_ret)),
                                            held=bool(r["states_ok"] and r["held"].get(v_ret, False)))
     worst_key = max(cells, key=lambda k: cells[k]["drv"])
     w_corner, w_temp = worst_key.split("@")[0], float(worst_key.split("@")[1])
+
+    # 1b. the stated DRVs held in a transient (nominal devices): a DRV the datasheet states must
+    #     be a supply at which the cell keeps both states (drv_hold_flow)
+    dhold = drv_hold_flow(kit, c, folder / "drv_hold", drv_hold_points(form, cells, worst_key))
 
     # 2. fixed-seed Monte Carlo at the worst-DRV corner and temperature (mismatch sections)
     seeds = mc_seeds(form)
@@ -452,7 +479,7 @@ def run_flow(kit_name: str, long: bool = False, build: Path | None = None, form:
     mc = []
     for seed in seeds:
         r = read_cell(mc_runs, f"{c.name}_{w_corner}_s{seed}", kit, w_temp, sweep=mc_grid())
-        mc.append(dict(seed=seed, drv=r["drv"], snm_nom=r["snm_nom"]))
+        mc.append(dict(seed=seed, drv=r["drv"], drv_fails_at=r["drv_fails_at"], snm_nom=r["snm_nom"]))
 
     # 2b. retention bench (cotile/store_retention.py): the array alone with the kit's mismatch,
     #     every cell written 0 and 1, held T_HOLD_RET at v_ret and at the control supply; fixed seeds at
@@ -536,11 +563,11 @@ def run_flow(kit_name: str, long: bool = False, build: Path | None = None, form:
                vdd=kit.vdd_nom, vdd_min=kit.vdd_min, vdd_max=kit.vdd_max, i_osc=spec["oscillator"]["i_osc"],
                pattern_array=[words_p, bits_p], store_array=[16, 16], cells=cells,
                worst_drv_point=worst_key, mc=dict(corner=w_corner, temp=w_temp, samples=mc),
-               leak=leak, loader=loader, pattern=pattern, faults=faults, retention=ret,
+               leak=leak, loader=loader, pattern=pattern, faults=faults, retention=ret, drv_hold=dhold,
                seconds=round(time.time() - t0, 1))
     # CPU seconds of every ngspice run of this flow (the CI budget is counted in them)
     res["cpu_s"] = round(sum(r.cpu or 0.0 for rs in (runs, mc_runs, lruns, truns) for r in rs.values())
-                         + sum(r.get("cpu_s") or 0.0 for r in ret.values()), 1)
+                         + sum(r.get("cpu_s") or 0.0 for r in (*ret.values(), *dhold.values())), 1)
     res["derived"] = derived(res)
     out = store_dir(kit_name) / "results.json" if build is None else folder / "results.json"
     out.write_text(json.dumps(res, indent=1))
@@ -548,22 +575,38 @@ def run_flow(kit_name: str, long: bool = False, build: Path | None = None, form:
     return res
 
 
+def _grid_text(g: dict) -> str:
+    return f"{g['start']:g} to {g['stop']:g} V in {g['step'] * 1e3:g} mV, then the nominal supply"
+
+
 def _interp_leak(leak: dict, v: float) -> float:
     vs = sorted(leak)
     return float(np.interp(v, vs, [leak[x] for x in vs]))
+
+
+def drv_worst_of(cells: dict, samples: list) -> dict:
+    """The worst (greatest) DRV over the corner points and over the Monte Carlo samples, and
+    where each was found.  Each DRV is a supply the cell was shown to hold at (sram.drv); a
+    bounded one (every swept supply held: drv_fails_at None) counts with its bound.  No corner
+    point, no sample or a DRV that is not a number: drv_worst None (the margin is undecided, the
+    row fails)."""
+    figs = [r.get("drv") for r in cells.values()] + [x.get("drv") for x in samples]
+    if not cells or not samples or not all(isinstance(v, (int, float)) and math.isfinite(v) for v in figs):
+        return dict(drv_corners=None, drv_corners_at="not measured", drv_mc=None, drv_mc_at="not measured",
+                    drv_worst=None)
+    c_at = max(cells, key=lambda k: cells[k]["drv"])
+    s_w = max(samples, key=lambda x: x["drv"])
+    return dict(drv_corners=cells[c_at]["drv"], drv_corners_at=c_at, drv_corners_fails_at=cells[c_at].get("drv_fails_at"),
+                drv_mc=s_w["drv"], drv_mc_at=f"seed {s_w['seed']}", drv_mc_fails_at=s_w.get("drv_fails_at"),
+                drv_worst=max(cells[c_at]["drv"], s_w["drv"]))
 
 
 def derived(res: dict) -> dict:
     """The figures the spec rows hold, each with where its worst case came from."""
     d = {}
     cells = res["cells"]
-    drv_c = max(cells.values(), key=lambda r: r["drv"])["drv"]
-    drv_mc = max(s["drv"] for s in res["mc"]["samples"])
-    d["drv_corners"] = drv_c
-    d["drv_corners_at"] = res["worst_drv_point"]
-    d["drv_mc"] = drv_mc
-    d["drv_worst"] = max(drv_c, drv_mc)
-    d["drv_margin"] = res["v_ret"] - d["drv_worst"]
+    d.update(drv_worst_of(cells, res["mc"]["samples"]))
+    d["drv_margin"] = None if d["drv_worst"] is None else sram.drv_margin(res["v_ret"], d["drv_worst"])
     snm = [r["snm_nom"] for r in cells.values()] + [s["snm_nom"] for s in res["mc"]["samples"]]
     d["snm_hold_min"] = min(snm)
     # leakage at 55 C (the spec point), conservative: the worst periphery over the corners
@@ -606,6 +649,7 @@ def derived(res: dict) -> dict:
     d["retention_lost_vret"] = retention_lost(ret, res["v_ret"])
     ctl = [retention_lost({k: v}, control_supply()) for k, v in ret.items()]
     d["retention_lost_control"] = None if (not ctl or None in ctl) else ctl
+    d["drv_hold_lost"], d["drv_hold_bits"], d["drv_hold_lost_at"] = drv_hold_lost(res.get("drv_hold", {}))
     # the controls: the pattern deck held at the control supply loses data, and every retention
     # deck (every seed) loses data there
     ret_ok = bool(d["retention_lost_control"] and all(n > 0 for n in d["retention_lost_control"]))
@@ -637,6 +681,63 @@ def retention_flow(kit, c, folder: Path, v_ret: float, worst: tuple, form: str =
     return out
 
 
+# ----------------------------------------------------------------------------- DRV hold cross-check
+# The array the stated DRVs are held in: one word of two cells, written 01 then 10, so each cell
+# holds a 0 and a 1 once and the two states share the supply ramp (4 bit-reads per deck).
+DRV_HOLD_ARRAY = (1, 2)
+DRV_HOLD_ROUNDS = [[0b01], [0b10]]
+
+
+def drv_hold_points(form: str, cells: dict, worst_key: str) -> list[tuple]:
+    """(corner, temperature, stated DRV) of the transient cross-check decks: spec/conditions.toml
+    [store.forms.<form>] drv_hold, "worst" (the worst-DRV point only) or "all" (every corner
+    point whose DRV the datasheet states)."""
+    which = conditions.form("store", form)["drv_hold"]
+    if which not in ("worst", "all"):
+        raise conditions.ConditionsError(f"spec/conditions.toml [store.forms.{form}] drv_hold = {which!r}: "
+                                         "use \"worst\" or \"all\"")
+    keys = [worst_key] if which == "worst" else list(cells)
+    return [(k.split("@")[0], float(k.split("@")[1]), cells[k]["drv"]) for k in keys]
+
+
+def drv_hold_flow(kit, c, folder: Path, points: list[tuple]) -> dict:
+    """The hold-SNM DRV cross-checked by a transient: at each (corner, temperature, DRV) the
+    1 x 2 array with nominal devices (the corner's own section, no mismatch: the DRV it checks
+    is the nominal cell's) is written, held T_HOLD_RET at the stated DRV and read
+    (store_retention: inputs low, 50 ns supply ramps, q read 100 ns after the wake).  A bit
+    lost means the datasheet states a DRV at which the cell does not hold.  The Monte Carlo's
+    DRVs are not held here (a seed draws the butterfly's two half-cells, not an array's cells);
+    the retention bench holds the mismatched array at v_ret.  Returns deck name -> result."""
+    from . import store_retention as R
+    words, bits = DRV_HOLD_ARRAY
+    cases, stims = [], {}
+    for cn, t, v in points:
+        name = f"drvhold_{cn}_{t:g}C"
+        case, st = R.retention_case(kit, c, name, folder, cn, t, None, [v], T_HOLD_RET, words, bits,
+                                    rounds=DRV_HOLD_ROUNDS)
+        cases.append(case)
+        stims[name] = (st, cn, t, v)
+    runs = ngspice.run_many(cases, kit, f"DRV hold cross-check (nominal, hold {T_HOLD_RET * 1e3:g} ms at the DRV)")
+    return {name: dict(corner=cn, temp=t, v=v, **R.read_retention(runs[name], st))
+            for name, (st, cn, t, v) in stims.items()}
+
+
+def drv_hold_lost(dhold: dict) -> tuple:
+    """(bits lost over every cross-check deck at its stated DRV, bits read, the points that lost
+    any); (None, 0, []) when no deck ran, a deck failed or a deck has no read at its DRV."""
+    if not dhold:
+        return None, 0, []
+    n, bits, at = 0, 0, []
+    for r in dhold.values():
+        e = r.get("supplies", {}).get(f"{r['v']:g}") if r.get("ok") else None
+        if e is None or not e.get("bits"):
+            return None, 0, []
+        n, bits = n + e["lost"], bits + e["bits"]
+        if e["lost"]:
+            at.append(f"{r['corner']}@{r['temp']:g} {r['v']:.3f} V")
+    return n, bits, at
+
+
 def retention_lost(ret: dict, v: float):
     """Bits lost at hold supply v over the retention decks given; None if a deck failed."""
     if not ret:
@@ -665,6 +766,23 @@ def limit_of(lim: dict, i_osc: float, vdd: float) -> dict:
     return out
 
 
+_UNKNOWN = object()
+
+
+def _drv_text(v, at: str = "", fails_at=_UNKNOWN) -> str:
+    """A DRV as the datasheet states it: 'V V at X (fails at F)', or '<= V V at X' when every
+    swept supply held (fails_at None: a bound), or 'V V at X' where no failing supply was
+    recorded."""
+    if v is None:
+        return "not measured"
+    where = f" at {at}" if at else ""
+    if fails_at is None:
+        return f"<= {v:.3f} V{where} (held at every swept supply)"
+    if fails_at is _UNKNOWN:
+        return f"{v:.3f} V{where}"
+    return f"{v:.3f} V{where} (fails at {fails_at:.3f})"
+
+
 def check(res: dict, spec: dict | None = None) -> tuple[int, str]:
     """Every row's limit beside the measured value, PASS/FAIL; returns (misses, text)."""
     spec = spec or load_spec()
@@ -678,17 +796,32 @@ def check(res: dict, spec: dict | None = None) -> tuple[int, str]:
             val, ok, txt = res["v_ret"], abs(res["v_ret"] - lim["value"]) < 1e-9, f"= {lim['value']} V (frozen)"
             shown = f"{val:.3f} V"
         elif rid == "drv_margin":
+            # the figure lies on the supply grid (derived: sram.drv_margin, integer mV); the
+            # comparison at 1 uV (sram.at_least), so a margin on the limit is decided by the
+            # grid, not by how 0.40 - 0.30 rounds in binary
             val = d["drv_margin"]
-            ok = val >= lim["min"]
+            ok = sram.at_least(val, lim["min"])
             txt = f">= {lim['min']:.3f} V"
-            shown = (f"{val:.3f} V (DRV corners {d['drv_corners']:.3f} V at {d['drv_corners_at']}, "
-                     f"Monte Carlo {d['drv_mc']:.3f} V)")
+            shown = "undecided (no DRV)" if val is None else (
+                f"{val:.3f} V: worst DRV over corners {_drv_text(d['drv_corners'], d['drv_corners_at'], d.get('drv_corners_fails_at', _UNKNOWN))}, "
+                f"Monte Carlo {_drv_text(d['drv_mc'], d.get('drv_mc_at', ''), d.get('drv_mc_fails_at', _UNKNOWN))}; "
+                "a DRV is the lowest swept supply shown to hold")
         elif rid == "retention":
             val = d.get("retention_lost_vret")
             ok = val is not None and val <= lim["max"]
             txt = f"<= {lim['max']}"
             nd = len(res.get("retention", {}))
             shown = "no run" if val is None else f"{val} ({nd} decks, mismatch seeds, hold {T_HOLD_RET * 1e3:g} ms)"
+        elif rid == "drv_hold":
+            val = d.get("drv_hold_lost")
+            ok = val is not None and val <= lim["max"]
+            txt = f"<= {lim['max']}"
+            dh = res.get("drv_hold", {})
+            pts = ", ".join(f"{r['corner']}@{r['temp']:g}" for r in dh.values()) if len(dh) <= 2 else f"{len(dh)} corner points"
+            shown = "no run" if val is None else (
+                f"{val} of {d.get('drv_hold_bits')} ({pts}, nominal devices, "
+                f"hold {T_HOLD_RET * 1e3:g} ms at the stated DRV)"
+                + (f"; lost at {', '.join(d['drv_hold_lost_at'])}" if d.get("drv_hold_lost_at") else ""))
         elif rid in ("pattern", "loader"):
             val = d[f"{rid}_errors"]
             ok = val is not None and val <= lim["max"]
@@ -782,17 +915,34 @@ def write_datasheet(res: dict, check_text: str) -> Path:
          f"- Nominal supply {res['vdd']} V, retention supply {res['v_ret']} V; bits 0..7 drive the ladder "
          "code, bits 8..15 hold its complement (docs/store.md)", "", "## Check", "", check_text, "",
          "## Cell over corners and temperature", "",
-         "| corner @ C | DRV (V) | hold SNM at VDD (mV) | leak/cell at VDD (pA) | leak/cell at v_ret, rbl 0 V (pA) |",
-         "|---|---|---|---|---|"]
+         "DRV: the lowest swept supply at which the cell holds, walking down from the top of the sweep "
+         f"({_grid_text(drv_grid())}); a supply holds where the hold SNM exceeds one input step of the butterfly "
+         f"(supply/{BUTTERFLY_STEPS}: a smaller lobe is not resolved); the cell does not hold at the supply below "
+         "the DRV (\"fails at\").  "
+         "\"<=\": every swept supply held, the DRV is at most the bottom of the sweep.", "",
+         f"Transient hold at the DRV: the {DRV_HOLD_ARRAY[0]} x {DRV_HOLD_ARRAY[1]} array, nominal devices, each cell "
+         f"written 0 and 1 and held {T_HOLD_RET * 1e3:g} ms at the stated DRV (row drv_hold): bits lost of those read.", "",
+         "| corner @ C | DRV (V) | fails at (V) | transient hold at the DRV | hold SNM at VDD (mV) | leak/cell at VDD (pA) "
+         "| leak/cell at v_ret, rbl 0 V (pA) |",
+         "|---|---|---|---|---|---|---|"]
+    held_at = {f"{r['corner']}@{r['temp']:g}": r for r in res.get("drv_hold", {}).values()}
     for k, r in res["cells"].items():
-        L.append(f"| {k} | {r['drv']:.3f} | {r['snm_nom'] * 1e3:.0f} | {r['leak_nom'] * 1e12:.2f} | {r['leak_ret'] * 1e12:.2f} |")
+        fa = r.get("drv_fails_at")
+        h = held_at.get(k)
+        e = h.get("supplies", {}).get(f"{h['v']:g}") if h and h.get("ok") else None
+        ht = "not run" if h is None else ("run failed" if e is None else f"{e['lost']} of {e['bits']}")
+        L.append(f"| {k} | {'<= ' if fa is None else ''}{r['drv']:.3f} | {'-' if fa is None else f'{fa:.3f}'} | {ht} | "
+                 f"{r['snm_nom'] * 1e3:.0f} | {r['leak_nom'] * 1e12:.2f} | {r['leak_ret'] * 1e12:.2f} |")
     mc = res["mc"]
     drvs = [s["drv"] for s in mc["samples"]]
     snms = [s["snm_nom"] for s in mc["samples"]]
+    nb = sum(s.get("drv_fails_at", 0) is None for s in mc["samples"])
     L += ["", f"## Monte Carlo (mismatch, {len(drvs)} fixed seeds from {mc['samples'][0]['seed'] if mc['samples'] else '-'}, "
-          f"{mc['corner']} {mc['temp']:g} C)", "",
-          f"DRV mean {np.mean(drvs):.3f} V, sigma {np.std(drvs):.3f} V, max {max(drvs):.3f} V; "
-          f"hold SNM at VDD mean {np.mean(snms) * 1e3:.0f} mV, min {min(snms) * 1e3:.0f} mV.", "",
+          f"{mc['corner']} {mc['temp']:g} C, {_grid_text(mc_grid())})", "",
+          f"DRV (lowest swept supply shown to hold) mean {np.mean(drvs):.3f} V, sigma {np.std(drvs):.3f} V, "
+          f"max {max(drvs):.3f} V ({d['drv_mc_at']})"
+          + (f", {nb} sample(s) held at every swept supply (counted at the bottom of the sweep, a bound)" if nb else "")
+          + f"; hold SNM at VDD mean {np.mean(snms) * 1e3:.0f} mV, min {min(snms) * 1e3:.0f} mV.", "",
           "## Leakage of the whole 16 x 16 store (nA)", "",
           "| corner | C | awake: vdd / vdd_p / vdd_cell = total | retention: vdd / vdd_p / vdd_cell = total |",
           "|---|---|---|---|"]

@@ -40,6 +40,11 @@ CODE = 131                       # the stand-in trimmed code of every corner
 WORST = ("snfp", -15.0)          # the stand-in worst-DRV point of the store's cell bench
 
 
+def stand_in_drv(corner, temp):
+    """The stand-in DRV of the store's cell bench at a corner point (V): worst at WORST."""
+    return 0.45 if (corner, temp) == WORST else 0.3
+
+
 # ------------------------------------------------------------------------------ spec helpers
 def volts(spec, kit_name, name):
     s = spec["supply"]
@@ -193,9 +198,9 @@ def rec(monkeypatch, tmp_path):
 
     # store: the worst-DRV point at WORST, every read passing
     def read_cell(runs, name, kit, temp, sweep=None):
-        drv = 0.45 if (name.split("_")[1], temp) == WORST else 0.3
+        drv = stand_in_drv(name.split("_")[1], temp)
         v_ret = STORE_SPEC["design"][kit.name]["v_ret"]
-        return dict(drv=drv, snm_nom=0.2, leak_nom=1e-12, leak_ret={v_ret: 1e-12}, held={v_ret: True}, states_ok=True)
+        return dict(drv=drv, drv_fails_at=round(drv - 0.05, 4), snm_nom=0.2, leak_nom=1e-12, leak_ret={v_ret: 1e-12}, held={v_ret: True}, states_ok=True)
     monkeypatch.setattr(store, "read_cell", read_cell)
     monkeypatch.setattr(store, "read_leak", lambda run, points, cells, corner, n: dict(ok=True, temps={
         f"{t:g}": {m: dict(vdd=1e-9, p=1e-9, cell=1e-9, total=3e-9, held=True) for m in ("awake", "ret")}
@@ -362,6 +367,9 @@ def store_check(spec, kit_name, form, decks):
         e += [("fault", *at(s["fault"]), nom, v_ret)]
         if F["pattern_control"]:
             e += [("control", *at(s["control"]), nom, s["control_supply"])]
+        # the transient hold at each stated DRV (nominal devices): the worst point or every point
+        pts = [WORST] if F["drv_hold"] == "worst" else [(c, t) for c in s["corners"] for t in s["temps"]]
+        e += [("drvhold", c, False, t, nom, (stand_in_drv(c, t),), ()) for c, t in pts]
     groups = sorted({p["group"] for f in s["forms"].values() for p in f["patterns"]}, key=len, reverse=True)
     o = []
     for name, text in decks.items():
@@ -381,6 +389,10 @@ def store_check(spec, kit_name, form, decks):
         elif name.startswith("ret_"):
             held = re.search(r"hold at ([^V]+) V for", text).group(1)
             o.append(("retention", corner, temp, float(re.search(r"written through its write port at (\S+) V", text).group(1)),
+                      tuple(float(v) for v in held.split(", ")), seeds_of(text)))
+        elif name.startswith("drvhold_"):
+            held = re.search(r"hold at ([^V]+) V for", text).group(1)
+            o.append(("drvhold", corner, mcs, temp, float(re.search(r"written through its write port at (\S+) V", text).group(1)),
                       tuple(float(v) for v in held.split(", ")), seeds_of(text)))
         elif name.startswith("leak_"):
             o.append(("leak", corner, temps_of(text), supply_of(text)[0]))
@@ -517,6 +529,7 @@ ALTERED = [
     ("mc", "long", ("mc", "forms", "long", "transients"), 49),
     ("store", "ci", ("store", "temps"), [-15.0, 27.0, 50.0]),
     ("store", "short", ("store", "forms", "short", "retention", 0, "seeds"), [1, 2]),
+    ("store", "ci", ("store", "forms", "ci", "drv_hold"), "all"),
     ("store", "long", ("store", "forms", "long", "loader", 1, "supply"), "max"),
     ("store", "ci", ("store", "control_supply"), 0.06),
     ("store", "faults", ("store", "fault", "temp"), 28.0),

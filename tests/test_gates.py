@@ -204,7 +204,7 @@ def store_result(kit: str, **over) -> dict:
     d = dict(drv_corners=0.30, drv_corners_at="ss@-15", drv_mc=0.31, drv_worst=0.31, drv_margin=0.13,
              snm_hold_min=0.6 * k.vdd_nom, leak_awake=7e-9, leak_awake_at="x", leak_ret=2e-9, leak_ret_at="x",
              leak_complete=True, pattern_errors=0, loader_errors=0, fault_open_rwl_caught=True,
-             collapse_caught=True, retention_lost_vret=0, retention_lost_control=[32, 32])
+             collapse_caught=True, retention_lost_vret=0, retention_lost_control=[32, 32], drv_hold_lost=0)
     d.update(over)
     v_ret = store.design_choice(kit, _store_spec())["v_ret"]
     return dict(kit=kit, form="short", cell=dict(name="cell"), v_ret=v_ret, vdd=k.vdd_nom, derived=d,
@@ -216,6 +216,7 @@ STORE_PLACE = {
     "drv_margin": lambda res, x: res["derived"].update(drv_margin=x),
     "pattern": lambda res, x: res["derived"].update(pattern_errors=x),
     "retention": lambda res, x: res["derived"].update(retention_lost_vret=x),
+    "drv_hold": lambda res, x: res["derived"].update(drv_hold_lost=x),
     "leak_ret": lambda res, x: res["derived"].update(leak_ret=x),
     "leak_awake": lambda res, x: res["derived"].update(leak_awake=x),
     "snm_hold": lambda res, x: res["derived"].update(snm_hold_min=x),

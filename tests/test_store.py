@@ -43,11 +43,12 @@ def test_butterfly_skewed_half_cell_lowers_one_lobe():
     assert abs(a - b) > 0.05
 
 
-def test_drv_interpolates_first_failure_from_the_top():
+def test_drv_is_the_lowest_holding_supply_above_the_first_failure_from_the_top():
+    """(tests/test_store_drv.py holds the case c-drv-sweep-side and the margin row.)"""
     sup = [0.1, 0.2, 0.3, 0.4, 0.5]
     snm = [0.0, 0.0, 0.02, 0.05, 0.1]
-    assert sram.drv(sup, snm) == pytest.approx(0.2)
-    assert sram.drv(sup, snm, floor=0.035) == pytest.approx(0.35)
+    assert sram.drv(sup, snm) == sram.Drv(0.3, 0.2)
+    assert sram.drv(sup, snm, floor=0.035) == sram.Drv(0.4, 0.3)
     with pytest.raises(sram.StoreError):
         sram.drv(sup, [0, 0, 0, 0, 0])
 
@@ -179,7 +180,7 @@ def _misses_are_the_listed_ones(kit_name, text):
     from cotile import store, unmet
     failed = set(store.failed_rows(text))
     verdicts = {(rid, None): rid not in failed for rid in store.row_ids(text)}
-    assert len(verdicts) >= 10, text            # every row of the check was read
+    assert len(verdicts) >= 11, text            # every row of the check was read
     problems = unmet.reconcile(kit_name, "store", "schematic", verdicts)
     assert not problems, "\n".join(problems) + "\n" + text
 
@@ -205,6 +206,8 @@ def test_store_ci_form_meets_its_spec_and_catches_the_fault(kit_name):
     at_ret, ctl = r["supplies"][f"{res['v_ret']:g}"], r["supplies"][f"{store.control_supply():g}"]
     assert at_ret["lost"] == 0, at_ret
     assert ctl["lost"] >= ctl["bits"] // 4, ctl
+    # the stated worst corner DRV held in a transient (nominal devices) keeps every bit
+    assert d["drv_hold_lost"] == 0 and d["drv_hold_bits"] > 0, text
     _misses_are_the_listed_ones(kit_name, text)
 
 
@@ -236,7 +239,8 @@ def _fake_result(**over):
     d = dict(drv_corners=0.40, drv_corners_at="ss@-15", drv_mc=0.42, drv_worst=0.42, drv_margin=0.13,
              snm_hold_min=0.6, leak_awake=7e-9, leak_awake_at="x", leak_ret=2e-9, leak_ret_at="x",
              leak_complete=True, pattern_errors=0, loader_errors=0, fault_open_rwl_caught=True,
-             collapse_caught=True, retention_lost_vret=0, retention_lost_control=[32, 32])
+             collapse_caught=True, retention_lost_vret=0, retention_lost_control=[32, 32], drv_hold_lost=0,
+             drv_hold_bits=4, drv_hold_lost_at=[])
     d.update(over)
     return dict(kit="sky130", form="short", cell=dict(name="L0p5"), v_ret=0.55, vdd=1.8, derived=d,
                 pattern={"a": {}}, loader={"b": {}})
@@ -249,7 +253,8 @@ def test_check_passes_a_good_result_and_fails_each_kind_of_miss():
     for bad in (dict(drv_margin=0.05), dict(snm_hold_min=0.2), dict(leak_ret=20e-9), dict(leak_awake=200e-9),
                 dict(leak_complete=False), dict(pattern_errors=1), dict(pattern_errors=None), dict(loader_errors=2),
                 dict(fault_open_rwl_caught=False), dict(collapse_caught=False), dict(retention_lost_vret=1),
-                dict(retention_lost_vret=None)):
+                dict(retention_lost_vret=None), dict(drv_hold_lost=1), dict(drv_hold_lost=None),
+                dict(drv_margin=None)):
         misses, text = store.check(_fake_result(**bad))
         assert misses >= 1, (bad, text)
         assert "FAIL" in text
@@ -260,5 +265,5 @@ def test_row_ids_read_every_row_of_the_check():
     from cotile import store
     misses, text = store.check(_fake_result(leak_awake=200e-9))
     ids = store.row_ids(text)
-    assert ids[:2] == ["v_ret", "drv_margin"] and ids[-2:] == ["fault", "control"] and len(ids) == 10, ids
+    assert ids[:3] == ["v_ret", "drv_margin", "drv_hold"] and ids[-2:] == ["fault", "control"] and len(ids) == 11, ids
     assert store.failed_rows(text) == ["leak_awake"]

@@ -6,9 +6,10 @@ into the figures the store's specification holds:
 - hold SNM: Seevinck's butterfly, the side of the largest square that fits in the smaller
   lobe between one half-cell's VTC and the mirror of the other's;
 - DRV (data-retention voltage): the lowest array supply at which the butterfly still has
-  two lobes, i.e. hold SNM > 0, interpolated between swept supplies;
+  two lobes, i.e. hold SNM > 0: the lowest swept supply shown to hold, walking down from the
+  top of the sweep (never the failing supply below it, nor a point between the two);
 - the minimum retention supply: the worst DRV (corners, temperatures, Monte Carlo) plus a
-  stated margin, rounded up to the supply grid;
+  stated margin, rounded up to the supply grid; margins in integer millivolts;
 - leakage of the array: cells x the worse of the two stored states per cell;
 - the choice of cell sizes: the smallest candidate whose leakage fits its share of the
   budget and whose DRV leaves the retention supply below the kit's nominal supply.
@@ -165,27 +166,94 @@ def hold_snm(vin, out_a, out_b) -> float:
     return min(butterfly_snm(vin, out_a, out_b))
 
 
-def drv(supplies: list[float], snm: list[float], floor: float = 0.0) -> float:
-    """Data-retention voltage from a supply sweep: walking down from the top, the point where
-    hold SNM first drops to `floor`, linearly interpolated in (SNM - floor) between the last
-    failing and the first passing supply.  With floor = 0 the failing SNM is clipped at 0,
-    so this is the highest failing supply of the sweep: conservative by at most one step.
-    Requires SNM to pass at the top of the sweep; returns the lowest supply if all pass."""
-    pts = sorted(zip(supplies, snm))
-    if not pts or pts[-1][1] <= floor:
-        raise StoreError("hold SNM fails even at the top of the supply sweep: the cell does not hold; "
-                         "widen the sweep or resize the cell")
-    # walk down from the top until the first failure
+@dataclass(frozen=True)
+class Drv:
+    """A data-retention voltage read from a hold-SNM supply sweep.
+
+    v: the DRV figure (V), a swept supply at which the cell is shown to hold: the lowest
+       supply of the run of holding supplies that starts at the top of the sweep.
+    fails_at: the supply just below v, where the cell does not hold (SNM <= floor); the true
+       DRV lies in (fails_at, v].  None when every swept supply holds: then the DRV is only
+       bounded, at most v (the bottom of the sweep), and the figure is that bound.
+    """
+    v: float
+    fails_at: float | None
+
+    @property
+    def bounded(self) -> bool:
+        """True when every swept supply held: the DRV is at most v, not found."""
+        return self.fails_at is None
+
+    def text(self) -> str:
+        return f"<= {self.v:.3f}" if self.bounded else f"{self.v:.3f}"
+
+
+def drv(supplies: list[float], snm: list[float], floor=0.0) -> Drv:
+    """Data-retention voltage (the lowest supply at which the cell still holds its data) from
+    a hold-SNM supply sweep.  A supply holds where SNM > floor; floor is one figure for every
+    supply or one per supply (0: the butterfly has two lobes; the store's benches pass one
+    input step of the sampled butterfly, below which a lobe is not resolved: store.snm_floor).
+    Walking down from the top of the sweep, the walk stops at the first supply that does not
+    hold; the DRV is the supply just above it, the lowest one shown to hold.  Nothing is
+    interpolated: between the failing and the holding supply the SNM need not be linear, and
+    only the swept supplies are shown to hold or fail (a DRV at the failing supply, or between
+    the two, is optimistic by up to one step).  A holding supply below a failing one does not
+    count (the walk stopped).
+
+    Every supply holds: Drv(bottom of the sweep, None), a bound (the DRV is at most that).
+    No swept supply holds at the top, an empty or unequal sweep, a NaN supply, SNM or floor, a
+    repeated supply: StoreError (undecided, never a figure)."""
+    floors = list(floor) if np.ndim(floor) else [floor] * len(supplies)
+    if not (len(supplies) == len(snm) == len(floors)):
+        raise StoreError(f"DRV sweep: {len(supplies)} supplies, {len(snm)} hold-SNM values, {len(floors)} floors: "
+                         "the butterfly bench lost points; rerun the cell bench")
+    if not len(supplies):
+        raise StoreError("DRV sweep is empty: no hold SNM was measured; rerun the cell bench")
+    pts = sorted((float(v), float(s), float(f)) for v, s, f in zip(supplies, snm, floors))
+    bad = [v for v, s, f in pts if not (math.isfinite(v) and math.isfinite(s) and math.isfinite(f))]
+    if bad:
+        raise StoreError(f"DRV sweep has a NaN or infinite supply, hold SNM or floor (at {bad} V): "
+                         "the butterfly was not measured there; rerun the cell bench")
+    if len({v for v, _, _ in pts}) != len(pts):
+        raise StoreError("DRV sweep repeats a supply: one hold SNM per supply (check the sweep grid)")
+    holds = [s > f for _, s, f in pts]
+    if not holds[-1]:
+        raise StoreError(f"hold SNM fails at the top of the supply sweep ({pts[-1][0]:g} V): no swept supply "
+                         "is shown to hold, the DRV is undecided; widen the sweep or resize the cell")
     for k in range(len(pts) - 1, 0, -1):
-        (v0, s0), (v1, s1) = pts[k - 1], pts[k]
-        if s0 <= floor:
-            return v0 + (v1 - v0) * (floor - s0) / (s1 - s0)
-    return pts[0][0]
+        if not holds[k - 1]:
+            return Drv(pts[k][0], pts[k - 1][0])
+    return Drv(pts[0][0], None)
+
+
+def mv(v: float) -> int:
+    """A supply or margin in integer millivolts: the grid the sweeps and supplies are set on
+    (10 and 50 mV steps).  Margins are decided on it, not on binary fractions (0.40 - 0.30 is
+    0.10000000000000003, 0.70 - 0.60 is 0.09999999999999998).  NaN: StoreError."""
+    if v is None or not math.isfinite(v):
+        raise StoreError(f"supply {v!r} is not a number: the figure was not measured")
+    return int(round(v * 1000))
+
+
+def drv_margin(v_ret: float, drv_worst: float) -> float:
+    """Retention supply minus the worst DRV, taken in integer millivolts (both lie on the
+    supply grid): the margin as the grid has it, exactly k/1000 V."""
+    return (mv(v_ret) - mv(drv_worst)) / 1000
+
+
+def at_least(value, limit: float, resolution: float = 1e-6) -> bool:
+    """value >= limit, decided at `resolution` (default 1 uV, far below every supply grid) so
+    that a figure on the limit passes whatever its binary rounding; NaN or None: False."""
+    if value is None or not math.isfinite(value):
+        return False
+    return round(value / resolution) >= round(limit / resolution)
 
 
 def retention_supply(drv_worst: float, margin: float, grid: float = 0.05) -> float:
-    """Minimum retention supply = worst DRV + margin, rounded up to the supply grid."""
-    return round(math.ceil((drv_worst + margin) / grid - 1e-9) * grid, 4)
+    """Minimum retention supply = worst DRV + margin, rounded up to the supply grid (decided
+    in integer millivolts)."""
+    need, step = mv(drv_worst) + mv(margin), mv(grid)
+    return -(-need // step) * step / 1000
 
 
 # ----------------------------------------------------------------------------- leakage
@@ -217,7 +285,7 @@ def choose_cell(cands: list[CellSize], worst_leak: dict, worst_drv: dict, cell_b
     if not cands:
         raise StoreError("no cell candidates: check cell_candidates()")
     ok = [c for c in cands
-          if worst_leak[c.name] <= cell_budget and retention_supply(worst_drv[c.name], margin) <= v_nom / 2]
+          if worst_leak[c.name] <= cell_budget and 2 * mv(retention_supply(worst_drv[c.name], margin)) <= mv(v_nom)]
     if ok:
         return min(ok, key=lambda c: c.area_proxy()), True
     return min(cands, key=lambda c: (worst_leak[c.name], c.area_proxy())), False
