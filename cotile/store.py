@@ -157,7 +157,8 @@ def read_cell(runs: dict, name: str, kit, temp: float, sweep: dict | None = None
     # (None: every swept supply held, the DRV is at most the bottom of the sweep)
     d = sram.drv(sup, snm, floor=snm_floor(sup))
     if f"{name}:leak" not in runs:
-        return dict(supplies=sup, snm=snm, drv=d.v, drv_fails_at=d.fails_at, snm_nom=snm[-1])
+        return dict(supplies=sup, snm=snm, drv=d.v, drv_fails_at=d.fails_at, snm_drv=snm[sup.index(d.v)],
+                    snm_nom=snm[-1])
     lt = runs[f"{name}:leak"].table(f"leak_{tk}.txt")
     vs = next(v for k, v in lt.items() if not (k.startswith("v(") or k.startswith("leak")))
     order = np.argsort(vs)
@@ -169,7 +170,8 @@ def read_cell(runs: dict, name: str, kit, temp: float, sweep: dict | None = None
     # the leakage figures count only if both cells really held their states there
     held = {v: at("v(x1.q)", v) > 0.5 * v > at("v(x0.q)", v) and at("v(x1r.q)", v) > 0.5 * v > at("v(x0r.q)", v)
             for v in sup}
-    return dict(supplies=sup, snm=snm, drv=d.v, drv_fails_at=d.fails_at, snm_nom=snm[-1], leak=leak,
+    return dict(supplies=sup, snm=snm, drv=d.v, drv_fails_at=d.fails_at, snm_drv=snm[sup.index(d.v)],
+                snm_nom=snm[-1], leak=leak,
                 leak_ret=leak_ret, held=held, leak_nom=leak[kit.vdd_nom], states_ok=held[kit.vdd_nom])
 
 
@@ -189,7 +191,7 @@ def size_sweep(kit_name: str) -> dict:
         for corner, temp in points:
             r = read_cell(runs, f"{c.name}_{corner}", kit, temp)
             rows[f"{corner}@{temp:g}"] = dict(drv=r["drv"], drv_fails_at=r["drv_fails_at"], snm_nom=r["snm_nom"],
-                                              leak_nom=r["leak_nom"],
+                                              snm_drv=r["snm_drv"], leak_nom=r["leak_nom"],
                                               states_ok=r["states_ok"],
                                               leak_ret={f"{v:g}": x for v, x in r["leak_ret"].items()})
         out[c.name] = dict(size=c.as_dict(), area_proxy=c.area_proxy(), points=rows,
@@ -461,10 +463,10 @@ def run_flow(kit_name: str, long: bool = False, build: Path | None = None, form:
     for corner, temp in corner_points(kit):
         r = read_cell(runs, f"{c.name}_{corner}", kit, temp)
         cells[f"{corner}@{temp:g}"] = dict(drv=r["drv"], drv_fails_at=r["drv_fails_at"], snm_nom=r["snm_nom"],
-                                           leak_nom=r["leak_nom"],
+                                           snm_drv=r["snm_drv"], leak_nom=r["leak_nom"],
                                            leak_ret=r["leak_ret"].get(v_ret, _interp_leak(r["leak_ret"], v_ret)),
                                            held=bool(r["states_ok"] and r["held"].get(v_ret, False)))
-    worst_key = max(cells, key=lambda k: cells[k]["drv"])
+    worst_key = worst_drv_key(cells)
     w_corner, w_temp = worst_key.split("@")[0], float(worst_key.split("@")[1])
 
     # 1b. the stated DRVs held in a transient (nominal devices): a DRV the datasheet states must
@@ -479,7 +481,8 @@ def run_flow(kit_name: str, long: bool = False, build: Path | None = None, form:
     mc = []
     for seed in seeds:
         r = read_cell(mc_runs, f"{c.name}_{w_corner}_s{seed}", kit, w_temp, sweep=mc_grid())
-        mc.append(dict(seed=seed, drv=r["drv"], drv_fails_at=r["drv_fails_at"], snm_nom=r["snm_nom"]))
+        mc.append(dict(seed=seed, drv=r["drv"], drv_fails_at=r["drv_fails_at"], snm_drv=r["snm_drv"],
+                       snm_nom=r["snm_nom"]))
 
     # 2b. retention bench (cotile/store_retention.py): the array alone with the kit's mismatch,
     #     every cell written 0 and 1, held T_HOLD_RET at v_ret and at the control supply; fixed seeds at
@@ -584,6 +587,20 @@ def _interp_leak(leak: dict, v: float) -> float:
     return float(np.interp(v, vs, [leak[x] for x in vs]))
 
 
+def _drv_rank(r: dict) -> tuple:
+    """Worse is greater: the higher DRV; on a tie (both on one grid step) the smaller hold SNM at
+    that DRV, the point nearer to failing there."""
+    return r["drv"], -r.get("snm_drv", 0.0)
+
+
+def worst_drv_key(points: dict):
+    """The key of the worst-DRV point (_drv_rank).  On the 50 mV corner grid several points share
+    the highest DRV; the Monte Carlo then runs at the one with the thinnest lobe there (sg13g2,
+    2026-12-17: tt, ss, ff at 55 C and snfp at -15/27/55 C all 0.25 V, SNM there 37-39 mV at 55 C
+    and 10-13 mV at snfp), not at whichever the dict lists first."""
+    return max(points, key=lambda k: _drv_rank(points[k]))
+
+
 def drv_worst_of(cells: dict, samples: list) -> dict:
     """The worst (greatest) DRV over the corner points and over the Monte Carlo samples, and
     where each was found.  Each DRV is a supply the cell was shown to hold at (sram.drv); a
@@ -594,8 +611,8 @@ def drv_worst_of(cells: dict, samples: list) -> dict:
     if not cells or not samples or not all(isinstance(v, (int, float)) and math.isfinite(v) for v in figs):
         return dict(drv_corners=None, drv_corners_at="not measured", drv_mc=None, drv_mc_at="not measured",
                     drv_worst=None)
-    c_at = max(cells, key=lambda k: cells[k]["drv"])
-    s_w = max(samples, key=lambda x: x["drv"])
+    c_at = worst_drv_key(cells)
+    s_w = samples[worst_drv_key(dict(enumerate(samples)))]
     return dict(drv_corners=cells[c_at]["drv"], drv_corners_at=c_at, drv_corners_fails_at=cells[c_at].get("drv_fails_at"),
                 drv_mc=s_w["drv"], drv_mc_at=f"seed {s_w['seed']}", drv_mc_fails_at=s_w.get("drv_fails_at"),
                 drv_worst=max(cells[c_at]["drv"], s_w["drv"]))
@@ -922,16 +939,17 @@ def write_datasheet(res: dict, check_text: str) -> Path:
          "\"<=\": every swept supply held, the DRV is at most the bottom of the sweep.", "",
          f"Transient hold at the DRV: the {DRV_HOLD_ARRAY[0]} x {DRV_HOLD_ARRAY[1]} array, nominal devices, each cell "
          f"written 0 and 1 and held {T_HOLD_RET * 1e3:g} ms at the stated DRV (row drv_hold): bits lost of those read.", "",
-         "| corner @ C | DRV (V) | fails at (V) | transient hold at the DRV | hold SNM at VDD (mV) | leak/cell at VDD (pA) "
-         "| leak/cell at v_ret, rbl 0 V (pA) |",
-         "|---|---|---|---|---|---|---|"]
+         "| corner @ C | DRV (V) | fails at (V) | hold SNM at the DRV (mV) | transient hold at the DRV | hold SNM at VDD (mV) "
+         "| leak/cell at VDD (pA) | leak/cell at v_ret, rbl 0 V (pA) |",
+         "|---|---|---|---|---|---|---|---|"]
     held_at = {f"{r['corner']}@{r['temp']:g}": r for r in res.get("drv_hold", {}).values()}
     for k, r in res["cells"].items():
         fa = r.get("drv_fails_at")
         h = held_at.get(k)
         e = h.get("supplies", {}).get(f"{h['v']:g}") if h and h.get("ok") else None
         ht = "not run" if h is None else ("run failed" if e is None else f"{e['lost']} of {e['bits']}")
-        L.append(f"| {k} | {'<= ' if fa is None else ''}{r['drv']:.3f} | {'-' if fa is None else f'{fa:.3f}'} | {ht} | "
+        sd = f"{r['snm_drv'] * 1e3:.1f}" if r.get("snm_drv") is not None else "-"
+        L.append(f"| {k} | {'<= ' if fa is None else ''}{r['drv']:.3f} | {'-' if fa is None else f'{fa:.3f}'} | {sd} | {ht} | "
                  f"{r['snm_nom'] * 1e3:.0f} | {r['leak_nom'] * 1e12:.2f} | {r['leak_ret'] * 1e12:.2f} |")
     mc = res["mc"]
     drvs = [s["drv"] for s in mc["samples"]]

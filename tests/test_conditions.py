@@ -200,7 +200,7 @@ def rec(monkeypatch, tmp_path):
     def read_cell(runs, name, kit, temp, sweep=None):
         drv = stand_in_drv(name.split("_")[1], temp)
         v_ret = STORE_SPEC["design"][kit.name]["v_ret"]
-        return dict(drv=drv, drv_fails_at=round(drv - 0.05, 4), snm_nom=0.2, leak_nom=1e-12, leak_ret={v_ret: 1e-12}, held={v_ret: True}, states_ok=True)
+        return dict(drv=drv, drv_fails_at=round(drv - 0.05, 4), snm_drv=0.01, snm_nom=0.2, leak_nom=1e-12, leak_ret={v_ret: 1e-12}, held={v_ret: True}, states_ok=True)
     monkeypatch.setattr(store, "read_cell", read_cell)
     monkeypatch.setattr(store, "read_leak", lambda run, points, cells, corner, n: dict(ok=True, temps={
         f"{t:g}": {m: dict(vdd=1e-9, p=1e-9, cell=1e-9, total=3e-9, held=True) for m in ("awake", "ret")}

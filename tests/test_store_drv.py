@@ -167,6 +167,17 @@ def test_worst_drv_is_the_greatest_in_both_orders():
     assert store.drv_worst_of({"x": dict(drv=0.4)}, [dict(seed=1, drv=0.3)])["drv_worst"] == 0.4
 
 
+def test_a_tie_on_the_grid_goes_to_the_thinner_lobe_in_both_orders():
+    """sg13g2 2026-12-17: tt 55 C and snfp -15 C both 0.25 V, SNM there 38.5 and 9.9 mV: the worst
+    point (where the Monte Carlo runs) is snfp -15 C, whichever comes first; a higher DRV still wins."""
+    a, b = ("tt@55", dict(drv=0.25, snm_drv=0.0385)), ("snfp@-15", dict(drv=0.25, snm_drv=0.0099))
+    assert store.worst_drv_key(dict([a, b])) == "snfp@-15" == store.worst_drv_key(dict([b, a]))
+    c = ("ss@55", dict(drv=0.30, snm_drv=0.050))
+    assert store.worst_drv_key(dict([a, b, c])) == "ss@55" == store.worst_drv_key(dict([c, b, a]))
+    w = store.drv_worst_of(dict([a, b]), [dict(seed=1, drv=0.29, snm_drv=0.004), dict(seed=2, drv=0.29, snm_drv=0.002)])
+    assert w["drv_corners_at"] == "snfp@-15" and w["drv_mc_at"] == "seed 2"
+
+
 # ----------------------------------------------------------------------------- garbled and undecided
 @pytest.mark.parametrize("sup,snm,what", [
     ([], [], "empty"),
