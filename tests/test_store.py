@@ -242,7 +242,9 @@ def _fake_result(**over):
              collapse_caught=True, retention_lost_vret=0, retention_lost_control=[32, 32], drv_hold_lost=0,
              drv_hold_bits=4, drv_hold_lost_at=[])
     d.update(over)
-    return dict(kit="sky130", form="short", cell=dict(name="L0p5"), v_ret=0.55, vdd=1.8, derived=d,
+    from cotile import store
+    v_ret = store.design_choice("sky130", store.load_spec())["v_ret"]
+    return dict(kit="sky130", form="short", cell=dict(name="L0p5"), v_ret=v_ret, vdd=1.8, derived=d,
                 pattern={"a": {}}, loader={"b": {}})
 
 
