@@ -819,9 +819,10 @@ def check(res: dict, spec: dict | None = None) -> tuple[int, str]:
             val = d["drv_margin"]
             ok = sram.at_least(val, lim["min"])
             txt = f">= {lim['min']:.3f} V"
+            corners = _drv_text(d["drv_corners"], d["drv_corners_at"], d.get("drv_corners_fails_at", _UNKNOWN))
+            mcs = _drv_text(d["drv_mc"], d.get("drv_mc_at", ""), d.get("drv_mc_fails_at", _UNKNOWN))
             shown = "undecided (no DRV)" if val is None else (
-                f"{val:.3f} V: worst DRV over corners {_drv_text(d['drv_corners'], d['drv_corners_at'], d.get('drv_corners_fails_at', _UNKNOWN))}, "
-                f"Monte Carlo {_drv_text(d['drv_mc'], d.get('drv_mc_at', ''), d.get('drv_mc_fails_at', _UNKNOWN))}; "
+                f"{val:.3f} V: worst DRV over corners {corners}, Monte Carlo {mcs}; "
                 "a DRV is the lowest swept supply shown to hold")
         elif rid == "retention":
             val = d.get("retention_lost_vret")
@@ -834,7 +835,8 @@ def check(res: dict, spec: dict | None = None) -> tuple[int, str]:
             ok = val is not None and val <= lim["max"]
             txt = f"<= {lim['max']}"
             dh = res.get("drv_hold", {})
-            pts = ", ".join(f"{r['corner']}@{r['temp']:g}" for r in dh.values()) if len(dh) <= 2 else f"{len(dh)} corner points"
+            pts = (", ".join(f"{r['corner']}@{r['temp']:g}" for r in dh.values()) if len(dh) <= 2
+                   else f"{len(dh)} corner points")
             shown = "no run" if val is None else (
                 f"{val} of {d.get('drv_hold_bits')} ({pts}, nominal devices, "
                 f"hold {T_HOLD_RET * 1e3:g} ms at the stated DRV)"
