@@ -60,15 +60,28 @@ store-long`): candidates L_min, 0.3 um, 0.5 um; every corner x -15/27/55 C; the 
 fits the array's share of the budget (half of 10 % x 110 nA over 256 cells = 21.5 pA) and
 whose retention supply (worst DRV + 100 mV) is at most half the nominal supply.
 
-| kit | candidate | worst DRV (corners) | worst leak/cell at VDD | note |
-|---|---|---|---|---|
-| sky130 | L_min 0.15 | 0.45 V (snfp) | 1526 pA (snfp 55 C) | the fs-section (fast p) pull-up leak the issue warned of, re-checked |
-| sky130 | L 0.3 | 0.30 V | 29 pA (fnsp 55 C) | |
-| sky130 | **L 0.5** | 0.40 V (ss/fnsp -15 C) | 14.4 pA (fnsp 55 C) | chosen: leak at VDD within the per-cell share |
-| sg13g2 | L_min 0.13 | <= 0.125 V | 658 pA (ff 55 C); 290 pA at 0.4 V | chosen until the fourth session: lowest leakage of the thin three, and still 13x the share |
-| sg13g2 | L 0.3 | 0.175 V | 3498 pA | |
-| sg13g2 | L 0.5 | 0.225 V | 6060 pA | longer is leakier: the lv devices' halo raises V_th at short L |
-| sg13g2 | **HV** (latch + write access thick oxide, read port lv L_min) | 0.20 V (snfp), Monte Carlo 0.30 V | 166 pA (ff 55 C); **8.4 pA at 0.4 V** | chosen since the fourth session: the only candidate within the 21.5 pA share |
+The sizing sweep rerun with the DRV on the holding side (issue 31; `python -m cotile.store --kit
+<kit> --size`, 2026-12-17: sg13g2 33 CPU-s, sky130 262 CPU-s; "worst DRV" over corners only, the
+rule's retention supply = that + 100 mV rounded up to 50 mV, leakage per cell at that supply, worst
+corner at 55 C):
+
+| kit | candidate | worst DRV (corners) | rule's retention supply: worst leak/cell there | worst leak/cell at VDD | note |
+|---|---|---|---|---|---|
+| sky130 | L_min 0.15 | 0.50 V | 0.60 V: 606 pA | 1526 pA | the fs-section (fast p) pull-up leak the issue warned of |
+| sky130 | L 0.3 | 0.35 V | 0.45 V: 8.12 pA | 29.0 pA | **the rule now chooses it** (below) |
+| sky130 | **L 0.5** | 0.45 V | 0.55 V: 5.21 pA | 14.4 pA | frozen: "leak at VDD within the per-cell share" (the rule of the first session) |
+| sg13g2 | L_min 0.13 | 0.20 V | 0.30 V: 266 pA | 658 pA | chosen until the fourth session; 12x the share |
+| sg13g2 | L 0.3 | 0.25 V | 0.35 V: 1581 pA | 3498 pA | |
+| sg13g2 | L 0.5 | 0.25 V | 0.35 V: 2839 pA | 6060 pA | longer is leakier: the lv devices' halo raises V_th at short L |
+| sg13g2 | **HV** (latch + write access thick oxide, read port lv L_min) | 0.25 V (Monte Carlo 0.32 V) | 0.35 V: 8.20 pA | 166 pA | chosen and frozen: the only candidate within the 21.5 pA share |
+
+**Open: sky130's frozen cell and the rule disagree.**  `choose_cell` compares each candidate's
+leakage *at its retention supply* with the 21.5 pA share; L 0.3 fits it (8.12 pA) and is smaller,
+so the rule takes L 0.3 while spec/store.toml freezes L 0.5 (chosen in the first session on the
+leakage *at VDD*, where L 0.3's 29 pA misses the share), and `--size` (part of `make
+store-long`) exits 1.  It did before issue 31 too: the same sweep with the code of commit
+e73cfe2 (DRV on the failing side; run 2026-12-17) chooses L 0.3 (7.76 pA at its 0.40 V).
+Not changed here: it is a choice of cell (layout, Liberty, LEF follow it), not of the DRV.
 
 ### SG13G2: the thick-oxide latch and output latch (fourth session, issue 5 item 1)
 
@@ -101,10 +114,12 @@ The cell: pull-ups, pull-downs and write access devices in thick oxide at minimu
 `choose_cell` takes it because no thin candidate fits the share).  The read port stays thin
 (lv, L_min): in retention its bitline and wordline are at 0 V, so there is no V_DS across it,
 and awake it has to discharge the read bitline within the read window.  Measured (cell bench,
-ci form): DRV 0.10-0.20 V over corners (worst snfp), hold SNM >= 435 mV at 1.2 V, leakage per
-cell at 0.4 V 8.43 pA at ff/55 C (was 290.6).  Monte Carlo at snfp -15 C (the thick oxide
-matches worse): 30 seeds, DRV mean 0.252 V, sigma 0.028 V, max 0.30 V (8 seeds of the ci form:
-max 0.30 V), so v_ret = 0.30 + 0.10 = 0.40 V by the rule, the value already frozen.
+ci form, fourth session): hold SNM >= 435 mV at 1.2 V, leakage per cell at 0.4 V 8.43 pA at
+ff/55 C (was 290.6).  DRV over corners 0.15-0.25 V (worst snfp, and tt/ss/ff at 55 C), Monte Carlo
+at snfp -15 C (the thick oxide matches worse): 30 seeds, mean 0.270 V, sigma 0.027 V, max 0.32 V
+(seeds 1-8: 0.32 V), so `v_ret` = 0.32 + 0.10 -> 0.45 V by the rule (issue 31, 2026-12-17: DRVs
+on the holding side; the fourth session read 0.10-0.20 V and 0.30 V on the failing side and kept
+0.40 V; see "Retention supply").
 
 The output latches: the kit's standard-cell latch is lv, so the store draws its own
 (`store_olatch` in `templates/sram_periphery.sp.j2`, sizes from `sram.output_latch`: every
@@ -124,12 +139,87 @@ retention bench had to learn: the thick-oxide cell forgets slowly (next section)
 
 ## Retention supply
 
-DRV = highest swept supply where the butterfly of two half-cells has no second lobe
-(hold SNM = 0), on a 25 mV grid over corners and temperatures and a 10 mV grid for the
-Monte Carlo (mismatch sections: sky130 `<section>_mm`, sg13g2 `mos_<c>_mismatch`, fixed
-seeds from 1, two different half-cells per sample, at the corner and temperature of the
-worst nominal DRV).  The retention supply `v_ret` is frozen in `spec/store.toml` as worst
-DRV + 100 mV rounded up to 50 mV, and the check holds the margin on every run.
+**DRV** (`sram.drv`, issue 31): the lowest swept supply at which the cell is shown to hold.
+Walking down from the top of the sweep, the walk stops at the first supply that does not hold;
+the DRV is the supply just above it (the datasheet gives both: "DRV" and "fails at"), never the
+failing supply and never a point interpolated between the two (the SNM need not be linear
+there: only swept supplies are shown to hold or fail).  A supply holds where the hold SNM of the
+butterfly (two half-cells on one swept input, Seevinck) exceeds one input step of the sampled
+butterfly, supply/80 (`store.BUTTERFLY_STEPS`, `store.snm_floor`): a smaller lobe lies between two
+samples and its size is the linear interpolation's, not the cell's (see "The DRV's side of the
+step" below for the transient holds that agree).  If every swept supply holds, the DRV is only
+bounded, at most the bottom of the sweep, and the datasheet writes "<="; if none holds, or a
+sweep is empty, ragged or has a NaN, there is no DRV (`StoreError`: the flow stops, never a
+figure).  Grids: 50 mV over corners and temperatures (spec/conditions.toml [store] drv_sweep),
+10 mV for the Monte Carlo (mismatch sections: sky130 `<section>_mm`, sg13g2
+`mos_<c>_mismatch`, fixed seeds from 1, two different half-cells per sample) at the worst-DRV
+corner point; several points often share the highest DRV on the 50 mV grid, and the Monte Carlo
+then runs at the one with the thinnest lobe at that DRV (`store.worst_drv_key`).  The retention
+supply `v_ret` is frozen in `spec/store.toml` as worst DRV + 100 mV rounded up to 50 mV
+(`sram.retention_supply`), and row `drv_margin` holds v_ret - worst DRV >= 100 mV on every run,
+taken in integer millivolts (`sram.drv_margin`) and compared at 1 uV (`sram.at_least`): in
+binary 0.40 - 0.30 is 0.10000000000000003 and 0.70 - 0.60 is 0.09999999999999998; the grid
+makes both exactly 100 mV.  Row `drv_hold` holds every DRV the datasheet states in a transient
+(below).
+
+### The DRV's side of the step (issue 31, 2026-12-17)
+
+Until this issue `drv()` returned the highest failing supply of the sweep (an interpolation
+whose failing end is clipped at SNM 0 lands on it) and called that conservative: it is
+optimistic by up to one step (50 mV over corners, 10 mV in the Monte Carlo).  The sky130
+datasheet stated 0.400 V at ss -15 C, where a transient hold of the cell loses its state; the
+sg13g2 margin row passed at 0.40 - 0.30 = 0.10000000000000003 V with a worst DRV (0.30 V) at
+which that sample does not hold.  Case `shared/cases/c-drv-sweep-side` (copied to
+`tests/fixtures/c-drv-sweep-side/`, its table as data in `sweeps.toml`) runs through the real
+`drv()`, `store.derived` and `store.check` in `tests/test_store_drv.py`, with the margin just at
+and just past the limit on each side, for each term (corners, Monte Carlo) in both orders, and a
+NaN, empty or undecided sweep.
+
+**Cross-checked by a transient.**  The hold SNM is a static figure; the retention bench
+(`cotile/store_retention.py`) can hold the same cell in time.  Held with nominal devices (the
+corner's own model section, no mismatch), a 1 x 2 array written 01 and 10 (every cell holds 0
+and 1), 200 ms at the supply, woken with the bench's 50 ns ramp (scratch runs of
+`store_retention.retention_case(..., seed=None, words=1, bits=2)`, the deck row `drv_hold` now
+runs; SNM from the cell bench on a 25 or 50 mV grid; bits lost of 4; 2026-12-17):
+
+| kit | corner, temp | supply: hold SNM (one input step) -> bits lost |
+|---|---|---|
+| sky130 | ss -15 C | 0.45 V: 32.5 mV -> 0; 0.40 V: 0 -> 2 (the issue's run: 0.425 V, 11.4 mV, kept) |
+| sky130 | fnsp -15 C | 0.45 V: 15.5 mV -> 0; 0.425 V -> 0; 0.40 V: 4.5 mV (5.0) -> 2 |
+| sky130 | tt -15 C | 0.40 V: 6.0 mV (5.0) -> 0; 0.375 V: 0 -> 2 |
+| sky130 | tt 27 C | 0.30, 0.275 V (9.0 mV, 3.4) -> 0; **0.25 V: 0.04 mV (3.1) -> 2** (also with a 20 ms hold); 0.225 V: 0 -> 2 |
+| sky130 | tt 55 C | 0.25 V: 15.1 mV (3.1) -> 0; 0.225 V: 0.8 mV (2.8) -> 2 |
+| sky130 | ss 27 C | 0.30 V, 0.275 V (5.1 mV, 3.4) -> 0; 0.25 V: 0 -> 2 |
+| sg13g2 | snfp -15 C | 0.25 V: 9.9 mV (3.1) -> 0; 0.225 V: 0.1 mV (2.8) -> 2; 0.20 V -> 2 |
+| sg13g2 | tt 55 C | 0.225 V: 19.3 mV (2.8) -> 0; 0.20 V: 2.1 mV (2.5) -> 2 |
+
+With "SNM > 0" alone the DRV at sky130 tt 27 C would have been 0.25 V (a lobe of 0.04 mV, a
+fraction of one 3.1 mV input step), where the cell loses its state.  Every supply whose SNM
+exceeded one input step kept both states (the least: 5.1 mV against a 3.4 mV step), every one
+below it lost one (the most: 4.5 mV against 5.0 mV): hence the floor of one step.  What is lost
+is always the 1 (each cell written 1 reads 0; checked at sky130 tt 27 C 0.25 V and sg13g2 snfp
+-15 C 0.225 V), the way cells far below the DRV fall too (next section: the read port's gate
+loads q).
+
+So the project keeps the hold-SNM DRV (the field's static definition; cheap, and it works per
+Monte Carlo sample) and cross-checks it: row `drv_hold` holds every DRV the datasheet states in
+that transient (`store.drv_hold_flow`; short and long forms: all 15 corner points, ci form: the
+worst-DRV point) and fails on any bit lost, a failed run or no run.  The Monte Carlo's DRVs are
+not held one by one (a seed draws the butterfly's two half-cells, not an array's cells); the
+retention row holds the mismatched array at `v_ret` (seeds 1-3 at the worst point and tt 27 C
+seed 1 in the short form).  Cost: ~11-12 CPU-s per deck on sky130 (15 decks: 174 CPU-s in
+`make store`), ~1 CPU-s on sg13g2 (15 CPU-s); `make test` runs one deck per kit.
+
+**The worst point and the Monte Carlo.**  With the DRV on the holding side several corner points
+share the highest DRV: sky130 ss and fnsp at -15 C (0.45 V), sg13g2 tt/ss/ff at 55 C and snfp at
+-15/27/55 C (0.25 V).  The flow used to run the Monte Carlo at the first in the table (sky130 ss
+-15 C); it now takes the thinnest lobe at that DRV: fnsp -15 C on sky130 (15.5 against 32.5 mV),
+snfp -15 C on sg13g2 (9.9 mV).  There sky130's Monte Carlo reaches **0.48 V** (seeds 1-30:
+mean 0.448, sigma 0.019, max 0.48 V; seeds 1-8 max 0.48 V), where ss -15 C had given 0.42 V on
+the failing side (not rerun there): fnsp (fast n, slow p) is the skewed corner mismatch pushes
+furthest.  sg13g2 at snfp -15 C: seeds 1-30
+mean 0.270, sigma 0.027, max **0.32 V** (seeds 1-8: 0.32 V).  (Scratch runs of the store's cell
+bench and Monte Carlo, 2026-12-17.)
 
 **Retention hold 200 ms (fourth session).**  The thick-oxide SG13G2 cell keeps its charge far
 longer than a thin one: its nodes leak through hv devices (< 1 fA off), and the supply's fall
@@ -167,6 +257,9 @@ its inverse, so every cell holds a 0 and a 1 once: 64 bit-reads per supply):
 | sg13g2 | tt -15 C | mismatch seeds 2, 3 | 20 ms | v_ret 0.40 V: 0, 0; control 0.05 V: 33, 32 |
 | sg13g2 | tt 27 C | mismatch seed 1 | 20 ms | v_ret 0.40 V: 0; control 0.05 V: 32 |
 
+(Third-session runs: `v_ret` was 0.55 / 0.40 V, and the DRVs quoted here and in the next
+paragraph are of the old reading, the highest failing supply; see "The DRV's side of the step".)
+
 So the reason given for the blind control was half right.  The hold was the main fault: at
 0.05 V a cell needs ~2 ms to lose its differential, and 200 us left most of it (nominal and
 with mismatch alike).  The nominal cell is not perfectly symmetric (the read port hangs on q
@@ -193,8 +286,8 @@ array alone (no periphery: nothing else holds data in retention, and the kit's s
 library need not be parsed), written through its write ports at the nominal supply, write
 bitlines and wordlines then at 0 V, `vdd_cell` ramped (50 ns) to the hold supply, held
 20 ms, ramped back, and q of every cell read 100 ns later.  Each deck holds at `v_ret` and at
-the control supply (`control_supply` in spec/conditions.toml [store]) = 0.05 V (8x below sky130's
-worst DRV, 3x below sg13g2's).
+the control supply (`control_supply` in spec/conditions.toml [store]) = 0.05 V (9x below sky130's
+worst corner DRV and 5x below sg13g2's, 3x below the lowest corner DRV of either, 0.15 V).
 `make store`: seeds 1-3 at the worst-DRV corner and temperature and seed 1 at tt 27 C
 (4 x 8); `--long`: seeds 1-10 on the 16 x 16 array.  Spec row `retention`: no bit lost at
 `v_ret`; the `control` row fails unless *every* retention deck and the pattern deck held at
@@ -227,14 +320,22 @@ its bit, so a wrong word was written (the retention was innocent).  The same dec
 `option trtol=1` (default 7) captured 0x55 and read every word right (343 CPU-s instead of
 208).  The store's transients now run at trtol=1 (`store.TRAN_OPTIONS`).
 
-Frozen values: sky130 `v_ret` = 0.55 V (worst DRV 0.42 V from the Monte Carlo + 0.1 V,
-rounded up).  sg13g2 `v_ret` = 0.40 V: with the thin cell it was above what the rule asked
-(0.15 V + 0.1 V = 0.25 V; lowering it bought < 10 % of the leakage, the lv off current
-saturating a few kT/q into V_DS); with the thick-oxide cell (fourth session) the rule gives
-0.40 V itself (Monte Carlo DRV 0.30 V at snfp -15 C, 30 seeds, + 0.1 V), with no margin to
-spare against the `drv_margin` row (0.100 V >= 0.100 V).  Leakage at 0.40 V against 0.30 V:
-8.43 against 7.98 pA per cell at ff/55 C (thick-oxide cell), so a lower supply would not buy
-leakage either.
+Frozen values (raised 2026-12-17 by the rule, issue 31; no limit changed): sky130 `v_ret` =
+**0.60 V** (worst DRV 0.48 V, the Monte Carlo at fnsp -15 C, + 0.1 V, rounded up); it was 0.55 V,
+from a Monte Carlo DRV of 0.42 V read on the failing side at ss -15 C, which leaves 0.07 V with
+the DRV on the holding side.  sg13g2 `v_ret` = **0.45 V** (Monte Carlo 0.32 V at snfp -15 C +
+0.1 V); it was 0.40 V, which leaves 0.08 V.  Why raise rather than list the miss: `v_ret` is a
+design value the rule of spec/store.toml gives, not a limit of the brief (which asks for "a
+reduced supply": 0.60 of 1.8 V and 0.45 of 1.2 V still are, and `choose_cell` keeps at most half
+the nominal supply); raising it eases no limit (`drv_margin` keeps its 100 mV) and costs
+retention leakage, re-measured at the new supply in this run (`make store`, 2026-12-17): sky130
+2.37 nA (2.32 nA at 0.55 V), sg13g2 2.34 nA (2.28 nA at 0.40 V), against 11 nA.  Keeping the
+old supplies would leave the store below its own margin for a few per cent of leakage.  The
+retention and pattern rows now hold the store at the new supplies.  History: with the thin cell
+sg13g2's `v_ret` was above what the rule asked (0.15 V + 0.1 V = 0.25 V; lowering it bought
+< 10 % of the leakage, the lv off current saturating a few kT/q into V_DS); with the thick-oxide
+cell the old rule gave 0.40 V (Monte Carlo 0.30 V, failing side) and the margin row passed at
+exactly 0.100 V (in binary 0.10000000000000003) with the DRV on the failing side (above).
 
 ## Leakage budget
 
@@ -267,6 +368,7 @@ on sky130 and sg13g2, measured 2026-12-17, docs/decisions.md 16),
 | planted fault (open read wordline) | the faulty word (all 1) written, held, read | all-1 round | all-1 round |
 | retention bench (array alone, mismatch, 200 ms at v_ret and 0.05 V) | 4 x 8, seed 1 at the worst-DRV point | 4 x 8, seeds 1-3 there + tt 27 C seed 1 | 16 x 16, seeds 1-10 |
 | retention-collapse control (data must be lost at 0.05 V) | the retention deck | + the pattern deck | + the pattern deck |
+| DRV hold (1 x 2 array, nominal devices, 200 ms at the stated DRV; row `drv_hold`) | the worst-DRV point | every corner point (15) | every corner point (15) |
 
 **Why the ci form still checks.**  Each bench runs once, where it can fail: the cell over every
 corner and temperature (DRV, SNM, leakage: cheap), the Monte Carlo at the worst-DRV point, the
@@ -537,6 +639,34 @@ see the table above.
 - Extraction is C only (no wire resistance; the longest wordline is ~100 um of met3).
 - LEF of the store: sky130 since the fourth session (see "LEF view"); Liberty for sky130 only
   (see "Liberty view"); sg13g2 not laid out.
+
+## Status after issue 31 (2026-12-17) - read this first
+
+- **A DRV is now a supply at which the cell is shown to hold** (section "Retention supply"): the
+  lowest swept supply whose hold SNM exceeds one input step of the butterfly, walking down from
+  the top of the sweep; before, the highest failing supply (up to one step optimistic).  Margins
+  are taken in integer millivolts.  Row `drv_hold` (new) holds every stated DRV in a 200 ms
+  transient with nominal devices.  The Monte Carlo runs at the worst-DRV point with the thinnest
+  lobe on a tie (sky130: fnsp -15 C, no longer ss -15 C).
+- **Retention supplies raised by their rule** (spec/store.toml, with the reason): sky130 0.55 ->
+  0.60 V (Monte Carlo DRV 0.48 V at fnsp -15 C), sg13g2 0.40 -> 0.45 V (0.32 V at snfp -15 C).
+- `make store` this session (`python -m cotile.store --kit <kit>`, 2026-12-17, cores shared with
+  other jobs): **sky130** every row PASS - drv_margin 0.120 V (corners 0.450 V at fnsp -15 C,
+  Monte Carlo 0.480 V seed 2), drv_hold 0 of 60, pattern 0, retention 0 (4 decks), leak_ret 2.37 nA,
+  leak_awake 6.69 nA, hold SNM >= 631 mV, fault caught, controls lost data; 1494 ngspice CPU-s,
+  1502 s wall (the 15 DRV-hold decks 174 CPU-s of it); then `python -m cotile.signoff.store
+  --kit sky130 --no-pattern` (the layout section: every block clean, 116 CPU-s).  **sg13g2**
+  every row PASS but the listed `leak_awake` (338.12 nA, unchanged) - drv_margin 0.130 V (corners
+  0.250 V at snfp -15 C, Monte Carlo 0.320 V seed 7), drv_hold 0 of 60, pattern 0, retention 0,
+  leak_ret 2.34 nA; 3303 ngspice CPU-s, 3630 s wall (DRV-hold decks 15 CPU-s).
+- `make test` gains one DRV-hold deck per kit in the ci form (~11 CPU-s sky130, ~1 CPU-s
+  sg13g2) and `tests/test_store_drv.py` (planted inputs, < 1 CPU-s).
+- Not rerun, and now stale: the Liberty views' header line "Retention (vdd_p off, vdd_cell at
+  0.55 / 0.4 V)" (`make store-lib`; the awake numbers the tests hold do not depend on `v_ret`),
+  the top-level datasheets that quote the retention supply (`make top`), the extracted pattern
+  test (`make store-layout`, row `sky130_store_ext_rows`).
+- Open, and older than this issue: sky130's sizing rule chooses L 0.3 against the frozen L 0.5
+  (`make store-long` exits 1 at `--size`; "Cell" above).
 
 ## Status after the fourth session (2026-12-16) - read this first
 
