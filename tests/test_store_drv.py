@@ -302,3 +302,25 @@ def test_drv_hold_points_follow_the_form():
     assert store.drv_hold_points("ci", cells, "ss@-15") == [("ss", -15.0, 0.45)]
     pts = store.drv_hold_points("short", cells, "ss@-15")
     assert len(pts) == len(CORNERS) and ("ss", -15.0, 0.45) in pts and ("tt", 27.0, 0.25) in pts
+
+
+# ----------------------------------------------------------------------------- the committed datasheets
+@pytest.mark.parametrize("kit", ["sky130", "sg13g2"])
+def test_committed_datasheet_was_made_at_the_frozen_v_ret_and_keeps_the_margin(kit):
+    """datasheets/<kit>/store.md: made at spec/store.toml's v_ret, its margin row read back is
+    v_ret minus the worst of the DRVs it states and passes, and v_ret is at least the rule's
+    retention supply for them (a datasheet made before a v_ret change, or a v_ret below its rule,
+    fails)."""
+    root = Path(__file__).resolve().parents[1]
+    text = (root / "datasheets" / kit / "store.md").read_text()
+    spec = store.load_spec()
+    v_ret = store.design_choice(kit, spec)["v_ret"]
+    margin = next(r for r in spec["row"] if r["id"] == "drv_margin")[kit]["min"]
+    assert f"retention supply {v_ret:g} V;" in text
+    (row,) = [ln for ln in text.splitlines() if ln.startswith("| drv_margin |")]
+    m = re.search(r"\| ([\d.]+) V: worst DRV over corners (?:<= )?([\d.]+) V .*Monte Carlo (?:<= )?([\d.]+) V", row)
+    shown, corners, mc = map(float, m.groups())
+    worst = max(corners, mc)
+    assert sram.mv(shown) == sram.mv(v_ret) - sram.mv(worst)
+    assert row.rstrip().endswith("| PASS |")
+    assert sram.mv(v_ret) >= sram.mv(sram.retention_supply(worst, margin))
