@@ -9,9 +9,11 @@
 {% if split %}.include {{ netlist_split }}
 {% endif %}{% if noise %}.include {{ netlist_noise }}
 * comparator input noise: white, {{ '%.3g' % noise.density }} V/rtHz from the .noise bench (osc_noise),
-* rms {{ '%.3g' % noise.rms }} V at a {{ noise.nt }} s step (bandwidth 1/(2 NT))
-.option seed={{ noise_seed }}
-Vnoise vin vcap dc 0 trnoise({{ '%.4g' % noise.rms }} {{ noise.nt }} 0 0)
+* rms {{ '%.3g' % noise.rms }} V at a {{ noise.nt }} s step (bandwidth 1/(2 NT)): the waveform of
+* trnoise({{ '%.4g' % noise.rms }} {{ noise.nt }} 0 0), one Gaussian sample per step, linear in between, drawn by
+* numpy (PCG64) because ngspice seeds trnoise from its process id (cotile/sim/benches.py noise_source)
+* noise seed {{ noise_seed }} (spec/conditions.toml [oscillator] noise_seed)
+{{ noise_source }}
 {% endif %}
 .option temp={{ temp }}
 * Integration: gear, and a charge tolerance below the default 1e-14 C.  Our nodes hold

@@ -13,6 +13,7 @@ Results go to build/<kit>/results.json; the spec check and the datasheet read th
 """
 from __future__ import annotations
 
+import datetime
 import json
 import math
 import time
@@ -276,7 +277,8 @@ def run(kit_name: str, full: bool = False, extras: bool = True, form: str | None
     a = benches.run(cases, kit, "stage A (nominal, two-point calibration, start-up, .noise)")
 
     res = dict(kit=kit.name, full=full, corners=corners, vdd=dict(min=kit.vdd_min, nom=vn, max=kit.vdd_max),
-               design=d.to_dict(), unit=comp["info"], tc_mode=ctx.tc_mode)
+               design=d.to_dict(), unit=comp["info"], tc_mode=ctx.tc_mode,
+               run=made_by(f"python -m cotile sim --kit {kit.name}" + (" --full" if full else ""), form))
     nom = _osc(a["nominal"], vn)
     res["nominal"] = nom
     res["nominal_wave"] = str(a["nominal"].folder / "wave.txt")
@@ -293,7 +295,7 @@ def run(kit_name: str, full: bool = False, extras: bool = True, form: str | None
     try:
         nrun = a[f"noise_{typ}"]
         dens = benches.input_noise_density(nrun)
-        nt = kit.trnoise_step
+        nt = kit.noise_step
         noise = dict(density=dens, nt=nt, rms=dens / math.sqrt(2 * nt),
                      vsw=nrun.results.get("vsw"), vref=nrun.results.get("vref"))
     except Exception as e:   # reported as a missing jitter figure, never hidden
@@ -310,7 +312,7 @@ def run(kit_name: str, full: bool = False, extras: bool = True, form: str | None
         {"pvt": pvt, "itemp": itemp, "tcmode": tcmode}[kind].setdefault(c, []).extend(rows)
     res["pvt"], res["itemp"], res["tcmode"] = pvt, itemp, tcmode
     if "jitter" in b:
-        res["jitter"] = _jitter(b["jitter"], vn)
+        res["jitter"] = dict(_jitter(b["jitter"], vn), run=res["run"], noise_seed=osc_conditions()["noise_seed"])
     if "enable" in b:
         res["enable"] = _enable(b["enable"], vn, cal[typ])
         res["enable_wave"] = str(b["enable"].folder / "wave.txt")
@@ -334,8 +336,8 @@ def _jitter_case(ctx, noise, code=None):
     # the periods are read from the discharge edges (measure.period_jitter)
     osc = osc_conditions()
     return benches.osc_case(ctx, "jitter", osc["typical_corner"], osc["trim_temp"], kit.vdd_nom, code, T_JITTER,
-                            noise=noise, sub="jitter", t_en=1.013e-6, chgtol=kit.trnoise_chgtol)
-    # (en off the trnoise breakpoint grid: a PWL corner on a breakpoint lost the step)
+                            noise=noise, sub="jitter", t_en=1.013e-6, chgtol=kit.noise_chgtol)
+    # (en off the noise source's breakpoint grid, every NT: a PWL corner on a breakpoint lost the step)
 
 
 def _json(o):
@@ -353,6 +355,12 @@ def _osc(run, vdd) -> dict:
         return measure.oscillation(run.table(), vdd)
     except Exception as e:   # a missing file is reported, not hidden
         return dict(ok=False, error=str(e))
+
+
+def made_by(command: str, form: str) -> dict:
+    """What made a results.json entry: the command, the form and the date (the datasheet names
+    the run beside its figures)."""
+    return dict(command=command, form=form, date=datetime.date.today().isoformat())
 
 
 def _jitter(run, vdd) -> dict:
@@ -486,12 +494,13 @@ def rerun_jitter(kit_name: str) -> dict:
     a = benches.run([benches.noise_case(ctx, typ, osc["trim_temp"], vn, period.CODE_NOMINAL)], kit, ".noise")
     nrun = a[f"noise_{typ}"]
     dens = benches.input_noise_density(nrun)
-    nt = kit.trnoise_step
+    nt = kit.noise_step
     noise = dict(density=dens, nt=nt, rms=dens / math.sqrt(2 * nt),
                  vsw=nrun.results.get("vsw"), vref=nrun.results.get("vref"))
     b = benches.run([_jitter_case(ctx, noise, res.get("calibration", {}).get(typ, {}).get("code"))], kit, "transient noise")
     res["noise"] = noise
-    res["jitter"] = _jitter(b["jitter"], vn)
+    res["jitter"] = dict(_jitter(b["jitter"], vn), run=made_by(f"python -m cotile jitter --kit {kit.name}", "jitter only"),
+                         noise_seed=osc["noise_seed"])
     tmp = path.with_suffix(".tmp")
     tmp.write_text(json.dumps(res, indent=1, default=_json))
     tmp.replace(path)

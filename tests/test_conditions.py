@@ -3,10 +3,11 @@
 Each bench's flow runs here with ngspice replaced by a recorder (no simulation): the flow plans
 and renders every deck it would run, the recorder keeps them, and the test reads the conditions
 back from the deck text (`.option temp` / `.temp`, the `.lib` sections of the corner, the supply
-sources, `.option seed` / `setseed`, the codes, the netlist of the view) and holds them against
-the values read from spec/conditions.toml with tomllib (not through cotile.conditions).  To let a
-flow reach its later stages, its result readers return fixed stand-ins (the trimmed code 131, a
-worst-DRV point at snfp -15 C, passing reads): no figure is measured or checked here.
+sources, `.option seed` / `setseed` / the jitter deck's noise seed, the codes, the netlist of the
+view) and holds them against the values read from spec/conditions.toml with tomllib (not through
+cotile.conditions).  To let a flow reach its later stages, its result readers return fixed
+stand-ins (the trimmed code 131, a worst-DRV point at snfp -15 C, passing reads): no figure is
+measured or checked here.
 
 Can fail: the oscillator spec's supply row must equal the supplies the benches run; every value
 needs a reason; and with one value of the loaded spec altered (cotile.conditions.load
@@ -91,7 +92,9 @@ def temps_of(text):
 
 
 def seeds_of(text):
-    return tuple(int(s) for s in re.findall(r"^(?:\.option seed=|setseed )(\d+)$", text, re.M))
+    """The deck's seeds: ngspice's (`.option seed=N`, `setseed N`) and the jitter bench's noise
+    seed (`* noise seed N`: the numpy draw of its noise source, cotile/sim/benches.py)."""
+    return tuple(int(s) for s in re.findall(r"^(?:\.option seed=|setseed |\* noise seed )(\d+)\b", text, re.M))
 
 
 def supply_of(text):

@@ -88,10 +88,13 @@ class SG13G2(Kit):
         self.mos_cap_leaks = True
         # shortest negative-TC strip in a unit (squares): keeps both flavours in every unit
         self.res_neg_min_squares = 2
-        # charge tolerance for transient-noise runs: with 1e-18 the r3_cmc resistors lost the step under trnoise (62 us and 31 us into the run)
-        self.trnoise_chgtol = 1e-16
-        # trnoise step of the jitter bench: white to 5 MHz (at 20 ns the r3_cmc resistors lost the step), well past the comparator bandwidth
-        self.trnoise_step = 100e-9
+        # charge tolerance of the jitter bench (transient noise): with 1e-18 the r3_cmc resistors
+        # lost the step under trnoise (62 us and 31 us into the run; the bench's noise source
+        # now reproduces trnoise's waveform, cotile/sim/benches.py noise_source)
+        self.noise_chgtol = 1e-16
+        # sample step NT of the jitter bench's noise: white to 5 MHz (at 20 ns the r3_cmc
+        # resistors lost the step under trnoise), well past the comparator bandwidth
+        self.noise_step = 100e-9
         # truncation-error factor of the oscillator transients: 1 (docs/decisions.md 9, 12).  At 3
         # the nominal run's half periods were within +20..+50 ppm and the flip-flop right, but in
         # the clean-clone CI run of the present design the tt -15 C current-vs-T run read 284 nA

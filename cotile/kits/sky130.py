@@ -143,12 +143,14 @@ class SKY130(Kit):
         self.mos_cap_leaks = False
         # shortest negative-TC strip in a unit (squares): keeps both flavours in every unit
         self.res_neg_min_squares = 2
-        # charge tolerance for transient-noise runs: the default bench tolerance works with trnoise
-        self.trnoise_chgtol = 1e-18
-        # trnoise step of the jitter bench: white to 5 MHz.  The comparator decides over its
-        # small-signal fall (cube-root law, ~1 us): noise above ~1 MHz averages out.  20 ns
-        # (25 MHz, the earlier setting) made it the longest run of the short form (1000 CPU-s)
-        self.trnoise_step = 100e-9
+        # charge tolerance of the jitter bench (transient noise): the default bench tolerance
+        # works (found with trnoise, whose waveform the bench's noise source reproduces)
+        self.noise_chgtol = 1e-18
+        # sample step NT of the jitter bench's noise (cotile/sim/benches.py noise_source): white
+        # to 5 MHz.  The comparator decides over its small-signal fall (cube-root law, ~1 us):
+        # noise above ~1 MHz averages out.  20 ns (25 MHz, the earlier setting) made it the
+        # longest run of the short form (1000 CPU-s)
+        self.noise_step = 100e-9
         self.nfet_name = "sky130_fd_pr__nfet_01v8"
 
         # ---- store (issue 5): standard cells of the 8T store's periphery, by reference.

@@ -205,13 +205,15 @@ def osc_case(ctx: Ctx, name: str, corner: str, temp: float, vdd: float, code: in
         code_src = [f"{v:.6g}" for v in code_levels]
     models = (ctx.mc_models(corner, mc_seed, mc_draw, tc_mode) if mc_seed is not None
               else ctx.models(corner, tc_mode=tc_mode))
+    noise_seed = conditions.section("oscillator")["noise_seed"] if noise else None
     deck = render("osc_tran", kit=kit, corner=corner if mc_seed is None
                   else f"{corner}, Monte Carlo seed {mc_seed} (process per {mc_draw})",
                   temp=temp, vdd=vdd, code=code if not segments else "/".join(str(s[2]) for s in segments),
                   split=split, code_src=code_src, segments=segments or [],
                   models=models, netlist=ctx.netlist, netlist_split=ctx.netlist_split,
                   netlist_noise=ctx.netlist.parent / "osc_noise.sp", noise=noise,
-                  noise_seed=conditions.section("oscillator")["noise_seed"] if noise else None,
+                  noise_seed=noise_seed, noise_source=noise_source("Vnoise", "vin", "vcap", noise["rms"], noise["nt"],
+                                                                   tstop, noise_seed) if noise else None,
                   chgtol=f"{chgtol:g}", trtol=trtol or kit.tran_trtol,
                   supplies=supplies, vdd_src=vdd_src, en_src=en_src, t_en=t_en, tstop=f"{tstop:.6g}",
                   tstep="10n", tmax=f"{(min(tmax, noise['nt']) if noise else tmax):.3g}", extra_lines=list(extra_lines))
@@ -220,6 +222,37 @@ def osc_case(ctx: Ctx, name: str, corner: str, temp: float, vdd: float, code: in
 
 def run(cases, kit, label):
     return ngspice.run_many(cases, kit, label)
+
+
+# ---------------------------------------------------------------- the jitter bench's noise source
+# ngspice 45 cannot fix the draws of trnoise: its white part comes from a pool of Gaussian
+# numbers that ngspice fills once from srand(getpid()) (initw in frontend/trannoise/wallace.c).
+# Measured here: the same deck gives a new sequence on every run with `.option seed=N`, with
+# `set rndseed=N` (1, 7, 8) in .spiceinit or in .control, and with `setseed N` before `tran`;
+# with getpid() pinned (a diagnostic LD_PRELOAD, not used by the project) every run gives one
+# sequence whatever the seed (docs/decisions.md 19).  So the bench draws the same waveform as
+# trnoise(NA NT 0 0) itself: a Gaussian sample of rms NA every NT, 0 at t = 0, linear in
+# between, from numpy's PCG64 at spec/conditions.toml [oscillator] noise_seed, and hands it
+# to ngspice as a PWL source.  The same seed and inputs give the same deck, byte for byte.
+
+def white_noise(rms: float, nt: float, tstop: float, seed: int) -> np.ndarray:
+    """Samples x_k at t = k nt, k = 0..ceil(tstop/nt): x_0 = 0, then rms x N(0, 1) drawn in order
+    from PCG64(seed); a longer run extends the same sequence (sample k does not depend on tstop)."""
+    if not (rms >= 0 and nt > 0 and tstop > 0) or seed is None or seed < 0:
+        raise ValueError(f"white noise needs rms >= 0, nt > 0, tstop > 0, seed >= 0: {rms}, {nt}, {tstop}, {seed}")
+    n = int(np.ceil(tstop / nt - 1e-9))
+    rng = np.random.Generator(np.random.PCG64(seed))
+    return np.concatenate(([0.0], rms * rng.standard_normal(n)))
+
+
+def noise_source(name: str, plus: str, minus: str, rms: float, nt: float, tstop: float, seed: int,
+                 per_line: int = 6) -> str:
+    """The deck lines of a voltage source `name` (plus, minus) carrying white_noise(rms, nt,
+    tstop, seed) as a PWL waveform (trnoise's: linear between samples)."""
+    x = white_noise(rms, nt, tstop, seed)
+    pts = [f"{k * nt:.9g} {v:.7e}" for k, v in enumerate(x)]
+    body = "\n".join("+ " + "  ".join(pts[i:i + per_line]) for i in range(0, len(pts), per_line))
+    return f"{name} {plus} {minus} dc 0 pwl(\n{body} )"
 
 
 def noise_case(ctx: Ctx, corner: str, temp: float, vdd: float, code: int):
