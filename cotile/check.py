@@ -13,6 +13,7 @@ import tomllib
 from pathlib import Path
 
 from . import conditions
+from .sim import measure
 
 ROOT = Path(__file__).resolve().parents[1]
 SPEC = ROOT / "spec" / "oscillator.toml"
@@ -73,8 +74,16 @@ def measured(res: dict, kit) -> dict:
         m["enable"] = (None, "enable bench did not run")
     j = res.get("jitter")
     if j and j.get("ok"):
+        # judged: the upper end of the rms's confidence interval (measure.rms_interval, chi-square
+        # of n - 1 degrees of freedom).  From ~7 periods the estimate alone scatters +-29 % (one
+        # sigma) from draw to draw; the upper end says the rms is below the limit at that confidence.
         stop = "" if j.get("run_complete", True) else f" (run stopped at {j['t_end'] * 1e6:.0f} us)"
-        m["jitter"] = (j["rms_pct"], f"{j['n_periods']} periods, tt 37 C{stop}")
+        try:
+            lo, hi = measure.jitter_interval(j)
+            m["jitter"] = (hi, f"rms {j['rms_pct']:.3f} % over {j['n_periods']} periods, "
+                               f"{100 * measure.JITTER_CONFIDENCE:g} % interval {lo:.3f}..{hi:.3f} %; tt 37 C{stop}")
+        except (KeyError, TypeError, ValueError) as e:      # a garbled figure is a miss, not a crash
+            m["jitter"] = (None, f"jitter figure unusable: {e}")
     else:
         m["jitter"] = (None, (j or {}).get("error", "not run"))
     m["area"] = (res["design"]["predictions"]["area_mm2"], "hand estimate")

@@ -38,6 +38,7 @@ from cotile.kits import get_kit
 from cotile.signoff import flow as signoff_flow
 from cotile.signoff import klayout, magic, netgen, postlayout, postlayout_osc, rules
 from cotile.signoff import store as signoff_store
+from cotile.sim import measure
 
 ROOT = Path(__file__).resolve().parents[1]
 SPEC_DIR = ROOT / "spec"
@@ -147,7 +148,8 @@ OSC_PLACE = {   # row id -> place(results, limit kind, figure x): where cotile.c
     "t_edge": lambda r, k, x: r["nominal"].update(t_edge=x * 1e-9),
     "duty": lambda r, k, x: r["nominal"].update(duty=x / 100),
     "enable": lambda r, k, x: r["enable"].update(runts=[(1e-6, 2e-7)] * x),
-    "jitter": lambda r, k, x: r["jitter"].update(rms_pct=x),
+    # the row judges the upper end of the rms's confidence interval: the rms placed so that end is x
+    "jitter": lambda r, k, x: r["jitter"].update(rms_pct=x / measure.jitter_interval(dict(r["jitter"], rms_pct=1.0))[1]),
     "area": lambda r, k, x: r["design"]["predictions"].update(area_mm2=x),
     "startup": lambda r, k, x: r["startup"]["min"].update(t_settled=x * 1e-6),
     "calibrable": lambda r, k, x: r["derived"].update(calib_margin_min=x),

@@ -155,6 +155,37 @@ def period_jitter(w: dict, vdd: float, settle_periods: int = 1) -> dict:
     return res
 
 
+# The jitter row judges the upper end of this two-sided interval (cotile/check.py): a pass
+# then says the rms is below the limit at this confidence, not only that one draw of the
+# noise came out below it.
+JITTER_CONFIDENCE = 0.95
+
+
+def rms_interval(s: float, n: int, conf: float = JITTER_CONFIDENCE) -> tuple[float, float]:
+    """Two-sided confidence interval of an rms (standard deviation) s read from n samples with
+    n - 1 in the denominator (np.std(ddof=1)).  For n independent Gaussian samples of rms sigma,
+        (n - 1) s^2 / sigma^2  ~  chi2(n - 1),
+    so with probability conf
+        s sqrt((n - 1) / chi2_{(1+conf)/2; n-1})  <=  sigma  <=  s sqrt((n - 1) / chi2_{(1-conf)/2; n-1}),
+    chi2_{q; k} the q quantile of chi-square with k degrees of freedom.  n = 7 periods, 95 %:
+    [0.644 s, 2.20 s]; the relative spread of s itself is about 1/sqrt(2 (n - 1)) = 29 % (one
+    sigma).  The oscillator's periods are independent samples: the ramp restarts from the reset
+    level every half period, so a crossing error does not carry into the next period.  The
+    interval is the sampling error of the noise draw only: the noise model (a white-equivalent
+    density, sampled every NT) is not in it."""
+    from scipy.stats import chi2
+    if n < 2 or not (0.0 < conf < 1.0) or not np.isfinite(s) or s < 0:
+        raise ValueError(f"rms interval needs n >= 2 samples, 0 < conf < 1 and a finite s >= 0: n={n}, conf={conf}, s={s}")
+    k = n - 1
+    return (float(s * np.sqrt(k / chi2.ppf((1 + conf) / 2, k))), float(s * np.sqrt(k / chi2.ppf((1 - conf) / 2, k))))
+
+
+def jitter_interval(j: dict, conf: float = JITTER_CONFIDENCE) -> tuple[float, float]:
+    """(low, high) of the rms period jitter in % of T (a period_jitter result: rms_pct over
+    n_periods periods), rms_interval at `conf`."""
+    return rms_interval(float(j["rms_pct"]), int(j["n_periods"]), conf)
+
+
 def allan_from_periods(per: np.ndarray) -> list[dict]:
     """Allan deviation from N-period jitter (thesis eq. 1.12):
     sigma(N T) = 1/(N T) sqrt(E[(p_k(N) - p_{k+N}(N))^2] / 2), p_k(N) the sum of N periods
