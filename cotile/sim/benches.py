@@ -190,7 +190,9 @@ def osc_case(ctx: Ctx, name: str, corner: str, temp: float, vdd: float, code: in
     mc_seed: one Monte Carlo draw (kit's statistical sections) instead of the corner; mc_draw how
     its process is drawn ('die' or 'device', Ctx.mc_models).
     code_levels: the eight code pins held at these voltages (V) instead of 0/VDD (the top-level
-    bench hands the store's latched levels over to the oscillator run, cotile/top.py)."""
+    bench hands the store's latched levels over to the oscillator run, cotile/top.py).
+    noise: the jitter bench's comparator-input noise (density, nt, rms): the bench view with
+    the noise input (osc_noise.sp) and noise_source at [oscillator] noise_seed up to tstop."""
     kit = ctx.kit
     from ..blocks.netlist import SPLIT_SUPPLIES
     supplies = [f"vdd_{s}" for s in SPLIT_SUPPLIES] if split else ["vdd"]
