@@ -124,11 +124,23 @@ Generated netlists, decks, waveforms and logs go to `build/` (git-ignored).
 - **Logic**: kit standard cells by reference: NAND for the discharge, a toggle flip-flop for the
   50 % output, a ready flip-flop (the toggle starts at the second crossing), and a clock-gating
   latch plus AND for the glitch-free enable; a buffer drives the 50 fF load.
+- **Jitter**: the comparator front end's input-referred noise at its switching point (`.noise`
+  on the static bias case, white-equivalent over 1 kHz-1 MHz) drives a white-noise source in
+  series with the comparator input in one transient (tt, 37 C, trimmed code, ~7 periods).  The
+  brief names trnoise sources, but ngspice 45 seeds trnoise from its process id: no
+  `.option seed`, `set rndseed` or `setseed` reaches it, so its jitter changed on every run
+  (docs/decisions.md 19).  The bench draws the same waveform itself (one Gaussian sample every
+  100 ns, linear in between) with numpy at spec/conditions.toml [oscillator] noise_seed and hands
+  it to ngspice as a PWL source: the same inputs give the same figure.  An rms from ~7 periods is
+  one draw (+-29 %, one sigma): the datasheet gives its 95 % chi-square interval, and the jitter
+  row judges the interval's upper end against 1 % of T.
 
 ## Monte Carlo and planted faults
 
 Monte Carlo is process + mismatch from each kit's own statistics (named in the kit module),
-`.option seed=N` from 1: the same seed gives the same numbers.  On sky130 the process is drawn
+`.option seed=N` from 1: the same seed gives the same numbers in another ngspice run (so does
+the store cell's `setseed N` + `mc_source`; both draw when the netlist is read, unlike trnoise:
+`tests/test_mc_seeds.py`, docs/decisions.md 19).  On sky130 the process is drawn
 once per sample (per die, from the kit's process statistics) and the mismatch per device
 (docs/decisions.md 18); `make mc KIT=sky130 DRAW=device` runs the stress form, the kit's section
 mc as ngspice evaluates it (process drawn anew per device), on its own page `mc_device.md`.  Per

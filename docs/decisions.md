@@ -371,7 +371,7 @@ code-64 period short and landed ~0.6 % long.  Segmented transients now drop
 0 at 42 C (was -0.55/-0.76 %).  The mc datasheet is of the run before that fix (noted on it).
 `make check` (also before it): 12 of 12 rows pass; trim error -0.24 % (tt), PVT -0.97 % (ff 42 C
 1.98 V), current 113.1 nA, start-up 69.6 us (was 37.3 us: the larger gate on pbias), jitter
-0.086 %, duty 49.98 %, calibrability margin 0.31.
+0.086 % (one unseeded trnoise draw, section 19), duty 49.98 %, calibrability margin 0.31.
 
 ## 14. Ladder monotonicity on sky130 (sample 16): left as a documented miss
 
@@ -637,9 +637,9 @@ both caught by the gain check only where the fault-free circuit passes it.
 **Benches, layout, CI** (sky130 unless named; CI form `tests/test_benches.py`, 2026-12-17):
 every row passes but i_typ (listed).  f_trim +0.180 % (tt), f_pvt +0.409 % (tt 20 C 1.62 V),
 i_total 112.2 nA (worst corner), i_typ 111.2 nA (was 108.9), current ratio 1.22x, edge 0.39 ns,
-duty 49.9 %, jitter 0.132 % of T, start-up 43.7 us (ss -15 C), calibrability >= 0.304; sg13g2
+duty 49.9 %, jitter 0.132 % of T (one unseeded trnoise draw; seeded: section 19), start-up 43.7 us (ss -15 C), calibrability >= 0.304; sg13g2
 (unit 0.50 x 10): f_trim 0.135 %, f_pvt 0.388 %, i_total 143.3 nA, i_typ 111.5 nA, ratio 1.64x,
-jitter 0.282 %, start-up 27.9 us, calibrability 0.455.  Top-level bench (tt, schematic): +0.179 %,
+jitter 0.282 % (the same kind of draw), start-up 27.9 us, calibrability 0.455.  Top-level bench (tt, schematic): +0.179 %,
 its fault caught.  Layout: DRC (Magic drc(full), KLayout) 0 errors, LVS match, layout rules clean
 on rref and osc; osc 297.8 x 191.7 um = 0.0571 mm^2 (was 0.0552; limit 0.06), five device tiers;
 extracted chain wiring (fF, total C): x1 11.4, x2 5.5, cmp 11.6 (was 9.2: the OTA's tail and
@@ -673,3 +673,87 @@ changed here (one is a sizing input, the other needs a deck change):
   %, so the check holds; but a gain above ~2e4 can read dV >= 0.1 V (`mc.ota_gain` returns
   infinity, a pass), and an OTA in positive feedback (dV just above 0.1 V) reads the same.  Fix:
   echo v(cmp) - v(vmid), a small number that keeps its digits, at both points.
+
+## 19. The jitter bench draws its own noise at a fixed seed; the figure carries its interval (issue 37)
+
+**What ngspice does.**  spec/conditions.toml said the jitter bench's trnoise "draws from a
+fixed seed: the same jitter on every run".  It did not: the same sky130 deck gave 0.123, 0.152,
+0.220 and 0.236 % of T (issue 37), 0.166 % in this issue's `make check` and 0.132 % in section
+18.  Small decks on ngspice 45 here (2026-12-17; `trnoise(1 1u 0 0)` into 1 kOhm, 10-20 us,
+the value at a fixed time over three runs; trrandom in the same deck beside it):
+
+| the seed given by | trnoise | trrandom (same deck) |
+|---|---|---|
+| nothing | new every run | new every run |
+| `.option seed=1` | new every run | the same |
+| `set rndseed=1`, `=7`, `=8` in .spiceinit | new every run | new every run |
+| `set rndseed=7` in .control | new every run | new every run |
+| `setseed 7` in .control, before `tran` | new every run | the same |
+| getpid() pinned by an LD_PRELOAD shim (diagnosis only) | the same, with no seed, seed 1 or seed 2 | the same |
+
+So trnoise's sequence depends on the process id and on nothing a deck can set.  ngspice's
+source says why (frontend/trannoise/wallace.c, `initw`): it calls `srand(getpid())` and fills
+the pool of 4096 Gaussian numbers that trnoise reads; later pools are remixes of that pool, so
+the values stay the process id's.  trrandom, which reads ngspice's main generator, changed from
+run to run too when nothing seeded it, and repeated with `.option seed` or `setseed`.  AGAUSS
+and GAUSS of a `.param`, what the Monte Carlo uses, are drawn while the netlist is read, from the
+generator that `.option seed` / `setseed` set.
+
+**Decision.**  The jitter bench draws the waveform of `trnoise(NA NT 0 0)` itself: 0 at t = 0,
+then one Gaussian sample of rms NA every NT, linear in between, from numpy's PCG64 at
+spec/conditions.toml [oscillator] noise_seed, and writes it into the deck as a PWL source
+(`cotile/sim/benches.py` `noise_source`, about 2700 points for 270 us at 100 ns).  NA and NT are
+sized as before (.noise at the static bias point, white-equivalent over 1 kHz-1 MHz; NT 100 ns).
+It is the same waveform model and the same breakpoints (sky130: 24,398 time points against
+24,472 with trnoise), and the same cost: the two sky130 decks side by side on one core took
+235.9 and 233.0 CPU-s (PWL, trnoise).  The same inputs now give the same deck byte for byte and
+the same figure: `python -m cotile jitter --kit sky130` twice gave identical results to the last
+digit.  A future ngspice that seeds trnoise would fail `tests/test_jitter_noise.py`
+(`test_ngspice_trnoise_is_not_fixed_by_its_seed`), the sign to reconsider.
+
+**The Monte Carlo seeds hold.**  `.option seed=N` (the kits' `mc_seed_lines`: cotile/mc.py's
+decks, the transient samples, the store's retention decks) and `setseed N` + `mc_source` (the
+store's cell Monte Carlo) draw while the netlist is read, and give the same draw in another
+ngspice process: `tests/test_mc_seeds.py` (both, on plain AGAUSS decks, 1 CPU-s).  With the
+kits' own statistical lines (tt, section mc; two nMOS and a pMOS diode, op; seeds 1, 1, 2 in
+three processes; 2026-12-17): sky130 and sg13g2, both mechanisms, the same seed gave the same
+gate voltages to the printed 6 digits and seed 2 others, and the two nMOS differed (mismatch
+drawn).  sg13g2's lines are held in `make test` by `tests/test_mc.py`
+(`test_same_seed_same_numbers`); sky130's three decks cost 35 CPU-s and are not.  sky130's die
+(process per sample) comes from numpy's PCG64 already.  Nothing changed there.
+
+**The interval.**  An rms from n periods is one draw: for independent Gaussian periods
+(n - 1) s^2 / sigma^2 ~ chi2(n - 1), so with 95 % confidence
+s sqrt((n - 1) / chi2_{0.975; n-1}) <= sigma <= s sqrt((n - 1) / chi2_{0.025; n-1});
+at 7 periods 0.644 s .. 2.20 s, and s itself scatters about 1/sqrt(2 (n - 1)) = 29 % (one sigma)
+(`cotile/sim/measure.py` `rms_interval`).  The periods are independent samples because the ramp
+restarts from the reset level every half period.  The interval is the sampling error of the
+draw only: the noise model (one white-equivalent source at the comparator input, at tt 37 C) is
+not in it.  The jitter row now judges the interval's upper end against the limit, which stays
+1 % of T: a pass says the rms is below 1 % at 95 % confidence, not that one draw came out below
+it.  With 7 periods the upper end is 2.2 x the estimate; both kits keep a wide margin (below).
+The row's item says so, and the datasheet gives the estimate, the interval, the number of
+periods and the run that made it.  The trnoise draws of this design seen so far lie inside the
+intervals below (sky130 0.123-0.236 %, sg13g2 0.165-0.294 %).  More periods would narrow it
+(28 periods: 0.79 s .. 1.36 s) at about four times the CPU of the run; not needed for the
+verdict.
+
+**Figures** (2026-12-17).  The other figures of both datasheets are from `make check KIT=<kit>`
+(its two commands, `python -m cotile sim --kit <kit>` and `check`, one job on one core, run on a
+copy of commit e73cfe2, whose benches this issue does not change: every figure but the jitter
+equal to the committed datasheet's); the jitter then re-made by `python -m cotile jitter --kit
+<kit>` with this issue's bench, and the datasheet by `python -m cotile datasheet --kit <kit>`.
+
+| kit | rms (seed 1) | 95 % interval | periods | judged | before (trnoise, one draw) |
+|---|---|---|---|---|---|
+| sky130 | 0.117 % of T (35.8 ns) | 0.076..0.258 % | 7 | 0.258 %: PASS | 0.2357 % (datasheet), 0.166 % (this issue's make check) |
+| sg13g2 | 0.206 % of T (62.8 ns) | 0.133..0.453 % | 7 | 0.453 %: PASS | 0.1652 % (datasheet), 0.294 % (this issue's make check) |
+
+Each `python -m cotile jitter` ran twice per kit: identical results (every number of the jitter
+entry, and the noise density).  CPU of one jitter transient: sky130 228-276 CPU-s on a shared
+core (the trnoise deck beside it 233), sg13g2 106-127 CPU-s on an idle one; the time points
+match trnoise's (sg13g2 20,171 against 20,169).  `make check` here: sky130 39.5 CPU-min of
+ngspice (80 min wall, the core shared), sg13g2 35.7 (64 min).  New tests in `make test`:
+`tests/test_jitter_noise.py` (three tiny ngspice decks and a trnoise pair, about 2 CPU-s),
+`tests/test_jitter_interval.py` (no simulation), `tests/test_mc_seeds.py` (six plain decks,
+about 1 CPU-s).

@@ -18,7 +18,7 @@ Not yet signed off: layout, DRC/LVS, extraction (issue 4), Monte Carlo (issue 3)
 | Output 10-90 % edge into the 50 fF load | 50 fF load | <= 50 ns | 0.1611 ns | tt 37 C nominal VDD | PASS |
 | Output duty cycle | 50 fF load (a clock for digital) | 49..51 % | 50 % | tt 37 C nominal VDD, code 128 | PASS |
 | Glitch-free enable: runt pulses and late edges in the enable bench | glitch-free enable | <= 0 count | 0 count | 5 high pulses, shortest 15.24 us | PASS |
-| rms period jitter (transient noise, tt, 37 C) | below 1 % of the period | <= 1 % of T | 0.1652 % of T | 7 periods, tt 37 C | PASS |
+| rms period jitter, upper end of its 95 % confidence interval (transient noise, tt, 37 C) | below 1 % of the period | <= 1 % of T | 0.4535 % of T | rms 0.206 % over 7 periods, 95 % interval 0.133..0.453 %; tt 37 C | PASS |
 | Area (hand estimate at schematic level; the layout issue measures it) | <= 0.06 mm2 | <= 0.06 mm2 | 0.03742 mm2 | hand estimate | PASS |
 | Start-up: period within 1 % of its final value after the supply ramp, VDD min and max (and ss -15 C) | start-up device with a start-up bench at both supply edges | <= 100 us | 27.85 us | worst: min_cold | PASS |
 | Calibrability margin, eq. 5.3 (smaller side, fraction of T_obj/2), every corner | 1.5 T_RC + t_delay >= T_obj/2 >= t_delay + 0.5 T_RC | >= 0 - | 0.4554 - | smaller side over corners | PASS |
@@ -98,8 +98,8 @@ Datasheet-only figures (thesis definitions, compared, not pass marks):
 
 - TC (eq. 1.2, 20-42 C, nominal VDD, tt, tc_mode=model): +78 ppm/C (thesis measured 240 ppm/C)
 - Line sensitivity (eq. 1.1, 37 C, tt): -0.47 %/V (thesis -0.7 %/V)
-- Jitter: comparator front end at its switching point (.noise, static bias) refers 749 nV/rtHz (white-equivalent, 1 kHz-1 MHz) to its input; a trnoise source of that density (step 100 ns) in series with the comparator input gives 50.4 ns rms period jitter = 0.165 % of T over 7 periods (thesis: 0.064 % simulated, 0.39 % measured).
-- Allan deviation from N-period jitter (eq. 1.12, same transient-noise run): 1772 ppm at 30 us (N=1, 6 pairs), 1358 ppm at 61 us (N=2, 4 pairs), 279 ppm at 91 us (N=3, 2 pairs). Extrapolated to 1 s as white FM noise (sigma ~ tau^-1/2; flicker and drift, which set the thesis's floor, are not in a 7-period run): 2.66 ppm. Compared only: thesis 49 ppm measured at 1 s.
+- Jitter: comparator front end at its switching point (.noise, static bias) refers 749 nV/rtHz (white-equivalent, 1 kHz-1 MHz) to its input; white noise of that density (trnoise's waveform, a Gaussian sample every 100 ns, drawn by numpy at noise seed 1: cotile/sim/benches.py noise_source) in series with the comparator input gives 62.8 ns rms period jitter = 0.206 % of T over 7 periods; 95 % confidence interval 0.133..0.453 % of T (chi-square, 6 degrees of freedom: one draw of 7 periods scatters +-29 %), judged on its upper end (run: `python -m cotile jitter --kit sg13g2`, jitter only, 2026-12-17) (thesis: 0.064 % simulated, 0.39 % measured).
+- Allan deviation from N-period jitter (eq. 1.12, same transient-noise run): 1506 ppm at 30 us (N=1, 6 pairs), 2023 ppm at 61 us (N=2, 4 pairs), 1140 ppm at 91 us (N=3, 2 pairs). Extrapolated to 1 s as white FM noise (sigma ~ tau^-1/2; flicker and drift, which set the thesis's floor, are not in a 7-period run): 10.90 ppm. Compared only: thesis 49 ppm measured at 1 s.
 
 ## Current
 

@@ -18,7 +18,7 @@ Not yet signed off: layout, DRC/LVS, extraction (issue 4), Monte Carlo (issue 3)
 | Output 10-90 % edge into the 50 fF load | 50 fF load | <= 50 ns | 0.3926 ns | tt 37 C nominal VDD | PASS |
 | Output duty cycle | 50 fF load (a clock for digital) | 49..51 % | 49.9 % | tt 37 C nominal VDD, code 128 | PASS |
 | Glitch-free enable: runt pulses and late edges in the enable bench | glitch-free enable | <= 0 count | 0 count | 5 high pulses, shortest 14.95 us | PASS |
-| rms period jitter (transient noise, tt, 37 C) | below 1 % of the period | <= 1 % of T | 0.2357 % of T | 7 periods, tt 37 C | PASS |
+| rms period jitter, upper end of its 95 % confidence interval (transient noise, tt, 37 C) | below 1 % of the period | <= 1 % of T | 0.2584 % of T | rms 0.117 % over 7 periods, 95 % interval 0.076..0.258 %; tt 37 C | PASS |
 | Area (hand estimate at schematic level; the layout issue measures it) | <= 0.06 mm2 | <= 0.06 mm2 | 0.02901 mm2 | hand estimate | PASS |
 | Start-up: period within 1 % of its final value after the supply ramp, VDD min and max (and ss -15 C) | start-up device with a start-up bench at both supply edges | <= 100 us | 43.69 us | worst: min_cold | PASS |
 | Calibrability margin, eq. 5.3 (smaller side, fraction of T_obj/2), every corner | 1.5 T_RC + t_delay >= T_obj/2 >= t_delay + 0.5 T_RC | >= 0 - | 0.3041 - | smaller side over corners | PASS |
@@ -97,8 +97,8 @@ Datasheet-only figures (thesis definitions, compared, not pass marks):
 - TC (eq. 1.2, 20-42 C, nominal VDD, tt, tc_mode=card): -72 ppm/C (thesis measured 240 ppm/C)
 - TC with the kit's resistor model as shipped (tc_mode=model, xhigh_po TC lost in ngspice): -228 ppm/C
 - Line sensitivity (eq. 1.1, 37 C, tt): -0.87 %/V (thesis -0.7 %/V)
-- Jitter: comparator front end at its switching point (.noise, static bias) refers 1115 nV/rtHz (white-equivalent, 1 kHz-1 MHz) to its input; a trnoise source of that density (step 100 ns) in series with the comparator input gives 71.9 ns rms period jitter = 0.236 % of T over 7 periods (thesis: 0.064 % simulated, 0.39 % measured).
-- Allan deviation from N-period jitter (eq. 1.12, same transient-noise run): 2098 ppm at 30 us (N=1, 6 pairs), 1947 ppm at 61 us (N=2, 4 pairs), 2124 ppm at 91 us (N=3, 2 pairs). Extrapolated to 1 s as white FM noise (sigma ~ tau^-1/2; flicker and drift, which set the thesis's floor, are not in a 7-period run): 20.32 ppm. Compared only: thesis 49 ppm measured at 1 s.
+- Jitter: comparator front end at its switching point (.noise, static bias) refers 1115 nV/rtHz (white-equivalent, 1 kHz-1 MHz) to its input; white noise of that density (trnoise's waveform, a Gaussian sample every 100 ns, drawn by numpy at noise seed 1: cotile/sim/benches.py noise_source) in series with the comparator input gives 35.8 ns rms period jitter = 0.117 % of T over 7 periods; 95 % confidence interval 0.076..0.258 % of T (chi-square, 6 degrees of freedom: one draw of 7 periods scatters +-29 %), judged on its upper end (run: `python -m cotile jitter --kit sky130`, jitter only, 2026-12-17) (thesis: 0.064 % simulated, 0.39 % measured).
+- Allan deviation from N-period jitter (eq. 1.12, same transient-noise run): 775 ppm at 30 us (N=1, 6 pairs), 1045 ppm at 61 us (N=2, 4 pairs), 808 ppm at 91 us (N=3, 2 pairs). Extrapolated to 1 s as white FM noise (sigma ~ tau^-1/2; flicker and drift, which set the thesis's floor, are not in a 7-period run): 7.73 ppm. Compared only: thesis 49 ppm measured at 1 s.
 
 ## Current
 
