@@ -13,8 +13,8 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 from .. import check, unmet  # noqa: E402
-from ..sim import measure  # noqa: E402
 from ..kits import get_kit  # noqa: E402
+from ..sim import measure  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[2]
 BRIEF = {"jitter": "thesis measured 0.064 % (design 1, post-layout sim), 0.39 % rms measured",
