@@ -31,6 +31,28 @@ def test_skewed_corners_do_what_their_names_say(kit, tmp_path):
     assert p_fnsp < p_tt < p_snfp
 
 
+def test_sky130_one_section_file_reads_as_the_whole_library_at_a_fraction_of_the_cost(tmp_path):
+    """kits/sky130.section_library: the deck that names a section through a file holding it alone
+    gets the same devices (the same drain currents, to the last printed digit) as through the
+    kit's combined library, which ngspice 45 reads whole, every section's includes (measured
+    2026-12-17: 6.3 against 0.29 CPU-s for one nfet)."""
+    from cotile.kits import sky130 as S
+    k = get_kit("sky130")
+    lib = k.library("model")
+    out = {}
+    for how, path in (("whole", lib), ("section", S.section_library(lib, "ss", tmp_path))):
+        deck = "\n".join(["* one section or the whole library", f".lib {path} ss", f".include {k.stdcell_path()}",
+                          f"Vd d 0 {k.vdd_nom}", f"Vg g 0 {k.vdd_nom}", k.nfet("mn", "d", "g", "0", "0", 1.0, 0.5),
+                          ".control", "op", "echo RESULT idn $&i(Vd)", ".endc", ".end"])
+        r = ngspice.run_deck(how, tmp_path / how, deck, k)
+        assert r.ok, r.log[-2000:]
+        out[how] = (r.results["idn"], r.cpu)
+    assert out["section"][0] == out["whole"][0]
+    assert out["section"][1] < out["whole"][1] / 3
+    with pytest.raises(Exception, match="no section"):
+        S.section_library(lib, "nosection", tmp_path)
+
+
 def test_sky130_xhigh_po_tc_lost_in_model_and_restored_in_card_mode(tmp_path):
     k = get_kit("sky130")
     res = {}

@@ -1,7 +1,9 @@
 """SkyWater SKY130 (sky130A under $PDK_ROOT): every fact the compiler uses.
 
 Facts verified on this machine with ngspice 45 (re-checked by tests/test_kit_facts.py):
-- libs.tech/combined/sky130.lib.spice loads in about 3 s and sets `.option scale=1u`:
+- libs.tech/combined/sky130.lib.spice sets `.option scale=1u`; ngspice reads all 19 of its
+  sections whichever one a deck names (6 s a deck), so decks read one section alone from a
+  file of its own (section_library: 0.3 s, the same devices):
   sizes are written W=1 L=0.5 (W=1u fails with "could not find a valid modelname").
   Bins: L 0.15..20.2 um, W >= 0.42 um.
 - `m=` parallels a device only on a direct instance of a kit subcircuit; `mult=` only
@@ -57,6 +59,8 @@ datasheet shows both.
 """
 from __future__ import annotations
 
+import hashlib
+import os
 import re
 import shutil
 from functools import lru_cache
@@ -223,10 +227,10 @@ class SKY130(Kit):
             # from libs.ref, with the kit's mismatch files (the cells' own devices only).
             ref = Path(lib).parents[2] / "libs.ref" / "sky130_fd_pr" / "spice"
             special = [f".include {ref / f}" for f in self.mc_special_fets]
-            return ([f".lib {lib} {self.mc_section}", ".param MC_MM_SWITCH=1"] + special
-                    + [f".include {self.stdcell_path()}"])
+            return ([f".lib {section_library(lib, self.mc_section, build)} {self.mc_section}", ".param MC_MM_SWITCH=1"]
+                    + special + [f".include {self.stdcell_path()}"])
         sec = self._section[corner] + ("_mm" if mc else "")   # other corners: mismatch only
-        return [f".lib {lib} {sec}", f".include {self.stdcell_path()}"]
+        return [f".lib {section_library(lib, sec, build)} {sec}", f".include {self.stdcell_path()}"]
 
     # Monte Carlo (issue 3): section names and seeding, verified with ngspice 45
     # DC sweep points per code step of the ladder Monte Carlo (benches/mc_ladder.cir.j2):
@@ -371,6 +375,43 @@ def _process_statistics(stat_file: str, nominal_files: tuple) -> list[tuple]:
     if len(out) < 20:
         raise KitError(f"sky130: only {len(out)} process parameters read from {stat_file}")
     return out
+
+
+SECTIONS_DIR = Path(__file__).resolve().parents[2] / "build" / "sky130" / "pdk" / "sections"
+
+
+def section_library(lib: Path, section: str, build=None) -> Path:
+    """A library file holding section `section` of `lib` alone, its includes made absolute.
+
+    Why: ngspice 45 reads every section of a .lib file, and every file each section includes,
+    whichever section the deck names.  The combined library has 19 sections, each including
+    the 2 MB models_fet.spice: measured 2026-12-17, one nfet at its operating point took 6.3 CPU-s
+    through `.lib sky130.lib.spice tt` and 0.29 CPU-s through a file holding section tt alone,
+    with the same drain current to the last printed digit (tests/test_kit_facts.py holds both).
+    The statements are the section's own, unchanged; only where ngspice finds them differs.
+    Written once per library text into <build>/pdk/sections (or build/sky130/pdk/sections for
+    the kit's own library, which is read-only), the name keyed by the library's path and text."""
+    lib = Path(lib)
+    text = lib.read_text()
+    m = re.search(rf"^\.lib {re.escape(section)}\s*\n.*?^\.endl {re.escape(section)}\b[^\n]*", text, re.S | re.M)
+    if not m:
+        raise KitError(f"sky130: no section {section} in {lib}")
+
+    def absolute(mi):
+        path = Path(mi.group(2))
+        return f'{mi.group(1)}"{path if path.is_absolute() else (lib.parent / path).resolve()}"'
+    body = re.sub(r'^(\.include\s+)"?([^\s"]+)"?', absolute, m.group(0), flags=re.M)
+    out_dir = Path(build) / "pdk" / "sections" if build is not None else SECTIONS_DIR
+    key = hashlib.sha1(f"{lib.resolve()}\n{text}".encode()).hexdigest()[:12]
+    path = out_dir / f"{lib.name.split('.')[0]}.{section}.{key}.lib.spice"
+    out = (f"* section {section} of {lib}, alone (cotile/kits/sky130.py section_library); generated, do not edit\n"
+           + body + "\n")
+    if not path.is_file() or path.read_text() != out:
+        out_dir.mkdir(parents=True, exist_ok=True)
+        tmp = path.with_name(f"{path.name}.{os.getpid()}.tmp")
+        tmp.write_text(out)
+        tmp.replace(path)
+    return path
 
 
 def card_tc_library(build: Path) -> Path:
