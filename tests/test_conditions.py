@@ -66,8 +66,10 @@ def diff(expected: list, observed: list) -> list[str]:
 
 # ------------------------------------------------------------------------------ deck reading
 def _libs(lines):
-    """(file name, section) of each .lib line: the corner a deck runs."""
-    return frozenset((Path(ln.split()[1]).name, ln.split()[2]) for ln in lines if ln.startswith(".lib "))
+    """(library, section) of each .lib line: the corner a deck runs.  The library is the file
+    name's stem before its first dot: a one-section file (kits/sky130.section_library) is named
+    <library>.<section>.<key>.lib.spice, keyed by the library it was cut from."""
+    return frozenset((Path(ln.split()[1]).name.split(".")[0], ln.split()[2]) for ln in lines if ln.startswith(".lib "))
 
 
 def draw_of(text: str):
