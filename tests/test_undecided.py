@@ -774,3 +774,52 @@ def test_the_output_edge_row_reads_a_slow_edge(slow_first):
         now += rise + 10e-6
     t, v = np.array(t + [now]), np.array(v + [0.0])
     assert measure.edge_time(t, v, vdd) == pytest.approx(0.8 * slow, rel=1e-6)
+
+
+# ------------------------------------------------------------------ the store's cell bench, aggregation and reads
+def _vtc(v, n=81, gain=8.0):
+    """A planted half-cell transfer curve at array supply v (a deliberate test input: a clean
+    inverter, both lobes about 0.43 v)."""
+    x = np.linspace(0.0, v, n)
+    return x, v / (1 + np.exp(gain * (x - v / 2) / (v / 10)))
+
+
+class _CellRun:
+    """The cell bench's run as store.read_cell reads it (a deliberate test double): planted VTC
+    tables per supply index, and a planted leakage table."""
+    ok = True
+
+    def __init__(self, sup, garble=None, leak=None):
+        self.sup, self.garble, self.leak = sup, garble or {}, leak
+
+    def table(self, fname):
+        if fname.startswith("leak_"):
+            return self.leak
+        i = int(fname.rsplit("_", 1)[1].split(".")[0])
+        x, y = _vtc(self.sup[i])
+        t = {"v-sweep": x, "v(outa)": y.copy(), "v(outb)": y.copy()}
+        for col, k in self.garble.get(i, []):
+            t[col][k] = np.nan
+        return t
+
+
+@pytest.mark.parametrize("col, k", [("v(outb)", 40), ("v(outa)", 40), ("v(outb)", 0), ("v(outb)", 80)])
+def test_a_butterfly_with_a_nan_point_is_no_hold_snm(col, k):
+    """The old butterfly_snm took max/min of the curves' extremes, which keep or drop a nan by its
+    place: a nan anywhere in out_b gave the clean curve's full lobes (the supply counted as
+    holding), one in out_a gave 0.  Through the cell bench's reader: the DRV is undecided."""
+    from cotile import store
+    from cotile.analysis import sram
+    kit = get_kit("sky130")
+    x, y = _vtc(0.3)
+    assert sram.hold_snm(x, y, y) == pytest.approx(0.1296, abs=1e-3)
+    bad = {"v(outa)": y.copy(), "v(outb)": y.copy()}
+    bad[col][k] = np.nan
+    assert math.isnan(sram.hold_snm(x, bad["v(outa)"], bad["v(outb)"]))
+    grid = dict(start=0.20, stop=0.30, step=0.05)
+    sup = store.drv_supplies(kit, grid)
+    r = store.read_cell({"c_tt_s1:butterfly": _CellRun(sup)}, "c_tt_s1", kit, 27.0, sweep=grid)
+    assert (r["drv"], r["drv_fails_at"]) == (0.2, None)
+    for i in range(len(sup)):                                  # the nan at any supply of the sweep
+        with pytest.raises(sram.StoreError, match="NaN"):
+            store.read_cell({"c_tt_s1:butterfly": _CellRun(sup, {i: [(col, k)]})}, "c_tt_s1", kit, 27.0, sweep=grid)

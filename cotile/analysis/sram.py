@@ -132,10 +132,15 @@ def butterfly_snm(vin: np.ndarray, out_a: np.ndarray, out_b: np.ndarray) -> tupl
     its corners on the two curves has its diagonal on a line x - y = c, so its side is the
     x-distance of the two curves along that line (Seevinck 1987).  Returns the largest side
     in each lobe (one where A lies right of B, one where it lies left); hold SNM is the
-    smaller.  A lobe that does not exist returns 0."""
-    vin, out_a, out_b = map(np.asarray, (vin, out_a, out_b))
+    smaller.  A lobe that does not exist returns 0.  A curve with a point that is not a finite
+    number was not measured: (nan, nan), which drv() refuses (undecided).  Python's max/min
+    over the curves' extremes keep or drop a NaN by its place, and np.interp reads past one:
+    a NaN in out_b gave the full lobes of the clean curve, a NaN in out_a gave 0."""
+    vin, out_a, out_b = (np.asarray(x, dtype=float) for x in (vin, out_a, out_b))
     if vin.ndim != 1 or len(vin) < 3:
         raise StoreError("butterfly needs a swept input with at least 3 points")
+    if not (np.all(np.isfinite(vin)) and np.all(np.isfinite(out_a)) and np.all(np.isfinite(out_b))):
+        return float("nan"), float("nan")
     lo = max((vin - out_a).min(), (out_b - vin).min())
     hi = min((vin - out_a).max(), (out_b - vin).max())
     if hi <= lo:
@@ -163,7 +168,9 @@ def butterfly_snm(vin: np.ndarray, out_a: np.ndarray, out_b: np.ndarray) -> tupl
 
 
 def hold_snm(vin, out_a, out_b) -> float:
-    return min(butterfly_snm(vin, out_a, out_b))
+    """The smaller lobe; nan where the butterfly was not measured (min() would drop it)."""
+    a, b = butterfly_snm(vin, out_a, out_b)
+    return a if not math.isfinite(a) or a <= b else b
 
 
 @dataclass(frozen=True)
