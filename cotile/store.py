@@ -21,6 +21,7 @@ from pathlib import Path
 import numpy as np
 
 from . import conditions, unmet
+from .spec import finite, meets
 from .analysis import sram
 from .blocks.sram_cell import render_cell
 from .kits import get_kit, KitError, unknown_kit
@@ -834,13 +835,13 @@ def check(res: dict, spec: dict | None = None) -> tuple[int, str]:
                 "a DRV is the lowest swept supply shown to hold")
         elif rid == "retention":
             val = d.get("retention_lost_vret")
-            ok = val is not None and val <= lim["max"]
+            ok = meets(val, hi=lim["max"])
             txt = f"<= {lim['max']}"
             nd = len(res.get("retention", {}))
             shown = "no run" if val is None else f"{val} ({nd} decks, mismatch seeds, hold {T_HOLD_RET * 1e3:g} ms)"
         elif rid == "drv_hold":
             val = d.get("drv_hold_lost")
-            ok = val is not None and val <= lim["max"]
+            ok = meets(val, hi=lim["max"])
             txt = f"<= {lim['max']}"
             dh = res.get("drv_hold", {})
             pts = (", ".join(f"{r['corner']}@{r['temp']:g}" for r in dh.values()) if len(dh) <= 2
@@ -851,21 +852,24 @@ def check(res: dict, spec: dict | None = None) -> tuple[int, str]:
                 + (f"; lost at {', '.join(d['drv_hold_lost_at'])}" if d.get("drv_hold_lost_at") else ""))
         elif rid in ("pattern", "loader"):
             val = d[f"{rid}_errors"]
-            ok = val is not None and val <= lim["max"]
+            ok = meets(val, hi=lim["max"])
             txt = f"<= {lim['max']}"
             shown = "no run" if val is None else f"{val} ({len(res[rid])} runs)"
         elif rid in ("leak_ret", "leak_awake"):
             val = d[rid]
             cap = limit_of(lim, i_osc, vdd)["max"]
-            ok = d["leak_complete"] and val <= cap
+            # a leakage is a positive current: zero or below was read with the wrong sign or not
+            # at all, and -inf (or nan, None) is no figure (spec.meets)
+            ok = bool(d["leak_complete"] and meets(val, hi=cap) and val > 0)
             txt = f"<= {cap * 1e9:.1f} nA ({lim['max_fraction']:g} x {i_osc * 1e9:.0f} nA)"
-            shown = f"{val * 1e9:.2f} nA: {d[rid + '_at']}" + ("" if d["leak_complete"] else " (a state did not hold)")
+            shown = (f"undecided: {d[rid + '_at']}" if not finite(val) else
+                     f"{val * 1e9:.2f} nA: {d[rid + '_at']}" + ("" if d["leak_complete"] else " (a state did not hold)"))
         elif rid == "snm_hold":
             val = d["snm_hold_min"]
             cap = limit_of(lim, i_osc, vdd)["min"]
-            ok = val >= cap
+            ok = meets(val, lo=cap)
             txt = f">= {cap * 1e3:.0f} mV ({lim['min_fraction_vdd']:g} x VDD)"
-            shown = f"{val * 1e3:.0f} mV"
+            shown = "undecided (not a number)" if not finite(val) else f"{val * 1e3:.0f} mV"
         else:
             ok, txt, shown = False, "?", "unknown row"
         misses += 0 if ok else 1

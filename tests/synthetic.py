@@ -2,8 +2,11 @@
 cotile.check.measured reads, on which every oscillator row passes.  Every figure that a row
 judges over several runs is computed by the check from the per-run rows (cotile/aggregate.py),
 so tests/test_check.py, tests/test_gates.py and tests/test_worst_case.py change one run's figure
-and expect exactly that row to fail."""
-from cotile import aggregate
+and expect exactly that row to fail.
+
+store_results: the same for the store, the per-point rows (cell corner points, Monte Carlo
+samples, leakage runs) that cotile.store.derived aggregates and cotile.store.check judges."""
+from cotile import aggregate, store
 from cotile.kits import get_kit
 
 CORNERS = ("tt", "ss", "ff")
@@ -42,3 +45,56 @@ def osc_results(kit: str, corners=CORNERS) -> dict:
 def trim_run(res: dict, corner: str) -> dict:
     """The corner's run at the trim point (37 C, nominal VDD): the f_trim, i_total, i_typ point."""
     return next(r for r in res["pvt"][corner] if r["temp"] == 37.0 and r["vdd"] == res["vdd"]["nom"])
+
+
+# ------------------------------------------------------------------ the store
+STORE_CORNERS = ("tt", "ss", "ff", "snfp", "fnsp")
+STORE_TEMPS = (-15.0, 27.0, 55.0)
+STORE_LEAK_CORNERS = ("tt", "ss", "ff")
+N_MC = 8
+SNM_FRAC = 0.3                       # hold SNM at VDD, fraction of VDD (the row's floor: 0.2)
+LEAK = {"awake": dict(vdd=4e-9, p=1e-9, cell=50e-12),        # periphery parts (A), per cell (A)
+        "ret": dict(vdd=1e-9, p=0.0, cell=5e-12)}
+CELL_KEY = {"awake": "leak_nom", "ret": "leak_ret"}
+
+
+def store_results(kit: str, reverse: bool = False, st=store) -> dict:
+    """A store results.json on which every row of spec/store.toml passes, of the shape
+    cotile.store.run_flow writes: every corner point and temperature of the cell bench, N_MC
+    Monte Carlo samples, the 16 x 16 store's leakage at three corners (55 C), one pattern,
+    loader, retention and DRV-hold deck.  Worst DRV 0.2 V below v_ret (the row wants 0.1 V),
+    hold SNM 0.3 VDD (0.2), leakage a sixth (awake) and a fifth (retention) of its budget.
+    reverse: the corner points, the samples and the leakage corners in the other order.
+    `derived` is made by st.derived (a module under test: the product's, or a mutant copy)."""
+    k = get_kit(kit)
+    v_ret = store.design_choice(kit, store.load_spec())["v_ret"]
+    drv = round(v_ret - 0.2, 4)
+    snm = SNM_FRAC * k.vdd_nom
+    keys = [f"{c}@{t:g}" for c in STORE_CORNERS for t in STORE_TEMPS]
+    cells = {key: dict(drv=drv, drv_fails_at=round(drv - 0.05, 4), snm_drv=0.02, snm_nom=snm,
+                       leak_nom=LEAK["awake"]["cell"], leak_ret=LEAK["ret"]["cell"], held=True) for key in keys}
+    samples = [dict(seed=i + 1, drv=drv, drv_fails_at=round(drv - 0.01, 4), snm_drv=0.01, snm_nom=snm)
+               for i in range(N_MC)]
+    n = 256
+
+    def part(mode):
+        L = LEAK[mode]
+        return dict(vdd=L["vdd"], p=L["p"], cell=n * L["cell"], total=L["vdd"] + L["p"] + n * L["cell"], held=True)
+    leak = {cn: dict(ok=True, temps={"55": dict(awake=part("awake"), ret=part("ret"))}) for cn in STORE_LEAK_CORNERS}
+    if reverse:
+        cells = dict(reversed(list(cells.items())))
+        samples = samples[::-1]
+        leak = dict(reversed(list(leak.items())))
+    ctl = f"{store.control_supply():g}"
+    res = dict(kit=kit, form="ci", cell=dict(name="cell"), v_ret=v_ret, vdd=k.vdd_nom, store_array=[16, 16],
+               pattern_array=[4, 8], cells=cells, worst_drv_point=keys[0],
+               mc=dict(corner="ss", temp=-15.0, samples=samples), leak=leak,
+               pattern={"pattern_shift": dict(ok=True, errors=0, reads=[])},
+               loader={"pattern_shift": dict(ok=True, errors=0, loads=[])},
+               controls={"planted_open_rwl": dict(ok=True, errors=1, reads=[])},
+               retention={"ret_ss_-15C_s1": dict(corner="ss", temp=-15.0, seed=1, ok=True, supplies={
+                   f"{v_ret:g}": dict(lost=0, bits=64, rounds=[]), ctl: dict(lost=32, bits=64, rounds=[])})},
+               drv_hold={"drvhold_ss_-15C": dict(corner="ss", temp=-15.0, v=drv, ok=True, supplies={
+                   f"{drv:g}": dict(lost=0, bits=4, rounds=[])})})
+    res["derived"] = st.derived(res)
+    return res

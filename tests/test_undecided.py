@@ -823,3 +823,26 @@ def test_a_butterfly_with_a_nan_point_is_no_hold_snm(col, k):
     for i in range(len(sup)):                                  # the nan at any supply of the sweep
         with pytest.raises(sram.StoreError, match="NaN"):
             store.read_cell({"c_tt_s1:butterfly": _CellRun(sup, {i: [(col, k)]})}, "c_tt_s1", kit, 27.0, sweep=grid)
+
+
+# ------------------------------------------------------------------ the store's check
+@pytest.mark.parametrize("rid, key, bad", [
+    ("leak_awake", "leak_awake", float("-inf")), ("leak_awake", "leak_awake", -3e-9), ("leak_awake", "leak_awake", 0.0),
+    ("leak_awake", "leak_awake", float("nan")), ("leak_awake", "leak_awake", None),
+    ("leak_ret", "leak_ret", float("-inf")), ("leak_ret", "leak_ret", -1e-12), ("leak_ret", "leak_ret", None),
+    ("snm_hold", "snm_hold_min", float("inf")), ("snm_hold", "snm_hold_min", float("nan")),
+    ("snm_hold", "snm_hold_min", None), ("snm_hold", "snm_hold_min", "0.5"),
+    ("pattern", "pattern_errors", float("nan")), ("loader", "loader_errors", float("-inf")),
+    ("retention", "retention_lost_vret", float("nan")), ("drv_hold", "drv_hold_lost", float("nan")),
+])
+def test_the_store_check_fails_a_figure_that_is_not_a_finite_number(rid, key, bad):
+    """store.check compared `val <= cap` and `val >= cap`: -inf (or a negative current) passed the
+    leakage rows, +inf the hold-SNM row, None raised.  Through spec.meets each is a FAIL."""
+    from cotile import store
+    from synthetic import store_results
+    for kit in ("sky130", "sg13g2"):
+        res = store_results(kit)
+        assert store.check(res)[0] == 0
+        res["derived"][key] = bad
+        _, text = store.check(res)
+        assert store.failed_rows(text) == [rid], text
