@@ -627,41 +627,74 @@ def drv_worst_of(cells: dict, samples: list) -> dict:
                 drv_worst=max(cells[c_at]["drv"], s_w["drv"]))
 
 
+def _positive(x) -> bool:
+    """A leakage figure: a finite current above zero (zero or below: read with the wrong sign)."""
+    return finite(x) and x > 0
+
+
+def _periphery(row: dict):
+    """A leakage run's periphery current (A): what vdd and vdd_p deliver, each a finite current
+    of its sign (>= 0: vdd_p delivers 0 in retention); None where a part is not."""
+    parts = (row.get("vdd"), row.get("p"))
+    return sum(parts) if all(finite(x) and x >= 0 for x in parts) else None
+
+
+def worst_of(points: list, greatest: bool, valid=finite) -> tuple:
+    """(figure, where) of the greatest (or least) of (figure, where) pairs.  Decided only where
+    every point is valid (default: a finite number): a point that is not, or no point at all,
+    gives (None, why); it never drops out of the worst case (Python's max and min keep or drop
+    a NaN by its place in the list, and a -inf leakage is the least)."""
+    bad = [str(w) for v, w in points if not valid(v)]
+    if bad:
+        return None, "not measured at " + ", ".join(bad[:4]) + (" ..." if len(bad) > 4 else "")
+    if not points:
+        return None, "not measured"
+    pick = max if greatest else min
+    return pick(points, key=lambda p: p[0])
+
+
 def derived(res: dict) -> dict:
     """The figures the spec rows hold, each with where its worst case came from."""
     d = {}
     cells = res["cells"]
-    d.update(drv_worst_of(cells, res["mc"]["samples"]))
+    samples = res["mc"]["samples"]
+    d.update(drv_worst_of(cells, samples))
     d["drv_margin"] = None if d["drv_worst"] is None else sram.drv_margin(res["v_ret"], d["drv_worst"])
-    snm = [r["snm_nom"] for r in cells.values()] + [s["snm_nom"] for s in res["mc"]["samples"]]
-    d["snm_hold_min"] = min(snm)
+    # the least hold SNM at the nominal supply over the corner points and the samples
+    snm_c = [(r.get("snm_nom"), k) for k, r in cells.items()]
+    snm_s = [(s.get("snm_nom"), f"seed {s.get('seed')}") for s in samples]
+    d["snm_hold_min"], d["snm_hold_at"] = worst_of(snm_c + snm_s, greatest=False)
+    d["snm_mc_min"], d["snm_mc_at"] = worst_of(snm_s, greatest=False)
     # leakage at 55 C (the spec point), conservative: the worst periphery over the corners
     # measured + 256 x the worst cell over every corner (the two worst cases need not share
-    # a corner); only where the states held
+    # a corner); only where the states held.  A leakage run that failed, or lacks 55 C, is a
+    # corner not measured: the figure is undecided, never the worst of the others.
     held = True
     per = {"awake": [], "ret": []}
     for cn, L in res["leak"].items():
-        if not L.get("ok"):
-            held = False
-            continue
-        row = L["temps"].get("55")
+        row = L["temps"].get("55") if L.get("ok") else None
         if row is None:
+            held = False
+            for mode in per:
+                per[mode].append((None, f"{cn} ({'no 55 C point' if L.get('ok') else 'simulation failed'})"))
             continue
         for mode in per:
             held &= row[mode]["held"]
-            per[mode].append((row[mode]["vdd"] + row[mode]["p"], cn))
+            per[mode].append((_periphery(row[mode]), cn))
     n = res["store_array"][0] * res["store_array"][1]
     cell55 = {k: r for k, r in cells.items() if k.endswith("@55")}
     for mode, key in (("awake", "leak_nom"), ("ret", "leak_ret")):
-        if not per[mode] or not cell55:
-            d[f"leak_{mode}"], d[f"leak_{mode}_at"] = float("nan"), "not measured"
+        p_val, p_at = worst_of(per[mode], greatest=True, valid=_positive)
+        c_val, c_at = worst_of([(r.get(key), k) for k, r in cell55.items()], greatest=True, valid=_positive)
+        if p_val is None or c_val is None:
+            d[f"leak_{mode}"] = None
+            d[f"leak_{mode}_at"] = "; ".join(f"{what} {at}" for what, v, at in (("periphery", p_val, p_at),
+                                                                                ("cell", c_val, c_at)) if v is None)
             held = False
             continue
-        p_val, p_at = max(per[mode])
-        c_at = max(cell55, key=lambda k: cell55[k][key])
-        d[f"leak_{mode}"] = p_val + n * cell55[c_at][key]
+        d[f"leak_{mode}"] = p_val + n * c_val
         d[f"leak_{mode}_at"] = (f"periphery {p_val * 1e9:.2f} nA ({p_at}) + {n} cells x "
-                                f"{cell55[c_at][key] * 1e12:.2f} pA ({c_at}), 55 C")
+                                f"{c_val * 1e12:.2f} pA ({c_at}), 55 C")
         held &= all(r["held"] for r in cell55.values())
     d["leak_complete"] = held and all(L.get("ok") for L in res["leak"].values())
     pe = [p["errors"] for p in res["pattern"].values()]
@@ -869,7 +902,8 @@ def check(res: dict, spec: dict | None = None) -> tuple[int, str]:
             cap = limit_of(lim, i_osc, vdd)["min"]
             ok = meets(val, lo=cap)
             txt = f">= {cap * 1e3:.0f} mV ({lim['min_fraction_vdd']:g} x VDD)"
-            shown = "undecided (not a number)" if not finite(val) else f"{val * 1e3:.0f} mV"
+            at = d.get("snm_hold_at", "")
+            shown = f"undecided: {at}" if not finite(val) else f"{val * 1e3:.0f} mV" + (f" ({at})" if at else "")
         else:
             ok, txt, shown = False, "?", "unknown row"
         misses += 0 if ok else 1
@@ -968,13 +1002,16 @@ def write_datasheet(res: dict, check_text: str) -> Path:
     mc = res["mc"]
     drvs = [s["drv"] for s in mc["samples"]]
     snms = [s["snm_nom"] for s in mc["samples"]]
+    # the worst sample of each figure as the check took it (derived), not a second max/min here
+    mc_drv = "-" if d.get("drv_mc") is None else f"{d['drv_mc']:.3f} V"
+    mc_snm = "-" if d.get("snm_mc_min") is None else f"{d['snm_mc_min'] * 1e3:.0f} mV ({d['snm_mc_at']})"
     nb = sum(s.get("drv_fails_at", 0) is None for s in mc["samples"])
     L += ["", f"## Monte Carlo (mismatch, {len(drvs)} fixed seeds from {mc['samples'][0]['seed'] if mc['samples'] else '-'}, "
           f"{mc['corner']} {mc['temp']:g} C, {_grid_text(mc_grid())})", "",
           f"DRV (lowest swept supply shown to hold) mean {np.mean(drvs):.3f} V, sigma {np.std(drvs):.3f} V, "
-          f"max {max(drvs):.3f} V ({d['drv_mc_at']})"
+          f"max {mc_drv} ({d['drv_mc_at']})"
           + (f", {nb} sample(s) held at every swept supply (counted at the bottom of the sweep, a bound)" if nb else "")
-          + f"; hold SNM at VDD mean {np.mean(snms) * 1e3:.0f} mV, min {min(snms) * 1e3:.0f} mV.", "",
+          + f"; hold SNM at VDD mean {np.mean(snms) * 1e3:.0f} mV, min {mc_snm}.", "",
           "## Leakage of the whole 16 x 16 store (nA)", "",
           "| corner | C | awake: vdd / vdd_p / vdd_cell = total | retention: vdd / vdd_p / vdd_cell = total |",
           "|---|---|---|---|"]

@@ -846,3 +846,68 @@ def test_the_store_check_fails_a_figure_that_is_not_a_finite_number(rid, key, ba
         res["derived"][key] = bad
         _, text = store.check(res)
         assert store.failed_rows(text) == [rid], text
+
+
+def _store_row(res, rid):
+    """(PASS?, the row's line) of row rid in cotile.store.check, derived made again by store.derived."""
+    from cotile import store
+    res["derived"] = store.derived(res)
+    _, text = store.check(res)
+    (line,) = [ln for ln in text.splitlines() if ln.startswith(f"| {rid} |")]
+    return line.rstrip().endswith("| PASS |"), line
+
+
+def _garble_snm(res, where, bad):
+    if where == "corner":
+        res["cells"][list(res["cells"])[-1]]["snm_nom"] = bad
+    else:
+        res["mc"]["samples"][-1]["snm_nom"] = bad
+
+
+@pytest.mark.parametrize("reverse", [False, True], ids=["order", "reversed"])
+@pytest.mark.parametrize("where", ["corner", "sample"])
+@pytest.mark.parametrize("bad", [float("nan"), None, "0.5"])
+def test_the_least_hold_snm_is_undecided_where_one_point_is_not_a_number(bad, where, reverse):
+    """min(snm) kept a nan only in first place: one corner point or sample with a nan hold SNM
+    after the others passed the row on the others' least."""
+    from synthetic import store_results
+    res = store_results("sky130", reverse=reverse)
+    assert _store_row(res, "snm_hold")[0]
+    _garble_snm(res, where, bad)
+    ok, line = _store_row(res, "snm_hold")
+    assert not ok and "undecided" in line, line
+    assert res["derived"]["snm_hold_min"] is None
+
+
+@pytest.mark.parametrize("reverse", [False, True], ids=["order", "reversed"])
+@pytest.mark.parametrize("mode", ["awake", "ret"])
+@pytest.mark.parametrize("term", ["periphery", "cell"])
+@pytest.mark.parametrize("bad", [float("nan"), float("-inf"), -3e-9, None, "1e-9"])
+def test_a_leakage_that_is_not_a_positive_number_decides_no_leak_row(bad, term, mode, reverse):
+    """max() over the periphery tuples and over the cells at 55 C dropped a nan that was not first,
+    and a negative or -inf figure is the least, so the leak rows (max only) passed on the others:
+    one leakage corner's periphery or one corner point's cell leakage garbled, in both orders."""
+    from synthetic import CELL_KEY, store_results
+    rid = f"leak_{mode}"
+    res = store_results("sky130", reverse=reverse)
+    assert _store_row(res, rid)[0]
+    if term == "periphery":
+        res["leak"][list(res["leak"])[-1]]["temps"]["55"][mode]["vdd"] = bad
+    else:
+        last55 = [k for k in res["cells"] if k.endswith("@55")][-1]
+        res["cells"][last55][CELL_KEY[mode]] = bad
+    ok, line = _store_row(res, rid)
+    assert not ok and "undecided" in line, line
+    assert res["derived"][rid] is None
+
+
+@pytest.mark.parametrize("failed", ["simulation failed", "no 55 C point"])
+def test_a_leakage_corner_that_did_not_run_leaves_the_figure_undecided(failed):
+    """A leakage corner whose run failed (or has no 55 C point) is not a corner the others' worst
+    stands for: the figure is undecided and says why (it was the worst of the others)."""
+    from synthetic import store_results
+    res = store_results("sky130")
+    res["leak"]["tt"] = dict(ok=False) if failed == "simulation failed" else dict(ok=True, temps={})
+    for mode in ("awake", "ret"):
+        ok, line = _store_row(res, f"leak_{mode}")
+        assert not ok and res["derived"][f"leak_{mode}"] is None and f"tt ({failed})" in line, line
