@@ -161,13 +161,22 @@ def read_cell(runs: dict, name: str, kit, temp: float, sweep: dict | None = None
         return dict(supplies=sup, snm=snm, drv=d.v, drv_fails_at=d.fails_at, snm_drv=snm[sup.index(d.v)],
                     snm_nom=snm[-1])
     lt = runs[f"{name}:leak"].table(f"leak_{tk}.txt")
-    vs = next(v for k, v in lt.items() if not (k.startswith("v(") or k.startswith("leak")))
+    vs = np.asarray(next(v for k, v in lt.items() if not (k.startswith("v(") or k.startswith("leak"))), dtype=float)
     order = np.argsort(vs)
+    span = (float(vs.min()), float(vs.max())) if len(vs) and np.all(np.isfinite(vs)) else (math.inf, -math.inf)
 
     def at(col, v):
-        return float(np.interp(v, vs[order], lt[col][order]))
-    leak = {v: max(at("leak1", v), at("leak0", v)) for v in sup}
-    leak_ret = {v: max(at("leakr1", v), at("leakr0", v)) for v in sup}
+        # np.interp holds the end point past the sweep: a supply the leakage sweep did not reach
+        # (a sweep cut short) reads nan, as does a point next to a nan of the column
+        if not span[0] - 1e-6 <= v <= span[1] + 1e-6:
+            return math.nan
+        return float(np.interp(v, vs[order], np.asarray(lt[col], dtype=float)[order]))
+
+    def leakier(a, b):
+        # the worse of the two states; nan if either is not a number (max() drops a nan in second place)
+        return max(a, b) if math.isfinite(a) and math.isfinite(b) else math.nan
+    leak = {v: leakier(at("leak1", v), at("leak0", v)) for v in sup}
+    leak_ret = {v: leakier(at("leakr1", v), at("leakr0", v)) for v in sup}
     # the leakage figures count only if both cells really held their states there
     held = {v: at("v(x1.q)", v) > 0.5 * v > at("v(x0.q)", v) and at("v(x1r.q)", v) > 0.5 * v > at("v(x0r.q)", v)
             for v in sup}

@@ -911,3 +911,44 @@ def test_a_leakage_corner_that_did_not_run_leaves_the_figure_undecided(failed):
     for mode in ("awake", "ret"):
         ok, line = _store_row(res, f"leak_{mode}")
         assert not ok and res["derived"][f"leak_{mode}"] is None and f"tt ({failed})" in line, line
+
+
+def _leak_table(bottom=0.2, garble=None):
+    """A planted leakage table of the cell bench (a deliberate test input: the sweep from 1.8 V down
+    to `bottom` in 50 mV, q=1 and q=0 cells holding, state 0 the leakier)."""
+    vs = np.round(np.arange(1.8, bottom - 1e-9, -0.05), 4)
+    t = {"v-sweep": vs, "leak1": 2e-12 * (1 + vs), "leak0": 3e-12 * (1 + vs), "leakr1": 1e-12 * (1 + vs),
+         "leakr0": 1.5e-12 * (1 + vs), "v(x1.q)": vs.copy(), "v(x0.q)": 0 * vs, "v(x1r.q)": vs.copy(), "v(x0r.q)": 0 * vs}
+    for col in garble or ():
+        t[col] = np.full(len(vs), np.nan)
+    return t
+
+
+def test_the_cell_leakage_is_not_a_number_where_one_state_is_not():
+    """read_cell took max(leak1, leak0): a nan in second place was dropped (the other state's
+    figure stood for the cell); and np.interp held the sweep's last point below a leakage sweep
+    cut short.  Planted tables through the real reader, then the cell's nan through store.derived."""
+    from cotile import store
+    from synthetic import store_results
+    kit = get_kit("sky130")
+    grid = dict(start=0.20, stop=0.30, step=0.05)
+    sup = store.drv_supplies(kit, grid)
+
+    def read(table):
+        return store.read_cell({"c_tt:butterfly": _CellRun(sup), "c_tt:leak": _CellRun(sup, leak=table)},
+                               "c_tt", kit, 27.0, sweep=grid)
+    r = read(_leak_table())
+    assert r["leak_nom"] == pytest.approx(3e-12 * 2.8) and r["leak_ret"][0.25] == pytest.approx(1.5e-12 * 1.25)
+    assert r["states_ok"] and all(r["held"].values())
+    for col in ("leak0", "leak1"):                                   # second place and first
+        assert math.isnan(read(_leak_table(garble=[col]))["leak_nom"]), col
+    for col in ("leakr0", "leakr1"):
+        assert all(math.isnan(x) for x in read(_leak_table(garble=[col]))["leak_ret"].values()), col
+    cut = read(_leak_table(bottom=0.3))                              # the sweep stopped at 0.3 V
+    assert math.isnan(cut["leak_ret"][0.25]) and math.isnan(cut["leak_ret"][0.2]) and not cut["held"][0.25]
+    assert cut["leak_ret"][0.3] == pytest.approx(1.5e-12 * 1.3)
+    # the nan reaches the row: undecided, not passed on the other points
+    res = store_results("sky130")
+    res["cells"]["ss@55"]["leak_nom"] = read(_leak_table(garble=["leak0"]))["leak_nom"]
+    ok, line = _store_row(res, "leak_awake")
+    assert not ok and "ss@55" in line, line
