@@ -329,11 +329,35 @@ def _sample(table: dict, col: str, t: float) -> float:
     return float(np.interp(t, table["time"], table[col]))
 
 
+def unreadable(t: dict, st, cols: list[str], samples: list) -> str | None:
+    """Why a store transient's wave cannot be read at its samples (None: it can).  np.interp
+    holds the last point past a wave's end, and nan > VDD/2 reads as a 0 bit; so a wave that
+    stops before the stimulus's end (st.t; the deck runs 5 ns beyond it), a read column that is
+    absent or holds a value that is not a finite number, or no sample planned at all, reads
+    nothing (as store_retention.read_retention and top.evaluate_store)."""
+    if not samples:
+        return "no sample planned in the stimulus"
+    gone = [c for c in cols if c not in t]
+    if gone:
+        return f"the wave has no column {', '.join(gone[:4])}"
+    end = float(t["time"][-1]) if len(t["time"]) else -math.inf
+    if not end >= st.t:
+        return f"the wave ends at {end * 1e6:.4g} us, before the stimulus's end {st.t * 1e6:.4g} us"
+    bad = [c for c in cols + ["time"] if not np.all(np.isfinite(np.asarray(t[c], dtype=float)))]
+    if bad:
+        return f"levels not finite in {', '.join(bad[:4])}"
+    return None
+
+
 def read_pattern(run, st, bits: int, vdd: float) -> dict:
-    """Bit errors of every read against what was written."""
+    """Bit errors of every read against what was written; ok False and errors None where the run
+    failed or its wave cannot be read at every read (unreadable)."""
     if not run.ok:
         return dict(ok=False, errors=None, reads=[], note=f"simulation failed: {run.folder}/ngspice.log")
     t = run.table()
+    why = unreadable(t, st, [f"v(dout{b})" for b in range(bits)], st.reads)
+    if why:
+        return dict(ok=False, errors=None, reads=[], note=f"{why}: {run.folder}/ngspice.log")
     reads, errors = [], 0
     for ts, w, expect in st.reads:
         got = sum(1 << b for b in range(bits) if _sample(t, f"v(dout{b})", ts) > vdd / 2)
@@ -344,12 +368,17 @@ def read_pattern(run, st, bits: int, vdd: float) -> dict:
 
 
 def read_loader(run, st, bits: int, vdd: float) -> dict:
+    """Bit errors of the loader's stages after every word shifted in; ok False and errors None
+    where the run failed or its wave cannot be read at every load (unreadable)."""
     if not run.ok:
         return dict(ok=False, errors=None, loads=[], note=f"simulation failed: {run.folder}/ngspice.log")
     t = run.table()
+    col = "v(xstore.sq{})" if "v(xstore.sq0)" in t else "v(xstore.xperiph.sq{})"
+    why = unreadable(t, st, [col.format(b) for b in range(bits)], st.loads)
+    if why:
+        return dict(ok=False, errors=None, loads=[], note=f"{why}: {run.folder}/ngspice.log")
     loads, errors = [], 0
     for ts, expect in st.loads:
-        col = "v(xstore.sq{})" if "v(xstore.sq0)" in t else "v(xstore.xperiph.sq{})"
         got = sum(1 << b for b in range(bits) if _sample(t, col.format(b), ts) > vdd / 2)
         bad = bin(got ^ expect).count("1")
         errors += bad

@@ -952,3 +952,73 @@ def test_the_cell_leakage_is_not_a_number_where_one_state_is_not():
     res["cells"]["ss@55"]["leak_nom"] = read(_leak_table(garble=["leak0"]))["leak_nom"]
     ok, line = _store_row(res, "leak_awake")
     assert not ok and "ss@55" in line, line
+
+
+def _store_stim(rounds, bits=8, v_ret=0.6):
+    """A pattern deck's stimulus (cotile.sim.store_stim, as store.pattern_case makes it; no deck
+    written), rounds of one value per word from word 0."""
+    from cotile.sim.store_stim import Stim
+    st = Stim(vdd=1.8, abits=2, bits=bits)
+    for rnd in rounds:
+        for w, v in enumerate(rnd):
+            st.write(w, v)
+        st.retention(v_ret, 2e-6)
+        for w, v in enumerate(rnd):
+            st.read(w, v)
+    return st
+
+
+def _store_wave(st, bits=8, vdd=1.8, flip_read=0):
+    """A planted wave of a pattern deck (a deliberate test input): dout shows each expected word
+    from 1 ns before to 1 ns after its read sample, the loader's stages each word shifted in, up
+    to the deck's end (st.t + 5 ns).  flip_read: bits of every read shown wrong."""
+    events = [(ts, "dout", v ^ flip_read) for ts, _, v in st.reads] + [(ts, "sq", v) for ts, v in st.loads]
+    grid = sorted({0.0, st.t + 5e-9} | {ts + d for ts, _, _ in events for d in (-1e-9, 1e-9)})
+    w = {"time": np.array(grid)}
+    for group, col in (("dout", "v(dout{})"), ("sq", "v(xstore.xperiph.sq{})")):
+        ev = [(ts, v) for ts, g, v in events if g == group] or [(0.0, 0)]
+        near = [min(ev, key=lambda e: abs(e[0] - t))[1] for t in grid]
+        for b in range(bits):
+            w[col.format(b)] = np.array([vdd * ((v >> b) & 1) for v in near])
+    return w
+
+
+def _wave_run(w):
+    import types
+    return types.SimpleNamespace(ok=True, cpu=0.0, folder=Path("/nonexistent"), table=lambda: w)
+
+
+@pytest.mark.parametrize("reader", ["read_pattern", "read_loader"])
+@pytest.mark.parametrize("garble", ["cut", "nan", "no sample", "no column"])
+def test_the_pattern_and_loader_reads_need_every_sample_in_the_wave(reader, garble):
+    """read_pattern / read_loader sampled with np.interp, which holds the last point past the
+    wave's end, read nan > VDD/2 as a 0 bit, and gave ok True with 0 errors when the stimulus
+    planned no read (or load).  On a planted wave that reads right whole, each garble reads
+    nothing: ok False, errors None; the pattern row is then undecided (FAIL)."""
+    from cotile import store
+    rounds = [[0x55, 0x15, 0x45, 0x51]]                 # bit 1 is 0 in every word read and loaded
+    st = _store_stim(rounds)
+    read = getattr(store, reader)
+    good = read(_wave_run(_store_wave(st)), st, 8, 1.8)
+    assert good["ok"] and good["errors"] == 0, good
+    if reader == "read_pattern":                         # a wrong bit is still counted
+        assert read(_wave_run(_store_wave(st, flip_read=1 << 4)), st, 8, 1.8)["errors"] == 4
+    col = "v(dout1)" if reader == "read_pattern" else "v(xstore.xperiph.sq1)"
+    w = _store_wave(st)
+    if garble == "cut":                                  # stops after the first half of the samples
+        keep = w["time"] <= (st.reads[1][0] if reader == "read_pattern" else st.loads[1][0]) + 2e-9
+        w = {k: v[keep] for k, v in w.items()}
+    elif garble == "nan":
+        w[col] = np.full(len(w["time"]), np.nan)
+    elif garble == "no column":
+        del w[col]
+    else:
+        st.reads.clear() if reader == "read_pattern" else st.loads.clear()
+    r = read(_wave_run(w), st, 8, 1.8)
+    assert r["ok"] is False and r["errors"] is None and "ngspice.log" in r["note"], r
+    from synthetic import store_results
+    res = store_results("sky130")
+    res["pattern" if reader == "read_pattern" else "loader"]["pattern_shift"] = r
+    rid = "pattern" if reader == "read_pattern" else "loader"
+    ok, line = _store_row(res, rid)
+    assert not ok and "no run" in line, line
