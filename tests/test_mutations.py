@@ -46,6 +46,34 @@ MUTANTS = [
     ("mc", "DELIBERATE TEST BUG: statistics swap min and max",
      "out = dict(n=int(len(v)), mean=mu, sigma=sd, min=float(v.min()), max=float(v.max()))",
      "out = dict(n=int(len(v)), mean=mu, sigma=sd, min=float(v.max()), max=float(v.min()))"),
+    ("store", "DELIBERATE TEST BUG: the least hold SNM is the greatest",
+     'd["snm_hold_min"], d["snm_hold_at"] = worst_of(snm_c + snm_s, greatest=False)',
+     'd["snm_hold_min"], d["snm_hold_at"] = worst_of(snm_c + snm_s, greatest=True)'),
+    ("store", "DELIBERATE TEST BUG: the Monte Carlo's least hold SNM is its greatest",
+     'd["snm_mc_min"], d["snm_mc_at"] = worst_of(snm_s, greatest=False)',
+     'd["snm_mc_min"], d["snm_mc_at"] = worst_of(snm_s, greatest=True)'),
+    ("store", "DELIBERATE TEST BUG: the worst periphery leakage is the least leaky corner",
+     "p_val, p_at = worst_of(per[mode], greatest=True, valid=_positive)",
+     "p_val, p_at = worst_of(per[mode], greatest=False, valid=_positive)"),
+    ("store", "DELIBERATE TEST BUG: the worst cell leakage is the least leaky corner point",
+     "c_val, c_at = worst_of([(r.get(key), k) for k, r in cell55.items()], greatest=True, valid=_positive)",
+     "c_val, c_at = worst_of([(r.get(key), k) for k, r in cell55.items()], greatest=False, valid=_positive)"),
+    ("store", "DELIBERATE TEST BUG: the array's leakage is one cell's",
+     'd[f"leak_{mode}"] = p_val + n * c_val', 'd[f"leak_{mode}"] = p_val + c_val'),
+    ("store", "DELIBERATE TEST BUG: the worst-DRV point is the least DRV's",
+     "return max(points, key=lambda k: _drv_rank(points[k]))",
+     "return min(points, key=lambda k: _drv_rank(points[k]))"),
+    ("store", "DELIBERATE TEST BUG: the Monte Carlo's worst DRV is its first sample",
+     "s_w = samples[worst_drv_key(dict(enumerate(samples)))]", "s_w = samples[0]"),
+    ("store", "DELIBERATE TEST BUG: the worst DRV is the lesser of the corners' and the Monte Carlo's",
+     'drv_worst=max(cells[c_at]["drv"], s_w["drv"]))', 'drv_worst=min(cells[c_at]["drv"], s_w["drv"]))'),
+    ("store", "DELIBERATE TEST BUG: worst_of swaps greatest and least",
+     "pick = max if greatest else min", "pick = min if greatest else max"),
+    ("store", "DELIBERATE TEST BUG: the hold-SNM row's floor is checked as a ceiling",
+     "ok = meets(val, lo=cap)", "ok = meets(val, hi=cap)"),
+    ("store", "DELIBERATE TEST BUG: the leakage rows' cap is checked as a floor",
+     'ok = bool(d["leak_complete"] and meets(val, hi=cap) and val > 0)',
+     'ok = bool(d["leak_complete"] and meets(val, lo=cap) and val > 0)'),
 ]
 
 
@@ -69,6 +97,11 @@ def test_the_worst_case_tests_catch_a_swapped_selection(module, what, old, new, 
         monkeypatch.setattr(check, "aggregate", mod)
         problems = any(W.worst_case_problems(kit, rid, order, tmp_path)      # stops at the first
                        for kit in W.KITS for rid in W.ROWS for order in W.ORDERS.values())
+    elif module == "store":
+        # the copy's derived and check on the per-point rows (spec/store.toml passed to its check)
+        problems = W.store_unequal_problems(mod) or any(
+            W.store_worst_case_problems(kit, rid, term, reverse, st=mod)
+            for kit in W.KITS for rid, term in W.STORE_TERMS for reverse in (False, True))
     else:
         problems = W.mc_summary_problems(mod.summarise)
     assert problems, f"{what}: the worst-case tests did not notice"

@@ -9,16 +9,19 @@ first corner for the worst) picks a passing item, or another figure, and fails t
 
 The figures go through the code the flow uses: cotile.aggregate on the per-run rows, then
 cotile.check.measured / judge / check on a results.json (no simulation).  The Monte Carlo's
-worst sample figures (cotile.mc.summarise) follow.
+worst sample figures (cotile.mc.summarise) follow, then the store's: the worst DRV and the least
+hold SNM over the corner points and over the Monte Carlo samples, the worst periphery and the
+worst cell leakage at 55 C, through cotile.store.derived and cotile.store.check on the per-point
+rows of a store result (tests/synthetic.store_results), the limits from spec/store.toml.
 """
 import copy
 import json
 
 import pytest
 
-from cotile import aggregate, check, mc, spec
+from cotile import aggregate, check, mc, spec, store
 from cotile.kits import get_kit
-from synthetic import CORNERS, I_COLD, I_HOT, osc_results, trim_run
+from synthetic import CELL_KEY, CORNERS, I_COLD, I_HOT, LEAK, osc_results, store_results, trim_run
 
 KITS = ("sky130", "sg13g2")
 ORDERS = {"tt-ss-ff": CORNERS, "ff-ss-tt": tuple(reversed(CORNERS))}
@@ -219,4 +222,174 @@ def mc_summary_problems(summarise=mc.summarise) -> list[str]:
 
 def test_mc_summary_takes_the_worst_sample_of_each_figure():
     problems = mc_summary_problems()
+    assert not problems, problems
+
+
+# ------------------------------------------------------------------ the store: worst point, sample, leakage
+# Each term of a store row's worst case: the row, what it runs over, and how one item's figure is
+# set.  An item is placed by the row's figure x (in the row's unit): a DRV by the margin it leaves,
+# v_ret - DRV; a periphery or a cell leakage by the whole store's leakage it makes with the other
+# term's base (all base points are equal, tests/synthetic.py LEAK).
+N_CELLS = 256
+STORE_STEP = {"drv_margin": 1e-3}     # the margin is decided in integer mV (sram.drv_margin); else STEP
+
+
+def _store_limit(rid, kit):
+    """The row's limit in plain kinds, from spec/store.toml through store.limit_of."""
+    return store.limit_of(spec.limit("store", rid, kit), store.load_spec()["oscillator"]["i_osc"],
+                          get_kit(kit).vdd_nom)
+
+
+def _place_drv_corner(res, k, x):
+    drv = round(res["v_ret"] - x, 6)
+    res["cells"][k].update(drv=drv, drv_fails_at=round(drv - 0.05, 6))
+
+
+def _place_drv_sample(res, i, x):
+    drv = round(res["v_ret"] - x, 6)
+    res["mc"]["samples"][i].update(drv=drv, drv_fails_at=round(drv - 0.01, 6))
+
+
+def _place_periphery(mode):
+    def place(res, cn, x):
+        row = res["leak"][cn]["temps"]["55"][mode]
+        row["vdd"] = x - N_CELLS * LEAK[mode]["cell"] - row["p"]
+    return place
+
+
+def _place_cell(mode):
+    def place(res, k, x):
+        res["cells"][k][CELL_KEY[mode]] = (x - LEAK[mode]["vdd"] - LEAK[mode]["p"]) / N_CELLS
+    return place
+
+
+def _seed(res, i):
+    return f"seed {res['mc']['samples'][i]['seed']}"
+
+
+def _cells55(res):
+    return [k for k in res["cells"] if k.endswith("@55")]
+
+
+def _samples(res):
+    return list(range(len(res["mc"]["samples"])))
+
+
+# (row, term): (items, place, the figure's name in derived, is the item named as where it came from)
+STORE_TERMS = {
+    ("drv_margin", "corners"): (lambda r: list(r["cells"]), _place_drv_corner, "drv_margin",
+                                lambda r, d, k: d["drv_corners_at"] == k),
+    ("drv_margin", "mc"): (_samples, _place_drv_sample, "drv_margin", lambda r, d, i: d["drv_mc_at"] == _seed(r, i)),
+    ("snm_hold", "corners"): (lambda r: list(r["cells"]), lambda r, k, x: r["cells"][k].update(snm_nom=x),
+                              "snm_hold_min", lambda r, d, k: d["snm_hold_at"] == k),
+    ("snm_hold", "mc"): (_samples, lambda r, i, x: r["mc"]["samples"][i].update(snm_nom=x), "snm_hold_min",
+                         lambda r, d, i: d["snm_hold_at"] == _seed(r, i) == d["snm_mc_at"]
+                         and d["snm_mc_min"] == d["snm_hold_min"]),
+    **{(f"leak_{m}", "periphery"): (lambda r: list(r["leak"]), _place_periphery(m), f"leak_{m}",
+                                    lambda r, d, cn, m=m: f"nA ({cn}) +" in d[f"leak_{m}_at"]) for m in CELL_KEY},
+    **{(f"leak_{m}", "cell"): (_cells55, _place_cell(m), f"leak_{m}",
+                               lambda r, d, k, m=m: f"pA ({k}), 55 C" in d[f"leak_{m}_at"]) for m in CELL_KEY},
+}
+
+
+def _store_sides(rid, lim):
+    """(kind, figure just inside, just past, the others' figures further inside, by index: unequal)."""
+    ((kind, L),) = lim.items()
+    d = STORE_STEP.get(rid, abs(L) * STEP)
+    if kind == "max":
+        return kind, L - d, L + d, lambda j: L * (0.5 - 0.01 * j)
+    assert kind == "min", (rid, lim)
+    return kind, L + d, L - d, lambda j: L * (1.5 + 0.01 * j)
+
+
+STORE_SPEC = store.load_spec()
+
+
+def _store_verdict(res, rid, st):
+    """(derived, PASS?) of row rid: st.derived on the per-point rows, then st.check's table."""
+    res["derived"] = st.derived(res)
+    _, text = st.check(res, STORE_SPEC)
+    assert rid in store.row_ids(text), text
+    return res["derived"], rid not in store.failed_rows(text)
+
+
+def store_worst_case_problems(kit, rid, term, reverse, st=store) -> list[str]:
+    """What is wrong with the store row rid's worst case over `term` on kit (empty: nothing), the
+    points in list order or reversed.  tests/test_mutations.py passes mutant copies of
+    cotile/store.py as st."""
+    items, place, fig, named = STORE_TERMS[(rid, term)]
+    base = store_results(kit, reverse=reverse, st=st)
+    if not _store_verdict(copy.deepcopy(base), rid, st)[1]:
+        return [f"{rid}: the synthetic store result does not pass"]
+    kind, inside, past, further = _store_sides(rid, _store_limit(rid, kit))
+    out = []
+    for item in items(base):
+        for x, want in ((past, False), (inside, True)):
+            res = copy.deepcopy(base)
+            for j, other in enumerate(o for o in items(base) if o != item):
+                place(res, other, further(j))
+            place(res, item, x)
+            d, ok = _store_verdict(res, rid, st)
+            val = d.get(fig)
+            if ok is not want:
+                out.append(f"{rid} {term} {kind}: {item} at {x} (others further inside) "
+                           f"{'passed' if ok else 'failed'} as {val}")
+            elif val is None or val != pytest.approx(x):
+                out.append(f"{rid} {term}: reported {val}, not the worst item's {x} ({item})")
+            elif not named(res, d, item):
+                out.append(f"{rid} {term}: the figure is not said to come from {item}")
+    return out
+
+
+def _store_cases():
+    for kit in KITS:
+        for rid, term in STORE_TERMS:
+            for reverse in (False, True):
+                yield pytest.param(kit, rid, term, reverse, id=f"{kit}-{rid}-{term}-{'reversed' if reverse else 'order'}")
+
+
+@pytest.mark.parametrize("kit, rid, term, reverse", list(_store_cases()))
+def test_one_store_point_just_past_the_limit_fails_the_row_the_rest_passing(kit, rid, term, reverse):
+    problems = store_worst_case_problems(kit, rid, term, reverse)
+    assert not problems, "\n".join(problems[:10])
+
+
+def store_unequal_problems(st=store) -> list[str]:
+    """Every store figure on points that all differ, in both orders: the worst DRV is the greatest
+    (corners and samples), the hold SNM the least, the leakage the leakiest periphery plus 256 x
+    the leakiest cell at 55 C (a leakier cell at 27 C does not count: the rows are at 55 C)."""
+    out = []
+    for reverse in (False, True):
+        res = store_results("sky130", reverse=reverse, st=st)
+        keys = sorted(res["cells"])
+        for j, k in enumerate(keys):
+            res["cells"][k].update(drv=round(0.20 + 0.01 * j, 4), snm_nom=0.50 + 0.003 * ((j * 7) % 15),
+                                   leak_nom=(40 + (j * 4) % 15) * 1e-12, leak_ret=(3 + (j * 11) % 15 / 10) * 1e-12)
+        res["cells"]["tt@27"].update(leak_nom=90e-12, leak_ret=9e-12)
+        for i, s in enumerate(res["mc"]["samples"]):
+            s.update(drv=round(0.25 + 0.01 * ((i * 3) % 8), 4), snm_nom=0.48 + 0.004 * ((i * 5) % 8))
+        for cn, p in zip(sorted(res["leak"]), (3e-9, 6e-9, 4e-9)):
+            row = res["leak"][cn]["temps"]["55"]
+            row["awake"].update(vdd=p, p=1e-9)
+            row["ret"].update(vdd=p / 4, p=0.0)
+        d = st.derived(res)
+        cells55 = {k: r for k, r in res["cells"].items() if k.endswith("@55")}
+        wc = max(res["cells"], key=lambda k: res["cells"][k]["drv"])
+        ws = max(res["mc"]["samples"], key=lambda s: s["drv"])
+        snm = sorted([(r["snm_nom"], k) for k, r in res["cells"].items()]
+                     + [(s["snm_nom"], f"seed {s['seed']}") for s in res["mc"]["samples"]])[0]
+        want = dict(drv_corners=res["cells"][wc]["drv"], drv_corners_at=wc, drv_mc=ws["drv"],
+                    drv_mc_at=f"seed {ws['seed']}", drv_worst=max(res["cells"][wc]["drv"], ws["drv"]),
+                    snm_hold_min=snm[0], snm_hold_at=snm[1],
+                    snm_mc_min=min(s["snm_nom"] for s in res["mc"]["samples"]),
+                    leak_awake=7e-9 + N_CELLS * max(r["leak_nom"] for r in cells55.values()),
+                    leak_ret=1.5e-9 + N_CELLS * max(r["leak_ret"] for r in cells55.values()))
+        for key, v in want.items():
+            if d.get(key) != (pytest.approx(v) if isinstance(v, float) else v):
+                out.append(f"{'reversed' if reverse else 'order'}: {key} {d.get(key)}, not {v}")
+    return out
+
+
+def test_the_store_figures_over_unequal_points_in_both_orders():
+    problems = store_unequal_problems()
     assert not problems, problems
