@@ -204,11 +204,25 @@ def size_sweep(kit_name: str) -> dict:
                                               snm_drv=r["snm_drv"], leak_nom=r["leak_nom"],
                                               states_ok=r["states_ok"],
                                               leak_ret={f"{v:g}": x for v, x in r["leak_ret"].items()})
-        out[c.name] = dict(size=c.as_dict(), area_proxy=c.area_proxy(), points=rows,
-                           worst_drv=max(v["drv"] for v in rows.values()),
-                           worst_leak=max(v["leak_nom"] for v in rows.values()),
-                           min_snm_nom=min(v["snm_nom"] for v in rows.values()))
+        out[c.name] = dict(size=c.as_dict(), area_proxy=c.area_proxy(), points=rows, **candidate_worst(rows))
     return out
+
+
+def candidate_worst(points: dict) -> dict:
+    """A sizing candidate's worst figures over its corner points (key -> size_sweep row): the
+    greatest DRV, the greatest leakage per cell at VDD, the least hold SNM at VDD; each None
+    where a point's figure is not a number (worst_of: max/min would drop it by its place)."""
+    def worst(col, greatest, valid=finite):
+        return worst_of([(v[col], k) for k, v in points.items()], greatest=greatest, valid=valid)[0]
+    return dict(worst_drv=worst("drv", True), worst_leak=worst("leak_nom", True, _positive),
+                min_snm_nom=worst("snm_nom", False))
+
+
+def candidate_leak_ret(points: dict, v_r: float):
+    """A sizing candidate's greatest retention leakage per cell over its corner points, at the
+    swept supply nearest the retention supply v_r; None where a point's is not a positive number."""
+    key = min(points[next(iter(points))]["leak_ret"], key=lambda v: abs(float(v) - v_r))
+    return worst_of([(p["leak_ret"][key], k) for k, p in points.items()], greatest=True, valid=_positive)[0]
 
 
 # ----------------------------------------------------------------------------- spec
@@ -1112,12 +1126,16 @@ def main(argv=None) -> int:
             budget = sram.cell_leak_budget(spec["oscillator"]["i_osc"], frac, 256)
             cands = sram.cell_candidates(kit.lmin, kit.wmin, kit.thick)
             worst_drv, worst_leak = {}, {}
+            undecided = [c.name for c in cands if None in (res[c.name]["worst_drv"], res[c.name]["worst_leak"],
+                                                           res[c.name]["min_snm_nom"])]
+            if undecided:
+                raise sram.StoreError(f"sizing sweep: candidates {undecided} have a figure that is not a number "
+                                      "at some corner point; rerun the sweep")
             for c in cands:
                 r = res[c.name]
                 worst_drv[c.name] = r["worst_drv"]
                 v_r = sram.retention_supply(r["worst_drv"], margin)
-                key = min(r["points"][next(iter(r["points"]))]["leak_ret"], key=lambda v: abs(float(v) - v_r))
-                worst_leak[c.name] = max(p["leak_ret"][key] for p in r["points"].values())
+                worst_leak[c.name] = candidate_leak_ret(r["points"], v_r)
                 r["v_ret_rule"], r["worst_leak_ret"] = v_r, worst_leak[c.name]
             chosen, meets = sram.choose_cell(cands, worst_leak, worst_drv, budget, kit.vdd_nom, margin)
             res["_choice"] = dict(cell=chosen.name, meets=meets, cell_budget=budget, frozen=frozen)

@@ -1022,3 +1022,30 @@ def test_the_pattern_and_loader_reads_need_every_sample_in_the_wave(reader, garb
     rid = "pattern" if reader == "read_pattern" else "loader"
     ok, line = _store_row(res, rid)
     assert not ok and "no run" in line, line
+
+
+@pytest.mark.parametrize("col, bad", [("drv", float("nan")), ("leak_nom", float("nan")), ("leak_nom", -1e-12),
+                                      ("snm_nom", float("nan")), ("snm_nom", None)])
+@pytest.mark.parametrize("where", [0, -1])
+def test_the_sizing_sweep_decides_nothing_on_a_point_that_is_not_a_number(col, bad, where):
+    """size_sweep took max()/min() over the corner points: a nan not first was dropped; and
+    choose_cell let -inf or a negative leakage fit the budget."""
+    from cotile import store
+    from cotile.analysis import sram
+    pts = {k: dict(drv=0.3, leak_nom=10e-12, snm_nom=0.5, leak_ret={"0.4": 2e-12}) for k in ("tt@27", "ss@-15", "ff@55")}
+    assert None not in store.candidate_worst(pts).values()
+    assert store.candidate_leak_ret(pts, 0.4) == 2e-12
+    k = list(pts)[where]
+    pts[k][col] = bad
+    assert None in store.candidate_worst(pts).values()
+    if col == "leak_nom":                                   # the retention leakage the same way
+        pts[k]["leak_ret"]["0.4"] = bad
+        assert store.candidate_leak_ret(pts, 0.4) is None
+    cands = sram.cell_candidates(0.15, 0.42)[:2]
+    drv = {c.name: 0.3 for c in cands}
+    for leak in (float("nan"), float("-inf"), -1e-12, None):
+        with pytest.raises(sram.StoreError, match="not measured"):
+            sram.choose_cell(cands, {cands[0].name: 10e-12, cands[1].name: leak}, drv, 20e-12, 1.8, 0.1)
+    with pytest.raises(sram.StoreError, match="not measured"):
+        sram.choose_cell(cands, {c.name: 10e-12 for c in cands}, {cands[0].name: 0.3, cands[1].name: float("nan")},
+                         20e-12, 1.8, 0.1)

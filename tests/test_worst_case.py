@@ -393,3 +393,17 @@ def store_unequal_problems(st=store) -> list[str]:
 def test_the_store_figures_over_unequal_points_in_both_orders():
     problems = store_unequal_problems()
     assert not problems, problems
+
+
+def test_the_sizing_sweeps_worst_figures_over_unequal_points_in_both_orders():
+    """The cell sizing sweep (`python -m cotile.store --size`): per candidate the greatest DRV and
+    leakage and the least hold SNM over its corner points, the greatest retention leakage at the
+    supply nearest the rule's retention supply; unequal points in both orders."""
+    pts = {f"{c}@{t:g}": dict(drv=0.30 + 0.05 * j, leak_nom=(10 + (7 * j) % 5) * 1e-12, snm_nom=0.5 - 0.01 * ((3 * j) % 5),
+                               leak_ret={"0.4": (2 + j) * 1e-12, "0.45": (9 - j) * 1e-12, "0.5": 1e-12})
+           for j, (c, t) in enumerate((("tt", 27.0), ("ss", -15.0), ("ff", 55.0), ("snfp", 27.0), ("fnsp", 55.0)))}
+    for order in (pts, dict(reversed(list(pts.items())))):
+        w = store.candidate_worst(order)
+        assert w == dict(worst_drv=pytest.approx(0.5), worst_leak=pytest.approx(14e-12), min_snm_nom=pytest.approx(0.46))
+        assert store.candidate_leak_ret(order, 0.44) == pytest.approx(9e-12)      # nearest key 0.45
+        assert store.candidate_leak_ret(order, 0.41) == pytest.approx(6e-12)      # nearest key 0.4

@@ -21,6 +21,8 @@ from dataclasses import dataclass, asdict
 
 import numpy as np
 
+from ..spec import finite
+
 
 class StoreError(ValueError):
     """Impossible store parameters (one-line message naming the fix)."""
@@ -291,6 +293,13 @@ def choose_cell(cands: list[CellSize], worst_leak: dict, worst_drv: dict, cell_b
     caller reports the miss rather than pretending."""
     if not cands:
         raise StoreError("no cell candidates: check cell_candidates()")
+    # a candidate's figure that is not a finite number (or a leakage not above zero) decides
+    # nothing: nan <= budget is False but -inf or a negative leakage fitted, and min() placed a
+    # nan by its order
+    bad = [c.name for c in cands if not (finite(worst_leak.get(c.name)) and worst_leak[c.name] > 0
+                                         and finite(worst_drv.get(c.name)))]
+    if bad:
+        raise StoreError(f"cell candidates {bad}: worst leakage or DRV not measured; rerun the sizing sweep")
     ok = [c for c in cands
           if worst_leak[c.name] <= cell_budget and 2 * mv(retention_supply(worst_drv[c.name], margin)) <= mv(v_nom)]
     if ok:
