@@ -313,6 +313,10 @@ with `vdd_p` off; it proves the write, read and supply-sequencing paths of the w
 retention with mismatch.  Max step 20 us (the hold); a step guide keeps the step at 1 ns
 whenever the loader, a write or a read is active (without it one flip-flop captured wrong at
 ss/-15 C).  Every deck also reads the loader's stages after each word and every word back.
+A deck whose wave stops before the stimulus's end, lacks a read column or holds a level that
+is not a number, or whose stimulus planned no read, reads nothing (`store.unreadable`: ok
+False, no error count, the row fails; issue 32), as the retention bench's and the top-level
+bench's reads do.
 
 **The checker-inverse miss (0x51 for 0x55, word 3, tt, schematic, in the layout run) was
 numerical.**  The loader's stages at that write already held 0x51: stage 2 had not captured
@@ -349,6 +353,15 @@ exactly 0.100 V (in binary 0.10000000000000003) with the DRV on the failing side
   bitline at `vdd_p` awake, 0 in retention).  Periphery from the 16 x 16 periphery netlist.
   The check adds the worst periphery and the worst array over corners (they need not share
   a corner): conservative.
+- Every worst case the store's check takes (the worst DRV and the least hold SNM over the
+  corner points and the Monte Carlo samples, the worst periphery and the worst cell at 55 C)
+  is decided only where every point gave a finite figure, a leakage only where it is above
+  zero (`store.worst_of`, issue 32): a point that read NaN, +-inf or a negative current, or a
+  leakage corner that failed or has no 55 C point, leaves the row undecided (FAIL), never the
+  worst of the others.  A cell's leakage is NaN where either state's is, or where the leakage
+  sweep did not reach the supply.  tests/test_worst_case.py plants one point just past each
+  limit with the rest inside, in both orders; tests/test_mutations.py swaps min and max in
+  copies of `cotile/store.py` and requires those tests to notice.
 
 ## Benches and their cost (2 parallel ngspice)
 
