@@ -21,6 +21,7 @@ from pathlib import Path
 import numpy as np
 
 from . import conditions, unmet
+from .spec import finite, meets
 from .analysis import sram
 from .blocks.sram_cell import render_cell
 from .kits import get_kit, KitError, unknown_kit
@@ -160,13 +161,22 @@ def read_cell(runs: dict, name: str, kit, temp: float, sweep: dict | None = None
         return dict(supplies=sup, snm=snm, drv=d.v, drv_fails_at=d.fails_at, snm_drv=snm[sup.index(d.v)],
                     snm_nom=snm[-1])
     lt = runs[f"{name}:leak"].table(f"leak_{tk}.txt")
-    vs = next(v for k, v in lt.items() if not (k.startswith("v(") or k.startswith("leak")))
+    vs = np.asarray(next(v for k, v in lt.items() if not (k.startswith("v(") or k.startswith("leak"))), dtype=float)
     order = np.argsort(vs)
+    span = (float(vs.min()), float(vs.max())) if len(vs) and np.all(np.isfinite(vs)) else (math.inf, -math.inf)
 
     def at(col, v):
-        return float(np.interp(v, vs[order], lt[col][order]))
-    leak = {v: max(at("leak1", v), at("leak0", v)) for v in sup}
-    leak_ret = {v: max(at("leakr1", v), at("leakr0", v)) for v in sup}
+        # np.interp holds the end point past the sweep: a supply the leakage sweep did not reach
+        # (a sweep cut short) reads nan, as does a point next to a nan of the column
+        if not span[0] - 1e-6 <= v <= span[1] + 1e-6:
+            return math.nan
+        return float(np.interp(v, vs[order], np.asarray(lt[col], dtype=float)[order]))
+
+    def leakier(a, b):
+        # the worse of the two states; nan if either is not a number (max() drops a nan in second place)
+        return max(a, b) if math.isfinite(a) and math.isfinite(b) else math.nan
+    leak = {v: leakier(at("leak1", v), at("leak0", v)) for v in sup}
+    leak_ret = {v: leakier(at("leakr1", v), at("leakr0", v)) for v in sup}
     # the leakage figures count only if both cells really held their states there
     held = {v: at("v(x1.q)", v) > 0.5 * v > at("v(x0.q)", v) and at("v(x1r.q)", v) > 0.5 * v > at("v(x0r.q)", v)
             for v in sup}
@@ -194,11 +204,25 @@ def size_sweep(kit_name: str) -> dict:
                                               snm_drv=r["snm_drv"], leak_nom=r["leak_nom"],
                                               states_ok=r["states_ok"],
                                               leak_ret={f"{v:g}": x for v, x in r["leak_ret"].items()})
-        out[c.name] = dict(size=c.as_dict(), area_proxy=c.area_proxy(), points=rows,
-                           worst_drv=max(v["drv"] for v in rows.values()),
-                           worst_leak=max(v["leak_nom"] for v in rows.values()),
-                           min_snm_nom=min(v["snm_nom"] for v in rows.values()))
+        out[c.name] = dict(size=c.as_dict(), area_proxy=c.area_proxy(), points=rows, **candidate_worst(rows))
     return out
+
+
+def candidate_worst(points: dict) -> dict:
+    """A sizing candidate's worst figures over its corner points (key -> size_sweep row): the
+    greatest DRV, the greatest leakage per cell at VDD, the least hold SNM at VDD; each None
+    where a point's figure is not a number (worst_of: max/min would drop it by its place)."""
+    def worst(col, greatest, valid=finite):
+        return worst_of([(v[col], k) for k, v in points.items()], greatest=greatest, valid=valid)[0]
+    return dict(worst_drv=worst("drv", True), worst_leak=worst("leak_nom", True, _positive),
+                min_snm_nom=worst("snm_nom", False))
+
+
+def candidate_leak_ret(points: dict, v_r: float):
+    """A sizing candidate's greatest retention leakage per cell over its corner points, at the
+    swept supply nearest the retention supply v_r; None where a point's is not a positive number."""
+    key = min(points[next(iter(points))]["leak_ret"], key=lambda v: abs(float(v) - v_r))
+    return worst_of([(p["leak_ret"][key], k) for k, p in points.items()], greatest=True, valid=_positive)[0]
 
 
 # ----------------------------------------------------------------------------- spec
@@ -319,11 +343,35 @@ def _sample(table: dict, col: str, t: float) -> float:
     return float(np.interp(t, table["time"], table[col]))
 
 
+def unreadable(t: dict, st, cols: list[str], samples: list) -> str | None:
+    """Why a store transient's wave cannot be read at its samples (None: it can).  np.interp
+    holds the last point past a wave's end, and nan > VDD/2 reads as a 0 bit; so a wave that
+    stops before the stimulus's end (st.t; the deck runs 5 ns beyond it), a read column that is
+    absent or holds a value that is not a finite number, or no sample planned at all, reads
+    nothing (as store_retention.read_retention and top.evaluate_store)."""
+    if not samples:
+        return "no sample planned in the stimulus"
+    gone = [c for c in cols if c not in t]
+    if gone:
+        return f"the wave has no column {', '.join(gone[:4])}"
+    end = float(t["time"][-1]) if len(t["time"]) else -math.inf
+    if not end >= st.t:
+        return f"the wave ends at {end * 1e6:.4g} us, before the stimulus's end {st.t * 1e6:.4g} us"
+    bad = [c for c in cols + ["time"] if not np.all(np.isfinite(np.asarray(t[c], dtype=float)))]
+    if bad:
+        return f"levels not finite in {', '.join(bad[:4])}"
+    return None
+
+
 def read_pattern(run, st, bits: int, vdd: float) -> dict:
-    """Bit errors of every read against what was written."""
+    """Bit errors of every read against what was written; ok False and errors None where the run
+    failed or its wave cannot be read at every read (unreadable)."""
     if not run.ok:
         return dict(ok=False, errors=None, reads=[], note=f"simulation failed: {run.folder}/ngspice.log")
     t = run.table()
+    why = unreadable(t, st, [f"v(dout{b})" for b in range(bits)], st.reads)
+    if why:
+        return dict(ok=False, errors=None, reads=[], note=f"{why}: {run.folder}/ngspice.log")
     reads, errors = [], 0
     for ts, w, expect in st.reads:
         got = sum(1 << b for b in range(bits) if _sample(t, f"v(dout{b})", ts) > vdd / 2)
@@ -334,12 +382,17 @@ def read_pattern(run, st, bits: int, vdd: float) -> dict:
 
 
 def read_loader(run, st, bits: int, vdd: float) -> dict:
+    """Bit errors of the loader's stages after every word shifted in; ok False and errors None
+    where the run failed or its wave cannot be read at every load (unreadable)."""
     if not run.ok:
         return dict(ok=False, errors=None, loads=[], note=f"simulation failed: {run.folder}/ngspice.log")
     t = run.table()
+    col = "v(xstore.sq{})" if "v(xstore.sq0)" in t else "v(xstore.xperiph.sq{})"
+    why = unreadable(t, st, [col.format(b) for b in range(bits)], st.loads)
+    if why:
+        return dict(ok=False, errors=None, loads=[], note=f"{why}: {run.folder}/ngspice.log")
     loads, errors = [], 0
     for ts, expect in st.loads:
-        col = "v(xstore.sq{})" if "v(xstore.sq0)" in t else "v(xstore.xperiph.sq{})"
         got = sum(1 << b for b in range(bits) if _sample(t, col.format(b), ts) > vdd / 2)
         bad = bin(got ^ expect).count("1")
         errors += bad
@@ -626,41 +679,74 @@ def drv_worst_of(cells: dict, samples: list) -> dict:
                 drv_worst=max(cells[c_at]["drv"], s_w["drv"]))
 
 
+def _positive(x) -> bool:
+    """A leakage figure: a finite current above zero (zero or below: read with the wrong sign)."""
+    return finite(x) and x > 0
+
+
+def _periphery(row: dict):
+    """A leakage run's periphery current (A): what vdd and vdd_p deliver, each a finite current
+    of its sign (>= 0: vdd_p delivers 0 in retention); None where a part is not."""
+    parts = (row.get("vdd"), row.get("p"))
+    return sum(parts) if all(finite(x) and x >= 0 for x in parts) else None
+
+
+def worst_of(points: list, greatest: bool, valid=finite) -> tuple:
+    """(figure, where) of the greatest (or least) of (figure, where) pairs.  Decided only where
+    every point is valid (default: a finite number): a point that is not, or no point at all,
+    gives (None, why); it never drops out of the worst case (Python's max and min keep or drop
+    a NaN by its place in the list, and a -inf leakage is the least)."""
+    bad = [str(w) for v, w in points if not valid(v)]
+    if bad:
+        return None, "not measured at " + ", ".join(bad[:4]) + (" ..." if len(bad) > 4 else "")
+    if not points:
+        return None, "not measured"
+    pick = max if greatest else min
+    return pick(points, key=lambda p: p[0])
+
+
 def derived(res: dict) -> dict:
     """The figures the spec rows hold, each with where its worst case came from."""
     d = {}
     cells = res["cells"]
-    d.update(drv_worst_of(cells, res["mc"]["samples"]))
+    samples = res["mc"]["samples"]
+    d.update(drv_worst_of(cells, samples))
     d["drv_margin"] = None if d["drv_worst"] is None else sram.drv_margin(res["v_ret"], d["drv_worst"])
-    snm = [r["snm_nom"] for r in cells.values()] + [s["snm_nom"] for s in res["mc"]["samples"]]
-    d["snm_hold_min"] = min(snm)
+    # the least hold SNM at the nominal supply over the corner points and the samples
+    snm_c = [(r.get("snm_nom"), k) for k, r in cells.items()]
+    snm_s = [(s.get("snm_nom"), f"seed {s.get('seed')}") for s in samples]
+    d["snm_hold_min"], d["snm_hold_at"] = worst_of(snm_c + snm_s, greatest=False)
+    d["snm_mc_min"], d["snm_mc_at"] = worst_of(snm_s, greatest=False)
     # leakage at 55 C (the spec point), conservative: the worst periphery over the corners
     # measured + 256 x the worst cell over every corner (the two worst cases need not share
-    # a corner); only where the states held
+    # a corner); only where the states held.  A leakage run that failed, or lacks 55 C, is a
+    # corner not measured: the figure is undecided, never the worst of the others.
     held = True
     per = {"awake": [], "ret": []}
     for cn, L in res["leak"].items():
-        if not L.get("ok"):
-            held = False
-            continue
-        row = L["temps"].get("55")
+        row = L["temps"].get("55") if L.get("ok") else None
         if row is None:
+            held = False
+            for mode in per:
+                per[mode].append((None, f"{cn} ({'no 55 C point' if L.get('ok') else 'simulation failed'})"))
             continue
         for mode in per:
             held &= row[mode]["held"]
-            per[mode].append((row[mode]["vdd"] + row[mode]["p"], cn))
+            per[mode].append((_periphery(row[mode]), cn))
     n = res["store_array"][0] * res["store_array"][1]
     cell55 = {k: r for k, r in cells.items() if k.endswith("@55")}
     for mode, key in (("awake", "leak_nom"), ("ret", "leak_ret")):
-        if not per[mode] or not cell55:
-            d[f"leak_{mode}"], d[f"leak_{mode}_at"] = float("nan"), "not measured"
+        p_val, p_at = worst_of(per[mode], greatest=True, valid=_positive)
+        c_val, c_at = worst_of([(r.get(key), k) for k, r in cell55.items()], greatest=True, valid=_positive)
+        if p_val is None or c_val is None:
+            d[f"leak_{mode}"] = None
+            d[f"leak_{mode}_at"] = "; ".join(f"{what} {at}" for what, v, at in (("periphery", p_val, p_at),
+                                                                                ("cell", c_val, c_at)) if v is None)
             held = False
             continue
-        p_val, p_at = max(per[mode])
-        c_at = max(cell55, key=lambda k: cell55[k][key])
-        d[f"leak_{mode}"] = p_val + n * cell55[c_at][key]
+        d[f"leak_{mode}"] = p_val + n * c_val
         d[f"leak_{mode}_at"] = (f"periphery {p_val * 1e9:.2f} nA ({p_at}) + {n} cells x "
-                                f"{cell55[c_at][key] * 1e12:.2f} pA ({c_at}), 55 C")
+                                f"{c_val * 1e12:.2f} pA ({c_at}), 55 C")
         held &= all(r["held"] for r in cell55.values())
     d["leak_complete"] = held and all(L.get("ok") for L in res["leak"].values())
     pe = [p["errors"] for p in res["pattern"].values()]
@@ -834,13 +920,13 @@ def check(res: dict, spec: dict | None = None) -> tuple[int, str]:
                 "a DRV is the lowest swept supply shown to hold")
         elif rid == "retention":
             val = d.get("retention_lost_vret")
-            ok = val is not None and val <= lim["max"]
+            ok = meets(val, hi=lim["max"])
             txt = f"<= {lim['max']}"
             nd = len(res.get("retention", {}))
             shown = "no run" if val is None else f"{val} ({nd} decks, mismatch seeds, hold {T_HOLD_RET * 1e3:g} ms)"
         elif rid == "drv_hold":
             val = d.get("drv_hold_lost")
-            ok = val is not None and val <= lim["max"]
+            ok = meets(val, hi=lim["max"])
             txt = f"<= {lim['max']}"
             dh = res.get("drv_hold", {})
             pts = (", ".join(f"{r['corner']}@{r['temp']:g}" for r in dh.values()) if len(dh) <= 2
@@ -851,21 +937,25 @@ def check(res: dict, spec: dict | None = None) -> tuple[int, str]:
                 + (f"; lost at {', '.join(d['drv_hold_lost_at'])}" if d.get("drv_hold_lost_at") else ""))
         elif rid in ("pattern", "loader"):
             val = d[f"{rid}_errors"]
-            ok = val is not None and val <= lim["max"]
+            ok = meets(val, hi=lim["max"])
             txt = f"<= {lim['max']}"
             shown = "no run" if val is None else f"{val} ({len(res[rid])} runs)"
         elif rid in ("leak_ret", "leak_awake"):
             val = d[rid]
             cap = limit_of(lim, i_osc, vdd)["max"]
-            ok = d["leak_complete"] and val <= cap
+            # a leakage is a positive current: zero or below was read with the wrong sign or not
+            # at all, and -inf (or nan, None) is no figure (spec.meets)
+            ok = bool(d["leak_complete"] and meets(val, hi=cap) and val > 0)
             txt = f"<= {cap * 1e9:.1f} nA ({lim['max_fraction']:g} x {i_osc * 1e9:.0f} nA)"
-            shown = f"{val * 1e9:.2f} nA: {d[rid + '_at']}" + ("" if d["leak_complete"] else " (a state did not hold)")
+            shown = (f"undecided: {d[rid + '_at']}" if not finite(val) else
+                     f"{val * 1e9:.2f} nA: {d[rid + '_at']}" + ("" if d["leak_complete"] else " (a state did not hold)"))
         elif rid == "snm_hold":
             val = d["snm_hold_min"]
             cap = limit_of(lim, i_osc, vdd)["min"]
-            ok = val >= cap
+            ok = meets(val, lo=cap)
             txt = f">= {cap * 1e3:.0f} mV ({lim['min_fraction_vdd']:g} x VDD)"
-            shown = f"{val * 1e3:.0f} mV"
+            at = d.get("snm_hold_at", "")
+            shown = f"undecided: {at}" if not finite(val) else f"{val * 1e3:.0f} mV" + (f" ({at})" if at else "")
         else:
             ok, txt, shown = False, "?", "unknown row"
         misses += 0 if ok else 1
@@ -964,13 +1054,16 @@ def write_datasheet(res: dict, check_text: str) -> Path:
     mc = res["mc"]
     drvs = [s["drv"] for s in mc["samples"]]
     snms = [s["snm_nom"] for s in mc["samples"]]
+    # the worst sample of each figure as the check took it (derived), not a second max/min here
+    mc_drv = "-" if d.get("drv_mc") is None else f"{d['drv_mc']:.3f} V"
+    mc_snm = "-" if d.get("snm_mc_min") is None else f"{d['snm_mc_min'] * 1e3:.0f} mV ({d['snm_mc_at']})"
     nb = sum(s.get("drv_fails_at", 0) is None for s in mc["samples"])
     L += ["", f"## Monte Carlo (mismatch, {len(drvs)} fixed seeds from {mc['samples'][0]['seed'] if mc['samples'] else '-'}, "
           f"{mc['corner']} {mc['temp']:g} C, {_grid_text(mc_grid())})", "",
           f"DRV (lowest swept supply shown to hold) mean {np.mean(drvs):.3f} V, sigma {np.std(drvs):.3f} V, "
-          f"max {max(drvs):.3f} V ({d['drv_mc_at']})"
+          f"max {mc_drv} ({d['drv_mc_at']})"
           + (f", {nb} sample(s) held at every swept supply (counted at the bottom of the sweep, a bound)" if nb else "")
-          + f"; hold SNM at VDD mean {np.mean(snms) * 1e3:.0f} mV, min {min(snms) * 1e3:.0f} mV.", "",
+          + f"; hold SNM at VDD mean {np.mean(snms) * 1e3:.0f} mV, min {mc_snm}.", "",
           "## Leakage of the whole 16 x 16 store (nA)", "",
           "| corner | C | awake: vdd / vdd_p / vdd_cell = total | retention: vdd / vdd_p / vdd_cell = total |",
           "|---|---|---|---|"]
@@ -1033,12 +1126,16 @@ def main(argv=None) -> int:
             budget = sram.cell_leak_budget(spec["oscillator"]["i_osc"], frac, 256)
             cands = sram.cell_candidates(kit.lmin, kit.wmin, kit.thick)
             worst_drv, worst_leak = {}, {}
+            undecided = [c.name for c in cands if None in (res[c.name]["worst_drv"], res[c.name]["worst_leak"],
+                                                           res[c.name]["min_snm_nom"])]
+            if undecided:
+                raise sram.StoreError(f"sizing sweep: candidates {undecided} have a figure that is not a number "
+                                      "at some corner point; rerun the sweep")
             for c in cands:
                 r = res[c.name]
                 worst_drv[c.name] = r["worst_drv"]
                 v_r = sram.retention_supply(r["worst_drv"], margin)
-                key = min(r["points"][next(iter(r["points"]))]["leak_ret"], key=lambda v: abs(float(v) - v_r))
-                worst_leak[c.name] = max(p["leak_ret"][key] for p in r["points"].values())
+                worst_leak[c.name] = candidate_leak_ret(r["points"], v_r)
                 r["v_ret_rule"], r["worst_leak_ret"] = v_r, worst_leak[c.name]
             chosen, meets = sram.choose_cell(cands, worst_leak, worst_drv, budget, kit.vdd_nom, margin)
             res["_choice"] = dict(cell=chosen.name, meets=meets, cell_budget=budget, frozen=frozen)

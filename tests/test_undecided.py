@@ -774,3 +774,278 @@ def test_the_output_edge_row_reads_a_slow_edge(slow_first):
         now += rise + 10e-6
     t, v = np.array(t + [now]), np.array(v + [0.0])
     assert measure.edge_time(t, v, vdd) == pytest.approx(0.8 * slow, rel=1e-6)
+
+
+# ------------------------------------------------------------------ the store's cell bench, aggregation and reads
+def _vtc(v, n=81, gain=8.0):
+    """A planted half-cell transfer curve at array supply v (a deliberate test input: a clean
+    inverter, both lobes about 0.43 v)."""
+    x = np.linspace(0.0, v, n)
+    return x, v / (1 + np.exp(gain * (x - v / 2) / (v / 10)))
+
+
+class _CellRun:
+    """The cell bench's run as store.read_cell reads it (a deliberate test double): planted VTC
+    tables per supply index, and a planted leakage table."""
+    ok = True
+
+    def __init__(self, sup, garble=None, leak=None):
+        self.sup, self.garble, self.leak = sup, garble or {}, leak
+
+    def table(self, fname):
+        if fname.startswith("leak_"):
+            return self.leak
+        i = int(fname.rsplit("_", 1)[1].split(".")[0])
+        x, y = _vtc(self.sup[i])
+        t = {"v-sweep": x, "v(outa)": y.copy(), "v(outb)": y.copy()}
+        for col, k in self.garble.get(i, []):
+            t[col][k] = np.nan
+        return t
+
+
+@pytest.mark.parametrize("col, k", [("v(outb)", 40), ("v(outa)", 40), ("v(outb)", 0), ("v(outb)", 80)])
+def test_a_butterfly_with_a_nan_point_is_no_hold_snm(col, k):
+    """The old butterfly_snm took max/min of the curves' extremes, which keep or drop a nan by its
+    place: a nan anywhere in out_b gave the clean curve's full lobes (the supply counted as
+    holding), one in out_a gave 0.  Through the cell bench's reader: the DRV is undecided."""
+    from cotile import store
+    from cotile.analysis import sram
+    kit = get_kit("sky130")
+    x, y = _vtc(0.3)
+    assert sram.hold_snm(x, y, y) == pytest.approx(0.1296, abs=1e-3)
+    bad = {"v(outa)": y.copy(), "v(outb)": y.copy()}
+    bad[col][k] = np.nan
+    assert math.isnan(sram.hold_snm(x, bad["v(outa)"], bad["v(outb)"]))
+    grid = dict(start=0.20, stop=0.30, step=0.05)
+    sup = store.drv_supplies(kit, grid)
+    r = store.read_cell({"c_tt_s1:butterfly": _CellRun(sup)}, "c_tt_s1", kit, 27.0, sweep=grid)
+    assert (r["drv"], r["drv_fails_at"]) == (0.2, None)
+    for i in range(len(sup)):                                  # the nan at any supply of the sweep
+        with pytest.raises(sram.StoreError, match="NaN"):
+            store.read_cell({"c_tt_s1:butterfly": _CellRun(sup, {i: [(col, k)]})}, "c_tt_s1", kit, 27.0, sweep=grid)
+
+
+# ------------------------------------------------------------------ the store's check
+@pytest.mark.parametrize("rid, key, bad", [
+    ("leak_awake", "leak_awake", float("-inf")), ("leak_awake", "leak_awake", -3e-9), ("leak_awake", "leak_awake", 0.0),
+    ("leak_awake", "leak_awake", float("nan")), ("leak_awake", "leak_awake", None),
+    ("leak_ret", "leak_ret", float("-inf")), ("leak_ret", "leak_ret", -1e-12), ("leak_ret", "leak_ret", None),
+    ("snm_hold", "snm_hold_min", float("inf")), ("snm_hold", "snm_hold_min", float("nan")),
+    ("snm_hold", "snm_hold_min", None), ("snm_hold", "snm_hold_min", "0.5"),
+    ("pattern", "pattern_errors", float("nan")), ("loader", "loader_errors", float("-inf")),
+    ("retention", "retention_lost_vret", float("nan")), ("drv_hold", "drv_hold_lost", float("nan")),
+])
+def test_the_store_check_fails_a_figure_that_is_not_a_finite_number(rid, key, bad):
+    """store.check compared `val <= cap` and `val >= cap`: -inf (or a negative current) passed the
+    leakage rows, +inf the hold-SNM row, None raised.  Through spec.meets each is a FAIL."""
+    from cotile import store
+    from synthetic import store_results
+    for kit in ("sky130", "sg13g2"):
+        res = store_results(kit)
+        assert store.check(res)[0] == 0
+        res["derived"][key] = bad
+        _, text = store.check(res)
+        assert store.failed_rows(text) == [rid], text
+
+
+def _store_row(res, rid):
+    """(PASS?, the row's line) of row rid in cotile.store.check, derived made again by store.derived."""
+    from cotile import store
+    res["derived"] = store.derived(res)
+    _, text = store.check(res)
+    (line,) = [ln for ln in text.splitlines() if ln.startswith(f"| {rid} |")]
+    return line.rstrip().endswith("| PASS |"), line
+
+
+def _garble_snm(res, where, bad):
+    if where == "corner":
+        res["cells"][list(res["cells"])[-1]]["snm_nom"] = bad
+    else:
+        res["mc"]["samples"][-1]["snm_nom"] = bad
+
+
+@pytest.mark.parametrize("reverse", [False, True], ids=["order", "reversed"])
+@pytest.mark.parametrize("where", ["corner", "sample"])
+@pytest.mark.parametrize("bad", [float("nan"), None, "0.5"])
+def test_the_least_hold_snm_is_undecided_where_one_point_is_not_a_number(bad, where, reverse):
+    """min(snm) kept a nan only in first place: one corner point or sample with a nan hold SNM
+    after the others passed the row on the others' least."""
+    from synthetic import store_results
+    res = store_results("sky130", reverse=reverse)
+    assert _store_row(res, "snm_hold")[0]
+    _garble_snm(res, where, bad)
+    ok, line = _store_row(res, "snm_hold")
+    assert not ok and "undecided" in line, line
+    assert res["derived"]["snm_hold_min"] is None
+
+
+@pytest.mark.parametrize("reverse", [False, True], ids=["order", "reversed"])
+@pytest.mark.parametrize("mode", ["awake", "ret"])
+@pytest.mark.parametrize("term", ["periphery", "cell"])
+@pytest.mark.parametrize("bad", [float("nan"), float("-inf"), -3e-9, None, "1e-9"])
+def test_a_leakage_that_is_not_a_positive_number_decides_no_leak_row(bad, term, mode, reverse):
+    """max() over the periphery tuples and over the cells at 55 C dropped a nan that was not first,
+    and a negative or -inf figure is the least, so the leak rows (max only) passed on the others:
+    one leakage corner's periphery or one corner point's cell leakage garbled, in both orders."""
+    from synthetic import CELL_KEY, store_results
+    rid = f"leak_{mode}"
+    res = store_results("sky130", reverse=reverse)
+    assert _store_row(res, rid)[0]
+    if term == "periphery":
+        res["leak"][list(res["leak"])[-1]]["temps"]["55"][mode]["vdd"] = bad
+    else:
+        last55 = [k for k in res["cells"] if k.endswith("@55")][-1]
+        res["cells"][last55][CELL_KEY[mode]] = bad
+    ok, line = _store_row(res, rid)
+    assert not ok and "undecided" in line, line
+    assert res["derived"][rid] is None
+
+
+@pytest.mark.parametrize("failed", ["simulation failed", "no 55 C point"])
+def test_a_leakage_corner_that_did_not_run_leaves_the_figure_undecided(failed):
+    """A leakage corner whose run failed (or has no 55 C point) is not a corner the others' worst
+    stands for: the figure is undecided and says why (it was the worst of the others)."""
+    from synthetic import store_results
+    res = store_results("sky130")
+    res["leak"]["tt"] = dict(ok=False) if failed == "simulation failed" else dict(ok=True, temps={})
+    for mode in ("awake", "ret"):
+        ok, line = _store_row(res, f"leak_{mode}")
+        assert not ok and res["derived"][f"leak_{mode}"] is None and f"tt ({failed})" in line, line
+
+
+def _leak_table(bottom=0.2, garble=None):
+    """A planted leakage table of the cell bench (a deliberate test input: the sweep from 1.8 V down
+    to `bottom` in 50 mV, q=1 and q=0 cells holding, state 0 the leakier)."""
+    vs = np.round(np.arange(1.8, bottom - 1e-9, -0.05), 4)
+    t = {"v-sweep": vs, "leak1": 2e-12 * (1 + vs), "leak0": 3e-12 * (1 + vs), "leakr1": 1e-12 * (1 + vs),
+         "leakr0": 1.5e-12 * (1 + vs), "v(x1.q)": vs.copy(), "v(x0.q)": 0 * vs, "v(x1r.q)": vs.copy(), "v(x0r.q)": 0 * vs}
+    for col in garble or ():
+        t[col] = np.full(len(vs), np.nan)
+    return t
+
+
+def test_the_cell_leakage_is_not_a_number_where_one_state_is_not():
+    """read_cell took max(leak1, leak0): a nan in second place was dropped (the other state's
+    figure stood for the cell); and np.interp held the sweep's last point below a leakage sweep
+    cut short.  Planted tables through the real reader, then the cell's nan through store.derived."""
+    from cotile import store
+    from synthetic import store_results
+    kit = get_kit("sky130")
+    grid = dict(start=0.20, stop=0.30, step=0.05)
+    sup = store.drv_supplies(kit, grid)
+
+    def read(table):
+        return store.read_cell({"c_tt:butterfly": _CellRun(sup), "c_tt:leak": _CellRun(sup, leak=table)},
+                               "c_tt", kit, 27.0, sweep=grid)
+    r = read(_leak_table())
+    assert r["leak_nom"] == pytest.approx(3e-12 * 2.8) and r["leak_ret"][0.25] == pytest.approx(1.5e-12 * 1.25)
+    assert r["states_ok"] and all(r["held"].values())
+    for col in ("leak0", "leak1"):                                   # second place and first
+        assert math.isnan(read(_leak_table(garble=[col]))["leak_nom"]), col
+    for col in ("leakr0", "leakr1"):
+        assert all(math.isnan(x) for x in read(_leak_table(garble=[col]))["leak_ret"].values()), col
+    cut = read(_leak_table(bottom=0.3))                              # the sweep stopped at 0.3 V
+    assert math.isnan(cut["leak_ret"][0.25]) and math.isnan(cut["leak_ret"][0.2]) and not cut["held"][0.25]
+    assert cut["leak_ret"][0.3] == pytest.approx(1.5e-12 * 1.3)
+    # the nan reaches the row: undecided, not passed on the other points
+    res = store_results("sky130")
+    res["cells"]["ss@55"]["leak_nom"] = read(_leak_table(garble=["leak0"]))["leak_nom"]
+    ok, line = _store_row(res, "leak_awake")
+    assert not ok and "ss@55" in line, line
+
+
+def _store_stim(rounds, bits=8, v_ret=0.6):
+    """A pattern deck's stimulus (cotile.sim.store_stim, as store.pattern_case makes it; no deck
+    written), rounds of one value per word from word 0."""
+    from cotile.sim.store_stim import Stim
+    st = Stim(vdd=1.8, abits=2, bits=bits)
+    for rnd in rounds:
+        for w, v in enumerate(rnd):
+            st.write(w, v)
+        st.retention(v_ret, 2e-6)
+        for w, v in enumerate(rnd):
+            st.read(w, v)
+    return st
+
+
+def _store_wave(st, bits=8, vdd=1.8, flip_read=0):
+    """A planted wave of a pattern deck (a deliberate test input): dout shows each expected word
+    from 1 ns before to 1 ns after its read sample, the loader's stages each word shifted in, up
+    to the deck's end (st.t + 5 ns).  flip_read: bits of every read shown wrong."""
+    events = [(ts, "dout", v ^ flip_read) for ts, _, v in st.reads] + [(ts, "sq", v) for ts, v in st.loads]
+    grid = sorted({0.0, st.t + 5e-9} | {ts + d for ts, _, _ in events for d in (-1e-9, 1e-9)})
+    w = {"time": np.array(grid)}
+    for group, col in (("dout", "v(dout{})"), ("sq", "v(xstore.xperiph.sq{})")):
+        ev = [(ts, v) for ts, g, v in events if g == group] or [(0.0, 0)]
+        near = [min(ev, key=lambda e: abs(e[0] - t))[1] for t in grid]
+        for b in range(bits):
+            w[col.format(b)] = np.array([vdd * ((v >> b) & 1) for v in near])
+    return w
+
+
+def _wave_run(w):
+    import types
+    return types.SimpleNamespace(ok=True, cpu=0.0, folder=Path("/nonexistent"), table=lambda: w)
+
+
+@pytest.mark.parametrize("reader", ["read_pattern", "read_loader"])
+@pytest.mark.parametrize("garble", ["cut", "nan", "no sample", "no column"])
+def test_the_pattern_and_loader_reads_need_every_sample_in_the_wave(reader, garble):
+    """read_pattern / read_loader sampled with np.interp, which holds the last point past the
+    wave's end, read nan > VDD/2 as a 0 bit, and gave ok True with 0 errors when the stimulus
+    planned no read (or load).  On a planted wave that reads right whole, each garble reads
+    nothing: ok False, errors None; the pattern row is then undecided (FAIL)."""
+    from cotile import store
+    rounds = [[0x55, 0x15, 0x45, 0x51]]                 # bit 1 is 0 in every word read and loaded
+    st = _store_stim(rounds)
+    read = getattr(store, reader)
+    good = read(_wave_run(_store_wave(st)), st, 8, 1.8)
+    assert good["ok"] and good["errors"] == 0, good
+    if reader == "read_pattern":                         # a wrong bit is still counted
+        assert read(_wave_run(_store_wave(st, flip_read=1 << 4)), st, 8, 1.8)["errors"] == 4
+    col = "v(dout1)" if reader == "read_pattern" else "v(xstore.xperiph.sq1)"
+    w = _store_wave(st)
+    if garble == "cut":                                  # stops after the first half of the samples
+        keep = w["time"] <= (st.reads[1][0] if reader == "read_pattern" else st.loads[1][0]) + 2e-9
+        w = {k: v[keep] for k, v in w.items()}
+    elif garble == "nan":
+        w[col] = np.full(len(w["time"]), np.nan)
+    elif garble == "no column":
+        del w[col]
+    else:
+        st.reads.clear() if reader == "read_pattern" else st.loads.clear()
+    r = read(_wave_run(w), st, 8, 1.8)
+    assert r["ok"] is False and r["errors"] is None and "ngspice.log" in r["note"], r
+    from synthetic import store_results
+    res = store_results("sky130")
+    res["pattern" if reader == "read_pattern" else "loader"]["pattern_shift"] = r
+    rid = "pattern" if reader == "read_pattern" else "loader"
+    ok, line = _store_row(res, rid)
+    assert not ok and "no run" in line, line
+
+
+@pytest.mark.parametrize("col, bad", [("drv", float("nan")), ("leak_nom", float("nan")), ("leak_nom", -1e-12),
+                                      ("snm_nom", float("nan")), ("snm_nom", None)])
+@pytest.mark.parametrize("where", [0, -1])
+def test_the_sizing_sweep_decides_nothing_on_a_point_that_is_not_a_number(col, bad, where):
+    """size_sweep took max()/min() over the corner points: a nan not first was dropped; and
+    choose_cell let -inf or a negative leakage fit the budget."""
+    from cotile import store
+    from cotile.analysis import sram
+    pts = {k: dict(drv=0.3, leak_nom=10e-12, snm_nom=0.5, leak_ret={"0.4": 2e-12}) for k in ("tt@27", "ss@-15", "ff@55")}
+    assert None not in store.candidate_worst(pts).values()
+    assert store.candidate_leak_ret(pts, 0.4) == 2e-12
+    k = list(pts)[where]
+    pts[k][col] = bad
+    assert None in store.candidate_worst(pts).values()
+    if col == "leak_nom":                                   # the retention leakage the same way
+        pts[k]["leak_ret"]["0.4"] = bad
+        assert store.candidate_leak_ret(pts, 0.4) is None
+    cands = sram.cell_candidates(0.15, 0.42)[:2]
+    drv = {c.name: 0.3 for c in cands}
+    for leak in (float("nan"), float("-inf"), -1e-12, None):
+        with pytest.raises(sram.StoreError, match="not measured"):
+            sram.choose_cell(cands, {cands[0].name: 10e-12, cands[1].name: leak}, drv, 20e-12, 1.8, 0.1)
+    with pytest.raises(sram.StoreError, match="not measured"):
+        sram.choose_cell(cands, {c.name: 10e-12 for c in cands}, {cands[0].name: 0.3, cands[1].name: float("nan")},
+                         20e-12, 1.8, 0.1)
