@@ -61,8 +61,11 @@ check-full: setup
 datasheet: setup
 	$(RUN) datasheet --kit $(KIT)
 
+# The suite as two pytest processes side by side (sg13g2's tests in one, the rest in the other),
+# then one CPU ledger held against the README's budget (tests/run.py); pytest arguments pass
+# through, e.g. make test ARGS="-x"
 test: setup
-	PYTHONPATH=$(CURDIR) $(PY) -m pytest -q tests
+	PYTHONPATH=$(CURDIR) $(PY) tests/run.py $(ARGS)
 
 # The one list of unmet figures and unbuilt parts (issue 11): every figure that misses its limit
 # and every part of the brief not yet built, with its best figure, date, command and attempts.

@@ -74,8 +74,9 @@ def main(argv=None) -> int:
         ledger = out / f"ledger_{tag}.tsv"
         ledger.unlink(missing_ok=True)
         env = dict(os.environ, PYTHONPATH=str(ROOT), COTILE_CPU_LEDGER=str(ledger))
+        paths = [] if any(a.endswith(".py") or "::" in a for a in extra) else [str(ROOT / "tests")]
         cmd = [sys.executable, "-m", "pytest", "-q", "-p", "no:cacheprovider", "-k", expr,
-               f"--basetemp={out / ('tmp_' + tag)}", *extra, str(ROOT / "tests")]
+               f"--basetemp={out / ('tmp_' + tag)}", *extra, *paths]
         procs[tag] = (subprocess.Popen(cmd, cwd=ROOT, env=env, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
                                        text=True, bufsize=1), ledger)
     threads = [threading.Thread(target=_relay, args=(p, tag)) for tag, (p, _) in procs.items()]
