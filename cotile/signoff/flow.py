@@ -11,20 +11,22 @@ whole oscillator `osc` (its resistor array holds R_REF and R_PTAT).
 Every step prints one line per result and returns True only when clean."""
 from __future__ import annotations
 
+import hashlib
 import json
 import re
 import sys
 import time
 from pathlib import Path
 
+import gdstk
+
 from ..blocks import osc_layout, rref_layout
 from .. import spec
 from ..kits import get_kit, unknown_kit
 from ..kits.base import KitError
-from . import klayout, magic, netgen, rules
+from . import LAID_OUT, klayout, magic, netgen, rules
 
 ROOT = Path(__file__).resolve().parents[2]
-LAID_OUT = ("sky130",)
 BLOCKS = ("rref", "osc")
 
 
@@ -40,6 +42,28 @@ def require_kit(kit_name: str):
 
 def build_dir(kit_name: str) -> Path:
     return ROOT / "build" / kit_name
+
+
+def record_path(build: Path, block: str = "osc") -> Path:
+    """The drawn block's record (<build>/layout/<block>.json): its area and bounding box as read
+    back from the GDS, and the fingerprint of the netlist it was drawn from.  The spec check's
+    area row reads it (cotile/check.py)."""
+    return build / "layout" / f"{block}.json"
+
+
+def fingerprint(netlist_text: str) -> str:
+    """sha256 of a netlist's text: ties a drawn layout to the netlist the benches simulated."""
+    return hashlib.sha256(netlist_text.encode()).hexdigest()
+
+
+def gds_extent(gds: Path, top: str) -> tuple:
+    """Bounding box (x0, y0, x1, y1, um) of cell `top` as read back from the written GDS: what
+    DRC, LVS and the LEF see, standard cells and every layer included."""
+    cells = [c for c in gdstk.read_gds(str(gds)).cells if c.name == top]
+    if len(cells) != 1 or cells[0].bounding_box() is None:
+        raise KitError(f"{gds}: no top cell '{top}' with geometry")
+    (x0, y0), (x1, y1) = cells[0].bounding_box()
+    return (x0, y0, x1, y1)
 
 
 def layout(kit_name: str, build: Path | None = None, netlist_text: str | None = None,
@@ -65,12 +89,16 @@ def layout(kit_name: str, build: Path | None = None, netlist_text: str | None = 
             drawn = osc_layout.draw_osc(kit, netlist_text, gds)
             array = drawn.array
             what = f"resistor array {_dims(array.bbox)} + {drawn.tiers} device tiers"
-        (build / "layout" / f"{block}.json").write_text(json.dumps(dict(
-            gds=str(gds), top=drawn.top, area_um2=drawn.area_um2, bbox=drawn.bbox, tracks=array.tracks,
+        # the block's size is the top cell's bounding box in the file as written
+        bbox = gds_extent(gds, drawn.top)
+        area = (bbox[2] - bbox[0]) * (bbox[3] - bbox[1])
+        record_path(build, block).write_text(json.dumps(dict(
+            gds=str(gds), top=drawn.top, area_um2=area, bbox=bbox, netlist_sha256=fingerprint(netlist_text),
+            drawn=time.strftime("%Y-%m-%d %H:%M:%S UTC", time.gmtime()), tracks=array.tracks,
             ring=array.ring, rows=array.rows, tracks_at=array.track_info), indent=1))
         (build / "layout" / f"{block}_schematic.spice").write_text(lvs_schematic(netlist_text, array, block))
-        say(f"[{kit.name}] layout {block}: {_dims(drawn.bbox)} = {drawn.area_um2:.0f} um^2 "
-            f"({drawn.area_um2 / 1e6:.4f} mm^2), {what} ({time.time() - t0:.1f} s) -> "
+        say(f"[{kit.name}] layout {block}: {_dims(bbox)} = {area:.0f} um^2 "
+            f"({area / 1e6:.4f} mm^2), {what} ({time.time() - t0:.1f} s) -> "
             f"{gds.relative_to(ROOT) if gds.is_relative_to(ROOT) else gds}")
         out[block] = drawn
     return out
