@@ -19,7 +19,8 @@ import time
 
 import numpy as np
 
-from . import conditions, flow
+from . import conditions, flow, signoff
+from .signoff import flow as signoff_flow
 from .analysis import period
 from .sim import benches, measure
 
@@ -269,6 +270,11 @@ def run(kit_name: str, full: bool = False, extras: bool = True, form: str | None
     corners = corner_set(kit, form=form)
     typ = osc_conditions()["typical_corner"]
     vn = kit.vdd_nom
+    signoff_text = ctx.netlist_signoff.read_text()
+    if kit.name in signoff.LAID_OUT:
+        # the area row is the drawn block's (cotile/check.py): draw it from this netlist (a few
+        # seconds, no DRC); a drawing error stops the run here, before any bench
+        signoff_flow.layout(kit.name, ctx.build, netlist_text=signoff_text, blocks=("osc",))
     flow.say(f"[{kit.name}] benches: corners {', '.join(corners)} ({'full' if full else 'short'} form)")
 
     # ---------------- stage A
@@ -276,7 +282,8 @@ def run(kit_name: str, full: bool = False, extras: bool = True, form: str | None
     a = benches.run(cases, kit, "stage A (nominal, two-point calibration, start-up, .noise)")
 
     res = dict(kit=kit.name, full=full, corners=corners, vdd=dict(min=kit.vdd_min, nom=vn, max=kit.vdd_max),
-               design=d.to_dict(), unit=comp["info"], tc_mode=ctx.tc_mode)
+               design=d.to_dict(), unit=comp["info"], tc_mode=ctx.tc_mode,
+               netlist_sha256=signoff_flow.fingerprint(signoff_text))     # the signed-off view simulated
     nom = _osc(a["nominal"], vn)
     res["nominal"] = nom
     res["nominal_wave"] = str(a["nominal"].folder / "wave.txt")
@@ -316,6 +323,7 @@ def run(kit_name: str, full: bool = False, extras: bool = True, form: str | None
         res["enable_wave"] = str(b["enable"].folder / "wave.txt")
     res["derived"] = derived(res, kit)
     res["seconds"] = time.time() - t0
+    res["finished"] = time.strftime("%Y-%m-%d %H:%M UTC", time.gmtime())
     out = ctx.build / "results.json"
     tmp = out.with_suffix(".tmp")
     tmp.write_text(json.dumps(res, indent=1, default=_json))

@@ -3,6 +3,13 @@
 Reads spec/oscillator.toml and build/<kit>/results.json, prints a table, writes
 build/<kit>/check.md, and returns the number of rows that miss (0 = all PASS).  A row
 with no measurement is a miss: nothing passes by being absent.
+
+The area row: on a laid-out kit (cotile.signoff.LAID_OUT) the drawn block's area, the top
+cell's bounding box in the GDS, from the layout flow's record build/<kit>/layout/osc.json
+(cotile.signoff.flow.layout; `make sim` draws it from the netlist it simulates, so do `make drc`
+and the other sign-off targets).  The record must carry the fingerprint of the netlist that
+results.json was simulated with; a missing, garbled or foreign record fails the row.  Only a
+kit with no layout gets the hand estimate, and the row says so.
 """
 from __future__ import annotations
 
@@ -12,7 +19,7 @@ import sys
 import tomllib
 from pathlib import Path
 
-from . import conditions
+from . import conditions, signoff, spec
 
 ROOT = Path(__file__).resolve().parents[1]
 SPEC = ROOT / "spec" / "oscillator.toml"
@@ -30,8 +37,50 @@ def _fmt(x, nd=3):
     return str(x)
 
 
-def measured(res: dict, kit) -> dict:
-    """Row id -> (value, where) from a results.json: the worst case over what ran."""
+def layout_record(results: Path, block: str = "osc"):
+    """The drawn block's record beside a results.json (<folder>/layout/<block>.json, written by
+    cotile.signoff.flow.layout), or None when it is missing or not readable JSON."""
+    p = results.parent / "layout" / f"{block}.json"
+    try:
+        rec = json.loads(p.read_text())
+    except (OSError, ValueError):
+        return None
+    return rec if isinstance(rec, dict) else None
+
+
+def area(res: dict, kit_name: str, record) -> tuple:
+    """(mm^2, where) of the area row.  Laid-out kit: the drawn block from its record (None, the
+    reason, when the record is missing, garbled, or drawn from another netlist than the one the
+    results were simulated with: the hand estimate never stands in for a layout).  A kit with
+    no layout: the hand estimate, named as such."""
+    est = res["design"]["predictions"]["area_mm2"]
+    if kit_name not in signoff.LAID_OUT:
+        return est, "hand estimate, no layout"
+    if record is None:
+        return None, (f"no drawn layout: build/{kit_name}/layout/osc.json missing or unreadable "
+                      f"(make sim or make drc KIT={kit_name} draws it); hand estimate {est:.4f} not used")
+    sha = res.get("netlist_sha256")
+    if not sha or record.get("netlist_sha256") != sha:
+        return None, (f"layout drawn from another netlist than these results (make sim KIT={kit_name} "
+                      f"draws it again); hand estimate {est:.4f} not used")
+    try:
+        a_um2 = float(record["area_um2"])
+        x0, y0, x1, y1 = (float(v) for v in record["bbox"])
+    except (KeyError, TypeError, ValueError):
+        return None, "layout record without an area and a bounding box"
+    # the area must be the bounding box's: a record whose two disagree is not read
+    if not (math.isfinite(a_um2) and a_um2 > 0 and math.isclose(a_um2, (x1 - x0) * (y1 - y0), rel_tol=1e-6)):
+        return None, f"layout record's area {a_um2} um^2 is not its bounding box's"
+    a = a_um2 / 1e6
+    lim = spec.value("oscillator", "area", "max", kit_name)
+    margin = f"{100 * (1 - a / lim):.1f} % below" if a <= lim else f"{100 * (a / lim - 1):.1f} % over"
+    return a, (f"drawn {record.get('top', 'osc')}, {x1 - x0:.1f} x {y1 - y0:.1f} um (top cell's bounding box), "
+               f"{margin} the limit; hand estimate {est:.4f} mm2 not used")
+
+
+def measured(res: dict, kit, layout=None) -> dict:
+    """Row id -> (value, where) from a results.json: the worst case over what ran.  layout: the
+    drawn block's record (layout_record), read by the area row on a laid-out kit."""
     m = {}
     vd = res["vdd"]
     osc = conditions.section("oscillator")      # the trim point and the typical corner (spec/conditions.toml)
@@ -77,7 +126,7 @@ def measured(res: dict, kit) -> dict:
         m["jitter"] = (j["rms_pct"], f"{j['n_periods']} periods, tt 37 C{stop}")
     else:
         m["jitter"] = (None, (j or {}).get("error", "not run"))
-    m["area"] = (res["design"]["predictions"]["area_mm2"], "hand estimate")
+    m["area"] = area(res, kit.name, layout)
     su = res["startup"]
     if all(v.get("ok") for v in su.values()):
         w = max(su.items(), key=lambda kv: kv[1]["t_settled"])
@@ -126,7 +175,7 @@ def check(kit_name: str, results: Path | None = None) -> tuple[int, str]:
     if not results.is_file():
         raise FileNotFoundError(f"{results} is missing: run `make sim KIT={kit_name}` first")
     res = json.loads(results.read_text())
-    meas = measured(res, kit)
+    meas = measured(res, kit, layout_record(results))
     lines = [f"# Spec check, {kit_name} (schematic, corners {', '.join(res['corners'])})", "",
              "| item | brief | limit | measured | where | result |", "|---|---|---|---|---|---|"]
     misses = 0

@@ -24,14 +24,13 @@ and highest supply run, and passing lies beyond the edge.
 """
 from __future__ import annotations
 
-import json
 import tomllib
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-from synthetic import osc_results
+from synthetic import drawn_layout, osc_results, set_drawn_area, write_results
 from cotile import check, faults, mc, spec, store, top
 from cotile.analysis import period
 from cotile.kits import get_kit
@@ -148,9 +147,12 @@ OSC_PLACE = {   # row id -> place(results, limit kind, figure x): where cotile.c
     "duty": lambda r, k, x: r["nominal"].update(duty=x / 100),
     "enable": lambda r, k, x: r["enable"].update(runts=[(1e-6, 2e-7)] * x),
     "jitter": lambda r, k, x: r["jitter"].update(rms_pct=x),
-    "area": lambda r, k, x: r["design"]["predictions"].update(area_mm2=x),
+    "area": lambda r, k, x: r["design"]["predictions"].update(area_mm2=x),    # a kit with no layout
     "startup": lambda r, k, x: r["startup"]["min"].update(t_settled=x * 1e-6),
     "calibrable": lambda r, k, x: r["derived"].update(calib_margin_min=x),
+}
+OSC_LAYOUT_PLACE = {   # row id -> place(layout record, kind, x) on a laid-out kit (synthetic.drawn_layout)
+    "area": lambda lay, k, x: set_drawn_area(lay, x),
 }
 
 
@@ -163,11 +165,12 @@ def row_passes(text: str, item: str) -> bool:
 
 def osc_check(rid):
     def gate(kit, kind, x, tmp):
-        res = osc_results(kit)
-        OSC_PLACE[rid](res, kind, x)
-        p = tmp / "results.json"
-        p.write_text(json.dumps(res))
-        _, text = check.check(kit, p)
+        res, lay = osc_results(kit), drawn_layout(kit)
+        if lay is not None and rid in OSC_LAYOUT_PLACE:
+            OSC_LAYOUT_PLACE[rid](lay, kind, x)
+        else:
+            OSC_PLACE[rid](res, kind, x)
+        _, text = check.check(kit, write_results(tmp, res, lay))
         return {"check.check": row_passes(text, spec.row("oscillator", rid)["item"])}
     return gate
 
@@ -493,9 +496,8 @@ def test_the_base_results_pass_every_gate(tmp_path):
     """The synthetic results the cases start from pass their checks as a whole, so each case's
     verdict is the figure's own."""
     for kit in KITS:
-        p = tmp_path / f"{kit}.json"
-        p.write_text(json.dumps(osc_results(kit)))
-        _, text = check.check(kit, p)
+        (tmp_path / kit).mkdir()
+        _, text = check.check(kit, write_results(tmp_path / kit, osc_results(kit), drawn_layout(kit)))
         for r in check.load_spec():
             if r["id"] in OSC_PLACE:
                 assert row_passes(text, r["item"]), (kit, r["id"], text)
