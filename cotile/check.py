@@ -57,7 +57,7 @@ def area(res: dict, kit_name: str, record) -> tuple:
     if kit_name not in signoff.LAID_OUT:
         return est, "hand estimate, no layout"
     if record is None:
-        return None, (f"no drawn layout: build/{kit_name}/layout/osc.json missing or unreadable "
+        return None, (f"no drawn layout: layout/osc.json beside results.json missing or unreadable "
                       f"(make sim or make drc KIT={kit_name} draws it); hand estimate {est:.4f} not used")
     sha = res.get("netlist_sha256")
     if not sha or record.get("netlist_sha256") != sha:
