@@ -1,6 +1,7 @@
 """Layout (issue 4), sky130: drawers, the rref block through Magic/KLayout DRC, netgen LVS and
 the layout rule script, and the planted layout faults.  Everything is generated under
 build/test_layout/ (never the product's build/sky130/layout).  About a minute on 2 cores."""
+import json
 import re
 import shutil
 from pathlib import Path
@@ -13,7 +14,7 @@ from cotile.blocks import netlist, rref_layout
 from cotile.kits import get_kit
 from cotile.layout import Canvas, route
 from cotile.layout import devices as dv
-from cotile.signoff import faults, flow, klayout, magic, netgen, rules
+from cotile.signoff import faults, flow, klayout, magic, netgen, postlayout_osc, rules
 
 ROOT = Path(__file__).resolve().parents[1]
 BUILD = ROOT / "build" / "test_layout"
@@ -220,3 +221,55 @@ def test_verilog_model_runs_at_the_calibrated_period_with_a_glitch_free_enable(c
     assert float(res["f_hz"]) == pytest.approx(1e6 / t_us, rel=1e-4)
     assert int(res["out_after_disable"]) == 0
     assert float(res["shortest_half_ns"]) == pytest.approx(t_us * 1e3 / 2, rel=1e-4)
+
+
+# ------------------------------------------------------------------ stated sizes against the drawn product
+# Issue 33: the post-layout page and docs/layout.md stated an older layout's size.  The sizes
+# they state are held to the osc drawn from the product's netlist (a draw only, a few CPU-s).
+DOC_OSC_LINE = re.compile(r"^- \*\*osc\*\*: (\d+\.\d) x (\d+\.\d) um", re.M)
+
+
+def _product_netlist() -> str:
+    """The product's signed-off netlist, build/sky130/netlist/osc.sp: in `make test`
+    tests/test_benches.py has compiled it; run alone, this compiles it (about a CPU-minute)."""
+    p = ROOT / "build" / "sky130" / "netlist" / "osc.sp"
+    if not p.is_file():
+        from cotile import flow as compile_flow
+        compile_flow.compile_kit("sky130")
+    return p.read_text()
+
+
+@pytest.fixture(scope="module")
+def product_osc():
+    b = BUILD / "product"
+    shutil.rmtree(b, ignore_errors=True)
+    flow.layout("sky130", b, netlist_text=_product_netlist(), blocks=("osc",))
+    return json.loads(flow.record_path(b).read_text())
+
+
+def test_postlayout_page_states_the_drawn_layout(product_osc):
+    page = (ROOT / "datasheets" / "sky130" / "postlayout.md").read_text()
+    stated = postlayout_osc.stated_layout(page)
+    assert postlayout_osc.states_drawn_layout(stated, product_osc), (
+        f"datasheets/sky130/postlayout.md states {stated}, the product draws {product_osc['bbox']} "
+        f"({product_osc['area_um2'] / 1e6:.4f} mm^2): rerun `make postlayout KIT=sky130` (long) and commit its page")
+
+
+def test_layout_doc_states_the_drawn_osc(product_osc):
+    m = DOC_OSC_LINE.search((ROOT / "docs" / "layout.md").read_text())
+    assert m, "docs/layout.md has no '- **osc**: W x H um' line"
+    assert postlayout_osc.states_drawn_layout(tuple(float(g) for g in m.groups()), product_osc), m.group(0)
+
+
+def test_a_stated_size_of_another_layout_is_caught():
+    """The comparison itself, on planted pages: the old layout's line (issue 33), a line one digit
+    off in each figure, and a page without the line all fail; the drawn size passes."""
+    rec = dict(bbox=[-1.93, -3.575, 295.885, 188.115], area_um2=297.815 * 191.69)
+    line = "Layout: {} x {} um = {} mm^2 (limit 0.06 mm^2)."
+    ok = postlayout_osc.stated_layout(line.format("297.8", "191.7", "0.0571"))
+    assert postlayout_osc.states_drawn_layout(ok, rec)
+    for w, h, a in (("274.8", "200.7", "0.0551"), ("297.9", "191.7", "0.0571"), ("297.8", "191.6", "0.0571"),
+                    ("297.8", "191.7", "0.0570")):
+        assert not postlayout_osc.states_drawn_layout(postlayout_osc.stated_layout(line.format(w, h, a)), rec), (w, h, a)
+    assert postlayout_osc.stated_layout("Layout: about 0.06 mm^2") is None
+    assert not postlayout_osc.states_drawn_layout(None, rec)
