@@ -80,7 +80,7 @@ def test_figure_rows_say_what_their_pages_say():
         v = r["best"]["value"]
         shown = f"{v:g}" if isinstance(v, (int, float)) else v
         assert shown in text, f"{r['id']}: {shown} not in {r['source']}"
-    assert named >= 7
+    assert named >= 5      # the rows that name a page (7 until the extracted ff rows were met, issue 33)
 
 
 def test_the_brief_current_figure_is_listed_where_it_misses():
