@@ -333,7 +333,9 @@ def predictions(kit, d: Design, i_u: float, parts, unit) -> dict:
 
 def area_estimate(kit, d: Design) -> float:
     """Area in mm^2: resistor strips at the kit pitch, the MIM plate, devices at 4x W.L,
-    standard cells at their footprint, 30 % routing."""
+    standard cells at their footprint, 30 % routing.  A lower bound: on sky130 it reads 0.0290
+    against the drawn block's 0.0571 mm^2 (2026-12-17; body rings, tiers, buses and risers are not
+    in it), so the spec check holds it only on a kit with no layout (cotile/check.py area)."""
     n_units = period.N_FIXED_UNITS + 69 + d.r_ptat_units   # 69 units in the binary ladder
     strips = n_units * (d.unit_neg_l * kit.res_neg.pitch + d.unit_pos_l * kit.res_pos.pitch)
     cap = (d.cap_side + 2) ** 2

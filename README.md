@@ -189,6 +189,10 @@ checks them with Magic drc(full), the kit's KLayout deck and netgen (match and n
 errors).  `make layout-faults`, `make views` (LEF and Verilog), `make postlayout` (long: the
 two-point calibration and the trimmed code on the extracted view at tt/ss/ff, then the
 schematic view at the same codes; report datasheets/sky130/postlayout.md).  The comparator and
-its starved inverters are one compact cell (cotile/blocks/cmp_layout.py): after extraction tt
-and ss meet f_trim and i_total, ff misses both narrowly (-0.38 %, 152.7 nA against 0.3 % and 150 nA).  See
-docs/layout.md.  SG13G2 is not laid out yet.
+its starved inverters are one compact cell (cotile/blocks/cmp_layout.py).  On today's layout
+(osc 297.8 x 191.7 um = 0.0571 mm^2; `make postlayout KIT=sky130`, 2026-12-17) the extracted view
+meets f_trim and i_total at tt, ss and ff, ff at the edge of both (-0.297 % against 0.3 %, 149.9 nA
+against 150 nA: margins below the spread between two benches); the brief's 100 nA at tt is missed
+(142.0 nA, spec/unmet.toml).  The spec check's area row holds the drawn block (its bounding box;
+`make sim` draws it), the hand estimate only on a kit with no layout.  See docs/layout.md and
+datasheets/sky130/postlayout.md.  SG13G2 is not laid out yet.

@@ -645,7 +645,7 @@ on rref and osc; osc 297.8 x 191.7 um = 0.0571 mm^2 (was 0.0552; limit 0.06), fi
 extracted chain wiring (fF, total C): x1 11.4, x2 5.5, cmp 11.6 (was 9.2: the OTA's tail and
 second-stage load are 20 um long now), st0 8.9, st1 8.4, st2 11.5 (the chain check's nodes,
 limit 13 fF: cmp largest, pass), cross_n 12.6 (not a checked node; 12.6 before too).  The post-layout figures (make postlayout) were
-not rerun (issue 13).
+not rerun (issue 13); they were on 2026-12-17 (issue 33: docs/layout.md, datasheets/sky130/postlayout.md).
 
 CPU of what changed in `make test` (4 cores, one thread per ngspice): Monte Carlo short form
 sky130 4.9-5.9 CPU-min (was 2.8: three samples, two temperatures each, and the gain's second

@@ -93,26 +93,38 @@ is written beside its output, readable and re-runnable (`magic_*.tcl`, `klayout_
 - **KLayout deck**: `sky130A_mr.drc` with feol, beol, offgrid and floating-metal on (seal
   ring off); it has no density group; density/fill belong to the finished tile.
 
-## Measured (this machine, `python -m cotile.signoff all --kit sky130`)
+## Measured (this machine)
 
-- **osc**: 274.8 x 200.7 um = 55150 um^2 = **0.055 mm^2** (limit 0.06 mm^2; 0.050 mm^2 with the
-  first floor plan: the comparator cell's two rows are as tall as their largest device, the
-  9.07 um wide last-stage limits); the resistor array with its ring is 148.6 x 191.7 um.  rref
-  alone: 169.4 x 190.3 um (0.032 mm^2).
+Each figure names its run.  "Today's layout" is the one drawn from the netlist at this commit
+(`make compile KIT=sky130`; `make sim`, `make drc` and `make postlayout` draw the same one):
+tests/test_layout.py holds the osc line below, and the size on datasheets/sky130/postlayout.md,
+to the layout drawn from today's netlist.  Figures of an earlier layout say so, with their date.
+
+- **osc**: 297.8 x 191.7 um = 57088 um^2 = **0.0571 mm^2**, 4.9 % below the limit of 0.06 mm^2
+  (today's layout: `make postlayout KIT=sky130` and `python -m cotile.signoff all --kit sky130`,
+  2026-12-17; the spec check's area row reads the same figure, build/sky130/layout/osc.json); five
+  device tiers; the resistor array with its ring is 148.6 x 191.7 um.  rref alone: 169.4 x 190.3 um
+  (0.0322 mm^2).  Earlier layouts, not today's: the first floor plan, 0.050 mm^2 (2026-12-16); the
+  compact comparator cell, 274.8 x 200.7 um = 0.0551 mm^2 (2026-12-16: the cell's two rows are as
+  tall as their largest device, the 9.07 um wide last-stage limits).  Today's is larger: the
+  0.84 x 20 um pMOS unit of docs/decisions.md 18 raises every device tier.
 - DRC: Magic drc(full) 0 errors and KLayout 0 errors, on rref and on osc.  LVS: match, no
-  property errors, on both.  Layout rules: clean on both.
-- PEX (C only): osc 3766 parasitic capacitors, 2.9 pF in all; 95 fF on vcap, 80 fF on vref.
+  property errors, on both.  Layout rules: clean on both (today's layout, `python -m cotile.signoff
+  all --kit sky130`, 2026-12-17, 52 CPU-s).
+- PEX (C only; today's layout, `make postlayout KIT=sky130`, 2026-12-17): osc 3564 parasitic
+  capacitors, 2783 fF in all; 89.7 fF on vcap, 54.2 fF on vref (the earlier layout of 2026-12-16:
+  3766, 2.9 pF, 95 and 80 fF).
 - **Comparator chain, extracted C per net** (`make pex` prints it; build/sky130/signoff/pex/osc/chain_caps.md):
 
-  | net | first floor plan (fF) | comparator cell (fF) | where it came from (first floor plan) |
-  |---|---|---|---|
-  | Xota_x1 (OTA mirror node) | 17.6 | 11.4 | met4 lanes 4.8 fF (three lower-row pins rising ~20 um each through a 35-net bus), poly of the two L = 10 mirror gates ~4 fF (stays) |
-  | Xota_x2 (OTA first-stage output) | 15.5 | 5.5 | met4 lanes 5.8 fF, met3 track 2 fF |
-  | cmp (OTA output) | 21.5 | 9.2 | met2 lanes 4.3 fF (four pMOS pins), 59 um of met3 track 5.3 fF, met4 2.6 fF |
-  | st0 | 30.8 | 8.9 | 141 um of met3: the chain split over two tiers, a riser between; 5.5 fF coupling to vcap |
-  | st1 | 14.0 | 8.4 | met4 / met2 lanes 4.7 fF |
-  | st2 | 20.9 | 11.5 | met2 lanes 3.9 fF, met4 3.4 fF |
-  | cross_n | 18.6 | 12.6 | riser to the logic tier (44.8 fF and 5 fF onto nbias before its cells joined the cell) |
+  | net | first floor plan (fF, 2026-12-16) | comparator cell, earlier layout (fF, 2026-12-16) | today's layout (fF, 2026-12-17) | where it came from (first floor plan) |
+  |---|---|---|---|---|
+  | Xota_x1 (OTA mirror node) | 17.6 | 11.4 | 11.4 | met4 lanes 4.8 fF (three lower-row pins rising ~20 um each through a 35-net bus), poly of the two L = 10 mirror gates ~4 fF (stays) |
+  | Xota_x2 (OTA first-stage output) | 15.5 | 5.5 | 5.5 | met4 lanes 5.8 fF, met3 track 2 fF |
+  | cmp (OTA output) | 21.5 | 9.2 | 11.6 | met2 lanes 4.3 fF (four pMOS pins), 59 um of met3 track 5.3 fF, met4 2.6 fF (today: the OTA's tail and second-stage load are 20 um long, docs/decisions.md 18) |
+  | st0 | 30.8 | 8.9 | 8.9 | 141 um of met3: the chain split over two tiers, a riser between; 5.5 fF coupling to vcap |
+  | st1 | 14.0 | 8.4 | 8.4 | met4 / met2 lanes 4.7 fF |
+  | st2 | 20.9 | 11.5 | 11.5 | met2 lanes 3.9 fF, met4 3.4 fF |
+  | cross_n | 18.6 | 12.6 | 12.6 | riser to the logic tier (44.8 fF and 5 fF onto nbias before its cells joined the cell) |
 
   What is left: the lanes across the cell's own bus (19 track slots at 0.7 um, 13 um: every
   node with pins in both rows crosses it once, 1-2.5 fF), the via stacks of lower-row pins,
@@ -120,52 +132,65 @@ is written beside its output, readable and re-runnable (`magic_*.tcl`, `klayout_
   contacts.  The hand design now budgets 13 fF per slow node (design.C_WIRE_LAYOUT, not used
   for sizing; the limit is row chain_wiring of spec/signoff.toml since issue 11); `make pex`
   (flow.chain_wiring_check) and tests/test_layout.py hold the layout to it.
-- rref post-layout R_REF(N), tt 27 C: extracted/schematic = +0.000 % at every measured code
-  (the xhigh strip is drawn 0.71 um); monotonic over the measured codes, smallest step
-  127 -> 128 = 19.96 kOhm.
-- **Extracted oscillator** (`make postlayout`, 37 C, 1.8 V, two-point calibration at codes 64
-  and 192 rerun on the extracted view, then the trimmed code; 9 transients, 16-21 min each on
-  a loaded machine, about 12 CPU-min each):
+- rref post-layout R_REF(N), tt 27 C (today's layout, `python -m cotile.signoff all --kit
+  sky130`, 2026-12-17): extracted/schematic = +0.000 % at every measured code (the xhigh strip is
+  drawn 0.71 um); monotonic over the measured codes, smallest step 127 -> 128 = 19.96 kOhm.
+- **Extracted oscillator** (today's layout: `make postlayout KIT=sky130`, finished 2026-12-17
+  19:57 UTC, exit 0; 37 C, 1.8 V, two-point calibration at codes 64 and 192 rerun on the
+  extracted view, then the trimmed code, then the schematic view at the same codes: 15
+  transients, 118 CPU-min in all, 8-11 CPU-min each on the extracted view, 5-6 on the schematic;
+  2 h 55 min on a shared machine):
 
   | corner | T(64) us | T(192) us | t_delay us (64 / 192) | N interpolated | code | f (kHz) | error | I_DD (nA) | verdict |
   |---|---|---|---|---|---|---|---|---|---|
-  | tt | 34.638 | 49.794 | 5.66 / 5.59 | 29.2 | 29 | 32.739 | -0.09 % | 142.9 | PASS |
-  | ss | 33.702 | 48.390 | 5.55 / 5.48 | 36.3 | 36 | 32.757 | -0.03 % | 142.1 | PASS |
-  | ff | 35.584 | 51.244 | 5.76 / 5.69 | 22.6 | 23 | 32.644 | -0.38 % | 152.7 | FAIL: f error > 0.3 %, I > 150 nA |
+  | tt | 34.095 | 49.292 | 5.32 / 5.27 | 33.9 | 34 | 32.707 | -0.19 % | 142.0 | PASS |
+  | ss | 33.110 | 47.838 | 5.18 / 5.13 | 41.5 | 41 | 32.796 | +0.09 % | 141.8 | PASS |
+  | ff | 35.093 | 50.791 | 5.43 / 5.39 | 26.7 | 27 | 32.671 | -0.30 % (-0.2974) | 149.9 (149.86) | PASS, at the edge of both limits |
 
-  The same run puts the signed-off schematic (osc.sp) through the same bench at the same codes
+  The ff figures in brackets are the same run's waveforms re-read with the run's own measurement
+  (postlayout_osc._period_current) to more digits: ff meets f_trim by 0.003 % of its 0.3 % and
+  i_total by 0.14 nA of its 150 nA, margins below the difference between benches (issue 33's own
+  bench, output edges and whole periods, read ff at code 27 as -0.33 % and 149.96 nA).  The same
+  run puts the signed-off schematic (osc.sp) through the same bench at the same codes
   (datasheets/sky130/postlayout.md has the whole table, thesis table 3.2 style): at tt, code 64,
-  schematic / extracted f = 35.955 / 28.870 kHz, T' = 10.75 / 11.66 us (+8 %: V_CAP's extracted
-  C), t_delay = 3.16 / 5.66 us, I_DD = 110.6 / 136.6 nA; ss and ff alike (t_delay +2.4-2.5 us,
-  I_DD +18-32 nA); the schematic's calibrated codes 88.2 / 96.6 / 79.9 (tt / ss / ff) agree with
-  the committed datasheet.  With the first floor plan the extracted view ran at T(64) = 41.2 us,
-  t_delay 8.5-8.9 us and the code fell out of range at every corner.  Now the code lands at
-  23-36 at every corner and tt and ss meet f_trim and i_total; ff misses both narrowly: its
-  code (22.6) lies far below the calibration codes, so the straight line through T(64) and
-  T(192) is extrapolated 41 codes (-0.22 %) and rounded (-0.16 %), and its current is 2.7 nA
-  over the limit.  The extra 30-34 nA over the schematic is, by estimate (no split-supply run
-  on the extracted view yet), mostly the starved chain's crowbar: stage k+1 conducts up to
-  its limit (6 times stage k's) while stage k charges its output, so every fF on st0..st2
-  lengthens a crowbar at six times the current that charges it; C V f of the added wiring is
-  about 7 nA.  Remedies: Not done yet, below.  Periods and currents are taken from the discharge edges
-  (whole half periods, as the schematic benches): on the schematic view at ss, code 64, the
-  output toggled twice at the fourth crossing (53.4 us, start-up), which biased an
-  output-edge mean by 7 %; the extracted views show no such double toggle.
+  schematic / extracted f = 36.004 / 29.330 kHz, T' = 10.78 / 11.73 us (+8.8 %: V_CAP's extracted
+  C), t_delay = 3.10 / 5.32 us, I_DD = 113.3 / 136.5 nA; ss and ff alike (T' +7.9-8.8 %,
+  t_delay +2.1-2.2 us, I_DD +16-26 nA); the schematic's calibrated codes 88.4 / 97.0 / 80.1
+  (tt / ss / ff) agree with datasheets/sky130/datasheet.md.  The codes land at 27-41, below the
+  lower calibration code: the straight line through T(64) and T(192) is extrapolated 23-37 codes
+  and rounded (ff: 0.3 code up, about -0.12 % at 0.40 % of the period per code; the rest, about
+  -0.18 %, the extrapolation).  At its trimmed code the extracted view draws 30-39 nA more than
+  the schematic at its own (111.1-112.2 nA, datasheet.md): by estimate (no split-supply run on
+  the extracted view yet) mostly the starved chain's crowbar: stage k+1 conducts up to its limit
+  (6 times stage k's) while stage k charges its output, so every fF on st0..st2 lengthens a
+  crowbar at six times the current that charges it; C V f of the added wiring is about 7 nA.
+  Periods and currents are taken from the discharge edges (whole half periods, as the schematic
+  benches): on the schematic view at ss, code 64, the output once toggled twice at the fourth
+  crossing (53.4 us, start-up; a run of 2026-12-16), which biased an output-edge mean by 7 %.
+
+  Earlier layouts (not today's): the first floor plan (2026-12-16) ran the extracted view at
+  T(64) = 41.2 us, t_delay 8.5-8.9 us, and the code fell out of range at every corner; the
+  compact comparator cell at 274.8 x 200.7 um (`make postlayout`, 2026-12-16) landed at codes
+  29 / 36 / 23 (tt / ss / ff) with tt -0.09 % 142.9 nA, ss -0.03 % 142.1 nA, ff -0.38 % 152.7 nA
+  (ff missed both limits; t_delay 5.5-5.8 us).
 - Planted faults: short across ladder bit 3 (LVS mismatch), guard ring removed (rule script),
   poly bar 0.10 um from a gate head (poly.2 in both decks), MSB unit at half length
   (extracted R_REF(N) not monotonic): 4/4 caught, in CI.
-- Views: LEF (size, 12 pins on met3, obstructions); Verilog compiles and, simulated in
+- Views: LEF (size 297.815 x 191.690 um, 12 pins on met3, obstructions; today's layout,
+  `python -m cotile.signoff all --kit sky130`, 2026-12-17); Verilog compiles and, simulated in
   iverilog, runs at 1/T(64) and 1/T(192) of the datasheet's calibration and stops low.
 
 ## Not done yet
 
-- **Post-layout at ff**: f_trim -0.38 % (limit 0.3 %) and 152.7 nA (limit 150 nA) after the
-  compact comparator cell (tt and ss pass).  Remedies, in order: (1) size C_ramp with the
+- **Post-layout margins at ff**: today's layout meets f_trim and i_total at ff by 0.003 % and
+  0.14 nA (above), less than the spread between two benches; the brief's 100 nA at tt is missed
+  (142.0 nA, spec/unmet.toml sky130_osc_ext_i_typ).  Remedies, in order: (1) size C_ramp with the
   post-layout t_delay (use design.C_WIRE_LAYOUT in the sizing, not only in the prediction):
   C_ramp about 15 % smaller puts the extracted view's code near 80, inside the calibration
   codes (64, 192), where the two-point line interpolates instead of extrapolating; the
-  schematic's code moves from 88 to about 135 (a hand-design decision for the lead: it changes
-  every schematic figure); (2) cut the starved inverters' output C further, which cuts the
+  schematic's code moves from 88 to about 135 (an estimate made on the earlier layout,
+  2026-12-16, not redone; a hand-design decision for the lead: it changes every schematic
+  figure); (2) cut the starved inverters' output C further, which cuts the
   crowbar current six-fold: a standard-cell-like stage (pMOS over nMOS, drains joined by met1,
   no bus between them) instead of the cell's shared bus (1-2.5 fF of lanes per node), vdd/vss
   straps from the source columns to the row rings (two tracks fewer); (3) a smaller ratio
