@@ -483,7 +483,8 @@ none held what was not built at all.  They are replaced by `spec/unmet.toml` and
 The brief's current figure is a row again (issue 11 item 9): `i_typ`, at most 100 nA at tt, 37 C,
 nominal VDD ("of the order of 100 nA"), beside the milestone's worst-corner `i_total` 150 nA,
 which stays.  Both kits miss it on the schematic (108.9 / 110.9 nA) and sky130 after extraction
-(142.9 nA); those are rows of the list until the design meets it.
+(142.9 nA on the earlier layout of 2026-12-16; 142.0 nA on the layout of 2026-12-17, issue 33);
+those are rows of the list until the design meets it.
 
 Writing the list meant running what had no recorded run.  `make faults` on both kits (2026-12-17,
 `python -m cotile.faults`: sky130 7.0 CPU-min, sg13g2 8.9) catches the doubled OTA input by its
