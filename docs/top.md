@@ -115,7 +115,10 @@ and phases 1-2 of the extracted view, the planted fault on sg13g2 (its phase-1 d
 stopped by hand).  `make top KIT=sky130` and `make top KIT=sg13g2` run them.  The extracted
 calibration alone already showed the miss: the extracted oscillator's period at code 64
 (44.1 us) is longer than the 30.5 us target, so the ladder cannot reach 32.768 kHz and f_trim
-fails on the extracted view whatever the store hands over.
+fails on the extracted view whatever the store hands over.  That extracted row is the first floor
+plan's (2026-12-16), not today's layout: on today's (297.8 x 191.7 um) `make postlayout KIT=sky130`
+(2026-12-17) lands the extracted codes at 34 / 41 / 27 (tt / ss / ff, T(64) 33.1-35.1 us); the
+top-level bench has not been rerun on it (spec/unmet.toml sky130_top_extracted).
 
 Planted fault `code_swap_msb`, sky130 tt schematic: the store reads 0xa758 right, the ladder
 gets 0x98 (152) for 0x58 (88); f = 26.562 kHz (-18.94 %): caught by the bit check and by
