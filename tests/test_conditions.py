@@ -161,6 +161,7 @@ def fake_comp(kit_name, build):
     kit = get_kit(kit_name)
     b = build / kit_name
     (b / "netlist").mkdir(parents=True, exist_ok=True)
+    (b / "netlist" / "osc.sp").write_text("* stand-in signed-off netlist (the run fingerprints it)\n")
     ctx = benches.Ctx(kit=kit, build=b, netlist=b / "netlist" / "osc_bench.sp", netlist_split=b / "netlist" / "osc_split.sp",
                       tc_mode="model", netlist_signoff=b / "netlist" / "osc.sp")
     design = types.SimpleNamespace(to_dict=lambda: {}, predictions=dict(v_ref_mV=151.2, t_ramp_us=13.85, tc_f_ppm=3.7))
@@ -177,6 +178,8 @@ def rec(monkeypatch, tmp_path):
     monkeypatch.setattr(flow, "compile_kit", lambda kit_name, *args, **kw: fake_comp(kit_name, build))
     monkeypatch.setattr(flow, "build_dir", lambda kit_name: build / kit_name)
     monkeypatch.setattr(store, "store_dir", lambda kit_name: build / kit_name / "store")
+    # the oscillator run draws its layout (laid-out kits, for the area row): not a bench, no conditions
+    monkeypatch.setattr(characterise.signoff_flow, "layout", lambda *a, **kw: {})
     # oscillator: every corner trims to CODE; a noise density for the jitter bench
     monkeypatch.setattr(characterise, "_cal_result", lambda run, plan: dict(
         ok=True, code=CODE, n_exact=CODE + 0.2, in_range=True, t1=14e-6, t2=16e-6, t_rc=12e-6, t_delay=3e-6,
