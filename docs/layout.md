@@ -175,7 +175,8 @@ to the layout drawn from today's netlist.  Figures of an earlier layout say so, 
   (ff missed both limits; t_delay 5.5-5.8 us).
 - Planted faults: short across ladder bit 3 (LVS mismatch), guard ring removed (rule script),
   poly bar 0.10 um from a gate head (poly.2 in both decks), MSB unit at half length
-  (extracted R_REF(N) not monotonic): 4/4 caught, in CI.
+  (extracted R_REF(N) not monotonic): 4/4 caught, in CI (tests/test_layout.py, on the layout it
+  draws from the hand design's netlist; passed 2026-12-17).
 - Views: LEF (size 297.815 x 191.690 um, 12 pins on met3, obstructions; today's layout,
   `python -m cotile.signoff all --kit sky130`, 2026-12-17); Verilog compiles and, simulated in
   iverilog, runs at 1/T(64) and 1/T(192) of the datasheet's calibration and stops low.
