@@ -1,13 +1,20 @@
 """Synthetic bench results for the checks' tests (no simulation): a results.json of the shape
-cotile.check.measured reads, on which every oscillator row passes.  Every figure that a row
-judges over several runs is computed by the check from the per-run rows (cotile/aggregate.py),
-so tests/test_check.py, tests/test_gates.py and tests/test_worst_case.py change one run's figure
-and expect exactly that row to fail.
+cotile.check.measured reads, on which every oscillator row passes, and on a laid-out kit the
+layout flow's record of the drawn block beside it (the area row reads it there).  Every figure
+that a row judges over several runs is computed by the check from the per-run rows
+(cotile/aggregate.py), so tests/test_check.py, tests/test_gates.py and tests/test_worst_case.py
+change one run's figure and expect exactly that row to fail.
 
 store_results: the same for the store, the per-point rows (cell corner points, Monte Carlo
 samples, leakage runs) that cotile.store.derived aggregates and cotile.store.check judges."""
+import json
+from pathlib import Path
+
 from cotile import aggregate, store
 from cotile.kits import get_kit
+from cotile.signoff import LAID_OUT
+
+NETLIST_SHA = "0" * 63 + "1"     # the fingerprint of the netlist both were made from (made up)
 
 CORNERS = ("tt", "ss", "ff")
 PVT_TEMPS = (20.0, 37.0, 42.0)
@@ -32,6 +39,7 @@ def osc_results(kit: str, corners=CORNERS) -> dict:
                  _run(c, 55.0, vd["nom"], i_total=I_HOT, err_pct=None, f=None)] for c in corners}
     cal = {c: dict(ok=True, code=128, n_exact=128.2, calib_margin=list(MARGINS)) for c in corners}
     res = dict(kit=kit, corners=list(corners), vdd=vd, pvt=pvt, itemp=itemp, calibration=cal,
+               netlist_sha256=NETLIST_SHA,
                nominal=dict(t_edge=2e-9, duty=0.5),
                enable=dict(ok=True, n_high=6, runts=[], late_edges=[], min_high=15e-6),
                jitter=dict(ok=True, rms_pct=0.05, n_periods=8),
@@ -45,6 +53,33 @@ def osc_results(kit: str, corners=CORNERS) -> dict:
 def trim_run(res: dict, corner: str) -> dict:
     """The corner's run at the trim point (37 C, nominal VDD): the f_trim, i_total, i_typ point."""
     return next(r for r in res["pvt"][corner] if r["temp"] == 37.0 and r["vdd"] == res["vdd"]["nom"])
+
+
+def drawn_layout(kit: str, w_um: float = 250.0, h_um: float = 200.0):
+    """The layout flow's record of a drawn osc (cotile.signoff.flow.layout writes it: area =
+    the top cell's bounding box, um^2) on a laid-out kit; None on a kit with no layout."""
+    if kit not in LAID_OUT:
+        return None
+    return dict(gds="osc.gds", top="osc", area_um2=w_um * h_um, bbox=[-1.0, -2.0, w_um - 1.0, h_um - 2.0],
+                netlist_sha256=NETLIST_SHA)
+
+
+def set_drawn_area(record: dict, area_mm2: float, h_um: float = 200.0) -> None:
+    """Redraw the record's bounding box to area_mm2 (height kept), its area with it."""
+    x0, y0 = record["bbox"][:2]
+    w = area_mm2 * 1e6 / h_um
+    record.update(bbox=[x0, y0, x0 + w, y0 + h_um], area_um2=w * h_um)
+
+
+def write_results(folder: Path, res: dict, layout=None) -> Path:
+    """results.json into folder and, when given, the drawn block's record into folder/layout/
+    osc.json, as the flow lays them out in build/<kit>/; returns the results path."""
+    p = folder / "results.json"
+    p.write_text(json.dumps(res))
+    if layout is not None:
+        (folder / "layout").mkdir(exist_ok=True)
+        (folder / "layout" / "osc.json").write_text(json.dumps(layout))
+    return p
 
 
 # ------------------------------------------------------------------ the store

@@ -27,6 +27,7 @@ from cotile import aggregate, characterise, check, mc
 from cotile.kits import get_kit
 from cotile.signoff import klayout, magic
 from cotile.signoff.tools import SignoffError
+from synthetic import NETLIST_SHA, drawn_layout, write_results
 
 FIX = Path(__file__).parent / "fixtures" / "c-iratio-silent-runs"
 # case c-iratio-silent-runs (its README.md): file -> the i_ratio row's verdict, rows that fail
@@ -55,8 +56,10 @@ def test_current_ratio_row_on_the_case_files(name, tmp_path):
     val, where = check.measured(res, get_kit(kit))["i_ratio"]
     ok, misses = CASES[name]
     assert check.judge(_i_ratio_row()[kit], val) is ok, (val, where)
-    p = tmp_path / "results.json"
-    p.write_text(json.dumps(res))
+    # the case files predate the area row's layout record: a drawn block of the same netlist
+    # beside them (synthetic.drawn_layout, 0.05 mm^2) lets the whole check judge that row too
+    res["netlist_sha256"] = NETLIST_SHA
+    p = write_results(tmp_path, res, drawn_layout(kit))
     n, text = check.check(kit, p)
     if misses is None:
         assert n >= 1 and "i_ratio" in check.failed_rows(text), text

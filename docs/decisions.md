@@ -483,7 +483,8 @@ none held what was not built at all.  They are replaced by `spec/unmet.toml` and
 The brief's current figure is a row again (issue 11 item 9): `i_typ`, at most 100 nA at tt, 37 C,
 nominal VDD ("of the order of 100 nA"), beside the milestone's worst-corner `i_total` 150 nA,
 which stays.  Both kits miss it on the schematic (108.9 / 110.9 nA) and sky130 after extraction
-(142.9 nA); those are rows of the list until the design meets it.
+(142.9 nA on the earlier layout of 2026-12-16; 142.0 nA on the layout of 2026-12-17, issue 33);
+those are rows of the list until the design meets it.
 
 Writing the list meant running what had no recorded run.  `make faults` on both kits (2026-12-17,
 `python -m cotile.faults`: sky130 7.0 CPU-min, sg13g2 8.9) catches the doubled OTA input by its
@@ -645,7 +646,7 @@ on rref and osc; osc 297.8 x 191.7 um = 0.0571 mm^2 (was 0.0552; limit 0.06), fi
 extracted chain wiring (fF, total C): x1 11.4, x2 5.5, cmp 11.6 (was 9.2: the OTA's tail and
 second-stage load are 20 um long now), st0 8.9, st1 8.4, st2 11.5 (the chain check's nodes,
 limit 13 fF: cmp largest, pass), cross_n 12.6 (not a checked node; 12.6 before too).  The post-layout figures (make postlayout) were
-not rerun (issue 13).
+not rerun (issue 13); they were on 2026-12-17 (issue 33: docs/layout.md, datasheets/sky130/postlayout.md).
 
 CPU of what changed in `make test` (4 cores, one thread per ngspice): Monte Carlo short form
 sky130 4.9-5.9 CPU-min (was 2.8: three samples, two temperatures each, and the gain's second
