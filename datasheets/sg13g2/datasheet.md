@@ -12,16 +12,16 @@ Not laid out yet (spec/unmet.toml): the area row holds the hand estimate. Other 
 | Supply range (all benches run at its edges) | 1.8 V +-10 % (SKY130), 1.2 V +-10 % (SG13G2) | 1.08..1.32 V | 1.08..1.32 V | every PVT run oscillates at 1.08..1.32 V | PASS |
 | Frequency error after two-point trim, 37 C, nominal VDD | f = 32.768 kHz | +-0.3 % | 0.1347 % | worst corner ss | PASS |
 | Frequency error after trim over 20-42 C x VDD min..max | within +-1 % over 20-42 C | +-1 % | 0.388 % | ff 20 C 1.08 V | PASS |
-| Total supply current, 37 C, nominal VDD (trimmed, every corner) | of the order of 100 nA | <= 150 nA | 143.3 nA | worst corner, 37 C, nominal VDD | PASS |
+| Total supply current, 37 C, nominal VDD (trimmed, every corner) | of the order of 100 nA | <= 150 nA | 143.3 nA | worst corner ff, 37 C, nominal VDD | PASS |
 | Total supply current, tt, 37 C, nominal VDD (trimmed) | of the order of 100 nA | <= 100 nA | 111.5 nA | tt, 37 C, nominal VDD | FAIL |
 | Current variation over -15..55 C (max/min, nominal VDD) | less than 2x over -15 to 55 C | <= 2 x | 1.643 x | tt 1.28, ss 1.23, ff 1.64 | PASS |
 | Output 10-90 % edge into the 50 fF load | 50 fF load | <= 50 ns | 0.1611 ns | tt 37 C nominal VDD | PASS |
 | Output duty cycle | 50 fF load (a clock for digital) | 49..51 % | 50 % | tt 37 C nominal VDD, code 128 | PASS |
 | Glitch-free enable: runt pulses and late edges in the enable bench | glitch-free enable | <= 0 count | 0 count | 5 high pulses, shortest 15.24 us | PASS |
-| rms period jitter (transient noise, tt, 37 C) | below 1 % of the period | <= 1 % of T | 0.2343 % of T | 7 periods, tt 37 C | PASS |
+| rms period jitter, upper end of its 95 % confidence interval (transient noise, tt, 37 C) | below 1 % of the period | <= 1 % of T | 0.4535 % of T | rms 0.206 % over 7 periods, 95 % interval 0.133..0.453 %; tt 37 C | PASS |
 | Area: the drawn block's bounding box (the hand estimate only on a kit with no layout) | <= 0.06 mm2 | <= 0.06 mm2 | 0.03742 mm2 | hand estimate, no layout | PASS |
 | Start-up: period within 1 % of its final value after the supply ramp, VDD min and max (and ss -15 C) | start-up device with a start-up bench at both supply edges | <= 100 us | 27.85 us | worst: min_cold | PASS |
-| Calibrability margin, eq. 5.3 (smaller side, fraction of T_obj/2), every corner | 1.5 T_RC + t_delay >= T_obj/2 >= t_delay + 0.5 T_RC | >= 0 - | 0.4554 - | smaller side over corners | PASS |
+| Calibrability margin, eq. 5.3 (smaller side, fraction of T_obj/2), every corner | 1.5 T_RC + t_delay >= T_obj/2 >= t_delay + 0.5 T_RC | >= 0 - | 0.4554 - | smaller side over corners (least: ss) | PASS |
 
 12 passed, 1 failed
 
@@ -31,7 +31,7 @@ Not laid out yet (spec/unmet.toml): the area row holds the hand estimate. Other 
 - **sg13g2_osc_i_typ** (sg13g2 osc schematic tt, i_typ): 111.5 nA (tt, 37 C, 1.2 V, trimmed code 124) against <= 100 nA (2026-12-17, `make check KIT=sg13g2`).  The brief's own figure at the typical point (issue 11 item 9; i_total's 150 nA at every corner passes at 143.3 nA). Hand budget 95.1 nA at code 128; simulated 111.6 nA there: the PTAT units 91.8 nA as designed, the logic 17.1 nA against 5.1 by hand (standard-cell leakage and crowbar, docs/decisions.md 11); pMOS unit 0.50 x 10 um since issue 12 (110.9 nA with 0.33 x 10). Next: the logic (own low-leakage cells or fewer kit cells on the always-on path) and a smaller PTAT unit current.
 - **sg13g2_osc_fault_ota_period** (sg13g2 osc schematic, fault:ota_input_double_w:period): -0.482 % (worst f_pvt error with the fault (trimmed code 94, trim point -0.069 %); fault-free +0.272 % (code 124)) against caught: the period after the two-point trim misses f_trim (+-0.3 %) or f_pvt (+-1 %) on the fault and meets both on the fault-free circuit (2026-12-17, `make faults KIT=sg13g2`).  As sky130_osc_fault_ota_period: the offset check catches the doubled input device (+19.55 mV, past the 15.1 mV static limit); the two-point trim absorbs it as a static offset (code 94 against 124) and its drift over 20-42 C (+0.086 %) stays inside f_pvt, so the period check does not. Next: as for sky130 (settle with the brief's owner); no limit moves for it.
 - **sg13g2_osc_fault_msb_cal_error** (sg13g2 osc schematic, fault:msb_unit_half:calibrated_error): -0.411 % (worst over 20-42 C x VDD with the fault (trimmed code 125, trim point -0.225 %); fault-free +0.272 % (code 124)) against caught: the calibrated error after the two-point trim misses f_trim (+-0.3 %) or f_pvt (+-1 %) on the fault and meets both on the fault-free circuit (2026-12-17, `make faults KIT=sg13g2`).  As sky130_osc_fault_msb_cal_error: monotonicity catches it (-1.06 LSB at 127 -> 128); the two-point line through codes 64 and 192 absorbs most of the missing 2 LSB and the trimmed code lands one code off (125 against 124), -0.225 % at the trim point and -0.411 % over 20-42 C, inside both limits. Next: as for sky130; no limit moves for it.
-- **sg13g2_osc_layout** (sg13g2 osc extracted, not built): oscillator layout with DRC (the kit's KLayout deck), LVS and extraction (`make drc lvs pex KIT=sg13g2`).  The drawers and sign-off runners exist for SKY130 only (cotile/signoff/flow.py LAID_OUT); KIT=sg13g2 exits 2 with 'not yet laid out for sg13g2'.
+- **sg13g2_osc_layout** (sg13g2 osc extracted, not built): oscillator layout with DRC (the kit's KLayout deck), LVS and extraction (`make drc lvs pex KIT=sg13g2`).  The drawers and sign-off runners exist for SKY130 only (cotile.signoff LAID_OUT); KIT=sg13g2 exits 2 with 'not yet laid out for sg13g2'. Until then the area row of sg13g2 holds the hand estimate (0.0374 mm^2), which on SKY130 reads about half the drawn block (0.0290 against 0.0571 mm^2, 2026-12-17): a lower bound, not a measure of the 0.06 mm^2 limit.
 - **sg13g2_fault_ladder_short** (sg13g2 osc extracted, not built): planted layout fault: a short across a ladder segment, caught by LVS (after sg13g2_osc_layout) (`make layout-faults KIT=sg13g2`)
 - **sg13g2_fault_guard_ring** (sg13g2 osc extracted, not built): planted layout fault: the guard ring removed, caught by a layout rule script (after sg13g2_osc_layout) (`make layout-faults KIT=sg13g2`)
 - **sg13g2_fault_poly_spacing** (sg13g2 osc extracted, not built): planted layout fault: a cut poly spacing, caught by DRC (after sg13g2_osc_layout) (`make layout-faults KIT=sg13g2`)
@@ -98,8 +98,8 @@ Datasheet-only figures (thesis definitions, compared, not pass marks):
 
 - TC (eq. 1.2, 20-42 C, nominal VDD, tt, tc_mode=model): +78 ppm/C (thesis measured 240 ppm/C)
 - Line sensitivity (eq. 1.1, 37 C, tt): -0.47 %/V (thesis -0.7 %/V)
-- Jitter: comparator front end at its switching point (.noise, static bias) refers 749 nV/rtHz (white-equivalent, 1 kHz-1 MHz) to its input; a trnoise source of that density (step 100 ns) in series with the comparator input gives 71.4 ns rms period jitter = 0.234 % of T over 7 periods (thesis: 0.064 % simulated, 0.39 % measured).
-- Allan deviation from N-period jitter (eq. 1.12, same transient-noise run): 2216 ppm at 30 us (N=1, 6 pairs), 2258 ppm at 61 us (N=2, 4 pairs), 1789 ppm at 91 us (N=3, 2 pairs). Extrapolated to 1 s as white FM noise (sigma ~ tau^-1/2; flicker and drift, which set the thesis's floor, are not in a 7-period run): 17.10 ppm. Compared only: thesis 49 ppm measured at 1 s.
+- Jitter: comparator front end at its switching point (.noise, static bias) refers 749 nV/rtHz (white-equivalent, 1 kHz-1 MHz) to its input; white noise of that density (trnoise's waveform, a Gaussian sample every 100 ns, drawn by numpy at noise seed 1: cotile/sim/benches.py noise_source) in series with the comparator input gives 62.8 ns rms period jitter = 0.206 % of T over 7 periods; 95 % confidence interval 0.133..0.453 % of T (chi-square, 6 degrees of freedom: one draw of 7 periods scatters +-29 %), judged on its upper end (run: `python -m cotile jitter --kit sg13g2`, jitter only, 2026-12-17) (thesis: 0.064 % simulated, 0.39 % measured).
+- Allan deviation from N-period jitter (eq. 1.12, same transient-noise run): 1506 ppm at 30 us (N=1, 6 pairs), 2023 ppm at 61 us (N=2, 4 pairs), 1140 ppm at 91 us (N=3, 2 pairs). Extrapolated to 1 s as white FM noise (sigma ~ tau^-1/2; flicker and drift, which set the thesis's floor, are not in a 7-period run): 10.90 ppm. Compared only: thesis 49 ppm measured at 1 s.
 
 ## Current
 

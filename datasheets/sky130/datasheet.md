@@ -12,16 +12,16 @@ Layout (the area row's drawn block; DRC, LVS, extraction): docs/layout.md. Other
 | Supply range (all benches run at its edges) | 1.8 V +-10 % (SKY130), 1.2 V +-10 % (SG13G2) | 1.62..1.98 V | 1.62..1.98 V | every PVT run oscillates at 1.62..1.98 V | PASS |
 | Frequency error after two-point trim, 37 C, nominal VDD | f = 32.768 kHz | +-0.3 % | 0.1804 % | worst corner tt | PASS |
 | Frequency error after trim over 20-42 C x VDD min..max | within +-1 % over 20-42 C | +-1 % | 0.4161 % | tt 20 C 1.62 V | PASS |
-| Total supply current, 37 C, nominal VDD (trimmed, every corner) | of the order of 100 nA | <= 150 nA | 112.2 nA | worst corner, 37 C, nominal VDD | PASS |
+| Total supply current, 37 C, nominal VDD (trimmed, every corner) | of the order of 100 nA | <= 150 nA | 112.2 nA | worst corner ss, 37 C, nominal VDD | PASS |
 | Total supply current, tt, 37 C, nominal VDD (trimmed) | of the order of 100 nA | <= 100 nA | 111.2 nA | tt, 37 C, nominal VDD | FAIL |
 | Current variation over -15..55 C (max/min, nominal VDD) | less than 2x over -15 to 55 C | <= 2 x | 1.22 x | tt 1.22, ss 1.17, ff 1.19 | PASS |
 | Output 10-90 % edge into the 50 fF load | 50 fF load | <= 50 ns | 0.3926 ns | tt 37 C nominal VDD | PASS |
 | Output duty cycle | 50 fF load (a clock for digital) | 49..51 % | 49.9 % | tt 37 C nominal VDD, code 128 | PASS |
 | Glitch-free enable: runt pulses and late edges in the enable bench | glitch-free enable | <= 0 count | 0 count | 5 high pulses, shortest 14.95 us | PASS |
-| rms period jitter (transient noise, tt, 37 C) | below 1 % of the period | <= 1 % of T | 0.2244 % of T | 7 periods, tt 37 C | PASS |
+| rms period jitter, upper end of its 95 % confidence interval (transient noise, tt, 37 C) | below 1 % of the period | <= 1 % of T | 0.2584 % of T | rms 0.117 % over 7 periods, 95 % interval 0.076..0.258 %; tt 37 C | PASS |
 | Area: the drawn block's bounding box (the hand estimate only on a kit with no layout) | <= 0.06 mm2 | <= 0.06 mm2 | 0.05709 mm2 | drawn osc, 297.8 x 191.7 um (top cell's bounding box), 4.9 % below the limit; hand estimate 0.0290 mm2 not used | PASS |
 | Start-up: period within 1 % of its final value after the supply ramp, VDD min and max (and ss -15 C) | start-up device with a start-up bench at both supply edges | <= 100 us | 43.69 us | worst: min_cold | PASS |
-| Calibrability margin, eq. 5.3 (smaller side, fraction of T_obj/2), every corner | 1.5 T_RC + t_delay >= T_obj/2 >= t_delay + 0.5 T_RC | >= 0 - | 0.3041 - | smaller side over corners | PASS |
+| Calibrability margin, eq. 5.3 (smaller side, fraction of T_obj/2), every corner | 1.5 T_RC + t_delay >= T_obj/2 >= t_delay + 0.5 T_RC | >= 0 - | 0.3041 - | smaller side over corners (least: ff) | PASS |
 
 12 passed, 1 failed
 
@@ -95,8 +95,8 @@ Datasheet-only figures (thesis definitions, compared, not pass marks):
 - TC (eq. 1.2, 20-42 C, nominal VDD, tt, tc_mode=card): -72 ppm/C (thesis measured 240 ppm/C)
 - TC with the kit's resistor model as shipped (tc_mode=model, xhigh_po TC lost in ngspice): -228 ppm/C
 - Line sensitivity (eq. 1.1, 37 C, tt): -0.87 %/V (thesis -0.7 %/V)
-- Jitter: comparator front end at its switching point (.noise, static bias) refers 1115 nV/rtHz (white-equivalent, 1 kHz-1 MHz) to its input; a trnoise source of that density (step 100 ns) in series with the comparator input gives 68.5 ns rms period jitter = 0.224 % of T over 7 periods (thesis: 0.064 % simulated, 0.39 % measured).
-- Allan deviation from N-period jitter (eq. 1.12, same transient-noise run): 2163 ppm at 31 us (N=1, 6 pairs), 1340 ppm at 61 us (N=2, 4 pairs), 512 ppm at 92 us (N=3, 2 pairs). Extrapolated to 1 s as white FM noise (sigma ~ tau^-1/2; flicker and drift, which set the thesis's floor, are not in a 7-period run): 4.90 ppm. Compared only: thesis 49 ppm measured at 1 s.
+- Jitter: comparator front end at its switching point (.noise, static bias) refers 1115 nV/rtHz (white-equivalent, 1 kHz-1 MHz) to its input; white noise of that density (trnoise's waveform, a Gaussian sample every 100 ns, drawn by numpy at noise seed 1: cotile/sim/benches.py noise_source) in series with the comparator input gives 35.8 ns rms period jitter = 0.117 % of T over 7 periods; 95 % confidence interval 0.076..0.258 % of T (chi-square, 6 degrees of freedom: one draw of 7 periods scatters +-29 %), judged on its upper end (run: `python -m cotile jitter --kit sky130`, jitter only, 2026-12-17) (thesis: 0.064 % simulated, 0.39 % measured).
+- Allan deviation from N-period jitter (eq. 1.12, same transient-noise run): 775 ppm at 30 us (N=1, 6 pairs), 1045 ppm at 61 us (N=2, 4 pairs), 808 ppm at 91 us (N=3, 2 pairs). Extrapolated to 1 s as white FM noise (sigma ~ tau^-1/2; flicker and drift, which set the thesis's floor, are not in a 7-period run): 7.73 ppm. Compared only: thesis 49 ppm measured at 1 s.
 
 ## Current
 
