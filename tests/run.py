@@ -73,7 +73,8 @@ def main(argv=None) -> int:
     for tag, expr in GROUPS.items():
         ledger = out / f"ledger_{tag}.tsv"
         ledger.unlink(missing_ok=True)
-        env = dict(os.environ, PYTHONPATH=str(ROOT), COTILE_CPU_LEDGER=str(ledger))
+        # unbuffered: the two processes' progress lines reach the console as they come
+        env = dict(os.environ, PYTHONPATH=str(ROOT), COTILE_CPU_LEDGER=str(ledger), PYTHONUNBUFFERED="1")
         paths = [] if any(a.endswith(".py") or "::" in a for a in extra) else [str(ROOT / "tests")]
         cmd = [sys.executable, "-m", "pytest", "-q", "-p", "no:cacheprovider", "-k", expr,
                f"--basetemp={out / ('tmp_' + tag)}", *extra, *paths]
