@@ -7,6 +7,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+from cotile.kits import KITS
+
 ROOT = Path(__file__).resolve().parents[1]
 FIX = "use KIT=sky130 or KIT=sg13g2"
 
@@ -39,8 +41,13 @@ def make_targets() -> list[str]:
 
 
 def _snapshot() -> dict:
+    """Every file under build/ but the folders that the suite's other process writes while this
+    test runs (make test runs two pytest processes side by side, tests/run.py): a kit's own
+    folder and the test runner's.  An unknown kit has no folder of its own to write into."""
     build = ROOT / "build"
-    return {str(p): (p.stat().st_mtime_ns, p.stat().st_size) for p in build.rglob("*")} if build.exists() else {}
+    busy = {build / k for k in KITS} | {build / "tests"}
+    return {str(p): (p.stat().st_mtime_ns, p.stat().st_size) for p in build.rglob("*")
+            if not any(p == b or b in p.parents for b in busy)} if build.exists() else {}
 
 
 def _one_line(p) -> str:
