@@ -61,8 +61,11 @@ check-full: setup
 datasheet: setup
 	$(RUN) datasheet --kit $(KIT)
 
+# The suite as two pytest processes side by side (sg13g2's tests in one, the rest in the other),
+# then one CPU ledger held against the README's budget (tests/run.py); pytest arguments pass
+# through, e.g. make test ARGS="-x"
 test: setup
-	PYTHONPATH=$(CURDIR) $(PY) -m pytest -q tests
+	PYTHONPATH=$(CURDIR) $(PY) tests/run.py $(ARGS)
 
 # The one list of unmet figures and unbuilt parts (issue 11): every figure that misses its limit
 # and every part of the brief not yet built, with its best figure, date, command and attempts.
@@ -107,8 +110,9 @@ mc: setup
 mc-long: setup
 	PYTHONPATH=$(CURDIR) $(PY) -m cotile.mc --kit $(KIT) --long $(if $(DRAW),--draw $(DRAW))
 
-# Planted circuit faults (cotile/faults.py registry), each in a scratch build; non-zero exit
-# unless every one is caught.
+# Planted faults (circuit: cotile/faults.py registry; store; top; layout), each a patch
+# (cotile/fault_patches.py, cotile/signoff/faults.py) applied to a copy in a scratch build;
+# non-zero exit unless every one is caught.
 faults: setup
 	@rc=0; $(PYM) cotile.faults --kit $(KIT) || rc=1; \
 	$(RUN).store --kit $(KIT) --faults || rc=1; \

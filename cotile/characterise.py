@@ -13,13 +13,16 @@ Results go to build/<kit>/results.json; the spec check and the datasheet read th
 """
 from __future__ import annotations
 
+import datetime
 import json
 import math
 import time
 
 import numpy as np
 
-from . import conditions, flow
+from . import conditions, flow, signoff, spec
+from .aggregate import derived
+from .signoff import flow as signoff_flow
 from .analysis import period
 from .sim import benches, measure
 
@@ -125,8 +128,11 @@ def _segments(run, plan) -> list[dict]:
 
 def _row(m: dict, corner, temp) -> dict:
     f = m.get("f")
-    return dict(corner=corner, temp=temp, vdd=m["vdd"], f=f, err_pct=(f / 32768.0 - 1) * 100 if f else None,
-                i_total=m.get("i_total"), t_ramp=m.get("t_ramp"), t_delay=m.get("t_delay"), ok=bool(m.get("ok")))
+    row = dict(corner=corner, temp=temp, vdd=m["vdd"], f=f, err_pct=(f / 32768.0 - 1) * 100 if f else None,
+               i_total=m.get("i_total"), t_ramp=m.get("t_ramp"), t_delay=m.get("t_delay"), ok=bool(m.get("ok")))
+    if m.get("error"):          # the run failed or left no wave: not a circuit that did not oscillate
+        row["error"] = m["error"]
+    return row
 
 
 def _pvt_case(ctx, name, corner, temp, vdds, code, seed=None, sub="pvt", tc_mode=None,
@@ -171,9 +177,11 @@ def calibrate_samples(ctx, seeds, corner: str | None = None, temps=None, vdds=No
     for k, (s, t, plan) in plans.items():
         out[s]["rows"] += [_row(m, corner, t) for m in _segments(b[k], plan)]
     for s in seeds:
-        errs = [r["err_pct"] for r in out[s]["rows"] if r["err_pct"] is not None]
-        complete = bool(out[s]["rows"]) and all(r["ok"] for r in out[s]["rows"])
-        out[s]["err_max_pct"] = max(errs, key=abs) if (errs and complete) else None
+        # every point ran with a finite error, or no worst error (max() keeps or drops a nan by
+        # its place in the list)
+        errs = [r["err_pct"] for r in out[s]["rows"]]
+        complete = bool(errs) and all(r["ok"] and spec.finite(r["err_pct"]) for r in out[s]["rows"])
+        out[s]["err_max_pct"] = max(errs, key=abs) if complete else None
     return out
 
 
@@ -269,6 +277,11 @@ def run(kit_name: str, full: bool = False, extras: bool = True, form: str | None
     corners = corner_set(kit, form=form)
     typ = osc_conditions()["typical_corner"]
     vn = kit.vdd_nom
+    signoff_text = ctx.netlist_signoff.read_text()
+    if kit.name in signoff.LAID_OUT:
+        # the area row is the drawn block's (cotile/check.py): draw it from this netlist (a few
+        # seconds, no DRC); a drawing error stops the run here, before any bench
+        signoff_flow.layout(kit.name, ctx.build, netlist_text=signoff_text, blocks=("osc",))
     flow.say(f"[{kit.name}] benches: corners {', '.join(corners)} ({'full' if full else 'short'} form)")
 
     # ---------------- stage A
@@ -276,7 +289,9 @@ def run(kit_name: str, full: bool = False, extras: bool = True, form: str | None
     a = benches.run(cases, kit, "stage A (nominal, two-point calibration, start-up, .noise)")
 
     res = dict(kit=kit.name, full=full, corners=corners, vdd=dict(min=kit.vdd_min, nom=vn, max=kit.vdd_max),
-               design=d.to_dict(), unit=comp["info"], tc_mode=ctx.tc_mode)
+               design=d.to_dict(), unit=comp["info"], tc_mode=ctx.tc_mode,
+               run=made_by(f"python -m cotile sim --kit {kit.name}" + (" --full" if full else ""), form),
+               netlist_sha256=signoff_flow.fingerprint(signoff_text))     # the signed-off view simulated
     nom = _osc(a["nominal"], vn)
     res["nominal"] = nom
     res["nominal_wave"] = str(a["nominal"].folder / "wave.txt")
@@ -293,7 +308,7 @@ def run(kit_name: str, full: bool = False, extras: bool = True, form: str | None
     try:
         nrun = a[f"noise_{typ}"]
         dens = benches.input_noise_density(nrun)
-        nt = kit.trnoise_step
+        nt = kit.noise_step
         noise = dict(density=dens, nt=nt, rms=dens / math.sqrt(2 * nt),
                      vsw=nrun.results.get("vsw"), vref=nrun.results.get("vref"))
     except Exception as e:   # reported as a missing jitter figure, never hidden
@@ -310,12 +325,13 @@ def run(kit_name: str, full: bool = False, extras: bool = True, form: str | None
         {"pvt": pvt, "itemp": itemp, "tcmode": tcmode}[kind].setdefault(c, []).extend(rows)
     res["pvt"], res["itemp"], res["tcmode"] = pvt, itemp, tcmode
     if "jitter" in b:
-        res["jitter"] = _jitter(b["jitter"], vn)
+        res["jitter"] = dict(_jitter(b["jitter"], vn), run=res["run"], noise_seed=osc_conditions()["noise_seed"])
     if "enable" in b:
         res["enable"] = _enable(b["enable"], vn, cal[typ])
         res["enable_wave"] = str(b["enable"].folder / "wave.txt")
     res["derived"] = derived(res, kit)
     res["seconds"] = time.time() - t0
+    res["finished"] = time.strftime("%Y-%m-%d %H:%M UTC", time.gmtime())
     out = ctx.build / "results.json"
     tmp = out.with_suffix(".tmp")
     tmp.write_text(json.dumps(res, indent=1, default=_json))
@@ -334,8 +350,8 @@ def _jitter_case(ctx, noise, code=None):
     # the periods are read from the discharge edges (measure.period_jitter)
     osc = osc_conditions()
     return benches.osc_case(ctx, "jitter", osc["typical_corner"], osc["trim_temp"], kit.vdd_nom, code, T_JITTER,
-                            noise=noise, sub="jitter", t_en=1.013e-6, chgtol=kit.trnoise_chgtol)
-    # (en off the trnoise breakpoint grid: a PWL corner on a breakpoint lost the step)
+                            noise=noise, sub="jitter", t_en=1.013e-6, chgtol=kit.noise_chgtol)
+    # (en off the noise source's breakpoint grid, every NT: a PWL corner on a breakpoint lost the step)
 
 
 def _json(o):
@@ -353,6 +369,12 @@ def _osc(run, vdd) -> dict:
         return measure.oscillation(run.table(), vdd)
     except Exception as e:   # a missing file is reported, not hidden
         return dict(ok=False, error=str(e))
+
+
+def made_by(command: str, form: str) -> dict:
+    """What made a results.json entry: the command, the form and the date (the datasheet names
+    the run beside its figures)."""
+    return dict(command=command, form=form, date=datetime.date.today().isoformat())
 
 
 def _jitter(run, vdd) -> dict:
@@ -430,47 +452,6 @@ def _enable(run, vdd, cal_tt) -> dict:
                 late_edges=[float(x) for x in late])
 
 
-def derived(res: dict, kit) -> dict:
-    """Figures computed from several runs: worst error, current ratio, TC, line sensitivity."""
-    out = {}
-    errs = [r["err_pct"] for rows in res["pvt"].values() for r in rows if r["err_pct"] is not None]
-    out["err_max_pct"] = max(errs, key=abs) if errs else None
-    out["pvt_complete"] = all(r["ok"] for rows in res["pvt"].values() for r in rows) and bool(errs)
-    osc = osc_conditions()
-    nom_rows = {(r["temp"], r["vdd"]): r for r in res["pvt"].get(osc["typical_corner"], [])}
-    vn = kit.vdd_nom
-    # TC (eq. 1.2) over the PVT window (20-42 C) around the trim point (37 C)
-    t_lo, t_ref, t_hi = min(osc["pvt_temps"]), osc["trim_temp"], max(osc["pvt_temps"])
-    try:
-        f_lo, f_ref, f_hi = (nom_rows[(t, vn)]["f"] for t in (t_lo, t_ref, t_hi))
-        out["tc_ppm"] = 1e6 / f_ref * (f_hi - f_lo) / (t_hi - t_lo)                    # eq. 1.2
-        fmin, fmax = nom_rows[(t_ref, kit.vdd_min)]["f"], nom_rows[(t_ref, kit.vdd_max)]["f"]
-        out["line_pct_per_v"] = 100 / f_ref * (fmax - fmin) / (kit.vdd_max - kit.vdd_min)  # eq. 1.1
-    except (KeyError, TypeError):
-        pass
-    for mode, rows in res.get("tcmode", {}).items():
-        fr = {r["temp"]: r["f"] for r in rows}
-        if all(fr.get(t) for t in osc["pvt_temps"]):
-            out[f"tc_ppm_{mode}"] = 1e6 / fr[t_ref] * (fr[t_hi] - fr[t_lo]) / (t_hi - t_lo)
-    # current over -15..55 C at nominal VDD, per corner
-    ratios = {}
-    for c, rows in res["itemp"].items():
-        cur = [r["i_total"] for r in rows if r["i_total"]]
-        cur += [r["i_total"] for r in res["pvt"].get(c, []) if r["vdd"] == vn and r["i_total"]]
-        if len(cur) >= 3:
-            ratios[c] = max(cur) / min(cur)
-    out["i_ratio"] = ratios
-    out["i_ratio_max"] = max(ratios.values()) if ratios else None
-    i37 = [r["i_total"] for rows in res["pvt"].values() for r in rows
-           if r["temp"] == t_ref and r["vdd"] == vn and r["i_total"]]
-    out["i_total_max_nA"] = max(i37) * 1e9 if i37 else None
-    out["i_total_all_max_nA"] = max((r["i_total"] for rows in res["pvt"].values() for r in rows if r["i_total"]),
-                                    default=float("nan")) * 1e9
-    margins = [min(v["calib_margin"]) for v in res["calibration"].values() if "calib_margin" in v]
-    out["calib_margin_min"] = min(margins) if margins else None
-    return out
-
-
 def rerun_jitter(kit_name: str) -> dict:
     """Re-run only the transient-noise bench and update results.json (its noise density is
     measured again too: nothing is taken from an earlier run)."""
@@ -486,12 +467,13 @@ def rerun_jitter(kit_name: str) -> dict:
     a = benches.run([benches.noise_case(ctx, typ, osc["trim_temp"], vn, period.CODE_NOMINAL)], kit, ".noise")
     nrun = a[f"noise_{typ}"]
     dens = benches.input_noise_density(nrun)
-    nt = kit.trnoise_step
+    nt = kit.noise_step
     noise = dict(density=dens, nt=nt, rms=dens / math.sqrt(2 * nt),
                  vsw=nrun.results.get("vsw"), vref=nrun.results.get("vref"))
     b = benches.run([_jitter_case(ctx, noise, res.get("calibration", {}).get(typ, {}).get("code"))], kit, "transient noise")
     res["noise"] = noise
-    res["jitter"] = _jitter(b["jitter"], vn)
+    res["jitter"] = dict(_jitter(b["jitter"], vn), run=made_by(f"python -m cotile jitter --kit {kit.name}", "jitter only"),
+                         noise_seed=osc["noise_seed"])
     tmp = path.with_suffix(".tmp")
     tmp.write_text(json.dumps(res, indent=1, default=_json))
     tmp.replace(path)

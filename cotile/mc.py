@@ -138,10 +138,17 @@ def monotonicity(r) -> dict:
         raise ValueError(f"monotonicity needs R at all 256 codes, got {len(r)}")
     s = ladder_steps(r)
     lsb = (r[-1] - r[0]) / (len(r) - 1)
+    # a step that cannot be read (a code whose DC point did not converge: NaN, or +-inf) is not
+    # shown to rise: it counts as a bad step, and min_step_* are NaN unless every step is read
+    unread = ~np.isfinite(s)
+    n_bad = int(np.sum(s[~unread] <= 0)) + int(np.sum(unread))
+    if unread.any() or not np.isfinite(lsb):
+        k = int(np.argmax(unread)) if unread.any() else 0
+        return dict(ok=False, min_step_ohm=float("nan"), min_step_lsb=float("nan"), at_code=k,
+                    lsb_ohm=float(lsb), n_bad=n_bad, n_unread=int(np.sum(unread)))
     k = int(np.argmin(s))
-    n_bad = int(np.sum(s <= 0))
     return dict(ok=n_bad <= LADDER_NONINCREASING_MAX, min_step_ohm=float(s[k]), min_step_lsb=float(s[k] / lsb),
-                at_code=k, lsb_ohm=float(lsb), n_bad=n_bad)
+                at_code=k, lsb_ohm=float(lsb), n_bad=n_bad, n_unread=0)
 
 
 def offset_limits(pred: dict, kit_name: str) -> dict:
@@ -184,17 +191,22 @@ def offset_figures(vref: dict, vsw: dict, ramp_share: float) -> dict:
 
 def systematic_offset_check(fig: dict, lim: dict) -> bool:
     """The mismatch-free circuit's offset at every temperature within lim['systematic_max_V']."""
-    return all(abs(v) <= lim["systematic_max_V"] for v in fig["offset_V"].values())
+    return bool(fig["offset_V"]) and all(spec.meets(v, abs_max=lim["systematic_max_V"]) for v in fig["offset_V"].values())
 
 
-def ota_gain(out: float, out_step: float, step: float = GAIN_STEP) -> float:
-    """The OTA's DC gain from the offset bench's two operating points: the output follows the
-    set point raised by `step` to within step / (1 + A), so A = dV_out / (step - dV_out)
-    (mc_offset.cir.j2).  An output that does not follow (stuck at a rail) gives 0."""
-    d = out_step - out
-    if d >= step:
-        return math.inf
-    return max(0.0, d / (step - d))
+def ota_gain(miss: float, miss_step: float, step: float = GAIN_STEP) -> float:
+    """The OTA's DC gain from the offset bench's two operating points (mc_offset.cir.j2).  `miss`
+    is V_out - V_mid at the set point, `miss_step` the same with V_mid raised by `step`: the
+    output follows by dV_out = step + miss_step - miss, within step / (1 + A) of the step, so
+        A = dV_out / (step - dV_out) = (step + miss_step - miss) / (miss - miss_step).
+    The difference miss - miss_step (~ step / A, tens of uV) is read from the misses themselves
+    (mV, six digits: nV), not from the output levels, whose six printed digits resolve only
+    10 uV at 1 V.  An output that does not follow (stuck at a rail) gives 0; one that moves the
+    wrong way or by more than the step (no negative feedback) gives 0, never infinity."""
+    follow, lag = step + miss_step - miss, miss - miss_step
+    if lag <= 0.0 or follow <= 0.0:
+        return 0.0
+    return follow / lag
 
 
 def gain_check(fig: dict, lim: dict) -> bool:
@@ -202,13 +214,13 @@ def gain_check(fig: dict, lim: dict) -> bool:
     OTA stuck at a rail or with low gain makes the offset reading void (the bench's feedback
     then settles off the switching point)."""
     g = fig.get("gain")
-    return bool(g) and all(x >= lim["gain_min"] for x in g.values())
+    return bool(g) and all(spec.meets(x, lo=lim["gain_min"]) for x in g.values())
 
 
 def offset_check(fig: dict, lim: dict) -> dict:
-    static_ok = abs(fig["offset_37_V"]) <= lim["static_max_V"] and all(
-        abs(v) <= lim["static_max_V"] for v in fig["offset_V"].values())
-    drift_ok = abs(fig["drift_pct"]) <= lim["drift_max_pct"]
+    static_ok = spec.meets(fig["offset_37_V"], abs_max=lim["static_max_V"]) and bool(fig["offset_V"]) and all(
+        spec.meets(v, abs_max=lim["static_max_V"]) for v in fig["offset_V"].values())
+    drift_ok = spec.meets(fig["drift_pct"], abs_max=lim["drift_max_pct"])
     gain_ok = gain_check(fig, lim) if "gain" in fig else True
     return dict(ok=bool(static_ok and drift_ok and gain_ok), static_ok=bool(static_ok), drift_ok=bool(drift_ok),
                 gain_ok=bool(gain_ok))
@@ -252,7 +264,7 @@ def calibrability_check(margins, kit_name: str) -> bool:
     if margins is None or len(margins) != 2:
         return False
     floor = spec.value("oscillator", "calibrable", "min", kit_name)
-    return all(m is not None and m >= floor for m in margins)
+    return all(spec.meets(m, lo=floor) for m in margins)
 
 
 # ------------------------------------------------------------------------ the DC benches
@@ -321,7 +333,7 @@ def parse_offset(run, n_inst: int, lim: dict) -> list[dict]:
         try:
             vref = {t: run.results[f"vref{k}@{t}"] for t in temps}
             off = {t: run.results[f"off{k}@{t}"] for t in temps}
-            gain = {t: ota_gain(run.results[f"out{k}@{t}"], run.results[f"outg{k}@{t}"]) for t in temps}
+            gain = {t: ota_gain(off[t], run.results[f"offg{k}@{t}"]) for t in temps}
         except KeyError as e:
             raise ngspice.SimError(f"{run.name}: result {e} missing, see {run.folder / 'ngspice.log'}")
         fig = offset_figures(vref, {t: vref[t] + off[t] for t in temps}, lim["ramp_share"])
@@ -400,7 +412,8 @@ def run_mc(kit_name: str, n: int | None = None, seed0: int | None = None, n_tran
     """n samples (default: the short form's count): the DC part on all, the calibration
     transients on the first n_tran (default all), seeds from seed0 (default: spec/conditions.toml
     [mc] seed0), the process drawn per `draw` (default: the kit's first draw of [mc] draws).
-    `comp` is a compile_kit result (a planted-fault scratch build passes its own).  write_views:
+    `comp` is a compile_kit result, or a planted fault's scratch build (cotile/faults.plant: the
+    result names the fault in `planted`).  write_views:
     the datasheet page of this draw alone (main() writes every draw's on one page)."""
     n = conditions.form("mc", "short")["samples"] if n is None else n
     seed0 = mc_conditions()["seed0"] if seed0 is None else seed0
@@ -442,7 +455,7 @@ def run_mc(kit_name: str, n: int | None = None, seed0: int | None = None, n_tran
                n_ladder=sum("ladder_seed" in e for e in samples),
                models=ctx.mc_models(mc_conditions()["corner"], seed0, draw),
                offset_limits=lim, cal_err_limit_pct=cal_err_limit(kit.name), typical=typ, samples=samples,
-               cal_note=cal_note, faults=list(comp.get("faults", ())),
+               cal_note=cal_note, planted=comp.get("planted"),
                rule=d.predictions.get("mirror_rule"),
                unit={k: v for k, v in (d.to_dict().get("p_unit") or {}).items() if k in ("w", "l")})
     res["summary"] = summarise(res)
@@ -469,7 +482,7 @@ def _cal_summary(c: dict, kit_name: str) -> dict:
     margins = [float(m) for m in cal["calib_margin"]]
     err = c.get("err_max_pct")
     calib_ok = calibrability_check(margins, kit_name) and bool(cal.get("in_range"))
-    err_ok = err is not None and abs(err) <= cal_err_limit(kit_name)
+    err_ok = spec.meets(err, abs_max=cal_err_limit(kit_name))
     return dict(ok=bool(calib_ok and err_ok), calib_ok=bool(calib_ok), err_ok=bool(err_ok), margins=margins,
                 err_max_pct=err, margin_pct=(cal_err_limit(kit_name) - abs(err)) if err is not None else None,
                 code=cal.get("code"), n_exact=cal.get("n_exact"), t_rc=cal.get("t_rc"),
@@ -514,8 +527,10 @@ def summarise(res: dict) -> dict:
              "calibrability": [e["sample"] for e in res["samples"] if "cal" in e and not e["cal"].get("calib_ok")],
              "cal_error": [e["sample"] for e in res["samples"] if "cal" in e and not e["cal"].get("err_ok")]}
     out["fails"] = fails
-    out["yield"] = float(np.mean([e["ok"] for e in res["samples"]]))
-    out["pass"] = all(not v for v in fails.values()) and out["n_failed_runs"] == 0 and not res.get("cal_note")
+    out["yield"] = float(np.mean([e["ok"] for e in res["samples"]])) if res["samples"] else 0.0
+    # no sample is no pass (every list of failing samples is empty then, and all() of them True)
+    out["pass"] = bool(res["samples"]) and all(not v for v in fails.values()) and out["n_failed_runs"] == 0 \
+        and not res.get("cal_note")
     return out
 
 

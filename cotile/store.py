@@ -13,6 +13,7 @@ from __future__ import annotations
 
 import argparse
 import json
+import math
 import sys
 import time
 from pathlib import Path
@@ -20,6 +21,7 @@ from pathlib import Path
 import numpy as np
 
 from . import conditions, unmet
+from .spec import finite, meets
 from .analysis import sram
 from .blocks.sram_cell import render_cell
 from .kits import get_kit, KitError, unknown_kit
@@ -95,6 +97,23 @@ def models(kit, corner: str, mc: bool = False, cells: bool = True) -> list[str]:
 
 
 # ----------------------------------------------------------------------------- cell benches
+# The butterfly's input is swept 0..v in v/BUTTERFLY_STEPS at each array supply v.  A hold SNM
+# below one such step is not resolved: the lobe lies between two samples and its size is the
+# linear interpolation's, not the cell's.  So a supply counts as holding only where the SNM
+# exceeds one step (snm_floor).  Measured against a transient hold (nominal devices, 1 x 2 array,
+# every cell holding 0 and 1 for 200 ms, 2026-12-17): every supply whose SNM exceeded one step
+# kept its bits (the least: sky130 ss 27 C, 0.275 V, 5.1 mV against a 3.4 mV step), and every
+# one below lost them (sky130 tt 27 C, 0.25 V, 0.04 mV; tt 55 C, 0.225 V, 0.8 mV; sg13g2 tt
+# 55 C, 0.2 V, 2.1 mV against 2.5 mV; snfp -15 C, 0.225 V, 0.1 mV): docs/store.md, "Retention
+# supply".
+BUTTERFLY_STEPS = 80
+
+
+def snm_floor(supplies) -> list[float]:
+    """The hold SNM each supply must exceed to count as holding: one input step of the butterfly."""
+    return [v / BUTTERFLY_STEPS for v in supplies]
+
+
 def cell_cases(kit, c: sram.CellSize, folder: Path, corners, temps=None, seeds=(0,), mc=False, sweep=None,
                vdd: float | None = None):
     """(name, folder, deck) of the cell bench: one deck per corner (and seed), every temperature
@@ -114,7 +133,7 @@ def cell_cases(kit, c: sram.CellSize, folder: Path, corners, temps=None, seeds=(
             for part in (("butterfly",) if mc else ("butterfly", "leak")):
                 deck = benches.render("store_cell", kit=kit, temps=list(temps), corner=corner, seed=seed if mc else 0,
                                       models=lines, cell_netlist=net, supplies=drv_supplies(kit, sweep, vdd),
-                                      step=sweep["step"], part=part)
+                                      step=sweep["step"], part=part, butterfly_steps=BUTTERFLY_STEPS)
                 if mc:
                     # fixed seed: setseed then mc_source redraws every agauss (seeds start at 1)
                     deck = deck.replace(".control\n", f".control\nsetseed {seed}\nmc_source\n", 1)
@@ -128,7 +147,10 @@ def cell_leak_worse(at, supplies, rails: bool = True) -> dict:
     supply, read bitline at 0 V) and, per rail, rail[v] = dict(cell: the array supply's part,
     rbl: the read bitline's, which the precharge (vdd_p) feeds in the store).  at(column, v):
     the cell bench's reading (columns <name>1 / <name>0: the cell holding 1 / 0)."""
-    w = lambda name, v: max(at(f"{name}1", v), at(f"{name}0", v))
+    def w(name, v):
+        # nan if either state is not a number (max() drops a nan in second place)
+        a, b = at(f"{name}1", v), at(f"{name}0", v)
+        return max(a, b) if math.isfinite(a) and math.isfinite(b) else math.nan
     out = dict(leak={v: w("leak", v) for v in supplies}, leak_ret={v: w("leakr", v) for v in supplies})
     if rails:
         out["rail"] = {v: dict(cell=w("lc", v), rbl=w("lb", v)) for v in supplies}
@@ -153,21 +175,31 @@ def read_cell(runs: dict, name: str, kit, temp: float, sweep: dict | None = None
         t = run.table(f"vtc_{tk}_{i}.txt")
         x = next(v for k, v in t.items() if not k.startswith("v("))
         snm.append(sram.hold_snm(x, t["v(outa)"], t["v(outb)"]))
+    # the DRV: the lowest swept supply shown to hold (sram.drv); drv_fails_at the one below it
+    # (None: every swept supply held, the DRV is at most the bottom of the sweep)
+    d = sram.drv(sup, snm, floor=snm_floor(sup))
     if f"{name}:leak" not in runs:
-        return dict(supplies=sup, snm=snm, drv=sram.drv(sup, snm), snm_nom=snm[-1])
+        return dict(supplies=sup, snm=snm, drv=d.v, drv_fails_at=d.fails_at, snm_drv=snm[sup.index(d.v)],
+                    snm_nom=snm[-1])
     lt = runs[f"{name}:leak"].table(f"leak_{tk}.txt")
-    vs = next(v for k, v in lt.items() if not (k.startswith("v(") or k.startswith("leak")))
+    vs = np.asarray(next(v for k, v in lt.items() if not (k.startswith("v(") or k.startswith("leak"))), dtype=float)
     order = np.argsort(vs)
+    span = (float(vs.min()), float(vs.max())) if len(vs) and np.all(np.isfinite(vs)) else (math.inf, -math.inf)
 
     def at(col, v):
-        return float(np.interp(v, vs[order], lt[col][order]))
+        # np.interp holds the end point past the sweep: a supply the leakage sweep did not reach
+        # (a sweep cut short) reads nan, as does a point next to a nan of the column
+        if not span[0] - 1e-6 <= v <= span[1] + 1e-6:
+            return math.nan
+        return float(np.interp(v, vs[order], np.asarray(lt[col], dtype=float)[order]))
     worse = cell_leak_worse(at, sup, rails="lc1" in lt)
     leak, leak_ret, rail = worse["leak"], worse["leak_ret"], worse.get("rail", {})
     # the leakage figures count only if both cells really held their states there
     held = {v: at("v(x1.q)", v) > 0.5 * v > at("v(x0.q)", v) and at("v(x1r.q)", v) > 0.5 * v > at("v(x0r.q)", v)
             for v in sup}
-    return dict(supplies=sup, snm=snm, drv=sram.drv(sup, snm), snm_nom=snm[-1], leak=leak,
-                leak_ret=leak_ret, held=held, leak_nom=leak[top], states_ok=held[top], leak_rail=rail.get(top))
+    return dict(supplies=sup, snm=snm, drv=d.v, drv_fails_at=d.fails_at, snm_drv=snm[sup.index(d.v)],
+                snm_nom=snm[-1], leak=leak, leak_ret=leak_ret, held=held, leak_nom=leak[top], states_ok=held[top],
+                leak_rail=rail.get(top))
 
 
 def size_sweep(kit_name: str) -> dict:
@@ -185,14 +217,29 @@ def size_sweep(kit_name: str) -> dict:
         rows = {}
         for corner, temp in points:
             r = read_cell(runs, f"{c.name}_{corner}", kit, temp)
-            rows[f"{corner}@{temp:g}"] = dict(drv=r["drv"], snm_nom=r["snm_nom"], leak_nom=r["leak_nom"],
+            rows[f"{corner}@{temp:g}"] = dict(drv=r["drv"], drv_fails_at=r["drv_fails_at"], snm_nom=r["snm_nom"],
+                                              snm_drv=r["snm_drv"], leak_nom=r["leak_nom"],
                                               states_ok=r["states_ok"],
                                               leak_ret={f"{v:g}": x for v, x in r["leak_ret"].items()})
-        out[c.name] = dict(size=c.as_dict(), area_proxy=c.area_proxy(), points=rows,
-                           worst_drv=max(v["drv"] for v in rows.values()),
-                           worst_leak=max(v["leak_nom"] for v in rows.values()),
-                           min_snm_nom=min(v["snm_nom"] for v in rows.values()))
+        out[c.name] = dict(size=c.as_dict(), area_proxy=c.area_proxy(), points=rows, **candidate_worst(rows))
     return out
+
+
+def candidate_worst(points: dict) -> dict:
+    """A sizing candidate's worst figures over its corner points (key -> size_sweep row): the
+    greatest DRV, the greatest leakage per cell at VDD, the least hold SNM at VDD; each None
+    where a point's figure is not a number (worst_of: max/min would drop it by its place)."""
+    def worst(col, greatest, valid=finite):
+        return worst_of([(v[col], k) for k, v in points.items()], greatest=greatest, valid=valid)[0]
+    return dict(worst_drv=worst("drv", True), worst_leak=worst("leak_nom", True, _positive),
+                min_snm_nom=worst("snm_nom", False))
+
+
+def candidate_leak_ret(points: dict, v_r: float):
+    """A sizing candidate's greatest retention leakage per cell over its corner points, at the
+    swept supply nearest the retention supply v_r; None where a point's is not a positive number."""
+    key = min(points[next(iter(points))]["leak_ret"], key=lambda v: abs(float(v) - v_r))
+    return worst_of([(p["leak_ret"][key], k) for k, p in points.items()], greatest=True, valid=_positive)[0]
 
 
 # ----------------------------------------------------------------------------- spec
@@ -211,12 +258,19 @@ def design_choice(kit_name: str, spec: dict) -> dict:
 
 
 # ----------------------------------------------------------------------------- netlists
-def write_store(kit, c, folder: Path, words: int, bits: int, fault_cell=None, tag: str = "") -> Path:
+def write_store(kit, c, folder: Path, words: int, bits: int) -> Path:
     from .blocks.sram_array import render_store
     folder.mkdir(parents=True, exist_ok=True)
-    path = folder / f"store_{words}x{bits}{tag}.sp"
-    path.write_text(render_store(kit, c, words, bits, fault_cell=fault_cell))
+    path = folder / f"store_{words}x{bits}.sp"
+    path.write_text(render_store(kit, c, words, bits))
     return path
+
+
+def plant_open_rwl(net: Path, folder: Path, words: int) -> Path:
+    """The planted fault's netlist: a copy of the store netlist `net` in `folder`, patched by
+    fault_patches.OPEN_RWL (the read wordline open in cell (words - 1, OPEN_RWL_BIT))."""
+    from .fault_patches import OPEN_RWL, OPEN_RWL_BIT
+    return OPEN_RWL.apply_file(net, folder / f"{net.stem}_{OPEN_RWL.name}.sp", row=words - 1, bit=OPEN_RWL_BIT)
 
 
 # ----------------------------------------------------------------------------- transients
@@ -306,11 +360,35 @@ def _sample(table: dict, col: str, t: float) -> float:
     return float(np.interp(t, table["time"], table[col]))
 
 
+def unreadable(t: dict, st, cols: list[str], samples: list) -> str | None:
+    """Why a store transient's wave cannot be read at its samples (None: it can).  np.interp
+    holds the last point past a wave's end, and nan > VDD/2 reads as a 0 bit; so a wave that
+    stops before the stimulus's end (st.t; the deck runs 5 ns beyond it), a read column that is
+    absent or holds a value that is not a finite number, or no sample planned at all, reads
+    nothing (as store_retention.read_retention and top.evaluate_store)."""
+    if not samples:
+        return "no sample planned in the stimulus"
+    gone = [c for c in cols if c not in t]
+    if gone:
+        return f"the wave has no column {', '.join(gone[:4])}"
+    end = float(t["time"][-1]) if len(t["time"]) else -math.inf
+    if not end >= st.t:
+        return f"the wave ends at {end * 1e6:.4g} us, before the stimulus's end {st.t * 1e6:.4g} us"
+    bad = [c for c in cols + ["time"] if not np.all(np.isfinite(np.asarray(t[c], dtype=float)))]
+    if bad:
+        return f"levels not finite in {', '.join(bad[:4])}"
+    return None
+
+
 def read_pattern(run, st, bits: int, vdd: float) -> dict:
-    """Bit errors of every read against what was written."""
+    """Bit errors of every read against what was written; ok False and errors None where the run
+    failed or its wave cannot be read at every read (unreadable)."""
     if not run.ok:
         return dict(ok=False, errors=None, reads=[], note=f"simulation failed: {run.folder}/ngspice.log")
     t = run.table()
+    why = unreadable(t, st, [f"v(dout{b})" for b in range(bits)], st.reads)
+    if why:
+        return dict(ok=False, errors=None, reads=[], note=f"{why}: {run.folder}/ngspice.log")
     reads, errors = [], 0
     for ts, w, expect in st.reads:
         got = sum(1 << b for b in range(bits) if _sample(t, f"v(dout{b})", ts) > vdd / 2)
@@ -321,12 +399,17 @@ def read_pattern(run, st, bits: int, vdd: float) -> dict:
 
 
 def read_loader(run, st, bits: int, vdd: float) -> dict:
+    """Bit errors of the loader's stages after every word shifted in; ok False and errors None
+    where the run failed or its wave cannot be read at every load (unreadable)."""
     if not run.ok:
         return dict(ok=False, errors=None, loads=[], note=f"simulation failed: {run.folder}/ngspice.log")
     t = run.table()
+    col = "v(xstore.sq{})" if "v(xstore.sq0)" in t else "v(xstore.xperiph.sq{})"
+    why = unreadable(t, st, [col.format(b) for b in range(bits)], st.loads)
+    if why:
+        return dict(ok=False, errors=None, loads=[], note=f"{why}: {run.folder}/ngspice.log")
     loads, errors = [], 0
     for ts, expect in st.loads:
-        col = "v(xstore.sq{})" if "v(xstore.sq0)" in t else "v(xstore.xperiph.sq{})"
         got = sum(1 << b for b in range(bits) if _sample(t, col.format(b), ts) > vdd / 2)
         bad = bin(got ^ expect).count("1")
         errors += bad
@@ -449,18 +532,23 @@ def run_flow(kit_name: str, long: bool = False, build: Path | None = None, form:
         f" ({form} form)")
     net_full = write_store(kit, c, folder, 16, 16)
     net_pat = net_full if (words_p, bits_p) == (16, 16) else write_store(kit, c, folder, words_p, bits_p)
-    net_fault = write_store(kit, c, folder, words_p, bits_p, fault_cell=(words_p - 1, 5), tag="_fault_open_rwl")
+    net_planted = plant_open_rwl(net_pat, folder / "faults", words_p)
 
     # 1. the cell over corners and temperatures
     runs = ngspice.run_many(cell_cases(kit, c, folder / "cell", corners(kit)), kit, "cell corners")
     cells = {}
     for corner, temp in corner_points(kit):
         r = read_cell(runs, f"{c.name}_{corner}", kit, temp)
-        cells[f"{corner}@{temp:g}"] = dict(drv=r["drv"], snm_nom=r["snm_nom"], leak_nom=r["leak_nom"],
+        cells[f"{corner}@{temp:g}"] = dict(drv=r["drv"], drv_fails_at=r["drv_fails_at"], snm_nom=r["snm_nom"],
+                                           snm_drv=r["snm_drv"], leak_nom=r["leak_nom"],
                                            leak_ret=r["leak_ret"].get(v_ret, _interp_leak(r["leak_ret"], v_ret)),
                                            held=bool(r["states_ok"] and r["held"].get(v_ret, False)))
-    worst_key = max(cells, key=lambda k: cells[k]["drv"])
+    worst_key = worst_drv_key(cells)
     w_corner, w_temp = worst_key.split("@")[0], float(worst_key.split("@")[1])
+
+    # 1b. the stated DRVs held in a transient (nominal devices): a DRV the datasheet states must
+    #     be a supply at which the cell keeps both states (drv_hold_flow)
+    dhold = drv_hold_flow(kit, c, folder / "drv_hold", drv_hold_points(form, cells, worst_key))
 
     # 2. fixed-seed Monte Carlo at the worst-DRV corner and temperature (mismatch sections)
     seeds = mc_seeds(form)
@@ -470,7 +558,8 @@ def run_flow(kit_name: str, long: bool = False, build: Path | None = None, form:
     mc = []
     for seed in seeds:
         r = read_cell(mc_runs, f"{c.name}_{w_corner}_s{seed}", kit, w_temp, sweep=mc_grid())
-        mc.append(dict(seed=seed, drv=r["drv"], snm_nom=r["snm_nom"]))
+        mc.append(dict(seed=seed, drv=r["drv"], drv_fails_at=r["drv_fails_at"], snm_drv=r["snm_drv"],
+                       snm_nom=r["snm_nom"]))
 
     # 2b. retention bench (cotile/store_retention.py): the array alone with the kit's mismatch,
     #     every cell written 0 and 1, held T_HOLD_RET at v_ret and at the control supply; fixed seeds at
@@ -520,13 +609,14 @@ def run_flow(kit_name: str, long: bool = False, build: Path | None = None, form:
                                 min_shift=form == "ci", t_max=T_MAX_CI if form == "ci" else None)
         cases.append(case)
         stims[name] = ("pattern", st, bits_p, kit.vdd_nom)
-    # planted fault: one cell's read wordline open; the all-1 round must see it (ci: only the
-    # faulty cell's word, all 1, written, held and read: the other words test nothing more)
-    name = "fault_open_rwl"
+    # planted fault (a patched copy of the pattern netlist): one cell's read wordline open; the
+    # all-1 round must see it (ci: only the faulty cell's word, all 1, written, held and read:
+    # the other words test nothing more)
+    name = "planted_open_rwl"
     full = (1 << bits_p) - 1
-    fault_round = {words_p - 1: full} if form == "ci" else pats["all1"][0]
-    case, st = pattern_case(kit, name, folder / "faults", net_fault, words_p, bits_p, *fault_point(),
-                            [fault_round], v_ret, t_max=T_MAX_CI if form == "ci" else None)
+    planted_round = {words_p - 1: full} if form == "ci" else pats["all1"][0]
+    case, st = pattern_case(kit, name, folder / "faults", net_planted, words_p, bits_p, *fault_point(),
+                            [planted_round], v_ret, t_max=T_MAX_CI if form == "ci" else None)
     cases.append(case)
     stims[name] = ("pattern", st, bits_p, kit.vdd_nom)
     # control: the same pattern deck with the hold at the control supply (below every DRV) must lose
@@ -540,12 +630,12 @@ def run_flow(kit_name: str, long: bool = False, build: Path | None = None, form:
         cases.append(case)
         stims[name] = ("pattern", st, bits_p, kit.vdd_nom)
     truns = ngspice.run_many(cases, kit, "loader, pattern, fault", timeout=3600)
-    loader, pattern, faults = {}, {}, {}
+    loader, pattern, controls = {}, {}, {}
     for name, (kind, st, bits, v) in stims.items():
         if kind == "loader":
             loader[name] = read_loader(truns[name], st, bits, v)
-        elif name.startswith("fault") or name.startswith("control"):
-            faults[name] = read_pattern(truns[name], st, bits, v)
+        elif name in ("planted_open_rwl", "control_collapse"):
+            controls[name] = read_pattern(truns[name], st, bits, v)
         else:
             pattern[name] = read_pattern(truns[name], st, bits, v)
             loader[name] = read_loader(truns[name], st, bits, v)
@@ -554,11 +644,11 @@ def run_flow(kit_name: str, long: bool = False, build: Path | None = None, form:
                vdd=kit.vdd_nom, vdd_min=kit.vdd_min, vdd_max=kit.vdd_max, i_osc=spec["oscillator"]["i_osc"],
                pattern_array=[words_p, bits_p], store_array=[16, 16], cells=cells,
                worst_drv_point=worst_key, mc=dict(corner=w_corner, temp=w_temp, samples=mc),
-               leak=leak, loader=loader, pattern=pattern, faults=faults, retention=ret,
+               leak=leak, loader=loader, pattern=pattern, controls=controls, retention=ret, drv_hold=dhold,
                seconds=round(time.time() - t0, 1))
     # CPU seconds of every ngspice run of this flow (the CI budget is counted in them)
     res["cpu_s"] = round(sum(r.cpu or 0.0 for rs in (runs, mc_runs, lruns, truns) for r in rs.values())
-                         + sum(r.get("cpu_s") or 0.0 for r in ret.values()), 1)
+                         + sum(r.get("cpu_s") or 0.0 for r in (*ret.values(), *dhold.values())), 1)
     res["derived"] = derived(res)
     out = store_dir(kit_name) / "results.json" if build is None else folder / "results.json"
     out.write_text(json.dumps(res, indent=1))
@@ -566,64 +656,128 @@ def run_flow(kit_name: str, long: bool = False, build: Path | None = None, form:
     return res
 
 
+def _grid_text(g: dict) -> str:
+    return f"{g['start']:g} to {g['stop']:g} V in {g['step'] * 1e3:g} mV, then the nominal supply"
+
+
 def _interp_leak(leak: dict, v: float) -> float:
     vs = sorted(leak)
     return float(np.interp(v, vs, [leak[x] for x in vs]))
+
+
+def _drv_rank(r: dict) -> tuple:
+    """Worse is greater: the higher DRV; on a tie (both on one grid step) the smaller hold SNM at
+    that DRV, the point nearer to failing there."""
+    return r["drv"], -r.get("snm_drv", 0.0)
+
+
+def worst_drv_key(points: dict):
+    """The key of the worst-DRV point (_drv_rank).  On the 50 mV corner grid several points share
+    the highest DRV; the Monte Carlo then runs at the one with the thinnest lobe there (sg13g2,
+    2026-12-17: tt, ss, ff at 55 C and snfp at -15/27/55 C all 0.25 V, SNM there 37-39 mV at 55 C
+    and 10-13 mV at snfp), not at whichever the dict lists first."""
+    return max(points, key=lambda k: _drv_rank(points[k]))
+
+
+def drv_worst_of(cells: dict, samples: list) -> dict:
+    """The worst (greatest) DRV over the corner points and over the Monte Carlo samples, and
+    where each was found.  Each DRV is a supply the cell was shown to hold at (sram.drv); a
+    bounded one (every swept supply held: drv_fails_at None) counts with its bound.  No corner
+    point, no sample or a DRV that is not a number: drv_worst None (the margin is undecided, the
+    row fails)."""
+    figs = [r.get("drv") for r in cells.values()] + [x.get("drv") for x in samples]
+    if not cells or not samples or not all(isinstance(v, (int, float)) and math.isfinite(v) for v in figs):
+        return dict(drv_corners=None, drv_corners_at="not measured", drv_mc=None, drv_mc_at="not measured",
+                    drv_worst=None)
+    c_at = worst_drv_key(cells)
+    s_w = samples[worst_drv_key(dict(enumerate(samples)))]
+    return dict(drv_corners=cells[c_at]["drv"], drv_corners_at=c_at, drv_corners_fails_at=cells[c_at].get("drv_fails_at"),
+                drv_mc=s_w["drv"], drv_mc_at=f"seed {s_w['seed']}", drv_mc_fails_at=s_w.get("drv_fails_at"),
+                drv_worst=max(cells[c_at]["drv"], s_w["drv"]))
+
+
+def _positive(x) -> bool:
+    """A leakage figure: a finite current above zero (zero or below: read with the wrong sign)."""
+    return finite(x) and x > 0
+
+
+def _periphery(row: dict):
+    """A leakage run's periphery current (A): what vdd and vdd_p deliver, each a finite current
+    of its sign (>= 0: vdd_p delivers 0 in retention); None where a part is not."""
+    parts = (row.get("vdd"), row.get("p"))
+    return sum(parts) if all(finite(x) and x >= 0 for x in parts) else None
+
+
+def worst_of(points: list, greatest: bool, valid=finite) -> tuple:
+    """(figure, where) of the greatest (or least) of (figure, where) pairs.  Decided only where
+    every point is valid (default: a finite number): a point that is not, or no point at all,
+    gives (None, why); it never drops out of the worst case (Python's max and min keep or drop
+    a NaN by its place in the list, and a -inf leakage is the least)."""
+    bad = [str(w) for v, w in points if not valid(v)]
+    if bad:
+        return None, "not measured at " + ", ".join(bad[:4]) + (" ..." if len(bad) > 4 else "")
+    if not points:
+        return None, "not measured"
+    pick = max if greatest else min
+    return pick(points, key=lambda p: p[0])
 
 
 def derived(res: dict) -> dict:
     """The figures the spec rows hold, each with where its worst case came from."""
     d = {}
     cells = res["cells"]
-    drv_c = max(cells.values(), key=lambda r: r["drv"])["drv"]
-    drv_mc = max(s["drv"] for s in res["mc"]["samples"])
-    d["drv_corners"] = drv_c
-    d["drv_corners_at"] = res["worst_drv_point"]
-    d["drv_mc"] = drv_mc
-    d["drv_worst"] = max(drv_c, drv_mc)
-    d["drv_margin"] = res["v_ret"] - d["drv_worst"]
-    snm = [r["snm_nom"] for r in cells.values()] + [s["snm_nom"] for s in res["mc"]["samples"]]
-    d["snm_hold_min"] = min(snm)
+    samples = res["mc"]["samples"]
+    d.update(drv_worst_of(cells, samples))
+    d["drv_margin"] = None if d["drv_worst"] is None else sram.drv_margin(res["v_ret"], d["drv_worst"])
+    # the least hold SNM at the nominal supply over the corner points and the samples
+    snm_c = [(r.get("snm_nom"), k) for k, r in cells.items()]
+    snm_s = [(s.get("snm_nom"), f"seed {s.get('seed')}") for s in samples]
+    d["snm_hold_min"], d["snm_hold_at"] = worst_of(snm_c + snm_s, greatest=False)
+    d["snm_mc_min"], d["snm_mc_at"] = worst_of(snm_s, greatest=False)
     # leakage at 55 C (the spec point), conservative: the worst periphery over the corners
     # measured + 256 x the worst cell over every corner (the two worst cases need not share
-    # a corner); only where the states held
+    # a corner); only where the states held.  A leakage run that failed, or lacks 55 C, is a
+    # corner not measured: the figure is undecided, never the worst of the others.
     held = True
     per = {"awake": [], "ret": []}
     for cn, L in res["leak"].items():
-        if not L.get("ok"):
-            held = False
-            continue
-        row = L["temps"].get("55")
+        row = L["temps"].get("55") if L.get("ok") else None
         if row is None:
+            held = False
+            for mode in per:
+                per[mode].append((None, f"{cn} ({'no 55 C point' if L.get('ok') else 'simulation failed'})"))
             continue
         for mode in per:
             held &= row[mode]["held"]
-            per[mode].append((row[mode]["vdd"] + row[mode]["p"], cn))
+            per[mode].append((_periphery(row[mode]), cn))
     n = res["store_array"][0] * res["store_array"][1]
     cell55 = {k: r for k, r in cells.items() if k.endswith("@55")}
     for mode, key in (("awake", "leak_nom"), ("ret", "leak_ret")):
-        if not per[mode] or not cell55:
-            d[f"leak_{mode}"], d[f"leak_{mode}_at"] = float("nan"), "not measured"
+        p_val, p_at = worst_of(per[mode], greatest=True, valid=_positive)
+        c_val, c_at = worst_of([(r.get(key), k) for k, r in cell55.items()], greatest=True, valid=_positive)
+        if p_val is None or c_val is None:
+            d[f"leak_{mode}"] = None
+            d[f"leak_{mode}_at"] = "; ".join(f"{what} {at}" for what, v, at in (("periphery", p_val, p_at),
+                                                                                ("cell", c_val, c_at)) if v is None)
             held = False
             continue
-        p_val, p_at = max(per[mode])
-        c_at = max(cell55, key=lambda k: cell55[k][key])
-        d[f"leak_{mode}"] = p_val + n * cell55[c_at][key]
+        d[f"leak_{mode}"] = p_val + n * c_val
         d[f"leak_{mode}_at"] = (f"periphery {p_val * 1e9:.2f} nA ({p_at}) + {n} cells x "
-                                f"{cell55[c_at][key] * 1e12:.2f} pA ({c_at}), 55 C")
+                                f"{c_val * 1e12:.2f} pA ({c_at}), 55 C")
         held &= all(r["held"] for r in cell55.values())
     d["leak_complete"] = held and all(L.get("ok") for L in res["leak"].values())
     pe = [p["errors"] for p in res["pattern"].values()]
     d["pattern_errors"] = None if (not pe or any(e is None for e in pe)) else sum(pe)
     le = [p["errors"] for p in res["loader"].values()]
     d["loader_errors"] = None if (not le or any(e is None for e in le)) else sum(le)
-    f = res["faults"].get("fault_open_rwl", {})
-    d["fault_open_rwl_caught"] = bool(f.get("ok") and f.get("errors", 0) > 0)
-    cc = res["faults"].get("control_collapse", {})
+    f = res["controls"].get("planted_open_rwl", {})
+    d["open_rwl_caught"] = bool(f.get("ok") and f.get("errors", 0) > 0)
+    cc = res["controls"].get("control_collapse", {})
     ret = res.get("retention", {})
     d["retention_lost_vret"] = retention_lost(ret, res["v_ret"])
     ctl = [retention_lost({k: v}, control_supply()) for k, v in ret.items()]
     d["retention_lost_control"] = None if (not ctl or None in ctl) else ctl
+    d["drv_hold_lost"], d["drv_hold_bits"], d["drv_hold_lost_at"] = drv_hold_lost(res.get("drv_hold", {}))
     # the controls: the pattern deck held at the control supply loses data, and every retention
     # deck (every seed) loses data there
     ret_ok = bool(d["retention_lost_control"] and all(n > 0 for n in d["retention_lost_control"]))
@@ -655,6 +809,63 @@ def retention_flow(kit, c, folder: Path, v_ret: float, worst: tuple, form: str =
     return out
 
 
+# ----------------------------------------------------------------------------- DRV hold cross-check
+# The array the stated DRVs are held in: one word of two cells, written 01 then 10, so each cell
+# holds a 0 and a 1 once and the two states share the supply ramp (4 bit-reads per deck).
+DRV_HOLD_ARRAY = (1, 2)
+DRV_HOLD_ROUNDS = [[0b01], [0b10]]
+
+
+def drv_hold_points(form: str, cells: dict, worst_key: str) -> list[tuple]:
+    """(corner, temperature, stated DRV) of the transient cross-check decks: spec/conditions.toml
+    [store.forms.<form>] drv_hold, "worst" (the worst-DRV point only) or "all" (every corner
+    point whose DRV the datasheet states)."""
+    which = conditions.form("store", form)["drv_hold"]
+    if which not in ("worst", "all"):
+        raise conditions.ConditionsError(f"spec/conditions.toml [store.forms.{form}] drv_hold = {which!r}: "
+                                         "use \"worst\" or \"all\"")
+    keys = [worst_key] if which == "worst" else list(cells)
+    return [(k.split("@")[0], float(k.split("@")[1]), cells[k]["drv"]) for k in keys]
+
+
+def drv_hold_flow(kit, c, folder: Path, points: list[tuple]) -> dict:
+    """The hold-SNM DRV cross-checked by a transient: at each (corner, temperature, DRV) the
+    1 x 2 array with nominal devices (the corner's own section, no mismatch: the DRV it checks
+    is the nominal cell's) is written, held T_HOLD_RET at the stated DRV and read
+    (store_retention: inputs low, 50 ns supply ramps, q read 100 ns after the wake).  A bit
+    lost means the datasheet states a DRV at which the cell does not hold.  The Monte Carlo's
+    DRVs are not held here (a seed draws the butterfly's two half-cells, not an array's cells);
+    the retention bench holds the mismatched array at v_ret.  Returns deck name -> result."""
+    from . import store_retention as R
+    words, bits = DRV_HOLD_ARRAY
+    cases, stims = [], {}
+    for cn, t, v in points:
+        name = f"drvhold_{cn}_{t:g}C"
+        case, st = R.retention_case(kit, c, name, folder, cn, t, None, [v], T_HOLD_RET, words, bits,
+                                    rounds=DRV_HOLD_ROUNDS)
+        cases.append(case)
+        stims[name] = (st, cn, t, v)
+    runs = ngspice.run_many(cases, kit, f"DRV hold cross-check (nominal, hold {T_HOLD_RET * 1e3:g} ms at the DRV)")
+    return {name: dict(corner=cn, temp=t, v=v, **R.read_retention(runs[name], st))
+            for name, (st, cn, t, v) in stims.items()}
+
+
+def drv_hold_lost(dhold: dict) -> tuple:
+    """(bits lost over every cross-check deck at its stated DRV, bits read, the points that lost
+    any); (None, 0, []) when no deck ran, a deck failed or a deck has no read at its DRV."""
+    if not dhold:
+        return None, 0, []
+    n, bits, at = 0, 0, []
+    for r in dhold.values():
+        e = r.get("supplies", {}).get(f"{r['v']:g}") if r.get("ok") else None
+        if e is None or not e.get("bits"):
+            return None, 0, []
+        n, bits = n + e["lost"], bits + e["bits"]
+        if e["lost"]:
+            at.append(f"{r['corner']}@{r['temp']:g} {r['v']:.3f} V")
+    return n, bits, at
+
+
 def retention_lost(ret: dict, v: float):
     """Bits lost at hold supply v over the retention decks given; None if a deck failed."""
     if not ret:
@@ -683,6 +894,23 @@ def limit_of(lim: dict, i_osc: float, vdd: float) -> dict:
     return out
 
 
+_UNKNOWN = object()
+
+
+def _drv_text(v, at: str = "", fails_at=_UNKNOWN) -> str:
+    """A DRV as the datasheet states it: 'V V at X (fails at F)', or '<= V V at X' when every
+    swept supply held (fails_at None: a bound), or 'V V at X' where no failing supply was
+    recorded."""
+    if v is None:
+        return "not measured"
+    where = f" at {at}" if at else ""
+    if fails_at is None:
+        return f"<= {v:.3f} V{where} (held at every swept supply)"
+    if fails_at is _UNKNOWN:
+        return f"{v:.3f} V{where}"
+    return f"{v:.3f} V{where} (fails at {fails_at:.3f})"
+
+
 def check(res: dict, spec: dict | None = None) -> tuple[int, str]:
     """Every row's limit beside the measured value, PASS/FAIL; returns (misses, text)."""
     spec = spec or load_spec()
@@ -696,46 +924,67 @@ def check(res: dict, spec: dict | None = None) -> tuple[int, str]:
             val, ok, txt = res["v_ret"], abs(res["v_ret"] - lim["value"]) < 1e-9, f"= {lim['value']} V (frozen)"
             shown = f"{val:.3f} V"
         elif rid == "drv_margin":
+            # the figure lies on the supply grid (derived: sram.drv_margin, integer mV); the
+            # comparison at 1 uV (sram.at_least), so a margin on the limit is decided by the
+            # grid, not by how 0.40 - 0.30 rounds in binary
             val = d["drv_margin"]
-            ok = val >= lim["min"]
+            ok = sram.at_least(val, lim["min"])
             txt = f">= {lim['min']:.3f} V"
-            shown = (f"{val:.3f} V (DRV corners {d['drv_corners']:.3f} V at {d['drv_corners_at']}, "
-                     f"Monte Carlo {d['drv_mc']:.3f} V)")
+            corners = _drv_text(d["drv_corners"], d["drv_corners_at"], d.get("drv_corners_fails_at", _UNKNOWN))
+            mcs = _drv_text(d["drv_mc"], d.get("drv_mc_at", ""), d.get("drv_mc_fails_at", _UNKNOWN))
+            shown = "undecided (no DRV)" if val is None else (
+                f"{val:.3f} V: worst DRV over corners {corners}, Monte Carlo {mcs}; "
+                "a DRV is the lowest swept supply shown to hold")
         elif rid == "retention":
             val = d.get("retention_lost_vret")
-            ok = val is not None and val <= lim["max"]
+            ok = meets(val, hi=lim["max"])
             txt = f"<= {lim['max']}"
             nd = len(res.get("retention", {}))
             shown = "no run" if val is None else f"{val} ({nd} decks, mismatch seeds, hold {T_HOLD_RET * 1e3:g} ms)"
+        elif rid == "drv_hold":
+            val = d.get("drv_hold_lost")
+            ok = meets(val, hi=lim["max"])
+            txt = f"<= {lim['max']}"
+            dh = res.get("drv_hold", {})
+            pts = (", ".join(f"{r['corner']}@{r['temp']:g}" for r in dh.values()) if len(dh) <= 2
+                   else f"{len(dh)} corner points")
+            shown = "no run" if val is None else (
+                f"{val} of {d.get('drv_hold_bits')} ({pts}, nominal devices, "
+                f"hold {T_HOLD_RET * 1e3:g} ms at the stated DRV)"
+                + (f"; lost at {', '.join(d['drv_hold_lost_at'])}" if d.get("drv_hold_lost_at") else ""))
         elif rid in ("pattern", "loader"):
             val = d[f"{rid}_errors"]
-            ok = val is not None and val <= lim["max"]
+            ok = meets(val, hi=lim["max"])
             txt = f"<= {lim['max']}"
             shown = "no run" if val is None else f"{val} ({len(res[rid])} runs)"
         elif rid in ("leak_ret", "leak_awake"):
             val = d[rid]
             cap = limit_of(lim, i_osc, vdd)["max"]
-            ok = d["leak_complete"] and val <= cap
+            # a leakage is a positive current: zero or below was read with the wrong sign or not
+            # at all, and -inf (or nan, None) is no figure (spec.meets)
+            ok = bool(d["leak_complete"] and meets(val, hi=cap) and val > 0)
             txt = f"<= {cap * 1e9:.1f} nA ({lim['max_fraction']:g} x {i_osc * 1e9:.0f} nA)"
-            shown = f"{val * 1e9:.2f} nA: {d[rid + '_at']}" + ("" if d["leak_complete"] else " (a state did not hold)")
+            shown = (f"undecided: {d[rid + '_at']}" if not finite(val) else
+                     f"{val * 1e9:.2f} nA: {d[rid + '_at']}" + ("" if d["leak_complete"] else " (a state did not hold)"))
         elif rid == "snm_hold":
             val = d["snm_hold_min"]
             cap = limit_of(lim, i_osc, vdd)["min"]
-            ok = val >= cap
+            ok = meets(val, lo=cap)
             txt = f">= {cap * 1e3:.0f} mV ({lim['min_fraction_vdd']:g} x VDD)"
-            shown = f"{val * 1e3:.0f} mV"
+            at = d.get("snm_hold_at", "")
+            shown = f"undecided: {at}" if not finite(val) else f"{val * 1e3:.0f} mV" + (f" ({at})" if at else "")
         else:
             ok, txt, shown = False, "?", "unknown row"
         misses += 0 if ok else 1
         rows.append((rid, row["item"], txt, shown, "PASS" if ok else "FAIL"))
-    fault_ok = d["fault_open_rwl_caught"]
+    fault_ok = d["open_rwl_caught"]
     misses += 0 if fault_ok else 1
     rows.append(("fault", "Planted fault: opened read wordline in one cell, caught by the pattern test",
                  "caught", "caught" if fault_ok else "NOT caught", "PASS" if fault_ok else "FAIL"))
     col_ok = d.get("collapse_caught", False)
     misses += 0 if col_ok else 1
     ctl = d.get("retention_lost_control")
-    cc = res.get("faults", {}).get("control_collapse", {})
+    cc = res.get("controls", {}).get("control_collapse", {})
     shown = ((f"pattern deck {cc.get('errors')} bits" if cc else "pattern deck: not in the ci form")
              + f"; retention decks {ctl} bits" if ctl is not None else "no run")
     rows.append(("control", f"Control: hold at {control_supply()} V (below every DRV) for the same hold time loses data "
@@ -761,9 +1010,9 @@ def row_ids(check_text: str) -> list[str]:
 
 def plant_faults(kit_name: str, build: Path | None = None) -> list[tuple[str, bool]]:
     """The store's planted fault for `make faults`: an opened read wordline in one cell of the
-    trimmed array (scratch netlist in build/<kit>/faults/store).  Caught means the pattern
-    test (all-1 round at the retention supply) reads a wrong bit on the faulty array while
-    the same run on the fault-free array reads every bit right."""
+    trimmed array (a patched copy of the fault-free netlist, both in build/<kit>/faults/store).
+    Caught means the pattern test (all-1 round at the retention supply) reads a wrong bit on
+    the faulty array while the same run on the fault-free array reads every bit right."""
     from .sim.store_stim import patterns
     kit = get_kit(kit_name)
     choice = design_choice(kit_name, load_spec())
@@ -771,7 +1020,7 @@ def plant_faults(kit_name: str, build: Path | None = None) -> list[tuple[str, bo
     folder = build or (ROOT / "build" / kit_name / "faults" / "store")
     words, bits = 4, 8
     good = write_store(kit, c, folder, words, bits)
-    bad = write_store(kit, c, folder, words, bits, fault_cell=(words - 1, 5), tag="_fault_open_rwl")
+    bad = plant_open_rwl(good, folder, words)
     rnd = [patterns(words, bits)["all1"][0]]
     cases, stims = [], {}
     for name, net in (("good", good), ("open_rwl", bad)):
@@ -800,17 +1049,38 @@ def write_datasheet(res: dict, check_text: str) -> Path:
          f"- Nominal supply {res['vdd']} V, retention supply {res['v_ret']} V; bits 0..7 drive the ladder "
          "code, bits 8..15 hold its complement (docs/store.md)", "", "## Check", "", check_text, "",
          "## Cell over corners and temperature", "",
-         "| corner @ C | DRV (V) | hold SNM at VDD (mV) | leak/cell at VDD (pA) | leak/cell at v_ret, rbl 0 V (pA) |",
-         "|---|---|---|---|---|"]
+         "DRV: the lowest swept supply at which the cell holds, walking down from the top of the sweep "
+         f"({_grid_text(drv_grid())}); a supply holds where the hold SNM exceeds one input step of the butterfly "
+         f"(supply/{BUTTERFLY_STEPS}: a smaller lobe is not resolved); the cell does not hold at the supply below "
+         "the DRV (\"fails at\").  "
+         "\"<=\": every swept supply held, the DRV is at most the bottom of the sweep.", "",
+         f"Transient hold at the DRV: the {DRV_HOLD_ARRAY[0]} x {DRV_HOLD_ARRAY[1]} array, nominal devices, each cell "
+         f"written 0 and 1 and held {T_HOLD_RET * 1e3:g} ms at the stated DRV (row drv_hold): bits lost of those read.", "",
+         "| corner @ C | DRV (V) | fails at (V) | hold SNM at the DRV (mV) | transient hold at the DRV | hold SNM at VDD (mV) "
+         "| leak/cell at VDD (pA) | leak/cell at v_ret, rbl 0 V (pA) |",
+         "|---|---|---|---|---|---|---|---|"]
+    held_at = {f"{r['corner']}@{r['temp']:g}": r for r in res.get("drv_hold", {}).values()}
     for k, r in res["cells"].items():
-        L.append(f"| {k} | {r['drv']:.3f} | {r['snm_nom'] * 1e3:.0f} | {r['leak_nom'] * 1e12:.2f} | {r['leak_ret'] * 1e12:.2f} |")
+        fa = r.get("drv_fails_at")
+        h = held_at.get(k)
+        e = h.get("supplies", {}).get(f"{h['v']:g}") if h and h.get("ok") else None
+        ht = "not run" if h is None else ("run failed" if e is None else f"{e['lost']} of {e['bits']}")
+        sd = f"{r['snm_drv'] * 1e3:.1f}" if r.get("snm_drv") is not None else "-"
+        L.append(f"| {k} | {'<= ' if fa is None else ''}{r['drv']:.3f} | {'-' if fa is None else f'{fa:.3f}'} | {sd} | {ht} | "
+                 f"{r['snm_nom'] * 1e3:.0f} | {r['leak_nom'] * 1e12:.2f} | {r['leak_ret'] * 1e12:.2f} |")
     mc = res["mc"]
     drvs = [s["drv"] for s in mc["samples"]]
     snms = [s["snm_nom"] for s in mc["samples"]]
+    # the worst sample of each figure as the check took it (derived), not a second max/min here
+    mc_drv = "-" if d.get("drv_mc") is None else f"{d['drv_mc']:.3f} V"
+    mc_snm = "-" if d.get("snm_mc_min") is None else f"{d['snm_mc_min'] * 1e3:.0f} mV ({d['snm_mc_at']})"
+    nb = sum(s.get("drv_fails_at", 0) is None for s in mc["samples"])
     L += ["", f"## Monte Carlo (mismatch, {len(drvs)} fixed seeds from {mc['samples'][0]['seed'] if mc['samples'] else '-'}, "
-          f"{mc['corner']} {mc['temp']:g} C)", "",
-          f"DRV mean {np.mean(drvs):.3f} V, sigma {np.std(drvs):.3f} V, max {max(drvs):.3f} V; "
-          f"hold SNM at VDD mean {np.mean(snms) * 1e3:.0f} mV, min {min(snms) * 1e3:.0f} mV.", "",
+          f"{mc['corner']} {mc['temp']:g} C, {_grid_text(mc_grid())})", "",
+          f"DRV (lowest swept supply shown to hold) mean {np.mean(drvs):.3f} V, sigma {np.std(drvs):.3f} V, "
+          f"max {mc_drv} ({d['drv_mc_at']})"
+          + (f", {nb} sample(s) held at every swept supply (counted at the bottom of the sweep, a bound)" if nb else "")
+          + f"; hold SNM at VDD mean {np.mean(snms) * 1e3:.0f} mV, min {mc_snm}.", "",
           "## Leakage of the whole 16 x 16 store (nA)", "",
           "| corner | C | awake: vdd / vdd_p / vdd_cell = total | retention: vdd / vdd_p / vdd_cell = total |",
           "|---|---|---|---|"]
@@ -826,7 +1096,7 @@ def write_datasheet(res: dict, check_text: str) -> Path:
     L += ["", "## Serial loader and pattern test", "", "| run | bit errors | words |", "|---|---|---|"]
     rows = ([(f"loader stages: {n}", p) for n, p in res["loader"].items()]
             + [(f"dout read back: {n}", p) for n, p in res["pattern"].items()]
-            + [(f"planted: {n}", p) for n, p in res["faults"].items()])
+            + [(n, p) for n, p in res["controls"].items()])
     for name, p in rows:
         items = p.get("loads") or p.get("reads") or []
         L.append(f"| {name} | {p['errors'] if p['errors'] is not None else 'failed'} | "
@@ -873,12 +1143,16 @@ def main(argv=None) -> int:
             budget = sram.cell_leak_budget(spec["oscillator"]["i_osc"], frac, 256)
             cands = sram.cell_candidates(kit.lmin, kit.wmin, kit.thick)
             worst_drv, worst_leak = {}, {}
+            undecided = [c.name for c in cands if None in (res[c.name]["worst_drv"], res[c.name]["worst_leak"],
+                                                           res[c.name]["min_snm_nom"])]
+            if undecided:
+                raise sram.StoreError(f"sizing sweep: candidates {undecided} have a figure that is not a number "
+                                      "at some corner point; rerun the sweep")
             for c in cands:
                 r = res[c.name]
                 worst_drv[c.name] = r["worst_drv"]
                 v_r = sram.retention_supply(r["worst_drv"], margin)
-                key = min(r["points"][next(iter(r["points"]))]["leak_ret"], key=lambda v: abs(float(v) - v_r))
-                worst_leak[c.name] = max(p["leak_ret"][key] for p in r["points"].values())
+                worst_leak[c.name] = candidate_leak_ret(r["points"], v_r)
                 r["v_ret_rule"], r["worst_leak_ret"] = v_r, worst_leak[c.name]
             chosen, meets = sram.choose_cell(cands, worst_leak, worst_drv, budget, kit.vdd_nom, margin)
             res["_choice"] = dict(cell=chosen.name, meets=meets, cell_budget=budget, frozen=frozen)

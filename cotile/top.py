@@ -43,9 +43,11 @@ missing extractions are made here (layout, Magic extraction with parasitic C).
 Views, corners, words of each form: spec/conditions.toml [top.forms] (full: make top; ci:
 tests/test_top.py); temperature and supply: the oscillator's trim point ([oscillator]).
 
-Planted fault (--faults, and in every full run): `code_swap_msb`, the two most significant
-trim-bus wires crossed between store and ladder.  Caught only if the ladder check AND the
-frequency check both flag it while the fault-free run passes both.
+Planted fault (--faults, and in every full run): fault_patches.CODE_SWAP_MSB, a patch applied
+to a copy of the `top` netlist in build/<kit>/faults/top/ (the netlister renders the fault-free
+`top` only): the two most significant trim-bus wires crossed between store and ladder.  Caught
+only if the ladder check AND the frequency check both flag it while the fault-free run passes
+both.  Phase 1 reads which net sits on each oscillator code pin from the netlist it ran.
 
 Results: build/<kit>/top/results.json, datasheets/<kit>/top.md.  Exit 0 only if every row of
 every view passes (a row listed in spec/unmet.toml is still a FAIL; the page names its row).
@@ -62,7 +64,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import characterise, conditions, flow, unmet
+from . import characterise, conditions, fault_patches, flow, unmet
 from . import store as store_flow
 from . import spec
 from .analysis import period, sram
@@ -82,7 +84,7 @@ HANDOVER_MARGIN = spec.value("top", "handover_margin", "max")   # a handed-over 
                                       # fraction of VDD of a rail (5 %) ...
 HANDOVER_DRIFT = spec.value("top", "handover_drift", "max")     # ... and moved less than this (V, 10 mV) over
                                       # the last 80 % of the hold
-FAULT = "code_swap_msb"
+PLANTED = fault_patches.CODE_SWAP_MSB      # the top bench's planted fault (a patch of a copy)
 
 
 def say(msg: str) -> None:
@@ -230,8 +232,9 @@ def half_period(cal: dict, code: int) -> float:
 
 
 def store_case(kit, view: View, name: str, folder: Path, top_netlist: Path, corner: str, code: int,
-               v_ret: float, words: int = WORDS, faults: tuple = ()):
-    """Phase 1: the subsystem `top` with the store's simulator settings (benches/top_store.cir.j2)."""
+               v_ret: float, words: int = WORDS, planted: str | None = None):
+    """Phase 1: the subsystem `top` with the store's simulator settings (benches/top_store.cir.j2).
+    planted: the name of the fault patched into `top_netlist` (for the deck's header), if any."""
     st = stimulus(kit, code, v_ret, words)
     t_park = st.t
     t_stop = t_park + T_HOLD
@@ -240,13 +243,13 @@ def store_case(kit, view: View, name: str, folder: Path, top_netlist: Path, corn
     (folder / "stim.sp").write_text(st.spice())
     deck = benches.render("top_store", kit=kit, corner=corner, temp=characterise.trim_temp(), vdd=kit.vdd_nom, word=word_of(code),
                           code=code, v_ret=v_ret, store_view=view.store_label, osc_view=view.osc_label,
-                          t_hold=T_HOLD, t_stop=t_stop, faults=list(faults), models=view.ctx.models(corner) + kit.thick_model_lines(corner),
+                          t_hold=T_HOLD, t_stop=t_stop, planted=planted, models=view.ctx.models(corner) + kit.thick_model_lines(corner),
                           osc_netlist=view.osc, store_netlist=view.store(words), top_netlist=top_netlist,
                           options="\n".join(tuple(kit.store_tran_options) + store_flow.TRAN_OPTIONS),
                           t_max=store_flow.T_MAX, abits=st.abits, ladder_gate_n=view.ladder_gate_n,
                           loader_stage=view.loader_stage)
     return (name, folder, deck), dict(stim=st, t_park=t_park, t_stop=t_stop, code=code, word=word_of(code),
-                                      faults=tuple(faults))
+                                      osc_nets=osc_code_nets(Path(top_netlist).read_text()))
 
 
 def _bits(t: dict, cols: list[str], ts: float, vdd: float) -> int:
@@ -272,10 +275,19 @@ def evaluate_store(run, meta: dict, view: View, vdd: float) -> dict:
         out["error"] = str(e)
         return out
     hx = lambda v, n=4: f"0x{v:0{n}x}"
-    loader = _bits(w, [f"v({view.loader_stage.format(b)})" for b in range(BITS)], st.loads[0][0], vdd)
+    lcols = [f"v({view.loader_stage.format(b)})" for b in range(BITS)]
     dcols = [f"v(code{b})" for b in range(8)] + [f"v(chk{b})" for b in range(8)]
     gcols = [f"v({view.ladder_gate_n.format(b)})" for b in range(8)]
+    nets = meta["osc_nets"]
     t_end = float(w["time"][-1])
+    # a wave that stops short of the planned end or holds a level that is not a number reads
+    # nothing: np.interp holds the last point past the end, and nan > VDD/2 reads as a 0 bit
+    bad = [c for c in lcols + dcols + gcols + [f"v({n})" for n in nets] if not np.all(np.isfinite(w[c]))]
+    if t_end < meta["t_stop"] * (1 - 1e-6) or bad:
+        out["error"] = (f"the wave ends at {t_end * 1e6:.4g} us, before {meta['t_stop'] * 1e6:.4g} us" if not bad
+                        else f"levels not finite in {', '.join(bad[:4])}") + f": see {run.folder / 'ngspice.log'}"
+        return out
+    loader = _bits(w, lcols, st.loads[0][0], vdd)
     samples = {}
     for label, ts in (("read", st.reads[0][0]), ("end", t_end)):
         dout = _bits(w, dcols, ts, vdd)
@@ -283,9 +295,8 @@ def evaluate_store(run, meta: dict, view: View, vdd: float) -> dict:
         samples[label] = dict(t_us=round(ts * 1e6, 4), dout=hx(dout), dout_errors=bin(dout ^ word).count("1"),
                               complement_ok=bool(((dout >> 8) & 0xFF) == (~dout & 0xFF)),
                               ladder=hx(ladder, 2), ladder_errors=bin(ladder ^ code).count("1"))
-    # hand-over: the oscillator's code pin b sits on trim-bus net osc_code_nets[b] (the fault
-    # crosses two); its level at the end, and how far it moved over the hold
-    nets = osc_code_nets(meta["faults"])
+    # hand-over: the oscillator's code pin b sits on trim-bus net osc_nets[b], as the netlist
+    # this run simulated wires it; its level at the end, and how far it moved over the hold
     t_a = meta["t_park"] + 0.2 * T_HOLD
     levels = [_at(w, f"v({n})", t_end) for n in nets]
     drift = [abs(_at(w, f"v({n})", t_end) - _at(w, f"v({n})", t_a)) for n in nets]
@@ -301,13 +312,17 @@ def phase1_verdict(loader_errors: int, samples: dict, levels: list, drift: list,
     bits_ok: the loader's wrong bits, and at each sample (after the read, at the end) dout's and
     the ladder gates' wrong bits, within their rows, and dout[15:8] == ~dout[7:0].
     levels_valid: each handed-over level (V) within handover_margin x VDD of its nearer rail, and
-    the largest move over the hold (drift, V) less than handover_drift."""
+    every level's move over the hold (drift, V) less than handover_drift.  No sample, no level or
+    a figure that is not a finite number fails."""
     lim = {r: spec.value("top", r, "max") for r in ("loader_errors", "dout_errors", "ladder_errors")}
-    bits_ok = loader_errors <= lim["loader_errors"] and all(
+    bits_ok = bool(samples) and loader_errors <= lim["loader_errors"] and all(
         s["dout_errors"] <= lim["dout_errors"] and s["complement_ok"] and s["ladder_errors"] <= lim["ladder_errors"]
         for s in samples.values())
-    valid = all(min(v, vdd - v) <= HANDOVER_MARGIN * vdd for v in levels)
-    return bool(bits_ok), bool(valid and max(drift) < HANDOVER_DRIFT)
+    # every level and every drift judged on its own: max() over a list holding nan keeps or drops
+    # the nan by its place in the list; a level or drift that is not a finite number fails
+    valid = bool(levels) and all(spec.finite(v) and min(v, vdd - v) <= HANDOVER_MARGIN * vdd for v in levels)
+    still = bool(drift) and all(spec.finite(d) and d < HANDOVER_DRIFT for d in drift)
+    return bool(bits_ok), bool(valid and still)
 
 
 def osc_case(kit, view: View, name: str, folder: str, corner: str, code: int, levels: list, th: float):
@@ -398,12 +413,10 @@ def run_flow(kit_name: str, corners=None, views=None, fault: bool = True,
     top_net.parent.mkdir(parents=True, exist_ok=True)
     top_net.write_text(render_top(kit, words))
     fault_dir = flow.build_dir(kit_name) / "faults" / "top"
-    fault_net = fault_dir / f"top_{words}x{BITS}_{FAULT}.sp"
-    fault_dir.mkdir(parents=True, exist_ok=True)
-    fault_net.write_text(render_top(kit, words, faults=(FAULT,)))
     do_fault = fault or fault_only
+    fault_net = PLANTED.apply_file(top_net, fault_dir / f"top_{words}x{BITS}_{PLANTED.name}.sp") if do_fault else None
     say(f"[{kit.name}] top: store {words}x{BITS} + oscillator, " + "; ".join(f"{v} {', '.join(vc[v])}" for v in vs)
-        + (f", planted fault {FAULT}" if do_fault else ""))
+        + (f", planted fault {PLANTED.name}" if do_fault else ""))
 
     # 1. the two-point calibration of each view and corner (the oscillator's own bench)
     cases, plans = [], {}
@@ -421,18 +434,18 @@ def run_flow(kit_name: str, corners=None, views=None, fault: bool = True,
             cal.setdefault(vn, {})[c] = r
 
     # 2. phase 1 per view and corner: the subsystem with the store's settings
-    jobs = {}      # name -> (view name, corner, faults, calibration)
+    jobs = {}      # name -> (view name, corner, planted fault or None, calibration)
     for vn in vs:
         for c in vc[vn]:
             if cal[vn][c].get("ok"):
-                jobs[f"top_{vn}_{c}"] = (vn, c, (), cal[vn][c])
+                jobs[f"top_{vn}_{c}"] = (vn, c, None, cal[vn][c])
     if do_fault and cal.get(f_view, {}).get(f_corner, {}).get("ok"):
-        jobs[f"fault_{FAULT}"] = (f_view, f_corner, (FAULT,), cal[f_view][f_corner])
+        jobs[f"fault_{PLANTED.name}"] = (f_view, f_corner, PLANTED.name, cal[f_view][f_corner])
     cases, metas = [], {}
     for name, (vn, c, fl, cr) in jobs.items():
         sim = folder / ("sim" if words == WORDS else f"sim_{words}x{BITS}")
         case, metas[name] = store_case(kit, vs[vn], name, (fault_dir / sim.name if fl else sim),
-                                       fault_net if fl else top_net, c, cr["code"], v_ret, words, faults=fl)
+                                       fault_net if fl else top_net, c, cr["code"], v_ret, words, planted=fl)
         cases.append(case)
     runs1 = benches.run(cases, kit, "top phase 1: store power-up, load, write, read, hold (oscillator connected)")
     ph1 = {name: evaluate_store(runs1[name], metas[name], vs[jobs[name][0]], kit.vdd_nom) for name in jobs}
@@ -459,9 +472,10 @@ def run_flow(kit_name: str, corners=None, views=None, fault: bool = True,
              if f"{name}_osc" in runs2 else None)
         e = combine(ph1[name], o)
         if fl:
-            bad = sum(((cr["code"] >> int(osc_code_nets(fl)[b][4:])) & 1) << b for b in range(8))
-            res["fault"] = dict(name=FAULT, what="dout6 -> code7, dout7 -> code6 (trim-bus wires crossed)",
-                                ladder_code_expected=bad, run=e)
+            # the code the crossed wires hand the ladder: pin b gets bit k of the word, k the
+            # trim-bus net code<k> the patched netlist puts on pin b
+            bad = sum(((cr["code"] >> int(metas[name]["osc_nets"][b][4:])) & 1) << b for b in range(8))
+            res["fault"] = dict(name=PLANTED.name, what=PLANTED.what, ladder_code_expected=bad, run=e)
         else:
             res["top"].setdefault(vn, {})[c] = e
     for vn in vs:
@@ -483,18 +497,23 @@ def run_flow(kit_name: str, corners=None, views=None, fault: bool = True,
     if merge and out.exists():
         _merge(res, json.loads(out.read_text()))
     if res["fault"]:
-        fr = res["fault"]["run"]
-        ref = res["top"].get(f_view, {}).get(f_corner, {})
-        by_bits = bool(fr.get("samples")) and not fr.get("bits_ok")
-        by_f = fr.get("f") is not None and not fr.get("f_ok")
-        res["fault"].update(caught_by_bits=by_bits, caught_by_f=bool(by_f),
-                            reference_passes=bool(ref.get("ok")),
-                            caught=bool(by_bits and by_f and ref.get("ok")))
-    res["ok"] = all(e.get("ok") for rows in res["top"].values() for e in rows.values()) and \
-        (res["fault"] is None or res["fault"]["caught"])
+        res["fault"].update(fault_verdict(res["fault"]["run"], res["top"].get(f_view, {}).get(f_corner, {})))
+    entries = [e for rows in res["top"].values() for e in rows.values()]      # none run: no verdict
+    res["ok"] = bool(entries) and all(e.get("ok") for e in entries) and (res["fault"] is None or res["fault"]["caught"])
     out.write_text(json.dumps(res, indent=1, default=characterise._json))
     say(summary(res))
     return res
+
+
+def fault_verdict(fr: dict, ref: dict) -> dict:
+    """The planted fault's row (fr) against the fault-free run at the same point (ref): caught by
+    the bits where phase 1 read its samples and a bit check failed, by the frequency where phase
+    2 measured a finite f off the f_trim limit; caught only by both, with the fault-free run
+    passing.  A run that read nothing (no samples, f missing or not finite) catches nothing."""
+    by_bits = bool(fr.get("samples")) and not fr.get("bits_ok")
+    by_f = spec.finite(fr.get("f")) and not fr.get("f_ok")
+    return dict(caught_by_bits=bool(by_bits), caught_by_f=bool(by_f), reference_passes=bool(ref.get("ok")),
+                caught=bool(by_bits and by_f and ref.get("ok")))
 
 
 def _merge(res: dict, old: dict) -> None:

@@ -3,10 +3,11 @@
 Each bench's flow runs here with ngspice replaced by a recorder (no simulation): the flow plans
 and renders every deck it would run, the recorder keeps them, and the test reads the conditions
 back from the deck text (`.option temp` / `.temp`, the `.lib` sections of the corner, the supply
-sources, `.option seed` / `setseed`, the codes, the netlist of the view) and holds them against
-the values read from spec/conditions.toml with tomllib (not through cotile.conditions).  To let a
-flow reach its later stages, its result readers return fixed stand-ins (the trimmed code 131, a
-worst-DRV point at snfp -15 C, passing reads): no figure is measured or checked here.
+sources, `.option seed` / `setseed` / the jitter deck's noise seed, the codes, the netlist of the
+view) and holds them against the values read from spec/conditions.toml with tomllib (not through
+cotile.conditions).  To let a flow reach its later stages, its result readers return fixed
+stand-ins (the trimmed code 131, a worst-DRV point at snfp -15 C, passing reads): no figure is
+measured or checked here.
 
 Can fail: the oscillator spec's supply row must equal the supplies the benches run; every value
 needs a reason; and with one value of the loaded spec altered (cotile.conditions.load
@@ -40,6 +41,11 @@ CODE = 131                       # the stand-in trimmed code of every corner
 WORST = ("snfp", -15.0)          # the stand-in worst-DRV point of the store's cell bench
 
 
+def stand_in_drv(corner, temp):
+    """The stand-in DRV of the store's cell bench at a corner point (V): worst at WORST."""
+    return 0.45 if (corner, temp) == WORST else 0.3
+
+
 # ------------------------------------------------------------------------------ spec helpers
 def volts(spec, kit_name, name):
     s = spec["supply"]
@@ -60,8 +66,10 @@ def diff(expected: list, observed: list) -> list[str]:
 
 # ------------------------------------------------------------------------------ deck reading
 def _libs(lines):
-    """(file name, section) of each .lib line: the corner a deck runs."""
-    return frozenset((Path(ln.split()[1]).name, ln.split()[2]) for ln in lines if ln.startswith(".lib "))
+    """(library, section) of each .lib line: the corner a deck runs.  The library is the file
+    name's stem before its first dot: a one-section file (kits/sky130.section_library) is named
+    <library>.<section>.<key>.lib.spice, keyed by the library it was cut from."""
+    return frozenset((Path(ln.split()[1]).name.split(".")[0], ln.split()[2]) for ln in lines if ln.startswith(".lib "))
 
 
 def draw_of(text: str):
@@ -91,7 +99,9 @@ def temps_of(text):
 
 
 def seeds_of(text):
-    return tuple(int(s) for s in re.findall(r"^(?:\.option seed=|setseed )(\d+)$", text, re.M))
+    """The deck's seeds: ngspice's (`.option seed=N`, `setseed N`) and the jitter bench's noise
+    seed (`* noise seed N`: the numpy draw of its noise source, cotile/sim/benches.py)."""
+    return tuple(int(s) for s in re.findall(r"^(?:\.option seed=|setseed |\* noise seed )(\d+)\b", text, re.M))
 
 
 def supply_of(text):
@@ -161,6 +171,7 @@ def fake_comp(kit_name, build):
     kit = get_kit(kit_name)
     b = build / kit_name
     (b / "netlist").mkdir(parents=True, exist_ok=True)
+    (b / "netlist" / "osc.sp").write_text("* stand-in signed-off netlist (the run fingerprints it)\n")
     ctx = benches.Ctx(kit=kit, build=b, netlist=b / "netlist" / "osc_bench.sp", netlist_split=b / "netlist" / "osc_split.sp",
                       tc_mode="model", netlist_signoff=b / "netlist" / "osc.sp")
     design = types.SimpleNamespace(to_dict=lambda: {}, predictions=dict(v_ref_mV=151.2, t_ramp_us=13.85, tc_f_ppm=3.7))
@@ -177,6 +188,8 @@ def rec(monkeypatch, tmp_path):
     monkeypatch.setattr(flow, "compile_kit", lambda kit_name, *args, **kw: fake_comp(kit_name, build))
     monkeypatch.setattr(flow, "build_dir", lambda kit_name: build / kit_name)
     monkeypatch.setattr(store, "store_dir", lambda kit_name: build / kit_name / "store")
+    # the oscillator run draws its layout (laid-out kits, for the area row): not a bench, no conditions
+    monkeypatch.setattr(characterise.signoff_flow, "layout", lambda *a, **kw: {})
     # oscillator: every corner trims to CODE; a noise density for the jitter bench
     monkeypatch.setattr(characterise, "_cal_result", lambda run, plan: dict(
         ok=True, code=CODE, n_exact=CODE + 0.2, in_range=True, t1=14e-6, t2=16e-6, t_rc=12e-6, t_delay=3e-6,
@@ -184,6 +197,7 @@ def rec(monkeypatch, tmp_path):
     monkeypatch.setattr(benches, "input_noise_density", lambda run, f_lo=1e3, f_hi=1e6: 2e-7)
     # Monte Carlo: a straight ladder, a small offset
     monkeypatch.setattr(mc, "parse_ladder", lambda run, n: [2.48e6 + 20e3 * np.arange(256) for _ in range(n)])
+    monkeypatch.setattr(postlayout, "read_r", lambda run, codes: {f"r_{n}": 2.48e6 + 20e3 * n for n in codes})
 
     def offsets(run, n, lim):
         t = mc.offset_temps()
@@ -193,10 +207,10 @@ def rec(monkeypatch, tmp_path):
 
     # store: the worst-DRV point at WORST, every read passing
     def read_cell(runs, name, kit, temp, sweep=None, vdd=None):
-        drv = 0.45 if (name.split("_")[1], temp) == WORST else 0.3
+        drv = stand_in_drv(name.split("_")[1], temp)
         v_ret = STORE_SPEC["design"][kit.name]["v_ret"]
-        return dict(drv=drv, snm_nom=0.2, leak_nom=1e-12, leak_ret={v_ret: 1e-12}, held={v_ret: True}, states_ok=True,
-                    leak_rail=dict(cell=1e-12, rbl=1e-12))
+        return dict(drv=drv, drv_fails_at=round(drv - 0.05, 4), snm_drv=0.01, snm_nom=0.2, leak_nom=1e-12,
+                    leak_ret={v_ret: 1e-12}, held={v_ret: True}, states_ok=True, leak_rail=dict(cell=1e-12, rbl=1e-12))
     monkeypatch.setattr(store, "read_cell", read_cell)
     monkeypatch.setattr(store, "read_leak", lambda run, points, cells, corner, n: dict(ok=True, temps={
         f"{t:g}": {m: dict(vdd=1e-9, p=1e-9, cell=1e-9, total=3e-9, held=True) for m in ("awake", "ret")}
@@ -363,9 +377,12 @@ def store_check(spec, kit_name, form, decks):
         e += [("leak", c, tuple(F["leak_temps"]), nom) for c in F["leak_corners"]]
         e += [("loader", p["corner"], p["temp"], V(p["supply"])) for p in F["loader"]]
         e += [("pattern", p["group"], *at(p), nom, v_ret) for p in F["patterns"]]
-        e += [("fault", *at(s["fault"]), nom, v_ret)]
+        e += [("planted", *at(s["fault"]), nom, v_ret)]
         if F["pattern_control"]:
             e += [("control", *at(s["control"]), nom, s["control_supply"])]
+        # the transient hold at each stated DRV (nominal devices): the worst point or every point
+        pts = [WORST] if F["drv_hold"] == "worst" else [(c, t) for c in s["corners"] for t in s["temps"]]
+        e += [("drvhold", c, False, t, nom, (stand_in_drv(c, t),), ()) for c, t in pts]
     groups = sorted({p["group"] for f in s["forms"].values() for p in f["patterns"]}, key=len, reverse=True)
     o = []
     for name, text in decks.items():
@@ -385,6 +402,10 @@ def store_check(spec, kit_name, form, decks):
         elif name.startswith("ret_"):
             held = re.search(r"hold at ([^V]+) V for", text).group(1)
             o.append(("retention", corner, temp, float(re.search(r"written through its write port at (\S+) V", text).group(1)),
+                      tuple(float(v) for v in held.split(", ")), seeds_of(text)))
+        elif name.startswith("drvhold_"):
+            held = re.search(r"hold at ([^V]+) V for", text).group(1)
+            o.append(("drvhold", corner, mcs, temp, float(re.search(r"written through its write port at (\S+) V", text).group(1)),
                       tuple(float(v) for v in held.split(", ")), seeds_of(text)))
         elif name.startswith("leak_"):
             o.append(("leak", corner, temps_of(text), supply_of(text)[0]))
@@ -544,6 +565,7 @@ ALTERED = [
     ("mc", "long", ("mc", "forms", "long", "transients"), 49),
     ("store", "ci", ("store", "temps"), [-15.0, 27.0, 50.0]),
     ("store", "short", ("store", "forms", "short", "retention", 0, "seeds"), [1, 2]),
+    ("store", "ci", ("store", "forms", "ci", "drv_hold"), "all"),
     ("store", "long", ("store", "forms", "long", "loader", 1, "supply"), "max"),
     ("store", "ci", ("store", "control_supply"), 0.06),
     ("store", "faults", ("store", "fault", "temp"), 28.0),

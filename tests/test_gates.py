@@ -24,20 +24,20 @@ and highest supply run, and passing lies beyond the edge.
 """
 from __future__ import annotations
 
-import json
 import tomllib
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-from synthetic import osc_results
+from synthetic import drawn_layout, osc_results, set_drawn_area, trim_run, write_results
 from cotile import check, faults, mc, spec, store, top
 from cotile.analysis import period
 from cotile.kits import get_kit
 from cotile.signoff import flow as signoff_flow
 from cotile.signoff import klayout, magic, netgen, postlayout, postlayout_osc, rules
 from cotile.signoff import store as signoff_store
+from cotile.sim import measure
 
 ROOT = Path(__file__).resolve().parents[1]
 SPEC_DIR = ROOT / "spec"
@@ -141,16 +141,20 @@ OSC_PLACE = {   # row id -> place(results, limit kind, figure x): where cotile.c
     "supply": _set_supply,
     "f_trim": lambda r, k, x: _pvt_row(r, "ss", 37.0, "nom").update(err_pct=x),
     "f_pvt": lambda r, k, x: _pvt_row(r, "ff", 20.0, "min").update(err_pct=x),
-    "i_total": lambda r, k, x: r["derived"].update(i_total_max_nA=x),
+    "i_total": lambda r, k, x: trim_run(r, "ss").update(i_total=x * 1e-9),
     "i_typ": lambda r, k, x: _pvt_row(r, "tt", 37.0, "nom").update(i_total=x * 1e-9),
-    "i_ratio": lambda r, k, x: r["derived"].update(i_ratio_max=x),
+    "i_ratio": lambda r, k, x: r["itemp"]["ff"][0].update(i_total=r["itemp"]["ff"][1]["i_total"] / x),
     "t_edge": lambda r, k, x: r["nominal"].update(t_edge=x * 1e-9),
     "duty": lambda r, k, x: r["nominal"].update(duty=x / 100),
     "enable": lambda r, k, x: r["enable"].update(runts=[(1e-6, 2e-7)] * x),
-    "jitter": lambda r, k, x: r["jitter"].update(rms_pct=x),
-    "area": lambda r, k, x: r["design"]["predictions"].update(area_mm2=x),
+    # the row judges the upper end of the rms's confidence interval: the rms placed so that end is x
+    "jitter": lambda r, k, x: r["jitter"].update(rms_pct=x / measure.jitter_interval(dict(r["jitter"], rms_pct=1.0))[1]),
+    "area": lambda r, k, x: r["design"]["predictions"].update(area_mm2=x),    # a kit with no layout
     "startup": lambda r, k, x: r["startup"]["min"].update(t_settled=x * 1e-6),
-    "calibrable": lambda r, k, x: r["derived"].update(calib_margin_min=x),
+    "calibrable": lambda r, k, x: r["calibration"]["ss"].update(calib_margin=[0.4, x]),
+}
+OSC_LAYOUT_PLACE = {   # row id -> place(layout record, kind, x) on a laid-out kit (synthetic.drawn_layout)
+    "area": lambda lay, k, x: set_drawn_area(lay, x),
 }
 
 
@@ -163,11 +167,12 @@ def row_passes(text: str, item: str) -> bool:
 
 def osc_check(rid):
     def gate(kit, kind, x, tmp):
-        res = osc_results(kit)
-        OSC_PLACE[rid](res, kind, x)
-        p = tmp / "results.json"
-        p.write_text(json.dumps(res))
-        _, text = check.check(kit, p)
+        res, lay = osc_results(kit), drawn_layout(kit)
+        if lay is not None and rid in OSC_LAYOUT_PLACE:
+            OSC_LAYOUT_PLACE[rid](lay, kind, x)
+        else:
+            OSC_PLACE[rid](res, kind, x)
+        _, text = check.check(kit, write_results(tmp, res, lay))
         return {"check.check": row_passes(text, spec.row("oscillator", rid)["item"])}
     return gate
 
@@ -203,8 +208,8 @@ def store_result(kit: str, **over) -> dict:
     k = get_kit(kit)
     d = dict(drv_corners=0.30, drv_corners_at="ss@-15", drv_mc=0.31, drv_worst=0.31, drv_margin=0.13,
              snm_hold_min=0.6 * k.vdd_nom, leak_awake=7e-9, leak_awake_at="x", leak_ret=2e-9, leak_ret_at="x",
-             leak_complete=True, pattern_errors=0, loader_errors=0, fault_open_rwl_caught=True,
-             collapse_caught=True, retention_lost_vret=0, retention_lost_control=[32, 32])
+             leak_complete=True, pattern_errors=0, loader_errors=0, open_rwl_caught=True,
+             collapse_caught=True, retention_lost_vret=0, retention_lost_control=[32, 32], drv_hold_lost=0)
     d.update(over)
     v_ret = store.design_choice(kit, _store_spec())["v_ret"]
     return dict(kit=kit, form="short", cell=dict(name="cell"), v_ret=v_ret, vdd=k.vdd_nom, derived=d,
@@ -216,6 +221,7 @@ STORE_PLACE = {
     "drv_margin": lambda res, x: res["derived"].update(drv_margin=x),
     "pattern": lambda res, x: res["derived"].update(pattern_errors=x),
     "retention": lambda res, x: res["derived"].update(retention_lost_vret=x),
+    "drv_hold": lambda res, x: res["derived"].update(drv_hold_lost=x),
     "leak_ret": lambda res, x: res["derived"].update(leak_ret=x),
     "leak_awake": lambda res, x: res["derived"].update(leak_awake=x),
     "snm_hold": lambda res, x: res["derived"].update(snm_hold_min=x),
@@ -271,7 +277,7 @@ def ota_gain(kit, kind, x, tmp):
     lim = _offset_lim(kit)
     out = {}
     for t in mc.offset_temps():
-        g = {str(u): (mc.ota_gain(0.9, 0.9 + mc.GAIN_STEP * x / (1 + x)) if u == t else 1e4) for u in mc.offset_temps()}
+        g = {str(u): (mc.ota_gain(2e-3, 2e-3 - mc.GAIN_STEP / (1 + x)) if u == t else 1e4) for u in mc.offset_temps()}
         fig = dict(offset_V=_offsets(37.0, 0.0), offset_37_V=0.0, drift_pct=0.0, gain=g)
         out[f"mc.gain_check at {t:g} C"] = mc.gain_check(fig, lim)
         out[f"mc.offset_check at {t:g} C"] = mc.offset_check(fig, lim)["ok"]
@@ -357,9 +363,9 @@ def drc_klayout(kit, kind, x, tmp):
 
 
 def _lvs(**kw):
-    a = dict(match=True, property_errors=False, pin_errors=False)
+    a = dict(match=True, property_errors=False, pin_errors=False, black_boxes=())
     a.update(kw)
-    return netgen.LvsResult(a["match"], a["property_errors"], a["pin_errors"], Path("report"), "")
+    return netgen.LvsResult(a["match"], a["property_errors"], a["pin_errors"], Path("report"), "", a["black_boxes"])
 
 
 def lvs_mismatch(kit, kind, x, tmp):
@@ -372,6 +378,10 @@ def lvs_property(kit, kind, x, tmp):
 
 def lvs_pins(kit, kind, x, tmp):
     return {"netgen.LvsResult.clean": _lvs(pin_errors=bool(x)).clean}
+
+
+def lvs_black_boxes(kit, kind, x, tmp):
+    return {"netgen.LvsResult.clean": _lvs(black_boxes=tuple(f"cell{k}" for k in range(x))).clean}
 
 
 def layout_rules(kit, kind, x, tmp):
@@ -407,6 +417,7 @@ GATES = {
     ("signoff", "lvs_mismatch"): [lvs_mismatch],
     ("signoff", "lvs_property_errors"): [lvs_property],
     ("signoff", "lvs_pin_errors"): [lvs_pins],
+    ("signoff", "lvs_black_boxes"): [lvs_black_boxes],
     ("signoff", "layout_rules"): [layout_rules],
     ("signoff", "chain_wiring"): [chain_wiring],
 }
@@ -493,9 +504,8 @@ def test_the_base_results_pass_every_gate(tmp_path):
     """The synthetic results the cases start from pass their checks as a whole, so each case's
     verdict is the figure's own."""
     for kit in KITS:
-        p = tmp_path / f"{kit}.json"
-        p.write_text(json.dumps(osc_results(kit)))
-        _, text = check.check(kit, p)
+        (tmp_path / kit).mkdir()
+        _, text = check.check(kit, write_results(tmp_path / kit, osc_results(kit), drawn_layout(kit)))
         for r in check.load_spec():
             if r["id"] in OSC_PLACE:
                 assert row_passes(text, r["item"]), (kit, r["id"], text)
@@ -531,7 +541,8 @@ def test_top_evaluate_store_reads_its_figures_from_the_waveforms():
             cols[f"v(gn{b})"] = np.full(4, vdd * (1 - ((code >> b) & 1)))
         return SimpleNamespace(ok=True, cpu=0.0, seconds=0.0, folder=Path("."), table=lambda: cols)
 
-    meta = dict(code=code, word=word, stim=st, faults=(), t_park=t_park)
+    meta = dict(code=code, word=word, stim=st, osc_nets=[f"code{b}" for b in range(8)], t_park=t_park,
+                t_stop=t_end)   # as top.store_case
     margin = spec.value("top", "handover_margin", "max")
     assert top.evaluate_store(run_with(), meta, view, vdd)["ok"]
     assert top.evaluate_store(run_with({0: vdd * margin * (1 - STEP_REL)}), meta, view, vdd)["ok"]

@@ -116,16 +116,21 @@ def segments(w: dict, segs, t_stop: float) -> list[dict]:
 
 
 def edge_time(t, v, vdd):
-    """Slowest 10-90 % rise or fall time of a logic waveform (s)."""
+    """Slowest 10-90 % rise or fall time of a logic waveform (s).  Each 10 % crossing is paired
+    with the next 90 % crossing of the same sense.  Where the wave turned back across the 10 %
+    level in between, the pair spans a runt and the next edge: it counts only under 1 us (as
+    before).  A whole edge counts whatever its length: the old 1 us cut dropped a slow edge,
+    and the row then read the fast ones only."""
     worst = None
     for rising in (True, False):
-        a = crossings(t, v, 0.1 * vdd if rising else 0.9 * vdd, rising)
-        b = crossings(t, v, 0.9 * vdd if rising else 0.1 * vdd, rising)
+        lo, hi = (0.1 * vdd, 0.9 * vdd) if rising else (0.9 * vdd, 0.1 * vdd)
+        a, b, back = crossings(t, v, lo, rising), crossings(t, v, hi, rising), crossings(t, v, lo, not rising)
         for x in a:
             y = b[b >= x]
             if len(y):
                 dt = y[0] - x
-                if dt < 1e-6:
+                turned = back[(back > x) & (back < y[0])]
+                if dt < 1e-6 or not len(turned):
                     worst = dt if worst is None else max(worst, dt)
     return worst
 
@@ -153,6 +158,37 @@ def period_jitter(w: dict, vdd: float, settle_periods: int = 1) -> dict:
     if len(o) >= 2:
         res.update(out_n_periods=int(len(o) - 1), out_mean=float(np.mean(np.diff(o))))
     return res
+
+
+# The jitter row judges the upper end of this two-sided interval (cotile/check.py): a pass
+# then says the rms is below the limit at this confidence, not only that one draw of the
+# noise came out below it.
+JITTER_CONFIDENCE = 0.95
+
+
+def rms_interval(s: float, n: int, conf: float = JITTER_CONFIDENCE) -> tuple[float, float]:
+    """Two-sided confidence interval of an rms (standard deviation) s read from n samples with
+    n - 1 in the denominator (np.std(ddof=1)).  For n independent Gaussian samples of rms sigma,
+        (n - 1) s^2 / sigma^2  ~  chi2(n - 1),
+    so with probability conf
+        s sqrt((n - 1) / chi2_{(1+conf)/2; n-1})  <=  sigma  <=  s sqrt((n - 1) / chi2_{(1-conf)/2; n-1}),
+    chi2_{q; k} the q quantile of chi-square with k degrees of freedom.  n = 7 periods, 95 %:
+    [0.644 s, 2.20 s]; the relative spread of s itself is about 1/sqrt(2 (n - 1)) = 29 % (one
+    sigma).  The oscillator's periods are independent samples: the ramp restarts from the reset
+    level every half period, so a crossing error does not carry into the next period.  The
+    interval is the sampling error of the noise draw only: the noise model (a white-equivalent
+    density, sampled every NT) is not in it."""
+    from scipy.stats import chi2
+    if n < 2 or not (0.0 < conf < 1.0) or not np.isfinite(s) or s < 0:
+        raise ValueError(f"rms interval needs n >= 2 samples, 0 < conf < 1 and a finite s >= 0: n={n}, conf={conf}, s={s}")
+    k = n - 1
+    return (float(s * np.sqrt(k / chi2.ppf((1 + conf) / 2, k))), float(s * np.sqrt(k / chi2.ppf((1 - conf) / 2, k))))
+
+
+def jitter_interval(j: dict, conf: float = JITTER_CONFIDENCE) -> tuple[float, float]:
+    """(low, high) of the rms period jitter in % of T (a period_jitter result: rms_pct over
+    n_periods periods), rms_interval at `conf`."""
+    return rms_interval(float(j["rms_pct"]), int(j["n_periods"]), conf)
 
 
 def allan_from_periods(per: np.ndarray) -> list[dict]:

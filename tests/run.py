@@ -1,0 +1,105 @@
+"""`make test`: the whole suite as two pytest processes side by side, then one CPU ledger held
+against the budget the README states.
+
+Why two: most of the suite's CPU is in chains of simulation stages (calibrate, then run at the
+trimmed code; phase 1, then phase 2), each stage as long as its slowest deck, so one process
+leaves a core idle for much of the run.  The tests are split by kit: every test whose name
+holds "sg13g2" in one process, the rest (sky130 and the kit-free unit tests) in the other.  A
+kit's build folders (build/<kit>/...) are written by one process only; each has its own pytest
+temporary folder.  Both run their decks on every CPU this process may use, so when one ends
+early the other has the machine.
+
+The ledger: each process writes one line per test (CPU-s of the test and of every tool it ran,
+wall-s, node id: tests/conftest.py); the two are merged, printed, and the total is held against
+the README's budget ("must fit **N CPU-minutes**").  Over the budget, `make test` fails.
+Exit status: non-zero if either process failed, or the ledger is missing, or it is over budget.
+"""
+from __future__ import annotations
+
+import os
+import re
+import subprocess
+import sys
+import threading
+import time
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+GROUPS = {"sky130+unit": "not sg13g2", "sg13g2": "sg13g2"}
+
+
+def budget_cpu_min(readme: Path = ROOT / "README.md") -> float:
+    """The CI budget the README states: the figure in '... must fit **N CPU-minutes**'."""
+    m = re.search(r"must fit \*\*(\d+(?:\.\d+)?) CPU-minutes\*\*", readme.read_text())
+    if not m:
+        raise SystemExit(f"{readme} states no CI budget ('must fit **N CPU-minutes**'): write it there")
+    return float(m.group(1))
+
+
+def read_ledger(path: Path) -> list[tuple[float, float, str]]:
+    """(CPU-s, wall-s, node id) per test; a missing file or a line that does not parse is an error."""
+    if not path.is_file():
+        raise SystemExit(f"no CPU ledger at {path}: the pytest process did not finish")
+    out = []
+    for n, line in enumerate(path.read_text().splitlines(), 1):
+        parts = line.split("\t")
+        try:
+            cpu, wall, node = float(parts[0]), float(parts[1]), parts[2]
+        except (IndexError, ValueError):
+            raise SystemExit(f"{path}:{n}: ledger line does not parse: {line!r}")
+        out.append((cpu, wall, node))
+    return out
+
+
+def verdict(ledger: list, budget_min: float) -> tuple[bool, float]:
+    """(within budget, total CPU-min); an empty ledger is no pass."""
+    total = sum(c for c, _, _ in ledger) / 60.0
+    return bool(ledger) and total <= budget_min, total
+
+
+def _relay(proc, tag: str) -> None:
+    for line in proc.stdout:
+        sys.stdout.write(f"[{tag}] {line}")
+        sys.stdout.flush()
+
+
+def main(argv=None) -> int:
+    extra = list(argv if argv is not None else sys.argv[1:])
+    budget = budget_cpu_min()
+    out = ROOT / "build" / "tests"
+    out.mkdir(parents=True, exist_ok=True)
+    t0 = time.time()
+    procs = {}
+    for tag, expr in GROUPS.items():
+        ledger = out / f"ledger_{tag}.tsv"
+        ledger.unlink(missing_ok=True)
+        # unbuffered: the two processes' progress lines reach the console as they come
+        env = dict(os.environ, PYTHONPATH=str(ROOT), COTILE_CPU_LEDGER=str(ledger), PYTHONUNBUFFERED="1")
+        paths = [] if any(a.endswith(".py") or "::" in a for a in extra) else [str(ROOT / "tests")]
+        cmd = [sys.executable, "-m", "pytest", "-q", "-p", "no:cacheprovider", "-k", expr,
+               f"--basetemp={out / ('tmp_' + tag)}", *extra, *paths]
+        procs[tag] = (subprocess.Popen(cmd, cwd=ROOT, env=env, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
+                                       text=True, bufsize=1), ledger)
+    threads = [threading.Thread(target=_relay, args=(p, tag)) for tag, (p, _) in procs.items()]
+    for t in threads:
+        t.start()
+    rc = {tag: p.wait() for tag, (p, _) in procs.items()}
+    for t in threads:
+        t.join()
+    wall = time.time() - t0
+    ledger = [row for _, path in procs.values() for row in read_ledger(path)]
+    ok, total = verdict(ledger, budget)
+    print(f"\n== make test: {len(ledger)} tests, {total:.1f} CPU-min in all (budget {budget:g}, README), "
+          f"{wall / 60:.1f} min wall on {len(os.sched_getaffinity(0))} CPUs; "
+          + ", ".join(f"{tag} exit {c}" for tag, c in rc.items()))
+    for cpu, w, node in sorted(ledger, reverse=True)[:25]:
+        if cpu >= 30:
+            print(f"{cpu / 60:7.2f} CPU-min {w / 60:6.2f} min  {node}")
+    if not ok:
+        print(f"== OVER BUDGET: {total:.1f} CPU-min against the README's {budget:g}: make the suite cheaper "
+              "(or state a measured budget in the README, with the run that measured it)")
+    return 0 if ok and all(c == 0 for c in rc.values()) else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -18,6 +18,12 @@ CI runs `bash .ci/run`: it installs what is missing (ngspice, iverilog, python3-
 other missing tool in one line, runs `make test`, and prints `make unmet` at the end, pass or fail.
 The current-consumption figure of the brief (of the order of 100 nA) is the row `i_typ`
 (<= 100 nA at tt, 37 C, nominal VDD) beside the worst-corner `i_total` (<= 150 nA).
+A check that cannot decide fails: a figure that is missing or not a finite number (NaN, +-inf)
+meets no limit, and a worst case over corners is decided only where every corner ran (a corner
+whose -15 C or 55 C run did not oscillate leaves the current-ratio row undecided, and it fails;
+a ladder code whose DC point did not converge fails the monotonicity check).  A planted fault
+counts as caught only where its check decided on both builds and the fault-free one passes: a run
+that failed or read NaN catches nothing.
 
 Both install their Python packages into `.venv` on first use (`requirements.txt`: numpy,
 scipy, jinja2, gdstk, klayout, matplotlib, pytest; all served by PyPI, the last two added for
@@ -33,7 +39,7 @@ make hand KIT=sky130         # the hand analysis: sizes and predictions
 make datasheet KIT=sky130    # datasheets/sky130/datasheet.md from the last simulation
 make mc KIT=sky130           # 30 fixed-seed Monte Carlo samples: offset, ladder monotonicity, calibrability, calibrated error (DRAW=device: the stress form)
 make mc-long KIT=sg13g2      # 500 samples (DC parts), calibration transients on the first 50
-make faults KIT=sky130       # every planted fault (circuit, store, layout) in a scratch build; non-zero unless all are caught
+make faults KIT=sky130       # every planted fault (circuit, store, top, layout): a patch applied to a copy in a scratch build; non-zero unless all are caught
 make unmet                   # the one list of what is not met or not built (spec/unmet.toml), as a table
 make release                 # refused while spec/unmet.toml holds a row not out of reach (analysis + three attempts)
 make store KIT=sky130        # the 8T trim store: short-form benches + its spec check (spec/store.toml)
@@ -94,7 +100,7 @@ views) and `make postlayout`.
 | `benches/` | ngspice control scripts (jinja2): resistor TC sweep, PTAT operating point, R_REF(N) DC, oscillator transient (segments), static-bias `.noise`, Monte Carlo offset and ladder, store cell/leakage/array |
 | `cotile/sim/` | ngspice runner (parallel on the CPUs it may use, progress, CPU time per run, `COTILE_RUN_LEDGER`; a run that loses its step at trtol 3 is rerun at 1), waveform measurements, Allan deviation (eq. 1.12) |
 | `cotile/characterise.py` | the oscillator bench flow: nominal, two-point calibration per corner, PVT at the trimmed code, current vs T, start-up, enable, jitter; `calibrate_samples` for Monte Carlo |
-| `cotile/mc.py`, `cotile/faults.py` | Monte Carlo (30 / 500 samples) and the planted-fault registry |
+| `cotile/mc.py`, `cotile/faults.py`, `cotile/fault_patches.py` | Monte Carlo (30 / 500 samples), the oscillator's planted-fault registry, and every planted fault's patch (applied to copies only) |
 | `cotile/store.py` | the store's flow, spec check and datasheet |
 | `cotile/top.py` | the top-level bench (store -> trim bus -> ladder -> frequency), its checks, planted fault and datasheet |
 | `cotile/check.py`, `spec/` | the frozen specifications (`oscillator.toml`, `store.toml`) and the limits of the Monte Carlo, the top-level bench and the layout sign-off (`mc.toml`, `top.toml`, `signoff.toml`; read by `cotile/spec.py`), the checks (brief's figure beside ours); `unmet.toml` and `cotile/unmet.py`: the one list of unmet figures and unbuilt parts (a miss not listed fails its test, and so does a listed row that passes); `tests/test_gates.py` feeds every row's limit, just inside and just past, through the check that holds it |
@@ -124,11 +130,23 @@ Generated netlists, decks, waveforms and logs go to `build/` (git-ignored).
 - **Logic**: kit standard cells by reference: NAND for the discharge, a toggle flip-flop for the
   50 % output, a ready flip-flop (the toggle starts at the second crossing), and a clock-gating
   latch plus AND for the glitch-free enable; a buffer drives the 50 fF load.
+- **Jitter**: the comparator front end's input-referred noise at its switching point (`.noise`
+  on the static bias case, white-equivalent over 1 kHz-1 MHz) drives a white-noise source in
+  series with the comparator input in one transient (tt, 37 C, trimmed code, ~7 periods).  The
+  brief names trnoise sources, but ngspice 45 seeds trnoise from its process id: no
+  `.option seed`, `set rndseed` or `setseed` reaches it, so its jitter changed on every run
+  (docs/decisions.md 19).  The bench draws the same waveform itself (one Gaussian sample every
+  100 ns, linear in between) with numpy at spec/conditions.toml [oscillator] noise_seed and hands
+  it to ngspice as a PWL source: the same inputs give the same figure.  An rms from ~7 periods is
+  one draw (+-29 %, one sigma): the datasheet gives its 95 % chi-square interval, and the jitter
+  row judges the interval's upper end against 1 % of T.
 
 ## Monte Carlo and planted faults
 
 Monte Carlo is process + mismatch from each kit's own statistics (named in the kit module),
-`.option seed=N` from 1: the same seed gives the same numbers.  On sky130 the process is drawn
+`.option seed=N` from 1: the same seed gives the same numbers in another ngspice run (so does
+the store cell's `setseed N` + `mc_source`; both draw when the netlist is read, unlike trnoise:
+`tests/test_mc_seeds.py`, docs/decisions.md 19).  On sky130 the process is drawn
 once per sample (per die, from the kit's process statistics) and the mismatch per device
 (docs/decisions.md 18); `make mc KIT=sky130 DRAW=device` runs the stress form, the kit's section
 mc as ngspice evaluates it (process drawn anew per device), on its own page `mc_device.md`.  Per
@@ -147,11 +165,25 @@ prints its prediction beside the measured spread.  sky130, 30 samples: calibrate
 -0.71..+0.76 % per die, -0.60..+0.43 % per device, 30 of 30 both ways (docs/decisions.md 18;
 before: 0.42 x 10 um, section 13).  sky130's m-fold devices are written `m=k mult=k`: the kit
 scales its mismatch by mult, not m.
-Results: `build/<kit>/mc/<draw>/results.json`, `datasheets/<kit>/mc.md` and `mc.png`.  Faults:
-registry in `cotile/faults.py`; a check catches a fault only if it passes the fault-free
-circuit (a broken OTA, stuck at a rail or leaking to low gain, is caught by the gain check).  CI
-runs a short form (`tests/test_mc.py`: offset and gain on 30 samples, the ladder on 5, three
-samples trimmed and read at 20 and 42 C); misses are rows of `spec/unmet.toml`.
+Results: `build/<kit>/mc/<draw>/results.json`, `datasheets/<kit>/mc.md` and `mc.png`.
+
+Planted faults are deliberate test bugs, never switches in the product: the netlister, the
+layout drawers and the views render the fault-free design only.  Each fault is a patch
+(`cotile/fault_patches.py`: a small edit function whose docstring, and the banner it writes as
+the first lines of the copy, say it is a deliberate test bug) that the fault's runner applies to
+a copy of what the product generated, in a scratch folder `build/<kit>/faults/<fault>/`: the
+oscillator's netlists (`ota_input_double_w`, `msb_unit_half`, `ota_output_stuck`,
+`ota_output_leak`; registry and checks in `cotile/faults.py`), the store's netlist and its
+Verilog view (`open_rwl`, `cotile/store.py`, `tests/test_store.py`), the subsystem netlist `top`
+(`code_swap_msb`, `cotile/top.py`), and the drawn GDS (`short_segment`, `no_guard_ring`,
+`poly_spacing`, the store's `open_rwl`: `cotile/signoff/faults.py`; the layout of
+`msb_unit_half` is drawn from the patched netlist copy).  A patch names the text it edits and
+how often it must find it; when the generated text has moved on and the patch no longer applies,
+it raises and the run fails (`tests/test_fault_patches.py`, which also greps the product for the
+old switches).  A check catches a fault only if it passes the fault-free circuit (a broken OTA,
+stuck at a rail or leaking to low gain, is caught by the gain check).  CI runs a short form
+(`tests/test_mc.py`: offset and gain on 30 samples, the ladder on 5, three samples trimmed and
+read at 20 and 42 C; the faults' DC checks); misses are rows of `spec/unmet.toml`.
 
 ## The trim store
 
@@ -185,10 +217,29 @@ fault: two trim-bus wires crossed (caught by the bit check and the frequency).  
 ## Layout (SKY130)
 
 `make drc lvs pex KIT=sky130` draws `rref` and the whole `osc` from the signed-off netlist and
-checks them with Magic drc(full), the kit's KLayout deck and netgen (match and no property
-errors).  `make layout-faults`, `make views` (LEF and Verilog), `make postlayout` (long: the
+checks them with Magic drc(full), the kit's KLayout deck and netgen (match, no property error,
+no pin error, and the top cell's ports in the schematic's order: netgen matches top-level pins
+by name and would pass a swapped pair there).  `make test` shows the verdict failing at the kit
+setup's tolerance (W and L held to 1 %): on a copy of the osc LVS reference, one device's W or
+L read from the generated netlist times 1.015 fails (the OTA's input device, a ladder switch,
+the unit's xhigh_po strip), times 1.005 passes, and a port pair swapped in `.subckt rref`,
+`.subckt ota` or `.subckt osc` fails (case c-lvs-damage, `tests/test_layout.py`; W 1.5 % smaller
+fails and 0.5 % smaller passes too); the same on the 8T cell and the array
+(`tests/test_store_layout.py`): 15 CPU-s in all, one netgen run per damage on the extraction CI
+already makes (measured 2026-12-17, test ledger, one core).
+A step that did not read the layout gives no verdict but an error: gdstk must read the
+file and find the top cell with geometry before either deck runs, Magic's log must hold no read
+error and its bounding box of the cell must be gdstk's, and the KLayout report must name the cell
+(tests/test_undecided.py: a missing cell and a cut file fail both decks).  So does a tool that
+exits non-zero, a KLayout report that holds no rule, a DRC style Magic did not take and a netgen
+report without its final result; an own cell that netgen compares as a black box fails LVS (row
+lvs_black_boxes of spec/signoff.toml).  `make layout-faults`, `make views` (LEF and Verilog), `make postlayout` (long: the
 two-point calibration and the trimmed code on the extracted view at tt/ss/ff, then the
 schematic view at the same codes; report datasheets/sky130/postlayout.md).  The comparator and
-its starved inverters are one compact cell (cotile/blocks/cmp_layout.py): after extraction tt
-and ss meet f_trim and i_total, ff misses both narrowly (-0.38 %, 152.7 nA against 0.3 % and 150 nA).  See
-docs/layout.md.  SG13G2 is not laid out yet.
+its starved inverters are one compact cell (cotile/blocks/cmp_layout.py).  On today's layout
+(osc 297.8 x 191.7 um = 0.0571 mm^2; `make postlayout KIT=sky130`, 2026-12-17) the extracted view
+meets f_trim and i_total at tt, ss and ff, ff at the edge of both (-0.297 % against 0.3 %, 149.9 nA
+against 150 nA: margins below the spread between two benches); the brief's 100 nA at tt is missed
+(142.0 nA, spec/unmet.toml).  The spec check's area row holds the drawn block (its bounding box;
+`make sim` draws it), the hand estimate only on a kit with no layout.  See docs/layout.md and
+datasheets/sky130/postlayout.md.  SG13G2 is not laid out yet.

@@ -96,8 +96,11 @@ bench ramps vdd_cell from 0, and the read port's load on q makes every cell wake
 
 ## Planted fault
 
-`code_swap_msb`: dout6 -> code7 and dout7 -> code6 in `top` (a crossed pair of trim-bus
-wires, which the store's own pattern test cannot see: the store reads right).  Caught only if
+`code_swap_msb`: dout6 -> code7 and dout7 -> code6 in a copy of `top` patched by
+`cotile/fault_patches.py` (CODE_SWAP_MSB, a deliberate test bug; the netlister renders the
+fault-free `top` only) in `build/<kit>/faults/top/`: a crossed pair of trim-bus wires, which
+the store's own pattern test cannot see (the store reads right).  Phase 1 reads which trim-bus
+net sits on each oscillator code pin from the `Xosc` line of the netlist it ran.  Caught only if
 the ladder check flags it (the ladder gets another code) **and** the frequency misses f_trim,
 while the fault-free run passes both.  Every calibrated code of either kit has bit 6 = 1 and
 bit 7 = 0 (N in 64..127), so the fault always changes the code by +64.
@@ -115,7 +118,10 @@ and phases 1-2 of the extracted view, the planted fault on sg13g2 (its phase-1 d
 stopped by hand).  `make top KIT=sky130` and `make top KIT=sg13g2` run them.  The extracted
 calibration alone already showed the miss: the extracted oscillator's period at code 64
 (44.1 us) is longer than the 30.5 us target, so the ladder cannot reach 32.768 kHz and f_trim
-fails on the extracted view whatever the store hands over.
+fails on the extracted view whatever the store hands over.  That extracted row is the first floor
+plan's (2026-12-16), not today's layout: on today's (297.8 x 191.7 um) `make postlayout KIT=sky130`
+(2026-12-17) lands the extracted codes at 34 / 41 / 27 (tt / ss / ff, T(64) 33.1-35.1 us); the
+top-level bench has not been rerun on it (spec/unmet.toml sky130_top_extracted).
 
 Planted fault `code_swap_msb`, sky130 tt schematic: the store reads 0xa758 right, the ladder
 gets 0x98 (152) for 0x58 (88); f = 26.562 kHz (-18.94 %): caught by the bit check and by
