@@ -87,7 +87,12 @@ def header_problems(text: str, kit_name: str, corner: str) -> list[str]:
         bad.append(f"first line: {first!r}")
     if f"supply\n   \"{p['supply']}\" of [supply]: " not in text:
         bad.append(f"the header does not name the {p['supply']} supply")
+    if f"device corner {corner} ({CORNER_WORDS[corner]})" not in text:
+        bad.append(f"the header does not call corner {corner} {CORNER_WORDS[corner]}")
     return bad
+
+
+CORNER_WORDS = {"tt": "typical", "ss": "slow", "ff": "fast"}
 
 
 @pytest.mark.parametrize("kit_name,corner", PAIRS)
@@ -112,17 +117,25 @@ def test_a_library_off_its_spec_point_fails(kit_name, corner, what):
 
 
 # ------------------------------------------------------------------------------ the check
-@pytest.fixture(scope="module")
-def checked(tmp_path_factory):
-    """The independent check of every committed library: 12 decks, run once for this module."""
-    libs = {(k, c): lib_text(k, c) for k, c in PAIRS}
-    return lc.run_checks(libs, tmp_path_factory.mktemp("liberty_check"))
+@pytest.fixture(scope="module", params=KITS)
+def checked(request, tmp_path_factory):
+    """(kit, results) of the independent check of one kit's committed libraries (two decks per
+    library), run once per kit for this module.  Parametrized by kit, so that make test's two
+    processes (`-k sg13g2` and `-k "not sg13g2"`, tests/run.py) each run only their kit's decks:
+    every test that reads it carries the kit in its id."""
+    k = request.param
+    return k, lc.run_checks({(k, c): lib_text(k, c) for c in POINTS}, tmp_path_factory.mktemp(f"liberty_check_{k}"))
 
 
-@pytest.mark.parametrize("kit_name,corner", PAIRS)
-def test_every_library_agrees_with_the_independent_check(checked, kit_name, corner):
-    """CPU cost of the check: see README, Liberty (measured 2026-12-17)."""
-    r = checked[(kit_name, corner)]
+def checked_at(checked, corner):
+    kit_name, res = checked
+    return kit_name, res[(kit_name, corner)]
+
+
+@pytest.mark.parametrize("corner", POINTS)
+def test_every_library_agrees_with_the_independent_check(checked, corner):
+    """CPU cost of the check: README, Liberty."""
+    kit_name, r = checked_at(checked, corner)
     assert r["problems"] == [], "\n".join(r["problems"]) + "\n" + lc.table({(kit_name, corner): r})
 
 
@@ -152,14 +165,15 @@ RISE_FALL = {"delay": ("rising_edge", "cell_rise", "cell_fall", lc.TOL_DELAY),
              "transition": ("rising_edge", "rise_transition", "fall_transition", lc.TOL_TRANSITION)}
 
 
-@pytest.mark.parametrize("kit_name,corner", PAIRS)
-def test_a_swapped_edge_fails_the_check(checked, kit_name, corner):
+@pytest.mark.parametrize("corner", POINTS)
+def test_a_swapped_edge_fails_the_check(checked, corner):
     """cell_rise <-> cell_fall and rise_transition <-> fall_transition of sdout, on a copy.  A
     swap can be seen only where rise and fall differ by more than the two tolerances; every
     pair that does must fail, and at least one pair of every library does (the separations are
     in the README).  The constraints' swaps are not planted here: the check's stimulus is set
     from them (test_a_constraint_x2_fails_the_check plants those)."""
-    text, rd = lib_text(kit_name, corner), checked[(kit_name, corner)]["readings"]
+    kit_name, r = checked_at(checked, corner)
+    text, rd = lib_text(kit_name, corner), r["readings"]
     lib = lc.entries(text)
     seen = 0
     for what, (ttype, a, b, tol) in RISE_FALL.items():
@@ -176,12 +190,13 @@ ENTRIES_X2 = [("rising_edge", "cell_rise"), ("rising_edge", "cell_fall"), ("risi
               ("rising_edge", "fall_transition")]
 
 
-@pytest.mark.parametrize("kit_name,corner", PAIRS)
-def test_a_value_x2_fails_the_check(checked, kit_name, corner):
+@pytest.mark.parametrize("corner", POINTS)
+def test_a_value_x2_fails_the_check(checked, corner):
     """Each delay, transition, pin capacitance and rail leakage doubled, one at a time, on a
     copy (a rail under the floor of ngspice's current resolution is held to the floor instead:
     its x2 can pass, and the test says which)."""
-    text, rd = lib_text(kit_name, corner), checked[(kit_name, corner)]["readings"]
+    kit_name, r = checked_at(checked, corner)
+    text, rd = lib_text(kit_name, corner), r["readings"]
     vdd = lc.check_point(kit_name, corner)[1]
     for ttype, table in ENTRIES_X2:
         bad = deliberate(set_value(text, ttype, table, factor=2.0), f"sdout {table} x 2")
@@ -201,9 +216,10 @@ def test_a_value_x2_fails_the_check(checked, kit_name, corner):
             assert any(f"leakage.{rail}" in p for p in problems), (rail, x)
 
 
-@pytest.mark.parametrize("kit_name,corner", PAIRS)
-def test_a_missing_group_fails_the_check(checked, kit_name, corner):
-    text, rd = lib_text(kit_name, corner), checked[(kit_name, corner)]["readings"]
+@pytest.mark.parametrize("corner", POINTS)
+def test_a_missing_group_fails_the_check(checked, corner):
+    kit_name, r = checked_at(checked, corner)
+    text, rd = lib_text(kit_name, corner), r["readings"]
     cuts = {"the hold_rising timing group": re.compile(r"      timing \(\) \{\n        related_pin : \"sclk\";\n"
                                                        r"        timing_type : hold_rising;.*?\n      \}\n", re.S),
             "the vdd_p leakage group": re.compile(r"    leakage_power \(\) \{ related_pg_pin : vdd_p; [^}]*\}\n"),
@@ -216,12 +232,13 @@ def test_a_missing_group_fails_the_check(checked, kit_name, corner):
         assert problems and "unreadable library" in problems[0], (what, problems)
 
 
-@pytest.mark.parametrize("kit_name,corner", PAIRS)
-def test_the_better_leakage_state_for_the_worse_fails_the_check(checked, kit_name, corner):
+@pytest.mark.parametrize("corner", POINTS)
+def test_the_better_leakage_state_for_the_worse_fails_the_check(checked, corner):
     """Each rail written with the cells in their better state (the check's reading of that
     state) in place of the worse: fails wherever the two states differ by more than the
     tolerance (the README gives both states of every library)."""
-    text, rd = lib_text(kit_name, corner), checked[(kit_name, corner)]["readings"]
+    kit_name, r = checked_at(checked, corner)
+    text, rd = lib_text(kit_name, corner), r["readings"]
     st = rd["leak_states"]
     for rail in ("vdd_p", "vdd_cell"):
         lo, hi = sorted((st[0][rail], st[1][rail]))
@@ -236,16 +253,26 @@ def test_the_better_leakage_state_for_the_worse_fails_the_check(checked, kit_nam
 
 
 def test_a_constraint_x2_fails_the_check(tmp_path):
-    """Setup (data falling) and hold (data rising) doubled on a copy of the sky130 tt library:
-    the check's timing deck rerun on it (the constraints set its stimulus), and both fail.
-    Cost: one timing deck (sky130 tt)."""
+    """A setup and a hold constraint doubled on a copy of the sky130 tt library (of each kind
+    the one of larger size, so that doubling moves it past the check's window): the check's
+    timing deck rerun on the copy (the constraints set its stimulus), testing those two alone;
+    both fail on the side a doubled value must (a positive one too large, a negative one too
+    small).  Cost: one shortened timing deck (sky130 tt; README, Liberty)."""
     text = lib_text("sky130", "tt")
-    bad = set_value(set_value(text, "setup_rising", "fall_constraint", factor=2.0), "hold_rising", "rise_constraint",
-                    factor=2.0)
-    bad = deliberate(bad, "setup fall_constraint and hold rise_constraint x 2")
-    res = lc.run_checks({("sky130", "tt"): bad}, tmp_path, leak=False)[("sky130", "tt")]
-    assert any(p.startswith("setup_rising.fall_constraint") and "too large" in p for p in res["problems"]), res["problems"]
-    assert any(p.startswith("hold_rising.rise_constraint") and "too small" in p for p in res["problems"]), res["problems"]
+    lib = lc.entries(text)
+    keys = tuple(max((k for k, (kind, _) in lc.CONSTRAINTS.items() if kind == want), key=lambda k: abs(lib[k]))
+                 for want in ("setup", "hold"))
+    for k in keys:
+        assert abs(lib[k]) > lc.FINE_STEP + 2 * lc.TOL_CONSTRAINT, (k, lib[k])
+    bad = text
+    for k in keys:
+        ttype, table = k.split(".")
+        bad = set_value(bad, ttype, table, factor=2.0)
+    bad = deliberate(bad, f"{keys[0]} and {keys[1]} x 2")
+    res = lc.run_checks({("sky130", "tt"): bad}, tmp_path, leak=False, only=keys)[("sky130", "tt")]
+    for k in keys:
+        side = "too large" if lib[k] > 0 else "too small"
+        assert any(p.startswith(k) and side in p for p in res["problems"]), (k, side, res["problems"])
 
 
 # ------------------------------------------------------------------------------ the check's own logic
@@ -396,3 +423,92 @@ def test_the_check_refuses_what_it_cannot_read():
                 re.sub(r'cell_rise \(scalar\) \{ values \("[-\d.]+"\)', 'cell_rise (scalar) { values ("nan")', text)):
         with pytest.raises(lc.LibertyError):
             lc.entries(bad)
+
+
+# ------------------------------------------------------------------------------ the writer
+def _record(**over) -> dict:
+    """A characterisation record as liberty.characterise writes it (SI units), every figure
+    finite and distinct."""
+    r = dict(corner="ss", temp=-15.0, supply="min", vdd=1.62, setup_rise=61e-12, setup_fall=83e-12,
+             hold_rise=-21e-12, hold_fall=12e-12, clk_out_rise=0.39e-9, clk_out_fall=0.45e-9,
+             out_trans_rise=0.071e-9, out_trans_fall=0.043e-9, cap_sclk=21e-15, cap_sdin=1.7e-15,
+             leak=dict(vdd=0.11e-9, p=1.3e-9, cell=0.07e-9), wrong_far=[])
+    r.update(over)
+    return r
+
+
+def test_the_writer_writes_every_figure_it_is_given():
+    """Round trip through the check's own reader: each entry is the record's, in its place."""
+    from cotile.kits import get_kit
+    e = lc.entries(liberty.write_lib(get_kit("sky130"), _record()))
+    want = {"setup_rising.rise_constraint": 61e-12, "setup_rising.fall_constraint": 83e-12,
+            "hold_rising.rise_constraint": -21e-12, "hold_rising.fall_constraint": 12e-12,
+            "rising_edge.cell_rise": 0.39e-9, "rising_edge.cell_fall": 0.45e-9,
+            "rising_edge.rise_transition": 0.071e-9, "rising_edge.fall_transition": 0.043e-9,
+            "cap.sclk": 21e-15, "cap.sdin": 1.7e-15, "leakage.vdd": 0.11e-9 * 1.62,
+            "leakage.vdd_p": 1.3e-9 * 1.62, "leakage.vdd_cell": 0.07e-9 * 1.62, "op_voltage": 1.62,
+            "op_temperature": -15.0}
+    for k, w in want.items():
+        assert e[k] == pytest.approx(w, rel=2e-3, abs=1e-16), k
+
+
+NUMBERS = ["setup_rise", "setup_fall", "hold_rise", "hold_fall", "clk_out_rise", "clk_out_fall", "out_trans_rise",
+           "out_trans_fall", "cap_sclk", "cap_sdin", "vdd", "temp", "leak.vdd", "leak.p", "leak.cell"]
+
+
+@pytest.mark.parametrize("bad", [float("nan"), float("inf"), float("-inf"), None], ids=["nan", "inf", "-inf", "None"])
+@pytest.mark.parametrize("key", NUMBERS)
+def test_the_writer_refuses_a_figure_that_is_not_a_finite_number(key, bad):
+    """A reading that failed is never written as a value (the writer printed "nan", which
+    OpenSTA reads): write_lib stops, naming the figure."""
+    from cotile.kits import get_kit
+    r = _record()
+    if key.startswith("leak."):
+        r["leak"] = dict(r["leak"], **{key[5:]: bad})
+    else:
+        r[key] = bad
+    with pytest.raises(liberty.NotANumber, match=re.escape(key.split(".")[0] if key.startswith("leak.") else key)):
+        liberty.write_lib(get_kit("sky130"), r)
+
+
+@pytest.mark.parametrize("kit_name,corner", PAIRS)
+def test_the_writer_puts_each_library_at_its_spec_point(kit_name, corner):
+    """write_lib on a record at the point characterise runs (liberty.point): the header and the
+    operating conditions are spec/conditions.toml's, read here with tomllib."""
+    from cotile.kits import get_kit
+    temp, supply, v = liberty.point(kit_name, corner)
+    text = liberty.write_lib(get_kit(kit_name), _record(corner=corner, temp=temp, supply=supply, vdd=v))
+    assert header_problems(text, kit_name, corner) == []
+
+
+def test_a_non_finite_figure_stops_the_writer_with_one_line(tmp_path, monkeypatch, capsys):
+    """python -m cotile.views.liberty --rewrite on records where one figure is nan: exit 1, one
+    line naming it, and no library written (the others neither)."""
+    import json
+    monkeypatch.setattr(store, "store_dir", lambda kit_name: tmp_path / kit_name)
+    monkeypatch.setattr(liberty, "lib_path", lambda kit_name, corner: tmp_path / f"store_{kit_name}_{corner}.lib")
+    (tmp_path / "sky130" / "liberty").mkdir(parents=True)
+    for cn, p in POINTS.items():
+        r = _record(corner=cn, temp=p["temp"], supply=p["supply"], vdd=volts("sky130", p["supply"]))
+        if cn == "ff":
+            r["clk_out_fall"] = float("nan")
+        (tmp_path / "sky130" / "liberty" / f"{cn}.json").write_text(json.dumps(r))
+    assert liberty.main(["--kit", "sky130", "--rewrite"]) == 1
+    err = capsys.readouterr().err.strip().splitlines()
+    assert len(err) == 1 and "clk_out_fall" in err[0] and "ff" in err[0], err
+    assert not list(tmp_path.glob("*.lib"))
+    # the same records, finite: every library written
+    r = json.loads((tmp_path / "sky130" / "liberty" / "ff.json").read_text())
+    r["clk_out_fall"] = 0.45e-9
+    (tmp_path / "sky130" / "liberty" / "ff.json").write_text(json.dumps(r))
+    assert liberty.main(["--kit", "sky130", "--rewrite"]) == 0
+    assert len(list(tmp_path.glob("*.lib"))) == 3
+
+
+@pytest.mark.parametrize("kit_name,corner", PAIRS)
+def test_the_header_states_the_retention_supply_of_spec(kit_name, corner):
+    """The header's v_ret is spec/store.toml's [design.<kit>] (issue 31 raised it)."""
+    v_ret = tomllib.loads((ROOT / "spec" / "store.toml").read_text())["design"][kit_name]["v_ret"]
+    text = lib_text(kit_name, corner)
+    m = re.search(r"Retention supply of the store: v_ret = ([\d.]+) V \(spec/store.toml \[design\.(\w+)\]\)", text)
+    assert m and float(m.group(1)) == v_ret and m.group(2) == kit_name, (m and m.group(0), v_ret)

@@ -281,23 +281,33 @@ class Timing:
     tests: list          # (entry, side, edge number, distance)
 
 
-def timing_stimulus(values: dict, edge: float, vdd: float, bits: int, period: float = PERIOD) -> Timing:
+def timing_stimulus(values: dict, edge: float, vdd: float, bits: int, period: float = PERIOD, only=None) -> Timing:
     """One transient: edges 1 and 2 capture 1 and 0 with the data half a period away (the
     clock-to-q references; they reach sdout at edges `bits` and bits + 1); then, for each
-    constraint, a test at its value + TOL_CONSTRAINT (pass side) and one at its value - FINE_STEP
-    - TOL_CONSTRAINT (fail side), each after a reload edge.  values: Liberty entry -> seconds."""
+    constraint (`only`: these entries; default every one), a test at its value + TOL_CONSTRAINT
+    (pass side) and one at its value - FINE_STEP - TOL_CONSTRAINT (fail side).  values:
+    Liberty entry -> seconds."""
     h = period / 2
-    pas = {k: values[k] + TOL_CONSTRAINT for k in CONSTRAINTS}
-    fail = {k: values[k] - FINE_STEP - TOL_CONSTRAINT for k in CONSTRAINTS}
-    sr, sf = "setup_rising.rise_constraint", "setup_rising.fall_constraint"
-    hf, hr = "hold_rising.fall_constraint", "hold_rising.rise_constraint"
-    # (what, constraint entry or None, side, distance or value): sdin per edge; every test edge
-    # follows a reload edge that captures the opposite value with the data half a period away,
-    # so each test starts from a known stage-0 value whatever the test before it captured
+    keys = list(CONSTRAINTS) if only is None else [k for k in CONSTRAINTS if k in only]
+    pas = {k: values[k] + TOL_CONSTRAINT for k in keys}
+    fail = {k: values[k] - FINE_STEP - TOL_CONSTRAINT for k in keys}
+    order = [k for k in ("setup_rising.rise_constraint", "setup_rising.fall_constraint",
+                         "hold_rising.fall_constraint", "hold_rising.rise_constraint") if k in keys]
+    # (what, constraint entry or None, side, distance or value): sdin per edge.  The pass-side
+    # tests capture 1, 0, 1, 0 in turn after edge 2's 0, so each starts from the opposite value
+    # when the one before it passed (one that failed fails the check whatever follows it).  Every
+    # fail-side test follows a reload edge that captures the opposite value with the data half a
+    # period away: a fail-side test must start from a known stage-0 value whatever the test
+    # before it captured, or a capture it did not make would read as the failure it expects.
     seq = [("far", None, None, 1), ("far", None, None, 0)]
-    for side, at in (("pass", pas), ("fail", fail)):
-        for key in (sr, sf, hf, hr):
-            seq += [("far", None, None, 1 - CONSTRAINTS[key][1]), ("test", key, side, at[key])]
+    level = 0
+    for key in order:
+        if CONSTRAINTS[key][1] == level:
+            seq.append(("far", None, None, 1 - level))
+        seq.append(("test", key, "pass", pas[key]))
+        level = CONSTRAINTS[key][1]
+    for key in order:
+        seq += [("far", None, None, 1 - CONSTRAINTS[key][1]), ("test", key, "fail", fail[key])]
     while len(seq) < bits + 1:          # a longer loader: far edges until its bits have left
         seq.append(("far", None, None, 1 - seq[-1][3] if seq[-1][0] == "far" else 1))
     e1 = T_RST + 1e-9 + period
@@ -388,8 +398,9 @@ def _cell(kit_name: str):
     return sram.candidate(store.design_choice(kit_name, store.load_spec())["cell"], kit.lmin, kit.wmin, kit.thick)
 
 
-def check_cases(kit_name: str, corner: str, lib: dict, folder: Path) -> list:
-    """The two decks of one library (lib: read_library's entries)."""
+def check_cases(kit_name: str, corner: str, lib: dict, folder: Path, only=None) -> list:
+    """The two decks of one library (lib: read_library's entries; only: the constraints the
+    timing deck tests, default every one)."""
     from .. import store
     from ..analysis import sram
     kit = get_kit(kit_name)
@@ -408,7 +419,7 @@ def check_cases(kit_name: str, corner: str, lib: dict, folder: Path) -> list:
                           abits=sram.check_organisation(16, 16), edge=edge, c_load=lib["c_load"], options=options,
                           t_d=0.5e-9, t_clk=0.5e-9 + CAP_WINDOW + 2 * edge, win=CAP_WINDOW,
                           t_step=5e-12, t_max=T_MAX_CAP, t_stop=0.5e-9 + 2 * CAP_WINDOW + 3 * edge)
-    st = timing_stimulus({k: lib[k] for k in CONSTRAINTS}, edge, vdd, bits)
+    st = timing_stimulus({k: lib[k] for k in CONSTRAINTS}, edge, vdd, bits, only=only)
     timing = benches.render("store_lib_check_timing", kit=kit, corner=corner, temp=temp, vdd=vdd, lib_name=name,
                             models=store.models(kit, corner), netlist=net_t, words=words, bits=bits,
                             abits=sram.check_organisation(words, bits), c_load=lib["c_load"], edge=edge,
@@ -557,11 +568,12 @@ def check_text(text: str, rd: dict, kit_name: str, corner: str) -> list[str]:
     return compare(lib, rd, kit_name, corner)
 
 
-def run_checks(libs: dict, folder: Path, leak: bool = True) -> dict:
+def run_checks(libs: dict, folder: Path, leak: bool = True, only=None) -> dict:
     """libs: (kit, corner) -> library text.  Runs every library's two decks side by side and
     returns (kit, corner) -> dict(lib=entries, readings=..., problems=[...], cpu_s=...);
     leak=False runs the timing deck alone (its leakage and capacitance entries then fail as
-    not measured)."""
+    not measured); only: the constraints its timing deck tests (the others fail as not
+    measured)."""
     cases, read, out = {}, {}, {}
     for (kit_name, corner), text in libs.items():
         try:
@@ -569,7 +581,7 @@ def run_checks(libs: dict, folder: Path, leak: bool = True) -> dict:
         except LibertyError as e:
             out[(kit_name, corner)] = dict(lib=None, readings=None, problems=[f"unreadable library: {e}"], cpu_s=0.0)
             continue
-        cs = check_cases(kit_name, corner, read[(kit_name, corner)], folder)
+        cs = check_cases(kit_name, corner, read[(kit_name, corner)], folder, only=only)
         cases[(kit_name, corner)] = cs if leak else [None, cs[1]]
     by_kit = {}
     for (kit_name, corner), cs in cases.items():
