@@ -412,6 +412,12 @@ def test_the_characteriser_writes_the_worse_cell_state_per_rail(order):
     w = store.cell_leak_worse(at, [1.0, 2.0])
     assert w["leak"] == {1.0: 5.0, 2.0: 10.0} and w["leak_ret"] == {1.0: 4.0, 2.0: 8.0}
     assert w["rail"] == {1.0: dict(cell=3.0, rbl=2.0), 2.0: dict(cell=6.0, rbl=4.0)}
+    # a state not read (nan) in either place leaves the figure undecided, never the other state's
+    import math
+    for col in ("lc0", "lc1", "lb0", "lb1"):
+        bad = lambda c, v, col=col: math.nan if c == col else at(c, v)
+        rail = store.cell_leak_worse(bad, [1.0])["rail"][1.0]
+        assert math.isnan(rail["cell" if col.startswith("lc") else "rbl"]), col
 
 
 # ------------------------------------------------------------------------------ the reader
