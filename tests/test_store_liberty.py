@@ -124,7 +124,12 @@ def checked(request, tmp_path_factory):
     processes (`-k sg13g2` and `-k "not sg13g2"`, tests/run.py) each run only their kit's decks:
     every test that reads it carries the kit in its id."""
     k = request.param
-    return k, lc.run_checks({(k, c): lib_text(k, c) for c in POINTS}, tmp_path_factory.mktemp(f"liberty_check_{k}"))
+    folder = tmp_path_factory.mktemp(f"liberty_check_{k}")
+    res = lc.run_checks({(k, c): lib_text(k, c) for c in POINTS}, folder)
+    # the readings beside the entries, and each library's ngspice CPU, kept with the decks
+    (folder / "check.md").write_text(lc.table(res) + "\n\n" + "\n".join(
+        f"{kk} {c}: {r['cpu_s']:.1f} CPU-s, {len(r['problems'])} problems" for (kk, c), r in res.items()) + "\n")
+    return k, res
 
 
 def checked_at(checked, corner):
@@ -518,3 +523,68 @@ def test_the_header_states_the_retention_supply_of_spec(kit_name, corner):
     text = lib_text(kit_name, corner)
     m = re.search(r"Retention supply of the store: v_ret = ([\d.]+) V \(spec/store.toml \[design\.(\w+)\]\)", text)
     assert m and float(m.group(1)) == v_ret and m.group(2) == kit_name, (m and m.group(0), v_ret)
+
+
+# ------------------------------------------------------------------------------ the characteriser's reading
+@pytest.mark.parametrize("direction", [1, -1])
+def test_a_crossing_through_a_sample_is_seen_once(direction):
+    """liberty._crossings: a clock edge whose midpoint falls on a simulator point (the fine
+    deck forces one every 10 ps, on each edge's midpoint) is one crossing at that point; the
+    product of signs saw none there, and the capture was read against the edge before."""
+    import numpy as np
+    t = np.array([0.0, 1.0, 2.0, 3.0, 4.0])
+    y = np.array([0.0, 0.0, 0.9, 1.8, 1.8]) if direction > 0 else np.array([1.8, 1.8, 0.9, 0.0, 0.0])
+    assert liberty._crossings(t, y, 0.9) == [(2.0, direction)]
+    # and between samples, as before
+    assert liberty._crossings(t, np.array([0.0, 0.0, 0.6, 1.8, 1.8]) if direction > 0
+                              else np.array([1.8, 1.8, 1.2, 0.0, 0.0]), 0.9) == [(pytest.approx(2.25), direction)]
+
+
+def test_a_fine_sweep_that_passes_down_to_its_end_is_bounded_by_the_coarse_failure():
+    """The fine sweep ends one fine step above the coarse point that failed: passing at every
+    fine point, the limit is its nearest point, not 'no limit' (read_lib's fails_at)."""
+    fine = [(-30e-12 - 2e-12 * j, True) for j in range(15)]            # -30 .. -58 ps, all pass
+    assert liberty.least_passing(fine) is None
+    assert liberty.least_passing(fine + [(-60e-12, False)]) == pytest.approx(-58e-12)
+    # a failure inside the fine sweep decides as before, the bound changes nothing
+    inside = [(d, d > -47e-12) for d, _ in fine]
+    assert liberty.least_passing(inside + [(-60e-12, False)]) == liberty.least_passing(inside) == pytest.approx(-46e-12)
+
+
+def test_reuse_reads_only_a_deck_run_with_the_same_deck_and_stimulus(tmp_path, monkeypatch):
+    """--reuse: a serial-interface deck is read from its folder only where the folder holds the
+    same deck and the same stimulus and a finished run; a changed stimulus, a failed log or a
+    missing wave runs it again."""
+    from cotile.kits import get_kit
+    from cotile.sim import ngspice
+    kit = get_kit("sky130")
+    net = tmp_path / "net.sp"
+    net.write_text("* stand-in netlist\n")
+    ran = []
+    monkeypatch.setattr(ngspice, "run_many", lambda cases, kit, label, timeout=0: {
+        n: ngspice.Run(name=n, folder=f, ok=True, seconds=0.0, cpu=1.0) for n, f, _ in cases if not ran.append(n)})
+
+    def case(vdd):
+        return liberty.lib_case(kit, "tt", 27.0, vdd, tmp_path, net, liberty.Stim(vdd).build())
+
+    c = case(1.8)
+    (c[1] / "deck.cir").write_text(c[2])
+    (c[1] / "wave.txt").write_text("time v(sclk)\n0 0\n")
+    (c[1] / "ngspice.log").write_text("RESULT q_sclk -3.6e-14\n")
+    c = case(1.8)
+    out = liberty.run_cases([c], kit, "t", reuse=True)
+    assert ran == [] and out["lib_tt"].reused and out["lib_tt"].results["q_sclk"] == -3.6e-14
+    assert liberty.run_cases([case(1.8)], kit, "t", reuse=False) and ran == ["lib_tt"]
+    ran.clear()
+    c = case(1.62)                       # another stimulus (and deck) in the same folder
+    liberty.run_cases([c], kit, "t", reuse=True)
+    assert ran == ["lib_tt"]
+    ran.clear()
+    (c[1] / "deck.cir").write_text(c[2])
+    for log, wave in (("timestep too small\n", True), ("RESULT x 1\n", False)):
+        (c[1] / "ngspice.log").write_text(log)
+        if not wave:
+            (c[1] / "wave.txt").unlink(missing_ok=True)
+        liberty.run_cases([case(1.62)], kit, "t", reuse=True)
+        assert ran == ["lib_tt"], log
+        ran.clear()

@@ -203,7 +203,6 @@ def lib_case(kit, corner: str, temp: float, vdd: float, folder: Path, netlist: P
     name = f"lib_{corner}{tag}"
     f = folder / name
     f.mkdir(parents=True, exist_ok=True)
-    (f / "stim.sp").write_text(st.spice())
     from .. import store
     deck = benches.render("store_lib", kit=kit, corner=corner, temp=temp, vdd=vdd,
                           models=store.models(kit, corner), netlist=netlist, abits=2, words=4, bits=16,
@@ -211,13 +210,54 @@ def lib_case(kit, corner: str, temp: float, vdd: float, folder: Path, netlist: P
                           options="\n".join(tuple(kit.store_tran_options) + store.TRAN_OPTIONS),
                           t_step=5e-12, t_stop=st.t_stop, t_max=50e-12,
                           t_cap_clk=st.cap_clk, t_cap_d=st.cap_d)
+    stim = st.spice()
+    # the folder already holds this very deck and stimulus, run to its end (what --reuse reads)
+    old = [f / n for n in ("deck.cir", "stim.sp")]
+    REUSABLE[name] = all(p.is_file() for p in old) and old[0].read_text() == deck and old[1].read_text() == stim
+    (f / "stim.sp").write_text(stim)
     return (name, f, deck)
 
 
+REUSABLE: dict = {}
+
+
+def run_cases(cases, kit, label: str, reuse: bool = False, timeout: float = 3600) -> dict:
+    """ngspice.run_many on the cases; with reuse, a serial-interface deck whose folder already
+    holds the same deck and stimulus and a finished run of it (its wave and a log without a
+    failure) is read from there instead (its cpu: None, marked reused)."""
+    out = {}
+    if reuse:
+        for name, f, deck in cases:
+            log = f / "ngspice.log"
+            if REUSABLE.get(name) and (f / "wave.txt").is_file() and log.is_file():
+                text = log.read_text(errors="replace")
+                if text.strip() and not any(w in text.lower() for w in ("fatal", "aborted", "timestep too small")):
+                    res = {}
+                    for line in text.splitlines():
+                        parts = line.split()
+                        if len(parts) >= 3 and parts[0] == "RESULT":
+                            try:
+                                res[parts[1]] = float(parts[2])
+                            except ValueError:
+                                res[parts[1]] = parts[2]
+                    out[name] = ngspice.Run(name=name, folder=f, ok=True, seconds=0.0, results=res, log=text, cpu=None)
+                    out[name].reused = True
+                    print(f"  [{kit.name}] {label}: {name} read from its last run (same deck and stimulus)",
+                          file=sys.stderr, flush=True)
+    rest = [c for c in cases if c[0] not in out]
+    if rest:
+        out.update(ngspice.run_many(rest, kit, label, timeout=timeout))
+    return out
+
+
 def _crossings(t, y, level):
-    """Times where y crosses level (linear interpolation), with direction +1/-1."""
-    s = np.sign(y - level)
-    idx = np.nonzero(s[:-1] * s[1:] < 0)[0]
+    """Times where y crosses level (linear interpolation), with direction +1/-1.  A sample
+    exactly at the level counts as above it, so a crossing through a sample is seen once (the
+    sign of y - level is 0 there, and a product of signs missed it: a clock edge whose midpoint
+    fell on a forced simulator point was not seen, and the capture after it was read against the
+    edge before)."""
+    above = np.asarray(y) >= level
+    idx = np.nonzero(above[:-1] != above[1:])[0]
     out = []
     for i in idx:
         tc = t[i] + (level - y[i]) * (t[i + 1] - t[i]) / (y[i + 1] - y[i])
@@ -240,7 +280,12 @@ def least_passing(points) -> float | None:
     return best if failed else None
 
 
-def read_lib(run, st: Stim, vdd: float) -> dict:
+def read_lib(run, st: Stim, vdd: float, fails_at: dict | None = None) -> dict:
+    """What one serial-interface deck measured.  fails_at: Liberty constraint name -> a distance
+    known to fail (the fine deck: the coarse point that failed, one fine step below its nearest
+    point), added to its sweep: a fine sweep passing down to its nearest point then puts the
+    limit there (the coarse deck reads the push-out near a limit short, so a point it fails
+    fails)."""
     if not run.ok:
         raise ngspice.SimError(f"liberty bench {run.name} failed: see {run.folder}/ngspice.log")
     w = run.table()
@@ -260,8 +305,11 @@ def read_lib(run, st: Stim, vdd: float) -> dict:
         # reference clock-to-q: the warm cycles' (data half a period from the edge)
         ref = float(np.median([r["clk_q"] for r in rows if r["kind"] == "warm" and r["value"] == value
                                and r["clk_q"] is not None]))
-        out[name] = least_passing([(r["d"], r["ok"] and r["clk_q"] is not None and r["clk_q"] <= PUSHOUT * ref)
-                                   for r in rows if r["kind"] == kind and r["value"] == value])
+        pts = [(r["d"], r["ok"] and r["clk_q"] is not None and r["clk_q"] <= PUSHOUT * ref)
+               for r in rows if r["kind"] == kind and r["value"] == value]
+        if fails_at and name in fails_at:
+            pts.append((fails_at[name], False))
+        out[name] = least_passing(pts)
         out[f"clk_q_{name}_ref"] = ref
     # clock to out (sdout) and its transition, on the arc edges (first warm block, sdout moving)
     sx = _crossings(t, so, vdd / 2)
@@ -322,9 +370,11 @@ def leakage(kit, corner: str, temp: float, vdd: float, folder: Path, netlist: Pa
                 periph_p=periph_p, cell_rbl=rail["rbl"], cell_supply=rail["cell"])
 
 
-def characterise(kit_name: str, corners=None) -> dict:
+def characterise(kit_name: str, corners=None, reuse: bool = False) -> dict:
     """One library per corner (default: every point of spec/conditions.toml [liberty]): the coarse
-    sweep deck, then the fine one inside each constraint's step, then the leakage decks."""
+    sweep deck, then the fine one inside each constraint's step, then the leakage decks.  reuse:
+    a serial-interface deck already run with the same deck and stimulus is read, not run again
+    (run_cases)."""
     from .. import store
     kit = get_kit(kit_name)
     corners = tuple(points()) if corners is None else corners
@@ -338,12 +388,13 @@ def characterise(kit_name: str, corners=None) -> dict:
     # (sclk and sdin reach nothing else), fewer decoder nodes to integrate
     net_t = store.write_store(kit, c, folder, 4, 16)
     stims = {cn: Stim(at[cn][2]).build() for cn in corners}
-    runs = ngspice.run_many([lib_case(kit, cn, at[cn][0], at[cn][2], folder, net_t, stims[cn]) for cn in corners],
-                            kit, "liberty: serial interface", timeout=3600)
+    runs = run_cases([lib_case(kit, cn, at[cn][0], at[cn][2], folder, net_t, stims[cn]) for cn in corners],
+                     kit, "liberty: serial interface", reuse)
     out = {}
     for cn in corners:
         out[cn] = read_lib(runs[f"lib_{cn}"], stims[cn], at[cn][2])
         out[cn]["cpu_s"] = runs[f"lib_{cn}"].cpu
+        out[cn]["reused"] = [n for n in (f"lib_{cn}",) if getattr(runs[n], "reused", False)]
     fine = {}
     for cn in corners:
         coarse = {k: out[cn][name] for k, name in CONSTRAINTS.items()}
@@ -352,15 +403,18 @@ def characterise(kit_name: str, corners=None) -> dict:
             raise ngspice.SimError(f"liberty {kit_name} {cn}: no limit inside the sweep for {', '.join(missing)}: "
                                    f"see {runs[f'lib_{cn}'].folder}")
         fine[cn] = Stim(at[cn][2], fine_sweeps(coarse), forced=True).build()
-    runs = ngspice.run_many([lib_case(kit, cn, at[cn][0], at[cn][2], folder, net_t, fine[cn], "_fine") for cn in corners],
-                            kit, "liberty: serial interface, fine", timeout=3600)
+    runs = run_cases([lib_case(kit, cn, at[cn][0], at[cn][2], folder, net_t, fine[cn], "_fine") for cn in corners],
+                     kit, "liberty: serial interface, fine", reuse)
     for cn in corners:
         r = out[cn]
-        rf = read_lib(runs[f"lib_{cn}_fine"], fine[cn], at[cn][2])
+        # the coarse point that failed (one coarse step nearer than the coarse limit) bounds the
+        # fine sweep, which ends one fine step above it
+        rf = read_lib(runs[f"lib_{cn}_fine"], fine[cn], at[cn][2],
+                      fails_at={name: float(np.round(r[name] - STEP, 15)) for name in CONSTRAINTS.values()})
         for name in CONSTRAINTS.values():
             if rf[name] is None:
                 raise ngspice.SimError(f"liberty {kit_name} {cn}: the fine sweep of {name} around the coarse "
-                                       f"constraint {r[name]} fails at its farthest point or passes at its nearest: "
+                                       f"constraint {r[name]} fails at its farthest point: "
                                        f"see {runs[f'lib_{cn}_fine'].folder}")
             r[f"{name}_coarse"], r[name] = r[name], rf[name]
         # clock to sdout from the fine deck too (its arc edges are the same; the two agree when
@@ -368,7 +422,9 @@ def characterise(kit_name: str, corners=None) -> dict:
         for k in ("clk_out_rise", "clk_out_fall", "out_trans_rise", "out_trans_fall"):
             r[f"{k}_coarse"], r[k] = r[k], rf[k]
         r["fine_captures"] = rf["captures"]
-        r["cpu_s"] += runs[f"lib_{cn}_fine"].cpu or 0
+        r["cpu_s"] = None if r["cpu_s"] is None or runs[f"lib_{cn}_fine"].cpu is None else \
+            r["cpu_s"] + runs[f"lib_{cn}_fine"].cpu
+        r["reused"] += [n for n in (f"lib_{cn}_fine",) if getattr(runs[n], "reused", False)]
         r["leak"] = leakage(kit, cn, at[cn][0], at[cn][2], folder, net)
         r.update(corner=cn, temp=at[cn][0], supply=at[cn][1], vdd=at[cn][2])
         (folder / f"{cn}.json").write_text(json.dumps(r, indent=1))
@@ -537,6 +593,8 @@ def main(argv=None) -> int:
     p = argparse.ArgumentParser(prog="cotile.views.liberty", description=__doc__)
     p.add_argument("--kit", default="sky130")
     p.add_argument("--corners", default=None, help="default: every point of spec/conditions.toml [liberty]")
+    p.add_argument("--reuse", action="store_true",
+                   help="read a serial-interface deck already run with the same deck and stimulus instead of running it")
     p.add_argument("--rewrite", action="store_true",
                    help="rewrite the libraries from the last characterisation (build/<kit>/store/liberty/*.json)")
     a = p.parse_args(argv)
@@ -549,7 +607,7 @@ def main(argv=None) -> int:
         res = {cn: json.loads((store.store_dir(kit.name) / "liberty" / f"{cn}.json").read_text())
                for cn in corners}
     else:
-        res = characterise(a.kit, corners)
+        res = characterise(a.kit, corners, reuse=a.reuse)
     # every library written only once all are: a figure that is not a finite number stops the
     # writer with one line and leaves every committed library as it was
     texts = {}
