@@ -63,10 +63,13 @@ def test_library_numbers_are_consistent(lib):
     parts = [float(x) for x in re.findall(r"related_pg_pin : \w+; value : ([-\d.eE+]+);", text)]
     assert v["cell_leakage_power"] == pytest.approx(sum(parts), abs=2e-4)
     assert v["cell_leakage_power"] > 0 and min(parts) > 0
-    # a flip-flop's setup and hold windows overlap at most up to the capture aperture:
-    # setup + hold >= 0 for each data edge; clock-to-out positive and below a period
-    assert v["setup_rising.rise_constraint"] + v["hold_rising.fall_constraint"] >= 0
-    assert v["setup_rising.fall_constraint"] + v["hold_rising.rise_constraint"] >= 0
+    # one data edge at time t from the clock edge is captured for t <= -setup and missed for
+    # t >= -hold of the same edge (Liberty names both by the data pin's edge: setup rise, a 1
+    # captured; hold rise, a 0 held): the two regions cannot overlap, setup + hold >= 0 per
+    # data edge.  (The pairs across edges, setup rise + hold fall, may be negative where the
+    # rising data path is the faster.)  Clock-to-out positive and below a period.
+    assert v["setup_rising.rise_constraint"] + v["hold_rising.rise_constraint"] >= 0
+    assert v["setup_rising.fall_constraint"] + v["hold_rising.fall_constraint"] >= 0
     for k in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
         assert 0 < v[f"rising_edge.{k}"] < liberty.PERIOD * 1e9, k
     assert 0 < v["cap_sdin"] < v["cap_sclk"]          # sclk reaches 16 flip-flops, sdin one
@@ -381,6 +384,11 @@ def test_the_check_refuses_an_operating_point_off_its_states():
         rd = lc.readings(_Run("leak", bad), _Run("timing", {}), 1.8, 0.1)
         assert any("does not hold the states" in p or "ended at" in p for p in rd["problems"]), node
     assert lc.readings(_Run("leak", res), _Run("timing", {}), 1.8, 0.1)["problems"] == []
+    # every output latch at 1 is a state of the idle store (what the last read left): read
+    ones = dict(res, **{f"dout_{b}": 1.8 for b in range(16)})
+    rd = lc.readings(_Run("leak", ones), _Run("timing", {}), 1.8, 0.1)
+    assert rd["problems"] == [] and rd["latches"] == 1
+    assert lc.readings(_Run("leak", res), _Run("timing", {}), 1.8, 0.1)["latches"] == 0
 
 
 # ------------------------------------------------------------------------------ the characteriser's choices

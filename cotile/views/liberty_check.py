@@ -453,10 +453,18 @@ def readings(leak_run, timing_run, vdd: float, pushout: float) -> dict:
     if R("rst_end") is None or abs(R("rst_end") - vdd) > 1e-3 * vdd:
         out["problems"].append(f"{leak_run.name}: the sweep to the idle point ended at rst_n = {R('rst_end')} V")
     low = lambda k: R(k) is not None and -0.1 * vdd < R(k) < 0.1 * vdd
-    held = (low("q0") and R("q1") is not None and R("q1") > 0.9 * vdd
-            and all(low(f"sq_{b}") and low(f"dout_{b}") for b in range(bits)))
+    high = lambda k: R(k) is not None and 0.9 * vdd < R(k) < 1.1 * vdd
+    # the output latches hold what the last read left: every bit 0 or every bit 1 is a state
+    # the idle store may be in, and the DC point lands in one or the other (sky130: 0 at tt,
+    # 1 at ss and ff, as in the characteriser's leakage bench); the check reads the one it
+    # lands in (latches) and refuses a mixed one
+    latches = 0 if all(low(f"dout_{b}") for b in range(bits)) else 1 if all(high(f"dout_{b}") for b in range(bits)) \
+        else None
+    out["latches"] = latches
+    held = (low("q0") and high("q1") and all(low(f"sq_{b}") for b in range(bits)) and latches is not None)
     if not held:
-        out["problems"].append(f"{leak_run.name}: the operating point does not hold the states set (cells 0 / 1, loader and latches 0)")
+        out["problems"].append(f"{leak_run.name}: the operating point does not hold the states set (cells 0 / 1, "
+                               f"loader 0, output latches all 0 or all 1)")
     i = {k: (-R(f"src_{k[2:]}") if R(f"src_{k[2:]}") is not None else None) for k in ("i_vdd", "i_p", "i_c0", "i_c1")}
     i.update({k: R(k) for k in ("i_r0", "i_r1")})
     if None in i.values():
@@ -615,8 +623,9 @@ def table(res: dict) -> str:
                         + (f"{rd[k] * 1e15:.3f} fF |" if rd.get(k) else "- |"))
         for k in ("vdd", "vdd_p", "vdd_cell"):
             st = rd.get("leak_states", {})
+            lat = "" if k != "vdd" or rd.get("latches") is None else f", output latches at {rd['latches']}"
             rows.append(f"| {kit_name} {corner} | leakage {k} | {lib['leakage.' + k] * 1e9:.4f} nW | "
-                        + (f"{rd['leakage.' + k] * 1e9:.4f} nW (cells 0: {st[0][k] * 1e9:.4f}, 1: {st[1][k] * 1e9:.4f}) |"
+                        + (f"{rd['leakage.' + k] * 1e9:.4f} nW (cells 0: {st[0][k] * 1e9:.4f}, 1: {st[1][k] * 1e9:.4f}{lat}) |"
                            if st else "- |"))
         for key in CONSTRAINTS:
             ps, fl = rd.get(f"{key}.pass"), rd.get(f"{key}.fail")
