@@ -142,7 +142,7 @@ def checked_at(checked, corner):
 
 @pytest.mark.parametrize("corner", POINTS)
 def test_every_library_agrees_with_the_independent_check(checked, corner):
-    """CPU cost of the check: README, Liberty."""
+    """CPU cost of the check: docs/store.md, "Liberty view"."""
     kit_name, r = checked_at(checked, corner)
     assert r["problems"] == [], "\n".join(r["problems"]) + "\n" + lc.table({(kit_name, corner): r})
 
@@ -178,7 +178,7 @@ def test_a_swapped_edge_fails_the_check(checked, corner):
     """cell_rise <-> cell_fall and rise_transition <-> fall_transition of sdout, on a copy.  A
     swap can be seen only where rise and fall differ by more than the two tolerances; every
     pair that does must fail, and at least one pair of every library does (the separations are
-    in the README).  The constraints' swaps are not planted here: the check's stimulus is set
+    in docs/store.md, "Liberty view").  The constraints' swaps are not planted here: the check's stimulus is set
     from them (test_a_constraint_x2_fails_the_check plants those)."""
     kit_name, r = checked_at(checked, corner)
     text, rd = lib_text(kit_name, corner), r["readings"]
@@ -244,7 +244,7 @@ def test_a_missing_group_fails_the_check(checked, corner):
 def test_the_better_leakage_state_for_the_worse_fails_the_check(checked, corner):
     """Each rail written with the cells in their better state (the check's reading of that
     state) in place of the worse: fails wherever the two states differ by more than the
-    tolerance (the README gives both states of every library)."""
+    tolerance (docs/store.md, "Liberty view", gives both states of every library)."""
     kit_name, r = checked_at(checked, corner)
     text, rd = lib_text(kit_name, corner), r["readings"]
     st = rd["leak_states"]
@@ -265,7 +265,7 @@ def test_a_constraint_x2_fails_the_check(tmp_path):
     the one of larger size, so that doubling moves it past the check's window): the check's
     timing deck rerun on the copy (the constraints set its stimulus), testing those two alone;
     both fail on the side a doubled value must (a positive one too large, a negative one too
-    small).  Cost: one shortened timing deck (sky130 tt; README, Liberty)."""
+    small).  Cost: one shortened timing deck (sky130 tt; docs/store.md, "Liberty view")."""
     text = lib_text("sky130", "tt")
     lib = lc.entries(text)
     keys = tuple(max((k for k, (kind, _) in lc.CONSTRAINTS.items() if kind == want), key=lambda k: abs(lib[k]))

@@ -36,7 +36,7 @@ from ..sim import benches, ngspice
 
 ROOT = Path(__file__).resolve().parents[2]
 
-# ---- tolerances (each with its reason; the readings they were set on: README, "Liberty")
+# ---- tolerances (each with its reason; the readings they were set on: docs/store.md, "Liberty view")
 TOL_DELAY = 0.03         # clock to sdout, relative: the two benches agree to < 1 % (2026-12-17)
 TOL_TRANSITION = 0.05    # sdout 20-80 %, relative: < 3 % between the benches (integration steps)
 TOL_CAP = 0.10           # pin C = Q / VDD, relative: the charge windows differ (data activity)
@@ -607,7 +607,7 @@ def run_checks(libs: dict, folder: Path, leak: bool = True, only=None) -> dict:
 
 
 def table(res: dict) -> str:
-    """The readings beside the library's entries (for the report and the README)."""
+    """The readings beside the library's entries (for the report and docs/store.md)."""
     rows = ["| library | entry | library | check |", "|---|---|---|---|"]
     for (kit_name, corner), r in res.items():
         lib, rd = r["lib"], r["readings"]

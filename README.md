@@ -198,8 +198,31 @@ the retention supply, the planted fault; 3.3 and 5.1 CPU-min on sky130 and sg13g
 benches are the ci form's with more seeds, corners and patterns (docs/decisions.md 16).
 `make store-lef KIT=sky130` writes `views/store_sky130.lef` (OpenROAD reads it in `make test`).
 `make store-lib KIT=sky130` (or `KIT=sg13g2`) writes the Liberty views
-`views/store_<kit>_<tt|ss|ff>.lib` from our own characterisation (OpenSTA reads them in
-`make test`, which also re-characterises sky130 tt and compares every number: 5.3 CPU-min).
+`views/store_<kit>_<tt|ss|ff>.lib` from our own characterisation (`cotile/views/liberty.py`;
+docs/store.md, "Liberty view"): sdin setup and hold per data edge, sclk to sdout delay and
+transition per edge into 10 fF, sclk and sdin capacitance, and the awake-and-idle leakage of the
+16 x 16 store per rail (vdd, vdd_p, vdd_cell; each cell in its worse state for that rail), scalar
+tables at 60 ps input edges.  Each library holds one operating condition, its point of
+`spec/conditions.toml` `[liberty]`: tt typical, 27 C, nominal supply; ss slow, -15 C, VDD min
+(nominal - 10 %); ff fast, 55 C, VDD max (nominal + 10 %); its header also states the store's
+retention supply (`v_ret`, spec/store.toml), which no library characterises.  A figure that is
+not a finite number stops the writer with one line.  `make test` reads every library with
+OpenSTA and holds every entry of every library against an independent simulation
+(`cotile/views/liberty_check.py`: two decks of its own per library, its own stimulus, .meas and
+Liberty reader) within 3 % (delay), 5 % (transition), 10 % (capacitance, leakage), each setup and
+hold tried 4 ps above its value (must pass) and 6 ps below (must fail); copies with an edge
+swapped, an entry doubled, a group removed or a rail's better cell state fail it
+(`tests/test_store_liberty.py`).  The sky130 libraries were made by `python -m cotile.views.liberty
+--kit sky130` (what `make store-lib` runs) on 2026-12-17, its serial-interface decks read again
+by `--reuse` after a reading fix (96 CPU-min in all; docs/store.md gives every number
+and the check's readings beside them).  **The sg13g2 libraries are not re-made**: its run was
+stopped unfinished (its coarse decks had not ended after 16.8 CPU-min each on two shared
+cores), so `views/store_sg13g2_*.lib` are still the fourth session's, all at 1.2 V, and fail
+their conditions and the check in `make test` until `make store-lib KIT=sg13g2` is run.  The
+check costs 6.3 CPU-min for sky130's three libraries and 6.3 for sg13g2's (measured on the
+old libraries), plus 0.8 for the doubled-constraint copy (2026-12-17, `pytest
+tests/test_store_liberty.py`): more than the 3 CPU-min it was given, in place of the 9.4 of the
+sky130 tt re-characterisation it replaces; what it costs and why is in docs/store.md.
 
 ## The top-level bench
 

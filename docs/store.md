@@ -472,48 +472,73 @@ store netlist's `store_16x16` and every Liberty pin is a LEF pin with its direct
 check run on the LEF with `dout7` removed reports exactly "missing pin dout7"; and a fresh LEF
 from the present layout code equals the committed one (stale view fails).
 
-### Liberty view (issue 5 item 6; sky130, and sg13g2 since the fourth session)
+### Liberty view (issue 5 item 6; re-made at the spec points, issue 36)
 
 ```
-make store-lib KIT=sky130      # python -m cotile.views.liberty: ~37 CPU-minutes (3 corners)
+make store-lib KIT=sky130      # python -m cotile.views.liberty: 96 CPU-min (3 libraries, 2026-12-17, 2 cores)
+make store-lib KIT=sg13g2      # not finished on 2 cores (below)
+python -m cotile.views.liberty_check --kit sky130   # the independent check alone (what make test runs)
 ```
 
 `cotile/views/liberty.py` characterises the serial interface in ngspice
 (`benches/store_lib.cir.j2`: the store's own 4 x 16 periphery netlist, which has the same
-16-stage `dfrbp` loader and `buf_2` sdout driver as 16 x 16, kit cells by reference from
-`$PDK_ROOT`) and writes one small library per corner, `views/store_sky130_<tt|ss|ff>.lib`
-(tt 27 C, ss -15 C, ff 55 C, all at 1.8 V; Liberty holds one operating condition per library):
+16-stage loader and sdout driver as 16 x 16, kit cells by reference from `$PDK_ROOT`) and
+writes one small library per point of `spec/conditions.toml` `[liberty]`,
+`views/store_<kit>_<tt|ss|ff>.lib` (Liberty holds one operating condition per library):
 
-- sdin setup and hold to the rising sclk edge, rising and falling data: the data edge is
-  swept in 20 ps steps (each distance twice, once per data direction); the constraint is the
-  smallest distance at which stage 0 captures right with clock-to-q at most 10 % above its
-  value with data half a period away (push-out criterion), so it sits on the 20 ps grid;
+| library | device corner | temperature | supply | sky130 | sg13g2 |
+|---|---|---|---|---|---|
+| tt | typical | 27 C | nominal | 1.8 V | 1.2 V |
+| ss | slow | -15 C | VDD min (nominal - 10 %) | 1.62 V | 1.08 V |
+| ff | fast | 55 C | VDD max (nominal + 10 %) | 1.98 V | 1.32 V |
+
+so a timing check with ss and ff bounds the delays over the brief's supply and the store's
+-15..55 C range.  Each header also states the store's retention supply (`v_ret` of
+`spec/store.toml`: sky130 0.60 V, sg13g2 0.45 V since issue 31); no library characterises
+retention (its leakage is the store datasheet's `leak_ret` row).  Entries:
+
+- sdin setup and hold to the rising sclk edge for each data edge, named as Liberty does by the
+  data pin's edge (setup rise: data rising before the edge, a 1 captured; hold rise: data rising
+  after it, a 0 held): the data edge swept in 20 ps steps, then in 2 ps steps around the coarse
+  limit (a second deck, simulator points forced every 10 ps around each test edge), each test
+  edge after a reload edge that captures the opposite value; the constraint is the least
+  distance of the run of passing points (right value captured, clock-to-q at most 10 % above
+  its value with the data half a period away);
 - sclk -> sdout delay (50 %) and sdout transition (20-80 %), rise and fall, into 10 fF;
-- sclk, sdin capacitance: the charge their source delivers over a rising edge / VDD;
-- leakage of the whole 16 x 16 store awake and idle, per supply pin (periphery from the
-  store's leakage bench + 256 x the cell bench's worse state, as the spec row does);
-  retention leakage in the header comment;
-- area: the signed-off 16 x 16 store (`cotile.signoff.store`, rerun this session).
-Scalar tables (one slew, 60 ps 20-80 %, one load): the port is a slow configuration port.
-Pins other than sclk, sdin, sdout, rst_n are declared with their direction only.
+- sclk and sdin capacitance: the charge their source delivers over a rising edge / VDD;
+- leakage of the whole 16 x 16 store awake and idle, per rail: vdd (the output latches),
+  vdd_p (the rest of the periphery and the read bitlines, which the precharge feeds) and
+  vdd_cell (the array), each with 256 x the cell bench's worse state for that rail;
+- area: the committed LEF's (sky130); 0 on sg13g2 (not laid out, row
+  `sg13g2_store_liberty_area`).
+Scalar tables (one input edge, 60 ps 20-80 %, one load): the port is a slow configuration
+port.  Pins other than sclk, sdin, sdout, rst_n are declared with their direction only.  A
+figure that is not a finite number stops the writer with one line and writes no library.
 
-Measured this run (sky130):
+sky130, `python -m cotile.views.liberty --kit sky130` (what `make store-lib` runs) pinned to two
+cores, 2026-12-17: the six serial-interface decks ran (coarse 680-755, fine 940-1286 CPU-s
+each; 84 min wall, the two cores shared with the sg13g2 run for half of it), then the run stopped reading tt's fine hold-fall sweep (a clock edge whose
+midpoint fell on a forced simulator point was not seen: mended in `_crossings`), and ss's and
+ff's fine hold-fall sweeps passed down to their last point (now bounded by the coarse point
+that failed).  `python -m cotile.views.liberty --kit sky130 --reuse` then read those six decks
+from their folders (same decks, same stimuli), ran the leakage decks (158 CPU-s) and wrote the
+libraries: 96 CPU-min in all.
 
-| corner | setup r / f (ps) | hold r / f (ps) | sclk->sdout r / f (ps) | sdout trans r / f (ps) | C sclk / sdin (fF) | leakage awake: vdd / vdd_p / vdd_cell = total (nW) | retention (nA) | ngspice CPU (s) |
-|---|---|---|---|---|---|---|---|---|
-| tt 27 C | 80 / 100 | -20 / -20 | 321 / 356 | 62 / 39 | 20.89 / 1.07 | 0.60 / 2.15 / 3.68 = 6.42 | 1.04 | 761 |
-| ss -15 C | 120 / 120 | -40 / -40 | 397 / 459 | 77 / 43 | 20.04 / 1.02 | 0.51 / 2.17 / 3.54 = 6.22 | 0.70 | 764 |
-| ff 55 C | 80 / 80 | -20 / -20 | 274 / 290 | 60 / 34 | 22.00 / 1.12 | 1.16 / 4.23 / 4.99 = 10.38 | 1.86 | 721 |
+| library | setup r / f (ps) | hold r / f (ps) | sclk->sdout r / f (ps) | sdout trans r / f (ps) | C sclk / sdin (fF) | leakage vdd / vdd_p / vdd_cell = total (nW) | ngspice CPU coarse + fine (s) |
+|---|---|---|---|---|---|---|---|
+| tt 27 C 1.8 V | 44 / 90 | -28 / -46 | 317.3 / 356.5 | 60.8 / 36.6 | 20.89 / 1.07 | 0.597 / 3.032 / 2.791 = 6.420 | 722 + 1238 |
+| ss -15 C 1.62 V | 80 / 174 | -42 / -58 | 507.1 / 589.1 | 98.8 / 50.1 | 19.43 / 1.01 | 0.369 / 2.097 / 2.079 = 4.545 | 680 + 1286 |
+| ff 55 C 1.98 V | 30 / 62 | -20 / -38 | 237.9 / 252.7 | 52.3 / 30.1 | 22.49 / 1.15 | 2.546 / 8.482 / 4.706 = 15.734 | 755 + 940 |
 
-Tests (`tests/test_store_liberty.py`): OpenSTA (`sta`) reads every committed library and finds
-the cell; each library is self-consistent (leakage sum, setup + hold >= 0, clock-to-out
-positive, C(sdin) < C(sclk)); on every `make test` the sky130 tt corner is re-characterised
-and every number of the committed library must equal the fresh measurement (ngspice is
-deterministic; constraints to the grid, leakage to 1 %): 5.3 CPU-min (2026-12-17; the ~13
-CPU-minutes noted before were taken with ngspice on two threads, docs/decisions.md 16).  Not done: slew/load tables, the other pins' timing.
 
-Measured (sg13g2, fourth session, thick-oxide cell and output latch; `make store-lib
-KIT=sg13g2`: tt alone, then ss and ff side by side; 70 CPU-min in all on the loaded machine):
+**sg13g2: not re-made at the spec points.**  `python -m cotile.views.liberty --kit sg13g2` was
+started on 2026-12-17 with the code above and stopped unfinished: its tt and ss coarse decks had
+run 30 min (16.8 CPU-min each, two cores shared with the sky130 run) without ending.  The
+committed sg13g2 libraries are still the fourth session's, all three at the nominal 1.2 V (the
+slow and fast ones not at their supply edge), with the older header (retention line at
+0.4 V, not today's 0.45 V), so `make test` fails them (their conditions against spec/, and the
+independent check).  Their numbers (fourth session, `make store-lib KIT=sg13g2`, 70 CPU-min on
+the loaded machine, 20 ps sweep without the fine pass):
 
 | corner | setup r / f (ps) | hold r / f (ps) | sclk->sdout r / f (ps) | sdout trans r / f (ps) | C sclk / sdin (fF) | leakage awake: vdd / vdd_p / vdd_cell = total (nW) | retention (nA) | ngspice CPU (s) |
 |---|---|---|---|---|---|---|---|---|
@@ -525,8 +550,90 @@ The `area` of the sg13g2 libraries is 0 (not laid out on this kit).  The negativ
 figures at tt and ss are the resolution of the leakage bench's retention method (a 30 ns average
 of the supply current 120 ns after `vdd_p` falls: the last settling of the output latches'
 nodes shows as +-0.05-0.1 nA when the true leakage is pA), far below the 11 nA budget; the
-spec point (ff 55 C) reads 2.28 nA as in the store check.  OpenSTA reads all three
-(`tests/test_store_liberty.py`, 13 passed).
+spec point (ff 55 C) reads 2.28 nA as in the store check.  OpenSTA reads all three.
+
+The independent check (`cotile/views/liberty_check.py`, in `make test` through
+`tests/test_store_liberty.py`) reads each committed library with a Liberty reader of its own
+and holds every entry against two decks of its own per library, at the library's point:
+`benches/store_lib_check_leak.cir.j2` (the 16 x 16 store, the array folded into a group of
+256 cells holding 0 and one holding 1 on their own supplies and bitline ammeters: leakage per
+rail of each state from one operating point, reached by a sweep of rst_n; then the input
+charge of sdin and sclk) and `benches/store_lib_check_timing.cir.j2` (the periphery of the
+2 x 8 store: the same loader stage and sdout driver; clock to sdout and its transitions, and
+each constraint tried at its value + 4 ps, which must pass, and at its value - 6 ps, which must
+fail, by its own .meas).  Tolerances: delay 3 %, transition 5 %, capacitance 10 %, leakage
+10 % (at least 1 pA x VDD, ngspice's current resolution).  They catch a doubled entry of every
+type, a rise/fall swap wherever the two differ by more than twice the tolerance (every library
+has such a pair), a rail written with the cells' better state where the two states differ by
+more than twice the tolerance, a setup or hold doubled (sky130 tt, rerun), and a group removed
+(tests/test_store_liberty.py plants each on copies).  The check's readings (2026-12-17, the
+committed libraries):
+
+| library | entry | library | check |
+|---|---|---|---|
+| sky130 tt | cell_rise | 317.3 ps | 317.5 ps |
+| sky130 tt | cell_fall | 356.5 ps | 356.5 ps |
+| sky130 tt | rise_transition | 60.8 ps | 60.7 ps |
+| sky130 tt | fall_transition | 36.6 ps | 36.5 ps |
+| sky130 tt | C sclk | 20.892 fF | 21.369 fF |
+| sky130 tt | C sdin | 1.068 fF | 1.094 fF |
+| sky130 tt | leakage vdd | 0.5970 nW | 0.5970 nW (cells 0: 0.5970, 1: 0.5970, output latches at 0) |
+| sky130 tt | leakage vdd_p | 3.0321 nW | 3.0321 nW (cells 0: 3.0128, 1: 3.0321) |
+| sky130 tt | leakage vdd_cell | 2.7909 nW | 2.7909 nW (cells 0: 2.7909, 1: 2.7909) |
+| sky130 tt | setup rise | 44.0 ps | +4 ps: push-out 6.2 %; -6 ps: push-out 19.3 % |
+| sky130 tt | setup fall | 90.0 ps | +4 ps: push-out 3.7 %; -6 ps: push-out 18.3 % |
+| sky130 tt | hold fall | -46.0 ps | +4 ps: push-out 8.0 %; -6 ps: push-out 15.9 % |
+| sky130 tt | hold rise | -28.0 ps | +4 ps: push-out 0.5 %; -6 ps: no capture, wrong value |
+| sky130 ss | cell_rise | 507.1 ps | 507.1 ps |
+| sky130 ss | cell_fall | 589.1 ps | 589.1 ps |
+| sky130 ss | rise_transition | 98.8 ps | 98.8 ps |
+| sky130 ss | fall_transition | 50.1 ps | 50.1 ps |
+| sky130 ss | C sclk | 19.435 fF | 19.470 fF |
+| sky130 ss | C sdin | 1.006 fF | 1.002 fF |
+| sky130 ss | leakage vdd | 0.3688 nW | 0.3688 nW (cells 0: 0.3688, 1: 0.3688, output latches at 1) |
+| sky130 ss | leakage vdd_p | 2.0969 nW | 2.0341 nW (cells 0: 2.0341, 1: 2.0341) |
+| sky130 ss | leakage vdd_cell | 2.0791 nW | 2.0791 nW (cells 0: 2.0791, 1: 2.0791) |
+| sky130 ss | setup rise | 80.0 ps | +4 ps: push-out 8.5 %; -6 ps: push-out 13.0 % |
+| sky130 ss | setup fall | 174.0 ps | +4 ps: push-out 5.7 %; -6 ps: push-out 13.9 % |
+| sky130 ss | hold fall | -58.0 ps | +4 ps: push-out 9.0 %; -6 ps: push-out 13.6 % |
+| sky130 ss | hold rise | -42.0 ps | +4 ps: push-out 1.0 %; -6 ps: push-out 37.8 % |
+| sky130 ff | cell_rise | 237.9 ps | 237.8 ps |
+| sky130 ff | cell_fall | 252.7 ps | 252.7 ps |
+| sky130 ff | rise_transition | 52.3 ps | 52.2 ps |
+| sky130 ff | fall_transition | 30.1 ps | 30.3 ps |
+| sky130 ff | C sclk | 22.492 fF | 22.821 fF |
+| sky130 ff | C sdin | 1.149 fF | 1.172 fF |
+| sky130 ff | leakage vdd | 2.5459 nW | 2.5459 nW (cells 0: 2.5459, 1: 2.5459, output latches at 1) |
+| sky130 ff | leakage vdd_p | 8.4824 nW | 8.4825 nW (cells 0: 8.1817, 1: 8.4825) |
+| sky130 ff | leakage vdd_cell | 4.7061 nW | 4.7061 nW (cells 0: 4.7061, 1: 4.7061) |
+| sky130 ff | setup rise | 30.0 ps | +4 ps: push-out 4.7 %; -6 ps: push-out 2589.0 %, wrong value |
+| sky130 ff | setup fall | 62.0 ps | +4 ps: push-out 3.8 %; -6 ps: push-out 2410.7 %, wrong value |
+| sky130 ff | hold fall | -38.0 ps | +4 ps: push-out 7.1 %; -6 ps: push-out 21.9 % |
+| sky130 ff | hold rise | -20.0 ps | +4 ps: push-out 0.7 %; -6 ps: no capture, wrong value |
+
+sky130 tt: 140.6 CPU-s, 0 problems
+sky130 ss: 130.9 CPU-s, 0 problems
+sky130 ff: 113.2 CPU-s, 0 problems
+
+(`pytest tests/test_store_liberty.py -k "not sg13g2"`, 2026-12-17: every sky130 library holds.
+The output latches: the idle point lands with all 16 at 0 (tt) or all at 1 (ss, ff), in both
+benches; neither takes the worse of the two latch states for vdd, an open point.  The cells'
+two states leak alike on vdd_cell here, so the better-state copy is planted only where the
+states differ by more than twice the tolerance.)
+
+Cost in `make test` (ngspice CPU-s per deck, 2026-12-17, two cores): sky130 leakage decks
+61-65, timing decks 60-65 (the three libraries 6.3 CPU-min with Python); sg13g2 leakage
+21-31, timing 83-128 (6.3 CPU-min, measured on the old sg13g2 libraries: the decks' cost does
+not depend on the values); the doubled-constraint copy 50 (0.8 CPU-min).  In all about 13.4
+CPU-min against the 3 CPU-min given to it; the sky130 tt re-characterisation it replaces cost
+9.4.  Where it goes: a sky130 leakage deck spends ~53 of its ~60 CPU-s reading the 16 x 16
+periphery's netlist (ngspice expands each kit device on its own, ~35 ms a transistor here;
+`perf`: a third of it in string compares), so a whole-store leakage check of three sky130
+libraries cannot cost less than ~2.7 CPU-min; the timing decks spend half their time on the
+points forced every 10 ps around the edges read (without them, sky130: 20 against 64 CPU-s,
+but clock-to-q 1-3 % and transitions 5-7 % off; sg13g2: 69 against 134 CPU-s, every reading
+within 0.8 %).  Not done: a cheaper leakage check (per-kit model reading) and sg13g2's timing
+deck without forced points.
 
 ## Layout (SKY130) - issue 5 item 4
 
@@ -681,7 +788,9 @@ see the table above.
 - `make test` gains one DRV-hold deck per kit in the ci form (~11 CPU-s sky130, ~1 CPU-s
   sg13g2) and `tests/test_store_drv.py` (planted inputs, < 1 CPU-s).
 - Not rerun, and now stale: the Liberty views' header line "Retention (vdd_p off, vdd_cell at
-  0.55 / 0.4 V)" (`make store-lib`; the awake numbers the tests hold do not depend on `v_ret`),
+  0.55 / 0.4 V)" (`make store-lib`; the awake numbers the tests hold do not depend on `v_ret`;
+  the sky130 libraries re-made on 2026-12-17 state 0.60 V, the sg13g2 ones still 0.4 V:
+  "Liberty view"),
   the top-level datasheets that quote the retention supply (`make top`), the extracted pattern
   test (`make store-layout`, row `sky130_store_ext_rows`).
 - Open, and older than this issue: sky130's sizing rule chooses L 0.3 against the frozen L 0.5
