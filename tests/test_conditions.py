@@ -218,7 +218,7 @@ def rec(monkeypatch, tmp_path):
     monkeypatch.setattr(store, "read_pattern", lambda run, st, bits, vdd: dict(ok=True, errors=0, reads=[]))
     monkeypatch.setattr(store, "read_loader", lambda run, st, bits, vdd: dict(ok=True, errors=0))
     monkeypatch.setattr(store_retention, "read_retention", lambda run, st: dict(ok=True, supplies={}, cpu_s=0.0))
-    monkeypatch.setattr(liberty, "read_lib", lambda run, st, vdd: dict(
+    monkeypatch.setattr(liberty, "read_lib", lambda run, st, vdd, fails_at=None: dict(
         {name: 0.1e-9 for name in liberty.CONSTRAINTS.values()}, captures=[],
         **{k: 0.3e-9 for k in ("clk_out_rise", "clk_out_fall", "out_trans_rise", "out_trans_fall")}))
     monkeypatch.setattr(liberty, "read_periphery", lambda run, temp: (1e-10, 1e-9))

@@ -219,8 +219,8 @@ and the check's readings beside them).  **The sg13g2 libraries are not re-made**
 stopped unfinished (its coarse decks had not ended after 16.8 CPU-min each on two shared
 cores), so `views/store_sg13g2_*.lib` are still the fourth session's, all at 1.2 V, and fail
 their conditions and the check in `make test` until `make store-lib KIT=sg13g2` is run.  The
-check costs 6.3 CPU-min for sky130's three libraries and 6.3 for sg13g2's (measured on the
-old libraries), plus 0.8 for the doubled-constraint copy (2026-12-17, `pytest
+check costs 6.4 CPU-min for sky130's three libraries and 6.3 for sg13g2's (measured on the
+old libraries), plus 0.7 for the doubled-constraint copy (2026-12-17, `pytest
 tests/test_store_liberty.py`): more than the 3 CPU-min it was given, in place of the 9.4 of the
 sky130 tt re-characterisation it replaces; what it costs and why is in docs/store.md.
 

@@ -621,10 +621,11 @@ benches; neither takes the worse of the two latch states for vdd, an open point.
 two states leak alike on vdd_cell here, so the better-state copy is planted only where the
 states differ by more than twice the tolerance.)
 
-Cost in `make test` (ngspice CPU-s per deck, 2026-12-17, two cores): sky130 leakage decks
-61-65, timing decks 60-65 (the three libraries 6.3 CPU-min with Python); sg13g2 leakage
-21-31, timing 83-128 (6.3 CPU-min, measured on the old sg13g2 libraries: the decks' cost does
-not depend on the values); the doubled-constraint copy 50 (0.8 CPU-min).  In all about 13.4
+Cost in `make test` (ngspice CPU-s per deck, two runs on two cores, 2026-12-17): sky130
+leakage decks 60-67, timing decks 53-74 (the three libraries 6.3 and 6.4 CPU-min with Python);
+sg13g2 leakage 21-31, timing 83-128 (6.3 CPU-min, measured on the old sg13g2 libraries: a
+deck's cost does not depend on the values); the doubled-constraint copy 41-50 (0.7-0.8
+CPU-min).  In all about 13.4
 CPU-min against the 3 CPU-min given to it; the sky130 tt re-characterisation it replaces cost
 9.4.  Where it goes: a sky130 leakage deck spends ~53 of its ~60 CPU-s reading the 16 x 16
 periphery's netlist (ngspice expands each kit device on its own, ~35 ms a transistor here;
