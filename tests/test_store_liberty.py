@@ -244,13 +244,20 @@ def test_a_missing_group_fails_the_check(checked, corner):
 def test_the_better_leakage_state_for_the_worse_fails_the_check(checked, corner):
     """Each rail written with the cells in their better state (the check's reading of that
     state) in place of the worse: fails wherever the two states differ by more than the
-    tolerance (docs/store.md, "Liberty view", gives both states of every library)."""
+    tolerance (docs/store.md, "Liberty view", gives both states of every library).  Where they
+    differ less, the library's entry is within the tolerance of both: which state it took
+    cannot move it past the check (the choice itself is held on planted unequal states, both
+    orders: test_the_characteriser_writes_the_worse_cell_state_per_rail)."""
     kit_name, r = checked_at(checked, corner)
     text, rd = lib_text(kit_name, corner), r["readings"]
     st = rd["leak_states"]
+    lib = lc.entries(text)
+    vdd = lc.check_point(kit_name, corner)[1]
     for rail in ("vdd_p", "vdd_cell"):
         lo, hi = sorted((st[0][rail], st[1][rail]))
         if hi - lo <= 2.2 * lc.TOL_LEAK * hi:
+            for x in (lo, hi):
+                assert abs(lib[f"leakage.{rail}"] - x) <= max(lc.TOL_LEAK * x, lc.LEAK_FLOOR * vdd), (rail, x)
             continue
         m = re.search(rf"related_pg_pin : {rail}; value : ([\d.]+);", text)
         bad = text.replace(m.group(0), f"related_pg_pin : {rail}; value : {lo * 1e9:.4f};")

@@ -616,10 +616,12 @@ sky130 ss: 130.9 CPU-s, 0 problems
 sky130 ff: 113.2 CPU-s, 0 problems
 
 (`pytest tests/test_store_liberty.py -k "not sg13g2"`, 2026-12-17: every sky130 library holds.
-The output latches: the idle point lands with all 16 at 0 (tt) or all at 1 (ss, ff), in both
-benches; neither takes the worse of the two latch states for vdd, an open point.  The cells'
-two states leak alike on vdd_cell here, so the better-state copy is planted only where the
-states differ by more than twice the tolerance.)
+The output latches: the check's idle point lands with all 16 at 0 (tt) or all at 1 (ss, ff);
+the characteriser's leakage bench reads the same vdd leakage to four digits at each, so it
+lands alike; neither takes the worse of the two latch states for vdd, an open point.  On
+sky130 the cells' two states leak alike on vdd_cell and within 3 % on vdd_p, so no better-state
+copy is planted there (it is on a rail whose states differ by more than twice the tolerance);
+the test holds each entry within the tolerance of both states instead.)
 
 Cost in `make test` (ngspice CPU-s per deck, two runs on two cores, 2026-12-17): sky130
 leakage decks 60-67, timing decks 53-74 (the three libraries 6.3 and 6.4 CPU-min with Python);
