@@ -7,7 +7,8 @@ leaves a core idle for much of the run.  The tests are split by kit: every test 
 holds "sg13g2" in one process, the rest (sky130 and the kit-free unit tests) in the other.  A
 kit's build folders (build/<kit>/...) are written by one process only; each has its own pytest
 temporary folder.  Both run their decks on every CPU this process may use, so when one ends
-early the other has the machine.
+early the other has the machine; the two share one deck slot per physical core
+(cotile/sim/slots.py), so that together they never run more decks than there are cores.
 
 The ledger: each process writes one line per test (CPU-s of the test and of every tool it ran,
 wall-s, node id: tests/conftest.py); the two are merged, printed, and the total is held against
@@ -25,6 +26,8 @@ import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+from cotile.sim import slots  # noqa: E402  (the runner is started as a script)
 GROUPS = {"sky130+unit": "not sg13g2", "sg13g2": "sg13g2"}
 
 
@@ -68,13 +71,15 @@ def main(argv=None) -> int:
     budget = budget_cpu_min()
     out = ROOT / "build" / "tests"
     out.mkdir(parents=True, exist_ok=True)
+    # one slot per physical core, shared by both processes (cotile/sim/slots.py)
+    shared = slots.setup(out / "slots", slots.physical_cores())
     t0 = time.time()
     procs = {}
     for tag, expr in GROUPS.items():
         ledger = out / f"ledger_{tag}.tsv"
         ledger.unlink(missing_ok=True)
         # unbuffered: the two processes' progress lines reach the console as they come
-        env = dict(os.environ, PYTHONPATH=str(ROOT), COTILE_CPU_LEDGER=str(ledger), PYTHONUNBUFFERED="1")
+        env = dict(os.environ, PYTHONPATH=str(ROOT), COTILE_CPU_LEDGER=str(ledger), PYTHONUNBUFFERED="1", **shared)
         paths = [] if any(a.endswith(".py") or "::" in a for a in extra) else [str(ROOT / "tests")]
         cmd = [sys.executable, "-m", "pytest", "-q", "-p", "no:cacheprovider", "-k", expr,
                f"--basetemp={out / ('tmp_' + tag)}", *extra, *paths]
@@ -90,7 +95,8 @@ def main(argv=None) -> int:
     ledger = [row for _, path in procs.values() for row in read_ledger(path)]
     ok, total = verdict(ledger, budget)
     print(f"\n== make test: {len(ledger)} tests, {total:.1f} CPU-min in all (budget {budget:g}, README), "
-          f"{wall / 60:.1f} min wall on {len(os.sched_getaffinity(0))} CPUs; "
+          f"{wall / 60:.1f} min wall on {len(os.sched_getaffinity(0))} CPUs "
+          f"({shared['COTILE_SLOT_COUNT']} deck slots, one per core); "
           + ", ".join(f"{tag} exit {c}" for tag, c in rc.items()))
     for cpu, w, node in sorted(ledger, reverse=True)[:25]:
         if cpu >= 30:

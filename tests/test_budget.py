@@ -33,3 +33,58 @@ def test_a_garbled_ledger_is_an_error(text, tmp_path):
 def test_a_missing_ledger_is_an_error(tmp_path):
     with pytest.raises(SystemExit):
         suite.read_ledger(tmp_path / "none.tsv")
+
+
+def test_deck_slots_never_run_more_decks_than_slots(tmp_path, monkeypatch):
+    """Six workers, two slots: at most two bodies at once, and every worker gets its turn."""
+    import threading
+    import time
+    from cotile.sim import slots
+    monkeypatch.setenv("COTILE_SLOTS", "")
+    env = slots.setup(tmp_path / "slots", 2)
+    for k, v in env.items():
+        monkeypatch.setenv(k, v)
+    lock, state, got = threading.Lock(), {"now": 0, "peak": 0}, []
+
+    def work():
+        with slots.held() as i:
+            with lock:
+                state["now"] += 1
+                state["peak"] = max(state["peak"], state["now"])
+                got.append(i)
+            time.sleep(0.15)
+            with lock:
+                state["now"] -= 1
+
+    ts = [threading.Thread(target=work) for _ in range(6)]
+    for t in ts:
+        t.start()
+    for t in ts:
+        t.join()
+    assert state["peak"] == 2 and len(got) == 6 and set(got) == {0, 1}
+
+
+def test_without_the_suite_no_slot_is_held(monkeypatch):
+    from cotile.sim import slots
+    monkeypatch.delenv("COTILE_SLOTS", raising=False)
+    with slots.held() as i:
+        assert i is None
+
+
+def test_a_slot_folder_without_a_count_is_an_error(tmp_path, monkeypatch):
+    from cotile.sim import slots
+    monkeypatch.setenv("COTILE_SLOTS", str(tmp_path))
+    monkeypatch.setenv("COTILE_SLOT_COUNT", "0")
+    with pytest.raises(RuntimeError):
+        with slots.held():
+            pass
+    with pytest.raises(ValueError):
+        slots.setup(tmp_path, 0)
+
+
+def test_physical_cores_counts_each_core_once():
+    import os
+    from cotile.sim import slots
+    cpus = os.sched_getaffinity(0)
+    assert 1 <= slots.physical_cores(cpus) <= len(cpus)
+    assert slots.physical_cores({min(cpus)}) == 1

@@ -8,6 +8,7 @@ import time
 from pathlib import Path
 
 from ..kits.base import KitError, pdk_root
+from ..sim import slots
 
 
 class SignoffError(RuntimeError):
@@ -37,12 +38,13 @@ def run(cmd: list[str], cwd: Path, log: Path, timeout: float = 1800, env: dict |
     e.setdefault("PDK_ROOT", str(pdk_root()))
     if env:
         e.update(env)
-    t0 = time.time()
-    try:
-        p = subprocess.run(cmd, cwd=cwd, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
-                           text=True, timeout=timeout, env=e, stdin=subprocess.DEVNULL)
-    except subprocess.TimeoutExpired:
-        raise SignoffError(f"{cmd[0]} timed out after {timeout:.0f} s: see {log}")
+    with slots.held():          # one tool or deck per core across the suite's processes
+        t0 = time.time()
+        try:
+            p = subprocess.run(cmd, cwd=cwd, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
+                               text=True, timeout=timeout, env=e, stdin=subprocess.DEVNULL)
+        except subprocess.TimeoutExpired:
+            raise SignoffError(f"{cmd[0]} timed out after {timeout:.0f} s: see {log}")
     log.write_text(p.stdout)
     with open(log, "a") as f:
         f.write(f"\n# exit {p.returncode} after {time.time() - t0:.1f} s\n")

@@ -18,6 +18,8 @@ from pathlib import Path
 
 import numpy as np
 
+from cotile.sim import slots
+
 
 class SimError(RuntimeError):
     pass
@@ -87,9 +89,9 @@ def run_deck(name: str, folder: Path, deck: str, kit, timeout: float = 5400.0) -
     env = dict(os.environ)
     env.update(kit.sim_env())
     env["OMP_NUM_THREADS"] = "1"
-    t0 = time.time()
     log_path = folder / "ngspice.log"
-    with log_path.open("w") as fh:
+    with slots.held(), log_path.open("w") as fh:    # one deck per core across the suite's processes
+        t0 = time.time()
         p = subprocess.Popen([require_tool("ngspice"), "-b", "deck.cir"], cwd=folder, env=env,
                              stdout=fh, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
         status, usage, timed_out = _wait(p, timeout)
