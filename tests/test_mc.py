@@ -286,12 +286,13 @@ def test_monte_carlo_short_form(kit, tmp_path):
     assert not problems, "\n".join(problems) + f"\n{s['fails']}"
 
 
-def test_same_seed_same_numbers(tmp_path):
+@pytest.mark.parametrize("kit", ["sg13g2"])     # the kit in the test's id: make test runs it in
+def test_same_seed_same_numbers(kit, tmp_path):  # the process that owns build/sg13g2 (tests/run.py)
     """Reproducible: the same offset deck twice gives identical numbers; another seed does not."""
     from cotile.sim import benches
-    comp = compiled("sg13g2")
+    comp = compiled(kit)
     ctx = comp["ctx"]
-    lim = mc.offset_limits(comp["design"].predictions, "sg13g2")
+    lim = mc.offset_limits(comp["design"].predictions, kit)
     cases = []
     for tag, seed in (("a", 5), ("b", 5), ("c", 6)):
         name, folder, deck = mc.offset_case(ctx, seed, 2, sub="repro")
