@@ -492,7 +492,9 @@ offset and the MSB half unit by monotonicity, as the CI short form does, but not
 halves the brief names: the doubled input's offset (+5.96 mV sky130, +19.55 mV sg13g2) is absorbed
 by the two-point trim (codes 77 and 94 against 88 and 124; f_pvt +0.361 % / -0.482 %), and the half
 unit moves the trimmed code by one (89 / 125), -0.278 % / -0.225 % at the trim point and
--0.536 % / -0.411 % over 20-42 C, inside f_trim and f_pvt.  They are rows of the list
+-0.536 % / -0.411 % over 20-42 C, inside f_trim and f_pvt (sky130 again on the patched copy of
+issue 35, `python -m cotile.faults --kit sky130 --only msb_unit_half`, 2026-12-17 23:37 UTC: code
+89, -0.198 % at the trim point, -0.447 % over 20-42 C; fault-free +0.180 / +0.416 %).  They are rows of the list
 (`*_osc_fault_ota_period`, `*_osc_fault_msb_cal_error`); what the brief's period check should see
 is a question for the brief's owner, and no limit moves for it.
 

@@ -31,7 +31,7 @@ Layout (the area row's drawn block; DRC, LVS, extraction): docs/layout.md. Other
 - **sky130_osc_i_typ** (sky130 osc schematic tt, i_typ): 111.2 nA (tt, 37 C, 1.8 V, trimmed code 88) against <= 100 nA (2026-12-17, `make check KIT=sky130`).  The brief's own figure, "of the order of 100 nA", at the typical point (issue 11 item 9; the i_total row's worst-corner 150 nA stays beside it and passes at 112.2 nA). Hand budget 97.7 nA at code 128 (7 PTAT units of 15 nA + logic C V f); simulated 106.9 nA there: PTAT core 30.2, I_REF 30.4, I_CAP 15.2, OTA 17.0, logic 11.2 (hand 7.7), output stage 3.0 (pMOS unit 0.84 x 20 um, issue 12; 108.9 nA with the 0.42 x 10 unit, read one half period after the enable). Next: a smaller PTAT unit current with R and C rescaled for the same k R C, and less crowbar in the logic.
 - **sky130_osc_mc_ladder** (sky130 osc schematic, mc_ladder samples 16): -0.218 LSB (sample 16, MSB step 127 -> 128; 29 of 30 ladders monotonic (process drawn per device)) against smallest step of R_total(N) > 0 at every code on every sample (monotonic) (2026-12-17, `make mc KIT=sky130 DRAW=device`).  A miss of the stress form, the process drawn per device (the kit's section mc as ngspice runs it, docs/decisions.md 18). The MSB step compares bit 7 (32 units in series) with bits 0-6 (31.75 units): sigma about sqrt(63) x 1.1 % of a unit = 0.35 LSB against a mean step of 0.99 LSB, a negative step at 2.8 sigma, consistent with 1 in 30 (docs/decisions.md 14); 0.9 % of the 1.1 % is section mc's poly CD drawn anew for every unit. With the process drawn per die (make mc, the datasheet's draw) all 30 ladders are monotonic (smallest step 0.52 LSB). Not in the CI short form (ladder on samples 0-4). Next: a matching scheme that fits the 0.06 mm^2 area (segmented MSB, or wider strips in a denser array) if the per-device draw is to pass too.
 - **sky130_osc_fault_ota_period** (sky130 osc schematic, fault:ota_input_double_w:period): 0.361 % (worst f_pvt error with the fault (trimmed code 77, trim point +0.012 %); fault-free +0.353 % (code 88)) against caught: the period after the two-point trim misses f_trim (+-0.3 %) or f_pvt (+-1 %) on the fault and meets both on the fault-free circuit (2026-12-17, `make faults KIT=sky130`).  The brief: "a comparator input device with doubled W, caught by the offset and period checks". The offset check catches it (+5.96 mV against the 3.8 mV systematic limit); the period check does not: since the pair is sized for offset (docs/decisions.md 10) the doubled device gives only +6 mV, which the two-point trim absorbs (code 77 against 88) like any static offset, and its drift over 20-42 C (+0.128 %) is far inside f_pvt. Next: settle with the brief's owner whether a period-side check must see a fault the trim absorbs (for example the trimmed code held against its Monte Carlo spread); no limit moves for it.
-- **sky130_osc_fault_msb_cal_error** (sky130 osc schematic, fault:msb_unit_half:calibrated_error): -0.536 % (worst over 20-42 C x VDD with the fault (trimmed code 89, trim point -0.278 %); fault-free +0.353 % (code 88)) against caught: the calibrated error after the two-point trim misses f_trim (+-0.3 %) or f_pvt (+-1 %) on the fault and meets both on the fault-free circuit (2026-12-17, `make faults KIT=sky130`).  The brief: "an MSB ladder unit drawn at half length, which breaks monotonicity and pushes calibrated error past 1%". Monotonicity catches it (-1.00 LSB at 127 -> 128); the calibrated error does not pass 1 %: the half unit takes 2 LSB off every code >= 128, so the line through codes 64 and 192 is 1.6 % too flat and the trimmed code (88.x, below 128) lands one code off, -0.278 % at the trim point, just inside f_trim's 0.3 %, and -0.536 % over 20-42 C. Next: settle with the brief's owner how the calibrated error should see it (for example a third code held against the two-point line); no limit moves for it.
+- **sky130_osc_fault_msb_cal_error** (sky130 osc schematic, fault:msb_unit_half:calibrated_error): -0.447 % (worst over 20-42 C x VDD min..max with the fault (trimmed code 89, trim point -0.198 %); fault-free: code 88, +0.180 % at the trim point, worst +0.416 % (the fault applied as a patch to a copy of the netlist, issue 35; the switch-built fault of the same morning read -0.536 %)) against caught: the calibrated error after the two-point trim misses f_trim (+-0.3 %) or f_pvt (+-1 %) on the fault and meets both on the fault-free circuit (2026-12-17, `python -m cotile.faults --kit sky130 --only msb_unit_half (the msb_unit_half part of make faults KIT=sky130)`).  The brief: "an MSB ladder unit drawn at half length, which breaks monotonicity and pushes calibrated error past 1%". Monotonicity catches it (-1.00 LSB at 127 -> 128); the calibrated error does not pass 1 %: the half unit takes 2 LSB off every code >= 128, so the line through codes 64 and 192 is 1.6 % too flat and the trimmed code (88.x, below 128) lands one code off, -0.198 % at the trim point, inside f_trim's 0.3 %, and -0.447 % over 20-42 C. Next: settle with the brief's owner how the calibrated error should see it (for example a third code held against the two-point line); no limit moves for it.
 - **sky130_osc_ext_i_typ** (sky130 osc extracted tt, i_typ): 142 nA (tt, 37 C, 1.8 V, code 34 (layout 297.8 x 191.7 um)) against <= 100 nA (2026-12-17, `make postlayout KIT=sky130`).  The brief's "of the order of 100 nA" at the typical point after extraction (issue 11 item 9): the schematic already misses it (sky130_osc_i_typ, 111.2 nA) and the extracted view at its trimmed code draws 31 nA more, by estimate (no split-supply run on the extracted view yet) mostly the starved chain's crowbar: stage k+1 conducts up to six times stage k's limit while stage k charges its output, so every fF on st0..st2 lengthens a crowbar at six times the current that charges it; C V f of the added wiring is about 7 nA. At ff the extracted view meets i_total (149.9 nA against 150 nA) and f_trim (-0.297 % against 0.3 %) by margins below the spread between benches (docs/layout.md). Next: the schematic's own miss first; then less output C on the starved inverters (standard-cell-like stages) and a smaller ratio between stages (docs/layout.md, Not done yet).
 - **sky130_osc_ext_fault_msb_cal_error** (sky130 osc extracted, not built): the calibrated-error half of the drawn MSB half unit: the oscillator transients on the faulty extracted layout (`make layout-faults KIT=sky130`).  The drawn fault is caught by the extracted R_REF(N) monotonicity (docs/layout.md); its calibrated-error half needs make postlayout's transients on the faulty view, which no target runs yet (the schematic's calibrated-error half is not caught either: sky130_osc_fault_msb_cal_error).
 - **sky130_osc_ext_rows** (sky130 osc extracted, not built): every spec row of the oscillator on the extracted view at tt, ss, ff (`make postlayout KIT=sky130`).  make postlayout runs the two-point calibration, f_trim and the trimmed current only: no f_pvt, i_ratio, i_typ beyond tt, start-up, enable, jitter, duty, edge or Monte Carlo on the extraction.
