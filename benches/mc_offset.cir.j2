@@ -12,6 +12,16 @@
 * read from V_out - Vmid (= V_in - V_REF) at both points, not from V_out itself: echo prints six
 * digits, 10 uV at 1 V, while dVmid - dV_out is ~ dVmid / A, tens of uV (an OTA stuck at a rail
 * does not move: A = 0; cotile/mc.py ota_gain, held against its limit).
+* Both points at a temperature come from one DC sweep of Vmid in {{ gain_substeps }} steps: the first point is
+* the operating point (solved from scratch, as `op` does), each later one starts from the one
+* before, so the second point costs a few Newton iterations instead of a second operating point
+* from scratch (gmin stepping: ~800 iterations on sg13g2).  The steps are small so that each
+* continued point converges as tightly as a fresh op: measured (2026-12-17, sg13g2 and sky130,
+* 10 instances, 20/37/42 C), the offsets equal the two-op bench's to the printed digit and the
+* second point's to 0.08 uV (a single 0.1 V step left it 2 uV off, 5 % of V_out - Vmid's
+* change, ~GAIN_STEP / A).  A sweep over the temperatures as well (TEMP as a DC sweep variable)
+* was not used: on sky130 each temperature step cost a solve from scratch, and a temperature-inner
+* sweep moved V_REF by up to 18 uV from the op's.
 {% for line in models %}{{ line }}
 {% endfor %}
 .include {{ netlist }}
@@ -34,18 +44,17 @@ set wr_vecnames
 option numdgt=12
 {% for t in temps %}
 option temp={{ t }}
-alter vmid dc = {{ vdd / 2 }}
-op
+dc Vmid {{ vdd / 2 }} {{ vdd / 2 + gain_step }} {{ gain_step / gain_substeps }}
+let vm0 = v(vmid)[0]
+let vmg = v(vmid)[{{ gain_substeps }}]
+echo RESULT vmid@{{ t }} $&vm0
+echo RESULT vmidg@{{ t }} $&vmg
 {% for k in range(n_inst) -%}
-let off{{ k }} = v(vin{{ k }}) - v(vref{{ k }})
-let vr{{ k }} = v(vref{{ k }})
+let off{{ k }} = v(vin{{ k }})[0] - v(vref{{ k }})[0]
+let vr{{ k }} = v(vref{{ k }})[0]
+let offg{{ k }} = v(vin{{ k }})[{{ gain_substeps }}] - v(vref{{ k }})[{{ gain_substeps }}]
 echo RESULT off{{ k }}@{{ t }} $&off{{ k }}
 echo RESULT vref{{ k }}@{{ t }} $&vr{{ k }}
-{% endfor -%}
-alter vmid dc = {{ vdd / 2 + gain_step }}
-op
-{% for k in range(n_inst) -%}
-let offg{{ k }} = v(vin{{ k }}) - v(vref{{ k }})
 echo RESULT offg{{ k }}@{{ t }} $&offg{{ k }}
 {% endfor -%}
 {% endfor %}

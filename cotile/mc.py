@@ -65,6 +65,10 @@ GAIN_STEP = 0.1               # V: the offset bench's second operating point rai
                                # bisection to ~1 uV).  The bench echoes both outputs with 6 significant
                                # digits, 10 uV at or above 1 V: gains near 1e4 read to +-40 %, at the
                                # limit to a few % (docs/decisions.md 18, review)
+GAIN_SUBSTEPS = 5              # the bench reaches the second point by a DC sweep of the set point in
+                               # GAIN_STEP / GAIN_SUBSTEPS steps, each started from the one before (one
+                               # operating point from scratch per temperature instead of two); in one step
+                               # the second point landed 2 uV off the op's, in five 0.08 uV (mc_offset.cir.j2)
 # the limits' constants, spec/mc.toml (each row has its reason)
 SYSTEMATIC_SIGMAS = spec.row("mc", "offset_systematic")["sigmas_kept"]   # the typical circuit keeps this many
                                # sigma of random offset inside the static limit
@@ -303,7 +307,8 @@ def offset_case(ctx, seed: int | None, n_inst: int, sub: str = "mc", draw: str =
     code = period.CODE_NOMINAL
     deck = benches.render("mc_offset", kit=kit, draw=words, temps=offset_temps(), n_inst=n_inst,
                           vdd=kit.vdd_nom, code=code, bits=[(code >> b) & 1 for b in range(8)], models=models,
-                          gain_step=GAIN_STEP, netlist=ctx.netlist, netlist_front=ctx.netlist.parent / "front.sp")
+                          gain_step=GAIN_STEP, gain_substeps=GAIN_SUBSTEPS, netlist=ctx.netlist,
+                          netlist_front=ctx.netlist.parent / "front.sp")
     name = f"offset_{seed:04d}" if seed is not None else "offset_typ"
     return name, ctx.build / "sim" / sub / name, deck
 
@@ -334,8 +339,15 @@ def parse_offset(run, n_inst: int, lim: dict) -> list[dict]:
             vref = {t: run.results[f"vref{k}@{t}"] for t in temps}
             off = {t: run.results[f"off{k}@{t}"] for t in temps}
             gain = {t: ota_gain(off[t], run.results[f"offg{k}@{t}"]) for t in temps}
-        except KeyError as e:
+            # the sweep's last point must be the raised set point (a sweep cut short would read
+            # a smaller step as the gain's)
+            raised = {t: run.results[f"vmidg@{t}"] - run.results[f"vmid@{t}"] for t in temps}
+        except (KeyError, TypeError) as e:
             raise ngspice.SimError(f"{run.name}: result {e} missing, see {run.folder / 'ngspice.log'}")
+        bad = {t: v for t, v in raised.items() if not abs(v - GAIN_STEP) < 1e-9}
+        if bad:
+            raise ngspice.SimError(f"{run.name}: the set point was raised by {bad} V, not {GAIN_STEP} V "
+                                   f"(a sweep cut short?), see {run.folder / 'ngspice.log'}")
         fig = offset_figures(vref, {t: vref[t] + off[t] for t in temps}, lim["ramp_share"])
         fig["vref_V"] = {str(t): v for t, v in vref.items()}
         # the OTA's gain at its switching point: the offset reading holds only where the OTA
