@@ -297,7 +297,9 @@ def pattern_case(kit, name, folder, netlist, words, bits, corner, temp, rounds, 
                  t_max=None):
     """A write / retention / read deck over `rounds` (lists of words); returns (case, stim).
     min_shift: each word is shifted into the loader with only the clocks it needs from the
-    loader's present content (the ci form; the loader is still read after every word)."""
+    loader's present content (the ci form; the loader is still read after every word).
+    v_hold None: no retention between the writes and the reads (the supplies stay at nominal;
+    the ci form's planted fault, a read-port fault that a hold cannot reveal)."""
     from .sim.store_stim import Stim
     abits = sram.check_organisation(words, bits)
     st = Stim(vdd=kit.vdd_nom, abits=abits, bits=bits)
@@ -306,13 +308,15 @@ def pattern_case(kit, name, folder, netlist, words, bits, corner, temp, rounds, 
         items = list(rnd.items()) if isinstance(rnd, dict) else list(enumerate(rnd))
         for w, v in items:
             st.write(w, v, min_shift=min_shift)
-        st.retention(v_hold, T_HOLD)
+        if v_hold is not None:
+            st.retention(v_hold, T_HOLD)
         for w, v in items:
             st.read(w, v)
     folder = folder / name
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "stim.sp").write_text(st.spice())
-    deck = benches.render("store_array", title=f"write / retention at {v_hold:g} V / read, {len(rounds)} rounds",
+    title = (f"write / retention at {v_hold:g} V / read" if v_hold is not None else "write / read (no retention hold)")
+    deck = benches.render("store_array", title=f"{title}, {len(rounds)} rounds",
                           store=f"store_{words}x{bits}", temp=temp, corner=corner, vdd=kit.vdd_nom, v_ret=v_hold,
                           probe="dout", models=models(kit, corner), netlist=netlist, abits=abits, bits=bits, words=words,
                           t_stop=st.t + 5e-9, t_max=t_max or T_MAX,
@@ -593,13 +597,18 @@ def run_flow(kit_name: str, long: bool = False, build: Path | None = None, form:
         cases.append(case)
         stims[name] = ("pattern", st, bits_p, kit.vdd_nom)
     # planted fault (a patched copy of the pattern netlist): one cell's read wordline open; the
-    # all-1 round must see it (ci: only the faulty cell's word, all 1, written, held and read:
-    # the other words test nothing more)
+    # all-1 round must see it.  The ci form (spec/conditions.toml fault_hold = false) runs only
+    # what catches it: the faulty cell's word written with a 1 in the faulty bit and in every bit
+    # below it (from the loader's reset, the fewest clocks that put a 1 there: OPEN_RWL_BIT + 1)
+    # and read back at once.  An opened read wordline loses the read, not the data, so a hold at
+    # v_ret in between adds no way to catch it; the pattern deck holds the fault-free store at
+    # v_ret, and the short and long forms hold the faulty one too.
+    from .fault_patches import OPEN_RWL_BIT
     name = "planted_open_rwl"
-    full = (1 << bits_p) - 1
-    planted_round = {words_p - 1: full} if form == "ci" else pats["all1"][0]
+    hold = conditions.form("store", form)["fault_hold"]
+    planted_round = pats["all1"][0] if hold else {words_p - 1: (1 << (OPEN_RWL_BIT + 1)) - 1}
     case, st = pattern_case(kit, name, folder / "faults", net_planted, words_p, bits_p, *fault_point(),
-                            [planted_round], v_ret, t_max=T_MAX_CI if form == "ci" else None)
+                            [planted_round], v_ret if hold else None, t_max=T_MAX_CI if form == "ci" else None)
     cases.append(case)
     stims[name] = ("pattern", st, bits_p, kit.vdd_nom)
     # control: the same pattern deck with the hold at the control supply (below every DRV) must lose

@@ -373,7 +373,8 @@ def store_check(spec, kit_name, form, decks):
         e += [("leak", c, tuple(F["leak_temps"]), nom) for c in F["leak_corners"]]
         e += [("loader", p["corner"], p["temp"], V(p["supply"])) for p in F["loader"]]
         e += [("pattern", p["group"], *at(p), nom, v_ret) for p in F["patterns"]]
-        e += [("planted", *at(s["fault"]), nom, v_ret)]
+        # the planted fault: held at v_ret between write and read, or (fault_hold false) not held
+        e += [("planted", *at(s["fault"]), nom, v_ret if F["fault_hold"] else None)]
         if F["pattern_control"]:
             e += [("control", *at(s["control"]), nom, s["control_supply"])]
         # the transient hold at each stated DRV (nominal devices): the worst point or every point
@@ -541,6 +542,7 @@ ALTERED = [
     ("store", "ci", ("store", "forms", "ci", "drv_hold"), "all"),
     ("store", "long", ("store", "forms", "long", "loader", 1, "supply"), "max"),
     ("store", "ci", ("store", "control_supply"), 0.06),
+    ("store", "ci", ("store", "forms", "ci", "fault_hold"), True),
     ("store", "faults", ("store", "fault", "temp"), 28.0),
     ("top", "full", ("top", "forms", "full", "views", 1, "corners"), ["tt", "ss"]),
     ("top", "ci", ("top", "forms", "ci", "words"), 8),
