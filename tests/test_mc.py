@@ -104,6 +104,35 @@ def test_ota_gain_from_the_two_operating_points():
     assert mc.gain_check(fig, lim)
 
 
+class _OffsetRun:
+    """A finished mc_offset run as parse_offset reads it (a deliberate test double): RESULT lines
+    of n instances at every offset temperature, the set point swept from 0.6 V by `raised`."""
+    def __init__(self, n=2, raised=mc.GAIN_STEP, drop=()):
+        self.ok, self.name, self.folder = True, "offset_test", Path("/nonexistent")
+        self.results = {}
+        for t in mc.offset_temps():
+            self.results[f"vmid@{t}"], self.results[f"vmidg@{t}"] = 0.6, 0.6 + raised
+            for k in range(n):
+                self.results.update({f"off{k}@{t}": 1e-3, f"vref{k}@{t}": 0.15, f"offg{k}@{t}": 1e-3 - 1e-5})
+        for key in drop:
+            del self.results[key]
+
+
+def test_offset_reader_needs_the_raised_set_point_reached():
+    """The offset bench reaches its second operating point by a DC sweep of the set point: a run
+    whose sweep stopped short of GAIN_STEP (its gain would be read from a smaller step), or that
+    lacks a point's set point, is a failed run (SimError), never a gain."""
+    from cotile.sim.ngspice import SimError
+    lim = mc.offset_limits(PRED, "sky130")
+    figs = mc.parse_offset(_OffsetRun(), 2, lim)
+    assert len(figs) == 2 and all(g == pytest.approx(mc.ota_gain(1e-3, 1e-3 - 1e-5)) for g in figs[0]["gain"].values())
+    t = mc.offset_temps()[-1]
+    for bad in (_OffsetRun(raised=mc.GAIN_STEP * 0.8), _OffsetRun(drop=[f"vmidg@{t}"]), _OffsetRun(drop=[f"vmid@{t}"]),
+                _OffsetRun(drop=[f"offg1@{t}"])):
+        with pytest.raises(SimError):
+            mc.parse_offset(bad, 2, lim)
+
+
 def test_offset_limits_refuse_a_design_without_budget():
     with pytest.raises(ValueError):
         mc.offset_limits(dict(PRED, tc_f_ppm=400.0), "sky130")      # 0.88 % systematic + 0.25 % supply
