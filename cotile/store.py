@@ -492,12 +492,15 @@ FORMS = ("ci", "short", "long")
 def run_flow(kit_name: str, long: bool = False, build: Path | None = None, form: str | None = None) -> dict:
     """One form of every store bench for one kit; writes results.json.
 
-    ci (`make test`; measured sky130 ~5, sg13g2 ~11 CPU-minutes): the cell over corners and
+    ci (`make test`; measured 2026-12-17 on a quiet machine sky130 4.5, sg13g2 10.1 ngspice
+    CPU-minutes, before the planted fault's deck lost its hold, which took 28-30 % off that deck:
+    docs/store.md, "Benches and their cost"): the cell over corners and
     temperatures, the 8-seed Monte Carlo, the leakage of the 16 x 16 store at ff/55 C, one
     retention deck (mismatch seed 1 at the worst-DRV point, v_ret and the control supply), one
     pattern deck on the 4 x 8 store at the worst-DRV corner and temperature (the shift pattern
     and its inverse: every cell 0 and 1, every word and column distinct, words one loader
-    clock apart), the planted fault (the faulty word written, held and read once).  short (`make store`): + retention seeds 2-3 and tt 27 C, three
+    clock apart), the planted fault (the faulty word written and read back with no hold: a
+    read-port open loses the read, not the data).  short (`make store`): + retention seeds 2-3 and tt 27 C, three
     pattern decks at tt 27 C / worst DRV / ff 55 C with all-0/1, checkerboard and inverse,
     walking one, the full all-1 fault round and the pattern deck's own control.  long
     (`make store-long`): 16 x 16 pattern array, 30 Monte Carlo seeds, every leakage corner,

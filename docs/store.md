@@ -378,7 +378,7 @@ on sky130 and sg13g2, measured 2026-12-17, docs/decisions.md 16),
 | periphery leakage (16 x 16) | ff, 55 C | ff, 55 C | 5 corners x 3 temps |
 | serial loader | read from the stages after every word of the pattern deck | same, three decks | + dedicated decks at the supply edges |
 | pattern test (write, retention at v_ret, read) | 4 x 8, one deck at the worst-DRV corner and temperature: the shift pattern and its inverse, each held 20 ms at v_ret | 4 x 8, tt 27 C / worst DRV / ff 55 C: all-0, all-1, checkerboard, inverse, walking one | 16 x 16, tt and worst-DRV corner |
-| planted fault (open read wordline) | the faulty word (all 1) written, held, read | all-1 round | all-1 round |
+| planted fault (open read wordline) | the faulty word (1 in the faulty bit 5 and below, 0x3f: six loader clocks) written and read, no hold between | all-1 round, held at v_ret | all-1 round, held at v_ret |
 | retention bench (array alone, mismatch, 200 ms at v_ret and 0.05 V) | 4 x 8, seed 1 at the worst-DRV point | 4 x 8, seeds 1-3 there + tt 27 C seed 1 | 16 x 16, seeds 1-10 |
 | retention-collapse control (data must be lost at 0.05 V) | the retention deck | + the pattern deck | + the pattern deck |
 | DRV hold (1 x 2 array, nominal devices, 200 ms at the stated DRV; row `drv_hold`) | the worst-DRV point | every corner point (15) | every corner point (15) |
@@ -388,7 +388,11 @@ corner and temperature (DRV, SNM, leakage: cheap), the Monte Carlo at the worst-
 leakage at its spec point, the retention deck with mismatch at the worst-DRV point with its
 control (which must lose at least a quarter of the bits), one pattern deck through the whole
 store (loader, decoder, write drivers, array at v_ret, precharge, sense, output latches) at the
-corner where the retention margin is thinnest, and the planted fault.  The pattern deck's cost
+corner where the retention margin is thinnest, and the planted fault.  The planted fault (an
+opened read wordline) loses the read, not the data, so its ci deck runs only what catches it:
+from the loader's reset, the fewest clocks that put a 1 in the faulty bit (six for bit 5), the
+write, and the read at once (`spec/conditions.toml` `fault_hold = false`; the short and long forms
+still hold it at v_ret).  The fault-free store is held at v_ret by the pattern deck.  The pattern deck's cost
 is the loader: with `trtol=1` a shifted word costs ~380 time points on sky130 and ~1200 on
 sg13g2 (a point of the 4 x 8 store: ~40 ms), so the ci pattern uses words one clock apart
 (`patterns()["shift"]`: 0x4b, 0x96, 0x2d, 0x5a and their inverses, `Stim.write(min_shift=True)`:
@@ -408,6 +412,26 @@ Measured ci form (this session, ngspice CPU-s, machine under load ~25):
 | sky130 (`pytest`, heavier load) | 65 | 54 | 38 | 43 | 129 | 56 | 385 (6.4 min) |
 | sg13g2 (`--ci`, hold step 20 us) | 29 | 23 | 27 | 11 | 409 | 167 | 666 (11.1 min) |
 | sg13g2 (`pytest`, hold step 400 us) | 38 | 26 | 39 | 15 | 403 | 147 | **669 (11.1 min)**, 496 s wall |
+
+Measured again 2026-12-17 (issue 34; `COTILE_JOBS=2 taskset -c 6,7 pytest -s
+tests/test_store.py::test_store_ci_form_meets_its_spec_and_catches_the_fault`, ngspice CPU-s per
+deck group from the runner's ledger; the fault deck held at v_ret before, not held after):
+
+| run | kit | cell + DRV hold | Monte Carlo | retention | leakage | pattern | fault | total |
+|---|---|---|---|---|---|---|---|---|
+| before, load ~1-2 | sky130 | 6.5 | 5.2 | 16.8 | 55.2 | 132.7 | 51.7 | **268 (4.5 min)** |
+| before, load ~1-2 | sg13g2 | 10.1 | 8.6 | 32.8 | 17.6 | 419.9 | 117.6 | **607 (10.1 min)** |
+| after, load ~5-7 | sky130 | 7.7 | 6.4 | 15.1 | 62.0 | 172.2 | 50.6 | 314 (5.2 min) |
+| after, load ~5-7 | sg13g2 | 9.0 | 7.5 | 41.6 | 21.7 | 480.2 | 92.1 | 652 (10.9 min) |
+
+The after run shared the machine with other work (its unchanged pattern decks took 30 % and
+14 % more CPU); the fault decks, run side by side on two cores of the same machine, before
+against after: sky130 53.5 against 38.4 CPU-s (1557 against 806 time points; ~19 CPU-s of each
+is the parse, "Subckt and Param expansion" of a copy of the deck with its control section emptied), sg13g2 131.9 against 92.4 (2947
+against 1878).  Every figure the test prints is the same before and after.  Where the rest
+goes: sg13g2's pattern deck alone (~420 CPU-s quiet) is more than the 5 CPU-minute target for
+both kits; sky130 parses its kit models for ~19 CPU-s per 4 x 8 store deck and ~50 CPU-s for the
+16 x 16 periphery of the leakage deck (of its 55).
 
 So sky130 fits the 3-5 CPU-minute target on a quiet machine (CPU seconds grow with the load
 here: ~25 on 8 cores); **sg13g2 does not (11 min)**.  Its pattern deck has 10 428 time points
