@@ -493,7 +493,7 @@ def run_flow(kit_name: str, long: bool = False, build: Path | None = None, form:
     """One form of every store bench for one kit; writes results.json.
 
     ci (`make test`; measured 2026-12-17 on a quiet machine sky130 4.5, sg13g2 10.1 ngspice
-    CPU-minutes, before the planted fault's deck lost its hold, which took 28-30 % off that deck:
+    CPU-minutes, before the planted fault's deck lost its hold, which took 24-33 % off that deck:
     docs/store.md, "Benches and their cost"): the cell over corners and
     temperatures, the 8-seed Monte Carlo, the leakage of the 16 x 16 store at ff/55 C, one
     retention deck (mismatch seed 1 at the worst-DRV point, v_ret and the control supply), one

@@ -193,8 +193,8 @@ full 16 x 16 pattern test.  Decisions: docs/store.md; misses: rows of `spec/unme
 kit's Monte Carlo mismatch, 200 ms at the retention supply, and a control at 0.05 V that must
 lose data).  `make test` runs the store's ci form (`test_store_ci_form_...`, both kits: every
 bench once where it can fail, one retention deck, one pattern deck on the trimmed 4 x 8 store at
-the retention supply, the planted fault; 3.3 and 5.1 CPU-min on sky130 and sg13g2, measured
-2026-12-17); the short form of `make store` (9.1 and 20.6 CPU-min) is not in `make test`: its
+the retention supply, the planted fault; 4.0 and 8.7 ngspice CPU-min on sky130 and sg13g2,
+measured 2026-12-17 one core each beside other work, docs/store.md "Benches and their cost"); the short form of `make store` (9.1 and 20.6 CPU-min) is not in `make test`: its
 benches are the ci form's with more seeds, corners and patterns (docs/decisions.md 16).
 `make store-lef KIT=sky130` writes `views/store_sky130.lef` (OpenROAD reads it in `make test`).
 `make store-lib KIT=sky130` (or `KIT=sg13g2`) writes the Liberty views

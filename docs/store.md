@@ -413,25 +413,27 @@ Measured ci form (this session, ngspice CPU-s, machine under load ~25):
 | sg13g2 (`--ci`, hold step 20 us) | 29 | 23 | 27 | 11 | 409 | 167 | 666 (11.1 min) |
 | sg13g2 (`pytest`, hold step 400 us) | 38 | 26 | 39 | 15 | 403 | 147 | **669 (11.1 min)**, 496 s wall |
 
-Measured again 2026-12-17 (issue 34; `COTILE_JOBS=2 taskset -c 6,7 pytest -s
+Measured again 2026-12-17 (issue 34; `taskset -c <core> pytest -s
 tests/test_store.py::test_store_ci_form_meets_its_spec_and_catches_the_fault`, ngspice CPU-s per
-deck group from the runner's ledger; the fault deck held at v_ret before, not held after):
+deck group from the runner's ledger).  "Quiet": `COTILE_JOBS=2` on two cores, the rest of the
+machine nearly idle.  "Side by side": the commit before the change and this one at the same time,
+`COTILE_JOBS=1`, one core each, the other cores busy with other work (load 5-20):
 
 | run | kit | cell + DRV hold | Monte Carlo | retention | leakage | pattern | fault | total |
 |---|---|---|---|---|---|---|---|---|
-| before, load ~1-2 | sky130 | 6.5 | 5.2 | 16.8 | 55.2 | 132.7 | 51.7 | **268 (4.5 min)** |
-| before, load ~1-2 | sg13g2 | 10.1 | 8.6 | 32.8 | 17.6 | 419.9 | 117.6 | **607 (10.1 min)** |
-| after, load ~5-7 | sky130 | 7.7 | 6.4 | 15.1 | 62.0 | 172.2 | 50.6 | 314 (5.2 min) |
-| after, load ~5-7 | sg13g2 | 9.0 | 7.5 | 41.6 | 21.7 | 480.2 | 92.1 | 652 (10.9 min) |
+| before, quiet | sky130 | 6.5 | 5.2 | 16.8 | 55.2 | 132.7 | 51.7 | **268 (4.5 min)** |
+| before, quiet | sg13g2 | 10.1 | 8.6 | 32.8 | 17.6 | 419.9 | 117.6 | **607 (10.1 min)** |
+| before, side by side | sky130 | 5.7 | 5.0 | 11.0 | 48.5 | 133.3 | 48.7 | 252 (4.2 min) |
+| after, side by side | sky130 | 5.4 | 4.6 | 11.0 | 49.5 | 133.5 | **37.1** | 241 (4.0 min) |
+| before, side by side | sg13g2 | 7.0 | 6.1 | 33.6 | 18.4 | 372.2 | 120.1 | 557 (9.3 min) |
+| after, side by side | sg13g2 | 6.3 | 5.9 | 30.3 | 22.5 | 375.6 | **79.9** | 521 (8.7 min) |
 
-The after run shared the machine with other work (its unchanged pattern decks took 30 % and
-14 % more CPU); the fault decks, run side by side on two cores of the same machine, before
-against after: sky130 53.5 against 38.4 CPU-s (1557 against 806 time points; ~19 CPU-s of each
-is the parse, "Subckt and Param expansion" of a copy of the deck with its control section emptied), sg13g2 131.9 against 92.4 (2947
-against 1878).  Every figure the test prints is the same before and after.  Where the rest
-goes: sg13g2's pattern deck alone (~420 CPU-s quiet) is more than the 5 CPU-minute target for
-both kits; sky130 parses its kit models for ~19 CPU-s per 4 x 8 store deck and ~50 CPU-s for the
-16 x 16 periphery of the leakage deck (of its 55).
+Only the fault deck changed (the hold dropped, 6 loader clocks instead of 8): 1557 against 806
+time points on sky130 (~19 CPU-s of each run is the parse, "Subckt and Param expansion" of a copy
+of the deck with its control section emptied), 2947 against 1878 on sg13g2.  Every figure the test
+prints is the same before and after.  Where the rest goes: sg13g2's pattern deck alone (370-420
+CPU-s) is more than the 5 CPU-minute target for both kits; sky130 parses its kit models for ~19
+CPU-s per 4 x 8 store deck and ~50 CPU-s of the leakage deck's 55 (its 16 x 16 periphery).
 
 So sky130 fits the 3-5 CPU-minute target on a quiet machine (CPU seconds grow with the load
 here: ~25 on 8 cores); **sg13g2 does not (11 min)**.  Its pattern deck has 10 428 time points
