@@ -4,8 +4,14 @@
 * The stimulus (stim.sp; its header lists the schedule) powers the array up, shifts the word
 * 0x{{ '%04x' % word }} (code {{ code }} in bits 0..7, ~code in bits 8..15) into the serial loader, writes it
 * to word 0 and reads it back into the output latches, whose low byte is the oscillator's trim
+{%- if planted %}
+* bus; the latches then hold the word for {{ '%.3g' % (t_hold * 1e9) }} ns with the periphery on, and the run
+* ends (the planted fault's run: its checks read the bits and phase 2 the levels; the fault-free
+* run at this point carries the periphery-off hold).
+{%- else %}
 * bus; then the periphery goes off (vdd_p -> 0) and the array to its retention supply
 * {{ v_ret }} V, as in use, and the latches hold the word for {{ '%.3g' % (t_hold * 1e6) }} us.
+{%- endif %}
 * The oscillator is connected (its ladder's code inverters and switch gates load the trim bus)
 * and stays disabled: phase 2 (osc_tran, cotile/top.py) runs it on the levels held here.
 * Python checks the loader stages, dout and the ladder's switch gates (code<b>_n inside the

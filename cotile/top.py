@@ -80,6 +80,7 @@ N_HALVES = 4                          # half periods measured after the start-up
                                       # tran_settle_start: how long its bias takes)
 T_POWER_UP = 20e-9                    # vdd_cell ramp at the start (see stimulus)
 T_HOLD = 0.5e-6                       # phase 1 ends this long after the periphery went off
+T_FAULT_HOLD = 10e-9                  # the planted fault's phase 1 ends this long after the read
 HANDOVER_MARGIN = spec.value("top", "handover_margin", "max")   # a handed-over code level lies within this
                                       # fraction of VDD of a rail (5 %) ...
 HANDOVER_DRIFT = spec.value("top", "handover_drift", "max")     # ... and moved less than this (V, 10 mV) over
@@ -177,9 +178,15 @@ def extracted_view(kit, comp) -> View:
 
 
 # --------------------------------------------------------------------------- bench
-def stimulus(kit, code: int, v_ret: float, words: int = WORDS) -> Stim:
-    """Shift the word in, write word 0, read it into the latches; then the periphery off and
-    the array at v_ret (the inputs low first, as the store's retention entry does)."""
+def stimulus(kit, code: int, v_ret: float, words: int = WORDS, park: bool = True) -> Stim:
+    """Shift the word in, write word 0, read it into the latches; then (park) the periphery off
+    and the array at v_ret (the inputs low first, as the store's retention entry does).
+    park=False: the planted fault's run, which store_case ends T_FAULT_HOLD after the read (its
+    checks read the bits after the shift and the read, and phase 2 starts from the levels then).
+    The step guide (store_stim.T_GUIDE) runs while the loader, the write and the read run; the
+    supply ramps (the array's power-up, the periphery's ramp down) clock no logic and are quiet
+    windows, free to take the simulator's own steps (measured: the same bits and the same
+    levels to 1 uV with 0.76x the time points and 0.86x the iterations on sky130; docs/top.md)."""
     st = Stim(vdd=kit.vdd_nom, abits=sram.check_organisation(words, BITS), bits=BITS)
     # power-up of the array: vdd_cell ramps from 0 (the store decks start it at VDD, where the
     # operating point leaves every identical, unwritten cell on its metastable point, both
@@ -187,15 +194,20 @@ def stimulus(kit, code: int, v_ret: float, words: int = WORDS) -> Stim:
     # port's gate load on q makes every cell wake with q = 0 (docs/store.md, Retention).
     st.waves["vdd_cell"] = [(0.0, 0.0), (T_POWER_UP, kit.vdd_nom)]
     st.phases.insert(1, (0.0, f"array power-up: vdd_cell 0 -> {kit.vdd_nom} V in {T_POWER_UP * 1e9:g} ns"))
+    st.quiet.append((0.0, T_POWER_UP))
     w = word_of(code)
     st.write(0, w)
     st.read(0, w)
+    if not park:
+        st.phase(f"periphery on, the latches hold the word; the run ends {T_FAULT_HOLD * 1e9:g} ns on")
+        return st
     st.phase(f"periphery off, array at {v_ret:g} V: the output latches (vdd) hold the word for the oscillator")
     for n in INPUTS + tuple(f"a{k}" for k in range(st.abits)):
         if n != "rst_n":
             st.set(n, 0)
     st.set("rst_n", 0)
     st.t += 2e-9
+    st.quiet.append((st.t, st.t + T_RAMP + 10e-9 + T_HOLD + 5e-9))
     st.set("vdd_p", 0.0)
     st.set("vdd_cell", v_ret)
     st.t += T_RAMP + 10e-9
@@ -234,21 +246,25 @@ def half_period(cal: dict, code: int) -> float:
 def store_case(kit, view: View, name: str, folder: Path, top_netlist: Path, corner: str, code: int,
                v_ret: float, words: int = WORDS, planted: str | None = None):
     """Phase 1: the subsystem `top` with the store's simulator settings (benches/top_store.cir.j2).
-    planted: the name of the fault patched into `top_netlist` (for the deck's header), if any."""
-    st = stimulus(kit, code, v_ret, words)
+    planted: the name of the fault patched into `top_netlist` (for the deck's header), if any;
+    its run stops T_FAULT_HOLD after the read, with the periphery on (stimulus(park=False)):
+    the fault's verdict reads its bits and its frequency, and the fault-free run at the same
+    point holds the hand-over checks with the periphery off."""
+    st = stimulus(kit, code, v_ret, words, park=planted is None)
     t_park = st.t
-    t_stop = t_park + T_HOLD
+    t_hold = T_HOLD if planted is None else T_FAULT_HOLD
+    t_stop = t_park + t_hold
     folder = folder / name
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "stim.sp").write_text(st.spice())
     deck = benches.render("top_store", kit=kit, corner=corner, temp=characterise.trim_temp(), vdd=kit.vdd_nom, word=word_of(code),
                           code=code, v_ret=v_ret, store_view=view.store_label, osc_view=view.osc_label,
-                          t_hold=T_HOLD, t_stop=t_stop, planted=planted, models=view.ctx.models(corner) + kit.thick_model_lines(corner),
+                          t_hold=t_hold, t_stop=t_stop, planted=planted, models=view.ctx.models(corner) + kit.thick_model_lines(corner),
                           osc_netlist=view.osc, store_netlist=view.store(words), top_netlist=top_netlist,
                           options="\n".join(tuple(kit.store_tran_options) + store_flow.TRAN_OPTIONS),
                           t_max=store_flow.T_MAX, abits=st.abits, ladder_gate_n=view.ladder_gate_n,
                           loader_stage=view.loader_stage)
-    return (name, folder, deck), dict(stim=st, t_park=t_park, t_stop=t_stop, code=code, word=word_of(code),
+    return (name, folder, deck), dict(stim=st, t_park=t_park, t_hold=t_hold, t_stop=t_stop, code=code, word=word_of(code),
                                       osc_nets=osc_code_nets(Path(top_netlist).read_text()))
 
 
@@ -297,7 +313,7 @@ def evaluate_store(run, meta: dict, view: View, vdd: float) -> dict:
                               ladder=hx(ladder, 2), ladder_errors=bin(ladder ^ code).count("1"))
     # hand-over: the oscillator's code pin b sits on trim-bus net osc_nets[b], as the netlist
     # this run simulated wires it; its level at the end, and how far it moved over the hold
-    t_a = meta["t_park"] + 0.2 * T_HOLD
+    t_a = meta["t_park"] + 0.2 * meta["t_hold"]
     levels = [_at(w, f"v({n})", t_end) for n in nets]
     drift = [abs(_at(w, f"v({n})", t_end) - _at(w, f"v({n})", t_a)) for n in nets]
     out.update(loader=hx(loader), loader_errors=bin(loader ^ word).count("1"), samples=samples,

@@ -542,7 +542,7 @@ def test_top_evaluate_store_reads_its_figures_from_the_waveforms():
         return SimpleNamespace(ok=True, cpu=0.0, seconds=0.0, folder=Path("."), table=lambda: cols)
 
     meta = dict(code=code, word=word, stim=st, osc_nets=[f"code{b}" for b in range(8)], t_park=t_park,
-                t_stop=t_end)   # as top.store_case
+                t_hold=top.T_HOLD, t_stop=t_end)   # as top.store_case
     margin = spec.value("top", "handover_margin", "max")
     assert top.evaluate_store(run_with(), meta, view, vdd)["ok"]
     assert top.evaluate_store(run_with({0: vdd * margin * (1 - STEP_REL)}), meta, view, vdd)["ok"]

@@ -42,7 +42,8 @@ class Stim:
     phases: list = field(default_factory=list)      # (t, comment)
     reads: list = field(default_factory=list)       # (t_sample, word address, expected value)
     loads: list = field(default_factory=list)       # (t_sample, value in the loader)
-    quiet: list = field(default_factory=list)       # (t_from, t_to) of the retention holds
+    quiet: list = field(default_factory=list)       # (t_from, t_to) with no step guide: the retention
+                                                    # holds (and the top bench's supply ramps)
     loader: int = 0                                 # what the loader's stages hold (reset: 0)
     hi_inputs: dict = field(default_factory=dict)
 
@@ -161,7 +162,7 @@ class Stim:
         lines += [f"*   {t * 1e6:9.4f} us  {text}" for t, text in self.phases]
         lines += [f"*   {self.t * 1e6:9.4f} us  end"]
         waves = dict(self.waves)
-        # the step guide (see T_GUIDE): corners every T_GUIDE outside the retention holds
+        # the step guide (see T_GUIDE): corners every T_GUIDE outside the quiet windows
         pts, t, k = [], 0.0, 0
         end = self.t + 5e-9
         while t < end:
@@ -173,7 +174,8 @@ class Stim:
             k += 1
             t += T_GUIDE
         waves["guide"] = pts
-        lines.append("* step guide: a PWL corner (a breakpoint) every 1 ns outside the retention holds,")
+        lines.append("* step guide: a PWL corner (a breakpoint) every 1 ns outside the quiet windows"
+                     + (" (" + ", ".join(f"{a * 1e6:.4f}-{b * 1e6:.4f} us" for a, b in self.quiet) + ")" if self.quiet else "") + ",")
         lines.append("* into 1 Gohm; it touches no circuit node")
         lines.append("Rguide guide 0 1G")
         for name, pts in waves.items():
