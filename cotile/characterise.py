@@ -87,6 +87,13 @@ def _key(*parts) -> str:
     return "_".join(str(p).replace(".", "p").replace("-", "m") for p in parts)
 
 
+def cal_halves(form: str) -> int:
+    """Half periods each calibration segment measures in a form of [oscillator.forms]: two in a
+    form with the datasheet runs (extras), one in the CI form (the half periods repeat within
+    +-35 ppm: docs/decisions.md 12)."""
+    return 2 if conditions.form("oscillator", form)["extras"] else 1
+
+
 def _cal_case(ctx, name, corner, seed=None, sub="cal", n_halves=2, draw="device"):
     """Codes 64 then 192 in one transient at 37 C, nominal VDD (segments); seed: a Monte Carlo
     draw (its process drawn per `draw`)."""
@@ -201,12 +208,11 @@ def stage_a_cases(ctx, form: str):
     kit = ctx.kit
     osc = osc_conditions()
     typ, t_trim, vn = osc["typical_corner"], osc["trim_temp"], kit.vdd_nom
-    nh = 2 if conditions.form("oscillator", form)["extras"] else 1
     cases = [benches.osc_case(ctx, "nominal", typ, t_trim, vn, period.CODE_NOMINAL, T_LONG, split=True,
                               trtol=kit.output_trtol)]
     cal_plans = {}
     for c in corner_set(kit, form=form):
-        case, cal_plans[c] = _cal_case(ctx, _key("cal", c), c, n_halves=nh)
+        case, cal_plans[c] = _cal_case(ctx, _key("cal", c), c, n_halves=cal_halves(form))
         cases.append(case)
     for label, v, temp, c in startup_points(kit):
         src = f"PWL(0 0 {STARTUP_RAMP} {v})"

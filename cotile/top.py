@@ -70,14 +70,13 @@ from . import spec
 from .analysis import period, sram
 from .blocks.top import BITS, osc_code_nets, render_top
 from .kits import KitError, get_kit, unknown_kit
+from .signoff import flow as signoff_flow
 from .sim import benches, measure, ngspice
 from .sim.store_stim import INPUTS, T_RAMP, Stim
 
 ROOT = Path(__file__).resolve().parents[1]
 F_TARGET = 32768.0
 WORDS = 16                            # the product store, 16 x 16
-N_HALVES = 4                          # half periods measured after the start-up ones (the kit's
-                                      # tran_settle_start: how long its bias takes)
 T_POWER_UP = 20e-9                    # vdd_cell ramp at the start (see stimulus)
 T_HOLD = 0.5e-6                       # phase 1 ends this long after the periphery went off
 T_FAULT_HOLD = 10e-9                  # the planted fault's phase 1 ends this long after the read
@@ -214,13 +213,14 @@ def stimulus(kit, code: int, v_ret: float, words: int = WORDS, park: bool = True
     return st
 
 
-def cal_case(view: View, name: str, corner: str, margin: float):
+def cal_case(view: View, name: str, corner: str, margin: float, n_halves: int = 2):
     """The oscillator's two-point calibration deck (characterise._cal_case: codes 64 then 192
-    in one run, 37 C, nominal VDD), its segments planned with `margin` on the R-scaled half
-    period: 1.2 (benches.plan_segments) for the schematic; the extracted oscillator runs up
-    to 1.6x slower (docs/layout.md), so it gets 2.0, or its window holds too few crossings."""
+    in one run, 37 C, nominal VDD, `n_halves` measured per code: characterise.cal_halves of the
+    form's cal_form), its segments planned with `margin` on the R-scaled half period: 1.2
+    (benches.plan_segments) for the schematic; the extracted oscillator runs up to 1.6x slower
+    (docs/layout.md), so it gets 2.0, or its window holds too few crossings."""
     if margin == 1.2:
-        return characterise._cal_case(view.ctx, name, corner, sub=f"top/{view.name}")
+        return characterise._cal_case(view.ctx, name, corner, sub=f"top/{view.name}", n_halves=n_halves)
     vn = view.ctx.kit.vdd_nom
     codes = characterise.cal_codes()
     segs, t = [], 0.0
@@ -228,10 +228,44 @@ def cal_case(view: View, name: str, corner: str, margin: float):
         th = benches.half_period_estimate(code, margin)
         settle = view.ctx.kit.tran_settle_start if k == 0 else 1     # as benches.plan_segments
         segs.append((t, vn, code, settle))
-        t = (benches.T_EN + (1 + settle + 2 + 0.4) * th) if k == 0 else t + benches.T_VDD_STEP + (1 + settle + 2 + 0.3) * th
+        t = (benches.T_EN + (1 + settle + n_halves + 0.4) * th) if k == 0 else t + benches.T_VDD_STEP + (1 + settle + n_halves + 0.3) * th
     case = benches.osc_case(view.ctx, name, corner, characterise.trim_temp(), vn, codes[0], t, segments=segs,
                             sub=f"top/{view.name}")
     return case, (segs, t)
+
+
+def benches_calibration(view: View, corner: str, case, plan) -> dict | None:
+    """The oscillator benches' own run of this very calibration, read again instead of run again
+    (the CI form: tests/test_benches.py runs it earlier in the same pytest process), or None.
+    Reused only if all hold: the view is the schematic (the benches' view); build/<kit>/results.json
+    was made from the netlist this flow compiled (its signoff fingerprint, characterise.run);
+    the benches' deck of this corner (build/<kit>/sim/cal/cal_<corner>/deck.cir) is, byte for
+    byte, the deck this flow would run (same netlist path, models, temperature, supply, codes,
+    segments, settings); its wave was written after that deck and before results.json; and the
+    calibration read from that wave here (characterise._cal_result, as for a run of this flow's
+    own) gives the code results.json holds.  Anything else, and the flow runs its own."""
+    ctx = view.ctx
+    if view.name != "schematic" or ctx.netlist_signoff is None:
+        return None
+    folder = ctx.build / "sim" / "cal" / characterise._key("cal", corner)
+    res_path = ctx.build / "results.json"
+    try:
+        res = json.loads(res_path.read_text())
+        same_netlist = res.get("netlist_sha256") == signoff_flow.fingerprint(ctx.netlist_signoff.read_text())
+        same_deck = (folder / "deck.cir").read_text() == case[2]
+        t_deck, t_wave = (folder / "deck.cir").stat().st_mtime, (folder / "wave.txt").stat().st_mtime
+        in_order = t_deck <= t_wave <= res_path.stat().st_mtime
+        theirs = res["calibration"][corner]
+    except (OSError, ValueError, KeyError, TypeError):
+        return None
+    if not (same_netlist and same_deck and in_order and theirs.get("ok")):
+        return None
+    run = ngspice.Run(name=f"cal_{corner}", folder=folder, ok=True, seconds=0.0)
+    r = characterise._cal_result(run, plan)
+    if not r.get("ok") or r.get("code") != theirs.get("code"):
+        return None
+    r.update(cpu_s=0.0, reused=str(folder))
+    return r
 
 
 def half_period(cal: dict, code: int) -> float:
@@ -341,10 +375,13 @@ def phase1_verdict(loader_errors: int, samples: dict, levels: list, drift: list,
     return bool(bits_ok), bool(valid and still)
 
 
-def osc_case(kit, view: View, name: str, folder: str, corner: str, code: int, levels: list, th: float):
+def osc_case(kit, view: View, name: str, folder: str, corner: str, code: int, levels: list, th: float,
+             n_halves: int = 4):
     """Phase 2: the oscillator of the same view on the levels phase 1 left on its code pins,
-    the oscillator benches' own deck and settings (osc_tran.cir.j2, benches.osc_case)."""
-    t_stop = benches.T_EN + (1 + kit.tran_settle_start + N_HALVES + 0.5) * th * 1.1
+    the oscillator benches' own deck and settings (osc_tran.cir.j2, benches.osc_case), long
+    enough for `n_halves` half periods (the form's osc_halves) after the start-up ones (the
+    kit's tran_settle_start: how long its bias takes)."""
+    t_stop = benches.T_EN + (1 + kit.tran_settle_start + n_halves + 0.5) * th * 1.1
     return benches.osc_case(view.ctx, name, corner, characterise.trim_temp(), kit.vdd_nom, code, t_stop, sub=folder,
                             code_levels=levels)
 
@@ -434,17 +471,27 @@ def run_flow(kit_name: str, corners=None, views=None, fault: bool = True,
     say(f"[{kit.name}] top: store {words}x{BITS} + oscillator, " + "; ".join(f"{v} {', '.join(vc[v])}" for v in vs)
         + (f", planted fault {PLANTED.name}" if do_fault else ""))
 
-    # 1. the two-point calibration of each view and corner (the oscillator's own bench)
-    cases, plans = [], {}
+    # 1. the two-point calibration of each view and corner (the oscillator's own bench, the plan
+    # of the form's cal_form); the benches' own run of the very same deck is read again if there
+    # is one (benches_calibration)
+    n_halves = characterise.cal_halves(conditions.form("top", form)["cal_form"])
+    cases, plans, cal = [], {}, {}
     for vn, view in vs.items():
         for c in vc[vn]:
             name = f"cal_{vn}_{c}"
-            case, plans[name] = cal_case(view, name, c, 2.0 if vn == "extracted" else 1.2)
-            cases.append(case)
-    cal_runs = benches.run(cases, kit, "top: two-point calibration (codes 64, 192)")
-    cal = {}
+            case, plans[name] = cal_case(view, name, c, 2.0 if vn == "extracted" else 1.2, n_halves)
+            reused = benches_calibration(view, c, case, plans[name])
+            if reused:
+                say(f"[{kit.name}] top: calibration {vn} {c}: the oscillator benches' run of the same deck, read again "
+                    f"({reused['reused']}): code {reused['code']}")
+                cal.setdefault(vn, {})[c] = reused
+            else:
+                cases.append(case)
+    cal_runs = benches.run(cases, kit, "top: two-point calibration (codes 64, 192)") if cases else {}
     for vn in vs:
         for c in vc[vn]:
+            if f"cal_{vn}_{c}" not in cal_runs:
+                continue
             r = characterise._cal_result(cal_runs[f"cal_{vn}_{c}"], plans[f"cal_{vn}_{c}"])
             r["cpu_s"] = cal_runs[f"cal_{vn}_{c}"].cpu
             cal.setdefault(vn, {})[c] = r
@@ -477,7 +524,8 @@ def run_flow(kit_name: str, corners=None, views=None, fault: bool = True,
         s["osc_code"] = got
         th = max(half_period(cr, cr["code"]), half_period(cr, got))
         sub = f"top/{'faults' if fl else vn}" + ("" if words == WORDS else f"_{words}x{BITS}")
-        cases.append(osc_case(kit, vs[vn], f"{name}_osc", sub, c, got, s["levels"], th))
+        cases.append(osc_case(kit, vs[vn], f"{name}_osc", sub, c, got, s["levels"], th,
+                              conditions.form("top", form)["osc_halves"]))
     runs2 = benches.run(cases, kit, "top phase 2: the oscillator on the handed-over code") if cases else {}
     res = dict(kit=kit.name, corners={v: vc[v] for v in vs}, words=words,
                views={vn: dict(osc=v.osc_label, store=v.store_label) for vn, v in vs.items()},
@@ -593,6 +641,10 @@ def _row(res, vn, c, n, e, listed=()) -> str:
 
 def summary(res: dict) -> str:
     L = [f"[{res['kit']}] top-level bench, {res['temp']:g} C, VDD {res['vdd']} V, store {res['words']}x16:"] + table(res)
+    L += [f"calibration {vn} {c}: T(64) {_f(cr.get('t1') and cr['t1'] * 1e6, '.4f')} us, T(192) "
+          f"{_f(cr.get('t2') and cr['t2'] * 1e6, '.4f')} us, N {_f(cr.get('n_exact'), '.2f')}"
+          + (f" (the oscillator benches' run of the same deck, read again: {cr['reused']})" if cr.get("reused") else "")
+          for vn, rows in res["calibration"].items() for c, cr in rows.items()]
     f = res.get("fault")
     if f:
         r = f["run"]
@@ -638,7 +690,8 @@ def write_datasheet(res: dict) -> Path:
         for c, cr in rows.items():
             L.append(f"| {vn} | {c} | {_f(cr.get('t1') and cr['t1'] * 1e6, '.3f')} | {_f(cr.get('t2') and cr['t2'] * 1e6, '.3f')} | "
                      f"{_f(cr.get('n_exact'), '.1f')} | {cr.get('code', '-')}"
-                     f"{'' if cr.get('in_range', True) else ' (N out of 0..255: clamped)'} |")
+                     f"{'' if cr.get('in_range', True) else ' (N out of 0..255: clamped)'}"
+                     f"{' (the oscillator benches run of the same deck, read again)' if cr.get('reused') else ''} |")
     f = res.get("fault")
     if f:
         r = f["run"]

@@ -82,3 +82,91 @@ def test_top_bench_short_form(kit_name):
                 ("fault:code_swap_msb:frequency", None): bool(f["caught_by_f"]) and ref_ok}
     problems = unmet.reconcile(kit_name, "top", "schematic", verdicts)
     assert not problems, "\n".join(problems) + f"\nf error {e['err_pct']} % (limit +-{res['f_trim_limit_pct']} %); fault {f}"
+
+
+def test_top_calibration_reads_the_benches_run_only_when_it_is_the_same_deck_on_the_same_netlist(tmp_path, monkeypatch):
+    """top.benches_calibration on planted folders (no ngspice): the benches' run of a corner is
+    read again only if its deck is byte for byte the one the top flow would run, results.json
+    carries the fingerprint of the netlist compiled now and the code read again, and deck, wave
+    and results.json were written in that order; any one of these off, or a view other than
+    the schematic, or results.json missing or garbled: None (the flow runs its own)."""
+    import json
+    import os
+    from types import SimpleNamespace
+    from cotile import characterise, top
+    from cotile.signoff import flow as signoff_flow
+    from cotile.sim import benches
+
+    kit = get_kit("sky130")
+    build = tmp_path / "build"
+    (build / "netlist").mkdir(parents=True)
+    signoff = build / "netlist" / "osc.sp"
+    signoff.write_text("* the signed-off netlist\n")
+    ctx = benches.Ctx(kit, build, build / "netlist" / "osc_bench.sp", build / "netlist" / "osc_split.sp", "model",
+                      netlist_signoff=signoff)
+    view = SimpleNamespace(name="schematic", ctx=ctx)
+    folder = build / "sim" / "cal" / "cal_tt"
+    folder.mkdir(parents=True)
+    deck = "* the calibration deck\ntran 10n 100u\n"
+    plan = ([(0.0, 1.8, 64, 4), (50e-6, 1.8, 192, 1)], 100e-6)
+
+    def read(run, p):       # stand-in for the wave's reading: the code the planted wave holds
+        assert run.folder == folder and p is plan
+        return dict(ok=True, code=int((run.folder / "wave.txt").read_text()), n_exact=88.2, t1=20e-6, t2=40e-6)
+    monkeypatch.setattr(characterise, "_cal_result", read)
+
+    def plant(code_in_wave=88, code_in_results=88, sha=None, order=(1, 2, 3)):
+        (folder / "deck.cir").write_text(deck)
+        (folder / "wave.txt").write_text(str(code_in_wave))
+        res = build / "results.json"
+        res.write_text(json.dumps(dict(netlist_sha256=sha or signoff_flow.fingerprint(signoff.read_text()),
+                                       calibration=dict(tt=dict(ok=True, code=code_in_results)))))
+        for f, t in zip((folder / "deck.cir", folder / "wave.txt", res), order):
+            os.utime(f, (1e9 + t, 1e9 + t))
+
+    case = ("cal_schematic_tt", tmp_path / "top", deck)
+    plant()
+    r = top.benches_calibration(view, "tt", case, plan)
+    assert r and r["code"] == 88 and r["reused"] == str(folder) and r["cpu_s"] == 0.0
+    assert top.benches_calibration(view, "tt", (case[0], case[1], deck.replace("100u", "101u")), plan) is None
+    assert top.benches_calibration(SimpleNamespace(name="extracted", ctx=ctx), "tt", case, plan) is None
+    assert top.benches_calibration(view, "ss", case, plan) is None          # no run of that corner
+    plant(sha="0" * 64)
+    assert top.benches_calibration(view, "tt", case, plan) is None          # another netlist
+    plant(code_in_results=89)
+    assert top.benches_calibration(view, "tt", case, plan) is None          # results.json says another code
+    plant(order=(1, 3, 2))
+    assert top.benches_calibration(view, "tt", case, plan) is None          # the wave came after results.json
+    plant(order=(2, 1, 3))
+    assert top.benches_calibration(view, "tt", case, plan) is None          # the deck came after the wave
+    plant()
+    (build / "results.json").write_text("{ not json")
+    assert top.benches_calibration(view, "tt", case, plan) is None
+    plant()
+    (folder / "wave.txt").unlink()
+    assert top.benches_calibration(view, "tt", case, plan) is None
+    plant()
+    assert top.benches_calibration(view, "tt", case, plan)["code"] == 88   # and back: the same inputs reuse again
+
+
+@pytest.mark.parametrize("kit_name", ["sky130", "sg13g2"])
+def test_top_ci_calibration_deck_is_the_oscillator_benches_ci_deck(kit_name, tmp_path):
+    """The top flow's CI calibration deck (cal_form of [top.forms.ci]) is, byte for byte, the
+    deck the oscillator benches' CI form runs at the same corner (characterise.stage_a_cases),
+    so top.benches_calibration finds it in CI; the full form's is the short form's."""
+    from cotile import characterise, conditions, top
+    from cotile.sim import benches
+    from types import SimpleNamespace
+
+    kit = get_kit(kit_name)
+    b = tmp_path / kit_name
+    ctx = benches.Ctx(kit, b, b / "netlist" / "osc_bench.sp", b / "netlist" / "osc_split.sp", "model")
+    view = SimpleNamespace(name="schematic", ctx=ctx)
+    for top_form, osc_form in (("ci", "ci"), ("full", "short")):
+        assert conditions.form("top", top_form)["cal_form"] == osc_form
+        cases, _ = characterise.stage_a_cases(ctx, osc_form)
+        theirs = {name: deck for name, _, deck in cases}
+        n = characterise.cal_halves(conditions.form("top", top_form)["cal_form"])
+        (_, _, ours), _ = top.cal_case(view, "cal_schematic_tt", "tt", 1.2, n)
+        assert ours == theirs["cal_tt"]
+        assert ours != theirs["cal_ss"]
