@@ -536,7 +536,8 @@ def test_top_phase1_reads_nothing_from_a_wave_cut_short_or_holding_nan(garble):
     from cotile import top
     code, t_stop = 0x5A, 1e-6
     st = types.SimpleNamespace(loads=[(0.2e-6, top.word_of(code))], reads=[(0.4e-6, 0, top.word_of(code))])
-    meta = dict(code=code, word=top.word_of(code), stim=st, t_park=0.5e-6, t_stop=t_stop, osc_nets=[f"code{b}" for b in range(8)])
+    meta = dict(code=code, word=top.word_of(code), stim=st, t_park=0.5e-6, t_hold=t_stop - 0.5e-6, t_stop=t_stop,
+                osc_nets=[f"code{b}" for b in range(8)])
     view = types.SimpleNamespace(loader_stage="xs.sq{}", ladder_gate_n="xo.code{}_n")
 
     def run_of(w):
