@@ -40,6 +40,11 @@ option numdgt=12
 * the store decks' settings (cotile/store.py): trtol=1 (the loader mis-captured at 7), the step
 * guide of stim.sp holding the step at 1 ns while the loader, the write and the read run
 {{ options }}
+* the KLU sparse solver (the linear solve only, no tolerance or integration setting): measured on
+* the CI form (4 x 16, tt) against ngspice's default Sparse 1.3, the same bits and the same
+* levels to 1 uV, time points within 1 %, 0.71x (sky130) and 0.76x (sg13g2) the analysis CPU
+* (docs/top.md, Cost)
+option klu
 tran 0.2n {{ '%.12g' % t_stop }} 0 {{ t_max }}
 wrdata wave.txt {% for b in range(8) %}v(code{{ b }}) {% endfor %}{% for b in range(8) %}v(chk{{ b }}) {% endfor %}{% for b in range(8) %}v({{ ladder_gate_n.format(b) }}) {% endfor %}{% for b in range(16) %}v({{ loader_stage.format(b) }}) {% endfor %}v(vdd_p) v(vdd_cell) i(Vvdd) i(Vvdd_cell) i(Vvdd_p)
 .endc
