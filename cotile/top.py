@@ -32,8 +32,10 @@ Checks, each able to fail (limits: spec/top.toml, each row with its reason; f: s
           measures it) within the f_trim row of spec/oscillator.toml (+-0.3 % of 32.768 kHz,
           37 C, nominal VDD).
 The calibrated code comes from the two-point calibration (cotile/characterise.py, codes 64
-and 192, 37 C, nominal VDD) run in this flow on the same oscillator view and corner: the
-extracted oscillator gets its own calibration, as it would on silicon.
+and 192, 37 C, nominal VDD, the plan of the form's cal_form) on the same oscillator view and
+corner: the extracted oscillator gets its own calibration, as it would on silicon.  Where the
+oscillator benches already ran that very deck on the netlist compiled now, their run is read
+again instead of run again (benches_calibration); else this flow runs it.
 
 Views: `schematic` (both kits): the store's netlist and the oscillator's bench view
 (osc_bench.sp, the view every oscillator transient uses).  `extracted` (sky130): the
@@ -47,7 +49,8 @@ Planted fault (--faults, and in every full run): fault_patches.CODE_SWAP_MSB, a 
 to a copy of the `top` netlist in build/<kit>/faults/top/ (the netlister renders the fault-free
 `top` only): the two most significant trim-bus wires crossed between store and ladder.  Caught
 only if the ladder check AND the frequency check both flag it while the fault-free run passes
-both.  Phase 1 reads which net sits on each oscillator code pin from the netlist it ran.
+both.  Phase 1 reads which net sits on each oscillator code pin from the netlist it ran; the
+fault's phase 1 ends T_FAULT_HOLD after the read (what its bit check and phase 2 read).
 
 Results: build/<kit>/top/results.json, datasheets/<kit>/top.md.  Exit 0 only if every row of
 every view passes (a row listed in spec/unmet.toml is still a FAIL; the page names its row).
