@@ -63,9 +63,17 @@ def test_top_bench_short_form(kit_name):
     """tt, schematic, the trimmed 4 x 16 store (the store's CI form trims its array too; make top
     runs 16 x 16): the word goes through loader, array and latches to the ladder, the oscillator
     runs within the f_trim limit on it, and the crossed MSB wires are caught by both the bit
-    check and the frequency.  In CI on every run.  Measured 2026-12-17 (ngspice CPU-s, one thread
-    per deck): sky130 calibration 24, phase 1 135 + 124 (fault), phase 2 24 + 21: 6 CPU-min;
-    sg13g2 43, 233 + 235, 31 + 30: 10 CPU-min (docs/top.md)."""
+    check and the frequency.  In CI on every run; the calibration is read again from
+    tests/test_benches.py's run of the same deck (top.benches_calibration), else run here.
+    Cost (ngspice CPU-s, one thread per deck, 2026-12-17, docs/top.md "Cost of the CI form"):
+    before issue 34, quiet, sky130 calibration 24, phase 1 135 + 124 (fault), phase 2 24 + 21:
+    6.0 CPU-min; sg13g2 43, 233 + 235, 31 + 30: 9.6.  After, `taskset -c 4,5 COTILE_JOBS=2
+    pytest -s tests/test_top.py -k short_form` on a loaded machine, the flow's own calibration:
+    sky130 57-62, 326-368 for both phase-1 decks, 95-98: 8.0-9.0 CPU-min; sg13g2 67-86, 688, 112:
+    14.8; before/after of decks run side by side on one core: phase 1 0.74x (sky130) and
+    0.68-0.69x (sg13g2), phase 2 0.84x / 0.74x, own calibration 0.81x / 0.79x; on a quiet
+    machine about 3.8 + 6.1 CPU-min with the calibration read again (an estimate from the
+    pairs)."""
     from cotile import top, unmet
     res = top.run_flow(kit_name, form="ci")     # spec/conditions.toml [top.forms.ci]
     e = res["top"]["schematic"]["tt"]

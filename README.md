@@ -212,7 +212,8 @@ with the extracted oscillator and the extracted store.  Two runs per corner (the
 the oscillator's simulator settings cannot share one run: measured, docs/top.md).  Planted
 fault: two trim-bus wires crossed (caught by the bit check and the frequency).  The short form
 (`tests/test_top.py`: tt, schematic, 4 x 16 store, with the fault) runs in every `make test`
-(sky130 6.0, sg13g2 9.6 CPU-min, 2026-12-17); `make top` runs tt, ss, ff and the extracted views.
+(sky130 6.0, sg13g2 9.6 CPU-min before issue 34; after it about 3.8 / 6.1, estimated from decks
+run side by side, 2026-12-17: docs/top.md); `make top` runs tt, ss, ff and the extracted views.
 
 ## Layout (SKY130)
 
