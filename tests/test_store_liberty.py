@@ -5,12 +5,14 @@
   ([liberty] corner, temperature and supply name, [supply] volts), read here with tomllib;
 - every entry of every library (delay and transition per edge, setup and hold per data edge,
   pin capacitance, leakage per rail) agrees with an independent simulation
-  (cotile/views/liberty_check.py: its own decks, stimulus and .meas; two decks per library);
+  (cotile/views/liberty_check.py: its own decks, stimulus and .meas; two decks per library),
+  whose readings are stored with the library's sha256 and the decks' fingerprints and used only
+  while both hold; the tt library's timing deck of each kit is simulated again here;
 - copies garbled on purpose (a swapped edge, a value x2, a missing group, the better leakage
   state for the worse) fail that check: each copy's first line says it is a deliberate test bug;
 - the least and worst values the characteriser and the check choose (the least passing
   distance of a constraint, the worse cell state per rail) on unequal inputs, both orders.
-Cost: the independent check is the one simulation here (see test_every_library_agrees...).
+Cost: one timing deck per kit and one shortened sky130 deck (docs/store.md, "Liberty view").
 """
 import copy
 import re
@@ -122,17 +124,16 @@ def test_a_library_off_its_spec_point_fails(kit_name, corner, what):
 # ------------------------------------------------------------------------------ the check
 @pytest.fixture(scope="module", params=KITS)
 def checked(request, tmp_path_factory):
-    """(kit, results) of the independent check of one kit's committed libraries (two decks per
-    library), run once per kit for this module.  Parametrized by kit, so that make test's two
-    processes (`-k sg13g2` and `-k "not sg13g2"`, tests/run.py) each run only their kit's decks:
-    every test that reads it carries the kit in its id."""
+    """(kit, results) of the independent check of one kit's committed libraries: the readings
+    its decks made, as stored in tests/cases/liberty_check/ (`python -m cotile.views.liberty_check
+    --kit K --write`), each held to the committed library and to the decks the product renders
+    now (lc.stored); one deck per kit is simulated again below
+    (test_the_stored_readings_are_what_the_check_simulates_today).  Parametrized by kit, so that
+    make test's two processes (`-k sg13g2` and `-k "not sg13g2"`, tests/run.py) each read only
+    their kit's: every test that reads it carries the kit in its id."""
     k = request.param
     folder = tmp_path_factory.mktemp(f"liberty_check_{k}")
-    res = lc.run_checks({(k, c): lib_text(k, c) for c in POINTS}, folder)
-    # the readings beside the entries, and each library's ngspice CPU, kept with the decks
-    (folder / "check.md").write_text(lc.table(res) + "\n\n" + "\n".join(
-        f"{kk} {c}: {r['cpu_s']:.1f} CPU-s, {len(r['problems'])} problems" for (kk, c), r in res.items()) + "\n")
-    return k, res
+    return k, {(k, c): lc.stored(k, c, lib_text(k, c), folder) for c in POINTS}
 
 
 def checked_at(checked, corner):
@@ -145,6 +146,71 @@ def test_every_library_agrees_with_the_independent_check(checked, corner):
     """CPU cost of the check: docs/store.md, "Liberty view"."""
     kit_name, r = checked_at(checked, corner)
     assert r["problems"] == [], "\n".join(r["problems"]) + "\n" + lc.table({(kit_name, corner): r})
+
+
+@pytest.mark.parametrize("kit_name", KITS)
+def test_the_stored_readings_are_what_the_check_simulates_today(kit_name, tmp_path):
+    """The tt library's timing deck run again (clock to sdout and its transitions per edge,
+    every setup and hold tried on both sides): each reading within 0.5 % of the stored one and
+    every constraint test on the same side, so that the stored readings are the check's
+    simulation and not a file.  Cost: one timing deck per kit (docs/store.md, "Liberty view")."""
+    text = lib_text(kit_name, "tt")
+    rec = lc.stored(kit_name, "tt", text, tmp_path / "stored")
+    assert rec["lib"] is not None and rec["readings"] is not None, rec["problems"]
+    live = lc.run_checks({(kit_name, "tt"): text}, tmp_path / "live", leak=False)[(kit_name, "tt")]
+    old, new = rec["readings"], live["readings"]
+    assert not [p for p in new["problems"] if "was not run" not in p], new["problems"]
+    for k in ("rising_edge.cell_rise", "rising_edge.cell_fall", "rising_edge.rise_transition",
+              "rising_edge.fall_transition"):
+        assert new[k] is not None and new[k] == pytest.approx(old[k], rel=5e-3), (k, old[k], new[k])
+    for key in lc.CONSTRAINTS:
+        for side in ("pass", "fail"):
+            a, b = old[f"{key}.{side}"], new[f"{key}.{side}"]
+            assert (a["passed"], a["right"]) == (b["passed"], b["right"]), (key, side, a, b)
+
+
+@pytest.mark.parametrize("what", ["library", "deck", "missing", "garbled", "nan"])
+def test_stored_readings_of_another_library_or_deck_are_no_pass(what, tmp_path, monkeypatch):
+    """The stored check holds only for the library and the decks it was read from: a copy of
+    the library with one digit changed, a deck that renders otherwise (the store netlist with
+    one more line), a missing or garbled readings file, and a reading that is not a number each
+    give a problem that names the fix."""
+    import json
+    kit_name, corner = "sky130", "tt"
+    text = lib_text(kit_name, corner)
+    src = lc.stored_path(kit_name, corner)
+    assert lc.stored(kit_name, corner, text, tmp_path / "ok")["problems"] == []
+    cases = tmp_path / "cases"
+    cases.mkdir()
+    monkeypatch.setattr(lc, "CASES", cases)
+    dst = lc.stored_path(kit_name, corner)
+    rec = json.loads(src.read_text())
+    if what == "library":
+        m = re.search(r'cell_rise \(scalar\) \{ values \("([\d.]+)"\)', text)
+        text = deliberate(text.replace(m.group(0), m.group(0).replace(m.group(1), m.group(1) + "1")), "one digit more")
+    elif what == "deck":
+        real = store.write_store
+        monkeypatch.setattr(store, "write_store", lambda *a, **k: _one_more_line(real(*a, **k)))
+    elif what == "garbled":
+        dst.write_text(src.read_text()[:200])
+    elif what == "nan":
+        rec["readings"]["rising_edge.cell_fall"] = float("nan")
+    if what in ("library", "deck", "nan"):
+        dst.write_text(json.dumps(rec))
+    problems = lc.stored(kit_name, corner, text, tmp_path / what)["problems"]
+    assert problems, what
+    if what != "nan":
+        assert any("--write" in p for p in problems), problems
+    else:
+        assert any(p.startswith("rising_edge.cell_fall") for p in problems), problems
+
+
+def _one_more_line(path):
+    """DELIBERATE TEST BUG (tests/test_store_liberty.py): the store netlist the check includes
+    with one comment line more, so that its deck's fingerprint moves."""
+    p = Path(path)
+    p.write_text(p.read_text() + "* deliberate test bug: one line more\n")
+    return path
 
 
 def deliberate(text: str, what: str) -> str:

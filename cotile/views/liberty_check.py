@@ -21,10 +21,24 @@ benches/store_lib.cir.j2, store_leak, store_cell) plays no part in it.  The tole
 are set so that a factor of 2, a rise/fall swap where the two differ by more than twice the
 tolerance, and the better leakage state in place of the worse one where the two differ as much,
 all fail; tests/test_store_liberty.py plants each on copies of the committed libraries.
+
+Stored readings.  The two decks of all six libraries cost about 13 CPU-min (2026-12-17), more
+than make test's budget leaves for them.  So `--write` keeps each library's readings in
+tests/cases/liberty_check/<kit>_<corner>.json with what they were read from: the library's
+sha256 and each deck's fingerprint (the deck as rendered, its folder and the repository's path
+replaced by names, and every netlist it includes from its folder).  make test compares every
+entry of every library with those readings, uses them only where the committed library and the
+decks the product renders now are the ones they were read from (`stored`: anything else fails,
+naming the command that re-reads them), and re-runs one deck of each kit (tt, the timing deck)
+to hold the stored readings to what the check simulates today.
 """
 from __future__ import annotations
 
 import argparse
+import datetime
+import hashlib
+import json
+import math
 import re
 import sys
 from dataclasses import dataclass, field
@@ -429,6 +443,103 @@ def check_cases(kit_name: str, corner: str, lib: dict, folder: Path, only=None) 
             (f"check_{kit_name}_{corner}_timing", folder / f"{corner}_timing", timing)]
 
 
+# ----------------------------------------------------------------------------- stored readings
+CASES = ROOT / "tests" / "cases" / "liberty_check"
+
+
+def stored_path(kit_name: str, corner: str) -> Path:
+    return CASES / f"{kit_name}_{corner}.json"
+
+
+def _named(text: str, folder: Path) -> str:
+    return text.replace(str(folder), "<folder>").replace(str(ROOT), "<root>")
+
+
+def deck_fingerprint(deck: str, folder: Path) -> str:
+    """sha256 of a check deck as rendered and of every file it includes from `folder` (the
+    store netlists check_cases writes), with the paths of `folder` and of the repository
+    replaced by names: the same decks give the same print wherever they are rendered."""
+    h = hashlib.sha256(_named(deck, folder).encode())
+    for inc in sorted(set(re.findall(r"^\.include\s+\"?([^\s\"]+)", deck, re.M))):
+        p = Path(inc)
+        if str(p).startswith(str(folder)):
+            if not p.is_file():
+                raise LibertyError(f"deck includes {p}, which check_cases did not write")
+            h.update(_named(p.read_text(), folder).encode())
+    return h.hexdigest()
+
+
+def library_sha(text: str) -> str:
+    return hashlib.sha256(text.encode()).hexdigest()
+
+
+def _jsonable(x):
+    if isinstance(x, dict):
+        return {str(k): _jsonable(v) for k, v in x.items()}
+    if isinstance(x, (list, tuple)):
+        return [_jsonable(v) for v in x]
+    if isinstance(x, float) and not math.isfinite(x):
+        return None                       # read back as not measured
+    return x
+
+
+def _readings_from_json(rd: dict) -> dict:
+    """The JSON's string keys of the per-state maps back to the states 0 and 1."""
+    rd = dict(rd)
+    for k in ("leak_states", "clk_q_ref"):
+        if isinstance(rd.get(k), dict):
+            rd[k] = {int(s): v for s, v in rd[k].items()}
+    return rd
+
+
+def write_stored(res: dict, texts: dict, prints: dict) -> list[Path]:
+    """One file per library checked (run_checks' results; texts: (kit, corner) -> library text;
+    prints: (kit, corner) -> {deck: fingerprint})."""
+    CASES.mkdir(parents=True, exist_ok=True)
+    out = []
+    for (kit_name, corner), r in res.items():
+        rec = {"what": "readings of the independent Liberty check (cotile/views/liberty_check.py) of "
+                       f"views/store_{kit_name}_{corner}.lib, written by `python -m cotile.views.liberty_check "
+                       f"--kit {kit_name} --write`",
+               "date": datetime.date.today().isoformat(), "kit": kit_name, "corner": corner,
+               "library_sha256": library_sha(texts[(kit_name, corner)]), "decks": prints[(kit_name, corner)],
+               "cpu_s": round(r["cpu_s"], 1), "problems": r["problems"], "readings": _jsonable(r["readings"])}
+        p = stored_path(kit_name, corner)
+        p.write_text(json.dumps(rec, indent=1, sort_keys=True) + "\n")
+        out.append(p)
+    return out
+
+
+def stored(kit_name: str, corner: str, text: str, folder: Path) -> dict:
+    """The stored check of one library, as run_checks gives it (lib, readings, problems, cpu_s),
+    held to its provenance: a missing or garbled file, another library, or decks that render
+    otherwise today each add a problem (a stale reading is no pass)."""
+    fix = f"run `python -m cotile.views.liberty_check --kit {kit_name} --write`"
+    p = stored_path(kit_name, corner)
+    try:
+        rec = json.loads(p.read_text())
+        rd = _readings_from_json(rec["readings"])
+        want_sha, want_decks = rec["library_sha256"], rec["decks"]
+    except (OSError, ValueError, KeyError, TypeError) as e:
+        return dict(lib=None, readings=None, problems=[f"no usable stored check readings at {p} ({e}): {fix}"],
+                    cpu_s=0.0)
+    try:
+        lib = entries(text)
+    except LibertyError as e:
+        return dict(lib=None, readings=rd, problems=[f"unreadable library: {e}"], cpu_s=0.0)
+    problems = []
+    if library_sha(text) != want_sha:
+        problems.append(f"views/store_{kit_name}_{corner}.lib is not the library the stored readings were read "
+                        f"from ({p.name}): {fix}")
+    cases = check_cases(kit_name, corner, lib, folder)
+    now = {name.rsplit("_", 1)[1]: deck_fingerprint(deck, folder) for name, _, deck in cases}
+    if now != want_decks:
+        problems.append(f"the check's decks render otherwise today than when {p.name} was read "
+                        f"({', '.join(k for k in now if now[k] != want_decks.get(k))}): {fix}")
+    return dict(lib=lib, readings=rd, problems=problems + compare(lib, rd, kit_name, corner),
+                cpu_s=0.0, stored=rec)
+
+
 # ----------------------------------------------------------------------------- readings
 NOT_MEASURED = -999.0      # what a deck's reading holds when its .meas failed
 
@@ -637,17 +748,26 @@ def table(res: dict) -> str:
     return "\n".join(rows)
 
 
+def prints_of(kit_name: str, corner: str, text: str, folder: Path) -> dict:
+    """{deck: fingerprint} of one library's two decks as the product renders them now."""
+    return {name.rsplit("_", 1)[1]: deck_fingerprint(deck, folder)
+            for name, _, deck in check_cases(kit_name, corner, entries(text), folder)}
+
+
 def main(argv=None) -> int:
     p = argparse.ArgumentParser(prog="cotile.views.liberty_check", description=__doc__)
     p.add_argument("--kit", default="sky130")
     p.add_argument("--corners", default=None, help="default: every point of spec/conditions.toml [liberty]")
+    p.add_argument("--write", action="store_true",
+                   help="keep the readings in tests/cases/liberty_check/ (what make test compares with)")
     a = p.parse_args(argv)
     if unknown_kit("cotile.views.liberty_check", a.kit):
         return 2
     corners = a.corners.split(",") if a.corners else [q["corner"] for q in conditions.section("liberty")["points"]]
     from .. import store
     libs = {(a.kit, cn): (ROOT / "views" / f"store_{a.kit}_{cn}.lib").read_text() for cn in corners}
-    res = run_checks(libs, store.store_dir(a.kit) / "liberty_check")
+    folder = store.store_dir(a.kit) / "liberty_check"
+    res = run_checks(libs, folder)
     print(table(res))
     rc = 0
     for (k, cn), r in res.items():
@@ -655,6 +775,10 @@ def main(argv=None) -> int:
         for line in r["problems"]:
             print(f"  {line}")
             rc = 1
+    if a.write:
+        prints = {key: prints_of(*key, text, folder) for key, text in libs.items() if res[key]["lib"] is not None}
+        for path in write_stored({key: r for key, r in res.items() if key in prints}, libs, prints):
+            print(f"wrote {path}")
     return rc
 
 
