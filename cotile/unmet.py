@@ -46,7 +46,7 @@ from .kits import KITS
 ROOT = Path(__file__).resolve().parents[1]
 PATH = ROOT / "spec" / "unmet.toml"
 KINDS = ("figure", "not_built")
-BLOCKS = ("osc", "store", "top")
+BLOCKS = ("osc", "store", "top", "ci")     # ci: the suite itself (its CPU budget, README)
 VIEWS = ("schematic", "extracted")
 CORNERS = ("tt", "ss", "ff", "snfp", "fnsp")
 OUT_OF_REACH_ATTEMPTS = 3
@@ -101,7 +101,8 @@ def validate(doc: dict) -> list[str]:
         if kind not in KINDS:
             errs.append(f"{at}: kind {kind!r} is not one of {', '.join(KINDS)}")
             continue
-        missing = REQUIRED[kind] - set(r)
+        suite = kind == "figure" and r.get("block") == "ci"     # a figure of the suite: no kit, no view
+        missing = REQUIRED[kind] - ({"view"} if suite else set()) - set(r)
         if missing:
             errs.append(f"{at}: {kind} row lacks {', '.join(sorted(missing))}")
         unknown = set(r) - ALLOWED[kind]
@@ -113,7 +114,7 @@ def validate(doc: dict) -> list[str]:
             elif rid in seen:
                 errs.append(f"{at}: id used twice")
             seen.add(rid)
-        kits = KITS if kind == "figure" else KITS + ("all",)
+        kits = ("all",) if suite else KITS if kind == "figure" else KITS + ("all",)
         if "kit" in r and r["kit"] not in kits:
             errs.append(f"{at}: kit {r['kit']!r} is not one of {', '.join(kits)}")
         if "block" in r and r["block"] not in BLOCKS:
@@ -311,7 +312,7 @@ def table(rows: list[dict]) -> str:
               "|---|---|---|---|---|---|---|---|---|---|---|"]
         for r in figs:
             L.append("| " + " | ".join(_cell(x) for x in (
-                r["id"], r["kit"], r["block"], r["view"], r.get("corner", "-"), _subject(r),
+                r["id"], r["kit"], r["block"], r.get("view", "-"), r.get("corner", "-"), _subject(r),
                 limit_text(r["limit"], r["best"]["unit"]), best_text(r), r["measured"].isoformat(),
                 len(r.get("attempt", [])), r["command"])) + " |")
         L.append("")

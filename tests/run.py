@@ -12,8 +12,10 @@ early the other has the machine; the two share one deck slot per physical core
 
 The ledger: each process writes one line per test (CPU-s of the test and of every tool it ran,
 wall-s, node id: tests/conftest.py); the two are merged, printed, and the total is held against
-the README's budget ("must fit **N CPU-minutes**").  Over the budget, `make test` fails.
-Exit status: non-zero if either process failed, or the ledger is missing, or it is over budget.
+the README's budget ("must fit **N CPU-minutes**").  Over the budget, `make test` fails unless
+spec/unmet.toml lists the miss (block ci, row cpu_budget), as every listed miss does not fail CI.
+Exit status: non-zero if either process failed, or the ledger is missing or empty, or it is over
+a budget whose miss is not listed.
 """
 from __future__ import annotations
 
@@ -27,7 +29,8 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
-from cotile.sim import slots  # noqa: E402  (the runner is started as a script)
+from cotile import unmet  # noqa: E402  (the runner is started as a script)
+from cotile.sim import slots  # noqa: E402
 GROUPS = {"sky130+unit": "not sg13g2", "sg13g2": "sg13g2"}
 
 
@@ -58,6 +61,31 @@ def verdict(ledger: list, budget_min: float) -> tuple[bool, float]:
     """(within budget, total CPU-min); an empty ledger is no pass."""
     total = sum(c for c, _, _ in ledger) / 60.0
     return bool(ledger) and total <= budget_min, total
+
+
+BUDGET_ROW = dict(kit="all", block="ci", row="cpu_budget")
+
+
+def gate(ledger: list, budget_min: float, listed: list) -> tuple[bool, str]:
+    """(make test may pass, the line it prints).  Over the budget the suite fails unless
+    spec/unmet.toml lists the miss (block ci, row cpu_budget: limit, best figure and its run,
+    dated attempts), as every other listed miss does not fail CI.  An empty ledger fails either
+    way.  A listed row on a run within the budget does not fail: CPU time depends on the
+    machine and its load, and the row leaves the list on a run on 2 idle cores (the budget's
+    condition), which CI cannot tell it is on; the line says so."""
+    within, total = verdict(ledger, budget_min)
+    if not ledger:
+        return False, "== no test in the CPU ledger: nothing measured is no pass"
+    ids = ", ".join(r["id"] for r in listed)
+    if within:
+        return True, (f"== within the README's budget: {total:.1f} of {budget_min:g} CPU-min"
+                      + (f"; {ids} stands until a run on 2 idle cores is within it too" if listed else ""))
+    if listed:
+        return True, (f"== OVER BUDGET: {total:.1f} CPU-min against the README's {budget_min:g}, a listed miss "
+                      f"({ids}, spec/unmet.toml)")
+    return False, (f"== OVER BUDGET: {total:.1f} CPU-min against the README's {budget_min:g}, and spec/unmet.toml "
+                   "does not list it (block ci, row cpu_budget): make the suite cheaper, or list the miss with "
+                   "its figure and run")
 
 
 def _relay(proc, tag: str) -> None:
@@ -93,7 +121,8 @@ def main(argv=None) -> int:
         t.join()
     wall = time.time() - t0
     ledger = [row for _, path in procs.values() for row in read_ledger(path)]
-    ok, total = verdict(ledger, budget)
+    ok, line = gate(ledger, budget, unmet.find(kinds=("figure",), **BUDGET_ROW))
+    total = verdict(ledger, budget)[1]
     print(f"\n== make test: {len(ledger)} tests, {total:.1f} CPU-min in all (budget {budget:g}, README), "
           f"{wall / 60:.1f} min wall on {len(os.sched_getaffinity(0))} CPUs "
           f"({shared['COTILE_SLOT_COUNT']} deck slots, one per core); "
@@ -101,9 +130,7 @@ def main(argv=None) -> int:
     for cpu, w, node in sorted(ledger, reverse=True)[:25]:
         if cpu >= 30:
             print(f"{cpu / 60:7.2f} CPU-min {w / 60:6.2f} min  {node}")
-    if not ok:
-        print(f"== OVER BUDGET: {total:.1f} CPU-min against the README's {budget:g}: make the suite cheaper "
-              "(or state a measured budget in the README, with the run that measured it)")
+    print(line)
     return 0 if ok and all(c == 0 for c in rc.values()) else 1
 
 

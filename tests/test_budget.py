@@ -15,6 +15,31 @@ def test_a_readme_without_a_budget_stops_the_gate(tmp_path):
         suite.budget_cpu_min(tmp_path / "README.md")
 
 
+def _rows(n):
+    return [(60.0 * n, 1.0, "a")]
+
+
+def test_over_the_budget_fails_unless_the_miss_is_listed():
+    listed = [{"id": "ci_cpu_budget"}]
+    assert suite.gate(_rows(80.1), 80.0, [])[0] is False          # over, not listed: make test fails
+    ok, line = suite.gate(_rows(80.1), 80.0, listed)               # over, listed: a listed miss
+    assert ok and "OVER BUDGET" in line and "ci_cpu_budget" in line
+    ok, line = suite.gate(_rows(79.9), 80.0, listed)               # within, listed: says the row stands
+    assert ok and "ci_cpu_budget stands" in line
+    assert suite.gate(_rows(79.9), 80.0, []) == (True, "== within the README's budget: 79.9 of 80 CPU-min")
+    assert suite.gate([], 80.0, listed)[0] is False                 # nothing measured
+    assert suite.gate([], 80.0, [])[0] is False
+
+
+def test_the_listed_budget_row_holds_the_readmes_budget():
+    """The one list's row of the suite's CPU (spec/unmet.toml, block ci) is found by the gate's
+    key and holds the README's figure as its limit, in CPU-min."""
+    from cotile import unmet
+    rows = unmet.find(kinds=("figure",), **suite.BUDGET_ROW)
+    for r in rows:
+        assert r["limit"] == {"max": suite.budget_cpu_min()} and r["best"]["unit"] == "CPU-min", r
+
+
 def test_over_and_under_the_budget():
     rows = [(60.0 * 39.9, 1.0, "a"), (60.0 * 40.0, 1.0, "b")]
     assert suite.verdict(rows, 80.0) == (True, pytest.approx(79.9))

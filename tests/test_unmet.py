@@ -103,6 +103,28 @@ def test_the_brief_parts_not_built_are_listed():
 
 
 # ----------------------------------------------------------------------------- schema
+SUITE = """
+[[unmet]]
+id = "ci_cpu_budget_x"
+kind = "figure"
+kit = "all"
+block = "ci"
+row = "cpu_budget"
+limit = { max = 80.0 }
+best = { value = 90.0, unit = "CPU-min" }
+measured = 2026-12-18
+command = "bash .ci/run"
+why = "reason"
+"""
+
+
+def test_a_figure_of_the_suite_has_no_kit_and_no_view():
+    rows = _rows(SUITE)
+    assert rows[0]["block"] == "ci" and "view" not in rows[0]
+    assert unmet.find("all", "ci", row="cpu_budget", rows=rows) == rows
+    assert "ci_cpu_budget_x" in unmet.table(rows)
+
+
 def test_synthetic_rows_parse():
     rows = _rows(FIGURE + ATTEMPT.format(n=1) + NOT_BUILT + OUT_OF_REACH)
     assert [r["id"] for r in rows] == ["sky130_osc_i_typ_x", "next_thing"]
@@ -134,6 +156,8 @@ def test_synthetic_rows_parse():
     (NOT_BUILT.replace('command = "make thing"', 'command = ""'), "command must be non-empty"),
     (NOT_BUILT + 'best = { value = 1, unit = "x" }\n', "unknown field(s) best"),
     (FIGURE.replace('kit = "sky130"', 'kit = "all"'), "kit 'all'"),       # a figure belongs to one kit
+    (SUITE.replace('kit = "all"', 'kit = "sky130"'), "kit 'sky130'"),     # ... but the suite's CPU to none
+    (SUITE.replace('why = "reason"\n', ''), "lacks why"),
     ('[[known]]\nid = "x"\n', "unknown key"),
     ('unmet = 3\n', "array of tables"),
 ])
