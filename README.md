@@ -212,17 +212,20 @@ OpenSTA and holds every entry of every library against an independent simulation
 Liberty reader) within 3 % (delay), 5 % (transition), 10 % (capacitance, leakage), each setup and
 hold tried 4 ps above its value (must pass) and 6 ps below (must fail); copies with an edge
 swapped, an entry doubled, a group removed or a rail's better cell state fail it
-(`tests/test_store_liberty.py`).  The sky130 libraries were made by `python -m cotile.views.liberty
---kit sky130` (what `make store-lib` runs) on 2026-12-17, its serial-interface decks read again
-by `--reuse` after a reading fix (96 CPU-min in all; docs/store.md gives every number
-and the check's readings beside them).  **The sg13g2 libraries are not re-made**: its run was
-stopped unfinished (its coarse decks had not ended after 16.8 CPU-min each on two shared
-cores), so `views/store_sg13g2_*.lib` are still the fourth session's, all at 1.2 V, and fail
-their conditions and the check in `make test` until `make store-lib KIT=sg13g2` is run.  The
-check costs 6.4 CPU-min for sky130's three libraries and 6.3 for sg13g2's (measured on the
-old libraries), plus 0.7 for the doubled-constraint copy (2026-12-17, `pytest
-tests/test_store_liberty.py`): more than the 3 CPU-min it was given, in place of the 9.4 of the
-sky130 tt re-characterisation it replaces; what it costs and why is in docs/store.md.
+(`tests/test_store_liberty.py`).  The six libraries' decks cost about 13 CPU-min, so their
+readings are kept in `tests/cases/liberty_check/` (`python -m cotile.views.liberty_check --kit
+<kit> --write`) with the library's sha256 and each deck's fingerprint, and `make test` uses them
+only while the committed library and the decks the product renders today are those; it runs the
+tt timing deck of each kit again and holds the stored readings to it (0.5 %).  The sky130
+libraries were made by `python -m cotile.views.liberty --kit sky130` (what `make store-lib`
+runs) on 2026-12-17, its serial-interface decks read again by `--reuse` after a reading fix (96
+CPU-min in all); the check's readings of them by `python -m cotile.views.liberty_check --kit
+sky130 --write` (2026-12-17: all three hold).  **The sg13g2 libraries are not re-made at their
+spec points** (spec/unmet.toml `sg13g2_store_liberty_spec_points`): `views/store_sg13g2_*.lib`
+are still the fourth session's, all three at 1.2 V with v_ret 0.40 V in the header, and the
+independent check (2026-12-18) finds their ss and ff delays 20-30 % off, leakage per rail and
+setup/hold (old naming) off as well; `make test` holds that as the listed miss.  docs/store.md,
+"Liberty view", gives every number and the check's readings beside them.
 
 ## The top-level bench
 

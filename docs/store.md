@@ -502,8 +502,8 @@ from the present layout code equals the committed one (stale view fails).
 
 ```
 make store-lib KIT=sky130      # python -m cotile.views.liberty: 96 CPU-min (3 libraries, 2026-12-17, 2 cores)
-make store-lib KIT=sg13g2      # not finished on 2 cores (below)
-python -m cotile.views.liberty_check --kit sky130   # the independent check alone (what make test runs)
+make store-lib KIT=sg13g2      # not yet finished at the spec points (below)
+python -m cotile.views.liberty_check --kit sky130 --write   # the independent check, its readings kept for make test
 ```
 
 `cotile/views/liberty.py` characterises the serial interface in ngspice
@@ -557,13 +557,17 @@ libraries: 96 CPU-min in all.
 | ff 55 C 1.98 V | 30 / 62 | -20 / -38 | 237.9 / 252.7 | 52.3 / 30.1 | 22.49 / 1.15 | 2.546 / 8.482 / 4.706 = 15.734 | 755 + 940 |
 
 
-**sg13g2: not re-made at the spec points.**  `python -m cotile.views.liberty --kit sg13g2` was
-started on 2026-12-17 with the code above and stopped unfinished: its tt and ss coarse decks had
-run 30 min (16.8 CPU-min each, two cores shared with the sky130 run) without ending.  The
-committed sg13g2 libraries are still the fourth session's, all three at the nominal 1.2 V (the
-slow and fast ones not at their supply edge), with the older header (retention line at
-0.4 V, not today's 0.45 V), so `make test` fails them (their conditions against spec/, and the
-independent check).  Their numbers (fourth session, `make store-lib KIT=sg13g2`, 70 CPU-min on
+**sg13g2: not re-made at the spec points** (spec/unmet.toml `sg13g2_store_liberty_spec_points`).
+`python -m cotile.views.liberty --kit sg13g2` was started on 2026-12-17 with the code above and
+stopped unfinished (its tt and ss coarse decks had run 30 min, 16.8 CPU-min each, on two cores
+shared with the sky130 run); started again 2026-12-18 00:50 UTC on four cores (its coarse decks
+take about 45 min each).  The committed sg13g2 libraries are still the fourth session's, all
+three at the nominal 1.2 V (the slow and fast ones not at their supply edge), with the older
+header (retention line at 0.4 V, not today's 0.45 V).  The independent check read them
+(`python -m cotile.views.liberty_check --kit sg13g2 --write`, 2026-12-18: tt 144, ss 156, ff 147
+CPU-s): at tt vdd_cell leakage (1.42 nW against 0.36) and two hold tests miss; at ss and ff every
+delay and transition is 20-30 % off (the check runs the spec's 1.08 / 1.32 V), leakage per rail
+and setup and hold miss too.  `make test` holds those misses as the listed row.  Their numbers (fourth session, `make store-lib KIT=sg13g2`, 70 CPU-min on
 the loaded machine, 20 ps sweep without the fine pass):
 
 | corner | setup r / f (ps) | hold r / f (ps) | sclk->sdout r / f (ps) | sdout trans r / f (ps) | C sclk / sdin (fF) | leakage awake: vdd / vdd_p / vdd_cell = total (nW) | retention (nA) | ngspice CPU (s) |
@@ -649,20 +653,25 @@ sky130 the cells' two states leak alike on vdd_cell and within 3 % on vdd_p, so 
 copy is planted there (it is on a rail whose states differ by more than twice the tolerance);
 the test holds each entry within the tolerance of both states instead.)
 
-Cost in `make test` (ngspice CPU-s per deck, two runs on two cores, 2026-12-17): sky130
-leakage decks 60-67, timing decks 53-74 (the three libraries 6.3 and 6.4 CPU-min with Python);
-sg13g2 leakage 21-31, timing 83-128 (6.3 CPU-min, measured on the old sg13g2 libraries: a
-deck's cost does not depend on the values); the doubled-constraint copy 41-50 (0.7-0.8
-CPU-min).  In all about 13.4
-CPU-min against the 3 CPU-min given to it; the sky130 tt re-characterisation it replaces cost
-9.4.  Where it goes: a sky130 leakage deck spends ~53 of its ~60 CPU-s reading the 16 x 16
-periphery's netlist (ngspice expands each kit device on its own, ~35 ms a transistor here;
-`perf`: a third of it in string compares), so a whole-store leakage check of three sky130
-libraries cannot cost less than ~2.7 CPU-min; the timing decks spend half their time on the
-points forced every 10 ps around the edges read (without them, sky130: 20 against 64 CPU-s,
-but clock-to-q 1-3 % and transitions 5-7 % off; sg13g2: 69 against 134 CPU-s, every reading
-within 0.8 %).  Not done: a cheaper leakage check (per-kit model reading) and sg13g2's timing
-deck without forced points.
+Cost.  The two decks of every library (ngspice CPU-s per deck, 2026-12-17): sky130 leakage
+decks 60-67, timing decks 53-74 (the three libraries 6.3 and 6.4 CPU-min with Python); sg13g2
+leakage 21-31, timing 83-128 (6.3 CPU-min); the doubled-constraint copy 41-50 (0.7-0.8 CPU-min):
+about 13.4 CPU-min in all, more than make test's budget leaves (the sky130 tt
+re-characterisation it replaced cost 9.4).  So `--write` keeps each library's readings in
+`tests/cases/liberty_check/<kit>_<corner>.json` with the library's sha256 and each deck's
+fingerprint (the rendered deck, its folder's and the repository's paths replaced by names, and
+the store netlists it includes), and `make test` compares every entry of every library with them
+(`liberty_check.stored`: another library, a deck that renders otherwise, a missing or garbled
+file or a reading that is not a number each fail, naming the command), then runs the tt timing
+deck of each kit again and holds the stored readings to it (within 0.5 %, every constraint test
+on the same side).  Measured 2026-12-18, `pytest tests/test_store_liberty.py -k "not sg13g2"` on
+one core: 1.8 CPU-min (the live sky130 tt timing deck 1.1, the doubled-constraint copy 0.6);
+`-k sg13g2`: 2.1 (the live sg13g2 tt timing deck 2.0).  Where the rest went: a sky130 leakage
+deck spends ~53 of its ~60 CPU-s reading the 16 x 16 periphery's netlist (ngspice expands each
+kit device on its own; `perf`: a third of it in string compares); the timing decks spend half
+their time on the points forced every 10 ps around the edges read (without them, sky130: 20
+against 64 CPU-s, but clock-to-q 1-3 % and transitions 5-7 % off; sg13g2: 69 against 134
+CPU-s, every reading within 0.8 %).
 
 ## Layout (SKY130) - issue 5 item 4
 
