@@ -134,10 +134,13 @@ store-long: setup
 	$(RUN).store --kit $(KIT) --size --long
 
 # Liberty view of the store (issue 5 item 6): serial-interface timing, pin capacitance and
-# leakage from our own ngspice characterisation at tt 27 C, ss -15 C, ff 55 C;
-# writes views/store_<kit>_<corner>.lib (sky130 about 25 CPU-minutes)
+# leakage from our own ngspice characterisation at the points of spec/conditions.toml
+# [liberty] (tt 27 C nominal, ss -15 C VDD min, ff 55 C VDD max); writes
+# views/store_<kit>_<corner>.lib (sky130 96 CPU-minutes on 2026-12-17), then runs the
+# independent check on them and keeps its readings for make test (tests/cases/liberty_check/)
 store-lib: setup
 	$(RUN).views.liberty --kit $(KIT)
+	$(RUN).views.liberty_check --kit $(KIT) --write
 
 # The store's layout sign-off (SKY130): cell, 4 x 8 and 16 x 16 array and store (with the
 # periphery) through Magic drc(full), the kit's KLayout deck and netgen LVS; extraction with
