@@ -760,3 +760,38 @@ ngspice (80 min wall, the core shared), sg13g2 35.7 (64 min).  New tests in `mak
 `tests/test_jitter_noise.py` (three tiny ngspice decks and a trnoise pair, about 2 CPU-s),
 `tests/test_jitter_interval.py` (no simulation), `tests/test_mc_seeds.py` (six plain decks,
 about 1 CPU-s).
+
+## 20. The CI budget: where make test's CPU goes, and the listed miss (issue 34)
+
+The README holds make test to 80 CPU-min (2 idle cores, about 45 min; the brief's limit is 60
+min).  The CI run of the landing of 2026-12-17 measured 126.3 CPU-min (8 CPUs, 36.3 min wall),
+this machine 104.7 on 2 cores (58 min), so the gate the issue asked for (tests/run.py holds the
+ledger against the README's figure) failed that landing.  What was done and found:
+
+- **Where a deck's CPU goes.**  An oscillator transient's time points sit in the comparator's
+  switching events (a sky130 PVT deck: two bursts of about 300 and 220 points within 50 ns each,
+  about 900 per half period with the flip-flop), while the ramps cost 10 points per 2 us at the
+  200 ns step limit (`rusage`: 72 % of the time in device load, 1122 equations).  A deck costs by
+  the half periods it simulates.  Each benches deck is a start-up (sky130 drops 4 half periods
+  for its PTAT loop, decision 18) and a few measured half periods, and every temperature of the
+  spec rows needs a deck of its own (-15, 20, 37, 42, 55 C per corner; the calibration at 37 C
+  before the trimmed code is known): 25 decks per kit, about half of the suite.
+- **Tried on the benches, not adopted.**  The enable high from t = 0 (the bias from the
+  operating point): the sky130 PTAT loop still needs three half periods (+3.5 %, +0.56 %,
+  +0.08 %, then +40 ppm), one event saved.  chgtol 1e-16 in place of 1e-18: 31 % fewer
+  iterations, but the settled half periods 160-280 ppm off the present ones; the accuracy
+  options stay (decisions 9, 12).
+- **Done.**  One deck slot per physical core shared by make test's two processes
+  (cotile/sim/slots.py: at the start of the CI run 16 decks shared 8 CPUs); the top-level CI
+  form's phase 1 without the step guide over the supply ramps, the fault's phase 1 ended after
+  the read, the calibration read from the benches' run of the same deck, KLU in phase 1 (docs/
+  top.md); the store ci form's fault without a hold and the Monte Carlo offset by a DC sweep
+  (docs/store.md); the Liberty check from stored readings held to the library and the decks,
+  one timing deck per kit simulated again (docs/store.md, "Liberty view").
+- **Listed.**  What remains over the budget is the row `ci_cpu_budget` of spec/unmet.toml, with
+  its best figure, the run that made it and the attempts above.  make test fails over the budget
+  only where the row is missing; a run within it does not fail on the listed row (CPU time
+  depends on the machine and its load, and the row leaves the list on a run on 2 idle cores).
+  Next: the benches' accuracy options studied against their figures, and the kit's own
+  ngbehavior on sky130 (its spinit sets hsa; our decks do not; the store's large netlists would
+  parse several times faster).
