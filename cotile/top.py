@@ -50,7 +50,7 @@ to a copy of the `top` netlist in build/<kit>/faults/top/ (the netlister renders
 `top` only): the two most significant trim-bus wires crossed between store and ladder.  Caught
 only if the ladder check AND the frequency check both flag it while the fault-free run passes
 both.  Phase 1 reads which net sits on each oscillator code pin from the netlist it ran; the
-fault's phase 1 ends T_FAULT_HOLD after the read (what its bit check and phase 2 read).
+fault's phase 1 ends T_PLANTED_HOLD after the read (what its bit check and phase 2 read).
 
 Results: build/<kit>/top/results.json, datasheets/<kit>/top.md.  Exit 0 only if every row of
 every view passes (a row listed in spec/unmet.toml is still a FAIL; the page names its row).
@@ -82,7 +82,7 @@ F_TARGET = 32768.0
 WORDS = 16                            # the product store, 16 x 16
 T_POWER_UP = 20e-9                    # vdd_cell ramp at the start (see stimulus)
 T_HOLD = 0.5e-6                       # phase 1 ends this long after the periphery went off
-T_FAULT_HOLD = 10e-9                  # the planted fault's phase 1 ends this long after the read
+T_PLANTED_HOLD = 10e-9                  # the planted fault's phase 1 ends this long after the read
 HANDOVER_MARGIN = spec.value("top", "handover_margin", "max")   # a handed-over code level lies within this
                                       # fraction of VDD of a rail (5 %) ...
 HANDOVER_DRIFT = spec.value("top", "handover_drift", "max")     # ... and moved less than this (V, 10 mV) over
@@ -183,7 +183,7 @@ def extracted_view(kit, comp) -> View:
 def stimulus(kit, code: int, v_ret: float, words: int = WORDS, park: bool = True) -> Stim:
     """Shift the word in, write word 0, read it into the latches; then (park) the periphery off
     and the array at v_ret (the inputs low first, as the store's retention entry does).
-    park=False: the planted fault's run, which store_case ends T_FAULT_HOLD after the read (its
+    park=False: the planted fault's run, which store_case ends T_PLANTED_HOLD after the read (its
     checks read the bits after the shift and the read, and phase 2 starts from the levels then).
     The step guide (store_stim.T_GUIDE) runs while the loader, the write and the read run; the
     supply ramps (the array's power-up, the periphery's ramp down) clock no logic and are quiet
@@ -201,7 +201,7 @@ def stimulus(kit, code: int, v_ret: float, words: int = WORDS, park: bool = True
     st.write(0, w)
     st.read(0, w)
     if not park:
-        st.phase(f"periphery on, the latches hold the word; the run ends {T_FAULT_HOLD * 1e9:g} ns on")
+        st.phase(f"periphery on, the latches hold the word; the run ends {T_PLANTED_HOLD * 1e9:g} ns on")
         return st
     st.phase(f"periphery off, array at {v_ret:g} V: the output latches (vdd) hold the word for the oscillator")
     for n in INPUTS + tuple(f"a{k}" for k in range(st.abits)):
@@ -284,12 +284,12 @@ def store_case(kit, view: View, name: str, folder: Path, top_netlist: Path, corn
                v_ret: float, words: int = WORDS, planted: str | None = None):
     """Phase 1: the subsystem `top` with the store's simulator settings (benches/top_store.cir.j2).
     planted: the name of the fault patched into `top_netlist` (for the deck's header), if any;
-    its run stops T_FAULT_HOLD after the read, with the periphery on (stimulus(park=False)):
+    its run stops T_PLANTED_HOLD after the read, with the periphery on (stimulus(park=False)):
     the fault's verdict reads its bits and its frequency, and the fault-free run at the same
     point holds the hand-over checks with the periphery off."""
     st = stimulus(kit, code, v_ret, words, park=planted is None)
     t_park = st.t
-    t_hold = T_HOLD if planted is None else T_FAULT_HOLD
+    t_hold = T_HOLD if planted is None else T_PLANTED_HOLD
     t_stop = t_park + t_hold
     folder = folder / name
     folder.mkdir(parents=True, exist_ok=True)

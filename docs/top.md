@@ -119,7 +119,7 @@ while the fault-free run passes both.  Every calibrated code of either kit has b
 bit 7 = 0 (N in 64..127), so the fault always changes the code by +64.
 
 The fault's phase 1 runs the patched `top` through the same power-up, shift, write and read as
-the fault-free run and ends 10 ns after the read (`T_FAULT_HOLD`, the periphery still on): its
+the fault-free run and ends 10 ns after the read (`T_PLANTED_HOLD`, the periphery still on): its
 bit check reads the loader after the shift and dout and the ladder gates after the read and at
 that end, and its phase 2 starts from the levels there.  The periphery-off hold and the
 hand-over checks (levels at the rails, drift) are the fault-free run's; the fault's verdict
