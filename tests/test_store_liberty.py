@@ -43,20 +43,18 @@ def volts(kit_name, supply):
     return {"nom": nom, "min": round(nom * (1 - tol), 4), "max": round(nom * (1 + tol), 4)}[supply]
 
 
-def not_remade(kit_name):
-    """spec/unmet.toml's not_built row (row liberty_spec_points) of a kit whose committed
-    libraries are not yet the ones made at their spec points: their header, conditions and
-    independent check then stay listed misses; the row must go when they hold."""
-    return [r for r in unmet.find(kit_name, "store", kinds=("not_built",)) if r.get("row") == "liberty_spec_points"]
+def listed(kit_name, corner):
+    """spec/unmet.toml's figure row (row liberty_check) of a library whose independent check
+    misses: its misses stay listed, and the row must go when the library holds."""
+    return [r for r in unmet.find(kit_name, "store", kinds=("figure",), corner=corner) if r.get("row") == "liberty_check"]
 
 
-def held(problems, kit_name, what):
-    """The reconcile of the one list: no problem unless the kit's libraries are listed as not
-    re-made, and then at least one (a listed row that now holds fails: remove it)."""
-    if not_remade(kit_name):
-        assert problems, (f"{what}: holds, but spec/unmet.toml still lists {kit_name}'s libraries as not re-made "
-                          f"({not_remade(kit_name)[0]['id']}): remove the row")
-        print(f"{what}: listed miss {not_remade(kit_name)[0]['id']}: " + "; ".join(map(str, problems))[:500])
+def held(problems, rows, what):
+    """The reconcile of the one list: no problem unless the library's miss is listed, and then
+    at least one (a listed row that now holds fails: remove it)."""
+    if rows:
+        assert problems, f"{what}: holds, but spec/unmet.toml still lists it ({rows[0]['id']}): remove the row"
+        print(f"{what}: listed miss {rows[0]['id']}: " + "; ".join(map(str, problems))[:500])
     else:
         assert problems == [], "\n".join(map(str, problems))
 
@@ -120,7 +118,7 @@ CORNER_WORDS = {"tt": "typical", "ss": "slow", "ff": "fast"}
 
 @pytest.mark.parametrize("kit_name,corner", PAIRS)
 def test_library_conditions_are_its_spec_point(kit_name, corner):
-    held(header_problems(lib_text(kit_name, corner), kit_name, corner), kit_name, f"{kit_name} {corner} header")
+    assert header_problems(lib_text(kit_name, corner), kit_name, corner) == []
 
 
 @pytest.mark.parametrize("kit_name,corner,what", [("sky130", "ss", "voltage"), ("sg13g2", "ff", "temperature"),
@@ -163,7 +161,7 @@ def checked_at(checked, corner):
 def test_every_library_agrees_with_the_independent_check(checked, corner):
     """CPU cost of the check: docs/store.md, "Liberty view"."""
     kit_name, r = checked_at(checked, corner)
-    held(r["problems"], kit_name, f"{kit_name} {corner} independent check")
+    held(r["problems"], listed(kit_name, corner), f"{kit_name} {corner} independent check")
 
 
 @pytest.mark.parametrize("kit_name", KITS)
@@ -265,8 +263,8 @@ def test_a_swapped_edge_fails_the_check(checked, corner):
     in docs/store.md, "Liberty view").  The constraints' swaps are not planted here: the check's stimulus is set
     from them (test_a_constraint_x2_fails_the_check plants those)."""
     kit_name, r = checked_at(checked, corner)
-    if not_remade(kit_name):        # a listed library fails the check as it is (held): a garbled copy shows nothing more
-        held(r["problems"], kit_name, f"{kit_name} {corner} (garbled copies not planted: the library itself is listed)")
+    if listed(kit_name, corner):    # a listed library fails the check as it is (held): a garbled copy shows nothing more
+        held(r["problems"], listed(kit_name, corner), f"{kit_name} {corner} (garbled copies not planted: the library is listed)")
         return
     text, rd = lib_text(kit_name, corner), r["readings"]
     lib = lc.entries(text)
@@ -336,8 +334,8 @@ def test_the_better_leakage_state_for_the_worse_fails_the_check(checked, corner)
     cannot move it past the check (the choice itself is held on planted unequal states, both
     orders: test_the_characteriser_writes_the_worse_cell_state_per_rail)."""
     kit_name, r = checked_at(checked, corner)
-    if not_remade(kit_name):        # a listed library fails the check as it is (held): a garbled copy shows nothing more
-        held(r["problems"], kit_name, f"{kit_name} {corner} (garbled copies not planted: the library itself is listed)")
+    if listed(kit_name, corner):    # a listed library fails the check as it is (held): a garbled copy shows nothing more
+        held(r["problems"], listed(kit_name, corner), f"{kit_name} {corner} (garbled copies not planted: the library is listed)")
         return
     text, rd = lib_text(kit_name, corner), r["readings"]
     st = rd["leak_states"]
@@ -628,7 +626,7 @@ def test_the_header_states_the_retention_supply_of_spec(kit_name, corner):
     text = lib_text(kit_name, corner)
     m = re.search(r"Retention supply of the store: v_ret = ([\d.]+) V \(spec/store.toml \[design\.(\w+)\]\)", text)
     ok = bool(m and float(m.group(1)) == v_ret and m.group(2) == kit_name)
-    held([] if ok else [f"header v_ret: {m and m.group(0)!r}, spec {v_ret} V"], kit_name, f"{kit_name} {corner} v_ret")
+    assert ok, (m and m.group(0), v_ret)
 
 
 # ------------------------------------------------------------------------------ the characteriser's reading
@@ -696,16 +694,12 @@ def test_reuse_reads_only_a_deck_run_with_the_same_deck_and_stimulus(tmp_path, m
         ran.clear()
 
 
-def test_a_listed_kit_must_still_miss_and_an_unlisted_one_must_hold(monkeypatch):
-    """held(): unlisted, a problem fails and none passes; listed (not re-made), none fails (the
-    row is stale) and a problem passes as the listed miss."""
-    import sys
-    me = sys.modules[__name__]
-    monkeypatch.setattr(me, "not_remade", lambda k: [])
-    held([], "sky130", "x")
+def test_a_listed_library_must_still_miss_and_an_unlisted_one_must_hold():
+    """held(): unlisted, a problem fails and none passes; listed, none fails (the row is stale)
+    and a problem passes as the listed miss."""
+    held([], [], "x")
     with pytest.raises(AssertionError):
-        held(["a problem"], "sky130", "x")
-    monkeypatch.setattr(me, "not_remade", lambda k: [{"id": "row_x"}])
-    held(["a problem"], "sky130", "x")
+        held(["a problem"], [], "x")
+    held(["a problem"], [{"id": "row_x"}], "x")
     with pytest.raises(AssertionError):
-        held([], "sky130", "x")
+        held([], [{"id": "row_x"}], "x")

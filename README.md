@@ -220,11 +220,12 @@ tt timing deck of each kit again and holds the stored readings to it (0.5 %).  T
 libraries were made by `python -m cotile.views.liberty --kit sky130` (what `make store-lib`
 runs) on 2026-12-17, its serial-interface decks read again by `--reuse` after a reading fix (96
 CPU-min in all); the check's readings of them by `python -m cotile.views.liberty_check --kit
-sky130 --write` (2026-12-17: all three hold).  **The sg13g2 libraries are not re-made at their
-spec points** (spec/unmet.toml `sg13g2_store_liberty_spec_points`): `views/store_sg13g2_*.lib`
-are still the fourth session's, all three at 1.2 V with v_ret 0.40 V in the header, and the
-independent check (2026-12-18) finds their ss and ff delays 20-30 % off, leakage per rail and
-setup/hold (old naming) off as well; `make test` holds that as the listed miss.  docs/store.md,
+sky130 --write` (2026-12-17: all three hold).  The sg13g2 libraries by `python -m
+cotile.views.liberty --kit sg13g2` (2026-12-18, 225 CPU-min of ngspice, 78 min wall on four
+cores) and their check's readings by `--write` (2026-12-18): tt and ss hold; at ff the vdd
+rail's leakage (the 16 output latches) reads 0.573 nW in the library and 0.287 nW in the check,
+which lands with the latches at 0: neither bench takes the worse latch state (spec/unmet.toml
+`sg13g2_store_liberty_ff_vdd_leak`, held by `make test` as the listed miss).  docs/store.md,
 "Liberty view", gives every number and the check's readings beside them.
 
 ## The top-level bench

@@ -502,7 +502,7 @@ from the present layout code equals the committed one (stale view fails).
 
 ```
 make store-lib KIT=sky130      # python -m cotile.views.liberty: 96 CPU-min (3 libraries, 2026-12-17, 2 cores)
-make store-lib KIT=sg13g2      # not yet finished at the spec points (below)
+make store-lib KIT=sg13g2      # 225 CPU-min (3 libraries, 2026-12-18, 4 cores)
 python -m cotile.views.liberty_check --kit sky130 --write   # the independent check, its readings kept for make test
 ```
 
@@ -557,17 +557,25 @@ libraries: 96 CPU-min in all.
 | ff 55 C 1.98 V | 30 / 62 | -20 / -38 | 237.9 / 252.7 | 52.3 / 30.1 | 22.49 / 1.15 | 2.546 / 8.482 / 4.706 = 15.734 | 755 + 940 |
 
 
-**sg13g2: not re-made at the spec points** (spec/unmet.toml `sg13g2_store_liberty_spec_points`).
-`python -m cotile.views.liberty --kit sg13g2` was started on 2026-12-17 with the code above and
-stopped unfinished (its tt and ss coarse decks had run 30 min, 16.8 CPU-min each, on two cores
-shared with the sky130 run); started again 2026-12-18 00:50 UTC on four cores (its coarse decks
-take about 45 min each).  The committed sg13g2 libraries are still the fourth session's, all
-three at the nominal 1.2 V (the slow and fast ones not at their supply edge), with the older
-header (retention line at 0.4 V, not today's 0.45 V).  The independent check read them
-(`python -m cotile.views.liberty_check --kit sg13g2 --write`, 2026-12-18: tt 144, ss 156, ff 147
-CPU-s): at tt vdd_cell leakage (1.42 nW against 0.36) and two hold tests miss; at ss and ff every
-delay and transition is 20-30 % off (the check runs the spec's 1.08 / 1.32 V), leakage per rail
-and setup and hold miss too.  `make test` holds those misses as the listed row.  Their numbers (fourth session, `make store-lib KIT=sg13g2`, 70 CPU-min on
+**sg13g2**, `python -m cotile.views.liberty --kit sg13g2` (what `make store-lib` runs), started
+2026-12-18 00:50 UTC on four cores (an earlier start on 2026-12-17 was stopped unfinished):
+coarse decks 1826-1945 CPU-s, fine decks 2581-2669, leakage decks 7-10; 225 CPU-min in all,
+78 min wall.
+
+| library | setup r / f (ps) | hold r / f (ps) | sclk->sdout r / f (ps) | C sclk / sdin (fF) | leakage vdd / vdd_p / vdd_cell (nA) |
+|---|---|---|---|---|---|
+| tt 27 C 1.2 V | 120 / 118 | -48 / -24 | 282.2 / 261.2 | 60.07 / 1.72 | 0.002 / 17.635 / 0.302 |
+| ss -15 C 1.08 V | 204 / 214 | -64 / -28 | 446.5 / 408.3 | 56.86 / 1.63 | 0.000 / 0.991 / 0.028 |
+| ff 55 C 1.32 V | 86 / 74 | -42 / -18 | 196.5 / 187.1 | 62.83 / 1.81 | 0.434 / 382.137 / 5.511 |
+
+The independent check of them (`python -m cotile.views.liberty_check --kit sg13g2 --write`,
+2026-12-18: tt 155, ss 155, ff 141 CPU-s): tt and ss hold every entry; ff holds every entry but
+the vdd rail's leakage, 0.573 nW in the library against 0.287 nW in the check, whose idle point
+lands with the 16 output latches at 0.  The latches leak on vdd by the state the last read left,
+and at sg13g2 ff the two states differ by about 2x; neither bench takes the worse of them (the
+open point below).  spec/unmet.toml `sg13g2_store_liberty_ff_vdd_leak` lists it, and `make test`
+holds it as the listed miss.  (The fourth session's sg13g2 libraries, all at 1.2 V, are
+replaced.)  Their numbers (fourth session, `make store-lib KIT=sg13g2`, 70 CPU-min on
 the loaded machine, 20 ps sweep without the fine pass):
 
 | corner | setup r / f (ps) | hold r / f (ps) | sclk->sdout r / f (ps) | sdout trans r / f (ps) | C sclk / sdin (fF) | leakage awake: vdd / vdd_p / vdd_cell = total (nW) | retention (nA) | ngspice CPU (s) |
