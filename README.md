@@ -56,37 +56,46 @@ Simulation runs decks side by side on every core (`COTILE_JOBS=N` to limit).
 ## CI budget
 
 `make test` must fit **80 CPU-minutes**, so that a 2-core runner finishes `.ci/run` in about 45
-minutes (the brief asks for 60; past 120 a landing is lost).  Every ngspice run has one thread
-(`set num_threads=1`, written beside every deck: ngspice's default of two threads cost 3-10x the
-CPU when decks ran side by side, docs/decisions.md 16), decks run side by side on the CPUs the
-process may use, and `make test` prints a CPU ledger at the end: every test over 1 CPU-s, its
-CPU-minutes and wall minutes.  Limits in tests are counts (samples, periods, steps), never
-seconds.  No test is skipped: a missing tool fails (`python -m cotile.tools` names it first).
+minutes (the brief asks for 60; past 120 a landing is lost).  **It does not yet**: the miss is
+the row `ci_cpu_budget` of spec/unmet.toml (its figure, the run that made it, three dated
+attempts; docs/decisions.md 20).  How the suite runs:
 
-**Measured 2026-12-17** on a clean clone, `HOME=$(mktemp -d)`, `taskset -c 0,1 bash .ci/run` on
-an otherwise idle machine: **34.1 minutes wall** (2044 s, `pip install` included), **51.8
-CPU-min** in the ledger, 147 passed, none skipped:
+- every ngspice run has one thread (`set num_threads=1`, written beside every deck: ngspice's
+  default of two threads cost 3-10x the CPU when decks ran side by side, docs/decisions.md 16);
+- `make test` is two pytest processes side by side (`tests/run.py`): sg13g2's tests, and the
+  rest; a kit's build folders are written by one process only.  Both run decks on the CPUs they
+  may use and share one deck slot per physical core (`cotile/sim/slots.py`), so together they
+  never run more decks or sign-off tools than there are cores;
+- at the end it prints a CPU ledger (every test over 1 CPU-s: CPU-minutes, its own and its
+  tools', and wall minutes) and holds the total against the figure in bold above: over it,
+  `make test` fails unless spec/unmet.toml lists the miss (block `ci`, row `cpu_budget`); a
+  missing, garbled or empty ledger fails (`tests/test_budget.py`);
+- limits in tests are counts (samples, periods, steps), never seconds; no test is skipped: a
+  missing tool fails (`python -m cotile.tools` names it first).
 
-| test (both kits where two figures) | CPU-min | wall min (2 cores) |
+**Measured 2026-12-18** on a clean clone of `main` (commit 7f60fa8), `HOME=$(mktemp -d) CI=true
+taskset -c 0,1 bash .ci/run`, the other six cores of this machine idle: `make test` **58.8
+minutes wall** on 2 CPUs, **108.7 CPU-min** in the ledger, 1053 tests, none skipped, exit 0 (the
+budget line: over, a listed miss); the whole `.ci/run`, the venv's `pip install` and `make unmet`
+included, **about 65 minutes** (02:16 to 03:21 UTC).  **On 2 cores the brief's 60 minutes are
+not held**: the row `ci_cpu_budget` says so (on the CI runner's 8 CPUs the suite of 2026-12-17 took 36 min).
+
+| test (both kits where two figures) | CPU-min | wall min |
 |---|---|---|
-| oscillator short-form benches + spec check, sg13g2 / sky130 | 11.6 / 9.0 | 6.4 / 5.0 |
-| top-level bench short form (tt, 4 x 16 store, fault), sg13g2 / sky130 | 7.9 / 5.1 | 4.4 / 2.9 |
-| store ci form, sg13g2 / sky130 | 4.3 / 3.7 | 3.4 / 2.6 |
-| Liberty re-characterisation, sky130 tt | 4.3 | 4.2 |
-| Monte Carlo short form, sky130 / sg13g2 | 2.8 / 0.6 | 1.8 / 0.4 |
-| everything else (139 tests: faults, layout sign-off, kit facts, views, unit tests) | 2.7 | 2.7 |
+| oscillator short-form benches + spec check, sg13g2 / sky130 | 27.9 / 20.1 | 17.7 / 24.9 |
+| top-level bench short form (tt, 4 x 16 store, fault), sg13g2 / sky130 | 13.7 / 7.3 | 10.2 / 3.7 |
+| store ci form, sg13g2 / sky130 | 10.0 / 4.7 | 8.5 / 3.9 |
+| Monte Carlo short form, sky130 / sg13g2 | 10.5 / 1.4 | 13.2 / 1.5 |
+| Liberty check, the tt timing deck simulated again, sg13g2 / sky130 | 1.9 / 1.0 | 2.0 / 1.0 |
+| everything else | 10.1 | |
 
-Since that run (issue 12, measured test by test on 4 cores): the Monte Carlo short form reads three
-sky130 samples at 20 and 42 C and the OTA's gain (sky130 4.9-5.9, sg13g2 0.9-1.0 CPU-min), the
-sky130 benches drop four half periods after the enable (11.2), the top-level short form 6.1 / 8.4
-(sky130 / sg13g2), new kit-fact tests 1.1 and OTA faults 0.2: about +7 CPU-min, near 59 in all
-(docs/decisions.md 18).  Whole suite after issue 12, clean clone on 4 cores beside a make mc on the other 4: 461 passed, 74.4 CPU-min (load-inflated, but near the budget); not re-timed on 2 cores.
-
-The same suite before the one-thread runner (8 cores, 2026-12-17): 129.8 CPU-min without the
-top-level bench and the Liberty check, the sg13g2 benches alone 88.5.  Not in `make test`: the
-store's short form (`make store`: 9.1 / 20.6 CPU-min, the ci form's benches with more seeds,
-corners and patterns), `make check-full`, `make mc`, `make top` (three corners, extracted
-views) and `make postlayout`.
+Earlier runs of the suite as it grew (issues 30-37): the CI run of the landing of 2026-12-17,
+8 CPUs: 126.3 CPU-min, 36.3 min wall (the gate then failed it); this machine, 2 cores with the
+other six busy, 2026-12-18 01:07: 116.4 CPU-min, 63.3 min wall.  CPU time moves with what else
+the machine runs (the same sg13g2 benches test read 24.9, 28.0 and 31.9 CPU-min in three runs of
+2026-12-17/18 as the load beside it changed).  Not in `make test`: the store's short form (`make
+store`, the ci form's benches with more seeds, corners and patterns), `make check-full`, `make
+mc`, `make top` (three corners, extracted views), `make postlayout` and `make store-lib`.
 
 ## Layout of the code
 

@@ -795,3 +795,6 @@ ledger against the README's figure) failed that landing.  What was done and foun
   Next: the benches' accuracy options studied against their figures, and the kit's own
   ngbehavior on sky130 (its spinit sets hsa; our decks do not; the store's large netlists would
   parse several times faster).
+- **Measured after all of it** (2026-12-18, clean clone of 7f60fa8, 2 cores, the other six idle):
+  108.7 CPU-min, make test 58.8 min, the whole .ci/run about 65 min, over the brief's 60 on 2
+  cores (README, "CI budget").
