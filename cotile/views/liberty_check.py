@@ -531,8 +531,7 @@ def stored(kit_name: str, corner: str, text: str, folder: Path) -> dict:
     if library_sha(text) != want_sha:
         problems.append(f"views/store_{kit_name}_{corner}.lib is not the library the stored readings were read "
                         f"from ({p.name}): {fix}")
-    cases = check_cases(kit_name, corner, lib, folder)
-    now = {name.rsplit("_", 1)[1]: deck_fingerprint(deck, folder) for name, _, deck in cases}
+    now = _prints(kit_name, corner, lib, folder)
     if now != want_decks:
         problems.append(f"the check's decks render otherwise today than when {p.name} was read "
                         f"({', '.join(k for k in now if now[k] != want_decks.get(k))}): {fix}")
@@ -748,10 +747,14 @@ def table(res: dict) -> str:
     return "\n".join(rows)
 
 
-def prints_of(kit_name: str, corner: str, text: str, folder: Path) -> dict:
-    """{deck: fingerprint} of one library's two decks as the product renders them now."""
+def _prints(kit_name: str, corner: str, lib: dict, folder: Path) -> dict:
+    """{deck: fingerprint} of one library's two decks (lib: its entries) as the product renders them now."""
     return {name.rsplit("_", 1)[1]: deck_fingerprint(deck, folder)
-            for name, _, deck in check_cases(kit_name, corner, entries(text), folder)}
+            for name, _, deck in check_cases(kit_name, corner, lib, folder)}
+
+
+def prints_of(kit_name: str, corner: str, text: str, folder: Path) -> dict:
+    return _prints(kit_name, corner, entries(text), folder)
 
 
 def main(argv=None) -> int:
