@@ -152,12 +152,13 @@ def _pvt_case(ctx, name, corner, temp, vdds, code, seed=None, sub="pvt", tc_mode
 
 
 def calibrate_samples(ctx, seeds, corner: str | None = None, temps=None, vdds=None, label: str = "Monte Carlo",
-                      sub: str = "mc", draw: str = "device") -> dict:
+                      sub: str = "mc", draw: str = "device", n_halves: int = 2) -> dict:
     """The two-point flow on Monte Carlo samples (one kit draw per seed, bench view):
     stage 1, codes 64 and 192 at 37 C (calibrability from the split, eq. 5.3); stage 2, the
     trimmed code at each of `temps` with VDD stepped through `vdds`.  Defaults: the Monte
     Carlo's corner, cal_temps and cal_supplies (spec/conditions.toml [mc]: tt, 20 and 42 C,
-    VDD min and max).  draw: how each seed's process is drawn (benches.Ctx.mc_models).
+    VDD min and max).  draw: how each seed's process is drawn (benches.Ctx.mc_models).  n_halves:
+    half periods measured per code and per supply (1 in the CI form, as the benches' CI form).
     Returns seed -> dict(cal=..., rows=[...], err_max_pct=...)."""
     kit = ctx.kit
     mcc = conditions.section("mc")
@@ -166,7 +167,7 @@ def calibrate_samples(ctx, seeds, corner: str | None = None, temps=None, vdds=No
     vdds = vdds or tuple(conditions.volts(kit.name, n) for n in mcc["cal_supplies"])
     cases, plans = [], {}
     for s in seeds:
-        case, plan = _cal_case(ctx, _key("cal", corner, "s", s), corner, seed=s, sub=sub, draw=draw)
+        case, plan = _cal_case(ctx, _key("cal", corner, "s", s), corner, seed=s, sub=sub, n_halves=n_halves, draw=draw)
         cases.append(case)
         plans[s] = plan
     a = benches.run(cases, kit, f"{label}: calibration (codes {', '.join(map(str, cal_codes()))})")
@@ -177,7 +178,8 @@ def calibrate_samples(ctx, seeds, corner: str | None = None, temps=None, vdds=No
             continue
         for t in temps:
             k = _key("pvt", corner, "s", s, t)
-            case, plan = _pvt_case(ctx, k, corner, t, list(vdds), out[s]["cal"]["code"], seed=s, sub=sub, draw=draw)
+            case, plan = _pvt_case(ctx, k, corner, t, list(vdds), out[s]["cal"]["code"], seed=s, sub=sub,
+                                   n_halves=n_halves, draw=draw)
             cases.append(case)
             plans[k] = (s, t, plan)
     b = benches.run(cases, kit, f"{label}: trimmed code over {', '.join(f'{t:g}' for t in temps)} C x VDD")

@@ -97,7 +97,8 @@ def form_args(kit_name: str, form: str) -> dict:
     f = conditions.form("mc", form)
     n = f["samples"]
     args = dict(n=n, n_ladder=conditions.per_kit(f.get("ladder", n), kit_name),
-                n_tran=conditions.per_kit(f.get("transients", n), kit_name), with_typical=f["typical"])
+                n_tran=conditions.per_kit(f.get("transients", n), kit_name), with_typical=f["typical"],
+                n_halves=f.get("halves", 2))
     if "cal_temps" in f:
         args["cal_temps"] = tuple(f["cal_temps"])
     return args
@@ -420,13 +421,15 @@ def dc_samples(ctx, n: int, seed0: int, lim: dict, sub: str = "mc", n_ladder: in
 # ------------------------------------------------------------------------ the flow
 def run_mc(kit_name: str, n: int | None = None, seed0: int | None = None, n_tran: int | None = None,
            comp: dict | None = None, out_dir: Path | None = None, write_views: bool = False,
-           n_ladder: int | None = None, with_typical: bool = True, cal_temps=None, draw: str | None = None) -> dict:
+           n_ladder: int | None = None, with_typical: bool = True, cal_temps=None, draw: str | None = None,
+           n_halves: int = 2) -> dict:
     """n samples (default: the short form's count): the DC part on all, the calibration
     transients on the first n_tran (default all), seeds from seed0 (default: spec/conditions.toml
     [mc] seed0), the process drawn per `draw` (default: the kit's first draw of [mc] draws).
     `comp` is a compile_kit result, or a planted fault's scratch build (cotile/faults.plant: the
     result names the fault in `planted`).  write_views:
-    the datasheet page of this draw alone (main() writes every draw's on one page)."""
+    the datasheet page of this draw alone (main() writes every draw's on one page).  n_halves:
+    half periods each calibration code and supply measures (the form's `halves`, default 2)."""
     n = conditions.form("mc", "short")["samples"] if n is None else n
     seed0 = mc_conditions()["seed0"] if seed0 is None else seed0
     if n < 2:
@@ -455,7 +458,8 @@ def run_mc(kit_name: str, n: int | None = None, seed0: int | None = None, n_tran
     if n_tran > 0:
         from . import characterise
         flow.say(f"[{kit.name}] Monte Carlo: calibration transients on {n_tran} samples")
-        cal = characterise.calibrate_samples(ctx, seeds[:n_tran], sub=sub, temps=cal_temps, draw=draw)
+        cal = characterise.calibrate_samples(ctx, seeds[:n_tran], sub=sub, temps=cal_temps, draw=draw,
+                                             n_halves=n_halves)
         for i, e in enumerate(samples[:n_tran]):
             e["cal_seed"] = seeds[i]
             e["cal"] = _cal_summary(cal.get(seeds[i]) or {}, kit.name)
@@ -807,7 +811,7 @@ def main(argv=None) -> int:
         comp = flow.compile_kit(a.kit)
         # the typical (no draw) circuit once, with the first draw
         results = [run_mc(a.kit, n=n, seed0=a.seed, n_tran=n_tran, comp=comp, n_ladder=a.ladder,
-                          out_dir=base / d, draw=d, with_typical=fa["with_typical"] and i == 0)
+                          out_dir=base / d, draw=d, with_typical=fa["with_typical"] and i == 0, n_halves=fa["n_halves"])
                    for i, d in enumerate(draws)]
     except (KitError, ValueError, RuntimeError) as e:
         print(f"cotile.mc: {e}", file=sys.stderr)

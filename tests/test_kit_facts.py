@@ -279,3 +279,84 @@ def test_sky130_process_per_die_and_per_device(tmp_path):
     assert len({d["r0"] for d in devs}) == 1              # no sheet spread in section mc
     assert all(d["d0"] != d["d1"] for d in devs)          # per-device process draw
     print(f"xhigh_po sheet spread per die {r_spread * 100:.2f} %; per device: none")
+
+
+# ------------------------------------------------------------------ sky130: narrowed FET bins
+def _bins_deck(k, build, tstop="4n"):
+    """Devices on bin edges (L 0.18, W 1.0 and 0.55: two cards meet there), long ones, a mirror
+    with m and mult, and two standard cells, in a short transient."""
+    return "\n".join(["* narrowed bins"] + k.model_lines("tt", build=build) + [
+        f"Vdd vdd 0 {k.vdd_nom}", f"Va a 0 PULSE(0 {k.vdd_nom} 0.5n 0.1n 0.1n 1n 2n)",
+        k.nfet("m1", "d1", "a", "0", "0", 1.0, 0.18), k.nfet("m2", "d1", "a", "0", "0", 0.55, 0.5),
+        k.pfet("m3", "d1", "d1", "vdd", "vdd", 0.84, 20.0, 2), k.nfet("m4", "d2", "a", "0", "0", 0.42, 10.0, 8),
+        "Rl d2 vdd 100k", "X1 a 0 0 vdd vdd y sky130_fd_sc_hd__inv_1", "X2 y a 0 0 vdd vdd z sky130_fd_sc_hd__nand2_1",
+        ".control", "tran 10p " + tstop, "wrdata wave.txt v(d1) v(d2) v(y) i(Vdd)", ".endc", ".end"])
+
+
+def test_sky130_narrowed_bins_run_the_same_wave_with_less_expansion(tmp_path):
+    """sky130_bins: the deck run through libraries whose FET cards are narrowed to the bins its
+    devices use gives the same wave, byte for byte, as the whole models_fet.spice (sizes on bin
+    edges included); deck.cir stays the rendered deck, run.cir is what ran."""
+    import copy
+    from cotile.kits.base import Kit
+    k = get_kit("sky130")
+    deck = _bins_deck(k, tmp_path)
+    whole = copy.copy(k)
+    whole.run_text = lambda d, f: Kit.run_text(whole, d, f)        # the kit's own models_fet.spice
+    a = ngspice.run_deck("whole", tmp_path / "whole", deck, whole)
+    b = ngspice.run_deck("narrow", tmp_path / "narrow", deck, k)
+    assert a.ok and b.ok, (a.log[-1500:], b.log[-1500:])
+    assert not (tmp_path / "whole" / "run.cir").exists()
+    assert (tmp_path / "narrow" / "deck.cir").read_text() == deck
+    ran = (tmp_path / "narrow" / "run.cir").read_text()
+    assert ran != deck and "/bins/" in ran
+    assert (tmp_path / "whole" / "wave.txt").read_bytes() == (tmp_path / "narrow" / "wave.txt").read_bytes()
+
+
+def test_sky130_a_dropped_bin_is_an_error_not_another_bin(tmp_path):
+    """Deliberate test bug on a copy: a 4 x 4 um nfet added to the text run after its library was
+    narrowed for the deck without it (no other device of the deck is near that bin); ngspice then
+    finds no card for it and stops, it does not take another bin quietly."""
+    from cotile.kits import sky130_bins as B
+    k = get_kit("sky130")
+    folder = tmp_path / "cut"
+    folder.mkdir()
+    ran = B.run_text(_bins_deck(k, tmp_path), folder).replace("Rl d2 vdd 100k", "Rl d2 vdd 100k\n" + k.nfet("m9", "d2", "a", "0", "0", 4.0, 4.0))
+    r = ngspice.run_deck("cut", folder, ran, k)
+    assert not r.ok
+    assert "modelname" in r.log.lower(), r.log[-1500:]
+
+
+def test_sky130_bins_keep_every_card_that_could_fit():
+    from cotile.kits import sky130_bins as B
+    assert B.number("420000u") == pytest.approx(0.42) and B.number("10") == 10 and B.number("1e+06u") == pytest.approx(1.0)
+    assert B.number("{w}") is None and B.number("wx") is None and B.number("2meg") == 2e6
+    card = (1.8e-07, 2.5e-07, 1e-06, 3e-06)
+    assert B.fits(card, 0.18, 1.0) and B.fits(card, 0.25, 3.0)         # both edges belong to both cards
+    assert not B.fits(card, 0.15, 1.0) and not B.fits(card, 0.18, 0.55) and not B.fits(card, 0.3, 1.0)
+    models = "\n".join([".subckt dev d g s b", ".param l=1 w=1", "Mdev d g s b m l={l} w={w}",
+                        ".model m.0 nmos", "+ lmin=1.5e-07 lmax=1.8e-07 wmin=4.2e-07 wmax=1e-06", "+ vth0=0.5",
+                        ".model m.1 nmos", "+ lmin=1.8e-07 lmax=2.5e-07 wmin=4.2e-07 wmax=1e-06", "+ vth0=0.6",
+                        ".ends", ".subckt other d g s b", ".model o.0 nmos lmin=1e-6 lmax=2e-6 wmin=1e-6 wmax=2e-6", ".ends", ""])
+    subs = B.fet_subckts(models)
+    assert subs == {"dev", "other"}
+    one = B.narrow(models, {"dev": {(0.15, 0.42)}})
+    assert "m.0" in one and "m.1" not in one and "vth0=0.6" not in one and "o.0" in one   # other: untouched
+    edge = B.narrow(models, {"dev": {(0.18, 0.5)}})
+    assert "m.0" in edge and "m.1" in edge
+    # sizes: only the cells the deck instantiates; an unreadable size or nf != 1 keeps every card
+    lib = ".subckt cell_a a y\nX0 y a 0 0 dev w=420000u l=150000u\n.ends\n.subckt cell_b a y\nX0 y a 0 0 dev w=5 l=5\n.ends\n"
+    top = "X1 a y cell_a\nX2 p q r s dev L=10 W=0.42 m=8 mult=8\n"
+    assert B.instance_sizes([top, lib], subs) == {"dev": {(0.15, 0.42), (10.0, 0.42)}}
+    assert B.instance_sizes([top + "X3 p q r s dev L={lx} W=1\n", lib], subs) == {"dev": None}
+    assert B.instance_sizes([top + "X3 p q r s dev L=1 W=1 nf=2\n", lib], subs) == {"dev": None}
+    assert B.instance_sizes([top.replace("X1 a y cell_a", "X1 a y cell_b"), lib], subs) == {"dev": {(5.0, 5.0), (10.0, 0.42)}}
+
+
+def test_sky130_a_library_with_a_relative_include_is_run_as_it_is(tmp_path):
+    """A library copied elsewhere must read the same files: one that includes by a relative path
+    (the kit's combined library) is not narrowed, and the deck runs it unchanged."""
+    from cotile.kits import sky130_bins as B
+    k = get_kit("sky130")
+    deck = f".lib {k.library('model')} tt\nXm d g s b sky130_fd_pr__nfet_01v8 L=1 W=1\n.end\n"
+    assert B.run_text(deck, tmp_path) == deck

@@ -167,6 +167,11 @@ class Kit:
         """Files to place beside a deck (name -> text)."""
         return {}
 
+    def run_text(self, deck: str, folder) -> str:
+        """The text ngspice runs for `deck` (rendered into `folder`): the deck itself, unless the
+        kit module reads its models from elsewhere (sky130: narrowed FET bins)."""
+        return deck
+
     def tc_override_lines(self, temp_c: float, mode: str) -> list[str]:
         """Bench lines that change how resistor TC is simulated (see kit docs)."""
         return []

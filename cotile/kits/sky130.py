@@ -66,6 +66,7 @@ import shutil
 from functools import lru_cache
 from pathlib import Path
 
+from . import sky130_bins
 from .base import Kit, KitError, MosFacts, ResFacts, pdk_root
 
 XHIGH_BODY = "rbody t1 t2 resbody r = {rbody*"
@@ -200,6 +201,11 @@ class SKY130(Kit):
         return (c_farad * 1e15 / self.cap_density) ** 0.5 - 0.15
 
     _section = {"tt": "tt", "ss": "ss", "ff": "ff", "snfp": "fs", "fnsp": "sf"}
+
+    def run_text(self, deck: str, folder) -> str:
+        """The deck with its libraries' FET cards narrowed to the bins its devices use: the same
+        bins picked, several times less subcircuit expansion on the large decks (sky130_bins)."""
+        return sky130_bins.run_text(deck, Path(folder))
 
     def model_lines(self, corner: str, mc: bool = False, tc_mode: str = "card", build=None, draw: str = "device",
                     die: int | None = None):

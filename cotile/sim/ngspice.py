@@ -86,13 +86,21 @@ def run_deck(name: str, folder: Path, deck: str, kit, timeout: float = 5400.0) -
         (folder / fname).write_text(text)
     (folder / ".spiceinit").write_text(spiceinit(kit))
     (folder / "deck.cir").write_text(deck)
+    # deck.cir is the deck as rendered (compared byte for byte where a run is read again); the
+    # kit may run a text that differs from it only in where ngspice finds the kit's models
+    # (sky130: the FET cards narrowed to the bins the deck uses, cotile/kits/sky130_bins.py)
+    text = kit.run_text(deck, folder)
+    run_file = "deck.cir" if text == deck else "run.cir"
+    (folder / "run.cir").unlink(missing_ok=True)
+    if text != deck:
+        (folder / run_file).write_text(text)
     env = dict(os.environ)
     env.update(kit.sim_env())
     env["OMP_NUM_THREADS"] = "1"
     log_path = folder / "ngspice.log"
     with slots.held(), log_path.open("w") as fh:    # one deck per core across the suite's processes
         t0 = time.time()
-        p = subprocess.Popen([require_tool("ngspice"), "-b", "deck.cir"], cwd=folder, env=env,
+        p = subprocess.Popen([require_tool("ngspice"), "-b", run_file], cwd=folder, env=env,
                              stdout=fh, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
         status, usage, timed_out = _wait(p, timeout)
     log = log_path.read_text(errors="replace")
