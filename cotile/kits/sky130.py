@@ -5,7 +5,10 @@ Facts verified on this machine with ngspice 45 (re-checked by tests/test_kit_fac
   sections whichever one a deck names (6 s a deck), so decks read one section alone from a
   file of its own (section_library: 0.3 s, the same devices):
   sizes are written W=1 L=0.5 (W=1u fails with "could not find a valid modelname").
-  Bins: L 0.15..20.2 um, W >= 0.42 um.
+  Bins: L 0.15..20.2 um, W >= 0.42 um.  The 48 binned cards of nfet_01v8 (pfet_01v8 alike) sit
+  inside its subcircuit and read instance parameters, so ngspice copies all of them for every
+  instance (expansion grows with the square of the device count); ngspice runs each deck with
+  the cards narrowed to the bins its devices use, the same bins picked (sky130_bins).
 - `m=` parallels a device only on a direct instance of a kit subcircuit; `mult=` only
   scales the mismatch sigma.  We never put m= on our own subcircuits.
 - An m-fold instance takes ONE mismatch draw at the sigma of one copy: the kit's AGAUSS terms

@@ -27,6 +27,7 @@ import hashlib
 import os
 import re
 import threading
+from functools import lru_cache
 from pathlib import Path
 
 SCALE = 1e-6          # the combined library's `.option scale=1u`: W and L are written in um
@@ -54,8 +55,10 @@ def number(text: str) -> float | None:
     return float(m.group(1)) * _SUFFIX.get((m.group(2) or "").lower(), 1.0)
 
 
-def _logical_lines(text: str) -> list[str]:
-    """Lines with '+' continuations joined, comments dropped."""
+@lru_cache(maxsize=32)
+def _logical_lines(text: str) -> tuple[str, ...]:
+    """Lines with '+' continuations joined, comments dropped (kept per text: the standard-cell
+    library is the same object for every deck, its hash computed once)."""
     out = []
     for raw in text.splitlines():
         line = raw.strip()
@@ -65,12 +68,13 @@ def _logical_lines(text: str) -> list[str]:
             out[-1] += " " + line[1:]
         else:
             out.append(line)
-    return out
+    return tuple(out)
 
 
-def fet_subckts(models_text: str) -> set[str]:
+@lru_cache(maxsize=8)
+def fet_subckts(models_text: str) -> frozenset[str]:
     """Names (lower case) of the subcircuits of models_fet.spice."""
-    return {m.group(1).lower() for m in re.finditer(r"^\.subckt\s+(\S+)", models_text, re.M | re.I)}
+    return frozenset(m.group(1).lower() for m in re.finditer(r"^\.subckt\s+(\S+)", models_text, re.M | re.I))
 
 
 def _instance(words: list[str], names) -> str | None:
@@ -168,6 +172,9 @@ def narrow(models_text: str, sizes: dict) -> str:
     return "".join(out)
 
 
+_WRITTEN: set = set()
+
+
 def _write_once(path: Path, text: str) -> Path:
     if not path.is_file() or path.read_text() != text:
         path.parent.mkdir(parents=True, exist_ok=True)
@@ -189,6 +196,18 @@ def _includes(text: str, base: Path) -> list[tuple[str, Path]]:
     return out
 
 
+@lru_cache(maxsize=64)
+def _read_stamped(path: str, mtime_ns: int, size: int) -> str:
+    return Path(path).read_text()
+
+
+def _read(path: Path) -> str:
+    """A file's text, read once per process while its time stamp and size stay (the standard-cell
+    library and models_fet.spice are read for every deck)."""
+    st = path.stat()
+    return _read_stamped(str(path), st.st_mtime_ns, st.st_size)
+
+
 def _raw_paths(text: str) -> list[str]:
     return [m.group(2) for m in map(_match, text.splitlines()) if m]
 
@@ -201,7 +220,7 @@ def run_text(deck: str, folder: Path) -> str:
     for kind, path in _includes(deck, folder):
         if not path.is_file():
             continue
-        text = path.read_text()
+        text = _read(path)
         inc = [(p, raw) for (_, p), raw in zip(_includes(text, path.parent), _raw_paths(text))]
         fet = [p for p, _ in inc if p.name == MODELS_FET]
         if fet and all(Path(raw).is_absolute() for _, raw in inc):    # a copy elsewhere reads the same files
@@ -212,14 +231,17 @@ def run_text(deck: str, folder: Path) -> str:
         return deck
     texts = [deck] + netlists
     for path, text, fet in libs:
-        models = fet.read_text()
+        models = _read(fet)
         sizes = instance_sizes(texts, fet_subckts(models))
         known = {k: v for k, v in sizes.items() if v}
         if not known:
             continue
         key = hashlib.sha1(f"{fet}\n{len(models)}\n{sorted((k, sorted(v)) for k, v in known.items())}".encode()).hexdigest()[:16]
         cache = path.parent / "bins"
-        narrowed = _write_once(cache / f"models_fet.{key}.spice", narrow(models, known))
+        narrowed = cache / f"models_fet.{key}.spice"
+        if narrowed not in _WRITTEN or not narrowed.is_file():    # once per process and file
+            _write_once(narrowed, narrow(models, known))
+            _WRITTEN.add(narrowed)
         lib_text = text.replace(str(fet), str(narrowed))
         lib_key = hashlib.sha1(f"{path}\n{lib_text}".encode()).hexdigest()[:16]
         new_lib = _write_once(cache / f"{path.name}.{lib_key}.spice", lib_text)

@@ -434,6 +434,13 @@ of the deck with its control section emptied), 2947 against 1878 on sg13g2.  Eve
 prints is the same before and after.  Where the rest goes: sg13g2's pattern deck alone (370-420
 CPU-s) is more than the 5 CPU-minute target for both kits; sky130 parses its kit models for ~19
 CPU-s per 4 x 8 store deck and ~50 CPU-s of the leakage deck's 55 (its 16 x 16 periphery).
+Since 2026-12-18 ngspice runs the sky130 decks with their FET cards narrowed to the bins the
+deck's devices use (cotile/kits/sky130_bins.py, docs/top.md): on copies of the CI decks with
+the control section emptied (ngspice 45, one core), expansion + parsing 22.0 -> 2.1 CPU-s for
+the 4 x 8 pattern deck and 47.1 -> 3.1 for the leakage deck.  The narrowed files keep every card
+that fits a device, so ngspice picks the same bins: tests/test_kit_facts.py runs a deck both ways
+and gets the same wave byte for byte, as did a copy of the top-level phase-1 deck (docs/top.md);
+the store decks' own waves were not compared.
 
 So sky130 fits the 3-5 CPU-minute target on a quiet machine (CPU seconds grow with the load
 here: ~25 on 8 cores); **sg13g2 does not (11 min)**.  Its pattern deck has 10 428 time points

@@ -236,9 +236,16 @@ I 112.3 -> 111.9 nA, fault 0x98 on the ladder, 26.559 -> 26.558 kHz, caught by b
 code 124 (N 124.2), f 32.794 kHz (+0.081 -> +0.080 %), I 111.6 -> 111.3 nA, fault 0xbc,
 26.408 kHz, caught by both.
 
-Left: sky130's expansion (~90 s of each phase-1 deck, two decks) is now the largest item of the
-sky130 test, and sg13g2's is the shift at the store's tolerances.  The expansion grows with the
-square of the instance count with the sky130 model files (their binned models sit inside each
-device's subcircuit); `set ngbehavior=hs` in the .spiceinit took it from 91 to 7 s on the same deck with the same
-bits and levels, but 1524 time points against 1529, so not the same arithmetic: a kit-wide
-change for its own issue, not made here.
+Left after that: sky130's expansion (~90 s of each phase-1 deck, two decks) was the largest
+item of the sky130 test, and sg13g2's is the shift at the store's tolerances.  The expansion
+grew with the square of the instance count because the sky130 model files keep their binned
+cards inside each device's subcircuit and ngspice copied every card for every instance.
+`set ngbehavior=hs` took it from 91 to 7 s (ngspice narrows the cards itself in that mode) but
+with 1524 time points against 1529: that mode changes other semantics too.  Since 2026-12-18
+ngspice runs each sky130 deck with its libraries' FET cards narrowed to the bins the deck's
+devices use (cotile/kits/sky130_bins.py; deck.cir stays the rendered deck, run.cir is what
+ran): on a copy of the CI phase-1 deck, expansion 74.8 -> 9.5 CPU-s and 117.5 -> 56.9 CPU-s in
+all, the wave byte for byte the same (ngspice 45, two copies side by side on cores 6 and 7).
+In the suite, both phase-1 decks: 258 CPU-s (make test on four cores, before) and 147 CPU-s
+(the test with six cores busy, after); the loads differed, so the pair is a guide, not a
+measurement of the change.
