@@ -71,15 +71,16 @@ def gate(ledger: list, budget_min: float, listed: list) -> tuple[bool, str]:
     spec/unmet.toml lists the miss (block ci, row cpu_budget: limit, best figure and its run,
     dated attempts), as every other listed miss does not fail CI.  An empty ledger fails either
     way.  A listed row on a run within the budget does not fail: CPU time depends on the
-    machine and its load, and the row leaves the list on a run on 2 idle cores (the budget's
-    condition), which CI cannot tell it is on; the line says so."""
+    machine and its load (one deck alone read 25-64 CPU-s on this kind of machine,
+    docs/decisions.md 20), and the row leaves the list once the CI runner's own ledger is within
+    the budget, which this run cannot tell; the line says so."""
     within, total = verdict(ledger, budget_min)
     if not ledger:
         return False, "== no test in the CPU ledger: nothing measured is no pass"
     ids = ", ".join(r["id"] for r in listed)
     if within:
         return True, (f"== within the README's budget: {total:.1f} of {budget_min:g} CPU-min"
-                      + (f"; {ids} stands until a run on 2 idle cores is within it too" if listed else ""))
+                      + (f"; {ids} stands until the CI runner's ledger is within it too" if listed else ""))
     if listed:
         return True, (f"== OVER BUDGET: {total:.1f} CPU-min against the README's {budget_min:g}, a listed miss "
                       f"({ids}, spec/unmet.toml)")

@@ -56,9 +56,9 @@ Simulation runs decks side by side on every core (`COTILE_JOBS=N` to limit).
 ## CI budget
 
 `make test` must fit **80 CPU-minutes**, so that a 2-core runner finishes `.ci/run` in about 45
-minutes (the brief asks for 60; past 120 a landing is lost).  **It does not yet**: the miss is
-the row `ci_cpu_budget` of spec/unmet.toml (its figure, the run that made it, three dated
-attempts; docs/decisions.md 20).  How the suite runs:
+minutes (the brief asks for 60; past 120 a landing is lost).  **It does not hold on every
+run**: the miss is the row `ci_cpu_budget` of spec/unmet.toml (its figure, the run that made it,
+four dated attempts; docs/decisions.md 20).  How the suite runs:
 
 - every ngspice run has one thread (`set num_threads=1`, written beside every deck: ngspice's
   default of two threads cost 3-10x the CPU when decks ran side by side, docs/decisions.md 16);
@@ -70,30 +70,45 @@ attempts; docs/decisions.md 20).  How the suite runs:
   tools', and wall minutes) and holds the total against the figure in bold above: over it,
   `make test` fails unless spec/unmet.toml lists the miss (block `ci`, row `cpu_budget`); a
   missing, garbled or empty ledger fails (`tests/test_budget.py`);
+- sky130 decks run with their libraries' FET cards narrowed to the bins their devices use
+  (`cotile/kits/sky130_bins.py`: the same bins, the same waves; ngspice had copied all 48 cards
+  of a device for every instance: 93 of the 117 CPU-s of the top-level phase-1 deck); each
+  run folder holds `deck.cir` as rendered and `run.cir` as run;
 - limits in tests are counts (samples, periods, steps), never seconds; no test is skipped: a
   missing tool fails (`python -m cotile.tools` names it first).
 
-**Measured 2026-12-18** on a clean clone of `main` (commit 7f60fa8), `HOME=$(mktemp -d) CI=true
-taskset -c 0,1 bash .ci/run`, the other six cores of this machine idle: `make test` **58.8
-minutes wall** on 2 CPUs, **108.7 CPU-min** in the ledger, 1053 tests, none skipped, exit 0 (the
-budget line: over, a listed miss); the whole `.ci/run`, the venv's `pip install` and `make unmet`
-included, **about 65 minutes** (02:16 to 03:21 UTC).  **On 2 cores the brief's 60 minutes are
-not held**: the row `ci_cpu_budget` says so (on the CI runner's 8 CPUs the suite of 2026-12-17 took 36 min).
+**Measured 2026-12-18, 05:14-06:00 UTC**, on a clean clone of `main` (commit c57adac),
+`HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run`, the other six cores of this machine
+idle: exit 0, 1057 tests, none skipped; `make test` **45.4 minutes wall** on 2 CPUs and **82.4
+CPU-min** in the ledger (the budget line: over, a listed miss); the whole `.ci/run`, venv, `pip
+install` and `make unmet` included, **45.8 minutes** (2748 s): the brief's 60 minutes held on 2
+cores in this run.
 
 | test (both kits where two figures) | CPU-min | wall min |
 |---|---|---|
-| oscillator short-form benches + spec check, sg13g2 / sky130 | 27.9 / 20.1 | 17.7 / 24.9 |
-| top-level bench short form (tt, 4 x 16 store, fault), sg13g2 / sky130 | 13.7 / 7.3 | 10.2 / 3.7 |
-| store ci form, sg13g2 / sky130 | 10.0 / 4.7 | 8.5 / 3.9 |
-| Monte Carlo short form, sky130 / sg13g2 | 10.5 / 1.4 | 13.2 / 1.5 |
-| Liberty check, the tt timing deck simulated again, sg13g2 / sky130 | 1.9 / 1.0 | 2.0 / 1.0 |
-| everything else | 10.1 | |
+| oscillator short-form benches + spec check, sg13g2 / sky130 | 17.3 / 16.4 | 10.3 / 18.8 |
+| top-level bench short form (tt, 4 x 16 store, fault), sg13g2 / sky130 | 10.7 / 4.5 | 8.9 / 2.6 |
+| store ci form, sg13g2 / sky130 | 8.2 / 2.7 | 8.9 / 2.2 |
+| Monte Carlo short form, sky130 / sg13g2 | 11.2 / 0.8 | 11.8 / 2.0 |
+| Liberty check, the tt timing deck simulated again, sg13g2 / sky130 | 1.3 / 1.0 | 1.3 / 1.0 |
+| everything else | 8.2 | |
+
+**CPU time is not a steady measure on this kind of machine**, so the row stays listed until
+the CI runner's own ledger is within the budget: the same sky130 PVT deck took 25-29 CPU-s alone
+on one CPU at about 04:20, 34-64 CPU-s alone on one CPU at 06:05 (64 on CPU 0, 34 on CPU 6, run one
+after the other), and 76 CPU-s per copy with eight copies at once; the Monte Carlo's transients
+read 40 CPU-s per deck in a 4-core run and 60-76 in this one, with fewer time points.  The
+same suite before this issue's second round of changes (commit ecc82e3) read 78.2 CPU-min on
+4 cores at 03:58 (26.7 min) and, on the machine of the morning's first session, 108.7 CPU-min
+on cores 0 and 1 (make test 58.8 min, `.ci/run` about 65 min: the brief's 60 not held).  What
+this issue changed is the work each deck does (docs/decisions.md 20): a deck's time points and
+its subcircuit expansion, measured in pairs run side by side.
 
 Earlier runs of the suite as it grew (issues 30-37): the CI run of the landing of 2026-12-17,
 8 CPUs: 126.3 CPU-min, 36.3 min wall (the gate then failed it); this machine, 2 cores with the
-other six busy, 2026-12-18 01:07: 116.4 CPU-min, 63.3 min wall.  CPU time moves with what else
-the machine runs (the same sg13g2 benches test read 24.9, 28.0 and 31.9 CPU-min in three runs of
-2026-12-17/18 as the load beside it changed).  Not in `make test`: the store's short form (`make
+other six busy, 2026-12-18 01:07: 116.4 CPU-min, 63.3 min wall (the same sg13g2 benches test
+read 24.9, 28.0 and 31.9 CPU-min in three runs of 2026-12-17/18, 17.2 and 17.3 in two of
+2026-12-18 morning).  Not in `make test`: the store's short form (`make
 store`, the ci form's benches with more seeds, corners and patterns), `make check-full`, `make
 mc`, `make top` (three corners, extracted views), `make postlayout` and `make store-lib`.
 

@@ -791,10 +791,50 @@ ledger against the README's figure) failed that landing.  What was done and foun
 - **Listed.**  What remains over the budget is the row `ci_cpu_budget` of spec/unmet.toml, with
   its best figure, the run that made it and the attempts above.  make test fails over the budget
   only where the row is missing; a run within it does not fail on the listed row (CPU time
-  depends on the machine and its load, and the row leaves the list on a run on 2 idle cores).
+  depends on the machine and its load, and the row leaves the list once the CI runner's own
+  ledger is within the budget: see the second round below).
   Next: the benches' accuracy options studied against their figures, and the kit's own
   ngbehavior on sky130 (its spinit sets hsa; our decks do not; the store's large netlists would
   parse several times faster).
 - **Measured after all of it** (2026-12-18, clean clone of 7f60fa8, 2 cores, the other six idle):
   108.7 CPU-min, make test 58.8 min, the whole .ci/run about 65 min, over the brief's 60 on 2
   cores (README, "CI budget").
+- **Second round (2026-12-18, later).**  Done:
+  - *sky130's FET cards narrowed* (cotile/kits/sky130_bins.py).  The kit's models_fet.spice
+    keeps the 48 binned cards of each device inside its subcircuit, and they read instance
+    parameters, so ngspice copied every card for every instance: expansion grew with the square
+    of the device count.  ngspice now runs each sky130 deck (run.cir) with its libraries'
+    models_fet.spice narrowed to the cards whose bin (widened by 0.1 % at each edge) holds a W, L
+    of a device the deck instantiates (standard cells: only the cells it uses).  Same bins:
+    copies of the osc PVT deck and of the top-level phase-1 deck gave the same waves byte for
+    byte, and the benches' results.json of a run with it equals, figure for figure, the one of
+    a run without; tests/test_kit_facts.py holds a deck with sizes on bin edges both ways and
+    shows that a dropped card stops ngspice (no other bin taken).  Expansion + parsing, one
+    core: top phase 1 93 -> 13.5 CPU-s (117.5 -> 56.9 in all), the store's leakage deck 47.1
+    -> 3.1, its pattern deck 22.0 -> 2.1, a Monte Carlo offset deck 7.8 -> 2.4; the 500-copy
+    m-fold test 1.17 -> 0.10 CPU-min.
+  - *The Monte Carlo's CI form measures one half period per code and supply*, as the benches'
+    CI form (decision 12; spec/conditions.toml [mc.forms.ci] halves): its PVT decks 158 -> 129
+    us, 8509 -> 7711 time points.
+  - Tried, not adopted (a tighter reference: trtol 1, chgtol 1e-19; copies of pvt_tt_20p0 side
+    by side on eight cores): sky130 at its setting (trtol 3, chgtol 1e-18) reads the half periods
+    after its start-up 50-510 ppm below the reference (sky130's scatter at trtol 3, decision 9:
+    a numerical spread of about 0.05 % on its f figures, against the 0.3 % f_trim limit),
+    chgtol 1e-16 170-390 ppm below, at 0.93x the CPU; sg13g2 at its setting (trtol 1, chgtol
+    1e-18) within -79..+10 ppm, chgtol 1e-16 within -15..+53 ppm at 0.58x.  The whole sg13g2 CI
+    form at chgtol 1e-16, side by side with the present one: 13.8 against 21.3 CPU-min, but two
+    of 25 decks lost their step (pvt_ss_42p0 at 1.0 us, startup_min_cold at 22 us, node
+    xosc.nbias) and the tt -15 C current read +1.7 % (i_ratio 1.643 -> 1.657): not adopted.
+    sg13g2 at trtol 3: 33 % fewer time points, half periods 166 ppm off and +-80 ppm apart (the
+    kit module's reasons for 1 stand).  KLU on sg13g2's store pattern deck: 0.94x.
+    `ngbehavior=hsa` or `spe` on sky130: ngspice narrows the cards itself there (top phase 1
+    expansion 79 -> 9.8 / 4.4 CPU-s), but the osc deck's time points and half periods moved
+    (6254 against 6074 points, 100-200 ppm): those modes change other semantics too, so the
+    narrowing is done in our code instead.
+  - Found: CPU time on this kind of machine is not steady (README, "CI budget"): one sky130 deck
+    alone on one CPU 25-29 CPU-s at about 04:20 and 34-64 at 06:05, 76 with eight copies at
+    once.  The ledger's total moves by more than this round saved, so the row stays listed with
+    each run's figure until the CI runner's own ledger is within the budget.
+  - Measured after it (05:14-06:00, clean clone of c57adac, `taskset -c 0,1 bash .ci/run`, the
+    other six idle): 82.4 CPU-min, make test 45.4 min, the whole .ci/run 45.8 min, within the
+    brief's 60 on 2 cores.
