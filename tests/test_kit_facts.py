@@ -351,6 +351,7 @@ def test_sky130_bins_keep_every_card_that_could_fit():
     assert B.instance_sizes([top + "X3 p q r s dev L={lx} W=1\n", lib], subs) == {"dev": None}
     assert B.instance_sizes([top + "X3 p q r s dev L=1 W=1 nf=2\n", lib], subs) == {"dev": None}
     assert B.instance_sizes([top.replace("X1 a y cell_a", "X1 a y cell_b"), lib], subs) == {"dev": {(5.0, 5.0), (10.0, 0.42)}}
+    assert B.instance_sizes([top.replace("L=10 W=0.42", "L = 10 W= 0.42"), lib], subs) == {"dev": {(0.15, 0.42), (10.0, 0.42)}}
 
 
 def test_sky130_a_library_with_a_relative_include_is_run_as_it_is(tmp_path):

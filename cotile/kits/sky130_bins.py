@@ -1,12 +1,12 @@
 """SKY130: the text ngspice runs, with the FET model files narrowed to the bins the deck uses.
 
 Why.  Every sky130 FET subcircuit (models_fet.spice, 2 MB) holds its binned `.model` cards
-(up to ~60 per device) inside the subcircuit, and the cards read parameters that depend on the
+(48 for nfet_01v8 and for pfet_01v8) inside the subcircuit, and the cards read parameters that depend on the
 instance (`rsh = {swx_nrds}` with swx_nrds = 89.1 nf / w + 443.5).  ngspice 45 therefore copies
 every card of the subcircuit for every instance before it picks the one bin that fits W and L,
 and its subcircuit expansion grows with the square of the device count: measured 2026-12-18,
 the 4 x 16 top-level deck (9852 equations) spent 79 CPU-s in "Subckt and Param expansion" and 18
-in parsing before its first step, of ~130 CPU-s; the store's leakage deck 47 of ~50.  ngspice
+in parsing before its first step, of 117 CPU-s; the store's leakage deck 47 of ~50.  ngspice
 drops the unused cards itself only in its HSPICE and Spectre modes (`ngbehavior=hsa|spe`,
 which change other semantics too, so our decks do not set them).
 
@@ -95,8 +95,8 @@ def _used_bodies(texts) -> list[list[str]]:
                 bodies.setdefault(sub, [])
             elif low.startswith(".ends"):
                 sub = None
-            elif line[0] in "xX":
-                (bodies[sub] if sub else top).append(line.split())
+            elif line[0] in "xX":       # 'L = 10' read as 'L=10'
+                (bodies[sub] if sub else top).append(re.sub(r"\s*=\s*", "=", line).split())
     out, todo, seen = [top], list(top), set()
     while todo:
         name = _instance(todo.pop(), bodies)
