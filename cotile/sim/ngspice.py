@@ -2,7 +2,9 @@
 
 A bench writes its vectors with `wrdata` (one time column, names in the header) and
 its scalars with `echo RESULT name value`.  Each run lives in its own folder under
-build/<kit>/sim/<bench>/<case>/ with the deck, the kit's side files and the log.
+build/<kit>/sim/<bench>/<case>/ with the deck (deck.cir, as rendered), the kit's side files and
+the log; where the kit runs another text (sky130: its FET cards narrowed, kits/sky130_bins.py),
+that text is run.cir beside it.
 """
 from __future__ import annotations
 

@@ -793,9 +793,8 @@ ledger against the README's figure) failed that landing.  What was done and foun
   only where the row is missing; a run within it does not fail on the listed row (CPU time
   depends on the machine and its load, and the row leaves the list once the CI runner's own
   ledger is within the budget: see the second round below).
-  Next: the benches' accuracy options studied against their figures, and the kit's own
-  ngbehavior on sky130 (its spinit sets hsa; our decks do not; the store's large netlists would
-  parse several times faster).
+  The next steps this paragraph named (the benches' accuracy options, the sky130 parse) were
+  taken in the second round below.
 - **Measured after all of it** (2026-12-18, clean clone of 7f60fa8, 2 cores, the other six idle):
   108.7 CPU-min, make test 58.8 min, the whole .ci/run about 65 min, over the brief's 60 on 2
   cores (README, "CI budget").
