@@ -82,7 +82,16 @@ four dated attempts; docs/decisions.md 20).  How the suite runs:
 idle: exit 0, 1057 tests, none skipped; `make test` **45.4 minutes wall** on 2 CPUs and **82.4
 CPU-min** in the ledger (the budget line: over, a listed miss); the whole `.ci/run`, venv, `pip
 install` and `make unmet` included, **45.8 minutes** (2748 s): the brief's 60 minutes held on 2
-cores in this run.
+cores in this run.  **The next run of the same suite did not hold them**: 06:11-07:13 UTC, a clean
+clone of d5532d9 (c57adac plus sky130_bins reading its files once per process, docs and the
+gate line's wording), the same command on the
+same two cores: exit 0, **113.7 CPU-min**, `make test` **61.1 minutes**, the whole `.ci/run`
+**61.8 minutes** (3707 s).  Its decks took 1.52x the CPU of the same decks an hour earlier (the
+57 decks over 20 CPU-s: 4894 against 3228 CPU-s, read at 06:59, with nothing else of ours
+running); from 07:00 a second copy of the suite ran on two other cores.  **So on 2 cores of
+this kind of machine the brief's 60 minutes are held when the host runs as it did at 05:14 and
+missed when it runs as it did at 06:11**; the work itself was not cut enough to hold them at
+the slower speed (issue 34 stays open).
 
 | test (both kits where two figures) | CPU-min | wall min |
 |---|---|---|

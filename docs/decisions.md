@@ -836,4 +836,14 @@ ledger against the README's figure) failed that landing.  What was done and foun
     each run's figure until the CI runner's own ledger is within the budget.
   - Measured after it (05:14-06:00, clean clone of c57adac, `taskset -c 0,1 bash .ci/run`, the
     other six idle): 82.4 CPU-min, make test 45.4 min, the whole .ci/run 45.8 min, within the
-    brief's 60 on 2 cores.
+    brief's 60 on 2 cores.  The next run (06:11-07:13, d5532d9, the same command): 113.7
+    CPU-min, make test 61.1 min, .ci/run 61.8 min, over them; its decks took 1.52x the CPU of
+    the same decks in the run before.  The brief's 60 minutes on 2 cores are therefore not held
+    at the host's slower speed, and the remaining cost is the work itself (the benches about
+    40 %, sg13g2's top-level and store decks about 23 %).
+  - Next, not done: a budget counted in work rather than CPU time (ngspice's iterations times
+    equations per deck, which does not move with the host, against a figure calibrated on one
+    machine), so that the gate and the README say one thing on every runner; and, where a CI
+    form may measure less than the short form without losing a row: the Monte Carlo's
+    transients on fewer samples (three sky130 samples cost about 6-9 CPU-min), one retention
+    round of the store's CI pattern instead of two (about 3.5 CPU-min on sg13g2).
