@@ -91,7 +91,9 @@ same two cores: exit 0, **113.7 CPU-min**, `make test` **61.1 minutes**, the who
 running); from 07:00 a second copy of the suite ran on two other cores.  **So on 2 cores of
 this kind of machine the brief's 60 minutes are held when the host runs as it did at 05:14 and
 missed when it runs as it did at 06:11**; the work itself was not cut enough to hold them at
-the slower speed (issue 34 stays open).
+the slower speed (issue 34 stays open).  A third run (07:00-07:49, 2bfdb8a, cores 2 and 3, the
+second run beside it until 07:13): exit 0, 88.9 CPU-min, `make test` 47.8 min, `.ci/run` 48.6
+min.
 
 | test (both kits where two figures) | CPU-min | wall min |
 |---|---|---|
