@@ -79,7 +79,7 @@ four dated attempts; docs/decisions.md 20).  How the suite runs:
 
 **Measured 2026-12-18, 05:14-06:00 UTC**, on a clean clone of `main` (commit c57adac),
 `HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run`, the other six cores of this machine
-idle: exit 0, 1057 tests, none skipped; `make test` **45.4 minutes wall** on 2 CPUs and **82.4
+idle but for about a minute of one-core checks on CPU 7: exit 0, 1057 tests, none skipped; `make test` **45.4 minutes wall** on 2 CPUs and **82.4
 CPU-min** in the ledger (the budget line: over, a listed miss); the whole `.ci/run`, venv, `pip
 install` and `make unmet` included, **45.8 minutes** (2748 s): the brief's 60 minutes held on 2
 cores in this run.  **The next run of the same suite did not hold them**: 06:11-07:13 UTC, a clean
