@@ -95,6 +95,8 @@ the slower speed (issue 34 stays open).  A third run (07:00-07:49, 2bfdb8a, core
 second run beside it until 07:13): exit 0, 88.9 CPU-min, `make test` 47.8 min, `.ci/run` 48.6
 min.
 
+Per test, the 05:14 run:
+
 | test (both kits where two figures) | CPU-min | wall min |
 |---|---|---|
 | oscillator short-form benches + spec check, sg13g2 / sky130 | 17.3 / 16.4 | 10.3 / 18.8 |
@@ -108,7 +110,7 @@ min.
 the CI runner's own ledger is within the budget: the same sky130 PVT deck took 25-29 CPU-s alone
 on one CPU at about 04:20, 34-64 CPU-s alone on one CPU at 06:05 (64 on CPU 0, 34 on CPU 6, run one
 after the other), and 76 CPU-s per copy with eight copies at once; the Monte Carlo's transients
-read 40 CPU-s per deck in a 4-core run and 60-76 in this one, with fewer time points.  The
+read 40 CPU-s per deck in a 4-core run and 60-76 in the 05:14 run, with fewer time points.  The
 same suite before this issue's second round of changes (commit ecc82e3) read 78.2 CPU-min on
 4 cores at 03:58 (26.7 min) and, on the machine of the morning's first session, 108.7 CPU-min
 on cores 0 and 1 (make test 58.8 min, `.ci/run` about 65 min: the brief's 60 not held).  What
@@ -118,8 +120,8 @@ its subcircuit expansion, measured in pairs run side by side.
 Earlier runs of the suite as it grew (issues 30-37): the CI run of the landing of 2026-12-17,
 8 CPUs: 126.3 CPU-min, 36.3 min wall (the gate then failed it); this machine, 2 cores with the
 other six busy, 2026-12-18 01:07: 116.4 CPU-min, 63.3 min wall (the same sg13g2 benches test
-read 24.9, 28.0 and 31.9 CPU-min in three runs of 2026-12-17/18, 17.2 and 17.3 in two of
-2026-12-18 morning).  Not in `make test`: the store's short form (`make
+read 24.9, 28.0 and 31.9 CPU-min in three runs of 2026-12-17/18, and 17.2, 17.3, 28.9 and
+25.6 in four of 2026-12-18 from 03:58 to 07:49).  Not in `make test`: the store's short form (`make
 store`, the ci form's benches with more seeds, corners and patterns), `make check-full`, `make
 mc`, `make top` (three corners, extracted views), `make postlayout` and `make store-lib`.
 
