@@ -351,3 +351,33 @@ def test_systematic_offset_limit_keeps_three_sigma_inside_the_static_limit():
     assert mc.systematic_offset_check(fig, lim)
     fig["offset_V"]["42.0"] = 0.0040
     assert not mc.systematic_offset_check(fig, lim)
+
+
+def test_the_ci_form_measures_one_half_period_and_the_short_form_two(monkeypatch, tmp_path):
+    """spec/conditions.toml [mc.forms.*] halves reaches the calibration transients: run_mc hands
+    the form's count to calibrate_samples (a stand-in here records it; no ngspice), and a plan
+    of one half period per code ends sooner than one of two."""
+    from types import SimpleNamespace
+    from cotile import characterise
+    from cotile.sim import benches
+    assert mc.form_args("sky130", "ci")["n_halves"] == 1
+    assert mc.form_args("sky130", "short")["n_halves"] == 2 and mc.form_args("sky130", "long")["n_halves"] == 2
+    seen = {}
+    monkeypatch.setattr(mc, "dc_samples", lambda ctx, n, seed0, lim, **kw: ([{"offset": {"ok": True}} for _ in range(n)], None))
+    monkeypatch.setattr(mc, "offset_limits", lambda *a, **k: {})
+    monkeypatch.setattr(characterise, "calibrate_samples", lambda ctx, seeds, **kw: seen.update(kw) or {})
+    kit = get_kit("sky130")
+    ctx = SimpleNamespace(kit=kit, build=tmp_path, mc_models=lambda *a, **k: [])
+    comp = dict(ctx=ctx, design=SimpleNamespace(predictions={}))
+    for form, want in (("ci", 1), ("short", 2)):
+        args = dict(mc.form_args("sky130", form), n=2, n_tran=1, n_ladder=0, with_typical=False)
+        try:
+            mc.run_mc("sky130", comp=comp, out_dir=tmp_path / form, **args)
+        except Exception:
+            pass                          # what follows the transients needs real results; the hand-over is read
+        assert seen.get("n_halves") == want, (form, seen)
+    b = tmp_path / "b"
+    c = benches.Ctx(kit, b, b / "osc_bench.sp", b / "osc_split.sp", "model")
+    one = characterise._cal_case(c, "cal", "tt", n_halves=1)[1][1]
+    two = characterise._cal_case(c, "cal", "tt", n_halves=2)[1][1]
+    assert one < two
