@@ -14,6 +14,102 @@ sys.path.insert(0, str(ROOT))
 # netgen, KLayout) is recorded and the costliest are printed at the end of the run.
 _LEDGER = []
 
+# ---------------------------------------------------------------- make test's three processes
+# tests/run.py runs the suite as three pytest processes side by side, one per group: each kit's
+# tests, and the kit-free tests ("unit").  A kit's build folder (build/<kit>/...) is written
+# by one process only, so a test's group is the kit it builds: the kit named in its id, else its
+# build_kit marker; every other test is kit-free and may neither read nor write a kit's build
+# folder (the write guard below fails it if it does).  COTILE_TEST_GROUP selects one group.
+KITS = ("sg13g2", "sky130")        # in this order: an id naming both belongs to sg13g2 (as before)
+GROUPS = (*KITS, "unit")
+_GROUP = os.environ.get("COTILE_TEST_GROUP")
+
+
+def group_of(item) -> str:
+    """The process a test runs in: the first kit its id names, else its build_kit marker (of the
+    test or its module), else 'unit'."""
+    named = next((k for k in KITS if k in item.nodeid), None)
+    if named:
+        return named
+    mark = item.get_closest_marker("build_kit")
+    if mark:
+        if not mark.args or mark.args[0] not in KITS:
+            raise pytest.UsageError(f"{item.nodeid}: build_kit names one of {KITS}, got {mark.args}")
+        return mark.args[0]
+    return "unit"
+
+
+def pytest_configure(config):
+    config.addinivalue_line("markers", "build_kit(kit): the test writes build/<kit>/ (its netlists, runs or "
+                                       "library copy) without naming the kit in its id: it runs in that kit's process")
+    if _GROUP is not None and _GROUP not in GROUPS:
+        raise pytest.UsageError(f"COTILE_TEST_GROUP={_GROUP!r}: use one of {', '.join(GROUPS)}")
+
+
+def pytest_collection_modifyitems(config, items):
+    if _GROUP is None:
+        return
+    keep = [i for i in items if group_of(i) == _GROUP]
+    drop = [i for i in items if group_of(i) != _GROUP]
+    if drop:
+        config.hook.pytest_deselected(items=drop)
+        items[:] = keep
+
+
+# The write guard of the kit-free process: an audit hook (PEP 578) sees every file the Python
+# side opens, creates, renames or removes; a path under build/<kit>/ outside the shared caches
+# fails the test that touched it.  The caches are build/<kit>/pdk/sections/ (and its bins/):
+# files named by their content, written through a temporary name unique to the process and
+# thread, then renamed, so that any process may write them (cotile/kits/sky130.py
+# section_library, cotile/kits/sky130_bins.py).  A tool a test starts (ngspice, Magic) writes
+# into folders the Python side made first, so the guard sees those too.
+_KIT_BUILDS = tuple(str(ROOT / "build" / k) + os.sep for k in KITS)
+_SHARED_CACHES = tuple(str(ROOT / "build" / k / "pdk" / "sections") + os.sep for k in KITS)
+_TOUCHED: list = []
+
+
+def _touched(event, args):
+    if event == "open":
+        path = args[0]
+    elif event in ("os.mkdir", "os.remove", "os.rmdir", "shutil.rmtree", "os.listdir", "os.scandir"):
+        path = args[0]
+    elif event in ("os.rename", "os.symlink", "shutil.copytree", "shutil.copyfile"):
+        path = args[1]
+    else:
+        return
+    if path is None or isinstance(path, int):
+        return
+    try:
+        p = os.path.abspath(os.fsdecode(path))
+    except (TypeError, ValueError):
+        return
+    if not p.startswith(_KIT_BUILDS) or p.startswith(_SHARED_CACHES):
+        return
+    if event == "os.mkdir" and any(c.startswith(p + os.sep) for c in _SHARED_CACHES):
+        return              # a cache's parent folder (mkdir parents=True)
+    _TOUCHED.append(f"{event} {p}")
+
+
+if _GROUP == "unit":
+    sys.addaudithook(_touched)
+
+
+@pytest.hookimpl(tryfirst=True)
+def pytest_runtest_setup(item):
+    _TOUCHED.clear()        # what a test touched: its setup (module fixtures too), call and teardown
+
+
+@pytest.hookimpl(hookwrapper=True)
+def pytest_runtest_makereport(item, call):
+    outcome = yield
+    rep = outcome.get_result()
+    if _GROUP == "unit" and call.when == "teardown" and _TOUCHED and not rep.failed:
+        rep.outcome = "failed"
+        rep.longrepr = (f"{item.nodeid} is in the kit-free process but touched a kit's build folder "
+                        f"({_TOUCHED[0]}{f' and {len(_TOUCHED) - 1} more' if len(_TOUCHED) > 1 else ''}): name "
+                        "the kit in its id or mark it @pytest.mark.build_kit(kit), so that it runs in that kit's "
+                        "process")
+
 
 def _cpu() -> float:
     s, c = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)

@@ -1,21 +1,25 @@
-"""`make test`: the whole suite as two pytest processes side by side, then one CPU ledger held
+"""`make test`: the whole suite as three pytest processes side by side, then one CPU ledger held
 against the budget the README states.
 
-Why two: most of the suite's CPU is in chains of simulation stages (calibrate, then run at the
-trimmed code; phase 1, then phase 2), each stage as long as its slowest deck, so one process
-leaves a core idle for much of the run.  The tests are split by kit: every test whose name
-holds "sg13g2" in one process, the rest (sky130 and the kit-free unit tests) in the other.  A
-kit's build folders (build/<kit>/...) are written by one process only; each has its own pytest
-temporary folder.  Both run their decks on every CPU this process may use, so when one ends
-early the other has the machine; the two share one deck slot per physical core
-(cotile/sim/slots.py), so that together they never run more decks than there are cores.
+Why several: most of the suite's CPU is in chains of simulation stages (calibrate, then run at
+the trimmed code; phase 1, then phase 2), each stage as long as its slowest deck, so one
+process leaves a core idle for much of the run.  The tests are split into groups
+(tests/conftest.py group_of): each kit's tests (the kit named in the test's id, or its build_kit
+marker) and the kit-free tests ("unit").  A kit's build folders (build/<kit>/...) are written by
+one process only; the kit-free process fails a test that touches one (conftest's guard).  Each
+process has its own pytest temporary folder.  All run their decks and sign-off tools on every
+CPU this process may use, and share one deck slot per physical core (cotile/sim/slots.py), so
+that together they never run more decks than there are cores; the kit-free tests, mostly
+Python, fill the time a kit's chain waits on its slowest deck (with two processes, the
+kit-free tests ran in the sky130 one, which then ended 11 minutes after the sg13g2 one on 2
+cores: README, "CI budget").
 
 The ledger: each process writes one line per test (CPU-s of the test and of every tool it ran,
-wall-s, node id: tests/conftest.py); the two are merged, printed, and the total is held against
+wall-s, node id: tests/conftest.py); the lines are merged, printed, and the total is held against
 the README's budget ("must fit **N CPU-minutes**").  Over the budget, `make test` fails unless
 spec/unmet.toml lists the miss (block ci, row cpu_budget), as every listed miss does not fail CI.
-Exit status: non-zero if either process failed, or the ledger is missing or empty, or it is over
-a budget whose miss is not listed.
+Exit status: non-zero if any process failed, or a ledger is missing or empty, or it is over a
+budget whose miss is not listed.
 """
 from __future__ import annotations
 
@@ -31,7 +35,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 from cotile import unmet  # noqa: E402  (the runner is started as a script)
 from cotile.sim import slots  # noqa: E402
-GROUPS = {"sky130+unit": "not sg13g2", "sg13g2": "sg13g2"}
+GROUPS = ("sky130", "sg13g2", "unit")      # tests/conftest.py GROUPS
 
 
 def budget_cpu_min(readme: Path = ROOT / "README.md") -> float:
@@ -104,13 +108,14 @@ def main(argv=None) -> int:
     shared = slots.setup(out / "slots", slots.physical_cores())
     t0 = time.time()
     procs = {}
-    for tag, expr in GROUPS.items():
+    for tag in GROUPS:
         ledger = out / f"ledger_{tag}.tsv"
         ledger.unlink(missing_ok=True)
-        # unbuffered: the two processes' progress lines reach the console as they come
-        env = dict(os.environ, PYTHONPATH=str(ROOT), COTILE_CPU_LEDGER=str(ledger), PYTHONUNBUFFERED="1", **shared)
+        # unbuffered: the processes' progress lines reach the console as they come
+        env = dict(os.environ, PYTHONPATH=str(ROOT), COTILE_CPU_LEDGER=str(ledger), PYTHONUNBUFFERED="1",
+                   COTILE_TEST_GROUP=tag, **shared)
         paths = [] if any(a.endswith(".py") or "::" in a for a in extra) else [str(ROOT / "tests")]
-        cmd = [sys.executable, "-m", "pytest", "-q", "-p", "no:cacheprovider", "-k", expr,
+        cmd = [sys.executable, "-m", "pytest", "-q", "-p", "no:cacheprovider",
                f"--basetemp={out / ('tmp_' + tag)}", *extra, *paths]
         procs[tag] = (subprocess.Popen(cmd, cwd=ROOT, env=env, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
                                        text=True, bufsize=1), ledger)

@@ -18,6 +18,10 @@ from cotile.signoff import faults, flow, klayout, magic, netgen, postlayout_osc,
 
 ROOT = Path(__file__).resolve().parents[1]
 BUILD = ROOT / "build" / "test_layout"
+# The whole module runs in make test's sky130 process (tests/conftest.py): its module fixtures
+# draw into BUILD, which one process only may write, and two of its tests write build/sky130
+# (the library copy with the xhigh_po card TC; the post-layout page's netlists and runs).
+pytestmark = pytest.mark.build_kit("sky130")
 KIT = get_kit("sky130")
 LAY = KIT.layout
 

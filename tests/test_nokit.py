@@ -41,11 +41,12 @@ def make_targets() -> list[str]:
 
 
 def _snapshot() -> dict:
-    """Every file under build/ but the folders that the suite's other process writes while this
-    test runs (make test runs two pytest processes side by side, tests/run.py): a kit's own
-    folder and the test runner's.  An unknown kit has no folder of its own to write into."""
+    """Every file under build/ but the folders that the suite's other processes write while this
+    test runs (make test runs three pytest processes side by side, tests/run.py): a kit's own
+    folder, the test runner's, and the scratch folders of test modules (build/test_*).  An
+    unknown kit has no folder of its own to write into."""
     build = ROOT / "build"
-    busy = {build / k for k in KITS} | {build / "tests"}
+    busy = {build / k for k in KITS} | {build / "tests"} | set(build.glob("test_*"))
     return {str(p): (p.stat().st_mtime_ns, p.stat().st_size) for p in build.rglob("*")
             if not any(p == b or b in p.parents for b in busy)} if build.exists() else {}
 
