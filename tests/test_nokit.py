@@ -46,9 +46,14 @@ def _snapshot() -> dict:
     folder, the test runner's, and the scratch folders of test modules (build/test_*).  An
     unknown kit has no folder of its own to write into."""
     build = ROOT / "build"
-    busy = {build / k for k in KITS} | {build / "tests"} | set(build.glob("test_*"))
-    return {str(p): (p.stat().st_mtime_ns, p.stat().st_size) for p in build.rglob("*")
-            if not any(p == b or b in p.parents for b in busy)} if build.exists() else {}
+    if not build.exists():
+        return {}
+    busy = {build / k for k in KITS} | {build / "tests"}
+    # the busy folders are not even listed: the kit-free process may not read a kit's folder
+    # (tests/conftest.py)
+    tops = [p for p in build.iterdir() if p not in busy and not p.name.startswith("test_")]
+    files = [q for p in tops for q in ([p] + (list(p.rglob("*")) if p.is_dir() else []))]
+    return {str(q): (q.stat().st_mtime_ns, q.stat().st_size) for q in files}
 
 
 def _one_line(p) -> str:

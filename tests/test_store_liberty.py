@@ -145,8 +145,8 @@ def checked(request, tmp_path_factory):
     --kit K --write`), each held to the committed library and to the decks the product renders
     now (lc.stored); one deck per kit is simulated again below
     (test_the_stored_readings_are_what_the_check_simulates_today).  Parametrized by kit, so that
-    make test's two processes (`-k sg13g2` and `-k "not sg13g2"`, tests/run.py) each read only
-    their kit's: every test that reads it carries the kit in its id."""
+    each of make test's kit processes (tests/run.py, tests/conftest.py group_of) reads only its
+    kit's: every test that reads it carries the kit in its id."""
     k = request.param
     folder = tmp_path_factory.mktemp(f"liberty_check_{k}")
     return k, {(k, c): lc.stored(k, c, lib_text(k, c), folder) for c in POINTS}

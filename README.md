@@ -62,10 +62,15 @@ four dated attempts; docs/decisions.md 20).  How the suite runs:
 
 - every ngspice run has one thread (`set num_threads=1`, written beside every deck: ngspice's
   default of two threads cost 3-10x the CPU when decks ran side by side, docs/decisions.md 16);
-- `make test` is two pytest processes side by side (`tests/run.py`): sg13g2's tests, and the
-  rest; a kit's build folders are written by one process only.  Both run decks on the CPUs they
-  may use and share one deck slot per physical core (`cotile/sim/slots.py`), so together they
-  never run more decks or sign-off tools than there are cores;
+- `make test` is three pytest processes side by side (`tests/run.py`): sky130's tests,
+  sg13g2's, and the kit-free ones (a test's group: the kit its id names, else its `build_kit`
+  marker, else kit-free; `tests/conftest.py`).  A kit's build folders are written by its own
+  process only: the kit-free process fails a test that opens, lists or writes one
+  (`tests/test_groups.py`).  All run decks on the CPUs they may use and share one deck slot per
+  physical core (`cotile/sim/slots.py`), so together they never run more decks or sign-off
+  tools than there are cores; the kit-free tests, mostly Python, fill the time a kit's chain of
+  stages waits on its slowest deck (with two processes they ran in the sky130 one, which then
+  ended 11 minutes after the sg13g2 one: the 05:14 run below);
 - at the end it prints a CPU ledger (every test over 1 CPU-s: CPU-minutes, its own and its
   tools', and wall minutes) and holds the total against the figure in bold above: over it,
   `make test` fails unless spec/unmet.toml lists the miss (block `ci`, row `cpu_budget`); a
