@@ -143,12 +143,47 @@ def _row(m: dict, corner, temp) -> dict:
 
 
 def _pvt_case(ctx, name, corner, temp, vdds, code, seed=None, sub="pvt", tc_mode=None,
-              n_halves=2, draw="device"):
-    """VDD stepped through `vdds` inside one transient at the trimmed code."""
+              n_halves=2, draw="device", th=None):
+    """VDD stepped through `vdds` inside one transient at the trimmed code; th: the half period
+    measured at this code, for a plan sized from it (benches.plan_segments)."""
     segs, tstop = benches.plan_segments([(v, code) for v in vdds], n_halves=n_halves,
-                                        settle_start=ctx.kit.tran_settle_start)
+                                        settle_start=ctx.kit.tran_settle_start, th=th, kit=ctx.kit)
     return benches.osc_case(ctx, name, corner, temp, vdds[0], code, tstop, segments=segs, mc_seed=seed,
                             sub=sub, tc_mode=tc_mode, mc_draw=draw), (segs, tstop)
+
+
+def trimmed_half_period(cal: dict) -> float | None:
+    """The half period at the trimmed code from a two-point calibration (_cal_result): the
+    period is linear in N (chapter 5), so the line through the two measured periods read at
+    the code; None without a calibration."""
+    if not cal.get("ok") or not cal.get("t1") or not cal.get("t2") or cal.get("code") is None:
+        return None
+    c1, c2 = cal_codes()
+    return 0.5 * (cal["t1"] + (cal["code"] - c1) / (c2 - c1) * (cal["t2"] - cal["t1"]))
+
+
+def _missed(run, plan) -> bool:
+    """A run that finished but whose plan left a window short of crossings."""
+    return bool(getattr(run, "ok", False)) and not all(m.get("ok") for m in _segments(run, plan))
+
+
+def rerun_missed(runs: dict, plans: dict, wide: dict, kit, label: str) -> list[str]:
+    """Runs whose plan came from a known half period (plan_segments' th) and left a window short
+    of crossings, run again with the plan sized without it (`wide`: key -> (case, plan)).  Their
+    run and plan replace the first ones in `runs` and `plans` (each value of `plans` a tuple
+    whose last item is the segment plan).  A run that failed is not run again: the wide plan
+    would not mend it.  Returns the keys run again."""
+    again = [k for k in wide if _missed(runs[k], plans[k][-1])]
+    if not again:
+        return []
+    flow.say(f"[{kit.name}] {len(again)} runs whose windows missed a crossing, again with the wide plan: "
+             + ", ".join(again))
+    b = benches.run([wide[k][0] for k in again], kit, f"{label} (wide plan)")
+    for k in again:
+        case, plan = wide[k]
+        runs[k] = b[case[0]]
+        plans[k] = plans[k][:-1] + (plan,)
+    return again
 
 
 def calibrate_samples(ctx, seeds, corner: str | None = None, temps=None, vdds=None, label: str = "Monte Carlo",
@@ -172,17 +207,22 @@ def calibrate_samples(ctx, seeds, corner: str | None = None, temps=None, vdds=No
         plans[s] = plan
     a = benches.run(cases, kit, f"{label}: calibration (codes {', '.join(map(str, cal_codes()))})")
     out = {s: dict(cal=_cal_result(a[_key("cal", corner, "s", s)], plans[s]), rows=[]) for s in seeds}
-    cases, plans = [], {}
+    cases, plans, wide = [], {}, {}
     for s in seeds:
         if not out[s]["cal"].get("ok"):
             continue
+        th = trimmed_half_period(out[s]["cal"])
         for t in temps:
             k = _key("pvt", corner, "s", s, t)
-            case, plan = _pvt_case(ctx, k, corner, t, list(vdds), out[s]["cal"]["code"], seed=s, sub=sub,
-                                   n_halves=n_halves, draw=draw)
+            args = (ctx, k, corner, t, list(vdds), out[s]["cal"]["code"])
+            kw = dict(seed=s, sub=sub, n_halves=n_halves, draw=draw)
+            case, plan = _pvt_case(*args, th=th, **kw)
             cases.append(case)
             plans[k] = (s, t, plan)
+            if th is not None:
+                wide[k] = _pvt_case(ctx, k + "_wide", *args[2:], **kw)
     b = benches.run(cases, kit, f"{label}: trimmed code over {', '.join(f'{t:g}' for t in temps)} C x VDD")
+    rerun_missed(b, plans, wide, kit, f"{label}: trimmed code")
     for k, (s, t, plan) in plans.items():
         out[s]["rows"] += [_row(m, corner, t) for m in _segments(b[k], plan)]
     for s in seeds:
@@ -224,17 +264,28 @@ def stage_a_cases(ctx, form: str):
     return cases, cal_plans
 
 
-def stage_b_cases(ctx, form: str, codes: dict, noise: dict | None):
+def stage_b_cases(ctx, form: str, codes: dict, noise: dict | None, halves: dict | None = None):
     """Stage B of a form at the trimmed codes (`codes`: corner -> code, None where the trim
     failed): transient noise, the PVT points, the current over temperature, the enable bench
-    and (extras) the other tc_modes.  Returns (cases, plans: name -> (kind, corner or mode,
-    temperature, segment plan))."""
+    and (extras) the other tc_modes.  `halves`: corner -> the half period at its trimmed code
+    (trimmed_half_period), which sizes the PVT and current runs' plans (benches.plan_segments).
+    Returns (cases, plans: name -> (kind, corner or mode, temperature, segment plan), wide:
+    name -> (case, plan) of the same run sized without it, for rerun_missed)."""
     kit = ctx.kit
     osc = osc_conditions()
     typ, t_trim, vn = osc["typical_corner"], osc["trim_temp"], kit.vdd_nom
     extras = conditions.form("oscillator", form)["extras"]
     nh = 2 if extras else 1
-    cases, plans = [], {}
+    cases, plans, wide = [], {}, {}
+
+    def planned(kind, k, c, temp, vdds, code, **kw):
+        th = (halves or {}).get(c)
+        case, plan = _pvt_case(ctx, k, c, temp, vdds, code, th=th, **kw)
+        cases.append(case)
+        plans[k] = (kind, c, temp, plan)
+        if th is not None:
+            wide[k] = _pvt_case(ctx, k + "_wide", c, temp, vdds, code, **kw)
+
     if noise:
         cases.append(_jitter_case(ctx, noise, codes.get(typ)))
     for c in corner_set(kit, form=form):
@@ -242,19 +293,13 @@ def stage_b_cases(ctx, form: str, codes: dict, noise: dict | None):
         if code is None:
             continue
         for temp, vdds in _pvt_points(c, kit, form):
-            k = _key("pvt", c, temp)
             # the current rows read the nominal-VDD segments: whole output periods there (the
             # output's C V is drawn in every second half period)
-            case, plan = _pvt_case(ctx, k, c, temp, vdds, code, n_halves=nh if kit.vdd_nom not in vdds else 2)
-            cases.append(case)
-            plans[k] = ("pvt", c, temp, plan)
+            planned("pvt", _key("pvt", c, temp), c, temp, vdds, code, n_halves=nh if kit.vdd_nom not in vdds else 2)
         for temp in osc["current_temps"]:
             # whole output periods, and the first half period after the enable dropped (with one
             # half period and none dropped the ff ratio read 1.26x against 1.18x)
-            k = _key("itemp", c, temp)
-            case, plan = _pvt_case(ctx, k, c, temp, [vn], code, sub="itemp")
-            cases.append(case)
-            plans[k] = ("itemp", c, temp, plan)
+            planned("itemp", _key("itemp", c, temp), c, temp, [vn], code, sub="itemp")
     if codes.get(typ) is not None:
         code = codes[typ]
         cases.append(benches.osc_case(ctx, "enable", typ, t_trim, vn, code, 240e-6,
@@ -265,7 +310,7 @@ def stage_b_cases(ctx, form: str, codes: dict, noise: dict | None):
                 case, plan = _pvt_case(ctx, k, typ, temp, [vn], code, sub="tcmode", tc_mode=mode)
                 cases.append(case)
                 plans[k] = ("tcmode", mode, temp, plan)
-    return cases, plans
+    return cases, plans, wide
 
 
 def run(kit_name: str, full: bool = False, extras: bool = True, form: str | None = None) -> dict:
@@ -324,8 +369,10 @@ def run(kit_name: str, full: bool = False, extras: bool = True, form: str | None
     res["noise"] = noise
 
     # ---------------- stage B
-    cases, plans = stage_b_cases(ctx, form, {c: cal[c].get("code") for c in corners}, noise)
+    cases, plans, wide = stage_b_cases(ctx, form, {c: cal[c].get("code") for c in corners}, noise,
+                                       {c: trimmed_half_period(cal[c]) for c in corners})
     b = benches.run(cases, kit, "stage B (PVT at the trimmed code, current vs T, enable, jitter)")
+    res["replanned"] = rerun_missed(b, plans, wide, kit, "stage B")
 
     pvt, itemp, tcmode = {}, {}, {}
     for k, (kind, c, temp, plan) in plans.items():

@@ -81,6 +81,12 @@ class Kit:
     grid: float = 0.005               # manufacturing grid (um): every drawn length sits on it
     tran_op_options: tuple = ()       # .option words for the oscillator transients' operating point
     tran_settle_start: int = 1        # half periods dropped after the enable in a segmented transient
+    # the start-up after the enable, as a segmented transient's plan predicts it when the half
+    # period is known (sim/benches.plan_segments): the crossings it leaves before the first
+    # whole half period, counted from 2 us as measure.segments counts, and the time after the
+    # enable by which they have happened (or, with none counted, the start-up crossing's time)
+    tran_start_crossings: int = 0
+    tran_start_time: float = 0.6e-6
     tran_trtol: int = 3               # truncation-error factor of the oscillator transients
                                       # (docs/decisions.md 9: +-35 ppm scatter; 5 and up mis-clock
                                       # the toggle flip-flop); a run that loses its step is

@@ -102,6 +102,11 @@ class SG13G2(Kit):
         # (the same bench at 1: 1.28x).  The calibration runs at ss and ff also lost their step
         # at the enable edge (node nbias) at 3.  Not yet explained; 1 until it is.
         self.tran_trtol = 1
+        # the enable's start-up crossing comes 0.29-0.54 us after it, before measure.segments
+        # counts (2 us): none counted (the CI decks of 2026-12-18: tt, ss, ff, codes 64-124,
+        # -15..55 C, 1.08-1.32 V); the plan's time for it, with margin
+        self.tran_start_crossings = 0
+        self.tran_start_time = 0.6e-6
         self.nfet_name = "sg13_lv_nmos"
 
         # ---- store (issue 5): standard cells of the 8T store's periphery, by reference.

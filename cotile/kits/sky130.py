@@ -142,6 +142,12 @@ class SKY130(Kit):
         # ss, ff, VDD min and max); code 128 at -15..55 C one half period sooner.  Dropping 4 leaves
         # <= 160 ppm, below the +-300 ppm scatter of trtol 3 (the 0.42/10 um unit needed 1)
         self.tran_settle_start = 4
+        # the enable leaves a short crossing 2.7-3.4 us after it, counted from 2 us, and at VDD
+        # min and some codes a second one 1.8-2.3 us later (the CI decks of 2026-12-18: tt, ss,
+        # ff, three Monte Carlo draws, codes 64-97, -15..55 C, 1.62 and 1.8 V).  The plan takes
+        # the one: with two, a window holds one crossing more than it measures
+        self.tran_start_crossings = 1
+        self.tran_start_time = 3.5e-6
         self.switch_stack = 1                 # nfet_01v8 off-current is pA: one switch is enough
         self.ladder_sw_w, self.ladder_sw_l = 1.0, 0.5
         self.dis_sw_w, self.dis_sw_l, self.dis_stack = 0.42, 0.5, 1

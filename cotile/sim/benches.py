@@ -129,7 +129,15 @@ def half_period_estimate(code: int, margin: float = 1.2) -> float:
     return 0.5 / 32768.0 * period.r_total(code) / period.r_total(period.CODE_NOMINAL) * margin
 
 
-def plan_segments(conditions, n_halves: int = 2, settle_start: int = 1):
+# Where a segment ends when the half period is known (plan_segments' th): this far past the
+# predicted last crossing it needs, in half periods.  The prediction runs late by the start's
+# short first half (5-25 % of one) and may be off by a few % per half period either way; 0.35
+# puts the end, and the next segment's supply step, 0.35-0.6 half periods after that crossing,
+# well before the next one (measured on both kits' CI decks, docs/decisions.md 20).
+TIGHT_END = 0.35
+
+
+def plan_segments(conditions, n_halves: int = 2, settle_start: int = 1, th: float | None = None, kit=None):
     """Segments (t_start, vdd, code, settle) of one transient for a list of (vdd, code).
 
     The first segment holds the start-up (first ramp from the enable edge) and drops one
@@ -140,7 +148,18 @@ def plan_segments(conditions, n_halves: int = 2, settle_start: int = 1):
     after a code change one more is dropped (the first was 800 ppm off: V_REF and the
     comparator settle).  Each segment then measures `n_halves`.  `settle_start`: half periods
     dropped after the enable (the kit module's tran_settle_start: how long the bias takes).
+
+    Without `th` each segment is sized from the code's half period estimated by R scaling with
+    20 % margin (half_period_estimate), since a corner or a draw can be that far off: windows
+    then hold 1-3 crossings more than they measure (18-25 % of a CI deck's crossings, each
+    ~900 time points).  With `th`, the half period measured at this code (the calibration's, at
+    the trim point), the plan predicts the crossings (the kit's start-up: `kit`
+    tran_start_crossings and tran_start_time) and ends each segment TIGHT_END past the last one
+    it needs; one code only.  A window that still misses a crossing measures not ok, and the
+    caller reruns the deck without `th` (characterise.run_planned).
     Returns (segments, t_stop)."""
+    if th is not None:
+        return _plan_tight(conditions, n_halves, settle_start, th, kit)
     segs, t = [], 0.0
     prev = None
     for k, (vdd, code) in enumerate(conditions):
@@ -152,6 +171,30 @@ def plan_segments(conditions, n_halves: int = 2, settle_start: int = 1):
         else:
             t += T_VDD_STEP + (1 + settle + n_halves + 0.3) * th
         prev = (vdd, code)
+    return segs, t
+
+
+def _plan_tight(conditions, n_halves: int, settle_start: int, th: float, kit):
+    """plan_segments with a known half period `th` (one code).  Crossing k of the first window
+    (counted from measure.segments' t_from, 2 us) comes at about
+        T_EN + tran_start_time + (k - tran_start_crossings + 1) th,
+    late by the short first half; the first window needs k = settle_start + n_halves.  A later
+    segment's step lands 0.35-0.6 th after a crossing, so the half it falls in ends 0.4-0.65 th
+    later, and settle + n_halves more follow: each later window is (1 + settle + n_halves) th."""
+    codes = {c for _, c in conditions}
+    if len(codes) != 1:
+        raise ValueError(f"a plan from a known half period holds one code, got {sorted(codes)}")
+    if not th > 0:
+        raise ValueError(f"half period {th!r}: not a positive number")
+    segs, t = [], 0.0
+    for k, (vdd, code) in enumerate(conditions):
+        settle = settle_start if k == 0 else 0
+        segs.append((t, vdd, code, settle))
+        if k == 0:
+            last = settle + n_halves
+            t = T_EN + kit.tran_start_time + (last - kit.tran_start_crossings + 1 + TIGHT_END) * th
+        else:
+            t += (1 + settle + n_halves) * th
     return segs, t
 
 
