@@ -147,7 +147,8 @@ def _pvt_case(ctx, name, corner, temp, vdds, code, seed=None, sub="pvt", tc_mode
     """VDD stepped through `vdds` inside one transient at the trimmed code; th: the half period
     measured at this code, for a plan sized from it (benches.plan_segments)."""
     segs, tstop = benches.plan_segments([(v, code) for v in vdds], n_halves=n_halves,
-                                        settle_start=ctx.kit.tran_settle_start, th=th, kit=ctx.kit)
+                                        settle_start=ctx.kit.tran_settle_start, th=th, kit=ctx.kit,
+                                        settle_supply=ctx.kit.tran_settle_supply)
     return benches.osc_case(ctx, name, corner, temp, vdds[0], code, tstop, segments=segs, mc_seed=seed,
                             sub=sub, tc_mode=tc_mode, mc_draw=draw), (segs, tstop)
 

@@ -81,6 +81,7 @@ class Kit:
     grid: float = 0.005               # manufacturing grid (um): every drawn length sits on it
     tran_op_options: tuple = ()       # .option words for the oscillator transients' operating point
     tran_settle_start: int = 1        # half periods dropped after the enable in a segmented transient
+    tran_settle_supply: int = 0       # and after a supply step (the one the step falls in aside)
     # the start-up after the enable, as a segmented transient's plan predicts it when the half
     # period is known (sim/benches.plan_segments): the crossings it leaves before the first
     # whole half period, counted from 2 us as measure.segments counts, and the time after the

@@ -148,6 +148,11 @@ class SKY130(Kit):
         # the one: with two, a window holds one crossing more than it measures
         self.tran_start_crossings = 1
         self.tran_start_time = 3.5e-6
+        # after a supply step (1.62 -> 1.98 V, tt, 20 C, code 88, 2026-12-18) the first whole half
+        # period read +256 ppm from the settled value of a 220 us run (15.2313 us, the mean of
+        # seven), the second +52 ppm: the bias's tau again, so one more is dropped (sg13g2's
+        # first read -72 ppm: none)
+        self.tran_settle_supply = 1
         self.switch_stack = 1                 # nfet_01v8 off-current is pA: one switch is enough
         self.ladder_sw_w, self.ladder_sw_l = 1.0, 0.5
         self.dis_sw_w, self.dis_sw_l, self.dis_stack = 0.42, 0.5, 1

@@ -137,17 +137,19 @@ def half_period_estimate(code: int, margin: float = 1.2) -> float:
 TIGHT_END = 0.35
 
 
-def plan_segments(conditions, n_halves: int = 2, settle_start: int = 1, th: float | None = None, kit=None):
+def plan_segments(conditions, n_halves: int = 2, settle_start: int = 1, th: float | None = None, kit=None,
+                  settle_supply: int = 0):
     """Segments (t_start, vdd, code, settle) of one transient for a list of (vdd, code).
 
     The first segment holds the start-up (first ramp from the enable edge) and drops one
     half period.  A later segment begins with a supply and/or code change (ramped over
     T_VDD_STEP); measurement starts at the first crossing after the ramp, so the half
-    period the change fell in is never measured.  After a supply change alone the next
-    half period is already settled (measured: within 40 ppm of a separate run, both kits);
-    after a code change one more is dropped (the first was 800 ppm off: V_REF and the
-    comparator settle).  Each segment then measures `n_halves`.  `settle_start`: half periods
-    dropped after the enable (the kit module's tran_settle_start: how long the bias takes).
+    period the change fell in is never measured.  After a supply change alone `settle_supply`
+    more are dropped (the kit module's tran_settle_supply: sky130's bias takes one, sg13g2's
+    none; docs/decisions.md 20); after a code change one more is dropped (the first was 800
+    ppm off: V_REF and the comparator settle).  Each segment then measures `n_halves`.
+    `settle_start`: half periods dropped after the enable (the kit module's
+    tran_settle_start: how long the bias takes).
 
     Without `th` each segment is sized from the code's half period estimated by R scaling with
     20 % margin (half_period_estimate), since a corner or a draw can be that far off: windows
@@ -159,12 +161,12 @@ def plan_segments(conditions, n_halves: int = 2, settle_start: int = 1, th: floa
     caller reruns the deck without `th` (characterise.run_planned).
     Returns (segments, t_stop)."""
     if th is not None:
-        return _plan_tight(conditions, n_halves, settle_start, th, kit)
+        return _plan_tight(conditions, n_halves, settle_start, th, kit, settle_supply)
     segs, t = [], 0.0
     prev = None
     for k, (vdd, code) in enumerate(conditions):
         th = half_period_estimate(code)
-        settle = settle_start if prev is None else 1 if code != prev[1] else 0
+        settle = settle_start if prev is None else 1 if code != prev[1] else settle_supply
         segs.append((t, vdd, code, settle))
         if k == 0:
             t = T_EN + (1 + settle + n_halves + 0.4) * th
@@ -174,13 +176,14 @@ def plan_segments(conditions, n_halves: int = 2, settle_start: int = 1, th: floa
     return segs, t
 
 
-def _plan_tight(conditions, n_halves: int, settle_start: int, th: float, kit):
+def _plan_tight(conditions, n_halves: int, settle_start: int, th: float, kit, settle_supply: int = 0):
     """plan_segments with a known half period `th` (one code).  Crossing k of the first window
     (counted from measure.segments' t_from, 2 us) comes at about
         T_EN + tran_start_time + (k - tran_start_crossings + 1) th,
     late by the short first half; the first window needs k = settle_start + n_halves.  A later
-    segment's step lands 0.35-0.6 th after a crossing, so the half it falls in ends 0.4-0.65 th
-    later, and settle + n_halves more follow: each later window is (1 + settle + n_halves) th."""
+    segment's step lands 0.25-0.6 th after a crossing, so the half it falls in ends 0.4-0.75 th
+    later, and settle_supply + n_halves more follow: each later window is (1 + settle_supply +
+    n_halves) th."""
     codes = {c for _, c in conditions}
     if len(codes) != 1:
         raise ValueError(f"a plan from a known half period holds one code, got {sorted(codes)}")
@@ -188,7 +191,7 @@ def _plan_tight(conditions, n_halves: int, settle_start: int, th: float, kit):
         raise ValueError(f"half period {th!r}: not a positive number")
     segs, t = [], 0.0
     for k, (vdd, code) in enumerate(conditions):
-        settle = settle_start if k == 0 else 0
+        settle = settle_start if k == 0 else settle_supply
         segs.append((t, vdd, code, settle))
         if k == 0:
             last = settle + n_halves
