@@ -847,3 +847,36 @@ ledger against the README's figure) failed that landing.  What was done and foun
     form may measure less than the short form without losing a row: the Monte Carlo's
     transients on fewer samples (three sky130 samples cost about 6-9 CPU-min), one retention
     round of the store's CI pattern instead of two (about 3.5 CPU-min on sg13g2).
+- **Third round (2026-12-18, afternoon).**  Done:
+  - *make test as three processes* (tests/run.py, tests/conftest.py group_of): each kit's tests
+    and the kit-free ones.  With two, the kit-free tests ran in the sky130 process, which ended
+    11 minutes after the sg13g2 one on 2 cores while its chains of stages left a deck slot idle
+    (the 05:14 run: sky130 + kit-free 45.3 min of tests, sg13g2 33.9).  A kit's build folder is
+    still written by one process only: the kit-free process fails a test that opens, lists or
+    writes one (an audit hook, tests/test_groups.py); the content-named caches under
+    build/<kit>/pdk/sections, written through names unique to the process, are shared.  An
+    audit of every kit-free test (a fresh clone, each file opened under build/<kit> recorded)
+    found two that write build/sky130 (the library copy, the post-layout page's runs): their
+    module, tests/test_layout.py, runs in the sky130 process (`build_kit` marker).
+  - *Segmented transients at the trimmed code planned from its measured half period*
+    (benches.plan_segments with th; stage B's PVT and current runs, the Monte Carlo's and the
+    planted faults' trimmed runs).  The plan sized each segment from the code's half period
+    estimated by R scaling with 20 % margin, so the windows held 1-3 crossings more than they
+    measured: 18-25 % of a CI deck's crossings, each about 900 time points.  The half period at
+    the trimmed code is known from the calibration (trimmed_half_period: the line through the
+    two measured periods), and the kit module gives the start-up's crossings
+    (tran_start_crossings, tran_start_time: read off every CI deck of both kits, 2026-12-18); the
+    plan ends each window 0.35 half periods past the last crossing it needs.  A window that
+    still misses one measures not ok, and the run is made again with the wide plan
+    (characterise.rerun_missed; tests/test_plan.py plants a circuit 25 % slower than its plan).
+  - *Found: a supply step's first half period was not settled on sky130.*  The docstring said
+    "within 40 ppm of a separate run, both kits", from before decision 18's pMOS unit (the bias
+    tau now ~7 us).  A run held at 1.98 V for 220 us after the step (tt, 20 C, code 88) settles
+    at 15.2313 us (seven half periods, +-0.001); the first whole half after the step read
+    +256 ppm, the second +52 ppm.  With the wide plan the measured window began wherever the
+    step's ramp ended: in the CI run of 09:53 the ff 20 C and 42 C decks caught a crossing
+    0.2 us after the ramp and read 1.98 V 1835 and 1861 ppm high in f (a half period 3600 ppm
+    short averaged with a settled one).  The kit module now drops one half period after a
+    supply step on sky130 (tran_settle_supply = 1), in both plans; sg13g2's first half read
+    -72 ppm, none dropped.
+
