@@ -18,7 +18,9 @@ _LEDGER = []
 # tests/run.py runs the suite as three pytest processes side by side, one per group: each kit's
 # tests, and the kit-free tests ("unit").  A kit's build folder (build/<kit>/...) is written
 # by one process only, so a test's group is the kit it builds: the kit named in its id, else its
-# build_kit marker; every other test is kit-free and may neither read nor write a kit's build
+# build_kit marker; a test marked own_build builds in a folder of its own and runs with the
+# kit-free tests (the Monte Carlo short forms: a chain of stages off the kits' processes);
+# every other test is kit-free and may neither read nor write a kit's build
 # folder (the write guard below fails it if it does).  COTILE_TEST_GROUP selects one group.
 KITS = ("sg13g2", "sky130")        # in this order: an id naming both belongs to sg13g2 (as before)
 GROUPS = (*KITS, "unit")
@@ -26,8 +28,11 @@ _GROUP = os.environ.get("COTILE_TEST_GROUP")
 
 
 def group_of(item) -> str:
-    """The process a test runs in: the first kit its id names, else its build_kit marker (of the
+    """The process a test runs in: 'unit' for a test marked own_build (it builds in a folder of
+    its own, never a kit's), else the first kit its id names, else its build_kit marker (of the
     test or its module), else 'unit'."""
+    if item.get_closest_marker("own_build"):
+        return "unit"
     named = next((k for k in KITS if k in item.nodeid), None)
     if named:
         return named
@@ -42,6 +47,9 @@ def group_of(item) -> str:
 def pytest_configure(config):
     config.addinivalue_line("markers", "build_kit(kit): the test writes build/<kit>/ (its netlists, runs or "
                                        "library copy) without naming the kit in its id: it runs in that kit's process")
+    config.addinivalue_line("markers", "own_build: the test compiles and simulates in a build folder of its own "
+                                       "(build/test_*), never a kit's: it runs in the kit-free process, whatever "
+                                       "kit its id names")
     if _GROUP is not None and _GROUP not in GROUPS:
         raise pytest.UsageError(f"COTILE_TEST_GROUP={_GROUP!r}: use one of {', '.join(GROUPS)}")
 

@@ -44,7 +44,9 @@ def test_every_test_is_in_exactly_one_group_and_each_kit_holds_its_named_tests()
     assert set().union(*groups.values()) == everything
     for kit in KITS:
         named = {i for i in everything if kit in i and not any(k in i for k in KITS[:KITS.index(kit)])}
-        assert named <= groups[kit], (kit, sorted(named - groups[kit])[:5])
+        # the one exception: the Monte Carlo short form builds in build/test_mc (own_build)
+        own = {f"tests/test_mc.py::test_monte_carlo_short_form[{kit}]"}
+        assert named - groups[kit] == own and own <= groups["unit"], (kit, sorted(named - groups[kit])[:5])
     # the module whose fixtures draw sky130 layouts into build/test_layout runs in one process
     assert {i for i in everything if i.startswith("tests/test_layout.py::")} <= groups["sky130"] | groups["sg13g2"]
 

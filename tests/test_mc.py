@@ -289,9 +289,18 @@ def compiled(kit):
     return _COMPILED[kit]
 
 
+# Compiled into a folder of its own (build/test_mc/<kit>, the same sizing and netlists as the
+# kit's build), so that make test runs it in the kit-free process, beside the kits' chains
+# (tests/conftest.py own_build): the sky130 process then ends with the sg13g2 one.
+MC_BUILD = Path(__file__).resolve().parents[1] / "build" / "test_mc"
+
+
+@pytest.mark.own_build
 @pytest.mark.parametrize("kit", ["sky130", "sg13g2"])
 def test_monte_carlo_short_form(kit, tmp_path):
-    res = mc.run_mc(kit, **CI[kit], out_dir=tmp_path / "mc_ci" / CI_DRAW[kit], write_views=False, comp=compiled(kit),
+    from cotile import flow
+    comp = flow.compile_kit(kit, build=MC_BUILD / kit)
+    res = mc.run_mc(kit, **CI[kit], out_dir=tmp_path / "mc_ci" / CI_DRAW[kit], write_views=False, comp=comp,
                     draw=CI_DRAW[kit])
     print("\n".join(mc.report_lines(res)))
     s = res["summary"]

@@ -82,7 +82,9 @@ temperature in one run.  Measurement starts at the first comparator crossing aft
 after a supply step alone the next half period is already settled (within 40 ppm of a
 separate run on both kits, measured), after a code change one more is dropped (the first was
 800 ppm off).  This halves the simulated time of the PVT grid and the per-sample Monte Carlo
-calibration and saves a model load (3-5 s) per condition.
+calibration and saves a model load (3-5 s) per condition.  (Revised in section 20, third round:
+with decision 18's bias, sky130's first half period after a supply step reads +256 ppm, and one
+more is dropped there.)
 
 ## 8. Monte Carlo: statistical sections, decks of samples, offset limits
 
@@ -879,4 +881,19 @@ ledger against the README's figure) failed that landing.  What was done and foun
     short averaged with a settled one).  The kit module now drops one half period after a
     supply step on sky130 (tran_settle_supply = 1), in both plans; sg13g2's first half read
     -72 ppm, none dropped.
+  - *What the CI form reads now* (the CI form's benches and Monte Carlo of both kits, clean
+    clones: ci7 = the wide plan, 09:53 run; the new plans at 10:42 (sg13g2) and 11:01 (sky130),
+    `pytest tests/test_benches.py tests/test_mc.py -k short_form` per kit; no run needed the wide
+    plan again).  Time points of stage B's PVT and current decks: sg13g2 81 794 against 96 129
+    (0.85x); sky130 97 270 against 104 193 (0.93x: its one-supply decks 0.88x, its two-supply
+    decks 1.00x, the half period saved now spent settling the supply step).  Frequencies: within +-70 ppm at VDD min and
+    nominal on both kits; at VDD max sg13g2 +43..+147 ppm, sky130 tt/ss +218..+429 ppm (the
+    tt 20 C reading, 32825.3 Hz, is 67 ppm from the 220 us run's settled 32827.5 Hz; the wide
+    plan's 32816.1 was 347 ppm off) and ff -1629/-1716 ppm (the wide plan's unsettled half).
+    Currents at nominal VDD (whole output periods: the wide windows held an odd number of half
+    periods, the output's 50 fF drawn in every second one) move by -3.4..+1.9 %.  Rows: f_pvt
+    0.409 -> 0.411 % (sky130), 0.388 -> 0.389 % (sg13g2); i_ratio 1.220 -> 1.237, 1.643 -> 1.640;
+    i_total at the trim point 112.2 -> 113.2 nA, 143.3 -> 144.0 nA; every pass and the listed
+    i_typ misses as before.  The datasheets are still the make sim runs of 2026-12-17 (wide
+    plan); the short form's next run moves them the same way.
 
