@@ -158,7 +158,7 @@ def plan_segments(conditions, n_halves: int = 2, settle_start: int = 1, th: floa
     the trim point), the plan predicts the crossings (the kit's start-up: `kit`
     tran_start_crossings and tran_start_time) and ends each segment TIGHT_END past the last one
     it needs; one code only.  A window that still misses a crossing measures not ok, and the
-    caller reruns the deck without `th` (characterise.run_planned).
+    caller reruns the deck without `th` (characterise.rerun_missed).
     Returns (segments, t_stop)."""
     if th is not None:
         return _plan_tight(conditions, n_halves, settle_start, th, kit, settle_supply)

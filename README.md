@@ -58,7 +58,7 @@ Simulation runs decks side by side on every core (`COTILE_JOBS=N` to limit).
 `make test` must fit **80 CPU-minutes**, so that a 2-core runner finishes `.ci/run` in about 45
 minutes (the brief asks for 60; past 120 a landing is lost).  **It does not hold on every
 run**: the miss is the row `ci_cpu_budget` of spec/unmet.toml (its figure, the run that made it,
-four dated attempts; docs/decisions.md 20).  How the suite runs:
+five dated attempts; docs/decisions.md 20).  How the suite runs:
 
 - every ngspice run has one thread (`set num_threads=1`, written beside every deck: ngspice's
   default of two threads cost 3-10x the CPU when decks ran side by side, docs/decisions.md 16);
@@ -70,7 +70,12 @@ four dated attempts; docs/decisions.md 20).  How the suite runs:
   physical core (`cotile/sim/slots.py`), so together they never run more decks or sign-off
   tools than there are cores; the kit-free tests, mostly Python, fill the time a kit's chain of
   stages waits on its slowest deck (with two processes they ran in the sky130 one, which then
-  ended 11 minutes after the sg13g2 one: the 05:14 run below);
+  ended 11 minutes after the sg13g2 one: the 05:14 run below).  The Monte Carlo short forms
+  (`own_build`) compile into build/test_mc and run in the kit-free process, beside the kits'
+  chains;
+- segmented oscillator transients at the trimmed code are planned from the half period the
+  calibration measured there (`benches.plan_segments`; a window that misses a crossing is run
+  again with the wide plan), not from an R-scaled estimate with 20 % margin;
 - at the end it prints a CPU ledger (every test over 1 CPU-s: CPU-minutes, its own and its
   tools', and wall minutes) and holds the total against the figure in bold above: over it,
   `make test` fails unless spec/unmet.toml lists the miss (block `ci`, row `cpu_budget`); a
@@ -82,34 +87,47 @@ four dated attempts; docs/decisions.md 20).  How the suite runs:
 - limits in tests are counts (samples, periods, steps), never seconds; no test is skipped: a
   missing tool fails (`python -m cotile.tools` names it first).
 
-**Measured 2026-12-18, 05:14-06:00 UTC**, on a clean clone of `main` (commit c57adac),
-`HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run`, the other six cores of this machine
-idle but for about a minute of one-core checks on CPU 7: exit 0, 1057 tests, none skipped; `make test` **45.4 minutes wall** on 2 CPUs and **82.4
-CPU-min** in the ledger (the budget line: over, a listed miss); the whole `.ci/run`, venv, `pip
-install` and `make unmet` included, **45.8 minutes** (2748 s): the brief's 60 minutes held on 2
-cores in this run.  **The next run of the same suite did not hold them**: 06:11-07:13 UTC, a clean
-clone of d5532d9 (c57adac plus sky130_bins reading its files once per process, docs and the
-gate line's wording), the same command on the
-same two cores: exit 0, **113.7 CPU-min**, `make test` **61.1 minutes**, the whole `.ci/run`
-**61.8 minutes** (3707 s).  Its decks took 1.52x the CPU of the same decks an hour earlier (the
-57 decks over 20 CPU-s: 4894 against 3228 CPU-s, read at 06:59, with nothing else of ours
-running); from 07:00 a second copy of the suite ran on two other cores.  **So on 2 cores of
-this kind of machine the brief's 60 minutes are held when the host runs as it did at 05:14 and
-missed when it runs as it did at 06:11**; the work itself was not cut enough to hold them at
-the slower speed (issue 34 stays open).  A third run (07:00-07:49, 2bfdb8a, cores 2 and 3, the
-second run beside it until 07:13): exit 0, 88.9 CPU-min, `make test` 47.8 min, `.ci/run` 48.6
-min.
+**Measured runs** (2026-12-18, UTC; each a clean clone of `main`, `HOME=$(mktemp -d) CI=true
+taskset -c C bash .ci/run`, no test skipped; CPU-min from make test's ledger; the whole
+`.ci/run` includes the venv, `pip install` and `make unmet`):
 
-Per test, the 05:14 run:
+| run | commit | cores | what else ran | exit, tests | CPU-min | `make test` | `.ci/run` |
+|---|---|---|---|---|---|---|---|
+| 05:14-06:00 | c57adac (two processes) | 0, 1 | about a minute of one-core checks | 0, 1057 | 82.4 | 45.4 min | 45.8 min |
+| 06:11-07:13 | d5532d9 (the same suite) | 0, 1 | a copy of the suite on cores 2, 3 from 07:00 | 0, 1057 | 113.7 | 61.1 min | **61.8 min** |
+| 07:00-07:49 | 2bfdb8a (the same suite) | 2, 3 | the run above until 07:13 | 0, 1057 | 88.9 | 47.8 min | 48.6 min |
+| 09:53-10:36 | 8812206 (three processes) | 0, 1 | short checks on cores 4-7 | 2 (test_nokit listed a kit's folder; fixed in b014bac), 1062 | 78.9 | 42.3 min | 42.8 min |
+| 11:17-11:57 | f726663 (and the plans from the measured half period) | 0, 1 | about 8 minutes of checks on cores 6, 7 | 0, 1087 | **75.5** | 39.6 min | **40.0 min** |
+| 12:01-12:33 | 8bae5cc (and the Monte Carlo short forms beside the kits' chains) | 0, 1 | nothing | 0, 1087 | **61.6** | 31.2 min | **31.7 min** |
+The second run is the one that missed the brief's 60 minutes: the same decks took 1.52x the CPU
+of the first (the 57 decks over 20 CPU-s: 4894 against 3228 CPU-s), the host running slower,
+not the suite doing more.  The host's speed moved again in the last two runs: the 30 decks the
+last round did not change (stage A, the store's, top-level phase 1, Liberty) took 0.80x the CPU
+at 12:01 of what they took at 11:17, 0.78x of the 05:14 run's and 0.58x of the 06:11 run's.
 
-| test (both kits where two figures) | CPU-min | wall min |
+What the third round of this issue changed (docs/decisions.md 20): the kit-free tests run in a
+process of their own, and the Monte Carlo short forms build in a folder of their own and run in
+it, beside the kits' chains, so that the kits' processes end within a couple of minutes of each
+other (12:01 run: sg13g2 29.7 min, sky130 31.1 min of tests; the 05:14 run: 33.9 and 45.3);
+and the segmented transients at the trimmed code end a fraction of a half period past the
+crossing they need (stage B's PVT and current decks 0.85x the time points on sg13g2, 0.93x on
+sky130).  **On 2 cores the suite took 31.7 minutes at 12:01 and 40.0 at 11:17.**  Scaled by the
+unchanged decks' CPU (an estimate, not a run), the last commit would take about 40 minutes at
+the 05:14 host's speed and about 54 at the 06:11 host's: within the brief's 60 at every speed
+seen on this machine, with little margin at the slowest.  The row stays listed until the CI
+runner's own ledger is within the budget.
+
+Per test, the 12:01 run (CPU-min and wall min; both kits where two figures):
+
+| test | CPU-min | wall min |
 |---|---|---|
-| oscillator short-form benches + spec check, sg13g2 / sky130 | 17.3 / 16.4 | 10.3 / 18.8 |
-| top-level bench short form (tt, 4 x 16 store, fault), sg13g2 / sky130 | 10.7 / 4.5 | 8.9 / 2.6 |
-| store ci form, sg13g2 / sky130 | 8.2 / 2.7 | 8.9 / 2.2 |
-| Monte Carlo short form, sky130 / sg13g2 | 11.2 / 0.8 | 11.8 / 2.0 |
-| Liberty check, the tt timing deck simulated again, sg13g2 / sky130 | 1.3 / 1.0 | 1.3 / 1.0 |
-| everything else | 8.2 | |
+| oscillator short-form benches + spec check, sg13g2 / sky130 | 15.1 / 13.7 | 9.4 / 18.7 |
+| top-level bench short form (tt, 4 x 16 store, fault), sg13g2 / sky130 | 7.8 / 3.1 | 4.5 / 2.0 |
+| store ci form, sg13g2 / sky130 | 5.8 / 1.8 | 6.2 / 1.6 |
+| Monte Carlo short form (the kit-free process), sg13g2 / sky130 | 0.9 / 6.3 | 2.3 / 13.8 |
+| Liberty check, the tt timing deck simulated again, sg13g2 / sky130 | 1.1 / 0.4 | 1.1 / 3.6 |
+| the other kit-free tests | 2.6 | 6.0 (much of it waiting for a deck slot) |
+| everything else | 3.2 | |
 
 **CPU time is not a steady measure on this kind of machine**, so the row stays listed until
 the CI runner's own ledger is within the budget: the same sky130 PVT deck took 25-29 CPU-s alone

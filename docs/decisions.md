@@ -896,4 +896,20 @@ ledger against the README's figure) failed that landing.  What was done and foun
     i_total at the trim point 112.2 -> 113.2 nA, 143.3 -> 144.0 nA; every pass and the listed
     i_typ misses as before.  The datasheets are still the make sim runs of 2026-12-17 (wide
     plan); the short form's next run moves them the same way.
+  - *The Monte Carlo short forms* (tests/test_mc.py, `own_build`) compile into build/test_mc
+    (the same sizing and netlists) and run in the kit-free process, so that sky130's ~10 minutes
+    of Monte Carlo chain run beside its benches instead of after them.
+  - Measured after it (clean clones, `taskset -c 0,1 bash .ci/run`): f726663 (three processes
+    and the plans) 11:17-11:57, 75.5 CPU-min, make test 39.6 min, .ci/run 40.0 min; 8bae5cc (and
+    the Monte Carlo move) 12:01-12:33, 61.6 CPU-min, make test 31.2 min, .ci/run 31.7 min, the
+    other cores idle.  The host ran faster in the second: the 30 decks neither change touched
+    took 0.80x the CPU of the first run's, 0.78x of the 05:14 run's and 0.58x of the 06:11 run's.
+    Scaled by those (an estimate, not a run), 8bae5cc takes about 40 min at the 05:14 speed and
+    about 54 at the 06:11 one, within the brief's 60 at every speed seen here, with 10 % margin at
+    the slowest.
+  - Next, not done: a budget counted in work (above); the Monte Carlo's transients on fewer
+    samples and one retention round of the store's CI pattern (above), both of which would
+    measure less than today's CI form; sg13g2's top-level and store decks (about 16 CPU-min at
+    the 11:17 speed, PSP through OSDI: ~12 ms of device evaluation per Newton iteration of the
+    4 x 16 top-level deck, 8389 equations).
 
