@@ -160,7 +160,8 @@ def trimmed_half_period(cal: dict) -> float | None:
     if not cal.get("ok") or not cal.get("t1") or not cal.get("t2") or cal.get("code") is None:
         return None
     c1, c2 = cal_codes()
-    return 0.5 * (cal["t1"] + (cal["code"] - c1) / (c2 - c1) * (cal["t2"] - cal["t1"]))
+    th = 0.5 * (cal["t1"] + (cal["code"] - c1) / (c2 - c1) * (cal["t2"] - cal["t1"]))
+    return th if math.isfinite(th) and th > 0 else None     # a garbled calibration: the wide plan
 
 
 def _missed(run, plan) -> bool:

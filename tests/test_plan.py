@@ -145,6 +145,14 @@ def test_the_trimmed_half_period_is_the_calibration_line_at_the_code():
     assert characterise.trimmed_half_period(dict(cal, code=64)) == pytest.approx(12e-6)
     assert characterise.trimmed_half_period(dict(cal, ok=False)) is None
     assert characterise.trimmed_half_period(dict(cal, t2=None)) is None
+    # a garbled calibration gives no half period (the wide plan), never a plan from nonsense
+    for bad in (dict(t1=float("nan")), dict(t2=float("inf")), dict(t1=40e-6, t2=-100e-6)):
+        assert characterise.trimmed_half_period(dict(cal, **bad)) is None, bad
+
+
+def test_a_plan_from_a_known_half_period_needs_the_kit():
+    with pytest.raises(ValueError, match="needs the kit"):
+        benches.plan_segments([(1.8, 64)], th=15e-6)
 
 
 @pytest.mark.parametrize("th", [None, 0.5 / 32768.0])

@@ -189,6 +189,8 @@ def _plan_tight(conditions, n_halves: int, settle_start: int, th: float, kit, se
         raise ValueError(f"a plan from a known half period holds one code, got {sorted(codes)}")
     if not th > 0:
         raise ValueError(f"half period {th!r}: not a positive number")
+    if kit is None:
+        raise ValueError("a plan from a known half period needs the kit (its start-up crossings)")
     segs, t = [], 0.0
     for k, (vdd, code) in enumerate(conditions):
         settle = settle_start if k == 0 else settle_supply
