@@ -132,8 +132,9 @@ def half_period_estimate(code: int, margin: float = 1.2) -> float:
 # Where a segment ends when the half period is known (plan_segments' th): this far past the
 # predicted last crossing it needs, in half periods.  The prediction runs late by the start's
 # short first half (5-25 % of one) and may be off by a few % per half period either way; 0.35
-# puts the end, and the next segment's supply step, 0.35-0.6 half periods after that crossing,
-# well before the next one (measured on both kits' CI decks, docs/decisions.md 20).
+# put the end, and the next segment's supply step, 0.26-0.57 half periods after the last crossing
+# in the window, well before the next one, on every stage-B deck of both kits' CI runs of
+# 2026-12-18 (docs/decisions.md 20).
 TIGHT_END = 0.35
 
 
@@ -181,7 +182,7 @@ def _plan_tight(conditions, n_halves: int, settle_start: int, th: float, kit, se
     (counted from measure.segments' t_from, 2 us) comes at about
         T_EN + tran_start_time + (k - tran_start_crossings + 1) th,
     late by the short first half; the first window needs k = settle_start + n_halves.  A later
-    segment's step lands 0.25-0.6 th after a crossing, so the half it falls in ends 0.4-0.75 th
+    segment's step lands 0.26-0.57 th after a crossing, so the half it falls in ends 0.43-0.74 th
     later, and settle_supply + n_halves more follow: each later window is (1 + settle_supply +
     n_halves) th."""
     codes = {c for _, c in conditions}
