@@ -100,6 +100,7 @@ taskset -c C bash .ci/run`, no test skipped; CPU-min from make test's ledger; th
 | 11:17-11:57 | f726663 (and the plans from the measured half period) | 0, 1 | about 8 minutes of checks on cores 6, 7 | 0, 1087 | **75.5** | 39.6 min | **40.0 min** |
 | 12:01-12:33 | 8bae5cc (and the Monte Carlo short forms beside the kits' chains) | 0, 1 | nothing | 0, 1087 | **61.6** | 31.2 min | **31.7 min** |
 | 12:39-13:10 | 5283d67 (8bae5cc and documents) | 0, 1 | nothing | 0, 1087 | **59.5** | 30.2 min | **30.6 min** |
+| 13:18-14:00 | d91b393 (a garbled calibration gives no plan; two tests) | 0, 1 | nothing | 0, 1088 | 79.4 | 41.3 min | **41.9 min** |
 The second run is the one that missed the brief's 60 minutes: the same decks took 1.52x the CPU
 of the first (the 57 decks over 20 CPU-s: 4894 against 3228 CPU-s), the host running slower,
 not the suite doing more.  The host's speed moved again in the last two runs: the 30 decks the
@@ -112,7 +113,8 @@ it, beside the kits' chains, so that the kits' processes end within a couple of 
 other (12:01 run: sg13g2 29.7 min, sky130 31.1 min of tests; the 05:14 run: 33.9 and 45.3);
 and the segmented transients at the trimmed code end a fraction of a half period past the
 crossing they need (stage B's PVT and current decks 0.85x the time points on sg13g2, 0.93x on
-sky130).  **On 2 cores the suite took 30.6 minutes at 12:39, 31.7 at 12:01 and 40.0 at 11:17.**  Scaled by the
+sky130).  **On 2 cores the suite took 30.6 minutes at 12:39, 31.7 at 12:01, 40.0 at 11:17 and
+41.9 at 13:18** (the same work as at 12:39, its ledger 1.33x: the host slower).  Scaled by the
 unchanged decks' CPU (an estimate, not a run), the last commit would take about 40 minutes at
 the 05:14 host's speed and about 54 at the 06:11 host's: within the brief's 60 at every speed
 seen on this machine, with little margin at the slowest.  The row stays listed until the CI
